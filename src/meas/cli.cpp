@@ -251,6 +251,18 @@ void cmd_iq(const std::vector<std::string>& a, Figures& fig) {
   fig.add("iq_signed_deg", r.signed_deg);
 }
 
+// ---- wander ------------------------------------------------------------------------------------------
+void cmd_wander(const std::vector<std::string>& a, Figures& fig) {
+  Opts o(a, {"table", "signal", "ui", "t0", "from", "to", "threshold"});
+  const harx::Table t = harx::read_table(o.str("table"));
+  const auto r = clock_wander(t.scale(), t.col(o.str("signal")), o.num("ui"), o.num("t0"),
+                              o.num("from"), o.num("to"), o.num("threshold", 0.0));
+  fig.add("clock_wander_uipp", r.wander_uipp);
+  fig.add_int("clock_crossings", r.crossings);
+  fig.add("clock_phase_ui", r.phase_ui);
+  fig.add("clock_rise_fall_ui", r.rise_fall_ui);
+}
+
 // ---- energy ------------------------------------------------------------------------------------------
 void cmd_energy(const std::vector<std::string>& a, Figures& fig, std::ostream& err) {
   Opts o(a, {"table", "supply", "from", "to", "bitrate", "add-watts"}, {"supply"});
@@ -396,6 +408,17 @@ harx-meas iq --table FILE --i COL --q COL --from SEC --to SEC [--threshold V]
     Thresholds: default each signal's mean over the window. Prints iq_error_deg (the
     magnitude) and iq_signed_deg (in (-180, 180]; positive: q more than 90 degrees behind).
 
+harx-meas wander --table FILE --signal COL --ui SEC --t0 SEC --from SEC --to SEC
+                 [--threshold V]
+    The recovered clock's wander against the sent bits' grid (bit k over
+    [t0 + k*ui, t0 + (k+1)*ui)): every crossing of the threshold (default 0 V; both
+    directions) in [from, to], its phase frac((t - t0) / ui), and its deviation from the
+    phases' mean on the circle, wrapped into (-0.5, 0.5]. Prints clock_wander_uipp (the
+    greatest deviation minus the least, UI), clock_crossings, clock_phase_ui (the mean, in
+    [0, 1)) and clock_rise_fall_ui (the rising crossings' mean deviation minus the falling
+    ones'). Fails on fewer than 8 crossings, and on deviations that span more than 0.5 UI
+    (the phase is ambiguous: a clock that slips cycles).
+
 harx-meas energy --table FILE --supply VCOL:ICOL [--supply VCOL:ICOL ...] --from SEC
                  --to SEC --bitrate BPS [--add-watts W]
     Delivered power: each supply's current as ngspice gives it for a V source (positive
@@ -419,10 +442,12 @@ harx-meas hbt-list --deck FILE [--include FILE ...] [--out FILE]
     file's folder, then the deck's, then the current folder), .subckt definitions and X
     instances (+ continuations, * ; and $ comments; .control blocks and .lib lines skipped;
     --include files read first, as definitions), expands the hierarchy from the top level
-    and lists every X instance of npn13G2, npn13G2l, npn13G2v as `PATH TYPE NODE_C NODE_E`
-    with ngspice's names (lower case; x1.x2.xq1; top-level nets bare, inner nets x1.net;
-    0, gnd and .global nets as they are). Other kit cells are skipped; the five-terminal
-    HBTs (npn13G2_5t, ...) and an undefined subcircuit fail.
+    and lists every X instance of npn13G2, npn13G2l, npn13G2v and every Q element
+    (`QNAME C B E [S] MODEL ...`) of one of those models as `PATH TYPE NODE_C NODE_E` with
+    ngspice's names (lower case; x1.x2.xq1, q.x1.x2.q1; top-level nets bare, inner nets
+    x1.net; 0, gnd and .global nets as they are). Other kit cells are skipped; the
+    five-terminal HBTs (npn13G2_5t, ...), a Q element of any other model and an undefined
+    subcircuit fail.
 
 harx-meas vce-script --list FILE --from SEC --to SEC --out FILE [--result FILE]
     From hbt-list's output, writes ngspice control lines (for `.include` inside .control
@@ -465,6 +490,8 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
       cmd_freq(args, fig);
     else if (cmd == "iq")
       cmd_iq(args, fig);
+    else if (cmd == "wander")
+      cmd_wander(args, fig);
     else if (cmd == "energy")
       cmd_energy(args, fig, err);
     else if (cmd == "pick")

@@ -112,6 +112,25 @@ IqResult iq_phase(const std::vector<double>& t, const std::vector<double>& i, do
                   const std::vector<double>& q, double thr_q, double from, double to);
 
 // ---------------------------------------------------------------------------------------------
+// wander: the recovered clock's crossings against the sent bits' grid.
+// ---------------------------------------------------------------------------------------------
+struct WanderResult {
+  double wander_uipp = 0;   // max - min of the deviations from the mean phase (UI)
+  double phase_ui = 0;      // the crossings' mean phase on the circle, in [0, 1)
+  double rise_fall_ui = 0;  // mean deviation of the rising crossings minus that of the falling
+  long crossings = 0;
+};
+// Fewest crossings (both edges) in the window that make a wander figure.
+constexpr std::size_t kWanderMinCrossings = 8;
+// Every crossing of thr (both directions) in [from, to], its phase against the grid of bit k
+// over [t0 + k*ui, t0 + (k+1)*ui), phi = frac((tc - t0) / ui); the deviations from the phases'
+// circular mean, each wrapped into (-0.5, 0.5]. Throws on fewer than kWanderMinCrossings
+// crossings, no crossing of one direction, ui not positive, or deviations that span more than
+// 0.5 UI (the phase is ambiguous: a clock that slips cycles).
+WanderResult clock_wander(const std::vector<double>& t, const std::vector<double>& y, double ui,
+                          double t0, double from, double to, double thr);
+
+// ---------------------------------------------------------------------------------------------
 // energy: supplies' delivered power.
 // ---------------------------------------------------------------------------------------------
 // Mean over [from, to] of -v*i, the power that a V source delivers with ngspice's sign of its
@@ -141,8 +160,10 @@ std::pair<double, double> coverage(const std::vector<TuningPoint>& pts, double a
 struct Hbt {
   std::string path, type, c, e;
 };
-// Every X instance of npn13G2, npn13G2l or npn13G2v in the expanded hierarchy of the deck (its
-// first line is the title), after the extra files (definitions, read as if included first).
+// Every X instance of npn13G2, npn13G2l or npn13G2v and every bare Q element of one of those
+// models (`QNAME C B E [S] MODEL ...`; any other model throws) in the expanded hierarchy of the
+// deck (its first line is the title), after the extra files (definitions, read as if included
+// first).
 std::vector<Hbt> list_hbts(const std::string& deck, const std::vector<std::string>& extra = {});
 // Reads `PATH TYPE NODE_C NODE_E` lines (hbt-list's output).
 std::vector<Hbt> read_hbt_list(const std::string& path);

@@ -1,6 +1,7 @@
 // harx-meas: the HBTs of a SPICE deck (hbt-list). Reads the deck and its .include files, its
-// .subckt definitions and X instances, expands the hierarchy from the top level and lists every
-// X instance of npn13G2, npn13G2l and npn13G2v with ngspice's hierarchical names.
+// .subckt definitions, X instances and bare Q elements, expands the hierarchy from the top level
+// and lists every X instance of npn13G2, npn13G2l and npn13G2v and every Q element of one of
+// those models with ngspice's hierarchical names.
 #include <algorithm>
 #include <cctype>
 #include <fstream>
@@ -194,8 +195,10 @@ std::size_t first_param(const std::vector<std::string>& tok, std::size_t from) {
 }
 
 struct Inst {
-  std::string name, sub, where;
+  std::string name, sub, where;  // sub: the subcircuit, or a Q element's model (a kit HBT type)
   std::vector<std::string> nodes;
+  bool bare = false;  // a Q element (c b e [s]), not an X instance
+  std::string error;  // a Q element whose model is not a kit HBT: fails once it is expanded
 };
 
 struct Subckt {
@@ -247,6 +250,8 @@ class Design {
         in.where = l.where;
         in.nodes.assign(tok.begin() + 1, tok.begin() + static_cast<long>(np - 1));
         stack.back()->insts.push_back(in);
+      } else if (w[0] == 'q') {
+        stack.back()->insts.push_back(bare_q(tok, l.where));
       }
     }
     if (stack.size() > 1)
@@ -261,6 +266,31 @@ class Design {
 
  private:
   std::vector<std::unique_ptr<Subckt>> pending_;
+
+  // `QNAME C B E [S] MODEL ...`: the model is the fifth word (three nodes) or the sixth (four,
+  // the substrate last), and must be one of the kit's HBT types; any other model fails when the
+  // element is expanded, as its stress would go unlisted.
+  static Inst bare_q(const std::vector<std::string>& tok, const std::string& where) {
+    Inst in;
+    in.name = tok[0];
+    in.where = where;
+    in.bare = true;
+    std::size_t m = 0;
+    if (tok.size() > 4 && kHbtTypes.count(tok[4]))
+      m = 4;
+    else if (tok.size() > 5 && kHbtTypes.count(tok[5]) && tok[4].find('=') == std::string::npos)
+      m = 5;
+    if (!m) {
+      std::string got = tok.size() > 4 ? "'" + tok[4] + "'" : "none";
+      if (tok.size() > 5) got += " or '" + tok[5] + "'";
+      in.error = where + ": Q element " + tok[0] + ": its model (" + got +
+                 ") is not npn13G2, npn13G2l or npn13G2v (Q C B E [S] MODEL)";
+      return in;
+    }
+    in.sub = tok[m];
+    in.nodes.assign(tok.begin() + 1, tok.begin() + static_cast<long>(m));
+    return in;
+  }
 
   void define(Subckt* s) {
     auto& scope = s->parent->local;
@@ -297,6 +327,15 @@ class Design {
     for (const auto& in : s.insts) {
       std::vector<std::string> nodes;
       for (const auto& n : in.nodes) nodes.push_back(net(n));
+      if (in.bare) {
+        if (!in.error.empty()) throw MeasError(in.error);
+        // ngspice names an element inside an instance by its letter, the instance path and its
+        // own name: q.x1.x2.q5 (at the top level q5).
+        const std::string path =
+            prefix.empty() ? in.name : in.name.substr(0, 1) + "." + prefix + in.name;
+        out.push_back({path, kHbtTypes.at(in.sub), nodes[0], nodes[2]});
+        continue;
+      }
       auto hbt = kHbtTypes.find(in.sub);
       if (hbt != kHbtTypes.end()) {
         if (nodes.size() != 4)
@@ -339,7 +378,8 @@ std::vector<Hbt> list_hbts(const std::string& deck, const std::vector<std::strin
   d.parse(r.lines);
   std::vector<Hbt> out;
   d.expand(out);
-  if (out.empty()) throw MeasError(deck + ": no npn13G2, npn13G2l or npn13G2v instance found");
+  if (out.empty())
+    throw MeasError(deck + ": no npn13G2, npn13G2l or npn13G2v instance or Q element found");
   return out;
 }
 

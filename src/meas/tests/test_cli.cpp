@@ -6,7 +6,7 @@ int main() {
   Run r = run({"help"});
   CHECK(r.code == 0);
   for (const std::string s : {"harx-meas prbs7", "harx-meas compare", "harx-meas eye",
-                              "harx-meas freq", "harx-meas iq", "harx-meas energy",
+                              "harx-meas freq", "harx-meas iq", "harx-meas wander", "harx-meas energy",
                               "harx-meas pick", "harx-meas coverage", "harx-meas hbt-list",
                               "harx-meas vce-script", "harx-meas vce --list", "harx-meas help"})
     CHECK(r.out.find(s) != std::string::npos);

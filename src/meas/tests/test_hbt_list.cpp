@@ -36,6 +36,32 @@ int main(int argc, char** argv) {
                           "/cells/lvl2/tail.sp\n.subckt harx_tail a b c\nXQ a b c c npn13G2\n"
                           ".ends\nX1 t b 0 harx_tail\n");
   FAILS({"hbt-list", "--deck", "differs.sp"});
+  // Bare Q elements of the kit's HBT models, inside a subcircuit two levels down and at the top
+  // level: three nodes and four (the substrate), a positional area, parameters, upper case; the
+  // names as ngspice gives them (q.x1.x2.q1), the nets those of the instance.
+  write("bare_q.sp",
+        "title\n.subckt harx_qcell c b e vss\nQ1 c b e npn13G2 2\nQ2 c b mid vss NPN13G2L area=1\n"
+        "Rm mid e 10\n.ends\n.subckt harx_qtop o i vss\nX2 o i 0 vss harx_qcell\n"
+        "Q3 vcc o i vss npn13G2v\n.ends\nX1 out in vss harx_qtop\nQT c_t b_t e_t npn13G2v m=2\n");
+  r = run({"hbt-list", "--deck", "bare_q.sp"});
+  CHECK(r.code == 0);
+  CHECK(r.out ==
+        "q.x1.x2.q1 npn13G2 out 0\nq.x1.x2.q2 npn13G2l out x1.x2.mid\n"
+        "q.x1.q3 npn13G2v x1.vcc in\nqt npn13G2v c_t e_t\n");
+  if (r.code != 0) std::fprintf(stderr, "bare_q.sp: %s\n", r.err.c_str());
+  // A bare Q of any other model fails (its stress would go unlisted), with three nodes or four,
+  // at the top level or inside a subcircuit; so do a Q with no model and a five-terminal type.
+  write("q_model.sp", "title\nXQ1 a b c 0 npn13G2\nQ5 a b c qmodel\n");
+  FAILS({"hbt-list", "--deck", "q_model.sp"});
+  write("q_model4.sp", "title\nXQ1 a b c 0 npn13G2\nQ5 a b c 0 qmodel area=1\n");
+  FAILS({"hbt-list", "--deck", "q_model4.sp"});
+  write("q_model_sub.sp",
+        "title\n.subckt s c b e\nQ1 c b e npn13G2\nQ2 c b e pnpmpa\n.ends\nX1 a b c s\n");
+  FAILS({"hbt-list", "--deck", "q_model_sub.sp"});
+  write("q_none.sp", "title\nXQ1 a b c 0 npn13G2\nQ5 a b c\n");
+  FAILS({"hbt-list", "--deck", "q_none.sp"});
+  write("q_5t.sp", "title\nQ5 a b c 0 npn13G2_5t\n");
+  FAILS({"hbt-list", "--deck", "q_5t.sp"});
   // Decks that must fail: a missing include, an undefined subcircuit, an HBT with three nodes,
   // a port count that differs, no HBT at all, an unterminated .subckt or .control, a subcircuit
   // that instantiates itself, a missing deck.

@@ -12,7 +12,7 @@ X1 in_p in_n o_p o_n vbn vcc vss harx_pair
 X2 o_p o_n q_p q_n vbn vcc gnd harx_buf
 + K=2
 X3 harx_dummy
-Q5 a b c qmodel
+Q5 a b c 0 npn13G2v area=1 ; a bare Q element of a kit HBT model, four nodes
 .control
 .include no_such_control_file.txt
 .endc

@@ -198,6 +198,50 @@ and falling edges 51 ps after i's read +3.6 degrees (rising alone would read 5.4
 inverted reads 180; an explicit threshold gives the same; a flat q, a window without a whole
 cycle, a window outside the data, a missing column and an unknown option fail.
 
+## wander
+
+```
+harx-meas wander --table FILE --signal COL --ui SEC --t0 SEC --from SEC --to SEC
+                 [--threshold V]
+```
+
+**Definition.** The figure of the lane's `clock_wander` row (`lane.clock_wander_uipp`): the
+peak-to-peak wander of the recovered I clock's crossings against the sent bits' grid, bit k
+leaving the driver over `[t0 + k*ui, t0 + (k+1)*ui)`. The I clock runs at half the bit rate, so
+its rising and its falling crossings each sit at a fixed place in the unit interval. Every
+crossing of the threshold (default 0 V: a differential clock such as `vci`; both directions) in
+[from, to] gets its phase `phi = frac((t - t0) / ui)`; the phases' mean is taken on the circle
+(the angle of the sum of `exp(2 pi i phi)`), and each crossing's deviation from it is wrapped
+into (-0.5, 0.5], so that phases on both sides of the 0/1 boundary (0.97 and 0.03) lie 0.06 UI
+apart, not 0.94. Prints
+
+- `clock_wander_uipp`: the greatest deviation minus the least, in UI;
+- `clock_crossings`: the crossings counted;
+- `clock_phase_ui`: the circular mean, in [0, 1) (a mean within 1e-9 UI below 1 reads 0);
+- `clock_rise_fall_ui`: the rising crossings' mean deviation minus the falling ones' (the
+  duty-cycle part of the wander; negative when the rising crossings sit earlier in the unit
+  interval than the falling ones).
+
+The channel's delay is unknown and constant, so t0 (the grid's offset) moves `clock_phase_ui`
+only, never the wander. Fails on fewer than 8 crossings in the window, no crossing of one
+direction, a window outside the data, a missing column, a garbled table and `--ui` not
+positive; and on deviations that span more than 0.5 UI, where the phase is ambiguous: a clock
+that slips cycles has no wander figure.
+
+**Tests** (`meas.wander`), on a grid of 100 ps from t0 = 0.237 ns; apart from the first, the
+clocks are trapezoids whose 20 ps linear edges are centred on crossings the test places: a
+5 GHz sine sampled every 1 ps, crossing at 0.3 UI, reads 0 (within 0.002 UI), phase 0.3, 30
+crossings over 1..4 ns, and rise-fall 0; t0 20 ps later reads phase 0.1; a copy 1 V up with
+`--threshold 1.0` reads the same; 8 crossings are enough and 7 fail. Crossings phase-modulated
+by a sine of 0.30 UIpp read 0.30 within 0.01 (not 0.15 or 0.60). Rising crossings at 0.40 UI
+and falling at 0.55 read 0.15 with rise-fall -0.15 and phase 0.475; swapped, and the first
+clock inverted, rise-fall +0.15. Rising at 0.97 and falling at 0.03 read 0.06 with rise-fall
+-0.06 and phase 0; the other way round +0.06. One crossing 0.12 UI late and one 0.05 UI early,
+in both orders and on different edges, read 0.17 (rise-fall -0.17/80 and +0.17/80); a slow drift
+of 0.447 UI reads 0.447. A drift of 0.89 UI and a clock that slips whole cycles fail, as do a
+window outside the data, an empty window, a missing `--to`, a missing column, ui 0, -1e-10 and
+`100ps`, a flat signal, a garbled, a header-only and a missing table, and an unknown option.
+
 ## energy
 
 ```
@@ -275,24 +319,34 @@ parent's net, `0`, `gnd` and `.global` nets stay as they are, and any other net 
 `PREFIX.net`, PREFIX the instance path (`x1.x2`). An instance's path is `x1.x2.xq1`.
 
 **Listed.** Every X instance of `npn13G2`, `npn13G2l`, `npn13G2v` (four nodes `c b e bn`, or it
-fails), as `PATH TYPE NODE_C NODE_E`, TYPE spelled as the kit does, in the order of the expanded
-netlist. These are never expanded, even when a file defines them. The kit's other cells (MOS,
-resistors, capacitors, diodes, ...) are skipped; the five-terminal HBTs (`npn13G2_5t`, ...) fail,
-as their stress would go unlisted; an X instance of any other
-undefined subcircuit fails, as do a node count that differs from the ports, a subcircuit that
-instantiates itself, an unterminated `.subckt` or `.control`, and a deck with no HBT.
+fails), and every bare Q element of one of those models, `QNAME C B E [S] MODEL ...` (the model
+the fifth word, or the sixth after a substrate node; a positional area and parameters may
+follow), as `PATH TYPE NODE_C NODE_E`, TYPE spelled as the kit does, in the order of the expanded
+netlist. The X instances are never expanded, even when a file defines them. A Q element's path
+is ngspice's: `q5` at the top level, `q.x1.x2.q5` inside the instance `x1.x2` (its letter, the
+instance path, its name). The kit's other cells (MOS, resistors, capacitors, diodes, ...) are
+skipped; the five-terminal HBTs (`npn13G2_5t`, ...) fail, as their stress would go unlisted, and
+so does a Q element of any other model (or of none) once it is expanded: a list that leaves a
+bipolar device out is never written. An X instance of any other undefined subcircuit fails, as
+do a node count that differs from the ports, a subcircuit that instantiates itself, an
+unterminated `.subckt` or `.control`, and a deck with no HBT.
 
 **Tests** (`meas.hbt_list`): `tests/cases/meas/hbt/deck.sp` against `expected.txt` (typed in
 by hand): a title line that looks like an HBT, an `.include` with and one without quotes,
 `.INCLUDE` upper case, an include relative to the including file's folder (`cells/pair.sp`
 includes `lvl2/tail.sp`), a nested definition (`ef` inside `harx_buf`), `.global vdd`, `gnd` and
 `0`, `;` and `$` comments, a comment between a line and its continuation, `Nx = 1 m = 1` with
-spaces, `params:`, `m={K}`, an upper-case `NPN13G2L`, a kit `rppd`, a bare Q element, a `.lib`
-line, a `.control` block including a missing file, and an HBT after `.end`: nine HBTs over two
-levels. Also `--out`; a bench deck that needs `--include`; a file included twice; two different
-definitions; a five-terminal npn13G2_5t (refused: its stress would go unlisted); and the failures
-above plus a missing include and a missing deck. The names are
-checked against ngspice itself in `meas.vce` below.
+spaces, `params:`, `m={K}`, an upper-case `NPN13G2L`, a kit `rppd`, a bare Q element of
+npn13G2v with a substrate node and `area=1`, a `.lib` line, a `.control` block including a
+missing file, and an HBT after `.end`: ten HBTs over two levels. Also `--out`; a bench deck that
+needs `--include`; a file included twice; two different definitions; bare Q elements inside a
+subcircuit two levels down and at the top level (three nodes and four, a positional area, `m=2`,
+upper case) listed as `q.x1.x2.q1`, `q.x1.q3`, `qt` with their instances' nets; a five-terminal
+npn13G2_5t as an X instance or as a Q's model (refused: its stress would go unlisted); a Q of
+another model (three nodes, four, inside a subcircuit) and a Q with no model, which fail; and
+the failures above plus a missing include and a missing deck. The X instances' names are
+checked against ngspice itself in `meas.vce` below; the Q elements' form (`q5`, `q.x1.q8`) is
+the one ngspice 45's `show` prints.
 
 ## vce-script
 
