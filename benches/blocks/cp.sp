@@ -5,21 +5,26 @@
 * tail, L1 levels vcc / vcc - 0.3 V), whose a input is held at 0
 * and whose b input is driven at L1 through 600 ohm with 20 ps 20-80 % edges (33 ps 0-100 %),
 * so y = b: the pump's inputs carry a real XOR's levels, edges and source impedance. The
-* sequencer's CMOS inputs (tup, tdn, pd_en) come through 1 kohm with 100 ps edges. vctl drives
+* sequencer's CMOS inputs (tup, tdn, pd_en, preset) come through 1 kohm with 100 ps edges. vctl drives
 * harx_loop_filter (instance xlf, internal node m) plus 50 fF of estimated wiring to the
 * ring's vfine, through the 0 V ammeter vmo (pump current, positive into the filter).
 * Start: .ic on vctl and xlf.m (1.2 V; vic), as the lane holds them.
-* Four transients of the same circuit, the stimulus chosen by p1 / p2 / pe / vic:
+* Six transients of the same circuit, the stimulus chosen by p1 / p2 / p5 / pe / vic:
 *   1 (p1=1, 13 ns, step <= 2 ps): 100 ps up pulse at 1 ns, 100 ps dn at 3 ns, both 100 ps at
 *     5 ns, ten 100 ps up pulses every 200 ps (5 GHz update rate) from 7 ns, ten dn from 10 ns.
 *   2 (p2=1, 200 ns, step <= 20 ps): pd_en falls at 2 ns, hold with no pulse 30 to 130 ns,
 *     tup 6.4 ns from 135 ns, tdn 6.4 ns from 160 ns, pd_en rises at 185 ns.
 *   3, 4 (pe=0, 8 ns, step <= 20 ps): hold from the start, pd_en rises at 2 ns, with vctl
 *     starting at 1.65 V and at 0.75 V (the inner output o is charged from vdd to vctl).
-* Static figures come from the same instance: seven DC sweeps (states none, up, dn, both with
-* pd_en = 1; none, trim up, trim down with pd_en = 0), the XORs' b inputs set through su / sd,
-* pd_en through pe, tup / tdn through tu / td (the first values of their PWL sources), vctl
-* held by vh through rhold = 1 ohm and swept 0.7 to 1.7 V in 0.1 V steps.
+*   5, 6 (p5=1, pe=0, 560 ns, step <= 0.5 ns): preset rises at 1 ns and falls at 500 ns with
+*     pd_en low throughout, vctl (and xlf.m) starting at 0.7 V and at 1.7 V.
+* Static figures come from the same instance: eight DC sweeps (states none, up, dn, both with
+* pd_en = 1; none, trim up, trim down with pd_en = 0; preset = 1 with pd_en = 0), the XORs' b
+* inputs set through su / sd, pd_en through pe, tup / tdn through tu / td, preset through pr
+* (the first values of their PWL sources), vctl held by vh through rhold = 1 ohm and swept
+* 0.7 to 1.7 V in 0.1 V steps; one more sweep of 20 mV around vdd with preset = 1; and three
+* operating points with preset and pd_en both high (up, dn, none), vctl held by the switch
+* alone (rhold 1e12 ohm).
 * Figures (currents positive into the loop filter):
 *   icp_up_ua / icp_dn_ua          up and dn current against the none state at vctl = 1.2 V
 *   mismatch_pct                   worst |Iup - Idn| / mean over vctl = 0.8 to 1.6 V
@@ -52,7 +57,21 @@
 *                                  devices of xcp (BVCEO 1.4 / 2.2 V)
 *   lv_node_max_v                  highest voltage on any node of xcp's thin-oxide MOS
 *                                  (transients 1 and 2)
-.param p1=1 p2=0 su=0 sd=0 pe=1 tu=0 td=0 rh=1 vic=1.2
+* Preset figures (preset = 1 holds vctl at vdd through xcp's switch XPRS):
+*   ron_vdd_ohm                    the switch's resistance at vctl = vdd (dV/dI over +-10 mV)
+*   ron_07_ohm, ron_17_ohm         (vctl - vdd) / I at vctl = 0.7 V and 1.7 V
+*   leak_pre_07_na, leak_pre_17_na current into the filter at vctl = 0.7 / 1.7 V with preset = 0
+*                                  and pd_en = 0 (the switch and the pump's hold path together)
+*   vctl_both_up_mv, _dn_mv, _none_mv  vctl - vdd with preset = 1 and pd_en = 1, up / dn / none
+*   i_both_up_ua, i_both_dn_ua     the pump current that the switch takes then (xcp's vdd current
+*                                  against the none state; positive into the switch from vctl)
+*   t_pre_lo_ns, t_pre_hi_ns       time from preset's 50 % point (1.05 ns, source) to vctl's last
+*                                  entry into vdd +- 5 mV, from 0.7 V / 1.7 V (transients 5, 6)
+*   vctl_pre_err_mv                vctl - vdd at 490-500 ns (transient 5)
+*   dv_pre_off_mv, dv_pre_off_hi_mv  vctl step across preset falling (490-500 ns to 520-540 ns)
+*   idd_pre_lo_ma, idd_pre_hi_ma   peak vdd current of xcp while the switch settles vctl
+*                                  (most positive from 0.7 V, most negative from 1.7 V)
+.param p1=1 p2=0 p5=0 su=0 sd=0 pe=1 pr=0 tu=0 td=0 rh=1 vic=1.2
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 * ------------------------------------------------------------------ the pump and its drivers
@@ -128,11 +147,14 @@ vdbn dbs_n vcc pwl(
 * sequencer's CMOS controls (transient 2 only, p2), through 1 kohm
 vtu tus 0 pwl(0 {1.2*tu} 135n 0 135.1n {1.2*p2} 141.4n {1.2*p2} 141.5n 0)
 vtd tds 0 pwl(0 {1.2*td} 160n 0 160.1n {1.2*p2} 166.4n {1.2*p2} 166.5n 0)
-vpe pes 0 pwl(0 {1.2*pe} 2n {1.2*pe} 2.1n {1.2*p1} 185n {1.2*p1} 185.1n 1.2)
+vpe pes 0 pwl(0 {1.2*pe} 2n {1.2*pe} 2.1n {1.2*p1} 185n {1.2*p1} 185.1n {1.2*(p1+p2)})
+* preset: rises at 1 ns and falls at 500 ns (transients 5, 6 only, p5)
+vpr prs 0 pwl(0 {1.2*pr} 1n {1.2*pr} 1.1n {1.2*p5} 500n {1.2*p5} 500.1n 0)
 rtu tus tup 1k
 rtd tds tdn 1k
 rpe pes pd_en 1k
-xcp up_p up_n dn_p dn_n tup tdn pd_en vo vbn vccp vddp 0 harx_cp
+rpr prs preset 1k
+xcp up_p up_n dn_p dn_n tup tdn pd_en preset vo vbn vccp vddp 0 harx_cp
 vmo vo vctl 0
 xlf vctl 0 harx_loop_filter
 * estimated wire load to the ring's vfine
@@ -256,6 +278,79 @@ let k = k + 1
 end
 alterparam tu=0
 alterparam td=0
+* ---- static, preset = 1 (pd_en = 0): the switch's current over vctl, then 20 mV around vdd
+alterparam pr=1
+reset
+dc vh 0.7 1.7 0.1
+let iv = i(vmo)*1e6
+let k = 0
+set spre = ( )
+while k < 11
+let x = iv[k]*1000
+set spre = ( $spre ($&x) )
+let k = k + 1
+end
+let vdv = v(vdd)
+let vd0 = vdv[0]
+set vddv = $&vd0
+let vlo = vd0 - 0.01
+let vhi = vd0 + 0.01
+set vlos = $&vlo
+set vhis = $&vhi
+reset
+dc vh $vlos $vhis 0.005
+let iv = i(vmo)
+let vv = v(vctl)
+let nl = length(iv) - 1
+let ron_vdd_ohm = -(vv[nl] - vv[0])/(iv[nl] - iv[0])
+compose ipre values $spre
+let ipre = ipre/1000
+let ron_07_ohm = -(0.7 - $vddv)/(ipre[0]*1e-6)
+let ron_17_ohm = -(1.7 - $vddv)/(ipre[10]*1e-6)
+echo "ron_vdd_ohm = $&ron_vdd_ohm"
+echo "ron_07_ohm = $&ron_07_ohm"
+echo "ron_17_ohm = $&ron_17_ohm"
+* ---- preset and pd_en both high, vctl held by the switch alone (rhold 1e12 ohm): the pump's
+* current flows into the switch (inside xcp, so vmo does not see it: the switch's current is
+* the change of xcp's vdd current against the none state) and vctl moves off vdd by it
+alterparam pe=1
+alterparam rh=1e12
+alterparam su=1
+alterparam sd=0
+reset
+op
+let vbu = (v(vctl) - v(vdd))*1e3
+let ibu = i(vmdd)*1e6
+set vbus = $&vbu
+set ibus = $&ibu
+alterparam su=0
+alterparam sd=1
+reset
+op
+let vbd = (v(vctl) - v(vdd))*1e3
+let ibd = i(vmdd)*1e6
+set vbds = $&vbd
+set ibds = $&ibd
+alterparam su=0
+alterparam sd=0
+reset
+op
+let vbn0 = (v(vctl) - v(vdd))*1e3
+let ibn0 = i(vmdd)*1e6
+set vbns = $&vbn0
+set ibns = $&ibn0
+let vctl_both_up_mv = $vbus
+let i_both_up_ua = $ibns - $ibus
+let vctl_both_dn_mv = $vbds
+let i_both_dn_ua = $ibns - $ibds
+let vctl_both_none_mv = $vbns
+echo "vctl_both_up_mv = $&vctl_both_up_mv"
+echo "i_both_up_ua = $&i_both_up_ua"
+echo "vctl_both_dn_mv = $&vctl_both_dn_mv"
+echo "i_both_dn_ua = $&i_both_dn_ua"
+echo "vctl_both_none_mv = $&vctl_both_none_mv"
+alterparam pr=0
+alterparam rh=1
 compose inone values $snone
 let inone = inone/1000
 compose iupst values $sup
@@ -292,6 +387,8 @@ let offa = vecmax(abs(inone))
 let offb = vecmax(abs(iboth))
 let i_off_max_ua = max(offa, offb)
 let leak_trim_na_max = vecmax(abs(itrim))*1e3
+let leak_pre_07_na = itrim[0]*1e3
+let leak_pre_17_na = itrim[10]*1e3
 let cp_icc_ma = $icc_pd
 let cp_idd_ma = $idd_pd
 let cp_icc_ma_trim = $icc_tr
@@ -305,6 +402,8 @@ echo "i_none_ua = $&i_none_ua"
 echo "i_both_ua = $&i_both_ua"
 echo "i_off_max_ua = $&i_off_max_ua"
 echo "leak_trim_na_max = $&leak_trim_na_max"
+echo "leak_pre_07_na = $&leak_pre_07_na"
+echo "leak_pre_17_na = $&leak_pre_17_na"
 echo "cp_icc_ma = $&cp_icc_ma"
 echo "cp_idd_ma = $&cp_idd_ma"
 echo "cp_icc_ma_trim = $&cp_icc_ma_trim"
@@ -401,6 +500,8 @@ let lv = max(lv, v(vddp))
 let lv = max(lv, v(pd_en))
 let lv = max(lv, v(tup))
 let lv = max(lv, v(tdn))
+let lv = max(lv, v(xcp.prb))
+let lv = max(lv, v(preset))
 let g2m = vecmax(g2)
 let gvm = vecmax(gv)
 let lvm = vecmax(lv)
@@ -485,6 +586,8 @@ let lv = max(lv, v(vddp))
 let lv = max(lv, v(pd_en))
 let lv = max(lv, v(tup))
 let lv = max(lv, v(tdn))
+let lv = max(lv, v(xcp.prb))
+let lv = max(lv, v(preset))
 let vce_max_g2_v = max(vecmax(g2), $g2a)
 let vce_max_g2v_v = max(vecmax(gv), $gva)
 let lv_node_max_v = max(vecmax(lv), $lva)
@@ -509,5 +612,41 @@ meas tran vpc avg v(vctl) from=1n to=1.9n
 meas tran vpd avg v(vctl) from=6n to=7n
 let dv_pd_on_lo_mv = (vpd - vpc)*1e3
 echo "dv_pd_on_lo_mv = $&dv_pd_on_lo_mv"
+* ---- transients 5 and 6: preset high from 1 to 500 ns with pd_en = 0, vctl from 0.7 / 1.7 V
+alterparam p1=0
+alterparam p2=0
+alterparam p5=1
+alterparam pe=0
+alterparam vic=0.7
+reset
+tran 0.1n 560n 0 0.5n
+let dvs = abs(v(vctl) - v(vdd))
+meas tran tslo when dvs=5m fall=last from=1n to=495n
+meas tran iddlo max i(vmdd) from=1n to=495n
+meas tran vdd5 avg v(vdd) from=490n to=500n
+meas tran vpr1 avg v(vctl) from=490n to=500n
+meas tran vpr2 avg v(vctl) from=520n to=540n
+let t_pre_lo_ns = (tslo - 1.05n)*1e9
+let vctl_pre_err_mv = (vpr1 - vdd5)*1e3
+let dv_pre_off_mv = (vpr2 - vpr1)*1e3
+let idd_pre_lo_ma = iddlo*1e3
+echo "t_pre_lo_ns = $&t_pre_lo_ns"
+echo "idd_pre_lo_ma = $&idd_pre_lo_ma"
+echo "vctl_pre_err_mv = $&vctl_pre_err_mv"
+echo "dv_pre_off_mv = $&dv_pre_off_mv"
+alterparam vic=1.7
+reset
+tran 0.1n 560n 0 0.5n
+let dvs = abs(v(vctl) - v(vdd))
+meas tran tshi when dvs=5m fall=last from=1n to=495n
+meas tran iddhi min i(vmdd) from=1n to=495n
+meas tran vpr3 avg v(vctl) from=490n to=500n
+meas tran vpr4 avg v(vctl) from=520n to=540n
+let t_pre_hi_ns = (tshi - 1.05n)*1e9
+let dv_pre_off_hi_mv = (vpr4 - vpr3)*1e3
+let idd_pre_hi_ma = iddhi*1e3
+echo "t_pre_hi_ns = $&t_pre_hi_ns"
+echo "idd_pre_hi_ma = $&idd_pre_hi_ma"
+echo "dv_pre_off_hi_mv = $&dv_pre_off_hi_mv"
 .endc
 .end
