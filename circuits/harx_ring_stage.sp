@@ -3,8 +3,9 @@
 * Ports: p_p p_n (in, L1, primary: the stage before), s_p s_n (in, L1, secondary: two stages
 *        before), o_p o_n (out, L1, unbuffered: next stage's primary, the stage after next's
 *        secondary, one harx_cml_buf), vfine (fine control, 0.7 to 1.7 V, MOS gates only),
-*        b0 b1 b2 (coarse band, 1.2 V CMOS, band = b0 + 2 b1 + 4 b2), vbn, vcc (2.5 V),
-*        vdd (1.2 V: band inverters, and the fine pair's reference gate), vss
+*        b0 b1 b2 (coarse band, 1.2 V CMOS, band = b0 + 2 b1 + 4 b2), en (1.2 V CMOS, MOS
+*        gates only: high = run, low = hold, o_p high and o_n low whatever the inputs), vbn,
+*        vcc (2.5 V), vdd (1.2 V: band inverters, and the fine pair's reference gate), vss
 *
 * Topology:
 *   loads:     rppd 800 ohm from vcc to o_p / o_n.
@@ -26,14 +27,29 @@
 *              times, so lv devices (Ron x Coff 7 times lower than hv) are allowed. A 100 kohm
 *              rhigh keeper per switch node gives it a DC path (the operating point of the
 *              large decks needs one when the switch is off).
-*   fixed:     cap_cmim 12.5 fF per output. The band span is set by the corners, not by tt:
-*              ff runs 1.32 x and ss 0.76 x the tt frequency (docs/notes/ring-corner-spread.md),
-*              so band 0 at vfine 0.7 V must sit near 3.3 GHz at tt and band 7 at 1.7 V
-*              above 7.3 GHz; 5 GHz then falls in band 3 at vfine 1.45 V / band 4 at 1.0 V.
+*   hold:      XQh, 8 unit tail cells (npn13G2v, base bh), sinks about 0.8 mA from o_n through
+*              the hv NMOS cascode XMh (source xh). That is more than the stage's whole current
+*              (tails and fine pair, about 0.47 to 0.53 mA), so o_n sits below o_p even with
+*              every pair steered to o_p, which is the case in the held ring (harx_ring).
+*              en low: bh to vbn (lv PMOS XPh), hg (XMh's gate) to vcc through the 200 kohm
+*              XRg. en high: bh to vss (lv NMOS XNh), hg to vss (hv NMOS XMg), and the
+*              100 kohm keeper XKh holds xh at 0 V: the sink and its cascode are off, vbn sees
+*              only the PMOS's leakage, and XRg's 12 uA is the one DC current left. XMd, an hv
+*              NMOS on o_p with its gate at vss and its source on xh (never on), gives o_p the
+*              capacitance XMh gives o_n.
+*   fixed:     cap_cmim 9.7 fF per output; with the hold devices' 2.8 fF (XMh or XMd) it is
+*              the 12.5 fF of the stage without a hold, so frequency and bands are unchanged
+*              (docs/notes/ring-enable-output-cap.md). The band span is set by the corners,
+*              not by tt: ff runs 1.32 x and ss 0.76 x the tt frequency
+*              (docs/notes/ring-corner-spread.md), so band 0 at vfine 0.7 V must sit near
+*              3.3 GHz at tt and band 7 at 1.7 V above 7.3 GHz; 5 GHz then falls in band 3 at
+*              vfine 1.45 V / band 4 at 1.0 V.
 *
 * Levels: o high vcc, low about vcc - 0.35 V (L1); ep, es near vcc - 0.15 - Vbe = 1.5 V;
 * sf (fine pair sources) about 0.3 V. Worst Vce: pair off device about Vbe (<= 1.0 V at ff);
-* tails (npn13G2v) ep - 0.19 = 1.3 V.
+* tails (npn13G2v) ep - 0.19 = 1.3 V. Hold: o_n about vcc - 0.64 V, xh 0.65 / 0.87 / 1.10 V
+* at ss / tt / ff (sink Vce 0.5 to 0.9 V, Vbc 0.19 / 0.07 / -0.09 V); hg at vcc. Run: xh and
+* hg near 0 V (the sink's Vce below 0.7 V while xh decays after a release).
 *
 * Sizes and reasons:
 *   npn13G2 Nx=1 pairs: smallest input and collector capacitance (the stage drives three
@@ -46,18 +62,47 @@
 *     340 ohm for 9.8 fF, so each switched branch keeps a Q near 10 at 5 GHz; off, each
 *     leaves about 1.9 fF per 2u in series with its cap.
 *   keepers rhigh 0.5u x 34u (100 kohm): 10 to 30 times the off branch's impedance at 5 GHz.
+*   XQh m=8 unit cells: 1.45 to 1.7 times the stage's current at every corner (both follow
+*     vbn), so the held output's sign never depends on the inputs; the held differential is
+*     then 0.24 to 0.27 V in the ring (ring_enable). More units would pull o_n further down
+*     and forward-bias the off pair devices' base-collector junctions.
+*   XMh/XMd hv 8u/0.45u, 2 fingers on one shared drain: hv because o_n and o_p reach vcc.
+*     The gate goes to vcc in hold, not to vdd: at Vgs = 1.2 V an hv NMOS carries about
+*     60 uA/um (36 at ss, 125 C), so a gate at vdd cannot pass 0.8 mA without pulling xh to
+*     0.3 V and saturating the sink. With 8u the sink's Vbc stays at or below 0.19 V (ss).
+*     The shared drain leaves 2.8 fF on the output, against 5 fF for one finger with the
+*     usual diffusion; XMd's source on xh and gate at vss bias it as XMh is biased in run.
+*   XPh lv PMOS 1u: passes vbn (0.85 to 1.01 V) with its gate at 0 V and is off with its
+*     gate at vdd (Vgs +0.25 V); lv, because bh stays below vdd. XNh lv NMOS 2u: takes
+*     bh (8 bases) to a tenth of vbn within 0.15 ns of a release (tt).
+*   XRg rhigh 0.5u x 68u (200 kohm): 12 uA in run; entering the hold takes about 4 ns at tt
+*     (hg's rise), and until the cascode is on the sink saturates (its collector near 0.1 to
+*     0.4 V); a run outside the benches at tt saw vbn move by 3 mV. XMg hv 2u/0.45u (hg is a 2.5 V node),
+*     on at Vgs = vdd: hg below 0.25 V within 0.4 ns of a release (tt).
+*   XKh rhigh 100 kohm on xh: a DC path for xh in run. Without it (XMh's gate tied to vcc)
+*     xh floated to vcc - Vth, leakage-defined: sink Vce 2.05 V at ff, and the operating
+*     point of the ring's tuning deck failed at 4 of 16 settings at tt
+*     (docs/notes/ring-enable-sink-cascode.md).
 * Figures (4 stages in harx_ring with their real loads):
-*   benches/blocks/ring.sp, band 3, vfine 1.2 V: tt 4.689 GHz, ss 3.566 GHz, ff 6.185 GHz;
-*     stage output swing 170 / 165 / 168 mV single-ended peak to peak (L1, unbuffered: the
-*     pairs never switch fully, below the 0.35 V a full switch would give); the ring with its
-*     four buffers draws 8.25 / 7.36 / 9.22 mA from vcc (ring_ima); worst Vce
-*     npn13G2 1.18 / 1.09 / 1.23 V (with buffer 1), npn13G2v 1.46 / 1.41 / 1.55 V (tail,
-*     limit 2.2 V).
-*   benches/blocks/ring_sweep.sp (8 bands x vfine 0.7 / 1.2 / 1.7 V), every band monotonic
-*     and overlapping its neighbours: coverage tt 3.31 to 7.96 GHz, ss 2.54 to 5.91 GHz,
-*     ff from 4.32 GHz (see harx_ring's header for the table). Kvco at tt, band 4: 1.02 GHz/V
-*     (0.7 to 1.2 V), 1.81 GHz/V (1.2 to 1.7 V); band 3: 0.92 / 1.64 GHz/V.
-.subckt harx_ring_stage p_p p_n s_p s_n o_p o_n vfine b0 b1 b2 vbn vcc vdd vss
+*   benches/blocks/ring.sp, band 3, vfine 1.2 V, en high (schematic): tt 4.688 GHz,
+*     ss 3.574 GHz, ff 6.164 GHz (without the hold: 4.689 / 3.566 / 6.185); stage output
+*     swing 170 / 164 / 168 mV single-ended peak to peak (L1, unbuffered: the pairs never
+*     switch fully, below the 0.35 V a full switch would give); the ring with its four
+*     buffers draws 8.29 / 7.40 / 9.27 mA from vcc (ring_ima); worst Vce npn13G2 1.18 /
+*     1.09 / 1.23 V (with buffer 1), npn13G2v 1.46 / 1.41 / 1.55 V (tail, limit 2.2 V); the
+*     off hold sink's Vce 0.0003 V.
+*   benches/blocks/ring_enable.sp (schematic), stage 1 held, tt / ss / ff: held o_p - o_n
+*     of stages 1..4 267 / 160 / 372 / 374 mV at tt (238 / 150 / 354 / 362 at ss, 270 /
+*     168 / 383 / 384 at ff); hold adds 0.78 / 0.67 / 0.88 mA to the ring's current; worst
+*     in hold over the ring's HBTs: Vbc 0.38 / 0.37 / 0.38 V (a fully switched pair device,
+*     base at vcc, collector at vcc - I x R), Vce npn13G2 1.21 / 1.12 / 1.27 V, npn13G2v
+*     1.51 / 1.48 / 1.58 V.
+*   benches/blocks/ring_sweep.sp (8 bands x vfine 0.7 / 1.2 / 1.7 V, en high, schematic),
+*     every band monotonic and overlapping its neighbours: coverage tt 3.30 to 7.97 GHz,
+*     ss 2.54 to 5.93 GHz, ff from 4.31 GHz (see harx_ring's header for the table). Kvco at
+*     tt, band 4: 1.02 GHz/V (0.7 to 1.2 V), 1.81 GHz/V (1.2 to 1.7 V); band 3: 0.92 /
+*     1.64 GHz/V.
+.subckt harx_ring_stage p_p p_n s_p s_n o_p o_n vfine b0 b1 b2 en vbn vcc vdd vss
 XRl1  vcc  o_p  vss rppd w=2e-6 l=6.02e-6
 XRl2  vcc  o_n  vss rppd w=2e-6 l=6.02e-6
 XQp1  o_n  p_p  ep   vss npn13G2 Nx=1
@@ -73,8 +118,8 @@ XMB   ep   vdd   sb  vss sg13_hv_nmos w=10u l=0.45u as=6e-12 ad=6e-12 ps=21.2e-6
 XRsa  sa   sf   vss  rppd w=1e-6 l=15e-6
 XRsb  sb   sf   vss  rppd w=1e-6 l=15e-6
 XRsf  sf   vss  vss  rppd w=1e-6 l=15e-6
-XCf1  o_p  vss cap_cmim w=2.89e-6 l=2.89e-6
-XCf2  o_n  vss cap_cmim w=2.89e-6 l=2.89e-6
+XCf1  o_p  vss cap_cmim w=2.54e-6 l=2.54e-6
+XCf2  o_n  vss cap_cmim w=2.54e-6 l=2.54e-6
 * band inverters
 XPi0 g0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XNi0 g0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
@@ -104,4 +149,17 @@ XK1p d1p vss vss rhigh w=0.5e-6 l=34e-6
 XK1n d1n vss vss rhigh w=0.5e-6 l=34e-6
 XK2p d2p vss vss rhigh w=0.5e-6 l=34e-6
 XK2n d2n vss vss rhigh w=0.5e-6 l=34e-6
+* hold (en low): 8 unit tail cells (XQh/XRh) sink from o_n through the hv cascode XMh. En low:
+* their base bh goes to vbn (XPh) and the cascode's gate hg to vcc (XRg). En high: bh to vss
+* (XNh), hg to vss (XMg), and the keeper XKh holds xh at 0 V. XMd, an hv NMOS on o_p that is
+* never on, matches the cascode's capacitance on o_n.
+XMh   o_n  hg   xh   vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72e-12 ad=1.52e-12 ps=17.36e-6 pd=8.76e-6
+XMd   o_p  vss  xh   vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72e-12 ad=1.52e-12 ps=17.36e-6 pd=8.76e-6
+XQh   xh   bh   eh   vss npn13G2v Nx=1 m=8
+XRh   eh   vss  vss  rppd w=1e-6 l=7e-6 m=8
+XKh   xh   vss  vss  rhigh w=0.5e-6 l=34e-6
+XPh   bh   en   vbn  vdd sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+XNh   bh   en   vss  vss sg13_lv_nmos w=2u l=0.13u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+XRg   vcc  hg   vss  rhigh w=0.5e-6 l=68e-6
+XMg   hg   en   vss  vss sg13_hv_nmos w=2u l=0.45u as=1.2e-12 ad=1.2e-12 ps=5.2e-6 pd=5.2e-6
 .ends harx_ring_stage

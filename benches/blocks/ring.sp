@@ -2,8 +2,10 @@
 *
 * The ring (circuits/top/harx_ring.sp) with the loads of benches/blocks/ring_loads.sp: the
 * PD's six latch clock pairs on i and on q, a harx_cml_div2 (buffered) on c135, wires;
-* vfine and the band through 1 kohm. Band 3, vfine 1.2 V. No kick: the ring starts from its
-* DC point (it is unstable there), see benches/lane/ring_start.sp.
+* vfine and the band through 1 kohm. Band 3, vfine 1.2 V. ring_en is held high (run) by a
+* 1.2 V source through 1 kohm (a CMOS driver): the ring is free and starts from its balanced
+* DC point (it is unstable there), no kick. The held state and the start on release are
+* benches/blocks/ring_enable.sp.
 * Run 6 ns (1 ps steps, 2 ps at most); figures over 4 to 6 ns:
 *   freq_ghz       from the rising zero crossings of v(i_p) - v(i_n)
 *   i_swing_mv     single-ended peak-to-peak of i_p (L2), q_swing_mv likewise
@@ -12,12 +14,16 @@
 *   ring_ima       average current of the ring and its four buffers from vcc
 *   ph_c45_deg, ph_q_deg, ph_c135_deg: lag of each output's rising crossing after i's
 *   iq_error_deg   ph_q_deg - 90
-*   vce_max_npn13g2 / vce_max_npn13g2v: worst over stage 1 and buffer 1's devices
+*   vce_max_npn13g2 / vce_max_npn13g2v: worst over stage 1 and buffer 1's devices (npn13G2v:
+*                  the tails and stage 1's hold sink)
+*   vce_sink_run   Vce of stage 1's hold sink (off; its collector is kept at 0 V in run)
 *   i_rise_ps / i_fall_ps   20-80 % of i_p (L2, into the six clock pairs), first edges after 4 ns
 *   start_ns       first time |v(i_p) - v(i_n)| passes half its final amplitude (start-up
 *                  from the DC point, no kick)
 .param vf=1.2 band=3 dvcc=0
 .include benches/blocks/ring_loads.sp
+* ring_en high (run) from a CMOS driver: 1.2 V through the 1 kohm of ring_loads.sp
+vren rens 0 {vdd}
 .control
 set num_threads=1
 option reltol=1e-4
@@ -77,6 +83,7 @@ let vc8 = v(xring.xb1.a_p)-v(xring.xb1.e)
 let vt1 = v(xring.xs1.ep)-v(xring.xs1.etp)
 let vt2 = v(xring.xs1.es)-v(xring.xs1.ets)
 let vt3 = v(i_p)-v(xring.xb1.ef1)
+let vt4 = v(xring.xs1.xh)-v(xring.xs1.eh)
 let m1 = vecmax(vc1*w - 1e30*(1-w))
 let m2 = vecmax(vc2*w - 1e30*(1-w))
 let m3 = vecmax(vc3*w - 1e30*(1-w))
@@ -88,6 +95,7 @@ let m8 = vecmax(vc8*w - 1e30*(1-w))
 let n1 = vecmax(vt1*w - 1e30*(1-w))
 let n2 = vecmax(vt2*w - 1e30*(1-w))
 let n3 = vecmax(vt3*w - 1e30*(1-w))
+let n4 = vecmax(vt4*w - 1e30*(1-w))
 let ok = (t1 gt 4e-9)*(t2 gt t1)*(tl gt t2)*(tq gt t1)*(t45 gt t1)*(t135 gt t1)*(icc lt 0)
 let ok = ok*((ipmax-ipmin) gt 0.05)*(tr80 gt tr20)*(tr20 gt 4e-9)*(tf20 gt tf80)*(tf80 gt 4e-9)*(tst gt 0)
 if ok gt 0.5
@@ -105,7 +113,8 @@ if ok gt 0.5
   let ph_c135_deg = (t135-t1)/per*360
   let iq_error_deg = ph_q_deg - 90
   let vce_max_npn13g2 = max(max(max(m1,m2),max(m3,m4)),max(max(m5,m6),max(m7,m8)))
-  let vce_max_npn13g2v = max(max(n1,n2),n3)
+  let vce_max_npn13g2v = max(max(n1,n2),max(n3,n4))
+  let vce_sink_run = n4
   let i_rise_ps = (tr80-tr20)*1e12
   let i_fall_ps = (tf20-tf80)*1e12
   let start_ns = tst*1e9
@@ -124,6 +133,7 @@ if ok gt 0.5
   echo "iq_error_deg = $&iq_error_deg"
   echo "vce_max_npn13g2 = $&vce_max_npn13g2"
   echo "vce_max_npn13g2v = $&vce_max_npn13g2v"
+  echo "vce_sink_run = $&vce_sink_run"
 else
   echo "ring: no oscillation found, or a measure failed"
 end

@@ -1,8 +1,11 @@
-* ring_loads.sp: the ring with its real loads, shared by benches/blocks/ring.sp and
-* ring_sweep.sp (included by them; not a bench of its own). Parameters vf, band and dvcc
-* (a step of every vcc, for pushing) come from the including deck.
+* ring_loads.sp: the ring with its real loads, shared by benches/blocks/ring.sp, ring_sweep.sp,
+* ring_push.sp and ring_enable.sp (included by them; not a bench of its own). Parameters vf,
+* band and dvcc (a step of every vcc, for pushing) come from the including deck, and so does
+* the source on rens (ring_en's driver).
 *   supplies: vcc, vdd, and vccr (the ring's own vcc, for its current); harx_bias for vbn
 *   vfine: a source through 1 kohm; b0..b2: CMOS levels from sources through 1 kohm
+*   ring_en: through 1 kohm (a CMOS driver) from node rens, which the including deck drives
+*     (a source at vdd for a free ring, a step for benches/blocks/ring_enable.sp)
 *   i and q: six harx_cml_latch clock pairs each (the PD's load), 15 fF wire a side
 *   c135: one harx_cml_div2, loaded by a harx_cml_buf; c45: 15 fF wire (spare phase)
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)} bit2={floor(band/4)}
@@ -20,7 +23,8 @@ vb2 b2s 0 {bit2*vdd}
 rb0 b0s b0 1k
 rb1 b1s b1 1k
 rb2 b2s b2 1k
-xring i_p i_n q_p q_n c45_p c45_n c135_p c135_n vfine b0 b1 b2 vbn vccr vdd 0 harx_ring
+rren rens ring_en 1k
+xring i_p i_n q_p q_n c45_p c45_n c135_p c135_n vfine b0 b1 b2 ring_en vbn vccr vdd 0 harx_ring
 * ---- the PD's clock loads: six latch clock pairs on i and six on q (data held static at L1
 * levels through 600 ohm; the clock pairs alternate polarity, as the PD's do)
 vdl dl vcc -0.3

@@ -5,6 +5,8 @@
 *   f_lo_ghz, f_mid_ghz, f_hi_ghz; pushing_mhz_per_v = (f_hi - f_lo) / 0.25 V
 .param vf=1.2 band=4 dvcc=0
 .include benches/blocks/ring_loads.sp
+* ring_en high (run) from a CMOS driver: 1.2 V through the 1 kohm of ring_loads.sp
+vren rens 0 {vdd}
 .control
 set num_threads=1
 option reltol=1e-5

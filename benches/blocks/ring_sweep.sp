@@ -8,6 +8,8 @@
 * (ring_low_ghz, ring_high_ghz), as the model's rows ring_low / ring_high define it.
 .param vf=1.2 band=0 dvcc=0
 .include benches/blocks/ring_loads.sp
+* ring_en high (run) from a CMOS driver: 1.2 V through the 1 kohm of ring_loads.sp
+vren rens 0 {vdd}
 .control
 set num_threads=1
 option reltol=1e-4
