@@ -8,8 +8,10 @@
 * Topology:
 *   level shift (vcc)  XQfp/XQfn emitter followers (npn13G2, collectors on vcc, bases on
 *                      in_p/in_n), each into a diode-connected npn13G2 (XQdp/XQdn) and an
-*                      rppd pull-down (XRp/XRn) to vss: lp/ln = in - 2 Vbe, about 0.66 to
-*                      0.94 V at tt (0.72 to 1.00 V at ss, 0.65 to 0.94 V at ff).
+*                      rppd pull-down (XRp/XRn) to vss: lp/ln = in - 2 Vbe, 0.66 to 0.94 V
+*                      at tt (0.72 to 1.00 V at ss, 0.65 to 0.94 V at ff; 0.97 to 1.26 V at
+*                      ff and 125 C, 0.41 to 0.69 V at ss and -40 C: benches/blocks/
+*                      div_probe.sp, schematic, below).
 *   amplifier (vdd)    NMOS pair XMn1/XMn2 (gates lp/ln), tail XMnt (gate on vdd), PMOS
 *                      mirror XMp1/XMp2: a single-ended output a.
 *   output (vdd)       Xi1 sg13g2_inv_1, Xi2 sg13g2_inv_2: full swing on out.
@@ -18,7 +20,14 @@
 *
 * Levels and device stress: XQf Vce = vcc - (in - Vbe) = Vbe to Vbe + 0.3 V (at most
 * 1.2 V at ff, -40 C); XQd Vce = Vbe. The nodes above 1.32 V (e1p, e1n, the inputs) touch
-* only HBTs; lp/ln stay below 1.05 V at every corner, so the MOS are thin-oxide.
+* only HBTs. lp/ln, two Vbe below vcc, rise as Vbe falls with temperature: their highest
+* value in benches/blocks/div_probe.sp (schematic; runs of the bench's deck with measures of
+* lp, ln and the pair's terminals added, outside the benches) is 0.94 V at tt, 1.00 V at ss,
+* 0.94 V at ff, and 1.26 V at ff and 125 C (div_probe has no vcc ripple: 1.27 V with vcc at
+* its ripple crest, 2.6375 V). On the pair XMn1/XMn2, the only MOS on lp/ln, that is at most
+* 1.27 V gate to bulk (vss), 0.89 V gate to source and 0.86 V gate to drain at ff and 125 C:
+* every MOS on lp/ln stays within the thin oxide's 1.32 V (the kit's 1.2 V + 10 %), by
+* 0.05 V at ff and 125 C with the ripple, so the MOS are thin-oxide.
 *
 * Sizes and reasons:
 *   XQfp/XQfn/XQdp/XQdn npn13G2 Nx=1: the smallest emitter; at 60 uA its base presents a
@@ -27,8 +36,10 @@
 *     at tt. The falling edge of lp/ln is the resistor discharging about 10 fF (130 ps
 *     time constant, 0.28 V swing): both sides see it, so the differential crossing stays
 *     symmetric; a larger current buys little delay for 2.5 V current.
-*   two Vbe of shift: puts lp/ln at 0.65 to 1.0 V over the corners, inside the NMOS pair's
-*     range (above Vgs + the tail's Vds, below vdd - Vsg(mirror) + Vth).
+*   two Vbe of shift: puts lp/ln at 0.65 to 1.0 V at the three corners, inside the NMOS
+*     pair's range (above Vgs + the tail's Vds, below vdd - Vsg(mirror) + Vth). It does not
+*     hold at ss and -40 C, a case no corner runs: there lp/ln span 0.41 to 0.69 V and the
+*     pair hardly conducts (not met; see the figures below).
 *   XMn1 2 um / 0.13 um, XMn2 3 um / 0.13 um: 0.28 V single-ended (0.56 V differential)
 *     steers the tail fully; the pair's gates are the 10 fF above. The 3 : 2 ratio is a
 *     fail-safe offset (a line receiver's idle bias), an estimated 15 to 30 mV at the gates,
@@ -62,6 +73,14 @@
 * The fail-safe offset shows as the rise delay's excess over the fall delay (16 ps at tt on
 * the clock) and the 48 % duty cycle: the divider uses only ckc's rising edges, and a stream's
 * bit narrows by at most the 17 ps spread above (2 % of 800 ps).
+* Outside the corners (div_probe, schematic, the corner with --at temp):
+*   ff at 125 C (1.26 V, 2.625 V): clock rise / fall 157 / 159 ps, ckc duty cycle 50.3 %;
+*     lp/ln 0.97 to 1.26 V (the highest, above).
+*   ss at -40 C (1.14 V, 2.375 V): lp/ln only 0.41 to 0.69 V, so the NMOS pair is nearly
+*     off (the vdd current at the bench's operating point 0.26 uA, against 54 uA at tt);
+*     clock rise / fall 506 / 281 ps, ckc duty cycle 22.0 %, and the bench fails: the first
+*     divider misses a ck2 edge (docs/notes/cmos-c2c-slow-cold-level-shift.md). Not met at
+*     ss and -40 C; noted, sizes unchanged.
 .subckt harx_cml2cmos in_p in_n out vcc vdd vss
 * ---- level shift: emitter followers and diodes on vcc, two Vbe down
 XQfp vcc  in_p e1p vss npn13G2 Nx=1

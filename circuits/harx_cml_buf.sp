@@ -6,9 +6,9 @@
 * Topology: one npn13G2 pair (bases at L1, collectors a_p/a_n on rppd loads) on a 4-unit
 * tail, then an npn13G2 emitter follower per side on a 6-unit tail: out = a - Vbe (L2).
 *
-* Levels at tt: a high vcc, low vcc - 0.30 V; out high vcc - Vbe (about 1.65 V), low about
-* 1.32 V, mid 1.49 V. Pair emitters near vcc - 0.15 - Vbe = 1.5 V.
-* Worst Vce: follower at the low output, vcc - (a_low - Vbe) = 0.3 V + Vbe, 1.23 V at ff
+* Levels at tt: a high vcc, low vcc - 0.31 V; out high vcc - Vbe (about 1.65 V), low about
+* 1.32 V, mid 1.49 V (benches/blocks/ring.sp, schematic). Pair emitters near vcc - 0.15 - Vbe = 1.5 V.
+* Worst Vce: follower at the low output, vcc - (a_low - Vbe) = 0.31 V + Vbe, 1.23 V at ff
 * (2.625 V, -40 C) in benches/blocks/ring.sp, below 1.4 V with the 12.5 mV ripple peak.
 *
 * Currents: pair 0.4 mA, followers 2 x 0.6 mA: 1.6 mA from vcc.
@@ -16,10 +16,13 @@
 * Sizes and reasons:
 *   pair npn13G2 Nx=1: the smallest input capacitance (it loads a ring stage, one of three
 *     bases on each ring node).
-*   loads rppd 2u x 5.63u (750 ohm): 0.4 mA x 750 ohm = 0.30 V, the L2 swing.
+*   loads rppd 2u x 5.63u (765 ohm): 260 ohm/sq * 5.63 / 2.006 sq (the kit widens w by
+*     6 nm) + 2 heads of 17.5 ohm = 765 ohm; 0.4 mA x 765 ohm = 0.31 V, the L2 swing. A run
+*     of the load alone outside the benches (the schematic's rppd, the kit's model at
+*     0.4 mA, res_typ) gave 762 ohm at 27 C (758 ohm at -40 C, 774 ohm at 125 C).
 *   followers npn13G2 Nx=1 on 6 unit tails (0.6 mA): the worst load is the PD's I input, six
 *     latch clock pairs (npn13G2 Nx=1 bases at 0.5 mA) plus 15 fF wire a side, about 90 fF;
-*     at 5 GHz and 0.3 V the peak slope of the clock needs about 0.45 mA, and 0.6 mA keeps the
+*     at 5 GHz and 0.31 V the peak slope of the clock needs about 0.45 mA, and 0.6 mA keeps the
 *     falling edge (the one the tail discharges) as fast as the rising one (follower on).
 *   Cwa1/Cwa2 3 fF: estimated wire from the pair's collectors to the followers' bases.
 *
@@ -27,7 +30,8 @@
 * 15 fF a side; band 3, vfine 1.2 V): out_p swing 332 / 308 / 341 mV peak to peak
 * single-ended at tt / ss / ff (4.69 / 3.57 / 6.19 GHz), mid level 1.49 / 1.44 / 1.56 V,
 * 20-80 % rise 38.9 / 52.4 / 29.1 ps and fall 31.4 / 43.3 / 24.2 ps; worst Vce 1.18 / 1.09 /
-* 1.23 V together with ring stage 1 (the follower's, at ff).
+* 1.23 V together with ring stage 1 (the follower's, at ff). Schematic; a run of the bench at
+* tt with these loads gave the tt figures again (332 mV, 1.486 V mid, 38.9 / 31.4 ps).
 .subckt harx_cml_buf in_p in_n out_p out_n vbn vcc vss
 * ---- loads
 XRl1  vcc  a_n  vss rppd w=2e-6 l=5.63e-6

@@ -42,6 +42,14 @@
 *     4.0 ps; setup 28.2 ps, hold 1.7 ps; worst Vce 1.19 V, tail 0.52 to 0.66 V, its Vbc
 *     at most 0.30 V forward. (The bench needs rshunt = 1 Gohm at ff to find its operating
 *     point: docs/notes/cml-latch-ff-op.md.)
+* Model range: the tail cells' npn13G2v run at Vce 0.50 to 0.63 V at tt, 0.55 to 0.66 V at
+* ss and 0.52 to 0.66 V at ff, with Vbc up to 0.26 / 0.12 / 0.30 V forward (benches/blocks/
+* latch.sp, schematic, the figures above; runs of the bench's deck at the three corners
+* outside the benches, with harx_bias's earlier start-up XPS2, gave them again:
+* docs/notes/cml-latch-bench-bias-startup-op.md). That Vce, with the base-collector junction
+* forward, is below the 0.8 to 2.3 V over which the kit's model card (sg13g2_hbt_mod.lib,
+* npn13g2v) states the model valid: the tails' current and output conductance there are the
+* model's extrapolation. This is noted, not yet redesigned.
 .subckt harx_cml_latch d_p d_n ck_p ck_n q_p q_n vbn vcc vss
 * ---- loads (L1)
 XRl1  vcc  q_n  vss rppd w=2e-6 l=4.35e-6

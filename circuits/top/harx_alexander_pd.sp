@@ -19,6 +19,19 @@
 *   d0 = S0 (the bit sampled at I rising), d1 = S1 (the bit sampled at I falling).
 *   Clock loads: I carries six latch clock pairs (XS0A/B/C, XEC, XS1A/B); Q carries the
 *   two of XEA/XEB and four dummy clock pairs here, so both see six equal pairs.
+* Sampling points: the PD examines only the transitions at Q's rising edge, from the even
+*   bit (S0, at I rising) to the odd bit after it (S1, at I falling); the loop puts Q's
+*   rising crossing on those transitions, and nothing places I's falling crossing or Q's
+*   falling one. With s the I-to-Q delay (50 ps nominal) and h I's high time (100 ps at 50 %
+*   duty), an even bit is sampled 50 ps - s after its middle and an odd bit h - s - 50 ps
+*   after its middle. So I's duty cycle and the I/Q skew set the odd bits' sampling point,
+*   1 ps for each ps of error (1 % of I's duty is 2 ps), with no correction from the loop;
+*   the skew moves the even bits' point by the same amount, the duty cycle the odd bits'
+*   alone. benches/blocks/pd.sp (schematic) drives I and Q from sources of 50 % duty, 50 ps
+*   apart: it gives the I-to-Q delay at the pins (50.15 ps at tt, below) but no duty cycle
+*   of I at the pins, and so does not measure the odd bits' offset from mid-bit; nor does
+*   benches/blocks/ring.sp, which gives the ring's I-to-Q phase (89.95 deg at 4.69 GHz at
+*   tt, schematic: 0.03 ps from a quarter period) and no duty cycle.
 * Dummy clock pair: an npn13G2 pair on cq with a 5-unit tail (the same current, so the
 *   same diffusion capacitance, as a latch's clock pair); each collector goes to a
 *   diode-connected npn13G2 from vcc, which holds it one Vbe below vcc as a latch's data
@@ -39,7 +52,8 @@
 *     early: up -290 mV, dn +56 mV; late: up +55 mV, dn -284 mV;
 *   lock point (sign change of up - dn) with the clock 6.6 +- 0.3 ps late of the data's
 *     transitions at the Q crossings: the latches decide about 6.6 ps before their clock
-*     crossing, the same for S0, E and S1, so at lock S0 and S1 sample mid-bit;
+*     crossing, the same for S0, E and S1, so at lock S0 samples mid-bit, and S1 too
+*     with the bench's 50 % duty of I (its duty at the pins is not printed);
 *   d0 and d1: 0 errors in 40 bits at each of the 9 clock phases run;
 *   delays from the I falling crossing: d0 18.1 ps, d1 18.3 ps, dn 29.1 ps, up 31.8 ps;
 *   I to Q delay at the pins 50.15 ps for 50 ps at the sources (equal I/Q loads);
