@@ -5,11 +5,14 @@
 * 20-80%), through 600 ohm a side (a CML stage's rppd load, the CML divider's i output); in_p
 * rises at 1 ns + k * 800 ps (edge midpoints).
 * Loads as in the lane: ckc 20 fF of wire (Cwk7 of harx_rx_front); ck2 and ck4 the clock pins of
-* eight 1:4 stages (eight harx_demux14_input bench loads: d, ck2 and ck4 as harx_demux14 presents
-* them; their d from an sg13g2_inv_2 on a 1010 pattern at 1.25 Gb/s), the next divider and 30 fF
+* eight 1:4 stages (eight harx_demux14_input bench loads: d, ck2, ck4 and rst_n as harx_demux14
+* presents them; their d from an sg13g2_inv_2 on a 1010 pattern at 1.25 Gb/s), the next divider and 30 fF
 * of estimated wire each; fdiv 10 fF (the logic's clock pin and wire).
+* Reset: div_rst_n (rst_n here) low from the start, released at 2 ns by an sg13g2_inv_2 (the
+* sequencer's CMOS driver, on vddr) through 1 kohm; it reaches the three dividers and the eight
+* stages' RESET_B pins, as in the lane.
 * Every part on a supply source of its own: vcck/vddc the converter, vdd2, vdd4, vdd8 the three
-* dividers, vdd the loads and the pattern driver.
+* dividers, vdd the loads and the pattern driver, vddr the reset driver.
 * Figures (window 10 .. 29.2 ns: three fdiv periods):
 *   c2c_rise_ps, c2c_fall_ps   in_p - in_n zero crossing to ckc at vdd/2 (rising, falling)
 *   ckc_duty                   ckc's high time over its period (the divider uses rising edges)
@@ -18,6 +21,13 @@
 *   div4_rise_ps, div4_fall_ps ck2 rising to ck4 rising / falling
 *   ck4_duty, fdiv_duty, div8_rise_ps, div8_fall_ps   the same down the chain
 *   fdiv_ok                    1 if fdiv's two periods after 10 ns are 6.4 ns each (5 ps)
+*   rst_hold_ok                1 if ck2, ck4 and fdiv stay below 20 mV while rst_n is low
+*                              (1 .. 2 ns, ckc toggling)
+*   rst_first_ps               rst_n crossing vdd/2 to the first ckc rising edge after it that
+*                              ck2's first rising edge follows (ckc at vdd/2)
+*   start_ok                   1 if ck2's first rise follows that ckc edge by one divider delay
+*                              (under 400 ps), ck4's first rise ck2's first rise, and fdiv's
+*                              ck4's: the three start on one ckc edge
 *   c2c_icc_ua, c2c_idd_ua     the clock converter's currents
 *   div2_idd_ua, div4_idd_ua, div8_idd_ua   each divider's vdd current (with its load's
 *                              switching: the loads' own cells are on vdd)
@@ -28,6 +38,11 @@ vdd2 vdd2 0 {vdd}
 vdd4 vdd4 0 {vdd}
 vdd8 vdd8 0 {vdd}
 vdd  vdd  0 {vdd}
+vddr vddr 0 {vdd}
+* ---- reset: the sequencer's CMOS driver through 1 kohm, released at 2 ns
+vrs rs 0 pwl(0 {vdd} {2n-25p} {vdd} {2n+25p} 0)
+xrd rd rs vddr 0 sg13g2_inv_2
+rrs rd rst_n 1k
 * ---- 1.25 GHz CML clock at L1 through 600 ohm a side
 vckp ckp_s vcck pulse(-0.3 0 {1n-25p} 50p 50p 350p 800p)
 vckn ckn_s vcck pulse(0 -0.3 {1n-25p} 50p 50p 350p 800p)
@@ -35,21 +50,21 @@ rckp ckp_s ck_p 600
 rckn ckn_s ck_n 600
 * ---- the chain
 xcc ck_p ck_n ckc vcck vddc 0 harx_cml2cmos
-xd2 ckc ck2 ck2b vdd2 0 harx_cmos_div2
-xd4 ck2 ck4 ck4b vdd4 0 harx_cmos_div2
-xd8 ck4 fdiv fdivb vdd8 0 harx_cmos_div2
+xd2 ckc rst_n ck2 ck2b vdd2 0 harx_cmos_div2
+xd4 ck2 rst_n ck4 ck4b vdd4 0 harx_cmos_div2
+xd8 ck4 rst_n fdiv fdivb vdd8 0 harx_cmos_div2
 * ---- loads: eight 1:4 stages' inputs, their d from one CMOS driver (1010 at 1.25 Gb/s)
 .include benches/lane/harx_demux14_input.sp
 vds ds 0 pulse(0 {vdd} {1.4n-25p} 50p 50p 750p 1600p)
 xdl dl ds vdd 0 sg13g2_inv_2
-xl0 dl ck2 ck4 vdd 0 harx_demux14_input
-xl1 dl ck2 ck4 vdd 0 harx_demux14_input
-xl2 dl ck2 ck4 vdd 0 harx_demux14_input
-xl3 dl ck2 ck4 vdd 0 harx_demux14_input
-xl4 dl ck2 ck4 vdd 0 harx_demux14_input
-xl5 dl ck2 ck4 vdd 0 harx_demux14_input
-xl6 dl ck2 ck4 vdd 0 harx_demux14_input
-xl7 dl ck2 ck4 vdd 0 harx_demux14_input
+xl0 dl ck2 ck4 rst_n vdd 0 harx_demux14_input
+xl1 dl ck2 ck4 rst_n vdd 0 harx_demux14_input
+xl2 dl ck2 ck4 rst_n vdd 0 harx_demux14_input
+xl3 dl ck2 ck4 rst_n vdd 0 harx_demux14_input
+xl4 dl ck2 ck4 rst_n vdd 0 harx_demux14_input
+xl5 dl ck2 ck4 rst_n vdd 0 harx_demux14_input
+xl6 dl ck2 ck4 rst_n vdd 0 harx_demux14_input
+xl7 dl ck2 ck4 rst_n vdd 0 harx_demux14_input
 * estimated wire loads: ckc to the first divider (Cwk7 of harx_rx_front); ck2 and ck4 to eight
 * 1:4 stages and the next divider; fdiv to the logic
 cwk ckc 0 20f
@@ -175,6 +190,38 @@ if (g1 lt 0) or (g2 lt g1) or (g3 lt g2)
 end
 let fdiv_ok = (abs(g2 - g1 - 6.4e-9) lt 5e-12) and (abs(g3 - g2 - 6.4e-9) lt 5e-12)
 echo "fdiv_ok = $&fdiv_ok"
+* ---- reset: the chain held while rst_n is low, then its start on one ckc edge
+let r1 = -1
+let r2 = -1
+let r3 = -1
+meas tran r1 max v(ck2) from=1n to=2n
+meas tran r2 max v(ck4) from=1n to=2n
+meas tran r3 max v(fdiv) from=1n to=2n
+if (r1 lt -0.1) or (r2 lt -0.1) or (r3 lt -0.1)
+  echo "div_probe: a reset measure failed"
+  quit 1
+end
+let rst_hold_ok = (r1 lt 0.02) and (r2 lt 0.02) and (r3 lt 0.02)
+echo "rst_hold_ok = $&rst_hold_ok"
+let s1 = -1
+let s2 = -1
+let s3 = -1
+let s4 = -1
+let s5 = -1
+meas tran s1 when v(rst_n)=th rise=1
+meas tran s2 when v(ck2)=th rise=1
+meas tran s3 when v(ck4)=th rise=1
+meas tran s4 when v(fdiv)=th rise=1
+let tw = s2 - 700e-12
+meas tran s5 when v(ckc)=th rise=1 td=tw
+if (s1 lt 2e-9) or (s2 lt s1) or (s3 lt s2) or (s4 lt s3) or (s5 lt tw) or (s5 gt s2)
+  echo "div_probe: the chain did not start after the release"
+  quit 1
+end
+let rst_first_ps = (s5 - s1)*1e12
+echo "rst_first_ps = $&rst_first_ps"
+let start_ok = (s2 - s5 lt 400e-12) and (s3 - s2 lt 400e-12) and (s4 - s3 lt 400e-12)
+echo "start_ok = $&start_ok"
 * ---- currents over the window (three fdiv periods)
 let icc = -i(vcck)
 let idc = -i(vddc)

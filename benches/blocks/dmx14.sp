@@ -7,10 +7,12 @@
 * sg13g2_buf_4 and ck4 from an sg13g2_buf_2 fed by ideal 625 MHz and 312.5 MHz pulses of the
 * same ramps, ck4 rising 150 ps after every second ck2 rising edge at the sources (the
 * divider's delay), so the word boundary is known.
-* Loads as in the lane: ck2 and ck4 also reach the clock pins of seven other 1:4 stages
-* (harx_demux14_clk7 of benches/lane/harx_demux14_input.sp, within 2 ps of seven
-* harx_demux14_input) and 30 fF of estimated wire each; q0..q3 5 fF each (a gearbox
-* flip-flop input and wire).
+* Reset: rst_n low from the start (the outputs are read there), released at 0.3 ns, before the
+* clocks start, by an sg13g2_inv_2 (the sequencer's CMOS driver, on vddr) through 1 kohm.
+* Loads as in the lane: ck2, ck4 and rst_n also reach seven other 1:4 stages
+* (harx_demux14_load7 of benches/lane/harx_demux14_input.sp, calibrated against seven
+* harx_demux14_input by benches/blocks/dmx14_load.sp; its d pins held low) and 30 fF of
+* estimated wire each on ck2 and ck4; q0..q3 5 fF each (a gearbox flip-flop input and wire).
 * Pattern: 52 bits of PRBS7 (seed 1) on d; bit k's boundary at tc0 - sk + k*800 ps at the
 * source, ck2 rising edge j at tc0 + j*1.6 ns; ck4 rises on the even j. Edge j rising samples
 * x(2j), falling x(2j+1). The word after ck4 rises on edge 2m holds x(4m-4) .. x(4m-1) on
@@ -22,12 +24,18 @@
 * each side over 560 ps: 8.75 ps): the least
 * d-to-ck2 time (setup) and ck2-to-next-d time (hold) that give no error, referred to the DUT's
 * d and ck2 pins (the delay cell makes the setup large and the hold negative there).
-* Figures: dmx14_errors, dmx14_bits, dmx14_ck4_to_q_ps (ck4 rising at the pin to the last q
+* Figures: dmx14_rst_q_max_mv (the highest q0..q3 while rst_n is low, 0 .. 0.3 ns, from the
+* operating point on), dmx14_errors, dmx14_bits, dmx14_ck4_to_q_ps (ck4 rising at the pin to the last q
 * crossing, worst), dmx14_idd_ua, dmx14_power_uw, dmx14_setup_ps, dmx14_hold_ps,
 * dmx14_window_ps (setup + hold: the aperture, with the 800 ps bit less it as the margin).
 .param sk=460p tc0=2n
 vdd vdd 0 {vdd}
 vdm vdm 0 {vdd}
+vddr vddr 0 {vdd}
+* ---- reset: the sequencer's CMOS driver through 1 kohm, released at 0.3 ns
+vrs rs 0 pwl(0 {vdd} 275p {vdd} 325p 0)
+xrd rd rs vddr 0 sg13g2_inv_2
+rrs rd rst_n 1k
 * ---- drivers
 vds ds 0 pwl(
 + 0p {vdd} 3975p {vdd} 4025p {0} 5575p {0} 5625p {vdd} 8775p {vdd} 8825p {0} 9575p {0}
@@ -44,10 +52,10 @@ xd2 ck2 c2s vdd 0 sg13g2_buf_4
 vc4 c4s 0 pulse(0 {vdd} {tc0+150p-25p} 50p 50p 1550p 3200p)
 xd4 ck4 c4s vdd 0 sg13g2_buf_2
 * ---- DUT
-xdut d ck2 ck4 q0 q1 q2 q3 vdm 0 harx_demux14
-* ---- loads: the seven other 1:4 stages' clock pins (bench load)
+xdut d ck2 ck4 rst_n q0 q1 q2 q3 vdm 0 harx_demux14
+* ---- loads: the seven other 1:4 stages (bench load; their d pins held low)
 .include benches/lane/harx_demux14_input.sp
-xl7 ck2 ck4 vdd 0 harx_demux14_clk7
+xl7 0 0 0 0 0 0 0 ck2 ck4 rst_n vdd 0 harx_demux14_load7
 * estimated wire loads: ck2 and ck4 to eight 1:4 stages; q0..q3 to the gearbox
 cw2 ck2 0 30f
 cw4 ck4 0 30f
@@ -108,7 +116,26 @@ while $it < 13
     let m = m + 1
   end
   if $it = 0
-    * ---- the centred run: function, clock-to-q, current, the drivers' delays
+    * ---- the centred run: the outputs in reset, function, clock-to-q, current, the drivers' delays
+    let rr = vector(4)
+    let r0 = -1
+    let r1 = -1
+    let r2 = -1
+    let r3 = -1
+    meas tran r0 max v(q0) from=0 to=0.3e-9
+    meas tran r1 max v(q1) from=0 to=0.3e-9
+    meas tran r2 max v(q2) from=0 to=0.3e-9
+    meas tran r3 max v(q3) from=0 to=0.3e-9
+    if (r0 lt -0.1) or (r1 lt -0.1) or (r2 lt -0.1) or (r3 lt -0.1)
+      echo "dmx14: a reset measure failed"
+      quit 1
+    end
+    let rr[0] = r0
+    let rr[1] = r1
+    let rr[2] = r2
+    let rr[3] = r3
+    let dmx14_rst_q_max_mv = vecmax(rr)*1e3
+    echo "dmx14_rst_q_max_mv = $&dmx14_rst_q_max_mv"
     let dmx14_errors = nerr
     let dmx14_bits = 48
     echo "dmx14_errors = $&dmx14_errors"

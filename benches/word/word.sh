@@ -22,16 +22,19 @@
 #          harx_rx_front.sp), so ckc rises 370 ps after the bits change, through the same cell.
 #   chain  harx_cml2cmos -> ckc -> harx_cmos_div2 (ck2, 625 MHz) -> harx_cmos_div2 (ck4,
 #          312.5 MHz) -> harx_cmos_div2 (fdiv, 156.25 MHz), as in the lane.
-# Loads as in the lane: ckc 20 fF of wire (Cwk7 of harx_rx_front); ck2 and ck4 drive the DUT,
-# the clock pins of the seven other 1:4 stages (harx_demux14_clk7 of
-# benches/lane/harx_demux14_input.sp, calibrated within 2 ps on ck2 and ck4 against seven
-# harx_demux14_input, at a third of their cost: their d pins load other streams' converters,
-# not this one), the next divider, and an estimated 30 fF of wire each; q0..q3 5 fF each (a
-# logic flip-flop input and wire); fdiv 10 fF.
+#   reset  div_rst_n (rst_n here) low from the start, released at T_RST by an sg13g2_inv_2 (the
+#          sequencer's CMOS driver, on vddr) through 1 kohm: the three dividers and the eight
+#          stages' RESET_B pins (the DUT's and harx_demux14_load7's) are on it, as in the lane.
+# Loads as in the lane: ckc 20 fF of wire (Cwk7 of harx_rx_front); ck2, ck4 and rst_n drive the
+# DUT, the seven other 1:4 stages (harx_demux14_load7 of benches/lane/harx_demux14_input.sp,
+# calibrated on ck2, ck4 and rst_n against seven harx_demux14_input by benches/blocks/
+# dmx14_load.sp; its seven d pins are held low: they load other streams' converters, not this
+# one), the next divider, and an estimated 30 fF of wire each; q0..q3 5 fF each (a logic
+# flip-flop input and wire); fdiv 10 fF.
 # Supplies: the DUT's vdd (vdm), the data converter's vcc and vdd (vccd, vddd), the clock
-# converter's vcc (vcck, which also carries the clock source) and the clock chain's vdd (vddk:
-# the clock converter and the three dividers) are sources of their own, so each current below
-# is that part alone.
+# converter's vcc (vcck, which also carries the clock source), the clock chain's vdd (vddk:
+# the clock converter and the three dividers) and the reset driver's (vddr) are sources of
+# their own, so each current below is that part alone.
 #
 # Figures (over the compare window FROM..TO):
 #   errors, bits, phase   harx-meas compare on q0..q3 at the DUT's ck4 FALLING edges (the lane's
@@ -50,18 +53,34 @@
 #   clk_idd_ua            the clock converter's vdd and the three dividers (vddk)
 #   clk_icc_ua            the clock converter's vcc
 #   vce_margin_v          least BVCEO - Vce of every HBT (harx-meas vce)
+#   rst_q_max_mv          the DUT's highest q0..q3 while rst_n is low (0 .. T_RST)
+#   rst_first_ps          rst_n crossing vdd/2 to the ckc rising edge that makes ck2's first rise
+#   start_ok              1 if ck2's, ck4's and fdiv's first rises come one divider delay
+#                         (under 400 ps) after that ckc edge, ck2's and ck4's first rises
+#   phase_expected        the compare's phase that this start gives: the first ckc edge E1
+#                         after the release takes bit k1 (the bit whose CML input changed
+#                         LAUNCH_PS before the launch edge that E1's CML clock edge follows,
+#                         CK_PHASE_PS - LAUNCH_PS before it); the word that ck4 rises on at
+#                         ck2's (2m+1)-th rising edge holds bits k1 + 4(m-1) .. k1 + 4m - 1,
+#                         q0 the earliest, and is read at the next ck4 falling edge; the phase
+#                         is q0's bit at the first ck4 falling edge after FROM, mod 127
+#   phase_ok              1 if the compare's phase is phase_expected
 #
-# FIGURES (this script, signoff sim benches/blocks/cmos.toml word --corner C):
+# FIGURES (this script, signoff sim benches/blocks/cmos.toml word --corner C, from the schematic):
 #                          tt          ss          ff
-#   errors / bits          0 / 160     0 / 160     0 / 160      (phase 12 at all three)
+#   errors / bits          0 / 160     0 / 160     0 / 160
+#   phase / expected       14 / 14     14 / 14     14 / 14      (phase_ok = 1 at all three)
+#   rst_first_ps           617         530         682 ps       (rst_n at vdd/2 to E1)
+#   rst_q_max_mv           7.5e-5      6.3e-4      9.8e-5 mV    (q0..q3 while rst_n is low)
+#   start_ok               1           1           1
 #   demux14 vdd            156 uA      145 uA      169 uA       (187 / 166 / 213 uW)
 #   c2c delay min..max     140..157    194..206    103..121 ps  (stream converter)
 #   ck_delay (ckc rising)  193         259         146 ps       (clock converter)
-#   div_delay (ckc->ck2)   211         291         156 ps
-#   early / late           441 / 344   456 / 317   428 / 366 ps (ck2 pin against dd)
+#   div_delay (ckc->ck2)   209         288         154 ps
+#   early / late           441 / 345   458 / 318   427 / 366 ps (ck2 pin against dd)
 #   ck4 rising -> q        314         437         224 ps
 #   c2c vcc / vdd          124 / 87    119 / 68    139 / 120 uA (414 / 361 / 515 uW)
-#   clock chain vdd        371         329         428 uA       (converter and 3 dividers)
+#   clock chain vdd        373         332         430 uA       (converter and 3 dividers)
 #   vce_margin_v           0.33        0.42        0.26 V
 # (A first ss run printed early/late with a formula that wrapped a ck2 phase past one UI, as
 # -344 / 1117 ps; the phase-safe formula below gives the ss pair above, rerun.)
@@ -83,6 +102,7 @@ CK_PHASE_PS=${WORD_CK_PHASE_PS:-400}   # clock converter's in_p rising, after th
 FROM=16e-9         # compare window: after the dividers and converters have settled
 TO=144e-9          # 40 ck4 periods
 TSTOP=148e-9
+T_RST=3e-9         # rst_n released (the driver's input edge), early in the run
 THR=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", v / 2 }')
 
 # ---- .spiceinit: the kit's OSDI models, one thread
@@ -124,6 +144,11 @@ vdd  vdd  0 {vdd}
 vddd vddd 0 {vdd}
 vddk vddk 0 {vdd}
 vdm  vdm  0 {vdd}
+vddr vddr 0 {vdd}
+* ---- reset: the sequencer's CMOS driver through 1 kohm, released at T_RST
+vrs rs 0 pwl(0 {vdd} {$T_RST-25e-12} {vdd} {$T_RST+25e-12} 0)
+xrd rd rs vddr 0 sg13g2_inv_2
+rrs rd rst_n 1k
 * ---- data: PRBS7 at L1 through 600 ohm a side (the CML stage's rppd load)
 esp sp vcc drv_p 0 1
 esn sn vcc drv_n 0 1
@@ -137,14 +162,14 @@ rckp ckp_s ck_p 600
 rckn ckn_s ck_n 600
 * ---- the clock's converter and the divider chain
 xcc ck_p ck_n ckc vcck vddk 0 harx_cml2cmos
-xd2 ckc ck2 ck2b vddk 0 harx_cmos_div2
-xd4 ck2 ck4 ck4b vddk 0 harx_cmos_div2
-xdf ck4 fdiv fdivb vddk 0 harx_cmos_div2
+xd2 ckc rst_n ck2 ck2b vddk 0 harx_cmos_div2
+xd4 ck2 rst_n ck4 ck4b vddk 0 harx_cmos_div2
+xdf ck4 rst_n fdiv fdivb vddk 0 harx_cmos_div2
 * ---- the data's converter and the DUT
 xcd din_p din_n d vccd vddd 0 harx_cml2cmos
-xdut d ck2 ck4 q0 q1 q2 q3 vdm 0 harx_demux14
-* ---- loads: the other seven 1:4 stages' clock pins
-xl7 ck2 ck4 vdd 0 harx_demux14_clk7
+xdut d ck2 ck4 rst_n q0 q1 q2 q3 vdm 0 harx_demux14
+* ---- loads: the other seven 1:4 stages (their d pins held low)
+xl7 0 0 0 0 0 0 0 ck2 ck4 rst_n vdd 0 harx_demux14_load7
 * estimated wire load: ckc to the first divider (Cwk7 of harx_rx_front)
 cwk ckc 0 20f
 * estimated wire load: ck2 and ck4 run to eight 1:4 stages and the next divider
@@ -327,6 +352,65 @@ if cqm le 0
 end
 let ck4_to_q_ps = cqm*1e12
 echo "ck4_to_q_ps = \$&ck4_to_q_ps"
+* ---- reset: the DUT's outputs while rst_n is low, the chain's start, the word phase it gives
+let r0 = -1
+let r1 = -1
+let r2 = -1
+let r3 = -1
+meas tran r0 max v(q0) from=0 to=$T_RST
+meas tran r1 max v(q1) from=0 to=$T_RST
+meas tran r2 max v(q2) from=0 to=$T_RST
+meas tran r3 max v(q3) from=0 to=$T_RST
+if (r0 lt -0.1) or (r1 lt -0.1) or (r2 lt -0.1) or (r3 lt -0.1)
+  echo "word: a reset measure failed"
+  quit 1
+end
+let rq = vector(4)
+let rq[0] = r0
+let rq[1] = r1
+let rq[2] = r2
+let rq[3] = r3
+let rst_q_max_mv = vecmax(rq)*1e3
+echo "rst_q_max_mv = \$&rst_q_max_mv"
+let s1 = -1
+let s2 = -1
+let s3 = -1
+let s4 = -1
+let s5 = -1
+let s6 = -1
+meas tran s1 when v(rst_n)=$THR rise=1
+meas tran s2 when v(ck2)=$THR rise=1
+meas tran s3 when v(ck4)=$THR rise=1
+meas tran s4 when v(fdiv)=$THR rise=1
+let tw = s2 - 700e-12
+meas tran s5 when v(ckc)=$THR rise=1 td=\$&tw
+let tw = s5 - 400e-12
+meas tran s6 when vci=0 rise=1 td=\$&tw
+if (s1 lt $T_RST) or (s2 lt s1) or (s3 lt s2) or (s4 lt s3) or (s5 lt s1) or (s5 gt s2) or (s6 gt s5)
+  echo "word: the chain did not start after the release"
+  quit 1
+end
+let rst_first_ps = (s5 - s1)*1e12
+echo "rst_first_ps = \$&rst_first_ps"
+let start_ok = ((s2 - s5) lt 400e-12) and ((s3 - s2) lt 400e-12) and ((s4 - s3) lt 400e-12)
+echo "start_ok = \$&start_ok"
+* E1's CML clock edge rose CK_PHASE_PS - LAUNCH_PS into bit k1 (bit k over t0 + k*ui at the source)
+let k1 = floor((s6 - $T0 - (${CK_PHASE_PS} - ${LAUNCH_PS})*1e-12)/$UI + 0.5)
+* the first ck4 falling edge after FROM, and the ck2 rising edge (J) that made it
+let tf = -1
+let tj = -1
+meas tran tf when v(ck4)=$THR fall=1 td=$FROM
+let tw = tf - 700e-12
+meas tran tj when v(ck2)=$THR rise=1 td=\$&tw
+if (tf lt $FROM) or (tj lt tw) or (tj gt tf)
+  echo "word: no ck4 falling edge after the window's start"
+  quit 1
+end
+let jj = 1 + floor((tj - s2)/1.6e-9 + 0.5)
+let mm = (jj - 2)/2
+let px = k1 + 4*(mm - 1)
+let phase_expected = px - 127*floor(px/127)
+echo "phase_expected = \$&phase_expected"
 * ---- worst Vce of every HBT over the compare window
 .include $D/vce.inc
 quit 0
@@ -353,7 +437,7 @@ if grep -q -i -E "^error|error:|aborted|timestep too small|singular matrix|simul
 fi
 FIGS="demux14_idd_ua demux14_power_uw c2c_icc_ua c2c_idd_ua c2c_power_uw clk_idd_ua clk_icc_ua
       c2c_delay_min_ps c2c_delay_max_ps ck_delay_ps div_delay_ps early_ps late_ps
-      sample_margin_ps ck4_to_q_ps"
+      sample_margin_ps ck4_to_q_ps rst_q_max_mv rst_first_ps start_ok phase_expected"
 for f in $FIGS; do
   grep -q -E "^$f = -?[0-9]" word.log || { echo "word.sh: figure $f is missing, see $D/word.log" >&2; exit 1; }
 done
@@ -361,5 +445,11 @@ grep -E "^[a-z0-9_]+ = " word.log
 # ---- the compare: q0..q3 at the DUT's ck4 falling edges, q0 the earliest bit of a word
 "$MEAS" compare --ref bits.txt --table word.txt --clock 'v(ck4)' --edge fall \
   --cols 'v(q0),v(q1),v(q2),v(q3)' --stride 1 --threshold "$THR" --from "$FROM" --to "$TO" \
-  --period 127
+  --period 127 > compare.txt
+cat compare.txt
+# ---- the phase the reset gives against the compare's
+awk 'FILENAME == "compare.txt" && $1 == "phase" { c = $3 }
+  FILENAME == "word.log" && $1 == "phase_expected" { e = $3 }
+  END { if (c == "" || e == "") exit 1; printf "phase_ok = %d\n", (c + 0 == e + 0) }' \
+  compare.txt word.log
 "$MEAS" vce --list hbt_vce.txt | grep -v '^#'
