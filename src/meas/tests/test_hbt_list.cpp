@@ -1,4 +1,4 @@
-// hbt-list: the test deck of tests/cases/meas/hbt against its expected list (typed in by hand),
+// hbt-list: the test deck of tests/cases/meas/hbt against its expected list (written from the deck's subcircuits),
 // the --include option, and decks that must fail.
 #include "testlib.hpp"
 

@@ -63,18 +63,20 @@ Vdrv_n drv_n 0 PWL(
 the open-circuit voltages of a 50 ohm-a-side driver (the bench adds the two 50 ohm source
 resistors): `vcm + vod/4` and `vcm - vod/4` for a 1 on drv_p (drv_n the complement), so `vod`
 is the open-circuit differential peak-to-peak swing; into a matched 50 ohm termination the pads
-see half of it. Bit k occupies `[t0 + k*ui, t0 + (k+1)*ui)`. Each edge is a raised cosine of 9
-points (8 segments) centred on the bit boundary (the 50 % point is on the boundary), its
-duration `te` chosen so that the PWL's own 20-80 % time equals `--rise`: `te = rise /
-0.41746` (the polyline's 20-80 % fraction; a true raised cosine's is 0.40967). Edges may not
-overlap: `--rise` at most 0.4175 ui. Equal successive bits have no points between them. Before
+see half of it. Bit k occupies `[t0 + k*ui, t0 + (k+1)*ui)`. Each edge is a linear ramp (two PWL
+points, constant slew) centred on the bit boundary (the 50 % point is on the boundary), its
+duration `te = rise / 0.6` so that its 20-80 % time equals `--rise`. A ramp has two PWL corners
+an edge where the first cut's raised cosine of 9 points had nine: each corner is a breakpoint
+that ngspice lands on and then cuts its step after, which cost the lane 15 to 23 % of its time
+points (docs/notes/lane-driver-edges.md; the code keeps the raised cosine for more segments,
+`kEdgeSegments` in meas.hpp). Edges may not overlap: `--rise` at most 0.6 ui. Equal successive bits have no points between them. Before
 t0 the sources hold `--hold`, the open-circuit differential voltage p - n in volts (`--hold 0`:
 both at vcm, an idle line), by default the first bit's level (then no edge at t0); an edge from
 the hold level to the first bit is centred on t0, so t0 must be at least te/2. After the last bit
 the level holds. `--bits-out` gets the bits as one line of `0`/`1`. Prints `bits` and `ones`.
 
-**Tests** (`meas.prbs7`): the first 24 bits from seed 1 and the first 8 from seed 127, typed in
-from the recurrence by hand; the period is 127, with 64 ones and every non-zero 7-bit word once;
+**Tests** (`meas.prbs7`): the first 24 bits from seed 1 and the first 8 from seed 127, written
+from the recurrence; the period is 127, with 64 ones and every non-zero 7-bit word once;
 the include's format (`PWL(` then `+` lines); at every bit centre drv_p = vcm +/- vod/4 and
 drv_p + drv_n = 2 vcm; on the edge between bits 4 and 5 the 20-80 % time is `--rise` to 0.1 fs,
 the 50 % point on the boundary, 9 points; `--hold 0` holds both sources at vcm and centres the
@@ -331,8 +333,8 @@ bipolar device out is never written. An X instance of any other undefined subcir
 do a node count that differs from the ports, a subcircuit that instantiates itself, an
 unterminated `.subckt` or `.control`, and a deck with no HBT.
 
-**Tests** (`meas.hbt_list`): `tests/cases/meas/hbt/deck.sp` against `expected.txt` (typed in
-by hand): a title line that looks like an HBT, an `.include` with and one without quotes,
+**Tests** (`meas.hbt_list`): `tests/cases/meas/hbt/deck.sp` against `expected.txt` (written
+from the deck's subcircuits): a title line that looks like an HBT, an `.include` with and one without quotes,
 `.INCLUDE` upper case, an include relative to the including file's folder (`cells/pair.sp`
 includes `lvl2/tail.sp`), a nested definition (`ef` inside `harx_buf`), `.global vdd`, `gnd` and
 `0`, `;` and `$` comments, a comment between a line and its continuation, `Nx = 1 m = 1` with
