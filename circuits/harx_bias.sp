@@ -15,10 +15,17 @@
 * Topology (four functions, banners below):
 *  1. Reference core on vdd, the rail without ripple: a current-mode (Banba) bandgap. Two
 *     rppd R1 legs and a 1:8 npn13G2v diode pair with an rppd R2 give the branch current
-*     I = Vbe/R1 + VT ln8/R2; an NMOS-input OTA holds the two diode nodes equal. Start-up:
-*     XQS copies Q1's current into a PMOS mirror; while Q1 is off, s stays low and the PMOS
-*     XPS2 pulls the gate line down (no HBT is left in saturation, which stalled the
-*     transient at ff).
+*     I = Vbe/R1 + VT ln8/R2; an NMOS-input OTA holds the two diode nodes equal.
+*     Start-up: the core has a second equilibrium with Q1 and Q2 off, a = b and both R1 legs
+*     carrying the same small current (the OTA is content there). XQS copies Q1's current
+*     into the PMOS mirror XPSD/XPSM against the weak sink XNSK, so s tells whether Q1
+*     conducts. While it does not, s is at vss, the inverter XPSI/XNSI holds sb at vdd and
+*     the NMOS XNSU pulls the gate line pg down: every PMOS of the core turns on harder and
+*     lifts a and b past a Vbe. Once Q1 conducts, s sits near vdd, sb at vss and XNSU is off;
+*     then neither the inverter nor XNSU conducts (leakage only, 69 pA at ff, 125 C), and
+*     XNSU reaches pg alone, never vbn. (A PMOS pull with its gate at vss, the earlier
+*     start-up, stopped pg at 0.53 V, short of the 0.44 V that slow MOS need at -40 C and
+*     vdd 1.14 V: docs/notes/bias-startup-stuck-core.md.)
 *  2. Replica loop. A PMOS of the core sources Iref = 200 uA into node y, the collector of
 *     the replica XQR: two unit tail cells in parallel on vbn. y is the loop's only
 *     high-impedance node (dominant pole, XCY). y drives, through the thick-oxide PMOS
@@ -47,6 +54,17 @@
 * tail base currents 0.08 mA for 600 tails at tt, up to 0.26 mA at ss where beta is 230,
 * x pull-up 55 uA).
 *
+* Start-up (bench startup, schematic: from zero supplies through benches/lib/harx_package.sp,
+* 600 unit tails and 300 fF of wire on vbn; vcc first, vdd first and both together, each with
+* 10 ns, 1 us and 100 us ramps; at -40 and 125 C): every case ends at the operating point,
+* unit current 100.13 / 97.89 uA at tt, 90.37 / 89.22 uA at ss, 111.09 / 108.52 uA at ff
+* (-40 / 125 C), the same to six digits in all nine cases of a run, and within 1 % of it
+* 0.66 us at most after the last supply is up. The pull on pg makes the tails overshoot on
+* the fast ramps, up to 249 uA a unit (ff, -40 C, vcc first, 10 ns) until it settles; on
+* the 100 us ramps the current rises by at most 0.03 % above its final value. While vdd is
+* still off or behind vcc, vbn sits near 0 V and XQH's Vce reaches vcc (2.625 V at ff),
+* above the npn13G2v's 2.2 V BVCEO, with its base held low by XMX and no current through it.
+*
 * Sizes and their reasons:
 *  XQ1 / XQ2: npn13G2v, 1 : 8 (m=8): dVbe = VT ln8 = 54 mV.
 *  XR2: rppd 1u x 25.8u (6.70 kohm): PTAT part dVbe/R2 = 8 uA at 27 C.
@@ -58,8 +76,21 @@
 *     the current density of XPA, so the OTA's load drains sit at the gate line (systematic
 *     offset 0.4 mV); XPT/XNB/XNT set a 10 uA tail. XCC (0.6 pF, pg to vdd) is the core
 *     loop's dominant pole and keeps pg referred to vdd.
-*  XQS / XPSD / XPSM / XNSK / XPS2: start-up; XQS copies Q1 (8 uA) into a 2u/2u PMOS mirror
-*     against a 0.5u/40u sink (about 1 uA), so s sits near vdd once the core runs.
+*  XQS / XPSD / XPSM / XNSK: start-up detector; XQS copies Q1 (8 uA) into a 2u/2u PMOS
+*     mirror against a 0.5u/40u sink (about 1 uA), so s sits at vdd - 0.03 to 0.09 V over
+*     the corners at -40 and 125 C once the core runs, and at vss while Q1 is off. These
+*     9 uA are the start-up's whole current once the core runs.
+*  XCS: cap_cmim 18u x 18u (0.49 pF) on s. XNSK's long gate (20 um2, at vdd) couples a fast
+*     vdd ramp into s; without XCS, 10 ns ramps lifted s to vdd + 0.61 V (clamped by XPSM's
+*     drain junction), above the thin-oxide gates' rating. With it s stays below vdd, and
+*     XPSM's 8 uA still lift s in about 0.1 us once Q1 conducts.
+*  XPSI / XNSI: lv 1u/1u inverter, s to sb. Its switching point (near vdd/2) lies far from
+*     both states of s, so neither device conducts in either.
+*  XNSU: hv NMOS 1u/0.45u (the thick oxide for its low leakage, not for its voltage). With
+*     sb at vdd it sinks 35 uA at ss, -40 C (51 uA at ff, 125 C; pg at 0.5 V), well above
+*     what the OTA's output returns while a and b are equal; at ss, -40 C it brings pg from
+*     vdd to 0.40 V, where Q1 conducts, in about 0.1 us. Off, it leaks 69 pA at ff, 125 C
+*     (an lv 1u/1u leaked 31 nA there and moved the unit current by +0.27 %).
 *  XQR / XRER: the unit tail cell, m=2 (200 uA), so the replica carries the tails' exact
 *     Vbe and Re; its collector y sits at 0.63 to 0.88 V (Vce 0.46 to 0.70 V, Vbc at most
 *     0.21 V forward), below vdd minus the Vds that XPC needs.
@@ -97,7 +128,10 @@ XQS  cs   a   vss vss npn13G2v Nx=1
 XPSD cs   cs  vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 XPSM s    cs  vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 XNSK s    vdd vss vss sg13_lv_nmos w=0.5u l=40u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
-XPS2 vss  s   pg  vdd sg13_lv_pmos w=1u l=1u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+XPSI sb   s   vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+XNSI sb   s   vss vss sg13_lv_nmos w=1u l=1u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+XCS  s    vss cap_cmim w=18e-6 l=18e-6
+XNSU pg   sb  vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 
 * ---- 2. replica loop: Iref into the replica's collector y ---------------------------------
 XPC  y    pg  vdd vdd sg13_lv_pmos w=40u l=2u m=8 ng=1 as=1.36e-11 ad=1.36e-11 ps=8.068e-05 pd=8.068e-05

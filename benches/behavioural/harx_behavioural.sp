@@ -44,9 +44,10 @@ Bi vcc vss I = 2.0m
 
 * ---- Ring stage: primary and secondary inputs, fine and coarse control of its time constant.
 * tau = 42 ps / (1 + 0.25*(vfine - 1.2)) * (1 + 0.06*band), band = b0 + 2 b1 + 4 b2
-.subckt harx_ring_stage p_p p_n s_p s_n o_p o_n vfine b0 b1 b2 vbn vcc vdd vss
+.subckt harx_ring_stage p_p p_n s_p s_n o_p o_n vfine b0 b1 b2 en vbn vcc vdd vss
+* en low holds the output at +0.3 V (o_p high), as the transistor stage's hold does
 Bband band 0 V = (v(b0) > 0.6 ? 1 : 0) + (v(b1) > 0.6 ? 2 : 0) + (v(b2) > 0.6 ? 4 : 0)
-Bx 0 x I = (0.3*tanh(6*((v(p_p)-v(p_n)) + 0.4*(v(s_p)-v(s_n)))) - v(x))*(1 + 0.25*(v(vfine)-1.2))/(1 + 0.06*v(band))/42
+Bx 0 x I = ((v(en) > 0.6 ? 0.3*tanh(6*((v(p_p)-v(p_n)) + 0.4*(v(s_p)-v(s_n)))) : 0.3) - v(x))*(1 + 0.25*(v(vfine)-1.2))/(1 + 0.06*v(band))/42
 Cx x 0 1p
 Bp op0 0 V = v(vcc) - 0.15 + v(x)/2
 Bn on0 0 V = v(vcc) - 0.15 - v(x)/2
@@ -79,7 +80,9 @@ Ctn pad_n vss 200f
 .ends harx_rx_term
 
 * ---- Charge pump: +Icp while up, -Icp while dn (pd_en = 1); +/-Itrim from tup/tdn (pd_en = 0)
-.subckt harx_cp up_p up_n dn_p dn_n tup tdn pd_en vctl vbn vcc vdd vss
+* preset high pulls vctl to vdd through 2 kohm (the transistor pump's preset switch)
+.subckt harx_cp up_p up_n dn_p dn_n tup tdn pd_en preset vctl vbn vcc vdd vss
+Bpre vctl vss I = (v(preset) > 0.6 ? 1 : 0)*(v(vctl) - v(vdd))/2k
 Bo vss vctl I = (v(pd_en) > 0.6 ? 1 : 0)*100u*(tanh((v(up_p)-v(up_n))/0.05) - tanh((v(dn_p)-v(dn_n))/0.05)) + (v(pd_en) > 0.6 ? 0 : 1)*10u*((v(tup) > 0.6 ? 1 : 0) - (v(tdn) > 0.6 ? 1 : 0))
 Bi vcc vss I = 0.5m
 .ends harx_cp
@@ -108,10 +111,11 @@ Bo o0 0 V = v(x)
 Ro o0 q 100
 .ends harx_bh_cmos_latch
 
-* ---- CMOS divide-by-2: toggles on ck rising
-.subckt harx_cmos_div2 ck q qb vdd vss
+* ---- CMOS divide-by-2: toggles on ck rising; rst_n low holds q at 0
+.subckt harx_cmos_div2 ck rst_n q qb vdd vss
 Bck ckb 0 V = v(vdd) - v(ck)
-Xm qb ckb m vdd vss harx_bh_cmos_latch
+Bdr dr 0 V = (v(rst_n) > 0.6 ? v(qb) : 0)
+Xm dr ckb m vdd vss harx_bh_cmos_latch
 Xs m ck q vdd vss harx_bh_cmos_latch
 Bqb qb0 0 V = v(vdd) - v(q)
 Rqb qb0 qb 100
@@ -119,7 +123,8 @@ Bi vdd vss I = 50u
 .ends harx_cmos_div2
 
 * ---- CMOS 1:4: ck2 both edges split d in two, ck4 both edges split again; outputs on ck4 rising
-.subckt harx_demux14 d ck2 ck4 q0 q1 q2 q3 vdd vss
+* (rst_n is not modelled: the comparison searches the word's phase)
+.subckt harx_demux14 d ck2 ck4 rst_n q0 q1 q2 q3 vdd vss
 Bck2b ck2b 0 V = v(vdd) - v(ck2)
 Bck4b ck4b 0 V = v(vdd) - v(ck4)
 * first level: a samples on ck2 rising (even bits), b on ck2 falling (odd bits), aligned to ck2 rising

@@ -18,10 +18,11 @@
 # Every figure comes from simulations made in this run, at this corner. Any failed simulation
 # or measurement exits non-zero.
 #
-# Environment for hand runs of the behavioural blocks (benches/behavioural/lane.sh sets it):
-#   HARX_LANE_MODELS=behavioural  the leaf blocks of benches/behavioural/harx_behavioural.sp in
-#                                 place of the transistor cells, and no HBT stress figure; such a
-#                                 run debugs the bench and never feeds a row
+# Usage: lane.sh [transistors|behavioural]. signoff/harx.toml calls it with no argument: the
+# transistor cells. `behavioural` (benches/behavioural/behavioural.toml only) puts the leaf
+# blocks of benches/behavioural/harx_behavioural.sp in place of the cells and prints no HBT
+# stress figure; such a run debugs the bench and never feeds a row. Nothing is read from the
+# environment but what signoff sets.
 set -euo pipefail
 
 ROOT=$(pwd)
@@ -31,12 +32,13 @@ for v in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VCC S
 done
 [ -x "$MEAS" ] || { echo "lane: $MEAS is missing: run make tools" >&2; exit 1; }
 command -v ngspice >/dev/null || { echo "lane: ngspice is not installed" >&2; exit 1; }
-MODELS=${HARX_LANE_MODELS:-transistors}
+[ $# -le 1 ] || { echo "lane: usage: lane.sh [transistors|behavioural]" >&2; exit 2; }
+MODELS=${1:-transistors}
 BEHAVIOURAL=""
 if [ "$MODELS" = behavioural ]; then
   BEHAVIOURAL=$ROOT/benches/behavioural/harx_behavioural.sp   # never feeds a row
 elif [ "$MODELS" != transistors ]; then
-  echo "lane: HARX_LANE_MODELS must be transistors or behavioural" >&2; exit 1
+  echo "lane: the argument must be transistors or behavioural, not '$MODELS'" >&2; exit 2
 fi
 W=$SIGNOFF_DIR
 mkdir -p "$W"
@@ -44,8 +46,17 @@ cd "$W"
 
 # ---- The lane's counts (bits, never seconds)
 UI=100e-12            # 10 Gb/s
-T0=1e-9               # the first bit leaves the driver here; the line idles before it
-SETTLE_BITS=${HARX_SETTLE_BITS:-120}   # bits through the sampler before the compared window
+T0=0.5e-9             # the first bit leaves the driver here; the line idles before it
+SETTLE_BITS=120       # bits through the sampler before the compared window (at least 100)
+# The sequencer's start, as the logic hands over (bench CMOS drivers, 1 kohm, 50 ps edges): at
+# the operating point the ring is held (ring_en low), vctl is preset to vdd, the loop is off and
+# the CMOS dividers and 1:4 stages are in reset; at T_GO the ring runs, the preset lets go and
+# the loop closes from the loop filter's start code; at T_RST, once the CML dividers run, the
+# CMOS dividers and the 1:4 stages leave reset.
+T_GO=0.1e-9
+T_RST=1.5e-9
+T_GO_E=0.15e-9        # T_GO and T_RST plus the drivers' 50 ps edges
+T_RST_E=1.55e-9
 CMP_EDGES=63          # 1.25 GHz clock edges compared: 8 x 63 = 504 bits across the streams
 CH_DELAY=3.4e-9       # the channel's delay (channel/harx_channel.sp), to count the settle from
 PIPE=1.6e-9           # sampler to the 1.25 Gb/s streams, an estimate from the blocks' benches
@@ -76,9 +87,21 @@ run_ngspice() {  # deck log: fails if ngspice fails or reports an error
   if ! ngspice -b "$deck" > "$log" 2>&1; then
     echo "lane: ngspice failed on $deck (see $W/$log)" >&2; tail -20 "$log" >&2; exit 1
   fi
-  if grep -qiE '^(error|fatal)|simulation interrupted|timestep too small|singular matrix' "$log"; then
+  if grep -qiE '^(error|fatal)|aborted|simulation interrupted|timestep too small|op failed' "$log"; then
     echo "lane: ngspice reported an error on $deck (see $W/$log)" >&2
-    grep -iE 'error|fatal|interrupted|timestep|singular' "$log" | head -10 >&2; exit 1
+    grep -iE '^(error|fatal)|aborted|interrupted|timestep too small|op failed' "$log" | head -10 >&2; exit 1
+  fi
+  # A singular matrix in the first Newton attempt of an operating point is an error unless
+  # ngspice's dynamic gmin stepping then completes that operating point (its next note): the
+  # run's solution is then gmin stepping's, which converged (docs/notes/lane-ff-log-check.md).
+  # Any other singular matrix fails the run.
+  if ! awk '/singular matrix/ { open = 1; n++; next }
+            open && /Dynamic gmin stepping completed/ { open = 0; next }
+            open && /^(Note|Warning|Initial Transient|No\. of Data)/ && !/Starting dynamic gmin stepping/ { bad = 1 }
+            END { exit (bad || open) ? 1 : 0 }' "$log"; then
+    echo "lane: ngspice reported a singular matrix that gmin stepping did not resolve on $deck" \
+      "(see $W/$log)" >&2
+    grep -iE 'singular' "$log" | head -10 >&2; exit 1
   fi
 }
 
@@ -104,24 +127,18 @@ includes() {
 #    whose middle point lies nearest 5 GHz at both ends of the fine range. The pick takes the
 #    band that holds 5 GHz farthest from its ends and interpolates its fine voltage.
 # =============================================================================================
-TUNE_T=5e-9           # each tuning run: 5 ns, the frequency from 3 ns on (about 10 cycles):
-TUNE_FROM=3e-9        # from its operating point the ring reaches half its swing within 2.6 ns
+TUNE_T=3.5e-9         # each tuning run: 3.5 ns, the frequency from 1.5 ns on (7 to 16 cycles):
+TUNE_FROM=1.5e-9      # released from its hold at 20 ps, the ring runs at full swing at once
 tune_deck() {  # deck-name band:vfine ... : one transient per setting
   local deck=$1; shift
   local set band vf v0 v1 v2 f
   {
     echo "* harx lane, corner $SIGNOFF_CORNER: the ring's tuning with its lane loads"
     includes
-    # No start kick on the ring (an .ic beside the bias's puts this deck's operating point at
-    # risk): it starts from its operating point within 2.6 ns at every corner.
+    # The ring is held (ring_en low) at the operating point, which then has one solution, and
+    # released at 20 ps: no .ic and no kick.
     cat <<EOF
 .option reltol=1e-4
-* operating-point aid: harx_bias's own operating point, held for the operating point only (.ic
-* is released at t = 0), as a quadratic in the corner's vcc (benches/blocks/ring_loads.sp,
-* docs/notes/ring-op-convergence.md): without it Newton, gmin and source stepping lose the
-* bias's on state in this deck at some settings
-.ic v(vbn)={0.9486+0.6428*(vcc-2.5)-1.1488*(vcc-2.5)*(vcc-2.5)} v(xbias.a)={0.6949+0.7392*(vcc-2.5)-1.2224*(vcc-2.5)*(vcc-2.5)} v(xbias.b)={0.6945+0.7432*(vcc-2.5)-1.2416*(vcc-2.5)*(vcc-2.5)}
-.ic v(xbias.pg)={0.5518+0.6176*(vcc-2.5)+0.9216*(vcc-2.5)*(vcc-2.5)} v(xbias.y)={0.7652+0.9932*(vcc-2.5)-0.5280*(vcc-2.5)*(vcc-2.5)} v(xbias.x)={1.7807+1.1416*(vcc-2.5)-2.1248*(vcc-2.5)*(vcc-2.5)}
 * supplies through the package, no ripple: the tuning is the start point's static picture
 .include $ROOT/benches/lib/harx_package.sp
 Vsup_cc vcc_b 0 DC {vcc}
@@ -131,7 +148,7 @@ Xpkg vcc_b vdd_b vss_b vcc vdd vss harx_package
 Xbias vbn vcc vdd vss harx_bias
 * the ring as in harx_cdr: the PD on I and Q (its data input held by a CTLE-like source),
 * the first divider on c135 crossed, with its buffer
-Xring ci_p ci_n cq_p cq_n c45_p c45_n c135_p c135_n vfine b0 b1 b2 vbn vcc vdd vss harx_ring
+Xring ci_p ci_n cq_p cq_n c45_p c45_n c135_p c135_n vfine b0 b1 b2 ring_en vbn vcc vdd vss harx_ring
 Xpd   din_p din_n ci_p ci_n cq_p cq_n d0_p d0_n d1_p d1_n up_p up_n dn_p dn_n vbn vcc vss
 +     harx_alexander_pd
 Xdiva c135_n c135_p a_p a_n aq_p aq_n vbn vcc vss harx_cml_div2
@@ -158,6 +175,8 @@ Vb2 b2s 0 DC 0
 Rb0 b0s b0 1k
 Rb1 b1s b1 1k
 Rb2 b2s b2 1k
+Vren ren_s 0 PWL(0 0 20p 0 70p {vdd})
+Rren ren_s ring_en 1k
 .control
 set wr_singlescale
 set wr_vecnames
@@ -222,10 +241,6 @@ read -r B0 B1 B2 <<< "$(band_bits "$BAND")"
 {
   echo "* harx lane, corner $SIGNOFF_CORNER: driver, channel, package, every data-path block"
   includes
-  # No start kick on the ring here: it starts from its operating point within about 2.6 ns at
-  # every corner (benches/lane/ring_start.sp), far inside the settle, and every .ic that
-  # forces a state beside the loop filter's puts the whole deck's operating point at risk
-  # (docs/notes/lane-operating-point.md).
   cat <<EOF
 .include $ROOT/channel/harx_channel.sp
 .include $ROOT/benches/lib/harx_package.sp
@@ -238,53 +253,44 @@ Xpkg vcc_b vdd_b vss_b vcc vdd vss harx_package
 Rdrv_p drv_p ch_ip 50
 Rdrv_n drv_n ch_in 50
 Xch ch_ip ch_in ch_op ch_on 0 harx_channel
-* ammeters at the pads (for the power that leaves the IP through its terminations)
+* ammeters at the pads (the termination's share of the supply power is printed beside the total)
 Vam_p ch_op pad_p DC 0
 Vam_n ch_on pad_n DC 0
 * ---- the slice from the pads to the eight CMOS streams
-Xfront pad_p pad_n b0 b1 b2 pd_en tup tdn vctl s0 s1 s2 s3 s4 s5 s6 s7 ckc ck2 ck4 fdiv
-+      vcc vdd vss harx_rx_front
-* ---- stream 0 through its 1:4 stage (its own vdd branch, for its power); seven 1:4 inputs
+Xfront pad_p pad_n b0 b1 b2 pd_en tup tdn ring_en preset div_rst_n vctl s0 s1 s2 s3 s4 s5 s6 s7
++      ckc ck2 ck4 fdiv vcc vdd vss harx_rx_front
+* ---- stream 0 through its 1:4 stage (its own vdd branch, for its power); the other seven
+* streams and the clocks carry the input load of seven 1:4 stages (benches/lane/
+* harx_demux14_input.sp: harx_demux14_load7, calibrated against seven full inputs)
 Vam14 vdd vdd14 DC 0
-Xw0 s0 ck2 ck4 w0 w1 w2 w3 vdd14 vss harx_demux14
-Xl1 s1 ck2 ck4 vdd vss harx_demux14_input
-Xl2 s2 ck2 ck4 vdd vss harx_demux14_input
-Xl3 s3 ck2 ck4 vdd vss harx_demux14_input
-Xl4 s4 ck2 ck4 vdd vss harx_demux14_input
-Xl5 s5 ck2 ck4 vdd vss harx_demux14_input
-Xl6 s6 ck2 ck4 vdd vss harx_demux14_input
-Xl7 s7 ck2 ck4 vdd vss harx_demux14_input
-* ---- the sequencer's static levels through a CMOS driver's 1 kohm: band, loop on, no trim
+Xw0 s0 ck2 ck4 div_rst_n w0 w1 w2 w3 vdd14 vss harx_demux14
+Xl7 s1 s2 s3 s4 s5 s6 s7 ck2 ck4 div_rst_n vdd vss harx_demux14_load7
+* ---- the sequencer's levels through a CMOS driver's 1 kohm: band from the start code, no trim;
+* ring_en, preset, pd_en and div_rst_n step as the logic hands over (T_GO, T_RST above)
 Vb0 b0s 0 DC $B0
 Vb1 b1s 0 DC $B1
 Vb2 b2s 0 DC $B2
-Vpden pds 0 DC {vdd}
 Vtup tus 0 DC 0
 Vtdn tds 0 DC 0
+Vren ren_s 0 PWL(0 0 $T_GO 0 $T_GO_E {vdd})
+Vpre pre_s 0 PWL(0 {vdd} $T_GO {vdd} $T_GO_E 0)
+Vpden pds 0 PWL(0 0 $T_GO 0 $T_GO_E {vdd})
+Vrst rst_s 0 PWL(0 0 $T_RST 0 $T_RST_E {vdd})
 Rb0 b0s b0 1k
 Rb1 b1s b1 1k
 Rb2 b2s b2 1k
-Rpden pds pd_en 1k
 Rtup tus tup 1k
 Rtdn tds tdn 1k
+Rren ren_s ring_en 1k
+Rpre pre_s preset 1k
+Rpden pds pd_en 1k
+Rrst rst_s div_rst_n 1k
 .option reltol=1e-4
-* operating-point hints for harx_bias's core (its tt state; a hint only: docs/notes/ring-op-convergence.md)
-.nodeset v(xfront.xbias.a)=0.69 v(xfront.xbias.b)=0.69 v(xfront.xbias.pg)=0.55 v(xfront.vbn)=0.95
-* ---- the loop filter starts at the picked fine voltage. vctl is a charge pump's output into
-* capacitors, a node with no DC path: besides the .ic, a 1 Tohm leak to the start voltage gives
-* the operating point a solution (at most 1 pA against the pump's 200 uA; docs/notes/
-* lane-operating-point.md). The CML dividers are left to leave their balanced point as the
-* ring does, by the circuit's own regeneration (an .ic on them voids the operating point).
+* ---- the loop filter's start code: the picked fine voltage on both of its capacitors. This is
+* the deck's one .ic: with the ring held, vctl preset and the CMOS stages in reset, every other
+* node has one DC solution.
 .ic v(vctl)=$VFINE v(xfront.xcdr.xlf.m)=$VFINE
-Vhold vhs 0 DC $VFINE
-Rhold vhs vctl 1e12
 EOF
-  if [ "$MODELS" = behavioural ]; then
-    # the behavioural latches hold their balanced state exactly (one node each, exactly zero):
-    # only here do the dividers get a start state
-    echo ".ic v(xfront.a25i_p)=$SIGNOFF_VCC v(xfront.a25i_n)=$(awk -v v="$SIGNOFF_VCC" 'BEGIN{print v-0.3}')"
-    echo ".ic v(xfront.b125i_p)=$SIGNOFF_VCC v(xfront.b125i_n)=$(awk -v v="$SIGNOFF_VCC" 'BEGIN{print v-0.3}')"
-  fi
   echo ".control"
   echo "set wr_singlescale"
   echo "set wr_vecnames"
@@ -298,11 +304,10 @@ wrdata streams.txt v(ckc) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
 wrdata word.txt v(ck4) v(w0) v(w1) v(w2) v(w3)
 let icc = i(vsup_cc)
 let idd = i(vsup_dd)
-let ipp = -i(vam_p)
-let ipn = -i(vam_n)
+let iterm = i(vam_p) + i(vam_n)
 let i14 = -i(vam14)
 let vd14 = v(vdd14)
-wrdata power.txt v(vcc_s) icc v(vdd_s) idd v(pad_p) ipp v(pad_n) ipn vd14 i14
+wrdata power.txt v(vcc_s) icc v(vdd_s) idd iterm vd14 i14
 wrdata loop.txt v(vctl) vci
 EOF
   [ "$MODELS" = transistors ] && echo ".include vce.inc"
@@ -322,8 +327,8 @@ if [ "$MODELS" = transistors ]; then
   } > save.inc
   echo "save v(xfront.din_p) v(xfront.din_n) v(xfront.xcdr.ci_p) v(xfront.xcdr.ci_n) v(ckc)" \
     "v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(ck4) v(w0) v(w1) v(w2) v(w3)" \
-    "v(vcc_s) v(vdd_s) v(pad_p) v(pad_n) v(vdd14) v(vctl) i(vsup_cc) i(vsup_dd) i(vam_p)" \
-    "i(vam_n) i(vam14)" >> save.inc
+    "v(vcc_s) v(vdd_s) v(vdd14) v(vctl) i(vsup_cc) i(vsup_dd) i(vam_p) i(vam_n) i(vam14)" \
+    >> save.inc
   sed -i "/^set wr_vecnames$/r save.inc" lane.sp
 fi
 run_ngspice lane.sp lane.log
@@ -342,18 +347,34 @@ VT=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')
 "$MEAS" compare --ref sent.txt --period 127 --table word.txt --clock "v(ck4)" --edge fall \
   --cols "v(w0),v(w1),v(w2),v(w3)" --stride 8 --threshold "$VT" \
   --from "$T_CMP0" --to "$T_CMP1" | sed 's/^errors /word_errors /; s/^bits /word_bits /; s/^phase /word_phase /'
-# the sampler-input eye over the bits that the compared window carries: PIPE earlier
+# the sampler-input eye over the bits that the compared window carries (PIPE earlier), its
+# samples classified by the sent bits: a reference error there means the eye is closed
 E0=$(awk -v a="$T_CMP0" -v p=$PIPE 'BEGIN{printf "%.6e", a-p}')
 E1=$(awk -v a="$T_CMP1" -v p=$PIPE 'BEGIN{printf "%.6e", a-p}')
 awk -v a="$E0" -v b="$E1" 'BEGIN{printf "eye_from_ns = %.4f\neye_to_ns = %.4f\n", a*1e9, b*1e9}'
-"$MEAS" eye --table eye.txt --signal vdin --ui $UI --t0 $T0 --from "$E0" --to "$E1"
+"$MEAS" eye --table eye.txt --signal vdin --ui $UI --t0 $T0 --from "$E0" --to "$E1" \
+  --ref sent.txt --period 127 | tee eye_figures.txt
+EYE_REF_ERR=$(awk '$1=="eye_ref_errors"{print $3}' eye_figures.txt)
+[ -n "$EYE_REF_ERR" ] || { echo "lane: the eye printed no eye_ref_errors" >&2; exit 1; }
+# the recovered I clock's crossings against the sent bits' grid over the same bits
+"$MEAS" wander --table loop.txt --signal vci --ui $UI --t0 $T0 --from "$E0" --to "$E1"
+# energy a bit: every watt drawn from vcc and vdd (the termination's DC current through the
+# pads included; its share is printed beside it), plus seven times the carried 1:4 stage's power
+# for the seven stages that the lane loads by their inputs only (harx_demux14_load7's own draw
+# stays in the vdd total, so that share is counted twice: the figure errs high)
 P14=$("$MEAS" energy --table power.txt --supply "vd14:i14" --from "$T_CMP0" --to "$T_CMP1" \
       --bitrate 10e9 | awk '$1=="power_mw"{print $3}')
 [ -n "$P14" ] || { echo "lane: no power for the 1:4 stage" >&2; exit 1; }
 echo "demux14_power_mw = $P14"
 "$MEAS" energy --table power.txt --supply "v(vcc_s):icc" --supply "v(vdd_s):idd" \
-  --supply "v(pad_p):ipp" --supply "v(pad_n):ipn" --from "$T_CMP0" --to "$T_CMP1" --bitrate 10e9 \
+  --from "$T_CMP0" --to "$T_CMP1" --bitrate 10e9 \
   --add-watts "$(awk -v p="$P14" 'BEGIN{print 7*p*1e-3}')"
+"$MEAS" energy --table power.txt --supply "v(vcc_s):iterm" --from "$T_CMP0" --to "$T_CMP1" \
+  --bitrate 10e9 | sed 's/^energy_pj_per_bit /term_energy_pj_per_bit /; s/^power_mw /term_power_mw /'
 if [ "$MODELS" = transistors ]; then
   "$MEAS" vce --list hbt_vce.txt
+fi
+if [ "$EYE_REF_ERR" != 0 ]; then
+  echo "lane: the sampler-input eye has $EYE_REF_ERR decision errors against the sent bits" >&2
+  exit 1
 fi

@@ -1,8 +1,10 @@
 * harx_rx_front: the harx slice from the pads to the eight 1.25 Gb/s CMOS streams and the CMOS
 * clocks (everything but the eight CMOS 1:4 stages, which harx_rx adds)
 *
-* Ports: pad_p pad_n (in, from the channel), b0 b1 b2 pd_en tup tdn (CMOS control, from the
-*        sequencer), vctl (observable), s0 .. s7 (out, CMOS 1.25 Gb/s: s_j carries bit 8r + j),
+* Ports: pad_p pad_n (in, from the channel), b0 b1 b2 pd_en tup tdn ring_en vctl_preset
+*        div_rst_n (CMOS control, from the sequencer: ring_en low holds the ring stopped,
+*        vctl_preset high holds vctl at vdd, div_rst_n low resets the CMOS dividers),
+*        vctl (observable), s0 .. s7 (out, CMOS 1.25 Gb/s: s_j carries bit 8r + j),
 *        ckc (CMOS 1.25 GHz), ck2 (CMOS 625 MHz), ck4 (CMOS 312.5 MHz, the word clock),
 *        fdiv (CMOS 156.25 MHz = ring / 32), vcc (2.5 V), vdd (1.2 V), vss
 *
@@ -32,8 +34,8 @@
 * Estimated wire loads: pads to the first CTLE (10 fF a side), CTLE to CTLE (5 fF), the clock
 * runs ck25 and ck125 to their demultiplexers (20 fF a side each), the 1.25 GHz CMOS clock
 * (20 fF).
-.subckt harx_rx_front pad_p pad_n b0 b1 b2 pd_en tup tdn vctl s0 s1 s2 s3 s4 s5 s6 s7
-+ ckc ck2 ck4 fdiv vcc vdd vss
+.subckt harx_rx_front pad_p pad_n b0 b1 b2 pd_en tup tdn ring_en vctl_preset div_rst_n vctl
++ s0 s1 s2 s3 s4 s5 s6 s7 ckc ck2 ck4 fdiv vcc vdd vss
 Xbias  vbn vcc vdd vss harx_bias
 * ---- input: pads, termination, two CTLE stages
 Xterm  pad_p pad_n vcc vss harx_rx_term
@@ -41,7 +43,7 @@ Xctle1 pad_p pad_n c1_p c1_n vbn vcc vss harx_ctle
 Xctle2 c1_p c1_n din_p din_n vbn vcc vss harx_ctle
 * ---- clock and data recovery
 Xcdr   din_p din_n d0_p d0_n d1_p d1_n c45_p c45_n c135_p c135_n vctl b0 b1 b2 pd_en tup tdn
-+      vbn vcc vdd vss harx_cdr
++      ring_en vctl_preset vbn vcc vdd vss harx_cdr
 * ---- first 1:2 level, 2.5 GHz
 Xdiva  c135_n c135_p a25i_p a25i_n a25q_p a25q_n vbn vcc vss harx_cml_div2
 Xbufa  a25i_p a25i_n ck25_p ck25_n vbn vcc vss harx_cml_buf
@@ -66,9 +68,9 @@ Xc2c6  l6_p l6_n s6 vcc vdd vss harx_cml2cmos
 Xc2c7  l7_p l7_n s7 vcc vdd vss harx_cml2cmos
 Xc2ck  b125i_p b125i_n ckc vcc vdd vss harx_cml2cmos
 * ---- CMOS dividers: 625 MHz, 312.5 MHz (word clock), 156.25 MHz (fdiv = ring / 32)
-Xdv2   ckc ck2 ck2b vdd vss harx_cmos_div2
-Xdv4   ck2 ck4 ck4b vdd vss harx_cmos_div2
-Xdv8   ck4 fdiv fdivb vdd vss harx_cmos_div2
+Xdv2   ckc div_rst_n ck2 ck2b vdd vss harx_cmos_div2
+Xdv4   ck2 div_rst_n ck4 ck4b vdd vss harx_cmos_div2
+Xdv8   ck4 div_rst_n fdiv fdivb vdd vss harx_cmos_div2
 * ---- estimated wire loads
 Cwp1   pad_p vss 10f
 Cwp2   pad_n vss 10f
@@ -81,4 +83,36 @@ Cwk4   ck125a_n vss 20f
 Cwk5   ck125b_p vss 20f
 Cwk6   ck125b_n vss 20f
 Cwk7   ckc vss 20f
+* the 1.25 Gb/s CML streams from the second 1:2 level to their converters (10 fF a side, the
+* converters' headers assume it), the CMOS streams to the 1:4 stages (10 fF each), the CMOS
+* clocks ck2 and ck4 to the eight 1:4 stages (30 fF each, as the divider's bench loads them),
+* and vbn, the base line to some 600 unit tails across the slice (0.5 pF: about 3 mm of
+* line; its series resistance is not modelled: the tails' base current is under 2 uA each)
+Cwl0p  l0_p vss 10f
+Cwl0n  l0_n vss 10f
+Cwl1p  l1_p vss 10f
+Cwl1n  l1_n vss 10f
+Cwl2p  l2_p vss 10f
+Cwl2n  l2_n vss 10f
+Cwl3p  l3_p vss 10f
+Cwl3n  l3_n vss 10f
+Cwl4p  l4_p vss 10f
+Cwl4n  l4_n vss 10f
+Cwl5p  l5_p vss 10f
+Cwl5n  l5_n vss 10f
+Cwl6p  l6_p vss 10f
+Cwl6n  l6_n vss 10f
+Cwl7p  l7_p vss 10f
+Cwl7n  l7_n vss 10f
+Cws0   s0 vss 10f
+Cws1   s1 vss 10f
+Cws2   s2 vss 10f
+Cws3   s3 vss 10f
+Cws4   s4 vss 10f
+Cws5   s5 vss 10f
+Cws6   s6 vss 10f
+Cws7   s7 vss 10f
+Cwk8   ck2 vss 30f
+Cwk9   ck4 vss 30f
+Cwvbn  vbn vss 0.5p
 .ends harx_rx_front

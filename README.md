@@ -9,10 +9,12 @@ coarse bands, two CML 1:2 levels, CML-to-CMOS converters and CMOS 1:4 stages. Ev
 **Status:** every block of the data path is first-cut transistors, each benched on its own,
 and the lane bench carries a PRBS7 from the far-end bench driver through the channel, the
 package and the pads to the eight 1.25 Gb/s streams and, for one stream, on through its 1:4
-stage. The lane is not closed at the typical corner yet: the whole deck's operating point is
-not robust (it failed at tt in the CI run; docs/notes/lane-operating-point.md), and one corner
-costs 80 to 100 minutes. The link model, the logic (sequencer, checkers, registers) and the
-ring's layout come next; `signoff/pending` lists every row and part still open.
+stage. The slice starts as silicon would: the ring held by its enable, vctl preset to vdd, the
+CMOS dividers and 1:4 stages in reset, released by the sequencer's levels (from bench drivers
+until the logic is in), so the whole lane's operating point has one solution
+(docs/notes/lane-operating-point.md). One corner of the lane costs 50 to 80 minutes. The link
+model, the logic (sequencer, checkers, registers) and the ring's layout come next;
+`signoff/pending` lists every row and part still open.
 
 ## Block diagram
 
@@ -47,31 +49,38 @@ opens with its topology, currents and the reasons for its sizes.
 ## Results
 
 Every figure is from the schematic (no block is drawn yet) and names the run that made it. The
-lane's figures are from `signoff run signoff/harx.toml` (bench `lane`); the block figures are
-from the block benches in `benches/blocks/` (`signoff sim benches/blocks/GROUP.toml BENCH
---corner C`), which are design aids and feed no row.
+lane's figures are from runs of its sign-off bench outside CI (`signoff sim signoff/harx.toml
+lane --corner C`, folders build/signoff/lane2_tt and lane2_ss, with the loop filter's R1 at
+200 ohm and the driver's first-cut raised-cosine edges); the block figures are from the block
+benches in `benches/blocks/` (`signoff sim benches/blocks/GROUP.toml BENCH --corner C`), which
+are design aids and feed no row.
 
 | row / figure | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared, eight 1.25 Gb/s streams (`prbs7_tt`, `prbs7`, `prbs7_bits`) | 0 / >= 500 | not measured: the lane's operating point failed | 0 / 504 | no figure: the run ended, then the bench's log check found an error line | lane bench, CI run of commit c945ae7 |
-| word errors / bits at the 1:4 outputs (`word_errors`, `word_bits`) | 0 / >= 48 | not measured | 0 / 64 | no figure | same |
-| sampler-input eye height / width (`eye_height`, `eye_width`) | >= 80 mV / >= 0.45 UI | not measured | 296 mV / 0.60 UI | no figure | same |
-| energy a bit (`energy`, tt only) | <= 15 pJ/bit | not measured | (9.76 pJ/bit, tt is the row) | no figure | same |
-| least HBT Vce margin below BVCEO (`hbt_stress`) | >= 0 V | not measured | 0.288 V | no figure | same |
-| word stage alone, errors / bits (`word_stage`, not yet in signoff/harx.toml) | 0 | 0 / 160 | 0 / 160 | 0 / 160 | schematic, bench `word` of benches/blocks/cmos.toml |
+| PRBS7 errors / bits compared, eight 1.25 Gb/s streams (`prbs7_tt`, `prbs7`, `prbs7_bits`) | 0 / >= 500 | 0 / 504 | 0 / 504 | no figure: the transient stopped at 19.7 ns (docs/notes/lane-ff-bias-timestep.md) | lane bench |
+| word errors / bits at the 1:4 outputs (`word_errors`, `word_bits`) | 0 / >= 48 | 0 / 60 | 0 / 60 | no figure | same |
+| sampler-input eye height / width against the sent bits (`eye_height`, `eye_width`) | >= 80 mV / >= 0.45 UI | 459 mV / 0.77 UI | 303 mV / 0.59 UI | no figure | same |
+| recovered I clock's wander against the sent bits' grid (`clock_wander`) | <= 0.2 UIpp | 0.161 UIpp | 0.237 UIpp (unmet) | no figure | same |
+| energy a bit, all of vcc and vdd (`energy`, tt only) | <= 15 pJ/bit | 13.26 pJ/bit (termination 1.91 of it) | (11.93; tt is the row) | - | same |
+| least HBT Vce margin below BVCEO (`hbt_stress`) | >= 0 V | 0.208 V | 0.289 V | no figure | same |
+| word stage alone, errors / bits (`word_stage`) | 0 | 0 / 160 | 0 / 160 | 0 / 160 | schematic, bench `word` |
+| unit tail current after power-up, worst of nine ramps (`bias_startup`, -40 / 125 C) | >= 70 uA | 100.1 / 97.9 uA | 90.4 / 89.2 uA | 111.1 / 108.5 uA | schematic, bench `startup` |
 | channel loss at 5 GHz (`channel_loss`) | 14.0 to 14.5 dB | 14.25 dB | - | - | channel model, bench `channel` |
 | CTLE boost, one stage (stretch `ctle_boost`, model bench not built) | 7 to 9 dB | 8.35 dB | 8.79 dB | 7.96 dB | schematic, block bench `ctle` |
-| ring coverage, all bands (`ring_low` / `ring_high`, model bench not built) | <= 4.5 / >= 5.5 GHz | 3.31 to 7.96 GHz | 2.54 to 5.91 GHz | 4.32 to 10.60 GHz | schematic, block bench `ring_sweep` |
-| ring pushing from vcc, band 4 / band 3 (`pushing`, model bench not built) | <= 100 MHz/V | +1.0 / -10.1 MHz/V | not run | not run | schematic, block bench `ring_push` |
-| I/Q phase error without mismatch (`iq_error` needs ten mismatch samples) | <= 5 deg | 0.01 deg | 0.01 deg | 0.04 deg | schematic, block bench `ring` |
+| ring coverage, all bands (`ring_low` / `ring_high`, model bench not built) | <= 4.5 / >= 5.5 GHz | 3.30 to 7.97 GHz | 2.54 to 5.93 GHz | 4.31 to 10.58 GHz | schematic, block bench `ring_sweep` |
+| ring pushing from vcc, band 4 (`pushing`, model bench not built) | <= 100 MHz/V | +18.4 MHz/V | not run | not run | schematic, block bench `ring_push` |
+| I/Q phase without mismatch (`iq_error` needs ten mismatch samples) | 90 +/- 5 deg | 89.95 deg | 89.98 deg | 89.99 deg | schematic, block bench `ring` |
 | charge-pump current up / dn | (design 200 uA) | 197.8 / 197.8 uA | 175.2 / 175.7 uA | 220.7 / 220.6 uA | schematic, block bench `cp` |
 
-The ss lane (125 C, vcc 2.375 V, vdd 1.14 V, worst-case resistors, capacitors and HBTs, 25 mVpp
-of 10 MHz ripple) started from band 6 at vfine 1.372 V, settled 120 bits and compared 504; its
-eye and loop voltage are in `docs/plots/lane_eye.png` and `docs/plots/lane_vctl.png` (drawn by
-`tools/plot_lane.py` from that run's folder). The bit counts above are the whole of each comparison: a transient of a few hundred bits shows
-that the lane works, and proves no error rate. Rows not listed here (the model's, the logic's,
-the flow's) are not built yet and stand in `signoff/pending` with their reasons.
+The tt lane started from band 3 at vfine 1.393 V and the ss lane (125 C, vcc 2.375 V, vdd
+1.14 V, worst-case resistors, capacitors and HBTs) from band 6 at 1.356 V, both with 25 mVpp of
+10 MHz ripple on vcc phased to the compared window's middle; each settled 120 bits and compared
+504 bits across the eight streams and 60 at the carried stream's 1:4 outputs. The bit counts are
+the whole of each comparison: a transient of a few hundred bits shows that the lane works, and
+proves no error rate. Known and open: the recovered clock's wander at ss, the ff lane's stop,
+and harx_cml2cmos at slow MOS and -40 C (docs/notes/cmos-c2c-slow-cold-level-shift.md), a case
+that no corner of the specification runs. Rows not listed here (the model's, the logic's, the
+flow's) are not built yet and stand in `signoff/pending` with their reasons.
 
 ## Set-up and the two commands
 
@@ -96,7 +105,7 @@ every target.
 | `circuits/` | the leaf blocks, one hand-written SPICE subcircuit a file |
 | `circuits/top/` | parents: flip-flop, dividers, 1:2, phase detector, ring, CDR, slice |
 | `channel/` | the channel model (RLGC ladder with skin and dielectric branches, T line) |
-| `benches/` | the lane bench, block benches (`blocks/`), the driver's package and supplies (`lib/`), the behavioural lane (`behavioural/`, never a row), the word bench |
+| `benches/` | the lane bench, block benches (`blocks/`), the driver's package and supplies (`lib/`), the behavioural lane (`behavioural/`, never a row), the word bench, the bias's start-up bench (`startup/`) |
 | `src/` | C++17 measurement code (`harx-meas`) and the channel's pulse check, with CTest tests |
 | `signoff/` | the configuration, the locked limits (a byte-for-byte copy) and the open list |
 | `tests/` | the test runner; `cases/` holds the project's own test inputs |

@@ -69,12 +69,12 @@ follow the bias generator, never a number of the block's own.
 | harx_cml_latch | d_p d_n ck_p ck_n q_p q_n vbn vcc vss | d, q: L1; ck: L2. Transparent while ck_p > ck_n |
 | harx_cml_xor | a_p a_n b_p b_n y_p y_n vbn vcc vss | a, b, y: L1 (b is shifted to L2 inside) |
 | harx_cml_buf | in_p in_n out_p out_n vbn vcc vss | in: L1; out: L2 (emitter followers). The ring's output loads and the clock tree |
-| harx_ring_stage | p_p p_n s_p s_n o_p o_n vfine b0 b1 b2 vbn vcc vdd vss | p, s, o: L1. Primary pair (p), split secondary pair (s), fine control vfine, coarse bands b0..b2 (CMOS levels) |
-| harx_cp | up_p up_n dn_p dn_n tup tdn pd_en vctl vbn vcc vdd vss | up, dn: L1 from the PD's XORs; tup, tdn, pd_en: CMOS; vctl: into the loop filter and vfine |
+| harx_ring_stage | p_p p_n s_p s_n o_p o_n vfine b0 b1 b2 en vbn vcc vdd vss | p, s, o: L1. Primary pair (p), split secondary pair (s), fine control vfine, coarse bands b0..b2 (CMOS levels); en (CMOS) low holds o_p high and o_n low whatever the inputs |
+| harx_cp | up_p up_n dn_p dn_n tup tdn pd_en preset vctl vbn vcc vdd vss | up, dn: L1 from the PD's XORs; tup, tdn, pd_en, preset: CMOS; vctl: into the loop filter and vfine; preset high holds vctl at vdd |
 | harx_loop_filter | vctl vss | R1 (rsil) in series with C1 (cap_cmim), C2 (cap_cmim) across |
 | harx_cml2cmos | in_p in_n out vcc vdd vss | in: L1; out: 1.2 V CMOS, high while in_p > in_n; a fail-safe offset gives a defined output for a balanced input |
-| harx_cmos_div2 | ck q qb vdd vss | CMOS divide-by-2 |
-| harx_demux14 | d ck2 ck4 q0 q1 q2 q3 vdd vss | CMOS 1:4: d at 1.25 Gb/s, ck2 = 625 MHz, ck4 = 312.5 MHz; q0..q3 at 312.5 MHz, q0 the earliest bit; the word changes after ck4 rises and is read at ck4 falling |
+| harx_cmos_div2 | ck rst_n q qb vdd vss | CMOS divide-by-2; rst_n low holds q at 0 |
+| harx_demux14 | d ck2 ck4 rst_n q0 q1 q2 q3 vdd vss | CMOS 1:4 (rst_n low resets its flip-flops and latches): d at 1.25 Gb/s, ck2 = 625 MHz, ck4 = 312.5 MHz; q0..q3 at 312.5 MHz, q0 the earliest bit; the word changes after ck4 rises and is read at ck4 falling |
 | harx_bias | vbn vcc vdd vss | vbn for every unit tail cell |
 
 ## Parents (`circuits/top/`)
@@ -83,11 +83,12 @@ follow the bias generator, never a number of the block's own.
 |---|---|---|
 | harx_cml_dff | d_p d_n ck_p ck_n q_p q_n vbn vcc vss | two harx_cml_latch, master and slave; q changes after ck rises |
 | harx_alexander_pd | din_p din_n ci_p ci_n cq_p cq_n d0_p d0_n d1_p d1_n up_p up_n dn_p dn_n vbn vcc vss | half-rate Alexander PD (below) |
-| harx_ring | i_p i_n q_p q_n c45_p c45_n c135_p c135_n vfine b0 b1 b2 vbn vcc vdd vss | four harx_ring_stage, secondary loop from two stages back, every stage loaded by one harx_cml_buf; i, q, c45, c135 at L2 |
+| harx_ring | i_p i_n q_p q_n c45_p c45_n c135_p c135_n vfine b0 b1 b2 ring_en vbn vcc vdd vss | ring_en low holds the ring stopped (stage 1's hold); four harx_ring_stage, secondary loop from two stages back, every stage loaded by one harx_cml_buf; i, q, c45, c135 at L2 |
 | harx_cml_div2 | ck_p ck_n i_p i_n q_p q_n vbn vcc vss | two latches in a loop; ck at L2, i and q at L1 |
 | harx_demux12 | d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n vbn vcc vss | CML 1:2 on both clock edges, outputs aligned; d, q at L1, ck at L2 |
-| harx_cdr | see the file | PD, CP, loop filter, ring, clock buffers |
-| harx_rx | see the file | the whole slice |
+| harx_cdr | din_p din_n d0_p d0_n d1_p d1_n c45_p c45_n c135_p c135_n vctl b0 b1 b2 pd_en tup tdn ring_en preset vbn vcc vdd vss | PD, CP, loop filter, ring, clock buffers |
+| harx_rx_front | pad_p pad_n b0 b1 b2 pd_en tup tdn ring_en vctl_preset div_rst_n vctl s0..s7 ckc ck2 ck4 fdiv vcc vdd vss | the slice from the pads to the eight CMOS streams and clocks |
+| harx_rx | pad_p pad_n b0 b1 b2 pd_en tup tdn ring_en vctl_preset div_rst_n fdiv ckw q0..q31 vctl vcc vdd vss | the whole slice; div_rst_n also resets the eight 1:4 stages |
 
 ## The half-rate Alexander PD
 

@@ -14,3 +14,10 @@ earliest (its header's timing contract), whatever the dividers' phase; only whic
 word is arbitrary. The logic aligns words (it searches the word boundary, as harx-meas compare
 searches the phase). Benches compare with a phase search (`--period 127`), never with a fixed
 phase.
+
+**Superseded.** The arbitrary start state also left the lane deck's operating point ill posed
+(docs/notes/lane-operating-point.md). harx_cmos_div2 and harx_demux14 now have an active-low
+reset (rst_n, from the sequencer's div_rst_n): in reset q = 0 and every storage node is driven,
+and q first rises on the first ck rising edge a recovery time after the release
+(docs/notes/cmos-reset-divider-state.md). The word boundary then follows from the release; the
+word bench predicts the word's phase from it and checks that the compare finds that phase.

@@ -11,7 +11,7 @@ passes m down as a parameter, and the kit's standard-cell subcircuits take none.
 nothing the DUT sees but the clock nets' load.
 
 **Fix.** harx_demux14_clk7 (benches/lane/harx_demux14_input.sp): the clock pins of seven stages
-only, ck2's 28 pins as one inverter of 28 fingers (MOS instances take width and fingers, not m)
+only, ck2's 28 pins as one inverter of 28 fingers (a first stand-in used fingers; MOS instances do take m, and fingers proved not equivalent in this kit: docs/notes/cmos-reset-load-stand-in.md)
 into 84 fF, 28 fF on ck2, seven buf_2 into 24.5 fF on ck4. Against seven harx_demux14_input
 (a scratch run at tt: two divider chains on one ckc) ck2 rises 1.5 ps and falls 0.6 ps later, its 20-80% rise is 167 ps
 against 169 ps, ck4 within 2 ps. The word bench compares 160 bits after a 16 ns settle (148 ns):

@@ -42,7 +42,7 @@ from its operating point (2.6 ns at ss). The four failed settings then converged
 
 **Still open: the whole lane's operating point is not robust.** The CI run of the lane (commit
 c945ae7) lost the operating point at tt (dynamic and true gmin stepping, source stepping and the
-transient operating point all failed), where an earlier hand run of the same deck had converged
+transient operating point all failed), where an earlier run outside CI of the same deck had converged
 at tt; the differences between the two were a start voltage 0.6 mV lower (1.39431 against
 1.39489 V, from the tuning runs) and one delay cell of the 1:4 stage (dlygate4sd2 against sd1).
 The ss lane converged in both runs. Tried on the failing tt and ff decks and failed: holding
@@ -52,3 +52,15 @@ point feeds every clocked block a balanced clock), for instance an operating poi
 with the ring's loop opened by a bench element that the transient removes, or a power-up
 transient from zero supplies once harx_bias starts within nanoseconds (from a 1 ns ramp, its
 start-up had not finished after 20 ns: the start-up device pulls the gate line only weakly).
+
+**Fix (by design).** The DC problem is now well posed by features that silicon needs anyway and
+the sequencer drives: a ring enable (harx_ring_stage's hold: while ring_en is low, stage 1's
+outputs are forced apart whatever its inputs, and the ring stands in one static state), a vctl
+preset (harx_cp: an hv NMOS switch from vctl to vdd while preset is high) and resets on the CMOS
+dividers and the 1:4 stages (div_rst_n). The lane deck starts with the ring held, vctl preset
+and the CMOS stages in reset; its bench drivers release them early in the transient (ring_en,
+preset and pd_en at 0.1 ns, div_rst_n at 1.5 ns, through 1 kohm with 50 ps edges). The only
+`.ic` left is the loop filter's start code; the 1 Tohm hold, the bias's `.nodeset` hints in the
+lane deck and the bias's `.ic` in the tuning decks are gone. The first lane run at tt after the
+change (signoff sim, build/signoff/lane_tt1) converged in dynamic gmin stepping within about a
+minute, and every one of its twelve tuning runs converged.
