@@ -58,11 +58,6 @@ CompareResult compare_streams(const std::vector<int>& ref, std::size_t period,
 }
 
 // ---- eye: crossings folded on the unit interval --------------------------------------------------
-static double frac(double x) {
-  double f = x - std::floor(x);
-  if (f >= 1.0) f -= 1.0;
-  return f;
-}
 
 EyeResult eye(const std::vector<double>& t, const std::vector<double>& y, double ui, double t0,
               double from, double to, double thr, const std::vector<int>* ref,

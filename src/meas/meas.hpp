@@ -19,6 +19,11 @@ struct MeasError : std::runtime_error {
 };
 
 // ---------------------------------------------------------------------------------------------
+// x with 9 significant digits, for messages.
+std::string num(double x);
+// x mod 1, in [0, 1).
+double frac(double x);
+
 // Signals: a column y against a strictly increasing time t (both from harx::Table).
 // ---------------------------------------------------------------------------------------------
 enum class Edge { rise, fall, any };

@@ -9,11 +9,17 @@
 namespace harx {
 namespace meas {
 
-static std::string num(double x) {
+std::string num(double x) {
   std::ostringstream s;
   s.precision(9);
   s << x;
   return s.str();
+}
+
+double frac(double x) {
+  double f = x - std::floor(x);
+  if (f >= 1.0) f -= 1.0;
+  return f;
 }
 
 // ---- the window must lie inside the data -----------------------------------------------------

@@ -10,13 +10,6 @@
 namespace harx {
 namespace meas {
 
-static std::string num(double x) {
-  std::ostringstream s;
-  s.precision(9);
-  s << x;
-  return s.str();
-}
-
 // ---- one band's curve, sorted by vfine ---------------------------------------------------------
 struct Curve {
   double band = 0;

@@ -8,19 +8,6 @@
 namespace harx {
 namespace meas {
 
-static std::string num(double x) {
-  std::ostringstream s;
-  s.precision(9);
-  s << x;
-  return s.str();
-}
-
-// x mod 1 in [0, 1).
-static double frac(double x) {
-  double f = x - std::floor(x);
-  if (f >= 1.0) f -= 1.0;
-  return f;
-}
 
 // x wrapped into (-0.5, 0.5].
 static double wrap(double x) { return x - std::ceil(x - 0.5); }
