@@ -80,10 +80,15 @@
 *     mirror against a 0.5u/40u sink (about 1 uA), so s sits at vdd - 0.03 to 0.09 V over
 *     the corners at -40 and 125 C once the core runs, and at vss while Q1 is off. These
 *     9 uA are the start-up's whole current once the core runs.
-*  XCS: cap_cmim 18u x 18u (0.49 pF) on s. XNSK's long gate (20 um2, at vdd) couples a fast
-*     vdd ramp into s; without XCS, 10 ns ramps lifted s to vdd + 0.61 V (clamped by XPSM's
-*     drain junction), above the thin-oxide gates' rating. With it s stays below vdd, and
-*     XPSM's 8 uA still lift s in about 0.1 us once Q1 conducts.
+*  No capacitor on s (open): XNSK's long gate (20 um2, at vdd) couples a fast vdd ramp into
+*     s, and 10 ns ramps lift s to vdd + 0.61 V for 10 to 20 ns (clamped by XPSM's drain
+*     junction), above the thin-oxide gates' rating (docs/notes/bias-startup-s-overshoot.md).
+*     A 0.49 pF cap_cmim from s to vss held s below vdd in the startup bench, but with it the
+*     whole lane's transient stopped on "timestep too small" in the core's Q1 at tt (14.9 ns)
+*     and at ff (19.7 ns), where the netlist without it ran the lane through at tt and ss
+*     (docs/notes/lane-ff-bias-timestep.md): with s held to vss by 0.49 pF while its pull-up
+*     is the mirror XPSM, a bounce of the die's vdd appears across XPSI's gate, which s no
+*     longer follows. The overshoot stands open until a fix that keeps s tracking vdd.
 *  XPSI / XNSI: lv 1u/1u inverter, s to sb. Its switching point (near vdd/2) lies far from
 *     both states of s, so neither device conducts in either.
 *  XNSU: hv NMOS 1u/0.45u (the thick oxide for its low leakage, not for its voltage). With
@@ -130,7 +135,6 @@ XPSM s    cs  vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e
 XNSK s    vdd vss vss sg13_lv_nmos w=0.5u l=40u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 XPSI sb   s   vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 XNSI sb   s   vss vss sg13_lv_nmos w=1u l=1u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-XCS  s    vss cap_cmim w=18e-6 l=18e-6
 XNSU pg   sb  vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 
 * ---- 2. replica loop: Iref into the replica's collector y ---------------------------------

@@ -22,8 +22,8 @@
 # two parts, and an estimated 300 fF of wire.
 #   measured  one unit tail, its collector through the 0 V ammeter vmt into the emitter of an
 #             npn13G2 whose base and collector are on vcc: the on side of the L1-driven pair
-#             that every tail sits under, so the tail's Vce (vcc - Vbe - 0.19 V, 1.4 to 1.6 V)
-#             is the one it has in the blocks
+#             that every tail sits under, so the tail's Vce is the one it has in the blocks
+#             (vcc - Vbe - 0.19 V: 1.33 to 1.75 V over the corners at -40 and 125 C)
 #   the rest  the same cell with m=599 under an m=599 pair
 # Figures, a case being <order>_<ramp>:
 #   case_<case>_ua        the measured tail's collector current at the end of the case
@@ -39,6 +39,20 @@
 #   settle_drift_pct      the largest change of a case's current over the last DRIFT_T of
 #                         its settle, in % (0 when every case has settled)
 #   settle_max_us, peak_max_ua, vce_max_v   the largest of the case figures
+#
+# FIGURES (this script, signoff sim signoff/harx.toml startup --corner C, schematic; every one
+# of the nine cases of a run ended at the same current, to six digits):
+#                        tt              ss              ff
+#   unit_current_ua      100.13 / 97.89  90.37 / 89.22   111.09 / 108.52   (-40 / 125 C)
+#   settle_max_us        0.44 / 0.56     0.58 / 0.66     0.35 / 0.50
+#   peak_max_ua          215 / 194       179 / 161       249 / 225         (vcc first, 10 ns)
+#   vce_max_v            2.50            2.375           2.625             (XQH, vcc = Vce
+#                                                                           while vdd is off)
+# Hand runs of the same script at ss, -20 and 0 C: 90.67 and 90.83 uA; at sf and fs (vdd
+# 1.14 V, wcs), -40 C: 89.87 and 89.98 uA. The netlist before the start-up's change gave
+# 26.22 uA in all nine cases at ss, -40 C.
+# A 10 ns or 1 us case takes about 25 s, a 100 us case 2 to 3.5 minutes: about 11 minutes a
+# run.
 set -euo pipefail
 
 for v in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST; do
@@ -189,7 +203,6 @@ echo "case_${name}_drift_pct = \$&drift"
 echo "case_${name}_settle_us = \$&tset"
 echo "case_${name}_peak_ua = \$&pku"
 echo "case_${name}_vce_max_v = \$&vcemax"
-echo "case_${name}_vce_qh_v = \$&c1"
 quit 0
 .endc
 .end
@@ -211,7 +224,7 @@ DECK
       echo "$x"
     }
     ua=$(fig ua); vbn=$(fig vbn_v); dr=$(fig drift_pct); ts=$(fig settle_us)
-    pk=$(fig peak_ua); vc=$(fig vce_max_v); vq=$(fig vce_qh_v)
+    pk=$(fig peak_ua); vc=$(fig vce_max_v)
     echo "case_${name}_ua = $ua"
     echo "case_${name}_vbn_v = $vbn"
     echo "case_${name}_settle_us = $ts"
@@ -225,7 +238,7 @@ DECK
     vce_max=$(awk -v w="$vce_max" -v x="$vc" 'BEGIN{ print (x + 0 > w + 0) ? x : w }')
   done
 done
-[ -n "$worst" ] || { echo "startup: no case ran" >&2; exit 1; }
+[ "$ncases" -eq 9 ] && [ -n "$worst" ] || { echo "startup: $ncases of 9 cases ran" >&2; exit 1; }
 echo "cases = $ncases"
 echo "settle_drift_pct = $drift_max"
 echo "settle_max_us = $settle_max"

@@ -20,3 +20,10 @@ rails by more than 27 mV. It slows s only a little where it matters: once Q1 con
 0.1 V to 1.0 V in about 40 ns (ss, -40 C), and the start-up still ends within 1 % of the final
 current 0.66 us after the last supply is up in the worst case (figures in the header of
 circuits/harx_bias.sp).
+
+**Withdrawn, open again.** With XCS in, the whole lane's transient stopped on "timestep too
+small" in the core's Q1 at tt and ff (docs/notes/lane-ff-bias-timestep.md), where the netlist
+without it had run the lane through at tt and ss. XCS is out; the overshoot of s on 10 ns vdd
+ramps stands open until a fix keeps s tracking vdd (a capacitor from s to vdd, or a smaller
+XNSK gate, not yet tried). The startup figures in harx_bias's header are from the netlist with
+XCS; the unit currents they give are those at the end of each case, where s has settled.

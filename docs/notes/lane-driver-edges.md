@@ -16,3 +16,10 @@ ramp lasts 41.7 ps against the raised cosine's 61 ps). The same copies with ramp
 467 s against 2,899 and 552 s at ff (15 % less). The channel (14.25 dB at 5 GHz) rounds either
 edge long before the pads, so the sampler sees the same signal; reltol 1e-3 in place of 1e-4
 saved 15 % at tt and was not taken (the figures would move), and Gear integration was slower.
+
+**Reverted.** The ramp edges went into one CI run together with a change of harx_bias (a
+capacitor on its start-up node), and that run's tt lane stopped at 14.9 ns on "timestep too
+small" in harx_bias (docs/notes/lane-ff-bias-timestep.md). To keep the tt and ss lanes on the
+runs that had carried their bits (build/signoff/lane2_tt, lane2_ss: raised-cosine edges, the
+bias without that capacitor), the edges are back to the nine-point raised cosine; the ramp
+waits for a lane run of its own.

@@ -14,6 +14,18 @@ XCS) it ran at about 0.8 ns a minute over the same stretch. The cause is not fou
 detector's node s sits only 30 to 90 mV below vdd in the running state, so the bounce of vdd
 through the package may reach the inverter XPSI/XNSI; that was not measured.
 
-**State.** Open. The every-corner lane rows stand in signoff/pending with the ff outcome of the
-CI run; the lane bench's bound is 85 minutes so that a stalled ff run cannot hold CI past its
-time.
+**Then at tt.** A whole CI run on a clean clone of bc14e33 (the same harx_bias, with ramp driver
+edges) stopped the tt lane at 14.86 ns the same way ("trouble with xfront.xbias.xq1"), where the
+runs without the start-up node's capacitor XCS (build/signoff/lane2_tt and lane2_ss) had carried
+all their bits. A copy of the ff deck rerun outside the benches stopped at 1.96625e-08 s again,
+to the last digit: the stop is deterministic, not a matter of load.
+
+**Cause (likely, not proven).** XCS, 0.49 pF from the detector node s to vss, came in with the
+start-up fix (docs/notes/bias-startup-s-overshoot.md). s is pulled up by the mirror XPSM and sits
+30 to 90 mV below vdd; held to vss by XCS it no longer follows a bounce of the die's vdd, which
+then appears across the gate of the inverter XPSI that drives XNSU's gate, and XNSU pulls the
+core's gate line pg. The runs with XCS failed twice in two; the runs without it ran through twice
+in two. Not yet checked by plotting s, sb and pg up to the stop.
+
+**Fix.** XCS is out (the s overshoot on 10 ns vdd ramps is open again). The lane bench's bound
+is 80 minutes, so that a slow or stalled ff run cannot hold CI past its time.
