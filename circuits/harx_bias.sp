@@ -84,11 +84,11 @@
 *     s, and 10 ns ramps lift s to vdd + 0.61 V for 10 to 20 ns (clamped by XPSM's drain
 *     junction), above the thin-oxide gates' rating (docs/notes/bias-startup-s-overshoot.md).
 *     A 0.49 pF cap_cmim from s to vss held s below vdd in the startup bench, but with it the
-*     whole lane's transient stopped on "timestep too small" in the core's Q1 at tt (14.9 ns)
-*     and at ff (19.7 ns), where the netlist without it ran the lane through at tt and ss
-*     (docs/notes/lane-ff-bias-timestep.md): with s held to vss by 0.49 pF while its pull-up
-*     is the mirror XPSM, a bounce of the die's vdd appears across XPSI's gate, which s no
-*     longer follows. The overshoot stands open until a fix that keeps s tracking vdd.
+*     whole lane's transient stopped on "timestep too small" in the core's Q1 at tt (14.9 ns,
+*     with ramp driver edges) and at ff (19.7 ns), where the netlist without it ran the lane
+*     through at tt and ss; without it the ff lane still stops, at 20.3 ns
+*     (docs/notes/lane-ff-bias-timestep.md: cause not found, the start-up's pull on pg
+*     suspected). The overshoot stands open until a fix that keeps s tracking vdd.
 *  XPSI / XNSI: lv 1u/1u inverter, s to sb. Its switching point (near vdd/2) lies far from
 *     both states of s, so neither device conducts in either.
 *  XNSU: hv NMOS 1u/0.45u (the thick oxide for its low leakage, not for its voltage). With

@@ -49,22 +49,21 @@ opens with its topology, currents and the reasons for its sizes.
 ## Results
 
 Every figure is from the schematic (no block is drawn yet) and names the run that made it. The
-lane's figures are from runs of its sign-off bench outside CI (`signoff sim signoff/harx.toml
-lane --corner C`, folders build/signoff/lane2_tt and lane2_ss, with the loop filter's R1 at
-200 ohm and the driver's first-cut raised-cosine edges); the block figures are from the block
-benches in `benches/blocks/` (`signoff sim benches/blocks/GROUP.toml BENCH --corner C`), which
-are design aids and feed no row.
+lane's, the word stage's and the start-up's figures are from the whole CI run of commit 8dcad3e
+(`.ci/run` on a clean clone: `signoff run signoff/harx.toml`, benches `lane`, `word`,
+`startup`); the block figures are from the block benches in `benches/blocks/` (`signoff sim
+benches/blocks/GROUP.toml BENCH --corner C`), which are design aids and feed no row.
 
 | row / figure | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared, eight 1.25 Gb/s streams (`prbs7_tt`, `prbs7`, `prbs7_bits`) | 0 / >= 500 | 0 / 504 | 0 / 504 | no figure: the transient stopped at 19.7 ns (docs/notes/lane-ff-bias-timestep.md) | lane bench |
+| PRBS7 errors / bits compared, eight 1.25 Gb/s streams (`prbs7_tt`, `prbs7`, `prbs7_bits`) | 0 / >= 500 | 0 / 504 | 0 / 504 | no figure: the transient stopped at 20.26 ns in harx_bias (docs/notes/lane-ff-bias-timestep.md) | lane bench |
 | word errors / bits at the 1:4 outputs (`word_errors`, `word_bits`) | 0 / >= 48 | 0 / 60 | 0 / 60 | no figure | same |
 | sampler-input eye height / width against the sent bits (`eye_height`, `eye_width`) | >= 80 mV / >= 0.45 UI | 459 mV / 0.77 UI | 303 mV / 0.59 UI | no figure | same |
 | recovered I clock's wander against the sent bits' grid (`clock_wander`) | <= 0.2 UIpp | 0.161 UIpp | 0.237 UIpp (unmet) | no figure | same |
-| energy a bit, all of vcc and vdd (`energy`, tt only) | <= 15 pJ/bit | 13.26 pJ/bit (termination 1.91 of it) | (11.93; tt is the row) | - | same |
+| energy a bit, all of vcc and vdd (`energy`, tt only) | <= 15 pJ/bit | 13.26 pJ/bit (the termination 1.91 of it) | (11.93; tt is the row) | - | same |
 | least HBT Vce margin below BVCEO (`hbt_stress`) | >= 0 V | 0.208 V | 0.289 V | no figure | same |
-| word stage alone, errors / bits (`word_stage`) | 0 | 0 / 160 | 0 / 160 | 0 / 160 | schematic, bench `word` |
-| unit tail current after power-up, worst of nine ramps (`bias_startup`, -40 / 125 C) | >= 70 uA | 100.1 / 97.9 uA | 90.4 / 89.2 uA | 111.1 / 108.5 uA | schematic, bench `startup` |
+| word stage alone, errors / bits (`word_stage`) | 0 | 0 / 160 | 0 / 160 | 0 / 160 | bench `word` |
+| unit tail current after power-up, worst of nine ramps (`bias_startup`, -40 / 125 C) | >= 70 uA | 100.13 / 97.89 uA | 90.37 / 89.22 uA | 111.10 / 108.52 uA | bench `startup` |
 | channel loss at 5 GHz (`channel_loss`) | 14.0 to 14.5 dB | 14.25 dB | - | - | channel model, bench `channel` |
 | CTLE boost, one stage (stretch `ctle_boost`, model bench not built) | 7 to 9 dB | 8.35 dB | 8.79 dB | 7.96 dB | schematic, block bench `ctle` |
 | ring coverage, all bands (`ring_low` / `ring_high`, model bench not built) | <= 4.5 / >= 5.5 GHz | 3.30 to 7.97 GHz | 2.54 to 5.93 GHz | 4.31 to 10.58 GHz | schematic, block bench `ring_sweep` |
@@ -77,10 +76,14 @@ The tt lane started from band 3 at vfine 1.393 V and the ss lane (125 C, vcc 2.3
 10 MHz ripple on vcc phased to the compared window's middle; each settled 120 bits and compared
 504 bits across the eight streams and 60 at the carried stream's 1:4 outputs. The bit counts are
 the whole of each comparison: a transient of a few hundred bits shows that the lane works, and
-proves no error rate. Known and open: the recovered clock's wander at ss, the ff lane's stop,
-and harx_cml2cmos at slow MOS and -40 C (docs/notes/cmos-c2c-slow-cold-level-shift.md), a case
-that no corner of the specification runs. Rows not listed here (the model's, the logic's, the
-flow's) are not built yet and stand in `signoff/pending` with their reasons.
+proves no error rate. The tt lane's eye at the sampler input and its loop voltage are in
+`docs/plots/lane_eye.png` and `docs/plots/lane_vctl.png` (drawn by `tools/plot_lane.py` from
+that run's folder). Known and open: the recovered clock's wander at ss, the ff lane's stop in
+harx_bias, the overshoot of harx_bias's start-up node on 10 ns vdd ramps
+(docs/notes/bias-startup-s-overshoot.md), and harx_cml2cmos at slow MOS and -40 C
+(docs/notes/cmos-c2c-slow-cold-level-shift.md), a case that no corner of the specification runs.
+Rows not listed here (the model's, the logic's, the flow's) are not built yet and stand in
+`signoff/pending` with their reasons.
 
 ## Set-up and the two commands
 

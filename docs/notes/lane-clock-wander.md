@@ -18,3 +18,10 @@ is seen.
 to 65 MHz; C1 is unchanged (R1 C1 = 50 UI). The step still exceeds the start code's frequency
 error (the loop settled 12 mV above the start, about 20 MHz, at tt) at a transition density of
 one half.
+
+**Result of attempt 1** (whole CI run of commit 8dcad3e, schematic, 503 to 504 crossings over
+the compared window): 0.161 UIpp at tt, met; 0.237 UIpp at ss, still over 0.2 (rsil 298 ohm
+there, Icp 175 uA, and slower HBTs lengthen the loop's latency); ff gives no figure (its lane
+stops in harx_bias). A second attempt (R1 near 150 ohm, or less charge-pump latency) waits for
+the link model, which sizes the loop from its jitter tolerance and generation: a smaller step
+also slows the tracking of the start code's frequency error.

@@ -20,12 +20,17 @@ runs without the start-up node's capacitor XCS (build/signoff/lane2_tt and lane2
 all their bits. A copy of the ff deck rerun outside the benches stopped at 1.96625e-08 s again,
 to the last digit: the stop is deterministic, not a matter of load.
 
-**Cause (likely, not proven).** XCS, 0.49 pF from the detector node s to vss, came in with the
-start-up fix (docs/notes/bias-startup-s-overshoot.md). s is pulled up by the mirror XPSM and sits
-30 to 90 mV below vdd; held to vss by XCS it no longer follows a bounce of the die's vdd, which
-then appears across the gate of the inverter XPSI that drives XNSU's gate, and XNSU pulls the
-core's gate line pg. The runs with XCS failed twice in two; the runs without it ran through twice
-in two. Not yet checked by plotting s, sb and pg up to the stop.
+**Cause (not found).** XCS, 0.49 pF from the detector node s to vss, came in with the start-up
+fix (docs/notes/bias-startup-s-overshoot.md), and was taken out again (commit 8dcad3e): the runs
+with it had failed twice in two, the runs without it had carried their bits at tt and ss. The
+whole CI run of 8dcad3e (without XCS, raised-cosine edges) then stopped the ff lane at
+20.2575 ns the same way ("trouble with xfront.xbias.xq1"), so at ff the stop does not need XCS.
+What is left in common is the start-up's pull on the gate line (XNSU, gated by the inverter
+XPSI/XNSI from s, which sits 30 to 90 mV below vdd): a bounce of the die's vdd through the
+package may turn XPSI on and let XNSU pull pg while the lane runs. The first cut's bias, whose
+pull was the PMOS XPS2, ran the ff lane's transient to its end in the CI run of c945ae7, and a
+copy of the ff deck with it passed 21 ns. Next: plot s, sb, pg and the die's vdd up to the
+stop, and, if XNSU is pulled on, give the detector hysteresis or a filtered vdd.
 
-**Fix.** XCS is out (the s overshoot on 10 ns vdd ramps is open again). The lane bench's bound
-is 80 minutes, so that a slow or stalled ff run cannot hold CI past its time.
+**State.** Open: the ff lane gives no figure. The lane bench's bound is 80 minutes, so that a
+slow or stalled ff run cannot hold CI past its time.
