@@ -60,7 +60,7 @@ benches/blocks/GROUP.toml BENCH --corner C`), which are design aids and feed no 
 | word errors / bits at the 1:4 outputs (`word_errors`, `word_bits`) | 0 / >= 48 | 0 / 60 | 0 / 60 | no figure | same |
 | sampler-input eye height / width against the sent bits (`eye_height`, `eye_width`) | >= 80 mV / >= 0.45 UI | 459 mV / 0.77 UI | 303 mV / 0.59 UI | no figure | same |
 | recovered I clock's wander against the sent bits' grid (`clock_wander`) | <= 0.2 UIpp | 0.161 UIpp | 0.237 UIpp (unmet) | no figure | same |
-| energy a bit, all of vcc and vdd (`energy`, tt only) | <= 15 pJ/bit | 13.26 pJ/bit (the termination 1.91 of it) | (11.93; tt is the row) | - | same |
+| energy a bit, all of vcc and vdd (`energy`, tt only) | <= 15 pJ/bit | 13.26 pJ/bit (the termination 1.91 of it) | (10.85; tt is the row) | - | same |
 | least HBT Vce margin below BVCEO (`hbt_stress`) | >= 0 V | 0.208 V | 0.289 V | no figure | same |
 | word stage alone, errors / bits (`word_stage`) | 0 | 0 / 160 | 0 / 160 | 0 / 160 | bench `word` |
 | unit tail current after power-up, worst of nine ramps (`bias_startup`, -40 / 125 C) | >= 70 uA | 100.13 / 97.89 uA | 90.37 / 89.22 uA | 111.10 / 108.52 uA | bench `startup` |
