@@ -58,7 +58,8 @@
 * 600 unit tails and 300 fF of wire on vbn; vcc first, vdd first and both together, each with
 * 10 ns, 1 us and 100 us ramps; at -40 and 125 C): every case ends at the operating point,
 * unit current 100.13 / 97.89 uA at tt, 90.37 / 89.22 uA at ss, 111.09 / 108.52 uA at ff
-* (-40 / 125 C), the same to six digits in all nine cases of a run, and within 1 % of it
+* (-40 / 125 C; the whole CI run of commit 8dcad3e, without XCS, gave the same figures to
+* four digits), the same to six digits in all nine cases of a run, and within 1 % of it
 * 0.66 us at most after the last supply is up. The pull on pg makes the tails overshoot on
 * the fast ramps, up to 249 uA a unit (ff, -40 C, vcc first, 10 ns) until it settles; on
 * the 100 us ramps the current rises by at most 0.03 % above its final value. While vdd is

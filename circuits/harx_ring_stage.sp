@@ -16,8 +16,11 @@
 *   tails:     3 unit tail cells on ep, 1 on es (0.4 mA; the secondary unit keeps es defined
 *              when the fine pair gives it nothing).
 *   fine:      hv NMOS pair XMA (gate vfine, drain es) / XMB (gate vdd, drain ep), sources
-*              through 3.9 kohm each to a common 3.9 kohm to vss: about 60 uA each at
-*              vfine = vdd. vfine above vdd moves that current into the secondary pair:
+*              through 3.9 kohm each to a common 3.9 kohm to vss: about 30 uA each at
+*              vfine = vdd (each side sees 3.9 k + 2 x 3.9 k of the shared one, so I =
+*              (vdd - Vgs) / 11.7 kohm with Vgs near 0.85 V; the first cut's header said 60 uA,
+*              which this arithmetic does not give). vfine above vdd moves that current into
+*              the secondary pair:
 *              FREQUENCY RISES WITH vfine (Kvco > 0). The gates draw no DC current.
 *   bands:     per output, binary cap_cmim 9.8 / 19.5 / 39 fF to an lv NMOS switch to vss; the
 *              switch is ON when its band bit is 0 (an lv inverter on vdd per bit), so band 0

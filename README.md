@@ -43,6 +43,11 @@ model, the logic (sequencer, checkers, registers) and the ring's layout come nex
         harx_bias (bandgap-referred vbn for every unit tail) feeds every HBT tail
 ```
 
+The sequencer's start controls (CMOS, bench drivers until the logic is in): `ring_en` holds the
+ring in one static state (stage 1's hold), `vctl_preset` holds vctl at vdd through harx_cp's
+switch, `div_rst_n` resets the CMOS dividers and the 1:4 stages; `b0..b2`, `pd_en`, `tup`,
+`tdn` set the band, close the loop and trim.
+
 `docs/blocks.md` gives every block's ports, levels and loads; each block's file in `circuits/`
 opens with its topology, currents and the reasons for its sizes.
 
