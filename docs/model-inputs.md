@@ -1,0 +1,32 @@
+# The link model's inputs: the block runs
+
+The bench `model` (benches/model/model.sh) runs the blocks on transistors at the corner that
+signoff sets, writes their figures into `$SIGNOFF_DIR/blocks/`, then runs the model
+(build/cmake/bin/harx-model) on that folder. The bench `lane` runs the same script first and
+then the whole lane from the codes that the logic found on the model. Every file is made in the
+same run, at the same corner; the model reads nothing else but its options.
+
+Two forms, both read strictly (a missing file, key or column, a word that is not a finite
+number, a short row: the model stops with an error naming the file):
+- **key file**: lines `name = number` (SI units: s, V, A, ohm, F, Hz), `#` starts a comment;
+- **table**: ngspice `wrdata` with `wr_singlescale` and `wr_vecnames` (src/common/table.hpp),
+  or the same layout written by the script: a first line of column names, then numbers.
+
+| file | form | contents | block run |
+|---|---|---|---|
+| tuning.txt | table: band vfine f_hz swing_v | every band 0..7 at five or more fine voltages from 0.7 to 1.7 V, the ring with its lane loads (the PD on I and Q, the first CML divider and its buffer, the charge pump's input followers), vctl through the filter's R1; f from the I output's rising crossings after the start, swing its single-ended peak-to-peak | ring tuning, one transient a point |
+| pushing.txt | key | band, vfine, dfdvcc_hz_per_v (vcc +- 50 mV about the corner's vcc), dfdvdd_hz_per_v (vdd +- 30 mV), at the band and fine voltage that the tuning table puts nearest 5 GHz with vctl at vdd (the band that the search picks) | ring pushing |
+| cp.txt | key | icp_up_a, icp_dn_a (PD path, pd_en = 1, into vctl at 1.2 V), itrim_up_a, itrim_dn_a (tup, tdn with pd_en = 0), trim_dv_up_v, trim_dv_dn_v (vctl step of one 6.4 ns trim pulse into the loop filter), latency_s (up input's crossing to the output current's half point) | charge pump |
+| lf.txt | key | r1_ohm, c1_f, c2_f (from the filter's ac at the corner) | loop filter |
+| pulse.txt | table: time v | the second CTLE's differential output for one bit (100 ps) of +400 mV at the bench driver after a long run at -400 mV, through the driver's 50 ohm, the channel, the package and the pads, less its all-low level; time from the bit's start at the driver | CTLE pair's pulse response |
+| pulse_info.txt | key | v_low (the all-low output level, V), ui_s (1e-10) | the same |
+| ctle.txt | key | boost_db (one stage: peak of the ac gain against its DC gain), peak_hz | CTLE ac |
+| jitter.txt | key | stage_delay_s, stage_jitter_s (one ring stage's rms delay jitter: its output noise from .noise, integrated from 1 MHz to 20 GHz, over the output's slope at its crossing), slope_v_per_s, noise_v (the integrated rms noise), stages (4) | ring stage .noise |
+
+The model's own options (command line, all with defaults in the model's header comment): the
+corner's `offset_ppm`, `rj_ps`, `sj_hz`, `ripple_vpp`, `ripple_hz` from signoff's environment
+(SIGNOFF_OFFSET_PPM and so on), the seed, and the bit counts.
+
+The model prints, as `name = number`: lock_us, trim_error_ppm, jtol_uipp, ring_low_ghz,
+ring_high_ghz, pushing_mhz_per_v, ctle_boost_db, model_eye_width_ui (the sampler input's eye
+over the lane's bit count, PRBS7), handover_band, handover_vctl_v, and bits_per_cpu_s.
