@@ -1,0 +1,104 @@
+// harx-model: the block-run files that the link model reads (docs/model-inputs.md), read
+// strictly. A missing file, key or column, a word that is not a finite number, a short row, a
+// value outside its physical range (a negative capacitance, a current or step that is not a
+// positive magnitude): the
+// reader throws BlockError with the file's path in its message, and the model stops.
+//
+// Two forms:
+//   key file  lines `name = number` (SI units), `#` starts a comment, blank lines allowed; a
+//             key given twice or a line of any other form is an error;
+//   table     ngspice wrdata with wr_singlescale and wr_vecnames (src/common/table.hpp): a first
+//             line of column names, then numbers; columns are found by name.
+#pragma once
+#include <array>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace harx {
+namespace model {
+
+struct BlockError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+class KeyFile {
+ public:
+  static KeyFile read(const std::string& path);
+  // The value of a key; throws BlockError naming the file and the key when it is absent.
+  double get(const std::string& key) const;
+  // get(), checked to be an integer (within 1e-9) in [lo, hi].
+  int get_int(const std::string& key, int lo, int hi) const;
+  const std::string& path() const { return path_; }
+
+ private:
+  std::string path_;
+  std::map<std::string, double> vals_;
+};
+
+// One band's tuning curve: fine voltage (V, strictly increasing) and frequency (Hz, >= 0).
+struct TuningCurve {
+  std::vector<double> vfine, f_hz;
+};
+constexpr int kBands = 8;
+constexpr double kFineLo = 0.7, kFineHi = 1.7;  // the fine control's range (V)
+constexpr int kMinFinePoints = 5;
+
+struct Tuning {
+  std::array<TuningCurve, kBands> bands;
+};
+struct Pushing {
+  int band = 0;
+  double vfine = 0, dfdvcc_hz_per_v = 0, dfdvdd_hz_per_v = 0;
+};
+// Currents and steps are magnitudes (> 0): up and tup raise vctl, dn and tdn lower it.
+struct ChargePumpFigures {
+  double icp_up = 0, icp_dn = 0, itrim_up = 0, itrim_dn = 0;
+  double trim_dv_up = 0, trim_dv_dn = 0;  // V, one 6.4 ns pulse into the loop filter
+  double latency = 0;                     // s
+};
+struct LoopFilterFigures {
+  double r1 = 0, c1 = 0, c2 = 0;  // ohm, F, F
+};
+struct PulseFigures {
+  std::vector<double> t, v;  // s (from the bit's start at the driver), V (less v_low)
+  double v_low = 0;          // V, the all-low level
+  double ui = 0;             // s
+};
+struct CtleFigures {
+  double boost_db = 0, peak_hz = 0;
+};
+struct JitterFigures {
+  double stage_delay = 0, stage_jitter = 0, slope = 0, noise_v = 0;
+  int stages = 0;
+};
+
+struct Blocks {
+  Tuning tuning;
+  Pushing pushing;
+  ChargePumpFigures cp;
+  LoopFilterFigures lf;
+  PulseFigures pulse;
+  CtleFigures ctle;
+  JitterFigures jitter;
+};
+
+// The length of the trim pulse that cp.txt's trim steps are measured with (one clk_ref cycle).
+constexpr double kTrimPulse = 6.4e-9;
+
+Tuning read_tuning(const std::string& path);
+Pushing read_pushing(const std::string& path);
+ChargePumpFigures read_cp(const std::string& path);
+LoopFilterFigures read_lf(const std::string& path);
+// pulse.txt (table `time v`, from time 0, at least two UI long, within 1 % of its peak over
+// its last UI) and pulse_info.txt (keys v_low, ui_s = 1e-10).
+PulseFigures read_pulse(const std::string& table_path, const std::string& info_path);
+CtleFigures read_ctle(const std::string& path);
+JitterFigures read_jitter(const std::string& path);
+// Every file of the folder (tuning.txt, pushing.txt, cp.txt, lf.txt, pulse.txt, pulse_info.txt,
+// ctle.txt, jitter.txt).
+Blocks read_blocks(const std::string& dir);
+
+}  // namespace model
+}  // namespace harx

@@ -1,0 +1,645 @@
+// harx-model: the link model's run. Usage (every option but --blocks and --vdd has a default):
+//
+//   harx-model --blocks DIR --vdd V [--offset-ppm 100] [--rj-ps 0.7] [--sj-hz 4e6]
+//              [--ripple-vpp 0.025] [--ripple-hz 10e6] [--seed 1] [--eye-bits 504]
+//              [--trace FILE] [--prbs 31] [--lock-bound-cycles 12500] [--jtol-bits 50000]
+//              [--jtol-settle-bits 20000] [--jtol-steps 10] [--jtol-max-uipp 16]
+//              [--preset-ohm 400] [--pd-delay-s 30e-12] [--r1-ohm X] [--c1-f X] [--icp-a X]
+//
+// DIR holds the corner's block runs (docs/model-inputs.md); --vdd is the corner's vdd (the level
+// that the preset pulls vctl to). The run:
+//  (1) training from reset at each start band 0..7, with the data at +offset and at -offset
+//      (PRBS of --prbs, random jitter, ripple, the ring's jitter): lock_us, the worst time from
+//      the reset's release to lock rising (a run that never locks within --lock-bound-cycles
+//      of clk_ref prints that bound); trim_error_ppm, the worst |f_ring / 5 GHz - 1| at every
+//      hand-over (pd_en rising; 1e6 when a run never hands over); handover_band and
+//      handover_vctl_v at start band 3 (CTRL's reset value), +offset;
+//  (2) locked at +offset and at -offset: jtol_uipp, the largest sinusoidal jitter (UI
+//      peak-to-peak, at --sj-hz) whose estimated bit error rate holds 1e-12 (the assumptions
+//      print as a comment line);
+//  (3) ring_low_ghz, ring_high_ghz (tuning.txt's contiguous coverage around 5 GHz over 0.7 to
+//      1.7 V), pushing_mhz_per_v (|dfdvcc|, pushing.txt, checked against the locked band),
+//      ctle_boost_db (ctle.txt), model_eye_width_ui (the sampler input's eye over the lane's
+//      window, PRBS7 with the lane's seed rule (seed % 127) + 1, harx-meas eye's definition),
+//      model_clock_wander_uipp (the lane's start from the hand-over codes, its ripple, no
+//      random jitter: the recovered I clock's crossings against the data's grid over the
+//      lane's window, harx-meas wander's definition), and bits_per_cpu_s.
+// --r1-ohm, --c1-f, --icp-a replace the loop filter's and the pump's figures (loop studies;
+// a comment line says so). Figures print as `name = number` once all are made.
+#include "run.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <fstream>
+#include <algorithm>
+#include <map>
+#include <ostream>
+#include <set>
+#include <sstream>
+
+#include "analysis.hpp"
+
+namespace harx {
+namespace model {
+
+LaneWindow::LaneWindow(int bits) {
+  from = kT0 + kChannelDelay + kSettleBits * kUi;
+  to = from + bits * kUi;
+  // The lane puts the ripple's steepest slope at the middle of its compared window, which
+  // lies kPipe after these bits.
+  ripple0 = 0.5 * (from + to) + kPipe;
+}
+
+void start_logic(Link& link, std::uint32_t ctrl_value) {
+  link.release_reset_at(kResetCycles * kRefPeriod);
+  link.run_to((kResetCycles + kWriteCycles) * kRefPeriod);
+  link.write(reg::kCtrl, ctrl_value);
+}
+
+TrainResult train(Link& link, std::uint32_t ctrl_value, long bound_cycles, const TraceFn* trace) {
+  start_logic(link, ctrl_value);
+  TrainResult r;
+  const double t_end = kResetCycles * kRefPeriod + static_cast<double>(bound_cycles) * kRefPeriod;
+  while (link.now() < t_end && link.lock_rises().empty()) {
+    if (trace) {
+      const std::uint32_t st = link.read(reg::kStatus);
+      const std::uint32_t cn = link.read(reg::kCount);
+      (*trace)(link.now(), st, cn, link.filter().vctl());
+    } else {
+      link.run_to(std::min(t_end, link.now() + 16 * kRefPeriod));
+    }
+  }
+  r.handovers = link.handovers();
+  r.cal_fail = link.cal_fail_time() >= 0;
+  if (!link.lock_rises().empty()) {
+    r.locked = true;
+    r.lock_s = link.lock_rises().front() - link.reset_release_time();
+  }
+  r.band = link.outputs().band;
+  r.v2 = link.filter().vctl();
+  r.v1 = link.filter().vc1();
+  return r;
+}
+
+TrainingFigures training_figures(const std::vector<TrainRecord>& runs, double bound_us) {
+  TrainingFigures f;
+  if (runs.empty()) throw std::invalid_argument("training_figures: no runs");
+  for (const auto& r : runs) {
+    const double lus = r.locked ? r.lock_us : bound_us;
+    f.all_locked = f.all_locked && r.locked;
+    f.lock_us = std::max(f.lock_us, lus);
+    if (r.handovers.empty()) {
+      f.all_handed = false;
+      f.trim_error_ppm = std::max(f.trim_error_ppm, 1e6);
+    }
+    for (const auto& h : r.handovers)
+      f.trim_error_ppm = std::max(f.trim_error_ppm, std::fabs(h.f / kRingTarget - 1) * 1e6);
+    if (r.sign == 0 && r.start_band == 3) {
+      if (!r.handovers.empty()) {
+        f.handover_band = r.handovers.front().band;
+        f.handover_vctl = r.handovers.front().vctl;
+      }
+      if (r.locked) f.locked_band = r.locked_band;
+    }
+  }
+  return f;
+}
+
+namespace {
+
+struct UsageError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+class Opts {
+ public:
+  Opts(const std::vector<std::string>& a, const std::map<std::string, std::string>& dflt)
+      : v_(dflt) {
+    std::set<std::string> seen;
+    for (std::size_t k = 0; k < a.size(); ++k) {
+      if (a[k].size() < 3 || a[k].compare(0, 2, "--") != 0)
+        throw UsageError("unexpected argument '" + a[k] + "' (options are --name value)");
+      const std::string n = a[k].substr(2);
+      if (!dflt.count(n)) throw UsageError("unknown option --" + n);
+      if (k + 1 >= a.size()) throw UsageError("option --" + n + " needs a value");
+      if (!seen.insert(n).second) throw UsageError("option --" + n + " given twice");
+      v_[n] = a[++k];
+    }
+  }
+  const std::string& str(const std::string& n) const {
+    const auto& s = v_.at(n);
+    if (s.empty()) throw UsageError("option --" + n + " is required");
+    return s;
+  }
+  bool given(const std::string& n) const { return !v_.at(n).empty(); }
+  double num(const std::string& n) const {
+    const std::string& s = str(n);
+    char* end = nullptr;
+    errno = 0;
+    const double x = std::strtod(s.c_str(), &end);
+    if (errno || end != s.c_str() + s.size() || !std::isfinite(x))
+      throw UsageError("option --" + n + ": not a number: '" + s + "'");
+    return x;
+  }
+  long integer(const std::string& n, long lo, long hi) const {
+    const std::string& s = str(n);
+    char* end = nullptr;
+    errno = 0;
+    const long x = std::strtol(s.c_str(), &end, 10);
+    if (errno || end != s.c_str() + s.size() || x < lo || x > hi)
+      throw UsageError("option --" + n + ": not an integer in " + std::to_string(lo) + ".." +
+                       std::to_string(hi) + ": '" + s + "'");
+    return x;
+  }
+
+ private:
+  std::map<std::string, std::string> v_;
+};
+
+class Figures {
+ public:
+  void add(const std::string& n, double v) {
+    char b[64];
+    std::snprintf(b, sizeof b, "%.6g", v);
+    lines_.push_back(n + " = " + b);
+  }
+  void add_int(const std::string& n, long v) { lines_.push_back(n + " = " + std::to_string(v)); }
+  void comment(const std::string& s) { lines_.push_back("# " + s); }
+  void print(std::ostream& o) const {
+    for (const auto& l : lines_) o << l << "\n";
+  }
+
+ private:
+  std::vector<std::string> lines_;
+};
+
+std::string fmt(double x, int digits = 4) {
+  char b[64];
+  std::snprintf(b, sizeof b, "%.*g", digits, x);
+  return b;
+}
+
+// ---- the run's settings ------------------------------------------------------------------------------
+struct Settings {
+  Blocks blocks;
+  double vdd = 0, offset_ppm = 0, rj = 0, sj_hz = 0, ripple_vpp = 0, ripple_hz = 0;
+  unsigned long seed = 1;
+  int eye_bits = 504, prbs = 31;
+  long lock_bound = 12500, jtol_bits = 50000, jtol_settle = 20000;
+  int jtol_steps = 10;
+  double jtol_max = 4, r_preset = 400, pd_delay = 30e-12, r1 = 0, c1 = 0, icp = 0;
+};
+
+LinkConfig link_config(const Settings& s, double offset_ppm, bool with_ctrl, std::uint64_t salt) {
+  LinkConfig c;
+  c.vdd = s.vdd;
+  c.r_preset = s.r_preset;
+  c.pd_delay = s.pd_delay;
+  c.with_ctrl = with_ctrl;
+  c.r1 = s.r1;
+  c.c1 = s.c1;
+  c.icp = s.icp;
+  c.data.prbs = s.prbs;
+  c.data.prbs_seed = static_cast<std::uint32_t>(s.seed % 127 + 1);
+  c.data.t0 = 0;
+  c.data.offset_ppm = offset_ppm;
+  c.data.rj = s.rj;
+  c.data.sj_hz = s.sj_hz;
+  c.data.seed = 1000003ull * s.seed + 2 * salt + 1;
+  c.ring.ripple_vpp = s.ripple_vpp;
+  c.ring.ripple_hz = s.ripple_hz;
+  c.ring.t_ripple0 = 0;
+  c.ring.dfdvcc = s.blocks.pushing.dfdvcc_hz_per_v;
+  c.ring.stage_jitter = s.blocks.jitter.stage_jitter;
+  c.ring.stages = s.blocks.jitter.stages;
+  c.ring.seed = 1000003ull * s.seed + 2 * salt + 2;
+  return c;
+}
+
+// ---- (2) one trial of the jitter tolerance --------------------------------------------------------------
+struct LockState {
+  int band = 0;
+  double v2 = 0, v1 = 0;
+};
+struct Trial {
+  bool pass = false;
+  double ber = 0;
+  long bits = 0, errors = 0, slips = 0;
+  double x_lo = 0, x_hi = 0;  // the sampling phase's extremes against the eye's centre (s)
+};
+struct EyeModel {
+  double t_eye = 0;  // a bit's start to its eye's centre at the sampler (s)
+  double h = 0;      // the eye's half width (s)
+  double sigma = 0;  // the random sigma of the estimate (s)
+};
+
+Trial jtol_trial(const Settings& s, double offset_ppm, const LockState& st, const EyeModel& em,
+                 double a_uipp, std::uint64_t salt, long& bits_run) {
+  LinkConfig c = link_config(s, offset_ppm, false, salt);
+  Link L(s.blocks, c);
+  L.set_band(st.band);
+  L.filter().set_state(st.v2, st.v1);
+  L.set_preset(0);
+  L.set_div_reset(true);
+  L.set_pd_en(1);
+  L.set_ring_en(1);
+  Trial tr;
+  bool measuring = false;
+  long prev_k = -1;
+  double ber_sum = 0;
+  DataSource& src = L.source();
+  const double td = src.ui_data();
+  tr.x_lo = 1;
+  tr.x_hi = -1;
+  L.on_data = [&](const DataSample& d) {
+    if (!measuring) return;
+    // The bit whose eye centre lies nearest: first from the nominal grid, then with that bit's
+    // SJ displacement taken out (SJ may move the bits by several UI).
+    const long k0 = std::lround((d.t - em.t_eye) / td);
+    const long k = std::lround((d.t - em.t_eye - (src.det_start(k0) - static_cast<double>(k0) * td)) / td);
+    double best = 1e9;
+    long kb = k;
+    for (long j = k - 2; j <= k + 2; ++j) {
+      const double x = d.t - (src.det_start(j) + em.t_eye);
+      if (std::fabs(x) < std::fabs(best)) {
+        best = x;
+        kb = j;
+      }
+    }
+    if (prev_k >= 0 && kb != prev_k + 1) ++tr.slips;
+    prev_k = kb;
+    const int sent = L.channel().sent_bit(kb);
+    if (sent < 0 || sent != d.d) ++tr.errors;
+    ber_sum += bit_error_probability(best, em.h, em.sigma);
+    tr.x_lo = std::min(tr.x_lo, best);
+    tr.x_hi = std::max(tr.x_hi, best);
+    ++tr.bits;
+  };
+  // Settle: the loop acquires the phase, then the SJ ramps up over the second half.
+  const long chunk = 100;
+  const long half = s.jtol_settle / 2;
+  for (long b = 0; b < s.jtol_settle; b += chunk) {
+    if (b >= half) src.set_sj(a_uipp * std::min(1.0, static_cast<double>(b - half + chunk) / half));
+    L.run_to(static_cast<double>(b + chunk) * td);
+  }
+  src.set_sj(a_uipp);
+  measuring = true;
+  L.run_to(static_cast<double>(s.jtol_settle + s.jtol_bits) * td);
+  tr.ber = tr.bits ? ber_sum / static_cast<double>(tr.bits) : 1.0;
+  tr.pass = tr.bits > 0 && tr.errors == 0 && tr.slips == 0 && tr.ber <= 1e-12;
+  bits_run += src.bits_sent();
+  return tr;
+}
+
+// ---- (3) the lane's start, for the clock wander ------------------------------------------------------
+constexpr int kWanderStarts = 16;
+WanderFigures lane_wander(const Settings& s, const LaneWindow& lw, unsigned lane_seed, int band,
+                          double vctl, double release_shift, long& bits_run) {
+  Settings sw = s;
+  sw.prbs = 7;
+  sw.rj = 0;
+  LinkConfig c = link_config(sw, 0.0, false, 200);
+  c.data.t0 = LaneWindow::kT0;
+  c.data.hold_level = 0.5;
+  c.data.prbs_seed = lane_seed;
+  c.ring.stage_jitter = 0;
+  c.ring.t_ripple0 = lw.ripple0;
+  Link L(s.blocks, c);
+  L.set_band(band);
+  L.filter().set_state(vctl, vctl);
+  L.set_preset(0);
+  L.set_div_reset(true);
+  std::vector<double> rise, fall;
+  L.on_edge = [&](double t, int q) {
+    if ((q == 0 || q == 2) && t >= lw.from && t <= lw.to) (q == 0 ? rise : fall).push_back(t);
+  };
+  L.run_to(LaneWindow::kGo);
+  L.set_pd_en(1);
+  L.run_to(LaneWindow::kGo + release_shift);
+  L.set_ring_en(1);
+  L.run_to(lw.to + 1e-9);
+  bits_run += L.source().bits_sent();
+  return clock_wander(rise, fall, kUi, LaneWindow::kT0);
+}
+
+int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+  const Opts o(args, {{"blocks", ""}, {"vdd", ""}, {"offset-ppm", "100"}, {"rj-ps", "0.7"},
+                      {"sj-hz", "4e6"}, {"ripple-vpp", "0.025"}, {"ripple-hz", "10e6"},
+                      {"seed", "1"}, {"eye-bits", "504"}, {"trace", ""}, {"prbs", "31"},
+                      {"lock-bound-cycles", "12500"}, {"jtol-bits", "50000"},
+                      {"jtol-settle-bits", "20000"}, {"jtol-steps", "10"},
+                      {"jtol-max-uipp", "16"}, {"preset-ohm", "400"}, {"pd-delay-s", "30e-12"},
+                      {"r1-ohm", ""}, {"c1-f", ""}, {"icp-a", ""}});
+  const std::clock_t cpu0 = std::clock();
+  Settings s;
+  s.vdd = o.num("vdd");
+  if (!(s.vdd > 0.5 && s.vdd < 2)) throw UsageError("--vdd must be the corner's vdd (0.5 to 2 V)");
+  s.offset_ppm = std::fabs(o.num("offset-ppm"));
+  s.rj = o.num("rj-ps") * 1e-12;
+  s.sj_hz = o.num("sj-hz");
+  s.ripple_vpp = o.num("ripple-vpp");
+  s.ripple_hz = o.num("ripple-hz");
+  s.seed = static_cast<unsigned long>(o.integer("seed", 0, 1000000000));
+  s.eye_bits = static_cast<int>(o.integer("eye-bits", 16, 1000000));
+  s.prbs = static_cast<int>(o.integer("prbs", 7, 31));
+  if (s.prbs != 7 && s.prbs != 31) throw UsageError("--prbs must be 7 or 31");
+  s.lock_bound = o.integer("lock-bound-cycles", 100, 10000000);
+  s.jtol_bits = o.integer("jtol-bits", 1000, 100000000);
+  s.jtol_settle = o.integer("jtol-settle-bits", 1000, 100000000);
+  s.jtol_steps = static_cast<int>(o.integer("jtol-steps", 1, 40));
+  s.jtol_max = o.num("jtol-max-uipp");
+  s.r_preset = o.num("preset-ohm");
+  s.pd_delay = o.num("pd-delay-s");
+  if (s.rj < 0 || s.sj_hz <= 0 || s.ripple_vpp < 0 || s.ripple_hz <= 0 || s.jtol_max <= 0 ||
+      s.r_preset <= 0 || s.pd_delay < 0)
+    throw UsageError("--rj-ps, --ripple-vpp and --pd-delay-s must be >= 0; --sj-hz, "
+                     "--ripple-hz, --jtol-max-uipp and --preset-ohm > 0");
+  if (o.given("r1-ohm")) s.r1 = o.num("r1-ohm");
+  if (o.given("c1-f")) s.c1 = o.num("c1-f");
+  if (o.given("icp-a")) s.icp = o.num("icp-a");
+  if ((o.given("r1-ohm") && s.r1 <= 0) || (o.given("c1-f") && s.c1 <= 0) ||
+      (o.given("icp-a") && s.icp <= 0))
+    throw UsageError("--r1-ohm, --c1-f and --icp-a must be > 0");
+  s.blocks = read_blocks(o.str("blocks"));
+  const Blocks& B = s.blocks;
+  Figures fig;
+  long bits_run = 0;
+
+  // ---- the block figures the model runs with ----
+  const double r1 = s.r1 > 0 ? s.r1 : B.lf.r1, c1 = s.c1 > 0 ? s.c1 : B.lf.c1;
+  const double icp_up = s.icp > 0 ? s.icp : B.cp.icp_up, icp_dn = s.icp > 0 ? s.icp : B.cp.icp_dn;
+  if (s.r1 > 0 || s.c1 > 0 || s.icp > 0)
+    fig.comment("loop study: R1 " + fmt(r1) + " ohm, C1 " + fmt(c1) + " F, Icp " + fmt(icp_up) +
+                " / " + fmt(icp_dn) + " A replace the block runs' " + fmt(B.lf.r1) + " ohm, " +
+                fmt(B.lf.c1) + " F, " + fmt(B.cp.icp_up) + " / " + fmt(B.cp.icp_dn) + " A");
+  {
+    const double ct = c1 + B.lf.c2;
+    fig.comment("blocks: R1 " + fmt(r1) + " ohm, C1 " + fmt(c1) + " F, C2 " + fmt(B.lf.c2) +
+                " F; Icp up/dn " + fmt(icp_up) + " / " + fmt(icp_dn) + " A; pump latency " +
+                fmt(B.cp.latency) + " s plus the PD's " + fmt(s.pd_delay) + " s; trim steps " +
+                fmt(B.cp.trim_dv_up) + " / -" + fmt(B.cp.trim_dv_dn) + " V (itrim x 6.4 ns / (C1 + C2) = " +
+                fmt(B.cp.itrim_up * kTrimPulse / ct) + " / -" + fmt(B.cp.itrim_dn * kTrimPulse / ct) +
+                " V); preset " + fmt(s.r_preset) + " ohm to vdd " + fmt(s.vdd) + " V");
+    const StepResponse sr(B.pulse);
+    fig.comment("pulse: the superposed all-high level " + fmt(sr.s_inf()) + " V above the all-low one (" +
+                fmt(sr.s_inf() / (-2 * B.pulse.v_low), 3) + " of -2 v_low, 1 for a symmetric linear front end); "
+                "the pulse summed one UI apart moves by " + fmt(100 * sr.ripple_share(), 3) +
+                " % over a UI's phases (0 for a linear front end: superposition's error on long runs)");
+    fig.comment("ring jitter: stage " + fmt(B.jitter.stage_jitter) + " s rms, period sigma_T = "
+                "sqrt(2 x " + std::to_string(B.jitter.stages) + ") x stage = " +
+                fmt(std::sqrt(2.0 * B.jitter.stages) * B.jitter.stage_jitter) + " s");
+  }
+
+  // ---- (1) training from reset at every start band, both signs of the offset ----
+  LockState lock_state[2];
+  bool lock_ok[2] = {false, false};
+  const double bound_us = static_cast<double>(s.lock_bound) * kRefPeriod * 1e6;
+  std::vector<TrainRecord> records;
+  std::string per_band;
+  for (int sign = 0; sign < 2; ++sign) {
+    const double off = sign == 0 ? s.offset_ppm : -s.offset_ppm;
+    for (int sb = 0; sb < kBands; ++sb) {
+      LinkConfig c = link_config(s, off, true, static_cast<std::uint64_t>(10 * sign + sb));
+      Link L(B, c);
+      std::ofstream trace_file;
+      TraceFn tf;
+      const bool tracing = o.given("trace") && sign == 0 && sb == 3;
+      if (tracing) {
+        trace_file.open(o.str("trace"));
+        if (!trace_file) throw BlockError("cannot write " + o.str("trace"));
+        trace_file << "time_s state band count_error vctl_v\n";
+        tf = [&](double t, std::uint32_t st, std::uint32_t cn, double v) {
+          trace_file << fmt(t, 9) << " " << reg::status_state(st) << " " << reg::status_band(st)
+                     << " " << (reg::count_n(cn) - reg::count_w(cn)) << " " << fmt(v, 7) << "\n";
+        };
+      }
+      const std::uint32_t cw = reg::ctrl_word(sb, s.prbs == 31 ? 1 : 0, reg::kAuto);
+      const TrainResult r = train(L, cw, s.lock_bound, tracing ? &tf : nullptr);
+      if (tracing) {
+        trace_file.close();
+        if (!trace_file) throw BlockError("cannot write " + o.str("trace"));
+      }
+      bits_run += L.source().bits_sent();
+      TrainRecord rec;
+      rec.sign = sign;
+      rec.start_band = sb;
+      rec.locked = r.locked;
+      rec.lock_us = r.lock_s * 1e6;
+      rec.handovers = r.handovers;
+      rec.locked_band = r.band;
+      records.push_back(rec);
+      double te = 0;
+      for (const auto& h : r.handovers) te = std::max(te, std::fabs(h.f / kRingTarget - 1) * 1e6);
+      per_band += " " + std::string(sign ? "-" : "+") + std::to_string(sb) + ":" +
+                  (r.locked ? fmt(rec.lock_us, 3) + "us/" : "no lock/") +
+                  (r.handovers.empty() ? "no hand-over" : fmt(te, 3) + "ppm");
+    }
+    // The locked state for the tolerance: start band 3, hold mode, 2 us after lock.
+    LinkConfig c = link_config(s, off, true, static_cast<std::uint64_t>(100 + sign));
+    Link L(B, c);
+    const TrainResult r = train(L, reg::ctrl_word(3, s.prbs == 31 ? 1 : 0, reg::kHold), s.lock_bound, nullptr);
+    if (r.locked) {
+      L.run_to(L.now() + 2e-6);
+      lock_state[sign] = {L.outputs().band, L.filter().vctl(), L.filter().vc1()};
+      lock_ok[sign] = L.outputs().lock == 1;
+    }
+    bits_run += L.source().bits_sent();
+  }
+  const TrainingFigures tfig = training_figures(records, bound_us);
+  const int handover_band = tfig.handover_band, locked_band = tfig.locked_band;
+  const double handover_vctl = tfig.handover_vctl;
+  fig.comment("training at each start band (+/- offset: lock time / worst trim error):" + per_band);
+  if (!tfig.all_locked)
+    fig.comment("a start band did not lock within " + std::to_string(s.lock_bound) +
+                " cycles of clk_ref: lock_us prints that bound");
+  if (!tfig.all_handed) fig.comment("a start band never handed over: trim_error_ppm prints 1e6");
+
+  // ---- (3) static figures and the lane-like runs ----
+  const auto cov = ring_coverage(B.tuning, kRingTarget);
+  const StepResponse step(B.pulse);
+  const LaneWindow lw(s.eye_bits);
+  const unsigned lane_seed = static_cast<unsigned>(s.seed % 127 + 1);
+  const EyeFigures eye = pulse_eye(step, 7, lane_seed, LaneWindow::kT0, 0.5, lw.from, lw.to, kUi / 200, 127);
+  if (eye.closed) fig.comment("the sampler input never crosses 0 V in the lane's window: eye width 0");
+  // The eye for the tolerance: the run's pattern over up to 20000 bits, same definition.
+  const long eb = std::min<long>(20000, s.jtol_bits);
+  const EyeFigures jeye = pulse_eye(step, s.prbs, lane_seed, 0.0, 0.0, 200 * kUi,
+                                    static_cast<double>(200 + eb) * kUi, kUi / 100);
+  // Wander in the lane's start: the hand-over codes of start band 3, no random jitter. The
+  // lane's own start (the ring released at 0.1 ns), then the same with the release moved by
+  // 1/16 of a ring period at a time: the bang-bang loop's path over 504 bits hangs on such
+  // details (docs/notes/model-wander-one-sample.md), so the spread of the figure prints too.
+  double wander = 1, wander_med = 1, wander_max = 1;
+  std::string wander_note;
+  if (handover_band >= 0) {
+    std::vector<double> ws;
+    WanderFigures w0;
+    for (int k = 0; k < kWanderStarts; ++k) {
+      const WanderFigures w = lane_wander(s, lw, lane_seed, handover_band, handover_vctl,
+                                          k * 0.2e-9 / kWanderStarts, bits_run);
+      if (k == 0) w0 = w;
+      ws.push_back(w.pp_ui);
+    }
+    wander = ws.front();
+    std::sort(ws.begin(), ws.end());
+    wander_med = 0.5 * (ws[(ws.size() - 1) / 2] + ws[ws.size() / 2]);
+    wander_max = ws.back();
+    wander_note = "the lane's start (band " + std::to_string(handover_band) + ", vctl " +
+                  fmt(handover_vctl) + " V on both capacitors, ring and loop released at 0.1 ns, "
+                  "PRBS7 seed " + std::to_string(lane_seed) + ", no offset, no random jitter, "
+                  "ripple steepest at " + fmt(lw.ripple0 * 1e9) + " ns): " +
+                  std::to_string(w0.crossings) + " I crossings over " + fmt(lw.from * 1e9) + " to " +
+                  fmt(lw.to * 1e9) + " ns, mean phase " + fmt(w0.phase_ui, 3) + " UI" +
+                  (w0.slipped ? ", SLIPPING (span over 0.5 UI)" : "") + "; over " +
+                  std::to_string(kWanderStarts) + " releases 12.5 ps apart: " + fmt(ws.front(), 3) +
+                  " to " + fmt(ws.back(), 3) + " UIpp, median " + fmt(wander_med, 3);
+  } else {
+    wander_note = "no hand-over at start band 3: no lane start, the wander figures print as 1";
+  }
+  // Kvco and the bang-bang step at the hand-over.
+  if (handover_band >= 0) {
+    Ring rg(B.tuning, Ring::Config{});
+    const double kv = rg.kvco(handover_band, handover_vctl);
+    fig.comment("bang-bang step at the hand-over: dF = Icp R1 Kvco = " + fmt(icp_up) + " x " +
+                fmt(r1) + " x " + fmt(kv) + " = " + fmt(icp_up * r1 * kv) + " Hz (the dissertation, "
+                "section 5.1, eq. 5.2)");
+  }
+
+  // ---- (2) jitter tolerance ----
+  const double ui = kUi;
+  const double sig_t = std::sqrt(2.0 * B.jitter.stages) * B.jitter.stage_jitter;
+  const double t_ring = 1.0 / kRingTarget;
+  const double lat = B.cp.latency + s.pd_delay + t_ring;
+  const double sig_acc = sig_t * std::sqrt(lat / t_ring);
+  EyeModel em;
+  em.h = 0.5 * jeye.width_ui * ui;
+  em.sigma = std::sqrt(s.rj * s.rj + sig_acc * sig_acc);
+  {
+    // The eye's centre after a bit's start: its phase on the grid, plus the whole UIs of delay
+    // that put it nearest the pulse's peak.
+    double tpk = 0, vpk = -1e9;
+    for (std::size_t k = 0; k < B.pulse.t.size(); ++k)
+      if (B.pulse.v[k] > vpk) {
+        vpk = B.pulse.v[k];
+        tpk = B.pulse.t[k];
+      }
+    const double d = std::round(tpk / ui - jeye.phase_ui);
+    em.t_eye = (d + jeye.phase_ui) * ui;
+  }
+  double jtol = 0;
+  std::string jnote;
+  if (!lock_ok[0] || !lock_ok[1] || jeye.closed || em.h <= 0) {
+    jnote = "no locked state (or a shut eye) to start from: jtol_uipp prints 0";
+  } else {
+    jtol = 1e9;
+    for (int sign = 0; sign < 2; ++sign) {
+      const double off = sign == 0 ? s.offset_ppm : -s.offset_ppm;
+      // Every trial of one sign runs with the same seeds, so that only A differs between them.
+      const std::uint64_t salt = 300 + static_cast<std::uint64_t>(sign);
+      auto trial = [&](double a) { return jtol_trial(s, off, lock_state[sign], em, a, salt, bits_run); };
+      double lo = 0, hi = s.jtol_max;
+      Trial at = trial(0.0);
+      if (at.pass) {
+        const Trial top = trial(hi);
+        if (top.pass) {
+          lo = hi;
+          at = top;
+          jnote += "; passes at --jtol-max-uipp " + fmt(hi) + " (" + (sign ? "-" : "+") + "offset)";
+        } else {
+          for (int i = 0; i < s.jtol_steps; ++i) {
+            const double m = 0.5 * (lo + hi);
+            const Trial t = trial(m);
+            if (t.pass) {
+              lo = m;
+              at = t;
+            } else {
+              hi = m;
+            }
+          }
+        }
+      } else {
+        jnote += "; fails without SJ (" + std::string(sign ? "-" : "+") + "offset)";
+      }
+      jnote += "; " + std::string(sign ? "-" : "+") + fmt(s.offset_ppm) + " ppm: " + fmt(lo, 4) +
+               " UIpp (the last passing trial: phase " + fmt(at.x_lo / ui, 3) + " to " +
+               fmt(at.x_hi / ui, 3) + " UI from the eye's centre, BER " + fmt(at.ber, 3) + ", " +
+               std::to_string(at.bits) + " bits, " + std::to_string(at.errors) + " errors, " +
+               std::to_string(at.slips) + " slips)";
+      jtol = std::min(jtol, lo);
+    }
+  }
+  fig.comment("jitter tolerance, an estimate at 1e-12: per-bit BER = Q((h - x)/sigma) + Q((h + x)/sigma), "
+              "x the sampling instant against the bit's eye centre (offset, SJ and the realised ring "
+              "jitter, loop dither and ripple in the run), h = " + fmt(em.h / ui, 4) + " UI (half the "
+              "eye of " + std::to_string(eb) + " bits of PRBS" + std::to_string(s.prbs) + " from the pulse "
+              "response), sigma = sqrt(rj^2 + ring^2) = " + fmt(em.sigma * 1e12, 4) + " ps (rj " +
+              fmt(s.rj * 1e12, 3) + " ps, the ring's walk over the loop's latency of " + fmt(lat * 1e9, 3) +
+              " ns: " + fmt(sig_acc * 1e12, 3) + " ps), pass = mean BER <= 1e-12 (Q^-1(1e-12) = " +
+              fmt(q_inverse(1e-12), 4) + ") with no decision error and no slip; bisection over A in 0.." +
+              fmt(s.jtol_max) + " UIpp, " + std::to_string(s.jtol_steps) + " steps, " +
+              std::to_string(s.jtol_settle) + " settle + " + std::to_string(s.jtol_bits) +
+              " measured bits a trial, sj " + fmt(s.sj_hz) + " Hz, ripple " + fmt(s.ripple_vpp) + " Vpp at " +
+              fmt(s.ripple_hz) + " Hz" + jnote);
+  fig.comment("clock wander: " + wander_note);
+  // Pushing: the band of pushing.txt against the locked band.
+  if (locked_band < 0)
+    fig.comment("start band 3 did not lock: pushing.txt's band " + std::to_string(B.pushing.band) +
+                " is not checked against a locked band");
+  else if (locked_band == B.pushing.band)
+    fig.comment("pushing.txt's band " + std::to_string(B.pushing.band) + " is the locked band");
+  else
+    fig.comment("pushing.txt's band " + std::to_string(B.pushing.band) + " is NOT the locked band " +
+                std::to_string(locked_band) + ": the pushing figure is at band " +
+                std::to_string(B.pushing.band));
+
+  const double cpu = static_cast<double>(std::clock() - cpu0) / CLOCKS_PER_SEC;
+  fig.add("lock_us", tfig.lock_us);
+  fig.add("trim_error_ppm", tfig.trim_error_ppm);
+  fig.add_int("handover_band", handover_band);
+  fig.add("handover_vctl_v", handover_vctl);
+  fig.add("jtol_uipp", jtol);
+  fig.add("ring_low_ghz", cov.first * 1e-9);
+  fig.add("ring_high_ghz", cov.second * 1e-9);
+  fig.add("pushing_mhz_per_v", std::fabs(B.pushing.dfdvcc_hz_per_v) * 1e-6);
+  fig.add_int("pushing_band", B.pushing.band);
+  fig.add_int("locked_band", locked_band);
+  fig.add("ctle_boost_db", B.ctle.boost_db);
+  fig.add("model_eye_width_ui", eye.width_ui);
+  fig.add("model_eye_height_mv", eye.height_v * 1e3);
+  fig.add("model_clock_wander_uipp", wander);
+  fig.add("model_clock_wander_median_uipp", wander_med);
+  fig.add("model_clock_wander_max_uipp", wander_max);
+  fig.add("bits_per_cpu_s", cpu > 0 ? static_cast<double>(bits_run) / cpu : 0);
+  fig.add_int("bits_simulated", bits_run);
+  fig.print(out);
+  (void)err;
+  return 0;
+}
+
+}  // namespace
+
+std::string model_help() {
+  return "harx-model --blocks DIR --vdd V [--offset-ppm 100] [--rj-ps 0.7] [--sj-hz 4e6]\n"
+         "           [--ripple-vpp 0.025] [--ripple-hz 10e6] [--seed 1] [--eye-bits 504]\n"
+         "           [--trace FILE] [--prbs 31] [--lock-bound-cycles 12500] [--jtol-bits 50000]\n"
+         "           [--jtol-settle-bits 20000] [--jtol-steps 10] [--jtol-max-uipp 16]\n"
+         "           [--preset-ohm 400] [--pd-delay-s 30e-12] [--r1-ohm X] [--c1-f X] [--icp-a X]\n";
+}
+
+int run_model(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+  try {
+    return run_impl(args, out, err);
+  } catch (const UsageError& e) {
+    err << "harx-model: " << e.what() << "\n" << model_help();
+    return 2;
+  } catch (const std::exception& e) {
+    err << "harx-model: error: " << e.what() << "\n";
+    return 1;
+  }
+}
+
+}  // namespace model
+}  // namespace harx

@@ -1,0 +1,71 @@
+// harx-model: the model's run (harx-model) and the pieces of it that the logic's bench shares.
+#pragma once
+#include <functional>
+#include <iosfwd>
+#include <string>
+#include <vector>
+
+#include "blocks.hpp"
+#include "link.hpp"
+
+namespace harx {
+namespace model {
+
+// The lane bench's counts (benches/lane/lane.sh), which the model's lane-like runs follow:
+// the driver's first bit at 0.5 ns, the channel's delay taken as 3.4 ns, 120 bits of settle,
+// 63 edges of 1.25 GHz (504 bits) compared, 1.6 ns from the sampler to the streams, the ring
+// and the loop released at 0.1 ns; the eye and the wander are measured over the bits that the
+// compared window carries at the sampler.
+struct LaneWindow {
+  static constexpr double kT0 = 0.5e-9, kChannelDelay = 3.4e-9, kPipe = 1.6e-9, kGo = 0.1e-9;
+  static constexpr int kSettleBits = 120, kComparedBits = 504;
+  double from = 0, to = 0, ripple0 = 0;  // the eye's window and the ripple's steepest slope
+  explicit LaneWindow(int bits = kComparedBits);
+};
+
+// Reset, then CTRL written in the first cycles after reset (which restarts the sequence).
+// rst_n is released at kResetCycles of clk_ref and CTRL is written kWriteCycles later.
+constexpr int kResetCycles = 4, kWriteCycles = 4;
+void start_logic(Link& link, std::uint32_t ctrl_value);
+
+struct TrainResult {
+  bool locked = false;
+  double lock_s = 0;  // reset release to lock rising
+  std::vector<Link::Handover> handovers;
+  int band = -1;      // at lock
+  double v2 = 0, v1 = 0;
+  bool cal_fail = false;
+};
+// From reset with CTRL = ctrl_value, until lock rises or bound_cycles of clk_ref after the
+// reset's release. trace (optional) is called between register polls with
+// (time, STATUS, COUNT, vctl); with it the run polls STATUS and COUNT through the bus.
+using TraceFn = std::function<void(double, std::uint32_t, std::uint32_t, double)>;
+TrainResult train(Link& link, std::uint32_t ctrl_value, long bound_cycles, const TraceFn* trace);
+
+// One training run's record, and the training figures over all of them: lock_us the worst
+// lock time (a run that never locked counts as bound_us), trim_error_ppm the worst
+// |f / 5 GHz - 1| over every hand-over of every run (1e6 when a run never handed over), the
+// hand-over and locked band of the run at start band 3 and +offset (-1 when it has none).
+struct TrainRecord {
+  int sign = 0;  // 0: +offset, 1: -offset
+  int start_band = 0;
+  bool locked = false;
+  double lock_us = 0;
+  std::vector<Link::Handover> handovers;
+  int locked_band = -1;
+};
+struct TrainingFigures {
+  double lock_us = 0, trim_error_ppm = 0;
+  bool all_locked = true, all_handed = true;
+  int handover_band = -1, locked_band = -1;
+  double handover_vctl = 0;
+};
+TrainingFigures training_figures(const std::vector<TrainRecord>& runs, double bound_us);
+
+// harx-model's command line; returns 0 when every figure was made, 1 when the run could not
+// work (an input or a measurement), 2 on a usage error.
+int run_model(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
+std::string model_help();
+
+}  // namespace model
+}  // namespace harx

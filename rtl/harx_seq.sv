@@ -1,0 +1,648 @@
+// harx_seq: the start sequence, the ring's calibration and the lock monitor (clk_ref domain),
+// as docs/logic.md gives them.
+//
+// Frequencies are compared as counts: harx_freq_count gives N, the fdiv edges in W clk_ref
+// cycles, and e = N - W (the ring at 5 GHz gives fdiv = clk_ref, so N = W). N is within one
+// edge of W x f / f_target, so a nonzero e always has the sign of the ring's error.
+// One state register (STATUS.state, encoding in harx_regs_pkg) and one step register inside it:
+//   SETTLE  wait SETTLE cycles after a band change, a preset release or a pulse train,
+//   COUNT   one count running (harx_freq_count's start / done),
+//   E, JUDGE  e = N - W registered, then abs(e), then the count judged (two cycles),
+//   CALC    CALC_CYCLES cycles: the trim gain (a division) and the pulse train's length,
+//   PULSE   a train of trim pulses: one cycle of tup or tdn, then one cycle low, each,
+//   HALT    nothing runs (START, CAL_FAIL, IDLE).
+// States:
+//   RESET     the state in reset; START on the first cycle after it.
+//   START     ring_en 1 at once, div_rst_n 1 after DIV_RST_CYCLES; after START_CYCLES: BAND, or
+//             IDLE while CTRL.enable = 0.
+//   BAND      vctl preset, band under test; counts of W_BAND. The search steps the band toward
+//             the target (e < 0: band + 1, faster; e > 0: band - 1) and stops when e changes
+//             sign (or is 0), taking the one of the last two bands with the smaller abs(e) (the
+//             later one on a tie), or at an end band, where abs(e) > W_BAND / 8 is CAL_FAIL. A
+//             ring with no edges gives e = -W_BAND in every band, so the search runs to band 7
+//             and fails there. CTRL.force_band takes CTRL.forced_band without a search.
+//   TRIM_COARSE  vctl released; the chosen band's last count, scaled to W_COARSE, is the first
+//             reading (no count of its own); then counts of W_COARSE. abs(e) <= COARSE_DONE:
+//             TRIM_FINE; else round(abs(e) x gain) pulses (1 to COARSE_PULSES_MAX), tup if
+//             e < 0 (too slow: vctl up, faster), tdn if e > 0.
+//   TRIM_FINE counts of W_FINE; round(abs(e) x gain) pulses (1 to FINE_PULSES_MAX); it hands
+//             over when e = 0 (the ring within 1 / W_FINE), or when e changes sign after a train
+//             of one pulse (the target lies within that step: one pulse back if the reading
+//             before was the smaller) or of two (one pulse back puts the ring within one step).
+//             loop_mode open: it stays and keeps trimming.
+//             Both trims together make at most TRIM_MAX counts: a count that does not hand over
+//             when TRIM_MAX counts are made is CAL_FAIL (loop_mode open: not once converged).
+//   The gain (pulses per count of e, in eighths, 1/8 to 127/8) starts at GAIN_INIT_X8 / 8. It
+//             is learned from the ring itself: when a train of P pulses moved e by D >= LEARN_D
+//             counts (same window), gain = P / D. When e changes sign without such a
+//             measurement, the gain halves. From coarse to fine it is divided by W_FINE /
+//             W_COARSE (a count of e is that much finer).
+//   HANDOVER  pd_en 1; counts of W_LOCK back to back; abs(e) <= LOCK_IN: LOCKED; after
+//             HANDOVER_MAX counts outside it: BAND, a new search from the current band.
+//   LOCKED    pd_en 1, lock 1; counts of W_LOCK for ever; abs(e) > LOCK_OUT: a loss (counted),
+//             BAND from the current band. loop_mode hold: stays whatever the count.
+//   CAL_FAIL  cal_fail 1, vctl preset; until a restart.
+//   IDLE      as RESET but ring_en 1; until a restart.
+// restart (a write to CTRL that is not clear-only, from harx_regs) goes to START from
+// start_band in any state and clears the statistics. Every output to the analog is registered, decoded from the state one
+// cycle before.
+// Sizes: counts are CNT_BITS = 16 wide (COUNT.N), windows W_BITS = 11 (up to 1024); e is one bit
+// wider and signed; the trim works on e saturated to +-127 (above any pulse limit). The gain is
+// 7 bits (eighths); the division 8 P / D takes 10 cycles of shift and subtract (CALC_CYCLES 14
+// with its operands, the gain, the product and the train's length, each in a cycle of its own).
+// The window ratios W_COARSE / W_BAND and W_FINE / W_COARSE must be powers of 2. The
+// statistics are the TRIM register's fields (16, 8, 8 bits, saturating).
+module harx_seq
+  import harx_regs_pkg::*;
+#(
+  parameter int W_BAND            = 64,
+  parameter int W_COARSE          = 256,
+  parameter int W_FINE            = 1024,
+  parameter int W_LOCK            = 256,
+  parameter int SETTLE            = 16,
+  parameter int START_CYCLES      = 16,
+  parameter int DIV_RST_CYCLES    = 8,
+  parameter int TRIM_MAX          = 48,
+  parameter int COARSE_DONE       = 1,
+  parameter int GAIN_INIT_X8      = 48,  // 6 pulses per coarse count: 640 ppm a pulse at tt
+  parameter int LEARN_D           = 4,
+  parameter int COARSE_PULSES_MAX = 63,
+  parameter int FINE_PULSES_MAX   = 15,
+  parameter int LOCK_IN           = 2,
+  parameter int LOCK_OUT          = 8,
+  parameter int HANDOVER_MAX      = 8,
+  parameter int W_BITS            = 11,
+  parameter int CNT_BITS          = 16
+) (
+  input  logic                clk,
+  input  logic                rst_n,
+  // from the register block (CTRL)
+  input  logic                restart,
+  input  logic                enable,
+  input  logic [2:0]          start_band,
+  input  logic                force_band,
+  input  logic [2:0]          forced_band,
+  input  logic [1:0]          loop_mode,
+  // the frequency counter
+  output logic                cnt_start,
+  output logic [W_BITS-1:0]   cnt_window,
+  input  logic                cnt_done,
+  input  logic [CNT_BITS-1:0] cnt_value,
+  // to the analog (registered)
+  output logic [2:0]          band,
+  output logic                pd_en,
+  output logic                tup,
+  output logic                tdn,
+  output logic                ring_en,
+  output logic                vctl_preset,
+  output logic                div_rst_n,
+  output logic                lock,
+  output logic                cal_fail,
+  // status (STATUS, COUNT, TRIM)
+  output logic [3:0]          state,
+  output logic [15:0]         last_n,
+  output logic [15:0]         last_w,
+  output logic [15:0]         trim_pulses,
+  output logic [7:0]          trim_counts,
+  output logic [7:0]          losses
+);
+
+  // ---- constants -------------------------------------------------------------------------------
+  localparam logic [3:0] S_RESET  = ST_RESET[3:0];
+  localparam logic [3:0] S_START  = ST_START[3:0];
+  localparam logic [3:0] S_BAND   = ST_BAND[3:0];
+  localparam logic [3:0] S_COARSE = ST_TRIM_COARSE[3:0];
+  localparam logic [3:0] S_FINE   = ST_TRIM_FINE[3:0];
+  localparam logic [3:0] S_HANDO  = ST_HANDOVER[3:0];
+  localparam logic [3:0] S_LOCKED = ST_LOCKED[3:0];
+  localparam logic [3:0] S_FAIL   = ST_CAL_FAIL[3:0];
+  localparam logic [3:0] S_IDLE   = ST_IDLE[3:0];
+
+  localparam logic [2:0] STEP_SETTLE = 3'd0;
+  localparam logic [2:0] STEP_COUNT  = 3'd1;
+  localparam logic [2:0] STEP_CALC   = 3'd2;
+  localparam logic [2:0] STEP_PULSE  = 3'd3;
+  localparam logic [2:0] STEP_HALT   = 3'd4;
+  localparam logic [2:0] STEP_E      = 3'd5;   // a count ended: abs(e) and its saturation
+  localparam logic [2:0] STEP_JUDGE  = 3'd6;   // the count judged
+
+  localparam int E_BITS      = CNT_BITS + 1;          // e = N - W, signed
+  localparam int TIMER_BITS  = $clog2(((SETTLE > START_CYCLES) ? SETTLE : START_CYCLES) + 1);
+  localparam int TOTAL_BITS  = $clog2(TRIM_MAX + 1);
+  localparam int HO_BITS     = $clog2(HANDOVER_MAX + 1);
+  localparam int PULSE_BITS  = $clog2(COARSE_PULSES_MAX + 1);
+  localparam int DIV_BITS    = 10;                    // 8 P + D / 2 <= 8 x 63 + 63
+  localparam int CALC_CYCLES = DIV_BITS + 4;     // operands, division, gain, product, train
+  localparam int B2C_SHIFT   = $clog2(W_COARSE / W_BAND);
+  localparam int C2F_SHIFT   = $clog2(W_FINE / W_COARSE);
+
+  localparam logic [CNT_BITS-1:0]   BAND_MISS   = CNT_BITS'(W_BAND / 8);
+  localparam logic [TIMER_BITS-1:0] SETTLE_LAST = TIMER_BITS'(SETTLE - 1);
+  localparam logic [TIMER_BITS-1:0] START_LAST  = TIMER_BITS'(START_CYCLES - 1);
+  localparam logic [TIMER_BITS-1:0] DIV_RST_T   = TIMER_BITS'(DIV_RST_CYCLES);
+  localparam logic [6:0]            GAIN_INIT   = 7'(GAIN_INIT_X8);
+  localparam logic [6:0]            GAIN_INIT_F = ((GAIN_INIT_X8 >> C2F_SHIFT) > 0)
+                                                  ? 7'(GAIN_INIT_X8 >> C2F_SHIFT) : 7'd1;
+  localparam logic signed [8:0]     LEARN_DELTA = 9'(LEARN_D);
+  localparam logic [1:0]            MODE_HOLD   = LOOP_MODE_HOLD[1:0];
+  localparam logic [1:0]            MODE_OPEN   = LOOP_MODE_OPEN[1:0];
+
+  // ---- state -----------------------------------------------------------------------------------
+  logic [3:0]            state_q;
+  logic [2:0]            step_q;
+  logic [TIMER_BITS-1:0] timer_q;
+  logic [2:0]            band_q;
+  // band search
+  logic                  have_prev_q;   // a previous band's count exists in this search
+  logic [2:0]            prev_band_q;
+  logic [CNT_BITS-1:0]   prev_ae_q;
+  logic                  prev_neg_q;
+  // trims
+  logic [6:0]            gain_q;        // pulses per count of e, in eighths
+  logic                  tr_prev_q;     // a reading with a train after it exists in this stage
+  logic signed [7:0]     tr_prev_e_q;   // that reading (saturated)
+  logic [PULSE_BITS-1:0] tr_prev_p_q;   // that train's pulses (its direction: tr_prev_e_q < 0)
+  logic signed [7:0]     tr_e_q;        // the reading being worked on in CALC
+  logic [6:0]            tr_ae_q;       // its abs
+  logic [13:0]           prod_q;        // abs(e) x gain (eighths)
+  logic                  learn_q;       // CALC: the gain from the division
+  logic signed [8:0]     delta_q;       // CALC: the last train's effect on e
+  logic                  flip_q;        // CALC: e changed sign (halve, unless learned)
+  logic [3:0]            calc_i_q;
+  logic [DIV_BITS-1:0]   div_num_q;
+  logic [6:0]            div_den_q;
+  logic [7:0]            div_rem_q;
+  logic [DIV_BITS-1:0]   div_quo_q;
+  logic [TOTAL_BITS-1:0] trim_total_q;  // trim counts in this calibration (saturates at TRIM_MAX)
+  logic                  converged_q;   // loop_mode open: the fine trim reached its tolerance
+  logic                  ho_next_q;     // hand over once the pulse train ends
+  logic [PULSE_BITS-1:0] pulses_left_q;
+  logic                  pulse_hi_q;
+  logic                  pulse_up_q;
+  // hand-over
+  logic [HO_BITS-1:0]    ho_fails_q;
+  // the counter's start
+  logic                  cnt_start_q;
+
+  // ---- the window of the current state ---------------------------------------------------------
+  logic [15:0] win_cur;
+  always_comb begin
+    case (state_q)
+      S_BAND:   win_cur = 16'(W_BAND);
+      S_COARSE: win_cur = 16'(W_COARSE);
+      S_FINE:   win_cur = 16'(W_FINE);
+      default:  win_cur = 16'(W_LOCK);   // HANDOVER, LOCKED
+    endcase
+  end
+  assign cnt_window = win_cur[W_BITS-1:0];
+  assign cnt_start  = cnt_start_q;
+
+  // ---- judging a count -------------------------------------------------------------------------
+  // A count is judged two cycles after it ends, from registers: e = N - W (STEP_COUNT to
+  // STEP_E), then abs(e) and its saturation (STEP_E to STEP_JUDGE), so that no cycle holds a
+  // subtraction, a negation and the decisions that follow.
+  logic signed [E_BITS-1:0] e_raw;
+  logic signed [E_BITS-1:0] e_q;
+  logic                     e_neg;
+  logic                     e_zero;
+  logic [CNT_BITS-1:0]      ae;
+  logic [6:0]               ae_sat;         // abs(e) saturated at 127
+  logic                     at_end;         // the band search can step no further
+  logic [2:0]               band_step;      // the next band of the search
+  logic                     counted;        // a count of this calibration has just ended
+  logic                     judged;         // ... and is judged now
+  logic [TOTAL_BITS-1:0]    total_next;
+  logic                     trim_spent;     // TRIM_MAX counts made and not converged
+
+  assign e_raw  = $signed({1'b0, cnt_value}) - $signed({1'b0, win_cur});
+  assign e_neg  = e_q[E_BITS-1];
+
+  // A done in the cycle that delivers a new start belongs to an abandoned count: ignored.
+  assign counted    = (step_q == STEP_COUNT) && cnt_done && !cnt_start_q;
+  assign judged     = (step_q == STEP_JUDGE);
+
+  // e < 0: too slow, step up (faster); e > 0: step down.
+  assign at_end    = e_neg ? (band_q == 3'd7) : (band_q == 3'd0);
+  assign band_step = e_neg ? band_q + 3'd1 : band_q - 3'd1;
+
+  assign total_next = (trim_total_q == TOTAL_BITS'(TRIM_MAX)) ? trim_total_q
+                                                               : trim_total_q + 1'b1;
+  assign trim_spent = (total_next == TOTAL_BITS'(TRIM_MAX)) && !converged_q;
+
+  // ---- the band search's end: its reading, scaled to W_COARSE ----------------------------------
+  logic                 search_back;        // the previous band is the nearer one
+  logic [CNT_BITS-1:0]  ae_band;            // the chosen band's abs(e) at W_BAND
+  logic                 neg_band;
+  logic [CNT_BITS+B2C_SHIFT-1:0] ae_band_c; // ... at W_COARSE
+
+  assign search_back = !e_zero && have_prev_q && (e_neg != prev_neg_q) && (prev_ae_q < ae);
+  assign ae_band     = search_back ? prev_ae_q : ae;
+  assign neg_band    = search_back ? prev_neg_q : e_neg;
+  assign ae_band_c   = (CNT_BITS+B2C_SHIFT)'(ae_band) << B2C_SHIFT;
+
+  // ---- a trim reading: what follows it ---------------------------------------------------------
+  // The reading is the count's e, or (at TRIM_COARSE's start) the band's.
+  logic                 rd_virtual;          // the reading is the band's
+  logic signed [7:0]    rd_e;               // the reading, saturated to +-127
+  logic                 rd_neg;
+  logic [6:0]           rd_ae;
+  logic                 rd_coarse_done;
+  logic                 bracket;             // the target lies within the last train (fine)
+  logic                 fine_done;           // the fine trim is within its tolerance
+  logic                 back_pulse;          // within tolerance after one pulse back
+  logic [6:0]           tr_prev_ae;
+  logic signed [8:0]    rd_delta;            // the last train's effect on e, in its direction
+
+  assign rd_virtual     = (state_q == S_BAND);
+  assign rd_ae          = rd_virtual ? ((ae_band_c > (CNT_BITS+B2C_SHIFT)'(127)) ? 7'd127
+                                                                               : ae_band_c[6:0])
+                                     : ae_sat;
+  assign rd_neg         = rd_virtual ? neg_band : e_neg;
+  assign rd_e           = rd_neg ? -$signed({1'b0, rd_ae}) : $signed({1'b0, rd_ae});
+  assign rd_coarse_done = ({1'b0, rd_ae} <= 8'(COARSE_DONE));
+  // A nonzero e has the sign of the ring's error, so a fine reading whose sign is opposite to
+  // the one before brackets the target within the train between them. With one pulse between,
+  // the ring is within one pulse step of the target; with two, the step between them is: one
+  // pulse back. Without this the count's one-edge quantisation can keep the ring dithering
+  // around e = 0 for many counts.
+  assign bracket    = (state_q == S_FINE) && (rd_e != 8'sd0) && tr_prev_q &&
+                      (rd_neg != tr_prev_e_q[7]) && (tr_prev_p_q <= PULSE_BITS'(2));
+  assign fine_done  = (rd_e == 8'sd0) || bracket;
+  // Two pulses: back to the step between. One pulse: back to the reading before if it was the
+  // smaller (the nearer of the two, when a pulse is coarser than a count of W_FINE).
+  assign tr_prev_ae = tr_prev_e_q[7] ? 7'(-tr_prev_e_q) : 7'(tr_prev_e_q);
+  assign back_pulse = bracket && ((tr_prev_p_q == PULSE_BITS'(2)) || (rd_ae > tr_prev_ae));
+  // tup raises e, tdn lowers it: the train's effect measured in its own direction.
+  assign rd_delta   = tr_prev_e_q[7] ? (9'(rd_e) - 9'(tr_prev_e_q)) : (9'(tr_prev_e_q) - 9'(rd_e));
+
+  // ---- CALC: the gain and the train ------------------------------------------------------------
+  logic [6:0]        gain_new;
+  logic [13:0]       prod;                  // abs(e) x gain (eighths)
+  logic [10:0]       pulses_raw;            // rounded to whole pulses
+  logic [PULSE_BITS-1:0] pulses_cap;
+  logic [PULSE_BITS-1:0] pulses_new;
+  logic [8:0]        rem_shift;
+
+  assign gain_new   = learn_q ? ((div_quo_q > DIV_BITS'(127)) ? 7'd127 :
+                                 (div_quo_q == '0) ? 7'd1 : div_quo_q[6:0])
+                    : (flip_q ? ((gain_q > 7'd1) ? {1'b0, gain_q[6:1]} : 7'd1) : gain_q);
+  assign prod       = {7'd0, tr_ae_q} * {7'd0, gain_q};
+  assign pulses_raw = 11'((prod_q + 14'd4) >> 3);
+  assign pulses_cap = (state_q == S_COARSE) ? PULSE_BITS'(COARSE_PULSES_MAX)
+                                            : PULSE_BITS'(FINE_PULSES_MAX);
+  assign pulses_new = (pulses_raw > 11'(pulses_cap)) ? pulses_cap :
+                      (pulses_raw == 11'd0) ? PULSE_BITS'(1) : pulses_raw[PULSE_BITS-1:0];
+  // One step of the restoring division.
+  assign rem_shift  = {div_rem_q, div_num_q[DIV_BITS-1]};
+
+  // CALC's steps: 0 the division's operands, 1 .. DIV_BITS the division, DIV_BITS + 1 the gain,
+  // DIV_BITS + 2 the product, DIV_BITS + 3 the train.
+  localparam logic [3:0] CALC_OPS   = 4'd0;
+  localparam logic [3:0] CALC_GAIN  = 4'(DIV_BITS + 1);
+  localparam logic [3:0] CALC_PROD  = 4'(DIV_BITS + 2);
+  localparam logic [3:0] CALC_TRAIN = 4'(CALC_CYCLES - 1);
+
+  // ---- the sequence ----------------------------------------------------------------------------
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state_q       <= S_RESET;
+      step_q        <= STEP_HALT;
+      timer_q       <= '0;
+      band_q        <= CTRL_START_BAND_RESET[2:0];
+      have_prev_q   <= 1'b0;
+      prev_band_q   <= 3'd0;
+      prev_ae_q     <= '0;
+      prev_neg_q    <= 1'b0;
+      gain_q        <= GAIN_INIT;
+      tr_prev_q     <= 1'b0;
+      tr_prev_e_q   <= '0;
+      tr_prev_p_q   <= '0;
+      tr_e_q        <= '0;
+      tr_ae_q       <= '0;
+      prod_q        <= '0;
+      learn_q       <= 1'b0;
+      delta_q       <= '0;
+      flip_q        <= 1'b0;
+      calc_i_q      <= '0;
+      div_num_q     <= '0;
+      div_den_q     <= '0;
+      div_rem_q     <= '0;
+      div_quo_q     <= '0;
+      trim_total_q  <= '0;
+      converged_q   <= 1'b0;
+      ho_next_q     <= 1'b0;
+      pulses_left_q <= '0;
+      pulse_hi_q    <= 1'b0;
+      pulse_up_q    <= 1'b0;
+      ho_fails_q    <= '0;
+      cnt_start_q   <= 1'b0;
+      e_q           <= '0;
+      e_zero        <= 1'b0;
+      ae            <= '0;
+      ae_sat        <= '0;
+      last_n        <= '0;
+      last_w        <= '0;
+      trim_pulses   <= '0;
+      trim_counts   <= '0;
+      losses        <= '0;
+    end else begin
+      cnt_start_q <= 1'b0;
+
+      if (counted) begin
+        last_n <= cnt_value;
+        last_w <= win_cur;
+      end
+
+      if (restart || state_q == S_RESET) begin
+        // ---- (re)start from start_band ----
+        state_q     <= S_START;
+        step_q      <= STEP_HALT;
+        timer_q     <= '0;
+        band_q      <= start_band;
+        have_prev_q <= 1'b0;
+        ho_fails_q  <= '0;
+        pulse_hi_q  <= 1'b0;
+        ho_next_q   <= 1'b0;
+        trim_pulses <= '0;
+        trim_counts <= '0;
+        losses      <= '0;
+      end else begin
+        // ---- the step inside a state ----
+        case (step_q)
+          STEP_SETTLE: begin
+            if (timer_q == SETTLE_LAST) begin
+              step_q      <= STEP_COUNT;
+              cnt_start_q <= 1'b1;
+            end else begin
+              timer_q <= timer_q + 1'b1;
+            end
+          end
+          STEP_CALC: begin
+            calc_i_q <= calc_i_q + 4'd1;
+            if (calc_i_q == CALC_OPS) begin
+              // 8 P / D rounded: (8 P + D / 2) / D; learn only from a train that moved e by
+              // LEARN_D or more.
+              learn_q   <= learn_q && (delta_q >= LEARN_DELTA);
+              div_num_q <= DIV_BITS'({tr_prev_p_q, 3'd0}) + DIV_BITS'(delta_q[8:1]);
+              div_den_q <= (delta_q > 9'sd127) ? 7'd127 : delta_q[6:0];
+              div_rem_q <= '0;
+              div_quo_q <= '0;
+            end else if (calc_i_q == CALC_GAIN) begin
+              gain_q <= gain_new;
+            end else if (calc_i_q == CALC_PROD) begin
+              prod_q <= prod;
+            end else if (calc_i_q == CALC_TRAIN) begin
+              // The train's length from the new gain.
+              tr_prev_q     <= 1'b1;
+              tr_prev_e_q   <= tr_e_q;
+              tr_prev_p_q   <= pulses_new;
+              pulse_up_q    <= tr_e_q[7];
+              pulses_left_q <= pulses_new;
+              pulse_hi_q    <= 1'b1;
+              step_q        <= STEP_PULSE;
+            end else begin
+              // One step of the restoring division.
+              div_num_q <= {div_num_q[DIV_BITS-2:0], 1'b0};
+              if (rem_shift >= {2'd0, div_den_q}) begin
+                div_rem_q <= 8'(rem_shift - {2'd0, div_den_q});
+                div_quo_q <= {div_quo_q[DIV_BITS-2:0], 1'b1};
+              end else begin
+                div_rem_q <= rem_shift[7:0];
+                div_quo_q <= {div_quo_q[DIV_BITS-2:0], 1'b0};
+              end
+            end
+          end
+          STEP_PULSE: begin
+            if (pulse_hi_q) begin
+              pulse_hi_q <= 1'b0;
+              if (trim_pulses != 16'hffff) trim_pulses <= trim_pulses + 16'd1;
+            end else if (pulses_left_q == PULSE_BITS'(1)) begin
+              step_q  <= STEP_SETTLE;
+              timer_q <= '0;
+              if (ho_next_q) begin
+                // The pulse back of a bracket: hand over after the settle.
+                state_q    <= S_HANDO;
+                ho_next_q  <= 1'b0;
+                ho_fails_q <= '0;
+              end
+            end else begin
+              pulses_left_q <= pulses_left_q - 1'b1;
+              pulse_hi_q    <= 1'b1;
+            end
+          end
+          STEP_COUNT: begin
+            if (counted) begin
+              e_q    <= e_raw;
+              step_q <= STEP_E;
+            end
+          end
+          STEP_E: begin
+            e_zero <= (e_q == '0);
+            // abs(e) fits in CNT_BITS: e lies between -W (at most 1024) and 2^CNT_BITS - 1 - W.
+            ae     <= e_neg ? CNT_BITS'(-e_q) : CNT_BITS'(e_q);
+            ae_sat <= (e_neg ? (-e_q > E_BITS'(127)) : (e_q > E_BITS'(127))) ? 7'd127
+                      : (e_neg ? 7'(-e_q) : 7'(e_q));
+            step_q <= STEP_JUDGE;
+          end
+          STEP_JUDGE: step_q <= STEP_HALT;   // each state below moves on from here
+          default: ;   // STEP_HALT waits
+        endcase
+
+        // ---- the states ----
+        case (state_q)
+          S_START: begin
+            if (timer_q == START_LAST) begin
+              timer_q <= '0;
+              if (enable) begin
+                state_q     <= S_BAND;
+                step_q      <= STEP_SETTLE;
+                have_prev_q <= 1'b0;
+              end else begin
+                state_q <= S_IDLE;
+                step_q  <= STEP_HALT;
+              end
+            end else begin
+              timer_q <= timer_q + 1'b1;
+            end
+          end
+
+          S_BAND: begin
+            if (force_band) begin
+              // A forced band: no search, and the coarse trim starts with a count.
+              band_q       <= forced_band;
+              state_q      <= S_COARSE;
+              step_q       <= STEP_SETTLE;
+              timer_q      <= '0;
+              gain_q       <= GAIN_INIT;
+              tr_prev_q    <= 1'b0;
+              trim_total_q <= '0;
+              converged_q  <= 1'b0;
+            end else if (judged) begin
+              if (e_zero || (have_prev_q && (e_neg != prev_neg_q)) || at_end) begin
+                // The search ends: on the sign change take the nearer of the last two bands;
+                // at an end band take it if it is within W_BAND / 8.
+                if (!e_zero && !(have_prev_q && (e_neg != prev_neg_q)) && (ae > BAND_MISS)) begin
+                  state_q <= S_FAIL;
+                  step_q  <= STEP_HALT;
+                end else begin
+                  if (search_back) band_q <= prev_band_q;
+                  state_q      <= S_COARSE;
+                  gain_q       <= GAIN_INIT;
+                  tr_prev_q    <= 1'b0;
+                  trim_total_q <= '0;
+                  converged_q  <= 1'b0;
+                  timer_q      <= '0;
+                  if (rd_coarse_done) begin
+                    // The band alone is within the coarse tolerance.
+                    state_q <= S_FINE;
+                    gain_q  <= GAIN_INIT_F;
+                    step_q  <= STEP_SETTLE;
+                  end else begin
+                    // The band's reading gives the first train.
+                    tr_e_q    <= rd_e;
+                    tr_ae_q   <= rd_ae;
+                    delta_q   <= '0;
+                    learn_q   <= 1'b0;
+                    flip_q    <= 1'b0;
+                    calc_i_q  <= '0;
+                    step_q    <= STEP_CALC;
+                  end
+                end
+              end else begin
+                // One band further toward the target.
+                have_prev_q <= 1'b1;
+                prev_band_q <= band_q;
+                prev_ae_q   <= ae;
+                prev_neg_q  <= e_neg;
+                band_q      <= band_step;
+                step_q      <= STEP_SETTLE;
+                timer_q     <= '0;
+              end
+            end
+          end
+
+          S_COARSE, S_FINE: begin
+            if (judged) begin
+              if (trim_counts != 8'hff) trim_counts <= trim_counts + 8'd1;
+              trim_total_q <= total_next;
+              if (state_q == S_FINE && fine_done && loop_mode != MODE_OPEN) begin
+                // Within tolerance: the phase loop takes over (after one pulse back if the
+                // bracket was two pulses wide).
+                if (back_pulse) begin
+                  pulse_up_q    <= rd_neg;
+                  pulses_left_q <= PULSE_BITS'(1);
+                  pulse_hi_q    <= 1'b1;
+                  step_q        <= STEP_PULSE;
+                  ho_next_q     <= 1'b1;
+                end else begin
+                  state_q     <= S_HANDO;
+                  step_q      <= STEP_COUNT;
+                  cnt_start_q <= 1'b1;
+                  ho_fails_q  <= '0;
+                end
+              end else if (state_q == S_FINE && fine_done) begin
+                // loop_mode open: converged; keep counting and trimming, never hand over.
+                converged_q <= 1'b1;
+                tr_prev_q   <= 1'b0;
+                if (back_pulse) begin
+                  pulse_up_q    <= rd_neg;
+                  pulses_left_q <= PULSE_BITS'(1);
+                  pulse_hi_q    <= 1'b1;
+                  step_q        <= STEP_PULSE;
+                end else begin
+                  step_q  <= STEP_SETTLE;
+                  timer_q <= '0;
+                end
+              end else if (trim_spent) begin
+                state_q <= S_FAIL;
+                step_q  <= STEP_HALT;
+              end else if (state_q == S_COARSE && rd_coarse_done) begin
+                state_q   <= S_FINE;
+                step_q    <= STEP_SETTLE;
+                timer_q   <= '0;
+                gain_q    <= ((gain_q >> C2F_SHIFT) == 7'd0) ? 7'd1 : (gain_q >> C2F_SHIFT);
+                tr_prev_q <= 1'b0;
+              end else begin
+                // A train toward the target (tup when too slow, e < 0), its length from CALC.
+                tr_e_q    <= rd_e;
+                tr_ae_q   <= rd_ae;
+                delta_q   <= rd_delta;
+                learn_q   <= tr_prev_q;
+                flip_q    <= tr_prev_q && (rd_neg != tr_prev_e_q[7]);
+                calc_i_q  <= '0;
+                step_q    <= STEP_CALC;
+              end
+            end
+          end
+
+          S_HANDO: begin
+            if (judged) begin
+              cnt_start_q <= 1'b1;
+              step_q      <= STEP_COUNT;
+              if (ae <= CNT_BITS'(LOCK_IN)) begin
+                state_q <= S_LOCKED;
+              end else if (ho_fails_q == HO_BITS'(HANDOVER_MAX - 1)) begin
+                state_q     <= S_BAND;
+                step_q      <= STEP_SETTLE;
+                timer_q     <= '0;
+                have_prev_q <= 1'b0;
+                cnt_start_q <= 1'b0;
+              end else begin
+                ho_fails_q <= ho_fails_q + 1'b1;
+              end
+            end
+          end
+
+          S_LOCKED: begin
+            if (judged) begin
+              if (ae > CNT_BITS'(LOCK_OUT) && loop_mode != MODE_HOLD) begin
+                if (losses != 8'hff) losses <= losses + 8'd1;
+                state_q     <= S_BAND;
+                step_q      <= STEP_SETTLE;
+                timer_q     <= '0;
+                have_prev_q <= 1'b0;
+              end else begin
+                cnt_start_q <= 1'b1;
+                step_q      <= STEP_COUNT;
+              end
+            end
+          end
+
+          default: ;   // CAL_FAIL and IDLE wait for a restart
+        endcase
+      end
+    end
+  end
+
+  // ---- outputs, registered ---------------------------------------------------------------------
+  logic in_trim;
+  assign in_trim = (state_q == S_COARSE) || (state_q == S_FINE);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      band        <= CTRL_START_BAND_RESET[2:0];
+      ring_en     <= 1'b0;
+      div_rst_n   <= 1'b0;
+      vctl_preset <= 1'b1;
+      pd_en       <= 1'b0;
+      lock        <= 1'b0;
+      cal_fail    <= 1'b0;
+      tup         <= 1'b0;
+      tdn         <= 1'b0;
+    end else begin
+      band        <= band_q;
+      ring_en     <= (state_q != S_RESET);
+      div_rst_n   <= !((state_q == S_RESET) || (state_q == S_IDLE) ||
+                       ((state_q == S_START) && (timer_q < DIV_RST_T)));
+      vctl_preset <= !(in_trim || (state_q == S_HANDO) || (state_q == S_LOCKED));
+      pd_en       <= (state_q == S_HANDO) || (state_q == S_LOCKED);
+      lock        <= (state_q == S_LOCKED);
+      cal_fail    <= (state_q == S_FAIL);
+      tup         <= in_trim && (step_q == STEP_PULSE) && pulse_hi_q && pulse_up_q;
+      tdn         <= in_trim && (step_q == STEP_PULSE) && pulse_hi_q && !pulse_up_q;
+    end
+  end
+
+  assign state = state_q;
+
+endmodule

@@ -1,0 +1,63 @@
+#!/usr/bin/env bash
+# The sequencer's sweep (tb_sweep.sv beside this script): one calibration from reset to lock
+# for each pulse step (560, 640, 800, 1000, 1200 ppm: 3.2 to 3.7 mV a pulse at a Kvco of 1.0 to
+# 1.6 GHz/V), each band table (the tt table times 0.94 to 1.12 in steps of 0.02, so the target
+# falls anywhere between two bands) and start bands 0 and 7 (the far ends): 100 runs.
+# Prints per pulse step the worst lock time and hand-over error, then
+#   sweep_lock_cycles_max = N     (clk_ref cycles, reset's release to lock; 6250 is 40 us)
+#   sweep_error_ppm_max = N       (the open ring's error when pd_en rose)
+#   failures = N                  (runs that did not lock, took more than 6250 cycles, or handed
+#                                  over with an error above max(977 ppm, one pulse step))
+# Exit 0 only if every run printed its line and failures is 0. Works from any folder.
+set -uo pipefail
+here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+root=$(cd "$here/../../.." && pwd)
+[ $# -eq 0 ] || { echo "sweep.sh: no options (usage: sweep.sh)" >&2; exit 2; }
+for tool in iverilog vvp awk; do
+  command -v "$tool" >/dev/null 2>&1 || { echo "sweep.sh: $tool not found" >&2; exit 2; }
+done
+sources=()
+while IFS= read -r line; do
+  [ -n "$line" ] || continue
+  [ -f "$root/$line" ] || { echo "sweep.sh: source $line (from rtl/harx_ctrl.f) not found" >&2; exit 2; }
+  sources+=("$root/$line")
+done < "$root/rtl/harx_ctrl.f" || { echo "sweep.sh: rtl/harx_ctrl.f not readable" >&2; exit 2; }
+work=$(mktemp -d) || { echo "sweep.sh: no temporary folder" >&2; exit 2; }
+trap 'rm -rf "$work"' EXIT
+if ! iverilog -g2012 -Wall -Wno-timescale -s tb_sweep -o "$work/tb.vvp" "${sources[@]}" \
+     "$here/tb_sweep.sv" >"$work/compile.log" 2>&1 || grep -q -E "sorry|error" "$work/compile.log"; then
+  cat "$work/compile.log" >&2; echo "sweep.sh: compile failed" >&2; exit 2
+fi
+runs=0
+: >"$work/all.txt"
+for ppm in 560 640 800 1000 1200; do
+  for scale in 940 960 980 1000 1020 1040 1060 1080 1100 1120; do
+    for sb in 0 7; do
+      runs=$((runs + 1))
+      if ! vvp -n "$work/tb.vvp" +ppm=$ppm +scale=$scale +sb=$sb >"$work/one.txt" 2>&1; then
+        cat "$work/one.txt" >&2; echo "sweep.sh: run ppm $ppm scale $scale sb $sb failed" >&2; exit 1
+      fi
+      grep -E '^sweep ppm ' "$work/one.txt" >>"$work/all.txt"
+    done
+  done
+done
+lines=$(wc -l <"$work/all.txt")
+[ "$lines" -eq "$runs" ] || { echo "sweep.sh: $lines result lines for $runs runs" >&2; exit 1; }
+awk '
+  # fields: sweep ppm P scale S sb B lock L fail F cycles C band N error_ppm E
+  NF != 17 || $8 != "lock" || $16 != "error_ppm" { print "sweep.sh: unparsed line: " $0 > "/dev/stderr"; bad = 1; next }
+  {
+    p = $3; c = $13; e = ($17 < 0) ? -$17 : $17; tol = (p > 977) ? p : 977
+    if ($9 != 1 || c > 6250 || e >= tol) { fail++; print "FAIL " $0 }
+    if (c > cm[p]) cm[p] = c
+    if (e > em[p]) em[p] = e
+    if (c > cmax) cmax = c
+    if (e > emax) emax = e
+  }
+  END {
+    if (bad) exit 1
+    n = split("560 640 800 1000 1200", ps, " ")
+    for (i = 1; i <= n; i++) printf "pulse %4d ppm: lock at most %d cycles, hand-over error at most %d ppm\n", ps[i], cm[ps[i]], em[ps[i]]
+    printf "sweep_lock_cycles_max = %d\nsweep_error_ppm_max = %d\nfailures = %d\n", cmax, emax, fail + 0
+    exit (fail > 0)
+  }' "$work/all.txt"

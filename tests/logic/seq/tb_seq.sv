@@ -1,0 +1,416 @@
+// tb_seq: directed test of the sequencer (harx_seq with harx_freq_count and the reset
+// synchronisers of harx_ctrl), against a behavioural ring that exists only in this bench.
+//
+// The ring stand-in: fdiv = f_ring / 32 with f_ring = f_band[band] x (1 + 640 ppm x vsteps) x
+// disturb; vsteps (an integer standing for vctl) goes up by one on each tup pulse and down on each
+// tdn pulse, within [vmin, vmax], and returns to 0 while vctl_preset is high. fdiv is held low
+// while ring_en or div_rst_n is low or the ring is dead. The phase loop stand-in: while pd_en is
+// high, a ring within 0.3 % of 5 GHz when pd_en rose is pulled to 5 GHz + 100 ppm.
+// The default band table is the ring's at tt (3.30 to 7.97 GHz, a ratio of 1.134 a band), on
+// which band 3 (4.81 GHz, -3.8 %) is the nearest to 5 GHz.
+// Cases (each from a reset or a restart, each limited by a count of clk_ref cycles):
+//   count   harx_freq_count alone: fdiv at 2x, 1x, 0.5x clk_ref and stopped, window 128: N
+//           within one edge of 256, 128, 64, and 0 with the count still ending.
+//   low     start band 0: search up to band 3, trim, hand over within 977 ppm, lock.
+//   high    start band 7: search down to band 3, the same.
+//   loss    locked, the ring moved by +5 %: lock drops, a loss is counted, lock again; with
+//           loop_mode hold the same disturbance keeps lock.
+//   slow    every band 20 % slow: CAL_FAIL at band 7 (the end band misses by more than 1/8).
+//   fast    every band 40 % fast: CAL_FAIL at band 0.
+//   dead    no fdiv edge: CAL_FAIL, the counts still end.
+//   trim    band 7 8 % slow, vctl limited to +3 %: the search takes band 7 (within 1/8), the
+//           trim cannot reach: CAL_FAIL after TRIM_MAX counts.
+//   open    loop_mode open: converges in TRIM_FINE, never hands over, no CAL_FAIL after more
+//           than TRIM_MAX counts.
+//   idle    enable 0: IDLE with ring_en 1 and div_rst_n 0; a restart with enable 1 locks.
+//   forced  CTRL.force_band with band 4 (+9 %): no search, the trim (tdn first) locks there.
+// Throughout: tup and tdn never high together nor two cycles in a row; in BAND and CAL_FAIL
+// vctl_preset is 1 and pd_en 0; in the trims vctl_preset is 0.
+// Time precision 1 fs: fdiv's half period (about 3.2 ns) is then exact to 0.3 ppm (at 1 ps the
+// rounding moved the bench ring by up to 300 ppm from the frequency it reports).
+// Prints one line `failures = N` (N the failed checks); exits non-zero (through $fatal) if N > 0.
+`timescale 1ns / 1fs
+
+module tb_seq;
+  import harx_regs_pkg::*;
+
+  // ---- clk_ref ---------------------------------------------------------------------------------
+  logic clk_ref = 1'b0;
+  always #3.2 clk_ref = ~clk_ref;
+  longint unsigned cycle = 0;
+  always @(posedge clk_ref) cycle++;
+
+  // ---- the design ------------------------------------------------------------------------------
+  logic       rst_n = 1'b1;
+  logic       restart = 1'b0;
+  logic       enable = 1'b1;
+  logic [2:0] start_band = 3'd3;
+  logic       force_band = 1'b0;
+  logic [2:0] forced_band = 3'd0;
+  logic [1:0] loop_mode = 2'd0;
+
+  logic        fdiv = 1'b0;
+  logic        rst_ref_n, rst_fdiv_n;
+  logic        cnt_start, cnt_done, cnt_busy;
+  logic [10:0] cnt_window;
+  logic [15:0] cnt_value;
+  logic [2:0]  band;
+  logic        pd_en, tup, tdn, ring_en, vctl_preset, div_rst_n, lock, cal_fail;
+  logic [3:0]  state;
+  logic [15:0] last_n, last_w, trim_pulses;
+  logic [7:0]  trim_counts, losses;
+
+  // The counter can be driven by the bench directly (case count) or by the sequencer.
+  logic        tb_cnt = 1'b0;
+  logic        tb_start = 1'b0;
+  logic [10:0] tb_window = 11'd0;
+
+  harx_reset_sync u_rst_ref  (.clk(clk_ref), .rst_n_in(rst_n), .rst_n_out(rst_ref_n));
+  harx_reset_sync u_rst_fdiv (.clk(fdiv),    .rst_n_in(rst_n), .rst_n_out(rst_fdiv_n));
+
+  harx_freq_count u_count (
+    .fdiv(fdiv), .rst_fdiv_n(rst_fdiv_n), .clk(clk_ref), .rst_n(rst_ref_n),
+    .start(tb_cnt ? tb_start : cnt_start), .window(tb_cnt ? tb_window : cnt_window),
+    .busy(cnt_busy), .done(cnt_done), .count(cnt_value)
+  );
+
+  harx_seq u_seq (
+    .clk(clk_ref), .rst_n(rst_ref_n), .restart(restart), .enable(enable),
+    .start_band(start_band), .force_band(force_band), .forced_band(forced_band),
+    .loop_mode(loop_mode), .cnt_start(cnt_start), .cnt_window(cnt_window),
+    .cnt_done(tb_cnt ? 1'b0 : cnt_done), .cnt_value(cnt_value),
+    .band(band), .pd_en(pd_en), .tup(tup), .tdn(tdn), .ring_en(ring_en),
+    .vctl_preset(vctl_preset), .div_rst_n(div_rst_n), .lock(lock), .cal_fail(cal_fail),
+    .state(state), .last_n(last_n), .last_w(last_w), .trim_pulses(trim_pulses),
+    .trim_counts(trim_counts), .losses(losses)
+  );
+
+  // ---- the behavioural ring --------------------------------------------------------------------
+  real f_band [8];
+  real disturb = 1.0;
+  int  vsteps = 0;
+  int  vmin = -200;
+  int  vmax = 200;
+  bit  dead = 1'b0;
+  bit  pd_pulled = 1'b0;
+  real f_forced = 0.0;      // case count: a fixed fdiv frequency (GHz) when > 0
+
+  function automatic real f_open();
+    return f_band[band] * (1.0 + 640.0e-6 * vsteps) * disturb;
+  endfunction
+
+  function automatic real f_ring();
+    if (pd_en && pd_pulled) return 5.0 * (1.0 + 100.0e-6);
+    return f_open();
+  endfunction
+
+  real ho_error_ppm = 0.0;  // the open ring's error when pd_en rose
+  int  ho_seen = 0;
+  logic pd_en_q = 1'b0;
+  always @(posedge clk_ref) begin
+    if (vctl_preset) vsteps = 0;
+    else if (tup && vsteps < vmax) vsteps = vsteps + 1;
+    else if (tdn && vsteps > vmin) vsteps = vsteps - 1;
+    if (pd_en && !pd_en_q) begin
+      ho_error_ppm = (f_open() / 5.0 - 1.0) * 1.0e6;
+      ho_seen++;
+      pd_pulled = (ho_error_ppm < 3000.0) && (ho_error_ppm > -3000.0);
+    end
+    if (!pd_en) pd_pulled = 1'b0;
+    pd_en_q <= pd_en;
+  end
+
+  always begin
+    if (f_forced > 0.0) begin
+      #(0.5 / f_forced) fdiv = ~fdiv;
+    end else if (ring_en !== 1'b1 || div_rst_n !== 1'b1 || dead || !(f_ring() > 0.1)) begin
+      // Held, in reset, unknown or dead: no edges (and never a zero or unknown delay).
+      fdiv = 1'b0;
+      @(posedge clk_ref);
+    end else begin
+      #(16.0 / f_ring()) fdiv = ~fdiv;
+    end
+  end
+
+  // ---- checks ----------------------------------------------------------------------------------
+  int failures = 0;
+  string case_name = "none";
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      $display("FAIL %s: %s (cycle %0d, state %0d, band %0d, last N %0d of W %0d)",
+               case_name, what, cycle, state, band, last_n, last_w);
+    end
+  endtask
+
+  // Rules that hold in every case, every cycle. The outputs are registered from the state, so
+  // they are judged against the state of the cycle before.
+  logic       tup_q = 1'b0, tdn_q = 1'b0;
+  logic [3:0] state_prev = 4'd0;
+  int rule_fails = 0;
+  always @(negedge clk_ref) begin
+    if (rst_ref_n) begin
+      if (tup && tdn) rule_fails++;
+      if ((tup && tup_q) || (tdn && tdn_q)) rule_fails++;
+      if (state_prev == ST_BAND[3:0] && (!vctl_preset || pd_en || lock || cal_fail)) rule_fails++;
+      if (state_prev == ST_CAL_FAIL[3:0] && (!cal_fail || !vctl_preset || pd_en || lock)) rule_fails++;
+      if ((state_prev == ST_TRIM_COARSE[3:0] || state_prev == ST_TRIM_FINE[3:0]) && (vctl_preset || pd_en || lock))
+        rule_fails++;
+      if (state_prev != ST_TRIM_COARSE[3:0] && state_prev != ST_TRIM_FINE[3:0] && (tup || tdn)) rule_fails++;
+    end
+    tup_q <= tup;
+    tdn_q <= tdn;
+    state_prev <= state;
+  end
+
+  // Time to lock, from the reset's release.
+  longint unsigned t_release = 0;
+  longint unsigned t_lock = 0;
+  always @(posedge lock) t_lock = cycle;
+
+  // Trim directions: the first trim pulse after the search.
+  int first_dir = 0;   // +1 tup, -1 tdn, 0 none yet
+  always @(posedge clk_ref) if (first_dir == 0) begin
+    if (tup) first_dir = 1;
+    else if (tdn) first_dir = -1;
+  end
+
+  task automatic tt_bands();
+    for (int b = 0; b < 8; b++) f_band[b] = 3.30 * ((7.97 / 3.30) ** (b / 7.0));
+  endtask
+
+  task automatic do_reset(input logic [2:0] sb);
+    rst_n = 1'b0;
+    start_band = sb;
+    vsteps = 0;
+    repeat (4) @(negedge clk_ref);
+    #1.3 rst_n = 1'b1;
+    t_release = cycle;
+    t_lock = 0;
+    first_dir = 0;
+    ho_seen = 0;
+  endtask
+
+  task automatic do_restart(input logic [2:0] sb);
+    @(negedge clk_ref);
+    start_band = sb;
+    restart = 1'b1;
+    @(negedge clk_ref);
+    restart = 1'b0;
+    t_release = cycle;
+    t_lock = 0;
+    first_dir = 0;
+    ho_seen = 0;
+  endtask
+
+  // Wait until the state is st, at most max_cycles; returns 1 if reached, one cycle after the
+  // state changed, when the registered outputs follow it.
+  task automatic wait_state(input int st, input int max_cycles, output bit reached);
+    reached = 1'b0;
+    for (int c = 0; c < max_cycles; c++) begin
+      @(negedge clk_ref);
+      if (state == st[3:0]) begin
+        reached = 1'b1;
+        break;
+      end
+    end
+    if (reached) @(negedge clk_ref);
+  endtask
+
+  task automatic hold_state(input int st, input int n_cycles, output bit held);
+    held = 1'b1;
+    for (int c = 0; c < n_cycles; c++) begin
+      @(negedge clk_ref);
+      if (state != st[3:0]) held = 1'b0;
+    end
+  endtask
+
+  // One frequency count of the bench's own: fdiv at f GHz (0: stopped), window w.
+  task automatic bench_count(input real f, input int w, output int n, output bit ended);
+    f_forced = f;
+    dead = (f == 0.0);
+    repeat (5) @(negedge clk_ref);
+    tb_window = 11'(w);
+    tb_start = 1'b1;
+    @(negedge clk_ref);
+    tb_start = 1'b0;
+    ended = 1'b0;
+    for (int c = 0; c < w + 8; c++) begin
+      @(negedge clk_ref);
+      if (cnt_done) begin
+        ended = 1'b1;
+        break;
+      end
+    end
+    n = cnt_value;
+  endtask
+
+  // ---- the cases -------------------------------------------------------------------------------
+  initial begin
+    bit ok;
+    int n;
+    bit ended;
+    int lock_cycles;
+
+    tt_bands();
+
+    // ---- count: the frequency counter alone ----
+    case_name = "count";
+    tb_cnt = 1'b1;
+    enable = 1'b0;
+    do_reset(3'd3);
+    bench_count(0.3125, 128, n, ended);
+    check(ended && n >= 255 && n <= 257, $sformatf("fdiv at 2x: N = %0d, want 256 +- 1", n));
+    bench_count(0.15625 * 1.001, 128, n, ended);
+    check(ended && n >= 127 && n <= 129, $sformatf("fdiv at 1x: N = %0d, want 128 +- 1", n));
+    bench_count(0.078125, 128, n, ended);
+    check(ended && n >= 63 && n <= 65, $sformatf("fdiv at 0.5x: N = %0d, want 64 +- 1", n));
+    bench_count(0.0, 128, n, ended);
+    check(ended && n == 0, $sformatf("fdiv stopped: ended %0d, N = %0d, want 0", ended, n));
+    f_forced = 0.0;
+    dead = 1'b0;
+    tb_cnt = 1'b0;
+    enable = 1'b1;
+
+    // ---- low: start band 0 ----
+    case_name = "low";
+    do_reset(3'd0);
+    wait_state(ST_LOCKED, 20000, ok);
+    check(ok, "no lock");
+    check(band == 3'd3, $sformatf("band %0d, want 3", band));
+    check(ho_seen == 1, $sformatf("%0d hand-overs, want 1", ho_seen));
+    check(ho_error_ppm < 977.0 && ho_error_ppm > -977.0,
+          $sformatf("hand-over error %0.0f ppm, want within 977", ho_error_ppm));
+    check(first_dir == 1, "the first trim pulse is not tup (band 3 is slow)");
+    lock_cycles = int'(t_lock - t_release);
+    check(lock_cycles < 6250, $sformatf("lock after %0d cycles, want under 6250 (40 us)", lock_cycles));
+    check(lock && pd_en && !vctl_preset && !cal_fail && ring_en && div_rst_n, "outputs in LOCKED");
+    check(trim_pulses > 0 && trim_counts > 0 && losses == 0, "TRIM statistics");
+    $display("low: band %0d, hand-over error %0.0f ppm, lock after %0d cycles, %0d pulses, %0d trim counts",
+             band, ho_error_ppm, lock_cycles, trim_pulses, trim_counts);
+    hold_state(ST_LOCKED, 3000, ok);
+    check(ok, "lock not held");
+
+    // ---- high: start band 7 ----
+    case_name = "high";
+    do_reset(3'd7);
+    wait_state(ST_LOCKED, 20000, ok);
+    check(ok, "no lock");
+    check(band == 3'd3, $sformatf("band %0d, want 3", band));
+    check(ho_error_ppm < 977.0 && ho_error_ppm > -977.0,
+          $sformatf("hand-over error %0.0f ppm, want within 977", ho_error_ppm));
+    lock_cycles = int'(t_lock - t_release);
+    check(lock_cycles < 6250, $sformatf("lock after %0d cycles, want under 6250 (40 us)", lock_cycles));
+    $display("high: band %0d, hand-over error %0.0f ppm, lock after %0d cycles, %0d pulses, %0d trim counts",
+             band, ho_error_ppm, lock_cycles, trim_pulses, trim_counts);
+
+    // ---- loss: the locked ring moved by +5 % ----
+    case_name = "loss";
+    pd_pulled = 1'b0;          // the phase loop lets go
+    disturb = 1.05;
+    wait_state(ST_BAND, 2000, ok);
+    check(ok, "no fall back to BAND");
+    check(!lock && !pd_en && losses == 8'd1, $sformatf("after the loss: lock %0d pd_en %0d losses %0d", lock, pd_en, losses));
+    disturb = 1.0;
+    wait_state(ST_LOCKED, 20000, ok);
+    check(ok, "no lock again");
+    check(losses == 8'd1, $sformatf("losses %0d, want 1", losses));
+    // hold: the same disturbance keeps lock
+    loop_mode = LOOP_MODE_HOLD[1:0];
+    do_restart(3'd3);
+    wait_state(ST_LOCKED, 20000, ok);
+    check(ok, "hold: no lock");
+    pd_pulled = 1'b0;
+    disturb = 1.05;
+    hold_state(ST_LOCKED, 3000, ok);
+    check(ok && losses == 8'd0, "hold: lock not kept under the disturbance");
+    disturb = 1.0;
+    loop_mode = LOOP_MODE_AUTO[1:0];
+
+    // ---- slow: every band 20 % slow ----
+    case_name = "slow";
+    for (int b = 0; b < 8; b++) f_band[b] = 0.8 * 5.0 * (1.0 - 0.1 * (7 - b));
+    do_reset(3'd3);
+    wait_state(ST_CAL_FAIL, 5000, ok);
+    check(ok && cal_fail && band == 3'd7, $sformatf("no CAL_FAIL at band 7 (band %0d)", band));
+    check(trim_counts == 8'd0, "trim counts in a failed search");
+    hold_state(ST_CAL_FAIL, 2000, ok);
+    check(ok && cal_fail && vctl_preset && !pd_en, "CAL_FAIL not held");
+
+    // ---- fast: every band 40 % fast; then a restart with the tt bands locks ----
+    case_name = "fast";
+    for (int b = 0; b < 8; b++) f_band[b] = 1.4 * 5.0 * (1.0 + 0.1 * b);
+    do_restart(3'd5);
+    wait_state(ST_CAL_FAIL, 5000, ok);
+    check(ok && cal_fail && band == 3'd0, $sformatf("no CAL_FAIL at band 0 (band %0d)", band));
+    tt_bands();
+    do_restart(3'd3);
+    @(negedge clk_ref);
+    check(state == ST_START[3:0] && !cal_fail, "a restart does not leave CAL_FAIL");
+    wait_state(ST_LOCKED, 20000, ok);
+    check(ok, "no lock after the restart");
+
+    // ---- dead: no fdiv edge ----
+    case_name = "dead";
+    dead = 1'b1;
+    do_reset(3'd3);
+    wait_state(ST_CAL_FAIL, 5000, ok);
+    check(ok && band == 3'd7 && last_n == 16'd0, $sformatf("dead ring: no CAL_FAIL at band 7 with N = 0 (band %0d, N %0d)", band, last_n));
+    dead = 1'b0;
+
+    // ---- trim: band 7 8 % slow, vctl limited to +3 % ----
+    case_name = "trim";
+    for (int b = 0; b < 8; b++) f_band[b] = 0.92 * 5.0 * (1.0 - 0.12 * (7 - b));
+    vmax = 47;
+    do_reset(3'd6);
+    wait_state(ST_CAL_FAIL, 40000, ok);
+    check(ok && band == 3'd7, $sformatf("no CAL_FAIL in the trim (band %0d)", band));
+    check(trim_counts == 8'd48, $sformatf("%0d trim counts, want TRIM_MAX = 48", trim_counts));
+    vmax = 200;
+    tt_bands();
+
+    // ---- open: converges in TRIM_FINE, never hands over ----
+    case_name = "open";
+    loop_mode = LOOP_MODE_OPEN[1:0];
+    do_reset(3'd3);
+    wait_state(ST_TRIM_FINE, 20000, ok);
+    check(ok, "no TRIM_FINE");
+    for (int c = 0; c < 80000 && trim_counts < 8'd56; c++) @(negedge clk_ref);
+    check(state == ST_TRIM_FINE[3:0] && ho_seen == 0 && !cal_fail,
+          $sformatf("open: state %0d after %0d trim counts, %0d hand-overs", state, trim_counts, ho_seen));
+    check((f_open() / 5.0 - 1.0) * 1.0e6 < 977.0 && (f_open() / 5.0 - 1.0) * 1.0e6 > -977.0,
+          $sformatf("open: ring error %0.0f ppm", (f_open() / 5.0 - 1.0) * 1.0e6));
+    loop_mode = LOOP_MODE_AUTO[1:0];
+
+    // ---- idle: enable 0 ----
+    case_name = "idle";
+    enable = 1'b0;
+    do_restart(3'd3);
+    wait_state(ST_IDLE, 100, ok);
+    repeat (2) @(negedge clk_ref);
+    check(ok && ring_en && !div_rst_n && vctl_preset && !pd_en, "IDLE outputs");
+    enable = 1'b1;
+    do_restart(3'd3);
+    wait_state(ST_LOCKED, 20000, ok);
+    check(ok, "no lock from IDLE after a restart");
+
+    // ---- forced: CTRL.force_band takes band 4 (+9 %) without a search ----
+    case_name = "forced";
+    force_band = 1'b1;
+    forced_band = 3'd4;
+    do_restart(3'd0);
+    wait_state(ST_TRIM_COARSE, 100, ok);
+    check(ok && band == 3'd4, $sformatf("forced: not in TRIM_COARSE at band 4 (band %0d)", band));
+    check(last_w != 16'd64, "forced: a band count was made");
+    wait_state(ST_LOCKED, 20000, ok);
+    check(ok && band == 3'd4 && first_dir == -1, $sformatf("forced: no lock at band 4 from tdn (band %0d, first pulse %0d)", band, first_dir));
+    force_band = 1'b0;
+
+    check(rule_fails == 0, $sformatf("%0d cycles broke the pulse or state-output rules", rule_fails));
+    $display("failures = %0d", failures);
+    if (failures != 0) $fatal(1, "tb_seq: failed");
+    $finish;
+  end
+
+endmodule

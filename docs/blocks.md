@@ -90,6 +90,24 @@ follow the bias generator, never a number of the block's own.
 | harx_rx_front | pad_p pad_n b0 b1 b2 pd_en tup tdn ring_en vctl_preset div_rst_n vctl s0..s7 ckc ck2 ck4 fdiv vcc vdd vss | the slice from the pads to the eight CMOS streams and clocks |
 | harx_rx | pad_p pad_n b0 b1 b2 pd_en tup tdn ring_en vctl_preset div_rst_n fdiv ckw q0..q31 vctl vcc vdd vss | the whole slice; div_rst_n also resets the eight 1:4 stages |
 
+## Logic (`rtl/`, top `harx_ctrl`)
+
+Synthesisable SystemVerilog (docs/logic.md; the register map is docs/registers.md), 1.2 V
+standard cells. Every output is a flop of its clock's domain, known (0 or 1) as soon as rst_n
+is low, with fdiv and clk_word stopped too.
+
+| port | dir | clock | what |
+|---|---|---|---|
+| clk_ref | in | | 156.25 MHz bench reference |
+| rst_n | in | | reset, asserted asynchronously, released synchronously in each domain |
+| fdiv | in | | ring / 32, asynchronous to clk_ref; also the recovered 156.25 MHz |
+| clk_word, word[31:0] | in | clk_word | 312.5 MHz word clock and the 1:4 stages' 32 bits (word[0] the earliest), read on clk_word's falling edge |
+| band[2:0], pd_en, tup, tdn | out | clk_ref | coarse band, phase-loop enable, trim pulses to the charge pump (one cycle high, one low, each) |
+| ring_en, vctl_preset, div_rst_n | out | clk_ref | start sequence: ring enable (the ring stops in a defined state while low), vctl held at its preset reference while the loop is off, reset of the CMOS dividers and 1:4 stages |
+| lock, cal_fail | out | clk_ref | phase loop engaged and frequency within its window; calibration gave up (no band reaches the target, or TRIM_MAX counts without a hand-over) |
+| data[63:0], data_valid | out | fdiv | gearbox output: two successive words, the first in 31:0; data_valid high in each cycle with a new pair |
+| reg_addr[5:0], reg_wdata[31:0], reg_we, reg_rdata[31:0] | in/out | clk_ref | register block; reg_rdata registered (one cycle after reg_addr) |
+
 ## The half-rate Alexander PD
 
 Clock period 200 ps (two unit intervals of 100 ps). I rises at 0, Q at 50, I falls at 100.

@@ -1,61 +1,162 @@
 # harx_ctrl: the logic of the slice
 
-`rtl/`, synthesisable SystemVerilog, top `harx_ctrl`. Ports as in docs/blocks.md (the logic's
+`rtl/`, synthesisable SystemVerilog, top `harx_ctrl`; the sources in compile order are listed in
+`rtl/harx_ctrl.f` (paths from the repository's root). Ports as in docs/blocks.md (the logic's
 table). This page gives what the logic does; the register map is docs/registers.md.
 
+| file | module | what |
+|---|---|---|
+| harx_regs_pkg.sv | harx_regs_pkg | register addresses, fields, reset values, state encoding (plain constants) |
+| harx_sync.sv | harx_sync | two-flop synchroniser (a level or a Gray vector) |
+| harx_reset_sync.sv | harx_reset_sync | reset asserted asynchronously, released on the domain's clock (rising or falling) |
+| harx_freq_count.sv | harx_freq_count | fdiv edges in W clk_ref cycles (Gray counter in fdiv) |
+| harx_seq.sv | harx_seq | start sequence, band search, trim, hand-over, lock monitor |
+| harx_gearbox.sv | harx_gearbox | 32 bits at clk_word into 64 at fdiv |
+| harx_prbs_chk.sv | harx_prbs_chk | PRBS7 / PRBS31 checker, error and bit counters |
+| harx_regs.sv | harx_regs | register block and every clk_ref / fdiv crossing of control and status |
+| harx_ctrl.sv | harx_ctrl | top: instances and the reset synchronisers |
+
 ## Clocks and crossings
-- `clk_ref`, 156.25 MHz (6.4 ns), the bench's reference: the sequencer, the register block and
-  the lock monitor.
-- `fdiv`, the ring divided by 32, asynchronous to clk_ref. It runs near clk_ref's own frequency,
-  so it cannot be counted by sampling it in clk_ref: a 4-bit Gray counter clocked by fdiv is
-  synchronised into clk_ref by two flip-flops, and the clk_ref side adds the difference of
-  successive samples (modulo 16) to its count. A ring that does not run gives a count of 0; every
-  count ends after its fixed number of clk_ref cycles, so no count can hang.
-  fdiv also clocks the gearbox's output (`data`, `data_valid`).
+- `clk_ref`, 156.25 MHz (6.4 ns), the bench's reference: the sequencer, the register block, the
+  frequency counter's windows and the lock monitor.
+- `fdiv`, the ring divided by 32, asynchronous to clk_ref. It runs near clk_ref's own frequency
+  (from half to twice it while the bands are searched), so it cannot be counted by sampling it in
+  clk_ref: a 4-bit Gray counter clocked by fdiv is synchronised into clk_ref by two flip-flops,
+  and the clk_ref side adds the difference of successive samples (modulo 16) to its count. At
+  twice clk_ref the difference is at most 3 (2 edges and the sampling's one), far below the 15 a
+  4-bit counter tells apart. A ring that does not run gives a count of 0; every count ends after
+  its fixed number of clk_ref cycles, so no count can hang. fdiv also clocks the gearbox's output
+  (`data`, `data_valid`) and the checker.
 - `clk_word`, 312.5 MHz, the 1:4 stages' word clock (ring / 16, from the same divider chain as
-  fdiv): the gearbox's input.
-- `rst_n` is asserted asynchronously and released synchronously in each domain (a two-flop
-  reset synchroniser per clock).
+  fdiv): the gearbox's input, on its falling edge (below).
+- `rst_n` is asserted asynchronously and released synchronously in each domain (harx_reset_sync
+  per clock), so every output is known as soon as rst_n is low, with fdiv and clk_word stopped
+  too. The gearbox's two domains are also held in reset while div_rst_n is low (the dividers in
+  reset: its clocks stop and restart from the dividers' reset state, and its alignment starts
+  anew). The checker and the frequency counter keep rst_n alone.
+- clk_ref to fdiv: CTRL.prbs_sel (a level, harx_sync) and CTRL.clear (a toggle, harx_sync, each
+  change one clear cycle). fdiv to clk_ref: the checker's sync (a level) and its two 32-bit
+  counters, copied through a toggle handshake (clk_ref requests; fdiv copies both counters into a
+  hold register and answers; clk_ref copies the hold, which stands still from the answer until
+  the next request arrives): ERRORS and BITS are refreshed about every 6 cycles of the slower
+  clock, and keep their last value while fdiv is stopped.
+- For the flow's constraints (the flow script gives them; these are the crossings' needs): the
+  Gray bits into their synchroniser and the handshake's hold into clk_ref need a max delay of one
+  period of the receiving clock; the gearbox's holding registers to the fdiv flops are safe with a
+  max delay of 3.2 ns (below); every other path between the three clocks ends in a harx_sync.
 
 ## The sequencer (clk_ref)
 Frequencies are compared as counts: N fdiv edges in W clk_ref cycles, against the target count
 W (the ring at 5 GHz gives fdiv = 156.25 MHz = clk_ref). The error is e = N - W. The gated count
 of an asynchronous clock is within one edge of f_fdiv / f_ref x W, so e = 0 at W = 1024 means
-|f / f_target - 1| < 1 / 1024 = 977 ppm.
+|f / f_target - 1| < 1 / 1024 = 977 ppm, and a nonzero e always has the sign of the ring's error.
+Every output is a clk_ref flop, decoded from the state one cycle before.
 
 | state | outputs | what it does, and its way out |
 |---|---|---|
-| RESET (rst_n low) | ring_en 0, vctl_preset 1, div_rst_n 0, pd_en 0, tup 0, tdn 0, band = start band, lock 0, cal_fail 0 | everything known |
+| RESET (rst_n low) | ring_en 0, vctl_preset 1, div_rst_n 0, pd_en 0, tup 0, tdn 0, band = start band, lock 0, cal_fail 0 | everything known; START on the first cycle after the release |
 | START | ring_en 1 at once, div_rst_n 1 after 8 cycles | 16 cycles, then BAND (or IDLE while CTRL.enable = 0) |
-| BAND | vctl_preset 1, pd_en 0; band = the band under test | count W_BAND = 128 after 16 settle cycles; step the band toward the target (e < 0: band + 1, faster; e > 0: band - 1); stop when e changes sign or an end band is reached, and take the band of the last two with the smaller abs(e). If the end band misses by more than 1/8 (abs(e) > W_BAND / 8), or no band gives any edge: CAL_FAIL. A forced band (CTRL.force_band) skips the search |
-| TRIM_COARSE | vctl_preset 0 | count W_COARSE = 256; abs(e) <= 1: TRIM_FINE; else send min(abs(e) x gain, 63) pulses, tup if e < 0 (too slow: vctl up, faster), tdn if e > 0; gain starts at 4 and halves (never below 1) each time e changes sign |
-| TRIM_FINE | | count W_FINE = 1024; e = 0: HANDOVER; else send min(abs(e) x gain, 15) pulses (gain starts at 1), as above |
-| (any trim) | | after TRIM_MAX = 48 counts in all: CAL_FAIL |
-| HANDOVER | pd_en 1 | LOCKED once a monitor count (W_LOCK = 256) has abs(e) <= LOCK_IN = 2; after 8 counts outside it: back to BAND |
-| LOCKED | pd_en 1, lock 1 | counts W_LOCK for ever; abs(e) > LOCK_OUT = 8 (3 %): lock 0, pd_en 0, vctl_preset 1, back to BAND from the current band (a count of losses in STATUS). CTRL.loop_mode = hold: stay in LOCKED whatever the count |
+| BAND | vctl_preset 1, pd_en 0; band = the band under test | count W_BAND = 64 after 16 settle cycles; step the band toward the target (e < 0: band + 1, faster; e > 0: band - 1); stop when e is 0 or changes sign, and take the band of the last two with the smaller abs(e) (the later one on a tie), or at an end band. If the end band misses by more than 1/8 (abs(e) > W_BAND / 8): CAL_FAIL; a ring with no edges gives e = -64 in every band and fails at band 7. A forced band (CTRL.force_band) skips the search |
+| TRIM_COARSE | vctl_preset 0 | the chosen band's count, doubled to W_COARSE, is the first reading (no count of its own; with a forced band, a count of W_COARSE is); then counts of W_COARSE = 256; abs(e) <= 1: TRIM_FINE; else round(abs(e) x gain) pulses (1 to 63), tup if e < 0 (too slow: vctl up, faster), tdn if e > 0 |
+| TRIM_FINE | | counts of W_FINE = 1024; round(abs(e) x gain) pulses (1 to 15). HANDOVER when e = 0, or when e changes sign after a train of one pulse (the target lies within that step; one pulse back if the reading before had the smaller abs(e)) or of two (one pulse back puts the ring within one step). loop_mode open: stays here and keeps trimming |
+| (the gain) | | pulses per count of e, in eighths (1/8 to 127/8): starts at 6 (640 ppm a pulse at tt, 3906 ppm a count of W_COARSE); learned from the ring: when a train of P pulses moved e by D >= 4 counts of the same window, gain = P / D; when e changes sign without such a measurement, it halves; divided by 4 (W_FINE / W_COARSE) into TRIM_FINE |
+| (any trim) | | after TRIM_MAX = 48 counts in all without a hand-over: CAL_FAIL (loop_mode open: not once converged) |
+| HANDOVER | pd_en 1 | LOCKED once a monitor count (W_LOCK = 256, back to back) has abs(e) <= LOCK_IN = 2; after 8 counts outside it: back to BAND from the current band |
+| LOCKED | pd_en 1, lock 1 | counts W_LOCK for ever; abs(e) > LOCK_OUT = 8 (3 %): lock 0, pd_en 0, vctl_preset 1, back to BAND from the current band (a count of losses in TRIM). CTRL.loop_mode = hold: stay in LOCKED whatever the count |
 | CAL_FAIL | cal_fail 1, pd_en 0, vctl_preset 1 | stays until a write to CTRL or a reset |
 | IDLE | as RESET but ring_en 1 | while CTRL.enable = 0 |
 
 A trim pulse is one clk_ref cycle (6.4 ns) of tup or tdn, followed by one cycle low; through
-harx_cp (Icp / 16) and harx_loop_filter it moves vctl by about 3.2 mV (640 ppm at tt). Each
-count, after a band change or a pulse train, starts after 16 settle cycles. A write to CTRL
-restarts the sequence at START from CTRL.start_band.
+harx_cp (Icp / 16) and harx_loop_filter it moves vctl by about 3.2 mV (640 ppm at tt; the up
+pulse 3.71 mV, the down pulse 3.19 mV, docs/notes/cp-trim-switch-level.md). Each count after a
+band change or a pulse train starts after 16 settle cycles; a count is judged two cycles after
+it ends (its e and abs(e) are registered first), and the gain's division and the train's length
+take 14 cycles before a train (each step in a cycle of its own, for timing). A write to CTRL
+restarts the sequence at START from CTRL.start_band (except a clear-only write,
+docs/registers.md). Every count, window and limit is a parameter of harx_seq with the values
+above as defaults.
 
-Time from reset, at the worst start band (the far end of the bands): about 8 band counts of 144
-cycles, a few coarse counts of 272 plus pulses, one or two fine counts of 1040, one monitor
-count of 256: about 5,000 cycles, 32 us (the model measures it: lock_time, at most 40 us).
+**Why the gain is learned.** The pulse's effect differs by about 2 between corners and bands
+(3.2 to 3.7 mV a pulse, Kvco 1.0 to 1.6 GHz/V: 560 to 1200 ppm), and no fixed gain suits all.
+With the fixed gains 4 (coarse) and 1 (fine) and e = 0 as the only way out of TRIM_FINE, the
+lock took up to 9,400 cycles (60 us) at 560 ppm a pulse and 6,461 (41 us) at 640, and the fine
+trim could dither between e = +1 and e = -1 for as long as the counts' phases allowed
+(docs/notes/logic-trim-lock-time.md, docs/notes/logic-fine-trim-dither.md).
 
-## The checkers (fdiv domain, on data[63:0], data[0] the earliest bit)
-PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1), chosen by CTRL.prbs_sel. Self-synchronising:
-while unsynchronised the checker loads its register from the received bits; after 64
-consecutive bits that its register predicted, it is in sync and runs its register on its own,
-so each received bit that differs from the prediction counts once (an isolated error counts
-one, not three). More than 32 errors in a 64-bit word (or 256 in 8 words) drop it back to
-unsynchronised. Counters (saturating at 2^32 - 1): errors, and bits checked in sync; cleared
-by CTRL.clear.
+**Accuracy at the hand-over.** e = 0 at W_FINE: within 977 ppm. A sign change after one or two
+pulses: within one pulse step. At a step above 977 ppm the hand-over error can exceed 977 ppm
+(1061 ppm seen at 1200 ppm a pulse in one version of the sweep); the model's trim_error shows the
+corners' own.
+
+**Time from reset.** `tests/logic/seq/sweep.sh` (Icarus, harx_seq and harx_freq_count against a
+behavioural ring: pulse steps 560 to 1200 ppm, the tt band table times 0.94 to 1.12 so that the
+target falls anywhere between two bands, start bands 0 and 7, 100 runs), with the band window
+W_BAND at 64 cycles: lock at most 5,962 clk_ref cycles (38.2 us) after the reset's release,
+hand-over error at most 1,061 ppm (at 1200 ppm a pulse). With W_BAND at 128 the same sweep gave
+at most 6,116 cycles (39.1 us) and 951 ppm; the link model at ss (start band 0, eight band
+counts to band 7) gave 40.1 us, over the limit, and 35.6 us with W_BAND at 64. A band count of 64
+cycles resolves 1.6 % of the frequency, against band steps of 7 to 10 %. The worst runs spend
+two or three fine counts (1,044 cycles each) on readings of +1 or -1 that the count's one-edge
+quantisation gives for a ring that is already within tolerance. The model measures the slice's
+own (lock_time, at most 40 us).
+
+## The checker (fdiv domain, on data[63:0], data[0] the earliest bit)
+PRBS7 (x^7 + x^6 + 1, each bit b[n] = b[n-6] xor b[n-7]) or PRBS31 (x^31 + x^28 + 1, b[n] =
+b[n-28] xor b[n-31]), not inverted (as harx-meas prbs7 sends PRBS7), chosen by CTRL.prbs_sel; a
+change of prbs_sel drops the sync. Self-synchronising: while unsynchronised the checker loads its
+31-bit register from the received bits and predicts each bit from the received bits before it; a
+word of 64 bits that are all predicted (and not all zero: the all-zero stream predicts itself)
+puts it in sync. In sync it runs its register on its own, so each received bit that differs from
+the prediction counts once (an isolated error counts one, not three). More than 32 errors in a
+64-bit word, or more than 128 in a block of 8 words in sync (a quarter of their bits), drop it
+back to unsynchronised: a random stream errs in half its bits (the prediction, the word's count
+and the counters each take an fdiv cycle, so the drop comes two words after the word that
+causes it, and those two are still counted). Counters (saturating at
+2^32 - 1): errors, and bits checked in sync (64 a word); cleared by CTRL.clear. Only words with
+data_valid high are checked. An inverted stream never syncs.
 
 ## The gearbox
 32 bits at clk_word (word[0] the earliest bit) into 64 at fdiv: two successive words, the first
 in data[31:0]; data_valid high in each fdiv cycle that holds a new pair. Its first pairing after
 reset may take either word first; the checker's sync does not depend on it, since both halves
 carry the same sequence in order.
+
+harx_demux14's word changes after ck4 (clk_word) rises and is read at ck4 falling, so the
+clk_word side works on the falling edge: it takes the first word of a pair, and on the next
+falling edge writes the pair, with a 2-bit pair number, into one of two holding registers in
+turn; one clk_word period later a flag takes the index of the register just written. fdiv is
+clk_word / 2 from the same divider chain, so the clocks never drift apart, but the phase between
+them at the logic's flops is not known. The fdiv side synchronises the flag (two flops) and reads
+the register it names, whose latest write is then between T / 2 and 3T / 2 before the read
+(T = 6.4 ns): at least 3.2 ns clear of its write and of its next write, at any phase. The read
+index runs on its own and is realigned only after 4 fdiv cycles in a row of disagreement with
+the flag (at start-up), so jitter where the flag's sampling is ambiguous (both choices are then
+clear) cannot move it. data_valid rises once the read index has agreed with the flag for 4 cycles
+and stays low for a repeated pair number. In an Icarus run of harx_ctrl with fdiv rising 0.1 to
+3.0 ns after clk_word (a whole clk_word period in 0.4 ns steps), a monitor found every read at
+least 3.4 ns after the register's write and 3.4 ns before its next one, and the words came out in
+order with no pair lost or repeated (besides the restart of the stream at a CTRL write).
+
+## Tests
+- `tests/logic/reset/run.sh`: Icarus, harx_ctrl in reset and for 80 cycles after it, with fdiv and
+  clk_word running and stopped; prints `reset_unknowns = N` (output bits x or z, worst case).
+  `tests/logic/reset/test.sh` checks the check (a clean run, an injected unknown bit, a bad
+  option, no iverilog).
+- `tests/logic/seq/run.sh`: Icarus, harx_seq with harx_freq_count against a behavioural ring in
+  the bench (the counter at 2x, 1x, 0.5x and 0 Hz; lock from start bands 0 and 7; a loss of lock
+  and its count, and the hold mode; bands too slow, too fast, a dead ring and a trim that cannot
+  reach, each CAL_FAIL; loop_mode open; IDLE; a forced band); prints `failures = N`.
+- `tests/logic/seq/sweep.sh`: the sweep above; prints the worst lock time and hand-over error and
+  `failures = N`.
+- The gearbox, the checker and the register crossings were run through harx_ctrl's ports in a
+  datapath bench (Icarus: fdiv 0.1 to 3.0 ns after clk_word, a monitor of the crossing's timing,
+  PRBS7 and PRBS31, single-bit errors counted once, a clear-only write, a resync after random
+  words) that is not in tests/ yet.
+- Lint: `verilator --lint-only -Wall -f rtl/harx_ctrl.f --top-module harx_ctrl` gives no warning.
+  Synthesis: `yosys -p "read_slang $(tr '\n' ' ' < rtl/harx_ctrl.f) --top harx_ctrl; synth -top
+  harx_ctrl; check -assert; stat"` (from the repository's root): no error, no latch, 898 flops
+  (173 of them on clk_word's falling edge).
+- Timing: no figure here; the flow's rows (the kit's stock OpenROAD flow) judge it. The long
+  paths were cut for it: the checker's prediction, its count and its counters take three fdiv
+  cycles, a count is judged over two clk_ref cycles after it ends, and the trim's division and
+  multiplication each have cycles of their own.

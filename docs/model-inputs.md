@@ -7,7 +7,8 @@ then the whole lane from the codes that the logic found on the model. Every file
 same run, at the same corner; the model reads nothing else but its options.
 
 Two forms, both read strictly (a missing file, key or column, a word that is not a finite
-number, a short row: the model stops with an error naming the file):
+number, a short row, a value outside its physical range: the model stops with an error naming
+the file; model/blocks.hpp lists the checks):
 - **key file**: lines `name = number` (SI units: s, V, A, ohm, F, Hz), `#` starts a comment;
 - **table**: ngspice `wrdata` with `wr_singlescale` and `wr_vecnames` (src/common/table.hpp),
   or the same layout written by the script: a first line of column names, then numbers.
@@ -23,10 +24,36 @@ number, a short row: the model stops with an error naming the file):
 | ctle.txt | key | boost_db (one stage: peak of the ac gain against its DC gain), peak_hz | CTLE ac |
 | jitter.txt | key | stage_delay_s, stage_jitter_s (one ring stage's rms delay jitter: its output noise from .noise, integrated from 1 MHz to 20 GHz, over the output's slope at its crossing), slope_v_per_s, noise_v (the integrated rms noise), stages (4) | ring stage .noise |
 
-The model's own options (command line, all with defaults in the model's header comment): the
-corner's `offset_ppm`, `rj_ps`, `sj_hz`, `ripple_vpp`, `ripple_hz` from signoff's environment
-(SIGNOFF_OFFSET_PPM and so on), the seed, and the bit counts.
+What the model reads of each file, beyond the table above:
+- tuning.txt: `band` an integer 0..7, every band present; within a band `vfine` strictly
+  increasing and spanning at least 0.7 to 1.7 V with five points or more; `f_hz` not negative
+  (0: the ring does not run in that band); `swing_v` must be there but is not used.
+- pushing.txt: `band` an integer 0..7.
+- cp.txt: the four currents and the two steps are magnitudes (> 0): up and tup raise vctl, dn
+  and tdn lower it (`icp_dn_a` is the size of the current that dn takes out of vctl,
+  `trim_dv_dn_v` the size of the fall of one tdn pulse); the block run checks the directions.
+  The model moves vctl by the measured steps (they hold the switch's charge as well as
+  itrim's) and prints itrim x 6.4 ns / (C1 + C2) beside them; latency_s is in 0 to 10 ns.
+- lf.txt: all three > 0.
+- pulse.txt: the columns named `time` and `v`, time from 0 and increasing, at least two UI
+  long; over the table's last UI the pulse stays within 1 % of its peak (the table reaches past
+  the pulse). The model prints superposition's check as a comment: the pulse summed one UI
+  apart, its level against -2 v_low and its spread over a UI's phases (0 for a linear front
+  end). pulse_info.txt: ui_s within 1e-6 of 1e-10.
+- ctle.txt: peak_hz > 0. jitter.txt: stages an integer; 0 <= stage_jitter_s < stage_delay_s.
 
-The model prints, as `name = number`: lock_us, trim_error_ppm, jtol_uipp, ring_low_ghz,
-ring_high_ghz, pushing_mhz_per_v, ctle_boost_db, model_eye_width_ui (the sampler input's eye
-over the lane's bit count, PRBS7), handover_band, handover_vctl_v, and bits_per_cpu_s.
+The model's own options (command line, all but `--blocks` and `--vdd` with defaults in the
+model's header comment, model/run.cpp): `--vdd V`, the corner's vdd (SIGNOFF_VDD), is required:
+the preset pulls vctl to it; the corner's `--offset-ppm`, `--rj-ps`, `--sj-hz`, `--ripple-vpp`,
+`--ripple-hz` from signoff's environment (SIGNOFF_OFFSET_PPM and so on); `--seed` (the lane's
+PRBS7 seed rule (seed % 127) + 1 and every generator's seed); the bit counts; `--trace FILE`.
+
+The model prints, as `name = number`: lock_us, trim_error_ppm, handover_band, handover_vctl_v,
+jtol_uipp, ring_low_ghz, ring_high_ghz, pushing_mhz_per_v, pushing_band (pushing.txt's) and
+locked_band (the band locked at start band 3), ctle_boost_db, model_eye_width_ui (the sampler
+input's eye over the lane's bit count, PRBS7) and model_eye_height_mv, model_clock_wander_uipp
+(the lane's start from handover_band and handover_vctl_v) with model_clock_wander_median_uipp
+and model_clock_wander_max_uipp (the same over 16 ring release phases), bits_per_cpu_s and
+bits_simulated; lines starting `#` say what each figure assumes. It exits non-zero only when
+the run could not work (an input refused, an option wrong); a slice that does not lock prints
+its figures at their bounds.
