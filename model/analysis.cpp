@@ -1,4 +1,5 @@
 // harx-model: figures from waveforms and records (analysis.hpp).
+#include <algorithm>
 #include "analysis.hpp"
 
 #include <cmath>
@@ -114,6 +115,17 @@ std::pair<double, double> ring_coverage(const Tuning& tu, double around) {
         pts.push_back({static_cast<double>(b), tb.vfine[k], tb.f_hz[k] * 1e-9});
     pts.push_back({static_cast<double>(b), kFineHi, c.f(kFineHi) * 1e-9});
   }
+  // No band's range holds `around`: the span around it is empty, low = high = around, which
+  // fails both coverage rows (ring_low at most 4.5 GHz, ring_high at least 5.5 GHz) instead of
+  // stopping the run; the training then shows the same ring as a calibration that fails.
+  bool held = false;
+  for (int b = 0; b < kBands && !held; ++b) {
+    double lo = 1e300, hi = -1e300;
+    for (const auto& p : pts)
+      if (static_cast<int>(p.band) == b) { lo = std::min(lo, p.freq_ghz); hi = std::max(hi, p.freq_ghz); }
+    held = (around * 1e-9 >= lo && around * 1e-9 <= hi);
+  }
+  if (!held) return {around, around};
   const auto r = meas::coverage(pts, around * 1e-9);
   return {r.first * 1e9, r.second * 1e9};
 }

@@ -50,7 +50,8 @@ WanderFigures clock_wander(const std::vector<double>& rise, const std::vector<do
 
 // The contiguous span (Hz) of the union of the bands' ranges over the fine range 0.7..1.7 V
 // (each band's curve sampled at its table points inside the range and at both ends) that
-// holds `around`, by harx::meas::coverage. Throws when no band's range holds it.
+// holds `around`, by harx::meas::coverage; when no band's range holds it, the empty span
+// {around, around}.
 std::pair<double, double> ring_coverage(const Tuning& tu, double around);
 
 }  // namespace model

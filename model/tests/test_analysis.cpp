@@ -116,7 +116,21 @@ int main(int argc, char** argv) {
       for (auto& f : t.bands[k].f_hz) f *= 1.3;
     const auto g = ring_coverage(t, 5e9);
     CHECK_NEAR(g.second, b.tuning.bands[3].f_hz.back(), 1e3);
-    CHECK(throws<std::exception>([&] { ring_coverage(b.tuning, 9e9); }));
+    // no band holds 9 GHz: an empty span there (low = high = 9 GHz), which fails both rows
+    const auto e = ring_coverage(b.tuning, 9e9);
+    CHECK_NEAR(e.first, 9e9, 1.0);
+    CHECK_NEAR(e.second, 9e9, 1.0);
+    // a hole at 5 GHz between bands 1 and 6 (bands 2 to 5 moved away): empty at 5 GHz
+    Tuning h = b.tuning;
+    for (int k = 2; k < 6; ++k)
+      for (auto& f : h.bands[k].f_hz) f *= (k < 4 ? 0.5 : 2.0);
+    for (int k = 0; k < 2; ++k)
+      for (auto& f : h.bands[k].f_hz) f *= 0.8;
+    for (int k = 6; k < kBands; ++k)
+      for (auto& f : h.bands[k].f_hz) f *= 1.2;
+    const auto z = ring_coverage(h, 5e9);
+    CHECK_NEAR(z.first, 5e9, 1.0);
+    CHECK_NEAR(z.second, 5e9, 1.0);
   }
   // ---- the training figures: worst in both orders, |error| of either sign, the bounds ----
   {
