@@ -4,9 +4,9 @@
 # A command bench of signoff/harx.toml (cell = every leaf block). It includes $SIGNOFF_HEADER
 # (models, temperature, vdd and the corner's parameters) and $SIGNOFF_NETLIST (the leaf cells)
 # in its own decks, works in $SIGNOFF_DIR, and:
-#   1. runs the ring's tuning on transistors at this corner (the ring with the PD and the
-#      divider as its loads, each band at three fine voltages) and picks the band and fine
-#      voltage nearest 5 GHz for the start;
+#   1. runs the model bench's script (benches/model/model.sh: the block runs at this corner and
+#      the link model with the Verilated logic), whose training from reset gives the band and
+#      the loop filter's voltage at the hand-over: the lane starts from them;
 #   2. writes the far-end driver's PRBS7 (seeded PWL, real edges);
 #   3. runs the whole lane deck (driver, channel, package with the 2.5 V ripple, pads, two
 #      CTLEs, the CDR with its loop closed from that start, both 1:2 levels, the eight
@@ -14,7 +14,8 @@
 #   4. measures, with build/cmake/bin/harx-meas, over the compared window after the settle:
 #      errors and bits across the eight 1.25 Gb/s streams, word_errors and word_bits at the
 #      carried stream's 1:4 outputs, the eye at the sampler input (second CTLE's output),
-#      the energy a bit, the least HBT Vce margin below BVCEO.
+#      the energy a bit, the least HBT Vce margin below BVCEO, the recovered clock's wander,
+#      and the model's eye width against the lane's (eye_width_error_pct).
 # Every figure comes from simulations made in this run, at this corner. Any failed simulation
 # or measurement exits non-zero.
 #
@@ -122,108 +123,17 @@ includes() {
 }
 
 # =============================================================================================
-# 1. The ring's tuning at this corner, loaded as in the lane. Two passes, so that the tuning
-#    costs 12 short runs and not 24: every band at the middle fine voltage, then the two bands
-#    whose middle point lies nearest 5 GHz at both ends of the fine range. The pick takes the
-#    band that holds 5 GHz farthest from its ends and interpolates its fine voltage.
+# 1. The model bench first (benches/model/model.sh, the same script as the bench `model`): the
+#    block runs at this corner, then the link model with the Verilated logic, which trains the
+#    ring from reset and hands over at a band and a loop-filter voltage. The lane starts there.
 # =============================================================================================
-TUNE_T=3.5e-9         # each tuning run: 3.5 ns, the frequency from 1.5 ns on (7 to 16 cycles):
-TUNE_FROM=1.5e-9      # released from its hold at 20 ps, the ring runs at full swing at once
-tune_deck() {  # deck-name band:vfine ... : one transient per setting
-  local deck=$1; shift
-  local set band vf v0 v1 v2 f
-  {
-    echo "* harx lane, corner $SIGNOFF_CORNER: the ring's tuning with its lane loads"
-    includes
-    # The ring is held (ring_en low) at the operating point, which then has one solution, and
-    # released at 20 ps: no .ic and no kick.
-    cat <<EOF
-.option reltol=1e-4
-* supplies through the package, no ripple: the tuning is the start point's static picture
-.include $ROOT/benches/lib/harx_package.sp
-Vsup_cc vcc_b 0 DC {vcc}
-Vsup_dd vdd_b 0 DC {vdd}
-Vsup_ss vss_b 0 DC 0
-Xpkg vcc_b vdd_b vss_b vcc vdd vss harx_package
-Xbias vbn vcc vdd vss harx_bias
-* the ring as in harx_cdr: the PD on I and Q (its data input held by a CTLE-like source),
-* the first divider on c135 crossed, with its buffer
-Xring ci_p ci_n cq_p cq_n c45_p c45_n c135_p c135_n vfine b0 b1 b2 ring_en vbn vcc vdd vss harx_ring
-Xpd   din_p din_n ci_p ci_n cq_p cq_n d0_p d0_n d1_p d1_n up_p up_n dn_p dn_n vbn vcc vss
-+     harx_alexander_pd
-Xdiva c135_n c135_p a_p a_n aq_p aq_n vbn vcc vss harx_cml_div2
-Xbufa a_p a_n k_p k_n vbn vcc vss harx_cml_buf
-Vdin_p dsp 0 DC {vcc}
-Vdin_n dsn 0 DC {vcc - 0.3}
-Rdin_p dsp din_p 600
-Rdin_n dsn din_n 600
-* up/dn go to a charge pump's input followers: here two npn13G2 pairs as their load
-Xlup1 vcc up_p upt vss npn13G2 Nx=1
-Xlup2 vcc up_n upt vss npn13G2 Nx=1
-Xlupt upt vbn upe vss npn13G2v Nx=1 m=2
-Xlupr upe vss vss rppd w=1e-6 l=7e-6 m=2
-Xldn1 vcc dn_p dnt vss npn13G2 Nx=1
-Xldn2 vcc dn_n dnt vss npn13G2 Nx=1
-Xldnt dnt vbn dne vss npn13G2v Nx=1 m=2
-Xldnr dne vss vss rppd w=1e-6 l=7e-6 m=2
-* static control through a real source impedance (a CMOS driver, 1 kohm; the filter, 500 ohm)
-Vfine vfs 0 DC 1.2
-Rfine vfs vfine 500
-Vb0 b0s 0 DC 0
-Vb1 b1s 0 DC 0
-Vb2 b2s 0 DC 0
-Rb0 b0s b0 1k
-Rb1 b1s b1 1k
-Rb2 b2s b2 1k
-Vren ren_s 0 PWL(0 0 20p 0 70p {vdd})
-Rren ren_s ring_en 1k
-.control
-set wr_singlescale
-set wr_vecnames
-EOF
-    for set in "$@"; do
-      band=${set%%:*}; vf=${set#*:}
-      read -r v0 v1 v2 <<< "$(band_bits "$band")"
-      echo "alter vb0 dc = $v0"
-      echo "alter vb1 dc = $v1"
-      echo "alter vb2 dc = $v2"
-      echo "alter vfine dc = $vf"
-      echo "tran 1p $TUNE_T 0 2p"
-      echo "let ckdiff = v(ci_p) - v(ci_n)"
-      echo "wrdata tune_b${band}_v${vf}.txt ckdiff"
-      echo "destroy all"
-    done
-    echo "quit"
-    echo ".endc"
-    echo ".end"
-  } > "$deck.sp"
-  run_ngspice "$deck.sp" "$deck.log"
-  for set in "$@"; do
-    band=${set%%:*}; vf=${set#*:}
-    [ -s "tune_b${band}_v${vf}.txt" ] ||
-      { echo "lane: tuning run band $band vfine $vf wrote nothing (see $W/$deck.log)" >&2; exit 1; }
-    f=$("$MEAS" freq --table "tune_b${band}_v${vf}.txt" --signal ckdiff --from $TUNE_FROM \
-        --to $TUNE_T --threshold 0 | awk '$1=="freq_ghz"{print $3}')
-    [ -n "$f" ] || { echo "lane: no frequency for band $band at vfine $vf" >&2; exit 1; }
-    echo "$band $vf $f" >> tune_all.txt
-    echo "tune_b${band}_v${vf}_ghz = $f"
-  done
-}
-: > tune_all.txt
-tune_deck tune1 0:1.2 1:1.2 2:1.2 3:1.2 4:1.2 5:1.2 6:1.2 7:1.2
-# the two bands whose middle point lies nearest 5 GHz
-read -r NB1 NB2 <<< "$(awk '{d = $3 - 5.0; if (d < 0) d = -d; print d, $1}' tune_all.txt |
-  sort -g | head -2 | awk '{printf "%s ", $2}')"
-[ -n "$NB1" ] && [ -n "$NB2" ] || { echo "lane: the first tuning pass gave no bands" >&2; exit 1; }
-tune_deck tune2 "$NB1:0.8" "$NB1:1.6" "$NB2:0.8" "$NB2:1.6"
-{
-  echo "band vfine freq_ghz"
-  awk -v a="$NB1" -v b="$NB2" '$1 == a || $1 == b' tune_all.txt
-} > tuning.txt
-"$MEAS" pick --table tuning.txt --target 5.0 | tee pick.txt
-BAND=$(awk '$1=="band"{print $3}' pick.txt)
-VFINE=$(awk '$1=="vfine_v"{print $3}' pick.txt)
-[ -n "$BAND" ] && [ -n "$VFINE" ] || { echo "lane: no start picked" >&2; exit 1; }
+bash "$ROOT/benches/model/model.sh" | tee model_figures.txt
+BAND=$(awk '$1=="handover_band"{print $3}' model_figures.txt)
+VFINE=$(awk '$1=="handover_vctl_v"{print $3}' model_figures.txt)
+MODEL_EYE=$(awk '$1=="model_eye_width_ui"{print $3}' model_figures.txt)
+[ -n "$BAND" ] && [ -n "$VFINE" ] && [ -n "$MODEL_EYE" ] ||
+  { echo "lane: the model gave no hand-over band, fine voltage or eye width" >&2; exit 1; }
+case "$BAND" in [0-7]) ;; *) echo "lane: the model's hand-over band '$BAND' is not 0..7" >&2; exit 1;; esac
 
 # =============================================================================================
 # 2. The far-end driver: PRBS7, 800 mVppd into a matched load (1.6 Vpp open circuit), 50 ohm
@@ -296,6 +206,7 @@ EOF
   echo "set wr_vecnames"
   # largest step 5 ps (20 a unit interval; the accuracy control takes about 3 ps on the mean)
   echo "tran 1p $T_END 0 5p"
+  echo "rusage everything"
   cat <<EOF
 let vdin = v(xfront.din_p) - v(xfront.din_n)
 let vci = v(xfront.xcdr.ci_p) - v(xfront.xcdr.ci_n)
@@ -338,6 +249,10 @@ run_ngspice lane.sp lane.log
 # =============================================================================================
 echo "band = $BAND"
 echo "vfine_start_v = $VFINE"
+# the deck's own cost: ngspice's CPU time over the bits it carried
+CPU=$(awk '/^Total analysis time/ {v = $NF} END {if (v != "") print v}' lane.log)
+[ -n "$CPU" ] || { echo "lane: lane.log holds no analysis time (rusage)" >&2; exit 1; }
+awk -v c="$CPU" -v n="$NBITS" 'BEGIN{printf "lane_cpu_s = %.1f\nlane_cpu_s_per_bit = %.3f\n", c, c/n}'
 echo "settle_bits = $SETTLE_BITS"
 awk -v a="$T_CMP0" -v b="$T_CMP1" 'BEGIN{printf "compare_from_ns = %.4f\ncompare_to_ns = %.4f\n", a*1e9, b*1e9}'
 VT=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')
@@ -374,6 +289,11 @@ echo "demux14_power_mw = $P14"
 if [ "$MODELS" = transistors ]; then
   "$MEAS" vce --list hbt_vce.txt
 fi
+# the model against the transistors on the sampler's eye width, as a share of the transistors'
+LANE_EYE=$(awk '$1=="eye_width_ui"{print $3}' eye_figures.txt)
+[ -n "$LANE_EYE" ] || { echo "lane: the eye printed no eye_width_ui" >&2; exit 1; }
+awk -v m="$MODEL_EYE" -v l="$LANE_EYE" 'BEGIN{ if (l <= 0) { print "lane: no lane eye width" > "/dev/stderr"; exit 1 }
+  d = m - l; if (d < 0) d = -d; printf "eye_width_error_pct = %.2f\n", 100 * d / l }'
 if [ "$EYE_REF_ERR" != 0 ]; then
   echo "lane: the sampler-input eye has $EYE_REF_ERR decision errors against the sent bits" >&2
   exit 1

@@ -1,0 +1,969 @@
+#!/usr/bin/env bash
+# model: the link model's block runs on transistors at the corner that signoff sets, then the
+# link model on their figures.
+#
+# A command bench of signoff/harx.toml (cell = every leaf block). Its decks include
+# $SIGNOFF_HEADER (models, temperature, vdd and the corner's parameters) and $SIGNOFF_NETLIST
+# (the leaf cells); the parents in circuits/top/ are included as the decks need them. It works
+# in $SIGNOFF_DIR: one folder a run under model_runs/ (each with its own .spiceinit, one
+# ngspice thread), at most NJOBS runs at once, and writes the block figures into
+# $SIGNOFF_DIR/blocks/ in the forms of docs/model-inputs.md:
+#   tuning.txt    the ring with its lane loads (the PD on I and Q, the first CML divider and
+#                 its buffer, the charge pump's input followers, harx_cdr's wire loads), held
+#                 by ring_en low at the operating point and released at 20 ps; every band 0..7
+#                 at vfine 0.7, 0.95, vdd, 1.45, 1.7 V through the loop filter's R1 (its rsil)
+#                 from a static source; f from the I output's rising crossings over 1.5 to
+#                 3.5 ns (harx-meas freq), swing the single-ended peak-to-peak of ci_p there;
+#                 a setting whose ci_p swings less than 50 mV there (the ring does not run)
+#                 gets f 0, as the model reads it; any other failed frequency fails the bench
+#   pushing.txt   at the band whose f at vfine = vdd lies nearest 5 GHz and the fine voltage
+#                 interpolated to 5 GHz on it: f at vcc +- 50 mV and vdd +- 30 mV (every
+#                 block's rail; the band bits and ring_en follow vdd), 8 ns runs, f over 1.5
+#                 to 8 ns (32 cycles at 5 GHz, blockmeas freqfit, which gives the resolution);
+#                 and a tuning run at the pick and the corner's rails (its f, stage 1's slope)
+#   cp.txt        harx_cp driven by two harx_cml_xor (the PD's XORs, 600 ohm, 20 ps edges),
+#                 vctl held at 1.2 V by a source through a 10 ohm rsil whose current is read:
+#                 static states for the PD and trim currents, an up and a dn step for the
+#                 latency; a second run with harx_loop_filter on vctl (the lane's 20 fF of
+#                 wire) for the vctl step of one 6.4 ns tup / tdn pulse (CMOS source, 1 kohm,
+#                 50 ps edges)
+#   lf.txt        harx_loop_filter's admittance (ac, through 1 kohm from a 1.2 V source whose
+#                 current is read), R1 in series with C1 and C2 fitted (blockmeas lf)
+#   pulse.txt, pulse_info.txt   the lane's far-end driver (harx-meas prbs7: 800 mVppd into a
+#                 matched load, 50 ohm a side, raised-cosine edges of 25 ps 20-80 %) sending one
+#                 bit of +400 mV after the line has idled at -400 mV (from the operating point
+#                 for 0.5 ns; the channel's 3.4 ns delay then passes before it arrives), through
+#                 channel/harx_channel.sp, the pads (harx_rx_term, 10 fF), two harx_ctle (5 fF
+#                 between), the second loaded by the PD's three data latches (harx_cml_latch,
+#                 clocks held open through 600 ohm) and their 10 fF of wire; supplies through
+#                 the package, no ripple; 1 ps steps; written from the bit's start to 6 ns
+#                 after the peak (the channel's slow tail: 3 ns would leave 6 % of the level
+#                 out, docs/notes/model-blocks-pulse.md)
+#   ctle.txt      the same driver, pads and CTLE pair in ac (no channel): the first stage's
+#                 gain from the pads to its output, loaded by the second stage
+#   jitter.txt    one harx_ring_stage at its crossing (both inputs balanced, from sources at
+#                 its own output level through 800 ohm rppd, the previous stages' loads), with
+#                 its lane load (the next stage's primary pair, the stage after next's
+#                 secondary pair, a harx_cml_buf, 10 fF a side), band and vfine as pushing.txt;
+#                 .noise of its differential output from 1 MHz to 20 GHz (the dec grid's last
+#                 point, 19.95 GHz; 0.015 % of the power lies above it at tt) less the four input
+#                 resistors' share (the previous stages' noise, which is their own share); the
+#                 slope of stage 1's output at its crossings in the run at the pick and the
+#                 corner's rails; stage_delay_s = 1 / (8 f) of that run
+# Then build/cmake/bin/harx-model --blocks $SIGNOFF_DIR/blocks with the corner's options, if it
+# is built; without it the script ends after the block runs.
+# Cost (51 runs, 4 at once; signoff sim at one corner and ripple): tt 1107 CPU s, 301 s of wall
+# for the block runs with the machine's other load near 3 (681 s near 8, where each run takes
+# about twice its CPU); ss 1356 s / 356 s, ff 1309 s / 380 s. The 40 tuning runs take about 70 %.
+# Every figure comes from runs made in this command, at this corner. Any failed run,
+# measurement or missing figure exits non-zero. The block figures print as `name = number`.
+#
+# Usage: benches/model/model.sh (no argument; signoff calls it so, and benches/lane/lane.sh may
+# call it first with the same SIGNOFF_* environment). Nothing is read from the environment but
+# what signoff sets.
+set -euo pipefail
+
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+MEAS=$ROOT/build/cmake/bin/harx-meas
+MODEL=$ROOT/build/cmake/bin/harx-model
+BM=$ROOT/benches/model/blockmeas.py
+NJOBS=4               # ngspice runs at once, one thread each
+die() { echo "model: $*" >&2; exit 1; }
+[ $# -eq 0 ] || { echo "model: usage: model.sh (no arguments)" >&2; exit 2; }
+for v in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VCC SIGNOFF_VDD; do
+  [ -n "${!v:-}" ] || die "$v is not set (signoff sets it)"
+done
+[ -s "$SIGNOFF_HEADER" ] || die "the header $SIGNOFF_HEADER is missing"
+[ -s "$SIGNOFF_NETLIST" ] || die "the netlist $SIGNOFF_NETLIST is missing"
+[ -x "$MEAS" ] || die "$MEAS is missing: run make tools"
+command -v ngspice >/dev/null || die "ngspice is not installed"
+command -v python3 >/dev/null || die "python3 is not installed"
+# the measurements' own tests first: a measurement that fails its known answers measures nothing
+python3 -B -m unittest discover -s "$ROOT/benches/model/tests" -p 'test_*.py' > /dev/null 2>&1 ||
+  { python3 -B -m unittest discover -s "$ROOT/benches/model/tests" -p 'test_*.py' 2>&1 | tail -20 >&2
+    die "the tests of benches/model/blockmeas.py fail"; }
+bm() { python3 -B "$BM" "$@"; }
+fig() {  # file name: the value printed under name
+  local x
+  x=$(awk -v n="$2" '$1 == n && $2 == "=" {print $3; exit}' "$1")
+  [ -n "$x" ] || die "no $2 in $1"
+  echo "$x"
+}
+
+VCC=$SIGNOFF_VCC
+VDD=$SIGNOFF_VDD
+W=$SIGNOFF_DIR
+B=$W/blocks
+RUNS=$W/model_runs
+rm -rf "$B" "$RUNS"
+mkdir -p "$B" "$RUNS"
+T_START=$SECONDS
+
+# ---- the kit's compiled models, from the header's model folder (…/libs.tech/ngspice/models)
+LIBDIR=$(awk '$1 == ".lib" {print $2; exit}' "$SIGNOFF_HEADER")
+[ -n "$LIBDIR" ] || die "the header names no .lib"
+OSDI=$(cd "$(dirname "$LIBDIR")/../osdi" 2>/dev/null && pwd) || die "no osdi folder beside $LIBDIR"
+for m in psp103 psp103_nqs r3_cmc mosvar; do
+  [ -s "$OSDI/$m.osdi" ] || die "$OSDI/$m.osdi is missing"
+done
+spiceinit() {  # folder
+  {
+    echo "set num_threads=1"
+    echo "set ng_nomodcheck"
+    for m in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $OSDI/$m.osdi"; done
+  } > "$1/.spiceinit"
+}
+
+# ---- the counts (steps, cycles, windows: never seconds of CPU)
+TARGET=5e9            # the band search's aim
+FINES="0.7 0.95 $VDD 1.45 1.7"
+awk -v v="$VDD" 'BEGIN{exit !(v > 0.95 && v < 1.45)}' || die "vdd $VDD lies outside 0.95 to 1.45 V"
+TUNE_T=3.5e-9         # tuning runs: 3.5 ns, f and swing over 1.5 to 3.5 ns (the ring is at full
+TUNE_FROM=1.5e-9      # swing within 1.4 periods of its release at every corner, harx_ring)
+PUSH_T=8e-9           # pushing runs: f over 1.5 to 8 ns, 32 cycles at 5 GHz
+PUSH_FROM=1.5e-9
+DVCC=0.05             # vcc +- 50 mV
+DVDD=0.03             # vdd +- 30 mV
+UI=1e-10
+T0=0.5e-9             # the pulse's bit leaves the driver here
+PULSE_T=11e-9         # the pulse run: the channel's 3.4 ns, the CTLEs, 6 ns after the peak
+
+# =============================================================================================
+# Decks
+# =============================================================================================
+PARENTS_RING=(circuits/top/harx_cml_dff.sp circuits/top/harx_cml_div2.sp
+              circuits/top/harx_alexander_pd.sp circuits/top/harx_ring.sp)
+includes() {  # parent files ...
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  local p
+  for p in "$@"; do echo ".include $ROOT/$p"; done
+}
+new_run() {  # job: makes its folder, echoes it
+  local d=$RUNS/$1
+  mkdir -p "$d"
+  spiceinit "$d"
+  echo "$d"
+}
+band_level() {  # band bit-index vdd-offset: the bit's source level
+  awk -v b="$1" -v k="$2" -v v="$VDD" -v d="$3" \
+    'BEGIN{printf "%.6g", (int(b / 2^k) % 2) * (v + d)}'
+}
+
+# The ring with its lane loads, as lane.sh's tuning deck, with harx_cdr's wire loads on I, Q,
+# up, dn and vfine. job band vfine dvcc dvdd tstop [o1]: `o1` also writes stage 1's output.
+ring_deck() {
+  local job=$1 band=$2 vf=$3 dvcc=$4 dvdd=$5 tstop=$6 o1=${7:-}
+  local d; d=$(new_run "$job")
+  {
+    echo "* harx model block run, corner $SIGNOFF_CORNER: the ring with its lane loads, band $band, vfine $vf V, vcc $dvcc, vdd $dvdd"
+    includes "${PARENTS_RING[@]}"
+    cat <<EOF
+.include $ROOT/benches/lib/harx_package.sp
+.param dvcc = $dvcc
+.param dvdd = $dvdd
+.option reltol=1e-4
+* supplies through the package, static: the tuning is the loop's static picture
+Vsup_cc vcc_b 0 DC {vcc + dvcc}
+Vsup_dd vdd_b 0 DC {vdd + dvdd}
+Vsup_ss vss_b 0 DC 0
+Xpkg vcc_b vdd_b vss_b vcc vdd vss harx_package
+Xbias vbn vcc vdd vss harx_bias
+* the ring as in harx_cdr: the PD on I and Q (its data input held by a CTLE-like source),
+* the first divider on c135 crossed, with its buffer
+Xring ci_p ci_n cq_p cq_n c45_p c45_n c135_p c135_n vfine b0 b1 b2 ring_en vbn vcc vdd vss harx_ring
+Xpd   din_p din_n ci_p ci_n cq_p cq_n d0_p d0_n d1_p d1_n up_p up_n dn_p dn_n vbn vcc vss
++     harx_alexander_pd
+Xdiva c135_n c135_p a_p a_n aq_p aq_n vbn vcc vss harx_cml_div2
+Xbufa a_p a_n k_p k_n vbn vcc vss harx_cml_buf
+Vdin_p dsp 0 DC {vcc + dvcc}
+Vdin_n dsn 0 DC {vcc + dvcc - 0.3}
+Rdin_p dsp din_p 600
+Rdin_n dsn din_n 600
+* up/dn go to the charge pump's input followers: two npn13G2 pairs as their load
+Xlup1 vcc up_p upt vss npn13G2 Nx=1
+Xlup2 vcc up_n upt vss npn13G2 Nx=1
+Xlupt upt vbn upe vss npn13G2v Nx=1 m=2
+Xlupr upe vss vss rppd w=1e-6 l=7e-6 m=2
+Xldn1 vcc dn_p dnt vss npn13G2 Nx=1
+Xldn2 vcc dn_n dnt vss npn13G2 Nx=1
+Xldnt dnt vbn dne vss npn13G2v Nx=1 m=2
+Xldnr dne vss vss rppd w=1e-6 l=7e-6 m=2
+* harx_cdr's estimated wire loads: I and Q to the PD, up and dn to the pump, vctl to the ring
+Cwci1 ci_p vss 15f
+Cwci2 ci_n vss 15f
+Cwcq1 cq_p vss 15f
+Cwcq2 cq_n vss 15f
+Cwup1 up_p vss 10f
+Cwup2 up_n vss 10f
+Cwdn1 dn_p vss 10f
+Cwdn2 dn_n vss 10f
+Cwvc  vfine vss 20f
+* vfine through the loop filter's R1 (harx_loop_filter's rsil) from a static source
+Vfine vfs 0 DC $vf
+XRfine vfs vfine vss rsil w=2e-6 l=57.2e-6
+* band bits and ring_en from CMOS drivers on vdd, 1 kohm: the ring held at the operating
+* point (one solution, no .ic, no kick) and released at 20 ps with a 50 ps edge
+Vb0 b0s 0 DC $(band_level "$band" 0 "$dvdd")
+Vb1 b1s 0 DC $(band_level "$band" 1 "$dvdd")
+Vb2 b2s 0 DC $(band_level "$band" 2 "$dvdd")
+Rb0 b0s b0 1k
+Rb1 b1s b1 1k
+Rb2 b2s b2 1k
+Vren ren_s 0 PWL(0 0 20p 0 70p {vdd + dvdd})
+Rren ren_s ring_en 1k
+.control
+set wr_singlescale
+set wr_vecnames
+EOF
+    if [ -n "$o1" ]; then
+      echo "save v(ci_p) v(ci_n) v(xring.o1_p) v(xring.o1_n)"
+    else
+      echo "save v(ci_p) v(ci_n)"
+    fi
+    echo "tran 1p $tstop 0 2p"
+    echo "let ckdiff = v(ci_p) - v(ci_n)"
+    if [ -n "$o1" ]; then
+      echo "let o1diff = v(xring.o1_p) - v(xring.o1_n)"
+      echo "wrdata ring.txt ckdiff v(ci_p) o1diff"
+    else
+      echo "wrdata ring.txt ckdiff v(ci_p)"
+    fi
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+  } > "$d/deck.sp"
+}
+
+# harx_cp with the PD's XORs as its drivers. cp_dc: vctl held at 1.2 V through a 10 ohm rsil,
+# static states (op) and the up / dn steps (latency); cp_trim: vctl on harx_loop_filter, one
+# 6.4 ns tup and one tdn pulse.
+cp_netlist() {  # dc|trim
+  local mode=$1
+  includes
+  cat <<EOF
+.option reltol=1e-4
+Vsup_cc vcc 0 DC {vcc}
+Vsup_dd vdd 0 DC {vdd}
+Xbias vbn vcc vdd 0 harx_bias
+* the PD's two XORs: a held low, b from a static level and a step source, 600 ohm a side,
+* 20 ps 20-80 % edges (33.3 ps 0-100 %); y = b. Levels L1: vcc and vcc - 0.3 V.
+Vua uas_p 0 DC {vcc - 0.3}
+Vuan uas_n 0 DC {vcc}
+Rua uas_p ua_p 600
+Ruan uas_n ua_n 600
+Vubp ub0_p 0 DC {vcc - 0.3}
+Vubn ub0_n 0 DC {vcc}
+Rub ubs_p ub_p 600
+Rubn ubs_n ub_n 600
+Xxu ua_p ua_n ub_p ub_n up_p up_n vbn vcc 0 harx_cml_xor
+Vda das_p 0 DC {vcc - 0.3}
+Vdan das_n 0 DC {vcc}
+Rda das_p da_p 600
+Rdan das_n da_n 600
+Vdbp db0_p 0 DC {vcc - 0.3}
+Vdbn db0_n 0 DC {vcc}
+Rdb dbs_p db_p 600
+Rdbn dbs_n db_n 600
+Xxd da_p da_n db_p db_n dn_p dn_n vbn vcc 0 harx_cml_xor
+* harx_cdr's wire loads: up and dn to the pump, vctl
+Cwup1 up_p 0 10f
+Cwup2 up_n 0 10f
+Cwdn1 dn_p 0 10f
+Cwdn2 dn_n 0 10f
+Cwvc vctl 0 20f
+Rpe pes pd_en 1k
+Rtu tus tup 1k
+Rtd tds tdn 1k
+Rpr prs preset 1k
+Vpr prs 0 DC 0
+Xcp up_p up_n dn_p dn_n tup tdn pd_en preset vctl vbn vcc vdd 0 harx_cp
+EOF
+  if [ "$mode" = dc ]; then
+    cat <<EOF
+* up: b steps up at 1.0 ns and down at 2.5 ns; dn: up at 4.0 ns, down at 5.5 ns (op: 0)
+Vusp ubs_p ub0_p DC 0 PWL(0 0 983.35p 0 1016.65p 0.3 2483.35p 0.3 2516.65p 0)
+Vusn ubs_n ub0_n DC 0 PWL(0 0 983.35p 0 1016.65p -0.3 2483.35p -0.3 2516.65p 0)
+Vdsp dbs_p db0_p DC 0 PWL(0 0 3983.35p 0 4016.65p 0.3 5483.35p 0.3 5516.65p 0)
+Vdsn dbs_n db0_n DC 0 PWL(0 0 3983.35p 0 4016.65p -0.3 5483.35p -0.3 5516.65p 0)
+* the sequencer's CMOS levels (static), 1 kohm
+Vpe pes 0 DC {vdd}
+Vtu tus 0 DC 0
+Vtd tds 0 DC 0
+* vctl held at 1.2 V: a source through rsil 10u x 14.3u (about 10 ohm: 2 mV at Icp)
+XRh vctl vh 0 rsil w=10e-6 l=14.3e-6
+Vh vh 0 DC 1.2
+EOF
+  else
+    cat <<EOF
+Vusp ubs_p ub0_p DC 0
+Vusn ubs_n ub0_n DC 0
+Vdsp dbs_p db0_p DC 0
+Vdsn dbs_n db0_n DC 0
+* pd_en low (hold); one tup pulse from 2 ns and one tdn pulse from 22 ns, 6.4 ns each between
+* the 50 % points, 50 ps edges, from a CMOS driver through 1 kohm
+Vpe pes 0 DC 0
+Vtu tus 0 PWL(0 0 1.975n 0 2.025n {vdd} 8.375n {vdd} 8.425n 0)
+Vtd tds 0 PWL(0 0 21.975n 0 22.025n {vdd} 28.375n {vdd} 28.425n 0)
+Xlf vctl 0 harx_loop_filter
+* the loop filter's start at 1.2 V, as the lane's .ic
+.ic v(vctl)=1.2 v(xlf.m)=1.2
+EOF
+  fi
+}
+cp_decks() {
+  local d hi lo
+  hi=$(awk -v v="$VCC" 'BEGIN{printf "%.6g", v}')
+  lo=$(awk -v v="$VCC" 'BEGIN{printf "%.6g", v - 0.3}')
+  d=$(new_run cp_dc)
+  {
+    echo "* harx model block run, corner $SIGNOFF_CORNER: harx_cp, static states and latency"
+    cp_netlist dc
+    cat <<EOF
+.control
+set wr_singlescale
+set wr_vecnames
+op
+wrdata cp_none.txt i(vh) v(vctl)
+alter vubp dc = $hi
+alter vubn dc = $lo
+op
+wrdata cp_up.txt i(vh) v(vctl)
+alter vubp dc = $lo
+alter vubn dc = $hi
+alter vdbp dc = $hi
+alter vdbn dc = $lo
+op
+wrdata cp_dn.txt i(vh) v(vctl)
+alter vdbp dc = $lo
+alter vdbn dc = $hi
+alter vpe dc = 0
+op
+wrdata cp_hold.txt i(vh) v(vctl)
+alter vtu dc = $VDD
+op
+wrdata cp_tup.txt i(vh) v(vctl)
+alter vtu dc = 0
+alter vtd dc = $VDD
+op
+wrdata cp_tdn.txt i(vh) v(vctl)
+alter vtd dc = 0
+alter vpe dc = $VDD
+tran 1p 6n 0 1p
+let iout = i(vh)
+let vup = v(up_p) - v(up_n)
+let vdn = v(dn_p) - v(dn_n)
+wrdata cp_tran.txt iout vup vdn
+quit
+.endc
+.end
+EOF
+  } > "$d/deck.sp"
+  d=$(new_run cp_trim)
+  {
+    echo "* harx model block run, corner $SIGNOFF_CORNER: harx_cp trim pulses into harx_loop_filter"
+    cp_netlist trim
+    cat <<EOF
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 42n 0 20p
+wrdata cp_trim.txt v(vctl)
+quit
+.endc
+.end
+EOF
+  } > "$d/deck.sp"
+}
+
+lf_deck() {
+  local d; d=$(new_run lf)
+  {
+    echo "* harx model block run, corner $SIGNOFF_CORNER: harx_loop_filter ac"
+    includes
+    cat <<'EOF'
+* a 1.2 V source (1 V ac) through 1 kohm rppd; Y = the source's current over v(vctl)
+Vs vs 0 DC 1.2 AC 1
+XRs vs vctl 0 rppd w=1e-6 l=3.7e-6
+Xlf vctl 0 harx_loop_filter
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1e3 1e10
+let y = -i(vs)/v(vctl)
+let yr = real(y)
+let yi = imag(y)
+wrdata lf_ac.txt yr yi
+quit
+.endc
+.end
+EOF
+  } > "$d/deck.sp"
+}
+
+# The front end from the pads to the second CTLE, loaded as in the lane: pads (harx_rx_term and
+# harx_rx_front's 10 fF), CTLE, 5 fF, CTLE, the PD's 10 fF of data wire and its three data
+# latches (clocks held open: the data pairs on, the heavier load) with their 5 fF outputs.
+front_netlist() {
+  cat <<'EOF'
+Xterm pad_p pad_n vcc vss harx_rx_term
+Cwp1 pad_p vss 10f
+Cwp2 pad_n vss 10f
+Xctle1 pad_p pad_n c1_p c1_n vbn vcc vss harx_ctle
+Cwc1 c1_p vss 5f
+Cwc2 c1_n vss 5f
+Xctle2 c1_p c1_n din_p din_n vbn vcc vss harx_ctle
+Cwdin1 din_p vss 10f
+Cwdin2 din_n vss 10f
+* the latches' clocks at L2 (high vcc - 0.84 V, low vcc - 1.17 V) through 600 ohm rppd
+Vckh ckhs 0 DC {vcc - 0.84}
+Vckl ckls 0 DC {vcc - 1.17}
+XRckh ckhs ckh vss rppd w=2e-6 l=4.35e-6
+XRckl ckls ckl vss rppd w=2e-6 l=4.35e-6
+XS0A din_p din_n ckh ckl s0a_p s0a_n vbn vcc vss harx_cml_latch
+XEA  din_p din_n ckh ckl ea_p  ea_n  vbn vcc vss harx_cml_latch
+XS1A din_p din_n ckh ckl s1a_p s1a_n vbn vcc vss harx_cml_latch
+EOF
+}
+pulse_deck() {
+  local d bits; d=$(new_run pulse)
+  # seed 64 gives the bits 1, 0: one 1 after the hold at 0, then 0 held to the end
+  "$MEAS" prbs7 --bits 2 --seed 64 --ui $UI --t0 $T0 --rise 25e-12 --vod 1.6 --vcm 2.1 \
+    --hold -0.8 --out "$d/drv.sp" --bits-out "$d/bits.txt" > "$d/prbs.txt" ||
+    die "harx-meas prbs7 failed for the pulse's driver"
+  bits=$(tr -d ' \n' < "$d/bits.txt")
+  [ "$bits" = 10 ] || die "the pulse's driver sends '$bits', not one 1 then 0"
+  {
+    echo "* harx model block run, corner $SIGNOFF_CORNER: the CTLE pair's pulse response"
+    includes
+    cat <<EOF
+.include $ROOT/channel/harx_channel.sp
+.include $ROOT/benches/lib/harx_package.sp
+.option reltol=1e-4
+Vsup_cc vcc_b 0 DC {vcc}
+Vsup_dd vdd_b 0 DC {vdd}
+Vsup_ss vss_b 0 DC 0
+Xpkg vcc_b vdd_b vss_b vcc vdd vss harx_package
+Xbias vbn vcc vdd vss harx_bias
+* the far-end driver: 800 mVppd into a matched load, 50 ohm a side
+.include $d/drv.sp
+Rdrv_p drv_p ch_ip 50
+Rdrv_n drv_n ch_in 50
+Xch ch_ip ch_in pad_p pad_n 0 harx_channel
+EOF
+    front_netlist
+    cat <<EOF
+.control
+set wr_singlescale
+set wr_vecnames
+save v(din_p) v(din_n) v(pad_p) v(pad_n)
+tran 1p $PULSE_T 0 1p
+let vout = v(din_p) - v(din_n)
+let vpad = v(pad_p) - v(pad_n)
+wrdata pulse_raw.txt vout vpad
+quit
+.endc
+.end
+EOF
+  } > "$d/deck.sp"
+}
+ctle_deck() {
+  local d; d=$(new_run ctle)
+  {
+    echo "* harx model block run, corner $SIGNOFF_CORNER: the CTLE pair in ac"
+    includes
+    cat <<'EOF'
+.option reltol=1e-4
+Vsup_cc vcc 0 DC {vcc}
+Vsup_dd vdd 0 DC {vdd}
+Vsup_ss vss 0 DC 0
+Xbias vbn vcc vdd vss harx_bias
+* the lane's driver: open-circuit common mode 2.1 V, 50 ohm a side, 1 V differential ac
+Vcm_p spc 0 DC 2.1
+Vcm_n snc 0 DC 2.1
+Vd_p sp spc DC 0 AC 0.5
+Vd_n snc sn DC 0 AC 0.5
+Rdrv_p sp pad_p 50
+Rdrv_n sn pad_n 50
+EOF
+    front_netlist
+    cat <<'EOF'
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 100 1 40e9
+let g1 = db((v(c1_p) - v(c1_n))/(v(pad_p) - v(pad_n)))
+let g2 = db((v(din_p) - v(din_n))/(v(c1_p) - v(c1_n)))
+wrdata ctle_ac.txt g1 g2
+quit
+.endc
+.end
+EOF
+  } > "$d/deck.sp"
+}
+
+# One harx_ring_stage at its crossing with its lane load, .noise of its differential output.
+# The inputs come from sources at the stage's own balanced output level (set by a first
+# operating point) through 800 ohm rppd, the previous stages' loads; their noise is the
+# previous stages' share and is taken out of the figure (blockmeas noise --exclude).
+noise_deck() {  # band vfine
+  local band=$1 vf=$2 d; d=$(new_run noise)
+  {
+    echo "* harx model block run, corner $SIGNOFF_CORNER: one ring stage's noise at its crossing, band $band, vfine $vf V"
+    includes
+    cat <<EOF
+.include $ROOT/benches/lib/harx_package.sp
+* .noise needs the default solver (KLU breaks it)
+.option sparse
+.option reltol=1e-4
+Vsup_cc vcc_b 0 DC {vcc}
+Vsup_dd vdd_b 0 DC {vdd}
+Vsup_ss vss_b 0 DC 0
+Xpkg vcc_b vdd_b vss_b vcc vdd vss harx_package
+Xbias vbn vcc vdd vss harx_bias
+* the inputs: the previous stages' outputs at the crossing, their loads as source impedance
+Vcm_p cms_p 0 DC {vcc - 0.19}
+Vcm_n cms_n 0 DC {vcc - 0.19} AC 1
+XRpp cms_p pp vss rppd w=2e-6 l=6.02e-6
+XRpn cms_n pn vss rppd w=2e-6 l=6.02e-6
+XRsp cms_p sp vss rppd w=2e-6 l=6.02e-6
+XRsn cms_n sn vss rppd w=2e-6 l=6.02e-6
+XRqp cms_p qp vss rppd w=2e-6 l=6.02e-6
+XRqn cms_n qn vss rppd w=2e-6 l=6.02e-6
+* the stage and its lane load: the next stage (primary), the stage after next (secondary),
+* the clock buffer, harx_ring's 10 fF of wire a side
+Xd  pp pn sp sn o_p o_n vfine b0 b1 b2 en vbn vcc vdd vss harx_ring_stage
+Xn1 o_p o_n qp qn n1_p n1_n vfine b0 b1 b2 en vbn vcc vdd vss harx_ring_stage
+Xn2 qp qn o_p o_n n2_p n2_n vfine b0 b1 b2 en vbn vcc vdd vss harx_ring_stage
+Xbf o_p o_n bf_p bf_n vbn vcc vss harx_cml_buf
+Cwo_p o_p vss 10f
+Cwo_n o_n vss 10f
+Cwb_p bf_p vss 15f
+Cwb_n bf_n vss 15f
+* vfine through R1 from a static source; band and en from CMOS drivers through 1 kohm
+Vfine vfs 0 DC $vf
+XRfine vfs vfine vss rsil w=2e-6 l=57.2e-6
+Vb0 b0s 0 DC $(band_level "$band" 0 0)
+Vb1 b1s 0 DC $(band_level "$band" 1 0)
+Vb2 b2s 0 DC $(band_level "$band" 2 0)
+Ven ens 0 DC {vdd}
+Rb0 b0s b0 1k
+Rb1 b1s b1 1k
+Rb2 b2s b2 1k
+Ren ens en 1k
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vo = v(o_p)
+alter vcm_p dc = \$&vo
+alter vcm_n dc = \$&vo
+op
+wrdata noise_op.txt v(o_p) v(o_n) v(pp) v(pn)
+* the integrated plot is current after noise, the spectral one before it (plot numbers vary)
+noise v(o_p,o_n) vcm_n dec 20 1e6 20e9 1
+print all > noise2.txt
+setplot previous
+wrdata noise_spec.txt onoise_spectrum
+quit
+.endc
+.end
+EOF
+  } > "$d/deck.sp"
+}
+
+# =============================================================================================
+# Runs: at most NJOBS at once, each in its folder; a failed run stops new starts and fails the
+# bench once the running ones are done.
+# =============================================================================================
+run_one() {  # folder: ngspice on deck.sp, with lane.sh's checks of its log
+  local d=$1 rc=0
+  cd "$d"
+  ngspice -b deck.sp > deck.log 2>&1 &
+  echo $! > ngspice.pid
+  wait $! || rc=$?
+  # the CPU seconds of ngspice (this shell's children: user, system)
+  times > times.txt   # in this shell: a pipe would run `times` in a new one, with no children
+  awk 'NR == 2 { n = split($0, w, " "); for (i = 1; i <= 2; i++) {
+    split(w[i], p, "m"); sub("s", "", p[2]); printf "%.3f ", p[1] * 60 + p[2] } print "" }' \
+    times.txt > cpu.txt
+  if [ "$rc" -ne 0 ]; then
+    echo "model: ngspice failed in $d (see deck.log)" >&2; tail -20 deck.log >&2; return 1
+  fi
+  if grep -qiE '^(error|fatal)|aborted|simulation interrupted|timestep too small|op failed' deck.log; then
+    echo "model: ngspice reported an error in $d (see deck.log)" >&2
+    grep -iE '^(error|fatal)|aborted|interrupted|timestep too small|op failed' deck.log | head -10 >&2
+    return 1
+  fi
+  # a singular matrix is an error unless ngspice's dynamic gmin stepping then completes that
+  # operating point (docs/notes/lane-ff-log-check.md)
+  if ! awk '/singular matrix/ { open = 1; next }
+            open && /Dynamic gmin stepping completed/ { open = 0; next }
+            open && /^(Note|Warning|Initial Transient|No\. of Data)/ && !/Starting dynamic gmin stepping/ { bad = 1 }
+            END { exit (bad || open) ? 1 : 0 }' deck.log; then
+    echo "model: a singular matrix that gmin stepping did not resolve in $d (see deck.log)" >&2
+    return 1
+  fi
+}
+
+declare -A PID_JOB=() DONE=()
+QUEUE=()
+FAILED=()
+RUNNING=0
+stop_runs() {  # on any exit: the runs still going are stopped, each by its own ids
+  local pid f
+  for pid in "${!PID_JOB[@]}"; do
+    kill -TERM "$pid" 2> /dev/null || true
+    f=$RUNS/${PID_JOB[$pid]}/ngspice.pid
+    [ ! -s "$f" ] || kill -TERM "$(cat "$f")" 2> /dev/null || true
+  done
+}
+trap stop_runs EXIT
+trap 'exit 143' TERM INT
+declare -A STARTED=()
+launch() {
+  local j=$1
+  [ -z "${STARTED[$j]:-}" ] || die "the run $j was queued twice"
+  STARTED[$j]=1
+  ( run_one "$RUNS/$j" ) &
+  PID_JOB[$!]=$j
+  RUNNING=$((RUNNING + 1))
+}
+reap() {  # waits for one run; records it; runs the triggers
+  local pid="" rc=0
+  wait -n -p pid || rc=$?
+  [ -n "$pid" ] || die "wait returned no run"
+  local j=${PID_JOB[$pid]}
+  unset "PID_JOB[$pid]"
+  RUNNING=$((RUNNING - 1))
+  if [ "$rc" -ne 0 ]; then
+    FAILED+=("$j")
+    return 0
+  fi
+  DONE[$j]=1
+  case $j in tune_*) tune_measure "$j" ;; esac
+  triggers
+}
+
+# ---- tuning: job names tune_b<band>_v<vfine>; each point's f and swing as it finishes
+tune_job() { echo "tune_b$1_v$2"; }
+: > "$RUNS/tune_rows.txt"
+tune_measure() {  # job
+  local j=$1 d=$RUNS/$1 band vf f sw
+  band=${j#tune_b}; band=${band%%_v*}
+  vf=${j#*_v}
+  [ -s "$d/ring.txt" ] || die "tuning run band $band vfine $vf wrote nothing (see $d/deck.log)"
+  sw=$(bm swing --table "$d/ring.txt" --signal "v(ci_p)" --from $TUNE_FROM --to $TUNE_T |
+       awk '$1 == "swing_v" {print $3}') || die "no swing for band $band at vfine $vf"
+  [ -n "$sw" ] || die "no swing for band $band at vfine $vf"
+  if "$MEAS" freq --table "$d/ring.txt" --signal ckdiff --from $TUNE_FROM --to $TUNE_T \
+       --threshold 0 > "$d/freq.txt" 2> "$d/freq.err"; then
+    f=$(awk '$1 == "freq_ghz" {printf "%.9e", $3 * 1e9}' "$d/freq.txt")
+  elif awk -v s="$sw" 'BEGIN{exit !(s < 0.05)}'; then
+    f=0
+    echo "model: band $band at vfine $vf V does not run (ci_p swings $sw V): f 0" >&2
+  else
+    cat "$d/freq.err" >&2
+    die "no frequency for band $band at vfine $vf (see $d/deck.log)"
+  fi
+  [ -n "$f" ] || die "no frequency for band $band at vfine $vf"
+  echo "$band $vf $f $sw" >> "$RUNS/tune_rows.txt"
+}
+tune_table() {  # rows-filter-band(or "all") out: the table of the rows so far
+  { echo "band vfine f_hz swing_v"
+    if [ "$1" = all ]; then sort -k1,1n -k2,2g "$RUNS/tune_rows.txt"
+    else awk -v b="$1" '$1 == b' "$RUNS/tune_rows.txt" | sort -k2,2g; fi; } > "$2"
+}
+
+BAND=""
+VFINE=""
+triggers() {
+  local b v ok
+  # 1. every band at vfine = vdd: the band nearest 5 GHz; its other points next
+  if [ -z "$BAND" ]; then
+    ok=1
+    for b in 0 1 2 3 4 5 6 7; do [ -n "${DONE[$(tune_job $b "$VDD")]:-}" ] || ok=0; done
+    if [ $ok = 1 ]; then
+      # the pick needs a curve, so band by band: nearest at vdd first
+      BAND=$(awk -v v="$VDD" -v t=$TARGET '$2 == v {d = $3 - t; if (d < 0) d = -d; print d, $1}' \
+             "$RUNS/tune_rows.txt" | sort -g -k1,1 -k2,2n | head -1 | awk '{print $2}')
+      [ -n "$BAND" ] || die "no band at vfine = vdd"
+      local first=()
+      for v in $FINES; do first+=("$(tune_job "$BAND" "$v")"); done
+      promote "${first[@]}"
+    fi
+  fi
+  # 2. that band's curve: the fine voltage at 5 GHz; pushing and the stage's noise next
+  if [ -n "$BAND" ] && [ -z "$VFINE" ]; then
+    ok=1
+    for v in $FINES; do [ -n "${DONE[$(tune_job "$BAND" "$v")]:-}" ] || ok=0; done
+    if [ $ok = 1 ]; then
+      tune_table "$BAND" "$RUNS/tune_band.txt"
+      # a band that does not reach 5 GHz (a hole in the coverage) gives its row nearest 5 GHz
+      bm pick --table "$RUNS/tune_band.txt" --vdd "$VDD" --target $TARGET --clamp 1 \
+        > "$RUNS/pick_band.txt" || die "no pick on band $BAND's curve"
+      VFINE=$(awk '$1 == "vfine_v" {printf "%.6f", $3}' "$RUNS/pick_band.txt")
+      [ -n "$VFINE" ] || die "no fine voltage picked"
+      [ "$(fig "$RUNS/pick_band.txt" reached)" = 1 ] ||
+        echo "model: band $BAND, the nearest 5 GHz at vfine = vdd, does not reach 5 GHz: pushing and noise at its row nearest 5 GHz, vfine $VFINE V" >&2
+      ring_deck push_0 "$BAND" "$VFINE" 0 0 $TUNE_T o1
+      ring_deck push_cc_lo "$BAND" "$VFINE" -$DVCC 0 $PUSH_T
+      ring_deck push_cc_hi "$BAND" "$VFINE" $DVCC 0 $PUSH_T
+      ring_deck push_dd_lo "$BAND" "$VFINE" 0 -$DVDD $PUSH_T
+      ring_deck push_dd_hi "$BAND" "$VFINE" 0 $DVDD $PUSH_T
+      noise_deck "$BAND" "$VFINE"
+      QUEUE=(push_0 push_cc_lo push_cc_hi push_dd_lo push_dd_hi noise "${QUEUE[@]}")
+    fi
+  fi
+}
+promote() {  # jobs: those still waiting in the queue go to its front (running or done ones stay)
+  local j k front=() rest=()
+  for j in "${QUEUE[@]}"; do
+    local hit=0
+    for k in "$@"; do [ "$j" = "$k" ] && hit=1; done
+    if [ $hit = 1 ]; then front+=("$j"); else rest+=("$j"); fi
+  done
+  QUEUE=("${front[@]}" "${rest[@]}")
+}
+
+# ---- the jobs, in their starting order: every band at vdd first (the band search), the short
+# block runs, then the rest of the tuning grid; the triggers put the picked band's points and
+# then pushing and noise at the front
+for b in 0 1 2 3 4 5 6 7; do
+  for v in $FINES; do ring_deck "$(tune_job $b "$v")" "$b" "$v" 0 0 $TUNE_T; done
+done
+cp_decks
+lf_deck
+pulse_deck
+ctle_deck
+for b in 0 1 2 3 4 5 6 7; do QUEUE+=("$(tune_job $b "$VDD")"); done
+QUEUE+=(cp_dc pulse cp_trim ctle lf)
+for b in 0 1 2 3 4 5 6 7; do
+  for v in $FINES; do [ "$v" = "$VDD" ] || QUEUE+=("$(tune_job $b "$v")"); done
+done
+NRUNS=$(( ${#QUEUE[@]} + 6 ))
+
+while :; do
+  while [ "$RUNNING" -lt "$NJOBS" ] && [ ${#QUEUE[@]} -gt 0 ] && [ ${#FAILED[@]} -eq 0 ]; do
+    launch "${QUEUE[0]}"
+    QUEUE=("${QUEUE[@]:1}")
+  done
+  [ "$RUNNING" -gt 0 ] || break
+  reap
+done
+[ ${#FAILED[@]} -eq 0 ] || die "block runs failed: ${FAILED[*]} (see $RUNS/<run>/deck.log)"
+[ -n "$BAND" ] && [ -n "$VFINE" ] || die "the band search did not finish"
+for j in push_0 push_cc_lo push_cc_hi push_dd_lo push_dd_hi noise cp_dc cp_trim lf pulse ctle; do
+  [ -n "${DONE[$j]:-}" ] || die "the run $j did not finish"
+done
+NDONE=${#DONE[@]}
+[ "$NDONE" -eq "$NRUNS" ] || die "$NDONE of $NRUNS runs finished"
+
+# =============================================================================================
+# Block figures
+# =============================================================================================
+
+# ---- tuning.txt: 8 bands x 5 fine voltages
+tune_table all "$B/tuning.txt"
+NT=$(( $(wc -l < "$B/tuning.txt") - 1 ))
+[ "$NT" -eq 40 ] || die "tuning.txt has $NT rows, 40 expected"
+bm pick --table "$B/tuning.txt" --vdd "$VDD" --target $TARGET --clamp 1 > "$RUNS/pick_all.txt" ||
+  die "no pick on the tuning table"
+[ "$(fig "$RUNS/pick_all.txt" band)" = "$BAND" ] || die "the whole table picks another band"
+awk -v a="$(fig "$RUNS/pick_all.txt" vfine_v)" -v b="$VFINE" 'BEGIN{d = a - b; exit !(d < 1e-6 && d > -1e-6)}' ||
+  die "the whole table picks another fine voltage"
+REACHED=$(fig "$RUNS/pick_all.txt" reached)
+
+# ---- pushing.txt
+for j in push_cc_lo push_cc_hi push_dd_lo push_dd_hi; do
+  [ -s "$RUNS/$j/ring.txt" ] || die "the pushing run $j wrote nothing"
+  bm freqfit --table "$RUNS/$j/ring.txt" --signal ckdiff --from $PUSH_FROM --to $PUSH_T \
+    > "$RUNS/$j/freq.txt" || die "no frequency in the pushing run $j"
+done
+# the run at the corner's rails, as a tuning run: its f (the pick's check), stage 1's slope
+[ -s "$RUNS/push_0/ring.txt" ] || die "the run at the pick wrote nothing"
+F0=$("$MEAS" freq --table "$RUNS/push_0/ring.txt" --signal ckdiff --from $TUNE_FROM --to $TUNE_T \
+     --threshold 0 | awk '$1 == "freq_ghz" {printf "%.9e", $3 * 1e9}')
+[ -n "$F0" ] || die "no frequency in the run at the pick"
+read -r DFDVCC DFDVDD RES <<< "$(awk -v a="$(fig "$RUNS/push_cc_lo/freq.txt" freq_hz)" \
+  -v b="$(fig "$RUNS/push_cc_hi/freq.txt" freq_hz)" -v c="$(fig "$RUNS/push_dd_lo/freq.txt" freq_hz)" \
+  -v d="$(fig "$RUNS/push_dd_hi/freq.txt" freq_hz)" -v ra="$(fig "$RUNS/push_cc_lo/freq.txt" freq_res_hz)" \
+  -v rb="$(fig "$RUNS/push_cc_hi/freq.txt" freq_res_hz)" -v rc="$(fig "$RUNS/push_dd_lo/freq.txt" freq_res_hz)" \
+  -v rd="$(fig "$RUNS/push_dd_hi/freq.txt" freq_res_hz)" -v dc=$DVCC -v dd=$DVDD \
+  'BEGIN { r = ra; if (rb > r) r = rb; if (rc > r) r = rc; if (rd > r) r = rd;
+           printf "%.9e %.9e %.6e\n", (b - a) / (2 * dc), (d - c) / (2 * dd), r }')"
+{
+  echo "# harx_ring pushing at the band and fine voltage nearest 5 GHz (vctl at vdd for the band),"
+  echo "# corner $SIGNOFF_CORNER: f at vcc +- $DVCC V and vdd +- $DVDD V, each f to +- $RES Hz (1 sigma)"
+  echo "band = $BAND"
+  echo "vfine = $VFINE"
+  echo "dfdvcc_hz_per_v = $DFDVCC"
+  echo "dfdvdd_hz_per_v = $DFDVDD"
+} > "$B/pushing.txt"
+
+# ---- cp.txt
+C=$RUNS/cp_dc
+bm cp-dc --none "$C/cp_none.txt" --up "$C/cp_up.txt" --dn "$C/cp_dn.txt" --hold "$C/cp_hold.txt" \
+  --tup "$C/cp_tup.txt" --tdn "$C/cp_tdn.txt" --col "i(vh)" > "$C/cp_dc_figs.txt" ||
+  die "the charge pump's static currents failed"
+INONE=$(fig "$C/cp_dc_figs.txt" i_none_a)
+IUP=$(fig "$C/cp_dc_figs.txt" icp_up_a)
+IDN=$(fig "$C/cp_dc_figs.txt" icp_dn_a)
+half_up=$(awk -v a="$INONE" -v b="$IUP" 'BEGIN{printf "%.9e", a + b / 2}')
+half_dn=$(awk -v a="$INONE" -v b="$IDN" 'BEGIN{printf "%.9e", a - b / 2}')
+bm latency --table "$C/cp_tran.txt" --input vup --output iout --from 0.5e-9 --to 2.4e-9 \
+  --edge rise --half "$half_up" --min-step 5e-5 > "$C/lat_up.txt" || die "no up latency"
+bm latency --table "$C/cp_tran.txt" --input vdn --output iout --from 3.5e-9 --to 5.4e-9 \
+  --edge rise --half "$half_dn" --min-step 5e-5 > "$C/lat_dn.txt" || die "no dn latency"
+awk -v s="$(fig "$C/lat_up.txt" step)" 'BEGIN{exit !(s > 0)}' || die "up lowers the current into vctl"
+awk -v s="$(fig "$C/lat_dn.txt" step)" 'BEGIN{exit !(s < 0)}' || die "dn raises the current into vctl"
+T=$RUNS/cp_trim
+bm step --table "$T/cp_trim.txt" --signal "v(vctl)" --before 1e-9 1.9e-9 --after 18e-9 20e-9 \
+  > "$T/dv_up.txt" || die "no vctl step for tup"
+bm step --table "$T/cp_trim.txt" --signal "v(vctl)" --before 18e-9 20e-9 --after 40e-9 42e-9 \
+  > "$T/dv_dn.txt" || die "no vctl step for tdn"
+DVUP=$(fig "$T/dv_up.txt" step_v)
+DVDN=$(awk -v x="$(fig "$T/dv_dn.txt" step_v)" 'BEGIN{printf "%.9e", -x}')
+awk -v a="$DVUP" -v b="$DVDN" 'BEGIN{exit !(a > 0 && b > 0)}' ||
+  die "a trim pulse moves vctl the wrong way (tup $DVUP V, tdn -($DVDN) V)"
+{
+  echo "# harx_cp at corner $SIGNOFF_CORNER, vctl at 1.2 V; currents and steps are magnitudes:"
+  echo "# up and tup raise vctl, dn and tdn lower it. PD currents against the none state (its"
+  echo "# offset $INONE A into vctl); latency: up's crossing at the pump's input to the current's"
+  echo "# half point"
+  echo "icp_up_a = $IUP"
+  echo "icp_dn_a = $IDN"
+  echo "itrim_up_a = $(fig "$C/cp_dc_figs.txt" itrim_up_a)"
+  echo "itrim_dn_a = $(fig "$C/cp_dc_figs.txt" itrim_dn_a)"
+  echo "trim_dv_up_v = $DVUP"
+  echo "trim_dv_dn_v = $DVDN"
+  echo "latency_s = $(fig "$C/lat_up.txt" latency_s)"
+} > "$B/cp.txt"
+
+# ---- lf.txt
+bm lf --table "$RUNS/lf/lf_ac.txt" --yr yr --yi yi > "$RUNS/lf/lf_figs.txt" ||
+  die "the loop filter's fit failed"
+awk -v e="$(fig "$RUNS/lf/lf_figs.txt" fit_error)" 'BEGIN{exit !(e < 0.02)}' ||
+  die "the loop filter is not R1 + C1 in parallel with C2 (fit error $(fig "$RUNS/lf/lf_figs.txt" fit_error))"
+{
+  echo "# harx_loop_filter at corner $SIGNOFF_CORNER, from its ac at 1.2 V"
+  for k in r1_ohm c1_f c2_f; do echo "$k = $(fig "$RUNS/lf/lf_figs.txt" $k)"; done
+} > "$B/lf.txt"
+
+# ---- pulse.txt, pulse_info.txt
+P=$RUNS/pulse
+read -r LV0 LV1 <<< "$(awk -v t=$T0 'BEGIN{printf "%.6e %.6e", t + 0.5e-9, t + 3.0e-9}')"
+bm pulse --table "$P/pulse_raw.txt" --signal vout --t0 $T0 --ui $UI --step 1e-12 \
+  --level-from "$LV0" --level-to "$LV1" --after 6e-9 --out "$B/pulse.txt" \
+  --info "$B/pulse_info.txt" > "$P/pulse_figs.txt" || die "the pulse response failed"
+
+# ---- ctle.txt
+bm ctle --table "$RUNS/ctle/ctle_ac.txt" --gain g1 > "$RUNS/ctle/ctle1.txt" ||
+  die "the first CTLE's ac has no peak"
+bm ctle --table "$RUNS/ctle/ctle_ac.txt" --gain g2 > "$RUNS/ctle/ctle2.txt" ||
+  die "the second CTLE's ac has no peak"
+{
+  echo "# one harx_ctle (the first, from the pads, loaded by the second) at corner $SIGNOFF_CORNER"
+  echo "boost_db = $(fig "$RUNS/ctle/ctle1.txt" boost_db)"
+  echo "peak_hz = $(fig "$RUNS/ctle/ctle1.txt" peak_hz)"
+} > "$B/ctle.txt"
+
+# ---- jitter.txt
+N=$RUNS/noise
+bm op --table "$N/noise_op.txt" --cols "v(o_p),v(o_n),v(pp)" > "$N/op.txt" ||
+  die "the stage's operating point is missing"
+awk -v a="$(fig "$N/op.txt" "v(o_p)")" -v b="$(fig "$N/op.txt" "v(o_n)")" -v c="$(fig "$N/op.txt" "v(pp)")" \
+  'BEGIN{d = a - b; e = a - c; if (d < 0) d = -d; if (e < 0) e = -e; exit !(d < 1e-3 && e < 2e-3)}' ||
+  die "the stage is not at its crossing (outputs or inputs apart by 1 mV or more, see $N/op.txt)"
+bm noise --print "$N/noise2.txt" --spectrum "$N/noise_spec.txt" --signal onoise_spectrum \
+  --fmin 1e6 --fmax 20e9 --exclude "n.xrpp.nr1,n.xrpn.nr1,n.xrsp.nr1,n.xrsn.nr1" \
+  > "$N/noise_figs.txt" || die "the stage's noise failed"
+bm slope --table "$RUNS/push_0/ring.txt" --signal o1diff --from $TUNE_FROM --to $TUNE_T \
+  > "$RUNS/push_0/slope.txt" || die "no slope of stage 1's output"
+NOISE_V=$(fig "$N/noise_figs.txt" noise_v)
+SLOPE=$(fig "$RUNS/push_0/slope.txt" slope_v_per_s)
+{
+  echo "# one harx_ring_stage at corner $SIGNOFF_CORNER, band $BAND, vfine $VFINE V: .noise of its"
+  echo "# differential output over 1 MHz to 20 GHz without its inputs' source resistors"
+  echo "# ($(fig "$N/noise_figs.txt" noise_total_v) V with them); slope of stage 1's output at its crossings in the ring"
+  awk -v n="$NOISE_V" -v s="$SLOPE" -v f="$F0" 'BEGIN {
+    printf "stage_delay_s = %.9e\n", 1 / (8 * f)
+    printf "stage_jitter_s = %.9e\n", n / s
+    printf "slope_v_per_s = %.9e\n", s
+    printf "noise_v = %.9e\n", n
+    printf "stages = 4\n" }'
+} > "$B/jitter.txt"
+
+# ---- every file and key of docs/model-inputs.md is there
+for f in tuning.txt pushing.txt cp.txt lf.txt pulse.txt pulse_info.txt ctle.txt jitter.txt; do
+  [ -s "$B/$f" ] || die "$B/$f is missing"
+done
+need() {  # file key...
+  local f=$1 k; shift
+  for k in "$@"; do fig "$B/$f" "$k" > /dev/null; done
+}
+need pushing.txt band vfine dfdvcc_hz_per_v dfdvdd_hz_per_v
+need cp.txt icp_up_a icp_dn_a itrim_up_a itrim_dn_a trim_dv_up_v trim_dv_dn_v latency_s
+need lf.txt r1_ohm c1_f c2_f
+need pulse_info.txt v_low ui_s
+need ctle.txt boost_db peak_hz
+need jitter.txt stage_delay_s stage_jitter_s slope_v_per_s noise_v stages
+[ "$(head -1 "$B/tuning.txt")" = "band vfine f_hz swing_v" ] || die "tuning.txt's header is wrong"
+[ "$(head -1 "$B/pulse.txt")" = "time v" ] || die "pulse.txt's header is wrong"
+
+# =============================================================================================
+# Print the block figures
+# =============================================================================================
+awk 'NR > 1 {printf "tune_b%s_v%s_ghz = %.6f\n", $1, $2, $3 / 1e9}' "$B/tuning.txt"
+awk 'NR > 1 {if (NR == 2 || $4 < lo) lo = $4; if (NR == 2 || $4 > hi) hi = $4}
+     END {printf "tune_swing_min_mv = %.2f\ntune_swing_max_mv = %.2f\n", lo * 1e3, hi * 1e3}' "$B/tuning.txt"
+echo "tune_band = $BAND"
+echo "tune_vfine_v = $VFINE"
+echo "tune_band_reaches_5ghz = $REACHED"
+awk -v f="$F0" -v a="$DFDVCC" -v b="$DFDVDD" -v r="$RES" -v dc=$DVCC -v dd=$DVDD 'BEGIN {
+  printf "push_f_ghz = %.6f\n", f / 1e9
+  printf "push_dfdvcc_mhz_per_v = %.4f\n", a / 1e6
+  printf "push_dfdvdd_mhz_per_v = %.4f\n", b / 1e6
+  printf "push_res_vcc_mhz_per_v = %.4f\n", r * sqrt(2) / (2 * dc) / 1e6
+  printf "push_res_vdd_mhz_per_v = %.4f\n", r * sqrt(2) / (2 * dd) / 1e6 }'
+awk -v a="$IUP" -v b="$IDN" -v c="$(fig "$B/cp.txt" itrim_up_a)" -v d="$(fig "$B/cp.txt" itrim_dn_a)" \
+  -v e="$DVUP" -v f="$DVDN" -v g="$(fig "$B/cp.txt" latency_s)" -v h="$(fig "$C/lat_dn.txt" latency_s)" \
+  -v i="$INONE" 'BEGIN {
+  printf "icp_up_ua = %.3f\nicp_dn_ua = %.3f\nitrim_up_ua = %.4f\nitrim_dn_ua = %.4f\n", a*1e6, b*1e6, c*1e6, d*1e6
+  printf "trim_dv_up_mv = %.4f\ntrim_dv_dn_mv = %.4f\n", e*1e3, f*1e3
+  printf "cp_latency_ps = %.2f\ncp_latency_dn_ps = %.2f\ncp_i_none_ua = %.4f\n", g*1e12, h*1e12, i*1e6 }'
+awk -v r="$(fig "$B/lf.txt" r1_ohm)" -v a="$(fig "$B/lf.txt" c1_f)" -v b="$(fig "$B/lf.txt" c2_f)" 'BEGIN {
+  printf "r1_ohm = %.3f\nc1_pf = %.4f\nc2_pf = %.5f\n", r, a*1e12, b*1e12 }'
+awk -v l="$(fig "$P/pulse_figs.txt" v_low)" -v p="$(fig "$P/pulse_figs.txt" peak_v)" \
+  -v t="$(fig "$P/pulse_figs.txt" peak_s)" -v e="$(fig "$P/pulse_figs.txt" tail_v)" \
+  -v r="$(fig "$P/pulse_figs.txt" sum_ripple)" -v q="$(fig "$P/pulse_figs.txt" sum_to_dc)" 'BEGIN {
+  printf "pulse_v_low_mv = %.3f\npulse_peak_mv = %.3f\npulse_peak_ns = %.4f\npulse_tail_mv = %.4f\n", l*1e3, p*1e3, t*1e9, e*1e3
+  printf "pulse_sum_ripple_pct = %.3f\npulse_sum_to_dc = %.4f\n", r*100, q }'
+awk -v b="$(fig "$B/ctle.txt" boost_db)" -v f="$(fig "$B/ctle.txt" peak_hz)" \
+  -v b2="$(fig "$RUNS/ctle/ctle2.txt" boost_db)" -v f2="$(fig "$RUNS/ctle/ctle2.txt" peak_hz)" 'BEGIN {
+  printf "ctle_ac_boost_db = %.4f\nctle_peak_ghz = %.4f\nctle2_boost_db = %.4f\nctle2_peak_ghz = %.4f\n", b, f/1e9, b2, f2/1e9 }'
+awk -v d="$(fig "$B/jitter.txt" stage_delay_s)" -v j="$(fig "$B/jitter.txt" stage_jitter_s)" \
+  -v n="$NOISE_V" -v t="$(fig "$N/noise_figs.txt" noise_total_v)" -v s="$SLOPE" 'BEGIN {
+  printf "stage_delay_ps = %.4f\nstage_jitter_fs = %.3f\nstage_noise_uv = %.3f\nstage_noise_with_inputs_uv = %.3f\nstage_slope_v_per_ns = %.4f\n", d*1e12, j*1e15, n*1e6, t*1e6, s*1e-9 }'
+# the cost: every run's CPU, the wall time so far
+awk '{u += $1 + $2} END {printf "block_cpu_s = %.1f\n", u}' "$RUNS"/*/cpu.txt
+echo "block_runs = $NDONE"
+echo "block_wall_s = $((SECONDS - T_START))"
+
+# =============================================================================================
+# The link model
+# =============================================================================================
+if [ ! -x "$MODEL" ]; then
+  echo "model: $MODEL is not built: block runs only" >&2
+  exit 0
+fi
+for v in SIGNOFF_OFFSET_PPM SIGNOFF_RJ_PS SIGNOFF_SJ_HZ SIGNOFF_RIPPLE_VPP SIGNOFF_RIPPLE_HZ; do
+  [ -n "${!v:-}" ] || die "$v is not set (signoff sets it)"
+done
+SEED=${SIGNOFF_SEED:-1}
+[ -n "$SEED" ] || SEED=1
+"$MODEL" --blocks "$B" --vdd "$VDD" --offset-ppm "$SIGNOFF_OFFSET_PPM" --rj-ps "$SIGNOFF_RJ_PS" \
+  --sj-hz "$SIGNOFF_SJ_HZ" --ripple-vpp "$SIGNOFF_RIPPLE_VPP" --ripple-hz "$SIGNOFF_RIPPLE_HZ" \
+  --seed "$SEED" > "$W/model_out.txt" 2> "$W/model_err.txt" ||
+  { cat "$W/model_err.txt" >&2; die "harx-model failed (see $W/model_err.txt)"; }
+cat "$W/model_out.txt"

@@ -1,0 +1,438 @@
+#!/usr/bin/env python3
+"""Tests of benches/model/blockmeas.py: signals with known answers, tight enough to catch a
+factor of 2, a swapped edge or a swapped sign, and inputs that must fail (missing, garbled,
+short, outside the window). Run: python3 -m unittest discover -s benches/model/tests."""
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+BM = os.path.join(HERE, "..", "blockmeas.py")
+
+
+def run(*args):
+    p = subprocess.run([sys.executable, BM] + [str(a) for a in args], capture_output=True,
+                       text=True)
+    figs = {}
+    for ln in p.stdout.splitlines():
+        name, _, x = ln.partition(" = ")
+        figs[name] = float(x)
+    return p.returncode, figs, p.stderr
+
+
+def write_table(path, names, rows):
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        for r in rows:
+            f.write(" ".join(f"{x:.12e}" for x in r) + "\n")
+
+
+class Base(unittest.TestCase):
+    def setUp(self):
+        self.tmp = tempfile.TemporaryDirectory()
+        self.d = self.tmp.name
+
+    def tearDown(self):
+        self.tmp.cleanup()
+
+    def path(self, name):
+        return os.path.join(self.d, name)
+
+    def ok(self, *args):
+        rc, figs, err = run(*args)
+        self.assertEqual(rc, 0, err)
+        return figs
+
+    def fails(self, *args):
+        rc, figs, err = run(*args)
+        self.assertNotEqual(rc, 0, f"expected a failure, got {figs}")
+        self.assertTrue(err.strip(), "a failure must say why")
+
+
+class TableInput(Base):
+    def test_missing_file(self):
+        self.fails("swing", "--table", self.path("none.txt"), "--signal", "v", "--from", 0,
+                   "--to", 1)
+
+    def test_garbled_number(self):
+        p = self.path("g.txt")
+        with open(p, "w") as f:
+            f.write("time v\n0 1\n1 x2\n2 3\n")
+        self.fails("swing", "--table", p, "--signal", "v", "--from", 0, "--to", 2)
+
+    def test_short_row(self):
+        p = self.path("s.txt")
+        with open(p, "w") as f:
+            f.write("time v\n0 1\n1\n2 3\n")
+        self.fails("swing", "--table", p, "--signal", "v", "--from", 0, "--to", 2)
+
+    def test_nan(self):
+        p = self.path("n.txt")
+        with open(p, "w") as f:
+            f.write("time v\n0 1\n1 nan\n2 3\n")
+        self.fails("swing", "--table", p, "--signal", "v", "--from", 0, "--to", 2)
+
+    def test_missing_column_and_window(self):
+        p = self.path("t.txt")
+        write_table(p, ["time", "v"], [(0, 0), (1, 1), (2, 0)])
+        self.fails("swing", "--table", p, "--signal", "w", "--from", 0, "--to", 2)
+        self.fails("swing", "--table", p, "--signal", "v", "--from", 0, "--to", 3)
+
+    def test_usage(self):
+        p = self.path("t.txt")
+        write_table(p, ["time", "v"], [(0, 0), (1, 1), (2, 0)])
+        self.fails("swing", "--table", p, "--signal", "v", "--from", 0)
+        self.fails("swing", "--table", p, "--signal", "v", "--from", 0, "--to", 2, "--x", 1)
+        self.fails("nosuch")
+
+    def test_swing(self):
+        p = self.path("t.txt")
+        t = [i * 1e-12 for i in range(2001)]
+        write_table(p, ["time", "v"], [(x, 1.5 + 0.17 * math.sin(2 * math.pi * 5e9 * x))
+                                       for x in t])
+        f = self.ok("swing", "--table", p, "--signal", "v", "--from", 0.2e-9, "--to", 1.8e-9)
+        self.assertAlmostEqual(f["swing_v"], 0.34, delta=1e-4)
+
+
+class Frequency(Base):
+    def sine(self, f0, drift=0.0):
+        p = self.path("s.txt")
+        t = [i * 2e-12 for i in range(4001)]
+        write_table(p, ["time", "d"], [(x, 0.3 * math.sin(2 * math.pi * f0 * x * (1 + drift * x)))
+                                       for x in t])
+        return p
+
+    def test_freqfit(self):
+        p = self.sine(5.123e9)
+        f = self.ok("freqfit", "--table", p, "--signal", "d", "--from", 1e-9, "--to", 8e-9)
+        self.assertAlmostEqual(f["freq_hz"] / 5.123e9, 1, delta=2e-6)
+        self.assertLess(f["freq_res_hz"], 5e3)
+        # rising crossings at k / f0: k = 6 (1.17 ns) to 40 (7.81 ns)
+        self.assertEqual(int(f["cycles"]), 34)
+
+    def test_freqfit_too_few(self):
+        p = self.sine(0.2e9)
+        self.fails("freqfit", "--table", p, "--signal", "d", "--from", 1e-9, "--to", 8e-9)
+
+    def test_slope(self):
+        p = self.sine(5e9)
+        f = self.ok("slope", "--table", p, "--signal", "d", "--from", 1e-9, "--to", 8e-9)
+        self.assertAlmostEqual(f["slope_v_per_s"] / (2 * math.pi * 5e9 * 0.3), 1, delta=1e-3)
+        self.assertEqual(int(f["crossings"]), 70)
+
+    def test_slope_asymmetric_edges(self):
+        # a triangle: rising at 2 V/ns, falling at 1 V/ns
+        p = self.path("tri.txt")
+        rows, t, v, up = [], 0.0, -0.5, True
+        while t <= 20e-9:
+            rows.append((t, v))
+            t += 1e-12
+            v += (2e9 if up else -1e9) * 1e-12
+            if v >= 0.5:
+                up = False
+            elif v <= -0.5:
+                up = True
+        write_table(p, ["time", "d"], rows)
+        f = self.ok("slope", "--table", p, "--signal", "d", "--from", 1e-9, "--to", 19e-9)
+        self.assertAlmostEqual(f["slope_rise_v_per_s"], 2e9, delta=2e7)
+        self.assertAlmostEqual(f["slope_fall_v_per_s"], 1e9, delta=1e7)
+
+
+class Pick(Base):
+    def table(self, rows):
+        p = self.path("tune.txt")
+        write_table(p, ["band", "vfine", "f_hz", "swing_v"], rows)
+        return p
+
+    def grid(self, vdd=1.2):
+        rows = []
+        for b in range(8):
+            for v in (0.7, 0.95, vdd, 1.45, 1.7):
+                rows.append((b, v, (3.3e9 + 0.5e9 * b) * (1 + 0.3 * (v - 0.7)), 0.33))
+        return rows
+
+    def test_pick(self):
+        p = self.table(self.grid())
+        f = self.ok("pick", "--table", p, "--vdd", 1.2, "--target", 5e9)
+        # at 1.2 V band b gives (3.3 + 0.5 b) * 1.15 GHz: band 2 4.945, band 3 5.52 GHz
+        self.assertEqual(int(f["band"]), 2)
+        # band 2 is linear in vfine: 4.3e9 * (1 + 0.3 (v - 0.7)) = 5e9
+        self.assertAlmostEqual(f["vfine_v"], 0.7 + (5 / 4.3 - 1) / 0.3, delta=1e-7)
+        self.assertAlmostEqual(f["f_vdd_hz"], 4.3e9 * 1.15, delta=1)
+        self.assertEqual(int(f["reached"]), 1)
+
+    def test_pick_vdd_missing(self):
+        p = self.table(self.grid(1.2))
+        self.fails("pick", "--table", p, "--vdd", 1.14, "--target", 5e9)
+
+    def test_pick_out_of_range(self):
+        p = self.table(self.grid())
+        self.fails("pick", "--table", p, "--vdd", 1.2, "--target", 20e9)
+        # clamped: band 7 (the nearest at 1.2 V) at its fastest row, 1.7 V
+        f = self.ok("pick", "--table", p, "--vdd", 1.2, "--target", 20e9, "--clamp", 1)
+        self.assertEqual(int(f["band"]), 7)
+        self.assertEqual(f["vfine_v"], 1.7)
+        self.assertEqual(int(f["reached"]), 0)
+        # a hole at the target: bands 0..3 below, 4..7 above it; band 3 is nearest at 1.2 V
+        # (4.8 GHz) and clamps to 1.7 V, its row nearest 5 GHz
+        rows = [(b, v, (4.0e9 + 0.2e9 * b if b < 4 else 6.0e9 + 0.2e9 * b) + 1e8 * (v - 1.2), 0.3)
+                for b in range(8) for v in (0.7, 0.95, 1.2, 1.45, 1.7)]
+        f = self.ok("pick", "--table", self.table(rows), "--vdd", 1.2, "--target", 5e9,
+                    "--clamp", 1)
+        self.assertEqual(int(f["band"]), 3)
+        self.assertEqual(f["vfine_v"], 1.7)
+        self.assertEqual(int(f["reached"]), 0)
+        self.fails("pick", "--table", p, "--vdd", 1.2, "--target", 5e9, "--clamp", 2)
+
+
+class LoopFilter(Base):
+    def test_fit(self):
+        r1, c1, c2 = 200.0, 25e-12, 0.16e-12
+        rows = []
+        for k in range(141):
+            f = 1e3 * 10 ** (k / 20)
+            w = 2 * math.pi * f
+            y = 1j * w * c2 + 1 / (r1 + 1 / (1j * w * c1))
+            rows.append((f, y.real, y.imag))
+        p = self.path("lf.txt")
+        write_table(p, ["frequency", "yr", "yi"], rows)
+        f = self.ok("lf", "--table", p, "--yr", "yr", "--yi", "yi")
+        self.assertAlmostEqual(f["r1_ohm"], r1, delta=1e-6 * r1)
+        self.assertAlmostEqual(f["c1_f"], c1, delta=1e-6 * c1)
+        self.assertAlmostEqual(f["c2_f"], c2, delta=1e-4 * c2)
+        self.assertLess(f["fit_error"], 1e-6)
+
+    def test_not_rc(self):
+        # a bare resistor has no series capacitor
+        rows = [(1e3 * 10 ** (k / 20), 1 / 200.0, 0.0) for k in range(141)]
+        p = self.path("lf.txt")
+        write_table(p, ["frequency", "yr", "yi"], rows)
+        self.fails("lf", "--table", p, "--yr", "yr", "--yi", "yi")
+
+
+class Ctle(Base):
+    def test_boost(self):
+        # one zero at 0.5 GHz, two poles at 6 GHz and 9 GHz, DC gain 0.9
+        rows = []
+        for k in range(1061):
+            f = 10 ** (k / 100)
+            s = 1j * f
+            h = 0.9 * (1 + s / 0.5e9) / ((1 + s / 6e9) * (1 + s / 9e9))
+            rows.append((f, 20 * math.log10(abs(h))))
+        p = self.path("c.txt")
+        write_table(p, ["frequency", "g"], rows)
+        fine = [(10 ** (k / 20000), 20 * math.log10(abs(
+            0.9 * (1 + 1j * 10 ** (k / 20000) / 0.5e9)
+            / ((1 + 1j * 10 ** (k / 20000) / 6e9) * (1 + 1j * 10 ** (k / 20000) / 9e9)))))
+            for k in range(180000, 210000)]
+        fpk, gpk = max(fine, key=lambda r: r[1])
+        f = self.ok("ctle", "--table", p, "--gain", "g")
+        self.assertAlmostEqual(f["dc_db"], 20 * math.log10(0.9), delta=1e-6)
+        self.assertAlmostEqual(f["boost_db"], gpk - 20 * math.log10(0.9), delta=2e-3)
+        self.assertAlmostEqual(f["peak_hz"] / fpk, 1, delta=0.01)
+
+    def test_no_peak(self):
+        rows = [(10 ** (k / 100), -20 * math.log10(1 + 10 ** (k / 100) / 1e9)) for k in range(1061)]
+        p = self.path("c.txt")
+        write_table(p, ["frequency", "g"], rows)
+        self.fails("ctle", "--table", p, "--gain", "g")
+
+
+class Pulse(Base):
+    def raw(self, vlow=-0.23, amp=0.5, tpk=4.0e-9, wiggle=0.0, width=40e-12):
+        rows = []
+        t = 0.0
+        while t <= 8e-9 + 1e-15:
+            v = vlow + amp * math.exp(-((t - tpk) / width) ** 2)
+            if 1.0e-9 < t < 3.5e-9:
+                v += wiggle * math.sin(2 * math.pi * 1e9 * t)
+            rows.append((t, v))
+            t += 0.7e-12
+        p = self.path("raw.txt")
+        write_table(p, ["time", "vout"], rows)
+        return p
+
+    def args(self, p, after=3e-9):
+        return ["pulse", "--table", p, "--signal", "vout", "--t0", 0.5e-9, "--ui", 1e-10,
+                "--step", 1e-12, "--level-from", 1e-9, "--level-to", 3.5e-9, "--after", after,
+                "--out", self.path("pulse.txt"), "--info", self.path("info.txt")]
+
+    def test_pulse(self):
+        f = self.ok(*self.args(self.raw()))
+        self.assertAlmostEqual(f["v_low"], -0.23, delta=1e-9)
+        self.assertAlmostEqual(f["peak_v"], 0.5, delta=1e-3)
+        self.assertAlmostEqual(f["peak_s"], 3.5e-9, delta=1e-12)
+        with open(self.path("pulse.txt")) as fo:
+            lines = fo.read().splitlines()
+        self.assertEqual(lines[0], "time v")
+        t1, v1 = map(float, lines[1].split())
+        tn, vn = map(float, lines[-1].split())
+        self.assertEqual(t1, 0.0)
+        self.assertAlmostEqual(v1, 0.0, delta=1e-9)
+        self.assertAlmostEqual(tn, 6.5e-9, delta=1.1e-12)
+        self.assertEqual(len(lines) - 1, int(f["points"]))
+        pk = max(float(ln.split()[1]) for ln in lines[1:])
+        self.assertAlmostEqual(pk, 0.5, delta=2e-3)
+        with open(self.path("info.txt")) as fo:
+            info = fo.read()
+        self.assertIn("v_low = -2.3", info)
+        self.assertIn("ui_s = 1.0", info)
+
+    def test_superposition(self):
+        # a Gaussian of sigma 60 ps sums at 100 ps spacing to amp sigma sqrt(2 pi) / ui at any
+        # phase (Poisson: the ripple is 4 exp(-2 pi^2 sigma^2 / ui^2), 0.3 %); sigma 15 ps not
+        wide = self.ok(*self.args(self.raw(amp=0.05, width=60e-12 * math.sqrt(2))))
+        level = 0.05 * 60e-12 * math.sqrt(2 * math.pi) / 1e-10
+        self.assertAlmostEqual(wide["sum_level_v"] / level, 1, delta=1e-3)
+        self.assertLess(wide["sum_ripple"], 5e-3)
+        self.assertAlmostEqual(wide["sum_to_dc"], level / 0.46, delta=1e-3)
+        narrow = self.ok(*self.args(self.raw(amp=0.5, width=15e-12 * math.sqrt(2))))
+        self.assertGreater(narrow["sum_ripple"], 0.5)
+
+    def test_unsettled(self):
+        self.fails(*self.args(self.raw(wiggle=2e-3)))
+
+    def test_inverted(self):
+        # an inverted line idles high and dips: refused
+        self.fails(*self.args(self.raw(vlow=0.23, amp=-0.5)))
+
+    def test_too_short(self):
+        self.fails(*self.args(self.raw(tpk=6.0e-9)))
+
+
+class Latency(Base):
+    def table(self, delay=190e-12, sign=1.0):
+        rows = []
+        t = 0.0
+        while t <= 3e-9:
+            vin = 0.3 * math.tanh((t - 1e-9) / 15e-12)
+            x = t - 1e-9 - delay
+            iout = 1e-6 + sign * 198e-6 / (1 + math.exp(-x / 30e-12))
+            rows.append((t, iout, vin))
+            t += 1e-12
+        p = self.path("lat.txt")
+        write_table(p, ["time", "iout", "vup"], rows)
+        return p
+
+    def test_latency(self):
+        f = self.ok("latency", "--table", self.table(), "--input", "vup", "--output", "iout",
+                    "--from", 0.5e-9, "--to", 2.9e-9, "--edge", "rise")
+        self.assertAlmostEqual(f["latency_s"], 190e-12, delta=0.5e-12)
+        self.assertAlmostEqual(f["step"], 198e-6, delta=0.5e-6)
+        f = self.ok("latency", "--table", self.table(sign=-1), "--input", "vup", "--output",
+                    "iout", "--from", 0.5e-9, "--to", 2.9e-9, "--edge", "rise",
+                    "--half", 1e-6 - 99e-6)
+        self.assertAlmostEqual(f["latency_s"], 190e-12, delta=0.5e-12)
+        self.assertLess(f["step"], 0)
+
+    def test_wrong_edge(self):
+        self.fails("latency", "--table", self.table(), "--input", "vup", "--output", "iout",
+                   "--from", 0.5e-9, "--to", 2.9e-9, "--edge", "fall")
+
+    def test_half_outside(self):
+        self.fails("latency", "--table", self.table(), "--input", "vup", "--output", "iout",
+                   "--from", 0.5e-9, "--to", 2.9e-9, "--edge", "rise", "--half", 300e-6)
+
+    def test_no_step(self):
+        self.fails("latency", "--table", self.table(), "--input", "vup", "--output", "iout",
+                   "--from", 0.5e-9, "--to", 2.9e-9, "--edge", "rise", "--min-step", 1e-3)
+
+
+class StepAndOp(Base):
+    def test_step(self):
+        p = self.path("v.txt")
+        write_table(p, ["time", "v(vctl)"], [(i * 1e-10, 1.2 + (3.7e-3 if i > 50 else 0.0))
+                                              for i in range(101)])
+        f = self.ok("step", "--table", p, "--signal", "v(vctl)", "--before", 1e-9, 4e-9,
+                    "--after", 6e-9, 9e-9)
+        self.assertAlmostEqual(f["step_v"], 3.7e-3, delta=1e-9)
+
+    def op(self, name, i):
+        p = self.path(name)
+        write_table(p, ["vcc", "i(vh)", "v(vctl)"], [(2.5, i, 1.2)])
+        return p
+
+    def test_op(self):
+        p = self.op("a.txt", 1.5e-6)
+        f = self.ok("op", "--table", p, "--cols", "i(vh),v(vctl)")
+        self.assertEqual(f["i(vh)"], 1.5e-6)
+        self.assertEqual(f["v(vctl)"], 1.2)
+        self.fails("op", "--table", p, "--cols", "i(vx)")
+
+    def cp_args(self, up=198.7e-6, dn=-196.9e-6, tup=12.46e-6, tdn=-12.63e-6):
+        return ["cp-dc", "--none", self.op("n.txt", 0.9e-6), "--up", self.op("u.txt", up),
+                "--dn", self.op("d.txt", dn), "--hold", self.op("h.txt", -3e-11),
+                "--tup", self.op("tu.txt", tup), "--tdn", self.op("td.txt", tdn),
+                "--col", "i(vh)"]
+
+    def test_cp_dc(self):
+        f = self.ok(*self.cp_args())
+        self.assertAlmostEqual(f["icp_up_a"], 197.8e-6, delta=1e-12)
+        self.assertAlmostEqual(f["icp_dn_a"], 197.8e-6, delta=1e-12)
+        self.assertAlmostEqual(f["itrim_up_a"], 12.46e-6 + 3e-11, delta=1e-15)
+        self.assertAlmostEqual(f["itrim_dn_a"], 12.63e-6 - 3e-11, delta=1e-15)
+
+    def test_cp_dc_swapped(self):
+        self.fails(*self.cp_args(up=-196.9e-6, dn=198.7e-6))
+        self.fails(*self.cp_args(tup=-12.63e-6, tdn=12.46e-6))
+
+
+class Noise(Base):
+    def files(self, extra="", total="1.347633e-03"):
+        pr = self.path("n2.txt")
+        with open(pr, "w") as f:
+            f.write("inoise_total = 7.36e-04\n")
+            f.write(f"onoise_total = {total}\n")
+            f.write("onoise_total_n.xrpp.nr1 = 8.488919e-04\n")
+            f.write("onoise_total_n.xrpp.nr1_body thermal noise = 7.360631e-04\n")
+            f.write("onoise_total_n.xrpn.nr1 = 8.490134e-04\n")
+            f.write("onoise_total_q.xd.xqp1.qnpn13g2 = 4.226138e-04\n")
+            f.write(extra)
+        sp = self.path("spec.txt")
+        write_table(sp, ["frequency", "onoise_spectrum"],
+                    [(1e6 * 10 ** (k / 20), 1e-8) for k in range(87)])
+        return pr, sp
+
+    def test_noise(self):
+        pr, sp = self.files()
+        # the dec grid's last point, 19.95 GHz, lies within 1 % below 20 GHz
+        f = self.ok("noise", "--print", pr, "--spectrum", sp, "--signal", "onoise_spectrum",
+                    "--fmin", 1e6, "--fmax", 20e9,
+                    "--exclude", "n.xrpp.nr1,n.xrpn.nr1")
+        own = math.sqrt(1.347633e-03 ** 2 - 8.488919e-04 ** 2 - 8.490134e-04 ** 2)
+        self.assertAlmostEqual(f["noise_v"], own, delta=1e-9)
+        self.assertAlmostEqual(f["noise_total_v"], 1.347633e-03, delta=1e-12)
+
+    def test_negative_or_nan(self):
+        for extra in ("onoise_total_n.xd.xs0p.nsg13_lv_nmos_idid = -2.1e-05\n",
+                      "onoise_total_n.xd.xs0p.nsg13_lv_nmos = nan\n"):
+            pr, sp = self.files(extra)
+            self.fails("noise", "--print", pr, "--spectrum", sp, "--signal", "onoise_spectrum",
+                       "--fmin", 1e6, "--fmax", 1e6 * 10 ** (86 / 20))
+
+    def test_missing_excluded_or_range(self):
+        pr, sp = self.files()
+        self.fails("noise", "--print", pr, "--spectrum", sp, "--signal", "onoise_spectrum",
+                   "--fmin", 1e6, "--fmax", 1e6 * 10 ** (86 / 20), "--exclude", "n.xrsp.nr1")
+        self.fails("noise", "--print", pr, "--spectrum", sp, "--signal", "onoise_spectrum",
+                   "--fmin", 1e6, "--fmax", 40e9)
+        self.fails("noise", "--print", pr, "--spectrum", sp, "--signal", "onoise_spectrum",
+                   "--fmin", 2e6, "--fmax", 20e9)
+
+    def test_excluded_exceeds_total(self):
+        pr, sp = self.files(total="1.0e-03")
+        self.fails("noise", "--print", pr, "--spectrum", sp, "--signal", "onoise_spectrum",
+                   "--fmin", 1e6, "--fmax", 1e6 * 10 ** (86 / 20),
+                   "--exclude", "n.xrpp.nr1,n.xrpn.nr1")
+
+    def test_garbled_line(self):
+        pr, sp = self.files("onoise_total_x = 1e-5 junk\n")
+        self.fails("noise", "--print", pr, "--spectrum", sp, "--signal", "onoise_spectrum",
+                   "--fmin", 1e6, "--fmax", 1e6 * 10 ** (86 / 20))
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -25,3 +25,31 @@ there, Icp 175 uA, and slower HBTs lengthen the loop's latency); ff gives no fig
 stops in harx_bias). A second attempt (R1 near 150 ohm, or less charge-pump latency) waits for
 the link model, which sizes the loop from its jitter tolerance and generation: a smaller step
 also slows the tracking of the start code's frequency error.
+
+**Attempt 2: the loop's sizing on the link model** (harx-model on the block runs of
+build/signoff/h3, h3ss and h3ff, the bench's own tables at tt, ss and ff; the model's
+model_clock_wander figures over the lane's 504-bit window after its 120-bit settle, from the
+lane's start code, printed as the lane's own start and the median and worst of 16 releases
+12.5 ps apart). With the present loop (R1 200 ohm, C1 25 pF, Icp 200 uA at tt): 0.169 tt,
+0.233 ss (median 0.213, worst 0.271), 0.304 ff (median 0.32, worst 0.438); the transistor lane
+gave 0.161 at tt and 0.237 at ss, so the model follows the lane where both exist. Sizings tried
+(R1, C1 and Icp overridden in the model, each at the corner's own scale of rsil):
+
+| sizing (tt values) | tt | ss median / worst | ff median / worst |
+|---|---|---|---|
+| present: R1 200, C1 25 pF, Icp 200 uA | 0.169 | 0.213 / 0.271 | 0.32 / 0.438 |
+| R1 135, C1 45 pF | 0.117 | 0.174 / 0.517 | - |
+| R1 135, C1 45 pF, Icp 140 uA | 0.077 | 0.165 / 0.575 | - |
+| R1 100 (ss 150) | - | 0.191 / 0.399 | - |
+| R1 93 at ff, C1 40 pF | - | - | 0.283 / 0.530 |
+| C1 45 pF alone | 0.156 | - | 0.246 / 0.503 |
+| no pump latency (ss) | - | 0.222 / 0.269 | - |
+
+**Result of attempt 2.** No sizing in that range brings ss and ff under 0.2 UIpp: a smaller
+step lowers the median a little and raises the worst (the loop no longer acquires the start's
+phase within the 120-bit settle), and taking the pump's latency away entirely leaves ss at 0.22.
+The wander's floor at ss and ff follows the data's own crossings at the sampler: the eye there
+is 0.59 UI (ss) and 0.72 UI (ff, model) against 0.90 at tt, so the pattern-dependent crossings
+that the bang-bang detector follows spread 0.3 to 0.4 UI. The loop is left as it is; the next
+attempt is the front end's equalisation at ss and ff (the CTLE's zero against the corners'
+bandwidth), which narrows those crossings.
