@@ -6,14 +6,15 @@ bang-bang Alexander clock and data recovery around a four-stage multiple-loop CM
 coarse bands, two CML 1:2 levels, CML-to-CMOS converters and CMOS 1:4 stages. Everything above
 1.25 Gb/s is HBT CML at 2.5 V; the slower stages are 1.2 V CMOS.
 
-**Status:** every block of the data path is first-cut transistors, each benched on its own,
-and the lane bench carries a PRBS7 from the far-end bench driver through the channel, the
-package and the pads to the eight 1.25 Gb/s streams and, for one stream, on through its 1:4
-stage. The slice starts as silicon would: the ring held by its enable, vctl preset to vdd, the
-CMOS dividers and 1:4 stages in reset, released by the sequencer's levels (from bench drivers
-until the logic is in), so the whole lane's operating point has one solution
-(docs/notes/lane-operating-point.md). One corner of the lane costs 50 to 80 minutes. The link
-model, the logic (sequencer, checkers, registers) and the ring's layout come next;
+**Status:** every block of the data path is first-cut transistors, benched alone and together.
+The SystemVerilog logic `harx_ctrl` (sequencer, frequency count, PRBS7/PRBS31 checkers,
+gearbox, registers) runs Verilated inside a bit-by-bit C++ link model whose every parameter
+comes from block runs on transistors at the same corner (the bench `model`); the model trains
+the ring from reset and hands over at a band and a loop-filter voltage, and the transistor lane
+(the bench `lane`) starts from them at tt, ss and ff and carries a PRBS7 from the far-end bench
+driver through the channel, the package and the pads to the eight 1.25 Gb/s streams and, for
+one stream, on through its 1:4 stage. Open: the jitter tolerance at ss and ff (the model's
+estimate), the logic's flow, the ring's layout, the integration package and the datasheet;
 `signoff/pending` lists every row and part still open.
 
 ## Block diagram
@@ -43,52 +44,62 @@ model, the logic (sequencer, checkers, registers) and the ring's layout come nex
         harx_bias (bandgap-referred vbn for every unit tail) feeds every HBT tail
 ```
 
-The sequencer's start controls (CMOS, bench drivers until the logic is in): `ring_en` holds the
-ring in one static state (stage 1's hold), `vctl_preset` holds vctl at vdd through harx_cp's
-switch, `div_rst_n` resets the CMOS dividers and the 1:4 stages; `b0..b2`, `pd_en`, `tup`,
-`tdn` set the band, close the loop and trim.
+The logic `harx_ctrl` (rtl/, clk_ref 156.25 MHz; docs/logic.md, docs/registers.md) drives
+the start controls: `ring_en` holds the ring in one static state (stage 1's hold),
+`vctl_preset` holds vctl at vdd through harx_cp's switch, `div_rst_n` resets the CMOS dividers
+and the 1:4 stages; `b0..b2`, `pd_en`, `tup`, `tdn` set the band, close the loop and trim. It
+counts fdiv (ring / 32) against clk_ref for the band search and the trim, and takes the 32-bit
+word at 312.5 MHz into its gearbox and checkers. In the transistor lane, bench CMOS drivers
+(1 kohm, 50 ps edges) give these levels as the logic leaves them at its hand-over on the model.
 
 `docs/blocks.md` gives every block's ports, levels and loads; each block's file in `circuits/`
 opens with its topology, currents and the reasons for its sizes.
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) and names the run that made it. The
-lane's, the word stage's and the start-up's figures are from the whole CI run of commit 8dcad3e
-(`.ci/run` on a clean clone: `signoff run signoff/harx.toml`, benches `lane`, `word`,
-`startup`); the block figures are from the block benches in `benches/blocks/` (`signoff sim
-benches/blocks/GROUP.toml BENCH --corner C`), which are design aids and feed no row.
+Every figure names its source: **model** (the C++ link model with the Verilated logic, fed by
+that corner's block runs on transistors) or **schematic** (transistors; no block is drawn
+yet). The lane and model figures are from one integration run of each corner before the CI
+run, `signoff sim signoff/harx.toml lane --corner C --out build/signoff/int_C` (the lane
+bench runs the model bench's script first; commit 6a4020d with harx_bias's start-up as
+committed after it), the other benches from `signoff sim` of their own, as each row names; CI repeats every bench
+from a clean clone.
 
-| row / figure | limit | tt | ss | ff | from |
+| row (figure) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared, eight 1.25 Gb/s streams (`prbs7_tt`, `prbs7`, `prbs7_bits`) | 0 / >= 500 | 0 / 504 | 0 / 504 | no figure: the transient stopped at 20.26 ns in harx_bias (docs/notes/lane-ff-bias-timestep.md) | lane bench |
-| word errors / bits at the 1:4 outputs (`word_errors`, `word_bits`) | 0 / >= 48 | 0 / 60 | 0 / 60 | no figure | same |
-| sampler-input eye height / width against the sent bits (`eye_height`, `eye_width`) | >= 80 mV / >= 0.45 UI | 459 mV / 0.77 UI | 303 mV / 0.59 UI | no figure | same |
-| recovered I clock's wander against the sent bits' grid (`clock_wander`) | <= 0.2 UIpp | 0.161 UIpp | 0.237 UIpp (unmet) | no figure | same |
-| energy a bit, all of vcc and vdd (`energy`, tt only) | <= 15 pJ/bit | 13.26 pJ/bit (the termination 1.91 of it) | (10.85; tt is the row) | - | same |
-| least HBT Vce margin below BVCEO (`hbt_stress`) | >= 0 V | 0.208 V | 0.289 V | no figure | same |
-| word stage alone, errors / bits (`word_stage`) | 0 | 0 / 160 | 0 / 160 | 0 / 160 | bench `word` |
-| unit tail current after power-up, worst of nine ramps (`bias_startup`, -40 / 125 C) | >= 70 uA | 100.13 / 97.89 uA | 90.37 / 89.22 uA | 111.10 / 108.52 uA | bench `startup` |
+| PRBS7 errors / bits, eight 1.25 Gb/s streams (`prbs7_tt`, `prbs7`, `prbs7_bits`) | 0 / >= 500 | 0 / 504 | 0 / 504 | 0 / 504 | schematic, lane |
+| word errors / bits at the 1:4 outputs (`word_errors`, `word_bits`) | 0 / >= 48 | 0 / 60 | 0 / 60 | 0 / 64 | schematic, lane |
+| sampler-input eye height / width, against the sent bits (`eye_height`, `eye_width`) | >= 80 mV / >= 0.45 UI | 460 mV / 0.77 UI | 299 mV / 0.59 UI | 514 mV / 0.88 UI | schematic, lane |
+| recovered I clock's wander against the sent bits' grid (`clock_wander`) | <= 0.2 UIpp | 0.147 | 0.196 | 0.119 | schematic, lane |
+| energy a bit, all of vcc and vdd (`energy`, tt only) | <= 15 pJ/bit | 13.26 (termination 1.91) | (10.83) | (16.04) | schematic, lane |
+| least HBT Vce margin below BVCEO (`hbt_stress`) | >= 0 V | 0.204 V | 0.282 V | 0.164 V | schematic, lane |
+| model against lane, sampler eye width (`model_agreement`) | <= 20 % | 17.6 % (0.904 / 0.769) | 0.35 % (0.590 / 0.592) | 19.0 % (0.716 / 0.884) | model and schematic, lane |
+| ring coverage around 5 GHz (`ring_low` / `ring_high`) | <= 4.5 / >= 5.5 GHz | 3.30 to 7.98 | 2.54 to 5.94 | 4.31 to 10.59 | schematic block runs, model |
+| ring pushing from vcc at the locked band (`pushing`) | <= 100 MHz/V | 10.4 (band 4) | 56.6 (band 7) | 17.2 (band 0) | schematic block runs, model |
+| lock from reset, worst of eight start bands (`lock_time`) | <= 40 us | 28.4 us | 36.4 us | 23.8 us | model |
+| ring error at the hand-over, worst (`trim_error`) | <= 1000 ppm | 984 ppm | 376 ppm | 669 ppm | model |
+| jitter tolerance at 4 MHz, 1e-12 estimate (`jitter_tolerance`) | >= 0.15 UIpp | 16 (top of the search) | 0 (unmet) | 0 (unmet) | model |
+| CTLE boost, one stage (stretch `ctle_boost`) | 7 to 9 dB | 8.34 dB | 8.77 dB | 7.97 dB | schematic block runs, model |
+| I/Q error, worst of ten mismatch samples (`iq_error`) | <= 5 deg | 1.25 deg | 2.16 deg | 0.84 deg | schematic, bench `iq` |
+| word stage alone, errors (`word_stage`) | 0 | 0 / 160 | 0 / 160 | 0 / 160 | schematic, bench `word` |
+| unit tail current after power-up ramps (`bias_startup`, -40 / 125 C) | >= 70 uA | see `startup` | | | schematic, bench `startup` |
 | channel loss at 5 GHz (`channel_loss`) | 14.0 to 14.5 dB | 14.25 dB | - | - | channel model, bench `channel` |
-| CTLE boost, one stage (stretch `ctle_boost`, model bench not built) | 7 to 9 dB | 8.35 dB | 8.79 dB | 7.96 dB | schematic, block bench `ctle` |
-| ring coverage, all bands (`ring_low` / `ring_high`, model bench not built) | <= 4.5 / >= 5.5 GHz | 3.30 to 7.97 GHz | 2.54 to 5.93 GHz | 4.31 to 10.58 GHz | schematic, block bench `ring_sweep` |
-| ring pushing from vcc, band 4 (`pushing`, model bench not built) | <= 100 MHz/V | +18.4 MHz/V | not run | not run | schematic, block bench `ring_push` |
-| I/Q phase without mismatch (`iq_error` needs ten mismatch samples) | 90 +/- 5 deg | 89.95 deg | 89.98 deg | 89.99 deg | schematic, block bench `ring` |
-| charge-pump current up / dn | (design 200 uA) | 197.8 / 197.8 uA | 175.2 / 175.7 uA | 220.7 / 220.6 uA | schematic, block bench `cp` |
+| logic bench failures / cases, reset unknowns (`logic_bench`, `logic_cases`, `logic_reset`) | 0 / >= 4 / 0 | 0 / 22 / 0 | - | - | RTL: Verilator around the model, Icarus |
 
-The tt lane started from band 3 at vfine 1.393 V and the ss lane (125 C, vcc 2.375 V, vdd
-1.14 V, worst-case resistors, capacitors and HBTs) from band 6 at 1.356 V, both with 25 mVpp of
-10 MHz ripple on vcc phased to the compared window's middle; each settled 120 bits and compared
-504 bits across the eight streams and 60 at the carried stream's 1:4 outputs. The bit counts are
+Lane details (schematic, the integration runs): the model handed over at band 4 / vctl 1.052 V
+(tt), band 7 / 1.025 V (ss), band 0 / 1.311 V (ff); each lane settled 120 bits and compared 504
+across the eight streams, with 25 mVpp of 10 MHz ripple on vcc. The lane deck's own cost
+(ngspice's analysis time over the bits it carried, `lane_cpu_s_per_bit`): 2.52 / 2.24 / 2.71
+CPU s a bit at tt / ss / ff on a loaded machine (docs/notes/lane-runtime.md). The bit counts are
 the whole of each comparison: a transient of a few hundred bits shows that the lane works, and
-proves no error rate. The tt lane's eye at the sampler input and its loop voltage are in
-`docs/plots/lane_eye.png` and `docs/plots/lane_vctl.png` (drawn by `tools/plot_lane.py` from
-that run's folder). Known and open: the recovered clock's wander at ss, the ff lane's stop in
-harx_bias, the overshoot of harx_bias's start-up node on 10 ns vdd ramps
-(docs/notes/bias-startup-s-overshoot.md), and harx_cml2cmos at slow MOS and -40 C
-(docs/notes/cmos-c2c-slow-cold-level-shift.md), a case that no corner of the specification runs.
-Rows not listed here (the model's, the logic's, the flow's) are not built yet and stand in
-`signoff/pending` with their reasons.
+proves no error rate. The model's figures are estimates: the jitter tolerance assumes the
+data's random jitter of 0.7 ps rms, the ring's own jitter from a `.noise` run of one stage
+(76 / 46 / 93 fs a stage), the ripple, +-100 ppm of offset, and Gaussian tails from the eye of
+the pulse response (its assumptions print with the figure). The ring's pushing from vdd,
+which no row holds, is -952 / -384 / -1313 MHz/V (model bench; the review's risk 10, open).
+Plots: `docs/plots/lane_eye.png` and `lane_vctl.png` (tt lane, `tools/plot_lane.py`),
+`docs/plots/training.png` (the model's training from reset at tt, `tools/plot_training.py`),
+`docs/plots/channel_loss.png`.
 
 ## Set-up and the two commands
 
@@ -113,9 +124,11 @@ every target.
 | `circuits/` | the leaf blocks, one hand-written SPICE subcircuit a file |
 | `circuits/top/` | parents: flip-flop, dividers, 1:2, phase detector, ring, CDR, slice |
 | `channel/` | the channel model (RLGC ladder with skin and dielectric branches, T line) |
-| `benches/` | the lane bench, block benches (`blocks/`), the driver's package and supplies (`lib/`), the behavioural lane (`behavioural/`, never a row), the word bench, the bias's start-up bench (`startup/`) |
+| `benches/` | the lane bench, the model bench's block runs (`model/`), the iq bench, the logic bench (`logic/`), block benches (`blocks/`), the driver's package and supplies (`lib/`), the behavioural lane (`behavioural/`, never a row), the word bench, the bias's start-up bench (`startup/`) |
+| `rtl/` | the logic, harx_ctrl: sequencer, frequency count, checkers, gearbox, registers (SystemVerilog) |
+| `model/` | the C++17 link model (`harx-model`) with the Verilated logic inside, and its tests |
 | `src/` | C++17 measurement code (`harx-meas`) and the channel's pulse check, with CTest tests |
 | `signoff/` | the configuration, the locked limits (a byte-for-byte copy) and the open list |
-| `tests/` | the test runner; `cases/` holds the project's own test inputs |
+| `tests/` | the test runner; the logic's Icarus tests (`logic/`); the planted faults (`faults/`, patches); `cases/` holds the project's own test inputs |
 | `tools/` | plot generators (Python, plots only) |
 | `docs/` | blocks page, measurement page, design-failure notes (`notes/`), plots |

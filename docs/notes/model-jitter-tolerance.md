@@ -1,0 +1,24 @@
+# Model: no jitter tolerance at ss and ff
+
+**Seen.** The link model on the corners' own block runs (the lane bench's runs of the
+integration, build/signoff/int_tt, int_ss and int_ff) printed jtol_uipp = 16 at tt (the top of
+its search: the loop tracks 4 MHz of SJ), and 0 at ss and at ff, against the row
+jitter_tolerance's 0.15 UIpp. At ss the trial without any SJ already fails: the sampling
+instant spreads -0.21 to +0.25 UI about the eye's centre against a half eye of 0.233 UI (the
+PRBS31 eye of the pulse response at ss, 0.47 UI). At ff, +100 ppm holds 3.3 UIpp, but -100 ppm
+fails without SJ (-0.33 to +0.27 UI against a half eye of 0.358 UI, estimated BER 6e-9).
+
+**Cause.** The bang-bang loop's dither, not the SJ: the step (Icp R1 Kvco, 54 to 61 MHz) times
+the loop's latency (0.36 to 0.56 ns) and the pattern-dependent crossings of the sampler input
+(whose eye is 0.59 UI at ss against 0.90 at tt, from the same pulse response) spread the
+sampling instant over 0.4 to 0.6 UI, where the eye leaves 0.47 (ss) and 0.72 (ff).
+
+**Attempt 1: the loop's sizing** (the same runs as clock wander's attempt 2,
+docs/notes/lane-clock-wander.md, on the block runs of build/signoff/h3ss and h3ff, made before
+harx_bias's last change): R1, C1 and Icp scaled in the model at ss and ff. At ss no
+sizing tried (R1 150 to 300 ohm, C1 27.5 to 100 pF, Icp 100 to 175 uA, the pump's latency
+taken away) gives more than 0 UIpp. At ff, C1 45 pF gave 2.5 UIpp, R1 93 ohm with C1 40 pF
+1.9, R1 110 ohm with Icp 150 uA 1.7: the ff miss is within the loop's reach, the ss miss is not.
+
+**State.** Open, attempt 1 of three. Next: the front end's equalisation at ss (the eye's
+width there), then the loop's sizing with it.
