@@ -8,9 +8,10 @@
 * emitter resistor, 1.87 kohm) conducts I = (vbn - Vbe)/Re. vbn must therefore be
 * Vbe(I) + I*Re with I*R_rppd independent of temperature and corner, so that the CML swing
 * I*Rload (rppd loads) holds: the tail current follows 1/R_rppd and the swing follows a
-* bandgap. At tt vbn = 0.949 V and the unit current is 99.7 uA. Simulated (benches
-* bias, bias_temp): swing of a 3 kohm rppd load 292.6 to 296.9 mV over tt/ss/ff at -40, 27
-* and 125 C (+-0.7 %); unit current 89.1 / 99.7 / 110.9 uA at ss / tt / ff.
+* bandgap. At tt vbn = 0.949 V and the unit current is 99.8 uA. Simulated (benches
+* bias, bias_temp, this netlist): swing of a 3 kohm rppd load 292.7 to 297.0 mV over
+* tt/ss/ff at -40, 27 and 125 C (+-0.7 %); unit current 89.15 / 99.76 / 110.95 uA at
+* ss / tt / ff (bias bench; 99.74 uA at tt before selft=0 on the core's HBTs).
 *
 * Topology (four functions, banners below):
 *  1. Reference core on vdd, the rail without ripple: a current-mode (Banba) bandgap. Two
@@ -25,7 +26,11 @@
 *     then neither the inverter nor XNSU conducts (leakage only, 69 pA at ff, 125 C), and
 *     XNSU reaches pg alone, never vbn. (A PMOS pull with its gate at vss, the earlier
 *     start-up, stopped pg at 0.53 V, short of the 0.44 V that slow MOS need at -40 C and
-*     vdd 1.14 V: docs/notes/bias-startup-stuck-core.md.)
+*     vdd 1.14 V: docs/notes/bias-startup-stuck-core.md.) XNSK has a small gate, so that a
+*     fast vdd ramp cannot lift s above vdd (docs/notes/bias-startup-s-overshoot.md).
+*     XQ1 carries no self-heating network (selft=0): it dissipates 7 uW or less, and with the
+*     network on it the whole lane's transient stopped on a NaN Newton iterate
+*     (docs/notes/lane-ff-bias-timestep.md).
 *  2. Replica loop. A PMOS of the core sources Iref = 200 uA into node y, the collector of
 *     the replica XQR: two unit tail cells in parallel on vbn. y is the loop's only
 *     high-impedance node (dominant pole, XCY). y drives, through the thick-oxide PMOS
@@ -56,18 +61,32 @@
 *
 * Start-up (bench startup, schematic: from zero supplies through benches/lib/harx_package.sp,
 * 600 unit tails and 300 fF of wire on vbn; vcc first, vdd first and both together, each with
-* 10 ns, 1 us and 100 us ramps; at -40 and 125 C): every case ends at the operating point,
-* unit current 100.13 / 97.89 uA at tt, 90.37 / 89.22 uA at ss, 111.09 / 108.52 uA at ff
-* (-40 / 125 C; the whole CI run of commit 8dcad3e, without XCS, gave the same figures to
-* four digits), the same to six digits in all nine cases of a run, and within 1 % of it
-* 0.66 us at most after the last supply is up. The pull on pg makes the tails overshoot on
-* the fast ramps, up to 249 uA a unit (ff, -40 C, vcc first, 10 ns) until it settles; on
-* the 100 us ramps the current rises by at most 0.03 % above its final value. While vdd is
+* 10 ns, 1 us and 100 us ramps; at -40 and 125 C; runs of signoff sim ... startup at tt and
+* ss with selft=0 on XQ1 alone and at ff with it on XQ1, XQ2 and XQS, as here; CI reruns all
+* three on this netlist): every case ends at the operating point, unit current
+* 100.15 / 97.91 uA at tt, 90.39 / 89.24 uA at ss, 111.12 / 108.55 uA at ff (-40 / 125 C;
+* 0.02 to 0.03 % above the netlist before selft=0 on the core), the same to six digits in
+* all nine cases of a run, and within 1 % of it 0.65 us at most after the last supply is up
+* (0.44 / 0.55, 0.58 / 0.65, 0.35 / 0.48 us). The pull on pg makes the tails overshoot on
+* the fast ramps, up to 213 uA a unit (ff, -40 C, vcc first, 10 ns; 178 at tt, 149 at ss)
+* until it settles; on the 100 us ramps the current rises by at most 0.03 % above its final
+* value. While vdd is
 * still off or behind vcc, vbn sits near 0 V and XQH's Vce reaches vcc (2.625 V at ff),
 * above the npn13G2v's 2.2 V BVCEO, with its base held low by XMX and no current through it.
 *
 * Sizes and their reasons:
-*  XQ1 / XQ2: npn13G2v, 1 : 8 (m=8): dVbe = VT ln8 = 54 mV.
+*  XQ1 / XQ2: npn13G2v, 1 : 8 (m=8): dVbe = VT ln8 = 54 mV. XQ1, XQ2 and XQS carry no
+*     self-heating network (selft=0): with the kit's self-heating XQ1 sits 0.022 to 0.036 K
+*     above ambient over tt, ss and ff at -40, 27 and 125 C (XQ2's units 0.003 to 0.004 K, XQS
+*     0.012 to 0.026 K); switching XQ1's off moves the unit current by +0.02 to +0.03 % and vbn
+*     by +0.05 mV (operating points with 600 unit tails: 99.740 to 99.764 uA and 0.94860 to
+*     0.94866 V at tt, 27 C). With it on, the ff lane stopped at 20.26 ns (19.66 ns with the
+*     new XNSK), naming XQ1; with it off, the same deck passed both instants
+*     (docs/notes/lane-ff-bias-timestep.md). XQ2 and XQS are off too in the netlist that the
+*     integration lanes ran at tt, ss and ff (all rows met, README); in two lane copies with
+*     XQ1 alone off the matrix kept its ordering, where with all three off it was reordered
+*     during the run (two to three times the fill-in, a slower factorization): a cost that
+*     the lane's CPU figures include, not an error.
 *  XR2: rppd 1u x 25.8u (6.70 kohm): PTAT part dVbe/R2 = 8 uA at 27 C.
 *  XR1a/b: rppd 1u x 160u (41.2 kohm): CTAT part Vbe/R1 = 17 uA; R1/R2 = 6.1 is the ratio
 *     that zeroes the temperature slope of I*R_rppd (set by simulation at tt, ss and ff).
@@ -77,19 +96,19 @@
 *     the current density of XPA, so the OTA's load drains sit at the gate line (systematic
 *     offset 0.4 mV); XPT/XNB/XNT set a 10 uA tail. XCC (0.6 pF, pg to vdd) is the core
 *     loop's dominant pole and keeps pg referred to vdd.
-*  XQS / XPSD / XPSM / XNSK: start-up detector; XQS copies Q1 (8 uA) into a 2u/2u PMOS
-*     mirror against a 0.5u/40u sink (about 1 uA), so s sits at vdd - 0.03 to 0.09 V over
-*     the corners at -40 and 125 C once the core runs, and at vss while Q1 is off. These
-*     9 uA are the start-up's whole current once the core runs.
-*  No capacitor on s (open): XNSK's long gate (20 um2, at vdd) couples a fast vdd ramp into
-*     s, and 10 ns ramps lift s to vdd + 0.61 V for 10 to 20 ns (clamped by XPSM's drain
-*     junction), above the thin-oxide gates' rating (docs/notes/bias-startup-s-overshoot.md).
-*     A 0.49 pF cap_cmim from s to vss held s below vdd in the startup bench, but with it the
-*     whole lane's transient stopped on "timestep too small" in the core's Q1 at tt (14.9 ns,
-*     with ramp driver edges) and at ff (19.7 ns), where the netlist without it ran the lane
-*     through at tt and ss; without it the ff lane still stops, at 20.3 ns
-*     (docs/notes/lane-ff-bias-timestep.md: cause not found, the start-up's pull on pg
-*     suspected). The overshoot stands open until a fix that keeps s tracking vdd.
+*  XQS / XPSD / XPSM / XNSK: start-up detector; XQS copies Q1 (7 to 8 uA) into a 2u/2u PMOS
+*     mirror against the sink XNSK, an lv NMOS 0.15u/12u with its gate on vdd (1.1 to 3.1 uA
+*     over tt, ss and ff at -40, 27 and 125 C), so s sits at vdd - 0.04 to 0.08 V once the
+*     core runs, and at vss while Q1 is off. These 8 to 11 uA are the start-up's whole
+*     current once the core runs. XNSK's gate is 1.8 um2: the 0.5u/40u sink before it (20
+*     um2) drew enough channel charge out of s on a 10 ns vdd ramp to lift s to vdd + 0.61 V
+*     (clamped by XPSM's drain junction) and cs to vdd + 0.11 V at ff, -40 C. With the small
+*     gate, the 10 ns cases of the startup bench's circuit (every order, tt/ss/ff at -40 and
+*     125 C, decks built as the bench builds its cases) keep s within 1 mV above vdd and 21 mV below vss,
+*     and every thin-oxide gate node of the core and the start-up within 27 mV of the rails.
+*     No capacitor on s: a 0.49 pF one had held s down too, and was taken out when the lane
+*     stopped in XQ1, a stop that later runs traced to XQ1's self-heating network, not to s
+*     (docs/notes/bias-startup-s-overshoot.md).
 *  XPSI / XNSI: lv 1u/1u inverter, s to sb. Its switching point (near vdd/2) lies far from
 *     both states of s, so neither device conducts in either.
 *  XNSU: hv NMOS 1u/0.45u (the thick oxide for its low leakage, not for its voltage). With
@@ -110,15 +129,18 @@
 *  XCV: cap_cmim 60u x 60u (5.4 pF); XRD/XCD: rppd 5u x 1u (66 ohm) in series with cap_cmim
 *     150u x 150u (33.8 pF). Capacitor area in all 54,300 um2 (XCF 27,200, XCD 22,500).
 * Worst Vce (bias bench, tt/ss/ff): XQH 1.56 / 1.54 / 1.63 V; every other HBT below 0.8 V.
+* Lane (copies of the lane decks that signoff wrote, this netlist in their cells, ngspice-45,
+* build/h5): the ff deck ran to the 30 ns it was given (1378 s of analysis), where the same
+* deck with the netlist before stopped at 20.26 ns; the tt deck ran its first 25 ns (737 s).
 .subckt harx_bias vbn vcc vdd vss
 
 * ---- 1. reference core on vdd: current-mode bandgap --------------------------------------
 XPA  a    pg  vdd vdd sg13_lv_pmos w=40u l=2u ng=1 as=1.36e-11 ad=1.36e-11 ps=8.068e-05 pd=8.068e-05
 XPB  b    pg  vdd vdd sg13_lv_pmos w=40u l=2u ng=1 as=1.36e-11 ad=1.36e-11 ps=8.068e-05 pd=8.068e-05
-XQ1  a    a   vss vss npn13G2v Nx=1
+XQ1  a    a   vss vss npn13G2v Nx=1 selft=0
 XR1a a    vss vss rppd w=1e-6 l=160e-6
 XR2  b    q2  vss rppd w=1e-6 l=25.8e-6
-XQ2  q2   q2  vss vss npn13G2v Nx=1 m=8
+XQ2  q2   q2  vss vss npn13G2v Nx=1 m=8 selft=0
 XR1b b    vss vss rppd w=1e-6 l=160e-6
 * OTA: holds a = b
 XN1  d1   b   ts  vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
@@ -130,10 +152,10 @@ XNB  nb   nb  vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72e-12 ad=2.72e-12 ps=1.6
 XNT  ts   nb  vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
 XCC  pg   vdd cap_cmim w=20e-6 l=20e-6
 * start-up
-XQS  cs   a   vss vss npn13G2v Nx=1
+XQS  cs   a   vss vss npn13G2v Nx=1 selft=0
 XPSD cs   cs  vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 XPSM s    cs  vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-XNSK s    vdd vss vss sg13_lv_nmos w=0.5u l=40u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
+XNSK s    vdd vss vss sg13_lv_nmos w=0.15u l=12u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07
 XPSI sb   s   vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 XNSI sb   s   vss vss sg13_lv_nmos w=1u l=1u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 XNSU pg   sb  vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06

@@ -16,3 +16,131 @@ sets the step, not the bound); reltol 1e-3 with trtol 10 and abstol 1e-10 was sl
 `minutes` bound 110. The lane remains far from CI's 30-minute aim: the next step is to find
 which devices dominate (OSDI resistors against HBTs against the standard cells) and to cut the
 cost there without weakening any block.
+
+## Second pass: the cost by device and by solver, and what cuts it (tt)
+
+**What was measured.** The tt lane deck of `signoff sim signoff/harx.toml lane --corner tt`
+(build/signoff/h6tt: band 3, start 1.39281806 V; the run was stopped once lane.sp was
+written), copied with every include into build/h6/deck and run outside the benches, one change
+at a time, 0 to 14 ns with `stop when` at 6 and 10 ns and `rusage everything` at each stop:
+0 to 6 ns is the start and the first data (the first bit reaches the pads at 3.9 ns), 6 to
+10 and 10 to 14 ns are data with the loop closed, the stretch that makes up the rest of the
+68.3 ns. CPU seconds move by up to half with the machine's load (docs/notes/lane-runtime-
+measuring.md): levers that keep the matrix are judged by time points and Newton iterations,
+the solver side by side with its reference. Waveforms compared (build/h6/cmp.py): the sampler
+input (second CTLE's output), the I clock, vctl, the 1.25 Gb/s stream s0, ckc, ck4 and w0, on
+a 0.25 ps grid, and their crossings paired one to one.
+
+**Where it goes.** 9,191 equations; ngspice's inventory: 481 VBIC, 641 PSP, 289 r3_cmc,
+1,256 resistors, 851 capacitors, 113 inductors, 8 diodes, 17 sources, 2 transmission lines.
+By block (VBIC / PSP / r3_cmc, from the expanded listing): the carried 1:4 stage 0 / 312 / 0,
+the seven 1:4 inputs (harx_demux14_load7) 0 / 30 / 0, the nine converters 36 / 81 / 18, the
+CMOS dividers 0 / 51 / 0, the ring 56 / 76 / 84, the pump 19 / 68 / 12, the PD 98 / 0 / 38,
+the six 1:2 stages 210 / 0 / 90, the CML dividers and buffers 49 / 0 / 27, CTLEs 8 / 0 / 10,
+harx_bias 5 / 23 / 7; the channel is 232 R, 100 C, 110 L and 2 T. Sparse at tt, 0 to 6 ns:
+2,549 time points (196 rejected), 10,127 iterations (3.97 a point), 40.1 CPU s/ns, of which
+matrix load 51 %, factoring 37 %, solving 7 %. A perf profile of the same deck (0 to 4 ns,
+perf record at 250 Hz): 52.5 % of the samples in one 20 kB stretch of ngspice's (stripped)
+code, which is the factoring and solving by its share; 18.9 % in psp103.osdi, 6.2 % in libm
+(the models' pow, exp, log), 2.2 % in r3_cmc.osdi, 18 % in the rest of ngspice (VBIC, the
+linear elements, step control), 2 % in libc. So the seven load equivalents cost about 1 % (30
+of the 641 PSP), the carried 1:4 stage about a tenth, and the matrix solution about half: the
+load equivalents are not a lever any more (harx_demux14_input.sp unchanged).
+
+**Attempts** (each against the run named; s/ns are CPU seconds over 0-6 / 6-10 / 10-14 ns):
+
+| run | change | time points | iterations | s/ns | waveforms against the reference |
+|---|---|---|---|---|---|
+| base | the deck as lane.sh writes it (Sparse) | 2549 / 1959 / 1667 | 10127 / 7673 / 6851 | 40.1 / 44.6 / 39.2 | (reference) |
+| base2 | the same, run beside klu | the same | the same | 35.6 / 34.7 / 30.8 | identical |
+| klu | KLU from `.ic` on every node | 2288 / 2000 / 1685 | 9357 / 7796 / 6902 | 19.8 / 23.0 / 17.8 | rails jump 42 mV at 10 fs: not kept |
+| klu2 | KLU, every node but branch and resistor-only nodes held | 2549 / 1959 / 1667 | 10127 / 7674 / 6853 | 16.5 / 18.2 / 15.9 | within 2 uV, 0.000 ps |
+| klu_p1 | klu2, the HBTs' thermal and substrate nodes free too | the same | the same | 16.1 / 15.7 / 13.5 | within 1 uV of klu2 |
+| ramp | driver edges linear, same 20-80 % (Sparse) | 1983 / 1495 / 1294 | 8394 / 6272 / 5648 | 20.9 / 23.4 / 26.8 | data 0.34 ps, clocks 1.7 to 4.5 ps |
+| klu_ramp | ramp under KLU | 1984 / 1509 / 1305 | 8392 / 6294 / 5668 | 16.2 / 16.8 / 14.9 | against ramp: 0.14 ps |
+| klu_ramp_gear | Gear, order 2 | stopped at 0.453 ns | | | timestep too small |
+| klu_ramp_ms10 | largest step 10 ps | stopped at 0.706 ns | | | timestep too small |
+| klu_ramp_tr14 | trtol 14 (7) | 1731 / 1238 / 1129 | 7592 / 5449 / 5120 | 12.7 / 11.1 / 10.8 | clocks drift 0.3 to 0.74 ps |
+| klu_ramp_rt3 | reltol 1e-3, trtol 0.7 | 1995 / 1502 / 1317 | 7938 / 5906 / 5390 | 12.1 / 13.0 / 11.4 | 0.10 ps, 2.4 mV |
+
+- **KLU (lever 3).** Side by side with Sparse on the same trajectory an iteration cost 35 to
+  43 % less (base2 21.1 / 18.1 / 18.0 ms against klu 12.7 / 11.8 / 10.3 ms; sparse_ic2 15.0
+  against klu2 9.8 ms): factoring 1.1 ms an iteration against 4.5 to 7.6 ms, solving 0.2
+  against 0.8 to 1.4 ms. Its own operating point fails on this deck, so it starts from
+  Sparse's (docs/notes/lane-runtime-klu-start.md): Sparse's 2 fs transient 30 to 45 s, then
+  KLU's operating point with 958 nodes held 63 s (with 1,920 held 195 s, and the same
+  result). At ss (build/signoff/h6ss, band 6, 1.35569793 V; 0 to 8 ns) the same start gave
+  the same 2,531 points and 9,253 iterations as Sparse to 6 ns and stayed within 13 uV;
+  KLU's operating point there took 37.5 s. **Kept.**
+- **Ramp driver edges (lever 4).** 17 to 18 % fewer iterations in every window, as in
+  docs/notes/lane-driver-edges.md; with them 45 % of the steps sit at the 5 ps bound (28 %
+  with the raised cosine). Once the data has arrived the sampler input's crossings move by at
+  most 0.34 ps; the I clock's and ckc's by 1.7 to 4.5 ps, growing from 4 to 14 ns: the step
+  sequence changes everywhere (every PWL corner is a breakpoint), and the ring's phase, which
+  the loop only corrects slowly, integrates the difference (KLU against Sparse on the same
+  ramp deck: 0.14 ps). It needs harx-meas prbs7's linear edges back (commit 9ecaf90); not in
+  lane.sh. **Kept, for the integrator to restore in src/meas** (see the whole-window runs
+  below first).
+- **Gear and a 10 ps bound (lever 2)** stop the transient within a nanosecond, under Sparse
+  and KLU alike (docs/notes/lane-runtime-step-limits.md). **Not kept.**
+- **trtol 14** saves 10 to 13 % of the iterations but the clocks drift steadily against the
+  reference (0.31, 0.47, 0.74 ps in the three windows): a coarser integration of the ring's
+  phase. **Not kept.**
+- **reltol 1e-3 with trtol 0.7** keeps the step control (trtol times reltol is unchanged) and
+  loosens Newton's tolerance tenfold: 5 to 6 % fewer iterations, crossings within 0.1 ps.
+  Not worth a tenfold looser solution. **Not kept.** abstol, vntol and chgtol stay at their
+  defaults (1e-12 A, 1 uV, 1e-14 C): with reltol 1e-4 the charge tolerance is
+  reltol x max(|q|, chgtol), so chgtol only matters for the smallest nodes.
+
+**The whole window at tt** (68.3 ns, the deck as above, figures by lane.sh's own harx-meas
+calls on each run's tables, build/h6/measure.sh):
+
+| run | time points | iterations | CPU s (transient + op) | s/bit (680 bits) |
+|---|---|---|---|---|
+| full_sparse: Sparse, no stops | 30837 | 122977 | 1654.5 + 21.7 | 2.46 |
+| full_klu: the Sparse operating-point run, then KLU | 30854 | 123347 | 1099.4 + 60.2, and 31 s for the Sparse run | 1.75 |
+
+(full_sparse ran at the afternoon's lighter load, 13.5 ms an iteration; the first 14 ns of the same
+deck in the morning's load ran at 23 ms, which over the window would be the review's 4 s/bit.
+full_klu ran after it at 8.9 ms an iteration: 34 % less, as in the side-by-side pairs.) The
+lane's figures of the two runs: 0 errors in 504 bits and 0 in 60 word bits in both; eye
+459.099 / 459.100 mV and 0.769283 / 0.769284 UI; clock wander 0.16140 / 0.16136 UIpp over 504
+crossings; 13.2612 pJ/bit in both; Vce margin 0.20821 V in both (the ring buffer's xqf2). Over
+17.5 to 68.3 ns the key nodes' crossings agree within 0.09 ps, the waveforms within 3.2 mV
+(rms 0.08 mV). At ss (0 to 8 ns) and at ff (build/signoff/h6ff: the model's hand-over at band
+0 and 1.31058 V, a draft of the bias fix below; 0 to 8 ns) KLU from the Sparse point took the
+same time points as Sparse to 6 ns (ss 2,531, ff 2,062); ss stayed within 13 uV to 8 ns, ff
+within 0.2 mV to 7.6 ns and within 2.3 mV and 0.04 ps after. An iteration cost 9.2 against
+13.7 ms (ss) and 8.1 against 12.2 ms (ff), not side by side; KLU's operating point took
+37.5 s at ss and 2.6 s at ff, the Sparse operating-point run 32 and 22 s.
+
+**On a draft of the bias fix** (harx_bias's XQ1, XQ2 and XQS at selft=0, XNSK 0.15u/12u;
+the same start; build/h6/deck_tt2), whole window, KLU from the Sparse point:
+
+| run | time points | iterations | CPU s (transient + KLU op + Sparse op run) | s/bit | errors / bits | eye mV / UI | wander UIpp | pJ/bit | Vce margin V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt2_full_klu: raised cosine | 30865 | 123391 | 1036.2 + 52.6 + 31 | 1.65 | 0 / 504, 0 / 60 | 461.17 / 0.7699 | 0.1520 | 13.2639 | 0.20809 |
+| tt2_full_klu_ramp: ramp edges | 23698 | 100965 | 858.8 + 52.3 + 31 | 1.39 | 0 / 504, 0 / 60 | 460.80 / 0.7726 | 0.1592 | 13.2641 | 0.20808 |
+
+With the ramp the sampler input's crossings moved by at most 0.36 ps over 17.5 to 68.3 ns; the
+I clock's by up to 7.8 ps and vctl by up to 54 mV: the bang-bang loop takes another path from
+another step sequence (KLU against Sparse on one deck: 0.09 ps), and the wander moves by
+0.007 UIpp. The first bias with ramp edges stopped at 65.46 ns in harx_bias
+(docs/notes/lane-runtime-ramp-bias-stop.md).
+
+**Kept, not yet in the bench.** KLU for the lane's transient from the Sparse operating point
+(lever 3), as a change to benches/lane/lane.sh that waits for whole-lane runs under KLU at ss
+and ff (only their first 8 ns ran under it); the lane bench of this commit still runs Sparse,
+and its integration runs (build/signoff/int_tt, int_ss, int_ff, commit 6a4020d's lane with
+this bias) printed 2.52 / 2.24 / 2.71 CPU s/bit for the deck at tt / ss / ff on a loaded
+machine. KLU's measured gain: the tt
+lane from 2.46 to 1.75 CPU s/bit as measured in the afternoon, and from about 4 to about 1.9
+s/bit at the morning's load (klu2's 15.9 to 18.2 s/ns over 68.3 ns plus both operating points:
+an estimate, not a whole run), with the same figures; 1.65 s/bit on the draft bias. The ramp
+driver edges (lever 4, harx-meas prbs7 as in commit 9ecaf90) take a further 18 % of the
+iterations (1.39 s/bit on the draft bias), and move the loop's figures within their run-to-run
+spread; they go in once a whole lane run on the committed bias has passed with them (the first
+bias stopped). Not kept: Gear, a larger step bound, trtol, reltol; harx_demux14_input.sp is
+unchanged (its load costs about 1 %). Not measured: the tuning or model runs before the lane
+deck (the model bench's block runs now precede it: about 8 minutes of four parallel runs at
+ff), which count against the corner's 30 minutes too.
