@@ -28,9 +28,9 @@
 *     start-up, stopped pg at 0.53 V, short of the 0.44 V that slow MOS need at -40 C and
 *     vdd 1.14 V: docs/notes/bias-startup-stuck-core.md.) XNSK has a small gate, so that a
 *     fast vdd ramp cannot lift s above vdd (docs/notes/bias-startup-s-overshoot.md).
-*     XQ1 carries no self-heating network (selft=0): it dissipates 7 uW or less, and with the
-*     network on it the whole lane's transient stopped on a NaN Newton iterate
-*     (docs/notes/lane-ff-bias-timestep.md).
+*     XQ1, XQ2 and XQS carry no self-heating network (selft=0): they dissipate 7 uW or less
+*     each, and with the network on XQ1 the whole lane's transient stopped on a NaN Newton
+*     iterate (docs/notes/lane-ff-bias-timestep.md).
 *  2. Replica loop. A PMOS of the core sources Iref = 200 uA into node y, the collector of
 *     the replica XQR: two unit tail cells in parallel on vbn. y is the loop's only
 *     high-impedance node (dominant pole, XCY). y drives, through the thick-oxide PMOS
@@ -61,9 +61,9 @@
 *
 * Start-up (bench startup, schematic: from zero supplies through benches/lib/harx_package.sp,
 * 600 unit tails and 300 fF of wire on vbn; vcc first, vdd first and both together, each with
-* 10 ns, 1 us and 100 us ramps; at -40 and 125 C; runs of signoff sim ... startup at tt and
-* ss with selft=0 on XQ1 alone and at ff with it on XQ1, XQ2 and XQS, as here; CI reruns all
-* three on this netlist): every case ends at the operating point, unit current
+* 10 ns, 1 us and 100 us ramps; at -40 and 125 C; runs of signoff sim ... startup at tt, ss
+* and ff on this netlist; with selft=0 on XQ1 alone they gave 100.15 / 97.92, 90.38 / 89.24
+* and 111.12 / 108.55 uA): every case ends at the operating point, unit current
 * 100.15 / 97.91 uA at tt, 90.39 / 89.24 uA at ss, 111.12 / 108.55 uA at ff (-40 / 125 C;
 * 0.02 to 0.03 % above the netlist before selft=0 on the core), the same to six digits in
 * all nine cases of a run, and within 1 % of it 0.65 us at most after the last supply is up
@@ -132,6 +132,7 @@
 * Lane (copies of the lane decks that signoff wrote, this netlist in their cells, ngspice-45,
 * build/h5): the ff deck ran to the 30 ns it was given (1378 s of analysis), where the same
 * deck with the netlist before stopped at 20.26 ns; the tt deck ran its first 25 ns (737 s).
+* With selft=0 on XQ1 alone the whole ff deck ran to its end, 68.3 ns (1687 s).
 .subckt harx_bias vbn vcc vdd vss
 
 * ---- 1. reference core on vdd: current-mode bandgap --------------------------------------

@@ -8,8 +8,8 @@ the tt and ss lanes without it had carried all their bits. The ff stops came bac
 last digit when their decks were rerun.
 
 **Measured** (copies of the ff lane deck that signoff wrote for the commit before this fix,
-build/h5/, ngspice-45, `rusage everything` after each transient; the times are its analysis
-times, each run on a core of its own of a machine shared with other runs):
+build/h5/, ngspice-45, `rusage everything` after each transient; the times are ngspice's
+analysis times, each run on a core of its own of a machine shared with other runs):
 - The unchanged deck with harx_bias's nodes saved (die vdd and vcc inside the package, s, sb,
   pg, cs, the core's nodes, XQ1's thermal node) stopped at 2.02575e-08 s again: 7212 points,
   862 s of analysis, 1414 Newton iterations spent on the last point, the step cut from 5 ps to
@@ -31,22 +31,52 @@ times, each run on a core of its own of a machine shared with other runs):
   harx_bias alone with 480 unit tails prints it too, at -40, 27 and 125 C, and stops printing
   it only when every HBT has its self-heating off (selft=0): the model's thermal iterates do
   reach NaN in this circuit.
-- Controlled pair at the same instants (the trajectory of the rest of the lane is the same to
-  about 1 mV in each): the deck with the new start-up detector alone (XNSK 0.15u x 12u, see
+- Pairs at the same instants (up to 19.6 ns the unchanged deck and the one with the new
+  detector agree within 1.6 mV on the die's rails and vbn): the deck with the new start-up
+  detector alone (XNSK 0.15u x 12u, see
   docs/notes/bias-startup-s-overshoot.md) stopped at 1.96625e-08 s, the instant of the XCS run,
   naming XQ1 again (689 s of analysis); the same deck with selft=0 on XQ1 alone passed 19.66
   and 20.26 ns and ran to the 21 ns it was given (526 s); with selft=0 on XQ1, XQ2 and XQS it
-  ran to the 30 ns it was given (10751 points, 283 rejected, 1378 s of analysis).
+  ran to the 30 ns it was given (10751 points, 283 rejected, 1378 s of analysis). The pair is
+  not a clean one: switching XQ1's network off raises vbn by 0.05 mV, which moves every tail
+  of the lane and so the step sequence. A cleaner one: XQ1's network off and its temperature
+  held at its operating point's rise instead (selft=0 dtemp=0.0282891; in a one-device check
+  its Vbe came within 1.3 uV of the self-heated device's, against 35 uV without dtemp), the
+  new XNSK as in the stopped deck: it passed 19.66 and 20.26 ns. That run was ended from
+  outside at 20.40 ns (twice, while the machine ran other lanes), before its waveforms were
+  written, so its trajectory was not compared with the stopped one.
+- The name is not the origin. ngspice names the last device that failed to converge: a tt
+  copy with a 10 ps step bound under KLU stopped the same way naming xq1 after its network
+  had been switched off, and a copy under KLU named the clock converter's xqdn where Sparse
+  named xq1 (docs/notes/lane-runtime-step-limits.md).
+- The count of stops at the 5 ps bound. With XQ1's network on: the ff stops at 20.26 ns and
+  19.66 ns (twice: with XCS, and with the new XNSK alone), tt at 14.86 ns (XCS, ramp driver
+  edges) and at 65.46 ns (ramp edges, docs/notes/lane-runtime-ramp-bias-stop.md), against
+  whole runs at tt and ss. With it off: no stop in the ff copies above (21 ns, 30 ns), nor in
+  a whole ff copy with XQ1 alone off (68.3 ns: 24551 points, 1687 s of analysis; harx-meas
+  on its tables gave 0 errors in 504 bits and 0 in 64 word bits, eye 513.5 mV and 0.884 UI,
+  clock wander 0.114 UIpp), nor in tt copies of 25 ns (XQ1 alone off: 557 s; all three off:
+  737 s; the netlist before: 624 s, each with 10414 to 10433 points), nor in the whole
+  integration lanes at tt, ss and ff with all three off (README).
+- Matrix order. With all three off, the ff 30 ns and the tt 25 ns copies ended with 54,508 and
+  39,696 fill-in non-zeroes (the matrix was reordered during the run: a slower factorization,
+  264 s against 188 s at tt); with XQ1 alone off, 17,623 (ff, whole run) and 18,716 (tt), as
+  with the netlist before (17,707 and 18,240).
 
-**Cause.** The self-heating network of XQ1 in the kit's VBIC model: with it, a Newton attempt
-of a 5 ps step at the start of a supply edge ends in a NaN iterate, and with it off (nothing
-else changed) the same attempts converge. Which quantity turns NaN first, and why in XQ1 and
-not in another self-heated HBT, was not traced inside the model. XQ1 dissipates 5 uW at ff,
--40 C, so its thermal network is a numerical burden without a physical effect (0.03 K).
-(Earlier readings in this note suspected the start-up's pull on pg: the saved waveforms show
-it off throughout. The earlier start-up with the PMOS pull ran the ff lane through in the CI
-run of c945ae7 with the same XQ1: the stop depends on where the steps fall, not on the
-start-up.)
+**Cause.** A Newton iterate in which some HBT's temperature rise turns NaN, in the kit's VBIC
+model with self-heating; after it no smaller step converges. (In the ngspice source read for
+this, outside the machine's build, the temperature limiter replaces a NaN only the first time
+it meets one in a run, and the lane's operating point has used that up.) The runs point at
+XQ1's self-heating network as the iterate's usual source in this lane: every stop at the 5 ps
+bound came with it on (five stops, beside whole runs at tt and ss), none in about 500 ns of
+lane with it off (the copies above and the integration and runtime runs). They do not prove it
+(the first pair is not clean, the cleaner one did not reach its end, and the name proves
+nothing), and which quantity turns NaN first was not traced inside the model. XQ1 dissipates
+5 uW at ff, -40 C, so its thermal network is a numerical burden without a physical effect
+(0.03 K). (Earlier readings in this note suspected the start-up's pull on pg: the saved
+waveforms show it off throughout. The earlier start-up with the PMOS pull ran the ff lane
+through in the CI run of c945ae7 with the same XQ1: the stop depends on where the steps fall,
+not on the start-up.)
 
 **Fix.** selft=0 on the core's three low-power HBTs, XQ1, XQ2 (8 units) and XQS, which
 dissipate 7 uW or less each and whose self-heating is 0.036 K or less (0.004 K for XQ2's
@@ -59,7 +89,8 @@ other HBT of the lane keeps its self-heating (the unit tails dissipate about 0.1
 
 **State.** The whole lane ran through at tt, ss and ff with this netlist (the integration runs
 build/signoff/int_tt, int_ss and int_ff of the lane bench: every bit carried, every lane row met
-at each corner, README); before them the copies ran 30 ns (ff) and 25 ns (tt) of the 68.3 ns
-transient. A NaN iterate in any other self-heated HBT would stop a run the same way, and
-ngspice reports it against whichever device it names last: a stop naming another device
-needs the same test (its thermal node off in a copy, nothing else changed) before any fix.
+at each corner, README). A NaN iterate in any other self-heated HBT can still stop a run the
+same way, as the 10 ps copy did: a larger step bound or Gear integration should not go into
+the lane until the NaN's source is traced. XQ1 alone off is the smaller change and kept the
+matrix order in the runs above; the netlist keeps all three off because the integration runs
+were made with it.

@@ -12,8 +12,8 @@ depends on the step sequence.
 **Cause (not isolated).** harx_bias's core diode XQ1 with the kit's self-heating network is
 the suspect that the ff note names.
 
-**Fix.** None here. A draft of the bias fix (XQ1, XQ2 and XQS at selft=0, XNSK 0.15u/12u)
-in the same deck with ramp edges under KLU (build/h6/runs/tt2_full_klu_ramp) ran the whole
-68.3 ns, as did its raised-cosine twin (tt2_full_klu). Not run: the fix as it now stands
-(selft=0 on XQ1 alone). The ramp edges wait for a whole lane run on the committed bias before
-they go back into harx-meas prbs7.
+**Fix.** None here. The bias of commit e193691 (XQ1, XQ2 and XQS at selft=0, XNSK
+0.15u/12u) in the same deck with ramp edges under KLU (build/h6/runs/tt2_full_klu_ramp) ran
+the whole 68.3 ns, as did its raised-cosine twin (tt2_full_klu). One whole run is not proof
+that the stop is gone: the ramp edges wait for the lane bench's own runs at tt, ss and ff on
+that bias before they go back into harx-meas prbs7.

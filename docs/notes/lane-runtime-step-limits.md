@@ -14,8 +14,8 @@ temperature limiting function received NaN" (the kit's VBIC with self-heating; n
 it once a run, and the Sparse runs had printed it during their operating point already); the
 four KLU runs with every node but the branch nodes held that carried 14 ns never printed it.
 
-With a draft of harx_bias's fix for the ff stop (XQ1, XQ2 and XQS at selft=0, XNSK
-0.15u/12u), the 10 ps bound under KLU stopped the same way at 7.1364e-10 s, naming xq1 again,
+With harx_bias as in commit e193691 (XQ1, XQ2 and XQS at selft=0, XNSK 0.15u/12u: the ff
+stop's fix), the 10 ps bound under KLU stopped the same way at 7.1364e-10 s, naming xq1 again,
 which then had no thermal network: the name is the last device that did not converge, not
 necessarily the cause.
 

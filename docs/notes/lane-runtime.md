@@ -79,7 +79,7 @@ load equivalents are not a lever any more (harx_demux14_input.sp unchanged).
   sequence changes everywhere (every PWL corner is a breakpoint), and the ring's phase, which
   the loop only corrects slowly, integrates the difference (KLU against Sparse on the same
   ramp deck: 0.14 ps). It needs harx-meas prbs7's linear edges back (commit 9ecaf90); not in
-  lane.sh. **Kept, for the integrator to restore in src/meas** (see the whole-window runs
+  lane.sh. **Kept, to be restored in src/meas** (see the whole-window runs
   below first).
 - **Gear and a 10 ps bound (lever 2)** stop the transient within a nanosecond, under Sparse
   and KLU alike (docs/notes/lane-runtime-step-limits.md). **Not kept.**
@@ -108,13 +108,13 @@ lane's figures of the two runs: 0 errors in 504 bits and 0 in 60 word bits in bo
 crossings; 13.2612 pJ/bit in both; Vce margin 0.20821 V in both (the ring buffer's xqf2). Over
 17.5 to 68.3 ns the key nodes' crossings agree within 0.09 ps, the waveforms within 3.2 mV
 (rms 0.08 mV). At ss (0 to 8 ns) and at ff (build/signoff/h6ff: the model's hand-over at band
-0 and 1.31058 V, a draft of the bias fix below; 0 to 8 ns) KLU from the Sparse point took the
+0 and 1.31058 V, the bias of e193691; 0 to 8 ns) KLU from the Sparse point took the
 same time points as Sparse to 6 ns (ss 2,531, ff 2,062); ss stayed within 13 uV to 8 ns, ff
 within 0.2 mV to 7.6 ns and within 2.3 mV and 0.04 ps after. An iteration cost 9.2 against
 13.7 ms (ss) and 8.1 against 12.2 ms (ff), not side by side; KLU's operating point took
 37.5 s at ss and 2.6 s at ff, the Sparse operating-point run 32 and 22 s.
 
-**On a draft of the bias fix** (harx_bias's XQ1, XQ2 and XQS at selft=0, XNSK 0.15u/12u;
+**On the bias of commit e193691** (harx_bias's XQ1, XQ2 and XQS at selft=0, XNSK 0.15u/12u;
 the same start; build/h6/deck_tt2), whole window, KLU from the Sparse point:
 
 | run | time points | iterations | CPU s (transient + KLU op + Sparse op run) | s/bit | errors / bits | eye mV / UI | wander UIpp | pJ/bit | Vce margin V |
@@ -136,11 +136,28 @@ this bias) printed 2.52 / 2.24 / 2.71 CPU s/bit for the deck at tt / ss / ff on 
 machine. KLU's measured gain: the tt
 lane from 2.46 to 1.75 CPU s/bit as measured in the afternoon, and from about 4 to about 1.9
 s/bit at the morning's load (klu2's 15.9 to 18.2 s/ns over 68.3 ns plus both operating points:
-an estimate, not a whole run), with the same figures; 1.65 s/bit on the draft bias. The ramp
-driver edges (lever 4, harx-meas prbs7 as in commit 9ecaf90) take a further 18 % of the
-iterations (1.39 s/bit on the draft bias), and move the loop's figures within their run-to-run
+an estimate, not a whole run), with the same figures; 1.65 s/bit on the bias of e193691.
+The ramp driver edges (lever 4, harx-meas prbs7 as in commit 9ecaf90) take a further 18 % of the
+iterations (1.39 s/bit on that bias), and move the loop's figures within their run-to-run
 spread; they go in once a whole lane run on the committed bias has passed with them (the first
 bias stopped). Not kept: Gear, a larger step bound, trtol, reltol; harx_demux14_input.sp is
 unchanged (its load costs about 1 %). Not measured: the tuning or model runs before the lane
 deck (the model bench's block runs now precede it: about 8 minutes of four parallel runs at
 ff), which count against the corner's 30 minutes too.
+
+**ss and ff over the whole window under KLU** (no Sparse run of the whole window beside
+them):
+- ss (build/signoff/h6ss: the first bias, band 6, 1.35569793 V from the transistor tuning):
+  30,478 time points, 111,199 iterations, 956.0 CPU s for the transient, 41.1 s for KLU's
+  operating point and 32 s for the Sparse operating-point run: 1.51 s/bit. 0 errors in 504
+  bits and in 60 word bits, eye 302.99 mV and 0.591 UI, wander 0.2329 UIpp, 10.857 pJ/bit, Vce
+  margin 0.28923 V; the CI run of 8dcad3e (Sparse, the same circuits) gave 303 mV, 0.59 UI,
+  0.237 UIpp, 10.85 pJ/bit and 0.289 V.
+- ff (build/signoff/h6ff: the bias of e193691, the model's hand-over): the section-3 block of
+  build/h6/lane.sh.diff, with lane.sh's own run_ngspice, on the lane.sp that lane.sh had
+  written (build/h6/e2e_ff). It held 958 nodes; the KLU transient passed 20.26 ns, where the
+  first bias had stopped the ff lane, and had reached 58.79 ns without a warning after 1,021.8
+  CPU s when a signal from outside the run ended it. Two more attempts (the same block, then
+  the deck under another name) were ended the same way at 58.01 and 24.4 ns, each without a
+  warning before; other simulations on the machine ran on. No ff figures: the ff whole run
+  under KLU is still to be made.
