@@ -59,11 +59,11 @@ opens with its topology, currents and the reasons for its sizes.
 
 Every figure names its source: **model** (the C++ link model with the Verilated logic, fed by
 that corner's block runs on transistors) or **schematic** (transistors; no block is drawn
-yet). The lane and model figures are from one integration run of each corner before the CI
-run, `signoff sim signoff/harx.toml lane --corner C --out build/signoff/int_C` (the lane
-bench runs the model bench's script first; commit 6a4020d with harx_bias's start-up as
-committed after it), the other benches from `signoff sim` of their own, as each row names; CI repeats every bench
-from a clean clone.
+yet). Every figure in the table is from the whole CI run of commit e193691 (`.ci/run` on a clean
+clone: `signoff run signoff/harx.toml`, its benches `lane`, `model`, `iq`, `word`, `startup`,
+`channel`, `logic`), unless the row says otherwise; an integration run of the lane bench at each
+corner before it (`signoff sim signoff/harx.toml lane --corner C --out build/signoff/int_C`, the
+same netlists) printed the same figures to the last digit.
 
 | row (figure) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -80,17 +80,19 @@ from a clean clone.
 | ring error at the hand-over, worst (`trim_error`) | <= 1000 ppm | 984 ppm | 376 ppm | 669 ppm | model |
 | jitter tolerance at 4 MHz, 1e-12 estimate (`jitter_tolerance`) | >= 0.15 UIpp | 16 (top of the search) | 0 (unmet) | 0 (unmet) | model |
 | CTLE boost, one stage (stretch `ctle_boost`) | 7 to 9 dB | 8.34 dB | 8.77 dB | 7.97 dB | schematic block runs, model |
-| I/Q error, worst of ten mismatch samples (`iq_error`) | <= 5 deg | 1.25 deg | 2.16 deg | 0.84 deg | schematic, bench `iq` |
+| I/Q error, worst of ten mismatch samples (`iq_error`) | <= 5 deg | 1.25 deg | 2.16 deg | 0.84 deg | schematic, bench `iq` (signoff runs the samples at tt; ss and ff from `signoff sim ... iq --corner C --samples 10`) |
 | word stage alone, errors (`word_stage`) | 0 | 0 / 160 | 0 / 160 | 0 / 160 | schematic, bench `word` |
-| unit tail current after power-up ramps (`bias_startup`, -40 / 125 C) | >= 70 uA | see `startup` | | | schematic, bench `startup` |
+| unit tail current after power-up ramps, worst of nine (`bias_startup`, -40 / 125 C) | >= 70 uA | 100.15 / 97.91 uA | 90.39 / 89.24 uA | 111.12 / 108.55 uA | schematic, bench `startup` |
 | channel loss at 5 GHz (`channel_loss`) | 14.0 to 14.5 dB | 14.25 dB | - | - | channel model, bench `channel` |
 | logic bench failures / cases, reset unknowns (`logic_bench`, `logic_cases`, `logic_reset`) | 0 / >= 4 / 0 | 0 / 22 / 0 | - | - | RTL: Verilator around the model, Icarus |
 
-Lane details (schematic, the integration runs): the model handed over at band 4 / vctl 1.052 V
+Lane details (schematic, the CI run): the model handed over at band 4 / vctl 1.052 V
 (tt), band 7 / 1.025 V (ss), band 0 / 1.311 V (ff); each lane settled 120 bits and compared 504
 across the eight streams, with 25 mVpp of 10 MHz ripple on vcc. The lane deck's own cost
-(ngspice's analysis time over the bits it carried, `lane_cpu_s_per_bit`): 2.52 / 2.24 / 2.71
-CPU s a bit at tt / ss / ff on a loaded machine (docs/notes/lane-runtime.md). The bit counts are
+(ngspice's analysis time over the bits it carried, `lane_cpu_s_per_bit`): 3.73 / 3.16 / 3.82
+CPU s a bit at tt / ss / ff in the CI run, 2.52 / 2.24 / 2.71 in the integration runs on a less
+loaded machine; under KLU from a Sparse operating point a whole tt run took 1.65 s a bit
+(docs/notes/lane-runtime.md; not yet in the bench). The bit counts are
 the whole of each comparison: a transient of a few hundred bits shows that the lane works, and
 proves no error rate. The model's figures are estimates: the jitter tolerance assumes the
 data's random jitter of 0.7 ps rms, the ring's own jitter from a `.noise` run of one stage
