@@ -91,8 +91,10 @@ Lane details (schematic, the CI run): the model handed over at band 4 / vctl 1.0
 across the eight streams, with 25 mVpp of 10 MHz ripple on vcc. The lane deck's own cost
 (ngspice's analysis time over the bits it carried, `lane_cpu_s_per_bit`): 3.73 / 3.16 / 3.82
 CPU s a bit at tt / ss / ff in the CI run, 2.52 / 2.24 / 2.71 in the integration runs on a less
-loaded machine; under KLU from a Sparse operating point a whole tt run took 1.65 s a bit
-(docs/notes/lane-runtime.md; not yet in the bench). The bit counts are
+loaded machine, both under Sparse; the bench now runs the lane's transient under KLU from a
+Sparse operating point, and whole runs of it took 1.59 / 1.63 s a bit at tt / ff, the Sparse
+operating-point run counted in, with the same figures but the ff eye height, 0.1 mV lower
+(docs/notes/lane-runtime.md). The bit counts are
 the whole of each comparison: a transient of a few hundred bits shows that the lane works, and
 proves no error rate. The model's figures are estimates: the jitter tolerance assumes the
 data's random jitter of 0.7 ps rms, the ring's own jitter from a `.noise` run of one stage

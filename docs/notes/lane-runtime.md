@@ -161,3 +161,44 @@ them):
   the deck under another name) were ended the same way at 58.01 and 24.4 ns, each without a
   warning before; other simulations on the machine ran on. No ff figures: the ff whole run
   under KLU is still to be made.
+
+## In the bench: KLU from the Sparse operating point, whole runs at tt and ff
+
+**What was run.** benches/lane/lane.sh as the note's fix has it (docs/notes/lane-runtime-klu-
+start.md): the Sparse operating-point run lane_op.sp (2 fs transient, ascii raw file, `listing
+e`), its awk step writing lane_ic.inc, then lane.sp under `.option klu` with that include and
+its own `.ic`. Whole runs of `signoff sim signoff/harx.toml lane --corner tt` and `--corner ff`
+(build/signoff/harx.sim.lane/spec/lane/tt and, in a second clone with the same lane.sh,
+ff), both at once and beside other simulations (load average 13 to 16 while their lane decks
+ran). The model handed over at band 4 / 1.05215 V (tt) and band 0 / 1.31058 V (ff), as in the
+CI run of e193691. Of the 2,370 circuit nodes, 293 are touched by r3_cmc resistors only, 157
+by an inductor, a voltage source or a transmission line (the 450 of the first note are these two
+groups together), 962 are VBIC substrate or thermal nodes and 2 carry the deck's own `.ic`:
+956 held by lane_ic.inc at both corners (958 with the deck's two). Neither log has a KLU or
+singular-matrix warning.
+
+| corner | time points (rejected) | iterations | CPU s: Sparse op run + KLU op + transient | s/bit (680 bits) | ms an iteration |
+|---|---|---|---|---|---|
+| tt | 30858 (2355) | 123328 | 29.9 + 83.1 + 968.1 = 1081.0 | 1.590 | 7.85 |
+| ff | 25207 (662) | 141971 | 16.0 + 3.2 + 1086.5 = 1105.7 | 1.626 | 7.65 |
+
+Each lane deck took 18 minutes of wall time (the model bench before it 12 minutes under that
+load, the Sparse operating-point run 33 and 18 s); the ff whole run under KLU completed.
+
+**The figures against Sparse** (the CI run of e193691, Sparse, schematic):
+
+| figure | tt KLU | tt Sparse | ff KLU | ff Sparse |
+|---|---|---|---|---|
+| errors / bits | 0 / 504 | 0 / 504 | 0 / 504 | 0 / 504 |
+| word errors / bits | 0 / 60 | 0 / 60 | 0 / 64 | 0 / 64 |
+| eye height mV / width UI | 459.584 / 0.76865 | 459.6 / 0.769 | 513.396 / 0.88402 | 513.5 / 0.884 |
+| clock wander UIpp | 0.14741 | 0.147 | 0.11911 | 0.119 |
+| energy pJ/bit | 13.2562 (termination 1.913) | 13.26 | 16.037 | 16.04 |
+| Vce margin V | 0.20405 (xfront.xcdr.xring.xb2.xqf2) | 0.204 | 0.16372 (xfront.xcdr.xring.xb4.xqf1) | 0.164 |
+| model eye width error % | 17.62 | 17.6 | 19.01 | 19.0 |
+
+tt agrees with Sparse to every digit that run gave; at ff the eye height is about 0.1 mV lower
+(0.02 %), within the ff spread of KLU against Sparse seen before (2.3 mV on the waveforms after
+7.6 ns). The energy row is set at tt only; ff's 16.04 pJ/bit is printed, as under Sparse. The
+lane's cost: 1.59 and 1.63 CPU s/bit against 2.52 and 2.71 in the Sparse integration runs and
+3.73 and 3.82 in the Sparse CI run, with the Sparse operating-point run counted in.
