@@ -28,3 +28,9 @@ R_E between that of rppd and that of rsil: the boost runs 7.50 dB (ss) to 8.81 d
 the 7 to 9 dB of the stretch row ctle_boost, and the ss eye opens from 0.59 to 0.82 UI in the
 model (bench ctle_eye: 295 mVppd, 0.65 UI to 354 mVppd, 0.73 UI at ss). An rppd R_E alone opens
 ss and ff further but puts the ff boost at 9.5 dB, outside the row.
+
+**In the lane** (signoff sim signoff/harx.toml lane at tt and ss on this harx_ctle, Sparse, the
+model's hand-over codes; schematic): tt 0 errors in 504 bits and 0 in 60 word bits, eye
+469.1 mV / 0.786 UI (459.6 / 0.769 before), clock wander 0.141 UIpp, model against lane 14.3 %;
+ss 0 / 504 and 0 / 60, eye 358.5 mV / 0.690 UI (299.4 / 0.592 before), clock wander 0.191 UIpp,
+model against lane 18.3 % (the model's 0.816 UI against the lane's 0.690).

@@ -14,3 +14,6 @@ has it; its spread is taken in the sizing: R_E = 270 ohm keeps the first stage's
 7 to 9 dB at every corner (7.96 ff, 8.35 tt, 8.79 ss), because the peak gain also falls at ss
 (slower, hotter devices) and rises at ff. The second stage, with the heavier PD load, reaches
 6.85 dB at ff. A degeneration in rppd would hold the DC gain within about 1 dB.
+
+**Later.** R_E is now rsil + rppd + rsil (docs/notes/frontend-ctle-degeneration-spread.md): the
+rsil's spread gave the most boost at ss, where the eye wanted the least.

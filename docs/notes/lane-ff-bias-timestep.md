@@ -94,3 +94,25 @@ same way, as the 10 ps copy did: a larger step bound or Gear integration should 
 the lane until the NaN's source is traced. XQ1 alone off is the smaller change and kept the
 matrix order in the runs above; the netlist keeps all three off because the integration runs
 were made with it.
+
+## Again at ff, after the CTLE's degeneration changed (Sparse), and not under KLU
+
+**Seen.** With harx_ctle's R_E as rsil + rppd + rsil (docs/notes/frontend-ctle-degeneration-
+spread.md), the ff lane under Sparse (signoff sim signoff/harx.toml lane --corner ff, the bench
+before KLU) stopped at 24.86 ns: "Timestep too small ... trouble with xfront.xbias.xq1", whose
+self-heating network is off since commit e193691, after 586 s of analysis; tt and ss ran to
+their ends on the same netlist. Copies of that ff deck, one numerical setting changed each, run
+side by side (ngspice -b, Sparse, build of the same lane.sp):
+- largest step 4 ps: passed 24.86 ns and reached 67.98 ns of 68.3 with no stop when the runs
+  were ended for the CI run; largest step 3 ps: 61.9 ns with no stop, ended the same way;
+- gmin 1e-11: stopped at 36.26 ns, naming xq1;
+- xmu 0.45 (trapezoidal with damping): stopped at 20.56 ns, naming harx_bias's xqs.
+So the stop is not a property of one device or one instant: a step into an edge whose iterate
+goes NaN anywhere among the self-heated HBTs, after which no smaller step recovers, as above.
+
+**Under KLU** (the lane bench since the KLU start, which takes its own step sequence at ff:
+25,179 time points against Sparse's path) the same netlist ran the whole ff window: 0 errors
+in 504 bits and 0 in 64 word bits, eye 513.1 mV / 0.866 UI, clock wander 0.123 UIpp, Vce margin
+0.164 V, 1.73 CPU s a bit. The lane bench now runs KLU, so the signed-off runs take that path;
+the cause of the NaN iterate is still not found, and a change that moves the step sequence can
+meet it again (the stops above came at 20 to 36 ns, each rerun of a deck to the same digit).

@@ -1,4 +1,4 @@
-# Model: no jitter tolerance at ss and ff
+# Model: no jitter tolerance at ss and ff (met after the CTLE's degeneration changed)
 
 **Seen.** The link model on the corners' own block runs (the lane bench's runs of the
 integration, build/signoff/int_tt, int_ss and int_ff) printed jtol_uipp = 16 at tt (the top of
@@ -20,5 +20,16 @@ sizing tried (R1 150 to 300 ohm, C1 27.5 to 100 pF, Icp 100 to 175 uA, the pump'
 taken away) gives more than 0 UIpp. At ff, C1 45 pF gave 2.5 UIpp, R1 93 ohm with C1 40 pF
 1.9, R1 110 ohm with Icp 150 uA 1.7: the ff miss is within the loop's reach, the ss miss is not.
 
-**State.** Open, attempt 1 of three. Next: the front end's equalisation at ss (the eye's
-width there), then the loop's sizing with it.
+**Attempt 2: the front end's equalisation** (docs/notes/frontend-ctle-degeneration-spread.md).
+The CTLE's degeneration R_E was rsil alone, 49 % high at ss and 32 % low at ff, which put the
+most boost where the eye wanted the least. Variants of harx_ctle through the model bench's
+own pulse deck, on the other block runs of that corner's model bench (signoff sim
+signoff/harx.toml model at tt, ss and ff on commit c78255a), then harx-model with the bench's
+options: with R_E = rsil 45.5 + rppd 164 + rsil 45.5 ohm the PRBS31 eye of the pulse
+response opens to h = 0.392 UI at ss (from 0.233) and 0.428 UI at ff (from 0.358), 0.442 at
+tt (0.445), and the loop, unchanged, tracks it: jtol_uipp 16 at tt (the search's top), 14.5
+at ss, 16 at ff; with 50 mVpp of ripple 16, 14.8 and 16. At ss the last passing trial's
+sampling phase spread -0.34 to +0.26 UI against the half eye of 0.392 (BER 1e-19 or less).
+
+**State.** Met at every corner in the model on the new front end (attempt 2); the whole
+model bench's figures of the committed harx_ctle are those of the CI run named in README.md.
