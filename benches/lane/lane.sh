@@ -14,7 +14,7 @@
 #      The transistor lane's transient runs under KLU (`.option klu`), which costs about a
 #      third less an iteration than ngspice's default Sparse solver on this matrix; KLU's own
 #      operating point of this deck fails, so it starts from Sparse's: first the same deck
-#      under Sparse with a 2 fs transient (lane_op.sp), whose first point is the operating
+#      under Sparse with a 100 ps transient (lane_op.sp), whose first point is the operating
 #      point with the deck's .ic, written as an ascii raw file with its expanded netlist;
 #      from them lane_ic.inc holds every circuit node at that point but the nodes that only
 #      r3_cmc resistors touch (KLU cannot hold them), every node of an inductor, a voltage
@@ -232,7 +232,10 @@ EOF
 KLU=""
 if [ "$MODELS" = transistors ]; then
   KLU=1
-  # ---- 3a. Sparse's operating point: the deck with a 2 fs transient; its first point is the
+  # ---- 3a. Sparse's operating point: the deck with a 100 ps transient at the lane's step
+  # settings (tran 1p ... 5p: a first step of 0.1 ps, as the lane's; a 2 fs transient, whose
+  # first step is 2e-18 s, failed its first time point at ss, docs/notes/lane-op-run-first-step.md)
+  # and no more is read of it than its first point, the
   # operating point with the deck's .ic. The raw file is ascii (16 significant digits); the
   # expanded listing names every element's nodes (ngspice warns "output of command 'listing'
   # will be truncated" for each card longer than 4 kB, model cards and the driver's PWL:
@@ -242,7 +245,7 @@ if [ "$MODELS" = transistors ]; then
     lane_netlist
     echo ".control"
     echo "set filetype=ascii"
-    echo "tran 1f 2f"
+    echo "tran 1p 100p 0 5p"
     echo "rusage everything"
     echo "write lane_op.raw"
     echo "listing e > lane_op.lst"
