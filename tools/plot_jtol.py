@@ -6,7 +6,8 @@ blocks folder that the model bench, benches/model/model.sh, writes) once for eac
 frequency, with the specification's stimulus (100 ppm offset, 0.7 ps rms data random jitter,
 25 mVpp of 10 MHz ripple on the 2.5 V rail, seed 1), and reads the jtol_uipp that it prints:
 the largest sinusoidal jitter whose estimated bit error rate holds 1e-12 (its search stops at
-16 UIpp, so a point at 16 means "at least 16"). Draws docs/plots/jtol.png with the
+16 UIpp, so a point at 16 means "at least 16"; a 0, a run that fails without any SJ, is
+drawn on a floor line at 0.01 UIpp). Draws docs/plots/jtol.png with the
 specification's point (0.15 UIpp at 4 MHz) and says that the curve is the model's estimate.
 A run that fails or prints no jtol_uipp stops the plot. Python is for plots only.
 
@@ -28,6 +29,7 @@ MODEL = os.path.join(ROOT, "build", "cmake", "bin", "harx-model")
 FREQS_HZ = [0.4e6, 1e6, 2e6, 4e6, 10e6, 20e6, 40e6, 100e6, 200e6]
 SEARCH_TOP = 16.0
 SPEC_HZ, SPEC_UIPP = 4e6, 0.15
+FLOOR_UIPP = 0.01  # where a tolerance of 0 is drawn
 
 
 def jtol(blocks, vdd, sj_hz):
@@ -59,10 +61,14 @@ def main():
             sys.exit("plot_jtol: no blocks folder " + blocks)
         ys = [jtol(blocks, vdd, f) for f in FREQS_HZ]
         print(name, " ".join("%g:%g" % (f, y) for f, y in zip(FREQS_HZ, ys)))
-        ax.loglog([f / 1e6 for f in FREQS_HZ], ys, marker="o", label=name)
+        # a tolerance of 0 (the trial without SJ already fails) is drawn on the floor line
+        yp = [y if y > 0 else FLOOR_UIPP for y in ys]
+        ax.loglog([f / 1e6 for f in FREQS_HZ], yp, marker="o", label=name)
     ax.plot([SPEC_HZ / 1e6], [SPEC_UIPP], marker="x", color="k", ms=9, ls="none",
             label="specification: 0.15 UIpp at 4 MHz")
     ax.axhline(SEARCH_TOP, color="0.7", lw=0.8, ls="--")
+    ax.axhline(FLOOR_UIPP, color="0.7", lw=0.8, ls=":")
+    ax.text(0.45, FLOOR_UIPP * 1.15, "0: fails without SJ", fontsize=7)
     ax.text(0.45, SEARCH_TOP * 1.08, "top of the search (at least 16 UIpp)", fontsize=7)
     ax.set_xlabel("sinusoidal jitter frequency (MHz)")
     ax.set_ylabel("tolerated SJ (UIpp) at an estimated 1e-12")

@@ -13,9 +13,10 @@ comes from block runs on transistors at the same corner (the bench `model`); the
 the ring from reset and hands over at a band and a loop-filter voltage, and the transistor lane
 (the bench `lane`) starts from them at tt, ss and ff and carries a PRBS7 from the far-end bench
 driver through the channel, the package and the pads to the eight 1.25 Gb/s streams and, for
-one stream, on through its 1:4 stage. Every row of the specification but the logic's flow
-rows is met at tt, ss and ff. Open: the logic's flow, the ring's layout, the integration
-package and the datasheet; `signoff/pending` lists every row and part still open.
+one stream, on through its 1:4 stage. Open: the jitter tolerance at ss and ff (the model's
+estimate; a CTLE that meets it in the model is not yet carried through the transistor lane at
+every corner), the logic's flow, the ring's layout, the integration package and the datasheet;
+`signoff/pending` lists every row and part still open.
 
 ## Block diagram
 
@@ -91,10 +92,11 @@ Lane details (schematic, the CI run): the model handed over at band 4 / vctl 1.0
 across the eight streams, with 25 mVpp of 10 MHz ripple on vcc. The lane deck's own cost
 (ngspice's analysis time over the bits it carried, `lane_cpu_s_per_bit`): 3.73 / 3.16 / 3.82
 CPU s a bit at tt / ss / ff in the CI run, 2.52 / 2.24 / 2.71 in the integration runs on a less
-loaded machine, both under Sparse; the bench now runs the lane's transient under KLU from a
-Sparse operating point, and whole runs of it took 1.59 / 1.63 s a bit at tt / ff, the Sparse
-operating-point run counted in, with the same figures but the ff eye height, 0.1 mV lower
-(docs/notes/lane-runtime.md). The bit counts are
+loaded machine, both under Sparse (the bench runs Sparse); the lane's transient under KLU from
+a Sparse operating point, as a change to the bench, took 1.59 / 1.63 s a bit at tt / ff in
+whole runs, with the same figures but the ff eye height, 0.1 mV lower, and is not in the bench:
+with the new CTLE it met the lane's numerical stop at tt (docs/notes/lane-runtime.md,
+docs/notes/lane-ff-bias-timestep.md). The bit counts are
 the whole of each comparison: a transient of a few hundred bits shows that the lane works, and
 proves no error rate. The model's figures are estimates: the jitter tolerance assumes the
 data's random jitter of 0.7 ps rms, the ring's own jitter from a `.noise` run of one stage
@@ -104,7 +106,7 @@ which no row holds, is -952 / -384 / -1313 MHz/V (model bench; the review's risk
 Plots: `docs/plots/lane_eye.png` and `lane_vctl.png` (tt lane, `tools/plot_lane.py`),
 `docs/plots/training.png` (the model's training from reset at tt, `tools/plot_training.py`),
 `docs/plots/jtol.png` (the model's jitter tolerance against the SJ frequency at tt, ss and ff,
-an estimate, `tools/plot_jtol.py`), `docs/plots/channel_loss.png`.
+an estimate, on the block runs of the committed circuits, `tools/plot_jtol.py`), `docs/plots/channel_loss.png`.
 
 ## Set-up and the two commands
 

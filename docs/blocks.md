@@ -23,7 +23,7 @@ npn13G2l, 2.2 V for npn13G2v; thin-oxide MOS for 1.2 V only):
 - **sg13_hv_nmos / sg13_hv_pmos** on any node that can exceed 1.32 V; **sg13_lv_*** only on the
   1.2 V domain. MOS instances carry `as ad ps pd` (junction areas).
 - Resistors are the kit's: **rppd** (260 ohm/sq) for CML loads and bias, **rsil** (7 ohm/sq) for
-  low values (part of the CTLE degeneration, loop-filter R1), **rhigh** where a large value is needed.
+  low values (CTLE degeneration, loop-filter R1), **rhigh** where a large value is needed.
   Capacitors are **cap_cmim** (1.5 fF/um2). Every kit resistor has three terminals
   (`1 2 bn`); `bn` goes to `vss`.
 - Estimated wire loads are plain capacitors named `Cw...` with a comment saying so; they model
@@ -65,7 +65,7 @@ follow the bias generator, never a number of the block's own.
 | block | ports | levels and loads |
 |---|---|---|
 | harx_rx_term | pad_p pad_n vcc vss | 50 ohm a side to vcc (kit resistors), kit ESD diodes, 200 fF a pad in all; pads sit near vcc - 0.2 V with the bench driver attached |
-| harx_ctle | in_p in_n out_p out_n vbn vcc vss | in: pad or L1; out: L1. One stage of two in series, RC emitter degeneration (rsil, rppd, rsil in series; cap_cmim), 7.5 to 8.8 dB boost over the corners. The second stage drives the PD's three sampling data pairs |
+| harx_ctle | in_p in_n out_p out_n vbn vcc vss | in: pad or L1; out: L1. One stage of two in series, RC emitter degeneration (rsil, cap_cmim), about 8 dB boost. The second stage drives the PD's three sampling data pairs |
 | harx_cml_latch | d_p d_n ck_p ck_n q_p q_n vbn vcc vss | d, q: L1; ck: L2. Transparent while ck_p > ck_n |
 | harx_cml_xor | a_p a_n b_p b_n y_p y_n vbn vcc vss | a, b, y: L1 (b is shifted to L2 inside) |
 | harx_cml_buf | in_p in_n out_p out_n vbn vcc vss | in: L1; out: L2 (emitter followers). The ring's output loads and the clock tree |

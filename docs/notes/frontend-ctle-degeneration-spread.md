@@ -1,4 +1,4 @@
-# frontend: the CTLE's rsil degeneration left no jitter tolerance at ss
+# frontend: the CTLE's rsil degeneration left no jitter tolerance at ss (a fix tried, not kept yet)
 
 **Seen.** The link model on the ss and ff block runs of the model bench (signoff sim
 signoff/harx.toml model, one corner at a time) printed jtol_uipp = 0 at both: at ss the
@@ -23,7 +23,7 @@ other block runs (the model bench's ss and ff runs, R_E alone changed):
 | rppd 180 + rsil 100 ohm | 7.98 / 9.30 | 0.78 / 0.93 | 14.7 / 16 |
 | rsil 45.5 + rppd 164 + rsil 45.5 ohm (kept) | 7.48 / 8.82 | 0.82 / 0.86 | 14.5 / 16 |
 
-**Fix.** R_E = rsil 45.5 + rppd 164 + rsil 45.5 ohm (255 ohm at tt), which sets the spread of
+**Fix tried (commit 949b756).** R_E = rsil 45.5 + rppd 164 + rsil 45.5 ohm (255 ohm at tt), which sets the spread of
 R_E between that of rppd and that of rsil: the boost runs 7.50 dB (ss) to 8.81 dB (ff), inside
 the 7 to 9 dB of the stretch row ctle_boost, and the ss eye opens from 0.59 to 0.82 UI in the
 model (bench ctle_eye: 295 mVppd, 0.65 UI to 354 mVppd, 0.73 UI at ss). An rppd R_E alone opens
@@ -34,3 +34,13 @@ model's hand-over codes; schematic): tt 0 errors in 504 bits and 0 in 60 word bi
 469.1 mV / 0.786 UI (459.6 / 0.769 before), clock wander 0.141 UIpp, model against lane 14.3 %;
 ss 0 / 504 and 0 / 60, eye 358.5 mV / 0.690 UI (299.4 / 0.592 before), clock wander 0.191 UIpp,
 model against lane 18.3 % (the model's 0.816 UI against the lane's 0.690).
+
+**Not kept yet.** The transistor lane on this harx_ctle could not be carried through at every
+corner in one bench: under Sparse the ff lane stopped at 24.86 ns, and under KLU from Sparse's
+operating point (the lane bench of commit 16009a0, whole CI run on a clean clone) the tt lane
+stopped at 36.06 ns, both on "Timestep too small ... trouble with xfront.xbias.xq1"
+(docs/notes/lane-ff-bias-timestep.md); under KLU ff ran to its end (0 / 504, eye 513.1 mV /
+0.866 UI, clock wander 0.123 UIpp, model against lane 0.89 %) and ss had reached 47.9 ns
+without a stop when that CI run was ended. harx_ctle is back at the rsil R_E, whose lane runs
+pass at every corner, until the lane's numerical stop is understood; the variant stays the
+front end's fix for the jitter tolerance (docs/notes/model-jitter-tolerance.md).

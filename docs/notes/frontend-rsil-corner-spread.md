@@ -15,5 +15,6 @@ has it; its spread is taken in the sizing: R_E = 270 ohm keeps the first stage's
 (slower, hotter devices) and rises at ff. The second stage, with the heavier PD load, reaches
 6.85 dB at ff. A degeneration in rppd would hold the DC gain within about 1 dB.
 
-**Later.** R_E is now rsil + rppd + rsil (docs/notes/frontend-ctle-degeneration-spread.md): the
-rsil's spread gave the most boost at ss, where the eye wanted the least.
+**Later.** An R_E of rsil + rppd + rsil (docs/notes/frontend-ctle-degeneration-spread.md) opens
+the ss eye in the model: the rsil's spread gives the most boost at ss, where the eye wants the
+least. It waits for the lane's numerical stop.

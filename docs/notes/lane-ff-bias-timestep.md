@@ -95,7 +95,7 @@ the lane until the NaN's source is traced. XQ1 alone off is the smaller change a
 matrix order in the runs above; the netlist keeps all three off because the integration runs
 were made with it.
 
-## Again at ff, after the CTLE's degeneration changed (Sparse), and not under KLU
+## Again, after the CTLE's degeneration changed: ff under Sparse, tt under KLU
 
 **Seen.** With harx_ctle's R_E as rsil + rppd + rsil (docs/notes/frontend-ctle-degeneration-
 spread.md), the ff lane under Sparse (signoff sim signoff/harx.toml lane --corner ff, the bench
@@ -116,3 +116,10 @@ in 504 bits and 0 in 64 word bits, eye 513.1 mV / 0.866 UI, clock wander 0.123 U
 0.164 V, 1.73 CPU s a bit. The lane bench now runs KLU, so the signed-off runs take that path;
 the cause of the NaN iterate is still not found, and a change that moves the step sequence can
 meet it again (the stops above came at 20 to 36 ns, each rerun of a deck to the same digit).
+
+**Then at tt under KLU.** In the whole CI run of commit 16009a0 (clean clone, the KLU lane bench
+and that harx_ctle) the tt lane stopped at 36.06 ns, "Timestep too small ... trouble with
+xfront.xbias.xq1", where the Sparse tt lane of the same netlist had run to its end. So neither
+solver carries that netlist through every corner; the bench is back on Sparse and harx_ctle on
+its rsil R_E (the combination whose lanes pass at tt, ss and ff), and the cause of the NaN
+iterate is the next thing to find.

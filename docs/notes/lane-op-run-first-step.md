@@ -17,3 +17,6 @@ operating point had converged.
 lane's 0.1 ps; only its first point (t = 0, the operating point with the deck's .ic) is read.
 On the failed run's own ss deck (build/signoff/harx/spec/lane/ss/lane_op.sp of that CI clone,
 the tran line alone changed) it ran to 100 ps in 23 s with 30 points.
+
+**Later.** The KLU start left the lane bench with that CI run (its tt lane met the numerical
+stop of docs/notes/lane-ff-bias-timestep.md); the fix stands for its return.

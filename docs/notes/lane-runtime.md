@@ -202,3 +202,9 @@ tt agrees with Sparse to every digit that run gave; at ff the eye height is abou
 7.6 ns). The energy row is set at tt only; ff's 16.04 pJ/bit is printed, as under Sparse. The
 lane's cost: 1.59 and 1.63 CPU s/bit against 2.52 and 2.71 in the Sparse integration runs and
 3.73 and 3.82 in the Sparse CI run, with the Sparse operating-point run counted in.
+
+**Taken out again.** With harx_ctle's rsil + rppd + rsil degeneration the KLU lane stopped at
+36.06 ns at tt (the CI run of commit 16009a0; docs/notes/lane-ff-bias-timestep.md), and the
+circuit went back with it, so the bench runs Sparse as before (2.2 to 2.7 CPU s/bit in the
+integration runs, above the 2.5 s/bit aim at ff): attempt 2 of the lane's cost reached 1.59 /
+1.63 s/bit at tt / ff and is recorded here, not in the bench.

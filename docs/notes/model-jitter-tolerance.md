@@ -1,4 +1,4 @@
-# Model: no jitter tolerance at ss and ff (met after the CTLE's degeneration changed)
+# Model: no jitter tolerance at ss and ff
 
 **Seen.** The link model on the corners' own block runs (the lane bench's runs of the
 integration, build/signoff/int_tt, int_ss and int_ff) printed jtol_uipp = 16 at tt (the top of
@@ -31,5 +31,11 @@ tt (0.445), and the loop, unchanged, tracks it: jtol_uipp 16 at tt (the search's
 at ss, 16 at ff; with 50 mVpp of ripple 16, 14.8 and 16. At ss the last passing trial's
 sampling phase spread -0.34 to +0.26 UI against the half eye of 0.392 (BER 1e-19 or less).
 
-**State.** Met at every corner in the model on the new front end (attempt 2); the whole
-model bench's figures of the committed harx_ctle are those of the CI run named in README.md.
+**Result of attempt 2.** Met in the model at every corner on that front end, and the
+transistor lane carried it at tt and ss (Sparse) and at ff (KLU), but no one lane bench ran it
+at all three corners: the lane's numerical stop (docs/notes/lane-ff-bias-timestep.md) met it
+at ff under Sparse and at tt under KLU. The committed harx_ctle keeps the rsil R_E, on which
+the model's tolerance is 16 / 0 / 0 UIpp (tt / ss / ff, docs/plots/jtol.png).
+
+**State.** Open, attempt 2 of three. Next (attempt 3): the lane's numerical stop found and
+removed, then the CTLE variant of attempt 2 into the lane bench at every corner.
