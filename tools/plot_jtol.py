@@ -56,14 +56,17 @@ def main():
     if not os.access(MODEL, os.X_OK):
         sys.exit("plot_jtol: %s is not built (make tools)" % MODEL)
     fig, ax = plt.subplots(figsize=(7, 4.2))
-    for name, blocks, vdd in a.corner:
+    styles = [("o", "-"), ("s", "--"), ("^", ":")]  # corners that coincide stay visible
+    for n, (name, blocks, vdd) in enumerate(a.corner):
         if not os.path.isdir(blocks):
             sys.exit("plot_jtol: no blocks folder " + blocks)
         ys = [jtol(blocks, vdd, f) for f in FREQS_HZ]
         print(name, " ".join("%g:%g" % (f, y) for f, y in zip(FREQS_HZ, ys)))
         # a tolerance of 0 (the trial without SJ already fails) is drawn on the floor line
         yp = [y if y > 0 else FLOOR_UIPP for y in ys]
-        ax.loglog([f / 1e6 for f in FREQS_HZ], yp, marker="o", label=name)
+        mk, ls = styles[n % len(styles)]
+        ax.loglog([f / 1e6 for f in FREQS_HZ], yp, marker=mk, ls=ls, ms=8 - 2 * (n % 3),
+                  label=name)
     ax.plot([SPEC_HZ / 1e6], [SPEC_UIPP], marker="x", color="k", ms=9, ls="none",
             label="specification: 0.15 UIpp at 4 MHz")
     ax.axhline(SEARCH_TOP, color="0.7", lw=0.8, ls="--")

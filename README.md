@@ -95,7 +95,7 @@ CPU s a bit at tt / ss / ff in the CI run, 2.52 / 2.24 / 2.71 in the integration
 loaded machine, both under Sparse (the bench runs Sparse); the lane's transient under KLU from
 a Sparse operating point, as a change to the bench, took 1.59 / 1.63 s a bit at tt / ff in
 whole runs, with the same figures but the ff eye height, 0.1 mV lower, and is not in the bench:
-with the new CTLE it met the lane's numerical stop at tt (docs/notes/lane-runtime.md,
+with the CTLE of the jitter tolerance's attempt 2 it met the lane's numerical stop at tt (docs/notes/lane-runtime.md,
 docs/notes/lane-ff-bias-timestep.md). The bit counts are
 the whole of each comparison: a transient of a few hundred bits shows that the lane works, and
 proves no error rate. The model's figures are estimates: the jitter tolerance assumes the
