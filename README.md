@@ -60,11 +60,11 @@ opens with its topology, currents and the reasons for its sizes.
 
 Every figure names its source: **model** (the C++ link model with the Verilated logic, fed by
 that corner's block runs on transistors) or **schematic** (transistors; no block is drawn
-yet). Every figure in the table is from the whole CI run of commit e193691 (`.ci/run` on a clean
+yet). Every figure in the table is from the whole CI run of commit c7c55f8 (`.ci/run` on a clean
 clone: `signoff run signoff/harx.toml`, its benches `lane`, `model`, `iq`, `word`, `startup`,
-`channel`, `logic`), unless the row says otherwise; an integration run of the lane bench at each
-corner before it (`signoff sim signoff/harx.toml lane --corner C --out build/signoff/int_C`, the
-same netlists) printed the same figures to the last digit.
+`channel`, `logic`), unless the row says otherwise; its circuits and benches are those of commit
+e193691, whose whole CI run printed the same figures to the last digit, as did the integration
+runs of the lane bench before it (`signoff sim signoff/harx.toml lane --corner C`).
 
 | row (figure) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -90,7 +90,7 @@ same netlists) printed the same figures to the last digit.
 Lane details (schematic, the CI run): the model handed over at band 4 / vctl 1.052 V
 (tt), band 7 / 1.025 V (ss), band 0 / 1.311 V (ff); each lane settled 120 bits and compared 504
 across the eight streams, with 25 mVpp of 10 MHz ripple on vcc. The lane deck's own cost
-(ngspice's analysis time over the bits it carried, `lane_cpu_s_per_bit`): 3.73 / 3.16 / 3.82
+(ngspice's analysis time over the bits it carried, `lane_cpu_s_per_bit`): 2.74 / 2.40 / 2.75
 CPU s a bit at tt / ss / ff in the CI run, 2.52 / 2.24 / 2.71 in the integration runs on a less
 loaded machine, both under Sparse (the bench runs Sparse); the lane's transient under KLU from
 a Sparse operating point, as a change to the bench, took 1.59 / 1.63 s a bit at tt / ff in
