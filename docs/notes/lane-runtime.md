@@ -162,7 +162,7 @@ them):
   warning before; other simulations on the machine ran on. No ff figures: the ff whole run
   under KLU is still to be made.
 
-## In the bench: KLU from the Sparse operating point, whole runs at tt and ff
+## KLU from the Sparse operating point in the bench (commit ca9391c, taken out at c7c55f8): whole runs at tt and ff
 
 **What was run.** benches/lane/lane.sh as the note's fix has it (docs/notes/lane-runtime-klu-
 start.md): the Sparse operating-point run lane_op.sp (then a 2 fs transient, now 100 ps: docs/notes/lane-op-run-first-step.md; ascii raw file, `listing
