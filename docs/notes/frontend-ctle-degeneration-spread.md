@@ -21,7 +21,7 @@ other block runs (the model bench's ss and ff runs, R_E alone changed):
 | rppd 250 ohm | 6.80 / 9.12 | 0.82 / 0.90 | 15.3 / 16 |
 | rppd 200 + rsil 69 ohm | 7.62 / 9.23 | 0.81 / 0.92 | 14.5 / 16 |
 | rppd 180 + rsil 100 ohm | 7.98 / 9.30 | 0.78 / 0.93 | 14.7 / 16 |
-| rsil 45.5 + rppd 164 + rsil 45.5 ohm (kept) | 7.48 / 8.82 | 0.82 / 0.86 | 14.5 / 16 |
+| rsil 45.5 + rppd 164 + rsil 45.5 ohm (tried in the lane, below) | 7.48 / 8.82 | 0.82 / 0.86 | 14.5 / 16 |
 
 **Fix tried (commit 949b756).** R_E = rsil 45.5 + rppd 164 + rsil 45.5 ohm (255 ohm at tt), which sets the spread of
 R_E between that of rppd and that of rsil: the boost runs 7.50 dB (ss) to 8.81 dB (ff), inside

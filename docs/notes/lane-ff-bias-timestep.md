@@ -102,7 +102,7 @@ spread.md), the ff lane under Sparse (signoff sim signoff/harx.toml lane --corne
 before KLU) stopped at 24.86 ns: "Timestep too small ... trouble with xfront.xbias.xq1", whose
 self-heating network is off since commit e193691, after 586 s of analysis; tt and ss ran to
 their ends on the same netlist. Copies of that ff deck, one numerical setting changed each, run
-side by side (ngspice -b, Sparse, build of the same lane.sp):
+side by side (ngspice -b, Sparse, copies of that lane.sp):
 - largest step 4 ps: passed 24.86 ns and reached 67.98 ns of 68.3 with no stop when the runs
   were ended for the CI run; largest step 3 ps: 61.9 ns with no stop, ended the same way;
 - gmin 1e-11: stopped at 36.26 ns, naming xq1;
@@ -110,12 +110,12 @@ side by side (ngspice -b, Sparse, build of the same lane.sp):
 So the stop is not a property of one device or one instant: a step into an edge whose iterate
 goes NaN anywhere among the self-heated HBTs, after which no smaller step recovers, as above.
 
-**Under KLU** (the lane bench since the KLU start, which takes its own step sequence at ff:
-25,179 time points against Sparse's path) the same netlist ran the whole ff window: 0 errors
-in 504 bits and 0 in 64 word bits, eye 513.1 mV / 0.866 UI, clock wander 0.123 UIpp, Vce margin
-0.164 V, 1.73 CPU s a bit. The lane bench now runs KLU, so the signed-off runs take that path;
-the cause of the NaN iterate is still not found, and a change that moves the step sequence can
-meet it again (the stops above came at 20 to 36 ns, each rerun of a deck to the same digit).
+**Under KLU** (the lane bench of commit ca9391c, whose KLU transient takes its own step
+sequence at ff: 25,179 time points) the same netlist ran the whole ff window: 0 errors in 504
+bits and 0 in 64 word bits, eye 513.1 mV / 0.866 UI, clock wander 0.123 UIpp, Vce margin
+0.164 V, 1.73 CPU s a bit. The cause of the NaN iterate was not found, and a change that moves
+the step sequence can meet it again (the stops above came at 20 to 36 ns; a rerun of a deck
+stops at the same digit), as the next paragraph shows.
 
 **Then at tt under KLU.** In the whole CI run of commit 16009a0 (clean clone, the KLU lane bench
 and that harx_ctle) the tt lane stopped at 36.06 ns, "Timestep too small ... trouble with

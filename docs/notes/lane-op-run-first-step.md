@@ -8,10 +8,10 @@ and ff (the runs of the KLU work) the same run had passed.
 
 **Cause.** ngspice's first step is min(tstop / 100, tstep) / 10: 2e-18 s for `tran 1f 2f`,
 against 1e-13 s for the lane's own `tran 1p 68.3n 0 5p`. At 2e-18 s every capacitor's companion
-conductance is 1e4 to 1e6 times larger than at the lane's first step, and the ss Newton
-iteration of the first point did not converge (the self-heated HBTs' NaN iterates of
-docs/notes/lane-ff-bias-timestep.md, named at harx_bias's xqs); the deck itself was sound: its
-operating point had converged.
+conductance is 5e4 times larger than at the lane's first step, and the ss Newton iteration of
+the first point did not converge, naming harx_bias's xqs as the stops of
+docs/notes/lane-ff-bias-timestep.md do (whether it is the same NaN iterate was not checked);
+the operating point itself had converged.
 
 **Fix.** lane_op.sp runs `tran 1p 100p 0 5p`, the lane's step settings, whose first step is the
 lane's 0.1 ps; only its first point (t = 0, the operating point with the deck's .ic) is read.

@@ -67,7 +67,7 @@ load equivalents are not a lever any more (harx_demux14_input.sp unchanged).
   43 % less (base2 21.1 / 18.1 / 18.0 ms against klu 12.7 / 11.8 / 10.3 ms; sparse_ic2 15.0
   against klu2 9.8 ms): factoring 1.1 ms an iteration against 4.5 to 7.6 ms, solving 0.2
   against 0.8 to 1.4 ms. Its own operating point fails on this deck, so it starts from
-  Sparse's (docs/notes/lane-runtime-klu-start.md): Sparse's operating-point run 30 to 45 s (then a 2 fs transient; now 100 ps, docs/notes/lane-op-run-first-step.md), then
+  Sparse's (docs/notes/lane-runtime-klu-start.md): Sparse's operating-point run 30 to 45 s (a 2 fs transient, 100 ps later while KLU was in the bench: docs/notes/lane-op-run-first-step.md), then
   KLU's operating point with 958 nodes held 63 s (with 1,920 held 195 s, and the same
   result). At ss (build/signoff/h6ss, band 6, 1.35569793 V; 0 to 8 ns) the same start gave
   the same 2,531 points and 9,253 iterations as Sparse to 6 ns and stayed within 13 uV;
@@ -165,7 +165,7 @@ them):
 ## KLU from the Sparse operating point in the bench (commit ca9391c, taken out at c7c55f8): whole runs at tt and ff
 
 **What was run.** benches/lane/lane.sh as the note's fix has it (docs/notes/lane-runtime-klu-
-start.md): the Sparse operating-point run lane_op.sp (then a 2 fs transient, now 100 ps: docs/notes/lane-op-run-first-step.md; ascii raw file, `listing
+start.md): the Sparse operating-point run lane_op.sp (a 2 fs transient, 100 ps in commit 16009a0: docs/notes/lane-op-run-first-step.md; ascii raw file, `listing
 e`), its awk step writing lane_ic.inc, then lane.sp under `.option klu` with that include and
 its own `.ic`. Whole runs of `signoff sim signoff/harx.toml lane --corner tt` and `--corner ff`
 (build/signoff/harx.sim.lane/spec/lane/tt and, in a second clone with the same lane.sh,
