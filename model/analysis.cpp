@@ -22,9 +22,226 @@ double q_inverse(double p) {
   return 0.5 * (lo + hi);
 }
 
-double bit_error_probability(double x, double h, double sigma) {
-  if (sigma <= 0) return std::fabs(x) < h ? 0.0 : 1.0;
-  return std::min(1.0, q_func((h - x) / sigma) + q_func((h + x) / sigma));
+MarginEstimate::MarginEstimate(double rj, double threshold, double cap, double grid)
+    : rj_(rj), thr_(threshold), cap_(cap), grid_(grid) {
+  if (!(rj >= 0) || !(cap > 0) || !(grid > 0) || grid > cap)
+    throw std::invalid_argument("MarginEstimate: rj >= 0, 0 < grid <= cap");
+}
+
+// The kept bits whose edges can matter over [lo, hi]: from the last one that started before
+// lo less the step's settling (its level is the base) to the last that starts by hi.
+// The kept bits whose edges can matter over [lo, hi]: from the first that started after lo
+// less the step's settling (the level of the bit before it is the base) to the last that
+// starts by hi less the step's delay (StepResponse::zero_until: a later edge adds 0 by hi).
+void MarginEstimate::range(const Channel& ch, double lo, double hi) {
+  const long a = ch.first_kept(), b = ch.pulled();
+  if (b <= a) throw std::runtime_error("MarginEstimate: no bits kept");
+  auto first_after = [&](long x, double t) {  // the first kept bit from x that starts after t
+    long y = b;
+    while (x < y) {
+      const long m = x + (y - x) / 2;
+      if (ch.det_start(m) > t) y = m;
+      else x = m + 1;
+    }
+    return x;
+  };
+  const long k0 = first_after(a, lo - ch.step().settled());
+  if (k0 == a && k0 > 0)
+    throw std::runtime_error("MarginEstimate: the channel no longer keeps the bits before the window");
+  const long e = first_after(k0, hi - ch.step().zero_until());  // later ones add 0 up to hi
+  if (e >= b) throw std::runtime_error("MarginEstimate: the channel has not drawn the bits past the window");
+  double prev = k0 > 0 ? ch.sent_bit(k0 - 1) : ch.hold_level();
+  base_ = prev;
+  et_.clear();
+  ea_.clear();
+  for (long j = k0; j < e; ++j) {
+    const double v = ch.sent_bit(j);
+    if (v != prev) {
+      et_.push_back(ch.det_start(j));
+      ea_.push_back(v - prev);
+    }
+    prev = v;
+  }
+}
+
+double MarginEstimate::eval(const StepResponse& s, double t) const {
+  double sum = base_ * s.s_inf();
+  for (std::size_t j = 0; j < et_.size(); ++j) sum += ea_[j] * s.at(t - et_[j]);
+  return s.v_low() + sum;
+}
+
+double MarginEstimate::sigma(const StepResponse& s, double t) const {
+  double sl = 0, s2 = 0;
+  for (std::size_t j = 0; j < et_.size(); ++j) {
+    const double d = ea_[j] * s.slope(t - et_[j]);
+    sl += d;
+    s2 += d * d;
+  }
+  return std::fabs(sl) > 0 ? rj_ * std::sqrt(s2) / std::fabs(sl) : rj_;
+}
+
+double MarginEstimate::refine(const StepResponse& s, double a, double fa, double b, double fb) const {
+  // Illinois: regula falsi with the stale end's value halved, to 1e-17 s or a value within
+  // 1e-12 V of the threshold.
+  int side = 0;
+  for (int it = 0; it < 60 && b - a > 1e-17; ++it) {
+    const double c = (a * fb - b * fa) / (fb - fa);
+    const double fc = eval(s, c) - thr_;
+    if (std::fabs(fc) < 1e-12) return c;
+    if ((fc > 0) == (fb > 0)) {
+      b = c;
+      fb = fc;
+      if (side == -1) fa *= 0.5;
+      side = -1;
+    } else {
+      a = c;
+      fa = fc;
+      if (side == 1) fb *= 0.5;
+      side = 1;
+    }
+  }
+  return 0.5 * (a + b);
+}
+
+double MarginEstimate::side(const StepResponse& s, const Crossing& x, double t_s, double v_s,
+                            double& sig) const {
+  // g(delta): the waveform at t_s, less the threshold, with the main edge moved by delta.
+  const double u = t_s - x.tau, s0 = s.at(u);
+  auto g = [&](double d) { return v_s + x.a * (s.at(u - d) - s0); };
+  // The main edge moves toward t_s: later for a crossing before it, earlier for one after.
+  const double dir = x.t <= t_s ? 1.0 : -1.0;
+  const double m0 = std::fabs(t_s - x.t);
+  double a = 0, fa = v_s, b = 0, fb = v_s;
+  for (double w = std::max(m0, 1e-13); w <= 2 * cap_; w *= 1.5) {
+    b = dir * w;
+    fb = g(b);
+    if ((fb > 0) != (fa > 0)) break;
+    a = b;
+    fa = fb;
+  }
+  if ((fb > 0) == (fa > 0)) {  // the main edge alone never brings the crossing onto t_s
+    sig = x.sigma;
+    return sig > 0 ? q_func(m0 / sig) : 0.0;
+  }
+  int sd = 0;
+  for (int it = 0; it < 60 && std::fabs(b - a) > 1e-17; ++it) {
+    const double c = (a * fb - b * fa) / (fb - fa);
+    const double fc = g(c);
+    if (std::fabs(fc) < 1e-12) {
+      a = b = c;
+      break;
+    }
+    if ((fc > 0) == (fb > 0)) {
+      b = c;
+      fb = fc;
+      if (sd == -1) fa *= 0.5;
+      sd = -1;
+    } else {
+      a = c;
+      fa = fc;
+      if (sd == 1) fb *= 0.5;
+      sd = 1;
+    }
+  }
+  const double dstar = 0.5 * (a + b);
+  // The slopes at t_s with the main edge at its shifted place.
+  double dm = 0, r2 = 0;
+  for (std::size_t j = 0; j < et_.size(); ++j) {
+    if (et_[j] == x.tau) {
+      dm = ea_[j] * s.slope(t_s - et_[j] - dstar);
+    } else {
+      const double d = ea_[j] * s.slope(t_s - et_[j]);
+      r2 += d * d;
+    }
+  }
+  if (!(std::fabs(dm) > 0)) {
+    sig = x.sigma;
+    return sig > 0 ? q_func(m0 / sig) : 0.0;
+  }
+  sig = rj_ * std::sqrt(1 + r2 / (dm * dm));
+  return sig > 0 ? q_func(std::fabs(dstar) / sig) : 0.0;
+}
+
+double MarginEstimate::v0(const Channel& ch, double t) {
+  range(ch, t, t);
+  return eval(ch.step(), t);
+}
+
+double MarginEstimate::sigma_at(const Channel& ch, double t) {
+  range(ch, t, t);
+  return sigma(ch.step(), t);
+}
+
+double MarginEstimate::bit(Channel& ch, double t_s, int sent, BitMargins* out) {
+  const double lo = t_s - cap_ - 2 * grid_, hi = t_s + cap_ + 2 * grid_;
+  ch.pull_to(hi + 2 * kUi);
+  range(ch, lo, hi);
+  const StepResponse& s = ch.step();
+  if (!started_ || t_g_ < lo) {
+    t_g_ = t_s - cap_ - grid_;
+    v_g_ = eval(s, t_g_) - thr_;
+    xs_.clear();
+    started_ = true;
+  }
+  while (t_g_ < t_s + cap_) {
+    const double tn = t_g_ + grid_;
+    const double vn = eval(s, tn) - thr_;
+    if ((vn > 0) != (v_g_ > 0)) {
+      const double tx = refine(s, t_g_, v_g_, tn, vn);
+      Crossing x{tx, sigma(s, tx), 0, 0};
+      double best = -1;
+      for (std::size_t j = 0; j < et_.size(); ++j) {
+        const double d = std::fabs(s.slope(tx - et_[j]));
+        if (d > best) {
+          best = d;
+          x.tau = et_[j];
+          x.a = ea_[j];
+        }
+      }
+      xs_.push_back(x);
+      ++found_;
+    }
+    t_g_ = tn;
+    v_g_ = vn;
+  }
+  while (!xs_.empty() && xs_.front().t < t_s - cap_ - grid_) xs_.pop_front();
+  BitMargins m;
+  m.left = m.right = cap_;
+  m.sig_left = m.sig_right = rj_;
+  bool has_l = false, has_r = false;
+  const Crossing *xl = nullptr, *xr = nullptr;
+  for (const auto& x : xs_) {
+    if (x.t <= t_s) {
+      if (t_s - x.t <= cap_) {
+        m.left = t_s - x.t;
+        m.sig_left = x.sigma;
+        has_l = true;
+        xl = &x;
+      }
+    } else if (x.t - t_s <= cap_) {
+      m.right = x.t - t_s;
+      m.sig_right = x.sigma;
+      has_r = true;
+      xr = &x;
+      break;
+    }
+  }
+  auto q = [](double d, double sg) { return sg > 0 ? q_func(d / sg) : (d > 0 ? 0.0 : 1.0); };
+  const double v_s = eval(s, t_s) - thr_;
+  m.on_side = (v_s > 0) == (sent != 0);
+  if (m.on_side) {
+    // a side with no crossing within the cap: Q(cap / rj)
+    m.p = (has_l ? side(s, *xl, t_s, v_s, m.sig_left) : q(m.left, m.sig_left)) +
+          (has_r ? side(s, *xr, t_s, v_s, m.sig_right) : q(m.right, m.sig_right));
+  } else if (has_l || has_r) {
+    const bool use_l = has_l && (!has_r || m.left <= m.right);
+    m.p = 1.0 - (use_l ? q(m.left, m.sig_left) : q(m.right, m.sig_right));
+  } else {
+    m.p = 1.0;
+  }
+  m.p = std::min(1.0, m.p);
+  if (out) *out = m;
+  return m.p;
 }
 
 EyeFigures pulse_eye(const StepResponse& s, int prbs, unsigned prbs_seed, double t0,

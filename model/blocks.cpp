@@ -6,6 +6,8 @@
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
+#include <algorithm>
+#include <tuple>
 
 #include "table.hpp"
 
@@ -157,6 +159,8 @@ ChargePumpFigures read_cp(const std::string& path) {
   c.trim_dv_up = k.get("trim_dv_up_v");
   c.trim_dv_dn = k.get("trim_dv_dn_v");
   c.latency = k.get("latency_s");
+  c.latency_dn = k.get("latency_dn_s");
+  c.preset_ohm = k.get("preset_ohm");
   for (const auto& [name, v] : {std::pair<const char*, double>{"icp_up_a", c.icp_up},
                                 {"icp_dn_a", c.icp_dn},
                                 {"itrim_up_a", c.itrim_up},
@@ -166,7 +170,61 @@ ChargePumpFigures read_cp(const std::string& path) {
     require(v > 0, path, std::string(name) + " = " + num(v) + ": a magnitude, which must be > 0");
   require(c.latency >= 0 && c.latency < 10e-9, path,
           "latency_s = " + num(c.latency) + " is not in 0 to 10 ns");
+  require(c.latency_dn >= 0 && c.latency_dn < 10e-9, path,
+          "latency_dn_s = " + num(c.latency_dn) + " is not in 0 to 10 ns");
+  require(c.preset_ohm > 0, path, "preset_ohm = " + num(c.preset_ohm) + " must be > 0");
   return c;
+}
+
+CpVctlFigures read_cp_vctl(const std::string& path) {
+  const harx::Table t = table(path, false);
+  CpVctlFigures c;
+  c.vctl = column(t, path, "vctl");
+  c.icp_up = column(t, path, "icp_up");
+  c.icp_dn = column(t, path, "icp_dn");
+  require(c.vctl.size() >= 3, path, std::to_string(c.vctl.size()) + " rows, fewer than 3");
+  for (std::size_t r = 0; r < c.vctl.size(); ++r) {
+    const std::string row = "row " + std::to_string(r + 2) + ": ";
+    require(r == 0 || c.vctl[r] > c.vctl[r - 1], path,
+            row + "vctl " + num(c.vctl[r]) + " V does not increase");
+    require(c.icp_up[r] > 0 && c.icp_dn[r] > 0, path,
+            row + "icp_up " + num(c.icp_up[r]) + ", icp_dn " + num(c.icp_dn[r]) +
+                ": magnitudes, which must be > 0");
+  }
+  return c;
+}
+
+double cp_vctl_at(const std::vector<double>& vctl, const std::vector<double>& i, double v) {
+  if (v <= vctl.front()) return i.front();
+  if (v >= vctl.back()) return i.back();
+  const std::size_t j = static_cast<std::size_t>(std::upper_bound(vctl.begin(), vctl.end(), v) - vctl.begin());
+  const double f = (v - vctl[j - 1]) / (vctl[j] - vctl[j - 1]);
+  return i[j - 1] + f * (i[j] - i[j - 1]);
+}
+
+PdFigures read_pd(const std::string& path) {
+  const KeyFile k = KeyFile::read(path);
+  PdFigures p;
+  p.delay = k.get("pd_delay_s");
+  require(p.delay >= 0 && p.delay <= 200e-12, path,
+          "pd_delay_s = " + num(p.delay) + " is not in 0 to 200 ps");
+  return p;
+}
+
+IqFigures read_iq(const std::string& path) {
+  const KeyFile k = KeyFile::read(path);
+  IqFigures q;
+  q.error_deg = k.get("iq_error_deg");
+  q.duty_i = k.get("duty_i");
+  q.duty_q = k.get("duty_q");
+  for (const auto& [name, v] : {std::pair<const char*, double>{"duty_i", q.duty_i}, {"duty_q", q.duty_q}})
+    require(v >= 0.3 && v <= 0.7, path, std::string(name) + " = " + num(v) + " is not in 0.3 to 0.7");
+  const double qr = 0.25 + q.error_deg / 360.0, qf = qr + q.duty_q;
+  require(qr > 0 && qr < q.duty_i && q.duty_i < qf && qf < 1, path,
+          "iq_error_deg = " + num(q.error_deg) + " with duty_i " + num(q.duty_i) + " and duty_q " +
+              num(q.duty_q) + " puts the edges out of the order I rise, Q rise, I fall, Q fall "
+              "within one period (at 0, " + num(qr) + ", " + num(q.duty_i) + ", " + num(qf) + ")");
+  return q;
 }
 
 LoopFilterFigures read_lf(const std::string& path) {
@@ -239,6 +297,20 @@ Blocks read_blocks(const std::string& dir) {
   b.pulse = read_pulse(d + "pulse.txt", d + "pulse_info.txt");
   b.ctle = read_ctle(d + "ctle.txt");
   b.jitter = read_jitter(d + "jitter.txt");
+  b.cp_vctl = read_cp_vctl(d + "cp_vctl.txt");
+  b.pd = read_pd(d + "pd.txt");
+  b.iq = read_iq(d + "iq.txt");
+  for (const auto& [name, key, v, col] :
+       {std::tuple<const char*, const char*, double, const std::vector<double>*>{
+            "icp_up", "icp_up_a", b.cp.icp_up, &b.cp_vctl.icp_up},
+        {"icp_dn", "icp_dn_a", b.cp.icp_dn, &b.cp_vctl.icp_dn}}) {
+    const double t = cp_vctl_at(b.cp_vctl.vctl, *col, kCpVctlCheckV);
+    require(b.cp_vctl.vctl.front() <= kCpVctlCheckV && b.cp_vctl.vctl.back() >= kCpVctlCheckV,
+            d + "cp_vctl.txt", "the table does not span vctl = 1.2 V, where cp.txt's currents are");
+    require(std::fabs(t / v - 1) <= 0.01, d + "cp.txt",
+            std::string(key) + " = " + num(v) + " A and cp_vctl.txt's " + name + " at 1.2 V = " +
+                num(t) + " A differ by more than 1 %");
+  }
   return b;
 }
 

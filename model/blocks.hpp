@@ -56,7 +56,24 @@ struct Pushing {
 struct ChargePumpFigures {
   double icp_up = 0, icp_dn = 0, itrim_up = 0, itrim_dn = 0;
   double trim_dv_up = 0, trim_dv_dn = 0;  // V, one 6.4 ns pulse into the loop filter
-  double latency = 0;                     // s
+  double latency = 0;                     // s, up input's crossing to the current's half point
+  double latency_dn = 0;                  // s, the same from the dn input
+  double preset_ohm = 400;                // ohm, the preset switch from vctl to vdd
+};
+// cp_vctl.txt: the PD path's currents (magnitudes, A) against vctl (V, strictly increasing).
+struct CpVctlFigures {
+  std::vector<double> vctl, icp_up, icp_dn;
+};
+// cp_vctl.txt's currents at v: linear interpolation, held at the end values outside the table.
+double cp_vctl_at(const std::vector<double>& vctl, const std::vector<double>& i, double v);
+// pd.txt: the clock's crossing at the PD's latches to the up/dn crossing at the pump's input.
+struct PdFigures {
+  double delay = 0;  // s
+};
+// iq.txt: Q's rising crossing after I's, less a quarter of the ring's period (degrees of that
+// period, + Q late), and the share of the period that each differential output is above 0.
+struct IqFigures {
+  double error_deg = 0, duty_i = 0.5, duty_q = 0.5;
 };
 struct LoopFilterFigures {
   double r1 = 0, c1 = 0, c2 = 0;  // ohm, F, F
@@ -82,6 +99,9 @@ struct Blocks {
   PulseFigures pulse;
   CtleFigures ctle;
   JitterFigures jitter;
+  CpVctlFigures cp_vctl;
+  PdFigures pd;
+  IqFigures iq;
 };
 
 // The length of the trim pulse that cp.txt's trim steps are measured with (one clk_ref cycle).
@@ -89,15 +109,28 @@ constexpr double kTrimPulse = 6.4e-9;
 
 Tuning read_tuning(const std::string& path);
 Pushing read_pushing(const std::string& path);
+// cp.txt: the four currents and the two steps > 0, latency_s and latency_dn_s in 0 to 10 ns,
+// preset_ohm > 0.
 ChargePumpFigures read_cp(const std::string& path);
+// cp_vctl.txt (table `vctl icp_up icp_dn`): at least 3 rows, vctl strictly increasing,
+// currents > 0.
+CpVctlFigures read_cp_vctl(const std::string& path);
+// pd.txt: pd_delay_s in 0 to 200 ps.
+PdFigures read_pd(const std::string& path);
+// iq.txt: iq_error_deg, duty_i, duty_q (each duty in 0.3 to 0.7); the four edges must fall in
+// the order I rise, Q rise, I fall, Q fall within one period (0 < 1/4 + e/360 < duty_i <
+// 1/4 + e/360 + duty_q < 1).
+IqFigures read_iq(const std::string& path);
 LoopFilterFigures read_lf(const std::string& path);
 // pulse.txt (table `time v`, from time 0, at least two UI long, within 1 % of its peak over
 // its last UI) and pulse_info.txt (keys v_low, ui_s = 1e-10).
 PulseFigures read_pulse(const std::string& table_path, const std::string& info_path);
 CtleFigures read_ctle(const std::string& path);
 JitterFigures read_jitter(const std::string& path);
-// Every file of the folder (tuning.txt, pushing.txt, cp.txt, lf.txt, pulse.txt, pulse_info.txt,
-// ctle.txt, jitter.txt).
+// Every file of the folder (tuning.txt, pushing.txt, cp.txt, cp_vctl.txt, lf.txt, pulse.txt,
+// pulse_info.txt, ctle.txt, jitter.txt, pd.txt, iq.txt); cp.txt's icp_up_a and icp_dn_a must
+// agree with cp_vctl.txt at 1.2 V (kCpVctlCheckV) within 1 %.
+constexpr double kCpVctlCheckV = 1.2;
 Blocks read_blocks(const std::string& dir);
 
 }  // namespace model

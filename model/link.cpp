@@ -21,10 +21,14 @@ Link::Link(const Blocks& b, const LinkConfig& c) : c_(c) {
   src_ = std::make_unique<DataSource>(c.data);
   ch_ = std::make_unique<Channel>(*step_, *src_);
   smp_ = std::make_unique<Sampler>(*ch_, c.threshold);
-  cp_ = std::make_unique<ChargePump>(b.cp, lf, c.pd_delay);
+  cp_ = std::make_unique<ChargePump>(b.cp, b.cp_vctl, lf, b.pd.delay);
   if (c.icp > 0) cp_->set_icp(c.icp, c.icp);
-  lf_ = std::make_unique<LoopFilter>(lf, c.vdd, c.r_preset);
-  ring_ = std::make_unique<Ring>(b.tuning, c.ring);
+  lf_ = std::make_unique<LoopFilter>(lf, c.vdd, b.cp.preset_ohm);
+  Ring::Config rc = c.ring;
+  rc.iq_error_deg = b.iq.error_deg;
+  rc.duty_i = b.iq.duty_i;
+  rc.duty_q = b.iq.duty_q;
+  ring_ = std::make_unique<Ring>(b.tuning, rc);
   if (c.with_ctrl) {
     ctrl_ = std::make_unique<Ctrl>();
     apply(ctrl_->eval());
@@ -81,6 +85,7 @@ void Link::run_to(double tend) {
 // ---- the ring's quarters ---------------------------------------------------------------------------------
 void Link::ring_event(double t) {
   advance_to(t);
+  input_changed();  // the pump's current at the present vctl
   const double f = ring_->freq(t, lf_->vctl());
   const int q = ring_->quarter_reached(f);
   switch (q) {

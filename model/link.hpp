@@ -9,7 +9,7 @@
 //     (driven at the falling edges) and the release of rst_n.
 // The data bits are drawn as far as each sampling instant asks (Channel::v). Between two
 // events the loop filter moves exactly under its constant input and the ring's phase advances
-// by the midpoint rule. Ties fall in that order: charge pump, ring, clk_ref.
+// by the midpoint rule; the pump's current follows vctl (cp_vctl.txt) from one event to the next. Ties fall in that order: charge pump, ring, clk_ref.
 #pragma once
 #include <cstdint>
 #include <deque>
@@ -28,9 +28,10 @@ struct LinkConfig {
   DataSource::Config data;
   Ring::Config ring;
   double vdd = 1.2;           // V, the preset's level
-  double r_preset = 400;      // ohm, harx_cp's preset switch at vctl = vdd
-  double pd_delay = 30e-12;   // s, up/dn after I falls (harx_alexander_pd's bench at tt)
-  double threshold = 0;       // V
+  // The preset's resistance (cp.txt's preset_ohm), the PD's delay (pd.txt), the pump's up and
+  // down latencies (cp.txt), its currents against vctl (cp_vctl.txt) and the ring's edges
+  // (iq.txt) come from the blocks; ring's iq fields are overwritten by iq.txt's.
+  double threshold = 0;       // V, the sampler's offset (the block runs have no mismatch)
   bool with_ctrl = true;      // false: the controls are held as set (unit tests)
   // Overrides of the block figures for loop studies (<= 0: the block run's value).
   double r1 = 0, c1 = 0, icp = 0;
@@ -100,7 +101,7 @@ class Link {
   void ref_edge(double t);
   void clocks_changed();
   void apply(const CtrlOutputs& o);
-  void input_changed() { lf_->set_input(cp_->current()); }
+  void input_changed() { lf_->set_input(cp_->current(lf_->vctl())); }
 
   LinkConfig c_;
   std::unique_ptr<StepResponse> step_;

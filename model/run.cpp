@@ -1,10 +1,10 @@
 // harx-model: the link model's run. Usage (every option but --blocks and --vdd has a default):
 //
 //   harx-model --blocks DIR --vdd V [--offset-ppm 100] [--rj-ps 0.7] [--sj-hz 4e6]
-//              [--ripple-vpp 0.025] [--ripple-hz 10e6] [--seed 1] [--eye-bits 504]
-//              [--trace FILE] [--prbs 31] [--lock-bound-cycles 12500] [--jtol-bits 50000]
-//              [--jtol-settle-bits 20000] [--jtol-steps 10] [--jtol-max-uipp 16]
-//              [--preset-ohm 400] [--pd-delay-s 30e-12] [--r1-ohm X] [--c1-f X] [--icp-a X]
+//              [--ripple-vpp 0.025] [--ripple-stretch-vpp 0.05] [--ripple-hz 10e6] [--seed 1]
+//              [--eye-bits 504] [--trace FILE] [--prbs 31] [--lock-bound-cycles 12500]
+//              [--jtol-bits 200000] [--jtol-settle-bits 20000] [--jtol-steps 10]
+//              [--jtol-max-uipp 64] [--r1-ohm X] [--c1-f X] [--icp-a X]
 //
 // DIR holds the corner's block runs (docs/model-inputs.md); --vdd is the corner's vdd (the level
 // that the preset pulls vctl to). The run:
@@ -15,17 +15,23 @@
 //      hand-over (pd_en rising; 1e6 when a run never hands over); handover_band and
 //      handover_vctl_v at start band 3 (CTRL's reset value), +offset;
 //  (2) locked at +offset and at -offset: jtol_uipp, the largest sinusoidal jitter (UI
-//      peak-to-peak, at --sj-hz) whose estimated bit error rate holds 1e-12 (the assumptions
-//      print as a comment line);
+//      peak-to-peak, at --sj-hz) whose estimated bit error rate holds 1e-12 (tolerance_trial,
+//      run.hpp: each decided bit's margins to the noise-free waveform's crossings and the
+//      data's random jitter, averaged over --jtol-bits bits), by bisection over 0 to
+//      --jtol-max-uipp (a pass at the top prints the top, with a comment "at least");
+//      jtol_ripple_stretch_uipp, the same search with --ripple-stretch-vpp of ripple, from the
+//      same locked states (the assumptions print as comment lines);
 //  (3) ring_low_ghz, ring_high_ghz (tuning.txt's contiguous coverage around 5 GHz over 0.7 to
 //      1.7 V), pushing_mhz_per_v (|dfdvcc|, pushing.txt, checked against the locked band),
-//      ctle_boost_db (ctle.txt), model_eye_width_ui (the sampler input's eye over the lane's
-//      window, PRBS7 with the lane's seed rule (seed % 127) + 1, harx-meas eye's definition),
-//      model_clock_wander_uipp (the lane's start from the hand-over codes, its ripple, no
-//      random jitter: the recovered I clock's crossings against the data's grid over the
-//      lane's window, harx-meas wander's definition), and bits_per_cpu_s.
+//      pushing_vdd_mhz_per_v (|dfdvdd|, pushing.txt: printed, not applied: the ripple is on
+//      vcc only), ctle_boost_db (ctle.txt), model_eye_width_ui (the sampler input's eye over
+//      the lane's window, PRBS7 with the lane's seed rule (seed % 127) + 1, harx-meas eye's
+//      definition), model_clock_wander_uipp (the lane's start from the hand-over codes, its
+//      ripple, no random jitter: the recovered I clock's crossings against the data's grid
+//      over the lane's window, harx-meas wander's definition), and bits_per_cpu_s.
 // --r1-ohm, --c1-f, --icp-a replace the loop filter's and the pump's figures (loop studies;
-// a comment line says so). Figures print as `name = number` once all are made.
+// a comment line says so; --icp-a replaces cp_vctl.txt's currents at every vctl). Figures
+// print as `name = number` once all are made.
 #include "run.hpp"
 
 #include <cerrno>
@@ -188,16 +194,14 @@ struct Settings {
   double vdd = 0, offset_ppm = 0, rj = 0, sj_hz = 0, ripple_vpp = 0, ripple_hz = 0;
   unsigned long seed = 1;
   int eye_bits = 504, prbs = 31;
-  long lock_bound = 12500, jtol_bits = 50000, jtol_settle = 20000;
+  long lock_bound = 12500, jtol_bits = 200000, jtol_settle = 20000;
   int jtol_steps = 10;
-  double jtol_max = 4, r_preset = 400, pd_delay = 30e-12, r1 = 0, c1 = 0, icp = 0;
+  double jtol_max = 64, ripple_stretch_vpp = 0.05, r1 = 0, c1 = 0, icp = 0;
 };
 
 LinkConfig link_config(const Settings& s, double offset_ppm, bool with_ctrl, std::uint64_t salt) {
   LinkConfig c;
   c.vdd = s.vdd;
-  c.r_preset = s.r_preset;
-  c.pd_delay = s.pd_delay;
   c.with_ctrl = with_ctrl;
   c.r1 = s.r1;
   c.c1 = s.c1;
@@ -219,51 +223,55 @@ LinkConfig link_config(const Settings& s, double offset_ppm, bool with_ctrl, std
   return c;
 }
 
-// ---- (2) one trial of the jitter tolerance --------------------------------------------------------------
-struct LockState {
-  int band = 0;
-  double v2 = 0, v1 = 0;
-};
-struct Trial {
-  bool pass = false;
-  double ber = 0;
-  long bits = 0, errors = 0, slips = 0;
-  double x_lo = 0, x_hi = 0;  // the sampling phase's extremes against the eye's centre (s)
-};
-struct EyeModel {
-  double t_eye = 0;  // a bit's start to its eye's centre at the sampler (s)
-  double h = 0;      // the eye's half width (s)
-  double sigma = 0;  // the random sigma of the estimate (s)
-};
+}  // namespace
 
-Trial jtol_trial(const Settings& s, double offset_ppm, const LockState& st, const EyeModel& em,
-                 double a_uipp, std::uint64_t salt, long& bits_run) {
-  LinkConfig c = link_config(s, offset_ppm, false, salt);
-  Link L(s.blocks, c);
-  L.set_band(st.band);
-  L.filter().set_state(st.v2, st.v1);
+// ---- (2) one trial of the jitter tolerance --------------------------------------------------------------
+double eye_centre_delay(const PulseFigures& p, double eye_phase_ui) {
+  double tpk = 0, vpk = -1e9;
+  for (std::size_t k = 0; k < p.t.size(); ++k)
+    if (p.v[k] > vpk) {
+      vpk = p.v[k];
+      tpk = p.t[k];
+    }
+  const double d = std::round(tpk / kUi - eye_phase_ui);
+  return (d + eye_phase_ui) * kUi;
+}
+
+TrialResult tolerance_trial(const Blocks& b, const TrialSetup& ts, double a_uipp) {
+  if (!(ts.bits > 0) || !(ts.settle_bits >= 0) || !std::isfinite(ts.t_eye) || !(a_uipp >= 0) ||
+      !std::isfinite(a_uipp) || !(ts.link.data.rj >= 0))
+    throw std::invalid_argument("tolerance_trial: bits > 0, settle_bits >= 0, a finite t_eye, "
+                                "SJ >= 0 and rj >= 0 are required");
+  LinkConfig c = ts.link;
+  c.with_ctrl = false;
+  Link L(b, c);
+  L.set_band(ts.band);
+  L.filter().set_state(ts.v2, ts.v1);
   L.set_preset(0);
   L.set_div_reset(true);
   L.set_pd_en(1);
   L.set_ring_en(1);
-  Trial tr;
+  TrialResult tr;
   bool measuring = false;
   long prev_k = -1;
   double ber_sum = 0;
   DataSource& src = L.source();
+  Channel& ch = L.channel();
+  MarginEstimate est(c.data.rj, c.threshold, kMarginCap, kMarginGrid);
   const double td = src.ui_data();
   tr.x_lo = 1;
   tr.x_hi = -1;
+  tr.min_margin = kMarginCap;
   L.on_data = [&](const DataSample& d) {
     if (!measuring) return;
     // The bit whose eye centre lies nearest: first from the nominal grid, then with that bit's
     // SJ displacement taken out (SJ may move the bits by several UI).
-    const long k0 = std::lround((d.t - em.t_eye) / td);
-    const long k = std::lround((d.t - em.t_eye - (src.det_start(k0) - static_cast<double>(k0) * td)) / td);
+    const long k0 = std::lround((d.t - ts.t_eye) / td);
+    const long k = std::lround((d.t - ts.t_eye - (src.det_start(k0) - static_cast<double>(k0) * td)) / td);
     double best = 1e9;
     long kb = k;
     for (long j = k - 2; j <= k + 2; ++j) {
-      const double x = d.t - (src.det_start(j) + em.t_eye);
+      const double x = d.t - (src.det_start(j) + ts.t_eye);
       if (std::fabs(x) < std::fabs(best)) {
         best = x;
         kb = j;
@@ -271,28 +279,52 @@ Trial jtol_trial(const Settings& s, double offset_ppm, const LockState& st, cons
     }
     if (prev_k >= 0 && kb != prev_k + 1) ++tr.slips;
     prev_k = kb;
-    const int sent = L.channel().sent_bit(kb);
-    if (sent < 0 || sent != d.d) ++tr.errors;
-    ber_sum += bit_error_probability(best, em.h, em.sigma);
+    const int sent = ch.sent_bit(kb);
+    if (sent < 0) throw std::runtime_error("tolerance_trial: the decided bit is no longer kept");
+    if (sent != d.d) ++tr.errors;
+    BitMargins m;
+    const double p = est.bit(ch, d.t, sent, &m);
+    ber_sum += p;
+    tr.p_max = std::max(tr.p_max, p);
+    if (!m.on_side) ++tr.off_side;
+    tr.min_margin = std::min(tr.min_margin, m.on_side ? std::min(m.left, m.right) : 0.0);
     tr.x_lo = std::min(tr.x_lo, best);
     tr.x_hi = std::max(tr.x_hi, best);
     ++tr.bits;
   };
   // Settle: the loop acquires the phase, then the SJ ramps up over the second half.
   const long chunk = 100;
-  const long half = s.jtol_settle / 2;
-  for (long b = 0; b < s.jtol_settle; b += chunk) {
-    if (b >= half) src.set_sj(a_uipp * std::min(1.0, static_cast<double>(b - half + chunk) / half));
-    L.run_to(static_cast<double>(b + chunk) * td);
+  const long half = ts.settle_bits / 2;
+  for (long k = 0; k < ts.settle_bits; k += chunk) {
+    if (k >= half) src.set_sj(a_uipp * std::min(1.0, static_cast<double>(k - half + chunk) / half));
+    L.run_to(static_cast<double>(k + chunk) * td);
   }
   src.set_sj(a_uipp);
   measuring = true;
-  L.run_to(static_cast<double>(s.jtol_settle + s.jtol_bits) * td);
+  // Measured: until `bits` bits are decided (a count, whatever the clock's frequency), or until
+  // the trial has failed for certain (a slip, or a sum of probabilities that no later bit can
+  // bring back under 1e-12 of the whole count), checked every 2000 bits.
+  const double fail_sum = kTolBer * static_cast<double>(ts.bits);
+  while (tr.bits < ts.bits) {
+    if (ts.stop_when_failed && (tr.slips > 0 || ber_sum > fail_sum)) {
+      tr.stopped = true;
+      break;
+    }
+    L.run_to(L.now() + static_cast<double>(std::min<long>(2000, ts.bits - tr.bits) + 8) * td);
+  }
   tr.ber = tr.bits ? ber_sum / static_cast<double>(tr.bits) : 1.0;
-  tr.pass = tr.bits > 0 && tr.errors == 0 && tr.slips == 0 && tr.ber <= 1e-12;
-  bits_run += src.bits_sent();
+  tr.pass = !tr.stopped && tr.bits > 0 && tr.slips == 0 && tr.ber <= kTolBer;
+  tr.bits_sent = src.bits_sent();
   return tr;
 }
+
+namespace {
+
+// The locked state a tolerance search starts from.
+struct LockState {
+  int band = 0;
+  double v2 = 0, v1 = 0;
+};
 
 // ---- (3) the lane's start, for the clock wander ------------------------------------------------------
 constexpr int kWanderStarts = 16;
@@ -327,12 +359,11 @@ WanderFigures lane_wander(const Settings& s, const LaneWindow& lw, unsigned lane
 
 int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
   const Opts o(args, {{"blocks", ""}, {"vdd", ""}, {"offset-ppm", "100"}, {"rj-ps", "0.7"},
-                      {"sj-hz", "4e6"}, {"ripple-vpp", "0.025"}, {"ripple-hz", "10e6"},
-                      {"seed", "1"}, {"eye-bits", "504"}, {"trace", ""}, {"prbs", "31"},
-                      {"lock-bound-cycles", "12500"}, {"jtol-bits", "50000"},
+                      {"sj-hz", "4e6"}, {"ripple-vpp", "0.025"}, {"ripple-stretch-vpp", "0.05"},
+                      {"ripple-hz", "10e6"}, {"seed", "1"}, {"eye-bits", "504"}, {"trace", ""},
+                      {"prbs", "31"}, {"lock-bound-cycles", "12500"}, {"jtol-bits", "200000"},
                       {"jtol-settle-bits", "20000"}, {"jtol-steps", "10"},
-                      {"jtol-max-uipp", "16"}, {"preset-ohm", "400"}, {"pd-delay-s", "30e-12"},
-                      {"r1-ohm", ""}, {"c1-f", ""}, {"icp-a", ""}});
+                      {"jtol-max-uipp", "64"}, {"r1-ohm", ""}, {"c1-f", ""}, {"icp-a", ""}});
   const std::clock_t cpu0 = std::clock();
   Settings s;
   s.vdd = o.num("vdd");
@@ -341,6 +372,7 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
   s.rj = o.num("rj-ps") * 1e-12;
   s.sj_hz = o.num("sj-hz");
   s.ripple_vpp = o.num("ripple-vpp");
+  s.ripple_stretch_vpp = o.num("ripple-stretch-vpp");
   s.ripple_hz = o.num("ripple-hz");
   s.seed = static_cast<unsigned long>(o.integer("seed", 0, 1000000000));
   s.eye_bits = static_cast<int>(o.integer("eye-bits", 16, 1000000));
@@ -351,12 +383,10 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
   s.jtol_settle = o.integer("jtol-settle-bits", 1000, 100000000);
   s.jtol_steps = static_cast<int>(o.integer("jtol-steps", 1, 40));
   s.jtol_max = o.num("jtol-max-uipp");
-  s.r_preset = o.num("preset-ohm");
-  s.pd_delay = o.num("pd-delay-s");
-  if (s.rj < 0 || s.sj_hz <= 0 || s.ripple_vpp < 0 || s.ripple_hz <= 0 || s.jtol_max <= 0 ||
-      s.r_preset <= 0 || s.pd_delay < 0)
-    throw UsageError("--rj-ps, --ripple-vpp and --pd-delay-s must be >= 0; --sj-hz, "
-                     "--ripple-hz, --jtol-max-uipp and --preset-ohm > 0");
+  if (s.rj < 0 || s.sj_hz <= 0 || s.ripple_vpp < 0 || s.ripple_stretch_vpp < 0 ||
+      s.ripple_hz <= 0 || s.jtol_max <= 0)
+    throw UsageError("--rj-ps, --ripple-vpp and --ripple-stretch-vpp must be >= 0; --sj-hz, "
+                     "--ripple-hz and --jtol-max-uipp > 0");
   if (o.given("r1-ohm")) s.r1 = o.num("r1-ohm");
   if (o.given("c1-f")) s.c1 = o.num("c1-f");
   if (o.given("icp-a")) s.icp = o.num("icp-a");
@@ -377,12 +407,29 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
                 fmt(B.lf.c1) + " F, " + fmt(B.cp.icp_up) + " / " + fmt(B.cp.icp_dn) + " A");
   {
     const double ct = c1 + B.lf.c2;
+    std::string tab;
+    for (std::size_t k = 0; k < B.cp_vctl.vctl.size(); ++k)
+      tab += (k ? ", " : "") + fmt(B.cp_vctl.vctl[k]) + " V " + fmt(B.cp_vctl.icp_up[k]) + " / " +
+             fmt(B.cp_vctl.icp_dn[k]) + " A";
     fig.comment("blocks: R1 " + fmt(r1) + " ohm, C1 " + fmt(c1) + " F, C2 " + fmt(B.lf.c2) +
-                " F; Icp up/dn " + fmt(icp_up) + " / " + fmt(icp_dn) + " A; pump latency " +
-                fmt(B.cp.latency) + " s plus the PD's " + fmt(s.pd_delay) + " s; trim steps " +
-                fmt(B.cp.trim_dv_up) + " / -" + fmt(B.cp.trim_dv_dn) + " V (itrim x 6.4 ns / (C1 + C2) = " +
+                " F; Icp up/dn at 1.2 V " + fmt(icp_up) + " / " + fmt(icp_dn) + " A" +
+                (s.icp > 0 ? " at every vctl (loop study)"
+                           : ", taken at the present vctl from cp_vctl.txt (" + tab +
+                                 "; linear, held at the ends)") +
+                "; pump latency up " + fmt(B.cp.latency) + " s, dn " + fmt(B.cp.latency_dn) +
+                " s, each plus the PD's " + fmt(B.pd.delay) + " s (pd.txt); trim steps " +
+                fmt(B.cp.trim_dv_up) + " / -" + fmt(B.cp.trim_dv_dn) + " V, the model's vctl "
+                "moves by these (itrim x 6.4 ns / (C1 + C2) = " +
                 fmt(B.cp.itrim_up * kTrimPulse / ct) + " / -" + fmt(B.cp.itrim_dn * kTrimPulse / ct) +
-                " V); preset " + fmt(s.r_preset) + " ohm to vdd " + fmt(s.vdd) + " V");
+                " V, the check beside them); preset " + fmt(B.cp.preset_ohm) + " ohm (cp.txt) to vdd " +
+                fmt(s.vdd) + " V");
+    const double qr = 0.25 + B.iq.error_deg / 360.0;
+    fig.comment("ring edges (iq.txt): I rises at 0, Q rises at " + fmt(qr, 4) + " (I/Q error " +
+                fmt(B.iq.error_deg, 4) + " deg), I falls at " + fmt(B.iq.duty_i, 4) + ", Q falls at " +
+                fmt(qr + B.iq.duty_q, 4) + " of the period");
+    fig.comment("sampler: threshold 0 V, no offset (an assumption: the block runs have no "
+                "mismatch); supply: the ripple is on vcc only (pushing_mhz_per_v), the model "
+                "applies no vdd ripple (pushing_vdd_mhz_per_v is printed, not applied)");
     const StepResponse sr(B.pulse);
     fig.comment("pulse: the superposed all-high level " + fmt(sr.s_inf()) + " V above the all-low one (" +
                 fmt(sr.s_inf() / (-2 * B.pulse.v_low), 3) + " of -2 v_low, 1 for a symmetric linear front end); "
@@ -503,86 +550,112 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
   if (handover_band >= 0) {
     Ring rg(B.tuning, Ring::Config{});
     const double kv = rg.kvco(handover_band, handover_vctl);
-    fig.comment("bang-bang step at the hand-over: dF = Icp R1 Kvco = " + fmt(icp_up) + " x " +
-                fmt(r1) + " x " + fmt(kv) + " = " + fmt(icp_up * r1 * kv) + " Hz (the dissertation, "
+    const double ih = s.icp > 0 ? s.icp : cp_vctl_at(B.cp_vctl.vctl, B.cp_vctl.icp_up, handover_vctl);
+    fig.comment("bang-bang step at the hand-over: dF = Icp R1 Kvco = " + fmt(ih) + " x " +
+                fmt(r1) + " x " + fmt(kv) + " = " + fmt(ih * r1 * kv) + " Hz (the dissertation, "
                 "section 5.1, eq. 5.2)");
   }
 
   // ---- (2) jitter tolerance ----
-  const double ui = kUi;
-  const double sig_t = std::sqrt(2.0 * B.jitter.stages) * B.jitter.stage_jitter;
-  const double t_ring = 1.0 / kRingTarget;
-  const double lat = B.cp.latency + s.pd_delay + t_ring;
-  const double sig_acc = sig_t * std::sqrt(lat / t_ring);
-  EyeModel em;
-  em.h = 0.5 * jeye.width_ui * ui;
-  em.sigma = std::sqrt(s.rj * s.rj + sig_acc * sig_acc);
-  {
-    // The eye's centre after a bit's start: its phase on the grid, plus the whole UIs of delay
-    // that put it nearest the pulse's peak.
-    double tpk = 0, vpk = -1e9;
-    for (std::size_t k = 0; k < B.pulse.t.size(); ++k)
-      if (B.pulse.v[k] > vpk) {
-        vpk = B.pulse.v[k];
-        tpk = B.pulse.t[k];
-      }
-    const double d = std::round(tpk / ui - jeye.phase_ui);
-    em.t_eye = (d + jeye.phase_ui) * ui;
-  }
-  double jtol = 0;
-  std::string jnote;
-  if (!lock_ok[0] || !lock_ok[1] || jeye.closed || em.h <= 0) {
-    jnote = "no locked state (or a shut eye) to start from: jtol_uipp prints 0";
-  } else {
+  TrialSetup base;
+  base.t_eye = eye_centre_delay(B.pulse, jeye.phase_ui);
+  base.settle_bits = s.jtol_settle;
+  base.bits = s.jtol_bits;
+  // One search (both signs of the offset) at ripple `vpp`; `what` names it in the comment.
+  auto search = [&](double vpp, const std::string& what) {
+    double jtol = 0;
+    std::string note;
+    if (!lock_ok[0] || !lock_ok[1]) {
+      fig.comment(what + ": no locked state to start from: prints 0");
+      return 0.0;
+    }
     jtol = 1e9;
+    bool at_top = true;
     for (int sign = 0; sign < 2; ++sign) {
       const double off = sign == 0 ? s.offset_ppm : -s.offset_ppm;
+      const std::string sg = std::string(sign ? "-" : "+") + fmt(s.offset_ppm) + " ppm";
       // Every trial of one sign runs with the same seeds, so that only A differs between them.
-      const std::uint64_t salt = 300 + static_cast<std::uint64_t>(sign);
-      auto trial = [&](double a) { return jtol_trial(s, off, lock_state[sign], em, a, salt, bits_run); };
+      TrialSetup ts = base;
+      ts.link = link_config(s, off, false, 300 + static_cast<std::uint64_t>(sign));
+      ts.link.ring.ripple_vpp = vpp;
+      ts.band = lock_state[sign].band;
+      ts.v2 = lock_state[sign].v2;
+      ts.v1 = lock_state[sign].v1;
+      int trials = 0;
+      auto trial = [&](double a) {
+        ++trials;
+        const TrialResult t = tolerance_trial(B, ts, a);
+        bits_run += t.bits_sent;
+        return t;
+      };
       double lo = 0, hi = s.jtol_max;
-      Trial at = trial(0.0);
+      TrialResult at = trial(0.0);
+      const TrialResult zero = at;
+      TrialResult fail;
+      std::string how;
+      auto why = [](const TrialResult& t) {
+        return "estimated BER " + fmt(t.ber, 3) + ", " + std::to_string(t.slips) + " slips, " +
+               std::to_string(t.errors) + " decision errors" +
+               (t.stopped ? " in the " + std::to_string(t.bits) + " bits to the certain failure" : "");
+      };
       if (at.pass) {
-        const Trial top = trial(hi);
+        const TrialResult top = trial(hi);
+        fail = top;
         if (top.pass) {
           lo = hi;
           at = top;
-          jnote += "; passes at --jtol-max-uipp " + fmt(hi) + " (" + (sign ? "-" : "+") + "offset)";
+          how = "at least " + fmt(hi) + " UIpp (passes at the search's top, --jtol-max-uipp)";
         } else {
+          at_top = false;
           for (int i = 0; i < s.jtol_steps; ++i) {
             const double m = 0.5 * (lo + hi);
-            const Trial t = trial(m);
+            const TrialResult t = trial(m);
             if (t.pass) {
               lo = m;
               at = t;
             } else {
               hi = m;
+              fail = t;
             }
           }
+          how = fmt(lo, 4) + " UIpp (fails at " + fmt(hi, 4) + ": " + why(fail) + ")";
         }
       } else {
-        jnote += "; fails without SJ (" + std::string(sign ? "-" : "+") + "offset)";
+        at_top = false;
+        how = "0 UIpp (fails without SJ: " + why(zero) + ")";
       }
-      jnote += "; " + std::string(sign ? "-" : "+") + fmt(s.offset_ppm) + " ppm: " + fmt(lo, 4) +
-               " UIpp (the last passing trial: phase " + fmt(at.x_lo / ui, 3) + " to " +
-               fmt(at.x_hi / ui, 3) + " UI from the eye's centre, BER " + fmt(at.ber, 3) + ", " +
-               std::to_string(at.bits) + " bits, " + std::to_string(at.errors) + " errors, " +
-               std::to_string(at.slips) + " slips)";
+      note += "; " + sg + ": " + how + " in " + std::to_string(trials) + " trials; the last passing "
+              "trial (or the one without SJ): estimated BER " + fmt(at.ber, 3) + " (largest per-bit " +
+              fmt(at.p_max, 3) + "), smallest margin " + fmt(at.min_margin / kUi, 3) + " UI, phase " +
+              fmt(at.x_lo / kUi, 3) + " to " + fmt(at.x_hi / kUi, 3) + " UI from the eye's centre, " +
+              std::to_string(at.bits) + " bits, " + std::to_string(at.errors) + " decision errors, " +
+              std::to_string(at.off_side) + " instants past a noise-free crossing, " +
+              std::to_string(at.slips) + " slips";
       jtol = std::min(jtol, lo);
     }
-  }
-  fig.comment("jitter tolerance, an estimate at 1e-12: per-bit BER = Q((h - x)/sigma) + Q((h + x)/sigma), "
-              "x the sampling instant against the bit's eye centre (offset, SJ and the realised ring "
-              "jitter, loop dither and ripple in the run), h = " + fmt(em.h / ui, 4) + " UI (half the "
-              "eye of " + std::to_string(eb) + " bits of PRBS" + std::to_string(s.prbs) + " from the pulse "
-              "response), sigma = sqrt(rj^2 + ring^2) = " + fmt(em.sigma * 1e12, 4) + " ps (rj " +
-              fmt(s.rj * 1e12, 3) + " ps, the ring's walk over the loop's latency of " + fmt(lat * 1e9, 3) +
-              " ns: " + fmt(sig_acc * 1e12, 3) + " ps), pass = mean BER <= 1e-12 (Q^-1(1e-12) = " +
-              fmt(q_inverse(1e-12), 4) + ") with no decision error and no slip; bisection over A in 0.." +
-              fmt(s.jtol_max) + " UIpp, " + std::to_string(s.jtol_steps) + " steps, " +
-              std::to_string(s.jtol_settle) + " settle + " + std::to_string(s.jtol_bits) +
-              " measured bits a trial, sj " + fmt(s.sj_hz) + " Hz, ripple " + fmt(s.ripple_vpp) + " Vpp at " +
-              fmt(s.ripple_hz) + " Hz" + jnote);
+    fig.comment(what + " at ripple " + fmt(vpp) + " Vpp: " +
+                (at_top ? "at least " + fmt(jtol) + " UIpp (the search's top; the figure prints the top)"
+                        : fmt(jtol, 4) + " UIpp") + note);
+    return jtol;
+  };
+  fig.comment("jitter tolerance, an estimate at 1e-12 (tolerance_trial): for each decided bit (I rising "
+              "and falling) the margins from the sampling instant (the ring's jitter, loop dither, "
+              "offset and ripple simulated in it) to the noise-free sampler input's own crossings of "
+              "0 V on either side (that bit's pattern and its neighbours' at their starts with the SJ "
+              "displacement and the offset, no random jitter; a side with no crossing within " +
+              fmt(kMarginCap / kUi) + " UI counts " + fmt(kMarginCap / kUi) + " UI), each side's term "
+              "Q(delta*/sigma): delta* the shift of the crossing's main edge that brings the crossing "
+              "onto the instant (the margin itself for a lone edge), sigma = rj x sqrt(1 + the other "
+              "edges' slopes there squared over the main edge's), rj the data's " + fmt(s.rj * 1e12, 3) +
+              " ps (1 - Q(m/sigma) for an instant past a crossing); the ring's jitter is not added: it "
+              "is in the instant; pass = the mean "
+              "over " + std::to_string(s.jtol_bits) + " decided bits <= 1e-12 and no slip (decision "
+              "errors are counted, not gated); bisection over A in 0.." + fmt(s.jtol_max) + " UIpp, " +
+              std::to_string(s.jtol_steps) + " steps, " + std::to_string(s.jtol_settle) +
+              " settle bits (the SJ ramped over their second half), sj " + fmt(s.sj_hz) +
+              " Hz, ripple at " + fmt(s.ripple_hz) + " Hz, both signs of the offset, the worse prints");
+  const double jtol = search(s.ripple_vpp, "jtol_uipp");
+  const double jtol_stretch = search(s.ripple_stretch_vpp, "jtol_ripple_stretch_uipp");
   fig.comment("clock wander: " + wander_note);
   // Pushing: the band of pushing.txt against the locked band.
   if (locked_band < 0)
@@ -601,9 +674,11 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
   fig.add_int("handover_band", handover_band);
   fig.add("handover_vctl_v", handover_vctl);
   fig.add("jtol_uipp", jtol);
+  fig.add("jtol_ripple_stretch_uipp", jtol_stretch);
   fig.add("ring_low_ghz", cov.first * 1e-9);
   fig.add("ring_high_ghz", cov.second * 1e-9);
   fig.add("pushing_mhz_per_v", std::fabs(B.pushing.dfdvcc_hz_per_v) * 1e-6);
+  fig.add("pushing_vdd_mhz_per_v", std::fabs(B.pushing.dfdvdd_hz_per_v) * 1e-6);
   fig.add_int("pushing_band", B.pushing.band);
   fig.add_int("locked_band", locked_band);
   fig.add("ctle_boost_db", B.ctle.boost_db);
@@ -623,10 +698,10 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
 
 std::string model_help() {
   return "harx-model --blocks DIR --vdd V [--offset-ppm 100] [--rj-ps 0.7] [--sj-hz 4e6]\n"
-         "           [--ripple-vpp 0.025] [--ripple-hz 10e6] [--seed 1] [--eye-bits 504]\n"
-         "           [--trace FILE] [--prbs 31] [--lock-bound-cycles 12500] [--jtol-bits 50000]\n"
-         "           [--jtol-settle-bits 20000] [--jtol-steps 10] [--jtol-max-uipp 16]\n"
-         "           [--preset-ohm 400] [--pd-delay-s 30e-12] [--r1-ohm X] [--c1-f X] [--icp-a X]\n";
+         "           [--ripple-vpp 0.025] [--ripple-stretch-vpp 0.05] [--ripple-hz 10e6] [--seed 1]\n"
+         "           [--eye-bits 504] [--trace FILE] [--prbs 31] [--lock-bound-cycles 12500]\n"
+         "           [--jtol-bits 200000] [--jtol-settle-bits 20000] [--jtol-steps 10]\n"
+         "           [--jtol-max-uipp 64] [--r1-ohm X] [--c1-f X] [--icp-a X]\n";
 }
 
 int run_model(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {

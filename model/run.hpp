@@ -62,6 +62,39 @@ struct TrainingFigures {
 };
 TrainingFigures training_figures(const std::vector<TrainRecord>& runs, double bound_us);
 
+// One trial of the jitter tolerance (harx-model's step (2); the estimate's known-answer test
+// runs the same): a link with held controls (no logic) from a locked state, the loop closed
+// (pd_en = 1), settle_bits of settling (the SJ ramped up over their second half), then `bits`
+// bits at SJ a_uipp, each decided bit (I rising and falling) taken against the sent bit nearest
+// its eye centre (t_eye after the bit's start, with the SJ displacement) and given its error
+// probability by MarginEstimate (analysis.hpp: its margins to the noise-free waveform's own
+// crossings, the data's RJ). pass = bits > 0, no slip (a decided bit that is not the next one)
+// and mean <= 1e-12. A trial stops early (stopped) once it has failed for certain: a slip, or a
+// sum of probabilities above 1e-12 x bits; its mean is then over the bits decided so far.
+struct TrialSetup {
+  LinkConfig link;           // with_ctrl is forced false
+  int band = 0;
+  double v2 = 0, v1 = 0;     // the locked state's vctl and C1's voltage
+  double t_eye = 0;          // s, a bit's start to its eye centre at the sampler
+  long settle_bits = 20000, bits = 50000;
+  bool stop_when_failed = true;  // false: every trial runs its whole count (the estimate's test)
+};
+struct TrialResult {
+  bool pass = false;
+  double ber = 1;            // the mean of the decided bits' error probabilities
+  double p_max = 0;          // the largest of them
+  long bits = 0, errors = 0, slips = 0, off_side = 0, bits_sent = 0;
+  bool stopped = false;      // failed for certain before `bits` bits
+  double x_lo = 0, x_hi = 0; // s, the sampling instant against the eye's centre
+  double min_margin = 0;     // s, the smallest margin to a noise-free crossing
+};
+constexpr double kTolBer = 1e-12;
+constexpr double kMarginCap = 2 * kUi, kMarginGrid = kUi / 8;
+TrialResult tolerance_trial(const Blocks& b, const TrialSetup& ts, double a_uipp);
+// A bit's start to its eye's centre at the sampler: the eye's phase on the grid, plus the
+// whole UIs of delay that put it nearest the pulse's peak.
+double eye_centre_delay(const PulseFigures& p, double eye_phase_ui);
+
 // harx-model's command line; returns 0 when every figure was made, 1 when the run could not
 // work (an input or a measurement), 2 on a usage error.
 int run_model(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);

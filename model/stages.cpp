@@ -103,15 +103,6 @@ double StepResponse::pulse(double t) const {
   return pv_[j - 1] + f * (pv_[j] - pv_[j - 1]);
 }
 
-double StepResponse::at(double t) const {
-  if (t <= 0) return 0.0;
-  if (t >= len_) return s_inf_;
-  const double x = t / dt_;
-  const std::size_t i = static_cast<std::size_t>(x);
-  const double f = x - static_cast<double>(i);
-  return s_[i] + f * (s_[i + 1] - s_[i]);
-}
-
 // ---- Channel ----------------------------------------------------------------------------------------------
 Channel::Channel(const StepResponse& s, DataSource& src)
     : s_(s), src_(src), base_(src.config().hold_level), last_bit_(-1),
@@ -119,18 +110,30 @@ Channel::Channel(const StepResponse& s, DataSource& src)
   pending_ = src_.next();
 }
 
-double Channel::v(double t) {
+void Channel::pull_to(double t) {
   while (pending_.t <= t) {
     const double a = pending_.value - last_level_;
     if (a != 0) edges_.push_back({pending_.t, a});
     last_level_ = pending_.value;
     bits_.push_back(pending_.value);
+    det_.push_back(pending_.t_det);
     if (static_cast<long>(bits_.size()) > kKeepBits) {
       bits_.pop_front();
+      det_.pop_front();
       ++first_kept_;
     }
     pending_ = src_.next();
   }
+}
+
+double Channel::det_start(long k) const {
+  if (k < first_kept_ || k >= first_kept_ + static_cast<long>(bits_.size()))
+    return std::numeric_limits<double>::quiet_NaN();
+  return det_[static_cast<std::size_t>(k - first_kept_)];
+}
+
+double Channel::v(double t) {
+  pull_to(t);
   const double settled = s_.settled();
   while (!edges_.empty() && t - edges_.front().t >= settled) {
     base_ += edges_.front().a;
@@ -151,30 +154,51 @@ int Channel::sent_bit(long k) const {
 }
 
 // ---- ChargePump ---------------------------------------------------------------------------------------------
-ChargePump::ChargePump(const ChargePumpFigures& cp, const LoopFilterFigures& lf, double pd_delay)
-    : icp_up_(cp.icp_up), icp_dn_(cp.icp_dn),
+ChargePump::ChargePump(const ChargePumpFigures& cp, const CpVctlFigures& cpv,
+                       const LoopFilterFigures& lf, double pd_delay)
+    : tv_(cpv.vctl), tup_i_(cpv.icp_up), tdn_i_(cpv.icp_dn),
       itu_(cp.trim_dv_up * (lf.c1 + lf.c2) / kTrimPulse),
-      itd_(cp.trim_dv_dn * (lf.c1 + lf.c2) / kTrimPulse), lat_(cp.latency + pd_delay) {}
+      itd_(cp.trim_dv_dn * (lf.c1 + lf.c2) / kTrimPulse), lat_up_(cp.latency + pd_delay),
+      lat_dn_(cp.latency_dn + pd_delay) {
+  // No table (hand-made figures): cp.txt's currents at every vctl.
+  if (tv_.empty()) set_icp(cp.icp_up, cp.icp_dn);
+  if (tup_i_.size() != tv_.size() || tdn_i_.size() != tv_.size())
+    throw BlockError("ChargePump: the current table's columns differ in length");
+}
+
+double ChargePump::icp_up(double v) const {
+  return tv_.size() == 1 ? tup_i_[0] : cp_vctl_at(tv_, tup_i_, v);
+}
+double ChargePump::icp_dn(double v) const {
+  return tv_.size() == 1 ? tdn_i_[0] : cp_vctl_at(tv_, tdn_i_, v);
+}
 
 void ChargePump::pd_output(double t, int up, int dn) {
-  if (up == last_up_ && dn == last_dn_) return;
+  if (up != last_up_) qu_.push_back({t + lat_up_, up});
+  if (dn != last_dn_) qd_.push_back({t + lat_dn_, dn});
   last_up_ = up;
   last_dn_ = dn;
-  q_.push_back({t + lat_, up, dn});
 }
 
 double ChargePump::next_change() const {
-  return q_.empty() ? std::numeric_limits<double>::infinity() : q_.front().t;
+  constexpr double inf = std::numeric_limits<double>::infinity();
+  return std::min(qu_.empty() ? inf : qu_.front().t, qd_.empty() ? inf : qd_.front().t);
 }
 
 void ChargePump::apply_next() {
-  up_ = q_.front().up;
-  dn_ = q_.front().dn;
-  q_.pop_front();
+  const double t = next_change();
+  if (!qu_.empty() && qu_.front().t <= t) {
+    up_ = qu_.front().v;
+    qu_.pop_front();
+  }
+  if (!qd_.empty() && qd_.front().t <= t) {
+    dn_ = qd_.front().v;
+    qd_.pop_front();
+  }
 }
 
-double ChargePump::current() const {
-  if (pd_en_) return icp_up_ * up_ - icp_dn_ * dn_;
+double ChargePump::current(double vctl) const {
+  if (pd_en_) return (up_ ? icp_up(vctl) : 0.0) - (dn_ ? icp_dn(vctl) : 0.0);
   return itu_ * tup_ - itd_ * tdn_;
 }
 
@@ -267,6 +291,12 @@ double BandCurve::slope(double v) const {
 // ---- Ring -----------------------------------------------------------------------------------------------------------
 Ring::Ring(const Tuning& tu, const Config& c) : c_(c), rng_(c.seed) {
   for (const auto& b : tu.bands) curves_.emplace_back(b);
+  const double qr = 0.25 + c.iq_error_deg / 360.0, qf = qr + c.duty_q;
+  if (!(qr > 0 && qr < c.duty_i && c.duty_i < qf && qf < 1))
+    throw BlockError("Ring: the edges are out of the order I rise, Q rise, I fall, Q fall");
+  pos_[1] = qr;
+  pos_[2] = c.duty_i;
+  pos_[3] = qf;
 }
 
 double Ring::freq(double t, double v) const {
@@ -286,8 +316,11 @@ void Ring::enable(bool en) {
 
 int Ring::quarter_reached(double f) {
   ++q_;
-  phi_ = static_cast<double>(q_) * 0.25 + j_;
-  if (c_.stage_jitter > 0 && f > 0) j_ += f * std::sqrt(2.0) * c_.stage_jitter * n01_(rng_);
+  phi_ = edge_phase(q_) + j_;
+  if (c_.stage_jitter > 0 && f > 0) {
+    const double w = edge_phase(q_ + 1) - edge_phase(q_);
+    j_ += f * std::sqrt(2.0 * c_.stages * w) * c_.stage_jitter * n01_(rng_);
+  }
   return static_cast<int>(q_ & 3);
 }
 

@@ -86,7 +86,14 @@ int prbs_step(int order, std::uint32_t& reg);
 class StepResponse {
  public:
   explicit StepResponse(const PulseFigures& p);
-  double at(double t) const;
+  double at(double t) const {
+    if (t <= 0) return 0.0;
+    if (t >= len_) return s_inf_;
+    const double x = t / dt_;
+    const std::size_t i = static_cast<std::size_t>(x);
+    const double f = x - static_cast<double>(i);
+    return s_[i] + f * (s_[i + 1] - s_[i]);
+  }
   double s_inf() const { return s_inf_; }
   double length() const { return len_; }
   double ripple_share() const { return ripple_; }
@@ -94,6 +101,12 @@ class StepResponse {
   double zero_until() const { return t_zero_; }
   double settled() const { return t_settled_; }
   double pulse(double t) const;  // p(t), the table's linear interpolation
+  // ds/dt, the slope of at()'s linear interpolation (0 outside the grid)
+  double slope(double t) const {
+    if (t <= 0 || t >= len_) return 0.0;
+    const std::size_t i = static_cast<std::size_t>(t / dt_);
+    return (s_[i + 1] - s_[i]) / dt_;
+  }
   static constexpr double kNegligible = 1e-7;
 
  private:
@@ -117,8 +130,17 @@ class Channel {
  public:
   Channel(const StepResponse& s, DataSource& src);
   double v(double t);
-  // The sent bit k, while it is among the last kKeepBits bits pulled (else -1).
+  // Draws the bits that start by t (v stays exact at earlier times: a bit not yet started
+  // adds 0), so that a figure can look ahead of the sampler.
+  void pull_to(double t);
+  // The sent bit k, while it is among the last kKeepBits bits pulled (else -1), and its start
+  // without the random jitter (NaN when not kept).
   int sent_bit(long k) const;
+  double det_start(long k) const;
+  long first_kept() const { return first_kept_; }
+  long pulled() const { return first_kept_ + static_cast<long>(bits_.size()); }
+  double hold_level() const { return src_.config().hold_level; }
+  const StepResponse& step() const { return s_; }
   static constexpr long kKeepBits = 4096;
 
  private:
@@ -133,6 +155,7 @@ class Channel {
   int last_bit_;
   double last_level_;
   std::deque<int> bits_;
+  std::deque<double> det_;
   long first_kept_ = 0;
 };
 
@@ -179,44 +202,51 @@ class AlexanderPD {
 
 // ---------------------------------------------------------------------------------------------
 // ChargePump (harx_cp) into the loop filter:
-//   pd_en = 1:  i(t) = icp_up * up(t - L) - icp_dn * dn(t - L),
+//   pd_en = 1:  i(t) = Iup(vctl) * up(t - L_up) - Idn(vctl) * dn(t - L_dn),
 //   pd_en = 0:  i(t) = i_tup * tup(t) - i_tdn * tdn(t),
 //               i_tup = trim_dv_up * (C1 + C2) / 6.4 ns, i_tdn = trim_dv_dn * (C1 + C2) / 6.4 ns
 // (the trim pulses' measured vctl steps, which hold the switch's charge as well as itrim's),
-// with L = cp.txt's latency plus the PD's clock-to-output delay (up/dn after I falls). The
-// delay line is a queue of the PD's output changes.
+// with L_up = cp.txt's latency_s and L_dn = its latency_dn_s, each plus the PD's delay (pd.txt:
+// up/dn after I falls), and Iup, Idn cp_vctl.txt's currents at the present vctl (linear
+// interpolation, held at the table's end values; a table of one row or set_icp: constant).
+// The delay lines are queues of the PD's output changes, one for up and one for dn.
 // ---------------------------------------------------------------------------------------------
 class ChargePump {
  public:
-  ChargePump(const ChargePumpFigures& cp, const LoopFilterFigures& lf, double pd_delay);
-  // The PD's outputs as they change at time t (they reach the pump at t + L).
+  ChargePump(const ChargePumpFigures& cp, const CpVctlFigures& cpv, const LoopFilterFigures& lf,
+             double pd_delay);
+  // The PD's outputs as they change at time t (up reaches the pump at t + L_up, dn at t + L_dn).
   void pd_output(double t, int up, int dn);
   double next_change() const;  // +inf when none is queued
-  void apply_next();           // the queued change at next_change() takes effect
+  void apply_next();           // the queued change(s) at next_change() take effect
   void set_pd_en(int v) { pd_en_ = v; }
   void set_trim(int tup, int tdn) {
     tup_ = tup;
     tdn_ = tdn;
   }
-  double current() const;
-  double latency() const { return lat_; }
+  double current(double vctl) const;
+  double latency_up() const { return lat_up_; }
+  double latency_dn() const { return lat_dn_; }
   int pd_en() const { return pd_en_; }
   double trim_up_current() const { return itu_; }
   double trim_dn_current() const { return itd_; }
+  // Constant PD-path currents (a loop study), in place of the table.
   void set_icp(double up, double dn) {
-    icp_up_ = up;
-    icp_dn_ = dn;
+    tv_ = {0.0};
+    tup_i_ = {up};
+    tdn_i_ = {dn};
   }
-  double icp_up() const { return icp_up_; }
-  double icp_dn() const { return icp_dn_; }
+  double icp_up(double vctl) const;
+  double icp_dn(double vctl) const;
 
  private:
   struct Change {
     double t;
-    int up, dn;
+    int v;
   };
-  double icp_up_, icp_dn_, itu_, itd_, lat_;
-  std::deque<Change> q_;
+  std::vector<double> tv_, tup_i_, tdn_i_;
+  double itu_, itd_, lat_up_, lat_dn_;
+  std::deque<Change> qu_, qd_;
   int up_ = 0, dn_ = 0, last_up_ = 0, last_dn_ = 0;
   int pd_en_ = 0, tup_ = 0, tdn_ = 0;
 };
@@ -283,10 +313,12 @@ class BandCurve {
 //   dphi/dt = f(t) = k * F_band(vctl) + dfdvcc * ripple(t),
 //   ripple(t) = ripple_vpp/2 * sin(2*pi*ripple_hz*(t - t_ripple0))     (the vcc rail)
 // (F from tuning.txt, dfdvcc from pushing.txt, k = 1 but for the bench's band shifts). With J
-// the accumulated jitter, I rises at phi - J = n, Q rises at n + 1/4, I falls at n + 1/2 and Q
-// falls at n + 3/4. A quarter is two stage delays: at each quarter J += f * dt with
-// dt ~ N(0, sqrt(2) * stage_jitter), so the period jitter is sigma_T = sqrt(2 * stages) *
-// stage_jitter (jitter.txt) and the edges' error walks at random. Between events phi is
+// the accumulated jitter, I rises at phi - J = n, Q rises at n + q_r, I falls at n + d_i and Q
+// falls at n + q_r + d_q, with q_r = 1/4 + iq_error_deg/360 and d_i, d_q the outputs' duties
+// (iq.txt; 1/4, 1/2, 3/4 for an ideal quadrature). Between two edges a share w of the period
+// passes through 2 * stages * w stage delays: J += f * dt with dt ~ N(0, sqrt(2 stages w) *
+// stage_jitter), so the period jitter is sigma_T = sqrt(2 * stages) * stage_jitter (jitter.txt)
+// whatever the edges' spacing, and the edges' error walks at random. Between events phi is
 // integrated by the midpoint rule (vctl and the ripple move little within a quarter of 50 ps).
 // While ring_en = 0 the ring stands still; released, it starts from phi = 0 (I just risen).
 // ---------------------------------------------------------------------------------------------
@@ -299,6 +331,7 @@ class Ring {
     int stages = 4;
     double scale = 1.0;
     std::uint64_t seed = 2;
+    double iq_error_deg = 0, duty_i = 0.5, duty_q = 0.5;  // iq.txt
   };
   Ring(const Tuning& tu, const Config& c);
   // Frequency at time t with vctl v (Hz); 0 when stopped.
@@ -316,12 +349,16 @@ class Ring {
   }
   // Phase still to run to the next quarter, and that quarter's index (0 I rise, 1 Q rise,
   // 2 I fall, 3 Q fall).
-  double to_next() const { return (static_cast<double>(q_ + 1) * 0.25 + j_) - phi_; }
+  double to_next() const { return edge_phase(q_ + 1) + j_ - phi_; }
   int next_quarter() const { return (q_ + 1) & 3; }
   // At the quarter's time: snaps phi onto it and draws the next quarter's jitter (f the
   // present frequency).
   int quarter_reached(double f);
   double sigma_period() const;
+  // The phase (cycles, without the jitter) of edge number q since the start.
+  double edge_phase(long q) const {
+    return static_cast<double>(q >> 2) + pos_[static_cast<std::size_t>(q & 3)];
+  }
   const Config& config() const { return c_; }
   void set_ripple(double vpp) { c_.ripple_vpp = vpp; }
 
@@ -331,6 +368,7 @@ class Ring {
   int band_ = 3;
   bool en_ = false;
   double phi_ = 0, j_ = 0;
+  double pos_[4] = {0, 0.25, 0.5, 0.75};  // the four edges within a period
   long q_ = 0;  // quarters since the start
   std::mt19937_64 rng_;
   std::normal_distribution<double> n01_{0.0, 1.0};

@@ -19,12 +19,64 @@ int main(int argc, char** argv) {
   CHECK_NEAR(q_func(1), 0.158655254, 1e-9);
   CHECK_NEAR(q_inverse(1e-12), 7.034, 0.001);
   CHECK(throws<std::domain_error>([] { q_inverse(0.7); }));
-  // per-bit: symmetric, one sided far from one edge, a step without sigma
-  CHECK_NEAR(bit_error_probability(0, 7.034e-12, 1e-12), 2e-12, 0.01e-12);
-  CHECK_NEAR(bit_error_probability(3e-12, 10e-12, 1e-12), q_func(7.0), q_func(7.0) * 1e-6);
-  CHECK_NEAR(bit_error_probability(-3e-12, 10e-12, 1e-12), q_func(7.0), q_func(7.0) * 1e-6);
-  CHECK(bit_error_probability(5e-12, 10e-12, 0) == 0);
-  CHECK(bit_error_probability(11e-12, 10e-12, 0) == 1);
+  // ---- the per-bit estimate: margins to the noise-free crossings (MarginEstimate) ----
+  {
+    // A clean edge: a 30 ps ramp from 1 ns, 0.6 V, v_low -0.3 V: every edge at tau crosses
+    // 0 V at tau + 1.015 ns alone (no ISI), so the crossings and their sigma are known.
+    harx::model::PulseFigures p;
+    p.ui = 100e-12;
+    p.v_low = -0.3;
+    auto st = [](double x) { return x < 1e-9 ? 0.0 : x > 1.03e-9 ? 0.6 : 0.6 * (x - 1e-9) / 30e-12; };
+    for (int i = 0; i <= 2000; ++i) {
+      const double t = i * 1e-12;
+      p.t.push_back(t);
+      p.v.push_back(st(t) - st(t - 100e-12));
+    }
+    const StepResponse sr(p);
+    DataSource::Config dc;
+    dc.prbs = 7;
+    dc.prbs_seed = 3;
+    dc.rj = 3e-12;  // the channel's own jitter: the noise-free waveform must not see it
+    DataSource src(dc);
+    Channel ch(sr, src);
+    std::vector<int> b;
+    std::uint32_t reg = 3;
+    for (int k = 0; k < 400; ++k) b.push_back(prbs_step(7, reg));
+    auto find = [&](const std::vector<int>& pat, int from) {
+      for (int k = from; k + static_cast<int>(pat.size()) < 400; ++k) {
+        bool ok = true;
+        for (std::size_t j = 0; j < pat.size(); ++j) ok = ok && b[k + j] == pat[j];
+        if (ok) return k + 1;  // the bit after the pattern's first
+      }
+      return -1;
+    };
+    const double rj = 10e-12, x0 = 1.015e-9;
+    MarginEstimate est(rj, 0.0, 200e-12, 10e-12);
+    const int k1 = find({0, 1, 0}, 40);        // a lone one
+    const int k2 = find({0, 1, 1, 0, 0}, k1 + 4);  // two ones
+    const int k3 = find({0, 1, 0}, k2 + 6);   // a lone one, sampled early
+    CHECK(k1 > 0 && k2 > 0 && k3 > 0);
+    BitMargins m;
+    // 40 ps after the rising crossing, 60 ps before the falling one
+    double pe = est.bit(ch, k1 * 100e-12 + x0 + 40e-12, 1, &m);
+    CHECK(m.on_side);
+    CHECK_NEAR(m.left, 40e-12, 1e-16);
+    CHECK_NEAR(m.right, 60e-12, 1e-16);
+    CHECK_NEAR(m.sig_left, rj, 1e-16);
+    CHECK_NEAR(m.sig_right, rj, 1e-16);
+    CHECK_NEAR(pe, q_func(4) + q_func(6), 1e-6 * q_func(4));
+    // a bit of a run of two: out to the next crossing, 160 ps
+    pe = est.bit(ch, k2 * 100e-12 + x0 + 40e-12, 1, &m);
+    CHECK_NEAR(m.left, 40e-12, 1e-16);
+    CHECK_NEAR(m.right, 160e-12, 1e-16);
+    CHECK_NEAR(pe, q_func(4) + q_func(16), 1e-6 * q_func(4));
+    // the instant 10 ps before the bit's own crossing: past it, p = 1 - Q(1)
+    pe = est.bit(ch, k3 * 100e-12 + x0 - 10e-12, 1, &m);
+    CHECK(!m.on_side);
+    CHECK_NEAR(pe, 1 - q_func(1), 1e-6);
+    CHECK(est.crossings_found() > 0);
+    CHECK(throws<std::invalid_argument>([] { MarginEstimate(-1e-12, 0, 2e-10, 1e-11); }));
+  }
 
   // ---- eye: pulse_eye is harx-meas eye of the superposed waveform ----
   {

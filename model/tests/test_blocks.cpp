@@ -28,7 +28,11 @@ static std::string variant(const std::string& dir, const std::string& file, cons
 
 static const char* kCp =
     "icp_up_a = 2e-4\nicp_dn_a = 2e-4\nitrim_up_a = 1.25e-5\nitrim_dn_a = 1.25e-5\n"
-    "trim_dv_up_v = 3.2e-3\ntrim_dv_dn_v = 3.2e-3\nlatency_s = 4e-10\n";
+    "trim_dv_up_v = 3.2e-3\ntrim_dv_dn_v = 3.2e-3\nlatency_s = 4e-10\nlatency_dn_s = 3e-10\n"
+    "preset_ohm = 400\n";
+static const char* kCpVctl =
+    "vctl icp_up icp_dn\n0.8 1.9e-4 2.1e-4\n1.0 1.95e-4 2.05e-4\n1.2 1.976e-4 1.977e-4\n"
+    "1.4 2.0e-4 1.9e-4\n1.6 2.05e-4 1.85e-4\n";
 
 int main(int argc, char** argv) {
   if (argc < 2) {
@@ -41,6 +45,14 @@ int main(int argc, char** argv) {
   CHECK_NEAR(b.cp.icp_up, 197.6e-6, 1e-12);
   CHECK_NEAR(b.cp.trim_dv_dn, 3.19e-3, 1e-12);
   CHECK_NEAR(b.cp.latency, 0.40e-9, 1e-18);
+  CHECK_NEAR(b.cp.latency_dn, 0.40e-9, 1e-18);
+  CHECK_NEAR(b.cp.preset_ohm, 400, 1e-12);
+  CHECK_NEAR(b.pd.delay, 30e-12, 1e-20);
+  CHECK_NEAR(b.iq.error_deg, 0, 1e-12);
+  CHECK_NEAR(b.iq.duty_i, 0.5, 1e-12);
+  CHECK_NEAR(b.iq.duty_q, 0.5, 1e-12);
+  CHECK(b.cp_vctl.vctl.size() == 5);
+  CHECK_NEAR(b.cp_vctl.icp_dn[2], 197.7e-6, 1e-12);
   CHECK_NEAR(b.lf.r1, 202.8, 1e-9);
   CHECK_NEAR(b.lf.c1, 25e-12, 1e-20);
   CHECK(b.pushing.band == 4);
@@ -82,6 +94,41 @@ int main(int argc, char** argv) {
   CHECK(bad_cp("cp_dn_sign.txt", "trim_dv_dn_v = 3.2e-3", "trim_dv_dn_v = -3.2e-3", "magnitude"));
   CHECK(bad_cp("cp_up_zero.txt", "trim_dv_up_v = 3.2e-3", "trim_dv_up_v = 0", "magnitude"));
   CHECK(bad_cp("cp_icp_sign.txt", "icp_dn_a = 2e-4", "icp_dn_a = -2e-4", "magnitude"));
+  CHECK(bad_cp("cp_no_dn_lat.txt", "latency_dn_s = 3e-10", "", "latency_dn_s"));
+  CHECK(bad_cp("cp_dn_lat_long.txt", "latency_dn_s = 3e-10", "latency_dn_s = 2e-8", "0 to 10 ns"));
+  CHECK(bad_cp("cp_dn_lat_neg.txt", "latency_dn_s = 3e-10", "latency_dn_s = -1e-12", "0 to 10 ns"));
+  CHECK(bad_cp("cp_no_preset.txt", "preset_ohm = 400", "", "preset_ohm"));
+  CHECK(bad_cp("cp_preset_zero.txt", "preset_ohm = 400", "preset_ohm = 0", "preset_ohm"));
+  CHECK_NEAR(read_cp(ok).latency_dn, 3e-10, 1e-20);
+  // ---- cp_vctl.txt: the currents against vctl, interpolated and held at the ends ----
+  {
+    const auto cv = read_cp_vctl(write_file("cpv_ok.txt", kCpVctl));
+    CHECK_NEAR(cp_vctl_at(cv.vctl, cv.icp_up, 0.9), 1.925e-4, 1e-12);
+    CHECK_NEAR(cp_vctl_at(cv.vctl, cv.icp_dn, 1.5), 1.875e-4, 1e-12);
+    CHECK_NEAR(cp_vctl_at(cv.vctl, cv.icp_up, 0.5), 1.9e-4, 1e-15);
+    CHECK_NEAR(cp_vctl_at(cv.vctl, cv.icp_dn, 1.9), 1.85e-4, 1e-15);
+    CHECK(throws<BlockError>([] { read_cp_vctl(write_file("cpv_two.txt", "vctl icp_up icp_dn\n1.0 2e-4 2e-4\n1.2 2e-4 2e-4\n")); }, "fewer than 3"));
+    CHECK(throws<BlockError>([] { read_cp_vctl(write_file("cpv_back.txt", "vctl icp_up icp_dn\n1.0 2e-4 2e-4\n1.2 2e-4 2e-4\n1.1 2e-4 2e-4\n")); }, "does not increase"));
+    CHECK(throws<BlockError>([] { read_cp_vctl(write_file("cpv_neg.txt", "vctl icp_up icp_dn\n1.0 2e-4 2e-4\n1.2 2e-4 -2e-4\n1.4 2e-4 2e-4\n")); }, "magnitudes"));
+    CHECK(throws<BlockError>([] { read_cp_vctl(write_file("cpv_col.txt", "vctl icp_up idn\n1.0 2e-4 2e-4\n1.2 2e-4 2e-4\n1.4 2e-4 2e-4\n")); }, "icp_dn"));
+    CHECK(throws<BlockError>([] { read_cp_vctl(write_file("cpv_word.txt", "vctl icp_up icp_dn\n1.0 2e-4 2e-4\n1.2 2e-4x 2e-4\n1.4 2e-4 2e-4\n")); }, "cpv_word.txt"));
+    CHECK(throws<BlockError>([] { read_cp_vctl("no_such_cpv.txt"); }, "no_such_cpv.txt"));
+  }
+  // ---- pd.txt and iq.txt ----
+  CHECK_NEAR(read_pd(write_file("pd_ok.txt", "pd_delay_s = 44e-12\n")).delay, 44e-12, 1e-20);
+  CHECK(throws<BlockError>([] { read_pd(write_file("pd_long.txt", "pd_delay_s = 250e-12\n")); }, "0 to 200 ps"));
+  CHECK(throws<BlockError>([] { read_pd(write_file("pd_neg.txt", "pd_delay_s = -1e-12\n")); }, "0 to 200 ps"));
+  CHECK(throws<BlockError>([] { read_pd(write_file("pd_none.txt", "pd_delay = 3e-11\n")); }, "pd_delay_s"));
+  {
+    const IqFigures q = read_iq(write_file("iq_ok.txt", "iq_error_deg = 5\nduty_i = 0.48\nduty_q = 0.53\n"));
+    CHECK_NEAR(q.error_deg, 5, 1e-12);
+    CHECK_NEAR(q.duty_i, 0.48, 1e-12);
+    CHECK_NEAR(q.duty_q, 0.53, 1e-12);
+    CHECK(throws<BlockError>([] { read_iq(write_file("iq_duty.txt", "iq_error_deg = 0\nduty_i = 0.75\nduty_q = 0.5\n")); }, "0.3 to 0.7"));
+    CHECK(throws<BlockError>([] { read_iq(write_file("iq_dutyq.txt", "iq_error_deg = 0\nduty_i = 0.5\nduty_q = 0.2\n")); }, "0.3 to 0.7"));
+    CHECK(throws<BlockError>([] { read_iq(write_file("iq_order.txt", "iq_error_deg = 20\nduty_i = 0.3\nduty_q = 0.5\n")); }, "order"));
+    CHECK(throws<BlockError>([] { read_iq(write_file("iq_none.txt", "duty_i = 0.5\nduty_q = 0.5\n")); }, "iq_error_deg"));
+  }
   CHECK(throws<BlockError>([] { read_cp(write_file("cp_blank.txt", "# nothing\n")); }, "no keys"));
   CHECK(throws<BlockError>([] { read_lf(write_file("lf_neg.txt", "r1_ohm = 200\nc1_f = -25e-12\nc2_f = 1e-13\n")); }));
   CHECK(throws<BlockError>([] { read_pushing(write_file("push_band.txt", "band = 3.5\nvfine = 1.2\ndfdvcc_hz_per_v = 1e7\ndfdvdd_hz_per_v = 1e7\n")); }, "integer"));
@@ -152,5 +199,16 @@ int main(int argc, char** argv) {
   CHECK(throws<BlockError>([&] { read_blocks(variant("v_nojitter", "jitter.txt", "", true)); }, "jitter.txt"));
   CHECK(throws<BlockError>([&] { read_blocks(variant("v_ctle", "ctle.txt", "boost_db = 8\n")); }, "peak_hz"));
   CHECK(!throws<BlockError>([&] { read_blocks(variant("v_same", "ctle.txt", "boost_db = 8\npeak_hz = 5e9\n")); }));
+  for (const char* f : {"cp_vctl.txt", "pd.txt", "iq.txt"})
+    CHECK(throws<BlockError>([&] { read_blocks(variant("v_no_new", f, "", true)); }, f));
+  // cp.txt's currents at 1.2 V against the table's: 0.9 % apart passes, 1.1 % fails
+  CHECK(!throws<BlockError>([&] { read_blocks(variant("v_cpv_near", "cp_vctl.txt",
+      "vctl icp_up icp_dn\n0.8 2e-4 2e-4\n1.2 199.38e-6 197.7e-6\n1.6 2e-4 2e-4\n")); }));
+  CHECK(throws<BlockError>([&] { read_blocks(variant("v_cpv_up", "cp_vctl.txt",
+      "vctl icp_up icp_dn\n0.8 2e-4 2e-4\n1.2 199.8e-6 197.7e-6\n1.6 2e-4 2e-4\n")); }, "icp_up_a"));
+  CHECK(throws<BlockError>([&] { read_blocks(variant("v_cpv_dn", "cp_vctl.txt",
+      "vctl icp_up icp_dn\n0.8 2e-4 2e-4\n1.0 197.6e-6 195.5e-6\n1.4 197.6e-6 195.5e-6\n")); }, "icp_dn_a"));
+  CHECK(throws<BlockError>([&] { read_blocks(variant("v_cpv_span", "cp_vctl.txt",
+      "vctl icp_up icp_dn\n0.8 197.6e-6 197.7e-6\n1.0 197.6e-6 197.7e-6\n1.1 197.6e-6 197.7e-6\n")); }, "span"));
   return finish("model.blocks");
 }

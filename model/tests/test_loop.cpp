@@ -62,7 +62,8 @@ static Blocks base_blocks(double f0, double k) {
   b.cp.itrim_up = b.cp.itrim_dn = 6e-6;
   b.cp.trim_dv_up = 3e-3;
   b.cp.trim_dv_dn = 3e-3;
-  b.cp.latency = 0;
+  b.cp.latency = b.cp.latency_dn = 0;
+  b.pd.delay = 0;
   b.lf = {200, 1e-6, 1e-16};
   b.pulse = ramp_pulse();
   b.jitter.stages = 4;
@@ -74,7 +75,6 @@ static LinkConfig held(int pattern) {
   LinkConfig c;
   c.with_ctrl = false;
   c.vdd = 1.2;
-  c.pd_delay = 0;
   c.data.prbs = pattern;
   c.data.prbs_seed = 3;
   return c;
@@ -186,7 +186,7 @@ int main() {
   // (2D + 1) s at the sampling instants ----
   for (int D : {1, 2}) {
     Blocks b = base_blocks(5e9, 1e9);  // Kvco 1 GHz/V
-    b.cp.latency = D * 200e-12 - 50e-12;  // the PD acts at I falling, 50 ps after its Q sample
+    b.cp.latency = b.cp.latency_dn = D * 200e-12 - 50e-12;  // the PD acts at I falling, 50 ps after its Q sample
     LinkConfig c = held(kClockPattern);
     Link L(b, c);
     L.filter().set_state(1.2, 1.2);
@@ -212,11 +212,11 @@ int main() {
   for (double ppm : {100.0, -100.0}) {
     Blocks b = base_blocks(5e9, 1e9);
     b.cp.icp_up = b.cp.icp_dn = 197.6e-6;
-    b.cp.latency = 0.4e-9;
+    b.cp.latency = b.cp.latency_dn = 0.4e-9;
+    b.pd.delay = 30e-12;
     b.lf = {202.8, 25e-12, 0.3e-12};
     LinkConfig c = held(7);
     c.data.offset_ppm = ppm;
-    c.pd_delay = 30e-12;
     Link L(b, c);
     L.filter().set_state(1.2, 1.2);
     L.set_ring_en(1);

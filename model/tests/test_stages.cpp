@@ -222,7 +222,7 @@ int main() {
     o = pd.i_fall(1);
     CHECK(o.up == 0 && o.dn == 0);
   }
-  // ---- charge pump: delay and signs ----
+  // ---- charge pump: each input's own delay, signs, the currents against vctl ----
   {
     ChargePumpFigures cpf;
     cpf.icp_up = 200e-6;
@@ -230,22 +230,76 @@ int main() {
     cpf.trim_dv_up = 3.2e-3;
     cpf.trim_dv_dn = 3.0e-3;
     cpf.latency = 0.4e-9;
+    cpf.latency_dn = 0.25e-9;
     LoopFilterFigures f{200, 25e-12, 0.6e-12};
-    ChargePump cp(cpf, f, 30e-12);
+    ChargePump cp(cpf, CpVctlFigures{}, f, 30e-12);
     cp.set_pd_en(1);
     cp.pd_output(1e-9, 1, 0);
     CHECK_NEAR(cp.next_change(), 1.43e-9, 1e-18);
-    CHECK(cp.current() == 0);
+    CHECK(cp.current(1.2) == 0);
     cp.apply_next();
-    CHECK_NEAR(cp.current(), 200e-6, 1e-12);
-    cp.pd_output(1.2e-9, 0, 1);
+    CHECK_NEAR(cp.current(1.2), 200e-6, 1e-12);
+    cp.pd_output(1.2e-9, 0, 1);  // dn reaches the pump at 1.48 ns, up's end at 1.63 ns
+    CHECK_NEAR(cp.next_change(), 1.48e-9, 1e-18);
     cp.apply_next();
-    CHECK_NEAR(cp.current(), -190e-6, 1e-12);
+    CHECK_NEAR(cp.current(1.2), 10e-6, 1e-12);
+    CHECK_NEAR(cp.next_change(), 1.63e-9, 1e-18);
+    cp.apply_next();
+    CHECK_NEAR(cp.current(1.2), -190e-6, 1e-12);
     cp.set_pd_en(0);
     cp.set_trim(1, 0);
-    CHECK_NEAR(cp.current() * 6.4e-9 / (25.6e-12), 3.2e-3, 1e-9);  // one pulse: the measured step
+    CHECK_NEAR(cp.current(1.2) * 6.4e-9 / (25.6e-12), 3.2e-3, 1e-9);  // one pulse: the measured step
     cp.set_trim(0, 1);
-    CHECK_NEAR(cp.current() * 6.4e-9 / (25.6e-12), -3.0e-3, 1e-9);
+    CHECK_NEAR(cp.current(1.2) * 6.4e-9 / (25.6e-12), -3.0e-3, 1e-9);
+    // the table: up 100/200/300 uA and dn 150/190/230 uA at 0.8/1.2/1.6 V
+    CpVctlFigures cv{{0.8, 1.2, 1.6}, {100e-6, 200e-6, 300e-6}, {150e-6, 190e-6, 230e-6}};
+    ChargePump ct(cpf, cv, f, 30e-12);
+    ct.set_pd_en(1);
+    ct.pd_output(0, 1, 0);
+    ct.apply_next();
+    CHECK_NEAR(ct.current(1.0), 150e-6, 1e-12);
+    CHECK_NEAR(ct.current(1.5), 275e-6, 1e-12);
+    CHECK_NEAR(ct.current(0.5), 100e-6, 1e-12);
+    CHECK_NEAR(ct.current(2.0), 300e-6, 1e-12);
+    ct.pd_output(1e-9, 0, 1);
+    while (ct.next_change() < 1e-8) ct.apply_next();
+    CHECK_NEAR(ct.current(1.4), -210e-6, 1e-12);
+    ct.set_icp(120e-6, 110e-6);  // a loop study: constant at every vctl
+    CHECK_NEAR(ct.current(0.9), -110e-6, 1e-12);
+  }
+  // ---- ring: the four edges placed by iq.txt's error and duties ----
+  {
+    Tuning tu;
+    for (auto& bd : tu.bands)
+      for (int j = 0; j <= 5; ++j) {
+        bd.vfine.push_back(0.7 + 0.2 * j);
+        bd.f_hz.push_back(5e9);
+      }
+    Ring::Config rc;
+    rc.iq_error_deg = 9;  // Q 2.5 % of the period late
+    rc.duty_i = 0.45;
+    rc.duty_q = 0.55;
+    Ring rg(tu, rc);
+    rg.enable(true);
+    double t = 0;
+    std::vector<double> ts;
+    std::vector<int> qs;
+    for (int k = 0; k < 8; ++k) {
+      const double h = rg.to_next() / 5e9;
+      rg.advance(h, 5e9);
+      t += h;
+      qs.push_back(rg.quarter_reached(5e9));
+      ts.push_back(t);
+    }
+    // Q rises 55 ps after I, I falls at 90 ps, Q falls at 165 ps, I rises again at 200 ps
+    const double want[8] = {55e-12, 90e-12, 165e-12, 200e-12, 255e-12, 290e-12, 365e-12, 400e-12};
+    for (int k = 0; k < 8; ++k) {
+      CHECK_NEAR(ts[k], want[k], 1e-18);
+      CHECK(qs[k] == (k + 1) % 4);
+    }
+    Ring::Config bad = rc;
+    bad.iq_error_deg = 80;  // Q rising after I falling
+    CHECK(throws<BlockError>([&] { Ring r2(tu, bad); }));
   }
   // ---- divider: ring / 16 and / 32, held by its reset ----
   {

@@ -17,7 +17,10 @@ the file; model/blocks.hpp lists the checks):
 |---|---|---|---|
 | tuning.txt | table: band vfine f_hz swing_v | every band 0..7 at five or more fine voltages from 0.7 to 1.7 V, the ring with its lane loads (the PD on I and Q, the first CML divider and its buffer, the charge pump's input followers), vctl through the filter's R1; f from the I output's rising crossings after the start, swing its single-ended peak-to-peak | ring tuning, one transient a point |
 | pushing.txt | key | band, vfine, dfdvcc_hz_per_v (vcc +- 50 mV about the corner's vcc), dfdvdd_hz_per_v (vdd +- 30 mV), at the band and fine voltage that the tuning table puts nearest 5 GHz with vctl at vdd (the band that the search picks) | ring pushing |
-| cp.txt | key | icp_up_a, icp_dn_a (PD path, pd_en = 1, into vctl at 1.2 V), itrim_up_a, itrim_dn_a (tup, tdn with pd_en = 0), trim_dv_up_v, trim_dv_dn_v (vctl step of one 6.4 ns trim pulse into the loop filter), latency_s (up input's crossing to the output current's half point) | charge pump |
+| cp.txt | key | icp_up_a, icp_dn_a (PD path, pd_en = 1, into vctl at 1.2 V), itrim_up_a, itrim_dn_a (tup, tdn with pd_en = 0), trim_dv_up_v, trim_dv_dn_v (vctl step of one 6.4 ns trim pulse into the loop filter), latency_s (up input's crossing to the output current's half point), latency_dn_s (dn input's crossing to the output current's half point), preset_ohm (the preset switch's resistance from vctl to vdd) | charge pump |
+| cp_vctl.txt | table: vctl icp_up icp_dn | the PD path's up and down currents (magnitudes, A, as in cp.txt) at vctl 0.8, 1.0, 1.2, 1.4, 1.6 V | charge pump |
+| pd.txt | key | pd_delay_s (the clock's crossing at the PD's latches to the up/dn crossing at the pump's input) | Alexander PD |
+| iq.txt | key | iq_error_deg (Q's rising crossing after I's, less a quarter of the ring's period, in degrees of that period; + means Q late), duty_i, duty_q (the share of the period that each differential output is above 0) | ring with its lane loads |
 | lf.txt | key | r1_ohm, c1_f, c2_f (from the filter's ac at the corner) | loop filter |
 | pulse.txt | table: time v | the second CTLE's differential output for one bit (100 ps) of +400 mV at the bench driver after a long run at -400 mV, through the driver's 50 ohm, the channel, the package and the pads, less its all-low level; time from the bit's start at the driver | CTLE pair's pulse response |
 | pulse_info.txt | key | v_low (the all-low output level, V), ui_s (1e-10) | the same |
@@ -33,7 +36,23 @@ What the model reads of each file, beyond the table above:
   and tdn lower it (`icp_dn_a` is the size of the current that dn takes out of vctl,
   `trim_dv_dn_v` the size of the fall of one tdn pulse); the block run checks the directions.
   The model moves vctl by the measured steps (they hold the switch's charge as well as
-  itrim's) and prints itrim x 6.4 ns / (C1 + C2) beside them; latency_s is in 0 to 10 ns.
+  itrim's) and prints itrim x 6.4 ns / (C1 + C2) beside them as a check; latency_s and
+  latency_dn_s are each in 0 to 10 ns (the model delays up by latency_s and dn by latency_dn_s,
+  each plus pd.txt's delay); preset_ohm > 0 (the preset's pull of vctl to vdd).
+- cp_vctl.txt: the columns named `vctl`, `icp_up`, `icp_dn`; at least 3 rows, vctl strictly
+  increasing and spanning 1.2 V, currents > 0. The model's pump takes its up and down currents
+  at the filter's present vctl (linear interpolation, held at the end values outside the
+  table). cp.txt's icp_up_a and icp_dn_a must agree with the table at 1.2 V within 1 %, else the
+  model stops.
+- pd.txt: pd_delay_s in 0 to 200 ps.
+- iq.txt: duty_i and duty_q in 0.3 to 0.7, and the four edges in the order I rise (0), Q rise
+  (1/4 + iq_error_deg/360), I fall (duty_i), Q fall (1/4 + iq_error_deg/360 + duty_q) within one
+  period; the model's ring places its edges there (its jitter per edge in proportion to the
+  edges' spacing, so the period's jitter is jitter.txt's whatever the spacing).
+- pushing.txt: dfdvcc_hz_per_v moves the ring with the ripple (on vcc); dfdvdd_hz_per_v is
+  printed as pushing_vdd_mhz_per_v and not applied (the specification's ripple is on vcc only:
+  the model applies no vdd ripple).
+- The sampler's offset is 0 (an assumption the model states: the block runs have no mismatch).
 - lf.txt: all three > 0.
 - pulse.txt: the columns named `time` and `v`, time from 0 and increasing, at least two UI
   long; over the table's last UI the pulse stays within 1 % of its peak (the table reaches past
@@ -45,11 +64,19 @@ What the model reads of each file, beyond the table above:
 The model's own options (command line, all but `--blocks` and `--vdd` with defaults in the
 model's header comment, model/run.cpp): `--vdd V`, the corner's vdd (SIGNOFF_VDD), is required:
 the preset pulls vctl to it; the corner's `--offset-ppm`, `--rj-ps`, `--sj-hz`, `--ripple-vpp`,
-`--ripple-hz` from signoff's environment (SIGNOFF_OFFSET_PPM and so on); `--seed` (the lane's
-PRBS7 seed rule (seed % 127) + 1 and every generator's seed); the bit counts; `--trace FILE`.
+`--ripple-hz` from signoff's environment (SIGNOFF_OFFSET_PPM and so on);
+`--ripple-stretch-vpp` (default 0.05, SIGNOFF_RIPPLE_STRETCH_VPP), the ripple of the second
+tolerance search; `--seed` (the lane's PRBS7 seed rule (seed % 127) + 1 and every generator's
+seed); the bit counts (`--jtol-bits`, decided bits a tolerance trial averages over, default
+200000); `--jtol-max-uipp` (the search's top, default 64); `--trace FILE`; `--r1-ohm`,
+`--c1-f`, `--icp-a` (loop studies). The PD's delay and the preset's resistance are no options:
+they come from pd.txt and cp.txt.
 
 The model prints, as `name = number`: lock_us, trim_error_ppm, handover_band, handover_vctl_v,
-jtol_uipp, ring_low_ghz, ring_high_ghz, pushing_mhz_per_v, pushing_band (pushing.txt's) and
+jtol_uipp (the tolerance at --ripple-vpp; when the search passes at its top the figure is the
+top, with a comment line saying "at least"), jtol_ripple_stretch_uipp (the same search at
+--ripple-stretch-vpp, from the same run's locked states), ring_low_ghz, ring_high_ghz,
+pushing_mhz_per_v, pushing_vdd_mhz_per_v (|dfdvdd|), pushing_band (pushing.txt's) and
 locked_band (the band locked at start band 3), ctle_boost_db, model_eye_width_ui (the sampler
 input's eye over the lane's bit count, PRBS7) and model_eye_height_mv, model_clock_wander_uipp
 (the lane's start from handover_band and handover_vctl_v) with model_clock_wander_median_uipp
