@@ -3,7 +3,7 @@
 //   harx-model --blocks DIR --vdd V [--offset-ppm 100] [--rj-ps 0.7] [--sj-hz 4e6]
 //              [--ripple-vpp 0.025] [--ripple-stretch-vpp 0.05] [--ripple-hz 10e6] [--seed 1]
 //              [--eye-bits 504] [--trace FILE] [--prbs 31] [--lock-bound-cycles 12500]
-//              [--jtol-bits 200000] [--jtol-settle-bits 20000] [--jtol-steps 10]
+//              [--jtol-bits 500000] [--jtol-settle-bits 20000] [--jtol-steps 10]
 //              [--jtol-max-uipp 64] [--r1-ohm X] [--c1-f X] [--icp-a X]
 //
 // DIR holds the corner's block runs (docs/model-inputs.md); --vdd is the corner's vdd (the level
@@ -194,7 +194,7 @@ struct Settings {
   double vdd = 0, offset_ppm = 0, rj = 0, sj_hz = 0, ripple_vpp = 0, ripple_hz = 0;
   unsigned long seed = 1;
   int eye_bits = 504, prbs = 31;
-  long lock_bound = 12500, jtol_bits = 200000, jtol_settle = 20000;
+  long lock_bound = 12500, jtol_bits = 500000, jtol_settle = 20000;
   int jtol_steps = 10;
   double jtol_max = 64, ripple_stretch_vpp = 0.05, r1 = 0, c1 = 0, icp = 0;
 };
@@ -237,6 +237,10 @@ double eye_centre_delay(const PulseFigures& p, double eye_phase_ui) {
   return (d + eye_phase_ui) * kUi;
 }
 
+double margin_grid(double eye_width_ui) {
+  return std::min(kUi / 4, std::max(kUi / 16, 0.3 * eye_width_ui * kUi));
+}
+
 TrialResult tolerance_trial(const Blocks& b, const TrialSetup& ts, double a_uipp) {
   if (!(ts.bits > 0) || !(ts.settle_bits >= 0) || !std::isfinite(ts.t_eye) || !(a_uipp >= 0) ||
       !std::isfinite(a_uipp) || !(ts.link.data.rj >= 0))
@@ -257,7 +261,7 @@ TrialResult tolerance_trial(const Blocks& b, const TrialSetup& ts, double a_uipp
   double ber_sum = 0;
   DataSource& src = L.source();
   Channel& ch = L.channel();
-  MarginEstimate est(c.data.rj, c.threshold, kMarginCap, kMarginGrid);
+  MarginEstimate est(c.data.rj, c.threshold, kMarginCap, ts.grid);
   const double td = src.ui_data();
   tr.x_lo = 1;
   tr.x_hi = -1;
@@ -361,7 +365,7 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
   const Opts o(args, {{"blocks", ""}, {"vdd", ""}, {"offset-ppm", "100"}, {"rj-ps", "0.7"},
                       {"sj-hz", "4e6"}, {"ripple-vpp", "0.025"}, {"ripple-stretch-vpp", "0.05"},
                       {"ripple-hz", "10e6"}, {"seed", "1"}, {"eye-bits", "504"}, {"trace", ""},
-                      {"prbs", "31"}, {"lock-bound-cycles", "12500"}, {"jtol-bits", "200000"},
+                      {"prbs", "31"}, {"lock-bound-cycles", "12500"}, {"jtol-bits", "500000"},
                       {"jtol-settle-bits", "20000"}, {"jtol-steps", "10"},
                       {"jtol-max-uipp", "64"}, {"r1-ohm", ""}, {"c1-f", ""}, {"icp-a", ""}});
   const std::clock_t cpu0 = std::clock();
@@ -559,6 +563,7 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
   // ---- (2) jitter tolerance ----
   TrialSetup base;
   base.t_eye = eye_centre_delay(B.pulse, jeye.phase_ui);
+  base.grid = margin_grid(jeye.closed ? 0.0 : jeye.width_ui);
   base.settle_bits = s.jtol_settle;
   base.bits = s.jtol_bits;
   // One search (both signs of the offset) at ripple `vpp`; `what` names it in the comment.
@@ -648,7 +653,9 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
               "onto the instant (the margin itself for a lone edge), sigma = rj x sqrt(1 + the other "
               "edges' slopes there squared over the main edge's), rj the data's " + fmt(s.rj * 1e12, 3) +
               " ps (1 - Q(m/sigma) for an instant past a crossing); the ring's jitter is not added: it "
-              "is in the instant; pass = the mean "
+              "is in the instant; the crossings found on a grid of " + fmt(base.grid / kUi, 3) +
+              " UI (0.3 of the PRBS eye's " + fmt(jeye.width_ui, 3) + " UI over " + std::to_string(eb) +
+              " bits, within 1/16 to 1/4 UI); pass = the mean "
               "over " + std::to_string(s.jtol_bits) + " decided bits <= 1e-12 and no slip (decision "
               "errors are counted, not gated); bisection over A in 0.." + fmt(s.jtol_max) + " UIpp, " +
               std::to_string(s.jtol_steps) + " steps, " + std::to_string(s.jtol_settle) +
@@ -700,7 +707,7 @@ std::string model_help() {
   return "harx-model --blocks DIR --vdd V [--offset-ppm 100] [--rj-ps 0.7] [--sj-hz 4e6]\n"
          "           [--ripple-vpp 0.025] [--ripple-stretch-vpp 0.05] [--ripple-hz 10e6] [--seed 1]\n"
          "           [--eye-bits 504] [--trace FILE] [--prbs 31] [--lock-bound-cycles 12500]\n"
-         "           [--jtol-bits 200000] [--jtol-settle-bits 20000] [--jtol-steps 10]\n"
+         "           [--jtol-bits 500000] [--jtol-settle-bits 20000] [--jtol-steps 10]\n"
          "           [--jtol-max-uipp 64] [--r1-ohm X] [--c1-f X] [--icp-a X]\n";
 }
 

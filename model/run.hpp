@@ -77,6 +77,7 @@ struct TrialSetup {
   double v2 = 0, v1 = 0;     // the locked state's vctl and C1's voltage
   double t_eye = 0;          // s, a bit's start to its eye centre at the sampler
   long settle_bits = 20000, bits = 50000;
+  double grid = kUi / 4;         // s, MarginEstimate's grid (margin_grid)
   bool stop_when_failed = true;  // false: every trial runs its whole count (the estimate's test)
 };
 struct TrialResult {
@@ -89,7 +90,11 @@ struct TrialResult {
   double min_margin = 0;     // s, the smallest margin to a noise-free crossing
 };
 constexpr double kTolBer = 1e-12;
-constexpr double kMarginCap = 2 * kUi, kMarginGrid = kUi / 8;
+constexpr double kMarginCap = 2 * kUi;
+// The estimate's crossing search steps by margin_grid(eye width): 0.3 of the noise-free
+// PRBS eye's width, within UI/16 to UI/4, so that no bit's own opening (at least the eye's
+// width) fits between two grid points.
+double margin_grid(double eye_width_ui);
 TrialResult tolerance_trial(const Blocks& b, const TrialSetup& ts, double a_uipp);
 // A bit's start to its eye's centre at the sampler: the eye's phase on the grid, plus the
 // whole UIs of delay that put it nearest the pulse's peak.

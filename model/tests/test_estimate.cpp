@@ -48,6 +48,7 @@ int main(int argc, char** argv) {
     const StepResponse sr(b.pulse);
     const EyeFigures e = pulse_eye(sr, 31, 2, 0.0, 0.0, 200e-10, 5200e-10, 1e-12);
     ts.t_eye = eye_centre_delay(b.pulse, e.phase_ui);
+    ts.grid = margin_grid(e.width_ui);
   }
   ts.settle_bits = 20000;
   ts.stop_when_failed = false;  // every case runs its whole count

@@ -68,7 +68,7 @@ the preset pulls vctl to it; the corner's `--offset-ppm`, `--rj-ps`, `--sj-hz`, 
 `--ripple-stretch-vpp` (default 0.05, SIGNOFF_RIPPLE_STRETCH_VPP), the ripple of the second
 tolerance search; `--seed` (the lane's PRBS7 seed rule (seed % 127) + 1 and every generator's
 seed); the bit counts (`--jtol-bits`, decided bits a tolerance trial averages over, default
-200000); `--jtol-max-uipp` (the search's top, default 64); `--trace FILE`; `--r1-ohm`,
+500000); `--jtol-max-uipp` (the search's top, default 64); `--trace FILE`; `--r1-ohm`,
 `--c1-f`, `--icp-a` (loop studies). The PD's delay and the preset's resistance are no options:
 they come from pd.txt and cp.txt.
 

@@ -37,5 +37,53 @@ at all three corners: the lane's numerical stop (docs/notes/lane-ff-bias-timeste
 at ff under Sparse and at tt under KLU. The committed harx_ctle keeps the rsil R_E, on which
 the model's tolerance is 16 / 0 / 0 UIpp (tt / ss / ff, docs/plots/jtol.png).
 
-**State.** Open, attempt 2 of three. Next (attempt 3): the lane's numerical stop found and
-removed, then the CTLE variant of attempt 2 into the lane bench at every corner.
+**State after attempt 2.** Open. The estimate itself was then found to be a cliff (attempt 3).
+
+## Attempt 3: the statistical estimate
+
+**Seen.** The estimate of attempts 1 and 2 passed when the sampling instant's extremes plus 5
+to 7 sigma stayed inside h, the hard half-edge of the noise-free eye's worst bit, put under
+every bit, with the ring's jitter counted twice (simulated in the instant and added again
+into sigma). On the bench tables (tests/cases/model) it predicted 9.2e-4 on a 0.51 UI eye over
+500,000 bits where the model's own decisions (0.7 ps RJ) made 3 errors (6e-6); a new seed moved
+the zero-SJ estimate from 6e-9 to 4e-5; with the search's top raised the tables gave 21.4 UIpp
+at 4 MHz. The figure could only be 16 (the top) or 0.
+
+**Cause.** One worst-case margin for all bits, and a sigma that held a jitter already in the
+instant: the estimate jumped from 0 to far above 1e-12 as soon as the instant's extremes met
+the worst bit's edge, whatever the bits in between.
+
+**Fix (model/analysis.hpp, MarginEstimate; model/run.hpp, tolerance_trial).** Every decided
+bit gets its own margins: from the simulated sampling instant (the ring's jitter, the loop's
+dither, the offset and the ripple in it) to the crossings of 0 V of the noise-free sampler
+input (that bit's pattern and its neighbours' at their starts without RJ, with the SJ
+displacement and the offset), on either side; a side with no crossing within 2 UI (a run of
+equal bits) counts 2 UI. Each side's term is Q(delta*/sigma): delta* is the shift of the
+crossing's main edge that brings the crossing onto the instant, found on the step response
+itself (the margin exactly for a lone edge), sigma = rj x sqrt(1 + the other edges' slopes
+there squared over the main edge's). Only the data's RJ enters sigma. The mean over a count
+of decided bits (--jtol-bits, 500,000) must be <= 1e-12, with no slip; a trial stops once it
+has failed for certain (a slip, or a sum above 1e-12 x the count). The search runs up to 64
+UIpp and prints "at least" (a comment line; the figure is the top) when it passes there;
+jtol_ripple_stretch_uipp is the same search at --ripple-stretch-vpp from the same locked
+states.
+
+**Known-answer test (ctest model.estimate, about 7 s of CPU).** The bench tables, locked at
++100 ppm with the ring's jitter and 25 mVpp of ripple, no SJ, the data's RJ raised: at 12 ps
+over 300,008 bits the model's own decisions counted 90 errors (3.0e-4), the estimate 2.83e-4
+(ratio 0.94); at 10 ps over 1,200,008 bits 34 errors (2.83e-5), the estimate 2.81e-5 (ratio
+0.99). A scan of 200,008 bits a point from 9 to 14 ps put the ratio between 0.92 and 1.18.
+The first form of the estimate (each crossing's own first-order sigma, without the main edge's
+exact shift) read 0.73 to 0.79 of the count; with sigma = rj alone, 0.43 to 0.53.
+test_analysis checks the margins exactly on a clean edge (40 and 60 ps, a run of two bits out
+to 160 ps, an instant 10 ps before its bit's crossing: 1 - Q(1)), so that a factor of 2 or a
+sign slip in a margin fails.
+
+**Seen with it (the bench tables, harx-model with the bench's options, seeds 1 to 3).** The
+tolerance there is set by the loop's tracking, not by the eye: the failing trial at the
+search's edge shows slips and decision errors, met at one long run of equal bits at the SJ's
+steepest slope, so the figure falls slowly as a trial meets longer runs (PRBS31 runs of L
+bits come once in 2^L bits). At 200,000 bits a trial the three seeds read 19.44, 24.5 and 20.0
+UIpp; seed 2 read 16.56 at 1,000,000 bits and 16.69 at 500,000 bits, seed 1 19.44 at 500,000
+(19.31 at 600,000 before the trial's run was cut into 2000-bit steps).
+
