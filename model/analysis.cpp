@@ -36,43 +36,61 @@ MarginEstimate::MarginEstimate(double rj, double threshold, double cap, double g
 void MarginEstimate::range(const Channel& ch, double lo, double hi) {
   const long a = ch.first_kept(), b = ch.pulled();
   if (b <= a) throw std::runtime_error("MarginEstimate: no bits kept");
-  auto first_after = [&](long x, double t) {  // the first kept bit from x that starts after t
-    long y = b;
+  const double t_old = lo - ch.step().settled(), t_new = hi - ch.step().zero_until();
+  if (!win_ || lo < last_lo_ || k0_ < a) {
+    // A fresh window: the first kept bit that starts after t_old.
+    long x = a, y = b;
     while (x < y) {
       const long m = x + (y - x) / 2;
-      if (ch.det_start(m) > t) y = m;
+      if (ch.det_start(m) > t_old) y = m;
       else x = m + 1;
     }
-    return x;
-  };
-  const long k0 = first_after(a, lo - ch.step().settled());
-  if (k0 == a && k0 > 0)
-    throw std::runtime_error("MarginEstimate: the channel no longer keeps the bits before the window");
-  const long e = first_after(k0, hi - ch.step().zero_until());  // later ones add 0 up to hi
-  if (e >= b) throw std::runtime_error("MarginEstimate: the channel has not drawn the bits past the window");
-  double prev = k0 > 0 ? ch.sent_bit(k0 - 1) : ch.hold_level();
-  base_ = prev;
-  et_.clear();
-  ea_.clear();
-  for (long j = k0; j < e; ++j) {
-    const double v = ch.sent_bit(j);
-    if (v != prev) {
-      et_.push_back(ch.det_start(j));
-      ea_.push_back(v - prev);
+    if (x == a && x > 0)
+      throw std::runtime_error("MarginEstimate: the channel no longer keeps the bits before the window");
+    k0_ = ke_ = x;
+    base_ = lev_ = x > 0 ? ch.sent_bit(x - 1) : ch.hold_level();
+    et_.clear();
+    ea_.clear();
+    ek_.clear();
+    h_ = 0;
+    win_ = true;
+  }
+  last_lo_ = lo;
+  // Bits that have settled by t_old join the base level.
+  while (k0_ < ke_ && ch.det_start(k0_) <= t_old) {
+    base_ = ch.sent_bit(k0_);
+    if (h_ < ek_.size() && ek_[h_] == k0_) ++h_;
+    ++k0_;
+  }
+  // Bits that start by t_new join the window (a later one adds 0 up to hi).
+  while (ke_ < b && ch.det_start(ke_) <= t_new) {
+    const double v = ch.sent_bit(ke_);
+    if (v != lev_) {
+      et_.push_back(ch.det_start(ke_));
+      ea_.push_back(v - lev_);
+      ek_.push_back(ke_);
     }
-    prev = v;
+    lev_ = v;
+    ++ke_;
+  }
+  if (ke_ >= b) throw std::runtime_error("MarginEstimate: the channel has not drawn the bits past the window");
+  if (h_ > 4096) {
+    et_.erase(et_.begin(), et_.begin() + static_cast<long>(h_));
+    ea_.erase(ea_.begin(), ea_.begin() + static_cast<long>(h_));
+    ek_.erase(ek_.begin(), ek_.begin() + static_cast<long>(h_));
+    h_ = 0;
   }
 }
 
 double MarginEstimate::eval(const StepResponse& s, double t) const {
   double sum = base_ * s.s_inf();
-  for (std::size_t j = 0; j < et_.size(); ++j) sum += ea_[j] * s.at(t - et_[j]);
+  for (std::size_t j = h_; j < et_.size(); ++j) sum += ea_[j] * s.at(t - et_[j]);
   return s.v_low() + sum;
 }
 
 double MarginEstimate::sigma(const StepResponse& s, double t) const {
   double sl = 0, s2 = 0;
-  for (std::size_t j = 0; j < et_.size(); ++j) {
+  for (std::size_t j = h_; j < et_.size(); ++j) {
     const double d = ea_[j] * s.slope(t - et_[j]);
     sl += d;
     s2 += d * d;
@@ -146,7 +164,7 @@ double MarginEstimate::side(const StepResponse& s, const Crossing& x, double t_s
   const double dstar = 0.5 * (a + b);
   // The slopes at t_s with the main edge at its shifted place.
   double dm = 0, r2 = 0;
-  for (std::size_t j = 0; j < et_.size(); ++j) {
+  for (std::size_t j = h_; j < et_.size(); ++j) {
     if (et_[j] == x.tau) {
       dm = ea_[j] * s.slope(t_s - et_[j] - dstar);
     } else {
@@ -190,7 +208,7 @@ double MarginEstimate::bit(Channel& ch, double t_s, int sent, BitMargins* out) {
       const double tx = refine(s, t_g_, v_g_, tn, vn);
       Crossing x{tx, sigma(s, tx), 0, 0};
       double best = -1;
-      for (std::size_t j = 0; j < et_.size(); ++j) {
+      for (std::size_t j = h_; j < et_.size(); ++j) {
         const double d = std::fabs(s.slope(tx - et_[j]));
         if (d > best) {
           best = d;

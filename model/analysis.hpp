@@ -69,8 +69,14 @@ class MarginEstimate {
   double refine(const StepResponse& s, double a, double fa, double b, double fb) const;
   double rj_, thr_, cap_, grid_;
   // The window's edges (start without RJ, +1 or -1) and the level before them (in s_inf).
+  // Kept incrementally from one decision to the next (the window only moves on); et_[h_..]
+  // are the live ones, bits k0_ to ke_ - 1 in the window, lev_ the level of bit ke_ - 1.
   std::vector<double> et_, ea_;
-  double base_ = 0;
+  std::vector<long> ek_;
+  std::size_t h_ = 0;
+  long k0_ = 0, ke_ = 0;
+  double base_ = 0, lev_ = 0, last_lo_ = 0;
+  bool win_ = false;
   double t_g_ = 0, v_g_ = 0;
   bool started_ = false;
   std::deque<Crossing> xs_;

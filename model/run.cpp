@@ -39,6 +39,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <ctime>
+#include <deque>
 #include <fstream>
 #include <algorithm>
 #include <map>
@@ -266,6 +267,8 @@ TrialResult tolerance_trial(const Blocks& b, const TrialSetup& ts, double a_uipp
   tr.x_lo = 1;
   tr.x_hi = -1;
   tr.min_margin = kMarginCap;
+  int last_sent = -1, run = 0;
+  std::deque<std::pair<long, int>> runs;  // (last bit, length) of the recent runs of 8 or more
   L.on_data = [&](const DataSample& d) {
     if (!measuring) return;
     // The bit whose eye centre lies nearest: first from the nominal grid, then with that bit's
@@ -285,9 +288,23 @@ TrialResult tolerance_trial(const Blocks& b, const TrialSetup& ts, double a_uipp
     prev_k = kb;
     const int sent = ch.sent_bit(kb);
     if (sent < 0) throw std::runtime_error("tolerance_trial: the decided bit is no longer kept");
+    const bool slipped = prev_k >= 0 && tr.slips > 0 && tr.first_bad < 0;
     if (sent != d.d) ++tr.errors;
     BitMargins m;
     const double p = est.bit(ch, d.t, sent, &m);
+    if (sent == last_sent) {
+      ++run;
+    } else {
+      if (run >= 8) runs.push_back({tr.bits - 1, run});
+      run = 1;
+      last_sent = sent;
+    }
+    while (!runs.empty() && runs.front().first < tr.bits - 64) runs.pop_front();
+    if (tr.first_bad < 0 && (slipped || sent != d.d || p > 1e-9)) {
+      tr.first_bad = tr.bits;
+      tr.run_before_bad = run;
+      for (const auto& r : runs) tr.run_before_bad = std::max(tr.run_before_bad, r.second);
+    }
     ber_sum += p;
     tr.p_max = std::max(tr.p_max, p);
     if (!m.on_side) ++tr.off_side;
@@ -601,7 +618,11 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
       auto why = [](const TrialResult& t) {
         return "estimated BER " + fmt(t.ber, 3) + ", " + std::to_string(t.slips) + " slips, " +
                std::to_string(t.errors) + " decision errors" +
-               (t.stopped ? " in the " + std::to_string(t.bits) + " bits to the certain failure" : "");
+               (t.stopped ? " in the " + std::to_string(t.bits) + " bits to the certain failure" : "") +
+               (t.first_bad >= 0 ? ", the first at bit " + std::to_string(t.first_bad) +
+                                       " within 64 bits of a run of " + std::to_string(t.run_before_bad) +
+                                       " equal bits"
+                                 : "");
       };
       if (at.pass) {
         const TrialResult top = trial(hi);

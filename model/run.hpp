@@ -86,6 +86,11 @@ struct TrialResult {
   double p_max = 0;          // the largest of them
   long bits = 0, errors = 0, slips = 0, off_side = 0, bits_sent = 0;
   bool stopped = false;      // failed for certain before `bits` bits
+  // The first decided bit (counted from the measurement's start) with a slip, a decision error
+  // or a probability above 1e-9 (-1: none), and the longest run of equal sent bits that ended
+  // within the 64 bits before it.
+  long first_bad = -1;
+  int run_before_bad = 0;
   double x_lo = 0, x_hi = 0; // s, the sampling instant against the eye's centre
   double min_margin = 0;     // s, the smallest margin to a noise-free crossing
 };
