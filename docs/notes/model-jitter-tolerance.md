@@ -74,16 +74,30 @@ over 300,008 bits the model's own decisions counted 90 errors (3.0e-4), the esti
 (ratio 0.94); at 10 ps over 1,200,008 bits 34 errors (2.83e-5), the estimate 2.81e-5 (ratio
 0.99). A scan of 200,008 bits a point from 9 to 14 ps put the ratio between 0.92 and 1.18.
 The first form of the estimate (each crossing's own first-order sigma, without the main edge's
-exact shift) read 0.73 to 0.79 of the count; with sigma = rj alone, 0.43 to 0.53.
+exact shift) read 0.73 to 0.79 of the count at 10 to 14 ps; with sigma = rj alone, 0.43 to 0.53.
 test_analysis checks the margins exactly on a clean edge (40 and 60 ps, a run of two bits out
 to 160 ps, an instant 10 ps before its bit's crossing: 1 - Q(1)), so that a factor of 2 or a
 sign slip in a margin fails.
 
-**Seen with it (the bench tables, harx-model with the bench's options, seeds 1 to 3).** The
-tolerance there is set by the loop's tracking, not by the eye: the failing trial at the
-search's edge shows slips and decision errors, met at one long run of equal bits at the SJ's
-steepest slope, so the figure falls slowly as a trial meets longer runs (PRBS31 runs of L
-bits come once in 2^L bits). At 200,000 bits a trial the three seeds read 19.44, 24.5 and 20.0
-UIpp; seed 2 read 16.56 at 1,000,000 bits and 16.69 at 500,000 bits, seed 1 19.44 at 500,000
-(19.31 at 600,000 before the trial's run was cut into 2000-bit steps).
+**Seen with it: the bench tables' three seeds do not agree within 10 %.** harx-model on the
+bench tables with the bench's options (--vdd 1.2, the tt stimulus), seeds 1, 2 and 3:
 
+| bits a trial | seed 1 | seed 2 | seed 3 | CPU of one run |
+|---|---|---|---|---|
+| 200,000 | 19.44 / 20.0 | 24.5 / 23.94 | 20.0 / 18.81 | 39 to 45 s |
+| 500,000 (the default) | 19.44 / 20.0 | 16.69 / 16.88 | 11.94 / 12.44 | 73 to 112 s |
+| 1,000,000 | 15.44 / 14.81 | 16.56 / 16.75 (a run before the trial was cut into 2000-bit steps and learned to stop at a certain failure) | 11.19 / 12.44 | 149 to 187 s |
+
+(jtol_uipp / jtol_ripple_stretch_uipp, UIpp.) On these tables the tolerance is set by the
+loop's tracking, not by the eye's mean: the trial just above each figure fails with slips and
+decision errors or with a mean of 1e-11 to 1e-4, its first bad bit within 64 bits of a run of
+8 to 20 equal bits (the comment line gives the bit and the run). Seeds 2 and 3 both fail near
+bit 243,000 to 245,000, seeds 1 and 3 near bit 758,000 to 767,000 at 1,000,000 bits (the SJ,
+the ripple and the offset are the same in every seed; the seed rule (seed % 127) + 1 starts
+PRBS31 from registers 2, 3 and 4). The figure is the amplitude at which the worst run met
+near the SJ's steepest slope breaks the loop, so it falls as a trial meets longer runs (a run
+of L bits comes once in about 2^L bits) and differs between seeds with the loop's state at
+that run. Within about 2 CPU minutes a run (500,000
+bits a trial) the seeds spread 11.9 to 19.4 UIpp; at 1,000,000 bits 11.2 to 16.6. Not met
+(the count that would make them agree was not found within the CPU allowed); the estimate's
+own mean is not the cause (the last passing trials' means are 5e-15 or less).
