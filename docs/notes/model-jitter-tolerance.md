@@ -101,3 +101,41 @@ that run. Within about 2 CPU minutes a run (500,000
 bits a trial) the seeds spread 11.9 to 19.4 UIpp; at 1,000,000 bits 11.2 to 16.6. Not met
 (the count that would make them agree was not found within the CPU allowed); the estimate's
 own mean is not the cause (the last passing trials' means are 5e-15 or less).
+
+**The corners (attempt 3's judgement).** The block runs of the committed circuits at tt, ss
+and ff (the model bench's blocks at commit 597c90f, run into build/direct_tt, direct_ss and
+direct_ff of the block runs' worktree), copied to scratch with the new inputs typed in:
+pd.txt 30 / 44 / 23 ps (tt / ss / ff), cp.txt's preset_ohm 400 and latency_dn_s equal to its
+latency_s, iq.txt 0 deg with both duties 0.5, cp_vctl.txt flat at cp.txt's currents; then
+harx-model with the corner's vdd (1.2 / 1.14 / 1.26 V) and stimulus (100 ppm, rj 0.7 ps, SJ at
+4 MHz, ripple 25 mVpp and 50 mVpp for the stretch at 10 MHz), 500,000 bits a trial:
+
+| corner | seed 1 | seed 2 | seed 3 | CPU of one run (s) |
+|---|---|---|---|---|
+| tt | 19.0 / 19.06 | 17.81 / 16.94 | 11.69 / 12.0 | 86 / 111 / 123 |
+| ss | 0 / 0 | 0 / 0 | 0 / 0 | 12 / 12 / 12 |
+| ff | 0 / 0 | 0 / 0 | 0 / 0 | 10 / 10 / 10 |
+
+(jtol_uipp / jtol_ripple_stretch_uipp, UIpp, against the row's 0.15.) At tt the figure is the
+loop's tracking at a long run of equal bits, as on the bench tables, and the seeds spread the
+same way (the trial above each figure fails first within 64 bits of a run of 10 to 20 equal
+bits, near bit 171,000, 243,000 or 244,000). At ss and ff every seed fails already without SJ,
+at both offsets: estimated BER 4.4e-10 to 3.1e-5 at ss (seed 1 at -100 ppm with one decision
+error of the model's own in its 2008 bits), 7.3e-9 to 1.7e-6 at ff, with no slip. The model
+prints the cause beside it: the pulse summed one UI apart (superposition's check) moves by
+13 % over a UI's phases at tt, 58 % at ss and 109 % at ff (the front end compresses, as in
+attempt 2). The model's sampler input is built by superposing that pulse, so every edge still
+inside the step response's table carries that ripple, and each edge's random jitter moves
+the input through it: at ff the sigma of a crossing comes to 3.5 to 4 ps against the data's
+0.7 ps, and margins of 10 to 17 ps give per-bit probabilities of 1e-6 to 5e-3. The model's
+own decisions carry the same sensitivity (the known-answer test holds the estimate to them);
+the lane on transistors does not (its front end settles on a long run).
+
+**State after attempt 3.** The estimate is statistical and checked against the model's own
+decisions (factor 0.94 and 0.99 at 3e-4 and 3e-5). Open: (1) the three seeds at tt and on
+the bench tables spread 11.7 to 19.0 UIpp, more than 10 %, because the tolerance there is a
+tracking failure at rare long runs, which a trial of 500,000 bits meets or misses; (2) ss and
+ff read 0 on the committed front end, whose pulse does not superpose (58 % and 109 %); next:
+the model's channel made from a front end that settles (an edge response measured for each
+edge direction, or the CTLE variant of attempt 2, whose pulse superposes better), then the
+corners judged again. No circuit was changed.
