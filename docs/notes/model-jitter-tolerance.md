@@ -119,7 +119,7 @@ harx-model with the corner's vdd (1.2 / 1.14 / 1.26 V) and stimulus (100 ppm, rj
 (jtol_uipp / jtol_ripple_stretch_uipp, UIpp, against the row's 0.15.) At tt the figure is the
 loop's tracking at a long run of equal bits, as on the bench tables, and the seeds spread the
 same way (the trial above each figure fails first within 64 bits of a run of 10 to 20 equal
-bits, near bit 171,000, 243,000 or 244,000). At ss and ff every seed fails already without SJ,
+bits, near bit 165,000 to 171,000 or 242,000 to 245,000). At ss and ff every seed fails already without SJ,
 at both offsets: estimated BER 4.4e-10 to 3.1e-5 at ss (seed 1 at -100 ppm with one decision
 error of the model's own in its 2008 bits), 7.3e-9 to 1.7e-6 at ff, with no slip. The model
 prints the cause beside it: the pulse summed one UI apart (superposition's check) moves by
@@ -128,14 +128,14 @@ attempt 2). The model's sampler input is built by superposing that pulse, so eve
 inside the step response's table carries that ripple, and each edge's random jitter moves
 the input through it: at ff the sigma of a crossing comes to 3.5 to 4 ps against the data's
 0.7 ps, and margins of 10 to 17 ps give per-bit probabilities of 1e-6 to 5e-3. The model's
-own decisions carry the same sensitivity (the known-answer test holds the estimate to them);
-the lane on transistors does not (its front end settles on a long run).
+own decisions carry the same sensitivity (the known-answer test holds the estimate to them).
+The ripple is superposition's error, not a figure of the transistor front end (the lane was
+not run for this).
 
 **State after attempt 3.** The estimate is statistical and checked against the model's own
 decisions (factor 0.94 and 0.99 at 3e-4 and 3e-5). Open: (1) the three seeds at tt and on
 the bench tables spread 11.7 to 19.0 UIpp, more than 10 %, because the tolerance there is a
 tracking failure at rare long runs, which a trial of 500,000 bits meets or misses; (2) ss and
 ff read 0 on the committed front end, whose pulse does not superpose (58 % and 109 %); next:
-the model's channel made from a front end that settles (an edge response measured for each
-edge direction, or the CTLE variant of attempt 2, whose pulse superposes better), then the
-corners judged again. No circuit was changed.
+the model's channel made from responses that superpose (for instance an edge response
+measured for each edge direction), then the corners judged again. No circuit was changed.
