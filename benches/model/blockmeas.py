@@ -72,6 +72,32 @@ Subcommands (`blockmeas.py help` prints this text):
            sweep's grid ends at its last point below the stop frequency). noise_total_v =
            onoise_total; each excluded name N must have its line onoise_total_N, and noise_v
            = sqrt(total^2 - sum of their squares); noise_excluded_v.
+  level    --table F --signal C --from T --to T
+           mean (trapezoid), min and max of C over [from, to]: mean_v, min_v, max_v.
+  delay    --table F --input C --input-edge rise|fall --output C --output-edge rise|fall
+           --from T --to T [--threshold V]
+           the one crossing of the threshold (default 0) by the input in its edge's
+           direction in [from, to] and the one by the output in its edge's direction: delay_s
+           (output minus input, signed: an output that crosses first gives a negative delay),
+           t_in_s, t_out_s. Fails unless each crosses exactly once that way in the window.
+  iq       --table F --i C --q C --from T --to T
+           two clocks' differential outputs: the period from I's rising crossings of 0 (first
+           to last over their count), each I rising crossing paired with Q's first rising
+           crossing after it: iq_error_deg = (mean of those delays - period / 4) / period x 360
+           (+: Q late); duty_i, duty_q: each output's time above 0 over its whole periods in
+           the window (rising to falling to rising) over their length; period_s, pairs. At
+           least two whole periods of each.
+  cp-vctl  --none F --up F --dn F --col C --levels V1,V2,... --out F
+           three .dc tables of the charge pump's PD states (none, up, dn) over the source
+           that holds vctl (the sweep, the first column, at exactly the levels given): the
+           table `vctl icp_up icp_dn` written to --out (icp_up = up - none, icp_dn = none - dn,
+           each must be positive); prints icp_up_a_N and icp_dn_a_N for each level's row N
+           (1, 2, ...).
+  preset   --off F --on F --col C --vctl C --vdd C
+           one-row tables of the charge pump with pd_en = 0 at one vctl, the preset off and
+           on: preset_i_a = on - off in C (the current into vctl, which must be positive: vctl
+           lies below vdd), preset_ohm = (vdd - vctl) / preset_i_a with vctl and vdd from the
+           on state; vctl_v, vdd_v.
 """
 import math
 import sys
@@ -536,6 +562,131 @@ def m_noise(a):
           ("noise_v", math.sqrt(own2))])
 
 
+def m_level(a):
+    tab = read_table(a.table)
+    t = scale(tab, a.table)
+    v = column(tab, a.table, a.signal)
+    idx = window(t, a.t_from, a.t_to, a.table)
+    w = [v[i] for i in idx]
+    emit([("mean_v", mean_over(t, v, a.t_from, a.t_to, a.table)), ("min_v", min(w)),
+          ("max_v", max(w))])
+
+
+def m_delay(a):
+    tab = read_table(a.table)
+    t = scale(tab, a.table)
+    vin = column(tab, a.table, a.input)
+    vout = column(tab, a.table, a.output)
+    window(t, a.t_from, a.t_to, a.table)
+    din = +1 if a.input_edge == "rise" else -1
+    dout = +1 if a.output_edge == "rise" else -1
+    cin = crossings(t, vin, a.t_from, a.t_to, a.threshold, din)
+    cout = crossings(t, vout, a.t_from, a.t_to, a.threshold, dout)
+    if len(cin) != 1:
+        raise MeasError(f"{a.table}: the input {a.input} crosses {a.threshold:g} {len(cin)} "
+                        f"times ({a.input_edge}) in [{a.t_from:g}, {a.t_to:g}], once expected")
+    if len(cout) != 1:
+        raise MeasError(f"{a.table}: the output {a.output} crosses {a.threshold:g} {len(cout)} "
+                        f"times ({a.output_edge}) in [{a.t_from:g}, {a.t_to:g}], once expected")
+    emit([("delay_s", cout[0][0] - cin[0][0]), ("t_in_s", cin[0][0]), ("t_out_s", cout[0][0])])
+
+
+def duty(t, v, lo, hi, path, name):
+    """Time above 0 over whole periods (rise, fall, rise) in [lo, hi]: (duty, periods)."""
+    ev = sorted([(c[0], +1) for c in crossings(t, v, lo, hi, 0.0, +1)]
+                + [(c[0], -1) for c in crossings(t, v, lo, hi, 0.0, -1)])
+    for k in range(len(ev) - 1):
+        if ev[k][1] == ev[k + 1][1]:
+            raise MeasError(f"{path}: {name} crosses 0 twice the same way at {ev[k][0]:g} and "
+                            f"{ev[k + 1][0]:g} s")
+    rises = [k for k in range(len(ev)) if ev[k][1] > 0]
+    if len(rises) < 3:
+        raise MeasError(f"{path}: {name} has {len(rises)} rising crossings of 0 in the window, "
+                        "at least 3 (two whole periods) are needed")
+    k0, k1 = rises[0], rises[-1]
+    high = sum(ev[k + 1][0] - ev[k][0] for k in range(k0, k1) if ev[k][1] > 0)
+    return high / (ev[k1][0] - ev[k0][0]), len(rises) - 1
+
+
+def m_iq(a):
+    tab = read_table(a.table)
+    t = scale(tab, a.table)
+    vi = column(tab, a.table, a.i)
+    vq = column(tab, a.table, a.q)
+    window(t, a.t_from, a.t_to, a.table)
+    ri = [c[0] for c in crossings(t, vi, a.t_from, a.t_to, 0.0, +1)]
+    rq = [c[0] for c in crossings(t, vq, a.t_from, a.t_to, 0.0, +1)]
+    if len(ri) < 3:
+        raise MeasError(f"{a.table}: I has {len(ri)} rising crossings in the window, at least "
+                        "3 are needed")
+    per = (ri[-1] - ri[0]) / (len(ri) - 1)
+    dts = []
+    for x in ri:
+        after = [y for y in rq if y > x]
+        if after and after[0] - x < per:
+            dts.append(after[0] - x)
+    if len(dts) < 2:
+        raise MeasError(f"{a.table}: {len(dts)} I rising crossings are followed by a Q rising "
+                        "crossing within a period in the window, at least 2 are needed")
+    di, _ = duty(t, vi, a.t_from, a.t_to, a.table, "I")
+    dq, _ = duty(t, vq, a.t_from, a.t_to, a.table, "Q")
+    err = (sum(dts) / len(dts) - per / 4) / per * 360.0
+    emit([("iq_error_deg", err), ("duty_i", di), ("duty_q", dq), ("period_s", per),
+          ("pairs", len(dts))])
+
+
+def m_cp_vctl(a):
+    try:
+        levels = [float(x) for x in a.levels.split(",") if x]
+    except ValueError:
+        raise MeasError(f"--levels {a.levels}: not a list of numbers")
+    if not levels:
+        raise MeasError("--levels names no level")
+    cur = {}
+    for k in ("none", "up", "dn"):
+        path = getattr(a, k)
+        tab = read_table(path)
+        sweep = tab[1][tab[0][0]]
+        if len(sweep) != len(levels) or any(abs(x - y) > 1e-9 for x, y in zip(sweep, levels)):
+            raise MeasError(f"{path}: the sweep ({tab[0][0]}) runs "
+                            f"{' '.join(f'{x:g}' for x in sweep)}, not {a.levels}")
+        cur[k] = column(tab, path, a.col)
+    rows = []
+    for n, v in enumerate(levels):
+        up = cur["up"][n] - cur["none"][n]
+        dn = cur["none"][n] - cur["dn"][n]
+        for name, x in (("icp_up", up), ("icp_dn", dn)):
+            if not x > 0:
+                raise MeasError(f"{name} at vctl {v:g} V is {x:g} A: not a current in the named "
+                                "direction (a swapped input, state or sign)")
+        rows.append((v, up, dn))
+    try:
+        with open(a.out, "w") as fo:
+            fo.write("vctl icp_up icp_dn\n")
+            for v, up, dn in rows:
+                fo.write(f"{v:.6g} {up:.9e} {dn:.9e}\n")
+    except OSError as e:
+        raise MeasError(f"{a.out}: cannot write ({e.strerror})")
+    figs = []
+    for n, (v, up, dn) in enumerate(rows, start=1):
+        figs += [(f"icp_up_a_{n}", up), (f"icp_dn_a_{n}", dn)]
+    emit(figs)
+
+
+def m_preset(a):
+    i_off = one_value(a.off, a.col)
+    i_on = one_value(a.on, a.col)
+    vctl = one_value(a.on, a.vctl)
+    vdd = one_value(a.on, a.vdd)
+    i = i_on - i_off
+    if not vdd - vctl > 0:
+        raise MeasError(f"{a.on}: vctl {vctl:g} V is not below vdd {vdd:g} V")
+    if not i > 0:
+        raise MeasError(f"the preset's current into vctl is {i:g} A with vctl below vdd: not "
+                        "into vctl (a swapped state or sign)")
+    emit([("preset_ohm", (vdd - vctl) / i), ("preset_i_a", i), ("vctl_v", vctl), ("vdd_v", vdd)])
+
+
 # ---- command line ------------------------------------------------------------------------------
 
 SPEC = {
@@ -559,6 +710,14 @@ SPEC = {
                         "col": str}, {}),
     "noise": (m_noise, {"print": str, "spectrum": str, "signal": str, "fmin": float,
                         "fmax": float}, {"exclude": (str, "")}),
+    "level": (m_level, {"table": str, "signal": str, "from": float, "to": float}, {}),
+    "delay": (m_delay, {"table": str, "input": str, "input-edge": str, "output": str,
+                        "output-edge": str, "from": float, "to": float},
+              {"threshold": (float, 0.0)}),
+    "iq": (m_iq, {"table": str, "i": str, "q": str, "from": float, "to": float}, {}),
+    "cp-vctl": (m_cp_vctl, {"none": str, "up": str, "dn": str, "col": str, "levels": str,
+                            "out": str}, {}),
+    "preset": (m_preset, {"off": str, "on": str, "col": str, "vctl": str, "vdd": str}, {}),
 }
 
 
@@ -623,6 +782,8 @@ def parse(argv):
         usage("pick: --clamp must be 0 or 1")
     if cmd == "latency" and a.edge not in ("rise", "fall"):
         usage("latency: --edge must be rise or fall")
+    if cmd == "delay" and not {a.input_edge, a.output_edge} <= {"rise", "fall"}:
+        usage("delay: --input-edge and --output-edge must be rise or fall")
     return fn, a
 
 

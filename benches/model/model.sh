@@ -10,23 +10,42 @@
 # $SIGNOFF_DIR/blocks/ in the forms of docs/model-inputs.md:
 #   tuning.txt    the ring with its lane loads (the PD on I and Q, the first CML divider and
 #                 its buffer, the charge pump's input followers, harx_cdr's wire loads), held
-#                 by ring_en low at the operating point and released at 20 ps; every band 0..7
-#                 at vfine 0.7, 0.95, vdd, 1.45, 1.7 V through the loop filter's R1 (its rsil)
-#                 from a static source; f from the I output's rising crossings over 1.5 to
-#                 3.5 ns (harx-meas freq), swing the single-ended peak-to-peak of ci_p there;
-#                 a setting whose ci_p swings less than 50 mV there (the ring does not run)
-#                 gets f 0, as the model reads it; any other failed frequency fails the bench
+#                 by ring_en low at the operating point and released at 20 ps; one run a band
+#                 0..7, vfine through the loop filter's R1 (its rsil) from a source stepping
+#                 through 0.7, 0.95, vdd, 1.45, 1.7 V (plateaus; 50 ps ramps); each plateau's f
+#                 from the I output's rising crossings over a 2 ns window (harx-meas freq: 1.5
+#                 to 3.5 ns for the first, then from 0.5 ns after each step), swing the
+#                 single-ended peak-to-peak of ci_p there; each window checked settled (vfine's
+#                 mean within 1 mV of its level, its ripple below 20 mV, f over the window's
+#                 halves within 0.1 %); a setting whose ci_p swings less than 50 mV there (the
+#                 ring does not run) gets f 0, as the model reads it; any other failed
+#                 frequency fails the bench (docs/notes/model-bench-cost.md: the settling, and
+#                 each plateau against one run a point)
 #   pushing.txt   at the band whose f at vfine = vdd lies nearest 5 GHz and the fine voltage
 #                 interpolated to 5 GHz on it: f at vcc +- 50 mV and vdd +- 30 mV (every
 #                 block's rail; the band bits and ring_en follow vdd), 8 ns runs, f over 1.5
 #                 to 8 ns (32 cycles at 5 GHz, blockmeas freqfit, which gives the resolution);
 #                 and a tuning run at the pick and the corner's rails (its f, stage 1's slope)
+#   iq.txt        that run at the pick (push_0): iq_error_deg (Q's rising crossing after I's
+#                 less a quarter period, degrees, + Q late), duty_i, duty_q (time above 0 of
+#                 each differential output over its whole periods), over 1.5 to 3.5 ns
 #   cp.txt        harx_cp driven by two harx_cml_xor (the PD's XORs, 600 ohm, 20 ps edges),
 #                 vctl held at 1.2 V by a source through a 10 ohm rsil whose current is read:
 #                 static states for the PD and trim currents, an up and a dn step for the
-#                 latency; a second run with harx_loop_filter on vctl (the lane's 20 fF of
+#                 latencies (latency_s up, latency_dn_s dn), preset_ohm (pd_en = 0, preset on,
+#                 vctl held at vdd - 0.2 V: (vdd - vctl) over the current into vctl less that
+#                 with the preset off); a second run with harx_loop_filter on vctl (the lane's 20 fF of
 #                 wire) for the vctl step of one 6.4 ns tup / tdn pulse (CMOS source, 1 kohm,
 #                 50 ps edges)
+#   cp_vctl.txt   the same deck, a .dc of the holding source over 0.8 to 1.6 V in the none, up
+#                 and dn states: `vctl icp_up icp_dn` (magnitudes against none; the 1.2 V row
+#                 checked against cp.txt's within 1 %)
+#   pd.txt        harx_alexander_pd clocked by two harx_cml_buf (the ring's clock buffers, their
+#                 inputs from L1 sources through 800 ohm with 50 ps edges, 5 GHz, Q 50 ps after
+#                 I), data through 600 ohm, up / dn into harx_cp, d0 / d1 into harx_demux12:
+#                 pd_delay_s from I's falling crossing at the PD's clock pins to the up / dn
+#                 crossing at the pump's input pins (the mean of up's and dn's rise and fall,
+#                 each checked positive and within half a period; pd_delay_up_s, pd_delay_dn_s)
 #   lf.txt        harx_loop_filter's admittance (ac, through 1 kohm from a 1.2 V source whose
 #                 current is read), R1 in series with C1 and C2 fitted (blockmeas lf)
 #   pulse.txt, pulse_info.txt   the lane's far-end driver (harx-meas prbs7: 800 mVppd into a
@@ -50,8 +69,8 @@
 #                 resistors' share (the previous stages' noise, which is their own share); the
 #                 slope of stage 1's output at its crossings in the run at the pick and the
 #                 corner's rails; stage_delay_s = 1 / (8 f) of that run
-# Then build/cmake/bin/harx-model --blocks $SIGNOFF_DIR/blocks with the corner's options, if it
-# is built; without it the script ends after the block runs.
+# Then build/cmake/bin/harx-model --blocks $SIGNOFF_DIR/blocks with the corner's options; a
+# model that is not built fails the bench (after the block runs, with the reason on stderr).
 # Cost (51 runs, 4 at once; signoff sim at one corner and ripple): tt 1107 CPU s, 301 s of wall
 # for the block runs with the machine's other load near 3 (681 s near 8, where each run takes
 # about twice its CPU); ss 1356 s / 356 s, ff 1309 s / 380 s. The 40 tuning runs take about 70 %.
@@ -67,7 +86,7 @@ ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 MEAS=$ROOT/build/cmake/bin/harx-meas
 MODEL=$ROOT/build/cmake/bin/harx-model
 BM=$ROOT/benches/model/blockmeas.py
-NJOBS=4               # ngspice runs at once, one thread each
+NJOBS=2               # ngspice runs at once, one thread each (the header: why 2)
 die() { echo "model: $*" >&2; exit 1; }
 [ $# -eq 0 ] || { echo "model: usage: model.sh (no arguments)" >&2; exit 2; }
 for v in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VCC SIGNOFF_VDD; do
@@ -118,8 +137,13 @@ spiceinit() {  # folder
 TARGET=5e9            # the band search's aim
 FINES="0.7 0.95 $VDD 1.45 1.7"
 awk -v v="$VDD" 'BEGIN{exit !(v > 0.95 && v < 1.45)}' || die "vdd $VDD lies outside 0.95 to 1.45 V"
-TUNE_T=3.5e-9         # tuning runs: 3.5 ns, f and swing over 1.5 to 3.5 ns (the ring is at full
-TUNE_FROM=1.5e-9      # swing within 1.4 periods of its release at every corner, harx_ring)
+TUNE_T=3.5e-9         # the run at the pick: 3.5 ns, f and slope over 1.5 to 3.5 ns (the ring is at
+TUNE_FROM=1.5e-9      # full swing within 1.4 periods of its release at every corner, harx_ring)
+# tuning runs: one a band, vfine stepping through FINES (rising); plateau k's window is TUNE_WIN
+# long and starts TUNE_SETTLE after its step (the first at TUNE_FROM), a step's ramp TUNE_RAMP
+TUNE_WIN=2e-9
+TUNE_SETTLE=0.5e-9
+TUNE_RAMP=50e-12
 PUSH_T=8e-9           # pushing runs: f over 1.5 to 8 ns, 32 cycles at 5 GHz
 PUSH_FROM=1.5e-9
 DVCC=0.05             # vcc +- 50 mV
@@ -127,6 +151,7 @@ DVDD=0.03             # vdd +- 30 mV
 UI=1e-10
 T0=0.5e-9             # the pulse's bit leaves the driver here
 PULSE_T=11e-9         # the pulse run: the channel's 3.4 ns, the CTLEs, 6 ns after the peak
+CPV_LEVELS=0.8,1.0,1.2,1.4,1.6   # the charge pump's PD currents over vctl
 
 # =============================================================================================
 # Decks
@@ -150,13 +175,35 @@ band_level() {  # band bit-index vdd-offset: the bit's source level
     'BEGIN{printf "%.6g", (int(b / 2^k) % 2) * (v + d)}'
 }
 
+# The tuning runs' plateaus: level k (0..4) of FINES; its window [tune_from k, tune_to k]; the
+# step to level k (k >= 1) starts where window k-1 ends and ramps for TUNE_RAMP.
+tune_level() { echo "$FINES" | awk -v k="$1" '{print $(k + 1)}'; }
+tune_from() {
+  awk -v k="$1" -v f=$TUNE_FROM -v w=$TUNE_WIN -v s=$TUNE_SETTLE \
+    'BEGIN{printf "%.6e", k == 0 ? f : f + w + (k - 1) * (s + w) + s}'
+}
+tune_to() { awk -v a="$(tune_from "$1")" -v w=$TUNE_WIN 'BEGIN{printf "%.6e", a + w}'; }
+tune_stop() { tune_to 4; }
+tune_pwl() {  # the stepping source's PWL points
+  local k out="0 $(tune_level 0)"
+  for k in 1 2 3 4; do
+    out="$out $(tune_to $((k - 1))) $(tune_level $((k - 1)))"
+    out="$out $(awk -v a="$(tune_to $((k - 1)))" -v r=$TUNE_RAMP 'BEGIN{printf "%.6e", a + r}') $(tune_level $k)"
+  done
+  echo "$out"
+}
+
 # The ring with its lane loads, as lane.sh's tuning deck, with harx_cdr's wire loads on I, Q,
 # up, dn and vfine. job band vfine dvcc dvdd tstop [o1]: `o1` also writes stage 1's output.
 ring_deck() {
   local job=$1 band=$2 vf=$3 dvcc=$4 dvdd=$5 tstop=$6 o1=${7:-}
   local d; d=$(new_run "$job")
   {
-    echo "* harx model block run, corner $SIGNOFF_CORNER: the ring with its lane loads, band $band, vfine $vf V, vcc $dvcc, vdd $dvdd"
+    if [ "$vf" = steps ]; then
+      echo "* harx model block run, corner $SIGNOFF_CORNER: the ring with its lane loads, band $band, vfine stepping through $FINES V, vcc $dvcc, vdd $dvdd"
+    else
+      echo "* harx model block run, corner $SIGNOFF_CORNER: the ring with its lane loads, band $band, vfine $vf V, vcc $dvcc, vdd $dvdd"
+    fi
     includes "${PARENTS_RING[@]}"
     cat <<EOF
 .include $ROOT/benches/lib/harx_package.sp
@@ -199,8 +246,9 @@ Cwup2 up_n vss 10f
 Cwdn1 dn_p vss 10f
 Cwdn2 dn_n vss 10f
 Cwvc  vfine vss 20f
-* vfine through the loop filter's R1 (harx_loop_filter's rsil) from a static source
-Vfine vfs 0 DC $vf
+* vfine through the loop filter's R1 (harx_loop_filter's rsil) from a static source, or one
+* stepping through the fine voltages (plateaus, ramps of $TUNE_RAMP s)
+$(if [ "$vf" = steps ]; then echo "Vfine vfs 0 DC $(tune_level 0) PWL($(tune_pwl))"; else echo "Vfine vfs 0 DC $vf"; fi)
 XRfine vfs vfine vss rsil w=2e-6 l=57.2e-6
 * band bits and ring_en from CMOS drivers on vdd, 1 kohm: the ring held at the operating
 * point (one solution, no .ic, no kick) and released at 20 ps with a 50 ps edge
@@ -217,15 +265,20 @@ set wr_singlescale
 set wr_vecnames
 EOF
     if [ -n "$o1" ]; then
-      echo "save v(ci_p) v(ci_n) v(xring.o1_p) v(xring.o1_n)"
+      echo "save v(ci_p) v(ci_n) v(cq_p) v(cq_n) v(xring.o1_p) v(xring.o1_n)"
+    elif [ "$vf" = steps ]; then
+      echo "save v(ci_p) v(ci_n) v(vfine)"
     else
       echo "save v(ci_p) v(ci_n)"
     fi
     echo "tran 1p $tstop 0 2p"
     echo "let ckdiff = v(ci_p) - v(ci_n)"
     if [ -n "$o1" ]; then
+      echo "let qdiff = v(cq_p) - v(cq_n)"
       echo "let o1diff = v(xring.o1_p) - v(xring.o1_n)"
-      echo "wrdata ring.txt ckdiff v(ci_p) o1diff"
+      echo "wrdata ring.txt ckdiff v(ci_p) o1diff qdiff"
+    elif [ "$vf" = steps ]; then
+      echo "wrdata ring.txt ckdiff v(ci_p) v(vfine)"
     else
       echo "wrdata ring.txt ckdiff v(ci_p)"
     fi
@@ -315,6 +368,7 @@ cp_decks() {
   local d hi lo
   hi=$(awk -v v="$VCC" 'BEGIN{printf "%.6g", v}')
   lo=$(awk -v v="$VCC" 'BEGIN{printf "%.6g", v - 0.3}')
+  PRESET_V=$(awk -v v="$VDD" 'BEGIN{printf "%.6g", v - 0.2}')
   d=$(new_run cp_dc)
   {
     echo "* harx model block run, corner $SIGNOFF_CORNER: harx_cp, static states and latency"
@@ -354,6 +408,37 @@ let iout = i(vh)
 let vup = v(up_p) - v(up_n)
 let vdn = v(dn_p) - v(dn_n)
 wrdata cp_tran.txt iout vup vdn
+* the PD currents over vctl (pd_en = 1): none, up and dn, an operating point at each level of
+* the holding source (a .dc sweep of it lands on another solution: docs/notes/model-bench-block-decks.md)
+$(for st in none up dn; do
+    case $st in
+      up) echo "alter vubp dc = $hi"; echo "alter vubn dc = $lo" ;;
+      dn) echo "alter vubp dc = $lo"; echo "alter vubn dc = $hi"; echo "alter vdbp dc = $hi"; echo "alter vdbn dc = $lo" ;;
+    esac
+    for lv in ${CPV_LEVELS//,/ }; do
+      echo "alter vh dc = $lv"; echo "op"; echo "wrdata cp_vctl_${st}_$lv.txt i(vh) v(vctl)"
+    done
+  done)
+alter vdbp dc = $lo
+alter vdbn dc = $hi
+* the preset (pd_en = 0, preset = 1) with vctl at vdd - 0.2 V: the holding source set so that
+* vctl, behind its 10 ohm, lands there (two corrections), then the preset off at that source
+alter vpe dc = 0
+alter vpr dc = $VDD
+alter vh dc = $PRESET_V
+op
+let vhn = $PRESET_V + ($PRESET_V - v(vctl))
+set vhs = "\$&vhn"
+alter vh dc = \$vhs
+op
+let vhn = \$vhs + ($PRESET_V - v(vctl))
+set vhs = "\$&vhn"
+alter vh dc = \$vhs
+op
+wrdata cp_preset_on.txt i(vh) v(vctl) v(vdd)
+alter vpr dc = 0
+op
+wrdata cp_preset_off.txt i(vh) v(vctl) v(vdd)
 quit
 .endc
 .end
@@ -369,6 +454,109 @@ set wr_singlescale
 set wr_vecnames
 tran 10p 42n 0 20p
 wrdata cp_trim.txt v(vctl)
+quit
+.endc
+.end
+EOF
+  } > "$d/deck.sp"
+}
+
+# harx_alexander_pd with its lane loads: its I and Q from two harx_cml_buf (the ring's clock
+# buffers) with 15 fF of wire a side, the buffers' inputs from L1 sources (high vcc, low
+# vcc - 0.3 V) through 800 ohm rppd (a ring stage's output) with 50 ps 0-100 % edges, 5 GHz, Q
+# 50 ps after I; the data from an L1 source through 600 ohm, 20 ps 20-80 % edges; d0 and d1
+# into one harx_demux12 each (clocks held balanced at L2 through 600 ohm); up and dn into
+# harx_cp's input followers (as the ring deck) with 10 fF a side. I's
+# source rises at PD_T1 + k x 200 ps; the data rises PD_UP after I's source rises in cycle
+# PD_KUP (between I and Q at the latches: the clock late, one up pulse from I's next fall)
+# and falls PD_DN after it in cycle PD_KDN (between Q and I falling: one dn pulse).
+PD_T1=0.3e-9
+PD_KUP=4
+PD_KDN=7
+PD_UP=40e-12
+PD_DN=90e-12
+PD_T=2.4e-9
+pd_clk() {  # first-rise period ramp cycles hi lo: an L1 square wave as PWL points, balanced
+  # (both sides at the mid level) until its first edge, so that the operating point has every
+  # latch of the PD half open (closed latches' hold pairs leave Newton no defined state)
+  awk -v t1="$1" -v p="$2" -v r="$3" -v n="$4" -v hi="$5" -v lo="$6" 'BEGIN {
+    printf "0 %.6g %.6e %.6g", (hi + lo) / 2, t1 - r / 2, (hi + lo) / 2
+    for (k = 0; k < n; k++) {
+      a = t1 + k * p; b = a + p / 2
+      if (k > 0) printf " %.6e %s", a - r / 2, lo
+      printf " %.6e %s %.6e %s %.6e %s", a + r / 2, hi, b - r / 2, hi, b + r / 2, lo
+    } }'
+}
+pd_deck() {
+  local d hi lo ta tb; d=$(new_run pd)
+  hi=$(awk -v v="$VCC" 'BEGIN{printf "%.6g", v}')
+  lo=$(awk -v v="$VCC" 'BEGIN{printf "%.6g", v - 0.3}')
+  ta=$(awk -v t=$PD_T1 -v k=$PD_KUP -v x=$PD_UP 'BEGIN{printf "%.6e", t + k * 200e-12 + x}')
+  tb=$(awk -v t=$PD_T1 -v k=$PD_KDN -v x=$PD_DN 'BEGIN{printf "%.6e", t + k * 200e-12 + x}')
+  {
+    echo "* harx model block run, corner $SIGNOFF_CORNER: harx_alexander_pd's delay from its clock to up / dn"
+    includes circuits/top/harx_alexander_pd.sp circuits/top/harx_demux12.sp
+    cat <<EOF
+.option reltol=1e-4
+Vsup_cc vcc 0 DC {vcc}
+Vsup_dd vdd 0 DC {vdd}
+Xbias vbn vcc vdd 0 harx_bias
+* the clocks: L1 sources through 800 ohm rppd (a ring stage's output), then the ring's buffers
+Vii_p iis_p 0 PWL($(pd_clk $PD_T1 200e-12 50e-12 11 "$hi" "$lo"))
+Vii_n iis_n 0 PWL($(pd_clk $PD_T1 200e-12 50e-12 11 "$lo" "$hi"))
+Vqq_p qqs_p 0 PWL($(pd_clk "$(awk -v t=$PD_T1 'BEGIN{printf "%.6e", t + 50e-12}')" 200e-12 50e-12 11 "$hi" "$lo"))
+Vqq_n qqs_n 0 PWL($(pd_clk "$(awk -v t=$PD_T1 'BEGIN{printf "%.6e", t + 50e-12}')" 200e-12 50e-12 11 "$lo" "$hi"))
+XRii1 iis_p ii_p 0 rppd w=2e-6 l=6.02e-6
+XRii2 iis_n ii_n 0 rppd w=2e-6 l=6.02e-6
+XRqq1 qqs_p qq_p 0 rppd w=2e-6 l=6.02e-6
+XRqq2 qqs_n qq_n 0 rppd w=2e-6 l=6.02e-6
+Xbi ii_p ii_n ci_p ci_n vbn vcc 0 harx_cml_buf
+Xbq qq_p qq_n cq_p cq_n vbn vcc 0 harx_cml_buf
+Cwci1 ci_p 0 15f
+Cwci2 ci_n 0 15f
+Cwcq1 cq_p 0 15f
+Cwcq2 cq_n 0 15f
+* the data: low, one rise and one fall, 600 ohm a side (33.3 ps 0-100 %)
+Vd_p dds_p 0 PWL(0 $lo $(awk -v t="$ta" 'BEGIN{printf "%.6e", t - 16.65e-12}') $lo $(awk -v t="$ta" 'BEGIN{printf "%.6e", t + 16.65e-12}') $hi $(awk -v t="$tb" 'BEGIN{printf "%.6e", t - 16.65e-12}') $hi $(awk -v t="$tb" 'BEGIN{printf "%.6e", t + 16.65e-12}') $lo)
+Vd_n dds_n 0 PWL(0 $hi $(awk -v t="$ta" 'BEGIN{printf "%.6e", t - 16.65e-12}') $hi $(awk -v t="$ta" 'BEGIN{printf "%.6e", t + 16.65e-12}') $lo $(awk -v t="$tb" 'BEGIN{printf "%.6e", t - 16.65e-12}') $lo $(awk -v t="$tb" 'BEGIN{printf "%.6e", t + 16.65e-12}') $hi)
+Rd_p dds_p din_p 600
+Rd_n dds_n din_n 600
+Xpd din_p din_n ci_p ci_n cq_p cq_n d0_p d0_n d1_p d1_n up_p up_n dn_p dn_n vbn vcc 0
++   harx_alexander_pd
+* d0 and d1 into one harx_demux12 each, their clocks held balanced at L2's mid level through
+* 600 ohm rppd (every latch half open: one operating point)
+Vckh ckhs 0 DC {vcc - 1.005}
+Vckl ckls 0 DC {vcc - 1.005}
+XRckh ckhs ckh 0 rppd w=2e-6 l=4.35e-6
+XRckl ckls ckl 0 rppd w=2e-6 l=4.35e-6
+Xdm0 d0_p d0_n ckh ckl m00_p m00_n m01_p m01_n vbn vcc 0 harx_demux12
+Xdm1 d1_p d1_n ckh ckl m10_p m10_n m11_p m11_n vbn vcc 0 harx_demux12
+* up and dn into harx_cp's input followers (its XQF* on their unit tails, as the ring deck;
+* the whole harx_cp here leaves the operating point without a solution:
+* docs/notes/model-bench-block-decks.md), their wire loads
+Xlup1 vcc up_p upt 0 npn13G2 Nx=1
+Xlup2 vcc up_n upt 0 npn13G2 Nx=1
+Xlupt upt vbn upe 0 npn13G2v Nx=1 m=2
+Xlupr upe 0 0 rppd w=1e-6 l=7e-6 m=2
+Xldn1 vcc dn_p dnt 0 npn13G2 Nx=1
+Xldn2 vcc dn_n dnt 0 npn13G2 Nx=1
+Xldnt dnt vbn dne 0 npn13G2v Nx=1 m=2
+Xldnr dne 0 0 rppd w=1e-6 l=7e-6 m=2
+Cwup1 up_p 0 10f
+Cwup2 up_n 0 10f
+Cwdn1 dn_p 0 10f
+Cwdn2 dn_n 0 10f
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ci_p) v(ci_n) v(cq_p) v(cq_n) v(up_p) v(up_n) v(dn_p) v(dn_n) v(din_p) v(din_n)
+tran 1p $PD_T 0 1p
+let ckdiff = v(ci_p) - v(ci_n)
+let qdiff = v(cq_p) - v(cq_n)
+let vup = v(up_p) - v(up_n)
+let vdn = v(dn_p) - v(dn_n)
+let vdin = v(din_p) - v(din_n)
+wrdata pd.txt ckdiff qdiff vup vdn vdin
 quit
 .endc
 .end
@@ -645,29 +833,55 @@ reap() {  # waits for one run; records it; runs the triggers
   triggers
 }
 
-# ---- tuning: job names tune_b<band>_v<vfine>; each point's f and swing as it finishes
-tune_job() { echo "tune_b$1_v$2"; }
+# ---- tuning: job names tune_b<band>, one run a band; each plateau's f and swing as it finishes.
+# A plateau counts when vfine's mean over the window sits at its level within TUNE_VTOL and its
+# peak-to-peak (the ring's ripple through the gates, about 4 mV at tt) stays below TUNE_VRIP
+# (R1 and the ring's gates settle in far less than TUNE_SETTLE), and its f over the window's
+# two halves agrees within TUNE_FTOL (the ring has settled on the new level).
+TUNE_VTOL=1e-3
+TUNE_VRIP=20e-3
+TUNE_FTOL=1e-3
+tune_job() { echo "tune_b$1"; }
 : > "$RUNS/tune_rows.txt"
+: > "$RUNS/tune_settle.txt"
 tune_measure() {  # job
-  local j=$1 d=$RUNS/$1 band vf f sw
-  band=${j#tune_b}; band=${band%%_v*}
-  vf=${j#*_v}
-  [ -s "$d/ring.txt" ] || die "tuning run band $band vfine $vf wrote nothing (see $d/deck.log)"
-  sw=$(bm swing --table "$d/ring.txt" --signal "v(ci_p)" --from $TUNE_FROM --to $TUNE_T |
-       awk '$1 == "swing_v" {print $3}') || die "no swing for band $band at vfine $vf"
-  [ -n "$sw" ] || die "no swing for band $band at vfine $vf"
-  if "$MEAS" freq --table "$d/ring.txt" --signal ckdiff --from $TUNE_FROM --to $TUNE_T \
-       --threshold 0 > "$d/freq.txt" 2> "$d/freq.err"; then
-    f=$(awk '$1 == "freq_ghz" {printf "%.9e", $3 * 1e9}' "$d/freq.txt")
-  elif awk -v s="$sw" 'BEGIN{exit !(s < 0.05)}'; then
-    f=0
-    echo "model: band $band at vfine $vf V does not run (ci_p swings $sw V): f 0" >&2
-  else
-    cat "$d/freq.err" >&2
-    die "no frequency for band $band at vfine $vf (see $d/deck.log)"
-  fi
-  [ -n "$f" ] || die "no frequency for band $band at vfine $vf"
-  echo "$band $vf $f $sw" >> "$RUNS/tune_rows.txt"
+  local j=$1 d=$RUNS/$1 band k vf a b m f sw lv fa fb
+  band=${j#tune_b}
+  [ -s "$d/ring.txt" ] || die "tuning run band $band wrote nothing (see $d/deck.log)"
+  for k in 0 1 2 3 4; do
+    vf=$(tune_level $k); a=$(tune_from $k); b=$(tune_to $k)
+    m=$(awk -v a="$a" -v b="$b" 'BEGIN{printf "%.6e", (a + b) / 2}')
+    bm level --table "$d/ring.txt" --signal "v(vfine)" --from "$a" --to "$b" > "$d/vfine_$k.txt" ||
+      die "no vfine level for band $band, plateau $k (see $d/deck.log)"
+    awk -v x="$(fig "$d/vfine_$k.txt" mean_v)" -v lo="$(fig "$d/vfine_$k.txt" min_v)" \
+        -v hi="$(fig "$d/vfine_$k.txt" max_v)" -v v="$vf" -v t=$TUNE_VTOL -v r=$TUNE_VRIP \
+        'BEGIN{e = x - v; if (e < 0) e = -e; exit !(e < t && hi - lo < r)}' ||
+      die "band $band: vfine is not settled at $vf V over [$a, $b] s (see $d/vfine_$k.txt)"
+    sw=$(bm swing --table "$d/ring.txt" --signal "v(ci_p)" --from "$a" --to "$b" |
+         awk '$1 == "swing_v" {print $3}') || die "no swing for band $band at vfine $vf"
+    [ -n "$sw" ] || die "no swing for band $band at vfine $vf"
+    if "$MEAS" freq --table "$d/ring.txt" --signal ckdiff --from "$a" --to "$b" \
+         --threshold 0 > "$d/freq_$k.txt" 2> "$d/freq_$k.err"; then
+      f=$(awk '$1 == "freq_ghz" {printf "%.9e", $3 * 1e9}' "$d/freq_$k.txt")
+      # settled: the window's halves agree
+      fa=$("$MEAS" freq --table "$d/ring.txt" --signal ckdiff --from "$a" --to "$m" --threshold 0 |
+           awk '$1 == "freq_ghz" {printf "%.9e", $3 * 1e9}') || die "no f over the first half of band $band's plateau $k"
+      fb=$("$MEAS" freq --table "$d/ring.txt" --signal ckdiff --from "$m" --to "$b" --threshold 0 |
+           awk '$1 == "freq_ghz" {printf "%.9e", $3 * 1e9}') || die "no f over the second half of band $band's plateau $k"
+      [ -n "$fa" ] && [ -n "$fb" ] || die "no f over the halves of band $band's plateau $k"
+      echo "$band $vf $fa $fb" >> "$RUNS/tune_settle.txt"
+      awk -v x="$fa" -v y="$fb" -v t=$TUNE_FTOL 'BEGIN{e = (y - x) / (x + y) * 2; if (e < 0) e = -e; exit !(e < t)}' ||
+        die "band $band at vfine $vf V: f over the window's halves $fa and $fb Hz differ by $TUNE_FTOL or more: not settled"
+    elif awk -v s="$sw" 'BEGIN{exit !(s < 0.05)}'; then
+      f=0
+      echo "model: band $band at vfine $vf V does not run (ci_p swings $sw V): f 0" >&2
+    else
+      cat "$d/freq_$k.err" >&2
+      die "no frequency for band $band at vfine $vf (see $d/deck.log)"
+    fi
+    [ -n "$f" ] || die "no frequency for band $band at vfine $vf"
+    echo "$band $vf $f $sw" >> "$RUNS/tune_rows.txt"
+  done
 }
 tune_table() {  # rows-filter-band(or "all") out: the table of the rows so far
   { echo "band vfine f_hz swing_v"
@@ -682,22 +896,17 @@ triggers() {
   # 1. every band at vfine = vdd: the band nearest 5 GHz; its other points next
   if [ -z "$BAND" ]; then
     ok=1
-    for b in 0 1 2 3 4 5 6 7; do [ -n "${DONE[$(tune_job $b "$VDD")]:-}" ] || ok=0; done
+    for b in 0 1 2 3 4 5 6 7; do [ -n "${DONE[$(tune_job $b)]:-}" ] || ok=0; done
     if [ $ok = 1 ]; then
       # the pick needs a curve, so band by band: nearest at vdd first
       BAND=$(awk -v v="$VDD" -v t=$TARGET '$2 == v {d = $3 - t; if (d < 0) d = -d; print d, $1}' \
              "$RUNS/tune_rows.txt" | sort -g -k1,1 -k2,2n | head -1 | awk '{print $2}')
       [ -n "$BAND" ] || die "no band at vfine = vdd"
-      local first=()
-      for v in $FINES; do first+=("$(tune_job "$BAND" "$v")"); done
-      promote "${first[@]}"
     fi
   fi
   # 2. that band's curve: the fine voltage at 5 GHz; pushing and the stage's noise next
   if [ -n "$BAND" ] && [ -z "$VFINE" ]; then
-    ok=1
-    for v in $FINES; do [ -n "${DONE[$(tune_job "$BAND" "$v")]:-}" ] || ok=0; done
-    if [ $ok = 1 ]; then
+    if [ -n "${DONE[$(tune_job "$BAND")]:-}" ]; then
       tune_table "$BAND" "$RUNS/tune_band.txt"
       # a band that does not reach 5 GHz (a hole in the coverage) gives its row nearest 5 GHz
       bm pick --table "$RUNS/tune_band.txt" --vdd "$VDD" --target $TARGET --clamp 1 \
@@ -726,21 +935,16 @@ promote() {  # jobs: those still waiting in the queue go to its front (running o
   QUEUE=("${front[@]}" "${rest[@]}")
 }
 
-# ---- the jobs, in their starting order: every band at vdd first (the band search), the short
-# block runs, then the rest of the tuning grid; the triggers put the picked band's points and
-# then pushing and noise at the front
-for b in 0 1 2 3 4 5 6 7; do
-  for v in $FINES; do ring_deck "$(tune_job $b "$v")" "$b" "$v" 0 0 $TUNE_T; done
-done
+# ---- the jobs, in their starting order: every band's tuning run first (the band search), then
+# the other block runs; the triggers put pushing and noise at the front once the band is picked
+for b in 0 1 2 3 4 5 6 7; do ring_deck "$(tune_job $b)" "$b" steps 0 0 "$(tune_stop)"; done
 cp_decks
 lf_deck
 pulse_deck
 ctle_deck
-for b in 0 1 2 3 4 5 6 7; do QUEUE+=("$(tune_job $b "$VDD")"); done
-QUEUE+=(cp_dc pulse cp_trim ctle lf)
-for b in 0 1 2 3 4 5 6 7; do
-  for v in $FINES; do [ "$v" = "$VDD" ] || QUEUE+=("$(tune_job $b "$v")"); done
-done
+pd_deck
+for b in 0 1 2 3 4 5 6 7; do QUEUE+=("$(tune_job $b)"); done
+QUEUE+=(cp_dc pulse pd cp_trim ctle lf)
 NRUNS=$(( ${#QUEUE[@]} + 6 ))
 
 while :; do
@@ -753,7 +957,7 @@ while :; do
 done
 [ ${#FAILED[@]} -eq 0 ] || die "block runs failed: ${FAILED[*]} (see $RUNS/<run>/deck.log)"
 [ -n "$BAND" ] && [ -n "$VFINE" ] || die "the band search did not finish"
-for j in push_0 push_cc_lo push_cc_hi push_dd_lo push_dd_hi noise cp_dc cp_trim lf pulse ctle; do
+for j in push_0 push_cc_lo push_cc_hi push_dd_lo push_dd_hi noise cp_dc cp_trim lf pulse ctle pd; do
   [ -n "${DONE[$j]:-}" ] || die "the run $j did not finish"
 done
 NDONE=${#DONE[@]}
@@ -806,6 +1010,11 @@ C=$RUNS/cp_dc
 bm cp-dc --none "$C/cp_none.txt" --up "$C/cp_up.txt" --dn "$C/cp_dn.txt" --hold "$C/cp_hold.txt" \
   --tup "$C/cp_tup.txt" --tdn "$C/cp_tdn.txt" --col "i(vh)" > "$C/cp_dc_figs.txt" ||
   die "the charge pump's static currents failed"
+bm preset --off "$C/cp_preset_off.txt" --on "$C/cp_preset_on.txt" --col "i(vh)" --vctl "v(vctl)" \
+  --vdd "v(vdd)" > "$C/preset.txt" || die "the preset's resistance failed"
+awk -v v="$(fig "$C/preset.txt" vctl_v)" -v d="$(fig "$C/preset.txt" vdd_v)" \
+  'BEGIN{e = d - 0.2 - v; if (e < 0) e = -e; exit !(e < 1e-4)}' ||
+  die "the preset's state has vctl at $(fig "$C/preset.txt" vctl_v) V, not vdd - 0.2 V"
 INONE=$(fig "$C/cp_dc_figs.txt" i_none_a)
 IUP=$(fig "$C/cp_dc_figs.txt" icp_up_a)
 IDN=$(fig "$C/cp_dc_figs.txt" icp_dn_a)
@@ -816,6 +1025,10 @@ bm latency --table "$C/cp_tran.txt" --input vup --output iout --from 0.5e-9 --to
 bm latency --table "$C/cp_tran.txt" --input vdn --output iout --from 3.5e-9 --to 5.4e-9 \
   --edge rise --half "$half_dn" --min-step 5e-5 > "$C/lat_dn.txt" || die "no dn latency"
 awk -v s="$(fig "$C/lat_up.txt" step)" 'BEGIN{exit !(s > 0)}' || die "up lowers the current into vctl"
+for k in up dn; do
+  awk -v x="$(fig "$C/lat_$k.txt" latency_s)" 'BEGIN{exit !(x > 0 && x < 10e-9)}' ||
+    die "the $k latency $(fig "$C/lat_$k.txt" latency_s) s lies outside 0 to 10 ns"
+done
 awk -v s="$(fig "$C/lat_dn.txt" step)" 'BEGIN{exit !(s < 0)}' || die "dn raises the current into vctl"
 T=$RUNS/cp_trim
 bm step --table "$T/cp_trim.txt" --signal "v(vctl)" --before 1e-9 1.9e-9 --after 18e-9 20e-9 \
@@ -838,7 +1051,30 @@ awk -v a="$DVUP" -v b="$DVDN" 'BEGIN{exit !(a > 0 && b > 0)}' ||
   echo "trim_dv_up_v = $DVUP"
   echo "trim_dv_dn_v = $DVDN"
   echo "latency_s = $(fig "$C/lat_up.txt" latency_s)"
+  echo "# latency_dn_s: dn's crossing at the pump's input to the current's half point"
+  echo "latency_dn_s = $(fig "$C/lat_dn.txt" latency_s)"
+  echo "# preset_ohm: pd_en = 0, preset = 1, vctl held at $(fig "$C/preset.txt" vctl_v) V (vdd - 0.2 V) by a source"
+  echo "# through 10 ohm: (vdd - vctl) over the current into vctl, less that with the preset off at"
+  echo "# the same source ($(fig "$C/preset.txt" preset_i_a) A)"
+  echo "preset_ohm = $(fig "$C/preset.txt" preset_ohm)"
 } > "$B/cp.txt"
+
+# ---- cp_vctl.txt: the PD currents at vctl 0.8 to 1.6 V, the 1.2 V row against cp.txt's
+for st in none up dn; do
+  { echo "vh i(vh) v(vctl)"
+    for lv in ${CPV_LEVELS//,/ }; do
+      bm op --table "$C/cp_vctl_${st}_$lv.txt" --cols "i(vh),v(vctl)" > "$C/cp_vctl_op.txt" ||
+        die "no operating point of the pump's $st state at vctl $lv V"
+      echo "$lv $(fig "$C/cp_vctl_op.txt" "i(vh)") $(fig "$C/cp_vctl_op.txt" "v(vctl)")"
+    done; } > "$C/cp_vctl_$st.txt"
+done
+bm cp-vctl --none "$C/cp_vctl_none.txt" --up "$C/cp_vctl_up.txt" --dn "$C/cp_vctl_dn.txt" \
+  --col "i(vh)" --levels "$CPV_LEVELS" --out "$B/cp_vctl.txt" > "$C/cp_vctl_figs.txt" ||
+  die "the charge pump's currents over vctl failed"
+awk -v a="$(awk '$1 == 1.2 {print $2}' "$B/cp_vctl.txt")" -v b="$(awk '$1 == 1.2 {print $3}' "$B/cp_vctl.txt")" \
+    -v u="$IUP" -v d="$IDN" 'BEGIN{ea = (a - u) / u; eb = (b - d) / d; if (ea < 0) ea = -ea;
+    if (eb < 0) eb = -eb; exit !(a != "" && b != "" && ea < 0.01 && eb < 0.01)}' ||
+  die "cp_vctl.txt's 1.2 V row does not give cp.txt's icp_up_a / icp_dn_a within 1 %"
 
 # ---- lf.txt
 bm lf --table "$RUNS/lf/lf_ac.txt" --yr yr --yi yi > "$RUNS/lf/lf_figs.txt" ||
@@ -894,8 +1130,61 @@ SLOPE=$(fig "$RUNS/push_0/slope.txt" slope_v_per_s)
     printf "stages = 4\n" }'
 } > "$B/jitter.txt"
 
+# ---- pd.txt: I's falling crossing at the PD's clock pins to up's / dn's crossing of 0 at the
+# pump's input pins, for the up pulse's rise (cycle PD_KUP) and fall (the next cycle) and the dn
+# pulse's (cycle PD_KDN); each window holds one I fall, from the source's fall on for 200 ps
+Q=$RUNS/pd
+[ -s "$Q/pd.txt" ] || die "the PD run wrote nothing"
+pd_win() {  # cycle: the window from I's source falling in that cycle
+  awk -v t=$PD_T1 -v k="$1" 'BEGIN{a = t + k * 200e-12 + 100e-12; printf "%.6e %.6e", a, a + 200e-12}'
+}
+pd_one() {  # name cycle output edge
+  local a b; read -r a b <<< "$(pd_win "$2")"
+  bm delay --table "$Q/pd.txt" --input ckdiff --input-edge fall --output "$3" --output-edge "$4" \
+    --from "$a" --to "$b" > "$Q/$1.txt" || die "no PD delay for $1 (see $Q/deck.log)"
+  awk -v x="$(fig "$Q/$1.txt" delay_s)" 'BEGIN{exit !(x > 0 && x < 100e-12)}' ||
+    die "the PD delay $1 is $(fig "$Q/$1.txt" delay_s) s: not after I's fall within half a period"
+}
+pd_one up_rise $PD_KUP vup rise
+pd_one up_fall $((PD_KUP + 1)) vup fall
+pd_one dn_rise $PD_KDN vdn rise
+pd_one dn_fall $((PD_KDN + 1)) vdn fall
+# the other output stays low through each pulse: up is not dn
+read -r a _ <<< "$(pd_win $PD_KUP)"; read -r _ b <<< "$(pd_win $((PD_KUP + 1)))"
+bm level --table "$Q/pd.txt" --signal vdn --from "$a" --to "$b" > "$Q/dn_during_up.txt" || die "no dn level"
+read -r a _ <<< "$(pd_win $PD_KDN)"; read -r _ b <<< "$(pd_win $((PD_KDN + 1)))"
+bm level --table "$Q/pd.txt" --signal vup --from "$a" --to "$b" > "$Q/up_during_dn.txt" || die "no up level"
+awk -v a="$(fig "$Q/dn_during_up.txt" max_v)" -v b="$(fig "$Q/up_during_dn.txt" max_v)" \
+  'BEGIN{exit !(a < 0 && b < 0)}' || die "dn rises with the up pulse or up with the dn pulse (see $Q)"
+{
+  echo "# harx_alexander_pd at corner $SIGNOFF_CORNER, clocked through two harx_cml_buf, loaded by harx_cp's"
+  echo "# input followers and two harx_demux12: I's falling crossing (ci_p - ci_n through 0 at the PD's"
+  echo "# clock pins) to the up / dn crossing of 0 at the pump's input pins; pd_delay_s is the mean of"
+  echo "# the four edges (up and dn, rising and falling), each positive"
+  awk -v a="$(fig "$Q/up_rise.txt" delay_s)" -v b="$(fig "$Q/up_fall.txt" delay_s)" \
+      -v c="$(fig "$Q/dn_rise.txt" delay_s)" -v d="$(fig "$Q/dn_fall.txt" delay_s)" 'BEGIN {
+    printf "pd_delay_s = %.9e\n", (a + b + c + d) / 4
+    printf "pd_delay_up_s = %.9e\npd_delay_dn_s = %.9e\n", (a + b) / 2, (c + d) / 2 }'
+} > "$B/pd.txt"
+
+# ---- iq.txt: the run at the pick and the corner's rails (push_0)
+bm iq --table "$RUNS/push_0/ring.txt" --i ckdiff --q qdiff --from $TUNE_FROM --to $TUNE_T \
+  > "$RUNS/push_0/iq.txt" || die "no I/Q phase in the run at the pick"
+awk -v e="$(fig "$RUNS/push_0/iq.txt" iq_error_deg)" -v a="$(fig "$RUNS/push_0/iq.txt" duty_i)" \
+    -v b="$(fig "$RUNS/push_0/iq.txt" duty_q)" 'BEGIN{exit !(e > -45 && e < 45 && a > 0.25 && a < 0.75 && b > 0.25 && b < 0.75)}' ||
+  die "the ring's I/Q is not in quadrature (error $(fig "$RUNS/push_0/iq.txt" iq_error_deg) deg) or a duty is off"
+{
+  echo "# harx_ring with its lane loads at corner $SIGNOFF_CORNER, band $BAND, vfine $VFINE V, the corner's rails:"
+  echo "# I = ci_p - ci_n, Q = cq_p - cq_n over $TUNE_FROM to $TUNE_T s after the release; iq_error_deg: Q's"
+  echo "# rising crossing after I's less a quarter period, in degrees (+: Q late); duty: time above 0"
+  echo "iq_error_deg = $(fig "$RUNS/push_0/iq.txt" iq_error_deg)"
+  echo "duty_i = $(fig "$RUNS/push_0/iq.txt" duty_i)"
+  echo "duty_q = $(fig "$RUNS/push_0/iq.txt" duty_q)"
+} > "$B/iq.txt"
+
 # ---- every file and key of docs/model-inputs.md is there
-for f in tuning.txt pushing.txt cp.txt lf.txt pulse.txt pulse_info.txt ctle.txt jitter.txt; do
+for f in tuning.txt pushing.txt cp.txt cp_vctl.txt lf.txt pulse.txt pulse_info.txt ctle.txt \
+         jitter.txt pd.txt iq.txt; do
   [ -s "$B/$f" ] || die "$B/$f is missing"
 done
 need() {  # file key...
@@ -903,13 +1192,18 @@ need() {  # file key...
   for k in "$@"; do fig "$B/$f" "$k" > /dev/null; done
 }
 need pushing.txt band vfine dfdvcc_hz_per_v dfdvdd_hz_per_v
-need cp.txt icp_up_a icp_dn_a itrim_up_a itrim_dn_a trim_dv_up_v trim_dv_dn_v latency_s
+need cp.txt icp_up_a icp_dn_a itrim_up_a itrim_dn_a trim_dv_up_v trim_dv_dn_v latency_s latency_dn_s \
+  preset_ohm
 need lf.txt r1_ohm c1_f c2_f
 need pulse_info.txt v_low ui_s
 need ctle.txt boost_db peak_hz
 need jitter.txt stage_delay_s stage_jitter_s slope_v_per_s noise_v stages
 [ "$(head -1 "$B/tuning.txt")" = "band vfine f_hz swing_v" ] || die "tuning.txt's header is wrong"
 [ "$(head -1 "$B/pulse.txt")" = "time v" ] || die "pulse.txt's header is wrong"
+[ "$(head -1 "$B/cp_vctl.txt")" = "vctl icp_up icp_dn" ] || die "cp_vctl.txt's header is wrong"
+[ "$(wc -l < "$B/cp_vctl.txt")" -eq 6 ] || die "cp_vctl.txt has not five rows"
+need pd.txt pd_delay_s
+need iq.txt iq_error_deg duty_i duty_q
 
 # =============================================================================================
 # Print the block figures
@@ -945,6 +1239,14 @@ awk -v b="$(fig "$B/ctle.txt" boost_db)" -v f="$(fig "$B/ctle.txt" peak_hz)" \
 awk -v d="$(fig "$B/jitter.txt" stage_delay_s)" -v j="$(fig "$B/jitter.txt" stage_jitter_s)" \
   -v n="$NOISE_V" -v t="$(fig "$N/noise_figs.txt" noise_total_v)" -v s="$SLOPE" 'BEGIN {
   printf "stage_delay_ps = %.4f\nstage_jitter_fs = %.3f\nstage_noise_uv = %.3f\nstage_noise_with_inputs_uv = %.3f\nstage_slope_v_per_ns = %.4f\n", d*1e12, j*1e15, n*1e6, t*1e6, s*1e-9 }'
+echo "cp_preset_ohm = $(fig "$B/cp.txt" preset_ohm)"
+awk 'NR > 1 {printf "cp_vctl_icp_up_ua_v%s = %.3f\ncp_vctl_icp_dn_ua_v%s = %.3f\n", $1, $2 * 1e6, $1, $3 * 1e6}' "$B/cp_vctl.txt"
+awk -v a="$(fig "$B/pd.txt" pd_delay_s)" -v b="$(fig "$B/pd.txt" pd_delay_up_s)" -v c="$(fig "$B/pd.txt" pd_delay_dn_s)" 'BEGIN {
+  printf "pd_delay_s = %.6e\npd_delay_up_s = %.6e\npd_delay_dn_s = %.6e\n", a, b, c }'
+for k in up_rise up_fall dn_rise dn_fall; do
+  awk -v k=$k -v x="$(fig "$Q/$k.txt" delay_s)" 'BEGIN{printf "pd_delay_%s_ps = %.3f\n", k, x * 1e12}'
+done
+for k in iq_error_deg duty_i duty_q; do echo "$k = $(fig "$B/iq.txt" $k)"; done
 # the cost: every run's CPU, the wall time so far
 awk '{u += $1 + $2} END {printf "block_cpu_s = %.1f\n", u}' "$RUNS"/*/cpu.txt
 echo "block_runs = $NDONE"
@@ -953,10 +1255,7 @@ echo "block_wall_s = $((SECONDS - T_START))"
 # =============================================================================================
 # The link model
 # =============================================================================================
-if [ ! -x "$MODEL" ]; then
-  echo "model: $MODEL is not built: block runs only" >&2
-  exit 0
-fi
+[ -x "$MODEL" ] || die "$MODEL is missing: run make tools (the block runs are done, the model is not run)"
 for v in SIGNOFF_OFFSET_PPM SIGNOFF_RJ_PS SIGNOFF_SJ_HZ SIGNOFF_RIPPLE_VPP SIGNOFF_RIPPLE_HZ; do
   [ -n "${!v:-}" ] || die "$v is not set (signoff sets it)"
 done

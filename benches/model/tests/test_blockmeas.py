@@ -434,5 +434,190 @@ class Noise(Base):
                    "--fmin", 1e6, "--fmax", 1e6 * 10 ** (86 / 20))
 
 
+class Level(Base):
+    def test_level(self):
+        p = self.path("v.txt")
+        # 0.7 V, a step to 0.95 V at 1 ns settling with 20 ps
+        write_table(p, ["time", "vf"], [(i * 1e-12, 0.7 + (0.25 * (1 - math.exp(-(i * 1e-12 - 1e-9)
+                                          / 20e-12)) if i > 1000 else 0.0)) for i in range(3001)])
+        f = self.ok("level", "--table", p, "--signal", "vf", "--from", 1.5e-9, "--to", 3e-9)
+        self.assertAlmostEqual(f["mean_v"], 0.95, delta=1e-9)
+        self.assertAlmostEqual(f["max_v"] - f["min_v"], 0.0, delta=1e-9)
+        f = self.ok("level", "--table", p, "--signal", "vf", "--from", 0.5e-9, "--to", 1.5e-9)
+        self.assertAlmostEqual(f["min_v"], 0.7, delta=1e-12)
+        self.assertAlmostEqual(f["max_v"], 0.95, delta=1e-9)
+        self.fails("level", "--table", p, "--signal", "vf", "--from", 1.5e-9, "--to", 4e-9)
+
+
+class Delay(Base):
+    def table(self, tclk=1.0e-9, delay=31.8e-12, up_sign=1.0):
+        # I falls through 0 at tclk (and rises 100 ps earlier and later); up rises delay after
+        rows = []
+        for k in range(2001):
+            t = k * 1e-12
+            ci = 0.3 * math.cos(2 * math.pi * 5e9 * (t - tclk + 50e-12))
+            up = up_sign * 0.3 * math.tanh((t - tclk - delay) / 10e-12)
+            rows.append((t, ci, up))
+        p = self.path("pd.txt")
+        write_table(p, ["time", "ci", "up"], rows)
+        return p
+
+    def args(self, p, ie="fall", oe="rise", lo=0.95e-9, hi=1.09e-9):
+        return ["delay", "--table", p, "--input", "ci", "--input-edge", ie, "--output", "up",
+                "--output-edge", oe, "--from", lo, "--to", hi]
+
+    def test_delay(self):
+        f = self.ok(*self.args(self.table()))
+        self.assertAlmostEqual(f["delay_s"], 31.8e-12, delta=0.05e-12)
+        self.assertAlmostEqual(f["t_in_s"], 1.0e-9, delta=0.05e-12)
+
+    def test_sign(self):
+        # the output before the clock: a negative delay, as measured
+        f = self.ok(*self.args(self.table(delay=-20e-12), lo=0.92e-9))
+        self.assertAlmostEqual(f["delay_s"], -20e-12, delta=0.05e-12)
+
+    def test_wrong_edges(self):
+        # I rises at 0.9 and 1.1 ns: none in the window; up falls nowhere
+        self.fails(*self.args(self.table(), ie="rise"))
+        # the wrong clock edge in a wider window: I's rise at 1.1 ns, after up, a negative delay
+        f = self.ok(*self.args(self.table(), ie="rise", hi=1.14e-9))
+        self.assertAlmostEqual(f["delay_s"], 31.8e-12 - 100e-12, delta=0.05e-12)
+        self.fails(*self.args(self.table(), oe="fall"))
+        self.fails(*self.args(self.table(up_sign=-1.0)))
+        # a window holding two I rising crossings
+        self.fails(*self.args(self.table(), ie="rise", lo=0.85e-9, hi=1.15e-9))
+
+    def test_garbled(self):
+        p = self.path("g.txt")
+        with open(p, "w") as f:
+            f.write("time ci up\n0 0.3 -0.3\n1e-12 0.2\n")
+        self.fails(*self.args(p, lo=0, hi=1e-12))
+
+
+class IQ(Base):
+    def table(self, f0=4.69e9, q_lag_deg=90.0, duty=0.5, n=4001):
+        # square-ish clocks: tanh edges; I high for duty of the period from its rising crossing
+        rows = []
+        per = 1 / f0
+        for k in range(n):
+            t = k * 1e-12
+            def clk(x):
+                ph = (x / per) % 1.0
+                # distance in time to the rising edge (phase 0) and falling edge (phase duty)
+                dr = ph * per if ph < 0.5 + duty / 2 - 0.5 else (ph - 1) * per
+                up = ph < duty
+                a = min(ph, 1 - ph) * per
+                b = abs(ph - duty) * per
+                edge = min(a, b)
+                return (1 if up else -1) * 0.3 * math.tanh(edge / 8e-12)
+            rows.append((t, clk(t - 0.37e-9), clk(t - 0.37e-9 - q_lag_deg / 360 * per)))
+        p = self.path("iq.txt")
+        write_table(p, ["time", "ckdiff", "qdiff"], rows)
+        return p
+
+    def args(self, p):
+        return ["iq", "--table", p, "--i", "ckdiff", "--q", "qdiff", "--from", 1.5e-9, "--to",
+                3.5e-9]
+
+    def test_quadrature(self):
+        f = self.ok(*self.args(self.table()))
+        self.assertAlmostEqual(f["iq_error_deg"], 0.0, delta=0.01)
+        self.assertAlmostEqual(f["duty_i"], 0.5, delta=1e-4)
+        self.assertAlmostEqual(f["duty_q"], 0.5, delta=1e-4)
+        self.assertAlmostEqual(f["period_s"], 1 / 4.69e9, delta=1e-15)
+
+    def test_q_late_and_early(self):
+        f = self.ok(*self.args(self.table(q_lag_deg=93.0)))
+        self.assertAlmostEqual(f["iq_error_deg"], 3.0, delta=0.01)
+        f = self.ok(*self.args(self.table(q_lag_deg=87.5)))
+        self.assertAlmostEqual(f["iq_error_deg"], -2.5, delta=0.01)
+        # Q leading I by a quarter (the phases swapped): Q rises 3/4 of a period after I
+        f = self.ok(*self.args(self.table(q_lag_deg=-90.0)))
+        self.assertAlmostEqual(f["iq_error_deg"], 180.0, delta=0.01)
+
+    def test_duty(self):
+        f = self.ok(*self.args(self.table(duty=0.46)))
+        self.assertAlmostEqual(f["duty_i"], 0.46, delta=1e-4)
+        self.assertAlmostEqual(f["duty_q"], 0.46, delta=1e-4)
+        self.assertAlmostEqual(f["iq_error_deg"], 0.0, delta=0.01)
+
+    def test_too_short_or_garbled(self):
+        p = self.table(n=1700)
+        self.fails("iq", "--table", p, "--i", "ckdiff", "--q", "qdiff", "--from", 1.2e-9,
+                   "--to", 1.65e-9)
+        self.fails("iq", "--table", p, "--i", "ckdiff", "--q", "nosuch", "--from", 0.2e-9,
+                   "--to", 1.65e-9)
+        g = self.path("g.txt")
+        with open(g, "w") as fo:
+            fo.write("time ckdiff qdiff\n0 1 2\n1e-12 1 2 3\n")
+        self.fails("iq", "--table", g, "--i", "ckdiff", "--q", "qdiff", "--from", 0,
+                   "--to", 1e-12)
+
+
+class CpVctl(Base):
+    LEVELS = (0.8, 1.0, 1.2, 1.4, 1.6)
+
+    def sweep(self, name, cur, levels=LEVELS):
+        p = self.path(name)
+        write_table(p, ["v-sweep", "i(vh)", "v(vctl)"], [(v, cur(v), v) for v in levels])
+        return p
+
+    def args(self, up, dn, none=lambda v: 0.9e-6 + 0.1e-6 * v, levels=LEVELS):
+        return ["cp-vctl", "--none", self.sweep("n.txt", none), "--up", self.sweep("u.txt", up),
+                "--dn", self.sweep("d.txt", dn, levels), "--col", "i(vh)", "--levels",
+                "0.8,1.0,1.2,1.4,1.6", "--out", self.path("cp_vctl.txt")]
+
+    def test_table(self):
+        up = lambda v: 0.9e-6 + 0.1e-6 * v + 197.8e-6 * (1 - 0.005 * (v - 1.2))
+        dn = lambda v: 0.9e-6 + 0.1e-6 * v - 197.7e-6 * (1 + 0.004 * (v - 1.2))
+        f = self.ok(*self.args(up, dn))
+        self.assertAlmostEqual(f["icp_up_a_3"], 197.8e-6, delta=1e-12)
+        self.assertAlmostEqual(f["icp_dn_a_3"], 197.7e-6, delta=1e-12)
+        self.assertAlmostEqual(f["icp_up_a_1"], 197.8e-6 * 1.002, delta=1e-12)
+        self.assertAlmostEqual(f["icp_dn_a_5"], 197.7e-6 * 1.0016, delta=1e-12)
+        with open(self.path("cp_vctl.txt")) as fo:
+            lines = fo.read().splitlines()
+        self.assertEqual(lines[0], "vctl icp_up icp_dn")
+        self.assertEqual(len(lines), 6)
+        v, a, b = map(float, lines[1].split())
+        self.assertEqual(v, 0.8)
+        self.assertAlmostEqual(a, 197.8e-6 * 1.002, delta=1e-12)
+
+    def test_swapped(self):
+        self.fails(*self.args(lambda v: -197e-6, lambda v: 198e-6))
+
+    def test_wrong_levels(self):
+        self.fails(*self.args(lambda v: 198e-6, lambda v: -197e-6,
+                              levels=(0.8, 1.0, 1.2, 1.4)))
+
+
+class Preset(Base):
+    def op(self, name, i, vctl, vdd=1.2):
+        p = self.path(name)
+        write_table(p, ["i(vh)", "v(vctl)", "v(vdd)"], [(i, vctl, vdd)])
+        return p
+
+    def test_preset(self):
+        # 0.2 V across 320 ohm: 625 uA into vctl, over a 3e-11 A leak with the switch off
+        f = self.ok("preset", "--off", self.op("off.txt", -3e-11, 1.006), "--on",
+                    self.op("on.txt", 0.2 / 320 - 3e-11, 1.0), "--col", "i(vh)", "--vctl",
+                    "v(vctl)", "--vdd", "v(vdd)")
+        self.assertAlmostEqual(f["preset_ohm"], 320.0, delta=1e-6)
+        self.assertAlmostEqual(f["preset_i_a"], 0.2 / 320, delta=1e-12)
+
+    def test_swapped(self):
+        # the states swapped (or the current's sign): refused
+        self.fails("preset", "--off", self.op("off.txt", 0.2 / 320, 1.0), "--on",
+                   self.op("on.txt", -3e-11, 1.0), "--col", "i(vh)", "--vctl", "v(vctl)",
+                   "--vdd", "v(vdd)")
+        # vctl above vdd: not the state asked for
+        self.fails("preset", "--off", self.op("off.txt", -3e-11, 1.4), "--on",
+                   self.op("on.txt", -0.2 / 320, 1.4), "--col", "i(vh)", "--vctl", "v(vctl)",
+                   "--vdd", "v(vdd)")
+        self.fails("preset", "--off", self.path("none.txt"), "--on",
+                   self.op("on.txt", 1e-3, 1.0), "--col", "i(vh)", "--vctl", "v(vctl)",
+                   "--vdd", "v(vdd)")
+
+
 if __name__ == "__main__":
     unittest.main()
