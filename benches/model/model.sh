@@ -37,12 +37,13 @@
 #                 with the preset off); a second run with harx_loop_filter on vctl (the lane's 20 fF of
 #                 wire) for the vctl step of one 6.4 ns tup / tdn pulse (CMOS source, 1 kohm,
 #                 50 ps edges)
-#   cp_vctl.txt   the same deck, a .dc of the holding source over 0.8 to 1.6 V in the none, up
-#                 and dn states: `vctl icp_up icp_dn` (magnitudes against none; the 1.2 V row
-#                 checked against cp.txt's within 1 %)
+#   cp_vctl.txt   the same deck, an operating point at each level 0.8, 1.0, 1.2, 1.4, 1.6 V of
+#                 the holding source in the none, up and dn states: `vctl icp_up icp_dn`
+#                 (magnitudes against none; the 1.2 V row checked against cp.txt's within 1 %)
 #   pd.txt        harx_alexander_pd clocked by two harx_cml_buf (the ring's clock buffers, their
 #                 inputs from L1 sources through 800 ohm with 50 ps edges, 5 GHz, Q 50 ps after
-#                 I), data through 600 ohm, up / dn into harx_cp, d0 / d1 into harx_demux12:
+#                 I), data through 600 ohm, up / dn into harx_cp's input followers (10 fF a
+#                 side), d0 / d1 into harx_demux12:
 #                 pd_delay_s from I's falling crossing at the PD's clock pins to the up / dn
 #                 crossing at the pump's input pins (the mean of up's and dn's rise and fall,
 #                 each checked positive and within half a period; pd_delay_up_s, pd_delay_dn_s)
@@ -71,9 +72,14 @@
 #                 corner's rails; stage_delay_s = 1 / (8 f) of that run
 # Then build/cmake/bin/harx-model --blocks $SIGNOFF_DIR/blocks with the corner's options; a
 # model that is not built fails the bench (after the block runs, with the reason on stderr).
-# Cost (51 runs, 4 at once; signoff sim at one corner and ripple): tt 1107 CPU s, 301 s of wall
-# for the block runs with the machine's other load near 3 (681 s near 8, where each run takes
-# about twice its CPU); ss 1356 s / 356 s, ff 1309 s / 380 s. The 40 tuning runs take about 70 %.
+# Cost (20 runs, NJOBS at once; signoff sim at one corner; docs/notes/model-bench-cost.md): at
+# tt with the machine's other load at 15 to 23, 1732 CPU s and 942 s of wall for the block runs
+# at 2 jobs (1799 s / 777 s at 4), against 2695 CPU s for one tuning run a point (51 runs, 4
+# jobs, the same load; 1107 s / 301 s at a load near 3); ss 1800 s / 971 s at 2 jobs (3457 s
+# for one run a point). The 8 tuning runs take 68 %, the pushing runs and the run at the pick
+# 25 %. NJOBS 2: nine copies of this script run side by side in CI, and a run's CPU grows with
+# the machine's load. The later plateaus read up to 0.11 % (tt) lower than one run a point:
+# the ring's drift after its release, which those runs, all 1.5 to 3.5 ns after it, left out.
 # Every figure comes from runs made in this command, at this corner. Any failed run,
 # measurement or missing figure exits non-zero. The block figures print as `name = number`.
 #
@@ -477,8 +483,8 @@ PD_UP=40e-12
 PD_DN=90e-12
 PD_T=2.4e-9
 pd_clk() {  # first-rise period ramp cycles hi lo: an L1 square wave as PWL points, balanced
-  # (both sides at the mid level) until its first edge, so that the operating point has every
-  # latch of the PD half open (closed latches' hold pairs leave Newton no defined state)
+  # (both sides at the mid level) until its first edge: every latch of the PD half open at the
+  # operating point
   awk -v t1="$1" -v p="$2" -v r="$3" -v n="$4" -v hi="$5" -v lo="$6" 'BEGIN {
     printf "0 %.6g %.6e %.6g", (hi + lo) / 2, t1 - r / 2, (hi + lo) / 2
     for (k = 0; k < n; k++) {

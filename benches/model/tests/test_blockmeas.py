@@ -447,6 +447,10 @@ class Level(Base):
         self.assertAlmostEqual(f["min_v"], 0.7, delta=1e-12)
         self.assertAlmostEqual(f["max_v"], 0.95, delta=1e-9)
         self.fails("level", "--table", p, "--signal", "vf", "--from", 1.5e-9, "--to", 4e-9)
+        g = self.path("g.txt")
+        with open(g, "w") as fo:
+            fo.write("time vf\n0 0.7\n1e-9 0.7V\n2e-9 0.7\n")
+        self.fails("level", "--table", g, "--signal", "vf", "--from", 0, "--to", 2e-9)
 
 
 class Delay(Base):
@@ -586,6 +590,13 @@ class CpVctl(Base):
     def test_swapped(self):
         self.fails(*self.args(lambda v: -197e-6, lambda v: 198e-6))
 
+    def test_garbled(self):
+        p = self.path("g.txt")
+        with open(p, "w") as fo:
+            fo.write("v-sweep i(vh) v(vctl)\n0.8 1e-6\n1.0 1e-6 1.0\n")
+        self.fails("cp-vctl", "--none", p, "--up", p, "--dn", p, "--col", "i(vh)", "--levels",
+                   "0.8,1.0", "--out", self.path("o.txt"))
+
     def test_wrong_levels(self):
         self.fails(*self.args(lambda v: 198e-6, lambda v: -197e-6,
                               levels=(0.8, 1.0, 1.2, 1.4)))
@@ -614,6 +625,11 @@ class Preset(Base):
         self.fails("preset", "--off", self.op("off.txt", -3e-11, 1.4), "--on",
                    self.op("on.txt", -0.2 / 320, 1.4), "--col", "i(vh)", "--vctl", "v(vctl)",
                    "--vdd", "v(vdd)")
+        g = self.path("g.txt")
+        with open(g, "w") as fo:
+            fo.write("i(vh) v(vctl) v(vdd)\n6e-4 1.0 nan\n")
+        self.fails("preset", "--off", self.op("off.txt", -3e-11, 1.006), "--on", g, "--col",
+                   "i(vh)", "--vctl", "v(vctl)", "--vdd", "v(vdd)")
         self.fails("preset", "--off", self.path("none.txt"), "--on",
                    self.op("on.txt", 1e-3, 1.0), "--col", "i(vh)", "--vctl", "v(vctl)",
                    "--vdd", "v(vdd)")
