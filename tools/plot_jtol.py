@@ -6,7 +6,7 @@ blocks folder that the model bench, benches/model/model.sh, writes) once for eac
 frequency, with that corner's vdd and stimulus as the locked signoff/harx.limits.toml gives
 them (offset_ppm, rj_ps, ripple_vpp, ripple_hz; seed 1, as the model bench), and reads the
 jtol_uipp that it prints: the largest sinusoidal jitter whose estimated bit error rate holds
-1e-12 (its search stops at 16 UIpp, so a point at 16 means "at least 16"; a 0, no tolerance
+1e-12 (its search stops at 64 UIpp, so a point at 64 means "at least 64"; a 0, no tolerance
 at all, is drawn on a floor line at 0.01 UIpp). Draws docs/plots/jtol.png with the
 specification's point (the row jitter_tolerance's 0.15 UIpp at the corners' sj_hz) and says
 that the curve is the model's estimate. A run that fails or prints no jtol_uipp, an unknown
@@ -30,7 +30,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "build", "cmake", "bin", "harx-model")
 LIMITS = os.path.join(ROOT, "signoff", "harx.limits.toml")
 FREQS_HZ = [0.4e6, 1e6, 2e6, 4e6, 10e6, 20e6, 40e6, 100e6, 200e6]
-SEARCH_TOP = 16.0
+SEARCH_TOP = 64.0
 FLOOR_UIPP = 0.01  # where a tolerance of 0 is drawn
 STIMULUS = ["offset_ppm", "rj_ps", "ripple_vpp", "ripple_hz", "sj_hz"]
 
@@ -102,7 +102,7 @@ def main():
     ax.axhline(SEARCH_TOP, color="0.7", lw=0.8, ls="--")
     ax.axhline(FLOOR_UIPP, color="0.7", lw=0.8, ls=":")
     ax.text(0.45, FLOOR_UIPP * 1.15, "0: no tolerance", fontsize=7)
-    ax.text(0.45, SEARCH_TOP * 1.08, "top of the search (at least 16 UIpp)", fontsize=7)
+    ax.text(0.45, SEARCH_TOP * 1.08, "top of the search (at least 64 UIpp)", fontsize=7)
     ax.set_xlabel("sinusoidal jitter frequency (MHz)")
     ax.set_ylabel("tolerated SJ (UIpp) at an estimated 1e-12")
     ax.grid(True, which="both", color="0.9")

@@ -101,6 +101,7 @@ done
 [ -s "$SIGNOFF_HEADER" ] || die "the header $SIGNOFF_HEADER is missing"
 [ -s "$SIGNOFF_NETLIST" ] || die "the netlist $SIGNOFF_NETLIST is missing"
 [ -x "$MEAS" ] || die "$MEAS is missing: run make tools"
+[ -x "$MODEL" ] || die "$MODEL is missing: run make tools (the bench ends in the link model, so it does not start without it)"
 command -v ngspice >/dev/null || die "ngspice is not installed"
 command -v python3 >/dev/null || die "python3 is not installed"
 # the measurements' own tests first: a measurement that fails its known answers measures nothing
@@ -1262,13 +1263,13 @@ echo "block_wall_s = $((SECONDS - T_START))"
 # The link model
 # =============================================================================================
 [ -x "$MODEL" ] || die "$MODEL is missing: run make tools (the block runs are done, the model is not run)"
-for v in SIGNOFF_OFFSET_PPM SIGNOFF_RJ_PS SIGNOFF_SJ_HZ SIGNOFF_RIPPLE_VPP SIGNOFF_RIPPLE_HZ; do
+for v in SIGNOFF_OFFSET_PPM SIGNOFF_RJ_PS SIGNOFF_SJ_HZ SIGNOFF_RIPPLE_VPP SIGNOFF_RIPPLE_STRETCH_VPP SIGNOFF_RIPPLE_HZ; do
   [ -n "${!v:-}" ] || die "$v is not set (signoff sets it)"
 done
 SEED=${SIGNOFF_SEED:-1}
 [ -n "$SEED" ] || SEED=1
 "$MODEL" --blocks "$B" --vdd "$VDD" --offset-ppm "$SIGNOFF_OFFSET_PPM" --rj-ps "$SIGNOFF_RJ_PS" \
   --sj-hz "$SIGNOFF_SJ_HZ" --ripple-vpp "$SIGNOFF_RIPPLE_VPP" --ripple-hz "$SIGNOFF_RIPPLE_HZ" \
-  --seed "$SEED" > "$W/model_out.txt" 2> "$W/model_err.txt" ||
+  --ripple-stretch-vpp "$SIGNOFF_RIPPLE_STRETCH_VPP" --seed "$SEED" > "$W/model_out.txt" 2> "$W/model_err.txt" ||
   { cat "$W/model_err.txt" >&2; die "harx-model failed (see $W/model_err.txt)"; }
 cat "$W/model_out.txt"
