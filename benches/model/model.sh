@@ -74,7 +74,7 @@
 # model that is not built fails the bench (after the block runs, with the reason on stderr).
 # Cost (20 runs, NJOBS at once; signoff sim at one corner; docs/notes/model-bench-cost.md): at
 # tt with the machine's other load at 15 to 23, 1732 CPU s and 942 s of wall for the block runs
-# at 2 jobs (1799 s / 777 s at 4), against 2695 CPU s for one tuning run a point (51 runs, 4
+# at 2 jobs (1941 s / 1034 s in a second run; 1799 s / 777 s at 4), against 2695 CPU s for one tuning run a point (51 runs, 4
 # jobs, the same load; 1107 s / 301 s at a load near 3); ss 1800 s / 971 s at 2 jobs (3457 s
 # for one run a point). The 8 tuning runs take 68 %, the pushing runs and the run at the pick
 # 25 %. NJOBS 2: nine copies of this script run side by side in CI, and a run's CPU grows with
