@@ -66,13 +66,14 @@ one-run-a-point script in a run at tt made at the same time with the same header
 | one run a point (the committed script, 3 copies of it at tt / ss / ff side by side) | 51 | 4 | 2096 s (40 x 52.4 s) | 525 s | 74 s | 2695 s | 2869 s |
 | one run a band | 20 | 4 | 1242 s (8 x 155 s) | 433 s | 124 s | 1799 s | 777 s |
 | one run a band (the same script, rerun) | 20 | 2 | 1182 s (8 x 148 s) | 438 s | 113 s | 1732 s | 942 s |
-| one run a band (the committed script, cf28c52's decks; the load fell from 19 to 5 during it) | 20 | 2 | 1376 s (8 x 172 s) | 446 s | 119 s | 1941 s | 1034 s |
+| one run a band (cf28c52, a third run; the load fell from 19 to 5 during it) | 20 | 2 | 1376 s (8 x 172 s) | 446 s | 119 s | 1941 s | 1034 s |
 
 Tuning -41 to -44 %, the block runs -33 to -36 % of CPU at the same load (the "other" grows by
 the new pd run, 42 to 44 s, and cp_dc's 15 more operating points, 4 to 9 s). The figures of the three
 runs a band are identical to the last digit (the job count changes nothing but the order). The
 third run's CPU, higher at a lower load, shows how far CPU seconds on this machine are from a
-fixed cost: compare runs made side by side, as the first three rows were.
+fixed cost: compare runs made in the same stretch of load, as the first three rows were
+(overlapping in time, 02:26 to 03:21 by the machine's clock).
 The wall of the committed script's run is not comparable: two more copies of it (ss, ff) ran
 beside it. At a load near 3 the committed script's header gave 1107 CPU s and 301 s of wall;
 the new script was not run at a light load (none was to be had).
