@@ -4,12 +4,14 @@ BUILD := build/cmake
 BIN   := $(BUILD)/bin
 CORNER ?= tt
 
-.PHONY: help tools test lane clean
+.PHONY: help tools test lane lane-perturb clean
 help:
 	@echo "harx targets:"
 	@echo "  make tools            build the C++ measurement and model code ($(BIN))"
 	@echo "  make test             what CI runs: unit tests, then signoff run on every configuration"
 	@echo "  make lane             the transistor lane at the typical corner (CORNER=ss|ff for others)"
+	@echo "  make lane-perturb     the lane at tt, ss and ff on the committed tree and two perturbed"
+	@echo "                        copies (docs/notes/lane-perturb-results.md)"
 	@echo "  make clean            remove build/"
 
 tools:
@@ -31,6 +33,12 @@ test: tools
 # The transistor lane at one corner (default tt), as signoff runs it.
 lane: tools
 	signoff sim signoff/harx.toml lane --corner $(CORNER)
+
+# The lane at tt, ss and ff on the committed circuits, on the attempt-2 CTLE degeneration and
+# with a 4 ps largest step (tools/lane_perturb.sh, each in a copy of the tree); writes the
+# results table docs/notes/lane-perturb-results.md. A lane that stops fails the target.
+lane-perturb: tools
+	bash tools/lane_perturb.sh
 
 clean:
 	rm -rf build

@@ -133,15 +133,34 @@
 * build/h5): the ff deck ran to the 30 ns it was given (1378 s of analysis), where the same
 * deck with the netlist before stopped at 20.26 ns; the tt deck ran its first 25 ns (737 s).
 * With selft=0 on XQ1 alone the whole ff deck ran to its end, 68.3 ns (1687 s).
+* Self-heating as a static rise (docs/notes/hbt-static-rise.md): every HBT line carries
+* selft=0 dtemp=X, X its mean temperature rise at tt in K above the die temperature,
+* measured with the kit's self-heating on from the VBIC thermal node (the periodic steady
+* state of rth || cth over the switching window, passes until each rise equals its start)
+* by tools/hbt_thermal_blocks.sh and tools/hbt_thermal_cells.py in the runs of 2026-12-20
+* (build/thermal) on the netlist of commit 597c90f, from the operating point of
+* benches/blocks/bias.sp (cp.toml) with its own self-heating on for every device (XQ1, XQ2 and
+* XQS too, in a copy).
+* The lines of a symmetric pair take one figure (the mean of both sides and of every
+* instance); span = the least and greatest figure behind it at tt; swing = the largest
+* peak-to-peak excursion of a thermal node over the pattern at tt, so the static figure
+* is within half of it of the dynamic one (rth cth: 4.9 ns for npn13G2, 7.6 ns for
+* npn13G2v, Nx=1: 50 to 76 bits). ss (125 C) and ff (-40 C) means for the spread.
+*   lines                          dtemp tt  span tt       swing  ss     ff
+*   XQ1                            0.030     0.03 to 0.03  0.00   0.03   0.03
+*   XQ2                            0.003     0.00 to 0.00  0.00   0.00   0.00
+*   XQS                            0.018     0.02 to 0.02  0.00   0.02   0.02
+*   XQR                            0.30      0.30 to 0.30  0.00   0.21   0.41
+*   XQH                            9.03      9.03 to 9.03  0.00   9.13   9.73
 .subckt harx_bias vbn vcc vdd vss
 
 * ---- 1. reference core on vdd: current-mode bandgap --------------------------------------
 XPA  a    pg  vdd vdd sg13_lv_pmos w=40u l=2u ng=1 as=1.36e-11 ad=1.36e-11 ps=8.068e-05 pd=8.068e-05
 XPB  b    pg  vdd vdd sg13_lv_pmos w=40u l=2u ng=1 as=1.36e-11 ad=1.36e-11 ps=8.068e-05 pd=8.068e-05
-XQ1  a    a   vss vss npn13G2v Nx=1 selft=0
+XQ1  a    a   vss vss npn13G2v Nx=1 selft=0 dtemp=0.030
 XR1a a    vss vss rppd w=1e-6 l=160e-6
 XR2  b    q2  vss rppd w=1e-6 l=25.8e-6
-XQ2  q2   q2  vss vss npn13G2v Nx=1 m=8 selft=0
+XQ2  q2   q2  vss vss npn13G2v Nx=1 m=8 selft=0 dtemp=0.003
 XR1b b    vss vss rppd w=1e-6 l=160e-6
 * OTA: holds a = b
 XN1  d1   b   ts  vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
@@ -153,7 +172,7 @@ XNB  nb   nb  vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72e-12 ad=2.72e-12 ps=1.6
 XNT  ts   nb  vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05
 XCC  pg   vdd cap_cmim w=20e-6 l=20e-6
 * start-up
-XQS  cs   a   vss vss npn13G2v Nx=1 selft=0
+XQS  cs   a   vss vss npn13G2v Nx=1 selft=0 dtemp=0.018
 XPSD cs   cs  vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 XPSM s    cs  vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 XNSK s    vdd vss vss sg13_lv_nmos w=0.15u l=12u ng=1 as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07
@@ -163,7 +182,7 @@ XNSU pg   sb  vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.
 
 * ---- 2. replica loop: Iref into the replica's collector y ---------------------------------
 XPC  y    pg  vdd vdd sg13_lv_pmos w=40u l=2u m=8 ng=1 as=1.36e-11 ad=1.36e-11 ps=8.068e-05 pd=8.068e-05
-XQR  y    vbn er  vss npn13G2v Nx=1 m=2
+XQR  y    vbn er  vss npn13G2v Nx=1 m=2 selft=0 dtemp=0.30
 XRER er   vss vss rppd w=1e-6 l=7e-6 m=2
 XCY  y    vss cap_cmim w=18e-6 l=18e-6
 XMX  vss  y   x   x   sg13_hv_pmos w=20u l=1u ng=1 as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05
@@ -179,7 +198,7 @@ XPDA pda  pda vccf vccf sg13_hv_pmos w=4u l=2u ng=1 as=1.36e-12 ad=1.36e-12 ps=8
 XPOA x    pda vccf vccf sg13_hv_pmos w=4u l=2u m=10 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 
 * ---- 4. output follower and decoupling ------------------------------------------------------
-XQH  vcc  x   vbn vss npn13G2v Nx=1
+XQH  vcc  x   vbn vss npn13G2v Nx=1 selft=0 dtemp=9.03
 XRH  vbn  vss vss rppd w=4e-6 l=14e-6
 XCV  vbn  vss cap_cmim w=60e-6 l=60e-6
 XRD  vbn  vd  vss rppd w=5e-6 l=1e-6

@@ -81,12 +81,29 @@
 *     clock rise / fall 506 / 281 ps, ckc duty cycle 22.0 %, and the bench fails: the first
 *     divider misses a ck2 edge (docs/notes/cmos-c2c-slow-cold-level-shift.md). Not met at
 *     ss and -40 C; noted, sizes unchanged.
+* Self-heating as a static rise (docs/notes/hbt-static-rise.md): every HBT line carries
+* selft=0 dtemp=X, X its mean temperature rise at tt in K above the die temperature,
+* measured with the kit's self-heating on from the VBIC thermal node (the periodic steady
+* state of rth || cth over the switching window, passes until each rise equals its start)
+* by tools/hbt_thermal_blocks.sh and tools/hbt_thermal_cells.py in the runs of 2026-12-20
+* (build/thermal) on the netlist of commit 597c90f, from benches/blocks/div_probe.sp (cmos.toml:
+* the converter on the 1.25 GHz clock, 10 to 29.2 ns).
+* The lines of a symmetric pair take one figure (the mean of both sides and of every
+* instance); span = the least and greatest figure behind it at tt; swing = the largest
+* peak-to-peak excursion of a thermal node over the pattern at tt, so the static figure
+* is within half of it of the dynamic one (rth cth: 4.9 ns for npn13G2, 7.6 ns for
+* npn13G2v, Nx=1: 50 to 76 bits). ss (125 C) and ff (-40 C) means for the spread.
+*   lines                          dtemp tt  span tt       swing  ss     ff
+*   XQfp                           0.63      0.63 to 0.63  0.01   -      -
+*   XQfn                           0.63      0.63 to 0.63  0.01   -      -
+*   XQdp                           0.55      0.54 to 0.56  0.01   -      -
+*   XQdn                           0.55      0.54 to 0.56  0.01   -      -
 .subckt harx_cml2cmos in_p in_n out vcc vdd vss
 * ---- level shift: emitter followers and diodes on vcc, two Vbe down
-XQfp vcc  in_p e1p vss npn13G2 Nx=1
-XQfn vcc  in_n e1n vss npn13G2 Nx=1
-XQdp e1p  e1p  lp  vss npn13G2 Nx=1
-XQdn e1n  e1n  ln  vss npn13G2 Nx=1
+XQfp vcc  in_p e1p vss npn13G2 Nx=1 selft=0 dtemp=0.63
+XQfn vcc  in_n e1n vss npn13G2 Nx=1 selft=0 dtemp=0.63
+XQdp e1p  e1p  lp  vss npn13G2 Nx=1 selft=0 dtemp=0.55
+XQdn e1n  e1n  ln  vss npn13G2 Nx=1 selft=0 dtemp=0.55
 XRp  lp   vss  vss rppd w=1e-6 l=50e-6
 XRn  ln   vss  vss rppd w=1e-6 l=50e-6
 * estimated wire load: follower to the pair's gates

@@ -32,21 +32,41 @@
 * 20-80 % rise 38.9 / 52.4 / 29.1 ps and fall 31.4 / 43.3 / 24.2 ps; worst Vce 1.18 / 1.09 /
 * 1.23 V together with ring stage 1 (the follower's, at ff). Schematic; a run of the bench at
 * tt with these loads gave the tt figures again (332 mV, 1.486 V mid, 38.9 / 31.4 ps).
+* Self-heating as a static rise (docs/notes/hbt-static-rise.md): every HBT line carries
+* selft=0 dtemp=X, X its mean temperature rise at tt in K above the die temperature,
+* measured with the kit's self-heating on from the VBIC thermal node (the periodic steady
+* state of rth || cth over the switching window, passes until each rise equals its start)
+* by tools/hbt_thermal_blocks.sh and tools/hbt_thermal_cells.py in the runs of 2026-12-20
+* (build/thermal) on the netlist of commit 597c90f, from benches/blocks/ring.sp (ring.toml: the
+* ring's four buffers and the divider's, 4 to 6 ns).
+* The lines of a symmetric pair take one figure (the mean of both sides and of every
+* instance); span = the least and greatest figure behind it at tt; swing = the largest
+* peak-to-peak excursion of a thermal node over the pattern at tt, so the static figure
+* is within half of it of the dynamic one (rth cth: 4.9 ns for npn13G2, 7.6 ns for
+* npn13G2v, Nx=1: 50 to 76 bits). ss (125 C) and ff (-40 C) means for the spread.
+*   lines                          dtemp tt  span tt       swing  ss     ff
+*   XQ1                            1.54      1.21 to 1.63  0.04   -      2.21
+*   XQ2                            1.54      1.21 to 1.63  0.04   -      2.21
+*   XQt                            0.72      0.70 to 0.76  0.00   -      0.96
+*   XQf1                           6.78      6.70 to 6.86  0.06   -      10.83
+*   XQf2                           6.78      6.70 to 6.86  0.06   -      10.83
+*   XQtf1                          0.69      0.68 to 0.69  0.00   -      0.92
+*   XQtf2                          0.69      0.68 to 0.69  0.00   -      0.92
 .subckt harx_cml_buf in_p in_n out_p out_n vbn vcc vss
 * ---- loads
 XRl1  vcc  a_n  vss rppd w=2e-6 l=5.63e-6
 XRl2  vcc  a_p  vss rppd w=2e-6 l=5.63e-6
 * ---- pair (L1 inputs)
-XQ1   a_n  in_p e    vss npn13G2 Nx=1
-XQ2   a_p  in_n e    vss npn13G2 Nx=1
-XQt   e    vbn  et   vss npn13G2v Nx=1 m=4
+XQ1   a_n  in_p e    vss npn13G2 Nx=1 selft=0 dtemp=1.54
+XQ2   a_p  in_n e    vss npn13G2 Nx=1 selft=0 dtemp=1.54
+XQt   e    vbn  et   vss npn13G2v Nx=1 m=4 selft=0 dtemp=0.72
 XRt   et   vss  vss  rppd w=1e-6 l=7e-6 m=4
 * ---- emitter followers (L2 outputs)
-XQf1  vcc  a_p  out_p vss npn13G2 Nx=1
-XQf2  vcc  a_n  out_n vss npn13G2 Nx=1
-XQtf1 out_p vbn ef1  vss npn13G2v Nx=1 m=6
+XQf1  vcc  a_p  out_p vss npn13G2 Nx=1 selft=0 dtemp=6.78
+XQf2  vcc  a_n  out_n vss npn13G2 Nx=1 selft=0 dtemp=6.78
+XQtf1 out_p vbn ef1  vss npn13G2v Nx=1 m=6 selft=0 dtemp=0.69
 XRtf1 ef1  vss  vss  rppd w=1e-6 l=7e-6 m=6
-XQtf2 out_n vbn ef2  vss npn13G2v Nx=1 m=6
+XQtf2 out_n vbn ef2  vss npn13G2v Nx=1 m=6 selft=0 dtemp=0.69
 XRtf2 ef2  vss  vss  rppd w=1e-6 l=7e-6 m=6
 Cwa1  a_p  vss 3f
 Cwa2  a_n  vss 3f

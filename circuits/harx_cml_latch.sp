@@ -50,21 +50,40 @@
 * forward, is below the 0.8 to 2.3 V over which the kit's model card (sg13g2_hbt_mod.lib,
 * npn13g2v) states the model valid: the tails' current and output conductance there are the
 * model's extrapolation. This is noted, not yet redesigned.
+* Self-heating as a static rise (docs/notes/hbt-static-rise.md): every HBT line carries
+* selft=0 dtemp=X, X its mean temperature rise at tt in K above the die temperature,
+* measured with the kit's self-heating on from the VBIC thermal node (the periodic steady
+* state of rth || cth over the switching window, passes until each rise equals its start)
+* by tools/hbt_thermal_blocks.sh and tools/hbt_thermal_cells.py in the runs of 2026-12-20
+* (build/thermal) on the netlist of commit 597c90f, from benches/blocks/pd.sp (cml.toml: the
+* PD's latches, 1.2 to 5.2 ns of its nominal run) and benches/blocks/ring.sp (ring.toml: the CML
+* divider's two latches, 4 to 6 ns; the bench's twelve latch loads, whose data stand still, are
+* left out).
+* The lines of a symmetric pair take one figure (the mean of both sides and of every
+* instance); span = the least and greatest figure behind it at tt; swing = the largest
+* peak-to-peak excursion of a thermal node over the pattern at tt, so the static figure
+* is within half of it of the dynamic one (rth cth: 4.9 ns for npn13G2, 7.6 ns for
+* npn13G2v, Nx=1: 50 to 76 bits). ss (125 C) and ff (-40 C) means for the spread.
+*   lines                          dtemp tt  span tt       swing  ss     ff
+*   XQd1, XQd2                     0.85      0.47 to 1.17  0.06   0.68   1.04
+*   XQh1, XQh2                     0.79      0.43 to 1.17  0.06   0.62   0.97
+*   XQc1, XQc2                     2.52      2.44 to 2.60  0.03   2.09   3.11
+*   XQt                            0.30      0.30 to 0.31  0.00   0.34   0.29
 .subckt harx_cml_latch d_p d_n ck_p ck_n q_p q_n vbn vcc vss
 * ---- loads (L1)
 XRl1  vcc  q_n  vss rppd w=2e-6 l=4.35e-6
 XRl2  vcc  q_p  vss rppd w=2e-6 l=4.35e-6
 * ---- data pair (transparent phase)
-XQd1  q_n  d_p  ea   vss npn13G2 Nx=1
-XQd2  q_p  d_n  ea   vss npn13G2 Nx=1
+XQd1  q_n  d_p  ea   vss npn13G2 Nx=1 selft=0 dtemp=0.85
+XQd2  q_p  d_n  ea   vss npn13G2 Nx=1 selft=0 dtemp=0.85
 * ---- cross-coupled hold pair (latched phase)
-XQh1  q_n  q_p  eb   vss npn13G2 Nx=1
-XQh2  q_p  q_n  eb   vss npn13G2 Nx=1
+XQh1  q_n  q_p  eb   vss npn13G2 Nx=1 selft=0 dtemp=0.79
+XQh2  q_p  q_n  eb   vss npn13G2 Nx=1 selft=0 dtemp=0.79
 * ---- clock pair (L2)
-XQc1  ea   ck_p tail vss npn13G2 Nx=1
-XQc2  eb   ck_n tail vss npn13G2 Nx=1
+XQc1  ea   ck_p tail vss npn13G2 Nx=1 selft=0 dtemp=2.52
+XQc2  eb   ck_n tail vss npn13G2 Nx=1 selft=0 dtemp=2.52
 * ---- tail: 5 unit tail cells
-XQt   tail vbn  et   vss npn13G2v Nx=1 m=5
+XQt   tail vbn  et   vss npn13G2v Nx=1 m=5 selft=0 dtemp=0.30
 XRt   et   vss  vss  rppd w=1e-6 l=7e-6 m=5
 * ---- estimated wire loads (routing of each output to the next stage)
 Cwq1  q_p  vss 5f

@@ -40,27 +40,45 @@
 *     Vce 1.30 V (npn13G2, XQb1 as b rises: its collector, the idle top pair's emitter, is
 *     still high while the tail node dips), 1.58 V (npn13G2v); tail Vbc at most 0.27 V
 *     forward. 0.10 V under the npn13G2's 1.4 V: the tightest device of the CML logic.
+* Self-heating as a static rise (docs/notes/hbt-static-rise.md): every HBT line carries
+* selft=0 dtemp=X, X its mean temperature rise at tt in K above the die temperature,
+* measured with the kit's self-heating on from the VBIC thermal node (the periodic steady
+* state of rth || cth over the switching window, passes until each rise equals its start)
+* by tools/hbt_thermal_blocks.sh and tools/hbt_thermal_cells.py in the runs of 2026-12-20
+* (build/thermal) on the netlist of commit 597c90f, from benches/blocks/xor.sp (cml.toml: both
+* inputs switching, 0.1 to 1.6 ns) and the PD's two XORs in benches/blocks/pd.sp (1.2 to 5.2 ns).
+* The lines of a symmetric pair take one figure (the mean of both sides and of every
+* instance); span = the least and greatest figure behind it at tt; swing = the largest
+* peak-to-peak excursion of a thermal node over the pattern at tt, so the static figure
+* is within half of it of the dynamic one (rth cth: 4.9 ns for npn13G2, 7.6 ns for
+* npn13G2v, Nx=1: 50 to 76 bits). ss (125 C) and ff (-40 C) means for the spread.
+*   lines                          dtemp tt  span tt       swing  ss     ff
+*   XQf1, XQf2                     2.17      1.90 to 2.46  0.06   1.77   2.55
+*   XQs1, XQs2                     0.71      0.65 to 0.77  0.02   0.68   0.76
+*   XQa1, XQa2, XQa3, XQa4         0.81      0.00 to 2.87  0.24   0.65   0.96
+*   XQb1, XQb2                     2.29      0.38 to 4.22  0.34   1.82   2.71
+*   XQt                            0.34      0.34 to 0.35  0.00   0.39   0.32
 .subckt harx_cml_xor a_p a_n b_p b_n y_p y_n vbn vcc vss
 * ---- loads (L1)
 XRl1  vcc  y_p  vss rppd w=2e-6 l=4.35e-6
 XRl2  vcc  y_n  vss rppd w=2e-6 l=4.35e-6
 * ---- b level shift to L2: emitter followers with 2-unit tails
-XQf1  vcc  b_p  bl_p vss npn13G2 Nx=1
-XQf2  vcc  b_n  bl_n vss npn13G2 Nx=1
-XQs1  bl_p vbn  es1  vss npn13G2v Nx=1 m=2
+XQf1  vcc  b_p  bl_p vss npn13G2 Nx=1 selft=0 dtemp=2.17
+XQf2  vcc  b_n  bl_n vss npn13G2 Nx=1 selft=0 dtemp=2.17
+XQs1  bl_p vbn  es1  vss npn13G2v Nx=1 m=2 selft=0 dtemp=0.71
 XRs1  es1  vss  vss  rppd w=1e-6 l=7e-6 m=2
-XQs2  bl_n vbn  es2  vss npn13G2v Nx=1 m=2
+XQs2  bl_n vbn  es2  vss npn13G2v Nx=1 m=2 selft=0 dtemp=0.71
 XRs2  es2  vss  vss  rppd w=1e-6 l=7e-6 m=2
 * ---- top pairs on a (L1): b high -> y = not a, b low -> y = a
-XQa1  y_p  a_p  e1   vss npn13G2 Nx=1
-XQa2  y_n  a_n  e1   vss npn13G2 Nx=1
-XQa3  y_n  a_p  e2   vss npn13G2 Nx=1
-XQa4  y_p  a_n  e2   vss npn13G2 Nx=1
+XQa1  y_p  a_p  e1   vss npn13G2 Nx=1 selft=0 dtemp=0.81
+XQa2  y_n  a_n  e1   vss npn13G2 Nx=1 selft=0 dtemp=0.81
+XQa3  y_n  a_p  e2   vss npn13G2 Nx=1 selft=0 dtemp=0.81
+XQa4  y_p  a_n  e2   vss npn13G2 Nx=1 selft=0 dtemp=0.81
 * ---- lower pair on shifted b (L2)
-XQb1  e1   bl_p tail vss npn13G2 Nx=1
-XQb2  e2   bl_n tail vss npn13G2 Nx=1
+XQb1  e1   bl_p tail vss npn13G2 Nx=1 selft=0 dtemp=2.29
+XQb2  e2   bl_n tail vss npn13G2 Nx=1 selft=0 dtemp=2.29
 * ---- tail: 5 unit tail cells
-XQt   tail vbn  et   vss npn13G2v Nx=1 m=5
+XQt   tail vbn  et   vss npn13G2v Nx=1 m=5 selft=0 dtemp=0.34
 XRt   et   vss  vss  rppd w=1e-6 l=7e-6 m=5
 * ---- estimated wire loads
 Cwb1  bl_p vss 3f

@@ -134,6 +134,38 @@
 *   0.3 pA at 125 C. At 125 C (ss) 0.20 nA into C1 + C2 = 27.7 pF (harx_loop_filter, lf
 *   bench) is a droop of 0.0073 mV/us (0.0014 mV/us at tt): 1.2e-6 of Icp and 1.8e-5 of the
 *   trim current, so the droop takes about 430 us to make one trim pulse's 3.15 mV.
+* Self-heating as a static rise (docs/notes/hbt-static-rise.md): every HBT line carries
+* selft=0 dtemp=X, X its mean temperature rise at tt in K above the die temperature,
+* measured with the kit's self-heating on from the VBIC thermal node (the periodic steady
+* state of rth || cth over the switching window, passes until each rise equals its start)
+* by tools/hbt_thermal_blocks.sh and tools/hbt_thermal_cells.py in the runs of 2026-12-20
+* (build/thermal) on the netlist of commit 597c90f, from benches/blocks/cp.sp (cp.toml: its
+* first transient, up and dn pulses, 0.9 to 12.9 ns).
+* The lines of a symmetric pair take one figure (the mean of both sides and of every
+* instance); span = the least and greatest figure behind it at tt; swing = the largest
+* peak-to-peak excursion of a thermal node over the pattern at tt, so the static figure
+* is within half of it of the dynamic one (rth cth: 4.9 ns for npn13G2, 7.6 ns for
+* npn13G2v, Nx=1: 50 to 76 bits). ss (125 C) and ff (-40 C) means for the spread.
+*   lines                          dtemp tt  span tt       swing  ss     ff
+*   XQFUP                          1.06      0.93 to 1.20  0.03   -      1.25
+*   XQFUN                          1.06      0.93 to 1.20  0.03   -      1.25
+*   XQFDP                          1.06      0.92 to 1.20  0.03   -      1.25
+*   XQFDN                          1.06      0.92 to 1.20  0.03   -      1.25
+*   XQTF1                          0.72      0.66 to 0.79  0.02   -      0.77
+*   XQTF2                          0.72      0.66 to 0.79  0.02   -      0.77
+*   XQTF3                          0.72      0.66 to 0.79  0.02   -      0.77
+*   XQTF4                          0.72      0.66 to 0.79  0.02   -      0.77
+*   XQU1                           1.95      1.95 to 1.95  0.14   -      2.40
+*   XQU2                           0.18      0.18 to 0.18  0.13   -      0.21
+*   XQTU                           0.37      0.37 to 0.37  0.00   -      0.34
+*   XQD1                           0.17      0.17 to 0.17  0.15   -      0.21
+*   XQD2                           1.72      1.72 to 1.72  0.13   -      2.04
+*   XQTD                           0.37      0.37 to 0.37  0.00   -      0.34
+*   XQDD                           0.66      0.66 to 0.66  0.07   -      0.79
+*   XQTB                           0.81      0.81 to 0.81  0.00   -      0.86
+*   XQTR                           0.66      0.66 to 0.66  0.00   -      0.75
+*   XQTS                           0.53      0.53 to 0.53  0.01   -      0.59
+*   XQTT                           0.51      0.51 to 0.51  0.00   -      0.59
 .subckt harx_cp up_p up_n dn_p dn_n tup tdn pd_en preset vctl vbn vcc vdd vss
 
 * ---- mode logic (1.2 V): a = pd_en and pd_en delayed (output gate on), b = nor(pd_en,
@@ -170,36 +202,36 @@ XLB3  bhb  bh    vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=
 XLB4  bh   bhb   vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 
 * ---- L1 to L2 emitter followers (the XORs' load) --------------------------------------------
-XQFUP vcc  up_p ulp vss npn13G2 Nx=1
-XQFUN vcc  up_n uln vss npn13G2 Nx=1
-XQFDP vcc  dn_p dlp vss npn13G2 Nx=1
-XQFDN vcc  dn_n dln vss npn13G2 Nx=1
-XQTF1 ulp  vbn ef1 vss npn13G2v Nx=1
+XQFUP vcc  up_p ulp vss npn13G2 Nx=1 selft=0 dtemp=1.06
+XQFUN vcc  up_n uln vss npn13G2 Nx=1 selft=0 dtemp=1.06
+XQFDP vcc  dn_p dlp vss npn13G2 Nx=1 selft=0 dtemp=1.06
+XQFDN vcc  dn_n dln vss npn13G2 Nx=1 selft=0 dtemp=1.06
+XQTF1 ulp  vbn ef1 vss npn13G2v Nx=1 selft=0 dtemp=0.72
 XRTF1 ef1  vss vss rppd w=1e-6 l=7e-6
-XQTF2 uln  vbn ef2 vss npn13G2v Nx=1
+XQTF2 uln  vbn ef2 vss npn13G2v Nx=1 selft=0 dtemp=0.72
 XRTF2 ef2  vss vss rppd w=1e-6 l=7e-6
-XQTF3 dlp  vbn ef3 vss npn13G2v Nx=1
+XQTF3 dlp  vbn ef3 vss npn13G2v Nx=1 selft=0 dtemp=0.72
 XRTF3 ef3  vss vss rppd w=1e-6 l=7e-6
-XQTF4 dln  vbn ef4 vss npn13G2v Nx=1
+XQTF4 dln  vbn ef4 vss npn13G2v Nx=1 selft=0 dtemp=0.72
 XRTF4 ef4  vss vss rppd w=1e-6 l=7e-6
 
 * ---- switching pairs: both pull Icp from the folding node f --------------------------------
 * up pair: pulls from f while up is low (up_n high); dn pair: pulls from f while dn is high
-XQU1  f    uln eu  vss npn13G2 Nx=1
-XQU2  fd   ulp eu  vss npn13G2 Nx=1
-XQTU  eu   vbn etu vss npn13G2v Nx=1 m=2
+XQU1  f    uln eu  vss npn13G2 Nx=1 selft=0 dtemp=1.95
+XQU2  fd   ulp eu  vss npn13G2 Nx=1 selft=0 dtemp=0.18
+XQTU  eu   vbn etu vss npn13G2v Nx=1 m=2 selft=0 dtemp=0.37
 XRTU  etu  vss vss rppd w=1e-6 l=7e-6 m=2
-XQD1  f    dlp ed  vss npn13G2 Nx=1
-XQD2  fd   dln ed  vss npn13G2 Nx=1
-XQTD  ed   vbn etd vss npn13G2v Nx=1 m=2
+XQD1  f    dlp ed  vss npn13G2 Nx=1 selft=0 dtemp=0.17
+XQD2  fd   dln ed  vss npn13G2 Nx=1 selft=0 dtemp=1.72
+XQTD  ed   vbn etd vss npn13G2v Nx=1 m=2 selft=0 dtemp=0.37
 XRTD  etd  vss vss rppd w=1e-6 l=7e-6 m=2
 * dummy collector node fd: one Vbe below vcc, kept on by a unit tail
-XQDD  vcc  vcc fd  vss npn13G2v Nx=2
-XQTB  fd   vbn etb vss npn13G2v Nx=1
+XQDD  vcc  vcc fd  vss npn13G2v Nx=2 selft=0 dtemp=0.66
+XQTB  fd   vbn etb vss npn13G2v Nx=1 selft=0 dtemp=0.81
 XRTB  etb  vss vss rppd w=1e-6 l=7e-6
 
 * ---- folding node: source 3 Icp into f, output cascode to o, sink 2 Icp from o ---------------
-XQTR  pfd  vbn etr vss npn13G2v Nx=1
+XQTR  pfd  vbn etr vss npn13G2v Nx=1 selft=0 dtemp=0.66
 XRTR  etr  vss vss rppd w=1e-6 l=7e-6
 XPFD  pfs  pfd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05
 XPFDC pfd  vgc pfs pfs sg13_hv_pmos w=50u l=0.5u ng=4 as=1.325e-11 ad=9.5e-12 ps=7.712e-05 pd=5.152e-05
@@ -210,7 +242,7 @@ XCG   vgc  vss cap_cmim w=20e-6 l=20e-6
 * output cascode, gate fixed at vgc, into the pump's inner output o
 XPCAS o    vgc f   f   sg13_hv_pmos w=200u l=0.5u ng=20 as=4.1e-11 ad=3.8e-11 ps=0.0002282 pd=0.0002076
 * constant sink 2 Icp from o
-XQTS  o    vbn ets vss npn13G2v Nx=1 m=4
+XQTS  o    vbn ets vss npn13G2v Nx=1 m=4 selft=0 dtemp=0.53
 XRTS  ets  vss vss rppd w=1e-6 l=7e-6 m=4
 * output gate o - vctl (on while pd_en = 1) and dump gate o - vdd (on while pd_en = 0)
 XT1N  vctl ah  o   vss sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4e-12 ad=1.9e-12 ps=2.136e-05 pd=1.076e-05
@@ -233,7 +265,7 @@ XID1  tdg  tdnn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=
 XID2  tdg  tdnn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06
 
 * ---- trim reference: one unit tail on vbn into a PMOS diode, 1/8 copies ------------------------
-XQTT  ptd  vbn ett vss npn13G2v Nx=1
+XQTT  ptd  vbn ett vss npn13G2v Nx=1 selft=0 dtemp=0.51
 XRTT  ett  vss vss rppd w=1e-6 l=7e-6
 XPTDW std  vss vcc vcc sg13_hv_pmos w=4u l=0.5u m=8 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
 XPTD  ptd  ptd std vcc sg13_hv_pmos w=4u l=2u m=8 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06

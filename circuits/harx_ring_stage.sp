@@ -105,16 +105,36 @@
 *     ss 2.54 to 5.93 GHz, ff from 4.31 GHz (see harx_ring's header for the table). Kvco at
 *     tt, band 4: 1.02 GHz/V (0.7 to 1.2 V), 1.81 GHz/V (1.2 to 1.7 V); band 3: 0.92 /
 *     1.64 GHz/V.
+* Self-heating as a static rise (docs/notes/hbt-static-rise.md): every HBT line carries
+* selft=0 dtemp=X, X its mean temperature rise at tt in K above the die temperature,
+* measured with the kit's self-heating on from the VBIC thermal node (the periodic steady
+* state of rth || cth over the switching window, passes until each rise equals its start)
+* by tools/hbt_thermal_blocks.sh and tools/hbt_thermal_cells.py in the runs of 2026-12-20
+* (build/thermal) on the netlist of commit 597c90f, from benches/blocks/ring.sp (ring.toml: the
+* four stages of the running ring, 4 to 6 ns).
+* The lines of a symmetric pair take one figure (the mean of both sides and of every
+* instance); span = the least and greatest figure behind it at tt; swing = the largest
+* peak-to-peak excursion of a thermal node over the pattern at tt, so the static figure
+* is within half of it of the dynamic one (rth cth: 4.9 ns for npn13G2, 7.6 ns for
+* npn13G2v, Nx=1: 50 to 76 bits). ss (125 C) and ff (-40 C) means for the spread.
+*   lines                          dtemp tt  span tt       swing  ss     ff
+*   XQp1                           1.40      1.37 to 1.42  0.02   -      2.11
+*   XQp2                           1.40      1.37 to 1.42  0.02   -      2.11
+*   XQs1                           0.56      0.55 to 0.57  0.01   -      0.85
+*   XQs2                           0.56      0.55 to 0.57  0.01   -      0.85
+*   XQtp                           0.71      0.71 to 0.71  0.00   -      0.95
+*   XQts                           0.72      0.72 to 0.72  0.00   -      0.97
+*   XQh                            0.000     0.00 to 0.00  0.00   -      0.00
 .subckt harx_ring_stage p_p p_n s_p s_n o_p o_n vfine b0 b1 b2 en vbn vcc vdd vss
 XRl1  vcc  o_p  vss rppd w=2e-6 l=6.02e-6
 XRl2  vcc  o_n  vss rppd w=2e-6 l=6.02e-6
-XQp1  o_n  p_p  ep   vss npn13G2 Nx=1
-XQp2  o_p  p_n  ep   vss npn13G2 Nx=1
-XQs1  o_n  s_p  es   vss npn13G2 Nx=1
-XQs2  o_p  s_n  es   vss npn13G2 Nx=1
-XQtp  ep   vbn  etp  vss npn13G2v Nx=1 m=3
+XQp1  o_n  p_p  ep   vss npn13G2 Nx=1 selft=0 dtemp=1.40
+XQp2  o_p  p_n  ep   vss npn13G2 Nx=1 selft=0 dtemp=1.40
+XQs1  o_n  s_p  es   vss npn13G2 Nx=1 selft=0 dtemp=0.56
+XQs2  o_p  s_n  es   vss npn13G2 Nx=1 selft=0 dtemp=0.56
+XQtp  ep   vbn  etp  vss npn13G2v Nx=1 m=3 selft=0 dtemp=0.71
 XRtp  etp  vss  vss  rppd w=1e-6 l=7e-6 m=3
-XQts  es   vbn  ets  vss npn13G2v Nx=1 m=1
+XQts  es   vbn  ets  vss npn13G2v Nx=1 m=1 selft=0 dtemp=0.72
 XRts  ets  vss  vss  rppd w=1e-6 l=7e-6 m=1
 XMA   es   vfine sa  vss sg13_hv_nmos w=10u l=0.45u as=6e-12 ad=6e-12 ps=21.2e-6 pd=21.2e-6
 XMB   ep   vdd   sb  vss sg13_hv_nmos w=10u l=0.45u as=6e-12 ad=6e-12 ps=21.2e-6 pd=21.2e-6
@@ -158,7 +178,7 @@ XK2n d2n vss vss rhigh w=0.5e-6 l=34e-6
 * never on, matches the cascode's capacitance on o_n.
 XMh   o_n  hg   xh   vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72e-12 ad=1.52e-12 ps=17.36e-6 pd=8.76e-6
 XMd   o_p  vss  xh   vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72e-12 ad=1.52e-12 ps=17.36e-6 pd=8.76e-6
-XQh   xh   bh   eh   vss npn13G2v Nx=1 m=8
+XQh   xh   bh   eh   vss npn13G2v Nx=1 m=8 selft=0 dtemp=0.000
 XRh   eh   vss  vss  rppd w=1e-6 l=7e-6 m=8
 XKh   xh   vss  vss  rhigh w=0.5e-6 l=34e-6
 XPh   bh   en   vbn  vdd sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6

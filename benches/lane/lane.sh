@@ -10,14 +10,36 @@
 #   2. writes the far-end driver's PRBS7 (seeded PWL, real edges);
 #   3. runs the whole lane deck (driver, channel, package with the 2.5 V ripple, pads, two
 #      CTLEs, the CDR with its loop closed from that start, both 1:2 levels, the eight
-#      CML-to-CMOS converters, one stream through its 1:4 stage, seven 1:4 inputs as loads);
+#      CML-to-CMOS converters, one stream through its 1:4 stage, seven 1:4 inputs as loads).
+#      The transistor lane's transient runs under KLU (`.option klu`), which costs about a
+#      third less an iteration than ngspice's default Sparse solver on this matrix; KLU's own
+#      operating point of this deck fails, so it starts from Sparse's: first the same deck
+#      under Sparse with a 100 ps transient (lane_op.sp), whose first point is the operating
+#      point with the deck's .ic, written as an ascii raw file with its expanded netlist;
+#      from them lane_ic.inc holds every circuit node at that point but the nodes that only
+#      r3_cmc resistors touch (KLU cannot hold them), every node of an inductor, a voltage
+#      source or a transmission line (their branch currents would be lost) and the HBTs'
+#      substrate and thermal nodes (each held node costs every Newton iteration a pass over
+#      the node list), about 958 nodes with the deck's own .ic; the lane deck then runs
+#      under KLU with that include (docs/notes/lane-runtime-klu-start.md). The behavioural
+#      lane (its B and E sources are not what that start reads) runs under Sparse as before.
+#      KLU left this bench once (commit c7c55f8) because the lane stopped with "timestep too
+#      small" whenever its step sequence moved (a self-heated HBT's temperature turning NaN in
+#      a Newton iterate); every HBT of the cells now sits at a static rise (selft=0 with its
+#      measured dtemp, docs/notes/hbt-static-rise.md) and KLU is back. Measured cost of the
+#      transistor lane (both decks' CPU over the 680 bits the deck carries,
+#      lane_cpu_s_per_bit): docs/notes/lane-perturb-results.md (the perturbed lanes' table);
+#      before the static rise, 1.59 s/bit at tt and 1.63 at ff under KLU, 2.2 to 2.7 under
+#      Sparse (docs/notes/lane-runtime.md);
 #   4. measures, with build/cmake/bin/harx-meas, over the compared window after the settle:
 #      errors and bits across the eight 1.25 Gb/s streams, word_errors and word_bits at the
 #      carried stream's 1:4 outputs, the eye at the sampler input (second CTLE's output),
 #      the energy a bit, the least HBT Vce margin below BVCEO, the recovered clock's wander,
 #      and the model's eye width against the lane's (eye_width_error_pct).
 # Every figure comes from simulations made in this run, at this corner. Any failed simulation
-# or measurement exits non-zero.
+# or measurement exits non-zero, and so do KLU's "cannot create a new element" (a held node
+# without a diagonal element: ngspice then runs no transient and still exits 0), a missing or
+# empty operating-point file, and a node that the start cannot read: no fall-back to Sparse.
 #
 # Usage: lane.sh [transistors|behavioural]. signoff/harx.toml calls it with no argument: the
 # transistor cells. `behavioural` (benches/behavioural/behavioural.toml only) puts the leaf
@@ -88,6 +110,13 @@ run_ngspice() {  # deck log: fails if ngspice fails or reports an error
   if ! ngspice -b "$deck" > "$log" 2>&1; then
     echo "lane: ngspice failed on $deck (see $W/$log)" >&2; tail -20 "$log" >&2; exit 1
   fi
+  # KLU mode cannot add an element to its matrix after setup (a held node without a diagonal
+  # element): ngspice prints this, runs no analysis and still exits 0
+  if grep -qi 'KLU mode cannot create a new element' "$log"; then
+    echo "lane: ngspice under KLU could not build its matrix on $deck (see $W/$log):" \
+      "a held node has no diagonal element; no analysis ran" >&2
+    grep -i -B1 'KLU mode cannot create' "$log" | head -6 >&2; exit 1
+  fi
   if grep -qiE '^(error|fatal)|aborted|simulation interrupted|timestep too small|op failed' "$log"; then
     echo "lane: ngspice reported an error on $deck (see $W/$log)" >&2
     grep -iE '^(error|fatal)|aborted|interrupted|timestep too small|op failed' "$log" | head -10 >&2; exit 1
@@ -148,7 +177,7 @@ case "$BAND" in [0-7]) ;; *) echo "lane: the model's hand-over band '$BAND' is n
 # 3. The lane deck
 # =============================================================================================
 read -r B0 B1 B2 <<< "$(band_bits "$BAND")"
-{
+lane_netlist() {  # the lane's circuit, its options and its one .ic (both decks below)
   echo "* harx lane, corner $SIGNOFF_CORNER: driver, channel, package, every data-path block"
   includes
   cat <<EOF
@@ -201,6 +230,155 @@ Rrst rst_s div_rst_n 1k
 * node has one DC solution.
 .ic v(vctl)=$VFINE v(xfront.xcdr.xlf.m)=$VFINE
 EOF
+}
+
+KLU=""
+if [ "$MODELS" = transistors ]; then
+  KLU=1
+  # ---- 3a. Sparse's operating point: the deck with a 100 ps transient at the lane's step
+  # settings (tran 1p ... 5p: a first step of 0.1 ps, as the lane's; a 2 fs transient, whose
+  # first step is 2e-18 s, failed its first time point at ss, docs/notes/lane-op-run-first-step.md)
+  # and no more is read of it than its first point, the
+  # operating point with the deck's .ic. The raw file is ascii (16 significant digits); the
+  # expanded listing names every element's nodes (ngspice warns "output of command 'listing'
+  # will be truncated" for each card longer than 4 kB, model cards and the driver's PWL:
+  # the nodes come first on each line and are all there).
+  rm -f lane_op.raw lane_op.lst lane_ic.inc
+  {
+    lane_netlist
+    echo ".control"
+    echo "set filetype=ascii"
+    echo "tran 1p 100p 0 5p"
+    echo "rusage everything"
+    echo "write lane_op.raw"
+    echo "listing e > lane_op.lst"
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+  } > lane_op.sp
+  run_ngspice lane_op.sp lane_op.log
+  grep -q 'Using SPARSE' lane_op.log ||
+    { echo "lane: lane_op.log does not show the Sparse solver" >&2; exit 1; }
+  for f in lane_op.raw lane_op.lst; do
+    [ -s "$f" ] || { echo "lane: the operating-point run wrote no $f (or an empty one; see $W/lane_op.log)" >&2; exit 1; }
+  done
+  # ---- 3b. lane_ic.inc: .ic at that point on every circuit node but (1) the nodes that only
+  # r3_cmc resistors touch (the ring stages' sf, the resistors' thermal nodes dt: no diagonal
+  # element in KLU's matrix), (2) every node of an inductor, a voltage source or a transmission
+  # line (held at both ends, a branch's current would go to the holding conductances: the
+  # operating point solves them), (3) the 4th and 5th nodes of each VBIC element (substrate
+  # and thermal: each held node costs each Newton iteration a pass over the node list), and
+  # the deck's own .ic nodes (kept as the deck sets them). Any card, node or value that it
+  # cannot read fails the run.
+  awk -v out=lane_ic.inc -v dig="[0-9][0-9][0-9][0-9][0-9][0-9][0-9][0-9][0-9][0-9][0-9][0-9][0-9][0-9][0-9]" '
+    function fail(msg) { print "lane: lane_ic: " msg > "/dev/stderr"; bad = 1; exit 1 }
+    FNR == 1 { file++ }
+    file == 1 {                                   # the expanded listing
+      line = tolower($0)
+      if (line ~ /^[ \t]*(\*.*)?$/) next           # the title, blank lines
+      if (!sub(/^ *[0-9]+ : /, "", line)) fail("listing line " FNR " is not a numbered card: " substr($0, 1, 80))
+      n = split(line, f, /[ \t]+/)
+      if (f[1] == ".model") {
+        if (n < 3) fail("listing line " FNR ": a .model card without a type")
+        mtype[f[2]] = f[3]
+        if (f[3] == "npn" || f[3] == "pnp")
+          for (i = 4; i <= n; i++) if (f[i] ~ /^level=(4|9)$/) vbic[f[2]] = 1
+        next
+      }
+      if (f[1] == ".ic") {                        # the deck own .ic
+        for (i = 2; i <= n; i++) {
+          if (f[i] !~ /^v\([^()=]+\)=/) fail("listing line " FNR ": an .ic term not read: " f[i])
+          s = f[i]; sub(/^v\(/, "", s); sub(/\)=.*$/, "", s); own[s] = 1
+        }
+        next
+      }
+      if (f[1] ~ /^\./) next                      # .option, .end: no nodes
+      ne++; card[ne] = line; where[ne] = FNR
+      next
+    }
+    file == 2 && !invals {                        # the raw file: its header
+      if ($1 == "Flags:" && $2 != "real") fail("the raw file is not real (" $2 ")")
+      if ($1 " " $2 == "No. Variables:") nvar = $3 + 0
+      if ($1 " " $2 == "No. Points:") npts = $3 + 0
+      if ($1 == "Variables:") { invars = 1; next }
+      if ($1 == "Values:") { invars = 0; invals = 1; k = 0; next }
+      if (invars) { vname[$1] = $2; vtype[$1] = $3 }
+      next
+    }
+    file == 2 && invals {                         # its first point, the operating point
+      if (k >= nvar) exit 0
+      v = (k == 0) ? $2 : $1
+      if (k == 0 && ($1 != "0" || v + 0 != 0)) fail("the raw file first point is not at time 0")
+      if (v !~ ("^[-+]?[0-9][.]" dig "e[-+][0-9]+$")) fail("raw value " k " not read (16 digits): " $0)
+      if (vtype[k] == "voltage") {
+        s = tolower(vname[k])
+        if (s !~ /^v\(.+\)$/) fail("raw variable " k " not read: " vname[k])
+        val[substr(s, 3, length(s) - 3)] = v
+      }
+      k++
+      next
+    }
+    function touch(nd, r3) {
+      if (nd == "" || nd ~ /[=(),]/) fail("listing line " where[e] ": node \"" nd "\" not read in " substr(card[e], 1, 120))
+      if (nd == "0" || nd == "gnd") return
+      node[nd] = 1
+      if (!r3) other[nd] = 1
+    }
+    END {
+      if (bad) exit 1
+      if (file < 2) fail("the raw file is missing or empty")
+      if (nvar < 2 || npts < 1 || k < nvar) fail("the raw file holds no whole first point (" k + 0 " of " nvar " values)")
+      if (ne == 0) fail("the listing holds no element")
+      for (e = 1; e <= ne; e++) {
+        n = split(card[e], f, /[ \t]+/)
+        t = substr(f[1], 1, 1)
+        if (t ~ /[rcldvi]/) nn = 2
+        else if (t == "t") nn = 4
+        else if (t == "q" || t == "n") {          # nodes up to the model name
+          nn = 0
+          for (i = 2; i <= n; i++) if (f[i] in mtype) { nn = i - 2; break }
+          if (nn < 2) fail("listing line " where[e] ": no model after the nodes of " f[1])
+        } else fail("listing line " where[e] ": element type " t " not handled (" f[1] ")")
+        if (n < nn + 2) fail("listing line " where[e] ": " f[1] " has fewer than " nn " nodes and a value")
+        r3 = (t == "n" && mtype[f[nn + 2]] == "r3_cmc")
+        for (i = 2; i <= nn + 1; i++) {
+          touch(f[i], r3)
+          if (t ~ /[lvt]/) branch[f[i]] = 1
+        }
+        if (t == "q" && (f[nn + 2] in vbic)) {
+          if (nn != 5) fail("listing line " where[e] ": the VBIC element " f[1] " has " nn " nodes, not 5")
+          st[f[5]] = 1; st[f[6]] = 1
+        }
+      }
+      printf "" > out
+      for (nd in node) {
+        total++
+        if (!(nd in other)) { nr3++; continue }
+        if (nd in branch)   { nbr++; continue }
+        if (nd in st)       { nst++; continue }
+        if (nd in own)      { nown++; continue }
+        if (!(nd in val)) fail("node " nd " has no value in the raw file")
+        held++
+        print ".ic v(" nd ")=" val[nd] > out
+      }
+      close(out)
+      if (held == 0) fail("no node to hold")
+      printf "%d %d %d %d %d %d\n", total, held, nr3, nbr, nst, nown
+    }' lane_op.lst lane_op.raw > lane_ic_counts.txt ||
+    { echo "lane: lane_ic.inc not written (the operating point's listing or raw file not read)" >&2; exit 1; }
+  read -r IC_TOTAL IC_HELD IC_R3 IC_BRANCH IC_ST IC_OWN < lane_ic_counts.txt
+  [ -s lane_ic.inc ] && [ "$(wc -l < lane_ic.inc)" = "$IC_HELD" ] ||
+    { echo "lane: lane_ic.inc does not hold the $IC_HELD nodes counted" >&2; exit 1; }
+fi
+
+# ---- 3c. the lane deck: under KLU from that point (transistors), under Sparse (behavioural)
+{
+  lane_netlist
+  if [ -n "$KLU" ]; then
+    echo "* KLU for the transient, every node but the free ones held at Sparse's operating point"
+    echo ".option klu"
+    echo ".include lane_ic.inc"
+  fi
   echo ".control"
   echo "set wr_singlescale"
   echo "set wr_vecnames"
@@ -243,16 +421,41 @@ if [ "$MODELS" = transistors ]; then
   sed -i "/^set wr_vecnames$/r save.inc" lane.sp
 fi
 run_ngspice lane.sp lane.log
+if [ -n "$KLU" ]; then
+  grep -q 'Using KLU' lane.log ||
+    { echo "lane: lane.log does not show the KLU solver (no fall-back to Sparse)" >&2; exit 1; }
+fi
 
 # =============================================================================================
 # 4. Measurements over the compared window
 # =============================================================================================
 echo "band = $BAND"
 echo "vfine_start_v = $VFINE"
-# the deck's own cost: ngspice's CPU time over the bits it carried
-CPU=$(awk '/^Total analysis time/ {v = $NF} END {if (v != "") print v}' lane.log)
-[ -n "$CPU" ] || { echo "lane: lane.log holds no analysis time (rusage)" >&2; exit 1; }
-awk -v c="$CPU" -v n="$NBITS" 'BEGIN{printf "lane_cpu_s = %.1f\nlane_cpu_s_per_bit = %.3f\n", c, c/n}'
+# the decks' own cost: ngspice's CPU time (the Sparse operating-point run's, lane_sparse_op_cpu_s,
+# and the lane deck's, its operating point lane_op_cpu_s and transient lane_tran_cpu_s) over
+# the bits the lane deck carried
+rusage_of() {  # log field -> the value of rusage's line "field = value"
+  awk -v k="$2" 'index($0, k " = ") == 1 {v = $NF} END {if (v != "") print v}' "$1"
+}
+CPU=$(rusage_of lane.log "Total analysis time (seconds)")
+TRAN_CPU=$(rusage_of lane.log "Transient analysis time")
+TPOINTS=$(rusage_of lane.log "Transient timepoints")
+TITER=$(rusage_of lane.log "Transient iterations")
+[ -n "$CPU" ] && [ -n "$TRAN_CPU" ] && [ -n "$TPOINTS" ] && [ -n "$TITER" ] ||
+  { echo "lane: lane.log holds no analysis time, time points or iterations (rusage)" >&2; exit 1; }
+OP_CPU=0
+if [ -n "$KLU" ]; then
+  OP_CPU=$(rusage_of lane_op.log "Total analysis time (seconds)")
+  [ -n "$OP_CPU" ] || { echo "lane: lane_op.log holds no analysis time (rusage)" >&2; exit 1; }
+  echo "lane_ic_nodes = $IC_HELD"
+  echo "lane_ic_free_nodes = $(( IC_TOTAL - IC_HELD - IC_OWN ))"
+  echo "lane_sparse_op_cpu_s = $OP_CPU"
+fi
+echo "lane_tran_points = $TPOINTS"
+echo "lane_tran_iterations = $TITER"
+awk -v c="$CPU" -v t="$TRAN_CPU" -v o="$OP_CPU" -v n="$NBITS" 'BEGIN{
+  printf "lane_op_cpu_s = %.1f\nlane_tran_cpu_s = %.1f\n", c - t, t
+  printf "lane_cpu_s = %.1f\nlane_cpu_s_per_bit = %.3f\n", c + o, (c + o) / n }'
 echo "settle_bits = $SETTLE_BITS"
 awk -v a="$T_CMP0" -v b="$T_CMP1" 'BEGIN{printf "compare_from_ns = %.4f\ncompare_to_ns = %.4f\n", a*1e9, b*1e9}'
 VT=$(awk -v v="$SIGNOFF_VDD" 'BEGIN{print v/2}')

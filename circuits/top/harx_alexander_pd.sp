@@ -66,6 +66,22 @@
 *     d0 14.0 ps, dn 23.0 ps, up 23.6 ps, 8.64 mA; worst Vce 1.242 V (npn13G2, the XOR
 *     followers; the latches' clock pairs 1.223 V), limit 1.4 V; 1.596 V (npn13G2v, the
 *     XOR followers' sources), limit 2.2 V; tail Vbc at most 0.32 V forward.
+* Self-heating as a static rise (docs/notes/hbt-static-rise.md): every HBT line carries
+* selft=0 dtemp=X, X its mean temperature rise at tt in K above the die temperature,
+* measured with the kit's self-heating on from the VBIC thermal node (the periodic steady
+* state of rth || cth over the switching window, passes until each rise equals its start)
+* by tools/hbt_thermal_blocks.sh and tools/hbt_thermal_cells.py in the runs of 2026-12-20
+* (build/thermal) on the netlist of commit 597c90f, from benches/blocks/pd.sp (cml.toml: 1.2 to
+* 5.2 ns of its nominal run).
+* The lines of a symmetric pair take one figure (the mean of both sides and of every
+* instance); span = the least and greatest figure behind it at tt; swing = the largest
+* peak-to-peak excursion of a thermal node over the pattern at tt, so the static figure
+* is within half of it of the dynamic one (rth cth: 4.9 ns for npn13G2, 7.6 ns for
+* npn13G2v, Nx=1: 50 to 76 bits). ss (125 C) and ff (-40 C) means for the spread.
+*   lines                          dtemp tt  span tt       swing  ss     ff
+*   XQy1a, XQy1b, XQy2a, XQy2b, XQy3a, XQy3b, XQy4a, XQy4b 2.58      2.54 to 2.62  0.02   2.15   3.00
+*   XQd1a, XQd1b, XQd2a, XQd2b, XQd3a, XQd3b, XQd4a, XQd4b 2.40      2.36 to 2.44  0.02   1.94   2.81
+*   XQy1t, XQy2t, XQy3t, XQy4t     0.30      0.30 to 0.30  0.00   0.34   0.28
 .subckt harx_alexander_pd din_p din_n ci_p ci_n cq_p cq_n d0_p d0_n d1_p d1_n
 + up_p up_n dn_p dn_n vbn vcc vss
 * ---- S0: flip-flop on I rising, then a latch open while I is low
@@ -83,29 +99,29 @@ XS1B s1a_p s1a_n ci_n ci_p d1_p  d1_n  vbn vcc vss harx_cml_latch
 XUP  d0_p d0_n e_p e_n up_p up_n vbn vcc vss harx_cml_xor
 XDN  d1_p d1_n e_p e_n dn_p dn_n vbn vcc vss harx_cml_xor
 * ---- four dummy clock pairs on Q (load balance of I and Q)
-XQy1a y1a cq_p y1t vss npn13G2 Nx=1
-XQy1b y1b cq_n y1t vss npn13G2 Nx=1
-XQd1a vcc vcc y1a vss npn13G2 Nx=1
-XQd1b vcc vcc y1b vss npn13G2 Nx=1
-XQy1t y1t vbn y1e vss npn13G2v Nx=1 m=5
+XQy1a y1a cq_p y1t vss npn13G2 Nx=1 selft=0 dtemp=2.58
+XQy1b y1b cq_n y1t vss npn13G2 Nx=1 selft=0 dtemp=2.58
+XQd1a vcc vcc y1a vss npn13G2 Nx=1 selft=0 dtemp=2.40
+XQd1b vcc vcc y1b vss npn13G2 Nx=1 selft=0 dtemp=2.40
+XQy1t y1t vbn y1e vss npn13G2v Nx=1 m=5 selft=0 dtemp=0.30
 XRy1t y1e vss vss rppd w=1e-6 l=7e-6 m=5
-XQy2a y2a cq_p y2t vss npn13G2 Nx=1
-XQy2b y2b cq_n y2t vss npn13G2 Nx=1
-XQd2a vcc vcc y2a vss npn13G2 Nx=1
-XQd2b vcc vcc y2b vss npn13G2 Nx=1
-XQy2t y2t vbn y2e vss npn13G2v Nx=1 m=5
+XQy2a y2a cq_p y2t vss npn13G2 Nx=1 selft=0 dtemp=2.58
+XQy2b y2b cq_n y2t vss npn13G2 Nx=1 selft=0 dtemp=2.58
+XQd2a vcc vcc y2a vss npn13G2 Nx=1 selft=0 dtemp=2.40
+XQd2b vcc vcc y2b vss npn13G2 Nx=1 selft=0 dtemp=2.40
+XQy2t y2t vbn y2e vss npn13G2v Nx=1 m=5 selft=0 dtemp=0.30
 XRy2t y2e vss vss rppd w=1e-6 l=7e-6 m=5
-XQy3a y3a cq_p y3t vss npn13G2 Nx=1
-XQy3b y3b cq_n y3t vss npn13G2 Nx=1
-XQd3a vcc vcc y3a vss npn13G2 Nx=1
-XQd3b vcc vcc y3b vss npn13G2 Nx=1
-XQy3t y3t vbn y3e vss npn13G2v Nx=1 m=5
+XQy3a y3a cq_p y3t vss npn13G2 Nx=1 selft=0 dtemp=2.58
+XQy3b y3b cq_n y3t vss npn13G2 Nx=1 selft=0 dtemp=2.58
+XQd3a vcc vcc y3a vss npn13G2 Nx=1 selft=0 dtemp=2.40
+XQd3b vcc vcc y3b vss npn13G2 Nx=1 selft=0 dtemp=2.40
+XQy3t y3t vbn y3e vss npn13G2v Nx=1 m=5 selft=0 dtemp=0.30
 XRy3t y3e vss vss rppd w=1e-6 l=7e-6 m=5
-XQy4a y4a cq_p y4t vss npn13G2 Nx=1
-XQy4b y4b cq_n y4t vss npn13G2 Nx=1
-XQd4a vcc vcc y4a vss npn13G2 Nx=1
-XQd4b vcc vcc y4b vss npn13G2 Nx=1
-XQy4t y4t vbn y4e vss npn13G2v Nx=1 m=5
+XQy4a y4a cq_p y4t vss npn13G2 Nx=1 selft=0 dtemp=2.58
+XQy4b y4b cq_n y4t vss npn13G2 Nx=1 selft=0 dtemp=2.58
+XQd4a vcc vcc y4a vss npn13G2 Nx=1 selft=0 dtemp=2.40
+XQd4b vcc vcc y4b vss npn13G2 Nx=1 selft=0 dtemp=2.40
+XQy4t y4t vbn y4e vss npn13G2v Nx=1 m=5 selft=0 dtemp=0.30
 XRy4t y4e vss vss rppd w=1e-6 l=7e-6 m=5
 * ---- estimated wire loads
 Cwdin1 din_p vss 10f

@@ -1,0 +1,167 @@
+#!/usr/bin/env bash
+# lane_perturb.sh: the transistor lane at tt, ss and ff on three versions of the tree, each in
+# a copy of it (build/perturb/tree_CASE), and one results table.
+#   committed   the circuits and benches as they stand in the worktree
+#   ctle_att2   harx_ctle with the degeneration of its attempt 2 (rsil + rppd + rsil, 255 ohm
+#               at tt: tests/cases/lane_perturb/ctle_att2.patch)
+#   maxstep4p   the lane transient's largest step 4 ps in place of 5 ps
+#               (tests/cases/lane_perturb/maxstep4p.patch on benches/lane/lane.sh)
+# Each lane is `signoff sim signoff/harx.toml lane --corner C --out build/perturb/CASE_C`, run
+# from its copy; up to JOBS lanes at once (default 3), a lane starting only while the ngspice
+# processes under build/perturb leave room for its model bench's four (MAX_NGSPICE, default
+# 6). The committed lanes start first. The table
+# (docs/notes/lane-perturb-results.md) gives, for each corner and case, whether the lane's
+# transient completed or stopped (its time and ngspice's message), the lane's figures and the
+# rows that signoff's own table marks as not passed.
+#
+# Usage: tools/lane_perturb.sh [--jobs N] [--max-ngspice N] [--table-only] [CASE_CORNER ...]
+#   (make lane-perturb runs it with no argument: the nine lanes, then the table)
+set -uo pipefail
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+cd "$ROOT"
+JOBS=3
+MAX_NGSPICE=6
+TABLE_ONLY=""
+while [ $# -gt 0 ]; do
+  case $1 in
+    --jobs) JOBS=$2; shift 2;;
+    --max-ngspice) MAX_NGSPICE=$2; shift 2;;
+    --table-only) TABLE_ONLY=1; shift;;
+    -*) echo "lane_perturb: unknown option $1" >&2; exit 2;;
+    *) break;;
+  esac
+done
+CASES="committed ctle_att2 maxstep4p"
+CORNERS="tt ss ff"
+P=$ROOT/build/perturb
+mkdir -p "$P"
+RUNS=${*:-}
+if [ -z "$RUNS" ]; then
+  for c in $CASES; do for k in $CORNERS; do RUNS="$RUNS ${c}_$k"; done; done
+fi
+for r in $RUNS; do
+  case ${r%_*} in committed|ctle_att2|maxstep4p) ;; *) echo "lane_perturb: unknown case in $r" >&2; exit 2;; esac
+  case ${r##*_} in tt|ss|ff) ;; *) echo "lane_perturb: unknown corner in $r" >&2; exit 2;; esac
+done
+
+# ---- the measurement scripts' own tests first
+python3 -B -m unittest discover -s "$ROOT/tools" -p 'test_hbt_thermal.py' > "$P/tests.log" 2>&1 ||
+  { echo "lane_perturb: the tools' tests failed (see $P/tests.log)" >&2; exit 1; }
+
+make_tree() {  # case -> build/perturb/tree_CASE: the worktree's files (tracked and changed),
+  local c=$1 t=$P/tree_$1        # its built tools, and the case's patch
+  rm -rf "$t"; mkdir -p "$t/build/cmake"
+  git ls-files -z --cached --others --exclude-standard | grep -zv '^build/' |
+    (cd "$ROOT" && xargs -0 cp --parents -t "$t") || return 1
+  cp -r "$ROOT/build/cmake/bin" "$t/build/cmake/bin" || return 1
+  case $c in
+    ctle_att2) (cd "$t" && patch -p1 --forward --quiet < tests/cases/lane_perturb/ctle_att2.patch) || return 1;;
+    maxstep4p) (cd "$t" && patch -p1 --forward --quiet < tests/cases/lane_perturb/maxstep4p.patch) || return 1;;
+  esac
+}
+
+run_one() {  # CASE_CORNER
+  local r=$1 c=${1%_*} k=${1##*_} s
+  s=$(date +%s)
+  (cd "$P/tree_$c" && signoff sim signoff/harx.toml lane --corner "$k" --out "$P/$r") \
+    > "$P/$r.out" 2>&1
+  echo "$r rc=$? wall_s=$(( $(date +%s) - s ))" >> "$P/done.txt"
+}
+
+if [ -z "$TABLE_ONLY" ]; then
+  command -v signoff >/dev/null || { echo "lane_perturb: signoff is not installed" >&2; exit 1; }
+  [ -x "$ROOT/build/cmake/bin/harx-meas" ] || { echo "lane_perturb: run make tools first" >&2; exit 1; }
+  for c in $CASES; do
+    case " $RUNS " in *" ${c}_"*) make_tree "$c" ||
+      { echo "lane_perturb: the copy for $c could not be made" >&2; exit 1; };; esac
+  done
+  : > "$P/done.txt"
+  # committed first, then the rest: at most JOBS lanes at once, and a lane starts only while
+  # the ngspice processes running under build/perturb leave room for its model bench's four
+  # (at most MAX_NGSPICE in all)
+  ORDERED=$(for r in $RUNS; do case $r in committed_*) echo "$r";; esac; done
+            for r in $RUNS; do case $r in committed_*) ;; *) echo "$r";; esac; done)
+  ngspice_here() {
+    local n=0 p
+    for p in $(pgrep -x ngspice 2>/dev/null); do
+      case $(readlink "/proc/$p/cwd" 2>/dev/null) in "$P"/*) n=$((n + 1));; esac
+    done
+    echo $n
+  }
+  pids=()
+  for r in $ORDERED; do
+    while :; do
+      alive=0
+      for p in "${pids[@]}"; do kill -0 "$p" 2>/dev/null && alive=$((alive + 1)); done
+      [ "$alive" -lt "$JOBS" ] && [ $(( $(ngspice_here) + 4 )) -le "$MAX_NGSPICE" ] && break
+      sleep 20
+    done
+    echo "lane_perturb: $(date -u +%H:%M:%S) starting $r"
+    run_one "$r" &
+    pids+=($!)
+    sleep 90                      # its model bench's runs start before the next count
+  done
+  wait
+fi
+
+# ---- the table
+fig() {  # file name -> value of "name = value" (last)
+  awk -v n="$2" '$1 == n && $2 == "=" {v = $3} END {if (v != "") print v}' "$1" 2>/dev/null
+}
+OUTMD=$ROOT/docs/notes/lane-perturb-results.md
+{
+  echo "# Lane: perturbed lanes at tt, ss and ff (results table)"
+  echo
+  echo "Generated by \`make lane-perturb\` (tools/lane_perturb.sh) on $(date -u +%Y-%m-%d) from the"
+  echo "tree at commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- circuits benches tools tests signoff || echo ' with uncommitted changes'):"
+  echo "each lane is \`signoff sim signoff/harx.toml lane --corner C --out build/perturb/CASE_C\` in a copy"
+  echo "of the tree. Cases: committed (the circuits and benches as committed), ctle_att2 (harx_ctle's"
+  echo "degeneration of its attempt 2, rsil + rppd + rsil), maxstep4p (the lane transient's largest"
+  echo "step 4 ps). A stop is ngspice's own message in the lane's log; 'rows not passed' are the rows"
+  echo "that signoff's table of that run does not mark as passed (for ctle_att2 and maxstep4p a"
+  echo "record, not a verdict on the committed lane). CPU s a bit is lane_cpu_s_per_bit (the Sparse"
+  echo "operating-point run and the KLU lane deck, rusage, over the bits the deck carries)."
+  echo
+  echo "| corner | case | lane transient | errors / bits | word errors / bits | eye mV / UI | wander UIpp | energy pJ/bit | Vce margin V | model eye err % | CPU s/bit | rows not passed |"
+  echo "|---|---|---|---|---|---|---|---|---|---|---|---|"
+  for k in $CORNERS; do
+    for c in $CASES; do
+      r=${c}_$k; d=$P/$r
+      if [ ! -d "$d" ]; then
+        echo "| $k | $c | not run | | | | | | | | | |"; continue
+      fi
+      lanelog=$(find "$d" -name lane.log 2>/dev/null | head -1)
+      figs=$(grep -rl '^lane_cpu_s_per_bit = \|^band = ' "$d" 2>/dev/null | grep -v '\.sp$' | head -1)
+      [ -n "$figs" ] || figs=/dev/null
+      status="no lane log"
+      if [ -n "$lanelog" ]; then
+        stop=$(grep -i -m1 'timestep too small' "$lanelog" | sed 's/|/\\|/g')
+        if [ -n "$stop" ]; then
+          status="stopped: $stop"
+        elif grep -q '^Total analysis time' "$lanelog"; then
+          status="completed"
+        else
+          status="did not end (no rusage in the log)"
+          grep -q 'rc=' "$P/done.txt" 2>/dev/null && grep -q "^$r rc=" "$P/done.txt" || status="running or ended from outside"
+        fi
+      fi
+      tbl=$(find "$d" -name table.md 2>/dev/null | head -1)
+      missed=""
+      if [ -n "$tbl" ]; then
+        missed=$(awk -F'|' 'NR > 2 && $2 != "" { s = $9; gsub(/ /, "", s); r = $2; gsub(/ /, "", r)
+                   if (tolower(s) !~ /^pass/) printf "%s%s (%s)", (n++ ? ", " : ""), r, s }' "$tbl")
+      else
+        missed="no signoff table"
+      fi
+      e=$(fig "$figs" errors); b=$(fig "$figs" bits); we=$(fig "$figs" word_errors); wb=$(fig "$figs" word_bits)
+      eh=$(fig "$figs" eye_height_mv); ew=$(fig "$figs" eye_width_ui); wa=$(fig "$figs" clock_wander_uipp)
+      en=$(fig "$figs" energy_pj_per_bit); vm=$(fig "$figs" vce_margin_v); me=$(fig "$figs" eye_width_error_pct)
+      cpu=$(fig "$figs" lane_cpu_s_per_bit)
+      echo "| $k | $c | $status | ${e:--} / ${b:--} | ${we:--} / ${wb:--} | ${eh:--} / ${ew:--} | ${wa:--} | ${en:--} | ${vm:--} | ${me:--} | ${cpu:--} | ${missed:-none} |"
+    done
+  done
+} > "$OUTMD.tmp" && mv "$OUTMD.tmp" "$OUTMD"
+echo "lane_perturb: table in $OUTMD"
+cat "$OUTMD"
+# a lane that stopped or did not end fails the target
+! grep -qE '\| (stopped|no lane log|did not end|running|not run)' "$OUTMD"
