@@ -40,19 +40,22 @@
 #                         its settle, in % (0 when every case has settled)
 #   settle_max_us, peak_max_ua, vce_max_v   the largest of the case figures
 #
-# FIGURES (this script, signoff sim signoff/harx.toml startup --corner C, schematic; every one
-# of the nine cases of a run ended at the same current, to six digits):
+# FIGURES (this script, signoff sim signoff/harx.toml startup --corner tt,ss,ff, the row's
+# temperatures, schematic, on the cells with every HBT at its static rise; every one of the
+# nine cases of a run ended at the same current, to five digits):
 #                        tt              ss              ff
-#   unit_current_ua      100.13 / 97.89  90.37 / 89.22   111.09 / 108.52   (-40 / 125 C)
-#   settle_max_us        0.44 / 0.56     0.58 / 0.66     0.35 / 0.50
-#   peak_max_ua          215 / 194       179 / 161       249 / 225         (vcc first, 10 ns)
+#   unit_current_ua      100.15 / 97.85  90.43 / 89.24   111.05 / 108.40   (-40 / 125 C)
+#   settle_max_us        0.44 / 0.55     0.58 / 0.65     0.35 / 0.48
+#   peak_max_ua          174 / 154       146 / 126       210 / 181         (vcc first, 10 ns)
 #   vce_max_v            2.50            2.375           2.625             (XQH, vcc = Vce
 #                                                                           while vdd is off)
-# Hand runs of the same script at ss, -20 and 0 C: 90.67 and 90.83 uA; at sf and fs (vdd
-# 1.14 V, wcs), -40 C: 89.87 and 89.98 uA. The netlist before the start-up's change gave
-# 26.22 uA in all nine cases at ss, -40 C.
-# A 10 ns or 1 us case takes about 25 s, a 100 us case 2 to 3.5 minutes: about 11 minutes a
-# run.
+# (With each HBT's own thermal network and a 1 ns bound, before the static rises: 100.13 /
+# 97.89, 90.37 / 89.22, 111.09 / 108.52 uA.) Hand runs of the script before the static rises
+# at ss, -20 and 0 C: 90.67 and 90.83 uA; at sf and fs (vdd 1.14 V, wcs), -40 C: 89.87 and
+# 89.98 uA. The netlist before the start-up's change gave 26.22 uA in all nine cases at ss,
+# -40 C.
+# A run (nine cases, one corner and temperature) takes 1.2 CPU minutes at the 10 ns bound (10.5
+# at 1 ns, tt at 125 C on the same machine).
 set -euo pipefail
 
 for v in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST; do
@@ -72,7 +75,7 @@ GAP=5e-6          # from the first supply up to the second's ramp start (orders 
 SETTLE=30e-6      # after the last supply is up
 AVG=1e-6          # the figure: mean over the last AVG of the settle
 DRIFT_T=10e-6     # settle check: current at the end against DRIFT_T earlier
-TMAX=1e-9         # largest time step (see the deck's .tran)
+TMAX=10e-9        # largest time step (see the deck's .tran)
 ORDERS="vccfirst vddfirst together"
 RAMPS="10n 1u 100u"
 
@@ -127,20 +130,26 @@ xpkg vcc_b vdd_b vss_b vcc vdd vss harx_package
 * ---- the block
 xdut vbn vcc vdd vss harx_bias
 * ---- the measured unit tail, under the on side of an L1 pair (base and collector on vcc)
-xqpm vcc vcc ctm vss npn13G2 Nx=1
+xqpm vcc vcc ctm vss npn13G2 Nx=1 selft=0 dtemp=0.89
 vmt ctm cm 0
-xqm cm vbn em vss npn13G2v Nx=1
+xqm cm vbn em vss npn13G2v Nx=1 selft=0 dtemp=0.79
 xrm em vss vss rppd w=1e-6 l=7e-6
 * ---- the other 599 unit tails, the same way
-xqpr vcc vcc ctr vss npn13G2 Nx=1 m=599
-xqr ctr vbn er vss npn13G2v Nx=1 m=599
+xqpr vcc vcc ctr vss npn13G2 Nx=1 m=599 selft=0 dtemp=0.89
+xqr ctr vbn er vss npn13G2v Nx=1 m=599 selft=0 dtemp=0.79
 xrr er vss vss rppd w=1e-6 l=7e-6 m=599
 * estimated wire load: vbn's line to the slice's tails
 cwvbn vbn vss 300f
-* Largest step 1 ns, gear integration: with 5 to 10 ns steps the 599-tail stand-in, whose
-* collector has floated up to about vcc - 0.1 V while vbn was low, ran into "timestep too
-* small" (its self-heating node went NaN) as vbn rose (tt and ss at 125 and -40 C, vcc
-* first, 10 ns ramps); 2 ns and less ran at both.
+* Largest step 10 ns, gear integration. The measured tail and its stand-ins carry no thermal
+* network (selft=0) and sit at their mean rise at tt with self-heating on (dtemp: xqpm and
+* xqpr 0.89 K, xqm and xqr 0.79 K, from the thermal node at the operating point at tt, 27 C),
+* as every HBT of the cells does. With their networks on, 5 to 10 ns steps had run into
+* "timestep too small" (the 599-tail stand-in's thermal node went NaN as vbn rose, tt and ss
+* at 125 and -40 C, vcc first, 10 ns ramps), and the bench ran at a 1 ns bound. On the static
+* rises, tt at 125 C, the nine cases at a 1 ns and at a 10 ns bound gave the same unit current
+* in every case to six digits (97.8471 uA) and the same vbn; settle times within 0.013 us,
+* vce_max within 0.01 V, and the surge's peak_ua 0.1 to 2.9 % lower at 10 ns (the 10 ns and
+* 1 us ramps' surges, which last tens of ns): 10.5 minutes against 1.2 minutes of CPU.
 .option method=gear
 .save i(vmt) v(vbn) v(vcc) v(vss) v(xdut.y) v(xdut.er) v(xdut.a) v(xdut.q2) v(xdut.cs)
 .tran 1n $TSTOP 0 $TMAX uic
