@@ -139,3 +139,26 @@ tracking failure at rare long runs, which a trial of 500,000 bits meets or misse
 ff read 0 on the committed front end, whose pulse does not superpose (58 % and 109 %); next:
 the model's channel made from responses that superpose (for instance an edge response
 measured for each edge direction), then the corners judged again. No circuit was changed.
+
+**A linear front end does not serve either (attempt 3, the pulse's amplitude).** The pulse deck
+of the same block runs (build/direct_tt, direct_ss, direct_ff of the block runs' worktree)
+rerun with the driver at a tenth of its swing (80 mVppd, the line idling at -40 mV a side),
+everything else unchanged, and the new harx-model run on the same folders with that pulse in
+place of the full one (seed 1): superposition's check falls from 13 / 58 / 109 % to 5.4 / 1.9
+/ 4.6 % at tt / ss / ff (the pair is nearly linear there), but the model's PRBS7 eye becomes
+0.515 / 0.303 / 0.675 UI, against the lane's 0.769 / 0.592 / 0.884 (CI run of c7c55f8), and the
+tolerance 0 / 0 / 14.0 UIpp (tt and ss fail without SJ at an estimated 5e-4 to 2e-3). The
+limiting pair's eye is wider than its linear response's: the first stage's limiter squares the
+channel's slow edges before the second stage's peaking, which a linear model cannot give. So
+the committed front end is judged by a model that holds for neither its large-signal nor its
+small-signal pulse.
+
+**State after attempt 3 (the third of three).** jitter_tolerance stays pending with its best
+figures (the model on the committed circuits: 11.7 to 19.0 UIpp at tt over three seeds, 0 at ss
+and ff). What the analysis shows is a limit of the model, not of the circuit: the model's
+sampler input is a superposition of one pulse, which a limiting CTLE pair does not obey at
+either swing. The next step, when the specification is built: a front end in the model that
+holds for a limiting pair, for instance each transition's crossing time at the sampler input
+taken by its preceding bits from a PRBS transient of the transistor front end (the crossings
+are what the decisions and the margins use), then the corners judged again before any circuit
+changes for this row.
