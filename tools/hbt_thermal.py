@@ -222,50 +222,50 @@ def measure(raw, listing, t0=None, t1=None, match=None):
     return plotname, rows
 
 
-def read_ic(path):
-    """{thermal node: rise} from a `measure` table (its dtemp_k and thermal_node columns)."""
+def read_rows(path, what):
+    """The rows of a `measure` table as {column: field} dicts (its header line starts with
+    `device`; `#` lines and blank lines skipped). A missing file, a row before the header or of
+    another width, or no row at all is an error."""
     if not os.path.isfile(path):
-        raise ThermalError(f"start table {path} is missing")
-    out, cols = {}, None
+        raise ThermalError(f"{what} {path} is missing")
+    rows, cols = [], None
     with open(path) as f:
         for line in f:
             fields = line.split()
             if not fields or fields[0].startswith("#"):
                 continue
             if fields[0] == "device":
-                cols = {c: i for i, c in enumerate(fields)}
+                cols = fields
                 continue
             if cols is None or len(fields) != len(cols):
                 raise ThermalError(f"{path}: a row before its header or of the wrong width")
-            x = float(fields[cols["dtemp_k"]])
-            if not math.isfinite(x):
-                raise ThermalError(f"{path}: {fields[0]} has no rise")
-            out[fields[cols["thermal_node"]]] = x
-    if not out:
+            rows.append(dict(zip(cols, fields)))
+    if not rows:
         raise ThermalError(f"{path}: no row")
+    return rows
+
+
+def read_ic(path):
+    """{thermal node: rise} from a `measure` table (its dtemp_k and thermal_node columns)."""
+    out = {}
+    rows = read_rows(path, "start table")
+    if any(c not in rows[0] for c in ("dtemp_k", "thermal_node")):
+        raise ThermalError(f"{path}: no dtemp_k or thermal_node column")
+    for r in rows:
+        x = float(r["dtemp_k"])
+        if not math.isfinite(x):
+            raise ThermalError(f"{path}: {r['device']} has no rise")
+        out[r["thermal_node"]] = x
     return out
 
 
 def read_table(path):
     """[(device, rth, cth, thermal node)] of a measure table."""
-    if not os.path.isfile(path):
-        raise ThermalError(f"table {path} is missing")
-    out, cols = [], None
-    with open(path) as f:
-        for line in f:
-            fields = line.split()
-            if not fields or fields[0].startswith("#"):
-                continue
-            if fields[0] == "device":
-                cols = {c: i for i, c in enumerate(fields)}
-                continue
-            if cols is None or len(fields) != len(cols):
-                raise ThermalError(f"{path}: a row before its header or of the wrong width")
-            out.append((fields[0], float(fields[cols["rth_k_per_w"]]),
-                        float(fields[cols["cth_j_per_k"]]), fields[cols["thermal_node"]]))
-    if not out:
-        raise ThermalError(f"{path}: no row")
-    return out
+    rows = read_rows(path, "table")
+    if any(c not in rows[0] for c in ("rth_k_per_w", "cth_j_per_k", "thermal_node")):
+        raise ThermalError(f"{path}: no rth_k_per_w, cth_j_per_k or thermal_node column")
+    return [(r["device"], float(r["rth_k_per_w"]), float(r["cth_j_per_k"]), r["thermal_node"])
+            for r in rows]
 
 
 def thermal_response(t, p, rth, cth, t0, t1):
