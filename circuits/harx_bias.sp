@@ -149,9 +149,9 @@
 *   lines                          dtemp tt  span tt       swing  ss     ff
 *   XQ1                            0.030     0.03 to 0.03  0.00   0.03   0.03
 *   XQ2                            0.003     0.00 to 0.00  0.00   0.00   0.00
-*   XQS                            0.018     0.02 to 0.02  0.00   0.02   0.02
-*   XQR                            0.30      0.30 to 0.30  0.00   0.21   0.41
-*   XQH                            9.03      9.03 to 9.03  0.00   9.13   9.73
+*   XQS                            0.018     0.02 to 0.02  0.00   0.01   0.02
+*   XQR                            0.30      0.30 to 0.30  0.00   0.22   0.41
+*   XQH                            9.03      9.03 to 9.03  0.00   8.44   10.55
 .subckt harx_bias vbn vcc vdd vss
 
 * ---- 1. reference core on vdd: current-mode bandgap --------------------------------------

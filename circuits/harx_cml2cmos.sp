@@ -88,6 +88,7 @@
 * by tools/hbt_thermal_blocks.sh and tools/hbt_thermal_cells.py in the runs of 2026-12-20
 * (build/thermal) on the netlist of commit 597c90f, from benches/blocks/div_probe.sp (cmos.toml:
 * the converter on the 1.25 GHz clock, 10 to 29.2 ns).
+* The ss and ff not measured (the runs were ended to leave the machine to the lanes).
 * The lines of a symmetric pair take one figure (the mean of both sides and of every
 * instance); span = the least and greatest figure behind it at tt; swing = the largest
 * peak-to-peak excursion of a thermal node over the pattern at tt, so the static figure
@@ -96,8 +97,8 @@
 *   lines                          dtemp tt  span tt       swing  ss     ff
 *   XQfp                           0.63      0.63 to 0.63  0.01   -      -
 *   XQfn                           0.63      0.63 to 0.63  0.01   -      -
-*   XQdp                           0.55      0.54 to 0.56  0.01   -      -
-*   XQdn                           0.55      0.54 to 0.56  0.01   -      -
+*   XQdp                           0.55      0.55 to 0.55  0.01   -      -
+*   XQdn                           0.55      0.55 to 0.55  0.01   -      -
 .subckt harx_cml2cmos in_p in_n out vcc vdd vss
 * ---- level shift: emitter followers and diodes on vcc, two Vbe down
 XQfp vcc  in_p e1p vss npn13G2 Nx=1 selft=0 dtemp=0.63

@@ -39,19 +39,19 @@
 * by tools/hbt_thermal_blocks.sh and tools/hbt_thermal_cells.py in the runs of 2026-12-20
 * (build/thermal) on the netlist of commit 597c90f, from benches/blocks/ring.sp (ring.toml: the
 * ring's four buffers and the divider's, 4 to 6 ns).
+* The ss figures from each device's dissipation (rth x mean power, tools/hbt_thermal.py power)
+* in the ring bench's ss deck of signoff sim on the static-rise netlist
+* (docs/notes/hbt-static-rise.md says why).
 * The lines of a symmetric pair take one figure (the mean of both sides and of every
 * instance); span = the least and greatest figure behind it at tt; swing = the largest
 * peak-to-peak excursion of a thermal node over the pattern at tt, so the static figure
 * is within half of it of the dynamic one (rth cth: 4.9 ns for npn13G2, 7.6 ns for
 * npn13G2v, Nx=1: 50 to 76 bits). ss (125 C) and ff (-40 C) means for the spread.
 *   lines                          dtemp tt  span tt       swing  ss     ff
-*   XQ1                            1.54      1.21 to 1.63  0.04   -      2.21
-*   XQ2                            1.54      1.21 to 1.63  0.04   -      2.21
-*   XQt                            0.72      0.70 to 0.76  0.00   -      0.96
-*   XQf1                           6.78      6.70 to 6.86  0.06   -      10.83
-*   XQf2                           6.78      6.70 to 6.86  0.06   -      10.83
-*   XQtf1                          0.69      0.68 to 0.69  0.00   -      0.92
-*   XQtf2                          0.69      0.68 to 0.69  0.00   -      0.92
+*   XQ1, XQ2                       1.54      1.21 to 1.63  0.04   1.22   1.82
+*   XQt                            0.72      0.70 to 0.76  0.00   0.62   0.84
+*   XQf1, XQf2                     6.78      6.70 to 6.86  0.06   5.62   7.87
+*   XQtf1, XQtf2                   0.69      0.68 to 0.69  0.00   0.59   0.81
 .subckt harx_cml_buf in_p in_n out_p out_n vbn vcc vss
 * ---- loads
 XRl1  vcc  a_n  vss rppd w=2e-6 l=5.63e-6

@@ -59,16 +59,18 @@
 * PD's latches, 1.2 to 5.2 ns of its nominal run) and benches/blocks/ring.sp (ring.toml: the CML
 * divider's two latches, 4 to 6 ns; the bench's twelve latch loads, whose data stand still, are
 * left out).
+* The divider latches' ss figures from their dissipation in the ring bench's ss deck of signoff
+* sim on the static-rise netlist (rth x mean power; docs/notes/hbt-static-rise.md says why).
 * The lines of a symmetric pair take one figure (the mean of both sides and of every
 * instance); span = the least and greatest figure behind it at tt; swing = the largest
 * peak-to-peak excursion of a thermal node over the pattern at tt, so the static figure
 * is within half of it of the dynamic one (rth cth: 4.9 ns for npn13G2, 7.6 ns for
 * npn13G2v, Nx=1: 50 to 76 bits). ss (125 C) and ff (-40 C) means for the spread.
 *   lines                          dtemp tt  span tt       swing  ss     ff
-*   XQd1, XQd2                     0.85      0.47 to 1.17  0.06   0.68   1.04
-*   XQh1, XQh2                     0.79      0.43 to 1.17  0.06   0.62   0.97
-*   XQc1, XQc2                     2.52      2.44 to 2.60  0.03   2.09   3.11
-*   XQt                            0.30      0.30 to 0.31  0.00   0.34   0.29
+*   XQd1, XQd2                     0.85      0.47 to 1.17  0.06   0.67   1.01
+*   XQh1, XQh2                     0.79      0.43 to 1.17  0.06   0.62   0.95
+*   XQc1, XQc2                     2.52      2.44 to 2.60  0.03   2.07   2.94
+*   XQt                            0.30      0.30 to 0.31  0.00   0.28   0.35
 .subckt harx_cml_latch d_p d_n ck_p ck_n q_p q_n vbn vcc vss
 * ---- loads (L1)
 XRl1  vcc  q_n  vss rppd w=2e-6 l=4.35e-6

@@ -46,18 +46,19 @@
 * state of rth || cth over the switching window, passes until each rise equals its start)
 * by tools/hbt_thermal_blocks.sh and tools/hbt_thermal_cells.py in the runs of 2026-12-20
 * (build/thermal) on the netlist of commit 597c90f, from benches/blocks/xor.sp (cml.toml: both
-* inputs switching, 0.1 to 1.6 ns) and the PD's two XORs in benches/blocks/pd.sp (1.2 to 5.2 ns).
+* inputs switching, 0.1 to 1.6 ns), the PD's two XORs in benches/blocks/pd.sp (1.2 to 5.2 ns)
+* and the pump bench's two in benches/blocks/cp.sp (0.9 to 12.9 ns).
 * The lines of a symmetric pair take one figure (the mean of both sides and of every
 * instance); span = the least and greatest figure behind it at tt; swing = the largest
 * peak-to-peak excursion of a thermal node over the pattern at tt, so the static figure
 * is within half of it of the dynamic one (rth cth: 4.9 ns for npn13G2, 7.6 ns for
 * npn13G2v, Nx=1: 50 to 76 bits). ss (125 C) and ff (-40 C) means for the spread.
 *   lines                          dtemp tt  span tt       swing  ss     ff
-*   XQf1, XQf2                     2.17      1.90 to 2.46  0.06   1.77   2.55
-*   XQs1, XQs2                     0.71      0.65 to 0.77  0.02   0.68   0.76
+*   XQf1, XQf2                     2.17      1.90 to 2.46  0.06   1.76   2.55
+*   XQs1, XQs2                     0.71      0.65 to 0.77  0.02   0.62   0.83
 *   XQa1, XQa2, XQa3, XQa4         0.81      0.00 to 2.87  0.24   0.65   0.96
-*   XQb1, XQb2                     2.29      0.38 to 4.22  0.34   1.82   2.71
-*   XQt                            0.34      0.34 to 0.35  0.00   0.39   0.32
+*   XQb1, XQb2                     2.29      0.38 to 4.22  0.34   1.81   2.72
+*   XQt                            0.34      0.34 to 0.35  0.00   0.33   0.40
 .subckt harx_cml_xor a_p a_n b_p b_n y_p y_n vbn vcc vss
 * ---- loads (L1)
 XRl1  vcc  y_p  vss rppd w=2e-6 l=4.35e-6

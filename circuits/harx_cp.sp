@@ -141,31 +141,34 @@
 * by tools/hbt_thermal_blocks.sh and tools/hbt_thermal_cells.py in the runs of 2026-12-20
 * (build/thermal) on the netlist of commit 597c90f, from benches/blocks/cp.sp (cp.toml: its
 * first transient, up and dn pulses, 0.9 to 12.9 ns).
+* The ss figures from each device's dissipation (rth x mean power, tools/hbt_thermal.py power)
+* in the pump bench's deck under the ss header on the static-rise netlist
+* (docs/notes/hbt-static-rise.md says why).
 * The lines of a symmetric pair take one figure (the mean of both sides and of every
 * instance); span = the least and greatest figure behind it at tt; swing = the largest
 * peak-to-peak excursion of a thermal node over the pattern at tt, so the static figure
 * is within half of it of the dynamic one (rth cth: 4.9 ns for npn13G2, 7.6 ns for
 * npn13G2v, Nx=1: 50 to 76 bits). ss (125 C) and ff (-40 C) means for the spread.
 *   lines                          dtemp tt  span tt       swing  ss     ff
-*   XQFUP                          1.06      0.93 to 1.20  0.03   -      1.25
-*   XQFUN                          1.06      0.93 to 1.20  0.03   -      1.25
-*   XQFDP                          1.06      0.92 to 1.20  0.03   -      1.25
-*   XQFDN                          1.06      0.92 to 1.20  0.03   -      1.25
-*   XQTF1                          0.72      0.66 to 0.79  0.02   -      0.77
-*   XQTF2                          0.72      0.66 to 0.79  0.02   -      0.77
-*   XQTF3                          0.72      0.66 to 0.79  0.02   -      0.77
-*   XQTF4                          0.72      0.66 to 0.79  0.02   -      0.77
-*   XQU1                           1.95      1.95 to 1.95  0.14   -      2.40
-*   XQU2                           0.18      0.18 to 0.18  0.13   -      0.21
-*   XQTU                           0.37      0.37 to 0.37  0.00   -      0.34
-*   XQD1                           0.17      0.17 to 0.17  0.15   -      0.21
+*   XQFUP                          1.06      0.93 to 1.20  0.03   -      1.26
+*   XQFUN                          1.06      0.93 to 1.20  0.03   -      1.26
+*   XQFDP                          1.06      0.92 to 1.20  0.03   -      1.26
+*   XQFDN                          1.06      0.92 to 1.20  0.03   -      1.26
+*   XQTF1                          0.72      0.66 to 0.79  0.02   -      0.84
+*   XQTF2                          0.72      0.66 to 0.79  0.02   -      0.84
+*   XQTF3                          0.72      0.66 to 0.79  0.02   -      0.84
+*   XQTF4                          0.72      0.66 to 0.79  0.02   -      0.84
+*   XQU1                           1.95      1.95 to 1.95  0.14   -      2.25
+*   XQU2                           0.18      0.18 to 0.18  0.13   -      0.22
+*   XQTU                           0.37      0.37 to 0.37  0.00   -      0.42
+*   XQD1                           0.17      0.17 to 0.17  0.15   -      0.20
 *   XQD2                           1.72      1.72 to 1.72  0.13   -      2.04
-*   XQTD                           0.37      0.37 to 0.37  0.00   -      0.34
+*   XQTD                           0.37      0.37 to 0.37  0.00   -      0.42
 *   XQDD                           0.66      0.66 to 0.66  0.07   -      0.79
-*   XQTB                           0.81      0.81 to 0.81  0.00   -      0.86
-*   XQTR                           0.66      0.66 to 0.66  0.00   -      0.75
+*   XQTB                           0.81      0.81 to 0.81  0.00   -      0.94
+*   XQTR                           0.66      0.66 to 0.66  0.00   -      0.82
 *   XQTS                           0.53      0.53 to 0.53  0.01   -      0.59
-*   XQTT                           0.51      0.51 to 0.51  0.00   -      0.59
+*   XQTT                           0.51      0.51 to 0.51  0.00   -      0.67
 .subckt harx_cp up_p up_n dn_p dn_n tup tdn pd_en preset vctl vbn vcc vdd vss
 
 * ---- mode logic (1.2 V): a = pd_en and pd_en delayed (output gate on), b = nor(pd_en,

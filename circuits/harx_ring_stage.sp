@@ -112,19 +112,20 @@
 * by tools/hbt_thermal_blocks.sh and tools/hbt_thermal_cells.py in the runs of 2026-12-20
 * (build/thermal) on the netlist of commit 597c90f, from benches/blocks/ring.sp (ring.toml: the
 * four stages of the running ring, 4 to 6 ns).
+* The ss figures from each device's dissipation (rth x mean power, tools/hbt_thermal.py power)
+* in the ring bench's ss deck of signoff sim on the static-rise netlist
+* (docs/notes/hbt-static-rise.md says why).
 * The lines of a symmetric pair take one figure (the mean of both sides and of every
 * instance); span = the least and greatest figure behind it at tt; swing = the largest
 * peak-to-peak excursion of a thermal node over the pattern at tt, so the static figure
 * is within half of it of the dynamic one (rth cth: 4.9 ns for npn13G2, 7.6 ns for
 * npn13G2v, Nx=1: 50 to 76 bits). ss (125 C) and ff (-40 C) means for the spread.
 *   lines                          dtemp tt  span tt       swing  ss     ff
-*   XQp1                           1.40      1.37 to 1.42  0.02   -      2.11
-*   XQp2                           1.40      1.37 to 1.42  0.02   -      2.11
-*   XQs1                           0.56      0.55 to 0.57  0.01   -      0.85
-*   XQs2                           0.56      0.55 to 0.57  0.01   -      0.85
-*   XQtp                           0.71      0.71 to 0.71  0.00   -      0.95
-*   XQts                           0.72      0.72 to 0.72  0.00   -      0.97
-*   XQh                            0.000     0.00 to 0.00  0.00   -      0.00
+*   XQp1, XQp2                     1.40      1.37 to 1.42  0.02   1.08   1.71
+*   XQs1, XQs2                     0.56      0.55 to 0.57  0.01   0.44   0.68
+*   XQtp                           0.71      0.71 to 0.71  0.00   0.62   0.83
+*   XQts                           0.72      0.72 to 0.72  0.00   0.64   0.84
+*   XQh                            0.000     0.00 to 0.00  0.00   0.00   0.00
 .subckt harx_ring_stage p_p p_n s_p s_n o_p o_n vfine b0 b1 b2 en vbn vcc vdd vss
 XRl1  vcc  o_p  vss rppd w=2e-6 l=6.02e-6
 XRl2  vcc  o_n  vss rppd w=2e-6 l=6.02e-6

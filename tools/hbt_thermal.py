@@ -159,8 +159,11 @@ def read_listing(path):
                 raise ThermalError(f"model {model} of {name}: no {key} on its card")
         text = re.sub(r"=\s+", "=", " ".join(fields[7:]))
         m = re.search(r"\bdtemp=(" + NUM + ")", text)
+        mult = 1.0                                # the instance's own m and its subcircuit's
+        for x in re.findall(r"\bm=(" + NUM + ")", text):
+            mult *= float(x)
         out[name] = (tnode, float(params["rth"]), float(params["cth"]),
-                     float(m.group(1)) if m else 0.0)
+                     float(m.group(1)) if m else 0.0, mult)
     if not out:
         raise ThermalError(f"{path}: no VBIC device with a model card")
     return out
@@ -202,7 +205,7 @@ def measure(raw, listing, t0=None, t1=None, match=None):
     for dev in sorted(devs):
         if match and not re.search(match, dev):
             continue
-        tnode, rth, cth, dtemp = devs[dev]
+        tnode, rth, cth, dtemp, _ = devs[dev]
         if rth <= 0:
             continue                              # no thermal network (selft=0)
         key = f"v({tnode})"
@@ -291,11 +294,14 @@ def thermal_response(t, p, rth, cth, t0, t1):
     return rth * pmean, vss.max() - vss.min(), vss.min(), vss.max()
 
 
-def measure_power(raw, table, t0, t1):
+def measure_power(raw, table, t0, t1, listing):
     """Rows as measure's, from each device's dissipation @dev[p] in a run without thermal
-    networks (selft=0): the rise is rth x mean(p), rth and cth from a table of the same
-    devices measured with their networks on (the kit's cards: selft scales rth only)."""
+    networks (selft=0): the rise is rth x mean(p / m), rth and cth from a table of the same
+    devices measured with their networks on (the kit's cards: selft scales rth only), m the
+    device's multiplier in the run's listing (@dev[p] is the power of all m units; the
+    thermal node is one unit's)."""
     plotname, names, data = read_raw(raw)
+    devs = read_listing(listing)
     idx = {n: i for i, n in enumerate(names)}
     if "time" not in idx or data.shape[0] < 2:
         raise ThermalError(f"{raw}: not a transient")
@@ -305,7 +311,9 @@ def measure_power(raw, table, t0, t1):
         key = f"@{dev}[p]"
         if key not in idx:
             raise ThermalError(f"{raw}: no vector {key}")
-        x, sw, lo, hi = thermal_response(t, data[:, idx[key]], rth, cth, t0, t1)
+        if dev not in devs:
+            raise ThermalError(f"{listing}: no device {dev}")
+        x, sw, lo, hi = thermal_response(t, data[:, idx[key]] / devs[dev][4], rth, cth, t0, t1)
         rows.append((dev, rth, cth, rth * cth, x, x, sw, lo, hi, 0.0, node))
     return plotname, rows
 
@@ -323,12 +331,14 @@ def insert_write(deck_text, after="tran", nth=1, ic=None, power=None):
                 out += [f".ic v({n})={x:.6g}" for n, x in sorted(ic.items())]
             inside, seen_control = True, True
             out.append(line)
-            out.append("save all")
-            for dev in power or []:
-                out.append(f"save @{dev}[p]")
             continue
         if low == ".endc":
             inside = False
+        if inside and not done and pat.match(line) and count + 1 == nth:
+            # the saves right before the analysis (a `reset` earlier in the block clears them)
+            ind = re.match(r"^\s*", line).group(0)
+            out.append(ind + "save all")
+            out += [ind + f"save @{dev}[p]" for dev in power or []]
         out.append(line)
         if inside and not done and pat.match(line):
             count += 1
@@ -356,7 +366,17 @@ def with_header(deck_text, header_path):
     hcut = [i for i, l in enumerate(head) if l.strip().lower() == ".include cells.spice"]
     if len(hcut) != 1 or not head[0].startswith("* run at"):
         raise ThermalError(f"{header_path} is not a signoff run deck with a corner header")
-    return "\n".join(head[:hcut[0]] + lines[cut[0]:]) + "\n"
+    # signoff repeats the corner's .param lines (vdd, vcc, ...) at the deck's end: those too
+    params = {}
+    for l in head[:hcut[0]]:
+        m = re.match(r"^\.param\s+(\w+)\s*=", l, re.I)
+        if m:
+            params[m.group(1).lower()] = l
+    body = []
+    for l in lines[cut[0]:]:
+        m = re.match(r"^\.param\s+(\w+)\s*=\s*\S+\s*$", l, re.I)
+        body.append(params[m.group(1).lower()] if m and m.group(1).lower() in params else l)
+    return "\n".join(head[:hcut[0]] + body) + "\n"
 
 
 def run(deck, spiceinit, work, after, nth, ic_table=None, header=None, power_of=None):
@@ -507,6 +527,7 @@ def main(argv=None):
     pw = sub.add_parser("power")
     pw.add_argument("--raw", required=True)
     pw.add_argument("--table", required=True, help="the devices, their rth and cth")
+    pw.add_argument("--listing", required=True, help="the run's listing (each device's m)")
     pw.add_argument("--from", dest="t0", type=float, required=True)
     pw.add_argument("--to", dest="t1", type=float, required=True)
     it = sub.add_parser("iterate")
@@ -536,7 +557,7 @@ def main(argv=None):
             run(a.deck, a.spiceinit, a.work, a.after, a.nth, a.start, a.header, a.power_of)
             return 0
         if a.cmd == "power":
-            plotname, rows = measure_power(a.raw, a.table, a.t0, a.t1)
+            plotname, rows = measure_power(a.raw, a.table, a.t0, a.t1, a.listing)
             write_table("/dev/stdout", plotname + " (from @dev[p])", a.t0, a.t1, rows)
             return 0
         if a.cmd == "iterate":

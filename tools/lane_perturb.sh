@@ -7,14 +7,18 @@
 #   maxstep4p   the lane transient's largest step 4 ps in place of 5 ps
 #               (tests/cases/lane_perturb/maxstep4p.patch on benches/lane/lane.sh)
 # Each lane is `signoff sim signoff/harx.toml lane --corner C --out build/perturb/CASE_C`, run
-# from its copy; up to JOBS lanes at once (default 3), a lane starting only while the ngspice
-# processes under build/perturb leave room for its model bench's four (MAX_NGSPICE, default
-# 6). The committed lanes start first. The table
+# from its copy; up to JOBS lanes at once (default 3), a lane starting only while the slots
+# left leave room for its model bench's four ngspice jobs (MAX_NGSPICE, default 6, counting
+# every ngspice in this tree outside build/perturb, 4 for a lane until its lane deck starts and
+# 1 after: counting processes alone let a lane start in the gap between a lane's model bench
+# and its deck). The committed lanes start first. The table
 # (docs/notes/lane-perturb-results.md) gives, for each corner and case, whether the lane's
 # transient completed or stopped (its time and ngspice's message), the lane's figures and the
 # rows that signoff's own table marks as not passed.
 #
-# Usage: tools/lane_perturb.sh [--jobs N] [--max-ngspice N] [--table-only] [CASE_CORNER ...]
+# Usage: tools/lane_perturb.sh [--jobs N] [--max-ngspice N] [--keep-trees] [--table-only]
+#                              [CASE_CORNER ...]
+#   --keep-trees: use the copies already made (a lane may still be running in one)
 #   (make lane-perturb runs it with no argument: the nine lanes, then the table)
 set -uo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -22,11 +26,13 @@ cd "$ROOT"
 JOBS=3
 MAX_NGSPICE=6
 TABLE_ONLY=""
+KEEP_TREES=""
 while [ $# -gt 0 ]; do
   case $1 in
     --jobs) JOBS=$2; shift 2;;
     --max-ngspice) MAX_NGSPICE=$2; shift 2;;
     --table-only) TABLE_ONLY=1; shift;;
+    --keep-trees) KEEP_TREES=1; shift;;
     -*) echo "lane_perturb: unknown option $1" >&2; exit 2;;
     *) break;;
   esac
@@ -72,19 +78,26 @@ if [ -z "$TABLE_ONLY" ]; then
   command -v signoff >/dev/null || { echo "lane_perturb: signoff is not installed" >&2; exit 1; }
   [ -x "$ROOT/build/cmake/bin/harx-meas" ] || { echo "lane_perturb: run make tools first" >&2; exit 1; }
   for c in $CASES; do
+    [ -n "$KEEP_TREES" ] && [ -d "$P/tree_$c" ] && continue
     case " $RUNS " in *" ${c}_"*) make_tree "$c" ||
       { echo "lane_perturb: the copy for $c could not be made" >&2; exit 1; };; esac
   done
-  : > "$P/done.txt"
+  [ -n "$KEEP_TREES" ] || : > "$P/done.txt"
   # committed first, then the rest: at most JOBS lanes at once, and a lane starts only while
   # the ngspice processes running under build/perturb leave room for its model bench's four
   # (at most MAX_NGSPICE in all)
   ORDERED=$(for r in $RUNS; do case $r in committed_*) echo "$r";; esac; done
             for r in $RUNS; do case $r in committed_*) ;; *) echo "$r";; esac; done)
-  ngspice_here() {
-    local n=0 p
+  slots_used() {  # ngspice slots taken in this tree: every ngspice outside build/perturb, and
+    local n=0 p d r  # each lane not yet ended: 4 until its lane deck has started, 1 after
     for p in $(pgrep -x ngspice 2>/dev/null); do
-      case $(readlink "/proc/$p/cwd" 2>/dev/null) in "$P"/*) n=$((n + 1));; esac
+      case $(readlink "/proc/$p/cwd" 2>/dev/null) in "$P"/*) ;; "$ROOT"/*) n=$((n + 1));; esac
+    done
+    for d in "$P"/*_tt "$P"/*_ss "$P"/*_ff; do
+      [ -d "$d" ] || continue
+      r=$(basename "$d")
+      grep -q "^$r rc=" "$P/done.txt" 2>/dev/null && continue
+      if [ -n "$(find "$d" -name lane.log 2>/dev/null | head -1)" ]; then n=$((n + 1)); else n=$((n + 4)); fi
     done
     echo $n
   }
@@ -93,10 +106,11 @@ if [ -z "$TABLE_ONLY" ]; then
     while :; do
       alive=0
       for p in "${pids[@]}"; do kill -0 "$p" 2>/dev/null && alive=$((alive + 1)); done
-      [ "$alive" -lt "$JOBS" ] && [ $(( $(ngspice_here) + 4 )) -le "$MAX_NGSPICE" ] && break
+      [ "$alive" -lt "$JOBS" ] && [ $(( $(slots_used) + 4 )) -le "$MAX_NGSPICE" ] && break
       sleep 20
     done
-    echo "lane_perturb: $(date -u +%H:%M:%S) starting $r"
+    echo "lane_perturb: $(date -u +%H:%M:%S) starting $r (slots in use $(slots_used))"
+    rm -rf "${P:?}/$r"
     run_one "$r" &
     pids+=($!)
     sleep 90                      # its model bench's runs start before the next count
@@ -117,21 +131,21 @@ OUTMD=$ROOT/docs/notes/lane-perturb-results.md
   echo "each lane is \`signoff sim signoff/harx.toml lane --corner C --out build/perturb/CASE_C\` in a copy"
   echo "of the tree. Cases: committed (the circuits and benches as committed), ctle_att2 (harx_ctle's"
   echo "degeneration of its attempt 2, rsil + rppd + rsil), maxstep4p (the lane transient's largest"
-  echo "step 4 ps). A stop is ngspice's own message in the lane's log; 'rows not passed' are the rows"
-  echo "that signoff's table of that run does not mark as passed (for ctle_att2 and maxstep4p a"
+  echo "step 4 ps). A stop is ngspice's own message in the lane's log; 'rows not met' are the rows"
+  echo "that signoff's table of that run does not mark as met (for ctle_att2 and maxstep4p a"
   echo "record, not a verdict on the committed lane). CPU s a bit is lane_cpu_s_per_bit (the Sparse"
   echo "operating-point run and the KLU lane deck, rusage, over the bits the deck carries)."
   echo
-  echo "| corner | case | lane transient | errors / bits | word errors / bits | eye mV / UI | wander UIpp | energy pJ/bit | Vce margin V | model eye err % | CPU s/bit | rows not passed |"
+  echo "| corner | case | lane transient | errors / bits | word errors / bits | eye mV / UI | wander UIpp | energy pJ/bit | Vce margin V | model eye err % | CPU s/bit | rows not met |"
   echo "|---|---|---|---|---|---|---|---|---|---|---|---|"
   for k in $CORNERS; do
     for c in $CASES; do
       r=${c}_$k; d=$P/$r
       if [ ! -d "$d" ]; then
-        echo "| $k | $c | not run | | | | | | | | | |"; continue
+        echo "| $k | $c | not started when this table was written | | | | | | | | | |"; continue
       fi
       lanelog=$(find "$d" -name lane.log 2>/dev/null | head -1)
-      figs=$(grep -rl '^lane_cpu_s_per_bit = \|^band = ' "$d" 2>/dev/null | grep -v '\.sp$' | head -1)
+      figs=$(grep -rl '^lane_cpu_s_per_bit = ' "$d" 2>/dev/null | grep -v '\.sp$' | head -1)
       [ -n "$figs" ] || figs=/dev/null
       status="no lane log"
       if [ -n "$lanelog" ]; then
@@ -149,7 +163,7 @@ OUTMD=$ROOT/docs/notes/lane-perturb-results.md
       missed=""
       if [ -n "$tbl" ]; then
         missed=$(awk -F'|' 'NR > 2 && $2 != "" { s = $9; gsub(/ /, "", s); r = $2; gsub(/ /, "", r)
-                   if (tolower(s) !~ /^pass/) printf "%s%s (%s)", (n++ ? ", " : ""), r, s }' "$tbl")
+                   if (tolower(s) !~ /^(pass|met)/) printf "%s%s (%s)", (n++ ? ", " : ""), r, s }' "$tbl")
       else
         missed="no signoff table"
       fi
@@ -164,4 +178,4 @@ OUTMD=$ROOT/docs/notes/lane-perturb-results.md
 echo "lane_perturb: table in $OUTMD"
 cat "$OUTMD"
 # a lane that stopped or did not end fails the target
-! grep -qE '\| (stopped|no lane log|did not end|running|not run)' "$OUTMD"
+! grep -qE '\| (stopped|no lane log|did not end|running|not started)' "$OUTMD"

@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import hbt_thermal as ht  # noqa: E402
+import hbt_thermal_cells as hc  # noqa: E402
 
 RTH, CTH = 11352.0, 4.287e-13            # the kit's npn13G2 Nx=1 card: tau = 4.87 ns
 TAU = RTH * CTH
@@ -158,6 +159,22 @@ class Measure(unittest.TestCase):
             ht.read_listing(lst)                               # a card without rth
         self.assertEqual(ht.main(["measure", "--raw", raw, "--listing", lst]), 1)
 
+    def test_with_header_replaces_the_repeated_params(self):
+        with tempfile.TemporaryDirectory() as d:
+            h = os.path.join(d, "h.sp")
+            with open(h, "w") as f:
+                f.write("* run at ss, 1.14 V, 125 C\n.lib a ss\n.temp 125\n.param vdd=1.14\n"
+                        ".param vcc=2.375\n.include cells.spice\nx\n.end\n")
+            deck = ("* run at tt\n.lib a tt\n.temp 27\n.param vdd=1.2\n.param vcc=2.5\n"
+                    ".include cells.spice\nx1 a b\n.control\ntran 1p 1n\n.endc\n"
+                    ".param vdd=1.2\n.param vcc=2.5\n.param other=3\n.end\n")
+            out = ht.with_header(deck, h).splitlines()
+            self.assertIn(".temp 125", out)
+            self.assertEqual(out.count(".param vcc=2.375"), 2)
+            self.assertNotIn(".param vcc=2.5", out)
+            self.assertNotIn(".param vdd=1.2", out)
+            self.assertIn(".param other=3", out)
+
     def test_insert_write(self):
         deck = ("* d\nx1 a b c\n.control\nop\nif 1\n  tran 1p 2n\nend\ntran 1p 3n\n"
                 "print v(a)\n.endc\n.end\n")
@@ -165,9 +182,11 @@ class Measure(unittest.TestCase):
         i = out.index("tran 1p 3n")
         self.assertEqual(out[i + 1:i + 5], ["set filetype=binary", "write thermal.raw",
                                             "listing e > thermal.lst", "quit"])
-        self.assertEqual(out[out.index(".control") + 1], "save all")
-        out = ht.insert_write(deck, "tran", 1).splitlines()
-        self.assertEqual(out[out.index("  tran 1p 2n") + 2], "  write thermal.raw")
+        self.assertEqual(out[i - 1], "save all")              # after any reset before it
+        out = ht.insert_write(deck, "tran", 1, power=["q.x1.q"]).splitlines()
+        k = out.index("  tran 1p 2n")
+        self.assertEqual(out[k - 2:k], ["  save all", "  save @q.x1.q[p]"])
+        self.assertEqual(out[k + 2], "  write thermal.raw")
         with self.assertRaises(ht.ThermalError):
             ht.insert_write(deck, "tran", 3)
         with self.assertRaises(ht.ThermalError):
@@ -185,14 +204,24 @@ class Power(unittest.TestCase):
             tab = os.path.join(d, "t.txt")
             ht.write_table(tab, "p", 0, 1, [("q.x1.xq1.q", RTH, CTH, TAU, 0, 0, 0, 0, 0, 0,
                                              "x1.xq1.t")])
-            _, rows = ht.measure_power(raw, tab, 2e-9, 8e-9)
+            lst = os.path.join(d, "p.lst")
+            write_listing(lst, [("q.x1.xq1.q", "x1.xq1.t", "x1.xq1:m", 0.0, CTH, 0.0)])
+            _, rows = ht.measure_power(raw, tab, 2e-9, 8e-9, lst)
             x, sw = rows[0][5], rows[0][6]
+            # the same power from an m=4 device is four units' power: the rise is a unit's
+            with open(lst) as f:
+                txt = f.read().replace("m=1", "m=1 m=    4.000000000000000e+00")
+            with open(lst, "w") as f:
+                f.write(txt)
+            write_raw(raw, ["time", "@q.x1.xq1.q[p]"], np.column_stack([t, 4 * p]))
+            _, rows4 = ht.measure_power(raw, tab, 2e-9, 8e-9, lst)
+            self.assertAlmostEqual(rows4[0][5], x, delta=1e-9)
             self.assertAlmostEqual(x, RTH * 2e-4, delta=2e-3 * RTH * 2e-4)
             want = RTH * (p_hi - p_lo) * math.tanh(per / (4 * TAU))
             self.assertAlmostEqual(sw, want, delta=0.02 * want)
             ht.write_table(tab, "p", 0, 1, [("q.x9.q", RTH, CTH, TAU, 0, 0, 0, 0, 0, 0, "x9.t")])
             with self.assertRaises(ht.ThermalError):
-                ht.measure_power(raw, tab, 2e-9, 8e-9)         # no @q.x9.q[p] in the run
+                ht.measure_power(raw, tab, 2e-9, 8e-9, lst)    # no @q.x9.q[p] in the run
 
 
 class Group(unittest.TestCase):
@@ -210,6 +239,40 @@ class Group(unittest.TestCase):
             with self.assertRaises(ht.ThermalError):
                 ht.group(t, r"xnone")
             self.assertEqual(ht.main(["group", "--table", t, "--match", "bad"]), 1)
+
+
+class Cells(unittest.TestCase):
+    def test_lines_of_two_instances_and_a_pair(self):
+        with tempfile.TemporaryDirectory() as d:
+            cdir = os.path.join(d, "circuits")
+            os.mkdir(cdir)
+            with open(os.path.join(cdir, "harx_ctle.sp"), "w") as f:
+                f.write("* a pair and its tails\n.subckt harx_ctle a b c\n"
+                        "XQ1 a b e1 vss npn13G2 Nx=1\nXQ2 a b e2 vss npn13G2 Nx=1\n"
+                        "XQt1 e1 v t1 vss npn13G2v Nx=1 m=6\nXQt2 e2 v t2 vss npn13G2v Nx=1 m=6\n"
+                        "XRe e1 e2 vss rsil w=1 l=1\n.ends harx_ctle\n")
+            t = os.path.join(d, "tt.txt")
+            rows = [("q.x1.xq1.q", 1, 1, 1, 0, 6.0, 0.7, 0, 0, 0, "x1.xq1.t"),
+                    ("q.x1.xq2.q", 1, 1, 1, 0, 4.0, 0.6, 0, 0, 0, "x1.xq2.t"),
+                    ("q.x2.xq1.q", 1, 1, 1, 0, 5.5, 0.5, 0, 0, 0, "x2.xq1.t"),
+                    ("q.x2.xq2.q", 1, 1, 1, 0, 4.5, 0.5, 0, 0, 0, "x2.xq2.t"),
+                    ("q.x1.xqt1.q", 1, 1, 1, 0, 0.7, 0.0, 0, 0, 0, "x1.xqt1.t"),
+                    ("q.xl.xqz.q", 1, 1, 1, 0, 9.0, 0.0, 0, 0, 0, "xl.xqz.t"),
+                    ("q.xqbench.q", 1, 1, 1, 0, 9.0, 0.0, 0, 0, 0, "xqbench.t")]
+            ht.write_table(t, "p", 0, 1, rows)
+            out = {(r[0], r[1]): r for r in hc.summarize([cdir], {"tt": [t]})}
+            xq1 = out[("harx_ctle", "xq1")]
+            self.assertEqual(xq1[2], 2)                        # two instances
+            self.assertAlmostEqual(xq1[3], 5.0)                # both sides, both instances
+            self.assertEqual((xq1[4], xq1[5]), (4.0, 6.0))
+            self.assertAlmostEqual(xq1[6], 0.7)
+            self.assertAlmostEqual(out[("harx_ctle", "xq2")][3], 5.0)
+            self.assertAlmostEqual(out[("harx_ctle", "xqt1")][3], 0.7)
+            self.assertNotIn(("harx_ctle", "xqz"), out)        # xl: no cell's instance
+            out = hc.summarize([cdir], {"tt": [t]}, skip=r"^q\.x2\.")
+            self.assertAlmostEqual(out[[r[:2] for r in out].index(("harx_ctle", "xq1"))][3], 5.0)
+            with self.assertRaises(ht.ThermalError):
+                hc.summarize([os.path.join(d, "none")], {"tt": [t]})
 
 
 class Secant(unittest.TestCase):

@@ -80,8 +80,8 @@
 * npn13G2v, Nx=1: 50 to 76 bits). ss (125 C) and ff (-40 C) means for the spread.
 *   lines                          dtemp tt  span tt       swing  ss     ff
 *   XQy1a, XQy1b, XQy2a, XQy2b, XQy3a, XQy3b, XQy4a, XQy4b 2.58      2.54 to 2.62  0.02   2.15   3.00
-*   XQd1a, XQd1b, XQd2a, XQd2b, XQd3a, XQd3b, XQd4a, XQd4b 2.40      2.36 to 2.44  0.02   1.94   2.81
-*   XQy1t, XQy2t, XQy3t, XQy4t     0.30      0.30 to 0.30  0.00   0.34   0.28
+*   XQd1a, XQd1b, XQd2a, XQd2b, XQd3a, XQd3b, XQd4a, XQd4b 2.40      2.36 to 2.44  0.02   1.94   2.82
+*   XQy1t, XQy2t, XQy3t, XQy4t     0.30      0.30 to 0.30  0.00   0.28   0.35
 .subckt harx_alexander_pd din_p din_n ci_p ci_n cq_p cq_n d0_p d0_n d1_p d1_n
 + up_p up_n dn_p dn_n vbn vcc vss
 * ---- S0: flip-flop on I rising, then a latch open while I is low

@@ -52,9 +52,16 @@ Clock ports of latch-based blocks are L2 and come from `harx_cml_buf` (L1 in, L2
 Every HBT tail is K copies of one cell, biased by `vbn` from `harx_bias`:
 
 ```
-XQt  tail vbn et  vss npn13G2v Nx=1 m=K
+XQt  tail vbn et  vss npn13G2v Nx=1 m=K selft=0 dtemp=X
 XRt  et   vss vss rppd w=1e-6 l=7e-6 m=K
 ```
+
+Self-heating: every HBT of the cells carries `selft=0 dtemp=X`, X its mean temperature rise at
+tt in the lane's operation, measured with the kit's self-heating on (0.30 K for a unit tail at
+about 0.55 V, 0.70 K at 1.3 V; 9.0 K for harx_bias's XQH; each cell's header has its table and
+docs/notes/hbt-static-rise.md the method). The devices' thermal time constant is 4.9 ns
+(npn13G2) to 7.6 ns (npn13G2v), 50 to 76 bits: within a bit the temperature is static, and
+the kit's thermal network stopped the lane's transient on NaN iterates.
 
 One cell conducts 100 uA at tt with vbn near 0.95 V (0.19 V across the 1.87 kohm rppd). A
 K-unit tail is a mirror of the reference cell in `harx_bias`, so tail currents scale with K and

@@ -123,3 +123,27 @@ xfront.xbias.xq1", where the Sparse tt lane of the same netlist had run to its e
 solver carries that netlist through every corner; the bench is back on Sparse and harx_ctle on
 its rsil R_E (the combination whose lanes pass at tt, ss and ff), and the cause of the NaN
 iterate is the next thing to find.
+
+## The mechanism removed: every HBT of the cells at a static rise
+
+**Cause, restated.** Every stop above is one Newton iterate in which a self-heated HBT's
+temperature turns NaN (the kit's VBIC model with its thermal network), after which no smaller
+step converges; the lane met it wherever its step sequence moved (a circuit change, a solver,
+a step bound, an integration method). The thermal network has no business in a bit-level
+transient: every npn13G2 variant's rth x cth is 4.9 ns (npn13G2 Nx=1) to 7.6 ns (npn13G2v),
+50 to 76 bits, so over a bit a device's temperature is quasi-static.
+
+**Fix.** Every HBT line of the cells carries `selft=0 dtemp=X`, X its mean rise at tt in the
+lane's operation, measured with the self-heating on from the VBIC thermal node over the block
+benches' switching windows (docs/notes/hbt-static-rise.md: 0.003 K for harx_bias's XQ2 units to
+9.0 K for its XQH; the largest swing of a thermal node over a pattern, the CTLE pair's, is
+0.65 K peak to peak). No HBT of the lane has a thermal network left, so the NaN iterate has
+no source; the lane's operating point no longer prints "The temperature limiting function
+received NaN" (lane_op.log and lane.log of the lanes below, where every earlier lane printed it
+once), and the latch bench, whose operating point failed on it at tt, converges.
+
+**Run.** `make lane-perturb` (tools/lane_perturb.sh): the lane at tt, ss and ff on the committed
+circuits, on harx_ctle with the degeneration of commit 949b756 (the netlist that stopped the ff
+Sparse lane and the tt KLU lane), and with a 4 ps largest step, each under KLU from Sparse's
+operating point; results in docs/notes/lane-perturb-results.md.
+LANE_RESULTS

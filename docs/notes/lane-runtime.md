@@ -208,3 +208,20 @@ lane's cost: 1.59 and 1.63 CPU s/bit against 2.52 and 2.71 in the Sparse integra
 circuit went back with it, so the bench runs Sparse as before (2.2 to 2.7 CPU s/bit in the
 integration runs, above the 2.5 s/bit aim at ff): attempt 2 of the lane's cost reached 1.59 /
 1.63 s/bit at tt / ff and is recorded here, not in the bench.
+
+## KLU back in the bench with every HBT at a static rise
+
+**What was run.** benches/lane/lane.sh as in commit 16009a0 again (the Sparse operating-point
+run lane_op.sp at the lane's step settings, lane_ic.inc, the lane deck under `.option klu`),
+on the cells with every HBT at `selft=0 dtemp=X` (docs/notes/hbt-static-rise.md), in the runs
+of `make lane-perturb` (build/perturb/committed_C: `signoff sim signoff/harx.toml lane --corner
+C` in a copy of the tree at commit e14ab66), up to three lanes at once beside other simulations
+(load average 19 to 21 on the 8 cores while they ran).
+CPU_RESULTS
+
+**A fault of the perturbed-lane scheduler (fixed).** tools/lane_perturb.sh first started a lane
+while the ngspice processes in the tree, plus the new lane's four model-bench jobs, stayed
+within six. Counting processes alone let it start a fourth lane (ctle_att2_tt, 03:30) in the
+second between a lane's model bench and its lane deck, so seven ngspice jobs ran for about five
+minutes; that lane was ended and restarted. The scheduler now counts four slots for every lane
+until its lane deck has started and one after, plus every other ngspice in the tree.
