@@ -54,10 +54,10 @@
 * is within half of it of the dynamic one (rth cth: 4.9 ns for npn13G2, 7.6 ns for
 * npn13G2v, Nx=1: 50 to 76 bits). ss (125 C) and ff (-40 C) means for the spread.
 *   lines                          dtemp tt  span tt       swing  ss     ff
-*   XQf1, XQf2                     2.17      1.90 to 2.46  0.06   1.76   2.55
+*   XQf1, XQf2                     2.17      1.90 to 2.46  0.06   1.77   2.55
 *   XQs1, XQs2                     0.71      0.65 to 0.77  0.02   0.62   0.83
-*   XQa1, XQa2, XQa3, XQa4         0.81      0.00 to 2.87  0.24   0.65   0.96
-*   XQb1, XQb2                     2.29      0.38 to 4.22  0.34   1.81   2.72
+*   XQa1, XQa2, XQa3, XQa4         0.81      0.00 to 2.87  0.24   0.64   0.96
+*   XQb1, XQb2                     2.29      0.38 to 4.22  0.34   1.82   2.72
 *   XQt                            0.34      0.34 to 0.35  0.00   0.33   0.40
 .subckt harx_cml_xor a_p a_n b_p b_n y_p y_n vbn vcc vss
 * ---- loads (L1)

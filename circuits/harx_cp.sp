@@ -150,25 +150,19 @@
 * is within half of it of the dynamic one (rth cth: 4.9 ns for npn13G2, 7.6 ns for
 * npn13G2v, Nx=1: 50 to 76 bits). ss (125 C) and ff (-40 C) means for the spread.
 *   lines                          dtemp tt  span tt       swing  ss     ff
-*   XQFUP                          1.06      0.93 to 1.20  0.03   -      1.26
-*   XQFUN                          1.06      0.93 to 1.20  0.03   -      1.26
-*   XQFDP                          1.06      0.92 to 1.20  0.03   -      1.26
-*   XQFDN                          1.06      0.92 to 1.20  0.03   -      1.26
-*   XQTF1                          0.72      0.66 to 0.79  0.02   -      0.84
-*   XQTF2                          0.72      0.66 to 0.79  0.02   -      0.84
-*   XQTF3                          0.72      0.66 to 0.79  0.02   -      0.84
-*   XQTF4                          0.72      0.66 to 0.79  0.02   -      0.84
-*   XQU1                           1.95      1.95 to 1.95  0.14   -      2.25
-*   XQU2                           0.18      0.18 to 0.18  0.13   -      0.22
-*   XQTU                           0.37      0.37 to 0.37  0.00   -      0.42
-*   XQD1                           0.17      0.17 to 0.17  0.15   -      0.20
-*   XQD2                           1.72      1.72 to 1.72  0.13   -      2.04
-*   XQTD                           0.37      0.37 to 0.37  0.00   -      0.42
-*   XQDD                           0.66      0.66 to 0.66  0.07   -      0.79
-*   XQTB                           0.81      0.81 to 0.81  0.00   -      0.94
-*   XQTR                           0.66      0.66 to 0.66  0.00   -      0.82
-*   XQTS                           0.53      0.53 to 0.53  0.01   -      0.59
-*   XQTT                           0.51      0.51 to 0.51  0.00   -      0.67
+*   XQFUP, XQFUN                   1.06      0.93 to 1.20  0.03   0.85   1.26
+*   XQFDP, XQFDN                   1.06      0.92 to 1.20  0.03   0.85   1.26
+*   XQTF1, XQTF2, XQTF3, XQTF4     0.72      0.66 to 0.79  0.02   0.63   0.84
+*   XQU1                           1.95      1.95 to 1.95  0.14   1.48   2.25
+*   XQU2                           0.18      0.18 to 0.18  0.13   0.15   0.22
+*   XQTU, XQTD                     0.37      0.37 to 0.37  0.00   0.36   0.42
+*   XQD1                           0.17      0.17 to 0.17  0.15   0.16   0.20
+*   XQD2                           1.72      1.72 to 1.72  0.13   1.35   2.04
+*   XQDD                           0.66      0.66 to 0.66  0.07   0.52   0.79
+*   XQTB                           0.81      0.81 to 0.81  0.00   0.71   0.94
+*   XQTR                           0.66      0.66 to 0.66  0.00   0.54   0.82
+*   XQTS                           0.53      0.53 to 0.53  0.01   0.48   0.59
+*   XQTT                           0.51      0.51 to 0.51  0.00   0.38   0.67
 .subckt harx_cp up_p up_n dn_p dn_n tup tdn pd_en preset vctl vbn vcc vdd vss
 
 * ---- mode logic (1.2 V): a = pd_en and pd_en delayed (output gate on), b = nor(pd_en,

@@ -54,7 +54,7 @@ and their tails, the PD's dummy pairs), over both sides.
 each bench's deck from `signoff sim` at tt, the ss and ff decks the same with the corner's
 header; windows are the benches' own measurement windows):
 - ctle_eye 7.3 to 20 ns (one PRBS7 period through the channel after 30 bits): harx_ctle x1, x2;
-- pd 1.2 to 5.2 ns of its nominal run: the PD's devices, its 11 latches and 2 XORs;
+- pd 1.2 to 5.2 ns of its nominal run: the PD's own devices, its 8 latches and 2 XORs;
 - ring 4 to 6 ns: the ring's four stages and four buffers, the CML divider's two latches and
   its buffer (the twelve latch loads, whose data stand still, left out);
 - cp 0.9 to 12.9 ns of its first transient (up and dn pulses): harx_cp and its two XORs;
@@ -86,9 +86,9 @@ currents and vcc; build/thermal/summary.txt, tools/hbt_thermal_cells.py on the t
 | harx_cml_latch | XQD1, XQD2 | 0.85 | 0.47 to 1.17 | 0.061 | 0.67 | 1.01 |
 | harx_cml_latch | XQh1, XQh2 | 0.79 | 0.43 to 1.17 | 0.059 | 0.62 | 0.95 |
 | harx_cml_latch | XQt | 0.30 | 0.30 to 0.31 | 0.000 | 0.28 | 0.35 |
-| harx_cml_xor | XQb1, XQb2 | 2.29 | 0.38 to 4.22 | 0.34 | 1.81 | 2.72 |
-| harx_cml_xor | XQf1, XQf2 | 2.17 | 1.90 to 2.46 | 0.057 | 1.76 | 2.55 |
-| harx_cml_xor | XQa1, XQa2, XQa3, XQa4 | 0.81 | 0.000 to 2.87 | 0.24 | 0.65 | 0.96 |
+| harx_cml_xor | XQb1, XQb2 | 2.29 | 0.38 to 4.22 | 0.34 | 1.82 | 2.72 |
+| harx_cml_xor | XQf1, XQf2 | 2.17 | 1.90 to 2.46 | 0.057 | 1.77 | 2.55 |
+| harx_cml_xor | XQa1, XQa2, XQa3, XQa4 | 0.81 | 0.000 to 2.87 | 0.24 | 0.64 | 0.96 |
 | harx_cml_xor | XQs1, XQs2 | 0.71 | 0.65 to 0.77 | 0.017 | 0.62 | 0.83 |
 | harx_cml_xor | XQt | 0.34 | 0.34 to 0.35 | 0.002 | 0.33 | 0.40 |
 | harx_ring_stage | XQp1, XQp2 | 1.40 | 1.37 to 1.42 | 0.020 | 1.08 | 1.71 |
@@ -96,19 +96,19 @@ currents and vcc; build/thermal/summary.txt, tools/hbt_thermal_cells.py on the t
 | harx_ring_stage | XQtp | 0.71 | 0.71 to 0.71 | 0.000 | 0.62 | 0.83 |
 | harx_ring_stage | XQs1, XQs2 | 0.56 | 0.55 to 0.57 | 0.009 | 0.44 | 0.68 |
 | harx_ring_stage | XQh | 0.000 | 0.000 to 0.000 | 0.000 | 0.000 | 0.000 |
-| harx_cp | XQU1 | 1.95 | 1.95 to 1.95 | 0.14 | - | 2.25 |
-| harx_cp | XQD2 | 1.72 | 1.72 to 1.72 | 0.13 | - | 2.04 |
-| harx_cp | XQFUP, XQFUN, XQFDP, XQFDN | 1.06 | 0.92 to 1.20 | 0.029 | - | 1.26 |
-| harx_cp | XQTB | 0.81 | 0.81 to 0.81 | 0.002 | - | 0.94 |
-| harx_cp | XQtf1, XQtf2, XQTF3, XQTF4 | 0.72 | 0.66 to 0.79 | 0.017 | - | 0.84 |
-| harx_cp | XQTR | 0.66 | 0.66 to 0.66 | 0.000 | - | 0.82 |
-| harx_cp | XQDD | 0.66 | 0.66 to 0.66 | 0.071 | - | 0.79 |
-| harx_cp | XQts | 0.53 | 0.53 to 0.53 | 0.011 | - | 0.59 |
-| harx_cp | XQTT | 0.51 | 0.51 to 0.51 | 0.000 | - | 0.67 |
-| harx_cp | XQTD | 0.37 | 0.37 to 0.37 | 0.003 | - | 0.42 |
-| harx_cp | XQTU | 0.37 | 0.37 to 0.37 | 0.003 | - | 0.42 |
-| harx_cp | XQU2 | 0.18 | 0.18 to 0.18 | 0.13 | - | 0.22 |
-| harx_cp | XQD1 | 0.17 | 0.17 to 0.17 | 0.15 | - | 0.20 |
+| harx_cp | XQU1 | 1.95 | 1.95 to 1.95 | 0.14 | 1.48 | 2.25 |
+| harx_cp | XQD2 | 1.72 | 1.72 to 1.72 | 0.13 | 1.35 | 2.04 |
+| harx_cp | XQFUP, XQFUN, XQFDP, XQFDN | 1.06 | 0.92 to 1.20 | 0.029 | 0.85 | 1.26 |
+| harx_cp | XQTB | 0.81 | 0.81 to 0.81 | 0.002 | 0.71 | 0.94 |
+| harx_cp | XQtf1, XQtf2, XQTF3, XQTF4 | 0.72 | 0.66 to 0.79 | 0.017 | 0.63 | 0.84 |
+| harx_cp | XQTR | 0.66 | 0.66 to 0.66 | 0.000 | 0.54 | 0.82 |
+| harx_cp | XQDD | 0.66 | 0.66 to 0.66 | 0.071 | 0.52 | 0.79 |
+| harx_cp | XQts | 0.53 | 0.53 to 0.53 | 0.011 | 0.48 | 0.59 |
+| harx_cp | XQTT | 0.51 | 0.51 to 0.51 | 0.000 | 0.38 | 0.67 |
+| harx_cp | XQTD | 0.37 | 0.37 to 0.37 | 0.003 | 0.36 | 0.42 |
+| harx_cp | XQTU | 0.37 | 0.37 to 0.37 | 0.003 | 0.36 | 0.42 |
+| harx_cp | XQU2 | 0.18 | 0.18 to 0.18 | 0.13 | 0.15 | 0.22 |
+| harx_cp | XQD1 | 0.17 | 0.17 to 0.17 | 0.15 | 0.16 | 0.20 |
 | harx_cml2cmos | XQfp, XQfn | 0.63 | 0.63 to 0.63 | 0.005 | - | - |
 | harx_cml2cmos | XQdp, XQdn | 0.55 | 0.55 to 0.55 | 0.008 | - | - |
 
@@ -148,13 +148,14 @@ self-heated ss run of those two benches was not repeated.
 
 **Not run / open.** harx_cml2cmos at ss and ff was not measured (those runs were ended before
 their second pass to leave the machine to the lanes; its devices are 0.55 to 0.63 K at tt and
-nowhere the hottest). OPEN_SSFF The benches' own HBTs (drivers, loads and followers written in
+nowhere the hottest). The benches' own HBTs (drivers, loads and followers written in
 benches/blocks/*.sp, e.g. the latch bench's clock followers and ctle_pdload) keep their
 self-heating: they are not the IP's, and the bias bench still prints the kit's NaN message once
 in its operating point from them.
 
 **What changes** (each touched block's bench at tt before and after, `signoff sim` of the
 commit before and of this netlist, build/th/before_* and build/th/after_*):
+
 | bench (tt) | figure | before | after |
 |---|---|---|---|
 | ctle | DC gain (1 MHz), first stage | -0.36 dB | -0.10 dB |

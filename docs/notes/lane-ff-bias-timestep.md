@@ -146,4 +146,20 @@ once), and the latch bench, whose operating point failed on it at tt, converges.
 circuits, on harx_ctle with the degeneration of commit 949b756 (the netlist that stopped the ff
 Sparse lane and the tt KLU lane), and with a 4 ps largest step, each under KLU from Sparse's
 operating point; results in docs/notes/lane-perturb-results.md.
-LANE_RESULTS
+
+**State** (the committed lanes, build/perturb/committed_C, each a whole run of the bench under
+KLU; the other cases' rows are in the results table as they end). The three committed lanes
+ran their whole window with no numerical stop, at tt, ss and ff, and with the same numbers of
+time points and Newton iterations as the KLU lanes before the static rise within 0.5 % (tt
+30,845 / 122,799 against 30,858 / 123,328; ff 25,274 / 141,689 against 25,207 / 141,971): at tt
+0 errors in 504 bits and 0 in 60 word bits, eye 460.8 mV / 0.770 UI, wander 0.147 UIpp,
+13.25 pJ/bit, Vce margin 0.204 V, model against lane 15.3 %; at ss 0 / 504 and 0 / 60,
+299.7 mV / 0.592 UI, 0.156 UIpp, 10.83 pJ/bit, 0.283 V, 5.7 %; at ff 0 / 504 and 0 / 60,
+512.1 mV / 0.884 UI, 0.135 UIpp, 16.04 pJ/bit (the energy row is set at tt only; 16.04 is what
+every ff lane has printed), 0.164 V, 11.1 %. Against the self-heated KLU lanes of
+docs/notes/lane-runtime.md: the tt eye 460.8 against 459.6 mV, 0.770 against 0.769 UI, the
+wander 0.147 both; the ff eye 512.1 against 513.4 mV and 0.884 both, the ff wander 0.135
+against 0.119 UIpp (the bang-bang loop's path moves with the step sequence: 0.007 UIpp between
+two solvers on one deck, docs/notes/lane-runtime.md; 0.016 here, under the 0.2 UIpp row). The model's eye width error fell (17.6 to 15.3 % at tt, 19.0 to
+11.1 % at ff) because the model bench's block runs (its CTLE pulse response among them) are on
+the same static-rise netlist.

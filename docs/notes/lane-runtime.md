@@ -217,7 +217,22 @@ on the cells with every HBT at `selft=0 dtemp=X` (docs/notes/hbt-static-rise.md)
 of `make lane-perturb` (build/perturb/committed_C: `signoff sim signoff/harx.toml lane --corner
 C` in a copy of the tree at commit e14ab66), up to three lanes at once beside other simulations
 (load average 19 to 21 on the 8 cores while they ran).
-CPU_RESULTS
+
+| corner | time points | iterations | CPU s: Sparse op run + KLU op + transient | s/bit (680 bits) | ms an iteration |
+|---|---|---|---|---|---|
+| tt | 30845 | 122799 | 77.4 + 221.8 + 2497.6 = 2796.7 | 4.113 | 20.3 |
+| ss | 30490 | 110932 | 113.0 + 300.1 + 1969.2 = 2382.3 | 3.503 | 17.8 |
+| ff | 25274 | 141689 | 54.8 + 5.2 + 2091.5 = 2151.5 | 3.164 | 14.8 |
+
+The lanes carried the same work as the self-heated KLU lanes of the section above (time points
+and iterations within 0.5 % at tt and ff, 30,478 / 111,199 at ss) at 2.1 to 2.6 times their
+CPU seconds an iteration (7.85 / 8.6 / 7.65 ms then): these ran three lanes at once beside
+other workers' simulations, load average 19 to 21 on 8 cores against 13 to 16 then, and CPU
+seconds on this machine grow with its load (docs/notes/lane-runtime-measuring.md). So the
+lane's cost on a quiet machine is not measured here; by its work it is that of the earlier KLU
+lanes (1.5 to 1.6 CPU s a bit), and lane_cpu_s_per_bit in the bench prints what each run cost.
+Wall time: 63, 54 and 53 minutes from the model bench's start to the lane's end (tt, ss, ff),
+the model bench about 15 of them.
 
 **A fault of the perturbed-lane scheduler (fixed).** tools/lane_perturb.sh first started a lane
 while the ngspice processes in the tree, plus the new lane's four model-bench jobs, stayed
