@@ -15,11 +15,11 @@ the file; model/blocks.hpp lists the checks):
 
 | file | form | contents | block run |
 |---|---|---|---|
-| tuning.txt | table: band vfine f_hz swing_v | every band 0..7 at five or more fine voltages from 0.7 to 1.7 V, the ring with its lane loads (the PD on I and Q, the first CML divider and its buffer, the charge pump's input followers), vctl through the filter's R1; f from the I output's rising crossings after the start, swing its single-ended peak-to-peak | ring tuning, one transient a point |
+| tuning.txt | table: band vfine f_hz swing_v | every band 0..7 at five or more fine voltages from 0.7 to 1.7 V, the ring with its lane loads (the PD on I and Q, the first CML divider and its buffer, the charge pump's input followers), vctl through the filter's R1; f from the I output's rising crossings over each plateau's window, swing its single-ended peak-to-peak | ring tuning, one transient a band stepping vfine through its five levels (docs/notes/model-bench-cost.md) |
 | pushing.txt | key | band, vfine, dfdvcc_hz_per_v (vcc +- 50 mV about the corner's vcc), dfdvdd_hz_per_v (vdd +- 30 mV), at the band and fine voltage that the tuning table puts nearest 5 GHz with vctl at vdd (the band that the search picks) | ring pushing |
 | cp.txt | key | icp_up_a, icp_dn_a (PD path, pd_en = 1, into vctl at 1.2 V), itrim_up_a, itrim_dn_a (tup, tdn with pd_en = 0), trim_dv_up_v, trim_dv_dn_v (vctl step of one 6.4 ns trim pulse into the loop filter), latency_s (up input's crossing to the output current's half point), latency_dn_s (dn input's crossing to the output current's half point), preset_ohm (the preset switch's resistance from vctl to vdd) | charge pump |
 | cp_vctl.txt | table: vctl icp_up icp_dn | the PD path's up and down currents (magnitudes, A, as in cp.txt) at vctl 0.8, 1.0, 1.2, 1.4, 1.6 V | charge pump |
-| pd.txt | key | pd_delay_s (the clock's crossing at the PD's latches to the up/dn crossing at the pump's input) | Alexander PD |
+| pd.txt | key | pd_delay_s (the clock's crossing at the PD's latches to the up/dn crossing at the pump's input, the mean of the up and dn outputs' rising and falling edges) | Alexander PD, clocked through two harx_cml_buf, loaded by its two harx_demux12 and harx_cp's input followers (the whole pump's deck failed its operating point: docs/notes/model-bench-block-decks.md) |
 | iq.txt | key | iq_error_deg (Q's rising crossing after I's, less a quarter of the ring's period, in degrees of that period; + means Q late), duty_i, duty_q (the share of the period that each differential output is above 0) | ring with its lane loads |
 | lf.txt | key | r1_ohm, c1_f, c2_f (from the filter's ac at the corner) | loop filter |
 | pulse.txt | table: time v | the second CTLE's differential output for one bit (100 ps) of +400 mV at the bench driver after a long run at -400 mV, through the driver's 50 ohm, the channel, the package and the pads, less its all-low level; time from the bit's start at the driver | CTLE pair's pulse response |
