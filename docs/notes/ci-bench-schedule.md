@@ -1,6 +1,6 @@
 # CI: the model benches' 20-minute bound beside the lanes' own block runs
 
-**Seen.** The whole `.ci/run` on a clean clone of commit 5c9cbb1's parent state (the static HBT
+**Seen.** The whole `.ci/run` on a clean clone of commit 220bae2 (the static HBT
 rises, the lane under KLU, the model bench at one tuning run a band and NJOBS 2), 04:18 UTC:
 signoff started the three lanes at 04:21 and the three model benches at 04:24, each running
 the same block runs (the lane starts with the model bench's script), beside the iq samples: 14
