@@ -42,6 +42,11 @@
 *     4.0 ps; setup 28.2 ps, hold 1.7 ps; worst Vce 1.19 V, tail 0.52 to 0.66 V, its Vbc
 *     at most 0.30 V forward. (The bench needs rshunt = 1 Gohm at ff to find its operating
 *     point: docs/notes/cml-latch-ff-op.md.)
+*   tt with the static rise (signoff sim benches/blocks/cml.toml latch --corner tt,
+*     2026-12-20, build/th/after_latch_tt; with the self-heating network the bench's
+*     operating point failed at tt): 0.49 mA; swing 0.32 V; clock-to-q 11.7 ps, d-to-q
+*     11.0 ps; tau 6.6 ps; setup 28.5 ps, hold 5.9 ps; worst Vce 1.15 V, tail 0.51 to
+*     0.63 V, its Vbc at most 0.25 V forward. ss and ff were not rerun.
 * Model range: the tail cells' npn13G2v run at Vce 0.50 to 0.63 V at tt, 0.55 to 0.66 V at
 * ss and 0.52 to 0.66 V at ff, with Vbc up to 0.26 / 0.12 / 0.30 V forward (benches/blocks/
 * latch.sp, schematic, the figures above; runs of the bench's deck at the three corners

@@ -185,9 +185,10 @@ temperatures no longer follow each 2 ns pulse train from an operating point with
 switch at rest. The CTLE's gain at 5 GHz and at 100 MHz is unchanged; its gain at 1 MHz rises
 by 0.26 dB, the thermal loop's share (below). The bias bench's unit current falls 0.52 %: in
 copies of its deck (build/th/var_*), XQR with its network on and every other cell device static
-gave 99.74 uA, so the step is XQR's; its static figure (0.30 K) and its self-heated one
-(0.3041 K in that copy) are 0.004 K apart, which moves a Vbe by 7 uV, not the 1.07 mV seen on
-vbn. The cause was not found (the bench's own HBTs still self-heat and its operating point
+gave 99.74 uA, so the step is XQR's, and not its temperature: its self-heated rise in that
+copy is 0.3041 K, and the static copy with dtemp=0.3041 on XQR gives 99.24 uA, as with 0.30
+(a one-device check of XQR's operating point gives the same current either way, above). The
+cause was not found (the bench's own HBTs still self-heat and its operating point
 meets the kit's NaN message once); a lane run carries the figure that counts. The bias's vcc
 sensitivity at DC halves (0.074 to 0.039 %/V): XQH's dissipation follows vcc, and with its
 network on its temperature did too; at 10 MHz (about half XQH's thermal corner, 21 MHz) the

@@ -163,3 +163,14 @@ against 0.119 UIpp (the bang-bang loop's path moves with the step sequence: 0.00
 two solvers on one deck, docs/notes/lane-runtime.md; 0.016 here, under the 0.2 UIpp row). The model's eye width error fell (17.6 to 15.3 % at tt, 19.0 to
 11.1 % at ff) because the model bench's block runs (its CTLE pulse response among them) are on
 the same static-rise netlist.
+
+**The perturbed cases** (docs/notes/lane-perturb-results.md, as they ended). ctle_att2 at tt,
+the netlist whose self-heated KLU tt lane stopped at 36.06 ns (the CI run of 16009a0), ran its
+whole window under KLU with no stop: 0 / 504, 0 / 60, eye 468.6 mV / 0.786 UI, wander
+0.136 UIpp, 13.25 pJ/bit, Vce margin 0.204 V, model 15.5 %; 30,862 time points and 123,009
+iterations. When this note was written (04:41 UTC) ctle_att2 at ff (the netlist whose
+self-heated Sparse ff lane stopped at 24.86 ns) had run its lane deck to 46.1 ns of 68.3 with
+no stop, ctle_att2 at ss and maxstep4p at tt (to 28.6 ns) were running with no stop, and
+maxstep4p at ss and ff had not started; they run on in build/perturb/CASE_C, and the target's
+table step rewrites the results table as they end. Not yet shown, then: that every perturbed
+case reaches its end.

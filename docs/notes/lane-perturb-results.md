@@ -12,16 +12,16 @@ record, not a verdict on the committed lane). CPU s a bit is lane_cpu_s_per_bit 
 operating-point run and the KLU lane deck, rusage, over the bits the deck carries). The
 energy row is specified at tt only (signoff/harx.limits.toml: corners = ["tt"]); signoff sim
 marks it at ss and ff too, and that mark is copied here as it stands.
-This copy was written by the target's table step alone (`tools/lane_perturb.sh --table-only`, 04:09 UTC) while lanes still ran: their rows say so.
+This copy was written by the target's table step alone (`tools/lane_perturb.sh --table-only`, 04:41 UTC) while lanes still ran: their rows say so.
 
 | corner | case | lane transient | errors / bits | word errors / bits | eye mV / UI | wander UIpp | energy pJ/bit | Vce margin V | model eye err % | CPU s/bit | rows not met |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | committed | completed | 0 / 504 | 0 / 60 | 460.836357 / 0.769514721 | 0.146890724 | 13.2536483 | 0.204 | 15.29 | 4.113 | none |
-| tt | ctle_att2 | running: the lane deck at 22.6 ns | - / - | - / - | - / - | - | - | - | - | - | no signoff table |
-| tt | maxstep4p | running: the model bench (no lane deck yet) | - / - | - / - | - / - | - | - | - | - | - | no signoff table |
+| tt | ctle_att2 | completed | 0 / 504 | 0 / 60 | 468.568715 / 0.785843154 | 0.135874482 | 13.2540142 | 0.20411 | 15.48 | 2.863 | none |
+| tt | maxstep4p | running: the lane deck at 28.7 ns | - / - | - / - | - / - | - | - | - | - | - | no signoff table |
 | ss | committed | completed | 0 / 504 | 0 / 60 | 299.699324 / 0.592290086 | 0.15591239 | 10.8296089 | 0.28308 | 5.74 | 3.503 | none |
-| ss | ctle_att2 | not started when this table was written | | | | | | | | | |
+| ss | ctle_att2 | running: the lane deck at ? ns | - / - | - / - | - / - | - | - | - | - | - | no signoff table |
 | ss | maxstep4p | not started when this table was written | | | | | | | | | |
 | ff | committed | completed | 0 / 504 | 0 / 60 | 512.134398 / 0.884232188 | 0.135018848 | 16.0414067 | 0.16379 | 11.11 | 3.164 | power of every block and clock buffer on both rails over 10 Gb/s, transistors (missed on the schematic) |
-| ff | ctle_att2 | running: the lane deck at 4.1 ns | - / - | - / - | - / - | - | - | - | - | - | no signoff table |
+| ff | ctle_att2 | running: the lane deck at 46.1 ns | - / - | - / - | - / - | - | - | - | - | - | no signoff table |
 | ff | maxstep4p | not started when this table was written | | | | | | | | | |
