@@ -25,3 +25,8 @@ neither s nor sb; taking them out is enough at tt but not at ss or ff.
 **State.** The bench is unchanged. The latch header's figures stand on the runs with the earlier
 start-up; the latch bench needs another operating-point aid (a `.nodeset` on s and sb was not
 tried) before it runs with the new harx_bias.
+
+**Since the static rises** (docs/notes/hbt-static-rise.md): with every HBT of the cells at a
+static rise (no thermal network), the latch bench's operating point converges at tt on the
+committed harx_bias (signoff sim benches/blocks/cml.toml latch --corner tt, 2026-12-20: the
+figures in circuits/harx_cml_latch.sp's header); ss and ff were not rerun.

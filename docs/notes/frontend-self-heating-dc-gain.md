@@ -13,3 +13,10 @@ shift adds to the degeneration.
 equals the operating point's gain, and also prints the gain at 100 MHz (ctle_gain_100mhz_db).
 For 10 Gb/s data the 100 MHz figure is the one that a PRBS7 run sees (its longest run, 0.7 ns,
 is far shorter than the 4.9 ns thermal time constant).
+
+**Since the static rises** (docs/notes/hbt-static-rise.md): every HBT of the cells carries
+selft=0 with dtemp at its mean rise, so the thermal pole and the step it put between the DC and
+the 100 MHz gain are gone from the simulated CTLE (gain at 1 MHz -0.36 dB before, -0.10 dB
+after; the 100 MHz and 5 GHz gains unchanged: circuits/harx_ctle.sp's header). The 1 MHz and
+100 MHz readings of ctle.sp now agree; the silicon's thermal step is not in the netlist any more,
+which that note states as the static rise's limit.
