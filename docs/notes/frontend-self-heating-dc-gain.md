@@ -17,6 +17,6 @@ is far shorter than the 4.9 ns thermal time constant).
 **Since the static rises** (docs/notes/hbt-static-rise.md): every HBT of the cells carries
 selft=0 with dtemp at its mean rise, so the thermal pole and the step it put between the DC and
 the 100 MHz gain are gone from the simulated CTLE (gain at 1 MHz -0.36 dB before, -0.10 dB
-after; the 100 MHz and 5 GHz gains unchanged: circuits/harx_ctle.sp's header). The 1 MHz and
-100 MHz readings of ctle.sp now agree; the silicon's thermal step is not in the netlist any more,
-which that note states as the static rise's limit.
+after; the 100 MHz and 5 GHz gains unchanged: circuits/harx_ctle.sp's header). The silicon's thermal step is not in the netlist any more: below the
+thermal poles (a few tens of MHz) the simulated gain misses it, as the static-rise note says of
+slow supply changes; data at 10 Gb/s (its longest PRBS7 run 0.7 ns) lies far above them.
