@@ -71,14 +71,17 @@
 #                 slope of stage 1's output at its crossings in the run at the pick and the
 #                 corner's rails; stage_delay_s = 1 / (8 f) of that run
 # Then build/cmake/bin/harx-model --blocks $SIGNOFF_DIR/blocks with the corner's options; a
-# model that is not built fails the bench (after the block runs, with the reason on stderr).
+# model that is not built fails the bench (before the block runs, with the reason on stderr).
 # Cost (20 runs, NJOBS at once; signoff sim at one corner; docs/notes/model-bench-cost.md): at
 # tt with the machine's other load at 15 to 23, 1732 CPU s and 942 s of wall for the block runs
 # at 2 jobs (1941 s / 1034 s in a second run; 1799 s / 777 s at 4), against 2695 CPU s for one tuning run a point (51 runs, 4
 # jobs, the same load; 1107 s / 301 s at a load near 3); ss 1800 s / 971 s at 2 jobs (3457 s
 # for one run a point). The 8 tuning runs take 68 %, the pushing runs and the run at the pick
-# 25 %. NJOBS 2: nine copies of this script run side by side in CI, and a run's CPU grows with
-# the machine's load. The later plateaus read up to 0.11 % (tt) lower than one run a point:
+# 25 %. NJOBS 3: in the whole CI run of commit 29724ac (the lanes' copies of this script at
+# nice 10, beside the word, iq and startup benches) the three model benches at 2 jobs took
+# 16.3 / 15.2 / 17.6 minutes at tt / ss / ff against their 20-minute bound, each run at about
+# two thirds of a core (a tuning run 110 to 125 CPU s, the same as on a quiet machine: the
+# share, not the CPU, was short); a third job raises the benches' share of the 8 cores. The later plateaus read up to 0.11 % (tt) lower than one run a point:
 # the ring's drift after its release, which those runs, all 1.5 to 3.5 ns after it, left out.
 # Every figure comes from runs made in this command, at this corner. Any failed run,
 # measurement or missing figure exits non-zero. The block figures print as `name = number`.
@@ -92,7 +95,7 @@ ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 MEAS=$ROOT/build/cmake/bin/harx-meas
 MODEL=$ROOT/build/cmake/bin/harx-model
 BM=$ROOT/benches/model/blockmeas.py
-NJOBS=2               # ngspice runs at once, one thread each (the header: why 2)
+NJOBS=3               # ngspice runs at once, one thread each (the header: why 3)
 die() { echo "model: $*" >&2; exit 1; }
 [ $# -eq 0 ] || { echo "model: usage: model.sh (no arguments)" >&2; exit 2; }
 for v in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VCC SIGNOFF_VDD; do
