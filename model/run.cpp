@@ -287,7 +287,19 @@ TrialResult tolerance_trial(const Blocks& b, const TrialSetup& ts, double a_uipp
     if (prev_k >= 0 && kb != prev_k + 1) ++tr.slips;
     prev_k = kb;
     const int sent = ch.sent_bit(kb);
-    if (sent < 0) throw std::runtime_error("tolerance_trial: the decided bit is no longer kept");
+    if (sent < 0) {
+      // The bit nearest the decision has left the channel's kept history: the clock has lost
+      // the data by more than that span (a large, fast SJ). A slip and a decision error: the
+      // trial fails at its next check, as any slip does.
+      if (tr.first_bad < 0) {
+        tr.first_bad = tr.bits;
+        tr.run_before_bad = run;
+      }
+      ++tr.slips;
+      ++tr.errors;
+      ++tr.bits;
+      return;
+    }
     const bool slipped = prev_k >= 0 && tr.slips > 0 && tr.first_bad < 0;
     if (sent != d.d) ++tr.errors;
     BitMargins m;
