@@ -77,11 +77,13 @@
 # at 2 jobs (1941 s / 1034 s in a second run; 1799 s / 777 s at 4), against 2695 CPU s for one tuning run a point (51 runs, 4
 # jobs, the same load; 1107 s / 301 s at a load near 3); ss 1800 s / 971 s at 2 jobs (3457 s
 # for one run a point). The 8 tuning runs take 68 %, the pushing runs and the run at the pick
-# 25 %. NJOBS 3: in the whole CI run of commit 29724ac (the lanes' copies of this script at
-# nice 10, beside the word, iq and startup benches) the three model benches at 2 jobs took
-# 16.3 / 15.2 / 17.6 minutes at tt / ss / ff against their 20-minute bound, each run at about
-# two thirds of a core (a tuning run 110 to 125 CPU s, the same as on a quiet machine: the
-# share, not the CPU, was short); a third job raises the benches' share of the 8 cores. The later plateaus read up to 0.11 % (tt) lower than one run a point:
+# 25 %. NJOBS 3: in a CI run of commit 29724ac (the lanes' copies of this script at nice 10,
+# beside the word, iq and startup benches, and beside the leftover benches of an earlier run
+# that shared its folder until about 04:50: docs/notes/ci-bench-schedule.md) the three model
+# benches at 2 jobs took 16.3 / 15.2 / 17.6 minutes at tt / ss / ff against their 20-minute
+# bound, each run at about two thirds of a core (a tuning run 110 to 125 CPU s, as on a quiet
+# machine: the share, not the CPU, was short); a third job raises the benches' share of the 8
+# cores. The later plateaus read up to 0.11 % (tt) lower than one run a point:
 # the ring's drift after its release, which those runs, all 1.5 to 3.5 ns after it, left out.
 # Every figure comes from runs made in this command, at this corner. Any failed run,
 # measurement or missing figure exits non-zero. The block figures print as `name = number`.

@@ -8,7 +8,7 @@ ngspice runs on 8 cores (load 17). At 04:29, 5.5 minutes into the model benches,
 their 20 block runs had ended (a tuning run is 105 to 120 CPU s; at about half a core each, 4
 minutes of wall): on that course the block runs alone would take about 19 minutes (1,250 CPU
 s at two at a time on half a core each) and the link model 2 to 3 more, past the bench's
-20-minute bound. The run was ended there.
+20-minute bound. The run was ended there (but see below: its signoff process was not).
 
 **Cause.** Six copies of the same block runs (three model benches, three lanes' first phase)
 at one priority: the model benches, whose bound is 20 minutes, get the same share of the CPU
@@ -19,3 +19,21 @@ one single-threaded transient.
 other benches take the CPU first, and the lanes' block runs use what is left, then run at
 full speed once the model benches are done. Nothing but the order of CPU sharing changes (no
 count, bound, tolerance or figure). The next whole run's bench times are in the README.
+
+## A run that was not ended, and what it did to the next
+
+**Seen.** The run above was ended by stopping the processes whose command lines named its
+clone's folder; its `signoff run` process (`signoff run signoff/harx.toml`, started in that
+folder, naming it nowhere on its command line) went on. The clone was removed and made again at
+the same path, and the next whole run (commit 29724ac, 04:30) started there. The old signoff
+kept launching its benches into build/signoff/harx of the new clone beside the new run's, until
+it failed on a sample folder that the new run had emptied ("signoff itself failed
+(FileNotFoundError ...)", SIGNOFF FAIL, about 04:50), and its output went into the same log
+file as the new run's. So the run of 29724ac shared its machine and its folders with another
+run for its first 20 minutes: its model benches' times (16.3 / 15.2 / 17.6 minutes at tt / ss
+/ ff, at 2 jobs) were measured under that extra load, and none of its figures is taken as a
+result. It was ended at 05:09 (every process whose working folder lay in the clone).
+
+**Fix.** The next whole run is made in a clone at a new path, started after checking that no
+process has its working folder in an earlier clone; a run is ended by every process whose
+working folder lies in its clone, not by command lines.
