@@ -37,3 +37,20 @@ result. It was ended at 05:09 (every process whose working folder lay in the clo
 **Fix.** The next whole run is made in a clone at a new path, started after checking that no
 process has its working folder in an earlier clone; a run is ended by every process whose
 working folder lies in its clone, not by command lines.
+
+## nice does not reach across sessions
+
+**Seen.** In the whole run of commit a560ce4 (05:11, a clean clone at a new path, started in a
+session of its own), five lane transients of the perturbed cases started by hand at nice 19 in
+another session took 86 % of a core each while the model benches' runs at nice 0 got 31 %
+(ps, 05:22, ten minutes into the spec check; load 25): with the kernel's autogroup scheduling
+(sched_autogroup_enabled = 1) nice weighs processes only within their session's group, and
+each session's group gets an equal share. The five were stopped at 05:22. Within signoff's own
+run the lanes' model phases at nice 10 did yield (4 to 5 % of a core each against 31 %).
+
+**Cause of the earlier runs' slowness too.** The perturbed lanes of `make lane-perturb`, at
+nice 19 in their worker's session, shared the machine the same way with the runs of 220bae2
+and 29724ac.
+
+**Rule.** Nothing else runs while a whole CI run is measured; nice is no way to keep other work
+out of its way.
