@@ -3,20 +3,9 @@
 harx is a 10 Gb/s NRZ receiver slice on IHP SG13G2, from pad to word, for card-to-card links
 over a board trace or short cable: a 50-ohm terminated input, two HBT CTLE stages, a half-rate
 bang-bang Alexander clock and data recovery around a four-stage multiple-loop CML ring with
-coarse bands, two CML 1:2 levels, CML-to-CMOS converters and CMOS 1:4 stages. Everything above
+coarse bands, two CML 1:2 levels, CML-to-CMOS converters and CMOS 1:4 stages, and the
+SystemVerilog logic `harx_ctrl` that trains the ring and checks the data. Everything above
 1.25 Gb/s is HBT CML at 2.5 V; the slower stages are 1.2 V CMOS.
-
-**Status:** every block of the data path is first-cut transistors, benched alone and together.
-The SystemVerilog logic `harx_ctrl` (sequencer, frequency count, PRBS7/PRBS31 checkers,
-gearbox, registers) runs Verilated inside a bit-by-bit C++ link model whose every parameter
-comes from block runs on transistors at the same corner (the bench `model`); the model trains
-the ring from reset and hands over at a band and a loop-filter voltage, and the transistor lane
-(the bench `lane`) starts from them at tt, ss and ff and carries a PRBS7 from the far-end bench
-driver through the channel, the package and the pads to the eight 1.25 Gb/s streams and, for
-one stream, on through its 1:4 stage. Open: the jitter tolerance at ss and ff (the model's
-estimate; a CTLE that meets it in the model is not yet carried through the transistor lane at
-every corner), the logic's flow, the ring's layout, the integration package and the datasheet;
-`signoff/pending` lists every row and part still open.
 
 ## Block diagram
 
@@ -60,53 +49,96 @@ opens with its topology, currents and the reasons for its sizes.
 
 Every figure names its source: **model** (the C++ link model with the Verilated logic, fed by
 that corner's block runs on transistors) or **schematic** (transistors; no block is drawn
-yet). Every figure in the table is from the whole CI run of commit c7c55f8 (`.ci/run` on a clean
-clone: `signoff run signoff/harx.toml`, its benches `lane`, `model`, `iq`, `word`, `startup`,
-`channel`, `logic`), unless the row says otherwise; its circuits and benches are those of commit
-e193691, whose whole CI run printed the same figures to the last digit, as did the integration
-runs of the lane bench before it (`signoff sim signoff/harx.toml lane --corner C`).
+yet). Every figure in the table is from the whole CI run of commit a560ce4 (`.ci/run` on a
+clean clone with an empty HOME, 2026-12-20, 05:11 to 06:39: `signoff run signoff/harx.toml`,
+its benches `lane`, `model`, `iq`, `word`, `startup`, `channel`, `logic`), unless the row says
+otherwise; the commits after it change only comments, notes, plots and this page. Every HBT of
+the cells sits at a static temperature rise (`selft=0` with `dtemp` at its mean rise in the
+lane's operation: docs/notes/hbt-static-rise.md).
 
 | row (figure) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits, eight 1.25 Gb/s streams (`prbs7_tt`, `prbs7`, `prbs7_bits`) | 0 / >= 500 | 0 / 504 | 0 / 504 | 0 / 504 | schematic, lane |
-| word errors / bits at the 1:4 outputs (`word_errors`, `word_bits`) | 0 / >= 48 | 0 / 60 | 0 / 60 | 0 / 64 | schematic, lane |
-| sampler-input eye height / width, against the sent bits (`eye_height`, `eye_width`) | >= 80 mV / >= 0.45 UI | 460 mV / 0.77 UI | 299 mV / 0.59 UI | 514 mV / 0.88 UI | schematic, lane |
-| recovered I clock's wander against the sent bits' grid (`clock_wander`) | <= 0.2 UIpp | 0.147 | 0.196 | 0.119 | schematic, lane |
-| energy a bit, all of vcc and vdd (`energy`, tt only) | <= 15 pJ/bit | 13.26 (termination 1.91) | (10.83) | (16.04) | schematic, lane |
-| least HBT Vce margin below BVCEO (`hbt_stress`) | >= 0 V | 0.204 V | 0.282 V | 0.164 V | schematic, lane |
-| model against lane, sampler eye width (`model_agreement`) | <= 20 % | 17.6 % (0.904 / 0.769) | 0.35 % (0.590 / 0.592) | 19.0 % (0.716 / 0.884) | model and schematic, lane |
-| ring coverage around 5 GHz (`ring_low` / `ring_high`) | <= 4.5 / >= 5.5 GHz | 3.30 to 7.98 | 2.54 to 5.94 | 4.31 to 10.59 | schematic block runs, model |
-| ring pushing from vcc at the locked band (`pushing`) | <= 100 MHz/V | 10.4 (band 4) | 56.6 (band 7) | 17.2 (band 0) | schematic block runs, model |
-| lock from reset, worst of eight start bands (`lock_time`) | <= 40 us | 28.4 us | 36.4 us | 23.8 us | model |
-| ring error at the hand-over, worst (`trim_error`) | <= 1000 ppm | 984 ppm | 376 ppm | 669 ppm | model |
-| jitter tolerance at 4 MHz, 1e-12 estimate (`jitter_tolerance`) | >= 0.15 UIpp | 16 (top of the search) | 0 (unmet) | 0 (unmet) | model |
-| CTLE boost, one stage (stretch `ctle_boost`) | 7 to 9 dB | 8.34 dB | 8.77 dB | 7.97 dB | schematic block runs, model |
-| I/Q error, worst of ten mismatch samples (`iq_error`) | <= 5 deg | 1.25 deg | 2.16 deg | 0.84 deg | schematic, bench `iq` (signoff runs the samples at tt; ss and ff from `signoff sim ... iq --corner C --samples 10`) |
+| word errors / bits at the 1:4 outputs (`word_errors`, `word_bits`) | 0 / >= 48 | 0 / 60 | 0 / 60 | 0 / 60 | schematic, lane |
+| sampler-input eye height / width, against the sent bits (`eye_height`, `eye_width`) | >= 80 mV / >= 0.45 UI | 461 mV / 0.77 UI | 299 mV / 0.59 UI | 512 mV / 0.88 UI | schematic, lane |
+| recovered I clock's wander against the sent bits' grid (`clock_wander`) | <= 0.2 UIpp | 0.147 | 0.175 | 0.135 | schematic, lane |
+| energy a bit, all of vcc and vdd (`energy`, tt only) | <= 15 pJ/bit | 13.25 (termination 1.91) | (10.83) | (16.04) | schematic, lane |
+| least HBT Vce margin below BVCEO (`hbt_stress`) | >= 0 V | 0.204 V | 0.284 V | 0.164 V | schematic, lane |
+| model against lane, sampler eye width (`model_agreement`) | <= 20 % | 15.3 % (0.887 / 0.770) | 5.7 % (0.558 / 0.592) | 11.1 % (0.786 / 0.884) | model and schematic, lane |
+| ring coverage around 5 GHz (`ring_low` / `ring_high`) | <= 4.5 / >= 5.5 GHz | 3.30 to 7.97 | 2.54 to 5.93 | 4.31 to 10.58 | schematic block runs, model |
+| ring pushing from vcc at the locked band (`pushing`) | <= 100 MHz/V | 7.1 (band 4) | 53.8 (band 7) | 19.3 (band 0) | schematic block runs, model |
+| ring pushing from vdd at the locked band (`pushing_vdd`, pending) | <= 100 MHz/V | 954 (unmet) | 387 (unmet) | 1312 (unmet) | schematic block runs, model |
+| lock from reset, worst of eight start bands and both offsets (`lock_time`) | <= 40 us | 34.0 us | 29.0 us | 29.9 us | model |
+| ring error at the hand-over, worst (`trim_error`) | <= 1000 ppm | 755 ppm | 860 ppm | 887 ppm | model |
+| jitter tolerance at 4 MHz, 1e-12 estimate (`jitter_tolerance`, pending) | >= 0.15 UIpp | 16.9 | 0 (unmet) | 0 (unmet) | model |
+| the same with 50 mVpp of ripple (stretch `jitter_tolerance_ripple50`) | >= 0.15 UIpp | 19.1 | 0 (unmet) | 0 (unmet) | model, the same run |
+| CTLE boost, one stage (stretch `ctle_boost`) | 7 to 9 dB | 8.09 dB | 8.62 dB | 7.57 dB | schematic block runs, model |
+| I/Q error, worst of ten mismatch samples (`iq_error`) | <= 5 deg | 1.23 deg | - | - | schematic, bench `iq` (signoff runs the samples at tt) |
 | word stage alone, errors (`word_stage`) | 0 | 0 / 160 | 0 / 160 | 0 / 160 | schematic, bench `word` |
-| unit tail current after power-up ramps, worst of nine (`bias_startup`, -40 / 125 C) | >= 70 uA | 100.15 / 97.91 uA | 90.39 / 89.24 uA | 111.12 / 108.55 uA | schematic, bench `startup` |
+| unit tail current after power-up ramps, worst of nine (`bias_startup`, -40 / 125 C) | >= 70 uA | 100.15 / 97.85 uA | 90.43 / 89.24 uA | 111.05 / 108.40 uA | schematic, bench `startup` |
 | channel loss at 5 GHz (`channel_loss`) | 14.0 to 14.5 dB | 14.25 dB | - | - | channel model, bench `channel` |
 | logic bench failures / cases, reset unknowns (`logic_bench`, `logic_cases`, `logic_reset`) | 0 / >= 4 / 0 | 0 / 22 / 0 | - | - | RTL: Verilator around the model, Icarus |
 
-Lane details (schematic, the CI run): the model handed over at band 4 / vctl 1.052 V
-(tt), band 7 / 1.025 V (ss), band 0 / 1.311 V (ff); each lane settled 120 bits and compared 504
-across the eight streams, with 25 mVpp of 10 MHz ripple on vcc. The lane deck's own cost
-(ngspice's analysis time over the bits it carried, `lane_cpu_s_per_bit`): 2.74 / 2.40 / 2.75
-CPU s a bit at tt / ss / ff in the CI run, 2.52 / 2.24 / 2.71 in the integration runs on a less
-loaded machine, both under Sparse (the bench runs Sparse); the lane's transient under KLU from
-a Sparse operating point, as a change to the bench, took 1.59 / 1.63 s a bit at tt / ff in
-whole runs, with the same figures but the ff eye height, 0.1 mV lower, and is not in the bench:
-with the CTLE of the jitter tolerance's attempt 2 it met the lane's numerical stop at tt (docs/notes/lane-runtime.md,
-docs/notes/lane-ff-bias-timestep.md). The bit counts are
-the whole of each comparison: a transient of a few hundred bits shows that the lane works, and
-proves no error rate. The model's figures are estimates: the jitter tolerance assumes the
-data's random jitter of 0.7 ps rms, the ring's own jitter from a `.noise` run of one stage
-(76 / 46 / 93 fs a stage), the ripple, +-100 ppm of offset, and Gaussian tails from the eye of
-the pulse response (its assumptions print with the figure). The ring's pushing from vdd,
-which no row holds, is -952 / -384 / -1313 MHz/V (model bench; the review's risk 10, open).
-Plots: `docs/plots/lane_eye.png` and `lane_vctl.png` (tt lane, `tools/plot_lane.py`),
-`docs/plots/training.png` (the model's training from reset at tt, `tools/plot_training.py`),
-`docs/plots/jtol.png` (the model's jitter tolerance against the SJ frequency at tt, ss and ff,
-an estimate, on the block runs of the committed circuits, `tools/plot_jtol.py`), `docs/plots/channel_loss.png`.
+Lane details (schematic, the CI run): the model handed over at band 4 / vctl 1.056 V (tt),
+band 7 / 1.032 V (ss), band 0 / 1.311 V (ff); each lane settled 120 bits and compared 504
+across the eight streams, with 25 mVpp of 10 MHz ripple on vcc. The lane's transient runs
+under KLU from a Sparse operating point; its own cost (`lane_cpu_s_per_bit`, ngspice's rusage
+of both runs over the bits the deck carried) was 2.75 / 2.73 / 2.84 CPU s a bit at
+tt / ss / ff in the CI run, beside the other benches. The bit counts are the whole of each
+comparison: a transient of a few hundred bits shows that the lane works, and proves no error
+rate. The same lane bench carried, with no numerical stop, the committed circuits at tt, ss
+and ff and the CTLE of the jitter tolerance's attempt 2 at tt (docs/notes/lane-perturb-results.md,
+`make lane-perturb`, on the circuits of commit e14ab66 with that tree's model bench), and from their decks the 4 ps
+largest step at tt, ss and ff and the attempt-2 CTLE at ff; the attempt-2 CTLE at ss stopped at
+62.0 ns ("timestep too small", naming harx_bias's XQS, whose thermal network is off), which
+stays open (docs/notes/lane-perturb-direct-runs.md).
+
+The model's figures are estimates. The jitter tolerance is the largest sinusoidal jitter at
+4 MHz whose estimated error rate holds 1e-12, the estimate being, for every decided bit over
+500,000 bits a trial, the probability from the data's random jitter (0.7 ps rms) that the
+sampling instant (with the ring's own jitter from a `.noise` run of one stage, the loop's
+dither, +-100 ppm of offset and the ripple simulated in it) falls past that bit's own
+noise-free crossings; it agreed with the model's own counted errors within 0.94 to 0.99 at
+3e-4 and 3e-5 (ctest `model.estimate`). Three seeds at tt spread 11.7 to 19.0 UIpp: there the
+figure is where the loop loses a long run of equal bits near the SJ's steepest slope. At ss
+and ff it prints 0 because the model's front end, a superposition of the CTLE pair's pulse,
+does not hold for a limiting pair (superposition's error 58 and 109 %; at a tenth of the swing
+the pair is linear but its eye is 0.30 UI at ss against the lane's 0.59):
+docs/notes/model-jitter-tolerance.md, attempt 3 of three. Every other input of the model is a
+block run of the same command at the same corner: the pump's currents at five vctl levels and
+its up and down latencies (193 / 210 ps at tt), the preset's resistance, the PD's delay (32.7 /
+43.8 / 24.9 ps at tt / ss / ff), the ring's I/Q error and duties (-0.25 deg, 0.498 / 0.500 at
+tt); the sampler's offset is 0 by assumption (no mismatch in the block runs; the iq bench's
+mismatch samples are the ring's).
+
+Plots: `docs/plots/jtol.png` (the model's jitter tolerance against the SJ frequency at tt, ss
+and ff, on the block runs of the CI run, `tools/plot_jtol.py`), `docs/plots/training.png` (the
+model's training from reset at tt on the same block runs, `tools/plot_training.py`),
+`docs/plots/lane_eye.png` and `lane_vctl.png` (the tt lane of the CI run, `tools/plot_lane.py`),
+`docs/plots/channel_loss.png`.
+
+## Status
+
+Every block of the data path is first-cut transistors, benched alone and together. The logic
+`harx_ctrl` runs Verilated inside the link model, whose every parameter comes from block runs on
+transistors at the same corner (the bench `model`); the model trains the ring from reset and
+hands over at a band and a loop-filter voltage, and the transistor lane (the bench `lane`)
+starts from them at tt, ss and ff and carries a PRBS7 from the far-end bench driver through
+the channel, the package and the pads to the eight 1.25 Gb/s streams and, for one stream, on
+through its 1:4 stage. Open (`signoff/pending` lists every row and part): the jitter tolerance
+at ss and ff (three attempts recorded; the model's front end is what cannot judge it), the
+ring's pushing from vdd (its fine control and band switches still take vdd), the logic's flow,
+the ring's layout, the integration package and the datasheet.
+
+Cost of the whole CI run (this machine, 8 cores): 87.7 minutes of wall and 6.9 CPU-hours (user
+and system, /usr/bin/time over `.ci/run`) in the run of a560ce4: tests 3 minutes, the spec check
+68 minutes (the three lanes, each about 60 minutes, its model phase behind the model benches),
+the faults 17; its first 10 minutes shared the machine with five hand-run lanes
+(docs/notes/ci-bench-schedule.md). The aims are 60 minutes and 4 CPU-hours (a later machine
+may have 2 cores); the largest costs are the nine runs of the model bench's block runs (model,
+lane, the ring_band_bit fault: 1,450 to 1,810 CPU s each) and the three lane decks (about 1,900
+CPU s each beside the other benches).
+
 
 ## Set-up and the two commands
 
@@ -122,7 +154,8 @@ make test     # what CI runs: builds the tools, runs the tests, signoff run on e
 ```
 
 `.ci/run` installs what is missing (Debian packages), then runs `make test`. `make help` lists
-every target.
+every target; `make lane-perturb` runs the lane at tt, ss and ff on the committed tree and two
+perturbed copies (nine lanes, about an hour of CPU each).
 
 ## Tree
 
@@ -137,5 +170,5 @@ every target.
 | `src/` | C++17 measurement code (`harx-meas`) and the channel's pulse check, with CTest tests |
 | `signoff/` | the configuration, the locked limits (a byte-for-byte copy) and the open list |
 | `tests/` | the test runner; the logic's Icarus tests (`logic/`); the planted faults (`faults/`, patches); `cases/` holds the project's own test inputs |
-| `tools/` | plot generators (Python, plots only) |
+| `tools/` | plot generators (Python, plots only); the HBTs' mean temperature rise from their thermal nodes (`hbt_thermal*.py`, `hbt_thermal_blocks.sh`, with tests); the perturbed lanes (`lane_perturb.sh`, `make lane-perturb`) |
 | `docs/` | blocks page, measurement page, design-failure notes (`notes/`), plots |
