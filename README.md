@@ -132,7 +132,7 @@ the ring's layout, the integration package and the datasheet.
 
 Cost of the whole CI run (this machine, 8 cores): 87.7 minutes of wall and 6.9 CPU-hours (user
 and system, /usr/bin/time over `.ci/run`) in the run of a560ce4: tests 3 minutes, the spec check
-68 minutes (the three lanes, each about 60 minutes, its model phase behind the model benches),
+68 minutes (the three lanes, 05:14 to about 06:22 each, their model phase behind the model benches),
 the faults 17; its first 10 minutes shared the machine with five hand-run lanes
 (docs/notes/ci-bench-schedule.md). The aims are 60 minutes and 4 CPU-hours (a later machine
 may have 2 cores); the largest costs are the nine runs of the model bench's block runs (model,
