@@ -83,7 +83,9 @@
 # benches at 2 jobs took 16.3 / 15.2 / 17.6 minutes at tt / ss / ff against their 20-minute
 # bound, each run at about two thirds of a core (a tuning run 110 to 125 CPU s, as on a quiet
 # machine: the share, not the CPU, was short); a third job raises the benches' share of the 8
-# cores. The later plateaus read up to 0.11 % (tt) lower than one run a point:
+# cores. At 3 jobs, in the whole CI run of commit a560ce4 (its first 10 minutes beside five
+# hand-run lane decks in another session, which took half the machine), they took 18.6 / 17.3
+# / 19.6 minutes at tt / ss / ff: inside the bound, far outside half of it. The later plateaus read up to 0.11 % (tt) lower than one run a point:
 # the ring's drift after its release, which those runs, all 1.5 to 3.5 ns after it, left out.
 # Every figure comes from runs made in this command, at this corner. Any failed run,
 # measurement or missing figure exits non-zero. The block figures print as `name = number`.
