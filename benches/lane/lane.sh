@@ -155,15 +155,12 @@ includes() {
 # 1. The model bench first (benches/model/model.sh, the same script as the bench `model`): the
 #    block runs at this corner, then the link model with the Verilated logic, which trains the
 #    ring from reset and hands over at a band and a loop-filter voltage. The lane starts there.
-#    It runs at a lower scheduling priority (nice 10) than the benches beside it: signoff starts
-#    the three lanes and the three model benches together, each with the same block runs, and
-#    the model bench's 20-minute bound is the tighter one (in a whole run with all six at one
-#    priority, 14 ngspice runs shared 8 cores and the model benches' block runs were on course
-#    for about 20 minutes before their link model: docs/notes/ci-bench-schedule.md). Only the
-#    order in which the CPU is shared changes, not a figure; the lane's own deck runs at the
-#    normal priority.
+#    signoff starts the lane and the model bench at a corner side by side with the same inputs:
+#    the script makes its block runs and its model once for those inputs (build/blockruns, its
+#    header), so whichever of the two comes second waits for the first and prints the same
+#    figures, and the lane's deck starts when they are there.
 # =============================================================================================
-nice -n 10 bash "$ROOT/benches/model/model.sh" | tee model_figures.txt
+bash "$ROOT/benches/model/model.sh" | tee model_figures.txt
 BAND=$(awk '$1=="handover_band"{print $3}' model_figures.txt)
 VFINE=$(awk '$1=="handover_vctl_v"{print $3}' model_figures.txt)
 MODEL_EYE=$(awk '$1=="model_eye_width_ui"{print $3}' model_figures.txt)

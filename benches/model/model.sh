@@ -13,8 +13,9 @@
 #                 by ring_en low at the operating point and released at 20 ps; one run a band
 #                 0..7, vfine through the loop filter's R1 (its rsil) from a source stepping
 #                 through 0.7, 0.95, vdd, 1.45, 1.7 V (plateaus; 50 ps ramps); each plateau's f
-#                 from the I output's rising crossings over a 2 ns window (harx-meas freq: 1.5
-#                 to 3.5 ns for the first, then from 0.5 ns after each step), swing the
+#                 from the I output's rising crossings over a 1.6 ns window (harx-meas freq:
+#                 1.5 to 3.1 ns for the first, then from 0.5 ns after each step; each half of
+#                 it holds two periods of the slowest band, 2.54 GHz at ss), swing the
 #                 single-ended peak-to-peak of ci_p there; each window checked settled (vfine's
 #                 mean within 1 mV of its level, its ripple below 20 mV, f over the window's
 #                 halves within 0.1 %); a setting whose ci_p swings less than 50 mV there (the
@@ -23,8 +24,9 @@
 #                 each plateau against one run a point)
 #   pushing.txt   at the band whose f at vfine = vdd lies nearest 5 GHz and the fine voltage
 #                 interpolated to 5 GHz on it: f at vcc +- 50 mV and vdd +- 30 mV (every
-#                 block's rail; the band bits and ring_en follow vdd), 8 ns runs, f over 1.5
-#                 to 8 ns (32 cycles at 5 GHz, blockmeas freqfit, which gives the resolution);
+#                 block's rail; the band bits and ring_en follow vdd), 5.5 ns runs, f over
+#                 1.5 to 5.5 ns (20 cycles at 5 GHz, blockmeas freqfit, which gives the
+#                 resolution, push_res_*);
 #                 and a tuning run at the pick and the corner's rails (its f, stage 1's slope)
 #   iq.txt        that run at the pick (push_0): iq_error_deg (Q's rising crossing after I's
 #                 less a quarter period, degrees, + Q late), duty_i, duty_q (time above 0 of
@@ -72,23 +74,27 @@
 #                 corner's rails; stage_delay_s = 1 / (8 f) of that run
 # Then build/cmake/bin/harx-model --blocks $SIGNOFF_DIR/blocks with the corner's options; a
 # model that is not built fails the bench (before the block runs, with the reason on stderr).
-# Cost (20 runs, NJOBS at once; signoff sim at one corner; docs/notes/model-bench-cost.md): at
-# tt with the machine's other load at 15 to 23, 1732 CPU s and 942 s of wall for the block runs
-# at 2 jobs (1941 s / 1034 s in a second run; 1799 s / 777 s at 4), against 2695 CPU s for one tuning run a point (51 runs, 4
-# jobs, the same load; 1107 s / 301 s at a load near 3); ss 1800 s / 971 s at 2 jobs (3457 s
-# for one run a point). The 8 tuning runs take 68 %, the pushing runs and the run at the pick
-# 25 %. NJOBS 3: in a CI run of commit 29724ac (the lanes' copies of this script at nice 10,
-# beside the word, iq and startup benches, and beside the leftover benches of an earlier run
-# that shared its folder until about 04:50: docs/notes/ci-bench-schedule.md) the three model
-# benches at 2 jobs took 16.3 / 15.2 / 17.6 minutes at tt / ss / ff against their 20-minute
-# bound, each run at about two thirds of a core (a tuning run 110 to 125 CPU s, as on a quiet
-# machine: the share, not the CPU, was short); a third job raises the benches' share of the 8
-# cores. At 3 jobs, in the whole CI run of commit a560ce4 (its first 10 minutes beside five
-# hand-run lane decks in another session, which took half the machine), they took 18.6 / 17.3
-# / 19.6 minutes at tt / ss / ff: inside the bound, far outside half of it. The later plateaus read up to 0.11 % (tt) lower than one run a point:
-# the ring's drift after its release, which those runs, all 1.5 to 3.5 ns after it, left out.
-# Every figure comes from runs made in this command, at this corner. Any failed run,
+# Cost (20 runs, NJOBS at once; signoff sim at one corner, the machine's other load 4 to 8):
+# 1,102 CPU s and 429 s of wall for the block runs at tt (1.2 ns tuning windows and 8 ns
+# pushing runs), 1,058 s and 398 s at ss (1.6 ns and 5.5 ns, as now), against 1,445 s and
+# 560 s at tt with 2 ns and 8 ns (docs/notes/model-bench-shared-runs.md; the earlier history
+# in docs/notes/model-bench-cost.md). The 8 tuning runs take about 70 %. NJOBS 3: a whole CI
+# run makes one set a corner (below) beside the iq, word and startup benches.
+# Every figure comes from runs made at this corner on these inputs. Any failed run,
 # measurement or missing figure exits non-zero. The block figures print as `name = number`.
+#
+# One set of block runs and one model run for each set of inputs (build/blockruns/KEY): the
+# benches `model` and `lane` run this script at the same corner with the same header, cells,
+# scripts and tools, and signoff starts them side by side. KEY is a hash of all that the runs
+# and the model read (the header and the cells' netlist by content, every file under
+# benches/model, benches/lib, circuits and channel, harx-meas, harx-model, ngspice and the kit's
+# compiled models by content, ngspice's version, every SIGNOFF_* setting but the three paths).
+# The first run to take KEY's lock makes the runs and the model in its own folder and stores
+# its blocks/, model_out.txt and everything it printed; a run that finds KEY complete copies
+# them into its folder and prints the same lines, then `block_runs_reused = 1` and a comment
+# naming the folder that made them (the maker prints `block_runs_reused = 0`). A run that
+# fails stores nothing, so the next one makes its own. make test empties build/blockruns
+# before signoff runs, so each whole run makes every set afresh.
 #
 # Usage: benches/model/model.sh (no argument; signoff calls it so, and benches/lane/lane.sh may
 # call it first with the same SIGNOFF_* environment). Nothing is read from the environment but
@@ -139,6 +145,46 @@ OSDI=$(cd "$(dirname "$LIBDIR")/../osdi" 2>/dev/null && pwd) || die "no osdi fol
 for m in psp103 psp103_nqs r3_cmc mosvar; do
   [ -s "$OSDI/$m.osdi" ] || die "$OSDI/$m.osdi is missing"
 done
+# ---- one set of block runs for each set of inputs (the header above: build/blockruns/KEY)
+cache_inputs() {  # what the key is made of, one line an input (written to blockruns_key.txt)
+  {
+    echo "benches/model/model.sh block runs and model, cache form 1"
+    env | grep '^SIGNOFF_' | grep -v -e '^SIGNOFF_DIR=' -e '^SIGNOFF_HEADER=' -e '^SIGNOFF_NETLIST=' |
+      LC_ALL=C sort
+    # the header and the cells without their comment lines (signoff names the bench there)
+    echo "header $(grep -v '^\*' "$SIGNOFF_HEADER" | sha256sum)"
+    echo "cells $(grep -v '^\*' "$SIGNOFF_NETLIST" | sha256sum)"
+    (cd "$ROOT" && find benches/model benches/lib circuits channel -type f -not -path '*/__pycache__/*' |
+       LC_ALL=C sort | xargs -d '\n' sha256sum)
+    for f in "$MEAS" "$MODEL" "$(command -v ngspice)" "$OSDI"/psp103.osdi "$OSDI"/psp103_nqs.osdi \
+             "$OSDI"/r3_cmc.osdi "$OSDI"/mosvar.osdi; do
+      sha256sum "$f"
+    done
+    ngspice --version 2>&1 | grep -i ngspice | head -2
+  }
+}
+CACHE=$ROOT/build/blockruns
+mkdir -p "$CACHE"
+cache_inputs > "$W/blockruns_key.txt" || die "the block runs' inputs could not be listed"
+KEY=$(sha256sum < "$W/blockruns_key.txt" | cut -c1-20)
+[[ $KEY =~ ^[0-9a-f]{20}$ ]] || die "the block runs' key '$KEY' is not a hash"
+exec 9> "$CACHE/$KEY.lock"
+flock 9 || die "no lock on $CACHE/$KEY.lock"
+if [ -f "$CACHE/$KEY/complete" ]; then
+  rm -rf "$B" "$RUNS"
+  cp -r "$CACHE/$KEY/blocks" "$B" || die "the stored block runs in $CACHE/$KEY could not be copied"
+  cp "$CACHE/$KEY/model_out.txt" "$W/model_out.txt" || die "no stored model_out.txt in $CACHE/$KEY"
+  [ -s "$CACHE/$KEY/stdout.txt" ] || die "the stored figures in $CACHE/$KEY are empty"
+  cat "$CACHE/$KEY/stdout.txt"
+  echo "# block runs and model: reused, made at the same inputs by the run in $(cat "$CACHE/$KEY/maker")"
+  echo "block_runs_reused = 1"
+  exit 0
+fi
+rm -rf "${CACHE:?}/$KEY"
+# what this run prints goes to model_stdout.txt first (stored when complete), and out at the end
+exec 3>&1 1> "$W/model_stdout.txt"
+trap 'exec 1>&3; cat "$W/model_stdout.txt"' EXIT
+
 spiceinit() {  # folder
   {
     echo "set num_threads=1"
@@ -155,10 +201,10 @@ TUNE_T=3.5e-9         # the run at the pick: 3.5 ns, f and slope over 1.5 to 3.5
 TUNE_FROM=1.5e-9      # full swing within 1.4 periods of its release at every corner, harx_ring)
 # tuning runs: one a band, vfine stepping through FINES (rising); plateau k's window is TUNE_WIN
 # long and starts TUNE_SETTLE after its step (the first at TUNE_FROM), a step's ramp TUNE_RAMP
-TUNE_WIN=2e-9
+TUNE_WIN=1.6e-9
 TUNE_SETTLE=0.5e-9
 TUNE_RAMP=50e-12
-PUSH_T=8e-9           # pushing runs: f over 1.5 to 8 ns, 32 cycles at 5 GHz
+PUSH_T=5.5e-9         # pushing runs: f over 1.5 to 5.5 ns, 20 cycles at 5 GHz
 PUSH_FROM=1.5e-9
 DVCC=0.05             # vcc +- 50 mV
 DVDD=0.03             # vdd +- 30 mV
@@ -1280,3 +1326,16 @@ SEED=${SIGNOFF_SEED:-1}
   --ripple-stretch-vpp "$SIGNOFF_RIPPLE_STRETCH_VPP" --seed "$SEED" > "$W/model_out.txt" 2> "$W/model_err.txt" ||
   { cat "$W/model_err.txt" >&2; die "harx-model failed (see $W/model_err.txt)"; }
 cat "$W/model_out.txt"
+echo "block_runs_reused = 0"
+
+# ---- store this run's blocks, model output and figures for the next run at the same inputs
+trap - EXIT
+exec 1>&3
+rm -rf "${CACHE:?}/$KEY.tmp"; mkdir -p "$CACHE/$KEY.tmp"
+cp -r "$B" "$CACHE/$KEY.tmp/blocks"
+cp "$W/model_out.txt" "$CACHE/$KEY.tmp/model_out.txt"
+grep -v '^block_runs_reused = ' "$W/model_stdout.txt" > "$CACHE/$KEY.tmp/stdout.txt"
+echo "$W" > "$CACHE/$KEY.tmp/maker"
+touch "$CACHE/$KEY.tmp/complete"
+mv "$CACHE/$KEY.tmp" "$CACHE/$KEY"
+cat "$W/model_stdout.txt"

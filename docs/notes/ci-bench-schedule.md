@@ -54,3 +54,9 @@ and 29724ac.
 
 **Rule.** Nothing else runs while a whole CI run is measured; nice is no way to keep other work
 out of its way.
+
+## Superseded: the lanes' model phase at nice 10
+
+The lane's model phase no longer runs at nice 10: the model bench's script makes its block runs
+once for each set of inputs and the lane at the same corner reuses them
+(docs/notes/model-bench-shared-runs.md), so the six copies that competed are three.

@@ -1,0 +1,60 @@
+# Model bench: one set of block runs a corner, and shorter tuning and pushing windows
+
+**Seen.** In the whole CI run of commit a560ce4 (87.7 minutes, 6.9 CPU-hours) the model bench's
+block runs were made nine times: by the bench `model` and by the bench `lane` (whose first
+phase is the same script) at tt, ss and ff, and by the fault ring_band_bit at each corner;
+1,450 to 1,810 CPU s each, more than half of the run's CPU. The lane's set and the model
+bench's set at a corner are the same runs on the same inputs: the same header (signoff names
+the bench only in the cells file's first comment line), the same cells, scripts and tools, so
+they give the same figures to the last digit.
+
+**Fix 1: one set for each set of inputs.** benches/model/model.sh keys its block runs and its
+link-model run by a hash of every input they read (its header gives the list), under
+build/blockruns/KEY. The first run to take KEY's lock (flock) makes them in its own folder and
+stores its blocks/, model_out.txt and all it printed; the next run at the same inputs waits
+on the lock, copies them and prints the same lines, then `block_runs_reused = 1` and a comment
+naming the run that made them. A failed run stores nothing. The lane no longer starts its
+model phase at nice 10 (the reason, six copies of the same runs competing with the model
+benches, is gone). `make test` empties build/blockruns before signoff runs. The fault's copy
+has other cells, so its key differs and it makes its own set.
+
+Checked (signoff sim at tt, this machine with the helpers' runs beside it, load 4 to 8):
+the model bench made its set in 560 s of wall (1,445.3 CPU s); a second `signoff sim ... model
+--corner tt` ended in 12.7 s with every figure identical (diff of the two command logs: only
+`block_runs_reused`); the lane bench at tt then reused the model bench's set (its
+model_figures.txt: `block_runs_reused = 1`, the same handover). The first key was different
+for the lane (the cells file's first line, "* The cells of bench lane"), so the key takes the
+header and the cells without their comment lines.
+
+**Fix 2: shorter windows where the static rises removed the drift.** Every cell HBT now sits at
+a static temperature rise (docs/notes/hbt-static-rise.md), so the ring no longer drifts by
+hundreds of ppm after its release as it did with self-heating (docs/notes/model-bench-cost.md).
+The tuning runs' windows go from 2 ns to 1.6 ns (each plateau's window still starts 0.5 ns after
+its step; a band's run 12 ns in place of 13.5 ns), and the pushing runs from 8 ns to 5.5 ns
+(f over 1.5 to 5.5 ns, 20 cycles at 5 GHz; the least-squares fit's resolution, which
+push_res_* print, grows about as the window's length to the power 1.5).
+
+- 1 ns windows stopped the bench at tt: harx-meas freq found one rising crossing of band 0's
+  first plateau's half window (0.5 ns at 3.3 GHz); a frequency needs two. 1.2 ns stopped it at
+  ss on band 2 at 0.7 V (2.98 GHz, half window 0.6 ns). A window of length L holds at least
+  floor(L / T) crossings, so each half (the settling check compares the halves) must be at least
+  two periods of the lowest band: 2 x 0.394 ns at ss's 2.54 GHz, hence 1.6 ns.
+
+**Figures** (signoff sim, the machine's other load 4 to 8; "before" the run at tt with 2 ns
+and 8 ns windows, the committed script then):
+
+| run | block CPU s | block wall s | tuning run CPU s | pushing run CPU s |
+|---|---|---|---|---|
+| tt, 2 ns / 8 ns (before) | 1,445.3 | 560 | 123 to 127 (the three read) | - |
+| tt, 1.2 ns / 8 ns | 1,101.7 | 429 | 63 to 94 | 74 to 82 |
+| ss, 1.6 ns / 5.5 ns (as committed) | 1,057.6 | 398 | 85 to 94 | 45 to 51 |
+
+At tt the 1.2 ns windows moved the tuning table by -13 to +198 ppm against the 2 ns windows
+(the later, higher bands most: the plateaus are measured earlier after the release, so what
+drift is left, about 0.02 % at band 6, counts less), the model's trim error from 754.9 to
+360.3 ppm, lock unchanged at 34.03 us, jtol_uipp from 16.94 to 18.0 (the seeds' spread,
+docs/notes/model-jitter-tolerance.md), ring_low and ring_high by 12 and 56 ppm. At ss with
+1.6 ns and 5.5 ns, against the CI run of a560ce4 (2 ns, 8 ns): ring 2.540 to 5.933 GHz (2.54 to
+5.93), pushing 53.71 MHz/V (53.8) with a resolution of 1.90 MHz/V, pushing from vdd 386.7
+(387) at 3.17 MHz/V, lock 28.36 us (29.0), trim error 371.8 ppm (860), jitter tolerance 0
+(0). The whole CI run's figures at every corner are in README.md.
