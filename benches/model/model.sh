@@ -158,7 +158,7 @@ cache_inputs() {  # what the key is made of, one line an input (written to block
        LC_ALL=C sort | xargs -d '\n' sha256sum)
     for f in "$MEAS" "$MODEL" "$(command -v ngspice)" "$OSDI"/psp103.osdi "$OSDI"/psp103_nqs.osdi \
              "$OSDI"/r3_cmc.osdi "$OSDI"/mosvar.osdi; do
-      sha256sum "$f"
+      echo "$(basename "$f") $(sha256sum < "$f")"
     done
     ngspice --version 2>&1 | grep -i ngspice | head -2
   }

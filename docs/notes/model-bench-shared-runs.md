@@ -24,7 +24,11 @@ the model bench made its set in 560 s of wall (1,445.3 CPU s); a second `signoff
 `block_runs_reused`); the lane bench at tt then reused the model bench's set (its
 model_figures.txt: `block_runs_reused = 1`, the same handover). The first key was different
 for the lane (the cells file's first line, "* The cells of bench lane"), so the key takes the
-header and the cells without their comment lines.
+header and the cells without their comment lines, and the tools by content, not by path (so
+that copies of the tree can share a store). `make lane-perturb` (tools/lane_perturb.sh) links
+every copy's build/blockruns to one store under build/perturb: the maxstep4p copy, whose patch
+changes only the lane's deck, reuses the committed copy's runs at each corner, and ctle_att2,
+whose CTLE differs, makes its own (six sets for nine lanes in place of nine).
 
 **Fix 2: shorter windows where the static rises removed the drift.** Every cell HBT now sits at
 a static temperature rise (docs/notes/hbt-static-rise.md), so the ring no longer drifts by
@@ -48,6 +52,7 @@ and 8 ns windows, the committed script then):
 | tt, 2 ns / 8 ns (before) | 1,445.3 | 560 | 123 to 127 (the three read) | - |
 | tt, 1.2 ns / 8 ns | 1,101.7 | 429 | 63 to 94 | 74 to 82 |
 | ss, 1.6 ns / 5.5 ns (as committed) | 1,057.6 | 398 | 85 to 94 | 45 to 51 |
+| ff, 1.6 ns / 5.5 ns (as committed) | 1,189.5 | 457 | - | - |
 
 At tt the 1.2 ns windows moved the tuning table by -13 to +198 ppm against the 2 ns windows
 (the later, higher bands most: the plateaus are measured earlier after the release, so what
@@ -57,4 +62,6 @@ docs/notes/model-jitter-tolerance.md), ring_low and ring_high by 12 and 56 ppm. 
 1.6 ns and 5.5 ns, against the CI run of a560ce4 (2 ns, 8 ns): ring 2.540 to 5.933 GHz (2.54 to
 5.93), pushing 53.71 MHz/V (53.8) with a resolution of 1.90 MHz/V, pushing from vdd 386.7
 (387) at 3.17 MHz/V, lock 28.36 us (29.0), trim error 371.8 ppm (860), jitter tolerance 0
-(0). The whole CI run's figures at every corner are in README.md.
+(0). At ff likewise: ring 4.311 to 10.579 GHz (4.31 to 10.58), pushing 19.12 MHz/V (19.3),
+from vdd 1,311.6 (1,312), lock 29.89 us (29.9), trim error 889.9 ppm (887), jitter tolerance 0
+(0), the hand-over at band 0 and 1.3106 V (band 0, 1.311 V). The whole CI run's figures at every corner are in README.md.
