@@ -4,7 +4,9 @@
 //              [--ripple-vpp 0.025] [--ripple-stretch-vpp 0.05] [--ripple-hz 10e6] [--seed 1]
 //              [--eye-bits 504] [--trace FILE] [--prbs 31] [--lock-bound-cycles 12500]
 //              [--jtol-bits 500000] [--jtol-settle-bits 20000] [--jtol-steps 10]
-//              [--jtol-max-uipp 64] [--r1-ohm X] [--c1-f X] [--icp-a X]
+//              [--jtol-max-uipp 64] [--jtol-run-phases 24] [--jtol-run-refine 48]
+//              [--jtol-run-settle-bits 4000] [--jtol-run-lead-bits 1000]
+//              [--jtol-run-tail-bits 1000] [--r1-ohm X] [--c1-f X] [--icp-a X]
 //
 // DIR holds the corner's block runs (docs/model-inputs.md); --vdd is the corner's vdd (the level
 // that the preset pulls vctl to). The run:
@@ -15,12 +17,17 @@
 //      hand-over (pd_en rising; 1e6 when a run never hands over); handover_band and
 //      handover_vctl_v at start band 3 (CTRL's reset value), +offset;
 //  (2) locked at +offset and at -offset: jtol_uipp, the largest sinusoidal jitter (UI
-//      peak-to-peak, at --sj-hz) whose estimated bit error rate holds 1e-12 (tolerance_trial,
-//      run.hpp: each decided bit's margins to the noise-free waveform's crossings and the
-//      data's random jitter, averaged over --jtol-bits bits), by bisection over 0 to
-//      --jtol-max-uipp (a pass at the top prints the top, with a comment "at least");
-//      jtol_ripple_stretch_uipp, the same search with --ripple-stretch-vpp of ripple, from the
-//      same locked states (the assumptions print as comment lines);
+//      peak-to-peak, at --sj-hz) whose estimated bit error rate holds 1e-12 in every part of
+//      the trial (tolerance_trial, run.hpp: each decided bit's margins to the noise-free
+//      waveform's crossings and the data's random jitter, averaged over the part's bits, no
+//      slip): the ordinary stretch (--jtol-settle-bits, then --jtol-bits of PRBS from the seed
+//      rule's register) and the placed runs' parts (PRBS31 started so that its longest run of
+//      31 ones or of 30 zeros falls at each of --jtol-run-phases SJ phases, at both parities
+//      of its last bit; then --jtol-run-refine more about the worst of them: placed_run_part,
+//      tolerance_search); the smallest threshold of the parts by bisection over 0 to
+//      --jtol-max-uipp (a pass of every part at the top prints the top, with a comment "at
+//      least"); jtol_ripple_stretch_uipp, the same search with --ripple-stretch-vpp of ripple,
+//      from the same locked states (the assumptions print as comment lines);
 //  (3) ring_low_ghz, ring_high_ghz (tuning.txt's contiguous coverage around 5 GHz over 0.7 to
 //      1.7 V), pushing_mhz_per_v (|dfdvcc|, pushing.txt, checked against the locked band),
 //      pushing_vdd_mhz_per_v (|dfdvdd|, pushing.txt: printed, not applied: the ripple is on
@@ -196,6 +203,9 @@ struct Settings {
   unsigned long seed = 1;
   int eye_bits = 504, prbs = 31;
   long lock_bound = 12500, jtol_bits = 500000, jtol_settle = 20000;
+  int run_phases = 24;   // PRBS31's longest runs placed at this many SJ phases
+  int run_refine = 48;   // then this many more about the worst of them
+  RunPlacement placement;
   int jtol_steps = 10;
   double jtol_max = 64, ripple_stretch_vpp = 0.05, r1 = 0, c1 = 0, icp = 0;
 };
@@ -244,9 +254,9 @@ double margin_grid(double eye_width_ui) {
 
 TrialResult tolerance_trial(const Blocks& b, const TrialSetup& ts, double a_uipp) {
   if (!(ts.bits > 0) || !(ts.settle_bits >= 0) || !std::isfinite(ts.t_eye) || !(a_uipp >= 0) ||
-      !std::isfinite(a_uipp) || !(ts.link.data.rj >= 0))
+      !std::isfinite(a_uipp) || !(ts.link.data.rj >= 0) || ts.mark_to < ts.mark_from)
     throw std::invalid_argument("tolerance_trial: bits > 0, settle_bits >= 0, a finite t_eye, "
-                                "SJ >= 0 and rj >= 0 are required");
+                                "SJ >= 0, rj >= 0 and mark_from <= mark_to are required");
   LinkConfig c = ts.link;
   c.with_ctrl = false;
   Link L(b, c);
@@ -293,6 +303,7 @@ TrialResult tolerance_trial(const Blocks& b, const TrialSetup& ts, double a_uipp
       // trial fails at its next check, as any slip does.
       if (tr.first_bad < 0) {
         tr.first_bad = tr.bits;
+        tr.first_bad_k = kb;
         tr.run_before_bad = run;
       }
       ++tr.slips;
@@ -314,11 +325,16 @@ TrialResult tolerance_trial(const Blocks& b, const TrialSetup& ts, double a_uipp
     while (!runs.empty() && runs.front().first < tr.bits - 64) runs.pop_front();
     if (tr.first_bad < 0 && (slipped || sent != d.d || p > 1e-9)) {
       tr.first_bad = tr.bits;
+      tr.first_bad_k = kb;
       tr.run_before_bad = run;
       for (const auto& r : runs) tr.run_before_bad = std::max(tr.run_before_bad, r.second);
     }
     ber_sum += p;
     tr.p_max = std::max(tr.p_max, p);
+    if (kb >= ts.mark_from && kb <= ts.mark_to) {
+      ++tr.marked;
+      tr.marked_p_max = std::max(tr.marked_p_max, p);
+    }
     if (!m.on_side) ++tr.off_side;
     tr.min_margin = std::min(tr.min_margin, m.on_side ? std::min(m.left, m.right) : 0.0);
     tr.x_lo = std::min(tr.x_lo, best);
@@ -345,12 +361,169 @@ TrialResult tolerance_trial(const Blocks& b, const TrialSetup& ts, double a_uipp
     }
     L.run_to(L.now() + static_cast<double>(std::min<long>(2000, ts.bits - tr.bits) + 8) * td);
   }
+  tr.sum = ber_sum;
   tr.ber = tr.bits ? ber_sum / static_cast<double>(tr.bits) : 1.0;
   tr.pass = !tr.stopped && tr.bits > 0 && tr.slips == 0 && tr.ber <= kTolBer;
   tr.bits_sent = src.bits_sent();
   return tr;
 }
 
+// ---- PRBS31's longest runs, placed ------------------------------------------------------------------
+int prbs31_run_length(bool ones) { return ones ? 31 : 30; }
+
+std::uint32_t prbs31_back(std::uint32_t reg) {
+  if (reg == 0 || reg > kPrbs31AllOnes)
+    throw std::invalid_argument("prbs31_back: a PRBS31 register is 31 bits and not 0");
+  // prbs_step: b = r30 ^ r27, reg' = (reg << 1 | b): reg'_(i+1) = reg_i, reg'_0 = b, so
+  // reg_30 = b ^ reg_27 = reg'_0 ^ reg'_28.
+  return (reg >> 1) | (((reg ^ (reg >> 28)) & 1u) << 30);
+}
+
+std::uint32_t prbs31_start_for_run(bool ones, long k_end) {
+  if (k_end < prbs31_run_length(ones) - 1)
+    throw std::invalid_argument("prbs31_start_for_run: the run must end at bit " +
+                                std::to_string(prbs31_run_length(ones) - 1) + " or later");
+  // After bit k_end (k_end + 1 steps from the start) the register holds the run's last bits.
+  std::uint32_t r = ones ? kPrbs31AllOnes : kPrbs31Zeros30;
+  for (long i = 0; i <= k_end; ++i) r = prbs31_back(r);
+  return r;
+}
+
+double sj_phase(double sj_hz, double td, double k) {
+  const double x = sj_hz * td * k;
+  return 2 * kPi * (x - std::floor(x));
+}
+
+long run_end_at_phase(bool ones, double phase, long k_min, double sj_hz, double td, int parity) {
+  if (!(sj_hz > 0) || !(td > 0) || k_min < 0 || !std::isfinite(phase) || !std::isfinite(sj_hz) ||
+      parity < -1 || parity > 1)
+    throw std::invalid_argument("run_end_at_phase: sj_hz > 0, td > 0, k_min >= 0, a finite "
+                                "phase and a parity of -1, 0 or 1 are required");
+  const double f = sj_hz * td;  // SJ cycles a bit
+  const double ph = phase / (2 * kPi) - std::floor(phase / (2 * kPi));
+  const double n = std::ceil(static_cast<double>(k_min) * f - ph);
+  const double k_mid = (n + ph) / f;
+  const double k_end = k_mid + 0.5 * (prbs31_run_length(ones) - 1);
+  long ke = std::lround(k_end);
+  if (parity >= 0 && (ke & 1L) != parity) ke += k_end > static_cast<double>(ke) ? 1 : -1;
+  return ke;
+}
+
+std::vector<PlacedRun> placed_run_grid(int n_phases) {
+  if (n_phases < 0) throw std::invalid_argument("placed_run_grid: a count of phases >= 0");
+  std::vector<PlacedRun> g;
+  for (int i = 0; i < n_phases; ++i)
+    for (const bool ones : {true, false})
+      for (const int parity : {0, 1}) g.push_back(PlacedRun{ones, 2 * kPi * i / n_phases, parity});
+  return g;
+}
+
+TrialSetup placed_run_part(const TrialSetup& st, const RunPlacement& rp, const PlacedRun& r,
+                           std::size_t index, long* k_end) {
+  if (st.link.data.prbs != 31)
+    throw std::invalid_argument("placed_run_part: the runs are PRBS31's (the stretch is PRBS" +
+                                std::to_string(st.link.data.prbs) + ")");
+  if (rp.settle < 0 || rp.lead < 0 || rp.tail < 0)
+    throw std::invalid_argument("placed_run_part: settle, lead and tail must be >= 0");
+  const DataSource probe(st.link.data);
+  const double td = probe.ui_data();
+  const long ke = run_end_at_phase(r.ones, r.phase, rp.settle + rp.lead, st.link.data.sj_hz, td,
+                                   r.parity);
+  TrialSetup ts = st;
+  ts.settle_bits = rp.settle;
+  ts.link.data.prbs_seed = prbs31_start_for_run(r.ones, ke);
+  // Each part its own random jitter and ring noise, from the stretch's seeds.
+  const std::uint64_t mix = 0x9e3779b97f4a7c15ull * (static_cast<std::uint64_t>(index) + 1);
+  ts.link.data.seed = st.link.data.seed ^ mix;
+  ts.link.ring.seed = st.link.ring.seed ^ (mix >> 1);
+  // Decided bits from the settle's end (the bit then at the sampler is t_eye earlier) to the
+  // tail's end.
+  ts.bits = ke + rp.tail - rp.settle + static_cast<long>(std::ceil(st.t_eye / td));
+  ts.mark_from = ke - prbs31_run_length(r.ones) + 1;
+  ts.mark_to = ke;
+  if (k_end) *k_end = ke;
+  return ts;
+}
+
+SearchResult tolerance_search(std::vector<TrialSetup> parts, double top, int steps,
+                              const TrialFn& trial, const RefineFn& refine) {
+  if (parts.empty() || !(top > 0) || !std::isfinite(top) || steps < 1 || !trial)
+    throw std::invalid_argument("tolerance_search: parts, a top > 0, steps >= 1 and a trial");
+  SearchResult r;
+  const double res = top / std::ldexp(1.0, steps);
+  auto run = [&](std::size_t i, double a) {
+    ++r.trials;
+    return trial(parts[i], a);
+  };
+  // The ordinary stretch without SJ: a failure there is the eye's or the loop's, not the SJ's.
+  r.stretch_last = run(0, 0.0);
+  if (!r.stretch_last.pass) {
+    r.figure = 0;
+    r.worst = 0;
+    r.fail_at = 0;
+    r.worst_fail = r.stretch_last;
+    return r;
+  }
+  double f = top;
+  auto lower = [&](std::size_t i, const TrialResult& fail_at_f) {
+    double lo = 0, hi = f;
+    TrialResult fail = fail_at_f, pass;
+    bool have_pass = false;
+    while (hi - lo > res * (1 + 1e-9)) {
+      const double m = 0.5 * (lo + hi);
+      const TrialResult t = run(i, m);
+      if (t.pass) {
+        lo = m;
+        pass = t;
+        have_pass = true;
+      } else {
+        hi = m;
+        fail = t;
+      }
+    }
+    if (!have_pass) {  // never passed above 0: does it pass at 0?
+      const TrialResult t0 = run(i, 0.0);
+      if (t0.pass) {
+        pass = t0;
+      } else {
+        fail = t0;
+        hi = 0;
+      }
+    }
+    f = hi > 0 ? lo : 0;
+    r.fail_at = hi;
+    r.worst = static_cast<int>(i);
+    r.worst_fail = fail;
+    r.worst_pass = pass;
+    ++r.lowered;
+  };
+  auto through = [&](std::size_t from) {
+    for (std::size_t p = from; p < parts.size() && f > 0; ++p) {
+      const TrialResult t = run(p, f);
+      if (!t.pass) lower(p, t);
+    }
+  };
+  through(1);
+  // More parts about the one that set the figure (the same run and parity, phases near its).
+  if (refine && r.worst > 0 && f > 0) {
+    const std::size_t n = parts.size();
+    for (TrialSetup& t : refine(r.worst)) parts.push_back(std::move(t));
+    r.refined = static_cast<int>(parts.size() - n);
+    through(n);
+  }
+  // The stretch last, at the figure so found.
+  if (f > 0) {
+    const TrialResult t = run(0, f);
+    r.stretch_last = t;
+    if (!t.pass) {
+      lower(0, t);
+      r.stretch_last = r.worst_pass;
+    }
+  }
+  r.figure = f;
+  r.at_top = r.worst < 0;
+  return r;
+}
 namespace {
 
 // The locked state a tolerance search starts from.
@@ -396,6 +569,9 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
                       {"ripple-hz", "10e6"}, {"seed", "1"}, {"eye-bits", "504"}, {"trace", ""},
                       {"prbs", "31"}, {"lock-bound-cycles", "12500"}, {"jtol-bits", "500000"},
                       {"jtol-settle-bits", "20000"}, {"jtol-steps", "10"},
+                      {"jtol-run-phases", "24"}, {"jtol-run-refine", "48"},
+                      {"jtol-run-settle-bits", "4000"},
+                      {"jtol-run-lead-bits", "1000"}, {"jtol-run-tail-bits", "1000"},
                       {"jtol-max-uipp", "64"}, {"r1-ohm", ""}, {"c1-f", ""}, {"icp-a", ""}});
   const std::clock_t cpu0 = std::clock();
   Settings s;
@@ -414,6 +590,13 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
   s.lock_bound = o.integer("lock-bound-cycles", 100, 10000000);
   s.jtol_bits = o.integer("jtol-bits", 1000, 100000000);
   s.jtol_settle = o.integer("jtol-settle-bits", 1000, 100000000);
+  s.run_phases = static_cast<int>(o.integer("jtol-run-phases", 0, 360));
+  s.run_refine = static_cast<int>(o.integer("jtol-run-refine", 0, 10000));
+  s.placement.settle = o.integer("jtol-run-settle-bits", 1000, 100000000);
+  s.placement.lead = o.integer("jtol-run-lead-bits", 0, 100000000);
+  s.placement.tail = o.integer("jtol-run-tail-bits", 100, 100000000);
+  if (s.run_phases > 0 && s.prbs != 31)
+    throw UsageError("--jtol-run-phases places PRBS31's runs: with --prbs 7 give 0");
   s.jtol_steps = static_cast<int>(o.integer("jtol-steps", 1, 40));
   s.jtol_max = o.num("jtol-max-uipp");
   if (s.rj < 0 || s.sj_hz <= 0 || s.ripple_vpp < 0 || s.ripple_stretch_vpp < 0 ||
@@ -595,6 +778,8 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
   base.grid = margin_grid(jeye.closed ? 0.0 : jeye.width_ui);
   base.settle_bits = s.jtol_settle;
   base.bits = s.jtol_bits;
+  // PRBS31's longest runs, both polarities and parities, at each of the SJ phases of the grid.
+  const std::vector<PlacedRun> placed = placed_run_grid(s.run_phases);
   // One search (both signs of the offset) at ripple `vpp`; `what` names it in the comment.
   auto search = [&](double vpp, const std::string& what) {
     double jtol = 0;
@@ -608,67 +793,87 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
     for (int sign = 0; sign < 2; ++sign) {
       const double off = sign == 0 ? s.offset_ppm : -s.offset_ppm;
       const std::string sg = std::string(sign ? "-" : "+") + fmt(s.offset_ppm) + " ppm";
-      // Every trial of one sign runs with the same seeds, so that only A differs between them.
+      // Every trial of one part runs with the same seeds, so that only A differs between them.
       TrialSetup ts = base;
       ts.link = link_config(s, off, false, 300 + static_cast<std::uint64_t>(sign));
       ts.link.ring.ripple_vpp = vpp;
       ts.band = lock_state[sign].band;
       ts.v2 = lock_state[sign].v2;
       ts.v1 = lock_state[sign].v1;
-      int trials = 0;
-      auto trial = [&](double a) {
-        ++trials;
-        const TrialResult t = tolerance_trial(B, ts, a);
+      std::vector<TrialSetup> parts{ts};
+      std::vector<PlacedRun> runs{PlacedRun{}};  // runs[i]: part i's run (parts[0]: the stretch)
+      std::vector<long> run_end{-1};
+      auto add = [&](const PlacedRun& r, std::vector<TrialSetup>& to) {
+        long ke = -1;
+        to.push_back(placed_run_part(ts, s.placement, r, runs.size() - 1, &ke));
+        runs.push_back(r);
+        run_end.push_back(ke);
+      };
+      for (const PlacedRun& r : placed) add(r, parts);
+      // The refinement: the worst part's run and parity at run_refine phases spread evenly
+      // over one grid step either side of its phase.
+      const RefineFn refine = [&](int w) {
+        std::vector<TrialSetup> more;
+        const PlacedRun c = runs[static_cast<std::size_t>(w)];
+        const double step = 2 * kPi / s.run_phases;
+        for (int j = 0; j < s.run_refine; ++j) {
+          PlacedRun r = c;
+          r.phase = c.phase + step * (2 * (j + 0.5) / s.run_refine - 1);
+          r.phase -= 2 * kPi * std::floor(r.phase / (2 * kPi));
+          add(r, more);
+        }
+        return more;
+      };
+      const TrialFn trial = [&](const TrialSetup& p, double a) {
+        const TrialResult t = tolerance_trial(B, p, a);
         bits_run += t.bits_sent;
         return t;
       };
-      double lo = 0, hi = s.jtol_max;
-      TrialResult at = trial(0.0);
-      const TrialResult zero = at;
-      TrialResult fail;
-      std::string how;
-      auto why = [](const TrialResult& t) {
-        return "estimated BER " + fmt(t.ber, 3) + ", " + std::to_string(t.slips) + " slips, " +
-               std::to_string(t.errors) + " decision errors" +
-               (t.stopped ? " in the " + std::to_string(t.bits) + " bits to the certain failure" : "") +
-               (t.first_bad >= 0 ? ", the first at bit " + std::to_string(t.first_bad) +
-                                       " within 64 bits of a run of " + std::to_string(t.run_before_bad) +
-                                       " equal bits"
-                                 : "");
+      const SearchResult sr = tolerance_search(parts, s.jtol_max, s.jtol_steps, trial,
+                                               s.run_phases > 0 && s.run_refine > 0 ? refine : RefineFn());
+      auto part_name = [&](int i) {
+        if (i <= 0) return std::string("the ordinary stretch");
+        const PlacedRun& r = runs[static_cast<std::size_t>(i)];
+        return "the run of " + std::to_string(prbs31_run_length(r.ones)) + (r.ones ? " ones" : " zeros") +
+               " at SJ phase " + fmt(r.phase * 180 / kPi, 4) + " deg, its last bit " +
+               (r.parity ? "odd" : "even") + " (bit " + std::to_string(run_end[static_cast<std::size_t>(i)]) + ")";
       };
-      if (at.pass) {
-        const TrialResult top = trial(hi);
-        fail = top;
-        if (top.pass) {
-          lo = hi;
-          at = top;
-          how = "at least " + fmt(hi) + " UIpp (passes at the search's top, --jtol-max-uipp)";
-        } else {
-          at_top = false;
-          for (int i = 0; i < s.jtol_steps; ++i) {
-            const double m = 0.5 * (lo + hi);
-            const TrialResult t = trial(m);
-            if (t.pass) {
-              lo = m;
-              at = t;
-            } else {
-              hi = m;
-              fail = t;
-            }
-          }
-          how = fmt(lo, 4) + " UIpp (fails at " + fmt(hi, 4) + ": " + why(fail) + ")";
-        }
+      auto why = [&](const TrialResult& t, int i) {
+        std::string w = "estimated BER " + fmt(t.ber, 3) + ", " + std::to_string(t.slips) + " slips, " +
+                        std::to_string(t.errors) + " decision errors" +
+                        (t.stopped ? " in the " + std::to_string(t.bits) + " bits to the certain failure" : "");
+        if (t.first_bad_k >= 0 && i > 0)
+          w += ", the first bad bit " + std::to_string(t.first_bad_k - run_end[static_cast<std::size_t>(i)]) +
+               " bits after the run's last";
+        else if (t.first_bad >= 0)
+          w += ", the first at bit " + std::to_string(t.first_bad) + " within 64 bits of a run of " +
+               std::to_string(t.run_before_bad) + " equal bits";
+        return w;
+      };
+      std::string how;
+      const double lo = sr.figure;
+      if (sr.at_top) {
+        how = "at least " + fmt(lo) + " UIpp (every part passes at the search's top, --jtol-max-uipp)";
       } else {
         at_top = false;
-        how = "0 UIpp (fails without SJ: " + why(zero) + ")";
+        how = fmt(lo, 4) + " UIpp, set by " + part_name(sr.worst) +
+              (lo > 0 ? " (fails at " + fmt(sr.fail_at, 4) + ": "
+                      : " (fails without SJ: ") + why(sr.worst_fail, sr.worst) + ")";
       }
-      note += "; " + sg + ": " + how + " in " + std::to_string(trials) + " trials; the last passing "
-              "trial (or the one without SJ): estimated BER " + fmt(at.ber, 3) + " (largest per-bit " +
-              fmt(at.p_max, 3) + "), smallest margin " + fmt(at.min_margin / kUi, 3) + " UI, phase " +
-              fmt(at.x_lo / kUi, 3) + " to " + fmt(at.x_hi / kUi, 3) + " UI from the eye's centre, " +
-              std::to_string(at.bits) + " bits, " + std::to_string(at.errors) + " decision errors, " +
-              std::to_string(at.off_side) + " instants past a noise-free crossing, " +
-              std::to_string(at.slips) + " slips";
+      const TrialResult& sp = sr.stretch_last;
+      note += "; " + sg + ": " + how + "; " + std::to_string(sr.trials) + " trials over " +
+              std::to_string(runs.size()) + " parts (" + std::to_string(sr.refined) +
+              " of them the refinement), " + std::to_string(sr.lowered) + " of them lowered the figure" +
+              (sr.worst > 0 ? "; that part's last passing trial: estimated BER " + fmt(sr.worst_pass.ber, 3) +
+                                  ", the run's largest per-bit " + fmt(sr.worst_pass.marked_p_max, 3) +
+                                  ", " + std::to_string(sr.worst_pass.bits) + " bits"
+                            : "") +
+              "; the ordinary stretch's last trial: estimated BER " + fmt(sp.ber, 3) + " (largest per-bit " +
+              fmt(sp.p_max, 3) + "), smallest margin " + fmt(sp.min_margin / kUi, 3) + " UI, phase " +
+              fmt(sp.x_lo / kUi, 3) + " to " + fmt(sp.x_hi / kUi, 3) + " UI from the eye's centre, " +
+              std::to_string(sp.bits) + " bits, " + std::to_string(sp.errors) + " decision errors, " +
+              std::to_string(sp.off_side) + " instants past a noise-free crossing, " +
+              std::to_string(sp.slips) + " slips";
       jtol = std::min(jtol, lo);
     }
     fig.comment(what + " at ripple " + fmt(vpp) + " Vpp: " +
@@ -688,12 +893,33 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
               " ps (1 - Q(m/sigma) for an instant past a crossing); the ring's jitter is not added: it "
               "is in the instant; the crossings found on a grid of " + fmt(base.grid / kUi, 3) +
               " UI (0.3 of the PRBS eye's " + fmt(jeye.width_ui, 3) + " UI over " + std::to_string(eb) +
-              " bits, within 1/16 to 1/4 UI); pass = the mean "
-              "over " + std::to_string(s.jtol_bits) + " decided bits <= 1e-12 and no slip (decision "
-              "errors are counted, not gated); bisection over A in 0.." + fmt(s.jtol_max) + " UIpp, " +
-              std::to_string(s.jtol_steps) + " steps, " + std::to_string(s.jtol_settle) +
-              " settle bits (the SJ ramped over their second half), sj " + fmt(s.sj_hz) +
-              " Hz, ripple at " + fmt(s.ripple_hz) + " Hz, both signs of the offset, the worse prints");
+              " bits, within 1/16 to 1/4 UI); a part passes when the mean over its decided bits is "
+              "<= 1e-12 and it has no slip (decision errors are counted, not gated)");
+  fig.comment("jitter tolerance, the trial's parts: (a) the ordinary stretch, " +
+              std::to_string(s.jtol_settle) + " settle bits (the SJ ramped over their second half), then " +
+              std::to_string(s.jtol_bits) + " decided bits of PRBS" + std::to_string(s.prbs) +
+              " from register " + std::to_string(s.seed % 127 + 1) + "; " +
+              (placed.empty()
+                   ? std::string("(b) no placed runs (--jtol-run-phases 0)")
+                   : "(b) " + std::to_string(placed.size()) + " placed runs: PRBS31 started (its register "
+                     "stepped back from the one that ends the run) so that its longest run of 31 ones, or "
+                     "of 30 zeros, with the stretch of few transitions after it, has its middle at each of " +
+                     std::to_string(s.run_phases) + " SJ phases 360 i / " + std::to_string(s.run_phases) +
+                     " deg (0: the SJ delay's steepest rise, 180 its steepest fall), with its last bit even "
+                     "and odd (the half-rate PD compares only the transitions after the bits decided at I "
+                     "rising), each part " + std::to_string(s.placement.settle) + " settle bits, the run "
+                     "the first at its phase " + std::to_string(s.placement.lead) + " or more bits after "
+                     "them, " + std::to_string(s.placement.tail) + " bits decided after it, its own random "
+                     "jitter and ring noise; then " + std::to_string(s.run_refine) + " more parts of the "
+                     "run and parity that set the figure, at phases spread over one grid step either "
+                     "side of its") +
+              "; the tolerance is the smallest threshold of the parts, by bisection over A in 0.." +
+              fmt(s.jtol_max) + " UIpp to " + fmt(s.jtol_max / std::ldexp(1.0, s.jtol_steps), 3) +
+              " UIpp (each part tried at the figure so far, bisected below it when it fails; the "
+              "stretch first at 0 and last at the figure), sj " + fmt(s.sj_hz) + " Hz, ripple at " +
+              fmt(s.ripple_hz) + " Hz, both signs of the offset, the worse prints; the threshold of a "
+              "placed run moves with the loop's state at the run (the ring's and the data's noise), "
+              "so the figure is the worst of the placements run");
   const double jtol = search(s.ripple_vpp, "jtol_uipp");
   const double jtol_stretch = search(s.ripple_stretch_vpp, "jtol_ripple_stretch_uipp");
   fig.comment("clock wander: " + wander_note);
@@ -741,7 +967,9 @@ std::string model_help() {
          "           [--ripple-vpp 0.025] [--ripple-stretch-vpp 0.05] [--ripple-hz 10e6] [--seed 1]\n"
          "           [--eye-bits 504] [--trace FILE] [--prbs 31] [--lock-bound-cycles 12500]\n"
          "           [--jtol-bits 500000] [--jtol-settle-bits 20000] [--jtol-steps 10]\n"
-         "           [--jtol-max-uipp 64] [--r1-ohm X] [--c1-f X] [--icp-a X]\n";
+         "           [--jtol-max-uipp 64] [--jtol-run-phases 24] [--jtol-run-refine 48]\n"
+         "           [--jtol-run-settle-bits 4000] [--jtol-run-lead-bits 1000]\n"
+         "           [--jtol-run-tail-bits 1000] [--r1-ohm X] [--c1-f X] [--icp-a X]\n";
 }
 
 int run_model(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {

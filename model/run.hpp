@@ -1,5 +1,6 @@
 // harx-model: the model's run (harx-model) and the pieces of it that the logic's bench shares.
 #pragma once
+#include <cstdint>
 #include <functional>
 #include <iosfwd>
 #include <string>
@@ -79,6 +80,9 @@ struct TrialSetup {
   long settle_bits = 20000, bits = 50000;
   double grid = kUi / 4;         // s, MarginEstimate's grid (margin_grid)
   bool stop_when_failed = true;  // false: every trial runs its whole count (the estimate's test)
+  // Sent bits mark_from..mark_to (bit indices of the source, -1: none) are watched: the
+  // result counts their decisions and keeps their largest probability (a placed run).
+  long mark_from = -1, mark_to = -1;
 };
 struct TrialResult {
   bool pass = false;
@@ -90,7 +94,11 @@ struct TrialResult {
   // or a probability above 1e-9 (-1: none), and the longest run of equal sent bits that ended
   // within the 64 bits before it.
   long first_bad = -1;
+  long first_bad_k = -1;     // that bit's index in the source (the sent bit it was taken for)
   int run_before_bad = 0;
+  double sum = 0;            // the sum of the decided bits' probabilities
+  long marked = 0;           // decisions of the watched bits (mark_from..mark_to)
+  double marked_p_max = 0;   // the largest probability among them
   double x_lo = 0, x_hi = 0; // s, the sampling instant against the eye's centre
   double min_margin = 0;     // s, the smallest margin to a noise-free crossing
 };
@@ -101,6 +109,82 @@ constexpr double kMarginCap = 2 * kUi;
 // width) fits between two grid points.
 double margin_grid(double eye_width_ui);
 TrialResult tolerance_trial(const Blocks& b, const TrialSetup& ts, double a_uipp);
+
+// ---- PRBS31's longest runs, placed (the tolerance's placed-run parts) ----
+// PRBS31 (x^31 + x^28 + 1, prbs_step) holds one run of 31 ones (the register all ones) and one
+// of 30 zeros (the register 0x40000000) in each period of 2^31 - 1 bits, the all-ones register
+// 262,142 bits before the other; each run is followed by a stretch of few transitions and
+// long runs (after the 31 ones: 28 zeros, 3 ones, 25 zeros, ...). A test that shows 1e-12 (3e12
+// bits without an error, 95 % confidence) runs about 1400 periods, so it meets both at SJ phases
+// spread over the whole cycle, and at both parities (the period is odd).
+constexpr std::uint32_t kPrbs31AllOnes = 0x7fffffffu, kPrbs31Zeros30 = 0x40000000u;
+int prbs31_run_length(bool ones);  // 31 for the ones, 30 for the zeros
+// The register before the step that prbs_step(31, reg) made (its inverse on nonzero registers).
+std::uint32_t prbs31_back(std::uint32_t reg);
+// DataSource's prbs_seed (the register before bit 0) that makes PRBS31's longest run of ones
+// (31) or of zeros (30) end at bit k_end (>= its length - 1): the run is bits
+// k_end - L + 1 .. k_end, the bits either side of it the other value.
+std::uint32_t prbs31_start_for_run(bool ones, long k_end);
+// The SJ's phase at bit k (rad, in [0, 2 pi)): 2 pi sj_hz k td, as DataSource::det_start puts
+// it (t0 = 0, td the data's UI): phase 0 is the steepest rise of the SJ displacement (the bits
+// coming later and later, the data's rate at its lowest), pi its steepest fall.
+double sj_phase(double sj_hz, double td, double k);
+// The last bit of a longest run (of ones or zeros) whose middle, (k_end - (L - 1) / 2), is the
+// first at or after bit k_min whose SJ phase lies nearest `phase` (within half a bit); with
+// parity 0 or 1, the nearer of the two last bits of that parity (within a bit and a half).
+long run_end_at_phase(bool ones, double phase, long k_min, double sj_hz, double td, int parity = -1);
+
+struct PlacedRun {
+  bool ones = true;
+  double phase = 0;  // rad, sj_phase's, of the run's middle
+  // The run's last bit even (0) or odd (1), -1 either: the half-rate PD compares only the
+  // transitions from a bit decided at I rising to the next (harx_alexander_pd's header), so
+  // which transitions of a sparse stretch it sees depends on the stretch's parity.
+  int parity = 0;
+};
+// The grid of placed runs: n_phases SJ phases 2 pi i / n_phases (i = 0 .. n - 1), at each both
+// polarities and both parities (4 n_phases runs), in the order phase, polarity (ones first),
+// parity.
+std::vector<PlacedRun> placed_run_grid(int n_phases);
+// How a placed run's part runs: settle bits from the locked state (the SJ ramped over their
+// second half), the run's middle the first bit at its phase at least `lead` bits after them,
+// `tail` bits decided after the run's last.
+struct RunPlacement {
+  long settle = 4000, lead = 1000, tail = 1000;
+};
+// The part of placed run r (index: its place among the parts, which gives it its own random
+// jitter and ring noise, from the stretch's seeds): the stretch's link, locked state, eye and grid, with
+// PRBS31 started by prbs31_start_for_run so that the run ends at *k_end; it decides the bits
+// from its settle to `tail` bits past the run, and watches the run's bits (mark_from, mark_to).
+TrialSetup placed_run_part(const TrialSetup& stretch, const RunPlacement& rp, const PlacedRun& r,
+                           std::size_t index, long* k_end = nullptr);
+
+// ---- the tolerance's search over its parts ----
+// parts[0] is the ordinary stretch, the others the placed runs' parts. Each part's threshold
+// is the largest SJ (UIpp) at which its trial passes (tolerance_trial: no slip, its own mean
+// <= 1e-12); the tolerance is the smallest threshold of all parts, found by bisection on
+// [0, top] to top / 2^steps: the stretch at 0 first (a failure there prints 0), then each part
+// in turn at the present figure F (first `top`): a pass leaves F, a failure bisects that part
+// on [0, F) and F becomes its threshold (a part that fails at 0 as well makes it 0); the
+// stretch is tried last at the figure so found. With `refine`, once every part has run, the
+// parts that refine(worst) returns for the part that set the figure (worst, its index) are
+// run the same way before the stretch (their indices follow the others'). Pass and fail are
+// taken as monotonic in A within a part, as any bisection does.
+using TrialFn = std::function<TrialResult(const TrialSetup&, double)>;
+using RefineFn = std::function<std::vector<TrialSetup>(int worst)>;
+struct SearchResult {
+  double figure = 0;
+  bool at_top = false;      // every part passed at top: the figure is the top
+  int worst = -1;           // the part whose threshold is the figure (-1: at the top)
+  double fail_at = 0;       // SJ of that trial (UIpp)
+  TrialResult worst_fail;   // that part's trial just above the figure (or at 0)
+  TrialResult worst_pass;   // that part's last passing trial (at the figure)
+  TrialResult stretch_last; // the stretch's last trial at the figure (or at 0)
+  int trials = 0, lowered = 0;  // trials run; parts that lowered the figure
+  int refined = 0;              // parts that refine added
+};
+SearchResult tolerance_search(std::vector<TrialSetup> parts, double top, int steps,
+                              const TrialFn& trial, const RefineFn& refine = nullptr);
 // A bit's start to its eye's centre at the sampler: the eye's phase on the grid, plus the
 // whole UIs of delay that put it nearest the pulse's peak.
 double eye_centre_delay(const PulseFigures& p, double eye_phase_ui);

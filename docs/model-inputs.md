@@ -67,8 +67,14 @@ the preset pulls vctl to it; the corner's `--offset-ppm`, `--rj-ps`, `--sj-hz`, 
 `--ripple-hz` from signoff's environment (SIGNOFF_OFFSET_PPM and so on);
 `--ripple-stretch-vpp` (default 0.05, SIGNOFF_RIPPLE_STRETCH_VPP), the ripple of the second
 tolerance search; `--seed` (the lane's PRBS7 seed rule (seed % 127) + 1 and every generator's
-seed); the bit counts (`--jtol-bits`, decided bits a tolerance trial averages over, default
-500000); `--jtol-max-uipp` (the search's top, default 64); `--trace FILE`; `--r1-ohm`,
+seed); the bit counts (`--jtol-bits`, decided bits of the tolerance trial's ordinary stretch,
+default 500000); the placed runs of the tolerance trial (`--jtol-run-phases`, the SJ phases at
+which PRBS31's longest runs are placed, default 24, 0 for none; `--jtol-run-refine`, the parts
+added about the worst of them, default 48; `--jtol-run-settle-bits`, `--jtol-run-lead-bits`,
+`--jtol-run-tail-bits`, each part's counts, default 4000, 1000, 1000: model/run.hpp,
+placed_run_part, and "Model: no jitter tolerance at ss and ff", section "Attempt 4",
+docs/notes/model-jitter-tolerance.md); `--jtol-max-uipp` (the
+search's top, default 64); `--trace FILE`; `--r1-ohm`,
 `--c1-f`, `--icp-a` (loop studies). The PD's delay and the preset's resistance are no options:
 they come from pd.txt and cp.txt.
 
