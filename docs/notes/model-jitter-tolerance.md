@@ -162,3 +162,156 @@ holds for a limiting pair, for instance each transition's crossing time at the s
 taken by its preceding bits from a PRBS transient of the transistor front end (the crossings
 are what the decisions and the margins use), then the corners judged again before any circuit
 changes for this row.
+
+## Attempt 4: PRBS31's longest runs placed in the trial
+
+**Aim.** Open item (1) of attempt 3: three seeds to agree on the tolerance at tt within 10 %.
+The trial met or missed PRBS31's rare long runs near the SJ's worst phase at random. A test that
+shows 1e-12 (3e12 bits without an error, 95 % confidence) runs about 1400 periods of PRBS31
+(2^31 - 1 bits), so it meets the longest runs, 31 ones and 30 zeros, about 1400 times each, at SJ
+phases spread over the whole cycle. So the trial now holds them at chosen phases, every time.
+
+**The trial (model/run.hpp and model/run.cpp: placed_run_part, placed_run_grid,
+tolerance_search).** Its parts, each a tolerance_trial of its own link from the same locked
+state, with its own random jitter and ring noise:
+- the ordinary stretch, as before: 20,000 settle bits, then 500,000 decided bits of PRBS31
+  from the seed rule's register;
+- the placed runs: PRBS31 started at the register found by stepping the LFSR backwards
+  (prbs31_back) from the one that ends the run (all ones for the 31 ones, 0x40000000 for the 30
+  zeros), so that the run's middle falls at SJ phase 360 i / 24 degrees (i = 0 .. 23; phase 0
+  is the SJ delay's steepest rise, 180 its steepest fall), with the run's last bit even and odd,
+  both polarities: 96 parts, each 4,000 settle bits (the SJ ramped over their second half), the
+  run the first at its phase 1,000 or more bits after them, 1,000 bits decided after it. The
+  stream is PRBS31 itself, so the run comes with what PRBS31 puts around it (before it random
+  bits; after the 31 ones: 28 zeros, 3 ones, 25 zeros, 6 ones, 22 zeros, ..., 243 transitions
+  in the first 1,000 bits against about 500);
+- then 48 more parts of the run and parity that set the figure so far, at phases spread over
+  15 degrees either side of its.
+
+A part passes at an SJ amplitude when it has no slip and the mean of its own bits' estimated
+error probabilities is at most 1e-12 (the estimate of attempt 3, unchanged). The tolerance is
+the smallest threshold over the parts: the stretch at 0 first, then each part tried at the
+figure so far and bisected below it when it fails (to 64 / 2^10 UIpp), the stretch last at the
+figure. Both signs of the offset, the worse prints, as before. The comment lines print what the
+trial holds and which part set each figure (its run, phase, parity, the first bad bit after the
+run). `--jtol-run-phases 0` gives the trial of attempt 3.
+
+**Tests.** ctest model.trial (test_trial.cpp, under a second): prbs31_back inverts the step;
+the all-ones register comes 262,142 steps before 0x40000000; the start register puts the run of
+31 ones (and of 30 zeros) at the intended bits with the other value either side and no other run
+as long; the run's middle at the intended phase (within half a bit, a bit and a half with a
+parity) and parity; at phase 0 the SJ displacement's slope at the run is +(A/2) UI x 2 pi f_sj
+t_bit, at 180 degrees the negative, at 90 the displacement +A/2 UI, at 270 -A/2 UI (a swapped
+sign fails); the grid; a part's count and marks; the search against a trial with known
+thresholds (20, 7.3, 3.1, 5.0 UIpp: the figure within 64/1024 below 3.1, set by that part; the
+stretch worst; every part passing at the top; a failure at 0); on the bench tables the placed
+31 ones at 75 degrees, last bit even, decides all 31 run bits and passes at 0 and 3 UIpp, fails
+at 10 UIpp with a slip 116 bits after the run, where the same part with the run not placed
+passes. Garbled options (`--jtol-run-phases x`, `-1`, `400`, `24x`, a settle below 1000, a tail
+below 100, a negative lead, `--prbs 7` with runs placed) exit with a usage error
+(model.binary.bad_*). model.estimate passes unchanged.
+
+**Seen while building it: what sets a placed run's threshold.** Threshold of one placed run of
+31 ones (the largest SJ at which its part has no slip and a sum of probabilities of at most
+5e-7, bisected to 0.08 UIpp), bench tables, +100 ppm, 20,000 settle bits, the run 2,500 or more
+bits after them, three noise seeds each:
+
+| SJ phase of the run (deg) | last bit even | last bit odd |
+|---|---|---|
+| 0 | 11.6 to 13.1 | 17.4 to 20.9 |
+| 30 | 8.2 to 9.1 | 17.4 to 18.8 |
+| 60 | 6.2 to 6.6 | 11.2 to 12.7 |
+| 75 | 5.0 to 5.6 | 11.4 to 11.9 |
+| 90 | 5.2 to 6.9 | 10.6 to 11.5 |
+| 105 | 6.0 to 6.3 | 10.9 to 11.2 |
+| 180 | 10.6 to 11.0 | 18.7 to 20.2 |
+| 270 | 5.6 to 7.5 | 11.5 to 12.6 |
+| 285 | 6.0 to 8.8 | 9.5 to 12.3 |
+
+(UIpp.) Three findings:
+1. The worst phases are not the SJ's steepest slopes (0 and 180 degrees: 10.6 to 20.9 UIpp)
+   but 60 to 105 and 240 to 285 degrees, near the displacement's extremes (the runs do not show
+   why; a loop frequency that lags the data's by about a quarter of the SJ's cycle would put
+   the worst there). A trial with runs only at the steepest slopes would have printed 10.6 to
+   13.1 UIpp.
+2. The parity of the run's place halves the threshold: harx_alexander_pd compares only the
+   transitions at Q rising, from the bit decided at I rising to the next (its header, "Sampling
+   points"), so of the few transitions after the run the loop sees one set or the other. A run
+   ending on an even bit is the worse here (which parity is the worse follows from the loop's
+   acquisition from the locked state: one of 20 parts with only 2,000 settle bits read 10.0, an
+   odd run's figure, among even ones of 4.8 to 6.6). Both parities are in the grid. This first
+   looked like a slow settling: 8,000 settle bits read 10 to 12 UIpp, 20,000 read 5 to 6; the
+   run's bit index had changed parity with the settle count. At a fixed parity 4,000 settle
+   bits give the spread of 20,000 to 80,000 (medians 5.58 / 5.58 / 5.82 / 6.02 UIpp over 20 /
+   60 / 20 / 20 seeds at 75 degrees), and a tail of 8,000 bits the same thresholds as 1,000 (the
+   slips come 116 to 280 bits after the run's last bit).
+3. The threshold moves with the loop's state at the run's start, which the ring's and the
+   data's noise set through the bang-bang loop: 200 noise seeds at 75 degrees, even, +100 ppm:
+   lowest 4.22, tenth percentile 4.77, median 5.70, highest 6.72 UIpp (mean 5.55, sd 0.54, skew
+   -0.35); at 270 degrees 5.39 / 6.33 / 6.95 / 7.58. Over 40 of them the threshold correlates
+   with the sampling phase over the 16 bits before the run (0.54) and with C1's voltage there
+   (0.57). The run of 30 zeros read 13 to 28 UIpp at every phase: the 31 ones set the figure.
+
+**Runs.** harx-model with the model bench's options at tt (--vdd 1.2 --offset-ppm 100 --rj-ps
+0.7 --sj-hz 4e6 --ripple-vpp 0.025 --ripple-hz 10e6 --ripple-stretch-vpp 0.05, benches/model/
+model.sh), built from this branch (Release, no -march), one run a seed, CPU by /usr/bin/time (user
+s), at most two runs at once. jtol_uipp / jtol_ripple_stretch_uipp in UIpp:
+
+| folder, trial | seed 1 | seed 2 | seed 3 | spread of seeds 1-3 | CPU of one run (s) |
+|---|---|---|---|---|---|
+| bench tables, before (commit cbe9e6d) | 19.44 / 20.0 | 16.69 / 16.88 | 11.94 / 12.44 | 63 % / 61 % | 74.3 / 93.1 / 93.7 |
+| bench tables, placed runs (default) | 4.333 / 4.281 | 4.793 / 4.887 | 3.767 / 4.754 | 27 % / 14 % | 42.9 / 38.2 / 39.9 |
+| blocks_tt, before (commit cbe9e6d) | 16.94 / 19.06 | 17.0 / 16.38 | 12.0 / 11.25 | 42 % / 69 % | 85.7 / 90.6 / 90.1 |
+| blocks_tt, placed runs (default) | 4.625 / 4.658 | 4.181 / 4.300 | 4.727 / 4.524 | 13 % / 8.3 % | 47.7 / 48.5 / 54.6 |
+| blocks_tt, 24 phases, no refinement | 4.625 / 4.695 | 4.351 / 4.300 | 5.127 / 4.794 | 18 % / 11 % | 39.9 / 38.0 / 50.6 |
+
+(spread: the largest over the smallest, less 1.) blocks_tt is the tt model bench's block folder
+of a fresh block run of the committed circuits (the bench's own printout there, seed 1: 16.94 /
+19.06 UIpp, the run above). More seeds on the bench tables, seeds 1 to 9:
+
+| trial | jtol_uipp, seeds 1-9 | stretch, seeds 1-9 | spread 1-9 | CPU (s) |
+|---|---|---|---|---|
+| default (24 phases, 48 refined) | 4.33 4.79 3.77 4.51 4.20 4.09 4.36 4.14 4.14 | 4.28 4.89 4.75 4.69 4.30 4.37 4.58 4.15 4.17 | 27 % / 18 % | 35 to 43 |
+| 24 phases, no refinement | 5.39 4.95 5.35 5.29 4.86 5.42 4.96 4.45 5.37 | 5.10 5.05 5.33 4.96 4.78 4.37 5.20 4.65 5.30 | 22 % / 22 % | 32 to 42 |
+| 72 phases, no refinement | 4.45 4.47 4.61 4.82 5.05 4.87 4.99 5.02 4.60 | 4.52 4.97 4.56 3.97 5.02 4.10 4.61 4.41 4.41 | 13 % / 27 % | 47 to 63 |
+
+Every figure above, each sign of the offset's, is set by the 31 ones with an even last bit, at
+45 to 125 or 240 to 285 degrees, its trial above the figure failing (mostly by a slip) 140 to
+311 bits after the run. ss and ff were not run: no block folder of those corners was at hand
+(the bench tables are tt's), and the front end there fails without SJ for the reasons of
+attempt 3. No lane, no signoff run.
+
+**Result of attempt 4: not met.** The placed runs make the trial meet what a 1e-12 test meets,
+and the tolerance falls from 11.9 to 19.4 UIpp to 3.8 to 4.9 UIpp on the bench tables with the
+default trial (3.8 to 5.4 over the variants) and from 11.3 to 19.1 to 4.2 to 4.7 on blocks_tt
+(4.2 to 5.1), still far above the row's 0.15 UIpp; the CPU of the model run at tt halves
+(blocks_tt 86 to 91 s before, 48 to 55 s now; bench tables 74 to 94 s before, 38 to 43 s now).
+But the three seeds do not agree within 10 %: 27 % / 14 % on the bench tables and 13 % / 8.3 %
+on blocks_tt with the default trial; over nine seeds every variant tried spreads 13 to 27 %.
+(Seeds 1 to 3 of the 24-phase trial without refinement agree within 8.9 % / 5.6 % on the bench
+tables, but seeds 4 to 9 of the same trial widen it to 22 %: that agreement is chance.)
+Attempt 3's reading, which run at which phase the trial meets, was one cause; the other is the
+loop's state
+when the worst run arrives, a random variable of the loop itself (finding 3): the figure is the
+lowest threshold over the placements run, an extreme of that distribution, and the extreme of a
+tail falls slowly and scatters as the placements grow (the 48 more placements about the worst
+phase lowered the median of the nine seeds on the bench tables from 5.29 to 4.20 UIpp without
+narrowing the spread).
+
+**Next, measured but not built.** A figure that converges has to be a stated quantile of that
+distribution, not its sample minimum. Fitting a normal to the thresholds of placements about
+the worst phase and taking its 1e-3 quantile (mean - 3.09 sd): resampled from the 200 seeds at
+75 degrees, three seeds agree within 10 % with probability 0.46 / 0.70 / 0.92 at 24 / 48 / 96
+placements a sign; run at 48 placements (60 to 90 degrees at +100 ppm, 75 to 105 at -100 ppm,
+seeds 1 to 3) it gave 4.22 / 3.46 / 3.89 and 3.97 / 4.13 / 3.74 UIpp, 15 % apart over the signs'
+worse. 96 placements a sign, each bisected, would cost about what the model run cost before (an
+estimate from the bits a part runs, not run). Which quantile stands for 1e-12 depends on what a
+slip costs (a run of 31 ones at the worst 30 degrees and parity comes once in about 5e10 bits,
+so one error a slip allows a slip chance of 5 %, a resynchronisation burst of 50 errors 1e-3):
+that choice belongs to the specification, not to the model.
+
+**State after attempt 4.** The trial with placed runs is the default (`--jtol-run-phases 24
+--jtol-run-refine 48`; `--jtol-run-phases 0` restores attempt 3's). docs/plots/jtol.png and the
+README's figures of the tolerance were made with attempt 3's trial and were not made again.
+Open: (1) the seeds' spread (13 to 27 %), which needs the quantile's definition first; (2) ss
+and ff, as after attempt 3.
