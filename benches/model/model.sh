@@ -83,7 +83,8 @@
 # Every figure comes from runs made at this corner on these inputs. Any failed run,
 # measurement or missing figure exits non-zero. The block figures print as `name = number`.
 #
-# One set of block runs and one model run for each set of inputs (build/blockruns/KEY): the
+# One set of block runs and one model run for each set of inputs (build/blockruns/KEY, by
+# benches/model/blockstore.sh, whose header says what the key holds): the
 # benches `model` and `lane` run this script at the same corner with the same header, cells,
 # scripts and tools, and signoff starts them side by side. KEY is a hash of all that the runs
 # and the model read (the header and the cells' netlist by content, every file under
@@ -145,43 +146,20 @@ OSDI=$(cd "$(dirname "$LIBDIR")/../osdi" 2>/dev/null && pwd) || die "no osdi fol
 for m in psp103 psp103_nqs r3_cmc mosvar; do
   [ -s "$OSDI/$m.osdi" ] || die "$OSDI/$m.osdi is missing"
 done
-# ---- one set of block runs for each set of inputs (the header above: build/blockruns/KEY)
-cache_inputs() {  # what the key is made of, one line an input (written to blockruns_key.txt)
-  {
-    echo "benches/model/model.sh block runs and model, cache form 1"
-    env | grep '^SIGNOFF_' | grep -v -e '^SIGNOFF_DIR=' -e '^SIGNOFF_HEADER=' -e '^SIGNOFF_NETLIST=' |
-      LC_ALL=C sort
-    # the header and the cells without their comment lines (signoff names the bench there)
-    echo "header $(grep -v '^\*' "$SIGNOFF_HEADER" | sha256sum)"
-    echo "cells $(grep -v '^\*' "$SIGNOFF_NETLIST" | sha256sum)"
-    (cd "$ROOT" && find benches/model benches/lib circuits channel -type f -not -path '*/__pycache__/*' |
-       LC_ALL=C sort | xargs -d '\n' sha256sum)
-    for f in "$MEAS" "$MODEL" "$(command -v ngspice)" "$OSDI"/psp103.osdi "$OSDI"/psp103_nqs.osdi \
-             "$OSDI"/r3_cmc.osdi "$OSDI"/mosvar.osdi; do
-      echo "$(basename "$f") $(sha256sum < "$f")"
-    done
-    ngspice --version 2>&1 | grep -i ngspice | head -2
-  }
-}
-CACHE=$ROOT/build/blockruns
-mkdir -p "$CACHE"
-cache_inputs > "$W/blockruns_key.txt" || die "the block runs' inputs could not be listed"
-KEY=$(sha256sum < "$W/blockruns_key.txt" | cut -c1-20)
-[[ $KEY =~ ^[0-9a-f]{20}$ ]] || die "the block runs' key '$KEY' is not a hash"
-exec 9> "$CACHE/$KEY.lock"
-flock 9 || die "no lock on $CACHE/$KEY.lock"
-if [ -f "$CACHE/$KEY/complete" ]; then
-  rm -rf "$B" "$RUNS"
-  cp -r "$CACHE/$KEY/blocks" "$B" || die "the stored block runs in $CACHE/$KEY could not be copied"
-  cp "$CACHE/$KEY/model_out.txt" "$W/model_out.txt" || die "no stored model_out.txt in $CACHE/$KEY"
-  [ -s "$CACHE/$KEY/stdout.txt" ] || die "the stored figures in $CACHE/$KEY are empty"
-  cat "$CACHE/$KEY/stdout.txt"
-  echo "# block runs and model: reused, made at the same inputs by the run in $(cat "$CACHE/$KEY/maker")"
-  echo "block_runs_reused = 1"
-  exit 0
-fi
-rm -rf "${CACHE:?}/$KEY"
-# what this run prints goes to model_stdout.txt first (stored when complete), and out at the end
+# ---- one set of block runs for each set of inputs (the header above; benches/model/blockstore.sh)
+# shellcheck source=benches/model/blockstore.sh
+. "$ROOT/benches/model/blockstore.sh"
+STORE=$ROOT/build/blockruns
+blockstore_inputs "$ROOT" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$MEAS" "$MODEL" "$(command -v ngspice)" \
+  "$OSDI"/psp103.osdi "$OSDI"/psp103_nqs.osdi "$OSDI"/r3_cmc.osdi "$OSDI"/mosvar.osdi \
+  > "$W/blockruns_key.txt" || die "the block runs' inputs could not be listed"
+KEY=$(blockstore_key "$W/blockruns_key.txt") || die "the block runs' key could not be made"
+blockstore_lock "$STORE" "$KEY" || die "no lock on $STORE/$KEY.lock"
+rc=0
+blockstore_replay "$STORE" "$KEY" "$W" || rc=$?
+[ $rc -eq 0 ] && exit 0
+[ $rc -eq 1 ] || die "the stored block runs $STORE/$KEY are incomplete"
+# what this run prints goes to model_stdout.txt first (saved when complete), and out at the end
 exec 3>&1 1> "$W/model_stdout.txt"
 trap 'exec 1>&3; cat "$W/model_stdout.txt"' EXIT
 
@@ -1328,14 +1306,8 @@ SEED=${SIGNOFF_SEED:-1}
 cat "$W/model_out.txt"
 echo "block_runs_reused = 0"
 
-# ---- store this run's blocks, model output and figures for the next run at the same inputs
+# ---- save this run's blocks, model output and figures for the next run at the same inputs
 trap - EXIT
 exec 1>&3
-rm -rf "${CACHE:?}/$KEY.tmp"; mkdir -p "$CACHE/$KEY.tmp"
-cp -r "$B" "$CACHE/$KEY.tmp/blocks"
-cp "$W/model_out.txt" "$CACHE/$KEY.tmp/model_out.txt"
-grep -v '^block_runs_reused = ' "$W/model_stdout.txt" > "$CACHE/$KEY.tmp/stdout.txt"
-echo "$W" > "$CACHE/$KEY.tmp/maker"
-touch "$CACHE/$KEY.tmp/complete"
-mv "$CACHE/$KEY.tmp" "$CACHE/$KEY"
+blockstore_save "$STORE" "$KEY" "$W" "$W/model_stdout.txt" || die "the block runs could not be saved in $STORE/$KEY"
 cat "$W/model_stdout.txt"
