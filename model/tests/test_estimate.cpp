@@ -14,6 +14,7 @@
 
 #include "analysis.hpp"
 #include "check.hpp"
+#include "locked_setup.hpp"
 #include "run.hpp"
 
 using namespace harx::model;
@@ -23,33 +24,7 @@ int main(int argc, char** argv) {
   const Blocks b = read_blocks(argv[1]);
   const bool scan = argc > 2 && std::string(argv[2]) == "scan";
   const double ppm = 100;
-  TrialSetup ts;
-  ts.link.with_ctrl = false;
-  ts.link.vdd = 1.2;
-  ts.link.data.prbs = 31;
-  ts.link.data.prbs_seed = 2;
-  ts.link.data.offset_ppm = ppm;
-  ts.link.data.sj_hz = 4e6;
-  ts.link.ring.ripple_vpp = 0.025;
-  ts.link.ring.ripple_hz = 10e6;
-  ts.link.ring.dfdvcc = b.pushing.dfdvcc_hz_per_v;
-  ts.link.ring.stage_jitter = b.jitter.stage_jitter;
-  ts.link.ring.stages = b.jitter.stages;
-  // Locked state: band 4 at the vctl that runs the ring at the data's half rate.
-  ts.band = 4;
-  {
-    Ring rg(b.tuning, Ring::Config{});
-    const double f = 5e9 * (1 + ppm * 1e-6);
-    double lo = 0.7, hi = 1.7;
-    for (int i = 0; i < 60; ++i) ((rg.tuned(4, 0.5 * (lo + hi)) < f) ? lo : hi) = 0.5 * (lo + hi);
-    ts.v2 = ts.v1 = 0.5 * (lo + hi);
-  }
-  {
-    const StepResponse sr(b.pulse);
-    const EyeFigures e = pulse_eye(sr, 31, 2, 0.0, 0.0, 200e-10, 5200e-10, 1e-12);
-    ts.t_eye = eye_centre_delay(b.pulse, e.phase_ui);
-    ts.grid = margin_grid(e.width_ui);
-  }
+  TrialSetup ts = locked_setup(b, ppm, 4e6, 5200e-10);
   ts.settle_bits = 20000;
   ts.stop_when_failed = false;  // every case runs its whole count
   struct Case {

@@ -16,6 +16,7 @@
 
 #include "analysis.hpp"
 #include "check.hpp"
+#include "locked_setup.hpp"
 #include "run.hpp"
 
 using namespace harx::model;
@@ -146,35 +147,10 @@ int main(int argc, char** argv) {
   }
 
   // ---- a placed run's part ----
-  TrialSetup ts;
-  ts.link.with_ctrl = false;
-  ts.link.vdd = 1.2;
-  ts.link.data.prbs = 31;
-  ts.link.data.prbs_seed = 2;
-  ts.link.data.offset_ppm = ppm;
-  ts.link.data.sj_hz = sj;
+  TrialSetup ts = locked_setup(b, ppm, sj, 20200e-10);
   ts.link.data.rj = 0.7e-12;
   ts.link.data.seed = 3001;
-  ts.link.ring.ripple_vpp = 0.025;
-  ts.link.ring.ripple_hz = 10e6;
-  ts.link.ring.dfdvcc = b.pushing.dfdvcc_hz_per_v;
-  ts.link.ring.stage_jitter = b.jitter.stage_jitter;
-  ts.link.ring.stages = b.jitter.stages;
   ts.link.ring.seed = 3002;
-  ts.band = 4;
-  {
-    Ring rg(b.tuning, Ring::Config{});
-    const double f = 5e9 * (1 + ppm * 1e-6);
-    double lo = 0.7, hi = 1.7;
-    for (int i = 0; i < 60; ++i) ((rg.tuned(4, 0.5 * (lo + hi)) < f) ? lo : hi) = 0.5 * (lo + hi);
-    ts.v2 = ts.v1 = 0.5 * (lo + hi);
-  }
-  {
-    const StepResponse sr(b.pulse);
-    const EyeFigures e = pulse_eye(sr, 31, 2, 0.0, 0.0, 200e-10, 20200e-10, 1e-12);
-    ts.t_eye = eye_centre_delay(b.pulse, e.phase_ui);
-    ts.grid = margin_grid(e.width_ui);
-  }
   ts.settle_bits = 20000;
   ts.bits = 500000;
   RunPlacement rp;  // 4000 settle, 1000 lead, 1000 tail
