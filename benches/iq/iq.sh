@@ -159,10 +159,7 @@ run_ngspice() {  # deck log
     grep -iE '^(error|fatal)|aborted|interrupted|timestep too small|op failed' "$log" | head -10 >&2
     exit 1
   fi
-  if ! awk '/singular matrix/ { open = 1; next }
-            open && /Dynamic gmin stepping completed/ { open = 0; next }
-            open && /^(Note|Warning|Initial Transient|No\. of Data)/ && !/Starting dynamic gmin stepping/ { bad = 1 }
-            END { exit (bad || open) ? 1 : 0 }' "$log"; then
+  if ! awk -f "$ROOT/benches/lib/ngspice_singular_check.awk" "$log"; then
     echo "iq: ngspice reported a singular matrix that gmin stepping did not resolve on $deck" \
       "(see $W/$log)" >&2
     exit 1

@@ -122,13 +122,10 @@ run_ngspice() {  # deck log: fails if ngspice fails or reports an error
     grep -iE '^(error|fatal)|aborted|interrupted|timestep too small|op failed' "$log" | head -10 >&2; exit 1
   fi
   # A singular matrix in the first Newton attempt of an operating point is an error unless
-  # ngspice's dynamic gmin stepping then completes that operating point (its next note): the
-  # run's solution is then gmin stepping's, which converged (docs/notes/lane-ff-log-check.md).
-  # Any other singular matrix fails the run.
-  if ! awk '/singular matrix/ { open = 1; n++; next }
-            open && /Dynamic gmin stepping completed/ { open = 0; next }
-            open && /^(Note|Warning|Initial Transient|No\. of Data)/ && !/Starting dynamic gmin stepping/ { bad = 1 }
-            END { exit (bad || open) ? 1 : 0 }' "$log"; then
+  # ngspice's dynamic gmin stepping then completes that operating point (its next note); any
+  # other singular matrix fails the run (benches/lib/ngspice_singular_check.awk, which also
+  # says how it reads the log's stdout lines; docs/notes/lane-ff-log-check.md).
+  if ! awk -f "$ROOT/benches/lib/ngspice_singular_check.awk" "$log"; then
     echo "lane: ngspice reported a singular matrix that gmin stepping did not resolve on $deck" \
       "(see $W/$log)" >&2
     grep -iE 'singular' "$log" | head -10 >&2; exit 1

@@ -798,11 +798,8 @@ run_one() {  # folder: ngspice on deck.sp, with lane.sh's checks of its log
     return 1
   fi
   # a singular matrix is an error unless ngspice's dynamic gmin stepping then completes that
-  # operating point (docs/notes/lane-ff-log-check.md)
-  if ! awk '/singular matrix/ { open = 1; next }
-            open && /Dynamic gmin stepping completed/ { open = 0; next }
-            open && /^(Note|Warning|Initial Transient|No\. of Data)/ && !/Starting dynamic gmin stepping/ { bad = 1 }
-            END { exit (bad || open) ? 1 : 0 }' deck.log; then
+  # operating point (benches/lib/ngspice_singular_check.awk; docs/notes/lane-ff-log-check.md)
+  if ! awk -f "$ROOT/benches/lib/ngspice_singular_check.awk" deck.log; then
     echo "model: a singular matrix that gmin stepping did not resolve in $d (see deck.log)" >&2
     return 1
   fi
