@@ -31,3 +31,46 @@ not, or not only, the thermal NaN. Its origin (which quantity goes non-finite, a
 smaller step recovers) is not found; the committed circuits, the bench's own lanes at every
 corner and the 4 ps step at every corner run through. Open: the cause of the ss stop, and the
 table of the target itself, which wants its nine lanes run again in one pass.
+
+## The pass of commit 7b483c2, and the attempt-2 CTLE at ss on the newer trees
+
+**Run.** `tools/lane_perturb.sh --jobs 9 --max-ngspice 8` (what `make lane-perturb` runs, with
+more lanes at once) on copies of the tree at commit 7b483c2 (the block-run store shared by the
+copies), from 09:27 UTC. Its slot count let one lane start while the model phases of two ran,
+so at 09:50 its controller was stopped and the five lanes not started were started by a second
+call, `--keep-trees --jobs 9 --max-ngspice 20 ctle_att2_ss ctle_att2_ff maxstep4p_tt
+maxstep4p_ss maxstep4p_ff`.
+
+**What it gave.** The committed circuits at tt, ss and ff and the attempt-2 CTLE at tt ran their
+whole windows (the table in docs/notes/lane-perturb-results.md, written by the second call at
+10:50: 0 / 504 and 0 / 60 each; eyes 460.8 / 299.4 / 512.1 mV and 0.770 / 0.592 / 0.884 UI;
+468.6 mV and 0.786 UI with the attempt-2 CTLE at tt). maxstep4p at tt ended with exit 0 at about
+10:40 (its done line; its figures are not in the table, see below). The other four were at 52 to
+65 ns of their 68.3 ns (the attempt-2 CTLE at ss at 61.73 ns at 10:41, short of the 62.015 ns
+where the stop of e14ab66 fell) when they were destroyed: a process of the first call was still
+alive after its controller was stopped, went on through the first call's list, and from 10:43
+removed the folders of the five lanes the second call had started and started them again
+(`rm -rf build/perturb/CASE` before each start). Those restarts were stopped at 10:51. So the
+table's "did not end" rows for ctle_att2 at ss and ff and maxstep4p at ss and ff are lanes
+removed while they ran, not numerical stops, and maxstep4p at tt's row is a finished lane whose
+folder was removed before the table was written. None of the nine stopped on "timestep too
+small".
+
+**Rule.** The target's controller is stopped with its whole process group (kill -- -PGID), or
+not at all while its lanes run.
+
+**The attempt-2 CTLE at ss on the newer trees** (runs in /work/runs/ss_stop, outside the
+tree): on the tree of commit e14ab66 with the attempt-2 patch, `signoff sim ... lane --corner ss`
+stopped again at 62.015 ns ("Timestep too small; time = 6.2015e-08, timestep = 6.25e-24:
+trouble with xfront.xbias.xqs"; hand-over band 7 at 1.02594 V): the stop repeats on that tree.
+On the tree of commit cbe9e6d with the same patch the lane bench first failed after its model
+phase on its own log check, a false failure (docs/notes/bench-log-check-stdout-order.md, fixed
+in benches/lib/ngspice_singular_check.awk); the same lane run on from its operating point by a
+copy of the bench script carried its whole window: 0 / 504, 0 / 60, eye 358.1 mV and 0.689 UI,
+wander 0.166 UIpp, 30,451 time points, 2.96 CPU s a bit (band 7 at 1.03216 V). The committed
+circuits at ss with the fixed check carried theirs too. The cause of the stop on e14ab66's tree
+is not found; between that tree and cbe9e6d harx_cp, harx_ctle, harx_ring_stage and
+harx_alexander_pd changed (their static rises among them), which moves every step.
+
+**Open.** One pass of the target in which all nine lanes end on their own, on the committed
+tree.
