@@ -65,8 +65,9 @@ stopped again at 62.015 ns ("Timestep too small; time = 6.2015e-08, timestep = 6
 trouble with xfront.xbias.xqs"; hand-over band 7 at 1.02594 V): the stop repeats on that tree.
 On the tree of commit cbe9e6d with the same patch the lane bench first failed after its model
 phase on its own log check, a false failure (docs/notes/bench-log-check-stdout-order.md, fixed
-in benches/lib/ngspice_singular_check.awk); the same lane run on from its operating point by a
-copy of the bench script carried its whole window: 0 / 504, 0 / 60, eye 358.1 mV and 0.689 UI,
+in benches/lib/ngspice_singular_check.awk); the lane then rerun in the same folder by a copy of
+the bench script with the check mended and the model phase's figures kept carried its whole
+window: 0 / 504, 0 / 60, eye 358.1 mV and 0.689 UI,
 wander 0.166 UIpp, 30,451 time points, 2.96 CPU s a bit (band 7 at 1.03216 V). The committed
 circuits at ss with the fixed check carried theirs too. The cause of the stop on e14ab66's tree
 is not found; between that tree and cbe9e6d harx_cp, harx_ctle, harx_ring_stage and
