@@ -31,3 +31,7 @@ not, or not only, the thermal NaN. Its origin (which quantity goes non-finite, a
 smaller step recovers) is not found; the committed circuits, the bench's own lanes at every
 corner and the 4 ps step at every corner run through. Open: the cause of the ss stop, and the
 table of the target itself, which wants its nine lanes run again in one pass.
+
+**Later** (docs/notes/lane-ss-att2-bias-stop.md). The attempt-2 CTLE's ss deck of e14ab66's tree,
+run again, stopped at 6.2015e-08 s naming XQS to the digit; the same netlist from the present
+model bench's hand-over (vctl 1.03216 V against 1.02594 V) ran the whole window at ss.
