@@ -70,8 +70,9 @@ the bench script with the check mended and the model phase's figures kept carrie
 window: 0 / 504, 0 / 60, eye 358.1 mV and 0.689 UI,
 wander 0.166 UIpp, 30,451 time points, 2.96 CPU s a bit (band 7 at 1.03216 V). The committed
 circuits at ss with the fixed check carried theirs too. The cause of the stop on e14ab66's tree
-is not found; between that tree and cbe9e6d harx_cp, harx_ctle, harx_ring_stage and
-harx_alexander_pd changed (their static rises among them), which moves every step.
+is not found (docs/notes/lane-ss-att2-bias-stop.md): the two trees' circuit files differ only
+in comments, and the two decks only in the starting vctl (1.02594 against 1.03216 V), so the
+stop belongs to one step sequence.
 
 **Open.** One pass of the target in which all nine lanes end on their own, on the committed
 tree.
