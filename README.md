@@ -49,10 +49,10 @@ opens with its topology, currents and the reasons for its sizes.
 
 Every figure names its source: **model** (the C++ link model with the Verilated logic, fed by
 that corner's block runs on transistors) or **schematic** (transistors; no block is drawn
-yet). Every figure in the table is from the whole CI run of commit a560ce4 (`.ci/run` on a
-clean clone with an empty HOME, 2026-12-20, 05:11 to 06:39: `signoff run signoff/harx.toml`,
+yet). Every figure in the table is from the whole CI run of commit a6f4fe6 (`.ci/run` on a
+clean clone with an empty HOME, 2026-12-20, 10:51 to 12:05: `signoff run signoff/harx.toml`,
 its benches `lane`, `model`, `iq`, `word`, `startup`, `channel`, `logic`), unless the row says
-otherwise; the commits after it change only comments, notes, plots and this page. Every HBT of
+otherwise; the commits after it change only notes, plots and this page. Every HBT of
 the cells sits at a static temperature rise (`selft=0` with `dtemp` at its mean rise in the
 lane's operation: docs/notes/hbt-static-rise.md).
 
@@ -61,17 +61,17 @@ lane's operation: docs/notes/hbt-static-rise.md).
 | PRBS7 errors / bits, eight 1.25 Gb/s streams (`prbs7_tt`, `prbs7`, `prbs7_bits`) | 0 / >= 500 | 0 / 504 | 0 / 504 | 0 / 504 | schematic, lane |
 | word errors / bits at the 1:4 outputs (`word_errors`, `word_bits`) | 0 / >= 48 | 0 / 60 | 0 / 60 | 0 / 60 | schematic, lane |
 | sampler-input eye height / width, against the sent bits (`eye_height`, `eye_width`) | >= 80 mV / >= 0.45 UI | 461 mV / 0.77 UI | 299 mV / 0.59 UI | 512 mV / 0.88 UI | schematic, lane |
-| recovered I clock's wander against the sent bits' grid (`clock_wander`) | <= 0.2 UIpp | 0.147 | 0.175 | 0.135 | schematic, lane |
+| recovered I clock's wander against the sent bits' grid (`clock_wander`) | <= 0.2 UIpp | 0.147 | 0.158 | 0.135 | schematic, lane |
 | energy a bit, all of vcc and vdd (`energy`, tt only) | <= 15 pJ/bit | 13.25 (termination 1.91) | (10.83) | (16.04) | schematic, lane |
-| least HBT Vce margin below BVCEO (`hbt_stress`) | >= 0 V | 0.204 V | 0.284 V | 0.164 V | schematic, lane |
+| least HBT Vce margin below BVCEO (`hbt_stress`) | >= 0 V | 0.204 V | 0.283 V | 0.164 V | schematic, lane |
 | model against lane, sampler eye width (`model_agreement`) | <= 20 % | 15.3 % (0.887 / 0.770) | 5.7 % (0.558 / 0.592) | 11.1 % (0.786 / 0.884) | model and schematic, lane |
 | ring coverage around 5 GHz (`ring_low` / `ring_high`) | <= 4.5 / >= 5.5 GHz | 3.30 to 7.97 | 2.54 to 5.93 | 4.31 to 10.58 | schematic block runs, model |
-| ring pushing from vcc at the locked band (`pushing`) | <= 100 MHz/V | 7.1 (band 4) | 53.8 (band 7) | 19.3 (band 0) | schematic block runs, model |
-| ring pushing from vdd at the locked band (`pushing_vdd`, pending) | <= 100 MHz/V | 954 (unmet) | 387 (unmet) | 1312 (unmet) | schematic block runs, model |
-| lock from reset, worst of eight start bands and both offsets (`lock_time`) | <= 40 us | 34.0 us | 29.0 us | 29.9 us | model |
-| ring error at the hand-over, worst (`trim_error`) | <= 1000 ppm | 755 ppm | 860 ppm | 887 ppm | model |
-| jitter tolerance at 4 MHz, 1e-12 estimate (`jitter_tolerance`, pending) | >= 0.15 UIpp | 16.9 | 0 (unmet) | 0 (unmet) | model |
-| the same with 50 mVpp of ripple (stretch `jitter_tolerance_ripple50`) | >= 0.15 UIpp | 19.1 | 0 (unmet) | 0 (unmet) | model, the same run |
+| ring pushing from vcc at the locked band (`pushing`) | <= 100 MHz/V | 7.1 (band 4) | 53.7 (band 7) | 19.1 (band 0) | schematic block runs, model |
+| ring pushing from vdd at the locked band (`pushing_vdd`, pending) | <= 100 MHz/V | 953 (unmet) | 387 (unmet) | 1312 (unmet) | schematic block runs, model |
+| lock from reset, worst of eight start bands and both offsets (`lock_time`) | <= 40 us | 34.0 us | 28.4 us | 29.9 us | model |
+| ring error at the hand-over, worst (`trim_error`) | <= 1000 ppm | 524 ppm | 372 ppm | 890 ppm | model |
+| jitter tolerance at 4 MHz, 1e-12 estimate (`jitter_tolerance`, pending) | >= 0.15 UIpp | 4.60 | 0 (unmet) | 0 (unmet) | model |
+| the same with 50 mVpp of ripple (stretch `jitter_tolerance_ripple50`) | >= 0.15 UIpp | 4.63 | 0 (unmet) | 0 (unmet) | model, the same run |
 | CTLE boost, one stage (stretch `ctle_boost`) | 7 to 9 dB | 8.09 dB | 8.62 dB | 7.57 dB | schematic block runs, model |
 | I/Q error, worst of ten mismatch samples (`iq_error`) | <= 5 deg | 1.23 deg | - | - | schematic, bench `iq` (signoff runs the samples at tt) |
 | word stage alone, errors (`word_stage`) | 0 | 0 / 160 | 0 / 160 | 0 / 160 | schematic, bench `word` |
@@ -80,36 +80,45 @@ lane's operation: docs/notes/hbt-static-rise.md).
 | logic bench failures / cases, reset unknowns (`logic_bench`, `logic_cases`, `logic_reset`) | 0 / >= 4 / 0 | 0 / 22 / 0 | - | - | RTL: Verilator around the model, Icarus |
 
 Lane details (schematic, the CI run): the model handed over at band 4 / vctl 1.056 V (tt),
-band 7 / 1.032 V (ss), band 0 / 1.311 V (ff); each lane settled 120 bits and compared 504
+band 7 / 1.028 V (ss), band 0 / 1.311 V (ff); each lane settled 120 bits and compared 504
 across the eight streams, with 25 mVpp of 10 MHz ripple on vcc. The lane's transient runs
 under KLU from a Sparse operating point; its own cost (`lane_cpu_s_per_bit`, ngspice's rusage
-of both runs over the bits the deck carried) was 2.75 / 2.73 / 2.84 CPU s a bit at
-tt / ss / ff in the CI run, beside the other benches. The bit counts are the whole of each
+of both runs over the bits the deck carried) was 2.66 / 3.19 / 2.87 CPU s a bit at
+tt / ss / ff in the CI run, beside the other benches (at ss KLU's own operating point
+takes about 8 CPU minutes of it). The bit counts are the whole of each
 comparison: a transient of a few hundred bits shows that the lane works, and proves no error
-rate. The same lane bench carried, with no numerical stop, the committed circuits at tt, ss
-and ff and the CTLE of the jitter tolerance's attempt 2 at tt (docs/notes/lane-perturb-results.md,
-`make lane-perturb`, on the circuits of commit e14ab66 with that tree's model bench), and from their decks the 4 ps
-largest step at tt, ss and ff and the attempt-2 CTLE at ff; the attempt-2 CTLE at ss stopped at
-62.0 ns ("timestep too small", naming harx_bias's XQS, whose thermal network is off), which
-stays open (docs/notes/lane-perturb-direct-runs.md).
+rate. In one pass of `make lane-perturb` on the circuits of commit 7b483c2 the same lane bench
+carried the committed circuits at tt, ss and ff and the CTLE of the jitter tolerance's attempt 2
+at tt through their whole windows, and the 4 ps largest step at tt ended too; four lanes of that
+pass were removed while still running by a leftover process of the pass's stopped controller, none
+of them stopped numerically (docs/notes/lane-perturb-results.md, lane-perturb-direct-runs.md). The
+attempt-2 CTLE at ss, which stopped at 62.0 ns on the tree of e14ab66 (and does again from that
+tree's start), carried its whole window from the present model's hand-over (0 / 504, eye 0.689
+UI; docs/notes/lane-ss-att2-bias-stop.md); the cause of the old stop is not found, and a clean
+pass of all nine lanes is still to be made.
 
 The model's figures are estimates. The jitter tolerance is the largest sinusoidal jitter at
-4 MHz whose estimated error rate holds 1e-12, the estimate being, for every decided bit over
-500,000 bits a trial, the probability from the data's random jitter (0.7 ps rms) that the
-sampling instant (with the ring's own jitter from a `.noise` run of one stage, the loop's
-dither, +-100 ppm of offset and the ripple simulated in it) falls past that bit's own
-noise-free crossings; it agreed with the model's own counted errors within 0.94 to 0.99 at
-3e-4 and 3e-5 (ctest `model.estimate`). Three seeds at tt spread 11.7 to 19.0 UIpp: there the
-figure is where the loop loses a long run of equal bits near the SJ's steepest slope. At ss
-and ff it prints 0 because the model's front end, a superposition of the CTLE pair's pulse,
-does not hold for a limiting pair (superposition's error 58 and 109 %; at a tenth of the swing
-the pair is linear but its eye is 0.30 UI at ss against the lane's 0.59):
-docs/notes/model-jitter-tolerance.md, attempt 3 of three. Every other input of the model is a
-block run of the same command at the same corner: the pump's currents at five vctl levels and
-its up and down latencies (193 / 210 ps at tt), the preset's resistance, the PD's delay (32.7 /
-43.8 / 24.9 ps at tt / ss / ff), the ring's I/Q error and duties (-0.25 deg, 0.498 / 0.500 at
-tt); the sampler's offset is 0 by assumption (no mismatch in the block runs; the iq bench's
-mismatch samples are the ring's).
+4 MHz whose estimated error rate holds 1e-12. For every decided bit the estimate takes the
+probability, from the data's random jitter (0.7 ps rms), that the sampling instant (with the
+ring's own jitter from a `.noise` run of one stage, the loop's dither, +-100 ppm of offset and
+the ripple simulated in it) falls past that bit's own noise-free crossings; it agreed with the
+model's own counted errors within 0.94 to 0.99 at 3e-4 and 3e-5 (ctest `model.estimate`). A
+trial averages it over 500,000 decided bits of PRBS31 and, in 144 parts of their own, over
+1,000 bits after each of PRBS31's longest runs (31 ones, 30 zeros) placed at 24 phases of the
+SJ with both parities (a 1e-12 test meets them about 1,400 times each); the figure is the least
+over the parts (docs/notes/model-jitter-tolerance.md, attempt 4). Where the runs fall decides
+it: the worst phases lie near the SJ displacement's extremes, and a run ending on one parity
+halves the figure, since the half-rate PD compares only the transitions at Q's rising edges.
+Three seeds at tt on the block runs of a model bench spread 4.18 to 4.73 UIpp (13 %) and the
+stretch figure 4.30 to 4.66 (8 %): the figure is the low tail of the loop's state when the worst
+run arrives, and three seeds do not yet agree within 10 %. At ss and ff it prints 0 because the model's
+front end, a superposition of the CTLE pair's pulse, does not hold for a limiting pair
+(superposition's error 58 and 109 %; at a tenth of the swing the pair is linear but its eye is
+0.30 UI at ss against the lane's 0.59): attempt 3. Every other input of the model is a block
+run of the same command at the same corner: the pump's currents at five vctl levels and its up
+and down latencies, the preset's resistance, the PD's delay, the ring's I/Q error and duties;
+the sampler's offset is 0 by assumption (no mismatch in the block runs; the iq bench's mismatch
+samples are the ring's).
 
 Plots: `docs/plots/jtol.png` (the model's jitter tolerance against the SJ frequency at tt, ss
 and ff, on the block runs of the CI run, `tools/plot_jtol.py`), `docs/plots/training.png` (the
@@ -130,14 +139,16 @@ at ss and ff (three attempts recorded; the model's front end is what cannot judg
 ring's pushing from vdd (its fine control and band switches still take vdd), the logic's flow,
 the ring's layout, the integration package and the datasheet.
 
-Cost of the whole CI run (this machine, 8 cores): 87.7 minutes of wall and 6.9 CPU-hours (user
-and system, /usr/bin/time over `.ci/run`) in the run of a560ce4: tests 3 minutes, the spec check
-68 minutes (the three lanes, 05:14 to about 06:22 each, their model phase behind the model benches),
-the faults 17; its first 10 minutes shared the machine with five hand-run lanes
-(docs/notes/ci-bench-schedule.md). The aims are 60 minutes and 4 CPU-hours (a later machine
-may have 2 cores); the largest costs are the nine runs of the model bench's block runs (model,
-lane, the ring_band_bit fault: 1,450 to 1,810 CPU s each) and the three lane decks (about 1,900
-CPU s each beside the other benches).
+Cost of the whole CI run (this machine, 8 cores): 73.3 minutes of wall and 5.40 CPU-hours (user
+and system, /usr/bin/time over `.ci/run`) in the run of a6f4fe6, with one other lane transient
+(a note's run) beside it from about 11:00: the build and tests 3 minutes, the spec check 49 minutes (the three lanes' transients last, 44 to 49 minutes from their start),
+the faults 21 minutes (most of it the ring_band_bit fault's model bench at the three corners). The model bench's block runs and its link model are made once a corner and
+shared by the benches `model` and `lane` (docs/notes/model-bench-shared-runs.md): in this run
+the lanes made them (12 to 15 minutes of wall, 1,313 to 1,620 CPU s a corner) and the model
+benches reused them, ending after 10.2 to 12.2 minutes against their 20-minute bound; the lanes
+took 44 to 49 minutes against 100. The aims are 60 minutes, 4 CPU-hours and every bench within
+half of its bound (a later machine may have 2 cores); the model benches and the iq bench (about
+9 of its 10 minutes) are over half of theirs.
 
 
 ## Set-up and the two commands

@@ -65,3 +65,14 @@ docs/notes/model-jitter-tolerance.md), ring_low and ring_high by 12 and 56 ppm. 
 (0). At ff likewise: ring 4.311 to 10.579 GHz (4.31 to 10.58), pushing 19.12 MHz/V (19.3),
 from vdd 1,311.6 (1,312), lock 29.89 us (29.9), trim error 889.9 ppm (887), jitter tolerance 0
 (0), the hand-over at band 0 and 1.3106 V (band 0, 1.311 V). The whole CI run's figures at every corner are in README.md.
+
+**In the whole CI run of commit a6f4fe6** (`.ci/run` on a clean clone with an empty HOME,
+10:51 to 12:05, one lane transient of another run beside it from about 11:00 to 11:45): the
+three lanes took each corner's key first and made the sets (block runs 871 / 742 / 747 s of
+wall and 1,620 / 1,313 / 1,326 CPU s at ff / ss / tt, beside the iq, word and startup benches);
+the three model benches waited on the lock and reused them (`block_runs_reused = 1`), ending
+678 / 611 / 731 s after they started at tt / ss / ff, inside their 20-minute bound but above half
+of it. The whole run took 73.3 minutes of wall and 5.40 CPU-hours (user 19,237 s, system 220 s),
+against 87.7 minutes and 6.9 CPU-hours for a560ce4: the spec check 2,957 s (4,058), the faults
+1,248 s (1,038; the ring_band_bit fault's model bench makes its own set at every corner, its cells
+differ).
