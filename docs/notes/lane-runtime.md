@@ -244,5 +244,5 @@ until its lane deck has started and one after, plus every other ngspice in the t
 **In the whole CI run of commit a6f4fe6** (the lanes' block runs made once a corner and shared
 with the model benches, docs/notes/model-bench-shared-runs.md): lane_cpu_s_per_bit 2.664 / 3.187
 / 2.872 at tt / ss / ff (680 bits each, with the other benches and one lane transient of another
-run beside them); at ss KLU's own operating point takes about 480 CPU s of the 2,170. Still above
+run beside them); at ss KLU's own operating point took 507 CPU s of the 2,167 (tt 77, ff 3). Still above
 the 2.5 CPU s a bit asked; on a quiet machine the tt lane cost 1.75 (the runs above).
