@@ -147,8 +147,8 @@ shared by the benches `model` and `lane` (docs/notes/model-bench-shared-runs.md)
 the lanes made them (12 to 15 minutes of wall, 1,313 to 1,620 CPU s a corner) and the model
 benches reused them, ending after 10.2 to 12.2 minutes against their 20-minute bound; the lanes
 took 44 to 49 minutes against 100. The aims are 60 minutes, 4 CPU-hours and every bench within
-half of its bound (a later machine may have 2 cores); the model benches and the iq bench (about
-9 of its 10 minutes) are over half of theirs.
+half of its bound (a later machine may have 2 cores); the model benches are over half of theirs
+(the lanes' at most 49 of 100 minutes, each iq sample's at most 2.1 of 10, the word bench's 9.2 of 40).
 
 
 ## Set-up and the two commands
