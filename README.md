@@ -121,7 +121,9 @@ the sampler's offset is 0 by assumption (no mismatch in the block runs; the iq b
 samples are the ring's).
 
 Plots: `docs/plots/jtol.png` (the model's jitter tolerance against the SJ frequency at tt, ss
-and ff, on the block runs of the CI run, `tools/plot_jtol.py`), `docs/plots/training.png` (the
+and ff, on the block runs of the CI run, `tools/plot_jtol.py`; at tt it is 18.4 UIpp at 2 MHz,
+4.60 at 4 MHz and 0.14 to 0.18 UIpp from 20 to 200 MHz, past the loop's tracking, where the
+specification names no point), `docs/plots/training.png` (the
 model's training from reset at tt on the same block runs, `tools/plot_training.py`),
 `docs/plots/lane_eye.png` and `lane_vctl.png` (the tt lane of the CI run, `tools/plot_lane.py`),
 `docs/plots/channel_loss.png`.
