@@ -18,7 +18,7 @@ model phase at nice 10 (the reason, six copies of the same runs competing with t
 benches, is gone). `make test` empties build/blockruns before signoff runs. The fault's copy
 has other cells, so its key differs and it makes its own set.
 
-Checked (signoff sim at tt, this machine with the helpers' runs beside it, load 4 to 8):
+Checked (signoff sim at tt, this machine with other runs beside it, load 4 to 8):
 the model bench made its set in 560 s of wall (1,445.3 CPU s); a second `signoff sim ... model
 --corner tt` ended in 12.7 s with every figure identical (diff of the two command logs: only
 `block_runs_reused`); the lane bench at tt then reused the model bench's set (its
