@@ -137,15 +137,16 @@ hands over at a band and a loop-filter voltage, and the transistor lane (the ben
 starts from them at tt, ss and ff and carries a PRBS7 from the far-end bench driver through
 the channel, the package and the pads to the eight 1.25 Gb/s streams and, for one stream, on
 through its 1:4 stage. Open (`signoff/pending` lists every row and part): the jitter tolerance
-at ss and ff (three attempts recorded; the model's front end is what cannot judge it), the
+at ss and ff (four attempts recorded; the model's front end is what cannot judge it), the
 ring's pushing from vdd (its fine control and band switches still take vdd), the logic's flow,
 the ring's layout, the integration package and the datasheet.
 
 Cost of the whole CI run (this machine, 8 cores): 73.3 minutes of wall and 5.40 CPU-hours (user
 and system, /usr/bin/time over `.ci/run`) in the run of a6f4fe6, with one other lane transient
-(a note's run) beside it from about 11:00: the build and tests 3 minutes, the spec check 49 minutes (the three lanes' transients last, 44 to 49 minutes from their start),
-the faults 21 minutes (most of it the ring_band_bit fault's model bench at the three corners). The model bench's block runs and its link model are made once a corner and
-shared by the benches `model` and `lane` (docs/notes/model-bench-shared-runs.md): in this run
+(a note's run) beside it from about 11:00: the build and tests 3 minutes, the spec check 49
+minutes (the three lanes' transients last, 44 to 49 minutes from their start), the faults 21
+minutes (most of it the ring_band_bit fault's model bench at the three corners). The model
+bench's block runs and its link model are made once a corner and shared by the benches `model` and `lane` (docs/notes/model-bench-shared-runs.md): in this run
 the lanes made them (12 to 15 minutes of wall, 1,313 to 1,620 CPU s a corner) and the model
 benches reused them, ending after 10.2 to 12.2 minutes against their 20-minute bound; the lanes
 took 44 to 49 minutes against 100. The aims are 60 minutes, 4 CPU-hours and every bench within
