@@ -19,13 +19,10 @@ tools:
 	cmake --build $(BUILD) -j $$(nproc)
 
 # What CI runs: the tests, then signoff run, whole, on every configuration in signoff/, then the
-# open list. Any unlisted test failure or a SIGNOFF FAIL/ERROR fails the target. The model
-# bench's stored block runs (build/blockruns, benches/model/model.sh) are emptied first, so
-# that the run makes each corner's set afresh.
+# open list. Any unlisted test failure or a SIGNOFF FAIL/ERROR fails the target.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: tools
 	tests/run-tests.sh $(BUILD)
-	rm -rf build/blockruns
 	@status=0; for cfg in $(CONFIGS); do \
 	  echo "== signoff run $$cfg"; \
 	  signoff run $$cfg || status=1; \

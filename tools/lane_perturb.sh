@@ -60,10 +60,6 @@ make_tree() {  # case -> build/perturb/tree_CASE: the worktree's files (tracked 
   git ls-files -z --cached --others --exclude-standard | grep -zv '^build/' |
     (cd "$ROOT" && xargs -0 cp --parents -t "$t") || return 1
   cp -r "$ROOT/build/cmake/bin" "$t/build/cmake/bin" || return 1
-  # one store of block runs for all copies: benches/model/model.sh keys its runs by what they
-  # read, so the copies whose patch leaves those inputs alone (maxstep4p changes only the lane
-  # deck) reuse the committed copy's runs at the same corner, and ctle_att2 makes its own
-  mkdir -p "$P/blockruns" && ln -s "$P/blockruns" "$t/build/blockruns" || return 1
   echo "$(git rev-parse --short HEAD)$(git diff --quiet HEAD -- circuits benches tools tests signoff ||
     echo ' with uncommitted changes')" > "$t/.tree_commit"
   case $c in
@@ -83,7 +79,6 @@ run_one() {  # CASE_CORNER
 if [ -z "$TABLE_ONLY" ]; then
   command -v signoff >/dev/null || { echo "lane_perturb: signoff is not installed" >&2; exit 1; }
   [ -x "$ROOT/build/cmake/bin/harx-meas" ] || { echo "lane_perturb: run make tools first" >&2; exit 1; }
-  [ -n "$KEEP_TREES" ] || rm -rf "$P/blockruns"   # a new pass makes its block runs afresh
   for c in $CASES; do
     [ -n "$KEEP_TREES" ] && [ -d "$P/tree_$c" ] && continue
     case " $RUNS " in *" ${c}_"*) make_tree "$c" ||

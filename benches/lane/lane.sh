@@ -153,8 +153,8 @@ includes() {
 #    block runs at this corner, then the link model with the Verilated logic, which trains the
 #    ring from reset and hands over at a band and a loop-filter voltage. The lane starts there.
 #    signoff starts the lane and the model bench at a corner side by side with the same inputs:
-#    the script makes its block runs and its model once for those inputs (build/blockruns, its
-#    header), so whichever of the two comes second waits for the first and prints the same
+#    the script makes its block runs and its model once for those inputs in that signoff run
+#    (benches/model/blockstore.sh), so whichever of the two comes second waits for the first and prints the same
 #    figures, and the lane's deck starts when they are there.
 # =============================================================================================
 bash "$ROOT/benches/model/model.sh" | tee model_figures.txt

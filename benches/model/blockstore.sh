@@ -1,11 +1,18 @@
 # blockstore.sh: the model bench's store of block runs, sourced by benches/model/model.sh.
 #
 # The benches `model` and `lane` run benches/model/model.sh at the same corner on the same
-# inputs, side by side. One set of block runs and one link-model run serve both: they are kept
-# under STORE/KEY, KEY a hash of everything they read. The first run to take KEY's lock makes
+# inputs, side by side, in one signoff run. One set of block runs and one link-model run serve
+# both: they are kept under STORE/KEY (STORE inside that signoff run's own folder), KEY a hash
+# of everything they read. The first run to take KEY's lock makes
 # them in its own folder and saves them; a run that finds KEY complete copies them into its
 # folder and prints the same lines. A run that fails saves nothing, so the next makes its own.
 #
+#   blockstore_dir RUN_DIR                         STORE for the run folder signoff gives
+#       (SIGNOFF_DIR): signoff lays a run's benches out as NAME/spec/BENCH/CORNER under one
+#       folder of its own, which it empties when a run starts, so STORE is NAME/blockruns there
+#       and lives exactly as long as that signoff run (its benches share it, a later run never
+#       sees it; a fault's run has a NAME folder of its own). A run folder not so laid out gets
+#       RUN_DIR/blockruns: nothing shared.
 #   blockstore_inputs ROOT HEADER NETLIST TOOL...   the list the key is made of, one input a line:
 #       every SIGNOFF_* setting but the three paths (SIGNOFF_DIR, _HEADER, _NETLIST); the header
 #       and the cells' netlist by content without their comment lines (signoff names the bench
@@ -21,6 +28,16 @@
 #   blockstore_save STORE KEY DIR FIGURES          saves DIR/blocks, DIR/model_out.txt and the
 #       lines of FIGURES (but `block_runs_reused`) as STORE/KEY, complete, in one rename.
 # Its tests: tests/benches/test_blockstore.sh (CTest bench.blockstore).
+
+blockstore_dir() {  # RUN_DIR
+  local d=${1%/}
+  [ -n "$d" ] || { echo "blockstore: no run folder" >&2; return 1; }
+  if [ "$(basename "$(dirname "$(dirname "$d")")")" = spec ]; then
+    echo "$(dirname "$(dirname "$(dirname "$d")")")/blockruns"
+  else
+    echo "$d/blockruns"
+  fi
+}
 
 blockstore_inputs() {  # ROOT HEADER NETLIST TOOL...
   local root=$1 header=$2 netlist=$3 f

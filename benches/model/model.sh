@@ -83,10 +83,11 @@
 # Every figure comes from runs made at this corner on these inputs. Any failed run,
 # measurement or missing figure exits non-zero. The block figures print as `name = number`.
 #
-# One set of block runs and one model run for each set of inputs (build/blockruns/KEY, by
-# benches/model/blockstore.sh, whose header says what the key holds): the
-# benches `model` and `lane` run this script at the same corner with the same header, cells,
-# scripts and tools, and signoff starts them side by side. KEY is a hash of all that the runs
+# One set of block runs and one model run for each set of inputs within one signoff run
+# (NAME/blockruns/KEY in signoff's folder for the run, by benches/model/blockstore.sh, whose
+# header says where and what the key holds): the benches `model` and `lane` run this script at
+# the same corner with the same header, cells, scripts and tools, and signoff starts them side
+# by side. KEY is a hash of all that the runs
 # and the model read (the header and the cells' netlist by content, every file under
 # benches/model, benches/lib, circuits and channel, harx-meas, harx-model, ngspice and the kit's
 # compiled models by content, ngspice's version, every SIGNOFF_* setting but the three paths).
@@ -94,8 +95,8 @@
 # its blocks/, model_out.txt and everything it printed; a run that finds KEY complete copies
 # them into its folder and prints the same lines, then `block_runs_reused = 1` and a comment
 # naming the folder that made them (the maker prints `block_runs_reused = 0`). A run that
-# fails stores nothing, so the next one makes its own. make test empties build/blockruns
-# before signoff runs, so each whole run makes every set afresh.
+# fails stores nothing, so the next one makes its own. signoff empties its folder for the run
+# when the run starts, so every run makes its sets afresh and no figure comes from another run.
 #
 # Usage: benches/model/model.sh (no argument; signoff calls it so, and benches/lane/lane.sh may
 # call it first with the same SIGNOFF_* environment). Nothing is read from the environment but
@@ -149,7 +150,7 @@ done
 # ---- one set of block runs for each set of inputs (the header above; benches/model/blockstore.sh)
 # shellcheck source=benches/model/blockstore.sh
 . "$ROOT/benches/model/blockstore.sh"
-STORE=$ROOT/build/blockruns
+STORE=$(blockstore_dir "$W") || die "no store folder for $W"
 blockstore_inputs "$ROOT" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$MEAS" "$MODEL" "$(command -v ngspice)" \
   "$OSDI"/psp103.osdi "$OSDI"/psp103_nqs.osdi "$OSDI"/r3_cmc.osdi "$OSDI"/mosvar.osdi \
   > "$W/blockruns_key.txt" || die "the block runs' inputs could not be listed"

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Tests of benches/model/blockstore.sh (the model bench's store of block runs) on a small tree
-# of its own in a temporary folder: what moves the key and what does not, a save replayed line
-# for line, a partial or a broken entry never replayed, a missing input failing.
+# of its own in a temporary folder: where the store lives, what moves the key and what does not,
+# a save replayed line for line, a partial or a broken entry never replayed, a missing input failing.
 set -uo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 . "$ROOT/benches/model/blockstore.sh"
@@ -57,6 +57,17 @@ check "a missing header fails" bash -c '! ( . "$0"; blockstore_inputs "$1" /no/h
   "$ROOT/benches/model/blockstore.sh" "$T/r" "$T/n.spice"
 check "an empty list gives no key" bash -c '! ( . "$0"; : > "$1"; blockstore_key "$1" > /dev/null 2>&1 )' \
   "$ROOT/benches/model/blockstore.sh" "$T/empty"
+
+# where the store lives: in signoff's folder for the run, never outside it
+check "a bench's run folder gets its run's store" \
+  test "$(blockstore_dir /b/build/signoff/harx/spec/model/tt)" = /b/build/signoff/harx/blockruns
+check "the lane at another corner gets the same store" \
+  test "$(blockstore_dir /b/build/signoff/harx/spec/lane/ff/)" = /b/build/signoff/harx/blockruns
+check "a fault's run gets a store of its own" \
+  test "$(blockstore_dir /b/build/signoff/harx/faults/f1/run/spec/model/ss)" = /b/build/signoff/harx/faults/f1/run/blockruns
+check "a folder not laid out by signoff shares nothing" \
+  test "$(blockstore_dir /tmp/x/model/tt)" = /tmp/x/model/tt/blockruns
+check "no run folder fails" bash -c '! ( . "$0"; blockstore_dir "" > /dev/null 2>&1 )' "$ROOT/benches/model/blockstore.sh"
 
 # save and replay
 S=$T/store

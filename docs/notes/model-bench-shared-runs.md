@@ -10,7 +10,8 @@ they give the same figures to the last digit.
 
 **Fix 1: one set for each set of inputs.** benches/model/model.sh keys its block runs and its
 link-model run by a hash of every input they read (its header gives the list), under
-build/blockruns/KEY. The first run to take KEY's lock (flock) makes them in its own folder and
+STORE/KEY (first build/blockruns/KEY; since the review below, inside signoff's folder for the
+run). The first run to take KEY's lock (flock) makes them in its own folder and
 stores its blocks/, model_out.txt and all it printed; the next run at the same inputs waits
 on the lock, copies them and prints the same lines, then `block_runs_reused = 1` and a comment
 naming the run that made them. A failed run stores nothing. The lane no longer starts its
@@ -25,10 +26,9 @@ the model bench made its set in 560 s of wall (1,445.3 CPU s); a second `signoff
 model_figures.txt: `block_runs_reused = 1`, the same handover). The first key was different
 for the lane (the cells file's first line, "* The cells of bench lane"), so the key takes the
 header and the cells without their comment lines, and the tools by content, not by path (so
-that copies of the tree can share a store). `make lane-perturb` (tools/lane_perturb.sh) links
-every copy's build/blockruns to one store under build/perturb: the maxstep4p copy, whose patch
-changes only the lane's deck, reuses the committed copy's runs at each corner, and ctle_att2,
-whose CTLE differs, makes its own (six sets for nine lanes in place of nine).
+that copies of the tree can share a store). `make lane-perturb` (tools/lane_perturb.sh) linked
+every copy's build/blockruns to one store under build/perturb (the maxstep4p copy reused the
+committed copy's runs); that went with the review below.
 
 **Fix 2: shorter windows where the static rises removed the drift.** Every cell HBT now sits at
 a static temperature rise (docs/notes/hbt-static-rise.md), so the ring no longer drifts by
@@ -76,3 +76,20 @@ of it. The whole run took 73.3 minutes of wall and 5.40 CPU-hours (user 19,237 s
 against 87.7 minutes and 6.9 CPU-hours for a560ce4: the spec check 2,957 s (4,058), the faults
 1,248 s (1,038; the ring_band_bit fault's model bench makes its own set at every corner, its cells
 differ).
+
+**Review: a store outside signoff's run let figures outlive it.** build/blockruns lived beside
+signoff's folders, not in them: `make test` emptied it, but a `signoff run` started any other way
+(by hand, twice in a row, or by another CI command) would have printed model figures made by an
+earlier run, from the same inputs by the key, yet by no simulation of that run. **Fix:** the
+store is NAME/blockruns inside signoff's own folder for the run (benches/model/blockstore.sh,
+blockstore_dir: the run folder's NAME/spec/BENCH/CORNER layout, as signoff writes it for a run,
+a sim and each fault's run; any other folder gets a store of its own and shares nothing).
+signoff empties that folder when a run starts, so the store lives exactly as long as the run,
+and `make test`'s emptying step and lane-perturb's shared store are gone (its copies' lanes each
+make their own set again). Tested by CTest bench.blockstore (five cases for where the store
+lives) and one `signoff sim signoff/harx.toml model --corner tt` (below); the whole CI was not run
+again after this change.
+The check: `signoff sim signoff/harx.toml model --corner tt` at 12:18 put its store in
+build/signoff/harx.sim.model/blockruns (none under build/ outside signoff's folder), made its set
+(1,183 CPU s, 455 s of wall) and printed every figure as the tt model bench of the CI run of
+a6f4fe6 did (diff of the two command logs without the cost lines).
