@@ -52,7 +52,10 @@ that corner's block runs on transistors) or **schematic** (transistors; no block
 yet). Every figure in the table is from the whole CI run of commit a6f4fe6 (`.ci/run` on a
 clean clone with an empty HOME, 2026-12-20, 10:51 to 12:05: `signoff run signoff/harx.toml`,
 its benches `lane`, `model`, `iq`, `word`, `startup`, `channel`, `logic`), unless the row says
-otherwise; the commits after it change only notes, plots and this page. Every HBT of
+otherwise. The commits after it change notes, plots and this page, and once the model bench's
+scripts: the store of its block runs moved into signoff's own folder for the run (commit
+3ae4738, checked by its tests and one model bench at tt, whose figures matched this run's to the
+digit; no whole CI run was made after it). Every HBT of
 the cells sits at a static temperature rise (`selft=0` with `dtemp` at its mean rise in the
 lane's operation: docs/notes/hbt-static-rise.md).
 
