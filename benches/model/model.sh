@@ -248,7 +248,10 @@ ring_deck() {
 .include $ROOT/benches/lib/harx_package.sp
 .param dvcc = $dvcc
 .param dvdd = $dvdd
-.option reltol=1e-4
+* reltol 1e-3 (ngspice's default): against 1e-4, the frequencies of tuning and pushing runs at
+* tt, ss and ff agree within 1 ppm and the runs cost 7 to 23 % less CPU; the 2 ps largest
+* step sets their accuracy (4 ps moves f by -530 to -880 ppm): docs/notes/model-bench-cost.md
+.option reltol=1e-3
 * supplies through the package, static: the tuning is the loop's static picture
 Vsup_cc vcc_b 0 DC {vcc + dvcc}
 Vsup_dd vdd_b 0 DC {vdd + dvdd}

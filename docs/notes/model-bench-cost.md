@@ -282,3 +282,25 @@ The same pattern as at tt: 0 at the first plateau, then lower by up to 1326 ppm 
 - pd.txt loads up and dn with harx_cp's input followers, not the whole pump, whose presence took
   the deck's operating point away (docs/notes/model-bench-block-decks.md).
 - ff was not run.
+
+## The ring runs at reltol 1e-3
+
+**Seen.** The tuning and pushing runs ran at reltol 1e-4 with a 2 ps largest step: 960 of the
+1,326 CPU seconds of the tt block runs in the whole CI run of commit a6f4fe6 were the eight
+tuning runs (104 to 126 s each), 266 the five pushing runs.
+
+**Measured** (copies of that run's decks, build/signoff/harx/spec/lane/C/model_runs, run alone
+one ngspice a deck; frequency by harx-meas freq over each plateau's window, as model.sh takes it):
+
+| deck | reltol 1e-4 (CI's) CPU s | reltol 1e-3 CPU s | largest change of f |
+|---|---|---|---|
+| tt tune_b3 | 123.5 | 96.8 | 0.2 ppm (five plateaus) |
+| ss tune_b7 | 107.8 | 99.9 | 0.5 ppm |
+| ff tune_b0 | 148.3 | 121.9 | 1.0 ppm |
+| ss push_dd_hi | 62.9 | 48.6 | 0.2 ppm |
+
+The largest step does set the result: the same tt deck with 4 ps read 530 to 880 ppm lower
+(reltol 1e-4 or 1e-3 alike), so the 2 ps bound stays.
+
+**Fix.** ring_deck (tuning, pushing and the pick's runs) at reltol 1e-3, ngspice's default. The
+pump, PD, pulse, CTLE and noise decks keep 1e-4 (not measured at 1e-3).
