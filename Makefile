@@ -11,7 +11,8 @@ help:
 	@echo "  make test             what CI runs: unit tests, then signoff run on every configuration"
 	@echo "  make lane             the transistor lane at the typical corner (CORNER=ss|ff for others)"
 	@echo "  make lane-perturb     the lane at tt, ss and ff on the committed tree and two perturbed"
-	@echo "                        copies (docs/notes/lane-perturb-results.md)"
+	@echo "                        copies (docs/notes/lane-perturb-results.md); PERTURB_ARGS=\"--jobs N\""
+	@echo "                        --max-ngspice N\" for more lanes at once (default 3 and 6)"
 	@echo "  make clean            remove build/"
 
 tools:
@@ -38,7 +39,7 @@ lane: tools
 # with a 4 ps largest step (tools/lane_perturb.sh, each in a copy of the tree); writes the
 # results table docs/notes/lane-perturb-results.md. A lane that stops fails the target.
 lane-perturb: tools
-	bash tools/lane_perturb.sh
+	bash tools/lane_perturb.sh $(PERTURB_ARGS)
 
 clean:
 	rm -rf build
