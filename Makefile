@@ -11,7 +11,7 @@ help:
 	@echo "  make test             what CI runs: unit tests, then signoff run on every configuration"
 	@echo "  make lane             the transistor lane at the typical corner (CORNER=ss|ff for others)"
 	@echo "  make lane-perturb     the lane at tt, ss and ff on the committed tree and two perturbed"
-	@echo "                        copies (docs/notes/lane-perturb-results.md); PERTURB_ARGS=\"--jobs N\""
+	@echo "                        copies (docs/notes/lane-perturb-results.md); PERTURB_ARGS=\"--jobs N"
 	@echo "                        --max-ngspice N\" for more lanes at once (default 3 and 6)"
 	@echo "  make clean            remove build/"
 
