@@ -181,7 +181,9 @@ cq0 q0 0 5f
 cq1 q1 0 5f
 cq2 q2 0 5f
 cq3 q3 0 5f
-.tran 5p $TSTOP
+* largest step 10 ps: against 5 ps every delay, margin and current here moves by at most
+* 0.7 ps or 0.1 % at tt, for 36 % less CPU (docs/notes/cmos-word-bench-runtime.md)
+.tran 10p $TSTOP
 .control
 set wr_singlescale
 set wr_vecnames

@@ -17,3 +17,22 @@ into 84 fF, 28 fF on ck2, seven buf_2 into 24.5 fF on ck4. Against seven harx_de
 against 169 ps, ck4 within 2 ps. The word bench compares 160 bits after a 16 ns settle (148 ns):
 8.5 minutes at tt, 10 at ss and ff. benches/blocks/dmx14.sp uses the same load (13 runs of 45 ns,
 23 minutes at tt; `minutes = 60` in cmos.toml). div_probe keeps the eight real input loads.
+
+## The largest step: 10 ps
+
+**Seen.** The word bench cost about 600 CPU s a corner at tt (its deck of the whole CI run of
+commit a6f4fe6, build/signoff/harx/spec/word/tt, run alone) and runs six times in CI (three
+corners, and again under the demux14_bit_order fault), about 0.9 CPU-hours in all.
+
+**Measured** (that deck, run alone, only its `.tran` step changed; figures as ngspice's measures
+print them):
+
+| largest step | CPU s | sample_margin_ps | ck4_to_q_ps | c2c_delay_max_ps | ck_delay_ps | demux14_idd_ua | largest move of any delay |
+|---|---|---|---|---|---|---|---|
+| 5 ps (as it was) | 600.6 | 345.43 | 313.64 | 157.43 | 192.92 | 156.248 | - |
+| 10 ps | 384.6 | 346.11 | 314.13 | 157.74 | 193.27 | 156.344 | 0.7 ps |
+| 20 ps | 254.8 | 347.37 | 316.29 | 158.71 | 194.15 | 156.633 | 2.7 ps |
+
+**Fix.** 10 ps: every delay and margin within 0.7 ps of the 5 ps run, every current within
+0.1 %, 36 % less CPU. The compare's figures (errors, bits, phase) were not run at 10 ps here:
+the next whole CI run gives them.
