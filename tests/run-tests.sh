@@ -5,7 +5,8 @@
 set -uo pipefail
 build=${1:-build/cmake}
 log=$(mktemp)
-(cd "$build" && ctest --output-on-failure --timeout 900) >"$log" 2>&1
+# side by side, one test a core: each test that builds or simulates works in its own mktemp folder
+(cd "$build" && ctest --output-on-failure --timeout 900 -j "$(nproc)") >"$log" 2>&1
 rc=$?
 cat "$log"
 passed=$(grep -cE '^ *[0-9]+/[0-9]+ Test +#[0-9]+: .* +Passed' "$log")
