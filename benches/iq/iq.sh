@@ -269,6 +269,7 @@ Rren ren_s ring_en 1k
 .include bias_ic.inc
 .control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 save v(ci_p) v(ci_n) v(cq_p) v(cq_n) v(vbn)
 tran 1p $TEND 0 2p

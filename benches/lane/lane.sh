@@ -382,6 +382,8 @@ fi
   fi
   echo ".control"
   echo "set wr_singlescale"
+  # 15 digits: a step of 1e-16 s near 62 ns still gives a rising time column (docs/notes/lane-table-digits.md)
+  echo "set numdgt=15"
   echo "set wr_vecnames"
   # largest step 5 ps (20 a unit interval; the accuracy control takes about 3 ps on the mean)
   echo "tran 1p $T_END 0 5p"

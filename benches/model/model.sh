@@ -304,6 +304,7 @@ Vren ren_s 0 PWL(0 0 20p 0 70p {vdd + dvdd})
 Rren ren_s ring_en 1k
 .control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 EOF
     if [ -n "$o1" ]; then
@@ -418,6 +419,7 @@ cp_decks() {
     cat <<EOF
 .control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 op
 wrdata cp_none.txt i(vh) v(vctl)
@@ -493,6 +495,7 @@ EOF
     cat <<EOF
 .control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 tran 10p 42n 0 20p
 wrdata cp_trim.txt v(vctl)
@@ -590,6 +593,7 @@ Cwdn1 dn_p 0 10f
 Cwdn2 dn_n 0 10f
 .control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 save v(ci_p) v(ci_n) v(cq_p) v(cq_n) v(up_p) v(up_n) v(dn_p) v(dn_n) v(din_p) v(din_n)
 tran 1p $PD_T 0 1p
@@ -618,6 +622,7 @@ XRs vs vctl 0 rppd w=1e-6 l=3.7e-6
 Xlf vctl 0 harx_loop_filter
 .control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 ac dec 20 1e3 1e10
 let y = -i(vs)/v(vctl)
@@ -685,6 +690,7 @@ EOF
     cat <<EOF
 .control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 save v(din_p) v(din_n) v(pad_p) v(pad_n)
 tran 1p $PULSE_T 0 1p
@@ -720,6 +726,7 @@ EOF
     cat <<'EOF'
 .control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 ac dec 100 1 40e9
 let g1 = db((v(c1_p) - v(c1_n))/(v(pad_p) - v(pad_n)))
@@ -783,6 +790,7 @@ Rb2 b2s b2 1k
 Ren ens en 1k
 .control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 op
 let vo = v(o_p)

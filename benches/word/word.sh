@@ -186,6 +186,7 @@ cq3 q3 0 5f
 .tran 10p $TSTOP
 .control
 set wr_singlescale
+set numdgt=15
 set wr_vecnames
 run
 * ---- the sampled waveforms, for harx-meas compare
