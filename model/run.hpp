@@ -185,6 +185,13 @@ struct SearchResult {
 };
 SearchResult tolerance_search(std::vector<TrialSetup> parts, double top, int steps,
                               const TrialFn& trial, const RefineFn& refine = nullptr);
+// ---- the tolerance as an estimated bit error rate (the default estimate) ----
+// The errors one slip costs: what the slice's PRBS31 checker (harx_prbs_chk) counts for one bit
+// dropped or repeated, the mean over the slip's place in its 64-bit word (the checker counts
+// the words from the slip to the one that drops its sync, and the two after it; the resync
+// costs two words uncounted). Counted by the Verilated checker in the link model (test
+// model.slip, which holds this figure to its count within 10 %).
+constexpr double kSlipErrors = 140;
 // A bit's start to its eye's centre at the sampler: the eye's phase on the grid, plus the
 // whole UIs of delay that put it nearest the pulse's peak.
 double eye_centre_delay(const PulseFigures& p, double eye_phase_ui);

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <limits>
+#include <stdexcept>
 
 namespace harx {
 namespace model {
@@ -39,10 +40,28 @@ double DataSource::det_start(long k) const {
   return c_.t0 + tn + 0.5 * c_.sj_uipp * kUi * std::sin(2 * kPi * c_.sj_hz * tn);
 }
 
+void DataSource::slip_at(long k, bool drop) {
+  if (k < k_ || (!slips_.empty() && k <= slips_.back().first))
+    throw std::invalid_argument("DataSource::slip_at: a bit not yet sent, after the slips asked for");
+  slips_.push_back({k, drop});
+}
+
 DataSource::Bit DataSource::next() {
   Bit b;
   b.k = k_;
-  b.value = prbs_step(c_.prbs, reg_);
+  if (!slips_.empty() && slips_.front().first == k_) {
+    if (slips_.front().second) {
+      prbs_step(c_.prbs, reg_);
+      b.value = prbs_step(c_.prbs, reg_);
+    } else {
+      b.value = last_;
+    }
+    slips_.pop_front();
+    ++slips_made_;
+  } else {
+    b.value = prbs_step(c_.prbs, reg_);
+  }
+  last_ = b.value;
   b.t_det = det_start(k_);
   const double n = n01_(rng_);  // drawn for every bit, so the sequence does not depend on rj
   b.t = b.t_det + c_.rj * n;

@@ -6,6 +6,7 @@
 #include <cstdint>
 #include <deque>
 #include <random>
+#include <utility>
 #include <vector>
 
 #include "blocks.hpp"
@@ -27,7 +28,8 @@ constexpr double kPi = 3.14159265358979323846;
 // (x^31 + x^28 + 1): a Fibonacci register whose new bit (bit 6 xor bit 5, or bit 30 xor bit
 // 27) is shifted in as bit 0 and sent; kClockPattern sends 1010... (the unit tests' pattern of
 // a transition every bit). Before t0 the line rests at hold_level (0 all low, 0.5 the driver's
-// differential zero).
+// differential zero). A bench can make the pattern slip by one bit at chosen bits (slip_at): to
+// a receiver that keeps its clock, what a slip of its recovered clock does to the bits.
 // ---------------------------------------------------------------------------------------------
 constexpr int kClockPattern = 2;
 class DataSource {
@@ -57,6 +59,11 @@ class DataSource {
   // The SJ amplitude for bits generated from now on (UI peak-to-peak).
   void set_sj(double uipp) { c_.sj_uipp = uipp; }
   long bits_sent() const { return k_; }
+  // Bit k (not yet sent, later than any slip already asked for) takes the pattern one step on
+  // (drop: the bit the pattern would have sent at k is never sent) or repeats bit k - 1 (the
+  // pattern resumes after it, one bit late).
+  void slip_at(long k, bool drop);
+  long slips_made() const { return slips_made_; }
 
  private:
   Config c_;
@@ -65,6 +72,9 @@ class DataSource {
   long k_ = 0;
   std::mt19937_64 rng_;
   std::normal_distribution<double> n01_{0.0, 1.0};
+  std::deque<std::pair<long, bool>> slips_;
+  long slips_made_ = 0;
+  int last_ = 0;
 };
 
 // The PRBS register's step (shared with the tests): returns the new bit and updates reg.
