@@ -524,6 +524,521 @@ SearchResult tolerance_search(std::vector<TrialSetup> parts, double top, int ste
   r.at_top = r.worst < 0;
   return r;
 }
+// ---- the tolerance as an estimated bit error rate ---------------------------------------------------
+double prbs31_class_rate(int phase_bins) {
+  if (phase_bins < 1) throw std::invalid_argument("prbs31_class_rate: at least one phase bin");
+  return 1.0 / (2147483647.0 * phase_bins * 2);
+}
+
+SlipFit fit_slip_classes(const std::vector<SlipClass>& classes, const std::vector<double>* weights, double quantum) {
+  if (classes.empty()) throw std::invalid_argument("fit_slip_classes: no classes");
+  if (!(quantum >= 0) || !std::isfinite(quantum))
+    throw std::invalid_argument("fit_slip_classes: the bracket's width must be >= 0");
+  if (weights && weights->size() != classes.size())
+    throw std::invalid_argument("fit_slip_classes: one weight a class");
+  SlipFit f;
+  double ss = 0, wdof = 0;
+  for (std::size_t c = 0; c < classes.size(); ++c) {
+    const SlipClass& k = classes[c];
+    const std::string name = "fit_slip_classes: class " + std::to_string(c);
+    if (!std::isfinite(k.rate) || k.rate < 0) throw std::invalid_argument(name + "'s rate is negative or not finite");
+    if (k.group < 0) throw std::invalid_argument(name + "'s group is negative");
+    if (k.thresholds.empty()) throw std::invalid_argument(name + " has no parts");
+    if (k.screened && k.thresholds.size() != 1)
+      throw std::invalid_argument(name + " is screened and holds more than its one screened level");
+    const double w = weights ? (*weights)[c] : 1.0;
+    if (!std::isfinite(w) || w < 0) throw std::invalid_argument(name + "'s weight is negative or not finite");
+    double m = 0;
+    for (const double x : k.thresholds) {
+      if (!std::isfinite(x) || x < 0)
+        throw std::invalid_argument(name + " has a threshold that is negative or not finite");
+      m += x;
+    }
+    m /= static_cast<double>(k.thresholds.size());
+    f.mu.push_back(m);
+    if (k.screened) continue;
+    double s2 = 0;
+    for (const double x : k.thresholds) s2 += (x - m) * (x - m);
+    const double n1 = static_cast<double>(k.thresholds.size()) - 1;
+    ss += w * s2;
+    wdof += w * n1;
+    f.realisations += static_cast<long>(k.thresholds.size());
+    f.dof += static_cast<long>(k.thresholds.size()) - 1;
+  }
+  f.weighted_dof = wdof;
+  if (!(wdof > 0))
+    throw std::invalid_argument("fit_slip_classes: no class in the pool has two realisations: no standard "
+                                "deviation");
+  const double var = ss / wdof - quantum * quantum / 12;
+  if (!(var > 0))
+    throw std::invalid_argument("fit_slip_classes: the thresholds' standard deviation is 0" +
+                                std::string(quantum > 0 ? " (less the bracket's own spread)" : ""));
+  f.sd = std::sqrt(var);
+  return f;
+}
+
+namespace {
+void check_slip_inputs(const std::vector<SlipClass>& classes, const SlipFit& fit, double e_slip, double floor,
+                       int group) {
+  if (classes.empty() || fit.mu.size() != classes.size() || !(fit.sd > 0) || !std::isfinite(fit.sd))
+    throw std::invalid_argument("slip_ber: a fit of these classes (a mean each, an sd > 0)");
+  if (!(e_slip > 0) || !std::isfinite(e_slip))
+    throw std::invalid_argument("slip_ber: the errors a slip costs must be > 0");
+  if (!(floor >= 0) || !std::isfinite(floor)) throw std::invalid_argument("slip_ber: the stretch's mean must be >= 0");
+  bool any = false;
+  for (const SlipClass& k : classes) {
+    if (!std::isfinite(k.rate) || k.rate < 0)
+      throw std::invalid_argument("slip_ber: a class's rate is negative or not finite");
+    any = any || k.group == group;
+  }
+  if (!any) throw std::invalid_argument("slip_ber: group " + std::to_string(group) + " has no class");
+}
+}  // namespace
+
+double slip_ber(const std::vector<SlipClass>& classes, const SlipFit& fit, double e_slip, double floor, double a,
+                int group, std::vector<double>* share) {
+  check_slip_inputs(classes, fit, e_slip, floor, group);
+  if (!std::isfinite(a)) throw std::invalid_argument("slip_ber: a finite SJ");
+  double sum = 0;
+  if (share) share->assign(classes.size(), 0.0);
+  for (std::size_t c = 0; c < classes.size(); ++c) {
+    if (classes[c].group != group) continue;
+    // Phi(x) = Q(-x): the chance that the threshold lies below a.
+    const double term = classes[c].rate * q_func(-(a - fit.mu[c]) / fit.sd) * e_slip;
+    if (share) (*share)[c] = term;
+    sum += term;
+  }
+  return floor + sum;
+}
+
+SlipSolution solve_slip_ber(const std::vector<SlipClass>& classes, const SlipFit& fit, double e_slip, double floor,
+                            double top, int group, double target) {
+  check_slip_inputs(classes, fit, e_slip, floor, group);
+  if (!(top > 0) || !std::isfinite(top) || !(target > 0) || !std::isfinite(target))
+    throw std::invalid_argument("solve_slip_ber: top > 0 and target > 0");
+  SlipSolution r;
+  auto ber = [&](double a) { return slip_ber(classes, fit, e_slip, floor, a, group); };
+  if (ber(top) <= target) {
+    r.figure = top;
+    r.at_top = true;
+  } else if (ber(0.0) > target) {
+    r.figure = 0;
+  } else {
+    double lo = 0, hi = top;  // BER(lo) <= target < BER(hi)
+    for (int i = 0; i < 200 && hi - lo > 1e-12 * top; ++i) {
+      const double m = 0.5 * (lo + hi);
+      (ber(m) <= target ? lo : hi) = m;
+    }
+    r.figure = lo;
+  }
+  std::vector<double> share;
+  r.ber = slip_ber(classes, fit, e_slip, floor, r.figure, group, &share);
+  double sum = 0, best = -1;
+  for (std::size_t c = 0; c < share.size(); ++c) {
+    if (classes[c].group != group) continue;
+    sum += share[c];
+    if (share[c] > best) {
+      best = share[c];
+      r.worst = static_cast<int>(c);
+    }
+  }
+  if (sum > 0) {
+    r.worst_share = best / sum;
+  } else {
+    // Every term below the smallest double: the group's class of the lowest mean.
+    double lo = 1e300;
+    for (std::size_t c = 0; c < classes.size(); ++c)
+      if (classes[c].group == group && fit.mu[c] < lo) {
+        lo = fit.mu[c];
+        r.worst = static_cast<int>(c);
+      }
+    r.worst_share = 1;
+  }
+  return r;
+}
+
+namespace {
+// Each class's share of its group's slips' sum at the group's figure.
+std::vector<double> group_shares(const std::vector<SlipClass>& classes, const SlipFit& f, double e_slip,
+                                 const std::vector<double>& floors, double top, double target) {
+  std::vector<double> w(classes.size(), 0.0);
+  for (std::size_t g = 0; g < floors.size(); ++g) {
+    const int gi = static_cast<int>(g);
+    const SlipSolution so = solve_slip_ber(classes, f, e_slip, floors[g], top, gi, target);
+    std::vector<double> t;
+    slip_ber(classes, f, e_slip, 0.0, so.figure, gi, &t);
+    double sum = 0;
+    for (std::size_t c = 0; c < classes.size(); ++c)
+      if (classes[c].group == gi) sum += t[c];
+    for (std::size_t c = 0; c < classes.size(); ++c)
+      if (classes[c].group == gi) w[c] = sum > 0 ? t[c] / sum : (static_cast<int>(c) == so.worst ? 1.0 : 0.0);
+  }
+  return w;
+}
+}  // namespace
+
+SlipFit fit_slip_shares(const std::vector<SlipClass>& classes, double e_slip, const std::vector<double>& floors,
+                        double top, double target, std::vector<double>* shares, double quantum) {
+  int groups = 0;
+  for (const SlipClass& k : classes) groups = std::max(groups, k.group + 1);
+  if (floors.size() != static_cast<std::size_t>(groups))
+    throw std::invalid_argument("fit_slip_shares: one floor a group (" + std::to_string(groups) + " groups)");
+  SlipFit f = fit_slip_classes(classes, nullptr, quantum);
+  std::vector<double> w = group_shares(classes, f, e_slip, floors, top, target);
+  for (int it = 1; it <= 100; ++it) {
+    double wd = 0;
+    for (std::size_t c = 0; c < classes.size(); ++c)
+      if (!classes[c].screened) wd += w[c] * (static_cast<double>(classes[c].thresholds.size()) - 1);
+    if (!(wd > 0)) break;  // no class with a share has two realisations: the unweighted pool
+    const SlipFit g = fit_slip_classes(classes, &w, quantum);
+    const bool done = std::fabs(g.sd - f.sd) <= 1e-9 * f.sd;
+    f = g;
+    f.iterations = it;
+    w = group_shares(classes, f, e_slip, floors, top, target);
+    if (done) break;
+  }
+  if (shares) *shares = w;
+  return f;
+}
+
+PartThreshold part_threshold(const TrialSetup& part, double guess, double step, double top, double res,
+                             const TrialFn& trial) {
+  if (!(top > 0) || !(res > 0) || !(step > 0) || !std::isfinite(top) || !std::isfinite(guess) || !trial)
+    throw std::invalid_argument("part_threshold: top, res and step > 0, a finite guess and a trial");
+  PartThreshold r;
+  auto run = [&](double a) {
+    ++r.trials;
+    return trial(part, a);
+  };
+  double lo = -1, hi = -1;
+  const double g = std::min(top, std::max(std::min(res, top), guess));
+  TrialResult t = run(g);
+  if (t.pass) {
+    lo = g;
+    r.pass = t;
+    for (double s = step; hi < 0; s *= 2) {
+      if (lo >= top) {
+        r.at_top = true;
+        r.threshold = top;
+        r.pass_at = top;
+        return r;
+      }
+      const double a = std::min(top, lo + s);
+      t = run(a);
+      if (t.pass) {
+        lo = a;
+        r.pass = t;
+      } else {
+        hi = a;
+        r.fail = t;
+      }
+    }
+  } else {
+    hi = g;
+    r.fail = t;
+    for (double s = step; lo < 0; s *= 2) {
+      if (hi <= 0) {
+        r.at_zero = true;
+        r.threshold = 0;
+        r.fail_at = 0;
+        return r;
+      }
+      const double a = std::max(0.0, hi - s);
+      t = run(a);
+      if (t.pass) {
+        lo = a;
+        r.pass = t;
+      } else {
+        hi = a;
+        r.fail = t;
+      }
+    }
+  }
+  while (hi - lo > res * (1 + 1e-9)) {
+    const double m = 0.5 * (lo + hi);
+    t = run(m);
+    if (t.pass) {
+      lo = m;
+      r.pass = t;
+    } else {
+      hi = m;
+      r.fail = t;
+    }
+  }
+  r.pass_at = lo;
+  r.fail_at = hi;
+  r.threshold = 0.5 * (lo + hi);
+  return r;
+}
+
+SlipSearchResult tolerance_slip_search(const std::vector<TrialSetup>& stretches, const SlipSearchSetup& su,
+                                       const TrialFn& trial) {
+  if (su.classes.empty() || !su.part || !trial || su.realisations < 1 || su.extra < 0 || !(su.top > 0) ||
+      !std::isfinite(su.top) || !(su.res > 0) || su.steps < 1 || !(su.screen >= 0) || !std::isfinite(su.screen))
+    throw std::invalid_argument("tolerance_slip_search: classes, a part maker, a trial, at least one "
+                                "realisation a class, extra >= 0, top and res > 0, steps >= 1, a screen >= 0");
+  if (su.realisations < 2 && su.extra < 1)
+    throw std::invalid_argument("tolerance_slip_search: two realisations of a class somewhere (for the fit's sd): "
+                                "realisations >= 2 or extra >= 1");
+  int ng = 0;
+  for (const SlipClass& k : su.classes) {
+    if (k.group < 0 || !k.thresholds.empty() || k.screened)
+      throw std::invalid_argument("tolerance_slip_search: classes with a group >= 0 and no thresholds yet");
+    ng = std::max(ng, k.group + 1);
+  }
+  if (stretches.size() != static_cast<std::size_t>(ng))
+    throw std::invalid_argument("tolerance_slip_search: one stretch a group (" + std::to_string(ng) + " groups)");
+  SlipSearchResult r;
+  const std::size_t nc = su.classes.size();
+  r.classes = su.classes;
+  r.parts.resize(nc);
+  r.groups.resize(static_cast<std::size_t>(ng));
+  auto run = [&](const TrialSetup& p, double a) {
+    ++r.trials;
+    return trial(p, a);
+  };
+  const TrialFn counted = [&](const TrialSetup& p, double a) { return run(p, a); };
+  // (1) Each group's stretch without SJ: a failure there is the eye's or the loop's, not the SJ's.
+  std::vector<bool> live(static_cast<std::size_t>(ng), true);
+  std::vector<double> floors(static_cast<std::size_t>(ng), 0.0);
+  for (int g = 0; g < ng; ++g) {
+    SlipGroupResult& gr = r.groups[static_cast<std::size_t>(g)];
+    gr.stretch_zero = run(stretches[static_cast<std::size_t>(g)], 0.0);
+    gr.stretch_last = gr.stretch_zero;
+    floors[static_cast<std::size_t>(g)] = gr.stretch_zero.ber;
+    if (!gr.stretch_zero.pass) {
+      live[static_cast<std::size_t>(g)] = false;
+      gr.set_by_stretch = true;
+      gr.stretch_fail = gr.stretch_zero;
+    }
+  }
+  // The live groups' classes only.
+  std::vector<std::size_t> idx;
+  for (std::size_t c = 0; c < nc; ++c)
+    if (live[static_cast<std::size_t>(r.classes[c].group)]) idx.push_back(c);
+  r.figure = 0;
+  r.worst_group = -1;
+  for (int g = 0; g < ng; ++g)
+    if (!live[static_cast<std::size_t>(g)]) r.worst_group = g;
+  if (idx.empty()) return r;
+  std::vector<double> last(static_cast<std::size_t>(ng), su.top / 8), lowest(static_cast<std::size_t>(ng), -1);
+  auto record = [&](std::size_t c, const PartThreshold& pt) {
+    const std::size_t g = static_cast<std::size_t>(r.classes[c].group);
+    r.parts[c].push_back(pt);
+    r.classes[c].thresholds.push_back(pt.threshold);
+    ++r.parts_run;
+    // A class whose first part passes at the top holds a lower bound, as a screened one does.
+    if (pt.at_top && r.classes[c].thresholds.size() == 1) r.classes[c].screened = true;
+    if (!pt.screened && !pt.at_top) {
+      last[g] = pt.threshold;
+      lowest[g] = lowest[g] < 0 ? pt.threshold : std::min(lowest[g], pt.threshold);
+    }
+  };
+  auto guess_for = [&](std::size_t c) {
+    const SlipClass& k = r.classes[c];
+    if (!k.thresholds.empty() && !k.screened) {
+      double m = 0;
+      for (const double x : k.thresholds) m += x;
+      return m / static_cast<double>(k.thresholds.size());
+    }
+    return last[static_cast<std::size_t>(k.group)];
+  };
+  const double step = 2 * su.res;
+  auto full_part = [&](std::size_t c, int j) {
+    return part_threshold(su.part(static_cast<int>(c), j), guess_for(c), step, su.top, su.res, counted);
+  };
+  // (2) The first parts of every class, the first screened.
+  for (const std::size_t c : idx)
+    for (int j = 0; j < su.realisations; ++j) {
+      const double lw = lowest[static_cast<std::size_t>(r.classes[c].group)];
+      if (j == 0 && su.screen > 0 && lw > 0 && su.screen * lw < su.top) {
+        const double level = su.screen * lw;
+        const TrialSetup p = su.part(static_cast<int>(c), 0);
+        const TrialResult t = run(p, level);
+        if (t.pass) {
+          PartThreshold pt;
+          pt.screened = true;
+          pt.threshold = level;
+          pt.pass_at = level;
+          pt.pass = t;
+          pt.trials = 1;
+          record(c, pt);
+          r.classes[c].screened = true;
+          ++r.screened;
+          break;  // a screened class runs no more parts
+        }
+        PartThreshold pt = part_threshold(p, std::min(guess_for(c), level), step, level, su.res, counted);
+        pt.trials += 1;
+        // (at_top here: it passed at the level after all; its threshold is then the level)
+        record(c, pt);
+      } else {
+        record(c, full_part(c, j));
+        if (r.classes[c].screened) break;
+      }
+    }
+  // The fit over the live groups' classes (the others carry no threshold).
+  std::vector<SlipClass> lc;
+  std::vector<double> lfloors;
+  std::vector<int> gmap(static_cast<std::size_t>(ng), -1);
+  auto live_fit = [&]() {
+    lc.clear();
+    lfloors.clear();
+    int n = 0;
+    for (int g = 0; g < ng; ++g)
+      if (live[static_cast<std::size_t>(g)]) {
+        gmap[static_cast<std::size_t>(g)] = n++;
+        lfloors.push_back(floors[static_cast<std::size_t>(g)]);
+      }
+    for (const std::size_t c : idx) {
+      SlipClass k = r.classes[c];
+      k.group = gmap[static_cast<std::size_t>(k.group)];
+      lc.push_back(k);
+    }
+    std::vector<double> w;
+    const SlipFit f = fit_slip_shares(lc, su.e_slip, lfloors, su.top, su.target, &w, su.res);
+    return std::make_pair(f, w);
+  };
+  auto two_somewhere = [&]() {
+    for (const std::size_t c : idx)
+      if (!r.classes[c].screened && r.classes[c].thresholds.size() >= 2) return true;
+    return false;
+  };
+  // Every class screened (each first part passed at the top): no fit; the slips' figures are
+  // the top.
+  bool open = false;
+  for (const std::size_t c : idx) open = open || !r.classes[c].screened;
+  // (3) The extra parts, where they cut the figures' variance most.
+  int extra = open ? su.extra : 0;
+  if (open && !two_somewhere() && extra > 0) {
+    // One realisation everywhere: the class of the lowest threshold gets the second.
+    std::size_t best = idx.front();
+    for (const std::size_t c : idx)
+      if (!r.classes[c].screened && (r.classes[best].screened || r.classes[c].thresholds[0] < r.classes[best].thresholds[0]))
+        best = c;
+    record(best, full_part(best, static_cast<int>(r.parts[best].size())));
+    --extra;
+  }
+  std::pair<SlipFit, std::vector<double>> fw;
+  if (open) fw = live_fit();
+  for (int e = 0; e < extra; ++e) {
+    std::size_t best = idx.front();
+    double gain = -1;
+    for (std::size_t i = 0; i < idx.size(); ++i) {
+      const SlipClass& k = r.classes[idx[i]];
+      if (k.screened) continue;
+      const double w = fw.second[i], n = static_cast<double>(k.thresholds.size());
+      const double g = w * w / (n * (n + 1));
+      if (g > gain) {
+        gain = g;
+        best = idx[i];
+      }
+    }
+    record(best, full_part(best, static_cast<int>(r.parts[best].size())));
+    fw = live_fit();
+  }
+  // (4) A screened class that matters after all is bisected.
+  for (bool again = open; again;) {
+    again = false;
+    for (std::size_t i = 0; i < idx.size(); ++i) {
+      const std::size_t c = idx[i];
+      if (!r.classes[c].screened) continue;
+      const int g = lc[i].group;
+      const SlipSolution so = solve_slip_ber(lc, fw.first, su.e_slip, lfloors[static_cast<std::size_t>(g)], su.top, g, su.target);
+      std::vector<double> t;
+      slip_ber(lc, fw.first, su.e_slip, 0.0, so.figure, g, &t);
+      if (t[i] <= 1e-3 * su.target) continue;
+      PartThreshold pt = full_part(c, 0);
+      pt.trials += r.parts[c][0].trials;
+      r.parts[c].clear();
+      r.classes[c].thresholds.clear();
+      r.classes[c].screened = false;
+      --r.parts_run;
+      --r.screened;
+      ++r.reopened;
+      record(c, pt);
+      fw = live_fit();
+      again = true;
+      break;
+    }
+  }
+  // (5) Each live group's figure, its stretch there, and the figure with the final floors.
+  for (int g = 0; g < ng; ++g) {
+    if (!live[static_cast<std::size_t>(g)]) continue;
+    SlipGroupResult& gr = r.groups[static_cast<std::size_t>(g)];
+    const int lg = gmap[static_cast<std::size_t>(g)];
+    if (open) {
+      gr.solution = solve_slip_ber(lc, fw.first, su.e_slip, lfloors[static_cast<std::size_t>(lg)], su.top, lg, su.target);
+    } else {
+      gr.solution.figure = su.top;
+      gr.solution.at_top = true;
+    }
+    gr.slip_figure = gr.solution.figure;
+    gr.figure = gr.slip_figure;
+    gr.at_top = gr.solution.at_top;
+    gr.floor = gr.stretch_zero.ber;
+    if (gr.figure <= 0) continue;
+    const TrialResult t = run(stretches[static_cast<std::size_t>(g)], gr.figure);
+    gr.stretch_last = t;
+    if (t.pass) {
+      floors[static_cast<std::size_t>(g)] = t.ber;
+      gr.floor = t.ber;
+      continue;
+    }
+    const double res = su.top / std::ldexp(1.0, su.steps);
+    double lo = 0, hi = gr.figure;
+    TrialResult fail = t, pass = gr.stretch_zero;
+    while (hi - lo > res * (1 + 1e-9)) {
+      const double m = 0.5 * (lo + hi);
+      const TrialResult x = run(stretches[static_cast<std::size_t>(g)], m);
+      if (x.pass) {
+        lo = m;
+        pass = x;
+      } else {
+        hi = m;
+        fail = x;
+      }
+    }
+    gr.set_by_stretch = true;
+    gr.at_top = false;
+    gr.figure = lo;
+    gr.floor = pass.ber;
+    gr.stretch_last = pass;
+    gr.stretch_fail = fail;
+    gr.stretch_fail_at = hi;
+  }
+  // The final fit with the stretches' means at their figures, and the figures solved again
+  // (never above where the stretch passed).
+  if (open) {
+    fw = live_fit();
+    r.fit = fw.first;
+    r.fit.mu.assign(nc, 0.0);
+    for (std::size_t i = 0; i < idx.size(); ++i) r.fit.mu[idx[i]] = fw.first.mu[i];
+  }
+  for (int g = 0; g < ng; ++g) {
+    if (!live[static_cast<std::size_t>(g)] || !open) continue;
+    SlipGroupResult& gr = r.groups[static_cast<std::size_t>(g)];
+    const int lg = gmap[static_cast<std::size_t>(g)];
+    SlipSolution so = solve_slip_ber(lc, fw.first, su.e_slip, lfloors[static_cast<std::size_t>(lg)], su.top, lg, su.target);
+    so.worst = so.worst >= 0 ? static_cast<int>(idx[static_cast<std::size_t>(so.worst)]) : -1;
+    gr.solution = so;
+    if (!gr.set_by_stretch && gr.figure > 0) {
+      gr.figure = std::min(gr.figure, so.figure);
+      gr.at_top = so.at_top && gr.figure >= su.top;
+    }
+  }
+  r.figure = 1e300;
+  r.at_top = true;
+  for (int g = 0; g < ng; ++g) {
+    const SlipGroupResult& gr = r.groups[static_cast<std::size_t>(g)];
+    if (gr.figure < r.figure) {
+      r.figure = gr.figure;
+      r.worst_group = g;
+    }
+    r.at_top = r.at_top && gr.at_top;
+  }
+  return r;
+}
+
 namespace {
 
 // The locked state a tolerance search starts from.

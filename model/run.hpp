@@ -192,6 +192,139 @@ SearchResult tolerance_search(std::vector<TrialSetup> parts, double top, int ste
 // costs two words uncounted). Counted by the Verilated checker in the link model (test
 // model.slip, which holds this figure to its count within 10 %).
 constexpr double kSlipErrors = 140;
+// The placed runs' slips by their probability: a class is a kind of run (31 ones or 30 zeros), its
+// SJ phase bin and its parity, under one condition (group: a sign of the offset, each with its
+// own BER(A)); rate its occurrences a bit (PRBS31 holds each longest run once in 2^31 - 1 bits,
+// at a phase uniform over the SJ's cycle and a parity that alternates between periods, so a
+// kind's rate 1 / (2^31 - 1) is divided among its bins and two parities); the thresholds the SJ
+// amplitudes (UIpp) at which realisations of it (parts with their own random jitter and ring
+// noise) first fail, each by bisection. A screened class holds one threshold that is only a lower
+// bound: its part passed there (the screen's level), and it is not bisected.
+struct SlipClass {
+  double rate = 0;
+  int group = 0;
+  std::vector<double> thresholds;
+  bool screened = false;
+};
+double prbs31_class_rate(int phase_bins);  // 1 / ((2^31 - 1) x phase_bins x 2)
+// A normal fitted to each class's thresholds: its own mean mu_c, and one standard deviation
+// pooled over the classes that are not screened, each with a weight w_c (all 1 without weights):
+//   sd^2 = sum_c w_c SS_c / sum_c w_c (n_c - 1) - quantum^2 / 12,
+// SS_c the squares about c's own mean, quantum the width of the bracket whose middle each
+// threshold is (the middle's own spread about the true threshold, uniform over the bracket, is
+// taken out: Sheppard's correction; 0 for exact thresholds).
+// Throws std::invalid_argument on no classes, a class without thresholds, a threshold or rate that
+// is negative or not finite, a group < 0, a screened class with more than one threshold, weights
+// that are not one a class or negative, no class in the pool with two realisations
+// (sum w_c (n_c - 1) = 0: no sd), or an sd of 0.
+struct SlipFit {
+  std::vector<double> mu;
+  double sd = 0;
+  long realisations = 0;    // thresholds of the pool's classes
+  long dof = 0;             // sum of (n_c - 1) over the pool's classes
+  double weighted_dof = 0;  // sum of w_c (n_c - 1)
+  int iterations = 0;       // fit_slip_shares' rounds (0: the unweighted pool)
+};
+SlipFit fit_slip_classes(const std::vector<SlipClass>& classes, const std::vector<double>* weights = nullptr,
+                         double quantum = 0);
+// Group g's estimated bit error rate at SJ a (UIpp):
+//   BER_g(a) = floor + sum_(c in g) rate_c x Phi((a - mu_c) / sd) x e_slip,
+// floor the group's ordinary stretch's mean estimated error probability, Phi the standard
+// normal's CDF (P(threshold < a): the chance that a run of class c slips at a). share, when
+// given, receives each class's term (0 for the other groups' classes).
+double slip_ber(const std::vector<SlipClass>& classes, const SlipFit& fit, double e_slip, double floor,
+                double a, int group = 0, std::vector<double>* share = nullptr);
+// BER_g(a) = target solved for a on [0, top] (BER rises with a): at_top when BER_g(top) <= target
+// (the figure is the top, "at least"), 0 when BER_g(0) > target; worst the group's class with the
+// largest term at the figure. Throws std::invalid_argument on e_slip <= 0, a negative floor,
+// top <= 0, target <= 0, a group with no class, or a fit that does not match the classes.
+struct SlipSolution {
+  double figure = 0;
+  bool at_top = false;
+  int worst = -1;
+  double ber = 0;          // BER at the figure
+  double worst_share = 0;  // the worst class's part of the group's slips' sum there
+};
+SlipSolution solve_slip_ber(const std::vector<SlipClass>& classes, const SlipFit& fit, double e_slip,
+                            double floor, double top, int group = 0, double target = kTolBer);
+// The fit the estimate uses: the sd pooled over the classes by their shares of their group's
+// slips' sum at that group's figure, so that the classes that set a figure set the sd (the runs'
+// thresholds scatter more where the threshold changes fast with the SJ phase, within a bin, and
+// for the kinds and parities far above the figure). From the unweighted pool, the figures and
+// the shares are made again with each new sd until it moves by less than 1e-9 of itself (at most
+// 100 rounds). When no class with a share has two realisations, the unweighted pool is returned
+// (iterations 0). floors: one a group. shares, when given, receives the last weights.
+SlipFit fit_slip_shares(const std::vector<SlipClass>& classes, double e_slip, const std::vector<double>& floors,
+                        double top, double target = kTolBer, std::vector<double>* shares = nullptr,
+                        double quantum = 0);
+
+// One part's threshold: the largest SJ (UIpp) at which its trial passes. Tried at `guess`
+// (held to [res, top]), then stepped up after a pass or down after a failure by `step`, the step
+// doubling, until the other outcome or the range's end, then bisected to a bracket of at most
+// `res`; the threshold is the bracket's middle (the top when the part passes at the top, 0 when
+// it fails at 0). Pass and fail are taken as monotonic in A within a part.
+struct PartThreshold {
+  double threshold = 0;
+  bool at_top = false, at_zero = false;
+  bool screened = false;            // passed at the screen's level (threshold: that level)
+  int trials = 0;
+  double pass_at = 0, fail_at = 0;  // the bracket's ends (fail_at 0 when at_top or screened)
+  TrialResult pass, fail;           // the trials there
+};
+PartThreshold part_threshold(const TrialSetup& part, double guess, double step, double top, double res,
+                             const TrialFn& trial);
+// The search of the default estimate, over the groups' classes together (one sd for all):
+//  (1) each group's ordinary stretch at 0 (a failure there makes that group's figure 0 and its
+//      classes are not run);
+//  (2) `realisations` parts of every class, in order; with `screen` > 0 a class's first part is
+//      first tried at screen x the lowest threshold found so far in its group: a pass there
+//      leaves the class screened at that level (a lower bound, no bisection), a failure bisects
+//      it below; other parts by part_threshold (guess: the class's mean so far, else the group's
+//      last threshold; step 2 res);
+//  (3) `extra` more parts, each given to the unscreened class c whose next realisation cuts its
+//      group's figure's variance the most: the largest w_c^2 / (n_c (n_c + 1)), w_c its share of
+//      its group's slips' sum at the present figure (d figure / d mu_c is about w_c); the fit
+//      (fit_slip_shares) and the figures are made again after each;
+//  (4) a screened class whose term at its group's figure exceeds 1e-3 of the target is bisected
+//      after all (its screened level replaced by the threshold), until none is;
+//  (5) each group's slips' figure (with its stretch's mean at 0 for the floor): the stretch is
+//      tried there; a pass gives its mean there as the floor, and the figure is solved again with
+//      the final floors (no simulation; never above where the stretch passed); a failure bisects
+//      the stretch on [0, that figure) to top / 2^steps, and its threshold is the group's figure.
+// The figure is the lowest of the groups'.
+struct SlipSearchSetup {
+  std::vector<SlipClass> classes;                  // rate and group, no thresholds
+  std::function<TrialSetup(int c, int j)> part;    // class c's realisation j
+  int realisations = 1, extra = 0;
+  double screen = 2;
+  double top = 64, res = 0.25;
+  int steps = 10;
+  double e_slip = kSlipErrors, target = kTolBer;
+};
+struct SlipGroupResult {
+  double figure = 0;
+  bool at_top = false;
+  bool set_by_stretch = false;  // the stretch failed at the slips' figure, or at 0
+  double slip_figure = 0;       // the slips' solution with the stretch's mean at 0
+  double floor = 0;             // the stretch's mean that the figure was solved with
+  SlipSolution solution;
+  TrialResult stretch_zero, stretch_last;  // the stretch at 0 and at the figure
+  double stretch_fail_at = 0;              // set_by_stretch: its failing trial's SJ
+  TrialResult stretch_fail;
+};
+struct SlipSearchResult {
+  double figure = 0;
+  bool at_top = false;
+  int worst_group = -1;
+  std::vector<SlipGroupResult> groups;
+  SlipFit fit;
+  std::vector<SlipClass> classes;
+  std::vector<std::vector<PartThreshold>> parts;  // each class's parts, in order
+  int trials = 0, parts_run = 0, screened = 0, reopened = 0;
+};
+SlipSearchResult tolerance_slip_search(const std::vector<TrialSetup>& stretches, const SlipSearchSetup& setup,
+                                       const TrialFn& trial);
+
 // A bit's start to its eye's centre at the sampler: the eye's phase on the grid, plus the
 // whole UIs of delay that put it nearest the pulse's peak.
 double eye_centre_delay(const PulseFigures& p, double eye_phase_ui);
