@@ -4,7 +4,9 @@
 //              [--ripple-vpp 0.025] [--ripple-stretch-vpp 0.05] [--ripple-hz 10e6] [--seed 1]
 //              [--eye-bits 504] [--trace FILE] [--prbs 31] [--lock-bound-cycles 12500]
 //              [--jtol-bits 500000] [--jtol-settle-bits 20000] [--jtol-steps 10]
-//              [--jtol-max-uipp 64] [--jtol-run-phases 24] [--jtol-run-refine 48]
+//              [--jtol-max-uipp 64] [--jtol-run-phases 24] [--jtol-estimate ber]
+//              [--jtol-run-realisations 1] [--jtol-run-extra 400] [--jtol-run-resolution-uipp 0.5]
+//              [--jtol-run-screen 2] [--jtol-run-refine 48] [--jtol-thresholds FILE]
 //              [--jtol-run-settle-bits 4000] [--jtol-run-lead-bits 1000]
 //              [--jtol-run-tail-bits 1000] [--r1-ohm X] [--c1-f X] [--icp-a X]
 //
@@ -16,18 +18,28 @@
 //      of clk_ref prints that bound); trim_error_ppm, the worst |f_ring / 5 GHz - 1| at every
 //      hand-over (pd_en rising; 1e6 when a run never hands over); handover_band and
 //      handover_vctl_v at start band 3 (CTRL's reset value), +offset;
-//  (2) locked at +offset and at -offset: jtol_uipp, the largest sinusoidal jitter (UI
-//      peak-to-peak, at --sj-hz) whose estimated bit error rate holds 1e-12 in every part of
-//      the trial (tolerance_trial, run.hpp: each decided bit's margins to the noise-free
-//      waveform's crossings and the data's random jitter, averaged over the part's bits, no
-//      slip): the ordinary stretch (--jtol-settle-bits, then --jtol-bits of PRBS from the seed
-//      rule's register) and the placed runs' parts (PRBS31 started so that its longest run of
-//      31 ones or of 30 zeros falls at each of --jtol-run-phases SJ phases, at both parities
-//      of its last bit; then --jtol-run-refine more about the worst of them: placed_run_part,
-//      tolerance_search); the smallest threshold of the parts by bisection over 0 to
-//      --jtol-max-uipp (a pass of every part at the top prints the top, with a comment "at
-//      least"); jtol_ripple_stretch_uipp, the same search with --ripple-stretch-vpp of ripple,
-//      from the same locked states (the assumptions print as comment lines);
+//  (2) locked at +offset and at -offset: jtol_uipp, the sinusoidal jitter (UI peak-to-peak, at
+//      --sj-hz) at which the estimated bit error rate reaches 1e-12, the worse sign's; each trial
+//      (tolerance_trial, run.hpp) gives each decided bit its error probability from its margins
+//      to the noise-free waveform's crossings and the data's random jitter, and passes with no
+//      slip and a mean of at most 1e-12. The default estimate (--jtol-estimate ber,
+//      tolerance_slip_search): BER(A) = the ordinary stretch's mean (--jtol-settle-bits, then
+//      --jtol-bits of PRBS from the seed rule's register) + the sum over the placed runs' classes
+//      (PRBS31's run of 31 ones or of 30 zeros, in one of --jtol-run-phases SJ phase bins, its
+//      last bit even or odd) of the class's rate in PRBS31 x P(slip at A) x kSlipErrors (the
+//      errors the slice's checker counts for one slip), P from a normal fitted to the thresholds
+//      of the class's parts (placed_run_part: each its own noise; each threshold by bisection to
+//      --jtol-run-resolution-uipp), one sd pooled over the classes by their shares of the sum;
+//      --jtol-run-realisations parts a class (the first screened at --jtol-run-screen x the
+//      lowest threshold so far), then --jtol-run-extra parts where they cut the figures'
+//      variance most; BER(A) = 1e-12 solved on the fitted curves, never above where the stretch
+//      passes ("at least" the top, --jtol-max-uipp, when it holds there). --jtol-estimate min
+//      gives attempt 4's figure (the smallest threshold over the stretch and the placed runs at
+//      each phase, then --jtol-run-refine more about the worst: tolerance_search), and
+//      --jtol-run-phases 0 the stretch alone (attempt 3's trial). jtol_ripple_stretch_uipp, the
+//      same at --ripple-stretch-vpp of ripple, from the same locked states. The comment lines
+//      print what the estimate assumes and which class sets each figure; --jtol-thresholds FILE
+//      writes every placed part's threshold;
 //  (3) ring_low_ghz, ring_high_ghz (tuning.txt's contiguous coverage around 5 GHz over 0.7 to
 //      1.7 V), pushing_mhz_per_v (|dfdvcc|, pushing.txt, checked against the locked band),
 //      pushing_vdd_mhz_per_v (|dfdvdd|, pushing.txt: printed, not applied: the ripple is on
@@ -204,7 +216,13 @@ struct Settings {
   int eye_bits = 504, prbs = 31;
   long lock_bound = 12500, jtol_bits = 500000, jtol_settle = 20000;
   int run_phases = 24;   // PRBS31's longest runs placed at this many SJ phases
-  int run_refine = 48;   // then this many more about the worst of them
+  int run_refine = 48;   // the smallest threshold's estimate: this many more about the worst
+  bool ber_estimate = true;   // the default estimate (the slips by their probability), else the
+                              // smallest threshold over the parts (--jtol-estimate min)
+  int run_realisations = 1;   // the default estimate: parts of every class first
+  int run_extra = 400;        // then this many more, where they cut the figures' variance most
+  double run_res = 0.5;       // UIpp, a part's threshold bracket
+  double run_screen = 2;      // a class's first part tried first at this times the lowest threshold
   RunPlacement placement;
   int jtol_steps = 10;
   double jtol_max = 64, ripple_stretch_vpp = 0.05, r1 = 0, c1 = 0, icp = 0;
@@ -254,9 +272,9 @@ double margin_grid(double eye_width_ui) {
 
 TrialResult tolerance_trial(const Blocks& b, const TrialSetup& ts, double a_uipp) {
   if (!(ts.bits > 0) || !(ts.settle_bits >= 0) || !std::isfinite(ts.t_eye) || !(a_uipp >= 0) ||
-      !std::isfinite(a_uipp) || !(ts.link.data.rj >= 0) || ts.mark_to < ts.mark_from)
+      !std::isfinite(a_uipp) || !(ts.link.data.rj >= 0) || ts.mark_to < ts.mark_from || ts.check_bits < 1)
     throw std::invalid_argument("tolerance_trial: bits > 0, settle_bits >= 0, a finite t_eye, "
-                                "SJ >= 0, rj >= 0 and mark_from <= mark_to are required");
+                                "SJ >= 0, rj >= 0, mark_from <= mark_to and check_bits >= 1 are required");
   LinkConfig c = ts.link;
   c.with_ctrl = false;
   Link L(b, c);
@@ -352,14 +370,14 @@ TrialResult tolerance_trial(const Blocks& b, const TrialSetup& ts, double a_uipp
   measuring = true;
   // Measured: until `bits` bits are decided (a count, whatever the clock's frequency), or until
   // the trial has failed for certain (a slip, or a sum of probabilities that no later bit can
-  // bring back under 1e-12 of the whole count), checked every 2000 bits.
+  // bring back under 1e-12 of the whole count), checked every check_bits bits.
   const double fail_sum = kTolBer * static_cast<double>(ts.bits);
   while (tr.bits < ts.bits) {
     if (ts.stop_when_failed && (tr.slips > 0 || ber_sum > fail_sum)) {
       tr.stopped = true;
       break;
     }
-    L.run_to(L.now() + static_cast<double>(std::min<long>(2000, ts.bits - tr.bits) + 8) * td);
+    L.run_to(L.now() + static_cast<double>(std::min<long>(ts.check_bits, ts.bits - tr.bits) + 8) * td);
   }
   tr.sum = ber_sum;
   tr.ber = tr.bits ? ber_sum / static_cast<double>(tr.bits) : 1.0;
@@ -524,6 +542,7 @@ SearchResult tolerance_search(std::vector<TrialSetup> parts, double top, int ste
   r.at_top = r.worst < 0;
   return r;
 }
+
 // ---- the tolerance as an estimated bit error rate ---------------------------------------------------
 double prbs31_class_rate(int phase_bins) {
   if (phase_bins < 1) throw std::invalid_argument("prbs31_class_rate: at least one phase bin");
@@ -1085,6 +1104,8 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
                       {"prbs", "31"}, {"lock-bound-cycles", "12500"}, {"jtol-bits", "500000"},
                       {"jtol-settle-bits", "20000"}, {"jtol-steps", "10"},
                       {"jtol-run-phases", "24"}, {"jtol-run-refine", "48"},
+                      {"jtol-estimate", "ber"}, {"jtol-run-realisations", "1"}, {"jtol-run-extra", "400"},
+                      {"jtol-run-resolution-uipp", "0.5"}, {"jtol-run-screen", "2"}, {"jtol-thresholds", ""},
                       {"jtol-run-settle-bits", "4000"},
                       {"jtol-run-lead-bits", "1000"}, {"jtol-run-tail-bits", "1000"},
                       {"jtol-max-uipp", "64"}, {"r1-ohm", ""}, {"c1-f", ""}, {"icp-a", ""}});
@@ -1107,6 +1128,20 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
   s.jtol_settle = o.integer("jtol-settle-bits", 1000, 100000000);
   s.run_phases = static_cast<int>(o.integer("jtol-run-phases", 0, 360));
   s.run_refine = static_cast<int>(o.integer("jtol-run-refine", 0, 10000));
+  {
+    const std::string& e = o.str("jtol-estimate");
+    if (e != "ber" && e != "min") throw UsageError("--jtol-estimate must be ber or min");
+    s.ber_estimate = e == "ber";
+  }
+  s.run_realisations = static_cast<int>(o.integer("jtol-run-realisations", 1, 1000));
+  s.run_extra = static_cast<int>(o.integer("jtol-run-extra", 0, 100000));
+  if (s.ber_estimate && s.run_realisations < 2 && s.run_extra < 1)
+    throw UsageError("--jtol-run-realisations 1 needs --jtol-run-extra 1 or more (the fit's sd needs a "
+                     "class with two realisations)");
+  s.run_res = o.num("jtol-run-resolution-uipp");
+  s.run_screen = o.num("jtol-run-screen");
+  if (!(s.run_screen == 0 || s.run_screen > 1))
+    throw UsageError("--jtol-run-screen must be 0 (no screen) or above 1");
   s.placement.settle = o.integer("jtol-run-settle-bits", 1000, 100000000);
   s.placement.lead = o.integer("jtol-run-lead-bits", 0, 100000000);
   s.placement.tail = o.integer("jtol-run-tail-bits", 100, 100000000);
@@ -1118,6 +1153,8 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
       s.ripple_hz <= 0 || s.jtol_max <= 0)
     throw UsageError("--rj-ps, --ripple-vpp and --ripple-stretch-vpp must be >= 0; --sj-hz, "
                      "--ripple-hz and --jtol-max-uipp > 0");
+  if (!(s.run_res > 0) || s.run_res > s.jtol_max)
+    throw UsageError("--jtol-run-resolution-uipp must be > 0 and at most --jtol-max-uipp");
   if (o.given("r1-ohm")) s.r1 = o.num("r1-ohm");
   if (o.given("c1-f")) s.c1 = o.num("c1-f");
   if (o.given("icp-a")) s.icp = o.num("icp-a");
@@ -1295,7 +1332,158 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
   base.bits = s.jtol_bits;
   // PRBS31's longest runs, both polarities and parities, at each of the SJ phases of the grid.
   const std::vector<PlacedRun> placed = placed_run_grid(s.run_phases);
+  // --jtol-thresholds: every placed part's threshold (the default estimate), a line each.
+  std::ofstream thresholds_file;
+  if (o.given("jtol-thresholds")) {
+    thresholds_file.open(o.str("jtol-thresholds"));
+    if (!thresholds_file) throw BlockError("cannot write " + o.str("jtol-thresholds"));
+    thresholds_file << "search sign class kind parity bin phase_deg realisation threshold_uipp trials "
+                       "at_top at_zero screened slips_above\n";
+  }
   // One search (both signs of the offset) at ripple `vpp`; `what` names it in the comment.
+  // The stretch's set-up at each sign of the offset (every trial of one part runs with the same
+  // seeds, so that only A differs between them).
+  auto sign_setup = [&](int sign, double vpp) {
+    const double off = sign == 0 ? s.offset_ppm : -s.offset_ppm;
+    TrialSetup ts = base;
+    ts.link = link_config(s, off, false, 300 + static_cast<std::uint64_t>(sign));
+    ts.link.ring.ripple_vpp = vpp;
+    ts.band = lock_state[sign].band;
+    ts.v2 = lock_state[sign].v2;
+    ts.v1 = lock_state[sign].v1;
+    return ts;
+  };
+  // The default estimate's classes: sign (group) x kind (31 ones, 30 zeros) x parity (even, odd)
+  // x SJ phase bin, in that order.
+  const int nb = s.run_phases;
+  auto class_run = [&](int c, int j) {
+    const int k = c % (4 * nb);
+    PlacedRun r;
+    r.ones = k / (2 * nb) == 0;
+    r.parity = (k / nb) % 2;
+    const int bin = k % nb;
+    // Realisation j within its bin: 0 at the bin's centre, the others spread over the bin by the
+    // golden ratio's sequence.
+    const double x = 0.5 + 0.6180339887498949 * j;
+    const double off = x - std::floor(x) - 0.5;
+    r.phase = 2 * kPi * (bin + off) / nb;
+    r.phase -= 2 * kPi * std::floor(r.phase / (2 * kPi));
+    return r;
+  };
+  auto class_name = [&](int c) {
+    const PlacedRun r = class_run(c, 0);
+    const int bin = c % nb;
+    const double w = 360.0 / nb;
+    return "the run of " + std::to_string(prbs31_run_length(r.ones)) + (r.ones ? " ones" : " zeros") +
+           " at SJ phases " + fmt(std::fmod(w * bin - 0.5 * w + 360.0, 360.0), 4) + " to " +
+           fmt(w * bin + 0.5 * w, 4) + " deg, its last bit " + (r.parity ? "odd" : "even");
+  };
+  auto slip_search = [&](double vpp, const std::string& what) {
+    const int per = 4 * nb;
+    std::vector<TrialSetup> stretches{sign_setup(0, vpp), sign_setup(1, vpp)};
+    SlipSearchSetup su;
+    for (int c = 0; c < 2 * per; ++c) {
+      SlipClass k;
+      k.rate = prbs31_class_rate(nb);
+      k.group = c / per;
+      su.classes.push_back(k);
+    }
+    su.realisations = s.run_realisations;
+    su.extra = s.run_extra;
+    su.screen = s.run_screen;
+    su.top = s.jtol_max;
+    su.res = s.run_res;
+    su.steps = s.jtol_steps;
+    su.part = [&](int c, int j) {
+      // Each part its own noise: index j x (classes of a sign) + the class within its sign; a
+      // failure for certain (a slip) checked every 200 bits, so that a failing trial stops soon
+      // after the run.
+      TrialSetup p = placed_run_part(stretches[static_cast<std::size_t>(c / per)], s.placement, class_run(c, j),
+                                     static_cast<std::size_t>(j) * static_cast<std::size_t>(per) +
+                                         static_cast<std::size_t>(c % per));
+      p.check_bits = 200;
+      return p;
+    };
+    const TrialFn trial = [&](const TrialSetup& p, double a) {
+      const TrialResult t = tolerance_trial(B, p, a);
+      bits_run += t.bits_sent;
+      return t;
+    };
+    const SlipSearchResult sr = tolerance_slip_search(stretches, su, trial);
+    std::string note;
+    for (int sign = 0; sign < 2; ++sign) {
+      const SlipGroupResult& gr = sr.groups[static_cast<std::size_t>(sign)];
+      const std::string sg = std::string(sign ? "-" : "+") + fmt(s.offset_ppm) + " ppm";
+      long slip_fails = 0, mean_fails = 0, screened = 0, zeros = 0, tops = 0, parts = 0;
+      for (int c = sign * per; c < (sign + 1) * per; ++c)
+        for (std::size_t j = 0; j < sr.parts[static_cast<std::size_t>(c)].size(); ++j) {
+          const PartThreshold& pt = sr.parts[static_cast<std::size_t>(c)][j];
+          ++parts;
+          if (pt.screened) ++screened;
+          else if (pt.at_top) ++tops;
+          else if (pt.at_zero) ++zeros;
+          else if (pt.fail.slips > 0) ++slip_fails;
+          else ++mean_fails;
+          if (thresholds_file.is_open()) {
+            const PlacedRun r = class_run(c, static_cast<int>(j));
+            thresholds_file << what << " " << (sign ? "-" : "+") << " " << c % per << " "
+                            << (r.ones ? "ones" : "zeros") << " " << r.parity << " " << c % nb << " "
+                            << fmt(r.phase * 180 / kPi, 6) << " " << j << " " << fmt(pt.threshold, 6) << " "
+                            << pt.trials << " " << pt.at_top << " " << pt.at_zero << " " << pt.screened << " "
+                            << pt.fail.slips << "\n";
+          }
+        }
+      std::string how;
+      if (gr.set_by_stretch && gr.figure <= 0 && !gr.stretch_zero.pass) {
+        how = "0 UIpp: the ordinary stretch fails without SJ (estimated BER " + fmt(gr.stretch_zero.ber, 3) + ", " +
+              std::to_string(gr.stretch_zero.slips) + " slips, " + std::to_string(gr.stretch_zero.errors) +
+              " decision errors); no placed run was run";
+      } else {
+        const SlipSolution& so = gr.solution;
+        std::string cls;
+        if (so.worst >= 0) {
+          const std::size_t w = static_cast<std::size_t>(so.worst);
+          cls = class_name(so.worst) + " (mean threshold " + fmt(sr.fit.mu[w], 4) + " UIpp over " +
+                std::to_string(sr.classes[w].thresholds.size()) + " parts, " + fmt(100 * so.worst_share, 3) +
+                " % of the slips' sum there)";
+        }
+        if (gr.set_by_stretch)
+          how = fmt(gr.figure, 4) + " UIpp, set by the ordinary stretch (it fails at " + fmt(gr.stretch_fail_at, 4) +
+                ": estimated BER " + fmt(gr.stretch_fail.ber, 3) + ", " + std::to_string(gr.stretch_fail.slips) +
+                " slips) below the slips' figure " + fmt(gr.slip_figure, 4) + " UIpp, whose largest term is " + cls;
+        else if (gr.at_top)
+          how = "at least " + fmt(gr.figure) + " UIpp (BER " + fmt(so.ber, 3) + " at the search's top, "
+                "--jtol-max-uipp; its largest term " + cls + ")";
+        else
+          how = fmt(gr.figure, 4) + " UIpp, set by " + cls;
+        how += "; " + std::to_string(parts) + " parts: " + std::to_string(screened) + " classes screened, " +
+               std::to_string(slip_fails) + " failed above their threshold with a slip, " + std::to_string(mean_fails) +
+               " by their mean alone, " + std::to_string(tops) + " passed at the top, " + std::to_string(zeros) +
+               " failed without SJ; the floor (the stretch's mean) " + fmt(gr.floor, 3);
+      }
+      const TrialResult& sp = gr.stretch_last;
+      note += "; " + sg + ": " + how + "; the ordinary stretch's last trial: estimated BER " + fmt(sp.ber, 3) +
+              " (largest per-bit " + fmt(sp.p_max, 3) + "), smallest margin " + fmt(sp.min_margin / kUi, 3) +
+              " UI, phase " + fmt(sp.x_lo / kUi, 3) + " to " + fmt(sp.x_hi / kUi, 3) + " UI from the eye's centre, " +
+              std::to_string(sp.bits) + " bits, " + std::to_string(sp.errors) + " decision errors, " +
+              std::to_string(sp.slips) + " slips";
+    }
+    std::string fit_note;
+    if (sr.fit.sd > 0)
+      fit_note = "; the fit: sd " + fmt(sr.fit.sd, 3) + " UIpp pooled over " + std::to_string(sr.fit.realisations) +
+                 " thresholds of the classes not screened (" + std::to_string(sr.fit.dof) +
+                 " degrees of freedom, " + fmt(sr.fit.weighted_dof, 3) + " weighted by the shares, " +
+                 std::to_string(sr.fit.iterations) + " rounds); " + std::to_string(sr.parts_run) + " parts (" +
+                 std::to_string(s.run_realisations) + " a class, then " + std::to_string(s.run_extra) +
+                 " where they cut the figures' variance most; " + std::to_string(sr.screened) + " classes screened, " +
+                 std::to_string(sr.reopened) + " of the screened bisected after all), " + std::to_string(sr.trials) +
+                 " trials";
+    fig.comment(what + " at ripple " + fmt(vpp) + " Vpp: " +
+                (sr.at_top ? "at least " + fmt(sr.figure) + " UIpp (the search's top; the figure prints the top)"
+                           : fmt(sr.figure, 4) + " UIpp") +
+                fit_note + note);
+    return sr.figure;
+  };
   auto search = [&](double vpp, const std::string& what) {
     double jtol = 0;
     std::string note;
@@ -1303,18 +1491,12 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
       fig.comment(what + ": no locked state to start from: prints 0");
       return 0.0;
     }
+    if (s.ber_estimate && s.run_phases > 0) return slip_search(vpp, what);
     jtol = 1e9;
     bool at_top = true;
     for (int sign = 0; sign < 2; ++sign) {
-      const double off = sign == 0 ? s.offset_ppm : -s.offset_ppm;
       const std::string sg = std::string(sign ? "-" : "+") + fmt(s.offset_ppm) + " ppm";
-      // Every trial of one part runs with the same seeds, so that only A differs between them.
-      TrialSetup ts = base;
-      ts.link = link_config(s, off, false, 300 + static_cast<std::uint64_t>(sign));
-      ts.link.ring.ripple_vpp = vpp;
-      ts.band = lock_state[sign].band;
-      ts.v2 = lock_state[sign].v2;
-      ts.v1 = lock_state[sign].v1;
+      const TrialSetup ts = sign_setup(sign, vpp);
       std::vector<TrialSetup> parts{ts};
       std::vector<PlacedRun> runs{PlacedRun{}};  // runs[i]: part i's run (parts[0]: the stretch)
       std::vector<long> run_end{-1};
@@ -1410,31 +1592,67 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
               " UI (0.3 of the PRBS eye's " + fmt(jeye.width_ui, 3) + " UI over " + std::to_string(eb) +
               " bits, within 1/16 to 1/4 UI); a part passes when the mean over its decided bits is "
               "<= 1e-12 and it has no slip (decision errors are counted, not gated)");
-  fig.comment("jitter tolerance, the trial's parts: (a) the ordinary stretch, " +
-              std::to_string(s.jtol_settle) + " settle bits (the SJ ramped over their second half), then " +
-              std::to_string(s.jtol_bits) + " decided bits of PRBS" + std::to_string(s.prbs) +
-              " from register " + std::to_string(s.seed % 127 + 1) + "; " +
-              (placed.empty()
-                   ? std::string("(b) no placed runs (--jtol-run-phases 0)")
-                   : "(b) " + std::to_string(placed.size()) + " placed runs: PRBS31 started (its register "
-                     "stepped back from the one that ends the run) so that its longest run of 31 ones, or "
-                     "of 30 zeros, with the stretch of few transitions after it, has its middle at each of " +
-                     std::to_string(s.run_phases) + " SJ phases 360 i / " + std::to_string(s.run_phases) +
-                     " deg (0: the SJ delay's steepest rise, 180 its steepest fall), with its last bit even "
-                     "and odd (the half-rate PD compares only the transitions after the bits decided at I "
-                     "rising), each part " + std::to_string(s.placement.settle) + " settle bits, the run "
-                     "the first at its phase " + std::to_string(s.placement.lead) + " or more bits after "
-                     "them, " + std::to_string(s.placement.tail) + " bits decided after it, its own random "
-                     "jitter and ring noise; then " + std::to_string(s.run_refine) + " more parts of the "
-                     "run and parity that set the figure, at phases spread over one grid step either "
-                     "side of its") +
-              "; the tolerance is the smallest threshold of the parts, by bisection over A in 0.." +
-              fmt(s.jtol_max) + " UIpp to " + fmt(s.jtol_max / std::ldexp(1.0, s.jtol_steps), 3) +
-              " UIpp (each part tried at the figure so far, bisected below it when it fails; the "
-              "stretch first at 0 and last at the figure), sj " + fmt(s.sj_hz) + " Hz, ripple at " +
-              fmt(s.ripple_hz) + " Hz, both signs of the offset, the worse prints; the threshold of a "
-              "placed run moves with the loop's state at the run (the ring's and the data's noise), "
-              "so the figure is the worst of the placements run");
+  const std::string stretch_part =
+      "(a) the ordinary stretch, " + std::to_string(s.jtol_settle) + " settle bits (the SJ ramped over their "
+      "second half), then " + std::to_string(s.jtol_bits) + " decided bits of PRBS" + std::to_string(s.prbs) +
+      " from register " + std::to_string(s.seed % 127 + 1);
+  const std::string run_part =
+      "PRBS31 started (its register stepped back from the one that ends the run) so that its longest run of "
+      "31 ones, or of 30 zeros, with the stretch of few transitions after it, has its middle at the part's SJ "
+      "phase (0: the SJ delay's steepest rise, 180 its steepest fall), its last bit even or odd (the half-rate "
+      "PD compares only the transitions after the bits decided at I rising), each part " +
+      std::to_string(s.placement.settle) + " settle bits, the run the first at its phase " +
+      std::to_string(s.placement.lead) + " or more bits after them, " + std::to_string(s.placement.tail) +
+      " bits decided after it, its own random jitter and ring noise";
+  if (s.ber_estimate && s.run_phases > 0) {
+    fig.comment("jitter tolerance, the estimate (--jtol-estimate ber): the SJ A at which BER(A) = the ordinary "
+                "stretch's mean estimated error probability + sum over the classes c of rate_c x P_slip,c(A) x "
+                "E_slip reaches 1e-12, for each sign of the offset (the worse prints); " + stretch_part +
+                "; (b) the placed runs' classes: the run of 31 ones or of 30 zeros x " + std::to_string(s.run_phases) +
+                " SJ phase bins of " + fmt(360.0 / s.run_phases, 4) + " deg (centred on 360 i / " +
+                std::to_string(s.run_phases) + ") x the parity of its last bit, " +
+                std::to_string(4 * s.run_phases) + " classes a sign; each part " + run_part +
+                ", at a phase spread over its bin; rate_c = 1 / ((2^31 - 1) x " + std::to_string(s.run_phases) +
+                " x 2) = " + fmt(prbs31_class_rate(s.run_phases), 4) + " a bit (each longest run once in a "
+                "period of PRBS31, its phase uniform over the SJ's cycle, its parity alternating between "
+                "periods, the period being odd)");
+    fig.comment("jitter tolerance, what the estimate assumes: E_slip = " + fmt(kSlipErrors) + " errors a slip "
+                "(what the slice's PRBS31 checker, harx_prbs_chk, counts for one bit dropped or repeated: the "
+                "words from the slip to the one that drops its sync, more than 32 errors in a word or 128 in a "
+                "block of 8, and the two after it, the mean over the slip's place in the word; counted by the "
+                "Verilated checker in the model, test model.slip; a slip that the loop repeats after the "
+                "checker's resync costs more, which the figure does not count); a part fails at A when its "
+                "trial has a slip or its mean above 1e-12 (either counts as a slip: a part that fails by its "
+                "mean alone, its sampling phase at the eye's edge, is charged E_slip, not its few expected "
+                "errors); P_slip,c(A) = Phi((A - mu_c) / sd) from a normal fitted to the thresholds: mu_c each "
+                "class's mean threshold, one sd pooled over the classes weighted by their shares of their "
+                "sign's slip sum at its figure, less the bracket's own spread (" +
+                fmt(s.run_res, 3) + " UIpp)^2 / 12; each threshold the middle of a bracket of " +
+                fmt(s.run_res, 3) + " UIpp found by bisection over 0.." + fmt(s.jtol_max) + " UIpp (a class's "
+                "part that passes at the top counts the top); " + std::to_string(s.run_realisations) +
+                " part(s) a class first (its first tried first at " + fmt(s.run_screen) + " x its sign's "
+                "lowest threshold so far: a pass there screens the class at that level, a lower bound, unless "
+                "its term at the figure then exceeds 1e-3 of 1e-12), then " + std::to_string(s.run_extra) +
+                " parts each where it cuts the figures' variance most; BER(A) = 1e-12 solved on the fitted "
+                "curves; the stretch tried at that figure (its mean the floor; a failure there makes its own "
+                "bisection to " + fmt(s.jtol_max / std::ldexp(1.0, s.jtol_steps), 3) +
+                " UIpp the figure); sj " + fmt(s.sj_hz) + " Hz, ripple at " + fmt(s.ripple_hz) + " Hz");
+  } else {
+    fig.comment("jitter tolerance, the trial's parts (--jtol-estimate min): " + stretch_part + "; " +
+                (placed.empty()
+                     ? std::string("(b) no placed runs (--jtol-run-phases 0)")
+                     : "(b) " + std::to_string(placed.size()) + " placed runs at " + std::to_string(s.run_phases) +
+                           " SJ phases 360 i / " + std::to_string(s.run_phases) + " deg, both kinds and parities: " +
+                           run_part + "; then " + std::to_string(s.run_refine) + " more parts of the run and "
+                           "parity that set the figure, at phases spread over one grid step either side of its") +
+                "; the tolerance is the smallest threshold of the parts, by bisection over A in 0.." +
+                fmt(s.jtol_max) + " UIpp to " + fmt(s.jtol_max / std::ldexp(1.0, s.jtol_steps), 3) +
+                " UIpp (each part tried at the figure so far, bisected below it when it fails; the "
+                "stretch first at 0 and last at the figure), sj " + fmt(s.sj_hz) + " Hz, ripple at " +
+                fmt(s.ripple_hz) + " Hz, both signs of the offset, the worse prints; the threshold of a "
+                "placed run moves with the loop's state at the run (the ring's and the data's noise), "
+                "so the figure is the worst of the placements run");
+  }
   const double jtol = search(s.ripple_vpp, "jtol_uipp");
   const double jtol_stretch = search(s.ripple_stretch_vpp, "jtol_ripple_stretch_uipp");
   fig.comment("clock wander: " + wander_note);
@@ -1449,6 +1667,10 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
                 std::to_string(locked_band) + ": the pushing figure is at band " +
                 std::to_string(B.pushing.band));
 
+  if (thresholds_file.is_open()) {
+    thresholds_file.close();
+    if (!thresholds_file) throw BlockError("cannot write " + o.str("jtol-thresholds"));
+  }
   const double cpu = static_cast<double>(std::clock() - cpu0) / CLOCKS_PER_SEC;
   fig.add("lock_us", tfig.lock_us);
   fig.add("trim_error_ppm", tfig.trim_error_ppm);
@@ -1482,7 +1704,9 @@ std::string model_help() {
          "           [--ripple-vpp 0.025] [--ripple-stretch-vpp 0.05] [--ripple-hz 10e6] [--seed 1]\n"
          "           [--eye-bits 504] [--trace FILE] [--prbs 31] [--lock-bound-cycles 12500]\n"
          "           [--jtol-bits 500000] [--jtol-settle-bits 20000] [--jtol-steps 10]\n"
-         "           [--jtol-max-uipp 64] [--jtol-run-phases 24] [--jtol-run-refine 48]\n"
+         "           [--jtol-max-uipp 64] [--jtol-run-phases 24] [--jtol-estimate ber]\n"
+         "           [--jtol-run-realisations 1] [--jtol-run-extra 400] [--jtol-run-resolution-uipp 0.5]\n"
+         "           [--jtol-run-screen 2] [--jtol-run-refine 48] [--jtol-thresholds FILE]\n"
          "           [--jtol-run-settle-bits 4000] [--jtol-run-lead-bits 1000]\n"
          "           [--jtol-run-tail-bits 1000] [--r1-ohm X] [--c1-f X] [--icp-a X]\n";
 }

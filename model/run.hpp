@@ -1,4 +1,9 @@
-// harx-model: the model's run (harx-model) and the pieces of it that the logic's bench shares.
+// harx-model: the model's run (harx-model) and the pieces of it that the logic's bench shares:
+// training, the jitter tolerance's trial (tolerance_trial), PRBS31's longest runs placed in it
+// (placed_run_part), and the tolerance's two estimates: the default, the SJ at which an estimated
+// bit error rate that counts the placed runs' slips by their probability reaches 1e-12
+// (fit_slip_classes, fit_slip_shares, solve_slip_ber, tolerance_slip_search), and attempt 4's,
+// the smallest threshold over the parts (tolerance_search, --jtol-estimate min).
 #pragma once
 #include <cstdint>
 #include <functional>
@@ -71,7 +76,8 @@ TrainingFigures training_figures(const std::vector<TrainRecord>& runs, double bo
 // probability by MarginEstimate (analysis.hpp: its margins to the noise-free waveform's own
 // crossings, the data's RJ). pass = bits > 0, no slip (a decided bit that is not the next one)
 // and mean <= 1e-12. A trial stops early (stopped) once it has failed for certain: a slip, or a
-// sum of probabilities above 1e-12 x bits; its mean is then over the bits decided so far.
+// sum of probabilities above 1e-12 x bits, checked every check_bits decided bits; its mean is
+// then over the bits decided so far.
 struct TrialSetup {
   LinkConfig link;           // with_ctrl is forced false
   int band = 0;
@@ -80,6 +86,7 @@ struct TrialSetup {
   long settle_bits = 20000, bits = 50000;
   double grid = kUi / 4;         // s, MarginEstimate's grid (margin_grid)
   bool stop_when_failed = true;  // false: every trial runs its whole count (the estimate's test)
+  long check_bits = 2000;        // decided bits between the checks for a certain failure
   // Sent bits mark_from..mark_to (bit indices of the source, -1: none) are watched: the
   // result counts their decisions and keeps their largest probability (a placed run).
   long mark_from = -1, mark_to = -1;
@@ -159,7 +166,7 @@ struct RunPlacement {
 TrialSetup placed_run_part(const TrialSetup& stretch, const RunPlacement& rp, const PlacedRun& r,
                            std::size_t index, long* k_end = nullptr);
 
-// ---- the tolerance's search over its parts ----
+// ---- the smallest threshold's search over its parts (--jtol-estimate min) ----
 // parts[0] is the ordinary stretch, the others the placed runs' parts. Each part's threshold
 // is the largest SJ (UIpp) at which its trial passes (tolerance_trial: no slip, its own mean
 // <= 1e-12); the tolerance is the smallest threshold of all parts, found by bisection on

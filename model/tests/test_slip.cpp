@@ -4,12 +4,14 @@
 // of ripple), the checker comes into sync, then the far end's pattern slips by one bit
 // (DataSource::slip_at: a bit dropped or a bit repeated, as a slip of the recovered clock gives
 // the checker) 128 times, 4,001 bits apart (4,001 = 62 x 64 + 33, so each 64 slips fall on every
-// place of the checker's 64-bit word), the first 64 dropping a bit, the next 64 repeating one. ERRORS is read before and
-// after each slip; each slip must count at least one error and leave the checker in sync again,
+// place of the checker's 64-bit word), the first 64 dropping a bit, the next 64 repeating one.
+// ERRORS is read before and after each slip; each slip must count at least one error and leave
+// the checker in sync again,
 // and the mean over the 128 must lie within 10 % of kSlipErrors (a cycle-level reading of the
-// checker's rule, docs/logic.md "The checker", gives about 141: the errors of the words from the
-// slip to the drop of the sync, where a word holds more than 32 errors or a block of 8 words more
-// than 128, and the two words after it; the resync takes two words uncounted).
+// checker's rule, "harx_ctrl: the logic of the slice", section "The checker", gives about 141:
+// the errors of the words from the slip to the drop of the sync, where a word holds more than 32
+// errors or a block of 8 words more than 128, and the two words after it; the resync takes two
+// words uncounted).
 // Usage: test_model_slip CASES_DIR
 #include <algorithm>
 #include <cmath>

@@ -6,7 +6,8 @@
 // against a trial with known thresholds, and, on the bench tables, a placed run at the worst
 // phase and parity that breaks the loop at 10 UIpp where it holds at 3 UIpp (the thresholds of
 // such parts on these tables lie between 4.2 and 6.8 UIpp: "Model: no jitter tolerance at ss and
-// ff", docs/notes/model-jitter-tolerance.md, section "Attempt 4"). Garbled arguments throw.
+// ff", section "Attempt 4"), with the same outcomes when the trial checks for a certain failure
+// every 200 bits (the default estimate's parts) in place of 2000. Garbled arguments throw.
 // Usage: test_model_trial CASES_DIR
 #include <cmath>
 #include <cstdio>
@@ -233,6 +234,17 @@ int main(int argc, char** argv) {
     std::printf("placed run of 31 ones at 75 deg, last bit %ld: A 0 / 3 / 10 UIpp: pass %d / %d / %d, "
                 "slips %ld / %ld / %ld, first bad bit %ld after the run\n",
                 ke, t0.pass, t3.pass, t10.pass, t0.slips, t3.slips, t10.slips, t10.first_bad_k - ke);
+    // Checked for a certain failure every 200 bits (the default estimate's parts) in place of
+    // 2000: the same outcomes, the failing trial stopped sooner.
+    TrialSetup quick = part;
+    quick.check_bits = 200;
+    const TrialResult q3 = tolerance_trial(b, quick, 3.0), q10 = tolerance_trial(b, quick, 10.0);
+    CHECK(q3.pass && q3.marked == 31 && q3.slips == 0);
+    CHECK(!q10.pass && q10.slips > 0 && q10.first_bad_k == t10.first_bad_k && q10.bits < t10.bits);
+    std::printf("checked every 200 bits: A 3 / 10 UIpp: pass %d / %d, the failing trial stopped after %ld "
+                "decided bits (%ld with checks every 2000)\n", q3.pass, q10.pass, q10.bits, t10.bits);
+    quick.check_bits = 0;
+    CHECK(throws<std::invalid_argument>([&] { tolerance_trial(b, quick, 0.0); }));
     // the same bits without the run placed (the stretch's own register, same count) hold at 10
     TrialSetup plain = part;
     plain.link.data.prbs_seed = 2;
