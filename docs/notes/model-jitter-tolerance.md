@@ -315,3 +315,209 @@ that choice belongs to the specification, not to the model.
 README's figures of the tolerance were made with attempt 3's trial and were not made again.
 Open: (1) the seeds' spread (13 to 27 %), which needs the quantile's definition first; (2) ss
 and ff, as after attempt 3.
+
+## Attempt 5: the tolerance as an estimated bit error rate
+
+**Aim.** Open item (1) of attempt 4: three seeds to agree on the tolerance at tt within 10 %.
+Attempt 4's figure was the smallest threshold over the placed parts, a sample minimum of the
+loop's state at the worst run (finding 3). The figure is now the SJ amplitude at which an
+estimated bit error rate reaches 1e-12, where that rate counts the slips at the placed runs by
+their probability, with what a slip costs stated.
+
+**The estimate (model/run.hpp and model/run.cpp: fit_slip_classes, fit_slip_shares,
+solve_slip_ber, part_threshold, tolerance_slip_search).** For each sign of the offset (the worse
+prints):
+
+    BER(A) = m(A) + sum over classes c of  rate_c x Phi((A - mu_c) / sd) x E_slip
+
+- m(A): the ordinary stretch's mean estimated error probability, as before (20,000 settle bits,
+  500,000 decided); it is tried at 0 first (a failure there is the figure 0, no placed run is
+  run), then at the slips' figure: its mean there is m, and BER(A) = 1e-12 is solved again with
+  it (no further simulation, never above where the stretch passed); a failure there makes the
+  stretch's own bisection the figure, as before.
+- classes c: the placed run's kind (31 ones, 30 zeros) x its SJ phase bin (24 bins of 15 degrees,
+  centred on 360 i / 24) x the parity of its last bit: 96 a sign. rate_c = 1 / ((2^31 - 1) x 24 x
+  2) = 9.70e-12 a bit: each longest run once a period of PRBS31, its phase uniform over the SJ's
+  cycle, its parity alternating between periods (the period is odd).
+- the parts: attempt 4's placed-run parts (placed_run_part; 4,000 settle bits, the run the first
+  at its phase 1,000 or more bits after them, 1,000 bits decided after it), each with its own
+  random jitter and ring noise (its index: realisation x 96 + class), realisation j of a class at
+  a phase spread over its bin (offset frac(0.5 + 0.618 j) - 0.5 of a bin), checked for a certain
+  failure every 200 bits (the outcomes are those of the 2,000-bit checks, test model.trial). A
+  part fails at A when its trial fails as before: a slip, or its mean above 1e-12. Both count
+  as a slip: of the 10,601 parts bisected in the runs below, 41 % failed above their threshold by
+  their mean alone (the sampling phase at the eye's edge, a few 1e-9 expected errors in the part),
+  and each such failure is charged E_slip, which errs low.
+- a part's threshold (part_threshold): tried at a guess (its class's mean so far, else the last
+  threshold of its sign), stepped by 1 UIpp up after a pass or down after a failure, the step
+  doubling, until the other outcome, then bisected to a bracket of 0.5 UIpp
+  (`--jtol-run-resolution-uipp`); the threshold is the bracket's middle (the top, 64 UIpp, when
+  it passes there).
+- which parts: one a class first (`--jtol-run-realisations 1`), its first trial at twice the
+  lowest threshold of its sign so far (`--jtol-run-screen 2`): a pass there screens the class at
+  that level, a lower bound that enters BER(A) as its mean, not bisected, unless its term at the
+  figure then exceeds 1e-3 of 1e-12 (then it is bisected after all; it never was in the runs
+  below: 142 to 160 of the 192 classes of a search were screened); then 400 parts
+  (`--jtol-run-extra 400`, both signs together), each to the class whose next realisation cuts
+  its sign's figure's variance the most (the largest w_c^2 / (n_c (n_c + 1)), w_c its share of
+  the slips' sum at the present figure, since d figure / d mu_c is about w_c).
+- the fit: mu_c each class's mean threshold; one sd, pooled over the classes of both signs that
+  are not screened, each weighted by its share w_c of its sign's slips' sum at that sign's figure
+  (the figures and the weights made again with each new sd until it is steady), less the
+  bracket's own spread, (0.5 UIpp)^2 / 12 (Sheppard's correction: the middle of a bracket of
+  width r lies uniformly within r / 2 of the threshold). Why weighted: below.
+- E_slip = 140 errors a slip (kSlipErrors): what the slice's PRBS31 checker (harx_prbs_chk)
+  counts for one bit dropped or repeated; in sync it runs its register on its own, so after a
+  slip about half the bits differ, and it counts every word from the slip to the one that drops
+  its sync (more than 32 errors in a word, or 128 in a block of 8 words) and the two after it
+  (the drop comes two words late), then resynchronises on the next 64 predicted bits, uncounted.
+  Counted by the Verilated checker in the link model (test model.slip, below): 142.3 over 128
+  slips; a cycle-level reading of the checker's rule (a scratch script) gave 140.7 over 400.
+  Stated as an assumption in the comment lines; a loop that slips again after the checker has
+  resynchronised costs more, which the figure does not count.
+- `--jtol-estimate min` gives attempt 4's figure (on the new binary, seed 1: 4.59554 / 4.63083
+  UIpp on blocks_tt, what the binary before this attempt printed there, and 4.333 / 4.281 on the
+  bench tables, attempt 4's); `--jtol-run-phases 0` attempt 3's;
+  `--jtol-thresholds FILE` writes every placed part's threshold. The comment lines print E_slip
+  and its reason, the classes and their rate, the fit (sd, thresholds, degrees of freedom,
+  weighted), the counts of parts, screened classes and trials, and for each sign the class that
+  sets the figure (its phases, parity, mean threshold, parts, share of the slips' sum).
+
+**Seen while building it: one sd for every class does not hold.** A dump of 4 parts of every
+class (a build of this branch before the defaults were set: each threshold bisected to 0.125
+UIpp, no screen), seed 1, +100 ppm, ripple 25 mVpp: on blocks_tt the mean threshold of the 31
+ones with an even last bit is lowest near 75 to 90 and 255 to 285 degrees (5.81 to 6.25 UIpp),
+with an odd last bit 9.6 to 22.1, the 30 zeros 13.2 to 28.5. The classes' sds (rms over the
+bins) are 0.86 / 1.09 / 1.18 / 1.36 UIpp (31 ones even / odd, 30 zeros even / odd; bench
+tables 0.88 / 1.24 / 1.63 / 1.62), largest where the threshold moves fast with the phase within a
+bin (2.0 to 2.4 at 150 to 165 degrees). One sd over all classes would be 1.14 UIpp and put the
+figure at 1.77 UIpp (bench tables: 1.38 and 0.93), set by the spread of classes that carry no
+part of the rate; weighted by the shares it is 0.57 and the figure 3.84. Within the classes near
+the worst (31 ones, even, 45 to 120 and 225 to 300 degrees, 36 degrees of freedom a search) the
+sd is alike over both signs and both ripples: 0.50 to 0.55 UIpp on blocks_tt, 0.54 to 0.81 on the
+bench tables. Their residuals: on blocks_tt skew 0.10, kurtosis 3.91 (96 residuals), on the
+bench tables skew -0.69, kurtosis 4.19, one residual at -3.5 sd. In the runs below, the classes
+that set the figure hold 74 to 195 parts each; in seed 1 on blocks_tt the six classes with the
+most parts (48 to 143) show sd 0.61 to 0.76 UIpp (the bracket's spread in), skew -0.20 to 0.19,
+kurtosis 1.75 to 2.86: no tail heavier than the normal's there. The normal's 1e-3 quantile is
+still an extrapolation past what about 100 parts a class can show.
+
+**Seen while building it: the count of parts.** tolerance_slip_search itself run against a trial
+that draws each part's threshold from that dump (each class's mean; the worst classes' pooled
+residuals, redrawn), 60 seeds a row (before the bracket's spread was taken out of the sd):
+
+| first parts a class, extra parts, bracket (UIpp) | spread of the figure (sd / mean) | three seeds within 10 % | trials a search |
+|---|---|---|---|
+| 1, 100, 0.25 | 4.5 % | 0.69 | 798 |
+| 1, 200, 0.25 | 3.3 % | 0.94 | 1162 |
+| 1, 300, 0.25 | 2.8 % | 0.96 | 1526 |
+| 2, 100, 0.25 | 4.1 % | 0.77 | 947 |
+| 1, 200, 0.5 | 3.3 % | 0.91 | 1010 |
+| 1, 400, 0.5 | 2.2 % | 1.00 | 1638 |
+
+(blocks_tt's dump; on the bench tables' dump, with its heavier tail, 1 / 400 / 0.5 gave 4.8 % and
+0.66.) The bracket of 0.5 UIpp saves about a trial a part, and the parts it pays for narrow the
+figure more than its own spread widens it; 1 / 400 / 0.5 is the default, about 1,650 trials a
+search (two a run), what the CPU allows.
+
+**Tests.**
+- model.slip (test_slip.cpp, 1.4 s): on the bench tables the slice locks from reset (PRBS31,
+  +100 ppm), the checker comes into sync, then the far end's pattern slips by one bit
+  (DataSource::slip_at) 128 times 4,001 bits apart (every place of the 64-bit word, 64 dropped,
+  64 repeated): every slip counts at least one error and the checker is back in sync; the mean,
+  142.3 (dropped 144.8, repeated 139.7; 85 to 313), within 10 % of kSlipErrors. A slip asked for
+  in the past or out of order is refused.
+- model.ber (test_ber.cpp, under 0.1 s): on thresholds drawn from known normals (Box-Muller on
+  mt19937_64): 4 classes of mean 10 UIpp, sd 2, 20,000 each: the figure 2.853 against the closed
+  form mu - sd Qinv(1e-12 / (4 rate E_slip)) = 2.876 (-0.80 %, within the test's 2 %); the known
+  answer with 2 x E_slip or 2 x the rates is 2.520 (-12 %), with the sign of Phi's argument swapped
+  17.12, both outside the 2 %, and the estimator's own figure moves out of it with 2 x E_slip or
+  2 x the rates; with the code itself changed (the sign in slip_ber swapped, 2 x E_slip, half
+  the rate) 15, 4 and 7 checks fail. Means 5.5 / 6.5 / 9 / 15, sd 0.6: 3.6055 against 3.5918
+  (+0.38 %), the same to 1e-9 with the classes reversed, the worst class named in both orders;
+  a rate of 0 on the worst moves the figure to the next class's; a floor of 0.9e-12 leaves 1e-13
+  to the slips; "at least" the top and 0 where BER never or always exceeds 1e-12. Thresholds as
+  the middles of 0.5-UIpp brackets: sd 0.5208 as found, 0.5004 less the bracket's spread (drawn
+  with 0.5). The shares' sd: a class of mean 5, sd 0.5 beside one of mean 30, sd 5: pooled 3.57,
+  by the shares 0.498. Garbled inputs fail with their message: no classes, a class without
+  parts, one realisation everywhere ("two realisations"), an sd of 0, a negative rate, a threshold
+  not finite, E_slip <= 0, a negative floor, a top of 0, a fit of other classes, one floor missing.
+  part_threshold against a known threshold from four guesses (within half the bracket; 4 to 16
+  trials); the search against a trial with known thresholds (two signs of 6 classes): the
+  screened classes, the bisected thresholds, the extra parts at the lowest classes, the figure
+  3.5414 against 3.5500 from the known thresholds by the same fit; a stretch failing below the
+  slips' figure sets its sign's figure; a stretch failing at 0 makes its sign 0 and runs none of
+  its parts; every part passing at the top gives "at least" 64; one realisation a class needs an
+  extra part.
+- model.trial: the placed part checked every 200 bits gives the outcomes of the 2,000-bit checks
+  (3 UIpp passes, 10 UIpp fails at the same first bad bit, after 1,863 decided bits against 1,999).
+- model.binary: the new options garbled exit with the usage error (`--jtol-estimate mean` or no
+  value, `--jtol-run-realisations 0` or `2x`, `--jtol-run-extra -1` or `x`,
+  `--jtol-run-resolution-uipp 0`, `x` or 100, `--jtol-run-screen 0.5`, `x` or `-2`, one realisation
+  with no extra part); model.binary.bench_tables now also gives `--jtol-run-extra 4` (its
+  expectation, every figure printing in order, follows from no estimate; without it the short
+  run would bisect 400 more parts a search), and model.binary.bench_tables_min runs the same with
+  `--jtol-estimate min`. No other test changed; model.estimate passes unchanged.
+
+**Runs.** harx-model built from commit 108af99 of this branch (Release, no -march), with the model
+bench's options (--offset-ppm 100 --rj-ps 0.7 --sj-hz 4e6 --ripple-vpp 0.025 --ripple-hz 10e6
+--ripple-stretch-vpp 0.05), on the block runs of the CI run of commit a6f4fe6 (the model bench's
+folders at tt, ss and ff, copied to scratch) and on the bench tables (tests/cases/model, tt),
+--vdd 1.2 / 1.14 / 1.26 at tt / ss / ff, one run a seed, at most two at once, CPU by
+/usr/bin/time (user s; another heavy job shared the machine). jtol_uipp /
+jtol_ripple_stretch_uipp in UIpp:
+
+| folder, estimate | seed 1 | seed 2 | seed 3 | spread of seeds 1-3 | CPU of one run (s) | bits simulated |
+|---|---|---|---|---|---|---|
+| blocks_tt, attempt 4's (`--jtol-estimate min`) | 4.596 / 4.631 | | | | 54.6 | 14.7 M |
+| blocks_tt, the BER estimate (default) | 3.657 / 3.779 | 3.872 / 3.619 | 3.788 / 3.758 | 5.9 % / 4.4 % | 124.6 / 127.0 / 135.0 | 30.5 to 31.7 M |
+| bench tables, attempt 4's (`--jtol-estimate min`) | 4.333 / 4.281 | | | | 40.8 | 15.3 M |
+| bench tables, the BER estimate (default) | 3.925 / 3.896 | 3.813 / 3.887 | 3.877 / 3.826 | 2.9 % / 1.8 % | 94.8 / 98.9 / 100.5 | 30.0 to 30.3 M |
+
+(spread: the largest over the smallest, less 1.) Seeds 1 to 9 on blocks_tt:
+
+| figure | seeds 1-9 | mean, sd | spread 1-9 | triples of the nine within 10 % |
+|---|---|---|---|---|
+| jtol_uipp | 3.657 3.872 3.788 3.676 3.519 3.722 3.808 4.013 3.588 | 3.738, 0.151 (4.0 %) | 14.0 % | 65 of 84 |
+| jtol_ripple_stretch_uipp | 3.779 3.619 3.758 3.909 3.557 3.697 3.762 3.803 3.830 | 3.746, 0.108 (2.9 %) | 9.9 % | 84 of 84 |
+
+(CPU 124.6 to 136.1 s a run.) Every figure, each sign's, is set by the 31 ones with an even last
+bit, at 82.5 to 97.5 degrees (23 of 48), 67.5 to 82.5 (21) or 262.5 to 277.5 (4), that class
+holding 38 to 99 % of the slips' sum at the figure and 74 to 195 parts, its mean threshold 5.70 to
+5.99 UIpp; the pooled sd is 0.537 to 0.683 UIpp (115 to 280 degrees of freedom weighted by the
+shares), 1,613 to 1,729 trials a search, 142 to 160 classes screened, none reopened; the stretch's
+mean at the figure 1e-132 or less. Over the nine seeds the worst class's mean moves by 3.6 % but
+the sd by 27 % (0.537 to 0.683), and the figure, about mu - 3.3 sd, follows the sd: seed 8's sd
+0.537 gives 4.01 UIpp, seed 5's 0.683 gives 3.52.
+
+At ss and ff (seed 1) both figures print 0, as before: the ordinary stretch fails without SJ at
+both signs, so no placed run is run: at ss estimated BER 2.6e-10 (+100 ppm) and 1.7e-5 (-100
+ppm, one decision error of the model's own in its 2,008 bits) at 25 mVpp of ripple, 4.5e-5 and
+1.8e-5 at 50 mVpp; at ff 8.3e-11 and 3.0e-10, 6.1e-12 and 1.6e-11. The model's front end is the
+cause, as in attempt 3: the pulse summed one UI apart moves by 60 % (ss) and 84 % (ff) over a UI's
+phases (23 % at tt). CPU 11.9 and 11.0 s.
+
+**Result of attempt 5: met for the three seeds, not beyond them.** Seeds 1 to 3 agree within 10 %
+at tt on both folders (blocks_tt 5.9 % / 4.4 %, bench tables 2.9 % / 1.8 %; attempt 4: 13 % / 8.3 %
+and 27 % / 14 %), and the ripple stretch's nine seeds on blocks_tt within 9.9 %. But jtol_uipp's
+nine seeds spread 14 % (3.52 to 4.01 UIpp): 19 of the 84 triples among them do not agree within
+10 %, so another three seeds can miss. The figure falls from attempt 4's 4.2 to 4.7 UIpp to 3.5 to
+4.0 at tt (a quantile of the threshold's distribution where attempt 4 had a sample's minimum),
+still far above the row's 0.15 UIpp. The CPU of a model run at tt doubles in bits (30.0 to 31.7 M
+against 14.7 to 15.3 M) and takes 2.3 to 2.5 times attempt 4's CPU measured beside it (54.6 and
+40.8 s): above the 2x aimed at by up to a quarter; the model bench runs it three times a corner.
+
+**Next, measured but not built.** The sd's estimate sets what remains of the spread (the figure
+moves by 3.3 times the sd's error). Its weighted degrees of freedom, 115 to 280, come mostly from
+the one or two classes that receive the extra parts; every class near the worst phases and
+parity shows the same sd within its noise (0.50 to 0.55 UIpp at tt over both signs and ripples),
+so pooling the sd over both ripples' searches, or giving a share of the extra parts to the sd's
+own variance (the allocation now serves the means alone), would narrow it without more parts. The
+normal fit's tail is an assumption at the 1e-3 quantile that about 100 parts a class cannot test.
+
+**State after attempt 5.** The default estimate is the BER (`--jtol-estimate ber --jtol-run-phases
+24 --jtol-run-realisations 1 --jtol-run-extra 400 --jtol-run-resolution-uipp 0.5
+--jtol-run-screen 2`); `--jtol-estimate min` restores attempt 4's and `--jtol-run-phases 0`
+attempt 3's. docs/plots/jtol.png and the README's figures of the tolerance were made with attempt 3's
+and 4's trials and were not made again. Open: (1) jtol_uipp's spread over nine seeds (14 %);
+(2) ss and ff, as after attempt 3 (the model's front end).
