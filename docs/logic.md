@@ -148,10 +148,11 @@ order with no pair lost or repeated (besides the restart of the stream at a CTRL
   reach, each CAL_FAIL; loop_mode open; IDLE; a forced band); prints `failures = N`.
 - `tests/logic/seq/sweep.sh`: the sweep above; prints the worst lock time and hand-over error and
   `failures = N`.
-- The gearbox, the checker and the register crossings were run through harx_ctrl's ports in a
-  datapath bench (Icarus: fdiv 0.1 to 3.0 ns after clk_word, a monitor of the crossing's timing,
-  PRBS7 and PRBS31, single-bit errors counted once, a clear-only write, a resync after random
-  words) that is not in tests/ yet.
+- `tests/logic/datapath/run.sh` (CTest `logic.datapath`): Icarus, the gearbox, the checker and
+  the register crossings through harx_ctrl's ports (tb_datapath.sv), at fdiv delays of 0.1 to
+  3.0 ns after clk_word's rising edge (nine runs): a monitor of the crossing's timing, PRBS7 and
+  PRBS31, single-bit errors counted once each, a clear-only write, a resync after random words;
+  prints each run's summary and `failures = N`.
 - Lint: `verilator --lint-only -Wall -f rtl/harx_ctrl.f --top-module harx_ctrl` gives no warning.
   Synthesis: `yosys -p "read_slang $(tr '\n' ' ' < rtl/harx_ctrl.f) --top harx_ctrl; synth -top
   harx_ctrl; check -assert; stat"` (from the repository's root): no error, no latch, 898 flops
