@@ -17,3 +17,8 @@ as many digits as the smallest step takes (62 ns / 1e-16 s is 9e8: 10 digits at 
 sets `numdgt=15` first: ngspice then writes 15 digits after the point (1.000000000000000e-14),
 which resolves 1e-16 s at 62 ns with room. Only the tables' format changes; the simulation does
 not. The lane of the attempt-2 CTLE at ss was run again with it (docs/notes/lane-perturb-results.md).
+
+**Result.** The same lane (the attempt-2 CTLE at ss) run again by `tools/lane_perturb.sh --jobs 1
+ctle_att2_ss` in a copy of commit c83d085: its transient completed again (no stop) and every
+figure was measured: 0 / 504, 0 / 60 word bits, eye 357.2 mV / 0.689 UI, wander 0.176 UIpp, all
+its rows met (docs/notes/lane-perturb-results.md, its row names that copy).
