@@ -14,8 +14,10 @@ corner or a missing parameter stops the plot. Python is for plots only.
 
     python3 tools/plot_jtol.py --corner tt BLOCKS [--corner ss BLOCKS ...]
                                --run "WHICH RUN MADE THE BLOCK RUNS" [--out docs/plots/jtol.png]
+                               [--jobs N]   (harx-model runs at once, one thread each; 1)
 """
 import argparse
+import concurrent.futures
 import os
 import subprocess
 import sys
@@ -73,7 +75,10 @@ def main():
                     required=True)
     ap.add_argument("--run", required=True, help="the run that made the block runs, in words")
     ap.add_argument("--out", default="docs/plots/jtol.png")
+    ap.add_argument("--jobs", type=int, default=1)
     a = ap.parse_args()
+    if a.jobs < 1:
+        sys.exit("plot_jtol: --jobs takes 1 or more")
     if not os.access(MODEL, os.X_OK):
         sys.exit("plot_jtol: %s is not built (make tools)" % MODEL)
     corners, spec_uipp = read_limits()
@@ -84,12 +89,17 @@ def main():
     sj = {corners[n]["sj_hz"] for n, _ in a.corner if n in corners}
     fig, ax = plt.subplots(figsize=(7, 4.2))
     styles = [("o", "-"), ("s", "--"), ("^", ":")]  # corners that coincide stay visible
-    for n, (name, blocks) in enumerate(a.corner):
+    for name, blocks in a.corner:
         if name not in corners:
             sys.exit("plot_jtol: no corner %s in %s" % (name, LIMITS))
         if not os.path.isdir(blocks):
             sys.exit("plot_jtol: no blocks folder " + blocks)
-        ys = [jtol(blocks, corners[name], f) for f in FREQS_HZ]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=a.jobs) as pool:
+        runs = {(name, f): pool.submit(jtol, blocks, corners[name], f)
+                for name, blocks in a.corner for f in FREQS_HZ}
+        got = {k: r.result() for k, r in runs.items()}
+    for n, (name, blocks) in enumerate(a.corner):
+        ys = [got[(name, f)] for f in FREQS_HZ]
         print(name, " ".join("%g:%g" % (f, y) for f, y in zip(FREQS_HZ, ys)))
         # a tolerance of 0 is drawn on the floor line
         yp = [y if y > 0 else FLOOR_UIPP for y in ys]

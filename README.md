@@ -49,13 +49,11 @@ opens with its topology, currents and the reasons for its sizes.
 
 Every figure names its source: **model** (the C++ link model with the Verilated logic, fed by
 that corner's block runs on transistors) or **schematic** (transistors; no block is drawn
-yet). Every figure in the table is from the whole CI run of commit a6f4fe6 (`.ci/run` on a
-clean clone with an empty HOME, 2026-12-20, 10:51 to 12:05: `signoff run signoff/harx.toml`,
+yet). Every figure in the table is from the whole CI run of commit aa341ec (`.ci/run` on a
+clean clone with an empty HOME, 2026-12-20, 15:47 to 16:53: `signoff run signoff/harx.toml`,
 its benches `lane`, `model`, `iq`, `word`, `startup`, `channel`, `logic`), unless the row says
-otherwise. The commits after it change notes, plots and this page, and once the model bench's
-scripts: the store of its block runs moved into signoff's own folder for the run (commit
-3ae4738, checked by its tests and one model bench at tt, whose figures matched this run's to the
-digit; no whole CI run was made after it). Every HBT of
+otherwise. The commits after it change notes, plots, this page and the plot script
+tools/plot_jtol.py (its model runs side by side), nothing that a bench or a test runs. Every HBT of
 the cells sits at a static temperature rise (`selft=0` with `dtemp` at its mean rise in the
 lane's operation: docs/notes/hbt-static-rise.md).
 
@@ -73,8 +71,8 @@ lane's operation: docs/notes/hbt-static-rise.md).
 | ring pushing from vdd at the locked band (`pushing_vdd`, pending) | <= 100 MHz/V | 953 (unmet) | 387 (unmet) | 1312 (unmet) | schematic block runs, model |
 | lock from reset, worst of eight start bands and both offsets (`lock_time`) | <= 40 us | 34.0 us | 28.4 us | 29.9 us | model |
 | ring error at the hand-over, worst (`trim_error`) | <= 1000 ppm | 524 ppm | 372 ppm | 890 ppm | model |
-| jitter tolerance at 4 MHz, 1e-12 estimate (`jitter_tolerance`, pending) | >= 0.15 UIpp | 4.60 | 0 (unmet) | 0 (unmet) | model |
-| the same with 50 mVpp of ripple (stretch `jitter_tolerance_ripple50`) | >= 0.15 UIpp | 4.63 | 0 (unmet) | 0 (unmet) | model, the same run |
+| jitter tolerance at 4 MHz, 1e-12 estimate (`jitter_tolerance`, pending) | >= 0.15 UIpp | 3.62 | 0 (unmet) | 0 (unmet) | model |
+| the same with 50 mVpp of ripple (stretch `jitter_tolerance_ripple50`) | >= 0.15 UIpp | 3.56 | 0 (unmet) | 0 (unmet) | model, the same run |
 | CTLE boost, one stage (stretch `ctle_boost`) | 7 to 9 dB | 8.09 dB | 8.62 dB | 7.57 dB | schematic block runs, model |
 | I/Q error, worst of ten mismatch samples (`iq_error`) | <= 5 deg | 1.23 deg | - | - | schematic, bench `iq` (signoff runs the samples at tt) |
 | word stage alone, errors (`word_stage`) | 0 | 0 / 160 | 0 / 160 | 0 / 160 | schematic, bench `word` |
@@ -86,50 +84,60 @@ Lane details (schematic, the CI run): the model handed over at band 4 / vctl 1.0
 band 7 / 1.028 V (ss), band 0 / 1.311 V (ff); each lane settled 120 bits and compared 504
 across the eight streams, with 25 mVpp of 10 MHz ripple on vcc. The lane's transient runs
 under KLU from a Sparse operating point; its own cost (`lane_cpu_s_per_bit`, ngspice's rusage
-of both runs over the bits the deck carried) was 2.66 / 3.19 / 2.87 CPU s a bit at
+of both runs over the bits the deck carried) was 2.93 / 3.33 / 3.10 CPU s a bit at
 tt / ss / ff in the CI run, beside the other benches (at ss KLU's own operating point
-takes about 8 CPU minutes of it). The bit counts are the whole of each
+takes about 9 CPU minutes of it: 547 s). The bit counts are the whole of each
 comparison: a transient of a few hundred bits shows that the lane works, and proves no error
-rate. In one pass of `make lane-perturb` on the circuits of commit 7b483c2 the same lane bench
-carried the committed circuits at tt, ss and ff and the CTLE of the jitter tolerance's attempt 2
-at tt through their whole windows, and the 4 ps largest step at tt ended too; four lanes of that
-pass were removed while still running by a leftover process of the pass's stopped controller, none
-of them stopped numerically (docs/notes/lane-perturb-results.md, lane-perturb-direct-runs.md). The
-attempt-2 CTLE at ss, which stopped at 62.0 ns on the tree of e14ab66 (and does again from that
-tree's start), carried its whole window from the present model's hand-over (0 / 504, eye 0.689
-UI; docs/notes/lane-ss-att2-bias-stop.md); the cause of the old stop is not found, and a clean
-pass of all nine lanes is still to be made.
+rate. The same lane bench carries perturbations of itself: one pass of `make lane-perturb`
+(PERTURB_ARGS="--jobs 6 --max-ngspice 10", copies of commit 6cfd319) ran the committed
+circuits, the CTLE of the jitter tolerance's attempt 2 and the transient's largest step at 4 ps
+at tt, ss and ff, and all nine transients carried their whole windows without a numerical stop,
+0 / 504 and 0 / 60 in each (docs/notes/lane-perturb-results.md). One of them, the attempt-2
+CTLE at ss, passed through a step of about 1e-16 s at 62.015 ns (where that lane had stopped on
+the tree of e14ab66, docs/notes/lane-ss-att2-bias-stop.md) and its 9-digit tables then held two
+equal times, so its compare failed; the tables now carry 15 digits, and that lane, run again in
+a copy of c83d085, measured 0 / 504, eye 357.2 mV / 0.689 UI, wander 0.176 UIpp
+(docs/notes/lane-table-digits.md). The 4 ps step moved the ss wander to 0.206 UIpp, past the
+row's 0.2 (the committed lane: 0.158): the loop's margin at ss is about that step's own effect
+(docs/notes/lane-perturb-wander-ss.md).
 
 The model's figures are estimates. The jitter tolerance is the largest sinusoidal jitter at
-4 MHz whose estimated error rate holds 1e-12. For every decided bit the estimate takes the
-probability, from the data's random jitter (0.7 ps rms), that the sampling instant (with the
-ring's own jitter from a `.noise` run of one stage, the loop's dither, +-100 ppm of offset and
-the ripple simulated in it) falls past that bit's own noise-free crossings; it agreed with the
-model's own counted errors within 0.94 to 0.99 at 3e-4 and 3e-5 (ctest `model.estimate`). A
-trial averages it over 500,000 decided bits of PRBS31 and, in 144 parts of their own, over
-1,000 bits after each of PRBS31's longest runs (31 ones, 30 zeros) placed at 24 phases of the
-SJ with both parities (a 1e-12 test meets them about 1,400 times each); the figure is the least
-over the parts (docs/notes/model-jitter-tolerance.md, attempt 4). Where the runs fall decides
-it: the worst phases lie near the SJ displacement's extremes, and a run ending on one parity
-halves the figure, since the half-rate PD compares only the transitions at Q's rising edges.
-Three seeds at tt on the block runs of a model bench spread 4.18 to 4.73 UIpp (13 %) and the
-stretch figure 4.30 to 4.66 (8 %): the figure is the low tail of the loop's state when the worst
-run arrives, and three seeds do not yet agree within 10 %. At ss and ff it prints 0 because the model's
+4 MHz at which an estimated bit error rate stays at 1e-12 (docs/notes/model-jitter-tolerance.md,
+attempt 5). Its first term is the ordinary stretch's: for every decided bit of 500,000 of
+PRBS31, the probability, from the data's random jitter (0.7 ps rms), that the sampling instant
+(with the ring's own jitter from a `.noise` run of one stage, the loop's dither, +-100 ppm of
+offset and the ripple simulated in it) falls past that bit's own noise-free crossings; it agreed
+with the model's own counted errors within 0.94 to 0.99 at 3e-4 and 3e-5 (ctest
+`model.estimate`). The second is the loop's slips at PRBS31's longest runs (31 ones, 30 zeros),
+which a 1e-12 test meets about 1,400 times each: the runs are placed at 24 phases of the SJ with
+both parities of their last bit (96 classes a sign of the offset), each class's slip threshold
+found on parts with their own noise, a normal fitted a class (one sd pooled by the classes'
+shares of the rate), and each class's slips counted at its rate in PRBS31 (9.7e-12 a bit) times
+140 errors a slip (what the slice's PRBS31 checker counts for one bit dropped or repeated,
+measured on it in the model: ctest `model.slip`). The worst class is the 31 ones ending on an
+even bit near the SJ displacement's extremes (the half-rate PD compares only the transitions at
+Q's rising edges). Three seeds at tt agree within 5.9 % on the block runs of a6f4fe6's model
+bench (3.66 to 3.87 UIpp) and within 2.9 % on the bench tables; nine seeds there spread 3.52 to
+4.01 UIpp (14 %, the pooled sd's own scatter). At ss and ff it prints 0 because the model's
 front end, a superposition of the CTLE pair's pulse, does not hold for a limiting pair
-(superposition's error 58 and 109 %; at a tenth of the swing the pair is linear but its eye is
-0.30 UI at ss against the lane's 0.59): attempt 3. Every other input of the model is a block
-run of the same command at the same corner: the pump's currents at five vctl levels and its up
-and down latencies, the preset's resistance, the PD's delay, the ring's I/Q error and duties;
-the sampler's offset is 0 by assumption (no mismatch in the block runs; the iq bench's mismatch
-samples are the ring's).
+(superposition's error 60 and 84 %; at a tenth of the swing the pair is linear but its eye is
+0.30 UI at ss against the lane's 0.59): the ordinary stretch fails there without SJ. Every other
+input of the model is a block run of the same command at the same corner: the pump's currents at
+five vctl levels and its up and down latencies, the preset's resistance, the PD's delay, the
+ring's I/Q error and duties; the sampler's offset is 0 by assumption (no mismatch in the block
+runs; the iq bench's mismatch samples are the ring's).
 
 Plots: `docs/plots/jtol.png` (the model's jitter tolerance against the SJ frequency at tt, ss
-and ff, on the block runs of the CI run, `tools/plot_jtol.py`; at tt it is 18.4 UIpp at 2 MHz,
-4.60 at 4 MHz and 0.14 to 0.18 UIpp from 20 to 200 MHz, past the loop's tracking, where the
-specification names no point), `docs/plots/training.png` (the
-model's training from reset at tt on the same block runs, `tools/plot_training.py`),
-`docs/plots/lane_eye.png` and `lane_vctl.png` (the tt lane of the CI run, `tools/plot_lane.py`),
-`docs/plots/channel_loss.png`.
+and ff, `tools/plot_jtol.py`, made with attempt 4's trial on the block runs of the CI run of
+a6f4fe6; at tt it is 18.4 UIpp at 2 MHz, 4.60 at 4 MHz and 0.14 to 0.18 UIpp from 20 to 200 MHz,
+past the loop's tracking, where the specification names no point). Attempt 5's estimate on
+aa341ec's block runs gives 64 ("at least") at 1 MHz, 11.24 at 2 MHz, 3.62 at 4 MHz and 0.384 at
+10 MHz, and stops at 20 and 40 MHz, where the thresholds fall inside its fixed 0.5 UIpp bracket
+(docs/notes/model-jitter-tolerance.md, "Found after attempt 5"): the plot was not made again.
+`docs/plots/training.png` (the model's training from reset at tt, `tools/plot_training.py`) and
+`docs/plots/lane_eye.png` and `lane_vctl.png` (the tt lane, `tools/plot_lane.py`) were made on
+the CI run of a6f4fe6, whose tt hand-over (band 4, 1.05587 V) and tt lane figures aa341ec's run
+repeats (eye 460.84 mV / 0.7695 UI, wander 0.1469 UIpp); `docs/plots/channel_loss.png`.
 
 ## Status
 
@@ -140,21 +148,28 @@ hands over at a band and a loop-filter voltage, and the transistor lane (the ben
 starts from them at tt, ss and ff and carries a PRBS7 from the far-end bench driver through
 the channel, the package and the pads to the eight 1.25 Gb/s streams and, for one stream, on
 through its 1:4 stage. Open (`signoff/pending` lists every row and part): the jitter tolerance
-at ss and ff (four attempts recorded; the model's front end is what cannot judge it), the
+at ss and ff (five attempts recorded; the model's front end is what cannot judge it), the
 ring's pushing from vdd (its fine control and band switches still take vdd), the logic's flow,
 the ring's layout, the integration package and the datasheet.
 
-Cost of the whole CI run (this machine, 8 cores): 73.3 minutes of wall and 5.40 CPU-hours (user
-and system, /usr/bin/time over `.ci/run`) in the run of a6f4fe6, with one other lane transient
-(a note's run) beside it from about 11:00: the build and tests 3 minutes, the spec check 49
-minutes (the three lanes' transients last, 44 to 49 minutes from their start), the faults 21
-minutes (most of it the ring_band_bit fault's model bench at the three corners). The model
-bench's block runs and its link model are made once a corner and shared by the benches `model` and `lane` (docs/notes/model-bench-shared-runs.md): in this run
-the lanes made them (12 to 15 minutes of wall, 1,313 to 1,620 CPU s a corner) and the model
-benches reused them, ending after 10.2 to 12.2 minutes against their 20-minute bound; the lanes
-took 44 to 49 minutes against 100. The aims are 60 minutes, 4 CPU-hours and every bench within
-half of its bound (a later machine may have 2 cores); the model benches are over half of theirs
-(the lanes' at most 49 of 100 minutes, each iq sample's at most 2.1 of 10, the word bench's 9.2 of 40).
+Cost of the whole CI run (this machine, 8 cores, nothing else running): 65.8 minutes of wall
+and 4.96 CPU-hours (user and system, /usr/bin/time over `.ci/run`) in the run of aa341ec, against
+73.3 minutes and 5.40 CPU-hours for a6f4fe6: the build and tests 2 minutes (CTest side by side),
+the spec check 47 minutes (the three lanes, 45 to 47 minutes from their start: their block runs
+9 to 11 minutes, then ss's KLU operating point 547 CPU s, then each transient 1,673 to 2,073 CPU
+s), the faults 17 minutes (the ring_band_bit fault's model bench at the three corners, the
+demux14_bit_order fault's word bench at three). The model bench's block runs and its link model
+are made once a corner and shared by the benches `model` and `lane`
+(docs/notes/model-bench-shared-runs.md): the lanes made them (1,038 to 1,300 CPU s a corner,
+the ring's runs at reltol 1e-3, docs/notes/model-bench-cost.md) and the model benches reused
+them, ending after 7.7 to 10.0 minutes against their 20-minute bound. Every bench ended within
+half of its bound, the model bench at tt at exactly half (600 s of 1,200): the lanes 45 to 47 of
+100 minutes, the word bench 6.3 to 6.9 of 40 (its largest step 10 ps,
+docs/notes/cmos-word-bench-runtime.md), each iq sample at most 1.4 of 10, each startup set 1.6
+of 30. The aims of 60 minutes and 4 CPU-hours (a later machine may have 2 cores) are not met:
+the three lane transients and ss's operating point are 1.7 CPU-hours and the spec check's
+critical path, and the six block-run sets (three shared, three under the ring_band_bit fault)
+another 2.0 (7,049 CPU s).
 
 
 ## Set-up and the two commands

@@ -524,3 +524,24 @@ normal fit's tail is an assumption at the 1e-3 quantile that about 100 parts a c
 attempt 3's. docs/plots/jtol.png and the README's figures of the tolerance were made with attempt 3's
 and 4's trials and were not made again. Open: (1) jtol_uipp's spread over nine seeds (14 %);
 (2) ss and ff, as after attempt 3 (the model's front end).
+
+## Found after attempt 5: the estimate stops where the thresholds fall below its bracket
+
+**Seen.** tools/plot_jtol.py on the block runs of the CI run of commit aa341ec (the lane bench's
+blocks folders at tt, ss and ff), harx-model of that commit, seed 1, the locked stimulus: at tt
+the model printed 64 UIpp ("at least") at 1 MHz, 11.24 at 2 MHz, 3.62 at 4 MHz (the CI run's
+figure), 0.384 at 10 MHz, and at 20 and 40 MHz it stopped with "fit_slip_classes: the
+thresholds' standard deviation is 0 (less the bracket's own spread)", so the plot was not made
+(ss and ff print 0 at every frequency, the ordinary stretch failing without SJ).
+
+**Cause.** A part's threshold is the middle of a bracket of a fixed 0.5 UIpp
+(`--jtol-run-resolution-uipp`), and the fit takes the bracket's own spread, (0.5 UIpp)^2 / 12,
+out of the pooled variance. Past the loop's tracking the thresholds are a few tenths of a UIpp
+(attempt 4's trial gave 0.14 to 0.18 UIpp from 20 to 200 MHz), all inside the first bracket, so
+the pooled variance is that spread or less and the fit refuses it, as its input check must. At
+10 MHz the figure, 0.384 UIpp, already comes from brackets as wide as the thresholds.
+
+**State.** Open: the bracket has to follow the thresholds' scale (for instance a fraction of the
+lowest threshold found so far, never wider than 0.5 UIpp), then the seeds judged again at 4 MHz
+and the plot made. At the specification's 4 MHz the thresholds are 4 to 7 UIpp and the estimate
+holds; docs/plots/jtol.png stays attempt 4's (the CI run of a6f4fe6).
