@@ -246,3 +246,9 @@ with the model benches, docs/notes/model-bench-shared-runs.md): lane_cpu_s_per_b
 / 2.872 at tt / ss / ff (680 bits each, with the other benches and one lane transient of another
 run beside them); at ss KLU's own operating point took 507 CPU s of the 2,167 (tt 77, ff 3). Still above
 the 2.5 CPU s a bit asked; on a quiet machine the tt lane cost 1.75 (the runs above).
+
+**In the whole CI run of commit aa341ec** (nothing else on the machine; the ring's block runs at
+reltol 1e-3 and the word bench at a 10 ps step beside the lanes): lane_cpu_s_per_bit 2.929 /
+3.326 / 3.097 at tt / ss / ff (680 bits each); KLU's own operating point 99 / 547 / 3 CPU s, the
+transients 1,856 / 1,673 / 2,073. At ss the operating point runs dynamic gmin stepping (1,568
+iterations with 956 held nodes), about 9 minutes on the spec check's critical path.
