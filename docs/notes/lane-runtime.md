@@ -252,3 +252,11 @@ reltol 1e-3 and the word bench at a 10 ps step beside the lanes): lane_cpu_s_per
 3.326 / 3.097 at tt / ss / ff (680 bits each); KLU's own operating point 99 / 547 / 3 CPU s, the
 transients 1,856 / 1,673 / 2,073. At ss the operating point runs dynamic gmin stepping (1,568
 iterations with 956 held nodes), about 9 minutes on the spec check's critical path.
+
+**Tried: a .nodeset on the free nodes (not kept).** The ss lane deck of that run with its
+transient cut to 2 fs (its operating point and one step; copies in scratch, run alone one ngspice
+each): as in the bench (956 nodes held by lane_ic.inc), 533 CPU s, dynamic gmin stepping, 2,679
+iterations in all; with a `.nodeset` at the Sparse run's values on the 1,119 free nodes that have
+a value (the branch nodes of inductors and sources, the HBTs' substrate and thermal nodes),
+954 CPU s and 3,503 iterations, the gmin stepping as before. Newton's start on the free nodes is
+not what sends ss's operating point into gmin stepping; not found here what is.
