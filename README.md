@@ -52,8 +52,8 @@ that corner's block runs on transistors) or **schematic** (transistors; no block
 yet). Every figure in the table is from the whole CI run of commit aa341ec (`.ci/run` on a
 clean clone with an empty HOME, 2026-12-20, 15:47 to 16:53: `signoff run signoff/harx.toml`,
 its benches `lane`, `model`, `iq`, `word`, `startup`, `channel`, `logic`), unless the row says
-otherwise. The commits after it change notes, plots, this page and the plot script
-tools/plot_jtol.py (its model runs side by side), nothing that a bench or a test runs. Every HBT of
+otherwise. The commits after it change notes, this page, signoff/pending's reasons and the plot
+script tools/plot_jtol.py (its model runs side by side), nothing that a bench or a test runs. Every HBT of
 the cells sits at a static temperature rise (`selft=0` with `dtemp` at its mean rise in the
 lane's operation: docs/notes/hbt-static-rise.md).
 
