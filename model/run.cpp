@@ -730,11 +730,21 @@ PartThreshold part_threshold(const TrialSetup& part, double guess, double step, 
     return trial(part, a);
   };
   double lo = -1, hi = -1;
+  // One trial at a: a pass raises the bracket's lower end, a failure lowers its upper end.
+  auto probe = [&](double a) {
+    const TrialResult t = run(a);
+    if (t.pass) {
+      lo = a;
+      r.pass = t;
+    } else {
+      hi = a;
+      r.fail = t;
+    }
+  };
   const double g = std::min(top, std::max(std::min(res, top), guess));
-  TrialResult t = run(g);
-  if (t.pass) {
-    lo = g;
-    r.pass = t;
+  probe(g);
+  if (hi < 0) {
+    // Passed at the guess: step up, the step doubling, until a failure (or the top).
     for (double s = step; hi < 0; s *= 2) {
       if (lo >= top) {
         r.at_top = true;
@@ -742,19 +752,10 @@ PartThreshold part_threshold(const TrialSetup& part, double guess, double step, 
         r.pass_at = top;
         return r;
       }
-      const double a = std::min(top, lo + s);
-      t = run(a);
-      if (t.pass) {
-        lo = a;
-        r.pass = t;
-      } else {
-        hi = a;
-        r.fail = t;
-      }
+      probe(std::min(top, lo + s));
     }
   } else {
-    hi = g;
-    r.fail = t;
+    // Failed at the guess: step down, the step doubling, until a pass (or 0).
     for (double s = step; lo < 0; s *= 2) {
       if (hi <= 0) {
         r.at_zero = true;
@@ -762,28 +763,10 @@ PartThreshold part_threshold(const TrialSetup& part, double guess, double step, 
         r.fail_at = 0;
         return r;
       }
-      const double a = std::max(0.0, hi - s);
-      t = run(a);
-      if (t.pass) {
-        lo = a;
-        r.pass = t;
-      } else {
-        hi = a;
-        r.fail = t;
-      }
+      probe(std::max(0.0, hi - s));
     }
   }
-  while (hi - lo > res * (1 + 1e-9)) {
-    const double m = 0.5 * (lo + hi);
-    t = run(m);
-    if (t.pass) {
-      lo = m;
-      r.pass = t;
-    } else {
-      hi = m;
-      r.fail = t;
-    }
-  }
+  while (hi - lo > res * (1 + 1e-9)) probe(0.5 * (lo + hi));
   r.pass_at = lo;
   r.fail_at = hi;
   r.threshold = 0.5 * (lo + hi);
