@@ -163,7 +163,7 @@
 *   XQTR                           0.66      0.66 to 0.66  0.00   0.54   0.82
 *   XQTS                           0.53      0.53 to 0.53  0.01   0.48   0.59
 *   XQTT                           0.51      0.51 to 0.51  0.00   0.38   0.67
-.subckt harx_cp up_p up_n dn_p dn_n tup tdn pd_en preset vctl vbn vcc vdd vss
+.subckt harx_cp up_p up_n dn_p dn_n tup tdn pd_en preset vctl vref vbn vcc vdd vss
 
 * ---- mode logic (1.2 V): a = pd_en and pd_en delayed (output gate on), b = nor(pd_en,
 * pd_en delayed) (dump gate on): a and b never overlap (break before make, dead time = delay)
@@ -292,5 +292,5 @@ XLP2  pg   prb    vss vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4e-12 ad=3.4e-12 p
 XLP3  pgb  pg     vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 XLP4  pg   pgb    vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 * the switch: vctl on the shared inner drain (one strip), vdd on the two outer strips
-XPRS  vctl pg  vdd vss sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05
+XPRS  vctl pg  vref vss sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8e-12 ad=3.8e-12 ps=4.136e-05 pd=2.076e-05
 .ends harx_cp

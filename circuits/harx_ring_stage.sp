@@ -126,7 +126,7 @@
 *   XQtp                           0.71      0.71 to 0.71  0.00   0.62   0.83
 *   XQts                           0.72      0.72 to 0.72  0.00   0.64   0.84
 *   XQh                            0.000     0.00 to 0.00  0.00   0.00   0.00
-.subckt harx_ring_stage p_p p_n s_p s_n o_p o_n vfine b0 b1 b2 en vbn vcc vdd vss
+.subckt harx_ring_stage p_p p_n s_p s_n o_p o_n vfine b0 b1 b2 en vbn vcc vref vss
 XRl1  vcc  o_p  vss rppd w=2e-6 l=6.02e-6
 XRl2  vcc  o_n  vss rppd w=2e-6 l=6.02e-6
 XQp1  o_n  p_p  ep   vss npn13G2 Nx=1 selft=0 dtemp=1.40
@@ -138,32 +138,30 @@ XRtp  etp  vss  vss  rppd w=1e-6 l=7e-6 m=3
 XQts  es   vbn  ets  vss npn13G2v Nx=1 m=1 selft=0 dtemp=0.72
 XRts  ets  vss  vss  rppd w=1e-6 l=7e-6 m=1
 XMA   es   vfine sa  vss sg13_hv_nmos w=10u l=0.45u as=6e-12 ad=6e-12 ps=21.2e-6 pd=21.2e-6
-XMB   ep   vdd   sb  vss sg13_hv_nmos w=10u l=0.45u as=6e-12 ad=6e-12 ps=21.2e-6 pd=21.2e-6
+XMB   ep   vref  sb  vss sg13_hv_nmos w=10u l=0.45u as=6e-12 ad=6e-12 ps=21.2e-6 pd=21.2e-6
 XRsa  sa   sf   vss  rppd w=1e-6 l=15e-6
 XRsb  sb   sf   vss  rppd w=1e-6 l=15e-6
 XRsf  sf   vss  vss  rppd w=1e-6 l=15e-6
-XCf1  o_p  vss cap_cmim w=2.54e-6 l=2.54e-6
-XCf2  o_n  vss cap_cmim w=2.54e-6 l=2.54e-6
 * band inverters
-XPi0 g0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+XPi0 g0 b0 vref vref sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XNi0 g0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-XPi1 g1 b1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+XPi1 g1 b1 vref vref sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XNi1 g1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
-XPi2 g2 b2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+XPi2 g2 b2 vref vref sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XNi2 g2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
 * band caps
-XC0p o_p d0p cap_cmim w=2.56e-6 l=2.56e-6
-XC0n o_n d0n cap_cmim w=2.56e-6 l=2.56e-6
-XS0p d0p g0 vss vss sg13_lv_nmos w=1.96e-06 l=0.13u as=6.664e-13 ad=6.664e-13 ps=4.6e-06 pd=4.6e-06
-XS0n d0n g0 vss vss sg13_lv_nmos w=1.96e-06 l=0.13u as=6.664e-13 ad=6.664e-13 ps=4.6e-06 pd=4.6e-06
-XC1p o_p d1p cap_cmim w=3.61e-6 l=3.61e-6
-XC1n o_n d1n cap_cmim w=3.61e-6 l=3.61e-6
-XS1p d1p g1 vss vss sg13_lv_nmos w=3.92e-06 l=0.13u as=1.333e-12 ad=1.333e-12 ps=8.52e-06 pd=8.52e-06
-XS1n d1n g1 vss vss sg13_lv_nmos w=3.92e-06 l=0.13u as=1.333e-12 ad=1.333e-12 ps=8.52e-06 pd=8.52e-06
-XC2p o_p d2p cap_cmim w=5.1e-6 l=5.1e-6
-XC2n o_n d2n cap_cmim w=5.1e-6 l=5.1e-6
-XS2p d2p g2 vss vss sg13_lv_nmos w=7.84e-06 l=0.13u as=2.666e-12 ad=2.666e-12 ps=1.636e-05 pd=1.636e-05
-XS2n d2n g2 vss vss sg13_lv_nmos w=7.84e-06 l=0.13u as=2.666e-12 ad=2.666e-12 ps=1.636e-05 pd=1.636e-05
+XC0p o_p d0p cap_cmim w=2.75e-6 l=2.75e-6
+XC0n o_n d0n cap_cmim w=2.75e-6 l=2.75e-6
+XS0p d0p g0 vss vss sg13_lv_nmos w=2.25e-06 l=0.13u as=7.65e-13 ad=7.65e-13 ps=5.18e-06 pd=5.18e-06
+XS0n d0n g0 vss vss sg13_lv_nmos w=2.25e-06 l=0.13u as=7.65e-13 ad=7.65e-13 ps=5.18e-06 pd=5.18e-06
+XC1p o_p d1p cap_cmim w=3.87e-6 l=3.87e-6
+XC1n o_n d1n cap_cmim w=3.87e-6 l=3.87e-6
+XS1p d1p g1 vss vss sg13_lv_nmos w=4.5e-06 l=0.13u as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06
+XS1n d1n g1 vss vss sg13_lv_nmos w=4.5e-06 l=0.13u as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06
+XC2p o_p d2p cap_cmim w=5.47e-6 l=5.47e-6
+XC2n o_n d2n cap_cmim w=5.47e-6 l=5.47e-6
+XS2p d2p g2 vss vss sg13_lv_nmos w=9.0e-06 l=0.13u as=3.06e-12 ad=3.06e-12 ps=18.68e-06 pd=18.68e-06
+XS2n d2n g2 vss vss sg13_lv_nmos w=9.0e-06 l=0.13u as=3.06e-12 ad=3.06e-12 ps=18.68e-06 pd=18.68e-06
 * DC keepers: 100 kohm rhigh from each switch node to vss (an off switch alone left the node
 * without a DC path and the large decks' operating point unsolvable; 100 kohm is 10 to 30
 * times the off branch's impedance at 5 GHz)
@@ -182,7 +180,7 @@ XMd   o_p  vss  xh   vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72e-12 ad=1.52e-12 
 XQh   xh   bh   eh   vss npn13G2v Nx=1 m=8 selft=0 dtemp=0.000
 XRh   eh   vss  vss  rppd w=1e-6 l=7e-6 m=8
 XKh   xh   vss  vss  rhigh w=0.5e-6 l=34e-6
-XPh   bh   en   vbn  vdd sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+XPh   bh   en   vbn  vref sg13_lv_pmos w=1u l=0.13u as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XNh   bh   en   vss  vss sg13_lv_nmos w=2u l=0.13u as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 XRg   vcc  hg   vss  rhigh w=0.5e-6 l=68e-6
 XMg   hg   en   vss  vss sg13_hv_nmos w=2u l=0.45u as=1.2e-12 ad=1.2e-12 ps=5.2e-6 pd=5.2e-6

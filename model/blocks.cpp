@@ -161,6 +161,7 @@ ChargePumpFigures read_cp(const std::string& path) {
   c.latency = k.get("latency_s");
   c.latency_dn = k.get("latency_dn_s");
   c.preset_ohm = k.get("preset_ohm");
+  c.preset_v = k.get("preset_v");
   for (const auto& [name, v] : {std::pair<const char*, double>{"icp_up_a", c.icp_up},
                                 {"icp_dn_a", c.icp_dn},
                                 {"itrim_up_a", c.itrim_up},
@@ -173,6 +174,8 @@ ChargePumpFigures read_cp(const std::string& path) {
   require(c.latency_dn >= 0 && c.latency_dn < 10e-9, path,
           "latency_dn_s = " + num(c.latency_dn) + " is not in 0 to 10 ns");
   require(c.preset_ohm > 0, path, "preset_ohm = " + num(c.preset_ohm) + " must be > 0");
+  require(c.preset_v > 0.5 && c.preset_v < 2, path,
+          "preset_v = " + num(c.preset_v) + " V is not in 0.5 to 2 V (the ring's reference)");
   return c;
 }
 

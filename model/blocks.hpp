@@ -58,7 +58,8 @@ struct ChargePumpFigures {
   double trim_dv_up = 0, trim_dv_dn = 0;  // V, one 6.4 ns pulse into the loop filter
   double latency = 0;                     // s, up input's crossing to the current's half point
   double latency_dn = 0;                  // s, the same from the dn input
-  double preset_ohm = 400;                // ohm, the preset switch from vctl to vdd
+  double preset_ohm = 400;                // ohm, the preset's path from vctl to its target
+  double preset_v = 1.2;                  // V, the preset's target (the ring's reference vref)
 };
 // cp_vctl.txt: the PD path's currents (magnitudes, A) against vctl (V, strictly increasing).
 struct CpVctlFigures {

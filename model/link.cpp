@@ -23,7 +23,7 @@ Link::Link(const Blocks& b, const LinkConfig& c) : c_(c) {
   smp_ = std::make_unique<Sampler>(*ch_, c.threshold);
   cp_ = std::make_unique<ChargePump>(b.cp, b.cp_vctl, lf, b.pd.delay);
   if (c.icp > 0) cp_->set_icp(c.icp, c.icp);
-  lf_ = std::make_unique<LoopFilter>(lf, c.vdd, b.cp.preset_ohm);
+  lf_ = std::make_unique<LoopFilter>(lf, b.cp.preset_v, b.cp.preset_ohm);
   Ring::Config rc = c.ring;
   rc.iq_error_deg = b.iq.error_deg;
   rc.duty_i = b.iq.duty_i;

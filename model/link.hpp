@@ -27,7 +27,7 @@ namespace model {
 struct LinkConfig {
   DataSource::Config data;
   Ring::Config ring;
-  double vdd = 1.2;           // V, the preset's level
+  double vdd = 1.2;           // V, the corner's vdd (the preset's level is cp.txt's preset_v)
   // The preset's resistance (cp.txt's preset_ohm), the PD's delay (pd.txt), the pump's up and
   // down latencies (cp.txt), its currents against vctl (cp_vctl.txt) and the ring's edges
   // (iq.txt) come from the blocks; ring's iq fields are overwritten by iq.txt's.

@@ -1172,8 +1172,8 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
                 fmt(B.cp.trim_dv_up) + " / -" + fmt(B.cp.trim_dv_dn) + " V, the model's vctl "
                 "moves by these (itrim x 6.4 ns / (C1 + C2) = " +
                 fmt(B.cp.itrim_up * kTrimPulse / ct) + " / -" + fmt(B.cp.itrim_dn * kTrimPulse / ct) +
-                " V, the check beside them); preset " + fmt(B.cp.preset_ohm) + " ohm (cp.txt) to vdd " +
-                fmt(s.vdd) + " V");
+                " V, the check beside them); preset " + fmt(B.cp.preset_ohm) + " ohm (cp.txt) to vref " +
+                fmt(B.cp.preset_v) + " V (cp.txt preset_v; vdd " + fmt(s.vdd) + " V)");
     const double qr = 0.25 + B.iq.error_deg / 360.0;
     fig.comment("ring edges (iq.txt): I rises at 0, Q rises at " + fmt(qr, 4) + " (I/Q error " +
                 fmt(B.iq.error_deg, 4) + " deg), I falls at " + fmt(B.iq.duty_i, 4) + ", Q falls at " +

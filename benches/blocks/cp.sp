@@ -154,7 +154,13 @@ rtu tus tup 1k
 rtd tds tdn 1k
 rpe pes pd_en 1k
 rpr prs preset 1k
-xcp up_p up_n dn_p dn_n tup tdn pd_en preset vo vbn vccp vddp 0 harx_cp
+* the preset's target: the ring's reference (harx_ring_ref, inside harx_ring in the slice) on its
+* own vcc ammeter, its 20 fF of wire (harx_cdr) and the ammeter vmr into the pump's vref pin
+vmrc vcc vccref 0
+xref vref vbn vccref 0 harx_ring_ref
+Cwvr vref 0 20f
+vmr vref vrefc 0
+xcp up_p up_n dn_p dn_n tup tdn pd_en preset vo vrefc vbn vccp vddp 0 harx_cp
 vmo vo vctl 0
 xlf vctl 0 harx_loop_filter
 * estimated wire load to the ring's vfine
@@ -278,7 +284,13 @@ let k = k + 1
 end
 alterparam tu=0
 alterparam td=0
-* ---- static, preset = 1 (pd_en = 0): the switch's current over vctl, then 20 mV around vdd
+* ---- static, preset = 1 (pd_en = 0): the switch's current over vctl, then 20 mV around vref
+* (vref's own level, vr0, from an operating point with the preset off)
+alterparam pr=0
+reset
+op
+let vr0 = v(vref)
+set vrefv = $&vr0
 alterparam pr=1
 reset
 dc vh 0.7 1.7 0.1
@@ -290,11 +302,8 @@ let x = iv[k]*1000
 set spre = ( $spre ($&x) )
 let k = k + 1
 end
-let vdv = v(vdd)
-let vd0 = vdv[0]
-set vddv = $&vd0
-let vlo = vd0 - 0.01
-let vhi = vd0 + 0.01
+let vlo = $vrefv - 0.01
+let vhi = $vrefv + 0.01
 set vlos = $&vlo
 set vhis = $&vhi
 reset
@@ -302,41 +311,43 @@ dc vh $vlos $vhis 0.005
 let iv = i(vmo)
 let vv = v(vctl)
 let nl = length(iv) - 1
-let ron_vdd_ohm = -(vv[nl] - vv[0])/(iv[nl] - iv[0])
+let ron_vref_ohm = -(vv[nl] - vv[0])/(iv[nl] - iv[0])
 compose ipre values $spre
 let ipre = ipre/1000
-let ron_07_ohm = -(0.7 - $vddv)/(ipre[0]*1e-6)
-let ron_17_ohm = -(1.7 - $vddv)/(ipre[10]*1e-6)
-echo "ron_vdd_ohm = $&ron_vdd_ohm"
+let ron_07_ohm = -(0.7 - $vrefv)/(ipre[0]*1e-6)
+let ron_17_ohm = -(1.7 - $vrefv)/(ipre[10]*1e-6)
+let vref_v = $vrefv
+echo "vref_v = $&vref_v"
+echo "ron_vref_ohm = $&ron_vref_ohm"
 echo "ron_07_ohm = $&ron_07_ohm"
 echo "ron_17_ohm = $&ron_17_ohm"
 * ---- preset and pd_en both high, vctl held by the switch alone (rhold 1e12 ohm): the pump's
-* current flows into the switch (inside xcp, so vmo does not see it: the switch's current is
-* the change of xcp's vdd current against the none state) and vctl moves off vdd by it
+* current flows through the switch into vref (inside xcp, so vmo does not see it: the switch's
+* current is vmr's, against the none state) and vctl moves off vref's own level by it
 alterparam pe=1
 alterparam rh=1e12
 alterparam su=1
 alterparam sd=0
 reset
 op
-let vbu = (v(vctl) - v(vdd))*1e3
-let ibu = i(vmdd)*1e6
+let vbu = (v(vctl) - $vrefv)*1e3
+let ibu = i(vmr)*1e6
 set vbus = $&vbu
 set ibus = $&ibu
 alterparam su=0
 alterparam sd=1
 reset
 op
-let vbd = (v(vctl) - v(vdd))*1e3
-let ibd = i(vmdd)*1e6
+let vbd = (v(vctl) - $vrefv)*1e3
+let ibd = i(vmr)*1e6
 set vbds = $&vbd
 set ibds = $&ibd
 alterparam su=0
 alterparam sd=0
 reset
 op
-let vbn0 = (v(vctl) - v(vdd))*1e3
-let ibn0 = i(vmdd)*1e6
+let vbn0 = (v(vctl) - $vrefv)*1e3
+let ibn0 = i(vmr)*1e6
 set vbns = $&vbn0
 set ibns = $&ibn0
 let vctl_both_up_mv = $vbus
@@ -620,33 +631,41 @@ alterparam pe=0
 alterparam vic=0.7
 reset
 tran 0.1n 560n 0 0.5n
-let dvs = abs(v(vctl) - v(vdd))
+let dvs = abs(v(vctl) - v(vref))
+let ipr = i(vmr)
 meas tran tslo when dvs=5m fall=last from=1n to=495n
-meas tran iddlo max i(vmdd) from=1n to=495n
-meas tran vdd5 avg v(vdd) from=490n to=500n
+meas tran iddlo max ipr from=1n to=495n
+meas tran vdd5 avg v(vref) from=490n to=500n
+meas tran vrmin min v(vref) from=1n to=495n
 meas tran vpr1 avg v(vctl) from=490n to=500n
 meas tran vpr2 avg v(vctl) from=520n to=540n
 let t_pre_lo_ns = (tslo - 1.05n)*1e9
 let vctl_pre_err_mv = (vpr1 - vdd5)*1e3
 let dv_pre_off_mv = (vpr2 - vpr1)*1e3
-let idd_pre_lo_ma = iddlo*1e3
+let ipre_lo_ma = iddlo*1e3
+let vref_sag_lo_mv = ($vrefv - vrmin)*1e3
 echo "t_pre_lo_ns = $&t_pre_lo_ns"
-echo "idd_pre_lo_ma = $&idd_pre_lo_ma"
+echo "ipre_lo_ma = $&ipre_lo_ma"
+echo "vref_sag_lo_mv = $&vref_sag_lo_mv"
 echo "vctl_pre_err_mv = $&vctl_pre_err_mv"
 echo "dv_pre_off_mv = $&dv_pre_off_mv"
 alterparam vic=1.7
 reset
 tran 0.1n 560n 0 0.5n
-let dvs = abs(v(vctl) - v(vdd))
+let dvs = abs(v(vctl) - v(vref))
+let ipr = i(vmr)
 meas tran tshi when dvs=5m fall=last from=1n to=495n
-meas tran iddhi min i(vmdd) from=1n to=495n
+meas tran iddhi min ipr from=1n to=495n
+meas tran vrmax max v(vref) from=1n to=495n
 meas tran vpr3 avg v(vctl) from=490n to=500n
 meas tran vpr4 avg v(vctl) from=520n to=540n
 let t_pre_hi_ns = (tshi - 1.05n)*1e9
 let dv_pre_off_hi_mv = (vpr4 - vpr3)*1e3
-let idd_pre_hi_ma = iddhi*1e3
+let ipre_hi_ma = iddhi*1e3
+let vref_rise_hi_mv = (vrmax - $vrefv)*1e3
 echo "t_pre_hi_ns = $&t_pre_hi_ns"
-echo "idd_pre_hi_ma = $&idd_pre_hi_ma"
+echo "ipre_hi_ma = $&ipre_hi_ma"
+echo "vref_rise_hi_mv = $&vref_rise_hi_mv"
 echo "dv_pre_off_hi_mv = $&dv_pre_off_hi_mv"
 .endc
 .end

@@ -12,7 +12,8 @@
 *   i_cm_v         mid level of i_p
 *   o_swing_mv     single-ended peak-to-peak of stage 1's output (L1, unbuffered)
 *   ring_ima       average current of the ring and its four buffers from vcc
-*   ph_c45_deg, ph_q_deg, ph_c135_deg: lag of each output's rising crossing after i's
+*   ph_o2_deg, ph_q_deg, ph_c135_deg: lag of stage 2's output (unbuffered: its buffer is
+*                  only an input pair, harx_ring), q's and c135's rising crossing after i's
 *   iq_error_deg   ph_q_deg - 90
 *   vce_max_npn13g2 / vce_max_npn13g2v: worst over stage 1 and buffer 1's devices (npn13G2v:
 *                  the tails and stage 1's hold sink)
@@ -30,7 +31,7 @@ option reltol=1e-4
 tran 1p 6n 0 2p
 let di = v(i_p)-v(i_n)
 let dq = v(q_p)-v(q_n)
-let d45 = v(c45_p)-v(c45_n)
+let d45 = v(xring.o2_p)-v(xring.o2_n)
 let d135 = v(c135_p)-v(c135_n)
 let t1 = 0
 let t2 = 0
@@ -108,7 +109,7 @@ if ok gt 0.5
   let i_cm_v = (ipmax+ipmin)/2
   let o_swing_mv = (opmax-opmin)*1e3
   let ring_ima = -icc*1e3
-  let ph_c45_deg = (t45-t1)/per*360
+  let ph_o2_deg = (t45-t1)/per*360
   let ph_q_deg = (tq-t1)/per*360
   let ph_c135_deg = (t135-t1)/per*360
   let iq_error_deg = ph_q_deg - 90
@@ -127,7 +128,7 @@ if ok gt 0.5
   echo "i_cm_v = $&i_cm_v"
   echo "o_swing_mv = $&o_swing_mv"
   echo "ring_ima = $&ring_ima"
-  echo "ph_c45_deg = $&ph_c45_deg"
+  echo "ph_o2_deg = $&ph_o2_deg"
   echo "ph_q_deg = $&ph_q_deg"
   echo "ph_c135_deg = $&ph_c135_deg"
   echo "iq_error_deg = $&iq_error_deg"

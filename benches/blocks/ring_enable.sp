@@ -92,10 +92,8 @@ let hv_g = max(hv_g, (v(xring.o2_n)-v(xring.xs2.ep))[0])
 let hv_g = max(hv_g, (v(xring.o2_p)-v(xring.xs2.ep))[0])
 let hv_g = max(hv_g, (v(xring.o2_n)-v(xring.xs2.es))[0])
 let hv_g = max(hv_g, (v(xring.o2_p)-v(xring.xs2.es))[0])
-let hv_g = max(hv_g, (v(xring.xb2.a_n)-v(xring.xb2.e))[0])
-let hv_g = max(hv_g, (v(xring.xb2.a_p)-v(xring.xb2.e))[0])
-let hv_g = max(hv_g, (v(vccr)-v(c45_p))[0])
-let hv_g = max(hv_g, (v(vccr)-v(c45_n))[0])
+let hv_g = max(hv_g, (v(xring.da_n)-v(xring.dde))[0])
+let hv_g = max(hv_g, (v(xring.da_p)-v(xring.dde))[0])
 let hv_g = max(hv_g, (v(xring.o3_n)-v(xring.xs3.ep))[0])
 let hv_g = max(hv_g, (v(xring.o3_p)-v(xring.xs3.ep))[0])
 let hv_g = max(hv_g, (v(xring.o3_n)-v(xring.xs3.es))[0])
@@ -121,9 +119,7 @@ let hv_v = max(hv_v, (v(i_n)-v(xring.xb1.ef2))[0])
 let hv_v = max(hv_v, (v(xring.xs2.ep)-v(xring.xs2.etp))[0])
 let hv_v = max(hv_v, (v(xring.xs2.es)-v(xring.xs2.ets))[0])
 let hv_v = max(hv_v, (v(xring.xs2.xh)-v(xring.xs2.eh))[0])
-let hv_v = max(hv_v, (v(xring.xb2.e)-v(xring.xb2.et))[0])
-let hv_v = max(hv_v, (v(c45_p)-v(xring.xb2.ef1))[0])
-let hv_v = max(hv_v, (v(c45_n)-v(xring.xb2.ef2))[0])
+let hv_v = max(hv_v, (v(xring.dde)-v(xring.ddt))[0])
 let hv_v = max(hv_v, (v(xring.xs3.ep)-v(xring.xs3.etp))[0])
 let hv_v = max(hv_v, (v(xring.xs3.es)-v(xring.xs3.ets))[0])
 let hv_v = max(hv_v, (v(xring.xs3.xh)-v(xring.xs3.eh))[0])
@@ -157,13 +153,11 @@ let hbc = max(hbc, (v(xring.o4_p)-v(xring.o2_p))[0])
 let hbc = max(hbc, (v(vbn)-v(xring.xs2.ep))[0])
 let hbc = max(hbc, (v(vbn)-v(xring.xs2.es))[0])
 let hbc = max(hbc, (v(xring.xs2.bh)-v(xring.xs2.xh))[0])
-let hbc = max(hbc, (v(xring.o2_p)-v(xring.xb2.a_n))[0])
-let hbc = max(hbc, (v(xring.o2_n)-v(xring.xb2.a_p))[0])
-let hbc = max(hbc, (v(vbn)-v(xring.xb2.e))[0])
-let hbc = max(hbc, (v(xring.xb2.a_p)-v(vccr))[0])
-let hbc = max(hbc, (v(xring.xb2.a_n)-v(vccr))[0])
-let hbc = max(hbc, (v(vbn)-v(c45_p))[0])
-let hbc = max(hbc, (v(vbn)-v(c45_n))[0])
+let hbc = max(hbc, (v(xring.o2_p)-v(xring.da_n))[0])
+let hbc = max(hbc, (v(xring.o2_n)-v(xring.da_p))[0])
+let hbc = max(hbc, (v(vbn)-v(xring.dde))[0])
+let hbc = max(hbc, (v(xring.da_p)-v(vccr))[0])
+let hbc = max(hbc, (v(xring.da_n)-v(vccr))[0])
 let hbc = max(hbc, (v(xring.o2_p)-v(xring.o3_n))[0])
 let hbc = max(hbc, (v(xring.o2_n)-v(xring.o3_p))[0])
 let hbc = max(hbc, (v(xring.o1_p)-v(xring.o3_n))[0])

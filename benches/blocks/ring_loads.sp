@@ -6,8 +6,9 @@
 *   vfine: a source through 1 kohm; b0..b2: CMOS levels from sources through 1 kohm
 *   ring_en: through 1 kohm (a CMOS driver) from node rens, which the including deck drives
 *     (a source at vdd for a free ring, a step for benches/blocks/ring_enable.sp)
-*   i and q: six harx_cml_latch clock pairs each (the PD's load), 15 fF wire a side
-*   c135: one harx_cml_div2, loaded by a harx_cml_buf; c45: 15 fF wire (spare phase)
+*   i and q: six harx_cml_latch clock pairs each (the PD's load), 25 fF wire a side (harx_cdr's
+*     15 fF and harx_alexander_pd's own 10 fF)
+*   c135: one harx_cml_div2, loaded by a harx_cml_buf; vref: 20 fF of wire (harx_cdr's)
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)} bit2={floor(band/4)}
 vcc  vcc  0 {vcc+dvcc}
 vccr vccr 0 {vcc+dvcc}
@@ -24,7 +25,7 @@ rb0 b0s b0 1k
 rb1 b1s b1 1k
 rb2 b2s b2 1k
 rren rens ring_en 1k
-xring i_p i_n q_p q_n c45_p c45_n c135_p c135_n vfine b0 b1 b2 ring_en vbn vccr vdd 0 harx_ring
+xring i_p i_n q_p q_n c135_p c135_n vfine vref b0 b1 b2 ring_en vbn vccr vdd 0 harx_ring
 * ---- the PD's clock loads: six latch clock pairs on i and six on q (data held static at L1
 * levels through 600 ohm; the clock pairs alternate polarity, as the PD's do)
 vdl dl vcc -0.3
@@ -42,17 +43,18 @@ xlq3 dp dn q_p q_n lq3p lq3n vbn vcc 0 harx_cml_latch
 xlq4 dp dn q_n q_p lq4p lq4n vbn vcc 0 harx_cml_latch
 xlq5 dp dn q_p q_n lq5p lq5n vbn vcc 0 harx_cml_latch
 xlq6 dp dn q_n q_p lq6p lq6n vbn vcc 0 harx_cml_latch
-Cwi1 i_p 0 15f
-Cwi2 i_n 0 15f
-Cwq1 q_p 0 15f
-Cwq2 q_n 0 15f
+* I and Q: harx_cdr's 15 fF a side to the PD and the PD's own 10 fF to its six clock pairs
+Cwi1 i_p 0 25f
+Cwi2 i_n 0 25f
+Cwq1 q_p 0 25f
+Cwq2 q_n 0 25f
 * ---- c135: the first divider, its i output buffered
 xdv c135_p c135_n dvi_p dvi_n dvq_p dvq_n vbn vcc 0 harx_cml_div2
 xdb dvi_p dvi_n dbo_p dbo_n vbn vcc 0 harx_cml_buf
 Cwc1 c135_p 0 15f
 Cwc2 c135_n 0 15f
-Cwd1 c45_p 0 15f
-Cwd2 c45_n 0 15f
+* vref: harx_cdr's 20 fF of wire to harx_cp's preset switch (off)
+Cwvr vref 0 20f
 * ---- operating point aid: harx_bias's state, held for the operating point only (.ic is
 * released at t = 0). In this large deck Newton, gmin and source stepping often lost the
 * bias's on state at tt (docs/notes/ring-op-convergence.md); a pseudo-transient start lands

@@ -33,8 +33,9 @@
 #             at L1 levels through 600 ohm (a CTLE's output, static), its up/dn outputs into
 #             a charge pump's input followers (two npn13G2 pairs on 2-unit tails), and the
 #             wire loads of harx_cdr (15 fF on each of ci/cq, 10 fF on each of up/dn)
-#   c135      the first harx_cml_div2 (crossed, as in harx_rx_front) and its harx_cml_buf;
-#             c45 open, as in the lane
+#   c135      the first harx_cml_div2 (crossed, as in harx_rx_front) and its harx_cml_buf
+#   vref      the ring's reference (harx_ring_ref, inside harx_ring), 20 fF of wire to the
+#             pump's preset switch
 #   controls  the band from CMOS levels through 1 kohm, vfine from a source through 500 ohm
 #             (the loop filter's impedance), ring_en low through 1 kohm at the operating point
 #             (the ring held in its one static state, benches/lane/ring_start.sp) and released
@@ -223,8 +224,9 @@ Vsup_dd vdd_b 0 DC {vdd}
 Vsup_ss vss_b 0 DC 0
 Xpkg vcc_b vdd_b vss_b vcc vdd vss harx_package
 Xbias vbn vcc vdd vss harx_bias
-* the ring as in harx_cdr, with harx_cdr's wire loads on ci, cq, up and dn
-Xring ci_p ci_n cq_p cq_n c45_p c45_n c135_p c135_n vfine b0 b1 b2 ring_en vbn vcc vdd vss harx_ring
+* the ring as in harx_cdr, with harx_cdr's wire loads on ci, cq, up, dn and vref
+Xring ci_p ci_n cq_p cq_n c135_p c135_n vfine vref b0 b1 b2 ring_en vbn vcc vdd vss harx_ring
+Cwvr  vref vss 20f
 Cwci1 ci_p vss 15f
 Cwci2 ci_n vss 15f
 Cwcq1 cq_p vss 15f

@@ -34,9 +34,10 @@
 #   cp.txt        harx_cp driven by two harx_cml_xor (the PD's XORs, 600 ohm, 20 ps edges),
 #                 vctl held at 1.2 V by a source through a 10 ohm rsil whose current is read:
 #                 static states for the PD and trim currents, an up and a dn step for the
-#                 latencies (latency_s up, latency_dn_s dn), preset_ohm (pd_en = 0, preset on,
-#                 vctl held at vdd - 0.2 V: (vdd - vctl) over the current into vctl less that
-#                 with the preset off); a second run with harx_loop_filter on vctl (the lane's 20 fF of
+#                 latencies (latency_s up, latency_dn_s dn), preset_v (the preset's target, the
+#                 ring's reference harx_ring_ref unloaded) and preset_ohm (pd_en = 0, preset on,
+#                 vctl held at preset_v - 0.2 V: (preset_v - vctl) over the current into vctl less
+#                 that with the preset off); a second run with harx_loop_filter on vctl (the lane's 20 fF of
 #                 wire) for the vctl step of one 6.4 ns tup / tdn pulse (CMOS source, 1 kohm,
 #                 50 ps edges)
 #   cp_vctl.txt   the same deck, an operating point at each level 0.8, 1.0, 1.2, 1.4, 1.6 V of
@@ -260,7 +261,7 @@ Xpkg vcc_b vdd_b vss_b vcc vdd vss harx_package
 Xbias vbn vcc vdd vss harx_bias
 * the ring as in harx_cdr: the PD on I and Q (its data input held by a CTLE-like source),
 * the first divider on c135 crossed, with its buffer
-Xring ci_p ci_n cq_p cq_n c45_p c45_n c135_p c135_n vfine b0 b1 b2 ring_en vbn vcc vdd vss harx_ring
+Xring ci_p ci_n cq_p cq_n c135_p c135_n vfine vref b0 b1 b2 ring_en vbn vcc vdd vss harx_ring
 Xpd   din_p din_n ci_p ci_n cq_p cq_n d0_p d0_n d1_p d1_n up_p up_n dn_p dn_n vbn vcc vss
 +     harx_alexander_pd
 Xdiva c135_n c135_p a_p a_n aq_p aq_n vbn vcc vss harx_cml_div2
@@ -278,7 +279,8 @@ Xldn1 vcc dn_p dnt vss npn13G2 Nx=1
 Xldn2 vcc dn_n dnt vss npn13G2 Nx=1
 Xldnt dnt vbn dne vss npn13G2v Nx=1 m=2
 Xldnr dne vss vss rppd w=1e-6 l=7e-6 m=2
-* harx_cdr's estimated wire loads: I and Q to the PD, up and dn to the pump, vctl to the ring
+* harx_cdr's estimated wire loads: I and Q to the PD, up and dn to the pump, vctl to the ring,
+* vref to the pump's preset switch
 Cwci1 ci_p vss 15f
 Cwci2 ci_n vss 15f
 Cwcq1 cq_p vss 15f
@@ -288,6 +290,7 @@ Cwup2 up_n vss 10f
 Cwdn1 dn_p vss 10f
 Cwdn2 dn_n vss 10f
 Cwvc  vfine vss 20f
+Cwvr  vref vss 20f
 * vfine through the loop filter's R1 (harx_loop_filter's rsil) from a static source, or one
 * stepping through the fine voltages (plateaus, ramps of $TUNE_RAMP s)
 $(if [ "$vf" = steps ]; then echo "Vfine vfs 0 DC $(tune_level 0) PWL($(tune_pwl))"; else echo "Vfine vfs 0 DC $vf"; fi)
@@ -373,7 +376,10 @@ Rtu tus tup 1k
 Rtd tds tdn 1k
 Rpr prs preset 1k
 Vpr prs 0 DC 0
-Xcp up_p up_n dn_p dn_n tup tdn pd_en preset vctl vbn vcc vdd 0 harx_cp
+* the preset's target: the ring's reference (harx_ring_ref inside harx_ring), its 20 fF of wire
+Xref vref vbn vcc 0 harx_ring_ref
+Cwvr vref 0 20f
+Xcp up_p up_n dn_p dn_n tup tdn pd_en preset vctl vref vbn vcc vdd 0 harx_cp
 EOF
   if [ "$mode" = dc ]; then
     cat <<EOF
@@ -411,7 +417,6 @@ cp_decks() {
   local d hi lo
   hi=$(awk -v v="$VCC" 'BEGIN{printf "%.6g", v}')
   lo=$(awk -v v="$VCC" 'BEGIN{printf "%.6g", v - 0.3}')
-  PRESET_V=$(awk -v v="$VDD" 'BEGIN{printf "%.6g", v - 0.2}')
   d=$(new_run cp_dc)
   {
     echo "* harx model block run, corner $SIGNOFF_CORNER: harx_cp, static states and latency"
@@ -421,8 +426,11 @@ cp_decks() {
 set wr_singlescale
 set numdgt=15
 set wr_vecnames
+setplot const
+let vro = 0
 op
 wrdata cp_none.txt i(vh) v(vctl)
+let const.vro = v(vref)
 alter vubp dc = $hi
 alter vubn dc = $lo
 op
@@ -465,24 +473,30 @@ $(for st in none up dn; do
   done)
 alter vdbp dc = $lo
 alter vdbn dc = $hi
-* the preset (pd_en = 0, preset = 1) with vctl at vdd - 0.2 V: the holding source set so that
-* vctl, behind its 10 ohm, lands there (two corrections), then the preset off at that source
+* the preset (pd_en = 0, preset = 1) with vctl at vref - 0.2 V, vref the ring's reference with
+* no load (vro, from the first operating point, preset off): the holding source set so that
+* vctl, behind its 10 ohm, lands there (two corrections), then the preset off at that source;
+* vref_open (vro) goes into both tables as the preset's target
 alter vpe dc = 0
 alter vpr dc = $VDD
-alter vh dc = $PRESET_V
+let pvt = const.vro - 0.2
+set pvs = "\$&pvt"
+alter vh dc = \$pvs
 op
-let vhn = $PRESET_V + ($PRESET_V - v(vctl))
+let vhn = \$pvs + (\$pvs - v(vctl))
 set vhs = "\$&vhn"
 alter vh dc = \$vhs
 op
-let vhn = \$vhs + ($PRESET_V - v(vctl))
+let vhn = \$vhs + (\$pvs - v(vctl))
 set vhs = "\$&vhn"
 alter vh dc = \$vhs
 op
-wrdata cp_preset_on.txt i(vh) v(vctl) v(vdd)
+let vref_open = const.vro
+wrdata cp_preset_on.txt i(vh) v(vctl) v(vdd) v(vref) vref_open
 alter vpr dc = 0
 op
-wrdata cp_preset_off.txt i(vh) v(vctl) v(vdd)
+let vref_open = const.vro
+wrdata cp_preset_off.txt i(vh) v(vctl) v(vdd) v(vref) vref_open
 quit
 .endc
 .end
@@ -768,15 +782,16 @@ XRsn cms_n sn vss rppd w=2e-6 l=6.02e-6
 XRqp cms_p qp vss rppd w=2e-6 l=6.02e-6
 XRqn cms_n qn vss rppd w=2e-6 l=6.02e-6
 * the stage and its lane load: the next stage (primary), the stage after next (secondary),
-* the clock buffer, harx_ring's 10 fF of wire a side
-Xd  pp pn sp sn o_p o_n vfine b0 b1 b2 en vbn vcc vdd vss harx_ring_stage
-Xn1 o_p o_n qp qn n1_p n1_n vfine b0 b1 b2 en vbn vcc vdd vss harx_ring_stage
-Xn2 qp qn o_p o_n n2_p n2_n vfine b0 b1 b2 en vbn vcc vdd vss harx_ring_stage
+* the clock buffer, harx_ring's 10 fF of wire a side; the stages' reference from harx_ring_ref
+Xref vref vbn vcc vss harx_ring_ref
+Xd  pp pn sp sn o_p o_n vfine b0 b1 b2 en vbn vcc vref vss harx_ring_stage
+Xn1 o_p o_n qp qn n1_p n1_n vfine b0 b1 b2 en vbn vcc vref vss harx_ring_stage
+Xn2 qp qn o_p o_n n2_p n2_n vfine b0 b1 b2 en vbn vcc vref vss harx_ring_stage
 Xbf o_p o_n bf_p bf_n vbn vcc vss harx_cml_buf
 Cwo_p o_p vss 10f
 Cwo_n o_n vss 10f
-Cwb_p bf_p vss 15f
-Cwb_n bf_n vss 15f
+Cwb_p bf_p vss 25f
+Cwb_n bf_n vss 25f
 * vfine through R1 from a static source; band and en from CMOS drivers through 1 kohm
 Vfine vfs 0 DC $vf
 XRfine vfs vfine vss rsil w=2e-6 l=57.2e-6
@@ -1057,11 +1072,13 @@ C=$RUNS/cp_dc
 bm cp-dc --none "$C/cp_none.txt" --up "$C/cp_up.txt" --dn "$C/cp_dn.txt" --hold "$C/cp_hold.txt" \
   --tup "$C/cp_tup.txt" --tdn "$C/cp_tdn.txt" --col "i(vh)" > "$C/cp_dc_figs.txt" ||
   die "the charge pump's static currents failed"
+# the preset's target is the ring's reference vref (harx_ring_ref), unloaded: the column
+# vref_open stands where blockmeas preset reads its target (--vdd)
 bm preset --off "$C/cp_preset_off.txt" --on "$C/cp_preset_on.txt" --col "i(vh)" --vctl "v(vctl)" \
-  --vdd "v(vdd)" > "$C/preset.txt" || die "the preset's resistance failed"
+  --vdd vref_open > "$C/preset.txt" || die "the preset's resistance failed"
 awk -v v="$(fig "$C/preset.txt" vctl_v)" -v d="$(fig "$C/preset.txt" vdd_v)" \
-  'BEGIN{e = d - 0.2 - v; if (e < 0) e = -e; exit !(e < 1e-4)}' ||
-  die "the preset's state has vctl at $(fig "$C/preset.txt" vctl_v) V, not vdd - 0.2 V"
+  'BEGIN{e = d - 0.2 - v; if (e < 0) e = -e; exit !(e < 1e-4 && d > 0.9 && d < 1.5)}' ||
+  die "the preset's state has vctl at $(fig "$C/preset.txt" vctl_v) V, not vref - 0.2 V (vref $(fig "$C/preset.txt" vdd_v) V)"
 INONE=$(fig "$C/cp_dc_figs.txt" i_none_a)
 IUP=$(fig "$C/cp_dc_figs.txt" icp_up_a)
 IDN=$(fig "$C/cp_dc_figs.txt" icp_dn_a)
@@ -1100,9 +1117,12 @@ awk -v a="$DVUP" -v b="$DVDN" 'BEGIN{exit !(a > 0 && b > 0)}' ||
   echo "latency_s = $(fig "$C/lat_up.txt" latency_s)"
   echo "# latency_dn_s: dn's crossing at the pump's input to the current's half point"
   echo "latency_dn_s = $(fig "$C/lat_dn.txt" latency_s)"
-  echo "# preset_ohm: pd_en = 0, preset = 1, vctl held at $(fig "$C/preset.txt" vctl_v) V (vdd - 0.2 V) by a source"
-  echo "# through 10 ohm: (vdd - vctl) over the current into vctl, less that with the preset off at"
-  echo "# the same source ($(fig "$C/preset.txt" preset_i_a) A)"
+  echo "# preset_v: the preset's target, the ring's reference vref (harx_ring_ref) with no load"
+  echo "preset_v = $(fig "$C/preset.txt" vdd_v)"
+  echo "# preset_ohm: pd_en = 0, preset = 1, vctl held at $(fig "$C/preset.txt" vctl_v) V (preset_v - 0.2 V) by a"
+  echo "# source through 10 ohm: (preset_v - vctl) over the current into vctl, less that with the preset"
+  echo "# off at the same source ($(fig "$C/preset.txt" preset_i_a) A): the switch and vref's own source"
+  echo "# resistance together"
   echo "preset_ohm = $(fig "$C/preset.txt" preset_ohm)"
 } > "$B/cp.txt"
 
@@ -1240,7 +1260,7 @@ need() {  # file key...
 }
 need pushing.txt band vfine dfdvcc_hz_per_v dfdvdd_hz_per_v
 need cp.txt icp_up_a icp_dn_a itrim_up_a itrim_dn_a trim_dv_up_v trim_dv_dn_v latency_s latency_dn_s \
-  preset_ohm
+  preset_ohm preset_v
 need lf.txt r1_ohm c1_f c2_f
 need pulse_info.txt v_low ui_s
 need ctle.txt boost_db peak_hz
@@ -1287,6 +1307,7 @@ awk -v d="$(fig "$B/jitter.txt" stage_delay_s)" -v j="$(fig "$B/jitter.txt" stag
   -v n="$NOISE_V" -v t="$(fig "$N/noise_figs.txt" noise_total_v)" -v s="$SLOPE" 'BEGIN {
   printf "stage_delay_ps = %.4f\nstage_jitter_fs = %.3f\nstage_noise_uv = %.3f\nstage_noise_with_inputs_uv = %.3f\nstage_slope_v_per_ns = %.4f\n", d*1e12, j*1e15, n*1e6, t*1e6, s*1e-9 }'
 echo "cp_preset_ohm = $(fig "$B/cp.txt" preset_ohm)"
+echo "cp_preset_v = $(fig "$B/cp.txt" preset_v)"
 awk 'NR > 1 {printf "cp_vctl_icp_up_ua_v%s = %.3f\ncp_vctl_icp_dn_ua_v%s = %.3f\n", $1, $2 * 1e6, $1, $3 * 1e6}' "$B/cp_vctl.txt"
 awk -v a="$(fig "$B/pd.txt" pd_delay_s)" -v b="$(fig "$B/pd.txt" pd_delay_up_s)" -v c="$(fig "$B/pd.txt" pd_delay_dn_s)" 'BEGIN {
   printf "pd_delay_s = %.6e\npd_delay_up_s = %.6e\npd_delay_dn_s = %.6e\n", a, b, c }'

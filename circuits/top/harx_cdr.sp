@@ -20,13 +20,13 @@
 * Estimated wire loads: the I and Q runs from the ring to the PD (15 fF a side each, equal), the
 * up/dn runs to the charge pump (10 fF a side), vctl from the filter to the ring's four stages
 * (20 fF).
-.subckt harx_cdr din_p din_n d0_p d0_n d1_p d1_n c45_p c45_n c135_p c135_n vctl b0 b1 b2
+.subckt harx_cdr din_p din_n d0_p d0_n d1_p d1_n c135_p c135_n vctl b0 b1 b2
 + pd_en tup tdn ring_en preset vbn vcc vdd vss
 Xpd   din_p din_n ci_p ci_n cq_p cq_n d0_p d0_n d1_p d1_n up_p up_n dn_p dn_n vbn vcc vss
 +     harx_alexander_pd
-Xcp   up_p up_n dn_p dn_n tup tdn pd_en preset vctl vbn vcc vdd vss harx_cp
+Xcp   up_p up_n dn_p dn_n tup tdn pd_en preset vctl vref vbn vcc vdd vss harx_cp
 Xlf   vctl vss harx_loop_filter
-Xring ci_p ci_n cq_p cq_n c45_p c45_n c135_p c135_n vctl b0 b1 b2 ring_en vbn vcc vdd vss harx_ring
+Xring ci_p ci_n cq_p cq_n c135_p c135_n vctl vref b0 b1 b2 ring_en vbn vcc vdd vss harx_ring
 * ---- estimated wire loads
 Cwci1 ci_p vss 15f
 Cwci2 ci_n vss 15f
@@ -37,4 +37,5 @@ Cwup2 up_n vss 10f
 Cwdn1 dn_p vss 10f
 Cwdn2 dn_n vss 10f
 Cwvc  vctl vss 20f
+Cwvr  vref vss 20f
 .ends harx_cdr

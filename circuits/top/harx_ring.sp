@@ -69,16 +69,25 @@
 * Pushing (benches/blocks/ring_push.sp, band 4, vfine 1.2 V, vcc 2.375 to 2.625 V, tt,
 *   schematic): +18.4 MHz/V (+0.96 MHz/V before the hold circuit: the hold devices' drain
 *   junctions, 2.8 fF a node, lose capacitance as vcc rises).
-.subckt harx_ring i_p i_n q_p q_n c45_p c45_n c135_p c135_n vfine b0 b1 b2 ring_en vbn vcc vdd vss
+.subckt harx_ring i_p i_n q_p q_n c135_p c135_n vfine vref b0 b1 b2 ring_en vbn vcc vdd vss
+* the reference of the fine pairs and the band inverters, and the preset's target (vref out)
+Xref vref vbn vcc vss harx_ring_ref
 * stage k: primary from stage k-1, secondary from stage k-2; the crossing is at stage 1's inputs
-Xs1 o4_n o4_p o3_n o3_p o1_p o1_n vfine b0 b1 b2 ring_en vbn vcc vdd vss harx_ring_stage
-Xs2 o1_p o1_n o4_n o4_p o2_p o2_n vfine b0 b1 b2 vdd vbn vcc vdd vss harx_ring_stage
-Xs3 o2_p o2_n o1_p o1_n o3_p o3_n vfine b0 b1 b2 vdd vbn vcc vdd vss harx_ring_stage
-Xs4 o3_p o3_n o2_p o2_n o4_p o4_n vfine b0 b1 b2 vdd vbn vcc vdd vss harx_ring_stage
+Xs1 o4_n o4_p o3_n o3_p o1_p o1_n vfine b0 b1 b2 ring_en vbn vcc vref vss harx_ring_stage
+Xs2 o1_p o1_n o4_n o4_p o2_p o2_n vfine b0 b1 b2 vdd vbn vcc vref vss harx_ring_stage
+Xs3 o2_p o2_n o1_p o1_n o3_p o3_n vfine b0 b1 b2 vdd vbn vcc vref vss harx_ring_stage
+Xs4 o3_p o3_n o2_p o2_n o4_p o4_n vfine b0 b1 b2 vdd vbn vcc vref vss harx_ring_stage
 Xb1 o1_p o1_n i_p i_n vbn vcc vss harx_cml_buf
-Xb2 o2_p o2_n c45_p c45_n vbn vcc vss harx_cml_buf
 Xb3 o3_p o3_n q_p q_n vbn vcc vss harx_cml_buf
 Xb4 o4_p o4_n c135_p c135_n vbn vcc vss harx_cml_buf
+* stage 2's buffer load without the buffer: harx_cml_buf's input pair, its 4-unit tail and its
+* collector loads (the same devices, sizes and currents), no followers
+XQd1  da_n o2_p dde  vss npn13G2 Nx=1 selft=0 dtemp=1.54
+XQd2  da_p o2_n dde  vss npn13G2 Nx=1 selft=0 dtemp=1.54
+XQdt  dde  vbn  ddt  vss npn13G2v Nx=1 m=4 selft=0 dtemp=0.72
+XRdt  ddt  vss  vss  rppd w=1e-6 l=7e-6 m=4
+XRd1  vcc  da_n vss  rppd w=2e-6 l=5.63e-6
+XRd2  vcc  da_p vss  rppd w=2e-6 l=5.63e-6
 Cwo1p o1_p vss 10f
 Cwo1n o1_n vss 10f
 Cwo2p o2_p vss 10f

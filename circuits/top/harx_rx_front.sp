@@ -42,7 +42,7 @@ Xterm  pad_p pad_n vcc vss harx_rx_term
 Xctle1 pad_p pad_n c1_p c1_n vbn vcc vss harx_ctle
 Xctle2 c1_p c1_n din_p din_n vbn vcc vss harx_ctle
 * ---- clock and data recovery
-Xcdr   din_p din_n d0_p d0_n d1_p d1_n c45_p c45_n c135_p c135_n vctl b0 b1 b2 pd_en tup tdn
+Xcdr   din_p din_n d0_p d0_n d1_p d1_n c135_p c135_n vctl b0 b1 b2 pd_en tup tdn
 +      ring_en vctl_preset vbn vcc vdd vss harx_cdr
 * ---- first 1:2 level, 2.5 GHz
 Xdiva  c135_n c135_p a25i_p a25i_n a25q_p a25q_n vbn vcc vss harx_cml_div2

@@ -29,7 +29,7 @@ static std::string variant(const std::string& dir, const std::string& file, cons
 static const char* kCp =
     "icp_up_a = 2e-4\nicp_dn_a = 2e-4\nitrim_up_a = 1.25e-5\nitrim_dn_a = 1.25e-5\n"
     "trim_dv_up_v = 3.2e-3\ntrim_dv_dn_v = 3.2e-3\nlatency_s = 4e-10\nlatency_dn_s = 3e-10\n"
-    "preset_ohm = 400\n";
+    "preset_ohm = 400\npreset_v = 1.2\n";
 static const char* kCpVctl =
     "vctl icp_up icp_dn\n0.8 1.9e-4 2.1e-4\n1.0 1.95e-4 2.05e-4\n1.2 1.976e-4 1.977e-4\n"
     "1.4 2.0e-4 1.9e-4\n1.6 2.05e-4 1.85e-4\n";
@@ -47,6 +47,7 @@ int main(int argc, char** argv) {
   CHECK_NEAR(b.cp.latency, 0.40e-9, 1e-18);
   CHECK_NEAR(b.cp.latency_dn, 0.40e-9, 1e-18);
   CHECK_NEAR(b.cp.preset_ohm, 400, 1e-12);
+  CHECK_NEAR(b.cp.preset_v, 1.2, 1e-12);
   CHECK_NEAR(b.pd.delay, 30e-12, 1e-20);
   CHECK_NEAR(b.iq.error_deg, 0, 1e-12);
   CHECK_NEAR(b.iq.duty_i, 0.5, 1e-12);
@@ -99,6 +100,9 @@ int main(int argc, char** argv) {
   CHECK(bad_cp("cp_dn_lat_neg.txt", "latency_dn_s = 3e-10", "latency_dn_s = -1e-12", "0 to 10 ns"));
   CHECK(bad_cp("cp_no_preset.txt", "preset_ohm = 400", "", "preset_ohm"));
   CHECK(bad_cp("cp_preset_zero.txt", "preset_ohm = 400", "preset_ohm = 0", "preset_ohm"));
+  CHECK(bad_cp("cp_no_preset_v.txt", "preset_v = 1.2", "", "preset_v"));
+  CHECK(bad_cp("cp_preset_v_low.txt", "preset_v = 1.2", "preset_v = 0.12", "preset_v"));
+  CHECK(bad_cp("cp_preset_v_garbled.txt", "preset_v = 1.2", "preset_v = 1.2x", "not a finite number"));
   CHECK_NEAR(read_cp(ok).latency_dn, 3e-10, 1e-20);
   // ---- cp_vctl.txt: the currents against vctl, interpolated and held at the ends ----
   {
