@@ -5,25 +5,27 @@
 *        secondary, one harx_cml_buf), vfine (fine control, 0.7 to 1.7 V, MOS gates only),
 *        b0 b1 b2 (coarse band, 1.2 V CMOS, band = b0 + 2 b1 + 4 b2), en (1.2 V CMOS, MOS
 *        gates only: high = run, low = hold, o_p high and o_n low whatever the inputs), vbn,
-*        vcc (2.5 V), vdd (1.2 V: band inverters, and the fine pair's reference gate), vss
+*        vcc (2.5 V), vref (about 1.19 V from harx_ring_ref, off both rails: the band
+*        inverters' supply and the fine pair's reference gate; no DC current), vss
 *
 * Topology:
-*   loads:     rppd 800 ohm from vcc to o_p / o_n.
+*   loads:     rppd 815 ohm from vcc to o_p / o_n.
 *   primary:   XQp1/XQp2 (npn13G2 Nx=1), bases p, collectors o (o follows p), emitters ep.
 *   secondary: XQs1/XQs2 (npn13G2 Nx=1), bases s, collectors o (o follows s), emitters es.
 *              The secondary input leads the primary by 45 degrees, so the share of the
 *              current in the secondary pair sets the delay: more secondary = faster.
 *   tails:     3 unit tail cells on ep, 1 on es (0.4 mA; the secondary unit keeps es defined
 *              when the fine pair gives it nothing).
-*   fine:      hv NMOS pair XMA (gate vfine, drain es) / XMB (gate vdd, drain ep), sources
+*   fine:      hv NMOS pair XMA (gate vfine, drain es) / XMB (gate vref, drain ep), sources
 *              through 3.9 kohm each to a common 3.9 kohm to vss: about 30 uA each at
-*              vfine = vdd (each side sees 3.9 k + 2 x 3.9 k of the shared one, so I =
-*              (vdd - Vgs) / 11.7 kohm with Vgs near 0.85 V; the first cut's header said 60 uA,
-*              which this arithmetic does not give). vfine above vdd moves that current into
-*              the secondary pair:
+*              vfine = vref (each side sees 3.9 k + 2 x 3.9 k of the shared one, so I =
+*              (vref - Vgs) / 11.7 kohm with Vgs near 0.85 V). vfine above vref moves that
+*              current into the secondary pair. XMB's gate was on vdd before harx_ring_ref:
+*              the ring then followed vdd by -713 MHz/V through it (tt, band 4):
 *              FREQUENCY RISES WITH vfine (Kvco > 0). The gates draw no DC current.
-*   bands:     per output, binary cap_cmim 9.8 / 19.5 / 39 fF to an lv NMOS switch to vss; the
-*              switch is ON when its band bit is 0 (an lv inverter on vdd per bit), so band 0
+*   bands:     per output, binary cap_cmim 11.3 / 22.4 / 44.9 fF to an lv NMOS switch to vss;
+*              the switch is ON when its band bit is 0 (an lv inverter per bit, on vref: on vdd
+*              its output, the switches' gates, moved the ring by -418 MHz/V), so band 0
 *              has every cap (slowest) and band 7 none (fastest): frequency rises with band.
 *              The switch nodes sit at 0 V DC (on: tied by the switch; off: by the keeper below)
 *              and carry only the capacitive share of the 0.2 V swing, below 1.32 V at all
@@ -39,14 +41,19 @@
 *              100 kohm keeper XKh holds xh at 0 V: the sink and its cascode are off, vbn sees
 *              only the PMOS's leakage, and XRg's 12 uA is the one DC current left. XMd, an hv
 *              NMOS on o_p with its gate at vss and its source on xh (never on), gives o_p the
-*              capacitance XMh gives o_n.
-*   fixed:     cap_cmim 9.7 fF per output; with the hold devices' 2.8 fF (XMh or XMd) it is
-*              the 12.5 fF of the stage without a hold, so frequency and bands are unchanged
-*              (docs/notes/ring-enable-output-cap.md). The band span is set by the corners,
-*              not by tt: ff runs 1.32 x and ss 0.76 x the tt frequency
-*              (docs/notes/ring-corner-spread.md), so band 0 at vfine 0.7 V must sit near
-*              3.3 GHz at tt and band 7 at 1.7 V above 7.3 GHz; 5 GHz then falls in band 3 at
-*              vfine 1.45 V / band 4 at 1.0 V.
+*              capacitance XMh gives o_n. Stages 2 to 4 of harx_ring carry the same hold with
+*              en tied high: its 2.8 fF a node (XMh or XMd) keeps the four stages' loads
+*              equal, so the phases stay 45 degrees apart, against about 4 % of frequency at
+*              the top band (2.8 of about 68 fF a node); without it on stages 2 to 4, stage 1
+*              alone would be slower by about that share of its delay, an I/Q error of the
+*              order of a degree before any mismatch.
+*   fixed:     none beyond the hold devices' 2.8 fF (the first cut's 9.7 fF cap_cmim a node is
+*              gone: room for the extraction at the top band, docs/notes/ring-top-band-room.md).
+*              The band span is set by the corners, not by tt: ff runs about 1.32 x and ss
+*              0.76 x the tt frequency (docs/notes/ring-corner-spread.md), so band 0 at vfine
+*              0.7 V must stay below 4.5 GHz at ff and band 7 at 1.7 V above 5.5 GHz at ss
+*              with the ring's estimated wire loads doubled; the band caps are the first
+*              cut's times 1.15 to hold the bottom after the fixed cap went.
 *
 * Levels: o high vcc, low about vcc - 0.35 V (L1); ep, es near vcc - 0.15 - Vbe = 1.5 V;
 * sf (fine pair sources) about 0.3 V. Worst Vce: pair off device about Vbe (<= 1.0 V at ff);
@@ -57,13 +64,15 @@
 * Sizes and reasons:
 *   npn13G2 Nx=1 pairs: smallest input and collector capacitance (the stage drives three
 *     pair bases).
-*   loads 2u x 6.02u (800 ohm): 0.44 mA x 800 ohm = 0.35 V, enough loop gain at ss/125 C
-*     (a 600 ohm first try started too slowly at ss).
+*   loads 2u x 6.02u: 815 ohm by harx_cml_buf's arithmetic (260 ohm/sq x 6.02 / 2.006 sq +
+*     2 heads of 17.5 ohm); 0.44 mA x 815 ohm = 0.36 V, enough loop gain at ss/125 C (a
+*     600 ohm first try started too slowly at ss).
 *   XMA/XMB hv 10u/0.45u (vfine reaches 1.7 V, drains at 1.5 V), 3.9 kohm degeneration:
 *     Kvco near 1 GHz/V instead of 3 GHz/V without it.
-*   band switches lv NMOS 1.96u / 3.92u / 7.84u (l 0.13u), scaled with their caps: Ron about
-*     340 ohm for 9.8 fF, so each switched branch keeps a Q near 10 at 5 GHz; off, each
-*     leaves about 1.9 fF per 2u in series with its cap.
+*   band switches lv NMOS 2.25u / 4.5u / 9.0u (l 0.13u), scaled with their caps (1.15 times
+*     the first cut's 1.96u / 3.92u / 7.84u for 1.15 times the caps): Ron about 300 ohm for
+*     11.3 fF, so each switched branch keeps a Q near 10 at 5 GHz; off, each leaves about
+*     1.9 fF per 2u in series with its cap.
 *   keepers rhigh 0.5u x 34u (100 kohm): 10 to 30 times the off branch's impedance at 5 GHz.
 *   XQh m=8 unit cells: 1.45 to 1.7 times the stage's current at every corner (both follow
 *     vbn), so the held output's sign never depends on the inputs; the held differential is
@@ -75,8 +84,8 @@
 *     0.3 V and saturating the sink. With 8u the sink's Vbc stays at or below 0.19 V (ss).
 *     The shared drain leaves 2.8 fF on the output, against 5 fF for one finger with the
 *     usual diffusion; XMd's source on xh and gate at vss bias it as XMh is biased in run.
-*   XPh lv PMOS 1u: passes vbn (0.85 to 1.01 V) with its gate at 0 V and is off with its
-*     gate at vdd (Vgs +0.25 V); lv, because bh stays below vdd. XNh lv NMOS 2u: takes
+*   XPh lv PMOS 1u (body on vref): passes vbn (0.85 to 1.01 V) with its gate at 0 V and is
+*     off with its gate at vdd (Vgs +0.25 V); lv, because bh stays below vdd. XNh lv NMOS 2u: takes
 *     bh (8 bases) to a tenth of vbn within 0.15 ns of a release (tt).
 *   XRg rhigh 0.5u x 68u (200 kohm): 12 uA in run; entering the hold takes about 4 ns at tt
 *     (hg's rise), and until the cascode is on the sink saturates (its collector near 0.1 to

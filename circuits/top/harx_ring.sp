@@ -1,10 +1,11 @@
 * harx_ring: four-stage differential multiple-loop ring oscillator with its four clock buffers
 *
-* Ports: i_p i_n q_p q_n c45_p c45_n c135_p c135_n (out, L2, 5 GHz: buffers of stages 1, 3,
-*        2, 4), vfine (fine control from the loop filter, 0.7 to 1.7 V; MOS gates only, no
-*        DC current), b0 b1 b2 (coarse band, 1.2 V CMOS, band = b0 + 2 b1 + 4 b2), ring_en
-*        (1.2 V CMOS, MOS gates only: high = run, low = hold), vbn, vcc (2.5 V), vdd (1.2 V),
-*        vss
+* Ports: i_p i_n q_p q_n c135_p c135_n (out, L2, 5 GHz: buffers of stages 1, 3, 4), vfine
+*        (fine control from the loop filter, 0.7 to 1.7 V; MOS gates only, no DC current),
+*        vref (out: the ring's reference, about 1.19 V, for harx_cp's preset switch only; a
+*        follower's output, 3 pF on it), b0 b1 b2 (coarse band, 1.2 V CMOS, band = b0 + 2 b1 +
+*        4 b2), ring_en (1.2 V CMOS, MOS gates only: high = run, low = hold), vbn, vcc (2.5 V),
+*        vdd (1.2 V: only stages 2 to 4's en, tied high; no DC current), vss
 *
 * Topology: stages Xs1..Xs4 (harx_ring_stage). Stage k's primary input is stage k-1's output,
 *   its secondary input stage k-2's output; the one inversion is the crossing at stage 1's
@@ -12,13 +13,26 @@
 *   (o4 crossed). Each stage's output lags its primary input by 45 degrees; the secondary
 *   input, two stages back, leads by 45 degrees, so the secondary loop speeds the ring.
 *   Every stage output carries the same loads: the next stage's primary pair, the stage
-*   after next's secondary pair, one harx_cml_buf (Xb1..Xb4) and 10 fF of estimated wire.
-*   Phases (rising crossings, q lagging i): stage 1 = i at 0, stage 2 = c45 at 45, stage
-*   3 = q at 90, stage 4 = c135 at 135 degrees, each exact inside the ring; the buffer
-*   outputs add the delay of their own load (see the figures).
+*   after next's secondary pair, one buffer's input and 10 fF of estimated wire. Stages 1, 3
+*   and 4 drive a harx_cml_buf (Xb1, Xb3, Xb4: i, q, c135). Stage 2's phase (45 degrees) has
+*   no user in the slice, so it has no buffer: XQd1/XQd2 with their tail XQdt and loads XRd1/
+*   XRd2 are harx_cml_buf's input pair alone (its devices, sizes and 0.4 mA; no followers),
+*   so stage 2's output sees the same input capacitance, Miller share included, as the
+*   others (a fixed cap_cmim would not follow the pair's bias-dependent capacitance over the
+*   swing and the corners). That saves the followers' 1.2 mA and the unloaded follower that
+*   held the lane's least HBT Vce margin (1.196 V at tt).
+*   Phases (rising crossings, q lagging i): stage 1 = i at 0, stage 2 at 45, stage 3 = q at
+*   90, stage 4 = c135 at 135 degrees, each exact inside the ring; the buffer outputs add the
+*   delay of their own load (see the figures).
+* Reference: Xref (harx_ring_ref) gives vref, the fine pairs' reference gate (XMB) and the band
+*   inverters' supply in all four stages, off both rails (bandgap-referred I x R from vbn); the
+*   same node is harx_cp's preset target, so the band search runs where the fine pairs are
+*   balanced (vfine = vref).
 * Kvco > 0: frequency rises with vfine; frequency rises with the band code.
 * Enable: stage 1's en is ring_en; stages 2 to 4 carry the same hold circuit with en tied to
-*   vdd, so the four stages keep equal loads and the phases stay equal. With ring_en low,
+*   vdd, so the four stages keep equal loads and the phases stay equal (kept: its 2.8 fF a
+*   node costs about 4 % of the top band's frequency, and without it on stages 2 to 4 stage 1
+*   alone would carry it, an I/Q error of the order of a degree before mismatch). With ring_en low,
 *   stage 1's outputs are forced apart (o1_p high, o1_n low) and the others follow: stage 2
 *   follows o1 (its primary pair, 3 units, outweighs its secondary from o4 crossed), stages 3
 *   and 4 then have both inputs of one sign. The held ring has one static state, o1..o4 all
@@ -31,8 +45,11 @@
 *   and ff (benches/blocks/ring.sp has no kick); benches/lane/ring_start.sp holds the ring for
 *   the operating point and releases it.
 * Currents: 4 stages x about 0.47 mA (plus 12 uA each in the hold circuit's gate pull-up),
-*   4 buffers x 1.6 mA; in hold stage 1's sink adds about 0.8 mA.
-* Estimated wire loads Cwo*: 10 fF per output node (runs to two stages and a buffer).
+*   3 buffers x 1.6 mA, stage 2's buffer pair 0.4 mA, the reference 0.42 mA; in hold stage
+*   1's sink adds about 0.8 mA.
+* Estimated wire loads Cwo*: 10 fF per output node (runs to two stages and a buffer); with the
+*   buffers' Cwa (3 fF on each collector node) these are every estimated wire load inside the
+*   ring, which benches/blocks/ring_top_wire.sp doubles (see the figures).
 * Figures (benches/blocks/ring.sp: band 3, vfine 1.2 V, real loads, ring_en high, no kick;
 *   schematic), tt / ss / ff:
 *   freq 4.688 / 3.574 / 6.164 GHz (4.689 / 3.566 / 6.185 before the hold circuit); i swing

@@ -76,8 +76,9 @@ follow the bias generator, never a number of the block's own.
 | harx_cml_latch | d_p d_n ck_p ck_n q_p q_n vbn vcc vss | d, q: L1; ck: L2. Transparent while ck_p > ck_n |
 | harx_cml_xor | a_p a_n b_p b_n y_p y_n vbn vcc vss | a, b, y: L1 (b is shifted to L2 inside) |
 | harx_cml_buf | in_p in_n out_p out_n vbn vcc vss | in: L1; out: L2 (emitter followers). The ring's output loads and the clock tree |
-| harx_ring_stage | p_p p_n s_p s_n o_p o_n vfine b0 b1 b2 en vbn vcc vdd vss | p, s, o: L1. Primary pair (p), split secondary pair (s), fine control vfine, coarse bands b0..b2 (CMOS levels); en (CMOS) low holds o_p high and o_n low whatever the inputs |
-| harx_cp | up_p up_n dn_p dn_n tup tdn pd_en preset vctl vbn vcc vdd vss | up, dn: L1 from the PD's XORs; tup, tdn, pd_en, preset: CMOS; vctl: into the loop filter and vfine; preset high holds vctl at vdd |
+| harx_ring_stage | p_p p_n s_p s_n o_p o_n vfine b0 b1 b2 en vbn vcc vref vss | p, s, o: L1. Primary pair (p), split secondary pair (s), fine control vfine against the reference vref, coarse bands b0..b2 (CMOS levels; their inverters on vref); en (CMOS) low holds o_p high and o_n low whatever the inputs |
+| harx_ring_ref | vref vbn vcc vss | vref about 1.19 V, off both rails (a quarter of the unit tail current into rppd, buffered by an npn13G2v follower, 3 pF): the ring's fine-pair reference, band inverters' supply and the preset's target; 0.42 mA from vcc |
+| harx_cp | up_p up_n dn_p dn_n tup tdn pd_en preset vctl vref vbn vcc vdd vss | up, dn: L1 from the PD's XORs; tup, tdn, pd_en, preset: CMOS; vctl: into the loop filter and vfine; preset high holds vctl at vref (the ring's reference) |
 | harx_loop_filter | vctl vss | R1 (rsil) in series with C1 (cap_cmim), C2 (cap_cmim) across |
 | harx_cml2cmos | in_p in_n out vcc vdd vss | in: L1; out: 1.2 V CMOS, high while in_p > in_n; a fail-safe offset gives a defined output for a balanced input |
 | harx_cmos_div2 | ck rst_n q qb vdd vss | CMOS divide-by-2; rst_n low holds q at 0 |
@@ -90,10 +91,10 @@ follow the bias generator, never a number of the block's own.
 |---|---|---|
 | harx_cml_dff | d_p d_n ck_p ck_n q_p q_n vbn vcc vss | two harx_cml_latch, master and slave; q changes after ck rises |
 | harx_alexander_pd | din_p din_n ci_p ci_n cq_p cq_n d0_p d0_n d1_p d1_n up_p up_n dn_p dn_n vbn vcc vss | half-rate Alexander PD (below) |
-| harx_ring | i_p i_n q_p q_n c45_p c45_n c135_p c135_n vfine b0 b1 b2 ring_en vbn vcc vdd vss | ring_en low holds the ring stopped (stage 1's hold); four harx_ring_stage, secondary loop from two stages back, every stage loaded by one harx_cml_buf; i, q, c45, c135 at L2 |
+| harx_ring | i_p i_n q_p q_n c135_p c135_n vfine vref b0 b1 b2 ring_en vbn vcc vdd vss | ring_en low holds the ring stopped (stage 1's hold); four harx_ring_stage, secondary loop from two stages back, stages 1, 3, 4 loaded by one harx_cml_buf each and stage 2 by a buffer's input pair alone; its harx_ring_ref gives vref (out, to the pump's preset); i, q, c135 at L2 |
 | harx_cml_div2 | ck_p ck_n i_p i_n q_p q_n vbn vcc vss | two latches in a loop; ck at L2, i and q at L1 |
 | harx_demux12 | d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n vbn vcc vss | CML 1:2 on both clock edges, outputs aligned; d, q at L1, ck at L2 |
-| harx_cdr | din_p din_n d0_p d0_n d1_p d1_n c45_p c45_n c135_p c135_n vctl b0 b1 b2 pd_en tup tdn ring_en preset vbn vcc vdd vss | PD, CP, loop filter, ring, clock buffers |
+| harx_cdr | din_p din_n d0_p d0_n d1_p d1_n c135_p c135_n vctl b0 b1 b2 pd_en tup tdn ring_en preset vbn vcc vdd vss | PD, CP, loop filter, ring (with its reference), clock buffers |
 | harx_rx_front | pad_p pad_n b0 b1 b2 pd_en tup tdn ring_en vctl_preset div_rst_n vctl s0..s7 ckc ck2 ck4 fdiv vcc vdd vss | the slice from the pads to the eight CMOS streams and clocks |
 | harx_rx | pad_p pad_n b0 b1 b2 pd_en tup tdn ring_en vctl_preset div_rst_n fdiv ckw q0..q31 vctl vcc vdd vss | the whole slice; div_rst_n also resets the eight 1:4 stages |
 
@@ -138,7 +139,7 @@ ring's I and Q buffers see equal loads.
 | clock | from | drives |
 |---|---|---|
 | I, Q (5 GHz, L2) | ring stages 1 and 3 through their harx_cml_buf | the PD |
-| c45, c135 (5 GHz, L2) | ring stages 2 and 4 through their harx_cml_buf | the first harx_cml_div2, on the phase that centres the first 1:2 level's sampling |
+| c135 (5 GHz, L2) | ring stage 4 through its harx_cml_buf | the first harx_cml_div2, on the phase that centres the first 1:2 level's sampling (stage 2's 45-degree phase has no buffer: no block uses it) |
 | 2.5 GHz (L2) | harx_cml_div2 through harx_cml_buf | the two first-level harx_demux12, the second harx_cml_div2 |
 | 1.25 GHz (L2) | second harx_cml_div2 through harx_cml_buf | the four second-level harx_demux12, the clock's harx_cml2cmos |
 | 625 MHz, 312.5 MHz (CMOS) | harx_cmos_div2 chain | harx_demux14 (ck2, ck4); 312.5 MHz is also the word clock |
