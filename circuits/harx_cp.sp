@@ -3,20 +3,24 @@
 * Ports: up_p up_n dn_p dn_n (in, L1 from the PD's two harx_cml_xor: high vcc, low vcc - 0.3 V;
 *        the load is four emitter-follower bases), tup tdn pd_en preset (in, 1.2 V CMOS from
 *        the sequencer), vctl (out, current into harx_loop_filter and the ring's vfine, 0.7 to
-*        1.7 V), vbn (unit tail bias from harx_bias), vcc (2.5 V), vdd (1.2 V), vss.
+*        1.7 V), vref (the ring's reference from harx_ring_ref, about 1.19 V: the preset's
+*        target; no DC current), vbn (unit tail bias from harx_bias), vcc (2.5 V), vdd
+*        (1.2 V), vss.
 * Function: pd_en = 1: vctl gets +Icp while up is high, -Icp while dn is high, nothing while
 * up = dn. pd_en = 0: the PD current is dumped into vdd, vctl holds, and tup / tdn apply
 * trim pulses of +-Icp/16 (12.5 uA at tt, see harx_loop_filter's header).
-* preset = 1 (with pd_en = 0): vctl is tied to vdd, the balance point of the ring's fine pair
-* (harx_ring_stage's reference gate XMB sits at vdd), so the band search runs at mid-range of
+* preset = 1 (with pd_en = 0): vctl is tied to vref, the balance point of the ring's fine pairs
+* (harx_ring_stage's reference gate XMB sits at vref), so the band search runs at mid-range of
 * the fine control; vctl has no other DC path. preset = 0: the switch is off and vctl holds.
 * The sequencer lowers preset before pd_en rises or a trim pulse starts (a trim pulse while
-* preset = 1 flows into the switch: 12.5 uA x Ron, about 5 mV at tt).
+* preset = 1 flows into the switch: 12.5 uA x Ron, about 7 mV at tt).
 * Both high (not a state the sequencer makes): the preset wins. The pump's current flows
-* through the switch into vdd, +Icp while up (197.6 / 174.5 / 220.6 uA, tt / ss / ff) and
-* -Icp while dn (197.7 / 175.7 / 220.5 uA), and vctl sits off vdd by +93 / +236 / +53 mV (up)
-* and -70 / -108 / -46 mV (dn), +0.4 / +0.8 / +0.2 mV with up = dn: the ring stays within a
-* quarter of the fine range of mid-range (cp bench, operating points with rhold 1e12 ohm).
+* through the switch into vref, +Icp while up and -Icp while dn (197.8 / 132.0 / 220.8 uA and
+* 197.9 / 175.8 / 220.7 uA, tt / ss / ff), and vctl sits off vref's own level by +161 / +791 /
+* +75 mV (up) and -92 / -156 / -54 mV (dn), +0.5 / +1.5 / +0.2 mV with up = dn (cp bench,
+* operating points with rhold 1e12 ohm). At ss the up case leaves the fine range: vref's
+* follower is cut off by the current it is given, its tail takes it, and vctl climbs until the
+* pump's own compliance gives (132 of 175 uA); the sequencer never makes the state.
 *
 * Topology (banners below):
 *  1. Followers: up and dn go L1 -> L2 through npn13G2 emitter followers (unit tails).
@@ -38,11 +42,12 @@
 *     XNTSW, replica XNTDW, hv cascode XNTC) sinks Icp/16 from vctl while tdn. NAND gates with
 *     pdb let the trims act only while pd_en = 0.
 *  6. Preset: an lv inverter on vdd (prb), a cross-coupled level shifter to 0 / vcc (XLP*, as
-*     the gates' shifters; pg high while preset = 1) and one hv NMOS XPRS from vctl to vdd with
-*     its gate at pg. On, its gate is at vcc and its source is the lower of vctl and vdd, never
-*     above vdd: Vgs >= vcc - vdd (1.24 V at ss) anywhere in 0.7 to 1.7 V. Off, its gate is at
-*     0 V and both its terminals at 0.7 V or more: Vgs <= -0.7 V at any vctl, so no channel
-*     current is left, only the drain junction of vctl to vss.
+*     the gates' shifters; pg high while preset = 1) and one hv NMOS XPRS from vctl to vref
+*     with its gate at pg. On, its gate is at vcc and its source is the lower of vctl and vref,
+*     at most about vref + 0.2 V while it settles (vref's own excursion): Vgs >= about 1.0 V at
+*     ss anywhere in 0.7 to 1.7 V. Off, its gate is at 0 V and both its terminals at 0.7 V or
+*     more: Vgs <= -0.7 V at any vctl, so no channel current is left, only the drain junction
+*     of vctl to vss.
 *
 * Levels at tt (cp bench, states held): L2 1.41 / 1.71 V; pair emitters eu, ed 0.90 V; f 1.85 V
 * (none), 1.92 V (up), 1.77 V (dn); fd 1.73 V; o = vctl + 0.16 V (up) / - 0.12 V (dn) at 1.2 V;
@@ -54,9 +59,11 @@
 * Currents (tt): vcc 1.51 mA (by design: followers 0.4, fd diode 0.3, source 0.6, source diode
 * 0.1, trim reference 0.11 mA), the same in both modes; vdd 28 uA (vgc divider 27 uA, logic
 * static). During a hold vdd also takes o's net current: about 1 uA, +-Icp while the PD acts.
-* The preset adds no static current; while it settles vctl, vdd gives the filter's charge
-* current, at most 0.61 / 0.34 / 1.02 mA (tt / ss / ff, from vctl = 0.7 V), and takes it back,
-* at most 0.35 / 0.18 / 0.58 mA (from 1.7 V), for some 100 ns.
+* The preset adds no static current; while it settles vctl, vref (harx_ring_ref's follower,
+* from vcc) gives the filter's charge current, at most 0.79 / 0.44 / 1.28 mA (tt / ss / ff,
+* from vctl = 0.7 V), and takes it back through the follower's tail, at most 0.30 / 0.14 /
+* 0.63 mA (from 1.7 V), for some 100 ns; vref then leaves its level by -100 / -112 / -91 mV
+* and +89 / +57 / +188 mV (the ring's fine pairs see it too, while the preset settles).
 * Every current is a multiple of the unit tail: Icp = 2 units, trim = unit / 8.
 *
 * Sizes and their reasons:
@@ -91,44 +98,50 @@
 *     XNTS's drain (0.56 V) sits near XNTD's (0.51 V): with the gate at vdd the dn trim was
 *     6 % low at ss.
 *  XPRS: hv NMOS (vctl reaches 1.7 V, its gate vcc) 20u/0.5u, ng=2, vctl on the one inner
-*     drain strip (3.8 um2 of junction on vctl). Its resistance at vctl = vdd, 388 / 726 /
-*     222 ohm (tt / ss / ff), is about R1 (500 / 744 / 342 ohm), so the filter settles with
-*     (Ron + R1) x C1 = 22 / 40 / 13 ns: within 5 mV of vdd in 83 to 187 ns from either end.
-*     10u would double Ron (1.5 times the settling at ss); 40u would save a quarter of it at
-*     ss for twice the switch charge on preset falling (now -0.9 mV at tt) and twice the
-*     junction on vctl. NMOS alone: a PMOS beside it (gate at 0 V) would help only above vdd
+*     drain strip (3.8 um2 of junction on vctl). With vref's own source resistance behind it,
+*     the preset's path at vctl = vref is 544 / 1153 / 272 ohm (tt / ss / ff; the switch alone
+*     was 388 / 726 / 222 ohm to vdd), against R1 of 203 / 301 / 139 ohm (the model bench's
+*     fit of harx_loop_filter), so the filter settles with (R + R1) x C1 = 18.7 / 40.0 / 9.2 ns
+*     (C1 25.0 / 27.5 / 22.5 pF): within 5 mV of vref in 33 to 220 ns from either end (the
+*     figures). 10u would double Ron (1.5 times the settling at ss); 40u would save a quarter
+*     of it at ss for twice the switch charge on preset falling (now -0.9 mV at tt) and twice
+*     the junction on vctl. NMOS alone: a PMOS beside it (gate at 0 V) would help only above vref
 *     and would put its drain-to-well junction, at vcc, on vctl (a run of a 20u hv PMOS alone
 *     at ss gave 40 to 70 pA, more than 100 times XPRS's 0.3 pA).
 *  XLP1..4: hv NMOS 10u/0.5u against hv PMOS 1u/0.5u cross-coupled, as XLA*: flips with a
 *     1.14 V gate drive at ss; no static current. XPRIP/XPRIN: lv 1u / 0.5u inverter.
 *
-* Figures (benches/blocks/cp.sp, XOR-driven, loaded by harx_loop_filter + 50 fF), tt / ss / ff:
+* Figures (benches/blocks/cp.sp, XOR-driven, loaded by harx_loop_filter + 50 fF, the preset's
+* target from harx_ring_ref; schematic, this netlist), tt / ss / ff:
 *   Icp up 197.8 / 175.3 / 220.7 uA, dn 197.8 / 175.7 / 220.6 uA (2 units: 199.5 / 178 /
 *   222 uA); up/dn mismatch over vctl 0.8 to 1.6 V 0.19 / 1.49 / 0.05 %; change over 0.7 to
 *   1.7 V at most 0.55 / 2.95 / 0.21 %; net current with up = dn (none and both equal)
 *   0.94 / 1.06 / 1.21 uA at 1.2 V, at most 1.59 / 1.67 / 1.96 uA over 0.7 to 1.7 V.
-*   100 ps up pulse: 18.6 / 16.1 / 20.9 fC (-6.0 / -7.9 / -5.4 % against Icp x 100 ps), dn
-*   -17.9 / -15.1 / -20.3 fC (-9.5 / -14.0 / -8.2 %); both 100 ps: -0.39 / -0.37 / -0.45 fC;
-*   charge-centroid delay 347 / 499 / 262 ps (o's capacitance through the gate and R1; the
-*   preset switch's drain on vctl added 3 to 6 ps); ten 100 ps pulses at 5 GHz: up 188.0 /
-*   dn -180.6 fC at tt (4.02 % apart; 6.6 % ss, 3.3 % ff).
+*   100 ps up pulse: 18.7 / 16.3 / 21.0 fC (-5.5 / -6.9 / -4.8 % against Icp x 100 ps), dn
+*   -18.2 / -15.7 / -20.5 fC (-8.3 / -10.7 / -7.3 %); both 100 ps: -0.39 / -0.32 / -0.45 fC;
+*   charge-centroid delay up 297 / 438 / 226 ps, dn 301 / 441 / 232 ps (o's capacitance
+*   through the gate and R1; the 347 / 499 / 262 ps quoted before were from R1 = 500 ohm);
+*   ten 100 ps pulses at 5 GHz: up 189.7 / dn -183.3 fC at tt (3.45 % apart; 4.61 % ss,
+*   3.01 % ff).
 *   Hold (pd_en = 0, preset = 0): static leakage at most 0.034 / 0.20 / 0.006 nA over 0.7 to
 *   1.7 V; transient hold current -0.034 / -0.17 / -0.006 nA, i.e. vctl drift below 1 uV per
 *   100 ns.
-*   pd_en edges at vctl = 1.2 V: -0.61 / -0.82 / -0.63 mV (falling), +1.07 / +1.02 / +1.63 mV
-*   (rising, with 8 ns of the none-state offset); rising edge at 1.65 V -3.9 / -8.8 / -3.2 mV,
-*   at 0.75 V +2.7 / +5.6 / +3.1 mV (o charged from vdd to vctl; the phase loop takes over at
+*   pd_en edges at vctl = 1.2 V: -0.36 / -0.46 / -0.39 mV (falling), +0.80 / +0.64 / +1.25 mV
+*   (rising, with 8 ns of the none-state offset); rising edge at 1.65 V -3.6 / -5.0 / -3.4 mV,
+*   at 0.75 V +2.3 / +2.6 / +2.7 mV (o charged from vdd to vctl; the phase loop takes over at
 *   that edge).
-*   Trim: static +12.46 / 11.13 / 13.88 uA, -12.63 / 10.97 / 14.62 uA at 1.2 V (within 1.2 %
-*   over 0.7 to 1.7 V); one 6.4 ns pulse moves vctl by +3.71 / 3.15 / 4.48 mV and -3.19 /
-*   2.57 / 4.08 mV (switch charge: the up pulse's mean is 13.4 uA at tt).
+*   Trim: static +12.46 / 11.13 / 13.87 uA, -12.63 / 10.97 / 14.61 uA at 1.2 V (within 1.2 %
+*   over 0.7 to 1.7 V); one 6.4 ns pulse moves vctl by +3.69 / 3.11 / 4.47 mV and -3.16 /
+*   2.51 / 4.07 mV (switch charge: the up pulse's mean is 13.4 uA at tt).
 *   Supplies: vcc 1.51 / 1.35 / 1.68 mA, vdd 28 / 23 / 33 uA.
-*   Preset (pd_en = 0): switch resistance at vctl = vdd 388 / 726 / 222 ohm, (vctl - vdd) / I
-*   258 / 448 / 165 ohm at 0.7 V and 1156 / 2616 / 532 ohm at 1.7 V; from preset rising (50 %
-*   at the source) to vctl within 5 mV of vdd: 82.6 / 148.7 / 47.8 ns from 0.7 V, 92.0 /
-*   187.5 / 48.0 ns from 1.7 V; vctl - vdd at 490 to 500 ns below 3 uV; step at preset
-*   falling -0.88 / -0.71 / -1.11 mV (the switch's channel charge: about a quarter of one
-*   trim pulse). Current into the filter with preset = 0 (switch and hold path together) -0.034 /
+*   Preset (pd_en = 0, to harx_ring_ref's vref, 1.1988 / 1.1577 / 1.2054 V on its own, 20 fF
+*   of wire): the path's resistance at vctl = vref (switch and vref together, dV/dI over
+*   +-10 mV) 544 / 1153 / 272 ohm, (vctl - vref) / I 312 / 659 / 172 ohm at 0.7 V and 1876 /
+*   4228 / 1490 ohm at 1.7 V; from preset rising (50 % at the source) to vctl within 5 mV of
+*   vref: 68.3 / 143.4 / 33.2 ns from 0.7 V, 93.7 / 219.9 / 47.5 ns from 1.7 V (to vdd before:
+*   82.6 / 148.7 / 47.8 and 92.0 / 187.5 / 48.0 ns); vctl - vref at 490 to 500 ns below 1 uV;
+*   step at preset falling -0.89 / -0.70 / -1.17 mV (the switch's channel charge: about a
+*   quarter of one trim pulse). Current into the filter with preset = 0 (switch and hold path together) -0.034 /
 *   -0.151 / -0.0055 nA at vctl = 0.7 V, -0.034 / -0.202 / -0.0062 nA at 1.7 V; the same
 *   sweep at ss of the block without the preset gave -0.1511 / -0.2017 nA, so XPRS leaks
 *   0.3 pA at 125 C. At 125 C (ss) 0.20 nA into C1 + C2 = 27.7 pF (harx_loop_filter, lf

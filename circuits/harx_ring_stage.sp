@@ -95,25 +95,23 @@
 *     xh floated to vcc - Vth, leakage-defined: sink Vce 2.05 V at ff, and the operating
 *     point of the ring's tuning deck failed at 4 of 16 settings at tt
 *     (docs/notes/ring-enable-sink-cascode.md).
-* Figures (4 stages in harx_ring with their real loads):
-*   benches/blocks/ring.sp, band 3, vfine 1.2 V, en high (schematic): tt 4.688 GHz,
-*     ss 3.574 GHz, ff 6.164 GHz (without the hold: 4.689 / 3.566 / 6.185); stage output
-*     swing 170 / 164 / 168 mV single-ended peak to peak (L1, unbuffered: the pairs never
-*     switch fully, below the 0.35 V a full switch would give); the ring with its four
-*     buffers draws 8.29 / 7.40 / 9.27 mA from vcc (ring_ima); worst Vce npn13G2 1.18 /
-*     1.09 / 1.23 V (with buffer 1), npn13G2v 1.46 / 1.41 / 1.55 V (tail, limit 2.2 V); the
-*     off hold sink's Vce 0.0003 V.
-*   benches/blocks/ring_enable.sp (schematic), stage 1 held, tt / ss / ff: held o_p - o_n
-*     of stages 1..4 267 / 160 / 372 / 374 mV at tt (238 / 150 / 354 / 362 at ss, 270 /
-*     168 / 383 / 384 at ff); hold adds 0.78 / 0.67 / 0.88 mA to the ring's current; worst
-*     in hold over the ring's HBTs: Vbc 0.38 / 0.37 / 0.38 V (a fully switched pair device,
-*     base at vcc, collector at vcc - I x R), Vce npn13G2 1.21 / 1.12 / 1.27 V, npn13G2v
-*     1.51 / 1.48 / 1.58 V.
-*   benches/blocks/ring_sweep.sp (8 bands x vfine 0.7 / 1.2 / 1.7 V, en high, schematic),
-*     every band monotonic and overlapping its neighbours: coverage tt 3.30 to 7.97 GHz,
-*     ss 2.54 to 5.93 GHz, ff from 4.31 GHz (see harx_ring's header for the table). Kvco at
-*     tt, band 4: 1.02 GHz/V (0.7 to 1.2 V), 1.81 GHz/V (1.2 to 1.7 V); band 3: 0.92 /
-*     1.64 GHz/V.
+* Figures (4 stages in harx_ring with their real loads; schematic, this netlist):
+*   benches/blocks/ring.sp, band 3, vfine 1.2 V, en high: tt 4.945 GHz, ss 3.751 GHz, ff
+*     6.609 GHz (first cut, with the fixed cap and the smaller band caps: 4.688 / 3.574 /
+*     6.164); stage output swing 167 / 162 / 161 mV single-ended peak to peak (L1,
+*     unbuffered: the pairs never switch fully, below the 0.36 V a full switch would give);
+*     the ring with its three buffers, stage 2's buffer pair and its reference draws 7.51 /
+*     6.72 / 8.39 mA from vcc (ring_ima); worst Vce npn13G2 1.17 / 1.08 / 1.22 V (with buffer
+*     1), npn13G2v 1.46 / 1.41 / 1.54 V (tail, limit 2.2 V); the off hold sink's Vce 0.0003 V.
+*   benches/blocks/ring_top_wire.sp, band 7, vfine 1.7 V, ss: 6.788 GHz with the estimated
+*     wire loads, 5.878 GHz with every one inside the ring doubled (first cut: 5.93 GHz at
+*     Cwo 10 fF, 5.04 GHz at 22 fF).
+*   Tuning over 8 bands x 0.7 to 1.7 V: the model bench's block runs, harx_ring's header
+*     (coverage tt 3.31 to 9.12, ss 2.54 to 6.78, ff 4.35 to 12.14 GHz; Kvco at tt, band 3:
+*     0.98 / 1.77 GHz/V over 0.7 to 1.2 / 1.2 to 1.7 V). benches/blocks/ring_sweep.sp and
+*     ring_enable.sp were not run again on this netlist: the enable's figures in harx_ring's
+*     header are the first cut's (the held state does not involve the band caps; the lane
+*     starts from it on this netlist).
 * Self-heating as a static rise (docs/notes/hbt-static-rise.md): every HBT line carries
 * selft=0 dtemp=X, X its mean temperature rise at tt in K above the die temperature,
 * measured with the kit's self-heating on from the VBIC thermal node (the periodic steady

@@ -53,12 +53,13 @@
 # within VBN_SHIFT_MAX of the bias run's vbn, and the bias run's vbn above 0.5 V (its off
 # state is near 0 V).
 # The setting: 5 GHz at the corner, by a fixed rule that costs no tuning run. The band is the
-# one whose range holds 5 GHz farthest from its ends in benches/blocks/ring_sweep.sp's table
-# (circuits/top/harx_ring.sp's header: tt band 3, ss band 6, ff band 0), and vfine is that
-# table's straight line between its 1.2 V and 1.7 V points, read at 5.00 GHz:
-#   tt  band 3  4.69 / 5.51 GHz  vfine 1.39 V
-#   ss  band 6  4.78 / 5.48 GHz  vfine 1.36 V
-#   ff  band 0  4.81 / 5.77 GHz  vfine 1.30 V
+# one whose range holds 5 GHz farthest from its ends in the model bench's tuning table of the
+# ring with harx_ring_ref (its block runs at 0.7, 0.95, vdd, 1.45 and 1.7 V, lane loads;
+# circuits/top/harx_ring.sp's header: tt band 3, ss band 5, ff band 0), and vfine is that
+# table's straight line between the two points around 5.00 GHz, read there:
+#   tt  band 3  4.945 GHz at 1.2 V / 5.365 at 1.45 V    vfine 1.23 V
+#   ss  band 5  4.666 GHz at 1.14 V / 5.097 at 1.45 V   vfine 1.38 V
+#   ff  band 0  4.519 GHz at 0.95 V / 5.014 at 1.26 V   vfine 1.25 V
 # Mismatch and the lane's loads (the PD's latches and harx_cdr's wires against ring_loads.sp)
 # move the frequency a little; freq_ghz prints where each sample ran.
 #
@@ -120,9 +121,9 @@ done
 
 # ---- the setting at this corner (see the header)
 case "$SIGNOFF_CORNER" in
-  tt) BAND=3; VFINE=1.39 ;;
-  ss) BAND=6; VFINE=1.36 ;;
-  ff) BAND=0; VFINE=1.30 ;;
+  tt) BAND=3; VFINE=1.23 ;;
+  ss) BAND=5; VFINE=1.38 ;;
+  ff) BAND=0; VFINE=1.25 ;;
   *) echo "iq: no setting for corner '$SIGNOFF_CORNER' (tt, ss and ff have one)" >&2; exit 1 ;;
 esac
 

@@ -50,17 +50,26 @@
 * Estimated wire loads Cwo*: 10 fF per output node (runs to two stages and a buffer); with the
 *   buffers' Cwa (3 fF on each collector node) these are every estimated wire load inside the
 *   ring, which benches/blocks/ring_top_wire.sp doubles (see the figures).
-* Figures (benches/blocks/ring.sp: band 3, vfine 1.2 V, real loads, ring_en high, no kick;
-*   schematic), tt / ss / ff:
-*   freq 4.688 / 3.574 / 6.164 GHz (4.689 / 3.566 / 6.185 before the hold circuit); i swing
-*   332 / 308 / 341 mV (L2, single-ended p-p), mid 1.49 / 1.44 / 1.56 V; current of the ring
-*   and its buffers 8.29 / 7.40 / 9.27 mA; phases after i: c45 39.0 / 38.0 / 39.4, q 89.95 /
-*   89.98 / 89.99, c135 130.9 / 130.4 / 131.1 degrees (inside the ring the stages are 45
-*   degrees apart; i and q carry equal loads, c45 only 15 fF and c135 a divider, so their
-*   buffers run 4 to 7 degrees early); start from the DC point: half amplitude after 1.12 /
-*   1.86 / 0.53 ns.
-* Enable (benches/blocks/ring_enable.sp, same loads, ring_en from 1.2 V through 1 kohm, low
-*   for the operating point, released with a 50 ps edge; schematic), tt / ss / ff: the
+* Figures (benches/blocks/ring.sp: band 3, vfine 1.2 V, real loads with I and Q at 25 fF of
+*   wire a side, ring_en high, no kick; schematic, this netlist), tt / ss / ff:
+*   freq 4.945 / 3.751 / 6.609 GHz (the first cut: 4.688 / 3.574 / 6.164); i swing 327 / 305 /
+*   331 mV (L2, single-ended p-p), mid 1.49 / 1.44 / 1.57 V; current of the ring, its three
+*   buffers, stage 2's buffer pair and the reference 7.51 / 6.72 / 8.39 mA (the first cut with
+*   four buffers: 8.29 / 7.40 / 9.27 mA); phases after i: stage 2's output (unbuffered) 15.0 /
+*   14.0 / 14.6, q 90.15 / 90.09 / 90.13, c135 128.8 / 128.5 / 128.7 degrees (inside the ring
+*   the stages are 45 degrees apart; i and q carry equal loads and c135 a divider, so its
+*   buffer runs about 6 degrees early, and stage 2's output leads i's buffer by the buffer's
+*   own delay); i 20-80 % rise / fall 36.4 / 33.6, 50.2 / 44.6, 26.1 / 26.6 ps; start from the
+*   DC point: half amplitude after 0.85 / 1.53 / 0.45 ns; worst Vce npn13G2 1.17 / 1.08 /
+*   1.22 V, npn13G2v 1.46 / 1.41 / 1.54 V.
+* Room for the extraction (benches/blocks/ring_top_wire.sp: band 7, vfine 1.7 V, the same loads;
+*   schematic), ss: 6.788 GHz with the estimated wire loads and 5.878 GHz with every estimated
+*   wire load inside the ring doubled (Cwo 20 fF, the buffers' Cwa 6 fF), against the drawn
+*   ring's ring_top of at least 5.5 GHz; the first cut ran 5.93 / 5.45 / 5.04 GHz at Cwo 10 /
+*   16 / 22 fF (docs/notes/ring-top-band-room.md).
+* Enable (benches/blocks/ring_enable.sp, same loads with I and Q at 15 fF, ring_en from 1.2 V
+*   through 1 kohm, low for the operating point, released with a 50 ps edge; schematic, the
+*   first cut's netlist: not run again on this one), tt / ss / ff: the
 *   operating point converges in gmin stepping with no .ic on the ring; held o_p - o_n of
 *   stages 1..4: 267 / 160 / 372 / 374 mV at tt, 238 / 150 / 354 / 362 at ss, 270 / 168 /
 *   383 / 384 at ff, i held at +0.30 V; worst in hold: Vbc 0.38 / 0.37 / 0.38 V, Vce npn13G2
@@ -70,22 +79,30 @@
 *   3.576 / 6.166 GHz. The start leaves a slow I/Q residue: q 89.17 / 89.31 / 89.13 degrees
 *   after i at 2.5 ns, 89.43 / 89.52 / 89.34 at 4.5 ns, about 89.7 at 9.5 ns in a 10 ns run outside the
 *   benches at tt; entering the hold (ring_en falling) stops the ring within about 4 ns at tt.
-* Tuning (benches/blocks/ring_sweep.sp, ring_en high, schematic; GHz at vfine 0.7 / 1.2 /
-*   1.7 V; every point within 0.031 GHz, 0.7 %, of the table before the hold circuit):
-*   band   tt                   ss                   ff
-*   0      3.30 3.67 4.34       2.54 2.82 3.30       4.31 4.81 5.77
-*   1      3.56 3.96 4.67       2.73 3.03 3.54       4.65 5.19 6.21
-*   2      3.89 4.32 5.09       2.97 3.30 3.84       5.08 5.67 6.78
-*   3      4.23 4.69 5.51       3.23 3.57 4.15       5.53 6.16 7.35
-*   4      4.71 5.22 6.13       3.58 3.96 4.60       6.17 6.88 8.19
-*   5      5.16 5.71 6.67       3.91 4.32 4.99       6.76 7.52 8.90
-*   6      5.73 6.33 7.35       4.34 4.78 5.48       7.50 8.33 9.80
-*   7      6.29 6.92 7.97       4.75 5.21 5.93       8.19 9.07 10.58
-*   contiguous coverage: tt 3.30 to 7.97, ss 2.54 to 5.93, ff 4.31 to 10.58 GHz.
-*   Kvco at tt: band 4 1.02 / 1.81 GHz/V (lower / upper half of vfine), band 3 0.92 / 1.64.
-* Pushing (benches/blocks/ring_push.sp, band 4, vfine 1.2 V, vcc 2.375 to 2.625 V, tt,
-*   schematic): +18.4 MHz/V (+0.96 MHz/V before the hold circuit: the hold devices' drain
-*   junctions, 2.8 fF a node, lose capacitance as vcc rises).
+* Tuning (the model bench's block runs, `signoff sim signoff/harx.toml model --corner C` on this
+*   netlist, schematic: the ring with its lane loads, held and released, vfine through R1
+*   stepping 0.7 / 0.95 / vdd / 1.45 / 1.7 V; GHz; the middle column is vdd: 1.2 / 1.14 / 1.26 V):
+*   band   tt                         ss                         ff
+*   0      3.31 3.43 3.69 4.01 4.37   2.54 2.64 2.78 3.05 3.31   4.35 4.52 5.01 5.38 5.93
+*   1      3.63 3.75 4.03 4.38 4.78   2.78 2.88 3.03 3.33 3.61   4.76 4.95 5.49 5.89 6.48
+*   2      4.02 4.16 4.47 4.86 5.29   3.07 3.18 3.34 3.67 3.98   5.29 5.50 6.10 6.54 7.20
+*   3      4.45 4.60 4.95 5.37 5.83   3.39 3.51 3.69 4.05 4.37   5.86 6.09 6.75 7.23 7.93
+*   4      5.08 5.25 5.64 6.11 6.64   3.84 3.98 4.18 4.59 4.95   6.70 6.96 7.72 8.26 9.06
+*   5      5.68 5.87 6.30 6.81 7.37   4.30 4.45 4.67 5.10 5.48   7.48 7.78 8.59 9.18 10.01
+*   6      6.45 6.66 7.14 7.70 8.30   4.87 5.04 5.28 5.75 6.16   8.46 8.79 9.69 10.32 11.20
+*   7      7.19 7.42 7.92 8.50 9.12   5.45 5.62 5.88 6.36 6.78   9.35 9.69 10.63 11.27 12.14
+*   contiguous coverage (ring_low to ring_high): tt 3.31 to 9.12, ss 2.54 to 6.78, ff 4.35 to
+*   12.14 GHz; every band overlaps the next at every corner. 5 GHz: tt band 3 at 1.23 V, ss band 6
+*   at 0.89 V, ff band 0 at 1.25 V (the bench's pick). Kvco at tt: band 3 0.98 / 1.77 GHz/V
+*   (0.7 to 1.2 / 1.2 to 1.7 V), band 4 1.12 / 2.01 GHz/V; ss band 6 0.67 GHz/V (0.7 to
+*   0.95 V), 1.53 (1.14 to 1.45 V). The band steps at the top are 11 to 13 % (first cut about
+*   9 %): see docs/notes/ring-band-step-lock-time.md. The first cut's table (fixed 9.7 fF cap a
+*   node, caps 9.8 / 19.5 / 39 fF) covered tt 3.30 to 7.97, ss 2.54 to 5.93, ff 4.31 to 10.58 GHz.
+* Pushing (the same model bench, pushing.txt: at the picked band and the fine voltage of 5 GHz,
+*   vcc +-50 mV and vdd +-30 mV on every block, schematic), tt / ss / ff: from vcc -10.9 / +39.7 /
+*   -30.5 MHz/V, from vdd -20.9 / +34.0 / -44.3 MHz/V (bands 3 / 6 / 0). With XMB and the band
+*   inverters on vdd the first cut gave 953 / 387 / 1312 MHz/V from vdd
+*   (docs/notes/ring-vdd-reference.md).
 .subckt harx_ring i_p i_n q_p q_n c135_p c135_n vfine vref b0 b1 b2 ring_en vbn vcc vdd vss
 * the reference of the fine pairs and the band inverters, and the preset's target (vref out)
 Xref vref vbn vcc vss harx_ring_ref

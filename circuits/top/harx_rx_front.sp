@@ -3,7 +3,8 @@
 *
 * Ports: pad_p pad_n (in, from the channel), b0 b1 b2 pd_en tup tdn ring_en vctl_preset
 *        div_rst_n (CMOS control, from the sequencer: ring_en low holds the ring stopped,
-*        vctl_preset high holds vctl at vdd, div_rst_n low resets the CMOS dividers),
+*        vctl_preset high holds vctl at the ring's reference vref, div_rst_n low resets the
+*        CMOS dividers),
 *        vctl (observable), s0 .. s7 (out, CMOS 1.25 Gb/s: s_j carries bit 8r + j),
 *        ckc (CMOS 1.25 GHz), ck2 (CMOS 625 MHz), ck4 (CMOS 312.5 MHz, the word clock),
 *        fdiv (CMOS 156.25 MHz = ring / 32), vcc (2.5 V), vdd (1.2 V), vss
