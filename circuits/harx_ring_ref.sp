@@ -54,10 +54,24 @@
 *   output resistance for 200 uA taken from vref 138 / 343 / 65 ohm, given into it 218 / 491 /
 *   111 ohm; vcc current 420 / 375 / 467 uA; worst Vce 1.43 / 1.35 / 1.55 V at vcc + 0.125 V
 *   (npn13G2v, BVCEO 2.2 V).
-* In the ring (model bench block runs, schematic): see harx_ring's header for the pushing.
+* In the ring (model bench block runs, schematic): see harx_ring's header for the pushing. Those
+* runs, the lane and the figures above had dtemp=0 on this cell's four HBT lines; with the rises
+* below, benches/blocks/ring_ref.sp at tt gave vref 1.1967 V (+4.1 mV; the other figures there
+* within 0.5 mV/V and 0.5 ohm of those above).
+* Self-heating as a static rise (docs/notes/hbt-static-rise.md): every HBT line carries
+* selft=0 dtemp=X, X its rise at tt in K above the die temperature, from the VBIC thermal node
+* at the operating point of benches/blocks/ring_ref.sp with the kit's self-heating on for this
+* cell's HBTs (tools/hbt_thermal.py run --after op, then measure; runs of 2026-12-21 in
+* build/explore, the cell is static: no swing). ss (125 C) and ff (-40 C) from the same
+* operating point at those corners.
+*   lines                          dtemp tt  ss     ff
+*   XQr                            0.70      0.64   0.79
+*   XQd                            0.093     0.068  0.115
+*   XQf (each of 12)               0.19      0.17   0.21
+*   XQft (each of 3)               0.53      0.46   0.59
 .subckt harx_ring_ref vref vbn vcc vss
 * ---- reference current: one unit tail cell on vbn
-XQr   n2   vbn  er   vss npn13G2v Nx=1 selft=0 dtemp=0
+XQr   n2   vbn  er   vss npn13G2v Nx=1 selft=0 dtemp=0.70
 XRr   er   vss  vss  rppd w=1e-6 l=7e-6
 * ---- self-biased cascoded PMOS mirror on vcc (4 : 1)
 XPd   pm   n1   vcc  vcc sg13_hv_pmos w=20u l=1u m=4 as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05
@@ -66,10 +80,10 @@ XRb   n1   n2   vss  rppd w=1e-6 l=6e-6
 XPo   om   n1   vcc  vcc sg13_hv_pmos w=20u l=1u m=1 as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05
 XPoc  vb   n2   om   vcc sg13_hv_pmos w=20u l=0.5u m=1 as=6.8e-12 ad=6.8e-12 ps=4.068e-05 pd=4.068e-05
 * ---- I x R with a diode above it; the follower takes the diode's Vbe off again
-XQd   vb   vb   vr   vss npn13G2v Nx=1 selft=0 dtemp=0
+XQd   vb   vb   vr   vss npn13G2v Nx=1 selft=0 dtemp=0.093
 XRv   vr   vss  vss  rppd w=1e-6 l=191e-6
-XQf   vcc  vb   vref vss npn13G2v Nx=1 m=12 selft=0 dtemp=0
-XQft  vref vbn  eft  vss npn13G2v Nx=1 m=3 selft=0 dtemp=0
+XQf   vcc  vb   vref vss npn13G2v Nx=1 m=12 selft=0 dtemp=0.19
+XQft  vref vbn  eft  vss npn13G2v Nx=1 m=3 selft=0 dtemp=0.53
 XRft  eft  vss  vss  rppd w=1e-6 l=7e-6 m=3
 XCv   vref vss  cap_cmim w=45e-6 l=45e-6
 .ends harx_ring_ref

@@ -17,7 +17,7 @@ the file; model/blocks.hpp lists the checks):
 |---|---|---|---|
 | tuning.txt | table: band vfine f_hz swing_v | every band 0..7 at five or more fine voltages from 0.7 to 1.7 V, the ring with its lane loads (the PD on I and Q, the first CML divider and its buffer, the charge pump's input followers), vctl through the filter's R1; f from the I output's rising crossings over each plateau's window, swing its single-ended peak-to-peak | ring tuning, one transient a band stepping vfine through its five levels (docs/notes/model-bench-cost.md) |
 | pushing.txt | key | band, vfine, dfdvcc_hz_per_v (vcc +- 50 mV about the corner's vcc), dfdvdd_hz_per_v (vdd +- 30 mV), at the band and fine voltage that the tuning table puts nearest 5 GHz with vctl at vdd (the band that the search picks) | ring pushing |
-| cp.txt | key | icp_up_a, icp_dn_a (PD path, pd_en = 1, into vctl at 1.2 V), itrim_up_a, itrim_dn_a (tup, tdn with pd_en = 0), trim_dv_up_v, trim_dv_dn_v (vctl step of one 6.4 ns trim pulse into the loop filter), latency_s (up input's crossing to the output current's half point), latency_dn_s (dn input's crossing to the output current's half point), preset_ohm (the preset switch's resistance from vctl to vdd) | charge pump |
+| cp.txt | key | icp_up_a, icp_dn_a (PD path, pd_en = 1, into vctl at 1.2 V), itrim_up_a, itrim_dn_a (tup, tdn with pd_en = 0), trim_dv_up_v, trim_dv_dn_v (vctl step of one 6.4 ns trim pulse into the loop filter), latency_s (up input's crossing to the output current's half point), latency_dn_s (dn input's crossing to the output current's half point), preset_ohm (the preset's resistance from vctl to its target: the switch and the ring reference's own source resistance), preset_v (the preset's target, the ring's reference vref from harx_ring_ref, unloaded) | charge pump |
 | cp_vctl.txt | table: vctl icp_up icp_dn | the PD path's up and down currents (magnitudes, A, as in cp.txt) at vctl 0.8, 1.0, 1.2, 1.4, 1.6 V | charge pump |
 | pd.txt | key | pd_delay_s (the clock's crossing at the PD's latches to the up/dn crossing at the pump's input, the mean of the up and dn outputs' rising and falling edges) | Alexander PD, clocked through two harx_cml_buf, loaded by its two harx_demux12 and harx_cp's input followers (the whole pump's deck failed its operating point: docs/notes/model-bench-block-decks.md) |
 | iq.txt | key | iq_error_deg (Q's rising crossing after I's, less a quarter of the ring's period, in degrees of that period; + means Q late), duty_i, duty_q (the share of the period that each differential output is above 0) | ring with its lane loads |
@@ -38,7 +38,7 @@ What the model reads of each file, beyond the table above:
   The model moves vctl by the measured steps (they hold the switch's charge as well as
   itrim's) and prints itrim x 6.4 ns / (C1 + C2) beside them as a check; latency_s and
   latency_dn_s are each in 0 to 10 ns (the model delays up by latency_s and dn by latency_dn_s,
-  each plus pd.txt's delay); preset_ohm > 0 (the preset's pull of vctl to vdd).
+  each plus pd.txt's delay); preset_ohm > 0 (the preset's pull of vctl to preset_v), preset_v in 0.5 to 2 V.
 - cp_vctl.txt: the columns named `vctl`, `icp_up`, `icp_dn`; at least 3 rows, vctl strictly
   increasing and spanning 1.2 V, currents > 0. The model's pump takes its up and down currents
   at the filter's present vctl (linear interpolation, held at the end values outside the
