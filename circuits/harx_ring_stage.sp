@@ -108,10 +108,13 @@
 *     Cwo 10 fF, 5.04 GHz at 22 fF).
 *   Tuning over 8 bands x 0.7 to 1.7 V: the model bench's block runs, harx_ring's header
 *     (coverage tt 3.31 to 9.12, ss 2.54 to 6.78, ff 4.35 to 12.14 GHz; Kvco at tt, band 3:
-*     0.98 / 1.77 GHz/V over 0.7 to 1.2 / 1.2 to 1.7 V). benches/blocks/ring_sweep.sp and
-*     ring_enable.sp were not run again on this netlist: the enable's figures in harx_ring's
-*     header are the first cut's (the held state does not involve the band caps; the lane
-*     starts from it on this netlist).
+*     0.98 / 1.77 GHz/V over 0.7 to 1.2 / 1.2 to 1.7 V). benches/blocks/ring_sweep.sp was not
+*     run again on this netlist.
+*   benches/blocks/ring_enable.sp (this netlist), stage 1 held, tt / ss / ff: held o_p - o_n
+*     of stages 1..4 267 / 160 / 372 / 374 mV at tt (236 / 153 / 355 / 363 at ss, 271 / 162 /
+*     380 / 381 at ff); worst in hold over the ring's HBTs: Vbc 0.38 / 0.37 / 0.38 V, Vce
+*     npn13G2 1.21 / 1.13 / 1.27 V, npn13G2v 1.51 / 1.48 / 1.58 V; first full swing of o1
+*     283 / 374 / 142 ps after ring_en's release (harx_ring's header has the rest).
 * Self-heating as a static rise (docs/notes/hbt-static-rise.md): every HBT line carries
 * selft=0 dtemp=X, X its mean temperature rise at tt in K above the die temperature,
 * measured with the kit's self-heating on from the VBIC thermal node (the periodic steady

@@ -91,9 +91,13 @@
 # +SWING_MIN and -SWING_MIN (differential) rising as many times as 0 V, to within one, in each
 # half of the window, and twice or more within its last three periods.
 #
-# FIGURES (this script, signoff sim ... iq --corner C --samples 10 -j 2 with this bench's
-# [[bench]] entry, schematic; seeds 1 to 10, the same seed for a sample at every corner, and a
-# sample's sign mostly holds across corners). iq_error_deg by sample 1..10:
+# FIGURES on the ring with harx_ring_ref, the new band caps and stage 2's buffer pair (this
+# script, signoff sim signoff/harx.toml iq --corner tt -j 1, the row's ten samples, schematic):
+#   tt  0.849 0.456 1.191 0.161 0.101 1.655 1.569 0.130 0.281 0.173    worst 1.655 (sample 6)
+# signed -1.569 to +1.655 degrees; freq_ghz 4.895 to 5.025. ss and ff were not run on it.
+# The first cut's FIGURES (signoff sim ... iq --corner C --samples 10 -j 2, schematic; seeds 1
+# to 10, the same seed for a sample at every corner, and a sample's sign mostly holds across
+# corners). iq_error_deg by sample 1..10:
 #   tt  0.786 0.847 0.902 1.250 0.114 0.839 0.474 0.512 0.369 1.108    worst 1.250 (sample 4)
 #   ss  1.056 1.066 0.996 2.164 0.065 1.234 0.849 0.964 0.054 1.716    worst 2.164 (sample 4)
 #   ff  0.247 0.727 0.835 0.589 0.174 0.561 0.160 0.219 0.502 0.560    worst 0.835 (sample 3)

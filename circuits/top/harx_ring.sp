@@ -67,18 +67,18 @@
 *   wire load inside the ring doubled (Cwo 20 fF, the buffers' Cwa 6 fF), against the drawn
 *   ring's ring_top of at least 5.5 GHz; the first cut ran 5.93 / 5.45 / 5.04 GHz at Cwo 10 /
 *   16 / 22 fF (docs/notes/ring-top-band-room.md).
-* Enable (benches/blocks/ring_enable.sp, same loads with I and Q at 15 fF, ring_en from 1.2 V
-*   through 1 kohm, low for the operating point, released with a 50 ps edge; schematic, the
-*   first cut's netlist: not run again on this one), tt / ss / ff: the
-*   operating point converges in gmin stepping with no .ic on the ring; held o_p - o_n of
-*   stages 1..4: 267 / 160 / 372 / 374 mV at tt, 238 / 150 / 354 / 362 at ss, 270 / 168 /
-*   383 / 384 at ff, i held at +0.30 V; worst in hold: Vbc 0.38 / 0.37 / 0.38 V, Vce npn13G2
-*   1.21 / 1.12 / 1.27 V, npn13G2v 1.51 / 1.48 / 1.58 V; ring current in hold 9.07 / 8.07 /
-*   10.15 mA. From ring_en crossing vdd/2 to the first full swing of o1: 193 / 388 / 143 ps
-*   (0.91 / 1.39 / 0.88 periods), of i 172 / 251 / 126 ps; frequency after release 4.690 /
-*   3.576 / 6.166 GHz. The start leaves a slow I/Q residue: q 89.17 / 89.31 / 89.13 degrees
-*   after i at 2.5 ns, 89.43 / 89.52 / 89.34 at 4.5 ns, about 89.7 at 9.5 ns in a 10 ns run outside the
-*   benches at tt; entering the hold (ring_en falling) stops the ring within about 4 ns at tt.
+* Enable (benches/blocks/ring_enable.sp, the same loads, ring_en from 1.2 V through 1 kohm, low
+*   for the operating point, released with a 50 ps edge; schematic, this netlist), tt / ss /
+*   ff: the operating point converges in gmin stepping with no .ic on the ring; held o_p - o_n
+*   of stages 1..4: 267 / 160 / 372 / 374 mV at tt, 236 / 153 / 355 / 363 at ss, 271 / 162 /
+*   380 / 381 at ff, i held at +0.30 V; worst in hold: Vbc 0.38 / 0.37 / 0.38 V, Vce npn13G2
+*   1.21 / 1.13 / 1.27 V, npn13G2v 1.51 / 1.48 / 1.58 V; ring current in hold 8.30 / 7.39 /
+*   9.27 mA. From ring_en crossing vdd/2 to the first full swing of o1: 283 / 374 / 142 ps
+*   (1.40 / 1.40 / 0.94 periods; the first cut 193 / 388 / 143 ps), of i 171 / 247 / 127 ps;
+*   frequency after release 4.948 / 3.751 / 6.604 GHz; q 89.86 / 89.78 / 89.93 degrees after i
+*   at 2.5 ns, 90.05 / 90.01 / 90.09 at 4.5 ns (the first cut: 89.17 / 89.31 / 89.13 and 89.43 /
+*   89.52 / 89.34); entering the hold (ring_en falling) stopped the first cut within about 4 ns
+*   at tt (not run again).
 * Tuning (the model bench's block runs, `signoff sim signoff/harx.toml model --corner C` on this
 *   netlist, schematic: the ring with its lane loads, held and released, vfine through R1
 *   stepping 0.7 / 0.95 / vdd / 1.45 / 1.7 V; GHz; the middle column is vdd: 1.2 / 1.14 / 1.26 V):
