@@ -60,9 +60,11 @@ module harx_seq
   parameter int W_FINE            = 1024,
   parameter int W_LOCK            = 256,
   parameter int SETTLE            = 16,
+  parameter int SETTLE_SHORT      = 4,
   parameter int START_CYCLES      = 16,
   parameter int DIV_RST_CYCLES    = 8,
-  parameter int TRIM_MAX          = 48,
+  parameter int TRAIN_CYCLES      = 6250,
+  parameter int LOCK_KEEP         = 6250,
   parameter int COARSE_DONE       = 1,
   parameter int GAIN_INIT_X8      = 48,  // 6 pulses per coarse count: 640 ppm a pulse at tt
   parameter int LEARN_D           = 4,
@@ -128,7 +130,7 @@ module harx_seq
 
   localparam int E_BITS      = CNT_BITS + 1;          // e = N - W, signed
   localparam int TIMER_BITS  = $clog2(((SETTLE > START_CYCLES) ? SETTLE : START_CYCLES) + 1);
-  localparam int TOTAL_BITS  = $clog2(TRIM_MAX + 1);
+  localparam int TRAIN_BITS  = $clog2(((TRAIN_CYCLES > LOCK_KEEP) ? TRAIN_CYCLES : LOCK_KEEP) + 1);
   localparam int HO_BITS     = $clog2(HANDOVER_MAX + 1);
   localparam int PULSE_BITS  = $clog2(COARSE_PULSES_MAX + 1);
   localparam int DIV_BITS    = 10;                    // 8 P + D / 2 <= 8 x 63 + 63
@@ -138,11 +140,10 @@ module harx_seq
 
   localparam logic [CNT_BITS-1:0]   BAND_MISS   = CNT_BITS'(W_BAND / 8);
   localparam logic [TIMER_BITS-1:0] SETTLE_LAST = TIMER_BITS'(SETTLE - 1);
+  localparam logic [TIMER_BITS-1:0] SETTLE_SHORT_T = TIMER_BITS'(SETTLE - SETTLE_SHORT);
   localparam logic [TIMER_BITS-1:0] START_LAST  = TIMER_BITS'(START_CYCLES - 1);
   localparam logic [TIMER_BITS-1:0] DIV_RST_T   = TIMER_BITS'(DIV_RST_CYCLES);
   localparam logic [6:0]            GAIN_INIT   = 7'(GAIN_INIT_X8);
-  localparam logic [6:0]            GAIN_INIT_F = ((GAIN_INIT_X8 >> C2F_SHIFT) > 0)
-                                                  ? 7'(GAIN_INIT_X8 >> C2F_SHIFT) : 7'd1;
   localparam logic signed [8:0]     LEARN_DELTA = 9'(LEARN_D);
   localparam logic [1:0]            MODE_HOLD   = LOOP_MODE_HOLD[1:0];
   localparam logic [1:0]            MODE_OPEN   = LOOP_MODE_OPEN[1:0];
@@ -162,6 +163,8 @@ module harx_seq
   logic                  tr_prev_q;     // a reading with a train after it exists in this stage
   logic signed [7:0]     tr_prev_e_q;   // that reading (saturated)
   logic [PULSE_BITS-1:0] tr_prev_p_q;   // that train's pulses (its direction: tr_prev_e_q < 0)
+  logic                  tr_virt_q;     // that reading was the band's (a bound, not a count)
+  logic                  to_fine_q;     // CALC: the gain only, then TRIM_FINE
   logic signed [7:0]     tr_e_q;        // the reading being worked on in CALC
   logic [6:0]            tr_ae_q;       // its abs
   logic [13:0]           prod_q;        // abs(e) x gain (eighths)
@@ -173,14 +176,18 @@ module harx_seq
   logic [6:0]            div_den_q;
   logic [7:0]            div_rem_q;
   logic [DIV_BITS-1:0]   div_quo_q;
-  logic [TOTAL_BITS-1:0] trim_total_q;  // trim counts in this calibration (saturates at TRIM_MAX)
   logic                  converged_q;   // loop_mode open: the fine trim reached its tolerance
+  logic                  mid_q;         // the ring sits in the middle of a two-pulse bracket
+  logic                  pulse_half_q;  // the train is one half pulse
   logic                  ho_next_q;     // hand over once the pulse train ends
   logic [PULSE_BITS-1:0] pulses_left_q;
   logic                  pulse_hi_q;
   logic                  pulse_up_q;
   // hand-over
   logic [HO_BITS-1:0]    ho_fails_q;
+  // the training's time-out
+  logic [TRAIN_BITS-1:0] train_q;       // clk_ref cycles of training since the restart
+  logic [TRAIN_BITS-1:0] held_q;        // clk_ref cycles in LOCKED without a break
   // the counter's start
   logic                  cnt_start_q;
 
@@ -211,8 +218,6 @@ module harx_seq
   logic [2:0]               band_step;      // the next band of the search
   logic                     counted;        // a count of this calibration has just ended
   logic                     judged;         // ... and is judged now
-  logic [TOTAL_BITS-1:0]    total_next;
-  logic                     trim_spent;     // TRIM_MAX counts made and not converged
 
   assign e_raw  = $signed({1'b0, cnt_value}) - $signed({1'b0, win_cur});
   assign e_neg  = e_q[E_BITS-1];
@@ -225,9 +230,11 @@ module harx_seq
   assign at_end    = e_neg ? (band_q == 3'd7) : (band_q == 3'd0);
   assign band_step = e_neg ? band_q + 3'd1 : band_q - 3'd1;
 
-  assign total_next = (trim_total_q == TOTAL_BITS'(TRIM_MAX)) ? trim_total_q
-                                                               : trim_total_q + 1'b1;
-  assign trim_spent = (total_next == TOTAL_BITS'(TRIM_MAX)) && !converged_q;
+  // The training's time-out counts in these states.
+  logic training;
+  assign training = ((state_q == S_START) || (state_q == S_BAND) || (state_q == S_COARSE) ||
+                     (state_q == S_FINE) || (state_q == S_HANDO)) &&
+                    !((loop_mode == MODE_OPEN) && converged_q);
 
   // ---- the band search's end: its reading, scaled to W_COARSE ----------------------------------
   logic                 search_back;        // the previous band is the nearer one
@@ -238,7 +245,11 @@ module harx_seq
   assign search_back = !e_zero && have_prev_q && (e_neg != prev_neg_q) && (prev_ae_q < ae);
   assign ae_band     = search_back ? prev_ae_q : ae;
   assign neg_band    = search_back ? prev_neg_q : e_neg;
-  assign ae_band_c   = (CNT_BITS+B2C_SHIFT)'(ae_band) << B2C_SHIFT;
+  // The band's count is within one edge, so its error is above abs(e) - 1 edges: the first
+  // coarse train takes (abs(e) - 1) x W_COARSE / W_BAND, which the quantisation never makes an
+  // overshoot. abs(e) <= 1 says too little (up to 2 edges, 3 % at W_BAND = 64): a coarse count.
+  assign ae_band_c   = (ae_band > CNT_BITS'(1)) ? ((CNT_BITS+B2C_SHIFT)'(ae_band - 1'b1) << B2C_SHIFT)
+                                                : '0;
 
   // ---- a trim reading: what follows it ---------------------------------------------------------
   // The reading is the count's e, or (at TRIM_COARSE's start) the band's.
@@ -248,9 +259,8 @@ module harx_seq
   logic [6:0]           rd_ae;
   logic                 rd_coarse_done;
   logic                 bracket;             // the target lies within the last train (fine)
-  logic                 fine_done;           // the fine trim is within its tolerance
-  logic                 back_pulse;          // within tolerance after one pulse back
-  logic [6:0]           tr_prev_ae;
+  logic                 fine_done;           // the fine trim ends with this reading
+  logic                 to_middle;           // a two-pulse bracket: one pulse back, then a count
   logic signed [8:0]    rd_delta;            // the last train's effect on e, in its direction
 
   assign rd_virtual     = (state_q == S_BAND);
@@ -261,17 +271,17 @@ module harx_seq
   assign rd_e           = rd_neg ? -$signed({1'b0, rd_ae}) : $signed({1'b0, rd_ae});
   assign rd_coarse_done = ({1'b0, rd_ae} <= 8'(COARSE_DONE));
   // A nonzero e has the sign of the ring's error, so a fine reading whose sign is opposite to
-  // the one before brackets the target within the train between them. With one pulse between,
-  // the ring is within one pulse step of the target; with two, the step between them is: one
-  // pulse back. Without this the count's one-edge quantisation can keep the ring dithering
-  // around e = 0 for many counts.
+  // the one before brackets the target within the train between them (the accuracy argument
+  // is at the top of this file). A train of one pulse: the ring is at one end of a one-step
+  // bracket, and half a pulse back (toward the reading before) ends the trim. A train of two:
+  // one whole pulse back puts the ring in the middle (mid_q), whose count brackets the target
+  // within one step on the side its sign gives: half a pulse that way ends the trim. Without
+  // the bracket the count's one-edge quantisation can keep the ring dithering around e = 0 for
+  // many counts (docs/notes/logic-fine-trim-dither.md).
   assign bracket    = (state_q == S_FINE) && (rd_e != 8'sd0) && tr_prev_q &&
                       (rd_neg != tr_prev_e_q[7]) && (tr_prev_p_q <= PULSE_BITS'(2));
-  assign fine_done  = (rd_e == 8'sd0) || bracket;
-  // Two pulses: back to the step between. One pulse: back to the reading before if it was the
-  // smaller (the nearer of the two, when a pulse is coarser than a count of W_FINE).
-  assign tr_prev_ae = tr_prev_e_q[7] ? 7'(-tr_prev_e_q) : 7'(tr_prev_e_q);
-  assign back_pulse = bracket && ((tr_prev_p_q == PULSE_BITS'(2)) || (rd_ae > tr_prev_ae));
+  assign fine_done  = (state_q == S_FINE) && ((rd_e == 8'sd0) || bracket || mid_q);
+  assign to_middle  = bracket && !mid_q && (tr_prev_p_q == PULSE_BITS'(2));
   // tup raises e, tdn lowers it: the train's effect measured in its own direction.
   assign rd_delta   = tr_prev_e_q[7] ? (9'(rd_e) - 9'(tr_prev_e_q)) : (9'(tr_prev_e_q) - 9'(rd_e));
 
@@ -317,6 +327,8 @@ module harx_seq
       tr_prev_q     <= 1'b0;
       tr_prev_e_q   <= '0;
       tr_prev_p_q   <= '0;
+      tr_virt_q     <= 1'b0;
+      to_fine_q     <= 1'b0;
       tr_e_q        <= '0;
       tr_ae_q       <= '0;
       prod_q        <= '0;
@@ -328,8 +340,11 @@ module harx_seq
       div_den_q     <= '0;
       div_rem_q     <= '0;
       div_quo_q     <= '0;
-      trim_total_q  <= '0;
       converged_q   <= 1'b0;
+      mid_q         <= 1'b0;
+      pulse_half_q  <= 1'b0;
+      train_q       <= '0;
+      held_q        <= '0;
       ho_next_q     <= 1'b0;
       pulses_left_q <= '0;
       pulse_hi_q    <= 1'b0;
@@ -363,6 +378,10 @@ module harx_seq
         ho_fails_q  <= '0;
         pulse_hi_q  <= 1'b0;
         ho_next_q   <= 1'b0;
+        mid_q       <= 1'b0;
+        converged_q <= 1'b0;
+        train_q     <= '0;
+        held_q      <= '0;
         trim_pulses <= '0;
         trim_counts <= '0;
         losses      <= '0;
@@ -391,12 +410,23 @@ module harx_seq
               gain_q <= gain_new;
             end else if (calc_i_q == CALC_PROD) begin
               prod_q <= prod;
+            end else if (calc_i_q == CALC_TRAIN && to_fine_q) begin
+              // The coarse trim's end: its last train's gain, a count of W_FINE finer, into
+              // TRIM_FINE (no train).
+              to_fine_q <= 1'b0;
+              state_q   <= S_FINE;
+              step_q    <= STEP_SETTLE;
+              timer_q   <= SETTLE_SHORT_T;
+              gain_q    <= ((gain_q >> C2F_SHIFT) == 7'd0) ? 7'd1 : (gain_q >> C2F_SHIFT);
+              tr_prev_q <= 1'b0;
             end else if (calc_i_q == CALC_TRAIN) begin
               // The train's length from the new gain.
               tr_prev_q     <= 1'b1;
+              tr_virt_q     <= (state_q == S_BAND);
               tr_prev_e_q   <= tr_e_q;
               tr_prev_p_q   <= pulses_new;
               pulse_up_q    <= tr_e_q[7];
+              pulse_half_q  <= 1'b0;
               pulses_left_q <= pulses_new;
               pulse_hi_q    <= 1'b1;
               step_q        <= STEP_PULSE;
@@ -418,9 +448,9 @@ module harx_seq
               if (trim_pulses != 16'hffff) trim_pulses <= trim_pulses + 16'd1;
             end else if (pulses_left_q == PULSE_BITS'(1)) begin
               step_q  <= STEP_SETTLE;
-              timer_q <= '0;
+              timer_q <= SETTLE_SHORT_T;
               if (ho_next_q) begin
-                // The pulse back of a bracket: hand over after the settle.
+                // The half pulse that ends the trim: hand over after the settle.
                 state_q    <= S_HANDO;
                 ho_next_q  <= 1'b0;
                 ho_fails_q <= '0;
@@ -475,8 +505,7 @@ module harx_seq
               timer_q      <= '0;
               gain_q       <= GAIN_INIT;
               tr_prev_q    <= 1'b0;
-              trim_total_q <= '0;
-              converged_q  <= 1'b0;
+              mid_q        <= 1'b0;
             end else if (judged) begin
               if (e_zero || (have_prev_q && (e_neg != prev_neg_q)) || at_end) begin
                 // The search ends: on the sign change take the nearer of the last two bands;
@@ -489,13 +518,10 @@ module harx_seq
                   state_q      <= S_COARSE;
                   gain_q       <= GAIN_INIT;
                   tr_prev_q    <= 1'b0;
-                  trim_total_q <= '0;
-                  converged_q  <= 1'b0;
-                  timer_q      <= '0;
-                  if (rd_coarse_done) begin
-                    // The band alone is within the coarse tolerance.
-                    state_q <= S_FINE;
-                    gain_q  <= GAIN_INIT_F;
+                  mid_q        <= 1'b0;
+                  timer_q      <= SETTLE_SHORT_T;
+                  if (ae_band <= CNT_BITS'(1)) begin
+                    // The band's reading gives no train: the coarse trim starts with a count.
                     step_q  <= STEP_SETTLE;
                   end else begin
                     // The band's reading gives the first train.
@@ -516,7 +542,7 @@ module harx_seq
                 prev_neg_q  <= e_neg;
                 band_q      <= band_step;
                 step_q      <= STEP_SETTLE;
-                timer_q     <= '0;
+                timer_q     <= SETTLE_SHORT_T;
               end
             end
           end
@@ -524,42 +550,52 @@ module harx_seq
           S_COARSE, S_FINE: begin
             if (judged) begin
               if (trim_counts != 8'hff) trim_counts <= trim_counts + 8'd1;
-              trim_total_q <= total_next;
-              if (state_q == S_FINE && fine_done && loop_mode != MODE_OPEN) begin
-                // Within tolerance: the phase loop takes over (after one pulse back if the
-                // bracket was two pulses wide).
-                if (back_pulse) begin
+              mid_q <= 1'b0;
+              if (fine_done) begin
+                // The fine trim ends here (loop_mode open: it converged, and goes on trimming
+                // from a fresh reading, never handing over).
+                if (loop_mode == MODE_OPEN) begin
+                  converged_q <= 1'b1;
+                  tr_prev_q   <= 1'b0;
+                end
+                if (rd_e == 8'sd0) begin
+                  // Within 1 / W_FINE: the phase loop takes over at once.
+                  if (loop_mode != MODE_OPEN) begin
+                    state_q     <= S_HANDO;
+                    step_q      <= STEP_COUNT;
+                    cnt_start_q <= 1'b1;
+                    ho_fails_q  <= '0;
+                  end else begin
+                    step_q  <= STEP_SETTLE;
+                    timer_q <= SETTLE_SHORT_T;
+                  end
+                end else begin
+                  // One pulse that corrects this reading (tup when too slow): a whole one back
+                  // to the middle of a two-pulse bracket, else the half pulse that ends it.
                   pulse_up_q    <= rd_neg;
                   pulses_left_q <= PULSE_BITS'(1);
                   pulse_hi_q    <= 1'b1;
                   step_q        <= STEP_PULSE;
-                  ho_next_q     <= 1'b1;
-                end else begin
-                  state_q     <= S_HANDO;
-                  step_q      <= STEP_COUNT;
-                  cnt_start_q <= 1'b1;
-                  ho_fails_q  <= '0;
+                  if (to_middle) begin
+                    pulse_half_q <= 1'b0;
+                    mid_q        <= 1'b1;
+                  end else begin
+                    pulse_half_q <= 1'b1;
+                    ho_next_q    <= (loop_mode != MODE_OPEN);
+                  end
                 end
-              end else if (state_q == S_FINE && fine_done) begin
-                // loop_mode open: converged; keep counting and trimming, never hand over.
-                converged_q <= 1'b1;
-                tr_prev_q   <= 1'b0;
-                if (back_pulse) begin
-                  pulse_up_q    <= rd_neg;
-                  pulses_left_q <= PULSE_BITS'(1);
-                  pulse_hi_q    <= 1'b1;
-                  step_q        <= STEP_PULSE;
-                end else begin
-                  step_q  <= STEP_SETTLE;
-                  timer_q <= '0;
-                end
-              end else if (trim_spent) begin
-                state_q <= S_FAIL;
-                step_q  <= STEP_HALT;
+              end else if (state_q == S_COARSE && rd_coarse_done && tr_prev_q && !tr_virt_q) begin
+                // Within the coarse tolerance after a counted train: learn its gain first.
+                delta_q   <= rd_delta;
+                learn_q   <= 1'b1;
+                flip_q    <= 1'b0;
+                to_fine_q <= 1'b1;
+                calc_i_q  <= '0;
+                step_q    <= STEP_CALC;
               end else if (state_q == S_COARSE && rd_coarse_done) begin
                 state_q   <= S_FINE;
                 step_q    <= STEP_SETTLE;
-                timer_q   <= '0;
+                timer_q   <= SETTLE_SHORT_T;
                 gain_q    <= ((gain_q >> C2F_SHIFT) == 7'd0) ? 7'd1 : (gain_q >> C2F_SHIFT);
                 tr_prev_q <= 1'b0;
               end else begin
@@ -567,7 +603,7 @@ module harx_seq
                 tr_e_q    <= rd_e;
                 tr_ae_q   <= rd_ae;
                 delta_q   <= rd_delta;
-                learn_q   <= tr_prev_q;
+                learn_q   <= tr_prev_q && !tr_virt_q;
                 flip_q    <= tr_prev_q && (rd_neg != tr_prev_e_q[7]);
                 calc_i_q  <= '0;
                 step_q    <= STEP_CALC;
@@ -610,12 +646,34 @@ module harx_seq
 
           default: ;   // CAL_FAIL and IDLE wait for a restart
         endcase
+
+        // ---- the training's time-out (above every transition of this cycle) ----
+        // Every cycle of START, BAND, the trims and HANDOVER counts, across hand-over retries
+        // and the searches after a loss of lock; LOCKED pauses the count, and a lock held for
+        // LOCK_KEEP cycles without a break clears it (a trained slice: a later loss starts a
+        // new training). loop_mode open stops it once the fine trim has converged.
+        if (state_q == S_LOCKED) begin
+          if (held_q == TRAIN_BITS'(LOCK_KEEP - 1)) train_q <= '0;
+          else                                      held_q  <= held_q + 1'b1;
+        end else begin
+          held_q <= '0;
+        end
+        if (training) begin
+          if (train_q == TRAIN_BITS'(TRAIN_CYCLES - 1)) begin
+            state_q <= S_FAIL;
+            step_q  <= STEP_HALT;
+          end else begin
+            train_q <= train_q + 1'b1;
+          end
+        end
       end
     end
   end
 
   // ---- outputs, registered ---------------------------------------------------------------------
   logic in_trim;
+  logic tup_p, tdn_p, half_p;   // the pulse's rising-edge flops
+  logic cut_n;                  // falling edge: ends a half pulse half-way
   assign in_trim = (state_q == S_COARSE) || (state_q == S_FINE);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -627,8 +685,9 @@ module harx_seq
       pd_en       <= 1'b0;
       lock        <= 1'b0;
       cal_fail    <= 1'b0;
-      tup         <= 1'b0;
-      tdn         <= 1'b0;
+      tup_p       <= 1'b0;
+      tdn_p       <= 1'b0;
+      half_p      <= 1'b0;
     end else begin
       band        <= band_q;
       ring_en     <= (state_q != S_RESET);
@@ -638,10 +697,22 @@ module harx_seq
       pd_en       <= (state_q == S_HANDO) || (state_q == S_LOCKED);
       lock        <= (state_q == S_LOCKED);
       cal_fail    <= (state_q == S_FAIL);
-      tup         <= in_trim && (step_q == STEP_PULSE) && pulse_hi_q && pulse_up_q;
-      tdn         <= in_trim && (step_q == STEP_PULSE) && pulse_hi_q && !pulse_up_q;
+      tup_p       <= in_trim && (step_q == STEP_PULSE) && pulse_hi_q && pulse_up_q;
+      tdn_p       <= in_trim && (step_q == STEP_PULSE) && pulse_hi_q && !pulse_up_q;
+      half_p      <= in_trim && (step_q == STEP_PULSE) && pulse_hi_q && pulse_half_q;
     end
   end
+
+  // A pulse is tup_p (or tdn_p): one clk_ref cycle from a rising edge. cut_n takes half_p at
+  // the falling edge in the pulse's middle and holds it to the next falling edge, so a half
+  // pulse ends there: 3.2 ns. Each AND's two inputs change on opposite edges, never together,
+  // so tup and tdn are glitch-free functions of flops (one gate after them, no input path).
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) cut_n <= 1'b0;
+    else        cut_n <= half_p;
+  end
+  assign tup = tup_p && !cut_n;
+  assign tdn = tdn_p && !cut_n;
 
   assign state = state_q;
 

@@ -1,13 +1,16 @@
 #!/usr/bin/env bash
 # The sequencer's sweep (tb_sweep.sv beside this script): one calibration from reset to lock
-# for each pulse step (560, 640, 800, 1000, 1200 ppm: 3.2 to 3.7 mV a pulse at a Kvco of 1.0 to
-# 1.6 GHz/V), each band table (the tt table times 0.94 to 1.12 in steps of 0.02, so the target
-# falls anywhere between two bands) and start bands 0 and 7 (the far ends): 100 runs.
+# for each pulse step (560, 640, 800, 1000, 1200 ppm, the same up and down: 3.2 to 3.7 mV a
+# pulse at a Kvco of 1.0 to 1.6 GHz/V; and 651 / 560 and 1200 / 1032 ppm up / down, the up
+# step 16 % above the down as harx_cp's at tt, 3.71 against 3.19 mV), each band table (the tt
+# table times 0.94 to 1.12 in steps of 0.01, so the target falls anywhere between two bands)
+# and start bands 0 and 7 (the far ends): 266 runs.
 # Prints per pulse step the worst lock time and hand-over error, then
 #   sweep_lock_cycles_max = N     (clk_ref cycles, reset's release to lock; 6250 is 40 us)
 #   sweep_error_ppm_max = N       (the open ring's error when pd_en rose)
 #   failures = N                  (runs that did not lock, took more than 6250 cycles, or handed
-#                                  over with an error above max(977 ppm, one pulse step))
+#                                  over with an error of 1000 ppm or more: the specification's
+#                                  window, whatever the pulse step)
 # Exit 0 only if every run printed its line and failures is 0. Works from any folder.
 set -uo pipefail
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
@@ -30,12 +33,13 @@ if ! iverilog -g2012 -Wall -Wno-timescale -s tb_sweep -o "$work/tb.vvp" "${sourc
 fi
 runs=0
 : >"$work/all.txt"
-for ppm in 560 640 800 1000 1200; do
-  for scale in 940 960 980 1000 1020 1040 1060 1080 1100 1120; do
+for step in 560:560 640:640 800:800 1000:1000 1200:1200 651:560 1200:1032; do
+  ppm=${step%%:*}; dn=${step##*:}
+  for scale in $(seq 940 10 1120); do
     for sb in 0 7; do
       runs=$((runs + 1))
-      if ! vvp -n "$work/tb.vvp" +ppm=$ppm +scale=$scale +sb=$sb >"$work/one.txt" 2>&1; then
-        cat "$work/one.txt" >&2; echo "sweep.sh: run ppm $ppm scale $scale sb $sb failed" >&2; exit 1
+      if ! vvp -n "$work/tb.vvp" +ppm=$ppm +dn=$dn +scale=$scale +sb=$sb >"$work/one.txt" 2>&1; then
+        cat "$work/one.txt" >&2; echo "sweep.sh: run ppm $ppm dn $dn scale $scale sb $sb failed" >&2; exit 1
       fi
       grep -E '^sweep ppm ' "$work/one.txt" >>"$work/all.txt"
     done
@@ -44,20 +48,20 @@ done
 lines=$(wc -l <"$work/all.txt")
 [ "$lines" -eq "$runs" ] || { echo "sweep.sh: $lines result lines for $runs runs" >&2; exit 1; }
 awk '
-  # fields: sweep ppm P scale S sb B lock L fail F cycles C band N error_ppm E
-  NF != 17 || $8 != "lock" || $16 != "error_ppm" { print "sweep.sh: unparsed line: " $0 > "/dev/stderr"; bad = 1; next }
+  # fields: sweep ppm P dn D scale S sb B lock L fail F cycles C band N error_ppm E
+  NF != 19 || $10 != "lock" || $18 != "error_ppm" { print "sweep.sh: unparsed line: " $0 > "/dev/stderr"; bad = 1; next }
   {
-    p = $3; c = $13; e = ($17 < 0) ? -$17 : $17; tol = (p > 977) ? p : 977
-    if ($9 != 1 || c > 6250 || e >= tol) { fail++; print "FAIL " $0 }
-    if (c > cm[p]) cm[p] = c
-    if (e > em[p]) em[p] = e
+    k = $3 "/" $5; c = $15; e = ($19 < 0) ? -$19 : $19
+    if ($11 != 1 || $13 != 0 || c > 6250 || e >= 1000) { fail++; print "FAIL " $0 }
+    if (!(k in cm)) order[++nk] = k
+    if (c > cm[k]) cm[k] = c
+    if (e > em[k]) em[k] = e
     if (c > cmax) cmax = c
     if (e > emax) emax = e
   }
   END {
     if (bad) exit 1
-    n = split("560 640 800 1000 1200", ps, " ")
-    for (i = 1; i <= n; i++) printf "pulse %4d ppm: lock at most %d cycles, hand-over error at most %d ppm\n", ps[i], cm[ps[i]], em[ps[i]]
+    for (i = 1; i <= nk; i++) printf "pulse %9s ppm (up/down): lock at most %d cycles, hand-over error at most %d ppm\n", order[i], cm[order[i]], em[order[i]]
     printf "sweep_lock_cycles_max = %d\nsweep_error_ppm_max = %d\nfailures = %d\n", cmax, emax, fail + 0
     exit (fail > 0)
   }' "$work/all.txt"

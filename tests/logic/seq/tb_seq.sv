@@ -1,9 +1,10 @@
 // tb_seq: directed test of the sequencer (harx_seq with harx_freq_count and the reset
 // synchronisers of harx_ctrl), against a behavioural ring that exists only in this bench.
 //
-// The ring stand-in: fdiv = f_ring / 32 with f_ring = f_band[band] x (1 + 640 ppm x vsteps) x
-// disturb; vsteps (an integer standing for vctl) goes up by one on each tup pulse and down on each
-// tdn pulse, within [vmin, vmax], and returns to 0 while vctl_preset is high. fdiv is held low
+// The ring stand-in: fdiv = f_ring / 32 with f_ring = f_band[band] x (1 + step x vsteps) x
+// disturb (step 640 ppm unless a case says otherwise); vsteps (standing for vctl) goes up by a
+// tup pulse's length / 6.4 ns and down by a tdn pulse's (a half pulse moves half a step), within
+// [vmin, vmax], and returns to 0 while vctl_preset is high. fdiv is held low
 // while ring_en or div_rst_n is low or the ring is dead. The phase loop stand-in: while pd_en is
 // high, a ring within 0.3 % of 5 GHz when pd_en rose is pulled to 5 GHz + 100 ppm.
 // The default band table is the ring's at tt (3.30 to 7.97 GHz, a ratio of 1.134 a band), on
@@ -13,19 +14,25 @@
 //           within one edge of 256, 128, 64, and 0 with the count still ending.
 //   low     start band 0: search up to band 3, trim, hand over within 977 ppm, lock.
 //   high    start band 7: search down to band 3, the same.
-//   loss    locked, the ring moved by +5 %: lock drops, a loss is counted, lock again; with
-//           loop_mode hold the same disturbance keeps lock.
+//   loss    locked for LOCK_KEEP (6250 cycles, which clears the training's time), the ring
+//           moved by +5 %: lock drops, a loss is counted, lock again; with loop_mode hold the
+//           same disturbance keeps lock.
 //   slow    every band 20 % slow: CAL_FAIL at band 7 (the end band misses by more than 1/8).
 //   fast    every band 40 % fast: CAL_FAIL at band 0.
 //   dead    no fdiv edge: CAL_FAIL, the counts still end.
 //   trim    band 7 8 % slow, vctl limited to +3 %: the search takes band 7 (within 1/8), the
-//           trim cannot reach: CAL_FAIL after TRIM_MAX counts.
-//   open    loop_mode open: converges in TRIM_FINE, never hands over, no CAL_FAIL after more
-//           than TRIM_MAX counts.
+//           trim cannot reach: CAL_FAIL at the training's time-out, 6250 cycles from START.
+//   open    loop_mode open: converges in TRIM_FINE, never hands over, no CAL_FAIL after 56
+//           trim counts (far past the time-out's 40 us).
+//   bracket 1200 ppm a pulse, bands tt x 1.04: the fine trim ends on a one-pulse bracket with
+//           one half pulse (3.2 ns) back; hand-over within 600 ppm.
+//   drag    a phase loop that pulls the ring to +5 % whenever pd_en is high: hand-overs fail
+//           and the search runs again until the time-out, CAL_FAIL 6250 cycles from START,
+//           held 10,000 cycles.
 //   idle    enable 0: IDLE with ring_en 1 and div_rst_n 0; a restart with enable 1 locks.
 //   forced  CTRL.force_band with band 4 (+9 %): no search, the trim (tdn first) locks there.
-// Throughout: tup and tdn never high together nor two cycles in a row; in BAND and CAL_FAIL
-// vctl_preset is 1 and pd_en 0; in the trims vctl_preset is 0.
+// Throughout: tup and tdn never high together nor two cycles in a row, each pulse 6.4 or 3.2 ns
+// long; in BAND and CAL_FAIL vctl_preset is 1 and pd_en 0; in the trims vctl_preset is 0.
 // Time precision 1 fs: fdiv's half period (about 3.2 ns) is then exact to 0.3 ppm (at 1 ps the
 // rounding moved the bench ring by up to 300 ppm from the frequency it reports).
 // Prints one line `failures = N` (N the failed checks); exits non-zero (through $fatal) if N > 0.
@@ -88,29 +95,53 @@ module tb_seq;
   // ---- the behavioural ring --------------------------------------------------------------------
   real f_band [8];
   real disturb = 1.0;
-  int  vsteps = 0;
-  int  vmin = -200;
-  int  vmax = 200;
+  real step_ppm = 640.0;    // the ring's change for one whole trim pulse
+  real drag = 1.0;          // the phase loop stand-in's pull (1: to the data's rate)
+  real vsteps = 0.0;       // vctl in whole pulses: a pulse adds its length / 6.4 ns
+  real vmin = -200.0;
+  real vmax = 200.0;
+  realtime t_up = 0.0, t_dn = 0.0;
   bit  dead = 1'b0;
   bit  pd_pulled = 1'b0;
   real f_forced = 0.0;      // case count: a fixed fdiv frequency (GHz) when > 0
 
   function automatic real f_open();
-    return f_band[band] * (1.0 + 640.0e-6 * vsteps) * disturb;
+    return f_band[band] * (1.0 + step_ppm * 1.0e-6 * vsteps) * disturb;
   endfunction
 
   function automatic real f_ring();
-    if (pd_en && pd_pulled) return 5.0 * (1.0 + 100.0e-6);
+    if (pd_en && pd_pulled) return 5.0 * (1.0 + 100.0e-6) * drag;
     return f_open();
   endfunction
 
   real ho_error_ppm = 0.0;  // the open ring's error when pd_en rose
   int  ho_seen = 0;
   logic pd_en_q = 1'b0;
+  // The trim charge goes with the pulse's length: a half pulse (3.2 ns) moves half a step.
+  // Every pulse must be one clk_ref cycle (6.4 ns) or half of one (3.2 ns).
+  int bad_widths = 0;
+  int half_pulses = 0;
+  task automatic pulse_end(input realtime w, input real dir);
+    if (!((w > 6.399 && w < 6.401) || (w > 3.199 && w < 3.201))) begin
+      bad_widths++;
+      $display("FAIL: a trim pulse of %0.3f ns at cycle %0d (state %0d)", w, cycle, state);
+    end
+    if (w < 4.0) half_pulses++;
+    if (vctl_preset !== 1'b1) begin
+      vsteps = vsteps + dir * w / 6.4;
+      if (vsteps > vmax) vsteps = vmax;
+      if (vsteps < vmin) vsteps = vmin;
+    end
+  endtask
+  // A pulse is timed from its rising edge (an x-to-0 change at time 0 is none).
+  bit up_on = 1'b0, dn_on = 1'b0;
+  always @(posedge tup) if (tup === 1'b1) begin t_up = $realtime; up_on = 1'b1; end
+  always @(negedge tup) if (up_on) begin pulse_end($realtime - t_up, 1.0); up_on = 1'b0; end
+  always @(posedge tdn) if (tdn === 1'b1) begin t_dn = $realtime; dn_on = 1'b1; end
+  always @(negedge tdn) if (dn_on) begin pulse_end($realtime - t_dn, -1.0); dn_on = 1'b0; end
+
   always @(posedge clk_ref) begin
-    if (vctl_preset) vsteps = 0;
-    else if (tup && vsteps < vmax) vsteps = vsteps + 1;
-    else if (tdn && vsteps > vmin) vsteps = vsteps - 1;
+    if (vctl_preset) vsteps = 0.0;
     if (pd_en && !pd_en_q) begin
       ho_error_ppm = (f_open() / 5.0 - 1.0) * 1.0e6;
       ho_seen++;
@@ -183,7 +214,7 @@ module tb_seq;
   task automatic do_reset(input logic [2:0] sb);
     rst_n = 1'b0;
     start_band = sb;
-    vsteps = 0;
+    vsteps = 0.0;
     repeat (4) @(negedge clk_ref);
     #1.3 rst_n = 1'b1;
     t_release = cycle;
@@ -307,6 +338,8 @@ module tb_seq;
 
     // ---- loss: the locked ring moved by +5 % ----
     case_name = "loss";
+    hold_state(ST_LOCKED, 6300, ok);   // LOCK_KEEP: the training's time is cleared
+    check(ok, "lock not held for LOCK_KEEP");
     pd_pulled = 1'b0;          // the phase loop lets go
     disturb = 1.05;
     wait_state(ST_BAND, 2000, ok);
@@ -362,12 +395,14 @@ module tb_seq;
     // ---- trim: band 7 8 % slow, vctl limited to +3 % ----
     case_name = "trim";
     for (int b = 0; b < 8; b++) f_band[b] = 0.92 * 5.0 * (1.0 - 0.12 * (7 - b));
-    vmax = 47;
+    vmax = 47.0;
     do_reset(3'd6);
     wait_state(ST_CAL_FAIL, 40000, ok);
     check(ok && band == 3'd7, $sformatf("no CAL_FAIL in the trim (band %0d)", band));
-    check(trim_counts == 8'd48, $sformatf("%0d trim counts, want TRIM_MAX = 48", trim_counts));
-    vmax = 200;
+    // The time-out: TRAIN_CYCLES from START (two cycles of reset synchroniser, one of RESET).
+    check(int'(cycle - t_release) >= 6250 && int'(cycle - t_release) <= 6256,
+          $sformatf("CAL_FAIL %0d cycles after the release, want the time-out's 6250 + 3", cycle - t_release));
+    vmax = 200.0;
     tt_bands();
 
     // ---- open: converges in TRIM_FINE, never hands over ----
@@ -382,6 +417,37 @@ module tb_seq;
     check((f_open() / 5.0 - 1.0) * 1.0e6 < 977.0 && (f_open() / 5.0 - 1.0) * 1.0e6 > -977.0,
           $sformatf("open: ring error %0.0f ppm", (f_open() / 5.0 - 1.0) * 1.0e6));
     loop_mode = LOOP_MODE_AUTO[1:0];
+
+    // ---- bracket: 1200 ppm a pulse, bands tt x 1.04: the fine trim ends on a one-pulse
+    //      bracket with half a pulse back (the sweep's own case) ----
+    case_name = "bracket";
+    step_ppm = 1200.0;
+    for (int b = 0; b < 8; b++) f_band[b] = 1.04 * 3.30 * ((7.97 / 3.30) ** (b / 7.0));
+    do_reset(3'd3);
+    n = half_pulses;
+    wait_state(ST_LOCKED, 20000, ok);
+    check(ok, "no lock");
+    check(half_pulses == n + 1, $sformatf("%0d half pulses, want 1", half_pulses - n));
+    check(ho_error_ppm < 600.0 && ho_error_ppm > -600.0,
+          $sformatf("hand-over error %0.0f ppm, want within half a step, 600", ho_error_ppm));
+    $display("bracket: band %0d, hand-over error %0.0f ppm, %0d pulses", band, ho_error_ppm, trim_pulses);
+    step_ppm = 640.0;
+    tt_bands();
+
+    // ---- drag: a phase loop that always pulls the ring to +5 %: hand-overs and searches
+    //      repeat until the training's time-out, CAL_FAIL, which stays ----
+    case_name = "drag";
+    drag = 1.05;
+    do_reset(3'd3);
+    wait_state(ST_CAL_FAIL, 20000, ok);
+    check(ok && cal_fail, "no CAL_FAIL");
+    check(int'(cycle - t_release) >= 6250 && int'(cycle - t_release) <= 6256,
+          $sformatf("CAL_FAIL after %0d cycles", cycle - t_release));
+    check(ho_seen >= 1, "never handed over");
+    $display("drag: CAL_FAIL %0d cycles after the release, %0d hand-overs", cycle - t_release, ho_seen);
+    hold_state(ST_CAL_FAIL, 10000, ok);
+    check(ok && cal_fail && !pd_en && vctl_preset, "CAL_FAIL not held");
+    drag = 1.0;
 
     // ---- idle: enable 0 ----
     case_name = "idle";
@@ -408,6 +474,8 @@ module tb_seq;
     force_band = 1'b0;
 
     check(rule_fails == 0, $sformatf("%0d cycles broke the pulse or state-output rules", rule_fails));
+    check(bad_widths == 0, $sformatf("%0d trim pulses neither 6.4 nor 3.2 ns long", bad_widths));
+    check(half_pulses > 0, "no half pulse in any case");
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "tb_seq: failed");
     $finish;

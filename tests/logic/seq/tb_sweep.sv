@@ -2,13 +2,16 @@
 // tb_seq, from reset to lock, for the sweep in sweep.sh: the lock time and the ring's error at
 // the hand-over, for one pulse step, one band table and one start band.
 //
-// Plusargs: +ppm=P (the ring's change for one trim pulse, ppm), +scale=S (the tt band table,
-// 3.30 to 7.97 GHz, times S / 1000), +sb=B (start band). The ring: f = f_band[band] x (1 + P x
-// 1e-6 x vsteps), vsteps moved by tup / tdn and 0 while vctl_preset; the phase loop stand-in
-// pulls it to 5 GHz + 100 ppm once pd_en rises within 0.3 % of 5 GHz. At most 30,000 clk_ref
-// cycles. Prints one line:
-//   sweep ppm P scale S sb B lock L fail F cycles C band N error_ppm E
-// (C the clk_ref cycles from the reset's release to lock, E the open ring's error when pd_en rose).
+// Plusargs: +ppm=P (the ring's change for one up trim pulse, ppm), +dn=D (for one down pulse;
+// P when absent), +scale=S (the tt band table, 3.30 to 7.97 GHz, times S / 1000), +sb=B (start
+// band), +trace (one line a state change or count). The ring: f = f_band[band] x (1 + 1e-6 x
+// vsteps), vsteps moved by P (tup) or D (tdn) times the pulse's length / 6.4 ns, so a half
+// pulse moves it half a step, and 0 while vctl_preset; the phase loop stand-in pulls it to
+// 5 GHz + 100 ppm once pd_en rises within 0.3 % of 5 GHz. At most 30,000 clk_ref cycles.
+// Prints one line:
+//   sweep ppm P dn D scale S sb B lock L fail F cycles C band N error_ppm E
+// (C the clk_ref cycles from the reset's release to lock or CAL_FAIL, E the open ring's error
+// when pd_en rose).
 // Time precision 1 fs, so that fdiv's half period is exact to 0.3 ppm.
 `timescale 1ns / 1fs
 
@@ -49,14 +52,16 @@ module tb_sweep;
   );
 
   real f_band [8];
-  real ppm = 640.0;
-  int  vsteps = 0;
+  real ppm = 640.0;         // the ring's change for one up pulse
+  real dn_ppm = 640.0;      // ... and for one down pulse
+  real vsteps = 0.0;        // the ring's change in ppm: a pulse adds its step x its length / 6.4 ns
+  realtime t_up = 0.0, t_dn = 0.0;
   bit  pulled = 1'b0;
   real error_ppm = 0.0;
   logic pd_en_q = 1'b0;
 
   function automatic real f_open();
-    return f_band[band] * (1.0 + ppm * 1.0e-6 * vsteps);
+    return f_band[band] * (1.0 + 1.0e-6 * vsteps);
   endfunction
 
   function automatic real f_ring();
@@ -64,10 +69,14 @@ module tb_sweep;
     return f_open();
   endfunction
 
+  // The trim charge goes with the pulse's length (a half pulse moves the ring half a step).
+  always @(posedge tup) t_up = $realtime;
+  always @(negedge tup) if (vctl_preset !== 1'b1) vsteps = vsteps + ppm * ($realtime - t_up) / 6.4;
+  always @(posedge tdn) t_dn = $realtime;
+  always @(negedge tdn) if (vctl_preset !== 1'b1) vsteps = vsteps - dn_ppm * ($realtime - t_dn) / 6.4;
+
   always @(posedge clk_ref) begin
-    if (vctl_preset) vsteps = 0;
-    else if (tup) vsteps = vsteps + 1;
-    else if (tdn) vsteps = vsteps - 1;
+    if (vctl_preset) vsteps = 0.0;
     if (pd_en && !pd_en_q) begin
       error_ppm = (f_open() / 5.0 - 1.0) * 1.0e6;
       pulled = (error_ppm < 3000.0) && (error_ppm > -3000.0);
@@ -85,8 +94,19 @@ module tb_sweep;
     end
   end
 
+  // +trace: one line a state change or count (development aid; the sweep does not use it).
+  bit trace = 1'b0;
+  logic [3:0] state_tr = 4'd0;
+  always @(posedge clk_ref) begin
+    if (trace && (state != state_tr || cnt_done))
+      $display("trace cycle %0d state %0d band %0d N %0d W %0d shift_ppm %0.0f pulses %0d err_ppm %0.0f",
+               cycle, state, band, last_n, last_w, vsteps, trim_pulses, (f_open() / 5.0 - 1.0) * 1.0e6);
+    state_tr <= state;
+  end
+
   initial begin
     int p;
+    int pd;
     int s;
     int b;
     longint unsigned t0;
@@ -94,14 +114,18 @@ module tb_sweep;
         !$value$plusargs("sb=%d", b) || p <= 0 || s <= 0 || b < 0 || b > 7)
       $fatal(1, "tb_sweep: needs +ppm=P +scale=S +sb=B (P, S > 0, B 0..7)");
     ppm = p;
+    if (!$value$plusargs("dn=%d", pd)) pd = p;
+    if (pd <= 0) $fatal(1, "tb_sweep: +dn=D needs D > 0");
+    dn_ppm = pd;
+    trace = $test$plusargs("trace");
     start_band = 3'(b);
     for (int i = 0; i < 8; i++) f_band[i] = (s / 1000.0) * 3.30 * ((7.97 / 3.30) ** (i / 7.0));
     #1 rst_n = 1'b0;
     #20 rst_n = 1'b1;
     t0 = cycle;
     for (int c = 0; c < 30000 && lock !== 1'b1 && cal_fail !== 1'b1; c++) @(negedge clk_ref);
-    $display("sweep ppm %0d scale %0d sb %0d lock %0d fail %0d cycles %0d band %0d error_ppm %0.0f",
-             p, s, b, lock, cal_fail, cycle - t0, band, error_ppm);
+    $display("sweep ppm %0d dn %0d scale %0d sb %0d lock %0d fail %0d cycles %0d band %0d error_ppm %0.0f",
+             p, pd, s, b, lock, cal_fail, cycle - t0, band, error_ppm);
     $finish;
   end
 endmodule
