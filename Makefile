@@ -4,7 +4,7 @@ BUILD := build/cmake
 BIN   := $(BUILD)/bin
 CORNER ?= tt
 
-.PHONY: help tools test lane lane-perturb clean
+.PHONY: help tools test lane lane-perturb logic-tables clean
 help:
 	@echo "harx targets:"
 	@echo "  make tools            build the C++ measurement and model code ($(BIN))"
@@ -13,6 +13,8 @@ help:
 	@echo "  make lane-perturb     the lane at tt, ss and ff on the committed tree and two perturbed"
 	@echo "                        copies (docs/notes/lane-perturb-results.md); PERTURB_ARGS=\"--jobs N"
 	@echo "                        --max-ngspice N\" for more lanes at once (default 3 and 6)"
+	@echo "  make logic-tables     the logic bench's model tables tests/cases/model_tt, _ss, _ff from"
+	@echo "                        the model bench's block runs (tools/logic_tables.sh; TABLE_CORNERS=tt)"
 	@echo "  make clean            remove build/"
 
 tools:
@@ -40,6 +42,12 @@ lane: tools
 # results table docs/notes/lane-perturb-results.md. A lane that stops fails the target.
 lane-perturb: tools
 	bash tools/lane_perturb.sh $(PERTURB_ARGS)
+
+# The logic bench's tables from block runs of the committed circuits, one corner at a time
+# (tools/logic_tables.sh: the model bench at each corner, its blocks/ copied with headers).
+TABLE_CORNERS ?= tt ss ff
+logic-tables: tools
+	bash tools/logic_tables.sh $(TABLE_CORNERS)
 
 clean:
 	rm -rf build
