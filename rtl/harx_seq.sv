@@ -3,13 +3,16 @@
 //
 // Frequencies are compared as counts: harx_freq_count gives N, the fdiv edges in W clk_ref
 // cycles, and e = N - W (the ring at 5 GHz gives fdiv = clk_ref, so N = W). N is within one
-// edge of W x f / f_target, so a nonzero e always has the sign of the ring's error.
+// edge of W x f / f_target, so a nonzero e always has the sign of the ring's error, and e = 0
+// means |f / f_target - 1| < 1 / W.
 // One state register (STATUS.state, encoding in harx_regs_pkg) and one step register inside it:
-//   SETTLE  wait SETTLE cycles after a band change, a preset release or a pulse train,
+//   SETTLE  wait SETTLE cycles after the vctl preset engages (entering BAND), SETTLE_SHORT after
+//           a band step, a pulse train or the preset's release,
 //   COUNT   one count running (harx_freq_count's start / done),
 //   E, JUDGE  e = N - W registered, then abs(e), then the count judged (two cycles),
 //   CALC    CALC_CYCLES cycles: the trim gain (a division) and the pulse train's length,
-//   PULSE   a train of trim pulses: one cycle of tup or tdn, then one cycle low, each,
+//   PULSE   a train of trim pulses: one cycle of tup or tdn, then one cycle low, each; the
+//           half pulse that ends the fine trim is 3.2 ns (tup_p, cut_n below),
 //   HALT    nothing runs (START, CAL_FAIL, IDLE).
 // States:
 //   RESET     the state in reset; START on the first cycle after it.
@@ -21,37 +24,125 @@
 //             later one on a tie), or at an end band, where abs(e) > W_BAND / 8 is CAL_FAIL. A
 //             ring with no edges gives e = -W_BAND in every band, so the search runs to band 7
 //             and fails there. CTRL.force_band takes CTRL.forced_band without a search.
-//   TRIM_COARSE  vctl released; the chosen band's last count, scaled to W_COARSE, is the first
-//             reading (no count of its own); then counts of W_COARSE. abs(e) <= COARSE_DONE:
-//             TRIM_FINE; else round(abs(e) x gain) pulses (1 to COARSE_PULSES_MAX), tup if
-//             e < 0 (too slow: vctl up, faster), tdn if e > 0.
-//   TRIM_FINE counts of W_FINE; round(abs(e) x gain) pulses (1 to FINE_PULSES_MAX); it hands
-//             over when e = 0 (the ring within 1 / W_FINE), or when e changes sign after a train
-//             of one pulse (the target lies within that step: one pulse back if the reading
-//             before was the smaller) or of two (one pulse back puts the ring within one step).
-//             loop_mode open: it stays and keeps trimming.
-//             Both trims together make at most TRIM_MAX counts: a count that does not hand over
-//             when TRIM_MAX counts are made is CAL_FAIL (loop_mode open: not once converged).
+//   TRIM_COARSE  vctl released. The chosen band's count gives the first train when its abs(e)
+//             is 2 or more: (abs(e) - 1) x W_COARSE / W_BAND counts, the error's lower bound
+//             (no count of its own); else a count of W_COARSE first. Then counts of W_COARSE:
+//             abs(e) <= COARSE_DONE: TRIM_FINE (the last train's gain learned first); else
+//             round(abs(e) x gain) pulses (1 to COARSE_PULSES_MAX), tup if e < 0 (too slow:
+//             vctl up, faster), tdn if e > 0.
+//   TRIM_FINE counts of W_FINE; round(abs(e) x gain) pulses (1 to FINE_PULSES_MAX). It ends
+//             (the accuracy argument below):
+//               e = 0: HANDOVER at once;
+//               e changed sign after a train of one pulse: half a pulse that corrects this
+//               reading (back toward the reading before), then HANDOVER;
+//               e changed sign after a train of two: one whole pulse back to the middle, a
+//               count there (mid_q): e = 0, or half a pulse that corrects it, then HANDOVER.
+//             loop_mode open: it stays and keeps trimming from a fresh reading.
 //   The gain (pulses per count of e, in eighths, 1/8 to 127/8) starts at GAIN_INIT_X8 / 8. It
-//             is learned from the ring itself: when a train of P pulses moved e by D >= LEARN_D
-//             counts (same window), gain = P / D. When e changes sign without such a
-//             measurement, the gain halves. From coarse to fine it is divided by W_FINE /
+//             is learned from the ring itself: when a counted train of P pulses moved e by
+//             D >= LEARN_D counts (same window), gain = P / D. When e changes sign without such
+//             a measurement, the gain halves. From coarse to fine it is divided by W_FINE /
 //             W_COARSE (a count of e is that much finer).
 //   HANDOVER  pd_en 1; counts of W_LOCK back to back; abs(e) <= LOCK_IN: LOCKED; after
 //             HANDOVER_MAX counts outside it: BAND, a new search from the current band.
 //   LOCKED    pd_en 1, lock 1; counts of W_LOCK for ever; abs(e) > LOCK_OUT: a loss (counted),
 //             BAND from the current band. loop_mode hold: stays whatever the count.
-//   CAL_FAIL  cal_fail 1, vctl preset; until a restart.
+//   CAL_FAIL  cal_fail 1, vctl preset; it stays until a restart (a write to CTRL that is not
+//             clear-only) or a reset: from a failed band search at an end band, or from the
+//             training's time-out.
 //   IDLE      as RESET but ring_en 1; until a restart.
+// The training's time-out: train_q counts every clk_ref cycle of START, BAND, TRIM_COARSE,
+// TRIM_FINE and HANDOVER since the last restart, across hand-over retries and the searches
+// after a loss of lock; LOCKED pauses it. At TRAIN_CYCLES it is CAL_FAIL. A lock held for
+// LOCK_KEEP cycles without a break clears it: a slice that has stayed locked that long has
+// trained, and a later loss of lock starts a new training with the whole budget. loop_mode
+// open stops the count once the fine trim has converged (it never hands over by design).
 // restart (a write to CTRL that is not clear-only, from harx_regs) goes to START from
-// start_band in any state and clears the statistics. Every output to the analog is registered, decoded from the state one
-// cycle before.
+// start_band in any state and clears the statistics and the time-out. Every output to the
+// analog is registered, decoded from the state one cycle before (tup and tdn: the AND of a
+// rising-edge and a falling-edge flop, below).
+//
+// Accuracy at the hand-over, by construction. Let x be the ring's error (ppm) and a pulse
+// move it by u (tup) or d (tdn), a half pulse by half of that (the charge goes with the pulse's
+// length: harx_cp's trim current into harx_loop_filter's C1 + C2). The corners give
+// 560 to 1,200 ppm a pulse (3.2 to 3.7 mV at a Kvco of 1.0 to 1.6 GHz/V).
+//   e = 0 at W_FINE = 1024: |x| < 1 / 1024 = 977 ppm.
+//   A sign change after one pulse of step a (u or d): the target lies between the two
+//   readings' points, a apart. Half a pulse back (b / 2, b the other direction's step) leaves
+//   |x| <= max(b / 2, a - b / 2).
+//   A sign change after two pulses: the target lies within 2a. One pulse back (b) to the
+//   middle leaves it on one side, within 2a - b or b; the count there picks the side (e = 0
+//   ends as above), and half a pulse of that side's step c leaves |x| <= max(c / 2, side - c / 2).
+//   With u = d = s: every bracket ends within s / 2, at most 600 ppm at 1,200 ppm a pulse.
+//   With the up step 16 % above the down (harx_cp at tt: 3.71 against 3.19 mV), u = 1,200 and
+//   d = 1,032 ppm: at most 2u - d - d / 2 = 852 ppm (two up pulses, the side toward the earlier
+//   reading). In general the bracket's bound stays below 1,000 ppm for every step up to
+//   1,200 ppm while u / d (or d / u) stays below 1.28; and e = 0's 977 ppm below 1,000 whatever
+//   the step. The bound is on the ring's mean over the count (6.6 us); the supply ripple moves
+//   the ring about it by the pushing times the ripple (25 mVpp at 54 MHz/V at ss: +-134 ppm).
+//   A half pulse on silicon carries its switch's charge whole (the up pulse's 0.5 mV at tt), so
+//   it moves more than half a step: the bound holds while a half pulse moves at most 1,000 ppm
+//   less the other side's half, which the 3.2 and 3.7 mV steps keep with room.
+//   tests/logic/seq/sweep.sh: 266 runs, 560 to 1,200 ppm a pulse and up / down 651 / 560 and
+//   1,200 / 1,032 ppm: hand-over error at most 898 ppm (an e = 0 end), lock at most 6,030
+//   cycles (38.6 us) after the reset's release.
+//
+// Constants and their reasons (defaults; clk_ref 6.4 ns):
+//   W_BAND 64        a band count resolves 1.6 % (one edge), against band steps of 7 to 13 %;
+//                    128 made the search from the far band (8 counts) too long at ss
+//                    (docs/notes/logic-band-window-lock-time.md).
+//   W_COARSE 256     one edge is 3,906 ppm, 3.3 to 7 pulses: a train to within a few pulses.
+//   W_FINE 1024      e = 0 means within 977 ppm, inside the specification's 1,000 ppm; the
+//                    longest window W_BITS = 11 holds.
+//   W_LOCK 256       the monitor's count: 1.64 us a judgement, 3,906 ppm an edge.
+//   SETTLE 16        102 ns after the preset engages: the preset's 400 ohm into C1 = 25 pF is
+//                    a 10 ns time constant, and 10 of them leave 5e-5 of a vctl step (23 uV of
+//                    0.5 V, below a tenth of a trim pulse's 3.2 mV); it covers SETTLE_SHORT.
+//   SETTLE_SHORT 4   after a band step or a pulse train: the count's synchroniser and
+//                    difference hold edges up to 3 cycles old, so a count started 4 cycles
+//                    on sees only the new frequency; a pulse's vctl step settles in R1 x C2
+//                    (200 ohm x 0.3 pF, 60 ps) and a band switch in well under 1 ns.
+//   START_CYCLES 16, DIV_RST_CYCLES 8  ring_en rises first; the ring runs from its held state
+//                    within about 1.5 ns (the model bench's tuning runs measure from 1.5 ns
+//                    after the release), so the dividers leave reset 51 ns later on full
+//                    swings, and the Gray counter and its synchroniser run 8 cycles more
+//                    before the first band's settle.
+//   TRAIN_CYCLES 6250  the specification's 40 us lock budget from reset, 40 us / 6.4 ns: a
+//                    training that has not locked by then has missed the specification, and
+//                    cal_fail says so instead of retrying for ever.
+//   LOCK_KEEP 6250   the same 40 us: a lock held as long as a whole training may take is a
+//                    trained slice; the live-locks met (a phase loop that drags the ring off,
+//                    a monitor that loses the lock again) hold it for a few counts only.
+//   COARSE_DONE 1    abs(e) <= 1 at W_COARSE (within 7,812 ppm, 6 to 14 pulses): the fine
+//                    trim's first train closes it. 0 let the coarse trim dither between
+//                    e = +1 and -1 as the fine trim did (docs/notes/logic-fine-trim-dither.md).
+//   GAIN_INIT_X8 48  6 pulses per coarse count: 651 ppm a pulse, near tt's 640, between the
+//                    corners' 560 and 1,200 (a factor under 2 either way until learned).
+//   LEARN_D 4        a learned gain P / D comes from two readings, each within one edge, so D
+//                    is within 2 of the true change: D >= 4 keeps the error within a factor
+//                    of 2 either way, no worse than the initial gain's.
+//   COARSE_PULSES_MAX 63, FINE_PULSES_MAX 15  a coarse train of 63 pulses moves 3.5 to 7.6 %,
+//                    half a band step at least; a fine train of 15 moves 8,400 ppm, past any
+//                    error COARSE_DONE leaves; each cap bounds a train's time (126 and 30
+//                    cycles) when a reading saturates.
+//   LOCK_IN 2        a ring handed over within 1,000 ppm with the data at +-100 ppm counts
+//                    within one edge of W_LOCK (0.28 edge plus the count's one); one more
+//                    edge (7,812 ppm in all) lets the phase loop settle from its hand-over step
+//                    without failing the first count.
+//   LOCK_OUT 8       3.1 %: far beyond the phase loop's hold (it keeps the ring at the data's
+//                    rate, +-100 ppm) and its bang-bang step (0.8 to 1.3 %), and under half a
+//                    band step (3.5 to 6.5 %), so a loss is a ring that has left the loop.
+//   HANDOVER_MAX 8   8 counts (13 us) for the phase loop to bring a count within LOCK_IN
+//                    before a new search; a loop that captures does so in its first count
+//                    (the model's lock from every start band), so 8 spares several spoiled
+//                    counts while the time-out still ends a loop that never captures.
 // Sizes: counts are CNT_BITS = 16 wide (COUNT.N), windows W_BITS = 11 (up to 1024); e is one bit
 // wider and signed; the trim works on e saturated to +-127 (above any pulse limit). The gain is
 // 7 bits (eighths); the division 8 P / D takes 10 cycles of shift and subtract (CALC_CYCLES 14
 // with its operands, the gain, the product and the train's length, each in a cycle of its own).
 // The window ratios W_COARSE / W_BAND and W_FINE / W_COARSE must be powers of 2. The
-// statistics are the TRIM register's fields (16, 8, 8 bits, saturating).
+// statistics are the TRIM register's fields (16, 8, 8 bits, saturating); train_q and held_q
+// are 13 bits (6250).
 module harx_seq
   import harx_regs_pkg::*;
 #(

@@ -8,7 +8,9 @@
 # tuning, pushing, charge pump, loop filter, PD, CTLE pulse and ac, ring-stage noise, I/Q) and
 # writes their tables into that folder's blocks/; then it copies the eleven tables that
 # harx-logic-bench reads (model/blocks.cpp, read_blocks) into tests/cases/model_C/, replacing
-# what was there, and writes that folder's README.md. Every key file (lines `key = value`) gets
+# what was there, writes corner.txt (the corner's conditions from the run's header.spice, which
+# the model takes on its command line: vdd_v, vcc_v, temp_c, offset_ppm, rj_ps, ripple_vpp,
+# ripple_hz) and that folder's README.md. Every key file (lines `key = value`) gets
 # a header comment: generated, by which command, from which commit, with the SHA-256 of the
 # circuit sources (one digest over the list that README.md gives file by file). The three
 # tables whose first line must be their column names (tuning.txt, pulse.txt, cp_vctl.txt) get
@@ -69,6 +71,25 @@ for c in "${corners[@]}"; do
     { printf '# %s: %s\n' "$f" "$head" | fold -s -w 98 | sed '2,$s/^/# /'; cat "$run/blocks/$f"; } >"$tmp/$f"
   done
   for f in "${TABLES[@]}"; do cp "$run/blocks/$f" "$tmp/$f"; done
+  # The corner's conditions: `.param NAME=VALUE` and `.temp T` lines of the run's header.
+  hs=$run/header.spice
+  [ -s "$hs" ] && [ "$hs" -nt "$stamp" ] || { echo "logic_tables: $c: $hs missing or not from this run" >&2; rm -rf "$tmp"; exit 1; }
+  {
+    printf '# corner.txt: %s\n' "$head" | fold -s -w 98 | sed '2,$s/^/# /'
+    echo "# The corner's conditions, from the run's header.spice (the model's --vdd and stimulus)."
+    awk -v c="$c" '
+      $1 == ".temp" { printf "temp_c = %s\n", $2; n++ }
+      $1 == ".param" { split($2, kv, "="); m[kv[1]] = kv[2] }
+      END {
+        split("vdd:vdd_v vcc:vcc_v offset_ppm:offset_ppm rj_ps:rj_ps ripple_vpp:ripple_vpp ripple_hz:ripple_hz", ks, " ")
+        for (i = 1; i <= 6; i++) {
+          split(ks[i], p, ":")
+          if (!(p[1] in m)) { print "logic_tables: " c ": no .param " p[1] " in header.spice" > "/dev/stderr"; exit 1 }
+          printf "%s = %s\n", p[2], m[p[1]]
+        }
+        if (n != 1) { print "logic_tables: " c ": no single .temp in header.spice" > "/dev/stderr"; exit 1 }
+      }' "$hs"
+  } >"$tmp/corner.txt" || { rm -rf "$tmp"; exit 1; }
   {
     echo "# Model tables at $c, generated"
     echo
@@ -77,7 +98,8 @@ for c in "${corners[@]}"; do
     echo "the $c corner), copied from that run's blocks/ folder; $STATE. Do not edit: run the"
     echo "generator again. The logic's bench (benches/logic/) reads this folder."
     echo
-    echo "The key files (${KEYS[*]}) carry this statement in a header comment."
+    echo "The key files (${KEYS[*]} corner.txt) carry this statement in a header comment;"
+    echo "corner.txt holds the corner's conditions from the run's header.spice."
     echo "tuning.txt, pulse.txt and cp_vctl.txt do not: a table's first line must be its column names."
     echo
     echo "Circuit sources (SHA-256 of this list: $DIGEST):"
