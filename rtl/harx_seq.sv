@@ -30,7 +30,8 @@
 //             abs(e) <= COARSE_DONE: TRIM_FINE (the last train's gain learned first); else
 //             round(abs(e) x gain) pulses (1 to COARSE_PULSES_MAX), tup if e < 0 (too slow:
 //             vctl up, faster), tdn if e > 0.
-//   TRIM_FINE counts of W_FINE; round(abs(e) x gain) pulses (1 to FINE_PULSES_MAX). It ends
+//   TRIM_FINE counts of W_FINE; round(abs(e) x gain) pulses (1 to FINE_PULSES_MAX), one pulse
+//             for abs(e) = 1 after a train that left e's sign as it was (creep). It ends
 //             (the accuracy argument below):
 //               e = 0: HANDOVER at once;
 //               e changed sign after a train of one pulse: half a pulse that corrects this
@@ -84,8 +85,8 @@
 //   it moves more than half a step: the bound holds while a half pulse moves at most 1,000 ppm
 //   less the other side's half, which the 3.2 and 3.7 mV steps keep with room.
 //   tests/logic/seq/sweep.sh: 266 runs, 560 to 1,200 ppm a pulse and up / down 651 / 560 and
-//   1,200 / 1,032 ppm: hand-over error at most 898 ppm (an e = 0 end), lock at most 6,030
-//   cycles (38.6 us) after the reset's release.
+//   1,200 / 1,032 ppm: hand-over error at most 898 ppm (an e = 0 end), lock at most 5,796
+//   cycles (37.1 us) after the reset's release.
 //
 // Constants and their reasons (defaults; clk_ref 6.4 ns):
 //   W_BAND 64        a band count resolves 1.6 % (one edge), against band steps of 7 to 13 %;
@@ -391,7 +392,14 @@ module harx_seq
   assign pulses_raw = 11'((prod_q + 14'd4) >> 3);
   assign pulses_cap = (state_q == S_COARSE) ? PULSE_BITS'(COARSE_PULSES_MAX)
                                             : PULSE_BITS'(FINE_PULSES_MAX);
-  assign pulses_new = (pulses_raw > 11'(pulses_cap)) ? pulses_cap :
+  // A fine reading of +-1 after a train that left e's sign as it was: the ring creeps toward
+  // the target from within two counts, so one pulse, which a sign change then brackets within
+  // one step (no count in the middle of a two-pulse bracket).
+  logic creep;
+  assign creep      = (state_q == S_FINE) && (tr_ae_q == 7'd1) && tr_prev_q &&
+                      (tr_e_q[7] == tr_prev_e_q[7]);
+  assign pulses_new = creep ? PULSE_BITS'(1) :
+                      (pulses_raw > 11'(pulses_cap)) ? pulses_cap :
                       (pulses_raw == 11'd0) ? PULSE_BITS'(1) : pulses_raw[PULSE_BITS-1:0];
   // One step of the restoring division.
   assign rem_shift  = {div_rem_q, div_num_q[DIV_BITS-1]};

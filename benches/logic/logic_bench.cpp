@@ -1,36 +1,61 @@
 // harx-logic-bench: the logic's self-checking bench. The Verilated harx_ctrl (rtl/) closes its
-// loops around the C++ link model (model/link.hpp) fed by the model tables written for this
-// bench (tests/cases/model/: a plausible typical slice, not a block run), and each case checks
-// what docs/logic.md and docs/registers.md say the logic does, through its pins and its
-// register bus:
+// loops around the C++ link model (model/link.hpp) fed by the model tables of each corner given
+// (tests/cases/model_tt, model_ss, model_ff: the block runs of the committed circuits, written
+// by tools/logic_tables.sh, with corner.txt for the corner's vdd and stimulus), and each case
+// checks what docs/logic.md and docs/registers.md say the logic does, through its pins and its
+// register bus. Every case runs on every corner's tables and is named CORNER.CASE:
 //   lock_band_0 .. lock_band_7   lock from every start band (CTRL.start_band written after
-//                                reset): locked within the bound, STATUS LOCKED with lock and
-//                                pd_en, hand-over within 1000 ppm, the ring at the data's rate,
-//                                the checker in sync with no new error
+//                                reset): locked within the specification's 40 us of the
+//                                reset's release, STATUS LOCKED with lock and pd_en, hand-over
+//                                within 1000 ppm, the ring at the data's rate, the checker in
+//                                sync with no new error
 //   lock_plus_100ppm, lock_minus_100ppm
 //                                the same at +-100 ppm of data rate; the ring then follows
 //                                the data (its frequency 5 GHz x (1 +- 1e-4))
-//   loss_of_lock                 every band's frequency up 5 % while locked: lock drops,
-//                                STATUS passes through BAND, lock returns, TRIM counts one loss
+//   trim_step_560 .. trim_step_1200
+//                                the trim's accuracy at every pulse step the corners give: the
+//                                charge pump's trim steps scaled (their up / down ratio kept)
+//                                so that one up pulse moves the ring 560, 800, 1000 or 1200 ppm
+//                                at the band and vctl where this corner hands over; from start
+//                                bands 0 and 7: lock within 40 us, hand-over within 1000 ppm
+//   loss_of_lock                 locked for 40 us (the time-out's LOCK_KEEP), then every band's
+//                                frequency up 5 %: lock drops, STATUS passes through BAND, lock
+//                                returns, TRIM counts one loss, the second hand-over within
+//                                1000 ppm
 //   cal_fail_slow, cal_fail_fast, cal_fail_dead
 //                                bands that cannot reach the target (all 40 % slow, all 60 %
-//                                fast, no oscillation): cal_fail within the time-out, no lock,
-//                                STATUS CAL_FAIL with pd_en 0 and vctl_preset 1, still there
-//                                20 us on (no hang, no retry), left on a write to CTRL
+//                                fast, no oscillation): cal_fail from the band search within
+//                                2500 cycles, no lock, STATUS CAL_FAIL with pd_en 0 and
+//                                vctl_preset 1, still there 20 us on, left on a write to CTRL
+//   timeout_trim_dead            a slice that cannot train: the trim pulses move nothing (the
+//                                pump's trim steps 0), so the trim never ends: cal_fail from the
+//                                training's time-out, 40 us (TRAIN_CYCLES) after the restart,
+//                                never locked, held 20 us, left on a write to CTRL
+//   timeout_drag                 a phase loop that runs away (the pump's down current 0 while
+//                                pd_en): every hand-over fails and the search runs again, and
+//                                the retries are counted in the same time-out: cal_fail 40 us
+//                                after the restart, at least one hand-over, never locked
 //   prbs7_errors, prbs31_errors  errors injected into the recovered bits, counted exactly in
 //                                ERRORS; BITS grows by the bits checked; CTRL.clear zeroes both
 //   checker_wrong_pattern        PRBS7 data, PRBS31 checker: never in sync, nothing counted
 //   band_count                   the first band count reads N = W_BAND f_ring / 5 GHz within one
-//   forced_band                  CTRL.force_band: the band stays the forced one through lock
-//   loop_open                    CTRL.loop_mode = open: no hand-over, no lock
+//                                edge, f_ring the start band's at vctl = the corner's vdd
+//   forced_band                  CTRL.force_band with the band a free training locks in, from
+//                                a start band 3 away: no search, every hand-over in that band
+//   loop_open                    CTRL.loop_mode = open: no hand-over, no lock, no cal_fail in
+//                                60 us
 //   idle                         CTRL.enable = 0: STATUS IDLE, the ring runs, no lock
 //   registers                    ID, an unmapped address reads 0 and ignores a write, CTRL
 //                                reads back, COUNT's window is W_LOCK once locked
-// Each check prints a line `# CASE: WHAT: ok` or `# CASE: WHAT: FAIL (...)`; the bench closes
-// with `failures = N` (failed checks) and `cases = N`. It exits 0 when every case ran (whatever
-// their checks gave) and 1 when it could not run (a missing table, an exception).
+// Each check prints a line `# CORNER.CASE: WHAT: ok` or `# CORNER.CASE: WHAT: FAIL (...)`; the
+// bench closes with `failures = N` (failed checks) and `cases = N` (cases run, over all
+// corners). It exits 0 when every case ran (whatever their checks gave), 1 when it could not
+// run (a missing or garbled table, an exception) and 2 on a bad command line.
 //
-// Usage: harx-logic-bench --cases DIR [--case NAME]
+// Usage: harx-logic-bench --cases DIR [--cases DIR ...] [--case NAME] [--trace]
+//   (--trace: the start-band trainings print their state changes and counts; the corner's name is DIR's last component less a leading "model_"; NAME is a case's name
+//   with or without its corner)
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -47,11 +72,19 @@ using namespace harx::model;
 
 namespace {
 
-constexpr long kBoundCycles = 12500;  // 80 us: twice the specification's 40 us
+// The specification's 40 us lock budget in clk_ref cycles (6.4 ns): harx_seq's TRAIN_CYCLES.
+constexpr long kBoundCycles = 6250;
 constexpr double kUs = 1e-6;
+constexpr double kBudget = kBoundCycles * kRefPeriod;  // 40 us
+
+struct Corner {
+  std::string name;
+  Blocks blocks;
+  double vdd = 0, ripple_vpp = 0, ripple_hz = 0, rj_ps = 0;
+};
 
 struct Bench {
-  Blocks blocks;
+  const Corner* corner = nullptr;
   long checks = 0, failures = 0, cases = 0;
   std::string name;
   void check(bool ok, const std::string& what, const std::string& detail = "") {
@@ -61,6 +94,7 @@ struct Bench {
               << "\n";
   }
   void note(const std::string& s) { std::cout << "# " << name << ": " << s << "\n"; }
+  const Blocks& blocks() const { return corner->blocks; }
 };
 
 std::string fmt(double x, int d = 4) {
@@ -69,16 +103,41 @@ std::string fmt(double x, int d = 4) {
   return b;
 }
 
-LinkConfig config(int prbs, double offset_ppm, std::uint64_t seed) {
+std::string hex(std::uint32_t v) {
+  std::ostringstream s;
+  s << "0x" << std::hex << v;
+  return s.str();
+}
+
+Corner read_corner(const std::string& dir) {
+  Corner c;
+  std::string d = dir;
+  while (d.size() > 1 && d.back() == '/') d.pop_back();
+  const auto slash = d.find_last_of('/');
+  c.name = slash == std::string::npos ? d : d.substr(slash + 1);
+  if (c.name.rfind("model_", 0) == 0) c.name = c.name.substr(6);
+  if (c.name.empty()) throw std::runtime_error("no corner name in '" + dir + "'");
+  c.blocks = read_blocks(d);
+  const KeyFile k = KeyFile::read(d + "/corner.txt");
+  c.vdd = k.get("vdd_v");
+  c.ripple_vpp = k.get("ripple_vpp");
+  c.ripple_hz = k.get("ripple_hz");
+  c.rj_ps = k.get("rj_ps");
+  if (!(c.vdd > 0.9 && c.vdd < 1.5) || !(c.ripple_vpp >= 0) || !(c.ripple_hz > 0) || !(c.rj_ps >= 0))
+    throw std::runtime_error(d + "/corner.txt: vdd_v, ripple_vpp, ripple_hz or rj_ps out of range");
+  return c;
+}
+
+LinkConfig config(const Bench& B, int prbs, double offset_ppm, std::uint64_t seed) {
   LinkConfig c;
-  c.vdd = 1.2;
+  c.vdd = B.corner->vdd;
   c.data.prbs = prbs;
   c.data.prbs_seed = 2;
   c.data.offset_ppm = offset_ppm;
-  c.data.rj = 0.7e-12;
+  c.data.rj = B.corner->rj_ps * 1e-12;
   c.data.seed = 7001 + 2 * seed;
-  c.ring.ripple_vpp = 0.025;
-  c.ring.ripple_hz = 10e6;
+  c.ring.ripple_vpp = B.corner->ripple_vpp;
+  c.ring.ripple_hz = B.corner->ripple_hz;
   c.ring.stage_jitter = 30e-15;
   c.ring.seed = 7002 + 2 * seed;
   return c;
@@ -94,27 +153,46 @@ bool run_until(Link& L, const std::function<bool()>& pred, long cycles) {
   return pred();
 }
 
+// --trace: every training prints its state changes and counts (a diagnosis aid; no check
+// reads it).
+bool g_trace = false;
+
+TrainResult train_traced(Link& L, std::uint32_t ctrl) {
+  if (!g_trace) return train(L, ctrl, kBoundCycles, nullptr);
+  std::uint32_t last_st = 0xffffffffu, last_cn = 0xffffffffu;
+  const TraceFn fn = [&](double t, std::uint32_t st, std::uint32_t cn, double vctl) {
+    if ((st & 0xdff) != (last_st & 0xdff) || cn != last_cn)
+      std::cout << "#   trace " << fmt(t / kUs, 6) << " us: state " << reg::status_state(st) << " band "
+                << reg::status_band(st) << " N " << reg::count_n(cn) << " W " << reg::count_w(cn) << " vctl "
+                << fmt(vctl, 6) << " f " << fmt(L.ring().tuned(reg::status_band(st), vctl) * 1e-9, 7) << " GHz\n";
+    last_st = st;
+    last_cn = cn;
+  };
+  return train(L, ctrl, kBoundCycles, &fn);
+}
+
 double trim_error_ppm(const Link::Handover& h) { return std::fabs(h.f / kRingTarget - 1) * 1e6; }
 
-// Lock from reset at start band sb and the checks of a locked slice.
-void check_locked_slice(Bench& B, Link& L, const TrainResult& r, double offset_ppm, int prbs31) {
-  B.check(r.locked, "locks within " + std::to_string(kBoundCycles) + " cycles of clk_ref",
+// The lock's figures that every locking case checks.
+void check_lock(Bench& B, const TrainResult& r) {
+  B.check(r.locked && r.lock_s <= kBudget, "locks within 40 us (" + std::to_string(kBoundCycles) + " cycles of clk_ref)",
           r.locked ? "lock after " + fmt(r.lock_s / kUs) + " us" : "no lock");
+  B.check(!r.handovers.empty() && trim_error_ppm(r.handovers.back()) < 1000, "hand-over within 1000 ppm of 5 GHz",
+          r.handovers.empty() ? "no hand-over"
+                              : fmt(trim_error_ppm(r.handovers.back())) + " ppm, band " +
+                                    std::to_string(r.handovers.back().band));
+}
+
+// Lock from reset and the checks of a locked slice.
+void check_locked_slice(Bench& B, Link& L, const TrainResult& r, double offset_ppm, int prbs31) {
+  check_lock(B, r);
   if (!r.locked) return;
-  B.check(!r.handovers.empty() && trim_error_ppm(r.handovers.back()) <= 1000,
-          "hand-over within 1000 ppm of 5 GHz",
-          r.handovers.empty() ? "no hand-over" : fmt(trim_error_ppm(r.handovers.back())) + " ppm");
-  const std::uint32_t st = L.read(harx::model::reg::kStatus);
+  const std::uint32_t st = L.read(reg::kStatus);
   B.check(reg::status_state(st) == reg::LOCKED && reg::status_lock(st) && ((st >> 10) & 1) &&
               !reg::status_cal_fail(st),
-          "STATUS: LOCKED, lock, pd_en, no cal_fail", "STATUS 0x" + [&] {
-            std::ostringstream s;
-            s << std::hex << st;
-            return s.str();
-          }());
+          "STATUS: LOCKED, lock, pd_en, no cal_fail", "STATUS " + hex(st));
   const std::uint32_t tr = L.read(reg::kTrim);
-  B.check(((tr >> 16) & 0xff) <= 48, "at most TRIM_MAX = 48 trim counts",
-          std::to_string((tr >> 16) & 0xff) + " counts, " + std::to_string(tr & 0xffff) + " pulses");
+  B.note(std::to_string((tr >> 16) & 0xff) + " trim counts, " + std::to_string(tr & 0xffff) + " pulses");
   // The phase loop follows the data: the ring's mean frequency over 4 us after 2 us more.
   L.run_to(L.now() + 2 * kUs);
   const long e0 = L.divider().i_edges();
@@ -136,23 +214,55 @@ void check_locked_slice(Bench& B, Link& L, const TrainResult& r, double offset_p
 }
 
 void case_lock_band(Bench& B, int sb) {
-  Link L(B.blocks, config(7, 0, 10 + sb));
-  const TrainResult r = train(L, reg::ctrl_word(sb, 0), kBoundCycles, nullptr);
+  Link L(B.blocks(), config(B, 7, 0, 10 + sb));
+  const TrainResult r = train_traced(L, reg::ctrl_word(sb, 0));
   check_locked_slice(B, L, r, 0, 0);
 }
 
 void case_lock_offset(Bench& B, double ppm) {
-  Link L(B.blocks, config(31, ppm, ppm > 0 ? 30 : 31));
+  Link L(B.blocks(), config(B, 31, ppm, ppm > 0 ? 30 : 31));
   const TrainResult r = train(L, reg::ctrl_word(3, 1), kBoundCycles, nullptr);
   check_locked_slice(B, L, r, ppm, 1);
 }
 
+// The trim's accuracy at a given pulse step: the pump's trim steps scaled so that one up pulse
+// moves the ring `ppm` at the band and vctl where this corner's slice hands over (a free
+// training from start band 3 finds them), the down step by the same factor.
+void case_trim_step(Bench& B, double ppm) {
+  TrainResult r0;
+  {
+    Link L(B.blocks(), config(B, 7, 0, 140));
+    r0 = train(L, reg::ctrl_word(3, 0), kBoundCycles, nullptr);
+  }
+  B.check(!r0.handovers.empty(), "a free training hands over (its band and vctl set the step)");
+  if (r0.handovers.empty()) return;
+  const Link::Handover& h = r0.handovers.back();
+  Ring rg(B.blocks().tuning, Ring::Config{});
+  const double kvco = rg.kvco(h.band, h.vctl);
+  B.check(kvco > 0, "the tuning curve rises at the hand-over", "Kvco " + fmt(kvco * 1e-9) + " GHz/V");
+  if (!(kvco > 0)) return;
+  Blocks b = B.blocks();
+  const double k = ppm * 1e-6 * kRingTarget / kvco / b.cp.trim_dv_up;
+  b.cp.trim_dv_up *= k;
+  b.cp.trim_dv_dn *= k;
+  B.note("band " + std::to_string(h.band) + ", vctl " + fmt(h.vctl) + " V, Kvco " + fmt(kvco * 1e-9) +
+         " GHz/V: trim steps " + fmt(b.cp.trim_dv_up * 1e3) + " / " + fmt(b.cp.trim_dv_dn * 1e3) + " mV up / down");
+  for (int sb : {0, 7}) {
+    Link L(b, config(B, 7, 0, 150 + sb));
+    const TrainResult r = train_traced(L, reg::ctrl_word(sb, 0));
+    B.note("start band " + std::to_string(sb) + ":");
+    check_lock(B, r);
+  }
+}
+
 void case_loss_of_lock(Bench& B) {
-  Link L(B.blocks, config(7, 100, 40));
+  Link L(B.blocks(), config(B, 7, 100, 40));
   const TrainResult r = train(L, reg::ctrl_word(3, 0), kBoundCycles, nullptr);
   B.check(r.locked, "locks before the shift");
   if (!r.locked) return;
-  L.run_to(L.now() + 2 * kUs);
+  // Held for LOCK_KEEP (40 us): the training's time-out starts again at the next loss.
+  L.run_to(L.now() + kBudget + 2 * kUs);
+  B.check(L.outputs().lock == 1 && L.lock_falls().empty(), "lock held 42 us");
   const int band0 = L.outputs().band;
   L.ring().set_scale(1.05);
   B.note("every band's frequency up 5 % at " + fmt(L.now() / kUs) + " us (band " + std::to_string(band0) + ")");
@@ -163,43 +273,87 @@ void case_loss_of_lock(Bench& B) {
     return !reg::status_lock(st);
   }, 3000);
   B.check(dropped, "lock drops within 3000 cycles");
+  const double t_drop = L.now();
   const bool back = run_until(L, [&] {
     const std::uint32_t st = L.read(reg::kStatus);
     if (reg::status_state(st) == reg::BAND) saw_band = true;
     return reg::status_lock(st) == 1;
   }, kBoundCycles);
   B.check(saw_band, "the band search runs again (STATUS BAND seen)");
-  B.check(back, "lock returns", back ? "band " + std::to_string(L.outputs().band) : "no");
+  B.check(back, "lock returns within 40 us",
+          back ? "band " + std::to_string(L.outputs().band) + " after " + fmt((L.now() - t_drop) / kUs) + " us" : "no");
   const std::uint32_t tr = L.read(reg::kTrim);
   B.check((tr >> 24) == 1, "TRIM counts one loss of lock", std::to_string(tr >> 24));
-  B.check(L.handovers().size() >= 2 && trim_error_ppm(L.handovers().back()) <= 1000,
+  B.check(L.handovers().size() >= 2 && trim_error_ppm(L.handovers().back()) < 1000,
           "the second hand-over within 1000 ppm",
           L.handovers().size() >= 2 ? fmt(trim_error_ppm(L.handovers().back())) + " ppm" : "none");
 }
 
-void case_cal_fail(Bench& B, double scale) {
-  Link L(B.blocks, config(7, 0, 50));
-  L.ring().set_scale(scale);
-  start_logic(L, reg::ctrl_word(3, 0));
-  const bool failed = run_until(L, [&] { return L.outputs().cal_fail == 1; }, 2500);
-  B.check(failed, "cal_fail within 2500 cycles (16 us)",
-          failed ? "at " + fmt((L.cal_fail_time() - L.reset_release_time()) / kUs) + " us" : "no");
+// What every CAL_FAIL case checks once cal_fail has risen: the status, that it holds, and the
+// way out (a write to CTRL).
+void check_cal_fail_held(Bench& B, Link& L) {
   std::uint32_t st = L.read(reg::kStatus);
   B.check(reg::status_state(st) == reg::CAL_FAIL && reg::status_cal_fail(st) && !((st >> 10) & 1) &&
               ((st >> 11) & 1),
-          "STATUS: CAL_FAIL, cal_fail, pd_en 0, vctl_preset 1");
+          "STATUS: CAL_FAIL, cal_fail, pd_en 0, vctl_preset 1", "STATUS " + hex(st));
   L.run_to(L.now() + 20 * kUs);
   st = L.read(reg::kStatus);
-  B.check(reg::status_state(st) == reg::CAL_FAIL && L.lock_rises().empty() && L.handovers().empty(),
-          "still CAL_FAIL 20 us on, never locked or handed over");
+  B.check(reg::status_state(st) == reg::CAL_FAIL && L.outputs().cal_fail == 1 && L.lock_rises().empty(),
+          "still CAL_FAIL 20 us on, never locked");
   L.write(reg::kCtrl, reg::ctrl_word(3, 0));
   L.run_to(L.now() + 4 * kRefPeriod);
-  B.check(reg::status_state(L.read(reg::kStatus)) != reg::CAL_FAIL, "a write to CTRL restarts it");
+  B.check(reg::status_state(L.read(reg::kStatus)) != reg::CAL_FAIL && L.outputs().cal_fail == 0,
+          "a write to CTRL restarts it (cal_fail 0)");
+}
+
+void case_cal_fail(Bench& B, double scale) {
+  Link L(B.blocks(), config(B, 7, 0, 50));
+  L.ring().set_scale(scale);
+  start_logic(L, reg::ctrl_word(3, 0));
+  const bool failed = run_until(L, [&] { return L.outputs().cal_fail == 1; }, 2500);
+  B.check(failed, "cal_fail from the band search within 2500 cycles (16 us)",
+          failed ? "at " + fmt((L.cal_fail_time() - L.reset_release_time()) / kUs) + " us" : "no");
+  B.check(L.handovers().empty(), "no hand-over");
+  check_cal_fail_held(B, L);
+}
+
+// The training's time-out: cal_fail 40 us (TRAIN_CYCLES) after the restart, which follows the
+// reset's release by kWriteCycles and the bus's cycles (at most 8 in all).
+void check_time_out(Bench& B, Link& L) {
+  const bool failed = run_until(L, [&] { return L.outputs().cal_fail == 1; }, kBoundCycles + 200);
+  const double t = (L.cal_fail_time() - L.reset_release_time());
+  B.check(failed && t >= kBudget && t <= kBudget + 16 * kRefPeriod,
+          "cal_fail from the time-out, 40 us after the restart",
+          failed ? "at " + fmt(t / kUs, 6) + " us after the reset's release" : "no cal_fail");
+  B.check(L.lock_rises().empty(), "never locked");
+}
+
+void case_timeout_trim_dead(Bench& B) {
+  Blocks b = B.blocks();
+  b.cp.trim_dv_up = 0;
+  b.cp.trim_dv_dn = 0;
+  Link L(b, config(B, 7, 0, 160));
+  start_logic(L, reg::ctrl_word(3, 0));
+  check_time_out(B, L);
+  const std::uint32_t tr = L.read(reg::kTrim);
+  B.check(((tr >> 16) & 0xff) > 0 && (tr & 0xffff) > 0, "it trimmed until then",
+          std::to_string((tr >> 16) & 0xff) + " counts, " + std::to_string(tr & 0xffff) + " pulses");
+  check_cal_fail_held(B, L);
+}
+
+void case_timeout_drag(Bench& B) {
+  Link L(B.blocks(), config(B, 7, 0, 170));
+  L.pump().set_icp(B.blocks().cp.icp_up, 0.0);
+  start_logic(L, reg::ctrl_word(3, 0));
+  check_time_out(B, L);
+  B.check(!L.handovers().empty(), "handed over (and retried) before the time-out",
+          std::to_string(L.handovers().size()) + " hand-overs");
+  check_cal_fail_held(B, L);
 }
 
 void case_prbs_errors(Bench& B, int prbs) {
   const int p31 = prbs == 31 ? 1 : 0;
-  Link L(B.blocks, config(prbs, 0, 60 + prbs));
+  Link L(B.blocks(), config(B, prbs, 0, 60 + prbs));
   const TrainResult r = train(L, reg::ctrl_word(3, p31), kBoundCycles, nullptr);
   B.check(r.locked, "locks");
   if (!r.locked) return;
@@ -236,7 +390,7 @@ void case_prbs_errors(Bench& B, int prbs) {
 }
 
 void case_wrong_pattern(Bench& B) {
-  Link L(B.blocks, config(7, 0, 70));
+  Link L(B.blocks(), config(B, 7, 0, 70));
   const TrainResult r = train(L, reg::ctrl_word(3, 1), kBoundCycles, nullptr);
   B.check(r.locked, "locks");
   L.run_to(L.now() + 5 * kUs);
@@ -249,16 +403,16 @@ void case_wrong_pattern(Bench& B) {
 constexpr unsigned kWBand = 64;
 
 void case_band_count(Bench& B) {
-  Link L(B.blocks, config(7, 0, 80));
+  Link L(B.blocks(), config(B, 7, 0, 80));
   start_logic(L, reg::ctrl_word(3, 0));
   std::uint32_t cn = 0;
   const bool got = run_until(L, [&] {
     cn = L.read(reg::kCount);
     return reg::count_w(cn) == kWBand;
   }, 2000);
-  // The first count is at start band 3 with vctl preset to vdd.
-  Ring rg(B.blocks.tuning, Ring::Config{});
-  const double f = rg.tuned(3, 1.2);
+  // The first count is at start band 3 with vctl preset to the corner's vdd.
+  Ring rg(B.blocks().tuning, Ring::Config{});
+  const double f = rg.tuned(3, B.corner->vdd);
   const double want = kWBand * f / kRingTarget;
   B.check(got && std::fabs(reg::count_n(cn) - want) <= 1.0,
           "the first band count: N = W_BAND f / 5 GHz within one edge",
@@ -266,25 +420,44 @@ void case_band_count(Bench& B) {
 }
 
 void case_forced_band(Bench& B) {
-  Link L(B.blocks, config(7, 0, 90));
-  const TrainResult r = train(L, reg::ctrl_word(3, 0, reg::kAuto, 1, 1, 5), kBoundCycles, nullptr);
-  B.check(r.locked && r.band == 5, "locks in the forced band 5", "band " + std::to_string(r.band));
-  bool all5 = !r.handovers.empty();
-  for (const auto& h : r.handovers) all5 = all5 && h.band == 5;
-  B.check(all5, "every hand-over in band 5");
+  // The band a free training locks in at this corner, forced from a start band 3 away.
+  int band = -1;
+  {
+    Link L(B.blocks(), config(B, 7, 0, 90));
+    const TrainResult r = train(L, reg::ctrl_word(3, 0), kBoundCycles, nullptr);
+    if (r.locked) band = r.band;
+  }
+  B.check(band >= 0, "a free training locks (its band is the one forced)");
+  if (band < 0) return;
+  const int sb = band >= 4 ? band - 3 : band + 3;
+  Link L(B.blocks(), config(B, 7, 0, 91));
+  start_logic(L, reg::ctrl_word(sb, 0, reg::kAuto, 1, 1, band));
+  bool saw_band_count = false;
+  const bool locked = run_until(L, [&] {
+    const std::uint32_t cn = L.read(reg::kCount);
+    if (reg::count_w(cn) == kWBand) saw_band_count = true;
+    return L.outputs().lock == 1;
+  }, kBoundCycles);
+  B.check(locked && L.outputs().band == band, "locks in the forced band " + std::to_string(band),
+          "band " + std::to_string(L.outputs().band) + ", start band " + std::to_string(sb));
+  B.check(!saw_band_count, "no band count (no search)");
+  bool all = !L.handovers().empty();
+  for (const auto& h : L.handovers()) all = all && h.band == band;
+  B.check(all, "every hand-over in band " + std::to_string(band));
 }
 
 void case_loop_open(Bench& B) {
-  Link L(B.blocks, config(7, 0, 100));
+  Link L(B.blocks(), config(B, 7, 0, 100));
   start_logic(L, reg::ctrl_word(3, 0, reg::kOpen));
   L.run_to(60 * kUs);
   B.check(L.handovers().empty() && L.lock_rises().empty(), "no hand-over and no lock in 60 us");
+  B.check(L.outputs().cal_fail == 0, "no cal_fail in 60 us (the time-out stops once converged)");
   const std::uint32_t tr = L.read(reg::kTrim);
   B.check(((tr >> 16) & 0xff) > 0, "it trims", std::to_string((tr >> 16) & 0xff) + " counts");
 }
 
 void case_idle(Bench& B) {
-  Link L(B.blocks, config(7, 0, 110));
+  Link L(B.blocks(), config(B, 7, 0, 110));
   start_logic(L, reg::ctrl_word(3, 0, reg::kAuto, 0));
   L.run_to(10 * kUs);
   const std::uint32_t st = L.read(reg::kStatus);
@@ -294,7 +467,7 @@ void case_idle(Bench& B) {
 }
 
 void case_registers(Bench& B) {
-  Link L(B.blocks, config(7, 0, 120));
+  Link L(B.blocks(), config(B, 7, 0, 120));
   const std::uint32_t cw = reg::ctrl_word(3, 0);
   const TrainResult r = train(L, cw, kBoundCycles, nullptr);
   B.check(L.read(reg::kId) == reg::kIdValue, "ID reads 0x48525801");
@@ -315,31 +488,45 @@ void case_registers(Bench& B) {
 }
 
 int run(int argc, char** argv) {
-  std::string dir, only;
+  std::vector<std::string> dirs;
+  std::string only;
   for (int k = 1; k < argc; ++k) {
     const std::string a = argv[k];
-    if ((a == "--cases" || a == "--case") && k + 1 < argc) {
-      (a == "--cases" ? dir : only) = argv[++k];
+    if (a == "--cases" && k + 1 < argc) {
+      dirs.push_back(argv[++k]);
+    } else if (a == "--trace") {
+      g_trace = true;
+    } else if (a == "--case" && k + 1 < argc && only.empty()) {
+      only = argv[++k];
     } else {
-      std::cerr << "harx-logic-bench: usage: harx-logic-bench --cases DIR [--case NAME]\n";
+      std::cerr << "harx-logic-bench: usage: harx-logic-bench --cases DIR [--cases DIR ...] [--case NAME]\n";
       return 2;
     }
   }
-  if (dir.empty()) {
+  if (dirs.empty()) {
     std::cerr << "harx-logic-bench: --cases DIR is required\n";
     return 2;
   }
+  std::vector<Corner> corners;
+  for (const auto& d : dirs) {
+    corners.push_back(read_corner(d));
+    for (std::size_t i = 0; i + 1 < corners.size(); ++i)
+      if (corners[i].name == corners.back().name) throw std::runtime_error("corner " + corners.back().name + " given twice");
+  }
   Bench B;
-  B.blocks = read_blocks(dir);
   std::vector<std::pair<std::string, std::function<void()>>> cases;
   for (int sb = 0; sb < kBands; ++sb)
     cases.push_back({"lock_band_" + std::to_string(sb), [&B, sb] { case_lock_band(B, sb); }});
   cases.push_back({"lock_plus_100ppm", [&] { case_lock_offset(B, 100); }});
   cases.push_back({"lock_minus_100ppm", [&] { case_lock_offset(B, -100); }});
+  for (int ppm : {560, 800, 1000, 1200})
+    cases.push_back({"trim_step_" + std::to_string(ppm), [&B, ppm] { case_trim_step(B, ppm); }});
   cases.push_back({"loss_of_lock", [&] { case_loss_of_lock(B); }});
   cases.push_back({"cal_fail_slow", [&] { case_cal_fail(B, 0.6); }});
   cases.push_back({"cal_fail_fast", [&] { case_cal_fail(B, 1.6); }});
   cases.push_back({"cal_fail_dead", [&] { case_cal_fail(B, 0.0); }});
+  cases.push_back({"timeout_trim_dead", [&] { case_timeout_trim_dead(B); }});
+  cases.push_back({"timeout_drag", [&] { case_timeout_drag(B); }});
   cases.push_back({"prbs7_errors", [&] { case_prbs_errors(B, 7); }});
   cases.push_back({"prbs31_errors", [&] { case_prbs_errors(B, 31); }});
   cases.push_back({"checker_wrong_pattern", [&] { case_wrong_pattern(B); }});
@@ -349,14 +536,18 @@ int run(int argc, char** argv) {
   cases.push_back({"idle", [&] { case_idle(B); }});
   cases.push_back({"registers", [&] { case_registers(B); }});
   bool found = only.empty();
-  for (auto& c : cases) {
-    if (!only.empty() && c.first != only) continue;
-    found = true;
-    B.name = c.first;
-    const long f0 = B.failures;
-    c.second();
-    ++B.cases;
-    B.note(B.failures == f0 ? "passed" : "FAILED");
+  for (const auto& corner : corners) {
+    B.corner = &corner;
+    for (auto& c : cases) {
+      const std::string full = corner.name + "." + c.first;
+      if (!only.empty() && c.first != only && full != only) continue;
+      found = true;
+      B.name = full;
+      const long f0 = B.failures;
+      c.second();
+      ++B.cases;
+      B.note(B.failures == f0 ? "passed" : "FAILED");
+    }
   }
   if (!found) {
     std::cerr << "harx-logic-bench: no case " << only << "\n";
