@@ -4,18 +4,23 @@
 #   1. tests/logic/reset/run.sh: harx_ctrl in Icarus from reset; it prints reset_unknowns = N
 #      (outputs still unknown after reset).
 #   2. build/cmake/bin/harx-logic-bench: the Verilated harx_ctrl closing its loops around the
-#      C++ link model, fed by the model tables written for it (tests/cases/model/); it prints
-#      failures = N (failed checks) and cases = N.
+#      C++ link model, fed by the tables of tt, ss and ff (tests/cases/model_tt, model_ss,
+#      model_ff: block runs of the committed circuits, written by tools/logic_tables.sh), every
+#      case on each; it prints failures = N (failed checks) and cases = N (over the three).
 # This script prints the three figures. It fails (non-zero, no figure of that part) when
 # either part cannot run: a missing script or binary, a crash, a figure not printed.
 set -euo pipefail
 ROOT=$(pwd)
 RESET=$ROOT/tests/logic/reset/run.sh
 BENCH=$ROOT/build/cmake/bin/harx-logic-bench
-CASES=$ROOT/tests/cases/model
 [ -f "$RESET" ] || { echo "logic: $RESET is missing" >&2; exit 1; }
 [ -x "$BENCH" ] || { echo "logic: $BENCH is missing: run make tools" >&2; exit 1; }
-[ -d "$CASES" ] || { echo "logic: $CASES is missing" >&2; exit 1; }
+ARGS=()
+for c in tt ss ff; do
+  d=$ROOT/tests/cases/model_$c
+  [ -d "$d" ] || { echo "logic: $d is missing: run make logic-tables" >&2; exit 1; }
+  ARGS+=(--cases "$d")
+done
 W=${SIGNOFF_DIR:-$ROOT/build/logic}
 mkdir -p "$W"
 
@@ -32,7 +37,7 @@ if [ "$NFIG" != 1 ] || ! [[ "$UNK" =~ ^[0-9]+$ ]] || { [ "$RC" -ne 0 ] && [ "$UN
 fi
 
 # ---- 2. the self-checking bench around the model
-if ! "$BENCH" --cases "$CASES" > "$W/bench.log" 2>&1; then
+if ! "$BENCH" "${ARGS[@]}" > "$W/bench.log" 2>&1; then
   echo "logic: harx-logic-bench could not run (see $W/bench.log)" >&2; tail -20 "$W/bench.log" >&2; exit 1
 fi
 FAIL=$(awk '$1 == "failures" && $2 == "=" {print $3}' "$W/bench.log" | tail -1)

@@ -1,23 +1,30 @@
 #!/usr/bin/env bash
 # harx_ctrl's reset test in Icarus (tb_reset.sv beside this script): compiles rtl/ (the file
 # list rtl/harx_ctrl.f) with the bench, runs it, and prints its one figure line
-# `reset_unknowns = N` (output bits of harx_ctrl found x or z in reset and right after it, worst
-# of the two cases: fdiv and clk_word running, and stopped).
+# `reset_unknowns = N` (output bits of harx_ctrl found x or z in reset and after it, or off
+# their reset value until the reset's synchroniser releases; worst sample of the two cases:
+# fdiv and clk_word running, and stopped; samples on both edges of clk_ref, clk_word and fdiv).
 # Exit 0 only if the run completed, printed exactly one figure line, N is 0 and the simulator
 # exited 0. A missing iverilog or vvp, a missing source, a compile error, a crash or a missing
 # figure line exits non-zero. Works from any folder; builds in a temporary folder it removes.
-# Usage: run.sh [--inject-x]   (--inject-x makes one output bit unknown: the run must report 1
-#                               and fail; tests/logic/reset/test.sh checks that)
+# Usage: run.sh [--inject-x] [--rtl DIR]
+#   --inject-x  makes one output bit unknown: the run must report 1 and fail
+#   --rtl DIR   the sources of DIR/rtl/harx_ctrl.f (a copy of the tree's root) in place of this
+#               tree's: tests/logic/reset/test.sh plants wrong reset values in a copy
 set -uo pipefail
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 root=$(cd "$here/../../.." && pwd)
 
 defines=()
-case "${1:-}" in
-  "") ;;
-  --inject-x) defines=(-DINJECT_X) ;;
-  *) echo "run.sh: unknown option '$1' (usage: run.sh [--inject-x])" >&2; exit 2 ;;
-esac
+while [ $# -gt 0 ]; do
+  case "$1" in
+    --inject-x) defines=(-DINJECT_X); shift ;;
+    --rtl)
+      [ $# -ge 2 ] && [ -f "$2/rtl/harx_ctrl.f" ] || { echo "run.sh: --rtl needs a folder with rtl/harx_ctrl.f" >&2; exit 2; }
+      root=$(cd "$2" && pwd); shift 2 ;;
+    *) echo "run.sh: unknown option '$1' (usage: run.sh [--inject-x] [--rtl DIR])" >&2; exit 2 ;;
+  esac
+done
 
 for tool in iverilog vvp; do
   command -v "$tool" >/dev/null 2>&1 || { echo "run.sh: $tool not found" >&2; exit 2; }
