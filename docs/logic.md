@@ -50,31 +50,48 @@ Frequencies are compared as counts: N fdiv edges in W clk_ref cycles, against th
 W (the ring at 5 GHz gives fdiv = 156.25 MHz = clk_ref). The error is e = N - W. The gated count
 of an asynchronous clock is within one edge of f_fdiv / f_ref x W, so e = 0 at W = 1024 means
 |f / f_target - 1| < 1 / 1024 = 977 ppm, and a nonzero e always has the sign of the ring's error.
-Every output is a clk_ref flop, decoded from the state one cycle before.
+Every output is a clk_ref flop, decoded from the state one cycle before; tup and tdn are each
+the AND of a rising-edge flop and a falling-edge flop's complement (below), glitch-free since
+the two change on opposite edges.
 
 | state | outputs | what it does, and its way out |
 |---|---|---|
 | RESET (rst_n low) | ring_en 0, vctl_preset 1, div_rst_n 0, pd_en 0, tup 0, tdn 0, band = start band, lock 0, cal_fail 0 | everything known; START on the first cycle after the release |
 | START | ring_en 1 at once, div_rst_n 1 after 8 cycles | 16 cycles, then BAND (or IDLE while CTRL.enable = 0) |
-| BAND | vctl_preset 1, pd_en 0; band = the band under test | count W_BAND = 64 after 16 settle cycles; step the band toward the target (e < 0: band + 1, faster; e > 0: band - 1); stop when e is 0 or changes sign, and take the band of the last two with the smaller abs(e) (the later one on a tie), or at an end band. If the end band misses by more than 1/8 (abs(e) > W_BAND / 8): CAL_FAIL; a ring with no edges gives e = -64 in every band and fails at band 7. A forced band (CTRL.force_band) skips the search |
-| TRIM_COARSE | vctl_preset 0 | the chosen band's count, doubled to W_COARSE, is the first reading (no count of its own; with a forced band, a count of W_COARSE is); then counts of W_COARSE = 256; abs(e) <= 1: TRIM_FINE; else round(abs(e) x gain) pulses (1 to 63), tup if e < 0 (too slow: vctl up, faster), tdn if e > 0 |
-| TRIM_FINE | | counts of W_FINE = 1024; round(abs(e) x gain) pulses (1 to 15). HANDOVER when e = 0, or when e changes sign after a train of one pulse (the target lies within that step; one pulse back if the reading before had the smaller abs(e)) or of two (one pulse back puts the ring within one step). loop_mode open: stays here and keeps trimming |
-| (the gain) | | pulses per count of e, in eighths (1/8 to 127/8): starts at 6 (640 ppm a pulse at tt, 3906 ppm a count of W_COARSE); learned from the ring: when a train of P pulses moved e by D >= 4 counts of the same window, gain = P / D; when e changes sign without such a measurement, it halves; divided by 4 (W_FINE / W_COARSE) into TRIM_FINE |
-| (any trim) | | after TRIM_MAX = 48 counts in all without a hand-over: CAL_FAIL (loop_mode open: not once converged) |
+| BAND | vctl_preset 1, pd_en 0; band = the band under test | count W_BAND = 64 after 16 settle cycles (entering BAND: the preset's 400 ohm into 25 pF settles in 10 time constants), 4 after a band step; step the band toward the target (e < 0: band + 1, faster; e > 0: band - 1); stop when e is 0 or changes sign, and take the band of the last two with the smaller abs(e) (the later one on a tie), or at an end band. If the end band misses by more than 1/8 (abs(e) > W_BAND / 8): CAL_FAIL; a ring with no edges gives e = -64 in every band and fails at band 7. A forced band (CTRL.force_band) skips the search |
+| TRIM_COARSE | vctl_preset 0 | the chosen band's count gives the first train when its abs(e) is 2 or more: (abs(e) - 1) x 4 counts of W_COARSE, the error's lower bound, so the count's quantisation never makes it overshoot (no count of its own); else, and with a forced band, a count of W_COARSE first. Then counts of W_COARSE = 256, 4 settle cycles after each train; abs(e) <= 1: TRIM_FINE (the last train's gain learned first); else round(abs(e) x gain) pulses (1 to 63), tup if e < 0 (too slow: vctl up, faster), tdn if e > 0 |
+| TRIM_FINE | | counts of W_FINE = 1024; round(abs(e) x gain) pulses (1 to 15), one pulse for abs(e) = 1 after a train that left e's sign as it was. It ends: e = 0: HANDOVER at once; e changed sign after a train of one pulse: half a pulse (3.2 ns) that corrects this reading, then HANDOVER; e changed sign after a train of two: one whole pulse back to the middle and a count there, then e = 0 or half a pulse that corrects it, then HANDOVER. loop_mode open: stays here and keeps trimming |
+| (the gain) | | pulses per count of e, in eighths (1/8 to 127/8): starts at 6 (651 ppm a pulse, 3906 ppm a count of W_COARSE); learned from the ring: when a counted train of P pulses moved e by D >= 4 counts of the same window, gain = P / D; when e changes sign without such a measurement, it halves; divided by 4 (W_FINE / W_COARSE) into TRIM_FINE |
 | HANDOVER | pd_en 1 | LOCKED once a monitor count (W_LOCK = 256, back to back) has abs(e) <= LOCK_IN = 2; after 8 counts outside it: back to BAND from the current band |
 | LOCKED | pd_en 1, lock 1 | counts W_LOCK for ever; abs(e) > LOCK_OUT = 8 (3 %): lock 0, pd_en 0, vctl_preset 1, back to BAND from the current band (a count of losses in TRIM). CTRL.loop_mode = hold: stay in LOCKED whatever the count |
-| CAL_FAIL | cal_fail 1, pd_en 0, vctl_preset 1 | stays until a write to CTRL or a reset |
+| CAL_FAIL | cal_fail 1, pd_en 0, vctl_preset 1 | from a band search that ends at an end band outside 1/8, or from the training's time-out (below); stays until a write to CTRL that restarts the sequence (not a clear-only write) or a reset |
 | IDLE | as RESET but ring_en 1 | while CTRL.enable = 0 |
 
 A trim pulse is one clk_ref cycle (6.4 ns) of tup or tdn, followed by one cycle low; through
 harx_cp (Icp / 16) and harx_loop_filter it moves vctl by about 3.2 mV (640 ppm at tt; the up
-pulse 3.71 mV, the down pulse 3.19 mV, docs/notes/cp-trim-switch-level.md). Each count after a
-band change or a pulse train starts after 16 settle cycles; a count is judged two cycles after
-it ends (its e and abs(e) are registered first), and the gain's division and the train's length
-take 14 cycles before a train (each step in a cycle of its own, for timing). A write to CTRL
-restarts the sequence at START from CTRL.start_band (except a clear-only write,
-docs/registers.md). Every count, window and limit is a parameter of harx_seq with the values
-above as defaults.
+pulse 3.71 mV, the down pulse 3.19 mV, docs/notes/cp-trim-switch-level.md). The half pulse
+that ends the fine trim is the same pulse cut at the falling edge in its middle: a rising-edge
+flop starts it, a falling-edge flop takes its "half" flag half a cycle later and ends it, 3.2 ns
+(the charge goes with the length; on silicon the switch's own charge comes whole, so a half
+pulse moves a little more than half a step). A count is judged two cycles after it ends (its e
+and abs(e) are registered first), and the gain's division and the train's length take 14
+cycles before a train (each step in a cycle of its own, for timing). A write to CTRL restarts
+the sequence at START from CTRL.start_band (except a clear-only write, docs/registers.md).
+Every count, window and limit is a parameter of harx_seq with the values above as defaults; the
+header of rtl/harx_seq.sv gives each one's reason.
+
+**The training's time-out.** One budget for the whole training: every clk_ref cycle in START,
+BAND, TRIM_COARSE, TRIM_FINE and HANDOVER since the last restart counts, across hand-over
+retries and the band searches after a loss of lock; LOCKED pauses the count. At 6,250 cycles
+(the specification's 40 us lock budget, TRAIN_CYCLES) the sequence goes to CAL_FAIL: a
+training that has not locked by then has missed the specification, and a slice that cannot
+train (a trim that cannot reach, a phase loop that drags the ring away whenever it takes over)
+says so instead of retrying for ever. A lock held for 6,250 cycles without a break
+(LOCK_KEEP, the same 40 us) clears the count: the slice has trained, and a later loss of lock
+starts a new training with the whole budget. loop_mode open stops the count once the fine trim
+has converged (it never hands over by design). cal_fail rises 6,250 cycles after the restart's
+START, plus the output's register: 40.04 us after the reset's release in the logic bench
+(the CTRL write follows the release by 8 cycles).
 
 **Why the gain is learned.** The pulse's effect differs by about 2 between corners and bands
 (3.2 to 3.7 mV a pulse, Kvco 1.0 to 1.6 GHz/V: 560 to 1200 ppm), and no fixed gain suits all.
@@ -83,22 +100,33 @@ lock took up to 9,400 cycles (60 us) at 560 ppm a pulse and 6,461 (41 us) at 640
 trim could dither between e = +1 and e = -1 for as long as the counts' phases allowed
 (docs/notes/logic-trim-lock-time.md, docs/notes/logic-fine-trim-dither.md).
 
-**Accuracy at the hand-over.** e = 0 at W_FINE: within 977 ppm. A sign change after one or two
-pulses: within one pulse step. At a step above 977 ppm the hand-over error can exceed 977 ppm
-(1061 ppm seen at 1200 ppm a pulse in one version of the sweep); the model's trim_error shows the
-corners' own.
+**Accuracy at the hand-over, by construction** (the argument in full is in rtl/harx_seq.sv's
+header). e = 0 at W_FINE: within 977 ppm, whatever the pulse step. A sign change after one
+pulse of step a brackets the target within a; half a pulse back (half the other direction's
+step b) leaves at most max(b / 2, a - b / 2). A sign change after two pulses brackets it within
+2a; one pulse back to the middle and the count there pick the side, and half a pulse leaves at
+most that side less half a step. With equal up and down steps s every bracket ends within
+s / 2: 600 ppm at the corners' largest step, 1,200 ppm. With the up step 16 % above the down
+(harx_cp at tt) and 1,200 ppm up: at most 852 ppm. The bound stays under 1,000 ppm for every
+step up to 1,200 ppm while the up and down steps differ by less than 28 %. It is on the ring's
+mean over the count; the 25 mVpp of supply ripple moves the ring about that mean by its
+pushing (at ss's 54 MHz/V, +-134 ppm), which no count can see. The previous rule ("one pulse
+back" on a two-pulse bracket) left up to one pulse step, 1,061 ppm at 1,200 ppm a pulse
+(docs/notes/logic-handover-one-step.md).
 
 **Time from reset.** `tests/logic/seq/sweep.sh` (Icarus, harx_seq and harx_freq_count against a
-behavioural ring: pulse steps 560 to 1200 ppm, the tt band table times 0.94 to 1.12 so that the
-target falls anywhere between two bands, start bands 0 and 7, 100 runs), with the band window
-W_BAND at 64 cycles: lock at most 5,962 clk_ref cycles (38.2 us) after the reset's release,
-hand-over error at most 1,061 ppm (at 1200 ppm a pulse). With W_BAND at 128 the same sweep gave
-at most 6,116 cycles (39.1 us) and 951 ppm; the link model at ss (start band 0, eight band
-counts to band 7) gave 40.1 us, over the limit, and 35.6 us with W_BAND at 64. A band count of 64
-cycles resolves 1.6 % of the frequency, against band steps of 7 to 10 %. The worst runs spend
-two or three fine counts (1,044 cycles each) on readings of +1 or -1 that the count's one-edge
-quantisation gives for a ring that is already within tolerance. The model measures the slice's
-own (lock_time, at most 40 us).
+behavioural ring: pulse steps 560, 640, 800, 1000 and 1200 ppm with equal up and down steps,
+and 651 / 560 and 1200 / 1032 ppm up / down; the tt band table times 0.94 to 1.12 in steps of
+0.01 so that the target falls anywhere between two bands; start bands 0 and 7; 266 runs, each
+judged at 1,000 ppm and 6,250 cycles): lock at most 5,796 clk_ref cycles (37.1 us) after the
+reset's release, hand-over error at most 898 ppm (an e = 0 end; the bracket ends gave at most
+806 ppm, at 1200 / 1032 ppm). A band count of 64 cycles resolves 1.6 % of the frequency,
+against band steps of 7 to 13 %; with 128 the link model at ss (start band 0, eight band counts
+to band 7) missed 40 us (docs/notes/logic-band-window-lock-time.md). The worst runs spend two or
+three fine counts (about 1,050 cycles each) on readings of +1 or -1 that the count's one-edge
+quantisation gives for a ring that is already within tolerance. The logic bench holds the
+same 40 us and 1,000 ppm on the model at tt, ss and ff, and the model bench measures the
+slice's own (lock_time, trim_error).
 
 ## The checker (fdiv domain, on data[63:0], data[0] the earliest bit)
 PRBS7 (x^7 + x^6 + 1, each bit b[n] = b[n-6] xor b[n-7]) or PRBS31 (x^31 + x^28 + 1, b[n] =
@@ -139,15 +167,29 @@ order with no pair lost or repeated (besides the restart of the stream at a CTRL
 
 ## Tests
 - `tests/logic/reset/run.sh`: Icarus, harx_ctrl in reset and for 80 cycles after it, with fdiv and
-  clk_word running and stopped; prints `reset_unknowns = N` (output bits x or z, worst case).
-  `tests/logic/reset/test.sh` checks the check (a clean run, an injected unknown bit, a bad
-  option, no iverilog).
+  clk_word running and stopped, sampled 10 ps after both edges of clk_ref, clk_word and fdiv;
+  prints `reset_unknowns = N` (output bits x or z, or off their reset value while rst_n is low
+  and until the clk_ref synchroniser releases; worst sample). `tests/logic/reset/test.sh` checks
+  the check (a clean run, an injected unknown bit, two wrong reset values planted in a copy of
+  rtl/, vctl_preset in harx_seq and data_valid in harx_gearbox, each found as 1; a bad option;
+  no iverilog).
 - `tests/logic/seq/run.sh`: Icarus, harx_seq with harx_freq_count against a behavioural ring in
   the bench (the counter at 2x, 1x, 0.5x and 0 Hz; lock from start bands 0 and 7; a loss of lock
-  and its count, and the hold mode; bands too slow, too fast, a dead ring and a trim that cannot
-  reach, each CAL_FAIL; loop_mode open; IDLE; a forced band); prints `failures = N`.
+  after a 40 us hold and its count, and the hold mode; bands too slow, too fast, a dead ring,
+  each CAL_FAIL from the search; a trim that cannot reach, CAL_FAIL from the time-out at 6,250
+  cycles; a one-pulse bracket ended by a half pulse at 1200 ppm a pulse; a phase loop that
+  drags the ring 5 % off, CAL_FAIL from the time-out; loop_mode open; IDLE; a forced band; every
+  pulse 6.4 or 3.2 ns); prints `failures = N`.
 - `tests/logic/seq/sweep.sh`: the sweep above; prints the worst lock time and hand-over error and
-  `failures = N`.
+  `failures = N` (a run that does not lock within 6,250 cycles or hands over at 1,000 ppm or more
+  fails, whatever the pulse step).
+- `harx-logic-bench` (benches/logic/, the signoff bench `logic` with the reset test): the
+  Verilated harx_ctrl around the link model on the tables of tt, ss and ff (tests/cases/model_tt,
+  model_ss, model_ff, written by `make logic-tables` from the model bench's block runs); lock from
+  every start band within 40 us and within 1,000 ppm, the trim at pulse steps of 560, 800, 1000
+  and 1200 ppm (the pump's steps scaled), loss of lock, the three search failures, the training's
+  time-out (a dead trim, a runaway phase loop), the checkers, forced band, open loop, IDLE and
+  the registers, every case on each corner's tables.
 - `tests/logic/datapath/run.sh` (CTest `logic.datapath`): Icarus, the gearbox, the checker and
   the register crossings through harx_ctrl's ports (tb_datapath.sv), at fdiv delays of 0.1 to
   3.0 ns after clk_word's rising edge (nine runs): a monitor of the crossing's timing, PRBS7 and
