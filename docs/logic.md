@@ -197,8 +197,8 @@ order with no pair lost or repeated (besides the restart of the stream at a CTRL
   prints each run's summary and `failures = N`.
 - Lint: `verilator --lint-only -Wall -f rtl/harx_ctrl.f --top-module harx_ctrl` gives no warning.
   Synthesis: `yosys -p "read_slang $(tr '\n' ' ' < rtl/harx_ctrl.f) --top harx_ctrl; synth -top
-  harx_ctrl; check -assert; stat"` (from the repository's root): no error, no latch, 898 flops
-  (173 of them on clk_word's falling edge).
+  harx_ctrl; check -assert; stat"` (from the repository's root): no error, no latch, 924 flops
+  (173 of them on clk_word's falling edge, 1 on clk_ref's: the half pulse's cut).
 - Timing: no figure here; the flow's rows (the kit's stock OpenROAD flow) judge it. The long
   paths were cut for it: the checker's prediction, its count and its counters take three fdiv
   cycles, a count is judged over two clk_ref cycles after it ends, and the trim's division and
