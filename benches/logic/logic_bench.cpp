@@ -174,18 +174,21 @@ TrainResult train_traced(Link& L, std::uint32_t ctrl) {
 double trim_error_ppm(const Link::Handover& h) { return std::fabs(h.f / kRingTarget - 1) * 1e6; }
 
 // The lock's figures that every locking case checks.
-void check_lock(Bench& B, const TrainResult& r) {
+void check_lock(Bench& B, const Link& L, const TrainResult& r) {
   B.check(r.locked && r.lock_s <= kBudget, "locks within 40 us (" + std::to_string(kBoundCycles) + " cycles of clk_ref)",
           r.locked ? "lock after " + fmt(r.lock_s / kUs) + " us" : "no lock");
   B.check(!r.handovers.empty() && trim_error_ppm(r.handovers.back()) < 1000, "hand-over within 1000 ppm of 5 GHz",
           r.handovers.empty() ? "no hand-over"
                               : fmt(trim_error_ppm(r.handovers.back())) + " ppm, band " +
                                     std::to_string(r.handovers.back().band));
+  if (r.locked && !r.handovers.empty())
+    B.note(std::to_string(r.handovers.size()) + " hand-over(s), lock " +
+           fmt((r.lock_s + L.reset_release_time() - r.handovers.back().t) / kUs) + " us after the last");
 }
 
 // Lock from reset and the checks of a locked slice.
 void check_locked_slice(Bench& B, Link& L, const TrainResult& r, double offset_ppm, int prbs31) {
-  check_lock(B, r);
+  check_lock(B, L, r);
   if (!r.locked) return;
   const std::uint32_t st = L.read(reg::kStatus);
   B.check(reg::status_state(st) == reg::LOCKED && reg::status_lock(st) && ((st >> 10) & 1) &&
@@ -193,14 +196,16 @@ void check_locked_slice(Bench& B, Link& L, const TrainResult& r, double offset_p
           "STATUS: LOCKED, lock, pd_en, no cal_fail", "STATUS " + hex(st));
   const std::uint32_t tr = L.read(reg::kTrim);
   B.note(std::to_string((tr >> 16) & 0xff) + " trim counts, " + std::to_string(tr & 0xffff) + " pulses");
-  // The phase loop follows the data: the ring's mean frequency over 4 us after 2 us more.
+  // The phase loop follows the data: the ring's mean frequency over 40 us after 2 us more,
+  // from its edges (one edge in 40 us is 5 ppm; over 4 us it was 50 ppm, more than the 20 ppm
+  // the check allows, so a loop that followed the data could fail on the count's phase).
   L.run_to(L.now() + 2 * kUs);
   const long e0 = L.divider().i_edges();
   const double t0 = L.now();
-  L.run_to(t0 + 4 * kUs);
+  L.run_to(t0 + 40 * kUs);
   const double f = (L.divider().i_edges() - e0) / (L.now() - t0);
   const double want = kRingTarget * (1 + offset_ppm * 1e-6);
-  B.check(std::fabs(f / want - 1) < 20e-6, "the ring follows the data (within 20 ppm)",
+  B.check(std::fabs(f / want - 1) < 20e-6, "the ring follows the data (within 20 ppm over 40 us)",
           fmt(f * 1e-9, 9) + " GHz against " + fmt(want * 1e-9, 9));
   // The checker: in sync, and no new error over 4 us once locked (what it counted while the
   // slice trained, with the ring off the data's rate, stays in ERRORS).
@@ -251,7 +256,7 @@ void case_trim_step(Bench& B, double ppm) {
     Link L(b, config(B, 7, 0, 150 + sb));
     const TrainResult r = train_traced(L, reg::ctrl_word(sb, 0));
     B.note("start band " + std::to_string(sb) + ":");
-    check_lock(B, r);
+    check_lock(B, L, r);
   }
 }
 
