@@ -34,7 +34,8 @@
 //   timeout_drag                 a phase loop that runs away (the pump's down current 0 while
 //                                pd_en): every hand-over fails and the search runs again, and
 //                                the retries are counted in the same time-out: cal_fail 40 us
-//                                after the restart, at least one hand-over, never locked
+//                                after the restart, during the retries after a hand-over, never
+//                                locked
 //   prbs7_errors, prbs31_errors  errors injected into the recovered bits, counted exactly in
 //                                ERRORS; BITS grows by the bits checked; CTRL.clear zeroes both
 //   checker_wrong_pattern        PRBS7 data, PRBS31 checker: never in sync, nothing counted
@@ -350,9 +351,21 @@ void case_timeout_drag(Bench& B) {
   Link L(B.blocks(), config(B, 7, 0, 170));
   L.pump().set_icp(B.blocks().cp.icp_up, 0.0);
   start_logic(L, reg::ctrl_word(3, 0));
+  // Watch STATUS until cal_fail: the state the time-out ends must be a retry after a hand-over
+  // (HANDOVER's failing counts, or the search and trims after them), whose time the same
+  // time-out counts.
+  int last = -1;
+  run_until(L, [&] {
+    const std::uint32_t st = L.read(reg::kStatus);
+    if (reg::status_state(st) != reg::CAL_FAIL) last = reg::status_state(st);
+    return L.outputs().cal_fail == 1;
+  }, kBoundCycles + 200);
   check_time_out(B, L);
-  B.check(!L.handovers().empty(), "handed over (and retried) before the time-out",
-          std::to_string(L.handovers().size()) + " hand-overs");
+  B.check(!L.handovers().empty() && last != reg::LOCKED && last >= reg::BAND,
+          "handed over, and the time-out ended the retries after it",
+          std::to_string(L.handovers().size()) + " hand-over(s)" +
+              (L.handovers().empty() ? std::string() : ", the first at " + fmt(L.handovers().front().t / kUs) + " us") +
+              ", STATUS.state " + std::to_string(last) + " when cal_fail rose");
   check_cal_fail_held(B, L);
 }
 
