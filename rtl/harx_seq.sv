@@ -114,6 +114,8 @@
 //   LOCK_KEEP 6250   the same 40 us: a lock held as long as a whole training may take is a
 //                    trained slice; the live-locks met (a phase loop that drags the ring off,
 //                    a monitor that loses the lock again) hold it for a few counts only.
+//                    (TRIM_MAX, 48 trim counts a search, is gone: its budget started again at
+//                    each search, and the time-out bounds the whole training instead.)
 //   COARSE_DONE 1    abs(e) <= 1 at W_COARSE (within 7,812 ppm, 6 to 14 pulses): the fine
 //                    trim's first train closes it. 0 let the coarse trim dither between
 //                    e = +1 and -1 as the fine trim did (docs/notes/logic-fine-trim-dither.md).
