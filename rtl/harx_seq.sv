@@ -30,8 +30,9 @@
 //             abs(e) <= COARSE_DONE: TRIM_FINE (the last train's gain learned first); else
 //             round(abs(e) x gain) pulses (1 to COARSE_PULSES_MAX), tup if e < 0 (too slow:
 //             vctl up, faster), tdn if e > 0.
-//   TRIM_FINE counts of W_FINE; round(abs(e) x gain) pulses (1 to FINE_PULSES_MAX), one pulse
-//             for abs(e) = 1 after a train that left e's sign as it was (creep). It ends
+//   TRIM_FINE counts of W_FINE; round(abs(e) x gain) pulses (1 to FINE_PULSES_MAX); for a
+//             reading of +-1 after a train of P pulses from the same reading, round(gain - P / 2)
+//             (at least one: both readings within two counts on one side). It ends
 //             (the accuracy argument below):
 //               e = 0: HANDOVER at once;
 //               e changed sign after a train of one pulse: half a pulse that corrects this
@@ -85,8 +86,8 @@
 //   it moves more than half a step: the bound holds while a half pulse moves at most 1,000 ppm
 //   less the other side's half, which the 3.2 and 3.7 mV steps keep with room.
 //   tests/logic/seq/sweep.sh: 266 runs, 560 to 1,200 ppm a pulse and up / down 651 / 560 and
-//   1,200 / 1,032 ppm: hand-over error at most 898 ppm (an e = 0 end), lock at most 5,796
-//   cycles (37.1 us) after the reset's release.
+//   1,200 / 1,032 ppm: hand-over error at most 898 ppm (an e = 0 end), lock at most 6,030
+//   cycles (38.6 us) after the reset's release.
 //
 // Constants and their reasons (defaults; clk_ref 6.4 ns):
 //   W_BAND 64        a band count resolves 1.6 % (one edge), against band steps of 7 to 13 %;
@@ -394,13 +395,18 @@ module harx_seq
   assign pulses_raw = 11'((prod_q + 14'd4) >> 3);
   assign pulses_cap = (state_q == S_COARSE) ? PULSE_BITS'(COARSE_PULSES_MAX)
                                             : PULSE_BITS'(FINE_PULSES_MAX);
-  // A fine reading of +-1 after a train that left e's sign as it was: the ring creeps toward
-  // the target from within two counts, so one pulse, which a sign change then brackets within
-  // one step (no count in the middle of a two-pulse bracket).
-  logic creep;
-  assign creep      = (state_q == S_FINE) && (tr_ae_q == 7'd1) && tr_prev_q &&
-                      (tr_e_q[7] == tr_prev_e_q[7]);
-  assign pulses_new = creep ? PULSE_BITS'(1) :
+  // A fine reading of +-1 after a train of P pulses from the same +-1: both readings put the
+  // ring within two counts on the same side, so it now lies within (2 counts - P steps), and
+  // the train aims at that interval's middle: gain - P / 2 pulses (at least one).
+  logic        creep;
+  logic [13:0] prod_creep;                  // prod_q less P / 2 pulses (eighths), at least 0
+  logic [10:0] pulses_creep;
+  assign creep        = (state_q == S_FINE) && (tr_ae_q == 7'd1) && tr_prev_q &&
+                        (tr_e_q == tr_prev_e_q);
+  assign prod_creep   = (prod_q > 14'({tr_prev_p_q, 2'd0})) ? prod_q - 14'({tr_prev_p_q, 2'd0}) : 14'd0;
+  assign pulses_creep = 11'((prod_creep + 14'd4) >> 3);
+  assign pulses_new = creep ? ((pulses_creep == 11'd0) ? PULSE_BITS'(1) :
+                               (pulses_creep > 11'(pulses_cap)) ? pulses_cap : pulses_creep[PULSE_BITS-1:0]) :
                       (pulses_raw > 11'(pulses_cap)) ? pulses_cap :
                       (pulses_raw == 11'd0) ? PULSE_BITS'(1) : pulses_raw[PULSE_BITS-1:0];
   // One step of the restoring division.

@@ -13,18 +13,22 @@
 //                                the same at +-100 ppm of data rate; the ring then follows
 //                                the data (its frequency 5 GHz x (1 +- 1e-4))
 //   trim_step_560 .. trim_step_1200
-//                                the trim's accuracy at every pulse step the corners give: the
-//                                charge pump's trim steps scaled (their up / down ratio kept)
-//                                so that one up pulse moves the ring 560, 800, 1000 or 1200 ppm
-//                                at the band and vctl where this corner hands over; from start
-//                                bands 0 and 7: lock within 40 us, hand-over within 1000 ppm
+//                                the trim's accuracy at every pulse step the corners give (560
+//                                to 1200 ppm): the charge pump's trim steps scaled (their up /
+//                                down ratio kept) so that, at the band and vctl where this
+//                                corner hands over, the smaller of the up and down steps moves
+//                                the ring 560 or 800 ppm, or the larger 1000 or 1200 ppm (both
+//                                steps then inside 560 to 1200 ppm); from start bands 0 and 7:
+//                                lock within 40 us, hand-over within 1000 ppm
 //   loss_of_lock                 locked for 40 us (the time-out's LOCK_KEEP), then every band's
 //                                frequency up 5 %: lock drops, STATUS passes through BAND, lock
 //                                returns, TRIM counts one loss, the second hand-over within
 //                                1000 ppm
 //   cal_fail_slow, cal_fail_fast, cal_fail_dead
-//                                bands that cannot reach the target (all 40 % slow, all 60 %
-//                                fast, no oscillation): cal_fail from the band search within
+//                                bands that cannot reach the target (every band scaled so that
+//                                the fastest, band 7 at the preset, is 40 % slow, or the
+//                                slowest, band 0, 60 % fast; no oscillation): cal_fail from the
+//                                band search within
 //                                2500 cycles, no lock, STATUS CAL_FAIL with pd_en 0 and
 //                                vctl_preset 1, still there 20 us on, left on a write to CTRL
 //   timeout_trim_dead            a slice that cannot train: the trim pulses move nothing (the
@@ -59,6 +63,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <functional>
 #include <iostream>
 #include <sstream>
@@ -162,7 +167,7 @@ TrainResult train_traced(Link& L, std::uint32_t ctrl) {
   if (!g_trace) return train(L, ctrl, kBoundCycles, nullptr);
   std::uint32_t last_st = 0xffffffffu, last_cn = 0xffffffffu;
   const TraceFn fn = [&](double t, std::uint32_t st, std::uint32_t cn, double vctl) {
-    if ((st & 0xdff) != (last_st & 0xdff) || cn != last_cn)
+    if ((st & 0xdff) != (last_st & 0xdff) || cn != last_cn || std::getenv("HARX_TRACE_ALL"))
       std::cout << "#   trace " << fmt(t / kUs, 6) << " us: state " << reg::status_state(st) << " band "
                 << reg::status_band(st) << " N " << reg::count_n(cn) << " W " << reg::count_w(cn) << " vctl "
                 << fmt(vctl, 6) << " f " << fmt(L.ring().tuned(reg::status_band(st), vctl) * 1e-9, 7) << " GHz\n";
@@ -231,10 +236,11 @@ void case_lock_offset(Bench& B, double ppm) {
   check_locked_slice(B, L, r, ppm, 1);
 }
 
-// The trim's accuracy at a given pulse step: the pump's trim steps scaled so that one up pulse
-// moves the ring `ppm` at the band and vctl where this corner's slice hands over (a free
-// training from start band 3 finds them), the down step by the same factor.
-void case_trim_step(Bench& B, double ppm) {
+// The trim's accuracy at a given pulse step: the pump's trim steps scaled, both by the same
+// factor, so that at the band and vctl where this corner's slice hands over (a free training
+// from start band 3 finds them) the smaller step moves the ring `ppm` (larger = false) or the
+// larger one does (larger = true).
+void case_trim_step(Bench& B, double ppm, bool larger) {
   TrainResult r0;
   {
     Link L(B.blocks(), config(B, 7, 0, 140));
@@ -248,11 +254,13 @@ void case_trim_step(Bench& B, double ppm) {
   B.check(kvco > 0, "the tuning curve rises at the hand-over", "Kvco " + fmt(kvco * 1e-9) + " GHz/V");
   if (!(kvco > 0)) return;
   Blocks b = B.blocks();
-  const double k = ppm * 1e-6 * kRingTarget / kvco / b.cp.trim_dv_up;
+  const double dv = larger ? std::max(b.cp.trim_dv_up, b.cp.trim_dv_dn) : std::min(b.cp.trim_dv_up, b.cp.trim_dv_dn);
+  const double k = ppm * 1e-6 * kRingTarget / kvco / dv;
   b.cp.trim_dv_up *= k;
   b.cp.trim_dv_dn *= k;
   B.note("band " + std::to_string(h.band) + ", vctl " + fmt(h.vctl) + " V, Kvco " + fmt(kvco * 1e-9) +
-         " GHz/V: trim steps " + fmt(b.cp.trim_dv_up * 1e3) + " / " + fmt(b.cp.trim_dv_dn * 1e3) + " mV up / down");
+         " GHz/V: trim steps " + fmt(b.cp.trim_dv_up * 1e3) + " / " + fmt(b.cp.trim_dv_dn * 1e3) + " mV up / down, " +
+         fmt(b.cp.trim_dv_up * kvco / kRingTarget * 1e6) + " / " + fmt(b.cp.trim_dv_dn * kvco / kRingTarget * 1e6) + " ppm");
   for (int sb : {0, 7}) {
     Link L(b, config(B, 7, 0, 150 + sb));
     const TrainResult r = train_traced(L, reg::ctrl_word(sb, 0));
@@ -312,9 +320,14 @@ void check_cal_fail_held(Bench& B, Link& L) {
           "a write to CTRL restarts it (cal_fail 0)");
 }
 
+// scale > 0: band 7 at the preset (vctl = vdd) at `scale` times 5 GHz when scale < 1, band 0
+// when scale > 1; 0: no oscillation.
 void case_cal_fail(Bench& B, double scale) {
   Link L(B.blocks(), config(B, 7, 0, 50));
-  L.ring().set_scale(scale);
+  Ring rg(B.blocks().tuning, Ring::Config{});
+  const double k = scale == 0 ? 0 : scale * kRingTarget / rg.tuned(scale < 1 ? 7 : 0, B.corner->vdd);
+  L.ring().set_scale(k);
+  B.note("every band's frequency times " + fmt(k));
   start_logic(L, reg::ctrl_word(3, 0));
   const bool failed = run_until(L, [&] { return L.outputs().cal_fail == 1; }, 2500);
   B.check(failed, "cal_fail from the band search within 2500 cycles (16 us)",
@@ -538,7 +551,7 @@ int run(int argc, char** argv) {
   cases.push_back({"lock_plus_100ppm", [&] { case_lock_offset(B, 100); }});
   cases.push_back({"lock_minus_100ppm", [&] { case_lock_offset(B, -100); }});
   for (int ppm : {560, 800, 1000, 1200})
-    cases.push_back({"trim_step_" + std::to_string(ppm), [&B, ppm] { case_trim_step(B, ppm); }});
+    cases.push_back({"trim_step_" + std::to_string(ppm), [&B, ppm] { case_trim_step(B, ppm, ppm >= 1000); }});
   cases.push_back({"loss_of_lock", [&] { case_loss_of_lock(B); }});
   cases.push_back({"cal_fail_slow", [&] { case_cal_fail(B, 0.6); }});
   cases.push_back({"cal_fail_fast", [&] { case_cal_fail(B, 1.6); }});

@@ -60,7 +60,7 @@ the two change on opposite edges.
 | START | ring_en 1 at once, div_rst_n 1 after 8 cycles | 16 cycles, then BAND (or IDLE while CTRL.enable = 0) |
 | BAND | vctl_preset 1, pd_en 0; band = the band under test | count W_BAND = 64 after 16 settle cycles (entering BAND: the preset's 400 ohm into 25 pF settles in 10 time constants), 4 after a band step; step the band toward the target (e < 0: band + 1, faster; e > 0: band - 1); stop when e is 0 or changes sign, and take the band of the last two with the smaller abs(e) (the later one on a tie), or at an end band. If the end band misses by more than 1/8 (abs(e) > W_BAND / 8): CAL_FAIL; a ring with no edges gives e = -64 in every band and fails at band 7. A forced band (CTRL.force_band) skips the search |
 | TRIM_COARSE | vctl_preset 0 | the chosen band's count gives the first train when its abs(e) is 2 or more: (abs(e) - 1) x 4 counts of W_COARSE, the error's lower bound, so the count's quantisation never makes it overshoot (no count of its own); else, and with a forced band, a count of W_COARSE first. Then counts of W_COARSE = 256, 4 settle cycles after each train; abs(e) <= 1: TRIM_FINE (the last train's gain learned first); else round(abs(e) x gain) pulses (1 to 63), tup if e < 0 (too slow: vctl up, faster), tdn if e > 0 |
-| TRIM_FINE | | counts of W_FINE = 1024; round(abs(e) x gain) pulses (1 to 15), one pulse for abs(e) = 1 after a train that left e's sign as it was. It ends: e = 0: HANDOVER at once; e changed sign after a train of one pulse: half a pulse (3.2 ns) that corrects this reading, then HANDOVER; e changed sign after a train of two: one whole pulse back to the middle and a count there, then e = 0 or half a pulse that corrects it, then HANDOVER. loop_mode open: stays here and keeps trimming |
+| TRIM_FINE | | counts of W_FINE = 1024; round(abs(e) x gain) pulses (1 to 15); for a reading of +-1 after a train of P pulses from the same reading, round(gain - P / 2), at least one (both readings put the ring within two counts on one side, so it lies within two counts less the train). It ends: e = 0: HANDOVER at once; e changed sign after a train of one pulse: half a pulse (3.2 ns) that corrects this reading, then HANDOVER; e changed sign after a train of two: one whole pulse back to the middle and a count there, then e = 0 or half a pulse that corrects it, then HANDOVER. loop_mode open: stays here and keeps trimming |
 | (the gain) | | pulses per count of e, in eighths (1/8 to 127/8): starts at 6 (651 ppm a pulse, 3906 ppm a count of W_COARSE); learned from the ring: when a counted train of P pulses moved e by D >= 4 counts of the same window, gain = P / D; when e changes sign without such a measurement, it halves; divided by 4 (W_FINE / W_COARSE) into TRIM_FINE |
 | HANDOVER | pd_en 1 | LOCKED once a monitor count (W_LOCK = 256, back to back) has abs(e) <= LOCK_IN = 2; after 8 counts outside it: back to BAND from the current band |
 | LOCKED | pd_en 1, lock 1 | counts W_LOCK for ever; abs(e) > LOCK_OUT = 8 (3 %): lock 0, pd_en 0, vctl_preset 1, back to BAND from the current band (a count of losses in TRIM). CTRL.loop_mode = hold: stay in LOCKED whatever the count |
@@ -118,7 +118,7 @@ back" on a two-pulse bracket) left up to one pulse step, 1,061 ppm at 1,200 ppm 
 behavioural ring: pulse steps 560, 640, 800, 1000 and 1200 ppm with equal up and down steps,
 and 651 / 560 and 1200 / 1032 ppm up / down; the tt band table times 0.94 to 1.12 in steps of
 0.01 so that the target falls anywhere between two bands; start bands 0 and 7; 266 runs, each
-judged at 1,000 ppm and 6,250 cycles): lock at most 5,796 clk_ref cycles (37.1 us) after the
+judged at 1,000 ppm and 6,250 cycles): lock at most 6,030 clk_ref cycles (38.6 us) after the
 reset's release, hand-over error at most 898 ppm (an e = 0 end; the bracket ends gave at most
 806 ppm, at 1200 / 1032 ppm). A band count of 64 cycles resolves 1.6 % of the frequency,
 against band steps of 7 to 13 %; with 128 the link model at ss (start band 0, eight band counts

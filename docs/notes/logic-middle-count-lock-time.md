@@ -17,6 +17,8 @@ rounding at a phase that repeats) sent two pulses again, into another two-pulse 
 **Fix.** The band's first train takes (abs(e) - 1) x 4 counts, the error's lower bound (none
 for abs(e) <= 1); the last coarse train's gain is learned on the way into TRIM_FINE; settles
 after a band step or a train are 4 cycles (the counter's synchroniser), 16 only after the
-preset engages; a fine reading of +-1 after a train that kept e's sign gets one pulse, which a
-sign change brackets within one step. The sweep: lock at most 5,796 cycles (37.1 us), no run
-failed; the typical table's 560 ppm case 37.8 us from start band 0.
+preset engages; a fine reading of +-1 after a train from the same +-1 gets round(gain - P / 2)
+pulses, at least one (the two readings leave the ring within two counts less the train's P
+steps). The sweep: lock at most 6,030 cycles (38.6 us), no run failed. A first version sent
+one pulse after any train that kept e's sign (5,796 cycles in the sweep), but on the ss tables
+it crept from +7 counts' train onward one pulse a count and missed 40 us at a 453 ppm step.
