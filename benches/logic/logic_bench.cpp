@@ -21,8 +21,10 @@
 //                                steps then inside 560 to 1200 ppm); from start bands 0 and 7:
 //                                lock within 40 us, hand-over within 1000 ppm
 //   loss_of_lock                 locked for 40 us (the time-out's LOCK_KEEP), then every band's
-//                                frequency up 5 %: lock drops, STATUS passes through BAND, lock
-//                                returns, TRIM counts one loss, the second hand-over within
+//                                frequency scaled so that the locked band cannot reach 5 GHz
+//                                (its slowest point 5 % fast; in band 0 its fastest 5 % slow):
+//                                lock drops, STATUS passes through BAND, lock returns within
+//                                40 us, TRIM counts one loss, the second hand-over within
 //                                1000 ppm
 //   cal_fail_slow, cal_fail_fast, cal_fail_dead
 //                                bands that cannot reach the target (every band scaled so that
@@ -277,9 +279,17 @@ void case_loss_of_lock(Bench& B) {
   // Held for LOCK_KEEP (40 us): the training's time-out starts again at the next loss.
   L.run_to(L.now() + kBudget + 2 * kUs);
   B.check(L.outputs().lock == 1 && L.lock_falls().empty(), "lock held 42 us");
+  // Every band scaled so that the locked band cannot reach 5 GHz at any vctl (its slowest
+  // point 5 % fast, or, locked in band 0, its fastest 5 % slow), which the phase loop cannot
+  // follow; a neighbouring band can.
   const int band0 = L.outputs().band;
-  L.ring().set_scale(1.05);
-  B.note("every band's frequency up 5 % at " + fmt(L.now() / kUs) + " us (band " + std::to_string(band0) + ")");
+  Ring rg(B.blocks().tuning, Ring::Config{});
+  const double k = band0 > 0 ? 1.05 * kRingTarget / rg.tuned(band0, kFineLo)
+                             : 0.95 * kRingTarget / rg.tuned(band0, kFineHi);
+  L.ring().set_scale(k);
+  B.note("every band's frequency times " + fmt(k) + " at " + fmt(L.now() / kUs) + " us (band " +
+         std::to_string(band0) + " then reaches " + fmt(k * rg.tuned(band0, kFineLo) * 1e-9) + " to " +
+         fmt(k * rg.tuned(band0, kFineHi) * 1e-9) + " GHz)");
   bool saw_band = false;
   const bool dropped = run_until(L, [&] {
     const std::uint32_t st = L.read(reg::kStatus);

@@ -10,3 +10,12 @@ failures were one edge; the locked loop followed the data.
 
 **Fix.** The window is 40 us (one edge is 5 ppm); the tolerance stays 20 ppm. Both cases read
 5.000025 and 4.999975 GHz, one edge, and pass.
+
+**Also met on the corners' tables.** Two more cases written for the typed-in table did not
+hold on the block runs' tables and were rewritten for them: cal_fail_fast scaled every band by
+1.6, which at ss left band 0 below 5 GHz, so the slice locked instead of failing (now each
+corner's band 0 at the preset is put 60 % fast, band 7 40 % slow for cal_fail_slow); and
+loss_of_lock moved every band up 5 %, which at ff the phase loop followed within band 0, so
+lock never dropped (now the locked band is scaled so that no vctl reaches 5 GHz in it, its
+slowest point 5 % fast or, in band 0, its fastest 5 % slow; lock returns in a neighbouring
+band, band 3 after 32.4 us at ff).
