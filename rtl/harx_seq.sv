@@ -79,7 +79,8 @@
 //   With the up step 16 % above the down (harx_cp at tt: 3.71 against 3.19 mV), u = 1,200 and
 //   d = 1,032 ppm: at most 2u - d - d / 2 = 852 ppm (two up pulses, the side toward the earlier
 //   reading). In general the bracket's bound stays below 1,000 ppm for every step up to
-//   1,200 ppm while u / d (or d / u) stays below 1.28; and e = 0's 977 ppm below 1,000 whatever
+//   1,200 ppm while u / d (or d / u) stays below 1.28 (the block runs' cp.txt: 1.17 at tt,
+//   1.23 at ss, 1.10 at ff); and e = 0's 977 ppm below 1,000 whatever
 //   the step. The bound is on the ring's mean over the count (6.6 us); the supply ripple moves
 //   the ring about it by the pushing times the ripple (25 mVpp at 54 MHz/V at ss: +-134 ppm).
 //   A half pulse on silicon carries its switch's charge whole (the up pulse's 0.5 mV at tt), so
@@ -137,8 +138,9 @@
 //                    rate, +-100 ppm) and its bang-bang step (0.8 to 1.3 %), and under half a
 //                    band step (3.5 to 6.5 %), so a loss is a ring that has left the loop.
 //   HANDOVER_MAX 8   8 counts (13 us) for the phase loop to bring a count within LOCK_IN
-//                    before a new search; a loop that captures does so in its first count
-//                    (the model's lock from every start band), so 8 spares several spoiled
+//                    before a new search; a loop that captures does so in its first count (in
+//                    the logic bench on the tt, ss and ff tables each of 54 locks came 1.66 to
+//                    1.69 us, one count, after its one hand-over), so 8 spares several spoiled
 //                    counts while the time-out still ends a loop that never captures.
 // Sizes: counts are CNT_BITS = 16 wide (COUNT.N), windows W_BITS = 11 (up to 1024); e is one bit
 // wider and signed; the trim works on e saturated to +-127 (above any pulse limit). The gain is
