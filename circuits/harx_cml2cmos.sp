@@ -1,5 +1,5 @@
-* harx_cml2cmos: CML (L1) to 1.2 V CMOS converter: HBT level shift, NMOS differential pair
-* with a PMOS mirror load, two CMOS inverters
+* harx_cml2cmos: CML (L1) to 1.2 V CMOS converter: HBT follower and resistive level shift, NMOS
+* differential pair with a PMOS mirror load, two CMOS inverters
 *
 * Ports: in_p in_n (in, L1: vcc and vcc - 0.3 V, 2.35 V common mode at tt, from a CML
 *        stage's 600 ohm rppd loads), out (out, 1.2 V CMOS on vdd, high while in_p > in_n),
@@ -7,113 +7,131 @@
 *
 * Topology:
 *   level shift (vcc)  XQfp/XQfn emitter followers (npn13G2, collectors on vcc, bases on
-*                      in_p/in_n), each into a diode-connected npn13G2 (XQdp/XQdn) and an
-*                      rppd pull-down (XRp/XRn) to vss: lp/ln = in - 2 Vbe, 0.66 to 0.94 V
-*                      at tt (0.72 to 1.00 V at ss, 0.65 to 0.94 V at ff; 0.97 to 1.26 V at
-*                      ff and 125 C, 0.41 to 0.69 V at ss and -40 C: benches/blocks/
-*                      div_probe.sp, schematic, below).
+*                      in_p/in_n), each into an rppd divider to vss, XRap over XRbp (XRan over
+*                      XRbn), with cap_cmim XCap (XCan) across the upper resistor: lp/ln =
+*                      k (in - Vbe), k = RB / (RA + RB) = 0.6 at low frequency, about 0.8 at
+*                      an edge (XCa against lp's own capacitance).
 *   amplifier (vdd)    NMOS pair XMn1/XMn2 (gates lp/ln), tail XMnt (gate on vdd), PMOS
 *                      mirror XMp1/XMp2: a single-ended output a.
 *   output (vdd)       Xi1 sg13g2_inv_1, Xi2 sg13g2_inv_2: full swing on out.
 * No HBT tail: the ports carry no vbn, and the followers' pull-downs are plain rppd
-* resistors, whose current follows the level (unit tail cells are for switching pairs).
+* dividers, whose current follows the level (unit tail cells are for switching pairs).
 *
-* Levels and device stress: XQf Vce = vcc - (in - Vbe) = Vbe to Vbe + 0.3 V (at most
-* 1.2 V at ff, -40 C); XQd Vce = Vbe. The nodes above 1.32 V (e1p, e1n, the inputs) touch
-* only HBTs. lp/ln, two Vbe below vcc, rise as Vbe falls with temperature: their highest
-* value in benches/blocks/div_probe.sp (schematic; runs of the bench's deck with measures of
-* lp, ln and the pair's terminals added, outside the benches) is 0.94 V at tt, 1.00 V at ss,
-* 0.94 V at ff, and 1.26 V at ff and 125 C (div_probe has no vcc ripple: 1.27 V with vcc at
-* its ripple crest, 2.6375 V). On the pair XMn1/XMn2, the only MOS on lp/ln, that is at most
-* 1.27 V gate to bulk (vss), 0.89 V gate to source and 0.86 V gate to drain at ff and 125 C:
-* every MOS on lp/ln stays within the thin oxide's 1.32 V (the kit's 1.2 V + 10 %), by
-* 0.05 V at ff and 125 C with the ripple, so the MOS are thin-oxide.
+* Why one Vbe and a divider (the former shift was two Vbe, a follower into a diode-connected
+* npn13G2 and a 13 kohm rppd): two Vbe move lp/ln by about -1.9 mV/K (0.31 V from 125 to -40 C
+* at ss) and with vcc one for one, so the pair's gates spanned 0.41 to 0.69 V at ss and -40 C,
+* where the slow, cold NMOS pair hardly conducted (a stream's delay 345 to 499 ps, and the
+* clock's converter gave no ckc edge: bench c2c_corners, docs/notes/cmos-c2c-slow-cold-level-
+* shift.md), and reached 1.27 V at ff
+* and 125 C with the ripple's crest, 0.05 V under the thin oxide's 1.32 V. k (in - Vbe) moves
+* by k dVbe/dT, about -0.6 mV/K (0.10 V from 125 to -40 C at ss, below), near the NMOS
+* threshold's own temperature coefficient (it too rises when cold), and by k for each volt
+* of vcc.
+*
+* Levels and device stress: XQf Vce = vcc - (in - Vbe) = Vbe to Vbe + 0.3 V (at most about
+* 1.2 V at ff, -40 C). The nodes above 1.32 V (e1p, e1n, the inputs) touch only HBTs, rppd
+* and the cmim. lp/ln (bench c2c_corners, the corner's vcc less / plus half its 25 mVpp
+* ripple, schematic):
+*                        tt          ss          ff          ss, -40 C    ff, 125 C
+*   lp/ln (trough run)   0.81..1.07  0.79..1.06  0.85..1.10  0.69..0.96   0.95..1.20 V
+*   gates, worst (crest) 1.084       1.071       1.115       0.974        1.215 V
+* The gates' worst is the largest gate to bulk, gate to source or gate to drain voltage of the
+* pair XMn1/XMn2, the only MOS on lp/ln, over the crest run: every MOS stays within the thin
+* oxide's 1.32 V (the kit's 1.2 V + 10 %), by 0.105 V at ff and 125 C, so the MOS are thin-oxide.
 *
 * Sizes and reasons:
-*   XQfp/XQfn/XQdp/XQdn npn13G2 Nx=1: the smallest emitter; at 60 uA its base presents a
-*     few fF to the 600 ohm source (no visible slowing of the 30 ps input edges).
-*   XRp/XRn rppd w=1u l=50u: 260 ohm/sq * 50 sq = 13 kohm; 0.8 V / 13 kohm = 62 uA a side
-*     at tt. The falling edge of lp/ln is the resistor discharging about 10 fF (130 ps
-*     time constant, 0.28 V swing): both sides see it, so the differential crossing stays
-*     symmetric; a larger current buys little delay for 2.5 V current.
-*   two Vbe of shift: puts lp/ln at 0.65 to 1.0 V at the three corners, inside the NMOS
-*     pair's range (above Vgs + the tail's Vds, below vdd - Vsg(mirror) + Vth). It does not
-*     hold at ss and -40 C, a case no corner runs: there lp/ln span 0.41 to 0.69 V and the
-*     pair hardly conducts (not met; see the figures below).
-*   XMn1 2 um / 0.13 um, XMn2 3 um / 0.13 um: 0.28 V single-ended (0.56 V differential)
-*     steers the tail fully; the pair's gates are the 10 fF above. The 3 : 2 ratio is a
-*     fail-safe offset (a line receiver's idle bias), an estimated 15 to 30 mV at the gates,
-*     a few per cent of the swing: a balanced input (a CML stage at its balanced operating
+*   XQfp/XQfn npn13G2 Nx=1: the smallest emitter; at 60 uA its base presents a few fF to the
+*     600 ohm source (no visible slowing of the 30 ps input edges).
+*   XRap/XRan rppd w=1u l=38.5u (10.0 kohm), XRbp/XRbn rppd w=1u l=57.7u (15.0 kohm): 260
+*     ohm/sq; k = 0.6 and 1.4 to 1.7 V over 25 kohm, about 60 uA a side at tt, what the former
+*     follower ran. One material for both: k holds over the corners. k = 0.65 (33.7u over
+*     62.5u, with XMn2 3u) gave at ss and -40 C a stream's delay of 151 to 201 ps and ckc 254 /
+*     201 ps (a scratch run of c2c_corners' deck), no better than k = 0.6's, and would put lp
+*     at ff and 125 C about 0.1 V higher (0.05 of 1.96 V): k = 0.6 keeps 0.1 V of the oxide's
+*     margin there.
+*   XCap/XCan cap_cmim 5.2u x 5.2u (40.6 fF): the divider alone (no XCa) gives the pair only
+*     k x 0.3 = 0.18 V of swing a side and a 6 kohm source (RA || RB) into lp's 10 to 12 fF:
+*     with XMn2 3u, at tt a ckc rise / fall of 398 / 237 ps and a 30 % duty cycle; with 2.5u,
+*     at ss and -40 C 425 / 319 ps and a stream's delay up to 376 ps (scratch runs of
+*     c2c_corners' deck). XCa carries an edge's swing to the gate at about XCa / (XCa + Clp)
+*     = 0.8 of it, and the level settles to the divider's with
+*     (RA || RB)(XCa + Clp), about 0.3 ns; the differential input never comes near zero
+*     between edges, so the settling is a small pattern-dependent delay, not an error.
+*   XMn1 2 um / 0.13 um, XMn2 2.5 um / 0.13 um: the 2.5 : 2 ratio is a fail-safe offset (a
+*     line receiver's idle bias): a balanced input (a CML stage at its balanced operating
 *     point, before the ring runs) gives a defined CMOS level instead of a mid-rail one that
-*     leaves the CMOS flip-flops behind it with no defined state. Without it the whole lane
-*     deck's operating point fails (docs/notes/lane-operating-point.md).
+*     leaves the CMOS flip-flops behind it with no defined state (without it the whole lane
+*     deck's operating point failed: docs/notes/lane-operating-point.md). The former 3 : 2
+*     suited the former 0.28 V a side; with the divider's swing 2.5 : 2 keeps the offset a
+*     few per cent of it, and bench c2c_corners' balanced converter stays below 0.2 mV (at
+*     most 10 % of vdd is its check) at every point below.
 *   XMnt 1 um / 0.5 um, gate on vdd: about 80 uA at tt (the ports carry no bias; the tail
-*     follows vdd and the process: 65 uA at ss, 110 uA at ff).
+*     follows vdd and the process).
 *   XMp1/XMp2 2 um / 0.13 um: the mirror gives a about 0.1 to 1.15 V at the tail current.
 *   Xi1 inv_1, Xi2 inv_2: square a up into full swing and drive the next block (a
 *     harx_demux14 d input or a harx_cmos_div2 ck input, with wire: about 10 fF).
-*   Cwlp/Cwln 2 fF: estimated wire load, follower to the pair's gates.
+*   Cwlp/Cwln 2 fF: estimated wire load, divider to the pair's gates.
+*   Junction areas: as/ad = w x 0.34 um, ps/pd = 2 (w + 0.34 um) on every MOS.
 *
-* Figures (this cell has no bench of its own: two benches measure it as the lane loads it):
-*   as the clock's converter, benches/blocks/div_probe.sp (1.25 GHz L1 clock of 30 ps edges
-*   through 600 ohm a side; ckc drives a harx_cmos_div2 and 20 fF of wire); as a stream's,
-*   the word bench benches/word/word.sh (PRBS7 at 1.25 Gb/s, L1, 30 ps edges, 600 ohm a
-*   side, the corner's vcc ripple; out drives one harx_demux14 d pin). Delays from the
-*   input's differential zero crossing to out at vdd/2.
-*                            tt            ss            ff
-*   clock: rise / fall       195 / 179 ps  260 / 251 ps  147 / 132 ps   (div_probe)
-*   clock: ckc duty cycle    48.1 %        48.9 %        48.1 %         (div_probe)
-*   stream: delay min..max   140..157 ps   194..206 ps   103..121 ps    (word, 40 edges)
-*   vcc current              124 uA        119 uA        139 uA         (word: 0.31 mW at tt)
-*   vdd current, stream      87 uA         68 uA         120 uA         (word)
-*   vdd current, clock       146 uA        123 uA        183 uA         (div_probe: 1.25 GHz
-*                                                                        into the divider)
-*   power, stream            414 uW        361 uW        515 uW         (word)
-*   least BVCEO - Vce        0.33 V        0.42 V        0.26 V         (word, every HBT)
-* The fail-safe offset shows as the rise delay's excess over the fall delay (16 ps at tt on
-* the clock) and the 48 % duty cycle: the divider uses only ckc's rising edges, and a stream's
-* bit narrows by at most the 17 ps spread above (2 % of 800 ps).
-* Outside the corners (div_probe, schematic, the corner with --at temp):
-*   ff at 125 C (1.26 V, 2.625 V): clock rise / fall 157 / 159 ps, ckc duty cycle 50.3 %;
-*     lp/ln 0.97 to 1.26 V (the highest, above).
-*   ss at -40 C (1.14 V, 2.375 V): lp/ln only 0.41 to 0.69 V, so the NMOS pair is nearly
-*     off (the vdd current at the bench's operating point 0.26 uA, against 54 uA at tt);
-*     clock rise / fall 506 / 281 ps, ckc duty cycle 22.0 %, and the bench fails: the first
-*     divider misses a ck2 edge (docs/notes/cmos-c2c-slow-cold-level-shift.md). Not met at
-*     ss and -40 C; noted, sizes unchanged.
+* Figures (schematic, 2026-12-20, on this netlist). Benches: c2c_corners (benches/blocks/cmos.toml:
+* a stream's converter on 44 bits of PRBS7 into a 1:4 stage's input, the clock's on 1.25 GHz
+* into the divider chain, L1 with 30 ps edges through 600 ohm a side) and the word bench
+* (signoff sim signoff/harx.toml word: PRBS7 at 1.25 Gb/s with the corner's vcc ripple into
+* one harx_demux14, its clock through the same cell). Delays from the input's differential
+* zero crossing to out at vdd/2.
+*                            tt          ss          ff          ss, -40 C   ff, 125 C
+*   stream delay min..max     126..137    183..191    92..103     158..181    108..121 ps (c2c)
+*   stream delay, 40 edges    126..137    182..192    92..104     -           -     ps  (word)
+*   clock: ckc rise / fall    180 / 169   253 / 246   134 / 122   236 / 211   145 / 160 ps (c2c)
+*   clock: ckc duty cycle     48.6 %      49.2 %      48.6 %      46.9 %      51.8 %    (c2c)
+*   ck2 from ckc              divides     divides     divides     divides     divides   (c2c)
+*   word errors / bits        0 / 160     0 / 160     0 / 160     -           -         (word)
+*   ckc rising (word)         181         254         135         -           -     ps
+*   first level's early/late  443 / 341   462 / 308   428 / 365   -           -     ps  (word)
+*   vcc current, stream       127 uA      111 uA      148 uA      -           -         (word)
+*   vdd current, stream       124 uA      78 uA       189 uA      -           -         (word)
+*   power, stream             466 uW      353 uW      626 uW      -           -         (word)
+*   vdd a converter           150 uA      103 uA      215 uA      101 uA      184 uA    (c2c: the
+*                                                                 stream's and the clock's mean)
+*   least BVCEO - Vce         0.32 V      0.42 V      0.26 V      -           -         (word)
+* Against the two-Vbe shift (the word bench: 140..157 / 194..206 / 103..121 ps, 414 / 361 /
+* 515 uW): 11 to 20 ps faster, 13 % more power at tt and 22 % at ff (the pair's tail, gate on
+* vdd, runs in triode and carries more with the gates higher), less at ss. The fail-safe
+* offset shows as the clock's rise delay's excess over its fall delay (11 ps at tt): the
+* divider uses only ckc's rising edges, and a stream's bit narrows by at most the 11 ps
+* spread above (1.4 % of 800 ps). Not run on this cell: div_probe (the clock chain with its
+* eight 1:4 loads) and the lane.
 * Self-heating as a static rise (docs/notes/hbt-static-rise.md): every HBT line carries
 * selft=0 dtemp=X, X its mean temperature rise at tt in K above the die temperature,
-* measured with the kit's self-heating on from the VBIC thermal node (the periodic steady
-* state of rth || cth over the switching window, passes until each rise equals its start)
-* by tools/hbt_thermal_blocks.sh and tools/hbt_thermal_cells.py in the runs of 2026-12-20
-* (build/thermal) on the netlist of commit 597c90f, from benches/blocks/div_probe.sp (cmos.toml:
-* the converter on the 1.25 GHz clock, 10 to 29.2 ns).
+* measured with the kit's self-heating on from the VBIC thermal node by
+* tools/hbt_thermal_blocks.sh and tools/hbt_thermal_cells.py in the runs of 2026-12-20
+* (build/thermal) on the netlist of commit 597c90f (the former two-Vbe shift), from
+* benches/blocks/div_probe.sp (cmos.toml: the converter on the 1.25 GHz clock, 10 to 29.2 ns).
+* Not measured again for this shift: the followers' Vce (Vbe to Vbe + 0.3 V) is as before and
+* their current, (in - Vbe) / 25 kohm, 2 % above the former lp / 13 kohm at tt (the word
+* bench's vcc current, 127 against 124 uA), so the rise moves by about 2 % of 0.63 K. The
+* diodes XQdp/XQdn and their 0.55 K are gone.
 * The ss and ff not measured (the runs were ended to leave the machine to the lanes).
-* The lines of a symmetric pair take one figure (the mean of both sides and of every
-* instance); span = the least and greatest figure behind it at tt; swing = the largest
-* peak-to-peak excursion of a thermal node over the pattern at tt, so the static figure
-* is within half of it of the dynamic one (rth cth: 4.9 ns for npn13G2, 7.6 ns for
-* npn13G2v, Nx=1: 50 to 76 bits). ss (125 C) and ff (-40 C) means for the spread.
 *   lines                          dtemp tt  span tt       swing  ss     ff
 *   XQfp                           0.63      0.63 to 0.63  0.01   -      -
 *   XQfn                           0.63      0.63 to 0.63  0.01   -      -
-*   XQdp                           0.55      0.55 to 0.55  0.01   -      -
-*   XQdn                           0.55      0.55 to 0.55  0.01   -      -
 .subckt harx_cml2cmos in_p in_n out vcc vdd vss
-* ---- level shift: emitter followers and diodes on vcc, two Vbe down
+* ---- level shift: emitter followers on vcc, one Vbe down, then an rppd divider to vss
 XQfp vcc  in_p e1p vss npn13G2 Nx=1 selft=0 dtemp=0.63
 XQfn vcc  in_n e1n vss npn13G2 Nx=1 selft=0 dtemp=0.63
-XQdp e1p  e1p  lp  vss npn13G2 Nx=1 selft=0 dtemp=0.55
-XQdn e1n  e1n  ln  vss npn13G2 Nx=1 selft=0 dtemp=0.55
-XRp  lp   vss  vss rppd w=1e-6 l=50e-6
-XRn  ln   vss  vss rppd w=1e-6 l=50e-6
-* estimated wire load: follower to the pair's gates
+XRap e1p  lp   vss rppd w=1e-6 l=38.5e-6
+XRbp lp   vss  vss rppd w=1e-6 l=57.7e-6
+XRan e1n  ln   vss rppd w=1e-6 l=38.5e-6
+XRbn ln   vss  vss rppd w=1e-6 l=57.7e-6
+XCap e1p  lp   cap_cmim w=5.2e-6 l=5.2e-6
+XCan e1n  ln   cap_cmim w=5.2e-6 l=5.2e-6
+* estimated wire load: divider to the pair's gates
 Cwlp lp vss 2f
 Cwln ln vss 2f
 * ---- amplifier: NMOS pair, PMOS mirror load, tail on vdd
 XMnt ns   vdd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 XMn1 m    lp  ns  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-XMn2 a    ln  ns  vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02e-12 ad=1.02e-12 ps=6.68e-06 pd=6.68e-06
+XMn2 a    ln  ns  vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=8.5e-13 ad=8.5e-13 ps=5.68e-06 pd=5.68e-06
 XMp1 m    m   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 XMp2 a    m   vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 * ---- output: two inverters to full swing
