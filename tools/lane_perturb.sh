@@ -2,8 +2,9 @@
 # lane_perturb.sh: the transistor lane at tt, ss and ff on three versions of the tree, each in
 # a copy of it (build/perturb/tree_CASE), and one results table.
 #   committed   the circuits and benches as they stand in the worktree
-#   ctle_att2   harx_ctle with the degeneration of its attempt 2 (rsil + rppd + rsil, 255 ohm
-#               at tt: tests/cases/lane_perturb/ctle_att2.patch)
+#   ctle_rsil   harx_ctle with its former degeneration, rsil alone (w=2u l=76.3u, 269 ohm at
+#               tt), in place of the committed rsil + rppd + rsil
+#               (tests/cases/lane_perturb/ctle_rsil.patch)
 #   maxstep4p   the lane transient's largest step 4 ps in place of 5 ps
 #               (tests/cases/lane_perturb/maxstep4p.patch on benches/lane/lane.sh)
 # Each lane is `signoff sim signoff/harx.toml lane --corner C --out build/perturb/CASE_C`, run
@@ -37,7 +38,7 @@ while [ $# -gt 0 ]; do
     *) break;;
   esac
 done
-CASES="committed ctle_att2 maxstep4p"
+CASES="committed ctle_rsil maxstep4p"
 CORNERS="tt ss ff"
 P=$ROOT/build/perturb
 mkdir -p "$P"
@@ -46,7 +47,7 @@ if [ -z "$RUNS" ]; then
   for c in $CASES; do for k in $CORNERS; do RUNS="$RUNS ${c}_$k"; done; done
 fi
 for r in $RUNS; do
-  case ${r%_*} in committed|ctle_att2|maxstep4p) ;; *) echo "lane_perturb: unknown case in $r" >&2; exit 2;; esac
+  case ${r%_*} in committed|ctle_rsil|maxstep4p) ;; *) echo "lane_perturb: unknown case in $r" >&2; exit 2;; esac
   case ${r##*_} in tt|ss|ff) ;; *) echo "lane_perturb: unknown corner in $r" >&2; exit 2;; esac
 done
 
@@ -63,7 +64,7 @@ make_tree() {  # case -> build/perturb/tree_CASE: the worktree's files (tracked 
   echo "$(git rev-parse --short HEAD)$(git diff --quiet HEAD -- circuits benches tools tests signoff ||
     echo ' with uncommitted changes')" > "$t/.tree_commit"
   case $c in
-    ctle_att2) (cd "$t" && patch -p1 --forward --quiet < tests/cases/lane_perturb/ctle_att2.patch) || return 1;;
+    ctle_rsil) (cd "$t" && patch -p1 --forward --quiet < tests/cases/lane_perturb/ctle_rsil.patch) || return 1;;
     maxstep4p) (cd "$t" && patch -p1 --forward --quiet < tests/cases/lane_perturb/maxstep4p.patch) || return 1;;
   esac
 }
@@ -135,10 +136,10 @@ OUTMD=$ROOT/docs/notes/lane-perturb-results.md
   echo "column 'tree' names the commit of the copy each lane ran in and the options of its pass:"
   echo "at most --jobs lanes and --max-ngspice ngspice runs at once):"
   echo "each lane is \`signoff sim signoff/harx.toml lane --corner C --out build/perturb/CASE_C\` in a copy"
-  echo "of the tree. Cases: committed (the circuits and benches as committed), ctle_att2 (harx_ctle's"
-  echo "degeneration of its attempt 2, rsil + rppd + rsil), maxstep4p (the lane transient's largest"
+  echo "of the tree. Cases: committed (the circuits and benches as committed), ctle_rsil (harx_ctle's"
+  echo "former degeneration, rsil alone), maxstep4p (the lane transient's largest"
   echo "step 4 ps). A stop is ngspice's own message in the lane's log; 'rows not met' are the rows"
-  echo "that signoff's table of that run does not mark as met (for ctle_att2 and maxstep4p a"
+  echo "that signoff's table of that run does not mark as met (for ctle_rsil and maxstep4p a"
   echo "record, not a verdict on the committed lane). CPU s a bit is lane_cpu_s_per_bit (the Sparse"
   echo "operating-point run and the KLU lane deck, rusage, over the bits the deck carries). The"
   echo "energy row is specified at tt only (signoff/harx.limits.toml: corners = [\"tt\"]); signoff sim"

@@ -13,7 +13,9 @@
 *   ctle_dc_gain_db, ctle2_dc_gain_db   small-signal gain at balance (slope over +-2 mV of vin)
 *   ctle_p1db_mv, ctle2_p1db_mv         the input (differential, mV) where vout falls 1 dB below
 *                                       the small-signal gain times vin: the smaller magnitude of
-*                                       the two signs
+*                                       the two signs (ctle2_p1db_mv only where the first
+*                                       stage's output reaches it; a line says when it does not)
+*   ctle2_comp_max_db                   the second stage's deepest compression over the sweep
 *   ctle_pad_dc_mv                      the pads' differential at the lane's driver level (vid =
 *                                       +0.8 V, a long run of ones: the DC level the channel
 *                                       delivers)
@@ -62,10 +64,13 @@ let ctle_dc_gain_db = db(g1)
 let ctle2_dc_gain_db = db(g2)
 echo "ctle_dc_gain_db = $&ctle_dc_gain_db"
 echo "ctle2_dc_gain_db = $&ctle2_dc_gain_db"
-* ---- 1 dB compression: walk out from balance on each side until vout < g vin / 10^(1/20)
+* ---- 1 dB compression: walk out from balance on each side until vout < g vin / 10^(1/20);
+*      the second stage's input is the first stage's limited output, which may stay below the
+*      second stage's 1 dB point: its deepest compression over the sweep is printed as well
 let lim = 10^(-1/20)
 let p1 = -1
 let p2 = -1
+let cmax2 = 1
 let sg = 1
 while sg > -2
   let j = c + sg
@@ -75,27 +80,41 @@ while sg > -2
     if (q1 lt 0) and (vo1[j]/(g1*vi1[j]) lt lim)
       let q1 = abs(vi1[j])
     end
-    if (q2 lt 0) and (vo2[j]/(g2*vo1[j]) lt lim)
+    let r2 = vo2[j]/(g2*vo1[j])
+    if r2 lt cmax2
+      let cmax2 = r2
+    end
+    if (q2 lt 0) and (r2 lt lim)
       let q2 = abs(vo1[j])
     end
     let j = j + sg
   end
-  if (q1 lt 0) or (q2 lt 0)
-    echo "ctle_dc: a stage does not compress by 1 dB inside the sweep"
+  if q1 lt 0
+    echo "ctle_dc: the first stage does not compress by 1 dB inside the sweep"
     quit 1
   end
   if (p1 lt 0) or (q1 lt p1)
     let p1 = q1
   end
-  if (p2 lt 0) or (q2 lt p2)
+  if (q2 gt 0) and ((p2 lt 0) or (q2 lt p2))
     let p2 = q2
   end
   let sg = sg - 2
 end
+if (cmax2 le 0) or (cmax2 gt 1)
+  echo "ctle_dc: the second stage's compression could not be read"
+  quit 1
+end
 let ctle_p1db_mv = p1*1e3
-let ctle2_p1db_mv = p2*1e3
 echo "ctle_p1db_mv = $&ctle_p1db_mv"
-echo "ctle2_p1db_mv = $&ctle2_p1db_mv"
+let ctle2_comp_max_db = db(cmax2)
+echo "ctle2_comp_max_db = $&ctle2_comp_max_db"
+if p2 gt 0
+  let ctle2_p1db_mv = p2*1e3
+  echo "ctle2_p1db_mv = $&ctle2_p1db_mv"
+else
+  echo "ctle_dc: the second stage's input stays below its 1 dB point over the sweep"
+end
 * ---- at the lane's driver level, vid = +0.8 V (800 mVppd into a matched load): a long run
 let je = c + 400
 if abs(v(vid)[je] - 0.8) gt 1e-6
