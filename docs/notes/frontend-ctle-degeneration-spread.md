@@ -44,3 +44,17 @@ stopped at 36.06 ns, both on "Timestep too small ... trouble with xfront.xbias.x
 without a stop when that CI run was ended. harx_ctle is back at the rsil R_E, whose lane runs
 pass at every corner, until the lane's numerical stop is understood; the variant stays the
 front end's fix for the jitter tolerance (docs/notes/model-jitter-tolerance.md).
+
+**Adopted (2026-12-20).** harx_ctle's R_E is now rsil 46.5 + rppd 163.6 + rsil 46.5 ohm
+(256.6 ohm at tt, 313.0 at ss, 216.3 at ff: a scratch operating point of the three resistors
+at each corner's sheet and temperature). The lane's numerical stops that held it back have not
+come again since every HBT sits at a static rise (docs/notes/hbt-static-rise.md): the
+perturbed-lane pass carried this R_E at tt, ss and ff (docs/notes/lane-perturb-results.md); the
+ss stop at 62.015 ns on the tree of e14ab66 stays unexplained (docs/notes/lane-ss-att2-bias-stop.md).
+The model bench on the adopted cell (signoff sim signoff/harx.toml model at tt, ss and ff,
+schematic block runs): jitter_tolerance 3.96 / 2.91 / 2.88 UIpp, the stretch with 50 mVpp of
+ripple 3.87 / 2.77 / 2.76, ctle_boost 7.83 / 7.30 / 8.47 dB, lock_time 34.0 / 28.4 / 29.9 us,
+trim_error 524 / 372 / 890 ppm; the model's PRBS7 eye 0.907 / 0.816 / 0.905 UI; superposition's
+check (the pulse summed one UI apart) 13.2 / 25.8 / 30.1 %. The lane's figures on it are in
+docs/notes/lane-ss-ctle-att2-margins.md. tools/lane_perturb.sh now carries the former rsil
+R_E as its perturbed case (tests/cases/lane_perturb/ctle_rsil.patch).
