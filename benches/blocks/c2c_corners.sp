@@ -23,8 +23,9 @@
 *   shift: function) and plus half (the crest, the highest gate voltage: stress).
 * Figures (the trough run unless named _crest; delays from the input's differential zero
 *   crossing to the output at vdd/2):
-*   c2c_stream_ok          1 if each of the 16 input transitions (6.6 to 35.4 ns) gives d's
-*                          transition of the same sense within 400 ps (half a bit) and no other
+*   c2c_stream_ok          1 if each of the 16 input transitions (6.6 to 35.4 ns) is followed
+*                          by a crossing of d within 400 ps (half a bit) and d crosses vdd/2
+*                          exactly 16 times over 6.5 to 36.2 ns (no glitch, no missed bit)
 *   c2c_delay_min_ps, c2c_delay_max_ps   over those 16
 *   ck_rise_ps, ck_fall_ps, ckc_duty     the clock converter at its edges after 20 ns
 *   ck2_ok                 1 if ck2 rises at 1.6 ns spacing (within 20 ps) over 20 to 36 ns
@@ -35,8 +36,9 @@
 *   c2c_balanced_out_mv    the highest output over 2 to 37 ns of a third converter whose inputs
 *                          both sit at vcc - 0.15 V through 600 ohm (a balanced CML stage);
 *   c2c_failsafe_ok        1 if that is below 10 % of vdd (the fail-safe offset holds it low)
-*   lp_min_v, lp_max_v     the pair's gate levels (lp and ln of both converters) after 20 ns
-*                          (trough run), lp_max_crest_v (crest run)
+*   lp_min_v, lp_max_v     the pair's gate levels over the trough run (lp and ln of the
+*                          stream's converter, lp of the clock's); lp_max_crest_v the highest
+*                          lp or ln of either over the crest run
 * Every measure is checked; a missing one stops the deck with exit code 1.
 .include benches/lane/harx_demux14_input.sp
 .param vsel=0
