@@ -1,7 +1,8 @@
 * harx_bias: bias generator for every HBT tail of the receiver slice
 *
 * Ports: vbn (out, base line of every unit tail cell), vcc (2.5 V, carries ripple),
-*        vdd (1.2 V, clean), vss. No other output: the charge pump builds its currents from
+*        vdd (1.2 V: no board ripple, but the die's rail carries the CMOS blocks' switching),
+*        vss. No other output: the charge pump builds its currents from
 *        unit tail cells on vbn like every other block.
 *
 * What vbn must do. A unit tail cell (docs/blocks.md: npn13G2v Nx=1 with an rppd 1u x 7u
@@ -14,7 +15,11 @@
 * ss / tt / ff (bias bench; 99.74 uA at tt before selft=0 on the core's HBTs).
 *
 * Topology (four functions, banners below):
-*  1. Reference core on vdd, the rail without ripple: a current-mode (Banba) bandgap. Two
+*  1. Reference core on vdd: a current-mode (Banba) bandgap. vdd carries no board ripple in
+*     the lane, but it is not quiet on the die: it moved 29.7 mVpp in the tt lane and 1.234
+*     to 1.281 V in the ff lane (the design reviews "before the ring is drawn", item 10, and
+*     "of the logic, the model and the corners", item 7), and the unit current follows vdd
+*     far more at 10 MHz to 1 GHz than at DC (Supply rejection, below). Two
 *     rppd R1 legs and a 1:8 npn13G2v diode pair with an rppd R2 give the branch current
 *     I = Vbe/R1 + VT ln8/R2; an NMOS-input OTA holds the two diode nodes equal.
 *     Start-up: the core has a second equilibrium with Q1 and Q2 off, a = b and both R1 legs
@@ -41,23 +46,34 @@
 *  3. x pull-up. XMX needs 50 uA from above x (1.6 to 1.9 V): a small thick-oxide PMOS
 *     mirror fed from vccf, an RC-filtered copy of vcc (5.2 kohm, 41 pF, pole 0.75 MHz),
 *     its gate line set by a clean 5 uA sink from the core.
-*  4. Output. XQH (npn13G2v, 1 mA through the bleed XRH) is 26 ohm without the loop; the
-*     loop (unity gain 110 to 210 MHz over the corners, phase margin 59 to 73 degrees with
-*     60 to 1200 unit tails) brings vbn to 0.7 to 1.0 ohm at DC and 3 to 8 ohm at 10 MHz.
-*     XCV and the damped XRD/XCD keep vbn quiet above the loop's bandwidth (tail kick-back)
-*     and add the zero that holds 46 degrees or more with 30 pF of extra wiring on vbn.
-*     (Unity gain and phase margins are the first designer's loop analysis, which is in no
-*     bench and was not re-run; the bias bench measures the output impedance and a 100 uA
-*     load step on vbn: 2.2 / 3.1 / 1.5 mV deviation at tt / ss / ff, settled to 0.06 /
-*     0.10 / 0.05 mV within 0.8 us.)
+*  4. Output. XQH (npn13G2v, 1 mA through the bleed XRH) is 24 ohm without the loop; the
+*     loop brings vbn to 0.7 to 1.0 ohm at DC and 3 to 8 ohm at 10 MHz. XCV and the damped
+*     XRD/XCD keep vbn quiet above the loop's bandwidth (tail kick-back) and add the zero
+*     that holds the margin with extra wiring on vbn. Loop gain by Tian's method, the loop
+*     opened at XQR's base (benches/blocks/bias_loop.sh, signoff sim benches/blocks/cp.toml
+*     bias_loop, tt / ss / ff, schematic): with the slice's 600 unit tails and 300 fF,
+*     phase margin 67.0 / 63.6 / 69.9 degrees at a unity gain of 112 / 69 / 160 MHz, 36 /
+*     37 / 34 dB of loop gain at 1 kHz; with 60 to 1200 tails 62.5 to 72.6 degrees and 67 to
+*     162 MHz over the corners; with 30 pF more on vbn 47.3 / 46.8 / 47.8 degrees at 92 / 57
+*     / 133 MHz. The core's own loop (opened at the gates on pg): 83.9 / 86.4 / 82.0 degrees
+*     at 2.6 / 1.5 / 3.8 MHz. The gain margin is not measured. (The first cut's figures,
+*     110 to 210 MHz and 59 to 73 degrees, were from a loop analysis in no bench.) The bias
+*     bench measures the output impedance and a 100 uA load step on vbn: 2.2 / 3.1 / 1.5 mV
+*     deviation at tt / ss / ff, settled to 0.06 / 0.10 / 0.05 mV within 0.8 us.
 *
 * Supply rejection (600 tails, collectors held): DC 0.06 to 0.09 %/V of vcc; 10 MHz ripple
-* (transient, 25 mVpp) 0.24 %/V at tt, 0.42 %/V at ss; vdd moves the current by
-* +-0.2 % over its +-5 %.
+* (transient, 25 mVpp) 0.24 %/V at tt, 0.42 %/V at ss. From vdd (bias_loop bench, a probe
+* tail's current, tt / ss / ff): DC 3.06 / 6.42 / 3.50 %/V over vdd +-5 % (+-0.18 / 0.37 /
+* 0.21 %); ac 36.6 / 33.5 / 40.0 %/V at 10 MHz, 74.8 / 46.2 / 83.2 %/V at 156 MHz and 22.5 /
+* 12.6 / 38.8 %/V at 1.25 GHz. The core's loop corrects vdd only below its 1.5 to 3.8 MHz,
+* and its path to the tails above that is not yet traced: 29.7 mVpp of vdd at 156 MHz would
+* move every tail by 2.2 %pp. The die's vdd ripple is therefore the bias's concern too
+* (docs/notes/bias-vdd-ac-sensitivity.md).
 *
-* Currents (tt): vdd 0.34 mA (core 0.14 mA, Iref 0.2 mA); vcc 1.16 mA (bleed 0.92 mA,
+* Currents (tt): vdd 0.34 mA (core 0.14 mA, Iref 0.2 mA); vcc 1.16 mA (bleed 1.03 mA,
 * tail base currents 0.08 mA for 600 tails at tt, up to 0.26 mA at ss where beta is 230,
-* x pull-up 55 uA).
+* x pull-up 55 uA). bias_loop bench, tt / ss / ff: vcc 1.157 / 1.094 / 1.302 mA, vdd 0.342 /
+* 0.301 / 0.384 mA, bleed (vbn over XRH's resistance) 1.026 / 0.822 / 1.222 mA.
 *
 * Start-up (bench startup, schematic: from zero supplies through benches/lib/harx_package.sp,
 * 600 unit tails and 300 fF of wire on vbn; vcc first, vdd first and both together, each with
@@ -119,13 +135,14 @@
 *  XQR / XRER: the unit tail cell, m=2 (200 uA), so the replica carries the tails' exact
 *     Vbe and Re; its collector y sits at 0.63 to 0.88 V (Vce 0.46 to 0.70 V, Vbc at most
 *     0.21 V forward), below vdd minus the Vds that XPC needs.
-*  XCY: cap_cmim 18u x 18u (0.49 pF): loop unity gain 110 to 210 MHz.
+*  XCY: cap_cmim 18u x 18u (0.49 pF): loop unity gain 67 to 162 MHz (bias_loop bench).
 *  XMX: hv PMOS 20u/1u at 50 uA: Vsg 1.0 V, so x - y matches vbn + Vbe(XQH) - y.
 *  XRF / XCF: rppd 1u x 20u (5.2 kohm) and cap_cmim 165u x 165u (40.8 pF); 55 uA drop 0.29 V.
 *  XPDA / XPOA: hv PMOS 4u/2u (small drain capacitance on x), a 5 uA diode and 10 copies.
 *  XNOA / XNKA: lv NMOS 0.8u/4u (5 uA) with an hv cascode (gate at vdd) under the diode.
 *  XQH: npn13G2v Nx=1 (Vce 1.54 to 1.63 V: an npn13G2 would exceed its 1.4 V BVCEO).
-*  XRH: rppd 4u x 14u (0.92 kohm): 1 mA bleed, so 1/gm of XQH is 26 ohm.
+*  XRH: rppd 4u x 14u (0.92 kohm at tt): 1.03 mA bleed at vbn = 0.949 V, so 1/gm of XQH is
+*     about 24 ohm (1.10 mA with the tails' base currents).
 *  XCV: cap_cmim 60u x 60u (5.4 pF); XRD/XCD: rppd 5u x 1u (66 ohm) in series with cap_cmim
 *     150u x 150u (33.8 pF). Capacitor area in all 54,300 um2 (XCF 27,200, XCD 22,500).
 * Worst Vce (bias bench, tt/ss/ff): XQH 1.56 / 1.54 / 1.63 V; every other HBT below 0.8 V.

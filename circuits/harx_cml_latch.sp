@@ -14,12 +14,19 @@
 * Levels at tt (vcc 2.5 V, Vbe 0.85 V at 0.5 mA): q high vcc, low vcc - 0.30 V (L1);
 * data-pair emitters near vcc - 1.0 V; clock-pair emitters near vcc - 1.8 V = 0.7 V;
 * tail emitter 0.19 V, so the tail's Vce is about 0.5 V and its Vbc about 0.25 V forward.
-* Top pair Vce at most Vbe + 0.15 = 1.0 V; clock pair Vce about Vbe = 0.85 V.
+* Static: top-pair Vce at most Vbe + 0.15 V = 1.0 V, clock-pair Vce about Vbe = 0.85 V. At the
+* clock crossings the clock pair's off device goes higher: its collector (the idle top pair's
+* emitters) stays up while the tail node dips. Measured maxima (benches/blocks/latch.sp, its
+* measures m1 to m6 in the run's log; signoff sim benches/blocks/cml.toml latch, 2026-12-20,
+* schematic): clock pair 1.15 V at tt and 1.19 V at ff (XQc2 at the closing edge), data pair
+* 0.98 / 1.03 V, hold pair 0.87 / 0.91 V (tt / ff); at ss the bench's operating point fails
+* (docs/notes/cml-latch-bench-bias-startup-op.md), so ss was not measured again.
 *
 * Sizes and reasons:
 *   tail K = 5 (0.5 mA): the npn13G2 Nx=1 has fT 240 GHz at 0.5 mA (peak 340 GHz at
 *     2.5 mA), enough for a 5 GHz clock and 10 Gb/s sampling; 42 latches at 0.5 mA take
-*     21 mA (52 mW) of the slice's 150 mW.
+*     21 mA (52 mW) of the slice's 132.5 mW (13.25 pJ/bit at 10 Gb/s, all of vcc and vdd: the
+*     transistor lane at tt, schematic, in the whole CI run of commit aa341ec).
 *   all switching devices npn13G2 Nx=1: the smallest emitter keeps the input and
 *     collector capacitance small; 0.5 mA is 20% of its peak-fT current.
 *   loads XRl1/XRl2 rppd w=2u l=4.35u: 260 ohm/sq * 2.175 sq + 2 heads of 17.5 ohm
@@ -46,7 +53,11 @@
 *     2026-12-20, build/th/after_latch_tt; with the self-heating network the bench's
 *     operating point failed at tt): 0.49 mA; swing 0.32 V; clock-to-q 11.7 ps, d-to-q
 *     11.0 ps; tau 6.6 ps; setup 28.5 ps, hold 5.9 ps; worst Vce 1.15 V, tail 0.51 to
-*     0.63 V, its Vbc at most 0.25 V forward. ss and ff were not rerun.
+*     0.63 V, its Vbc at most 0.25 V forward. The same bench on 2026-12-20 gave these tt
+*     figures again to their digits (worst Vce 1.153 V). At ff its nominal run gave 0.55 mA;
+*     swing 0.31 V; clock-to-q 8.8 ps, d-to-q 8.9 ps; tau 4.1 ps; worst Vce 1.19 V, tail 0.53
+*     to 0.66 V, its Vbc at most 0.29 V forward; its later runs (setup, hold) and every run at
+*     ss failed their operating point (docs/notes/cml-latch-bench-bias-startup-op.md).
 * Model range: the tail cells' npn13G2v run at Vce 0.50 to 0.63 V at tt, 0.55 to 0.66 V at
 * ss and 0.52 to 0.66 V at ff, with Vbc up to 0.26 / 0.12 / 0.30 V forward (benches/blocks/
 * latch.sp, schematic, the figures above; runs of the bench's deck at the three corners

@@ -13,7 +13,11 @@
 *
 * Levels at tt: y high vcc, low vcc - 0.30 V (L1); bl at vcc - 0.15 V - 0.83 V, about
 * 1.5 V common mode (L2); top-pair emitters near vcc - 1.0 V; lower-pair Vce about
-* Vbe(follower) + 0.15 V, at most 1.2 V; tail Vce about 0.5 V.
+* Vbe(follower) + 0.15 V static, and more as b switches: the lower pair's off device reaches
+* 1.22 / 1.11 / 1.30 V at tt / ss / ff (XQb1 as b rises, see the figures), the top pairs
+* 0.97 / 0.88 / 1.02 V, the followers 1.11 / 1.02 / 1.17 V (benches/blocks/xor.sp, its
+* measures ma1 to ma8 in the run's log; signoff sim benches/blocks/cml.toml xor, 2026-12-20,
+* schematic); tail Vce about 0.5 V.
 *
 * Sizes and reasons:
 *   tail K = 5 (0.5 mA) and loads rppd w=2u l=4.35u (600 ohm): 0.30 V single-ended swing,

@@ -30,3 +30,11 @@ tried) before it runs with the new harx_bias.
 static rise (no thermal network), the latch bench's operating point converges at tt on the
 committed harx_bias (signoff sim benches/blocks/cml.toml latch --corner tt, 2026-12-20: the
 figures in circuits/harx_cml_latch.sp's header); ss and ff were not rerun.
+
+**Runs of 2026-12-20 for the headers** (`signoff sim benches/blocks/cml.toml latch`, the
+committed cells): tt converges in every run (figures as in the header, worst Vce 1.153 V);
+ff converges for the nominal run only (0.549 mA, worst Vce 1.190 V) and its setup and hold
+runs fail their operating point; ss fails every run ("timestep too small; initial timepoint:
+trouble with xb.xq1"). A copy of the ss deck with `.nodeset` on s (1.08 V) and sb (0 V) added
+to the bench's hints failed the same way. The latch header's ss figures stay those of the
+earlier start-up's runs, and say so.
