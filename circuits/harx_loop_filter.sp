@@ -7,12 +7,23 @@
 * step is dF = Icp * R1 * Kvco (eq. 5.2); C1 integrates the frequency offset, C2 only
 * smooths the proportional step.
 *
-* Sizes and their reasons (Icp = 200 uA from harx_cp, Kvco about 1 GHz/V):
-*  R1: rsil w=2u l=57.2u, 200 ohm at tt and 27 C (7.0 ohm/sq): Icp * R1 = 40 mV, dF = 40 to
-*      65 MHz (Kvco 1.0 to 1.6 GHz/V in the fine range's halves), 0.8 to 1.3 % of 5 GHz.
-*      rsil moves with temperature (+0.3 %/K) and corner: about 298 ohm at ss/125 C and 137
-*      ohm at ff/-40 C (the first cut's 500 ohm read 744 / 342 ohm there), so dF stays near
-*      45 to 55 MHz at those corners with their Icp and Kvco.
+* Sizes and their reasons (Icp = 200 uA from harx_cp; Kvco from the ring's tuning table):
+*  R1: rsil w=2u l=57.2u, 200 ohm at tt and 27 C (7.0 ohm/sq): Icp * R1 = 40 mV. rsil moves
+*      with temperature (+0.3 %/K) and corner: the lf bench gives R1 202.8 / 301.2 / 138.9 ohm
+*      at tt / ss (125 C) / ff (-40 C). Kvco is not one figure: harx_ring's tuning table
+*      (benches/blocks/ring_sweep.sp, schematic, the GHz at vfine 0.7 / 1.2 / 1.7 V) gives,
+*      over the lower and upper half of the fine range, 0.74 to 2.10 GHz/V at tt over the
+*      eight bands, 0.56 to 1.44 at ss and 1.00 to 3.02 at ff, the upper half 1.6 to 1.9 times
+*      the lower. The step dF = Icp * R1 * Kvco (Icp at vctl = 1.2 V, signoff sim
+*      benches/blocks/cp.toml cp, 2026-12-20, schematic: 198.0 / 175.4 / 220.8 uA at tt / ss
+*      / ff):
+*        tt, band 4 (the CI lane's hand-over, vctl 1.056 V, lower half, 1.02 GHz/V): 41.0
+*          MHz, 0.82 % of 5 GHz; in the upper half (1.81 GHz/V) 72.7 MHz;
+*        ss, band 7 (1.028 V, lower half, 0.92 GHz/V): 48.6 MHz; upper half (1.44) 76.1 MHz;
+*        ff, band 0 (1.311 V, upper half, 1.92 GHz/V): 58.9 MHz; lower half (1.00) 30.7 MHz;
+*      over every band, half and corner 30 to 93 MHz (ss band 0 lower half to ff band 7
+*      upper half). (The first text said 40 to 65 MHz for Kvco 1.0 to 1.6 GHz/V, and 45 to
+*      55 MHz at ss and ff: Kvco is wider than that.)
 *      Why 200 ohm: the first cut's 500 ohm (dF 100 to 160 MHz) let the recovered clock wander
 *      0.33 UIpp at tt over the lane's compared window (each PD decision pumps for one 200 ps
 *      clock period and the loop's latency adds two or three more of the same sign), beyond
@@ -33,8 +44,10 @@
 * Figures of the first cut (R1 500 ohm; benches/blocks/lf.sp, ac, tt / ss / ff): R1 500 / 744
 * / 342 ohm; C1 25.0 / 27.5 / 22.5 pF; C2 0.168 / 0.183 / 0.153 pF; zero 12.7 / 7.8 / 20.7 MHz;
 * pole 1.91 / 1.18 / 3.06 GHz; 80 fC moves vctl by 3.18 / 2.89 / 3.53 mV. With R1 at 200 ohm
-* the lf bench at tt gives R1 202.8 ohm, zero 31.4 MHz, pole 4.99 GHz (C2 alone), 80 fC
-* 3.18 mV. In the cp bench one trim pulse of harx_cp moves vctl by +3.71 / -3.19 mV at tt (its
+* (signoff sim benches/blocks/cp.toml lf, 2026-12-20, schematic, tt / ss / ff): R1 202.8 /
+* 301.2 / 138.9 ohm; C1 24.99 / 27.50 / 22.49 pF; C2 0.158 / 0.173 / 0.143 pF; zero 31.4 /
+* 19.2 / 50.9 MHz; pole 4.99 / 3.07 / 8.05 GHz (C2 alone); 80 fC 3.18 / 2.89 / 3.54 mV. In the
+* cp bench (the same day, tt) one trim pulse of harx_cp moves vctl by +3.69 / -3.16 mV (its
 * switch adds charge to the 80 fC).
 .subckt harx_loop_filter vctl vss
 

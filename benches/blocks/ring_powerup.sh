@@ -1,0 +1,278 @@
+#!/usr/bin/env bash
+# ring_powerup bench: harx_ring and harx_bias from zero supplies, vcc before vdd, with the
+# stress on the ring's hold sinks, the band switches' drains and every HBT.
+#
+#   signoff sim benches/blocks/ring.toml ring_powerup --corner tt      (ss, ff)
+#
+# A command bench (cells harx_ring_stage, harx_cml_buf, harx_bias; harx_ring is included from
+# circuits/top/): signoff gives SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR. The script
+# writes one deck a case, runs them one after another (one ngspice process), and exits
+# non-zero when a run fails, reports an error or leaves a measure unset.
+#
+# Each case starts from zero supplies (`.tran ... uic`, every source 0 V at t = 0), as the
+# startup bench does: board-side PWL sources (5 mohm) ramp linearly to the corner's vcc and
+# vdd through benches/lib/harx_package.sp to the die's rails.
+#   vccfirst_10n  vcc ramps in 10 ns; vdd stays at 0 V for GAP, then ramps in 10 ns
+#   vccfirst_1n   the same with a 1 ns vcc ramp (a hot plug's edge; the package's inductance
+#                 is the only thing that slows it)
+#   together_10n  both ramp in 10 ns at once
+# The CMOS controls come from the sequencer, whose rail is vdd: while vdd is off they are at
+# 0 V; once vdd is up the sequencer's reset state holds the ring (ring_en low), presets vfine
+# to vdd and sets the start band 3 (b0 = b1 = vdd, b2 = 0). The bench's drivers give exactly
+# that through 1 kohm (b0, b1, vfine follow the vdd ramp; b2 and ring_en stay at 0 V).
+# Loads: each of the eight buffer outputs 25 fF (the latch clock pairs' and wire's share);
+# vbn: 600 unit tails as the slice's (two parts, under an L1 pair on vcc) and 300 fF.
+# Figures, a case being <case>:
+#   <case>_sink_vce_max_v    the largest Vce of any stage's hold sink XQh (npn13G2v, BVCEO
+#                            2.2 V) over the case
+#   <case>_sink_vcb_max_v    the largest Vcb of XQh (its base bh floats while vdd is off)
+#   <case>_sink_vce_off_max_v, <case>_sink_ve_off_max_mv   the same Vce and emitter voltage
+#                            while vdd is still off (vccfirst cases: from vcc's ramp to vdd's
+#                            ramp; together: over the common ramp)
+#   <case>_sink_ve_max_mv    the largest voltage on XQh's emitter (over its 8 rppd 1u x 7u
+#                            units, 1.87 kohm / 8 at tt: 1 mV is 4.3 uA of sink current)
+#   <case>_bias_xqh_vce_max_v  harx_bias's XQH: vcc - vbn (vbn stays near 0 V until vdd is up)
+#   <case>_sw_drain_max_v    the highest band-switch drain (d0p .. d2n of the four stages, lv
+#                            NMOS, 1.2 V devices) over the case, and _min_v the lowest
+#   <case>_sw_drain_t_us     when the highest drain first reached 99 % of its highest value
+#   <case>_sw_vdg_max_v      the largest drain-to-gate voltage of those switches
+#   <case>_vce_margin_v      least BVCEO - Vce over every HBT of the deck (harx-meas vce)
+#   <case>_hold_d1_mv        stage 1's o_p - o_n at the end (held, positive)
+#   <case>_vbn_v             vbn at the end
+# and, over the cases: sink_vce_max_v, sw_drain_max_v, vce_margin_v (the worst of each).
+# FIGURES (this script, signoff sim benches/blocks/ring.toml ring_powerup --corner tt / ss /
+# ff, 2026-12-20, schematic; harx_ring_stage and harx_ring as of commit 22b301a, whose band
+# inverters and fine pair's reference are still on vdd; 32.6 / 30.5 / 34.0 CPU s):
+#                                   tt       ss       ff
+#   hold sink XQh, Vce max          1.554    1.408    1.709 V   (npn13G2v, BVCEO 2.2 V)
+#     while vdd is off (vccfirst)   1.549    1.405    1.705 V
+#     Vcb max                       1.475    1.331    1.610 V
+#     emitter while vdd is off,
+#       10 ns / 1 ns vcc ramp       2.2 / 21.8   2.4 / 24.1   2.1 / 20.4 mV
+#   harx_bias XQH, Vce max          2.500    2.375    2.625 V   (vcc while vdd is off)
+#   least BVCEO - Vce, every HBT    -0.300   -0.175   -0.425 V  (XQH in every case)
+#   band-switch drain max, 10 ns    0.832    0.814    0.771 V   (at 19.6 ns: the ramp's end)
+#                          1 ns     1.398    1.351    1.408 V
+#                      together     0.562    0.563    0.528 V
+#   band-switch drain min           -0.210   -0.178   -0.157 V
+#   drain-gate max, 10 ns / 1 ns    0.53 / 1.00  0.53 / 0.96  0.48 / 1.03 V
+#   held o1 at the end              267      240      266 mV
+# (docs/notes/ring-powerup-stress.md says what this shows and what it does not.)
+# What it does not check: the lv NMOS switches' own breakdown or leakage at the drain voltage
+# found (the kit's models give no breakdown), the hold and the band switches after the
+# release, a vdd ramp while the ring runs, and any temperature but the corner's.
+set -euo pipefail
+
+for v in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST; do
+  [ -n "${!v:-}" ] || { echo "ring_powerup: $v is not set (signoff sets it)" >&2; exit 1; }
+done
+command -v ngspice >/dev/null || { echo "ring_powerup: ngspice is not installed" >&2; exit 1; }
+ROOT=$(pwd)
+PKG=$ROOT/benches/lib/harx_package.sp
+RING=$ROOT/circuits/top/harx_ring.sp
+MEAS=${HARX_MEAS:-$ROOT/build/cmake/bin/harx-meas}
+for f in "$PKG" "$RING" "$MEAS"; do
+  [ -e "$f" ] || { echo "ring_powerup: $f is missing (harx-meas: make tools)" >&2; exit 1; }
+done
+D=$SIGNOFF_DIR
+mkdir -p "$D"
+cd "$D"
+
+{
+  echo "set num_threads=1"
+  echo "set ng_nomodcheck"
+  echo "set norefvalue"
+  for m in psp103 psp103_nqs r3_cmc mosvar; do
+    echo "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$m.osdi"
+  done
+} > .spiceinit
+
+# ---- counts (times set by count, never by run time)
+T0=10e-9          # supplies at 0 V until here
+GAP=1e-6          # vccfirst: from vcc up to the start of vdd's ramp
+SETTLE=2e-6       # after the last supply is up (the bias settles within 0.65 us: startup)
+TMAX=2e-9         # largest time step
+CASES="vccfirst_10n vccfirst_1n together_10n"
+
+worst_sink=0; worst_sw=0; worst_margin=9; n=0
+for c in $CASES; do
+  case $c in
+    vccfirst_10n) RC=10e-9; RD=10e-9; TC=$T0; TD=$(awk -v a=$T0 -v g=$GAP 'BEGIN{printf "%.6e", a+10e-9+g}') ;;
+    vccfirst_1n)  RC=1e-9;  RD=10e-9; TC=$T0; TD=$(awk -v a=$T0 -v g=$GAP 'BEGIN{printf "%.6e", a+1e-9+g}') ;;
+    together_10n) RC=10e-9; RD=10e-9; TC=$T0; TD=$T0 ;;
+    *) echo "ring_powerup: unknown case $c" >&2; exit 1 ;;
+  esac
+  TOFF=$(awk -v c=$TC -v rc=$RC -v d=$TD -v rd=$RD 'BEGIN { a = c + rc; printf "%.6e", (d > a ? d : d + rd) }')
+  read -r TC2 TD2 TSTOP <<<"$(awk -v c=$TC -v d=$TD -v rc=$RC -v rd=$RD -v s=$SETTLE \
+    'BEGIN { a = c + rc; b = d + rd; u = (a > b ? a : b); printf "%.6e %.6e %.6e", a, b, u + s }')"
+  cat > "$c.sp" <<DECK
+* ring_powerup bench, case $c: harx_ring and harx_bias from zero supplies
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $RING
+.include $PKG
+* ---- board-side supplies: 0 V at t = 0, linear ramps to the corner's values
+vsup_cc vcc_s 0 pwl(0 0 $TC 0 $TC2 {vcc})
+rsup_cc vcc_s vcc_b 5m
+vsup_dd vdd_s 0 pwl(0 0 $TD 0 $TD2 {vdd})
+rsup_dd vdd_s vdd_b 5m
+vsup_ss vss_b 0 0
+xpkg vcc_b vdd_b vss_b vcc vdd vss harx_package
+* ---- the sequencer's reset state, on its vdd: ring held, vfine preset to vdd, band 3
+vb0 b0s 0 pwl(0 0 $TD 0 $TD2 {vdd})
+vb1 b1s 0 pwl(0 0 $TD 0 $TD2 {vdd})
+vb2 b2s 0 0
+vren rens 0 0
+vvf vfs 0 pwl(0 0 $TD 0 $TD2 {vdd})
+rb0 b0s b0 1k
+rb1 b1s b1 1k
+rb2 b2s b2 1k
+rren rens ring_en 1k
+rvf vfs vfine 1k
+* ---- the blocks
+xb vbn vcc vdd vss harx_bias
+xring i_p i_n q_p q_n c45_p c45_n c135_p c135_n vfine b0 b1 b2 ring_en vbn vcc vdd vss harx_ring
+ci1 i_p vss 25f
+ci2 i_n vss 25f
+cq1 q_p vss 25f
+cq2 q_n vss 25f
+cc1 c45_p vss 25f
+cc2 c45_n vss 25f
+cd1 c135_p vss 25f
+cd2 c135_n vss 25f
+* ---- vbn's load: the slice's 600 unit tails and its wire
+xqpm vcc vcc ctm vss npn13G2 Nx=1 m=600 selft=0 dtemp=0.89
+xqm ctm vbn em vss npn13G2v Nx=1 m=600 selft=0 dtemp=0.79
+xrm em vss vss rppd w=1e-6 l=7e-6 m=600
+cwvbn vbn vss 300f
+.option method=gear
+.tran 0.1n $TSTOP 0 $TMAX uic
+.control
+run
+let fails = 0
+let sv = -1
+let sb = -1
+let si = -1
+let bq = -1
+let dmx = -1
+let dmn = 9
+let dt = -1
+let vdg = -1
+let hd = -9
+let vb = -1
+* the hold sinks of the four stages (a failed measure is caught in the log: "failed!")
+let svk = -1
+let sbk = -9
+let sik = -1
+let svo = -1
+let sio = -1
+let svoff = -1
+let sioff = -1
+DECK
+  for s in 1 2 3 4; do
+    cat >> "$c.sp" <<DECK
+let vce_s$s = v(xring.xs$s.xh) - v(xring.xs$s.eh)
+let vcb_s$s = v(xring.xs$s.xh) - v(xring.xs$s.bh)
+let ie_s$s = v(xring.xs$s.eh)
+meas tran svk max vce_s$s
+meas tran sbk max vcb_s$s
+meas tran sik max ie_s$s
+meas tran svo max vce_s$s from=$TC to=$TOFF
+meas tran sio max ie_s$s from=$TC to=$TOFF
+let sv = max(sv, svk)
+let sb = max(sb, sbk)
+let si = max(si, sik)
+let svoff = max(svoff, svo)
+let sioff = max(sioff, sio)
+DECK
+    for b in 0 1 2; do
+      for p in p n; do
+        cat >> "$c.sp" <<DECK
+let dk = -1
+let dkn = 9
+let dkt = -1
+let vgk = -1
+meas tran dk max v(xring.xs$s.d$b$p)
+meas tran dkn min v(xring.xs$s.d$b$p)
+let dk99 = 0.99*dk
+meas tran dkt when v(xring.xs$s.d$b$p)=\$&dk99 rise=1
+let vdgv = v(xring.xs$s.d$b$p) - v(xring.xs$s.g$b)
+meas tran vgk max vdgv
+if dk gt dmx
+  let dmx = dk
+  let dt = dkt
+end
+let dmn = min(dmn, dkn)
+let vdg = max(vdg, vgk)
+DECK
+      done
+    done
+  done
+  cat >> "$c.sp" <<DECK
+let vceh = v(vcc) - v(vbn)
+meas tran bq max vceh
+let dd = v(xring.o1_p) - v(xring.o1_n)
+meas tran hd find dd at=$TSTOP
+meas tran vb find v(vbn) at=$TSTOP
+let tend = time[length(time) - 1]
+if tend lt $TSTOP*0.999999
+  echo "ring_powerup: the transient stopped at \$&tend"
+  quit 1
+end
+if (sv lt 0) or (svoff lt 0) or (sioff lt -0.5) or (sb lt -8) or (si lt -0.5) or (bq lt 0) or (dmx lt -0.5) or (dt lt 0) or (vdg lt -0.5) or (hd lt -8) or (vb lt 0)
+  echo "ring_powerup: a measure failed"
+  quit 1
+end
+let t_us = dt*1e6
+let si_mv = si*1e3
+let sioff_mv = sioff*1e3
+let hd_mv = hd*1e3
+echo "${c}_sink_vce_max_v = \$&sv"
+echo "${c}_sink_vcb_max_v = \$&sb"
+echo "${c}_sink_ve_max_mv = \$&si_mv"
+echo "${c}_sink_vce_off_max_v = \$&svoff"
+echo "${c}_sink_ve_off_max_mv = \$&sioff_mv"
+echo "${c}_bias_xqh_vce_max_v = \$&bq"
+echo "${c}_sw_drain_max_v = \$&dmx"
+echo "${c}_sw_drain_min_v = \$&dmn"
+echo "${c}_sw_drain_t_us = \$&t_us"
+echo "${c}_sw_vdg_max_v = \$&vdg"
+echo "${c}_hold_d1_mv = \$&hd_mv"
+echo "${c}_vbn_v = \$&vb"
+.include $D/${c}_vce.inc
+quit 0
+.endc
+.end
+DECK
+  "$MEAS" hbt-list --deck "$D/$c.sp" --include "$SIGNOFF_NETLIST" --out "$D/${c}_hbts.txt" > "$D/${c}_hbt-list.log"
+  TTO=$(awk -v t=$TSTOP 'BEGIN{printf "%.6e", t - 1e-9}')
+  "$MEAS" vce-script --list "$D/${c}_hbts.txt" --from 1e-9 --to "$TTO" --out "$D/${c}_vce.inc" \
+    --result "$D/${c}_hbt_vce.txt" > "$D/${c}_vce-script.log"
+  if ! ngspice -b "$c.sp" > "$c.log" 2>&1; then
+    echo "ring_powerup: case $c: ngspice failed, see $D/$c.log" >&2
+    tail -20 "$c.log" >&2
+    exit 1
+  fi
+  if grep -q -i -E "^error|error:|aborted|timestep too small|singular matrix|simulation interrupted|measure.*failed|failed!|out of interval" "$c.log"; then
+    echo "ring_powerup: case $c: the simulation reported an error, see $D/$c.log" >&2
+    grep -i -E "^error|error:|aborted|timestep too small|singular matrix|simulation interrupted|measure.*failed|failed!|out of interval" "$c.log" | head -5 >&2
+    exit 1
+  fi
+  for f in sink_vce_max_v sink_vcb_max_v sink_ve_max_mv sink_vce_off_max_v sink_ve_off_max_mv bias_xqh_vce_max_v sw_drain_max_v \
+           sw_drain_min_v sw_drain_t_us sw_vdg_max_v hold_d1_mv vbn_v; do
+    grep -q -E "^${c}_$f = -?[0-9]" "$c.log" || { echo "ring_powerup: case $c: figure $f is missing" >&2; exit 1; }
+  done
+  grep -E "^${c}_[a-z0-9_]+ = " "$c.log"
+  m=$("$MEAS" vce --list "${c}_hbt_vce.txt" | tee "${c}_vce.txt" | awk '$1 == "vce_margin_v" {print $3}')
+  [ -n "$m" ] || { echo "ring_powerup: case $c: no Vce margin" >&2; exit 1; }
+  echo "${c}_vce_margin_v = $m"
+  grep '^# worst' "${c}_vce.txt" | sed "s/^/# $c: /"
+  read -r worst_sink worst_sw worst_margin <<<"$(awk -v a="$worst_sink" -v b="$worst_sw" -v m0="$worst_margin" -v m="$m" \
+    -v c="$c" '$1 == c "_sink_vce_max_v" && $3 > a { a = $3 } $1 == c "_sw_drain_max_v" && $3 > b { b = $3 }
+    END { if (m < m0) m0 = m; print a, b, m0 }' "$c.log")"
+  n=$((n + 1))
+done
+echo "cases = $n"
+echo "sink_vce_max_v = $worst_sink"
+echo "sw_drain_max_v = $worst_sw"
+echo "vce_margin_v = $worst_margin"
