@@ -88,7 +88,10 @@
 * until it settles; on the 100 us ramps the current rises by at most 0.03 % above its final
 * value. While vdd is
 * still off or behind vcc, vbn sits near 0 V and XQH's Vce reaches vcc (2.625 V at ff),
-* above the npn13G2v's 2.2 V BVCEO, with its base held low by XMX and no current through it.
+* above the npn13G2v's 2.2 V BVCEO, with its base held low by XMX and no current through it
+* (benches/blocks/ring_powerup.sh, tt / ss / ff: 2.50 / 2.375 / 2.625 V with vdd 1 us after
+* vcc, and 2.47 / 2.35 / 2.59 V when both ramp together in 10 ns; docs/notes/
+* ring-powerup-stress.md).
 *
 * Sizes and their reasons:
 *  XQ1 / XQ2: npn13G2v, 1 : 8 (m=8): dVbe = VT ln8 = 54 mV. XQ1, XQ2 and XQS carry no

@@ -73,16 +73,16 @@ follow the bias generator, never a number of the block's own.
 |---|---|---|
 | harx_rx_term | pad_p pad_n vcc vss | 50 ohm a side to vcc (kit resistors), kit ESD diodes, 200 fF a pad in all; pads sit near vcc - 0.2 V with the bench driver attached |
 | harx_ctle | in_p in_n out_p out_n vbn vcc vss | in: pad or L1; out: L1. One stage of two in series, RC emitter degeneration (rsil, cap_cmim), about 8 dB boost. The second stage drives the PD's three sampling data pairs |
-| harx_cml_latch | d_p d_n ck_p ck_n q_p q_n vbn vcc vss | d, q: L1; ck: L2. Transparent while ck_p > ck_n |
-| harx_cml_xor | a_p a_n b_p b_n y_p y_n vbn vcc vss | a, b, y: L1 (b is shifted to L2 inside) |
+| harx_cml_latch | d_p d_n ck_p ck_n q_p q_n vbn vcc vss | d, q: L1; ck: L2. Transparent while ck_p > ck_n. Worst Vce 1.15 V at tt, 1.19 V at ff: the clock pair's off device at the clock crossings (latch bench; its ss operating point fails) |
+| harx_cml_xor | a_p a_n b_p b_n y_p y_n vbn vcc vss | a, b, y: L1 (b is shifted to L2 inside). Worst Vce 1.22 / 1.11 / 1.30 V at tt / ss / ff: the lower pair's off device as b rises (xor bench) |
 | harx_cml_buf | in_p in_n out_p out_n vbn vcc vss | in: L1; out: L2 (emitter followers). The ring's output loads and the clock tree |
 | harx_ring_stage | p_p p_n s_p s_n o_p o_n vfine b0 b1 b2 en vbn vcc vdd vss | p, s, o: L1. Primary pair (p), split secondary pair (s), fine control vfine, coarse bands b0..b2 (CMOS levels); en (CMOS) low holds o_p high and o_n low whatever the inputs |
 | harx_cp | up_p up_n dn_p dn_n tup tdn pd_en preset vctl vbn vcc vdd vss | up, dn: L1 from the PD's XORs; tup, tdn, pd_en, preset: CMOS; vctl: into the loop filter and vfine; preset high holds vctl at vdd |
-| harx_loop_filter | vctl vss | R1 (rsil) in series with C1 (cap_cmim), C2 (cap_cmim) across |
+| harx_loop_filter | vctl vss | R1 (rsil) in series with C1 (cap_cmim), C2 (cap_cmim) across. R1 202.8 / 301.2 / 138.9 ohm at tt / ss / ff (lf bench); the bang-bang step Icp R1 Kvco is 41 / 49 / 59 MHz at the CI lanes' hand-over bands and 30 to 93 MHz over every band and half of the fine range |
 | harx_cml2cmos | in_p in_n out vcc vdd vss | in: L1; out: 1.2 V CMOS, high while in_p > in_n; a fail-safe offset gives a defined output for a balanced input |
 | harx_cmos_div2 | ck rst_n q qb vdd vss | CMOS divide-by-2; rst_n low holds q at 0 |
 | harx_demux14 | d ck2 ck4 rst_n q0 q1 q2 q3 vdd vss | CMOS 1:4 (rst_n low resets its flip-flops and latches): d at 1.25 Gb/s, ck2 = 625 MHz, ck4 = 312.5 MHz; q0..q3 at 312.5 MHz, q0 the earliest bit; the word changes after ck4 rises and is read at ck4 falling |
-| harx_bias | vbn vcc vdd vss | vbn for every unit tail cell |
+| harx_bias | vbn vcc vdd vss | vbn for every unit tail cell. Output loop's phase margin 67.0 / 63.6 / 69.9 degrees at 112 / 69 / 160 MHz with the slice's 600 tails, at least 46.8 degrees with 30 pF more on vbn (bias_loop bench, Tian's method, tt / ss / ff). The unit current follows vdd by 2.4 %/V at DC but 37 to 83 %/V at 10 to 156 MHz (docs/notes/bias-vdd-ac-sensitivity.md). While vdd is off and vcc up, XQH's Vce is the whole of vcc, above its 2.2 V BVCEO, and during a common ramp too (ring_powerup bench; docs/notes/ring-powerup-stress.md) |
 
 ## Parents (`circuits/top/`)
 
