@@ -14,7 +14,10 @@
 *      (benches/blocks/ring_sweep.sp, schematic, the GHz at vfine 0.7 / 1.2 / 1.7 V) gives,
 *      over the lower and upper half of the fine range, 0.74 to 2.10 GHz/V at tt over the
 *      eight bands, 0.56 to 1.44 at ss and 1.00 to 3.02 at ff, the upper half 1.6 to 1.9 times
-*      the lower. The step dF = Icp * R1 * Kvco (Icp at vctl = 1.2 V, signoff sim
+*      the lower. (The bench at tt, run again on 2026-12-20 on the ring of commit 22b301a,
+*      signoff sim benches/blocks/ring.toml ring_sweep, 799 CPU s: every point of the table
+*      to its two decimals; band 4 1.024 / 1.812 GHz/V, band 0's lower half 0.73, band 7's
+*      upper 2.11. ss and ff were not run again.) The step dF = Icp * R1 * Kvco (Icp at vctl = 1.2 V, signoff sim
 *      benches/blocks/cp.toml cp, 2026-12-20, schematic: 198.0 / 175.4 / 220.8 uA at tt / ss
 *      / ff):
 *        tt, band 4 (the CI lane's hand-over, vctl 1.056 V, lower half, 1.02 GHz/V): 41.0
