@@ -31,6 +31,9 @@
 # vcc (gate oxide of the lv MOS is not allowed on the 2.5 V rail); mosNd: mosN behind a series
 # rsil that damps the package's resonance with it, R = sqrt(L/C) of the vdd wires (0.55 nH):
 # 1.35 ohm for 300 pF, as 30 rsil 2u x 11.6u (40.6 ohm each at 7 ohm/sq) in parallel.
+# A case may end in _fMHZ (for instance mos300_f1568): the clock at MHZ and the streams at
+# that bit rate, as while the band search runs the ring away from 5 GHz (ck4, the ring / 16,
+# then sweeps 160 to 660 MHz over the corners' bands).
 # Figures, over the window FROM..TO (40 % of a ripple period about its steepest slope: the
 # board's 25 mVpp gives 23.8 mVpp there), a case being <case>:
 #   <case>_vdd_pp_mv, <case>_vcc_pp_mv   the die's vdd and vcc, peak to peak
@@ -41,6 +44,15 @@
 #   <case>_unit_pp_pct                    a probe unit tail's current (collector held at the
 #                                         die's vcc - 1.2 V), peak to peak over its mean
 #   <case>_tail_pp_mv                     the probe tail's current times 3 kohm (a CML swing)
+# FIGURES (signoff sim benches/blocks/cmos.toml decap / decap_damped --corner tt, 2026-12-20,
+# schematic; each case about 30 minutes of one core beside the machine's other load):
+#                          none      mos300    mos300d
+#   vdd_pp_mv              51.5      4.4       8.7
+#   vcc_pp_mv              36.9      24.1      25.5      (the board's ripple: 23.8 here)
+#   vcc_hf_pp_mv           14.6      0.9       2.4
+#   unit_pp_pct            3.20      0.39      0.67
+#   tail_pp_mv             9.6       1.2       2.0
+#   idd_ma / icc_ma        3.14 / 62.46   3.16 / 62.51   3.15 / 62.50
 # What it does not hold: the CML blocks' own switching currents (none of them is here), the
 # logic harx_ctrl (not a netlist), the package's pins shared with other IP.
 set -euo pipefail
@@ -57,8 +69,6 @@ D="$SIGNOFF_DIR"
 mkdir -p "$D"
 CASES=${*:-${DECAP_CASES:-"none mos300"}}
 
-NBITS=80           # bits a stream at 1.25 Gb/s: 64 ns
-UI=800e-12
 T0=2e-9
 T_RST=3e-9         # div_rst_n released (the driver's input edge)
 FROM=22e-9         # window: after the dividers have started, 40 ns (12.5 word-clock periods)
@@ -73,15 +83,19 @@ TMID=42e-9         # the ripple's steepest slope in the middle of the window
   done
 } > "$D/.spiceinit"
 
-# ---- eight PRBS7 streams, open-circuit -0.15 V +/- 0.15 V, stacked on the die's vcc
-for k in 1 2 3 4 5 6 7 8; do
-  "$MEAS" prbs7 --bits "$NBITS" --seed "$k" --ui "$UI" --t0 "$T0" --rise 30e-12 --vod 0.6 --vcm -0.15 \
-    --out "$D/prbs7_$k.raw" --bits-out "$D/bits_$k.txt" > "$D/prbs7_$k.log"
-  sed -e "s/\bVdrv_p drv_p\b/Vdrv${k}_p drv${k}_p/; s/\bVdrv_n drv_n\b/Vdrv${k}_n drv${k}_n/" \
-    "$D/prbs7_$k.raw" > "$D/prbs7_$k.inc"
-  grep -q "^Vdrv${k}_p drv${k}_p" "$D/prbs7_$k.inc" && grep -q "^Vdrv${k}_n drv${k}_n" "$D/prbs7_$k.inc" \
-    || { echo "decap: the PRBS source $k was not renamed (harx-meas prbs7's names changed?)" >&2; exit 1; }
-done
+# ---- eight PRBS7 streams at the case's bit time, open-circuit -0.15 V +/- 0.15 V, stacked on
+# the die's vcc
+make_prbs() {  # make_prbs UI NBITS
+  local k
+  for k in 1 2 3 4 5 6 7 8; do
+    "$MEAS" prbs7 --bits "$2" --seed "$k" --ui "$1" --t0 "$T0" --rise 30e-12 --vod 0.6 --vcm -0.15 \
+      --out "$D/prbs7_$k.raw" --bits-out "$D/bits_$k.txt" > "$D/prbs7_$k.log"
+    sed -e "s/\bVdrv_p drv_p\b/Vdrv${k}_p drv${k}_p/; s/\bVdrv_n drv_n\b/Vdrv${k}_n drv${k}_n/" \
+      "$D/prbs7_$k.raw" > "$D/prbs7_$k.inc"
+    grep -q "^Vdrv${k}_p drv${k}_p" "$D/prbs7_$k.inc" && grep -q "^Vdrv${k}_n drv${k}_n" "$D/prbs7_$k.inc" \
+      || { echo "decap: the PRBS source $k was not renamed (harx-meas prbs7's names changed?)" >&2; return 1; }
+  done
+}
 
 decap_lines() {  # the on-die decoupling of a case
   case $1 in
@@ -108,7 +122,17 @@ decap_lines() {  # the on-die decoupling of a case
 }
 
 for c in $CASES; do
-  DEC=$(decap_lines "$c")
+  # CASE_fMHZ: the same die with the 1.25 GHz clock at MHZ instead (the ring's frequency / 4
+  # during the band search; the data at the same bit time)
+  dc=${c%%_f*}
+  FCK=1250
+  [ "$dc" != "$c" ] && FCK=${c#*_f}
+  [[ "$FCK" =~ ^[0-9]+$ ]] && [ "$FCK" -ge 500 ] && [ "$FCK" -le 3000 ] \
+    || { echo "decap: case $c: clock $FCK MHz (500 to 3000)" >&2; exit 1; }
+  read -r UI NB CKH CKW <<<"$(awk -v f="$FCK" -v ts="$TSTOP" -v t0="$T0" 'BEGIN {
+    ui = 1e-6 / f; printf "%.6e %d %.6e %.6e", ui, int((ts - t0) / ui) + 4, ui / 2 - 50e-12, ui }')"
+  make_prbs "$UI" "$NB" || exit 1
+  DEC=$(decap_lines "$dc")
   {
     cat <<EOF
 * decap bench, case $c: the die's supplies behind the package (written by benches/blocks/decap.sh)
@@ -140,9 +164,9 @@ xrf ef vss vss rppd w=1e-6 l=7e-6
 vrs rs vss pwl(0 {vdd} {$T_RST-25e-12} {vdd} {$T_RST+25e-12} 0)
 xrd rd rs vdd vss sg13g2_inv_2
 rrs rd rst_n 1k
-* ---- the clock: 1.25 GHz at L1 on the die's vcc through 600 ohm a side, into its converter
-vckp ckp_0 vss pulse(-0.3 0 {$T0 + 370e-12} 50p 50p 350p 800p)
-vckn ckn_0 vss pulse(0 -0.3 {$T0 + 370e-12} 50p 50p 350p 800p)
+* ---- the clock: $FCK MHz at L1 on the die's vcc through 600 ohm a side, into its converter
+vckp ckp_0 vss pulse(-0.3 0 {$T0 + 370e-12} 50p 50p $CKH $CKW)
+vckn ckn_0 vss pulse(0 -0.3 {$T0 + 370e-12} 50p 50p $CKH $CKW)
 Eckp ckp_s vss vcc ckp_0 1
 Eckn ckn_s vss vcc ckn_0 1
 rckp ckp_s ck_p 600

@@ -37,3 +37,7 @@ loads beyond 25 fF a pin.
 than vcc) or a circuit change (a cascode on XQH's collector, or a vcc-referred start that
 lifts vbn before vdd). The 1 ns ramp case gives the integration package a slew limit on vcc
 (10 ns or slower keeps the switches' drains under 0.85 V).
+
+**A trap on the way.** With `.tran ... uic` ngspice's first time point is 1 ps, not 0, and
+`harx-meas vce-script` refuses a window that starts before the first point ("window ... lies
+outside the transient"); the bench's window starts at 1 ns (the supplies are 0 V until 10 ns).
