@@ -64,11 +64,12 @@
 * Supply rejection (600 tails, collectors held): DC 0.06 to 0.09 %/V of vcc; 10 MHz ripple
 * (transient, 25 mVpp) 0.24 %/V at tt, 0.42 %/V at ss. From vdd (bias_loop bench, a probe
 * tail's current, tt / ss / ff): DC 3.06 / 6.42 / 3.50 %/V over vdd +-5 % (+-0.18 / 0.37 /
-* 0.21 %); ac 36.6 / 33.5 / 40.0 %/V at 10 MHz, 74.8 / 46.2 / 83.2 %/V at 156 MHz and 22.5 /
-* 12.6 / 38.8 %/V at 1.25 GHz. The core's loop corrects vdd only below its 1.5 to 3.8 MHz,
-* and its path to the tails above that is not yet traced: 29.7 mVpp of vdd at 156 MHz would
-* move every tail by 2.2 %pp. The die's vdd ripple is therefore the bias's concern too
-* (docs/notes/bias-vdd-ac-sensitivity.md).
+* 0.22 %); ac 36.6 / 33.5 / 40.0 %/V at 10 MHz, 74.8 / 46.2 / 83.2 %/V at 156 MHz and 22.5 /
+* 12.6 / 38.8 %/V at 1.25 GHz (at tt it rises from 2.4 %/V below 10 kHz through 2.7 at
+* 100 kHz and 11.6 at 1 MHz; the path is not yet traced). In the decap bench (the slice's
+* CMOS blocks behind the package, tt) the die's vdd rang 51.5 mVpp without decoupling and a
+* unit tail's current moved 3.2 %pp; with harx_rx's decoupling 0.39 %pp
+* (docs/notes/bias-vdd-ac-sensitivity.md, docs/notes/decap-die-rails.md).
 *
 * Currents (tt): vdd 0.34 mA (core 0.14 mA, Iref 0.2 mA); vcc 1.16 mA (bleed 1.03 mA,
 * tail base currents 0.08 mA for 600 tails at tt, up to 0.26 mA at ss where beta is 230,

@@ -44,15 +44,18 @@
 #   <case>_unit_pp_pct                    a probe unit tail's current (collector held at the
 #                                         die's vcc - 1.2 V), peak to peak over its mean
 #   <case>_tail_pp_mv                     the probe tail's current times 3 kohm (a CML swing)
-# FIGURES (signoff sim benches/blocks/cmos.toml decap / decap_damped --corner tt, 2026-12-20,
-# schematic; each case about 30 minutes of one core beside the machine's other load):
-#                          none      mos300    mos300d
-#   vdd_pp_mv              51.5      4.4       8.7
-#   vcc_pp_mv              36.9      24.1      25.5      (the board's ripple: 23.8 here)
-#   vcc_hf_pp_mv           14.6      0.9       2.4
-#   unit_pp_pct            3.20      0.39      0.67
-#   tail_pp_mv             9.6       1.2       2.0
-#   idd_ma / icc_ma        3.14 / 62.46   3.16 / 62.51   3.15 / 62.50
+# FIGURES (signoff sim benches/blocks/cmos.toml decap, decap_damped, decap_f1568 and
+# decap_damped_f1568 --corner tt, 2026-12-20, schematic; each case 25 to 30 minutes of wall
+# for one ngspice beside the machine's other load):
+#                    none     mos300   mos300d  mos300_f1568  mos300d_f1568
+#   vdd_pp_mv        51.5     4.4      8.7      3.2           8.5
+#   vcc_pp_mv        36.9     24.1     25.5     24.0          25.3   (the board's: 23.8)
+#   vcc_hf_pp_mv     14.6     0.9      2.4      0.8           2.4
+#   unit_pp_pct      3.20     0.39     0.67     0.41          0.60
+#   tail_pp_mv       9.6      1.2      2.0      1.2           1.8
+#   idd_ma           3.14     3.16     3.15     3.63          3.63
+#   icc_ma           62.46    62.51    62.50    62.50         62.50
+# (harx_rx carries mos300: docs/notes/decap-die-rails.md.)
 # What it does not hold: the CML blocks' own switching currents (none of them is here), the
 # logic harx_ctrl (not a netlist), the package's pins shared with other IP.
 set -euo pipefail

@@ -9,15 +9,16 @@ slope, the same at 0.01 Hz in ac), but by 36.6 / 33.5 / 40.0 %/V at 10 MHz, 74.8
 header had called vdd "the rail without ripple"; the die's vdd carried 29.7 mVpp in the tt
 lane, which at 156 MHz would be 2.2 %pp of every tail current.
 
-**Cause.** Not traced. The core's loop holds the branch current only below its unity gain
-(1.5 to 3.8 MHz, bias_loop bench); above it pg is held to vdd by XCC and the gate
-capacitance of the PMOS (whose sources are on vdd), so that should hold Vsg; yet the current
-moves. Moving single groups of devices onto a quiet copy of vdd in a copy of the deck
+**Cause.** Not traced. At tt the figure rises from 2.4 %/V below 10 kHz through 2.7 at
+100 kHz and 11.6 at 1 MHz, below the core loop's unity gain (1.5 to 3.8 MHz over the
+corners, bias_loop bench); above that pg is held to vdd by XCC and the gate capacitance of
+the PMOS (whose sources are on vdd), which should hold their Vsg; yet the current moves. Moving single groups of devices onto a quiet copy of vdd in a copy of the deck
 (outside the benches, tt) did not isolate one path: XNKA and XNSK together changed nothing
 (35.9 / 77.1 %/V at 10 / 156 MHz); XPC alone, XPE alone, XPA/XPB/XCC together and the OTA
 each changed the figures by a factor of 0.5 to 9, i.e. the paths cancel in part.
 
 **State.** Measured and stated in circuits/harx_bias.sp's header; no change to the cell. The
-die's vdd ripple is what this multiplies: on-die decoupling of vdd lowers it
+die's vdd ripple is what this multiplies: in the decap bench a unit tail moved 3.2 %pp with
+the die's vdd at 51.5 mVpp, and on-die decoupling of vdd lowers both
 (docs/notes/decap-die-rails.md). Tracing the path and referring the core's gate line to a
 quiet node is open.
