@@ -11,8 +11,8 @@
 # fails, a measure is unset, or the measurement refuses its input.
 #
 # The break. A loop has to be opened at one node into a driver side and a load side. The
-# deck's copy of harx_bias, harx_bias_tian, is written here from the cell that signoff gives,
-# with one change a loop: the named devices' terminal on the loop node is renamed, and that
+# deck's copies of harx_bias, harx_bias_tian_rep and harx_bias_tian_core, are written here from
+# the cell that signoff gives, with one change a loop: the named devices' terminal on the loop node is renamed, and that
 # node becomes a port of the copy (an awk edit that fails unless every named line is found
 # once, with the node in the named terminal). Everything else is the cell's own text.
 #   replica  the output loop (y -> XMX -> x -> XQH -> vbn -> XQR -> y): XQR's base, from vbn
@@ -36,13 +36,16 @@
 #   bias_loop_<case>_pm_deg, _fu_mhz, _t0_db   phase margin, unity-gain frequency, |T| at 1 kHz
 #   bias_loop_pm_min_deg                         the least margin of the four replica cases
 #   bias_loop_core_pm_deg ...                    the core loop (printed apart)
-#   vbn_v, unit_ua        vbn and one probe tail's current (its collector held at 1.3 V through the ammeter vmf)
+#   vbn_v, unit_ua        the unbroken cell's (xb9) vbn and one probe tail's current (its
+#                         collector held at 1.3 V through the ammeter vmf)
 #   bleed_ma              vbn over the bleed resistor XRH (rppd 4u x 14u, a copy of it at
 #                         the same temperature with 1 V across measures its resistance)
 #   bias_icc_ma, bias_idd_ma   the generator's own currents (the unbroken cell, xb9)
 #   vdd_dc_pct_per_v      unit current change per volt of vdd, DC (vdd -/+ 5 %)
 #   vdd_ac_pct_per_v_<f>  the same at 10 MHz, 156 MHz, 1.25 GHz (ac from vdd; every HBT of
-#                         the cell is selft=0, so ac carries no self-heating error)
+#                         the cell is selft=0, so the ac's self-heating error of
+#                         docs/notes/cp-bias-ac-selfheating.md does not arise; at 0.01 Hz the
+#                         ac gives the DC slope, see below)
 # Cost: one operating point, one DC sweep of three points, one ac of 10 points a decade from
 # 1 kHz to 100 GHz: 9.3 CPU s at tt.
 #

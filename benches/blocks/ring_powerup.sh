@@ -21,7 +21,8 @@
 # to vdd and sets the start band 3 (b0 = b1 = vdd, b2 = 0). The bench's drivers give exactly
 # that through 1 kohm (b0, b1, vfine follow the vdd ramp; b2 and ring_en stay at 0 V).
 # Loads: each of the eight buffer outputs 25 fF (the latch clock pairs' and wire's share);
-# vbn: 600 unit tails as the slice's (two parts, under an L1 pair on vcc) and 300 fF.
+# vbn: the slice's 600 unit tails (one m=600 cell under an npn13G2 whose base and collector are
+# on vcc, the on side of an L1 pair) and 300 fF.
 # Figures, a case being <case>:
 #   <case>_sink_vce_max_v    the largest Vce of any stage's hold sink XQh (npn13G2v, BVCEO
 #                            2.2 V) over the case
