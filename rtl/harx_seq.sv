@@ -3,13 +3,16 @@
 //
 // Frequencies are compared as counts: harx_freq_count gives N, the fdiv edges in W clk_ref
 // cycles, and e = N - W (the ring at 5 GHz gives fdiv = clk_ref, so N = W). N is within one
-// edge of W x f / f_target, so a nonzero e always has the sign of the ring's error.
+// edge of W x f / f_target, so a nonzero e always has the sign of the ring's error, and e = 0
+// means |f / f_target - 1| < 1 / W.
 // One state register (STATUS.state, encoding in harx_regs_pkg) and one step register inside it:
-//   SETTLE  wait SETTLE cycles after a band change, a preset release or a pulse train,
+//   SETTLE  wait SETTLE cycles after the vctl preset engages (entering BAND), SETTLE_SHORT after
+//           a band step, a pulse train or the preset's release,
 //   COUNT   one count running (harx_freq_count's start / done),
 //   E, JUDGE  e = N - W registered, then abs(e), then the count judged (two cycles),
 //   CALC    CALC_CYCLES cycles: the trim gain (a division) and the pulse train's length,
-//   PULSE   a train of trim pulses: one cycle of tup or tdn, then one cycle low, each,
+//   PULSE   a train of trim pulses: one cycle of tup or tdn, then one cycle low, each; the
+//           half pulse that ends the fine trim is 3.2 ns (tup_p, cut_n below),
 //   HALT    nothing runs (START, CAL_FAIL, IDLE).
 // States:
 //   RESET     the state in reset; START on the first cycle after it.
@@ -21,37 +24,131 @@
 //             later one on a tie), or at an end band, where abs(e) > W_BAND / 8 is CAL_FAIL. A
 //             ring with no edges gives e = -W_BAND in every band, so the search runs to band 7
 //             and fails there. CTRL.force_band takes CTRL.forced_band without a search.
-//   TRIM_COARSE  vctl released; the chosen band's last count, scaled to W_COARSE, is the first
-//             reading (no count of its own); then counts of W_COARSE. abs(e) <= COARSE_DONE:
-//             TRIM_FINE; else round(abs(e) x gain) pulses (1 to COARSE_PULSES_MAX), tup if
-//             e < 0 (too slow: vctl up, faster), tdn if e > 0.
-//   TRIM_FINE counts of W_FINE; round(abs(e) x gain) pulses (1 to FINE_PULSES_MAX); it hands
-//             over when e = 0 (the ring within 1 / W_FINE), or when e changes sign after a train
-//             of one pulse (the target lies within that step: one pulse back if the reading
-//             before was the smaller) or of two (one pulse back puts the ring within one step).
-//             loop_mode open: it stays and keeps trimming.
-//             Both trims together make at most TRIM_MAX counts: a count that does not hand over
-//             when TRIM_MAX counts are made is CAL_FAIL (loop_mode open: not once converged).
+//   TRIM_COARSE  vctl released. The chosen band's count gives the first train when its abs(e)
+//             is 2 or more: (abs(e) - 1) x W_COARSE / W_BAND counts, the error's lower bound
+//             (no count of its own); else a count of W_COARSE first. Then counts of W_COARSE:
+//             abs(e) <= COARSE_DONE: TRIM_FINE (the last train's gain learned first); else
+//             round(abs(e) x gain) pulses (1 to COARSE_PULSES_MAX), tup if e < 0 (too slow:
+//             vctl up, faster), tdn if e > 0.
+//   TRIM_FINE counts of W_FINE; round(abs(e) x gain) pulses (1 to FINE_PULSES_MAX); for a
+//             reading of +-1 after a train of P pulses from the same reading, round(gain - P / 2)
+//             (at least one: both readings within two counts on one side). It ends
+//             (the accuracy argument below):
+//               e = 0: HANDOVER at once;
+//               e changed sign after a train of one pulse: half a pulse that corrects this
+//               reading (back toward the reading before), then HANDOVER;
+//               e changed sign after a train of two: one whole pulse back to the middle, a
+//               count there (mid_q): e = 0, or half a pulse that corrects it, then HANDOVER.
+//             loop_mode open: it stays and keeps trimming from a fresh reading.
 //   The gain (pulses per count of e, in eighths, 1/8 to 127/8) starts at GAIN_INIT_X8 / 8. It
-//             is learned from the ring itself: when a train of P pulses moved e by D >= LEARN_D
-//             counts (same window), gain = P / D. When e changes sign without such a
-//             measurement, the gain halves. From coarse to fine it is divided by W_FINE /
+//             is learned from the ring itself: when a counted train of P pulses moved e by
+//             D >= LEARN_D counts (same window), gain = P / D. When e changes sign without such
+//             a measurement, the gain halves. From coarse to fine it is divided by W_FINE /
 //             W_COARSE (a count of e is that much finer).
 //   HANDOVER  pd_en 1; counts of W_LOCK back to back; abs(e) <= LOCK_IN: LOCKED; after
 //             HANDOVER_MAX counts outside it: BAND, a new search from the current band.
 //   LOCKED    pd_en 1, lock 1; counts of W_LOCK for ever; abs(e) > LOCK_OUT: a loss (counted),
 //             BAND from the current band. loop_mode hold: stays whatever the count.
-//   CAL_FAIL  cal_fail 1, vctl preset; until a restart.
+//   CAL_FAIL  cal_fail 1, vctl preset; it stays until a restart (a write to CTRL that is not
+//             clear-only) or a reset: from a failed band search at an end band, or from the
+//             training's time-out.
 //   IDLE      as RESET but ring_en 1; until a restart.
+// The training's time-out: train_q counts every clk_ref cycle of START, BAND, TRIM_COARSE,
+// TRIM_FINE and HANDOVER since the last restart, across hand-over retries and the searches
+// after a loss of lock; LOCKED pauses it. At TRAIN_CYCLES it is CAL_FAIL. A lock held for
+// LOCK_KEEP cycles without a break clears it: a slice that has stayed locked that long has
+// trained, and a later loss of lock starts a new training with the whole budget. loop_mode
+// open stops the count once the fine trim has converged (it never hands over by design).
 // restart (a write to CTRL that is not clear-only, from harx_regs) goes to START from
-// start_band in any state and clears the statistics. Every output to the analog is registered, decoded from the state one
-// cycle before.
+// start_band in any state and clears the statistics and the time-out. Every output to the
+// analog is registered, decoded from the state one cycle before (tup and tdn: the AND of a
+// rising-edge and a falling-edge flop, below).
+//
+// Accuracy at the hand-over, by construction. Let x be the ring's error (ppm) and a pulse
+// move it by u (tup) or d (tdn), a half pulse by half of that (the charge goes with the pulse's
+// length: harx_cp's trim current into harx_loop_filter's C1 + C2). The corners give
+// 560 to 1,200 ppm a pulse (3.2 to 3.7 mV at a Kvco of 1.0 to 1.6 GHz/V).
+//   e = 0 at W_FINE = 1024: |x| < 1 / 1024 = 977 ppm.
+//   A sign change after one pulse of step a (u or d): the target lies between the two
+//   readings' points, a apart. Half a pulse back (b / 2, b the other direction's step) leaves
+//   |x| <= max(b / 2, a - b / 2).
+//   A sign change after two pulses: the target lies within 2a. One pulse back (b) to the
+//   middle leaves it on one side, within 2a - b or b; the count there picks the side (e = 0
+//   ends as above), and half a pulse of that side's step c leaves |x| <= max(c / 2, side - c / 2).
+//   With u = d = s: every bracket ends within s / 2, at most 600 ppm at 1,200 ppm a pulse.
+//   With the up step 16 % above the down (harx_cp at tt: 3.71 against 3.19 mV), u = 1,200 and
+//   d = 1,032 ppm: at most 2u - d - d / 2 = 852 ppm (two up pulses, the side toward the earlier
+//   reading). In general the bracket's bound stays below 1,000 ppm for every step up to
+//   1,200 ppm while u / d (or d / u) stays below 1.28 (the block runs' cp.txt: 1.17 at tt,
+//   1.23 at ss, 1.10 at ff); and e = 0's 977 ppm below 1,000 whatever
+//   the step. The bound is on the ring's mean over the count (6.6 us); the supply ripple moves
+//   the ring about it by the pushing times the ripple (25 mVpp at 54 MHz/V at ss: +-134 ppm).
+//   A half pulse on silicon carries its switch's charge whole (the up pulse's 0.5 mV at tt), so
+//   it moves more than half a step: the bound holds while a half pulse moves at most 1,000 ppm
+//   less the other side's half, which the 3.2 and 3.7 mV steps keep with room.
+//   tests/logic/seq/sweep.sh: 266 runs, 560 to 1,200 ppm a pulse and up / down 651 / 560 and
+//   1,200 / 1,032 ppm: hand-over error at most 898 ppm (an e = 0 end), lock at most 6,030
+//   cycles (38.6 us) after the reset's release.
+//
+// Constants and their reasons (defaults; clk_ref 6.4 ns):
+//   W_BAND 64        a band count resolves 1.6 % (one edge), against band steps of 7 to 13 %;
+//                    128 made the search from the far band (8 counts) too long at ss
+//                    (docs/notes/logic-band-window-lock-time.md).
+//   W_COARSE 256     one edge is 3,906 ppm, 3.3 to 7 pulses: a train to within a few pulses.
+//   W_FINE 1024      e = 0 means within 977 ppm, inside the specification's 1,000 ppm; the
+//                    longest window W_BITS = 11 holds.
+//   W_LOCK 256       the monitor's count: 1.64 us a judgement, 3,906 ppm an edge.
+//   SETTLE 16        102 ns after the preset engages: the preset's 400 ohm into C1 = 25 pF is
+//                    a 10 ns time constant, and 10 of them leave 5e-5 of a vctl step (23 uV of
+//                    0.5 V, below a tenth of a trim pulse's 3.2 mV); it covers SETTLE_SHORT.
+//   SETTLE_SHORT 4   after a band step or a pulse train: the count's synchroniser and
+//                    difference hold edges up to 3 cycles old, so a count started 4 cycles
+//                    on sees only the new frequency; a pulse's vctl step settles in R1 x C2
+//                    (200 ohm x 0.3 pF, 60 ps) and a band switch in well under 1 ns.
+//   START_CYCLES 16, DIV_RST_CYCLES 8  ring_en rises first; the ring runs from its held state
+//                    within about 1.5 ns (the model bench's tuning runs measure from 1.5 ns
+//                    after the release), so the dividers leave reset 51 ns later on full
+//                    swings, and the Gray counter and its synchroniser run 8 cycles more
+//                    before the first band's settle.
+//   TRAIN_CYCLES 6250  the specification's 40 us lock budget from reset, 40 us / 6.4 ns: a
+//                    training that has not locked by then has missed the specification, and
+//                    cal_fail says so instead of retrying for ever.
+//   LOCK_KEEP 6250   the same 40 us: a lock held as long as a whole training may take is a
+//                    trained slice; the live-locks met (a phase loop that drags the ring off,
+//                    a monitor that loses the lock again) hold it for a few counts only.
+//                    (TRIM_MAX, 48 trim counts a search, is gone: its budget started again at
+//                    each search, and the time-out bounds the whole training instead.)
+//   COARSE_DONE 1    abs(e) <= 1 at W_COARSE (within 7,812 ppm, 6 to 14 pulses): the fine
+//                    trim's first train closes it. 0 let the coarse trim dither between
+//                    e = +1 and -1 as the fine trim did (docs/notes/logic-fine-trim-dither.md).
+//   GAIN_INIT_X8 48  6 pulses per coarse count: 651 ppm a pulse, near tt's 640, between the
+//                    corners' 560 and 1,200 (a factor under 2 either way until learned).
+//   LEARN_D 4        a learned gain P / D comes from two readings, each within one edge, so D
+//                    is within 2 of the true change: D >= 4 keeps the error within a factor
+//                    of 2 either way, no worse than the initial gain's.
+//   COARSE_PULSES_MAX 63, FINE_PULSES_MAX 15  a coarse train of 63 pulses moves 3.5 to 7.6 %,
+//                    half a band step at least; a fine train of 15 moves 8,400 ppm, past any
+//                    error COARSE_DONE leaves; each cap bounds a train's time (126 and 30
+//                    cycles) when a reading saturates.
+//   LOCK_IN 2        a ring handed over within 1,000 ppm with the data at +-100 ppm counts
+//                    within one edge of W_LOCK (0.28 edge plus the count's one); one more
+//                    edge (7,812 ppm in all) lets the phase loop settle from its hand-over step
+//                    without failing the first count.
+//   LOCK_OUT 8       3.1 %: far beyond the phase loop's hold (it keeps the ring at the data's
+//                    rate, +-100 ppm) and its bang-bang step (0.8 to 1.3 %), and under half a
+//                    band step (3.5 to 6.5 %), so a loss is a ring that has left the loop.
+//   HANDOVER_MAX 8   8 counts (13 us) for the phase loop to bring a count within LOCK_IN
+//                    before a new search; a loop that captures does so in its first count (in
+//                    the logic bench on the tt, ss and ff tables each of 54 locks came 1.66 to
+//                    1.69 us, one count, after its one hand-over), so 8 spares several spoiled
+//                    counts while the time-out still ends a loop that never captures.
 // Sizes: counts are CNT_BITS = 16 wide (COUNT.N), windows W_BITS = 11 (up to 1024); e is one bit
 // wider and signed; the trim works on e saturated to +-127 (above any pulse limit). The gain is
 // 7 bits (eighths); the division 8 P / D takes 10 cycles of shift and subtract (CALC_CYCLES 14
 // with its operands, the gain, the product and the train's length, each in a cycle of its own).
 // The window ratios W_COARSE / W_BAND and W_FINE / W_COARSE must be powers of 2. The
-// statistics are the TRIM register's fields (16, 8, 8 bits, saturating).
+// statistics are the TRIM register's fields (16, 8, 8 bits, saturating); train_q and held_q
+// are 13 bits (6250).
 module harx_seq
   import harx_regs_pkg::*;
 #(
@@ -60,9 +157,11 @@ module harx_seq
   parameter int W_FINE            = 1024,
   parameter int W_LOCK            = 256,
   parameter int SETTLE            = 16,
+  parameter int SETTLE_SHORT      = 4,
   parameter int START_CYCLES      = 16,
   parameter int DIV_RST_CYCLES    = 8,
-  parameter int TRIM_MAX          = 48,
+  parameter int TRAIN_CYCLES      = 6250,
+  parameter int LOCK_KEEP         = 6250,
   parameter int COARSE_DONE       = 1,
   parameter int GAIN_INIT_X8      = 48,  // 6 pulses per coarse count: 640 ppm a pulse at tt
   parameter int LEARN_D           = 4,
@@ -128,7 +227,7 @@ module harx_seq
 
   localparam int E_BITS      = CNT_BITS + 1;          // e = N - W, signed
   localparam int TIMER_BITS  = $clog2(((SETTLE > START_CYCLES) ? SETTLE : START_CYCLES) + 1);
-  localparam int TOTAL_BITS  = $clog2(TRIM_MAX + 1);
+  localparam int TRAIN_BITS  = $clog2(((TRAIN_CYCLES > LOCK_KEEP) ? TRAIN_CYCLES : LOCK_KEEP) + 1);
   localparam int HO_BITS     = $clog2(HANDOVER_MAX + 1);
   localparam int PULSE_BITS  = $clog2(COARSE_PULSES_MAX + 1);
   localparam int DIV_BITS    = 10;                    // 8 P + D / 2 <= 8 x 63 + 63
@@ -138,11 +237,10 @@ module harx_seq
 
   localparam logic [CNT_BITS-1:0]   BAND_MISS   = CNT_BITS'(W_BAND / 8);
   localparam logic [TIMER_BITS-1:0] SETTLE_LAST = TIMER_BITS'(SETTLE - 1);
+  localparam logic [TIMER_BITS-1:0] SETTLE_SHORT_T = TIMER_BITS'(SETTLE - SETTLE_SHORT);
   localparam logic [TIMER_BITS-1:0] START_LAST  = TIMER_BITS'(START_CYCLES - 1);
   localparam logic [TIMER_BITS-1:0] DIV_RST_T   = TIMER_BITS'(DIV_RST_CYCLES);
   localparam logic [6:0]            GAIN_INIT   = 7'(GAIN_INIT_X8);
-  localparam logic [6:0]            GAIN_INIT_F = ((GAIN_INIT_X8 >> C2F_SHIFT) > 0)
-                                                  ? 7'(GAIN_INIT_X8 >> C2F_SHIFT) : 7'd1;
   localparam logic signed [8:0]     LEARN_DELTA = 9'(LEARN_D);
   localparam logic [1:0]            MODE_HOLD   = LOOP_MODE_HOLD[1:0];
   localparam logic [1:0]            MODE_OPEN   = LOOP_MODE_OPEN[1:0];
@@ -162,6 +260,8 @@ module harx_seq
   logic                  tr_prev_q;     // a reading with a train after it exists in this stage
   logic signed [7:0]     tr_prev_e_q;   // that reading (saturated)
   logic [PULSE_BITS-1:0] tr_prev_p_q;   // that train's pulses (its direction: tr_prev_e_q < 0)
+  logic                  tr_virt_q;     // that reading was the band's (a bound, not a count)
+  logic                  to_fine_q;     // CALC: the gain only, then TRIM_FINE
   logic signed [7:0]     tr_e_q;        // the reading being worked on in CALC
   logic [6:0]            tr_ae_q;       // its abs
   logic [13:0]           prod_q;        // abs(e) x gain (eighths)
@@ -173,14 +273,18 @@ module harx_seq
   logic [6:0]            div_den_q;
   logic [7:0]            div_rem_q;
   logic [DIV_BITS-1:0]   div_quo_q;
-  logic [TOTAL_BITS-1:0] trim_total_q;  // trim counts in this calibration (saturates at TRIM_MAX)
   logic                  converged_q;   // loop_mode open: the fine trim reached its tolerance
+  logic                  mid_q;         // the ring sits in the middle of a two-pulse bracket
+  logic                  pulse_half_q;  // the train is one half pulse
   logic                  ho_next_q;     // hand over once the pulse train ends
   logic [PULSE_BITS-1:0] pulses_left_q;
   logic                  pulse_hi_q;
   logic                  pulse_up_q;
   // hand-over
   logic [HO_BITS-1:0]    ho_fails_q;
+  // the training's time-out
+  logic [TRAIN_BITS-1:0] train_q;       // clk_ref cycles of training since the restart
+  logic [TRAIN_BITS-1:0] held_q;        // clk_ref cycles in LOCKED without a break
   // the counter's start
   logic                  cnt_start_q;
 
@@ -211,8 +315,6 @@ module harx_seq
   logic [2:0]               band_step;      // the next band of the search
   logic                     counted;        // a count of this calibration has just ended
   logic                     judged;         // ... and is judged now
-  logic [TOTAL_BITS-1:0]    total_next;
-  logic                     trim_spent;     // TRIM_MAX counts made and not converged
 
   assign e_raw  = $signed({1'b0, cnt_value}) - $signed({1'b0, win_cur});
   assign e_neg  = e_q[E_BITS-1];
@@ -225,9 +327,11 @@ module harx_seq
   assign at_end    = e_neg ? (band_q == 3'd7) : (band_q == 3'd0);
   assign band_step = e_neg ? band_q + 3'd1 : band_q - 3'd1;
 
-  assign total_next = (trim_total_q == TOTAL_BITS'(TRIM_MAX)) ? trim_total_q
-                                                               : trim_total_q + 1'b1;
-  assign trim_spent = (total_next == TOTAL_BITS'(TRIM_MAX)) && !converged_q;
+  // The training's time-out counts in these states.
+  logic training;
+  assign training = ((state_q == S_START) || (state_q == S_BAND) || (state_q == S_COARSE) ||
+                     (state_q == S_FINE) || (state_q == S_HANDO)) &&
+                    !((loop_mode == MODE_OPEN) && converged_q);
 
   // ---- the band search's end: its reading, scaled to W_COARSE ----------------------------------
   logic                 search_back;        // the previous band is the nearer one
@@ -238,7 +342,11 @@ module harx_seq
   assign search_back = !e_zero && have_prev_q && (e_neg != prev_neg_q) && (prev_ae_q < ae);
   assign ae_band     = search_back ? prev_ae_q : ae;
   assign neg_band    = search_back ? prev_neg_q : e_neg;
-  assign ae_band_c   = (CNT_BITS+B2C_SHIFT)'(ae_band) << B2C_SHIFT;
+  // The band's count is within one edge, so its error is above abs(e) - 1 edges: the first
+  // coarse train takes (abs(e) - 1) x W_COARSE / W_BAND, which the quantisation never makes an
+  // overshoot. abs(e) <= 1 says too little (up to 2 edges, 3 % at W_BAND = 64): a coarse count.
+  assign ae_band_c   = (ae_band > CNT_BITS'(1)) ? ((CNT_BITS+B2C_SHIFT)'(ae_band - 1'b1) << B2C_SHIFT)
+                                                : '0;
 
   // ---- a trim reading: what follows it ---------------------------------------------------------
   // The reading is the count's e, or (at TRIM_COARSE's start) the band's.
@@ -248,9 +356,8 @@ module harx_seq
   logic [6:0]           rd_ae;
   logic                 rd_coarse_done;
   logic                 bracket;             // the target lies within the last train (fine)
-  logic                 fine_done;           // the fine trim is within its tolerance
-  logic                 back_pulse;          // within tolerance after one pulse back
-  logic [6:0]           tr_prev_ae;
+  logic                 fine_done;           // the fine trim ends with this reading
+  logic                 to_middle;           // a two-pulse bracket: one pulse back, then a count
   logic signed [8:0]    rd_delta;            // the last train's effect on e, in its direction
 
   assign rd_virtual     = (state_q == S_BAND);
@@ -261,17 +368,17 @@ module harx_seq
   assign rd_e           = rd_neg ? -$signed({1'b0, rd_ae}) : $signed({1'b0, rd_ae});
   assign rd_coarse_done = ({1'b0, rd_ae} <= 8'(COARSE_DONE));
   // A nonzero e has the sign of the ring's error, so a fine reading whose sign is opposite to
-  // the one before brackets the target within the train between them. With one pulse between,
-  // the ring is within one pulse step of the target; with two, the step between them is: one
-  // pulse back. Without this the count's one-edge quantisation can keep the ring dithering
-  // around e = 0 for many counts.
+  // the one before brackets the target within the train between them (the accuracy argument
+  // is at the top of this file). A train of one pulse: the ring is at one end of a one-step
+  // bracket, and half a pulse back (toward the reading before) ends the trim. A train of two:
+  // one whole pulse back puts the ring in the middle (mid_q), whose count brackets the target
+  // within one step on the side its sign gives: half a pulse that way ends the trim. Without
+  // the bracket the count's one-edge quantisation can keep the ring dithering around e = 0 for
+  // many counts (docs/notes/logic-fine-trim-dither.md).
   assign bracket    = (state_q == S_FINE) && (rd_e != 8'sd0) && tr_prev_q &&
                       (rd_neg != tr_prev_e_q[7]) && (tr_prev_p_q <= PULSE_BITS'(2));
-  assign fine_done  = (rd_e == 8'sd0) || bracket;
-  // Two pulses: back to the step between. One pulse: back to the reading before if it was the
-  // smaller (the nearer of the two, when a pulse is coarser than a count of W_FINE).
-  assign tr_prev_ae = tr_prev_e_q[7] ? 7'(-tr_prev_e_q) : 7'(tr_prev_e_q);
-  assign back_pulse = bracket && ((tr_prev_p_q == PULSE_BITS'(2)) || (rd_ae > tr_prev_ae));
+  assign fine_done  = (state_q == S_FINE) && ((rd_e == 8'sd0) || bracket || mid_q);
+  assign to_middle  = bracket && !mid_q && (tr_prev_p_q == PULSE_BITS'(2));
   // tup raises e, tdn lowers it: the train's effect measured in its own direction.
   assign rd_delta   = tr_prev_e_q[7] ? (9'(rd_e) - 9'(tr_prev_e_q)) : (9'(tr_prev_e_q) - 9'(rd_e));
 
@@ -290,7 +397,19 @@ module harx_seq
   assign pulses_raw = 11'((prod_q + 14'd4) >> 3);
   assign pulses_cap = (state_q == S_COARSE) ? PULSE_BITS'(COARSE_PULSES_MAX)
                                             : PULSE_BITS'(FINE_PULSES_MAX);
-  assign pulses_new = (pulses_raw > 11'(pulses_cap)) ? pulses_cap :
+  // A fine reading of +-1 after a train of P pulses from the same +-1: both readings put the
+  // ring within two counts on the same side, so it now lies within (2 counts - P steps), and
+  // the train aims at that interval's middle: gain - P / 2 pulses (at least one).
+  logic        creep;
+  logic [13:0] prod_creep;                  // prod_q less P / 2 pulses (eighths), at least 0
+  logic [10:0] pulses_creep;
+  assign creep        = (state_q == S_FINE) && (tr_ae_q == 7'd1) && tr_prev_q &&
+                        (tr_e_q == tr_prev_e_q);
+  assign prod_creep   = (prod_q > 14'({tr_prev_p_q, 2'd0})) ? prod_q - 14'({tr_prev_p_q, 2'd0}) : 14'd0;
+  assign pulses_creep = 11'((prod_creep + 14'd4) >> 3);
+  assign pulses_new = creep ? ((pulses_creep == 11'd0) ? PULSE_BITS'(1) :
+                               (pulses_creep > 11'(pulses_cap)) ? pulses_cap : pulses_creep[PULSE_BITS-1:0]) :
+                      (pulses_raw > 11'(pulses_cap)) ? pulses_cap :
                       (pulses_raw == 11'd0) ? PULSE_BITS'(1) : pulses_raw[PULSE_BITS-1:0];
   // One step of the restoring division.
   assign rem_shift  = {div_rem_q, div_num_q[DIV_BITS-1]};
@@ -317,6 +436,8 @@ module harx_seq
       tr_prev_q     <= 1'b0;
       tr_prev_e_q   <= '0;
       tr_prev_p_q   <= '0;
+      tr_virt_q     <= 1'b0;
+      to_fine_q     <= 1'b0;
       tr_e_q        <= '0;
       tr_ae_q       <= '0;
       prod_q        <= '0;
@@ -328,8 +449,11 @@ module harx_seq
       div_den_q     <= '0;
       div_rem_q     <= '0;
       div_quo_q     <= '0;
-      trim_total_q  <= '0;
       converged_q   <= 1'b0;
+      mid_q         <= 1'b0;
+      pulse_half_q  <= 1'b0;
+      train_q       <= '0;
+      held_q        <= '0;
       ho_next_q     <= 1'b0;
       pulses_left_q <= '0;
       pulse_hi_q    <= 1'b0;
@@ -363,6 +487,10 @@ module harx_seq
         ho_fails_q  <= '0;
         pulse_hi_q  <= 1'b0;
         ho_next_q   <= 1'b0;
+        mid_q       <= 1'b0;
+        converged_q <= 1'b0;
+        train_q     <= '0;
+        held_q      <= '0;
         trim_pulses <= '0;
         trim_counts <= '0;
         losses      <= '0;
@@ -391,12 +519,23 @@ module harx_seq
               gain_q <= gain_new;
             end else if (calc_i_q == CALC_PROD) begin
               prod_q <= prod;
+            end else if (calc_i_q == CALC_TRAIN && to_fine_q) begin
+              // The coarse trim's end: its last train's gain, a count of W_FINE finer, into
+              // TRIM_FINE (no train).
+              to_fine_q <= 1'b0;
+              state_q   <= S_FINE;
+              step_q    <= STEP_SETTLE;
+              timer_q   <= SETTLE_SHORT_T;
+              gain_q    <= ((gain_q >> C2F_SHIFT) == 7'd0) ? 7'd1 : (gain_q >> C2F_SHIFT);
+              tr_prev_q <= 1'b0;
             end else if (calc_i_q == CALC_TRAIN) begin
               // The train's length from the new gain.
               tr_prev_q     <= 1'b1;
+              tr_virt_q     <= (state_q == S_BAND);
               tr_prev_e_q   <= tr_e_q;
               tr_prev_p_q   <= pulses_new;
               pulse_up_q    <= tr_e_q[7];
+              pulse_half_q  <= 1'b0;
               pulses_left_q <= pulses_new;
               pulse_hi_q    <= 1'b1;
               step_q        <= STEP_PULSE;
@@ -418,9 +557,9 @@ module harx_seq
               if (trim_pulses != 16'hffff) trim_pulses <= trim_pulses + 16'd1;
             end else if (pulses_left_q == PULSE_BITS'(1)) begin
               step_q  <= STEP_SETTLE;
-              timer_q <= '0;
+              timer_q <= SETTLE_SHORT_T;
               if (ho_next_q) begin
-                // The pulse back of a bracket: hand over after the settle.
+                // The half pulse that ends the trim: hand over after the settle.
                 state_q    <= S_HANDO;
                 ho_next_q  <= 1'b0;
                 ho_fails_q <= '0;
@@ -475,8 +614,7 @@ module harx_seq
               timer_q      <= '0;
               gain_q       <= GAIN_INIT;
               tr_prev_q    <= 1'b0;
-              trim_total_q <= '0;
-              converged_q  <= 1'b0;
+              mid_q        <= 1'b0;
             end else if (judged) begin
               if (e_zero || (have_prev_q && (e_neg != prev_neg_q)) || at_end) begin
                 // The search ends: on the sign change take the nearer of the last two bands;
@@ -489,13 +627,10 @@ module harx_seq
                   state_q      <= S_COARSE;
                   gain_q       <= GAIN_INIT;
                   tr_prev_q    <= 1'b0;
-                  trim_total_q <= '0;
-                  converged_q  <= 1'b0;
-                  timer_q      <= '0;
-                  if (rd_coarse_done) begin
-                    // The band alone is within the coarse tolerance.
-                    state_q <= S_FINE;
-                    gain_q  <= GAIN_INIT_F;
+                  mid_q        <= 1'b0;
+                  timer_q      <= SETTLE_SHORT_T;
+                  if (ae_band <= CNT_BITS'(1)) begin
+                    // The band's reading gives no train: the coarse trim starts with a count.
                     step_q  <= STEP_SETTLE;
                   end else begin
                     // The band's reading gives the first train.
@@ -516,7 +651,7 @@ module harx_seq
                 prev_neg_q  <= e_neg;
                 band_q      <= band_step;
                 step_q      <= STEP_SETTLE;
-                timer_q     <= '0;
+                timer_q     <= SETTLE_SHORT_T;
               end
             end
           end
@@ -524,42 +659,52 @@ module harx_seq
           S_COARSE, S_FINE: begin
             if (judged) begin
               if (trim_counts != 8'hff) trim_counts <= trim_counts + 8'd1;
-              trim_total_q <= total_next;
-              if (state_q == S_FINE && fine_done && loop_mode != MODE_OPEN) begin
-                // Within tolerance: the phase loop takes over (after one pulse back if the
-                // bracket was two pulses wide).
-                if (back_pulse) begin
+              mid_q <= 1'b0;
+              if (fine_done) begin
+                // The fine trim ends here (loop_mode open: it converged, and goes on trimming
+                // from a fresh reading, never handing over).
+                if (loop_mode == MODE_OPEN) begin
+                  converged_q <= 1'b1;
+                  tr_prev_q   <= 1'b0;
+                end
+                if (rd_e == 8'sd0) begin
+                  // Within 1 / W_FINE: the phase loop takes over at once.
+                  if (loop_mode != MODE_OPEN) begin
+                    state_q     <= S_HANDO;
+                    step_q      <= STEP_COUNT;
+                    cnt_start_q <= 1'b1;
+                    ho_fails_q  <= '0;
+                  end else begin
+                    step_q  <= STEP_SETTLE;
+                    timer_q <= SETTLE_SHORT_T;
+                  end
+                end else begin
+                  // One pulse that corrects this reading (tup when too slow): a whole one back
+                  // to the middle of a two-pulse bracket, else the half pulse that ends it.
                   pulse_up_q    <= rd_neg;
                   pulses_left_q <= PULSE_BITS'(1);
                   pulse_hi_q    <= 1'b1;
                   step_q        <= STEP_PULSE;
-                  ho_next_q     <= 1'b1;
-                end else begin
-                  state_q     <= S_HANDO;
-                  step_q      <= STEP_COUNT;
-                  cnt_start_q <= 1'b1;
-                  ho_fails_q  <= '0;
+                  if (to_middle) begin
+                    pulse_half_q <= 1'b0;
+                    mid_q        <= 1'b1;
+                  end else begin
+                    pulse_half_q <= 1'b1;
+                    ho_next_q    <= (loop_mode != MODE_OPEN);
+                  end
                 end
-              end else if (state_q == S_FINE && fine_done) begin
-                // loop_mode open: converged; keep counting and trimming, never hand over.
-                converged_q <= 1'b1;
-                tr_prev_q   <= 1'b0;
-                if (back_pulse) begin
-                  pulse_up_q    <= rd_neg;
-                  pulses_left_q <= PULSE_BITS'(1);
-                  pulse_hi_q    <= 1'b1;
-                  step_q        <= STEP_PULSE;
-                end else begin
-                  step_q  <= STEP_SETTLE;
-                  timer_q <= '0;
-                end
-              end else if (trim_spent) begin
-                state_q <= S_FAIL;
-                step_q  <= STEP_HALT;
+              end else if (state_q == S_COARSE && rd_coarse_done && tr_prev_q && !tr_virt_q) begin
+                // Within the coarse tolerance after a counted train: learn its gain first.
+                delta_q   <= rd_delta;
+                learn_q   <= 1'b1;
+                flip_q    <= 1'b0;
+                to_fine_q <= 1'b1;
+                calc_i_q  <= '0;
+                step_q    <= STEP_CALC;
               end else if (state_q == S_COARSE && rd_coarse_done) begin
                 state_q   <= S_FINE;
                 step_q    <= STEP_SETTLE;
-                timer_q   <= '0;
+                timer_q   <= SETTLE_SHORT_T;
                 gain_q    <= ((gain_q >> C2F_SHIFT) == 7'd0) ? 7'd1 : (gain_q >> C2F_SHIFT);
                 tr_prev_q <= 1'b0;
               end else begin
@@ -567,7 +712,7 @@ module harx_seq
                 tr_e_q    <= rd_e;
                 tr_ae_q   <= rd_ae;
                 delta_q   <= rd_delta;
-                learn_q   <= tr_prev_q;
+                learn_q   <= tr_prev_q && !tr_virt_q;
                 flip_q    <= tr_prev_q && (rd_neg != tr_prev_e_q[7]);
                 calc_i_q  <= '0;
                 step_q    <= STEP_CALC;
@@ -610,12 +755,34 @@ module harx_seq
 
           default: ;   // CAL_FAIL and IDLE wait for a restart
         endcase
+
+        // ---- the training's time-out (above every transition of this cycle) ----
+        // Every cycle of START, BAND, the trims and HANDOVER counts, across hand-over retries
+        // and the searches after a loss of lock; LOCKED pauses the count, and a lock held for
+        // LOCK_KEEP cycles without a break clears it (a trained slice: a later loss starts a
+        // new training). loop_mode open stops it once the fine trim has converged.
+        if (state_q == S_LOCKED) begin
+          if (held_q == TRAIN_BITS'(LOCK_KEEP - 1)) train_q <= '0;
+          else                                      held_q  <= held_q + 1'b1;
+        end else begin
+          held_q <= '0;
+        end
+        if (training) begin
+          if (train_q == TRAIN_BITS'(TRAIN_CYCLES - 1)) begin
+            state_q <= S_FAIL;
+            step_q  <= STEP_HALT;
+          end else begin
+            train_q <= train_q + 1'b1;
+          end
+        end
       end
     end
   end
 
   // ---- outputs, registered ---------------------------------------------------------------------
   logic in_trim;
+  logic tup_p, tdn_p, half_p;   // the pulse's rising-edge flops
+  logic cut_n;                  // falling edge: ends a half pulse half-way
   assign in_trim = (state_q == S_COARSE) || (state_q == S_FINE);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -627,8 +794,9 @@ module harx_seq
       pd_en       <= 1'b0;
       lock        <= 1'b0;
       cal_fail    <= 1'b0;
-      tup         <= 1'b0;
-      tdn         <= 1'b0;
+      tup_p       <= 1'b0;
+      tdn_p       <= 1'b0;
+      half_p      <= 1'b0;
     end else begin
       band        <= band_q;
       ring_en     <= (state_q != S_RESET);
@@ -638,10 +806,22 @@ module harx_seq
       pd_en       <= (state_q == S_HANDO) || (state_q == S_LOCKED);
       lock        <= (state_q == S_LOCKED);
       cal_fail    <= (state_q == S_FAIL);
-      tup         <= in_trim && (step_q == STEP_PULSE) && pulse_hi_q && pulse_up_q;
-      tdn         <= in_trim && (step_q == STEP_PULSE) && pulse_hi_q && !pulse_up_q;
+      tup_p       <= in_trim && (step_q == STEP_PULSE) && pulse_hi_q && pulse_up_q;
+      tdn_p       <= in_trim && (step_q == STEP_PULSE) && pulse_hi_q && !pulse_up_q;
+      half_p      <= in_trim && (step_q == STEP_PULSE) && pulse_hi_q && pulse_half_q;
     end
   end
+
+  // A pulse is tup_p (or tdn_p): one clk_ref cycle from a rising edge. cut_n takes half_p at
+  // the falling edge in the pulse's middle and holds it to the next falling edge, so a half
+  // pulse ends there: 3.2 ns. Each AND's two inputs change on opposite edges, never together,
+  // so tup and tdn are glitch-free functions of flops (one gate after them, no input path).
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) cut_n <= 1'b0;
+    else        cut_n <= half_p;
+  end
+  assign tup = tup_p && !cut_n;
+  assign tdn = tdn_p && !cut_n;
 
   assign state = state_q;
 
