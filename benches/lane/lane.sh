@@ -152,10 +152,9 @@ includes() {
 # 1. The model bench first (benches/model/model.sh, the same script as the bench `model`): the
 #    block runs at this corner, then the link model with the Verilated logic, which trains the
 #    ring from reset and hands over at a band and a loop-filter voltage. The lane starts there.
-#    signoff starts the lane and the model bench at a corner side by side with the same inputs:
-#    the script makes its block runs and its model once for those inputs in that signoff run
-#    (benches/model/blockstore.sh), so whichever of the two comes second waits for the first and prints the same
-#    figures, and the lane's deck starts when they are there.
+#    The script makes its block runs and its model run here, in the lane's own run folder
+#    ($SIGNOFF_DIR/blocks, model_runs/): the bench `model` at the same corner makes its own,
+#    and neither reads the other's (benches share no results and write no cache).
 # =============================================================================================
 bash "$ROOT/benches/model/model.sh" | tee model_figures.txt
 BAND=$(awk '$1=="handover_band"{print $3}' model_figures.txt)

@@ -83,20 +83,11 @@
 # Every figure comes from runs made at this corner on these inputs. Any failed run,
 # measurement or missing figure exits non-zero. The block figures print as `name = number`.
 #
-# One set of block runs and one model run for each set of inputs within one signoff run
-# (NAME/blockruns/KEY in signoff's folder for the run, by benches/model/blockstore.sh, whose
-# header says where and what the key holds): the benches `model` and `lane` run this script at
-# the same corner with the same header, cells, scripts and tools, and signoff starts them side
-# by side. KEY is a hash of all that the runs
-# and the model read (the header and the cells' netlist by content, every file under
-# benches/model, benches/lib, circuits and channel, harx-meas, harx-model, ngspice and the kit's
-# compiled models by content, ngspice's version, every SIGNOFF_* setting but the three paths).
-# The first run to take KEY's lock makes the runs and the model in its own folder and stores
-# its blocks/, model_out.txt and everything it printed; a run that finds KEY complete copies
-# them into its folder and prints the same lines, then `block_runs_reused = 1` and a comment
-# naming the folder that made them (the maker prints `block_runs_reused = 0`). A run that
-# fails stores nothing, so the next one makes its own. signoff empties its folder for the run
-# when the run starts, so every run makes its sets afresh and no figure comes from another run.
+# Benches share no results and write no cache: this script makes every run whose figures it
+# prints in its own run folder, each time it is called. The benches `model` and `lane` (whose
+# first phase is this script) at one corner each make their own set; an earlier store of block
+# runs keyed by their inputs, through which the two took each other's, was removed
+# (docs/notes/model-bench-shared-runs.md).
 #
 # Usage: benches/model/model.sh (no argument; signoff calls it so, and benches/lane/lane.sh may
 # call it first with the same SIGNOFF_* environment). Nothing is read from the environment but
@@ -147,23 +138,6 @@ OSDI=$(cd "$(dirname "$LIBDIR")/../osdi" 2>/dev/null && pwd) || die "no osdi fol
 for m in psp103 psp103_nqs r3_cmc mosvar; do
   [ -s "$OSDI/$m.osdi" ] || die "$OSDI/$m.osdi is missing"
 done
-# ---- one set of block runs for each set of inputs (the header above; benches/model/blockstore.sh)
-# shellcheck source=benches/model/blockstore.sh
-. "$ROOT/benches/model/blockstore.sh"
-STORE=$(blockstore_dir "$W") || die "no store folder for $W"
-blockstore_inputs "$ROOT" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$MEAS" "$MODEL" "$(command -v ngspice)" \
-  "$OSDI"/psp103.osdi "$OSDI"/psp103_nqs.osdi "$OSDI"/r3_cmc.osdi "$OSDI"/mosvar.osdi \
-  > "$W/blockruns_key.txt" || die "the block runs' inputs could not be listed"
-KEY=$(blockstore_key "$W/blockruns_key.txt") || die "the block runs' key could not be made"
-blockstore_lock "$STORE" "$KEY" || die "no lock on $STORE/$KEY.lock"
-rc=0
-blockstore_replay "$STORE" "$KEY" "$W" || rc=$?
-[ $rc -eq 0 ] && exit 0
-[ $rc -eq 1 ] || die "the stored block runs $STORE/$KEY are incomplete"
-# what this run prints goes to model_stdout.txt first (saved when complete), and out at the end
-exec 3>&1 1> "$W/model_stdout.txt"
-trap 'exec 1>&3; cat "$W/model_stdout.txt"' EXIT
-
 spiceinit() {  # folder
   {
     echo "set num_threads=1"
@@ -1313,10 +1287,3 @@ SEED=${SIGNOFF_SEED:-1}
   --ripple-stretch-vpp "$SIGNOFF_RIPPLE_STRETCH_VPP" --seed "$SEED" > "$W/model_out.txt" 2> "$W/model_err.txt" ||
   { cat "$W/model_err.txt" >&2; die "harx-model failed (see $W/model_err.txt)"; }
 cat "$W/model_out.txt"
-echo "block_runs_reused = 0"
-
-# ---- save this run's blocks, model output and figures for the next run at the same inputs
-trap - EXIT
-exec 1>&3
-blockstore_save "$STORE" "$KEY" "$W" "$W/model_stdout.txt" || die "the block runs could not be saved in $STORE/$KEY"
-cat "$W/model_stdout.txt"

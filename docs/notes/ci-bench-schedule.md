@@ -57,6 +57,8 @@ out of its way.
 
 ## Superseded: the lanes' model phase at nice 10
 
-The lane's model phase no longer runs at nice 10: the model bench's script makes its block runs
-once for each set of inputs and the lane at the same corner reuses them
-(docs/notes/model-bench-shared-runs.md), so the six copies that competed are three.
+The lane's model phase no longer runs at nice 10. For a while the model bench's script made its
+block runs once for each set of inputs and the lane at the same corner reused them; that store
+was removed (benches share no results and write no cache: docs/notes/model-bench-shared-runs.md),
+so the six copies compete again, and their cost is cut in the runs themselves
+(docs/notes/ci-cost-without-store.md).

@@ -1,5 +1,17 @@
 # Model bench: one set of block runs a corner, and shorter tuning and pushing windows
 
+**Removed: the store of block runs (Fix 1 below).** Benches share no results and write no
+cache. The store let the benches `model` and `lane` at one corner take each other's block runs
+and link-model output, keyed by their inputs: the figures one of them printed came from
+simulations made by the other, which is such a cache whatever folder it lives in.
+benches/model/blockstore.sh, its use in benches/model/model.sh, the comment in
+benches/lane/lane.sh and its test (CTest bench.blockstore, tests/benches/test_blockstore.sh) are
+gone: the lane and the model bench each make every block run and the model run whose figures
+they print, in their own run folders, and `block_runs_reused` is no longer printed. That puts
+back three sets of block runs in a whole CI run (about 3,300 CPU s); what was done about that
+cost is in docs/notes/ci-cost-without-store.md. Fix 2 (the windows) stands. What follows is
+the history of the store as it was.
+
 **Seen.** In the whole CI run of commit a560ce4 (87.7 minutes, 6.9 CPU-hours) the model bench's
 block runs were made nine times: by the bench `model` and by the bench `lane` (whose first
 phase is the same script) at tt, ss and ff, and by the fault ring_band_bit at each corner;

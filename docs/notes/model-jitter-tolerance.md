@@ -505,10 +505,11 @@ nine seeds spread 14 % (3.52 to 4.01 UIpp): 19 of the 84 triples among them do n
 4.0 at tt (a quantile of the threshold's distribution where attempt 4 had a sample's minimum),
 still far above the row's 0.15 UIpp. The CPU of a model run at tt doubles in bits (30.0 to 31.7 M
 against 14.7 to 15.3 M) and takes 2.3 to 2.5 times attempt 4's CPU measured beside it (54.6 and
-40.8 s): above the 2x aimed at by up to a quarter; in CI it runs once a corner in the spec check
-(the bench that first takes the block runs' key makes them and the model's output, the other
-reuses both: docs/notes/model-bench-shared-runs.md) and once more a corner under the
-ring_band_bit fault.
+40.8 s): above the 2x aimed at by up to a quarter; in CI it then ran once a corner in the spec check
+(the bench that first took the block runs' key made them and the model's output, the other
+reused both) and once more a corner under the ring_band_bit fault. That store is removed
+(docs/notes/model-bench-shared-runs.md): the benches `model` and `lane` each run the model, so
+CI runs it twice a corner in the spec check and once more under the fault.
 
 **Next, measured but not built.** The sd's estimate sets what remains of the spread (the figure
 moves by 3.3 times the sd's error). Its weighted degrees of freedom, 115 to 280, come mostly from
