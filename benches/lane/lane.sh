@@ -21,7 +21,10 @@
 #      source or a transmission line (their branch currents would be lost) and the HBTs'
 #      substrate and thermal nodes (each held node costs every Newton iteration a pass over
 #      the node list), about 958 nodes with the deck's own .ic; the lane deck then runs
-#      under KLU with that include (docs/notes/lane-runtime-klu-start.md). The behavioural
+#      under KLU with that include (docs/notes/lane-runtime-klu-start.md), its operating
+#      point by dynamic gmin stepping from the start (`.option noopiter`: a failed first Newton
+#      attempt sent ss's into 1,500 iterations and more, about 514 CPU s, against 157
+#      iterations and 62 s without it; docs/notes/ci-cost-without-store.md). The behavioural
 #      lane (its B and E sources are not what that start reads) runs under Sparse as before.
 #      KLU left this bench once (commit c7c55f8) because the lane stopped with "timestep too
 #      small" whenever its step sequence moved (a self-heated HBT's temperature turning NaN in
@@ -155,8 +158,12 @@ includes() {
 #    The script makes its block runs and its model run here, in the lane's own run folder
 #    ($SIGNOFF_DIR/blocks, model_runs/): the bench `model` at the same corner makes its own,
 #    and neither reads the other's (benches share no results and write no cache).
+#    It runs at nice 10: in a whole signoff run the bench `model` (bound 20 minutes) and this
+#    phase (the lane's bound is 100 minutes, most of it the one transient after it) make the
+#    same runs side by side, and the bench `model` takes the CPU first; nothing but the order
+#    of CPU sharing changes (docs/notes/ci-bench-schedule.md, docs/notes/ci-cost-without-store.md).
 # =============================================================================================
-bash "$ROOT/benches/model/model.sh" | tee model_figures.txt
+nice -n 10 bash "$ROOT/benches/model/model.sh" | tee model_figures.txt
 BAND=$(awk '$1=="handover_band"{print $3}' model_figures.txt)
 VFINE=$(awk '$1=="handover_vctl_v"{print $3}' model_figures.txt)
 MODEL_EYE=$(awk '$1=="model_eye_width_ui"{print $3}' model_figures.txt)
@@ -377,6 +384,12 @@ fi
   if [ -n "$KLU" ]; then
     echo "* KLU for the transient, every node but the free ones held at Sparse's operating point"
     echo ".option klu"
+    # KLU's operating point with the held nodes goes straight to dynamic gmin stepping: a first
+    # Newton attempt that fails (at ss) leaves a start from which gmin stepping took 1,500 to
+    # 2,700 iterations at about 0.2 to 0.35 CPU s each (every held node costs each iteration a
+    # pass over the node list); without it, 157 iterations and the same point within 4e-7
+    # (docs/notes/ci-cost-without-store.md)
+    echo ".option noopiter"
     echo ".include lane_ic.inc"
   fi
   echo ".control"

@@ -78,8 +78,10 @@
 # 1,102 CPU s and 429 s of wall for the block runs at tt (1.2 ns tuning windows and 8 ns
 # pushing runs), 1,058 s and 398 s at ss (1.6 ns and 5.5 ns, as now), against 1,445 s and
 # 560 s at tt with 2 ns and 8 ns (docs/notes/model-bench-shared-runs.md; the earlier history
-# in docs/notes/model-bench-cost.md). The 8 tuning runs take about 70 %. NJOBS 3: a whole CI
-# run makes one set a corner (below) beside the iq, word and startup benches.
+# in docs/notes/model-bench-cost.md). The 8 tuning runs take about 70 %: two thirds of a tuning
+# run is device evaluation at the 2 ps bound (docs/notes/ci-cost-without-store.md). NJOBS 3: a
+# whole CI run makes two sets a corner (the benches `model` and `lane`, the lane's at nice 10)
+# beside the iq, word and startup benches.
 # Every figure comes from runs made at this corner on these inputs. Any failed run,
 # measurement or missing figure exits non-zero. The block figures print as `name = number`.
 #

@@ -55,10 +55,11 @@ and 29724ac.
 **Rule.** Nothing else runs while a whole CI run is measured; nice is no way to keep other work
 out of its way.
 
-## Superseded: the lanes' model phase at nice 10
+## The lanes' model phase at nice 10: dropped with the store, back without it
 
-The lane's model phase no longer runs at nice 10. For a while the model bench's script made its
-block runs once for each set of inputs and the lane at the same corner reused them; that store
+For a while the lane's model phase did not run at nice 10: the model bench's script made its
+block runs once for each set of inputs and the lane at the same corner reused them. That store
 was removed (benches share no results and write no cache: docs/notes/model-bench-shared-runs.md),
-so the six copies compete again, and their cost is cut in the runs themselves
-(docs/notes/ci-cost-without-store.md).
+so the six copies compete again. The lane's model phase is back at nice 10 (benches/lane/
+lane.sh), for the reason above: the bench `model` takes the CPU first, the lanes' phases what
+is left (docs/notes/ci-cost-without-store.md).
