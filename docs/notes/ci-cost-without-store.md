@@ -94,6 +94,34 @@ starts from the same point as before, to within the differences above).
 
 The tt word deck (a copy, `rusage everything`, alone, load 10 to 13): 19,942 steps over
 148 ns (7.4 ps on the mean, the bound 10 ps), 68,126 iterations; matrix load 298 s of 337 s
-(88 %), factor 18.6 s, solve 4.9 s. A faster solver can take at most 7 % off; the step bound
-is the lever (docs/notes/cmos-word-bench-runtime.md: 385 CPU s at 10 ps, 255 s at 20 ps on one
-deck).
+(88 %), factor 18.6 s, solve 4.9 s. A faster solver can take at most 7 % off. **Fix:** the
+largest step 20 ps, 23 to 47 % less CPU, every delay within 3.7 ps (1.3 %), every current within
+0.5 %, the compare the same at tt, ss and ff (docs/notes/cmos-word-bench-runtime.md). The fault
+demux14_bit_order at 20 ps, its patch applied to a copy of the tree, tt: row word_stage missed
+with 40 errors in 160 bits (205 CPU s): still caught.
+
+## The model bench
+
+Unchanged (the ring decks above). Its cost on this tree, `signoff sim signoff/harx.toml model`
+(user + system, `/usr/bin/time`): tt 1,240.7 CPU s, 10.1 minutes of wall (load 8 to 10; block
+runs 1,065.4 s: tuning 754, pushing 230, the rest 81); ss 1,126.4 s, 11.1 minutes (load 12 to
+15; block runs 1,057.2); ff 1,478.1 s, 16.3 minutes (load 13 to 14; block runs 1,409.7). On
+this busy machine the bench ends past half of its 20-minute bound at ss and ff.
+
+## What CI costs now (estimate; the whole CI was not run)
+
+From the review's run (15,548 CPU s with the store) by the parts measured here: + 3 sets of
+block runs and 3 model runs (about 3,300 + 310 CPU s), - 454 s for the lanes' operating points
+(tt -43, ss about -452, ff +41), - 644 s for the word benches (tt -177, ss -60, ff -85, each
+twice): about 18,050 CPU s, 5.0 CPU-hours. **The aim of 3.5 CPU-hours is not met.** What is
+left, at the review's quiet-machine rates: the nine sets of block runs, about 9,600 CPU s (the
+ring's 13 runs a set are 90 % of it, two thirds of each device evaluation at the 2 ps bound that
+sets the frequencies); the three lane transients, 4,516 s; the nine model runs, about 1,000 s;
+the six word benches, about 1,250 s. The fault ring_band_bit alone reruns three whole sets and
+model runs (about 3,700 CPU s) for its one row (ring_low, a figure of the bench `model` in the
+locked limits). Not done and open: KLU for the ring runs from a Sparse-held operating point as
+the lane does (about 15 to 20 % of a ring run, a second ngspice run a deck), the lane's ramp
+driver edges (18 % fewer iterations, docs/notes/lane-runtime.md; they move the loop's figures).
+Wall: not measured; the lanes' operating point at ss leaves the critical path (about 7 minutes
+less), the word benches shorten the faults' phase, and the six model scripts in the spec check
+compete as they did before the store (the lanes' at nice 10).

@@ -36,3 +36,29 @@ print them):
 **Fix.** 10 ps: every delay and margin within 0.7 ps of the 5 ps run, every current within
 0.1 %, 36 % less CPU. The compare's figures (errors, bits, phase) were not run at 10 ps here:
 the next whole CI run gives them.
+
+## The largest step: 20 ps
+
+**Seen.** With the store of block runs gone, CI's run grows by about 3,300 CPU s
+(docs/notes/ci-cost-without-store.md); the word bench runs six times in it (three corners, and
+again under the demux14_bit_order fault). At 10 ps, its tt deck (a copy, `rusage everything`)
+took 19,942 steps over 148 ns, 7.4 ps on the mean, 3.4 Newton iterations each, and 88 % of its
+time in device evaluation: a faster solver can take at most 7 % off, the step bound more.
+
+**Measured** (`signoff sim signoff/harx.toml word --corner C` on copies of the same tree, the
+committed script at 10 ps against the same at 20 ps; user + system CPU of the whole command,
+`/usr/bin/time`; four other sessions on the machine, load 10 to 16; the 10 ps and 20 ps runs of
+ss and ff ran side by side, tt's at different times):
+
+| corner | CPU s at 10 ps | CPU s at 20 ps | largest move of a delay or margin | largest move of a current | errors / bits, phase |
+|---|---|---|---|---|---|
+| tt | 375.9 (load about 10) | 199.1 (about 15) | +2.16 ps (ck4_to_q 314.13 -> 316.29) | +0.19 % (demux14 156.34 -> 156.63 uA) | 0 / 160, 14, the same |
+| ss | 266.2 | 206.2 | +1.86 ps (rst_first 529.96 -> 531.82; ck4_to_q +1.64) | +0.16 % | 0 / 160, 14, the same |
+| ff | 292.2 | 207.1 | -3.72 ps (early 426.17 -> 422.45; ck4_to_q +2.99) | +0.48 % (demux14 169.63 -> 170.44 uA) | 0 / 160, 14, the same |
+
+Every delay and margin moves by at most 3.7 ps or 1.3 % (ck4_to_q at ff), every current by at
+most 0.5 %, vce_margin_v by 0.1 mV, and the margins that the coarser step moves most (early)
+move down, not up. rst_q_max_mv (1e-4 mV and less, the outputs held at 0 by the reset) moves
+within its own noise.
+
+**Fix.** 20 ps (benches/word/word.sh; its header's figures are the 20 ps runs above).
