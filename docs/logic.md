@@ -125,8 +125,12 @@ against band steps of 7 to 13 %; with 128 the link model at ss (start band 0, ei
 to band 7) missed 40 us (docs/notes/logic-band-window-lock-time.md). The worst runs spend two or
 three fine counts (about 1,050 cycles each) on readings of +1 or -1 that the count's one-edge
 quantisation gives for a ring that is already within tolerance. The logic bench holds the
-same 40 us and 1,000 ppm on the model at tt, ss and ff, and the model bench measures the
-slice's own (lock_time, trim_error).
+same 40 us and 1,000 ppm on the model at tt, ss and ff (`signoff sim signoff/harx.toml logic`
+with this sequencer: 0 failures in 84 cases, 28 a corner; reset_unknowns 0). The model bench
+measures the slice's own (`signoff sim signoff/harx.toml model --corner C`, model, the block
+runs of the same tree, worst of eight start bands and both offsets): lock_time 33.46 us (start
+band 0) at tt, 28.46 us (start band 3) at ss, 30.67 us (start band 5) at ff; trim_error 516 ppm
+(start band 6), 413 ppm (start band 4), 543 ppm (start band 3).
 
 ## The checker (fdiv domain, on data[63:0], data[0] the earliest bit)
 PRBS7 (x^7 + x^6 + 1, each bit b[n] = b[n-6] xor b[n-7]) or PRBS31 (x^31 + x^28 + 1, b[n] =
