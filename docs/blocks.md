@@ -110,9 +110,9 @@ is low, with fdiv and clk_word stopped too.
 | rst_n | in | | reset, asserted asynchronously, released synchronously in each domain |
 | fdiv | in | | ring / 32, asynchronous to clk_ref; also the recovered 156.25 MHz |
 | clk_word, word[31:0] | in | clk_word | 312.5 MHz word clock and the 1:4 stages' 32 bits (word[0] the earliest), read on clk_word's falling edge |
-| band[2:0], pd_en, tup, tdn | out | clk_ref | coarse band, phase-loop enable, trim pulses to the charge pump (one cycle high, one low, each) |
+| band[2:0], pd_en, tup, tdn | out | clk_ref | coarse band, phase-loop enable, trim pulses to the charge pump (6.4 ns, one clk_ref cycle, or the 3.2 ns half pulse that ends the fine trim: docs/logic.md) |
 | ring_en, vctl_preset, div_rst_n | out | clk_ref | start sequence: ring enable (the ring stops in a defined state while low), vctl held at its preset reference while the loop is off, reset of the CMOS dividers and 1:4 stages |
-| lock, cal_fail | out | clk_ref | phase loop engaged and frequency within its window; calibration gave up (no band reaches the target, or TRIM_MAX counts without a hand-over) |
+| lock, cal_fail | out | clk_ref | phase loop engaged and frequency within its window; calibration gave up (no band reaches the target, or the whole training's time-out of 40 us ran out: docs/logic.md) |
 | data[63:0], data_valid | out | fdiv | gearbox output: two successive words, the first in 31:0; data_valid high in each cycle with a new pair |
 | reg_addr[5:0], reg_wdata[31:0], reg_we, reg_rdata[31:0] | in/out | clk_ref | register block; reg_rdata registered (one cycle after reg_addr) |
 

@@ -1,9 +1,10 @@
-# Model tables written for the logic's bench
+# Model tables written for the link model's unit tests
 
-Every file here was written for the logic's self-checking bench (benches/logic/) and the link
-model's unit tests (model/tests/), not by a block run: a plausible typical-corner slice with
-known figures, so that the logic closes its loops around the model on a slice that trains and
-locks. They follow docs/model-inputs.md and are read by the same code as the block runs' files.
+Every file here was written for the link model's unit tests (model/tests/), not by a block run:
+a plausible typical-corner slice with known figures, on which the model closes its loops and the
+logic trains and locks. The logic's self-checking bench (benches/logic/) reads the tables of
+tests/cases/model_tt, model_ss and model_ff instead, which tools/logic_tables.sh writes from
+block runs. They follow docs/model-inputs.md and are read by the same code as the block runs' files.
 
 | file | what it holds |
 |---|---|
