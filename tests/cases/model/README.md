@@ -12,5 +12,4 @@ block runs. They follow docs/model-inputs.md and are read by the same code as th
 | cp_vctl.txt | typed in: the pump's currents flat at cp.txt's icp_up_a and icp_dn_a over 0.8 to 1.6 V; a table's first line must be its column names, so the statement that it was typed in for the bench is here only |
 | cp.txt, lf.txt, pushing.txt, pulse_info.txt, ctle.txt, jitter.txt, pd.txt, iq.txt | typed in, each with a header comment saying so (pd.txt 30 ps; iq.txt an ideal quadrature, both duties 0.5; cp.txt's latency_dn_s equal to its latency_s, preset_ohm 400, preset_v 1.2 V) |
 
-The bench derives its other slices from these in memory (all bands 40 % slow, 60 % fast, not
-running, 5 % fast while locked); no other table is written.
+No other table is written here.
