@@ -20,7 +20,9 @@
 *   so stage 2's output sees the same input capacitance, Miller share included, as the
 *   others (a fixed cap_cmim would not follow the pair's bias-dependent capacitance over the
 *   swing and the corners). That saves the followers' 1.2 mA and the unloaded follower that
-*   held the lane's least HBT Vce margin (1.196 V at tt).
+*   held the lane's least HBT Vce margin (1.196 V at tt). Their static rises (dtemp) are
+*   harx_cml_buf's pair and tail figures, taken over (the same devices, currents and
+*   voltages), not measured on them.
 *   Phases (rising crossings, q lagging i): stage 1 = i at 0, stage 2 at 45, stage 3 = q at
 *   90, stage 4 = c135 at 135 degrees, each exact inside the ring; the buffer outputs add the
 *   delay of their own load (see the figures).
