@@ -105,7 +105,7 @@
 *     1), npn13G2v 1.46 / 1.41 / 1.54 V (tail, limit 2.2 V); the off hold sink's Vce 0.0003 V.
 *   benches/blocks/ring_top_wire.sp, band 7, vfine 1.7 V, ss: 6.788 GHz with the estimated
 *     wire loads, 5.878 GHz with every one inside the ring doubled (first cut: 5.93 GHz at
-*     Cwo 10 fF, 5.04 GHz at 22 fF).
+*     Cwo 10 fF, 5.04 GHz at 22 fF); tt 9.122 / 7.797 GHz, ff 12.157 / 10.237 GHz.
 *   Tuning over 8 bands x 0.7 to 1.7 V: the model bench's block runs, harx_ring's header
 *     (coverage tt 3.31 to 9.12, ss 2.54 to 6.78, ff 4.35 to 12.14 GHz; Kvco at tt, band 3:
 *     0.98 / 1.77 GHz/V over 0.7 to 1.2 / 1.2 to 1.7 V). benches/blocks/ring_sweep.sp was not

@@ -67,7 +67,7 @@
 * Room for the extraction (benches/blocks/ring_top_wire.sp: band 7, vfine 1.7 V, the same loads;
 *   schematic), ss: 6.788 GHz with the estimated wire loads and 5.878 GHz with every estimated
 *   wire load inside the ring doubled (Cwo 20 fF, the buffers' Cwa 6 fF), against the drawn
-*   ring's ring_top of at least 5.5 GHz; the first cut ran 5.93 / 5.45 / 5.04 GHz at Cwo 10 /
+*   ring's ring_top of at least 5.5 GHz (tt 9.122 / 7.797 GHz, ff 12.157 / 10.237 GHz); the first cut ran 5.93 / 5.45 / 5.04 GHz at Cwo 10 /
 *   16 / 22 fF (docs/notes/ring-top-band-room.md).
 * Enable (benches/blocks/ring_enable.sp, the same loads, ring_en from 1.2 V through 1 kohm, low
 *   for the operating point, released with a 50 ps edge; schematic, this netlist), tt / ss /
