@@ -20,7 +20,9 @@
 *   so stage 2's output sees the same input capacitance, Miller share included, as the
 *   others (a fixed cap_cmim would not follow the pair's bias-dependent capacitance over the
 *   swing and the corners). That saves the followers' 1.2 mA and the unloaded follower that
-*   held the lane's least HBT Vce margin (1.196 V at tt).
+*   held the lane's least HBT Vce margin (1.196 V at tt). Their static rises (dtemp) are
+*   harx_cml_buf's pair and tail figures, taken over (the same devices, currents and
+*   voltages), not measured on them.
 *   Phases (rising crossings, q lagging i): stage 1 = i at 0, stage 2 at 45, stage 3 = q at
 *   90, stage 4 = c135 at 135 degrees, each exact inside the ring; the buffer outputs add the
 *   delay of their own load (see the figures).
@@ -65,7 +67,7 @@
 * Room for the extraction (benches/blocks/ring_top_wire.sp: band 7, vfine 1.7 V, the same loads;
 *   schematic), ss: 6.788 GHz with the estimated wire loads and 5.878 GHz with every estimated
 *   wire load inside the ring doubled (Cwo 20 fF, the buffers' Cwa 6 fF), against the drawn
-*   ring's ring_top of at least 5.5 GHz; the first cut ran 5.93 / 5.45 / 5.04 GHz at Cwo 10 /
+*   ring's ring_top of at least 5.5 GHz (tt 9.122 / 7.797 GHz, ff 12.157 / 10.237 GHz); the first cut ran 5.93 / 5.45 / 5.04 GHz at Cwo 10 /
 *   16 / 22 fF (docs/notes/ring-top-band-room.md).
 * Enable (benches/blocks/ring_enable.sp, the same loads, ring_en from 1.2 V through 1 kohm, low
 *   for the operating point, released with a 50 ps edge; schematic, this netlist), tt / ss /
