@@ -42,9 +42,17 @@ Rn on0 out_n 20
 Bi vcc vss I = 2.0m
 .ends harx_cml_buf
 
+* ---- The ring's reference: 1.19 V behind 1 kohm, 0.42 mA from vcc (harx_ring_ref's level and
+* current at tt)
+.subckt harx_ring_ref vref vbn vcc vss
+Bv vr0 vss V = 1.19
+Rv vr0 vref 1k
+Bi vcc vss I = 0.42m
+.ends harx_ring_ref
+
 * ---- Ring stage: primary and secondary inputs, fine and coarse control of its time constant.
 * tau = 42 ps / (1 + 0.25*(vfine - 1.2)) * (1 + 0.06*band), band = b0 + 2 b1 + 4 b2
-.subckt harx_ring_stage p_p p_n s_p s_n o_p o_n vfine b0 b1 b2 en vbn vcc vdd vss
+.subckt harx_ring_stage p_p p_n s_p s_n o_p o_n vfine b0 b1 b2 en vbn vcc vref vss
 * en low holds the output at +0.3 V (o_p high), as the transistor stage's hold does
 Bband band 0 V = (v(b0) > 0.6 ? 1 : 0) + (v(b1) > 0.6 ? 2 : 0) + (v(b2) > 0.6 ? 4 : 0)
 Bx 0 x I = ((v(en) > 0.6 ? 0.3*tanh(6*((v(p_p)-v(p_n)) + 0.4*(v(s_p)-v(s_n)))) : 0.3) - v(x))*(1 + 0.25*(v(vfine)-1.2))/(1 + 0.06*v(band))/42
@@ -80,9 +88,10 @@ Ctn pad_n vss 200f
 .ends harx_rx_term
 
 * ---- Charge pump: +Icp while up, -Icp while dn (pd_en = 1); +/-Itrim from tup/tdn (pd_en = 0)
-* preset high pulls vctl to vdd through 2 kohm (the transistor pump's preset switch)
-.subckt harx_cp up_p up_n dn_p dn_n tup tdn pd_en preset vctl vbn vcc vdd vss
-Bpre vctl vss I = (v(preset) > 0.6 ? 1 : 0)*(v(vctl) - v(vdd))/2k
+* preset high pulls vctl to vref (the ring's reference) through 2 kohm (the transistor pump's
+* preset switch)
+.subckt harx_cp up_p up_n dn_p dn_n tup tdn pd_en preset vctl vref vbn vcc vdd vss
+Bpre vctl vss I = (v(preset) > 0.6 ? 1 : 0)*(v(vctl) - v(vref))/2k
 Bo vss vctl I = (v(pd_en) > 0.6 ? 1 : 0)*100u*(tanh((v(up_p)-v(up_n))/0.05) - tanh((v(dn_p)-v(dn_n))/0.05)) + (v(pd_en) > 0.6 ? 0 : 1)*10u*((v(tup) > 0.6 ? 1 : 0) - (v(tdn) > 0.6 ? 1 : 0))
 Bi vcc vss I = 0.5m
 .ends harx_cp

@@ -75,8 +75,9 @@ UI=100e-12            # 10 Gb/s
 T0=0.5e-9             # the first bit leaves the driver here; the line idles before it
 SETTLE_BITS=120       # bits through the sampler before the compared window (at least 100)
 # The sequencer's start, as the logic hands over (bench CMOS drivers, 1 kohm, 50 ps edges): at
-# the operating point the ring is held (ring_en low), vctl is preset to vdd, the loop is off and
-# the CMOS dividers and 1:4 stages are in reset; at T_GO the ring runs, the preset lets go and
+# the operating point the ring is held (ring_en low), vctl is preset to vref (harx_ring_ref's
+# level, where the fine pairs balance), the loop is off and the CMOS dividers and 1:4 stages are
+# in reset; at T_GO the ring runs, the preset lets go and
 # the loop closes from the loop filter's start code; at T_RST, once the CML dividers run, the
 # CMOS dividers and the 1:4 stages leave reset.
 T_GO=0.1e-9
