@@ -4,8 +4,8 @@
 #
 #   signoff sim benches/blocks/ring.toml ring_powerup --corner tt      (ss, ff)
 #
-# A command bench (cells harx_ring_stage, harx_cml_buf, harx_bias; harx_ring is included from
-# circuits/top/): signoff gives SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR. The script
+# A command bench (cells harx_ring_stage, harx_ring_ref, harx_cml_buf, harx_bias; harx_ring is
+# included from circuits/top/): signoff gives SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR. The script
 # writes one deck a case, runs them one after another (one ngspice process), and exits
 # non-zero when a run fails, reports an error or leaves a measure unset.
 #
@@ -18,9 +18,10 @@
 #   together_10n  both ramp in 10 ns at once
 # The CMOS controls come from the sequencer, whose rail is vdd: while vdd is off they are at
 # 0 V; once vdd is up the sequencer's reset state holds the ring (ring_en low), presets vfine
-# to vdd and sets the start band 3 (b0 = b1 = vdd, b2 = 0). The bench's drivers give exactly
-# that through 1 kohm (b0, b1, vfine follow the vdd ramp; b2 and ring_en stay at 0 V).
-# Loads: each of the eight buffer outputs 25 fF (the latch clock pairs' and wire's share);
+# to the ring's reference vref (harx_cp's preset switch) and sets the start band 3 (b0 = b1 =
+# vdd, b2 = 0). The bench gives that through 1 kohm (b0, b1 follow the vdd ramp; b2 and
+# ring_en stay at 0 V; vfine hangs on vref through 1 kohm).
+# Loads: each of the six buffer outputs (i, q, c135) 25 fF (the latch clock pairs' and wire's share);
 # vbn: the slice's 600 unit tails (one m=600 cell under an npn13G2 whose base and collector are
 # on vcc, the on side of an L1 pair) and 300 fF.
 # Figures, a case being <case>:
@@ -42,22 +43,26 @@
 #   <case>_vbn_v             vbn at the end
 # and, over the cases: sink_vce_max_v, sw_drain_max_v, vce_margin_v (the worst of each).
 # FIGURES (this script, signoff sim benches/blocks/ring.toml ring_powerup --corner tt / ss /
-# ff, 2026-12-20, schematic; harx_ring_stage and harx_ring as of commit 22b301a, whose band
-# inverters and fine pair's reference are still on vdd; 32.6 / 30.5 / 34.0 CPU s):
+# ff, 2026-12-21, schematic; harx_ring_stage, harx_ring_ref and harx_ring as of commit aa18c57,
+# whose band inverters and fine pairs' reference are on harx_ring_ref's vref, from vcc):
 #                                   tt       ss       ff
-#   hold sink XQh, Vce max          1.554    1.408    1.709 V   (npn13G2v, BVCEO 2.2 V)
-#     while vdd is off (vccfirst)   1.549    1.405    1.705 V
-#     Vcb max                       1.475    1.331    1.610 V
+#   hold sink XQh, Vce max          1.555    1.409    1.709 V   (npn13G2v, BVCEO 2.2 V)
+#     while vdd is off (vccfirst)   1.545    1.401    1.701 V
+#     Vcb max                       1.461    1.323    1.606 V
 #     emitter while vdd is off,
-#       10 ns / 1 ns vcc ramp       2.2 / 21.8   2.4 / 24.1   2.1 / 20.4 mV
+#       10 ns / 1 ns vcc ramp       2.3 / 22.3   2.5 / 24.7   2.1 / 21.0 mV
 #   harx_bias XQH, Vce max          2.500    2.375    2.625 V   (vcc while vdd is off)
 #   least BVCEO - Vce, every HBT    -0.300   -0.175   -0.425 V  (XQH in every case)
-#   band-switch drain max, 10 ns    0.832    0.814    0.771 V   (at 19.6 ns: the ramp's end)
-#                          1 ns     1.398    1.351    1.408 V
-#                      together     0.562    0.563    0.528 V
-#   band-switch drain min           -0.210   -0.178   -0.157 V
-#   drain-gate max, 10 ns / 1 ns    0.53 / 1.00  0.53 / 0.96  0.48 / 1.03 V
-#   held o1 at the end              267      240      266 mV
+#   band-switch drain max, 10 ns    0.853    0.828    0.807 V   (at 19.5 ns: the ramp's end)
+#                          1 ns     1.385    1.340    1.397 V
+#                      together     0.852    0.827    0.805 V
+#   band-switch drain min, 10 ns    -0.348   -0.152   -0.309 V
+#   drain-gate max, 10 ns / 1 ns    0.54 / 0.97  0.53 / 0.93  0.50 / 1.00 V
+#   held o1 at the end              266      237      271 mV
+# On the netlist of commit 22b301a (band inverters and the fine pairs' reference on vdd) the
+# same bench gave the same hold-sink and XQH figures within 10 mV, band-switch drains of 0.83 /
+# 1.40 V (10 ns / 1 ns, tt) and 0.56 V with both rails together: with the inverters on vref,
+# which rises with vcc, the drains of a common ramp now reach what a vcc-first ramp gives.
 # (docs/notes/ring-powerup-stress.md says what this shows and what it does not.)
 # What it does not check: the lv NMOS switches' own breakdown or leakage at the drain voltage
 # found (the kit's models give no breakdown), the hold and the band switches after the
@@ -119,26 +124,24 @@ vsup_dd vdd_s 0 pwl(0 0 $TD 0 $TD2 {vdd})
 rsup_dd vdd_s vdd_b 5m
 vsup_ss vss_b 0 0
 xpkg vcc_b vdd_b vss_b vcc vdd vss harx_package
-* ---- the sequencer's reset state, on its vdd: ring held, vfine preset to vdd, band 3
+* ---- the sequencer's reset state, on its vdd: ring held, band 3; vfine preset to the ring's
+* reference vref through 1 kohm (harx_cp's preset switch holds vctl there)
 vb0 b0s 0 pwl(0 0 $TD 0 $TD2 {vdd})
 vb1 b1s 0 pwl(0 0 $TD 0 $TD2 {vdd})
 vb2 b2s 0 0
 vren rens 0 0
-vvf vfs 0 pwl(0 0 $TD 0 $TD2 {vdd})
 rb0 b0s b0 1k
 rb1 b1s b1 1k
 rb2 b2s b2 1k
 rren rens ring_en 1k
-rvf vfs vfine 1k
+rvf vref vfine 1k
 * ---- the blocks
 xb vbn vcc vdd vss harx_bias
-xring i_p i_n q_p q_n c45_p c45_n c135_p c135_n vfine b0 b1 b2 ring_en vbn vcc vdd vss harx_ring
+xring i_p i_n q_p q_n c135_p c135_n vfine vref b0 b1 b2 ring_en vbn vcc vdd vss harx_ring
 ci1 i_p vss 25f
 ci2 i_n vss 25f
 cq1 q_p vss 25f
 cq2 q_n vss 25f
-cc1 c45_p vss 25f
-cc2 c45_n vss 25f
 cd1 c135_p vss 25f
 cd2 c135_n vss 25f
 * ---- vbn's load: the slice's 600 unit tails and its wire
