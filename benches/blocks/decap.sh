@@ -55,7 +55,7 @@
 #   tail_pp_mv       9.6      1.2      2.0      1.2           1.8
 #   idd_ma           3.14     3.16     3.15     3.63          3.63
 #   icc_ma           62.46    62.51    62.50    62.50         62.50
-# (harx_rx carries mos300: docs/notes/decap-die-rails.md.) none, mos300 and mos300d ran on this
+# (harx_rx_front carries mos300, so harx_rx and the lane do: docs/notes/decap-die-rails.md.) none, mos300 and mos300d ran on this
 # script before its _fMHZ cases were added (the same decks but for one PRBS bit past the
 # window's end); decap_damped run again on this script gave mos300d's figures to every digit.
 # What it does not hold: the CML blocks' own switching currents (none of them is here), the

@@ -7,10 +7,10 @@
 * Word order: stream s_j (bit 8r + j) goes through its 1:4 stage to q(4j) .. q(4j+3), q(4j)
 * the earliest, so q(4j + k) carries bit 8(4w + k) + j of the 32-bit word w.
 * Topology: harx_rx_front and eight harx_demux14 on ck2 and ck4; ckw is ck4; on-die
-* decoupling of vdd.
-* Decoupling (vdd): XMdcd, 4622 lv NMOS fingers of 5u / 1u, gate on vdd, source, drain and
-*   bulk on vss: 300 pF of gate capacitance at 1.2 V (64.9 fF a finger, 13.0 fF/um2, from a
-*   small-signal run). Thin oxide is allowed: the node is vdd.
+* decoupling of vdd (inside harx_rx_front, so that the lane carries it).
+* Decoupling (vdd): harx_rx_front's XMdcd, 4622 lv NMOS fingers of 5u / 1u, gate on vdd,
+*   source, drain and bulk on vss: 300 pF of gate capacitance at 1.2 V (64.9 fF a finger,
+*   13.0 fF/um2, from a small-signal run). Thin oxide is allowed: the node is vdd.
 *   Why: the vdd wires (0.55 nH, benches/lib/harx_package.sp) carry the CMOS blocks' edge
 *   currents, and with no decoupling the die's vdd rang in lines at the harmonics of 625 MHz
 *   from 0.6 to 6.25 GHz. 300 pF makes a resonance with the wires at 392 MHz; it is not
@@ -30,8 +30,9 @@
 *   ck4 at 392 MHz); the die's vcc 36.9 / 24.1 mVpp (the board's share 23.8 mVpp in that
 *   window; the rest is the tails' current following vbn, which follows vdd:
 *   docs/notes/bias-vdd-ac-sensitivity.md); a unit tail's current 3.20 / 0.39 %pp. ss and ff
-*   were not run. The lane does not carry this decoupling: benches/lane/lane.sh instantiates
-*   harx_rx_front and the 1:4 stages, not harx_rx (docs/notes/decap-die-rails.md).
+*   were not run. The decoupling sits in harx_rx_front, which the transistor lane
+*   instantiates (with one harx_demux14 and the load of the other seven, which do not switch):
+*   the lane carries it (docs/notes/decap-die-rails.md).
 .subckt harx_rx pad_p pad_n b0 b1 b2 pd_en tup tdn ring_en vctl_preset div_rst_n fdiv ckw
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vctl vcc vdd vss
@@ -45,6 +46,4 @@ Xw4 s4 ck2 ckw div_rst_n q16 q17 q18 q19 vdd vss harx_demux14
 Xw5 s5 ck2 ckw div_rst_n q20 q21 q22 q23 vdd vss harx_demux14
 Xw6 s6 ck2 ckw div_rst_n q24 q25 q26 q27 vdd vss harx_demux14
 Xw7 s7 ck2 ckw div_rst_n q28 q29 q30 q31 vdd vss harx_demux14
-* ---- on-die decoupling of vdd: 300 pF of lv NMOS gate capacitance
-XMdcd vss vdd vss vss sg13_lv_nmos w=5u l=1u ng=1 m=4622 as=1.7e-12 ad=1.7e-12 ps=10.68e-6 pd=10.68e-6
 .ends harx_rx

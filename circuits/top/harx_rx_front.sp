@@ -35,6 +35,11 @@
 * Estimated wire loads: pads to the first CTLE (10 fF a side), CTLE to CTLE (5 fF), the clock
 * runs ck25 and ck125 to their demultiplexers (20 fF a side each), the 1.25 GHz CMOS clock
 * (20 fF).
+* On-die decoupling of vdd: XMdcd, 300 pF of lv NMOS gate capacitance (4622 fingers of 5u / 1u,
+*   gate on vdd, source, drain and bulk on vss; 64.9 fF a finger at 1.2 V), the slice's one
+*   decoupling; it sits here rather than in harx_rx so that the transistor lane, which
+*   instantiates this cell and one 1:4 stage, carries it. Its reasons, area and figures are in
+*   harx_rx's header (benches/blocks/decap.sh).
 .subckt harx_rx_front pad_p pad_n b0 b1 b2 pd_en tup tdn ring_en vctl_preset div_rst_n vctl
 + s0 s1 s2 s3 s4 s5 s6 s7 ckc ck2 ck4 fdiv vcc vdd vss
 Xbias  vbn vcc vdd vss harx_bias
@@ -116,4 +121,6 @@ Cws7   s7 vss 10f
 Cwk8   ck2 vss 30f
 Cwk9   ck4 vss 30f
 Cwvbn  vbn vss 0.5p
+* ---- on-die decoupling of vdd: 300 pF of lv NMOS gate capacitance (harx_rx's header says why)
+XMdcd vss vdd vss vss sg13_lv_nmos w=5u l=1u ng=1 m=4622 as=1.7e-12 ad=1.7e-12 ps=10.68e-6 pd=10.68e-6
 .ends harx_rx_front

@@ -96,7 +96,7 @@ follow the bias generator, never a number of the block's own.
 | harx_demux12 | d_p d_n ck_p ck_n q0_p q0_n q1_p q1_n vbn vcc vss | CML 1:2 on both clock edges, outputs aligned; d, q at L1, ck at L2 |
 | harx_cdr | din_p din_n d0_p d0_n d1_p d1_n c135_p c135_n vctl b0 b1 b2 pd_en tup tdn ring_en preset vbn vcc vdd vss | PD, CP, loop filter, ring (with its reference), clock buffers |
 | harx_rx_front | pad_p pad_n b0 b1 b2 pd_en tup tdn ring_en vctl_preset div_rst_n vctl s0..s7 ckc ck2 ck4 fdiv vcc vdd vss | the slice from the pads to the eight CMOS streams and clocks |
-| harx_rx | pad_p pad_n b0 b1 b2 pd_en tup tdn ring_en vctl_preset div_rst_n fdiv ckw q0..q31 vctl vcc vdd vss | the whole slice; div_rst_n also resets the eight 1:4 stages. On-die decoupling of vdd: 300 pF of lv NMOS gate capacitance (about 0.05 mm2): the die's vdd 4.4 mVpp against 51.5 without it (decap bench, tt); the lane, which instantiates harx_rx_front, does not carry it |
+| harx_rx | pad_p pad_n b0 b1 b2 pd_en tup tdn ring_en vctl_preset div_rst_n fdiv ckw q0..q31 vctl vcc vdd vss | the whole slice; div_rst_n also resets the eight 1:4 stages. On-die decoupling of vdd: 300 pF of lv NMOS gate capacitance (about 0.05 mm2), in harx_rx_front so that the lane carries it: the die's vdd 4.4 mVpp against 51.5 without it (decap bench, tt) |
 
 ## Logic (`rtl/`, top `harx_ctrl`)
 

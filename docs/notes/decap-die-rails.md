@@ -32,9 +32,11 @@ the capacitor goes in undamped.
 No decoupling on vcc: its ripple is the board's 10 MHz, which no on-die capacitor of this
 size reduces (the package is 0.035 ohm at 10 MHz, 300 pF is 53 ohm).
 
-**Not carried by the lane.** benches/lane/lane.sh instantiates harx_rx_front, one
-harx_demux14 and harx_demux14_load7, not harx_rx, so the lane's figures are without this
-decoupling; the lane carries it only once its deck instantiates it.
+**Carried by the lane.** benches/lane/lane.sh instantiates harx_rx_front, one harx_demux14
+and harx_demux14_load7, not harx_rx; a decoupling in harx_rx alone would have left the lane's
+figures without it. It therefore sits in harx_rx_front (XMdcd), which harx_rx and the lane both
+instantiate. The lane's seven loading 1:4 stages do not switch, so its die vdd still carries
+less of the CMOS blocks' current than the whole slice's.
 
 **Not run.** ss and ff; the CML blocks' own switching currents (the deck's tails are static);
 the logic harx_ctrl on the same vdd; the drawn decoupling's own wiring resistance.
