@@ -99,8 +99,17 @@
 * vdd, runs in triode and carries more with the gates higher), less at ss. The fail-safe
 * offset shows as the clock's rise delay's excess over its fall delay (11 ps at tt): the
 * divider uses only ckc's rising edges, and a stream's bit narrows by at most the 11 ps
-* spread above (1.4 % of 800 ps). Not run on this cell: div_probe (the clock chain with its
-* eight 1:4 loads) and the lane.
+* spread above (1.4 % of 800 ps).
+* The clock chain with its lane loads (benches/blocks/div_probe.sp: ckc into three dividers,
+* ck2 and ck4 into eight 1:4 stages' inputs), signoff sim benches/blocks/cmos.toml div_probe:
+*                            tt          ss          ff          ss, -40 C   ff, 125 C
+*   ckc rise / fall          181 / 167   254 / 245   134 / 122   236 / 209   145 / 160 ps
+*   ckc duty cycle           48.2 %      48.9 %      48.5 %      46.7 %      51.8 %
+*   fdiv, reset hold, start  ok         ok          ok          ok          ok
+*   vdd current (clock)      180 uA      131 uA      249 uA      132 uA      214 uA
+* (the two-Vbe cell: 195 / 179, 260 / 251, 147 / 132 ps; 146 / 123 / 183 uA; at ss and -40 C
+* 506 / 281 ps, 22.0 %, and the first divider missed a ck2 edge). Not run on this cell: the
+* lane.
 * Self-heating as a static rise (docs/notes/hbt-static-rise.md): every HBT line carries
 * selft=0 dtemp=X, X its mean temperature rise at tt in K above the die temperature,
 * measured with the kit's self-heating on from the VBIC thermal node by

@@ -50,7 +50,12 @@ tt, ss and ff, phase 14 of 14; stream delays 126 to 137 / 182 to 192 / 92 to 104
 two-Vbe cell: 140 to 157 / 194 to 206 / 103 to 121); the first level's late margin 341 / 308 /
 365 ps (345 / 318 / 366); the stream converter's power 466 / 353 / 626 uW (414 / 361 /
 515: the NMOS tail, gate on vdd, carries more with the gates higher). Not run on the fixed
-cell: div_probe, the thermal rise's measurement (the followers' Vce and current are the
+cell: the thermal rise's measurement (the followers' Vce and current are the
 former ones within 2 %), and the lane (nine converters; the ss lane run beside this work
-carried the two-Vbe cell). Whether harx_cmos_div2 and harx_demux14 themselves hold at ss and
--40 C is what this bench's ck2 and the 1:4 stage's input show for the first divider only.
+carried the two-Vbe cell). The divider chain at ss and -40 C is div_probe's (below); the
+1:4 stage's own sampling there (the word bench at that point) was not run.
+
+div_probe, the bench that failed (`signoff sim benches/blocks/cmos.toml div_probe --corner ss
+--at temp=-40`), on the fixed cell: passes, ckc rise / fall 236 / 209 ps, duty 46.7 %, fdiv's
+periods, the reset hold and the start all ok (506 / 281 ps and 22.0 % before); at ff and 125 C
+145 / 160 ps, 51.8 %; at tt, ss and ff 181 / 167, 254 / 245, 134 / 122 ps, all ok.
