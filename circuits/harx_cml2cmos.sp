@@ -76,18 +76,19 @@
 * Figures (schematic, 2026-12-20, on this netlist). Benches: c2c_corners (benches/blocks/cmos.toml:
 * a stream's converter on 44 bits of PRBS7 into a 1:4 stage's input, the clock's on 1.25 GHz
 * into the divider chain, L1 with 30 ps edges through 600 ohm a side) and the word bench
-* (signoff sim signoff/harx.toml word: PRBS7 at 1.25 Gb/s with the corner's vcc ripple into
-* one harx_demux14, its clock through the same cell). Delays from the input's differential
+* (signoff sim signoff/harx.toml word, with --at temp=-40 and temp=125 for the two points outside
+* the corners: PRBS7 at 1.25 Gb/s with the corner's vcc ripple into one harx_demux14, its clock
+* through the same cell). Delays from the input's differential
 * zero crossing to out at vdd/2.
 *                            tt          ss          ff          ss, -40 C   ff, 125 C
 *   stream delay min..max     126..137    183..191    92..103     158..181    108..121 ps (c2c)
-*   stream delay, 40 edges    126..137    182..192    92..104     -           -     ps  (word)
+*   stream delay, 40 edges    126..137    182..192    92..104     156..182    109..121 ps (word)
 *   clock: ckc rise / fall    180 / 169   253 / 246   134 / 122   236 / 211   145 / 160 ps (c2c)
 *   clock: ckc duty cycle     48.6 %      49.2 %      48.6 %      46.9 %      51.8 %    (c2c)
 *   ck2 from ckc              divides     divides     divides     divides     divides   (c2c)
-*   word errors / bits        0 / 160     0 / 160     0 / 160     -           -         (word)
-*   ckc rising (word)         181         254         135         -           -     ps
-*   first level's early/late  443 / 341   462 / 308   428 / 365   -           -     ps  (word)
+*   word errors / bits        0 / 160     0 / 160     0 / 160     0 / 160     0 / 160   (word)
+*   ckc rising (word)         181         254         135         235         146   ps
+*   first level's early/late  443 / 341   462 / 308   428 / 365   479 / 285   396 / 368 ps
 *   vcc current, stream       127 uA      111 uA      148 uA      -           -         (word)
 *   vdd current, stream       124 uA      78 uA       189 uA      -           -         (word)
 *   power, stream             466 uW      353 uW      626 uW      -           -         (word)

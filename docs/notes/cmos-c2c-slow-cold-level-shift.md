@@ -52,8 +52,9 @@ two-Vbe cell: 140 to 157 / 194 to 206 / 103 to 121); the first level's late marg
 515: the NMOS tail, gate on vdd, carries more with the gates higher). Not run on the fixed
 cell: the thermal rise's measurement (the followers' Vce and current are the
 former ones within 2 %), and the lane (nine converters; the ss lane run beside this work
-carried the two-Vbe cell). The divider chain at ss and -40 C is div_probe's (below); the
-1:4 stage's own sampling there (the word bench at that point) was not run.
+carried the two-Vbe cell). The word bench at the two points (`--at temp=-40` at ss,
+`--at temp=125` at ff): 0 / 160 each, phase as expected, stream delays 156 to 182 / 109 to
+121 ps, the first level's late margin 285 / 368 ps.
 
 div_probe, the bench that failed (`signoff sim benches/blocks/cmos.toml div_probe --corner ss
 --at temp=-40`), on the fixed cell: passes, ckc rise / fall 236 / 209 ps, duty 46.7 %, fdiv's
