@@ -51,8 +51,8 @@ two-Vbe cell: 140 to 157 / 194 to 206 / 103 to 121); the first level's late marg
 365 ps (345 / 318 / 366); the stream converter's power 466 / 353 / 626 uW (414 / 361 /
 515: the NMOS tail, gate on vdd, carries more with the gates higher). Not run on the fixed
 cell: the thermal rise's measurement (the followers' Vce and current are the
-former ones within 2 %), and the lane (nine converters; the ss lane run beside this work
-carried the two-Vbe cell). The word bench at the two points (`--at temp=-40` at ss,
+former ones within 2 %), and the lane at ss and ff (the ss lane run beside this work carried the two-Vbe cell; the
+tt lane on the fixed cell: 0 / 504, word 0 / 60, energy 13.29 pJ/bit). The word bench at the two points (`--at temp=-40` at ss,
 `--at temp=125` at ff): 0 / 160 each, phase as expected, stream delays 156 to 182 / 109 to
 121 ps, the first level's late margin 285 / 368 ps.
 

@@ -33,6 +33,9 @@ CTLE (0.158 against 0.206 UIpp).
 agreement is a limit of the model's front end (a superposed pulse), whose fix is a front end
 in the model that holds for a limiting pair (docs/notes/model-jitter-tolerance.md, attempt 3's
 next step); the wander belongs to the loop's sizing (harx_cp, harx_loop_filter, the ring's
-Kvco), sized on the model at every corner with margin. The lanes at tt and ff on this R_E were
-not run in this session beside the ss one (the perturbed-lane pass had them: tt 0 / 504, eye
-468.6 mV / 0.786 UI, wander 0.136; ff 0 / 504, 512.1 mV / 0.864 UI, wander 0.131).
+Kvco), sized on the model at every corner with margin. The lane at tt on this R_E and on the fixed
+harx_cml2cmos (00:23 to 01:09 UTC, 46 minutes of wall, 2,980 CPU s for the command, the decks
+2,019 CPU s, 2.97 a bit): 0 / 504, word 0 / 60, eye 468.6 mV / 0.786 UI, wander 0.130 UIpp,
+model agreement 15.41 %, energy 13.29 pJ/bit, least Vce margin 0.205 V, hand-over band 4 at
+1.05587 V. ff was not run in this session (the perturbed-lane pass had it: 0 / 504, 512.1 mV /
+0.864 UI, wander 0.131).
