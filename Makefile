@@ -37,7 +37,7 @@ test: tools
 lane: tools
 	signoff sim signoff/harx.toml lane --corner $(CORNER)
 
-# The lane at tt, ss and ff on the committed circuits, on the attempt-2 CTLE degeneration and
+# The lane at tt, ss and ff on the committed circuits, on the former CTLE degeneration (rsil alone) and
 # with a 4 ps largest step (tools/lane_perturb.sh, each in a copy of the tree); writes the
 # results table docs/notes/lane-perturb-results.md. A lane that stops fails the target.
 lane-perturb: tools
