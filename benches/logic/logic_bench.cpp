@@ -46,7 +46,7 @@
 //                                ERRORS; BITS grows by the bits checked; CTRL.clear zeroes both
 //   checker_wrong_pattern        PRBS7 data, PRBS31 checker: never in sync, nothing counted
 //   band_count                   the first band count reads N = W_BAND f_ring / 5 GHz within one
-//                                edge, f_ring the start band's at vctl = the corner's vdd
+//                                edge, f_ring the start band's at the preset's vctl (vref)
 //   forced_band                  CTRL.force_band with the band a free training locks in, from
 //                                a start band 3 away: no search, every hand-over in that band
 //   loop_open                    CTRL.loop_mode = open: no hand-over, no lock, no cal_fail in
@@ -330,12 +330,12 @@ void check_cal_fail_held(Bench& B, Link& L) {
           "a write to CTRL restarts it (cal_fail 0)");
 }
 
-// scale > 0: band 7 at the preset (vctl = vdd) at `scale` times 5 GHz when scale < 1, band 0
-// when scale > 1; 0: no oscillation.
+// scale > 0: band 7 at the preset (vctl = vref, cp.txt's preset_v) at `scale` times 5 GHz when
+// scale < 1, band 0 when scale > 1; 0: no oscillation.
 void case_cal_fail(Bench& B, double scale) {
   Link L(B.blocks(), config(B, 7, 0, 50));
   Ring rg(B.blocks().tuning, Ring::Config{});
-  const double k = scale == 0 ? 0 : scale * kRingTarget / rg.tuned(scale < 1 ? 7 : 0, B.corner->vdd);
+  const double k = scale == 0 ? 0 : scale * kRingTarget / rg.tuned(scale < 1 ? 7 : 0, B.blocks().cp.preset_v);
   L.ring().set_scale(k);
   B.note("every band's frequency times " + fmt(k));
   start_logic(L, reg::ctrl_word(3, 0));
@@ -451,9 +451,10 @@ void case_band_count(Bench& B) {
     cn = L.read(reg::kCount);
     return reg::count_w(cn) == kWBand;
   }, 2000);
-  // The first count is at start band 3 with vctl preset to the corner's vdd.
+  // The first count is at start band 3 with vctl preset to the pump's preset target (the
+  // ring's reference vref, cp.txt's preset_v), where the fine pairs balance.
   Ring rg(B.blocks().tuning, Ring::Config{});
-  const double f = rg.tuned(3, B.corner->vdd);
+  const double f = rg.tuned(3, B.blocks().cp.preset_v);
   const double want = kWBand * f / kRingTarget;
   B.check(got && std::fabs(reg::count_n(cn) - want) <= 1.0,
           "the first band count: N = W_BAND f / 5 GHz within one edge",
