@@ -7,7 +7,10 @@
 * step is dF = Icp * R1 * Kvco (eq. 5.2); C1 integrates the frequency offset, C2 only
 * smooths the proportional step.
 *
-* Sizes and their reasons (Icp = 200 uA from harx_cp; Kvco from the ring's tuning table):
+* Sizes and their reasons (Icp = 200 uA from harx_cp; Kvco from the ring's tuning table).
+* The Kvco spans and bang-bang steps quoted here are those of the ring before harx_ring_ref and
+* its resizing (commit 22b301a's ring); harx_ring's header has the present tuning table and Kvco
+* (tt band 3 0.98 / 1.77 GHz/V), and these steps were not computed again from it:
 *  R1: rsil w=2u l=57.2u, 200 ohm at tt and 27 C (7.0 ohm/sq): Icp * R1 = 40 mV. rsil moves
 *      with temperature (+0.3 %/K) and corner: the lf bench gives R1 202.8 / 301.2 / 138.9 ohm
 *      at tt / ss (125 C) / ff (-40 C). Kvco is not one figure: harx_ring's tuning table
