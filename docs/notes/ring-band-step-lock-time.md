@@ -25,3 +25,10 @@ top (the fixed cap) or the bottom at ff (ring_low 4.35 GHz of 4.5): with binary 
 step is the LSB over the fixed part of the node. What would make the figure robust lies in the
 sequencer's trim (its starting gain assumes 640 ppm a pulse; the fine counts are 1024 cycles)
 or in its tie rule; neither is the ring's.
+
+**With the sequencer of the same landing.** The sequencer's fine trim was reworked beside this
+ring (the band's first train from its count's lower bound, the last coarse train's gain learned,
+a half pulse after a one-pulse bracket: docs/logic.md). On the merged tree the model bench at ss
+gave lock_time 35.8 us (a run on 2026-12-21 outside CI) and, in the CI run of commit 73fead9,
+35.0 us at ss (27.5 / 33.0 us at tt / ff): met, with 5 us of margin at ss. The sensitivity above
+was measured with the former sequencer and was not measured again with this one.
