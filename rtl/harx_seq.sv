@@ -104,15 +104,18 @@
 //   SETTLE_SHORT 4   after a band step or a pulse train: the count's synchroniser and
 //                    difference hold edges up to 3 cycles old, so a count started 4 cycles
 //                    on sees only the new frequency; a pulse's vctl step settles in R1 x C2
-//                    (200 ohm x 0.3 pF, 60 ps) and a band switch in well under 1 ns.
+//                    (139 to 301 ohm x 0.15 to 0.18 pF over the corners' tables, at most about
+//                    55 ps) and a band switch in well under 1 ns.
 //   START_CYCLES 16, DIV_RST_CYCLES 8  ring_en rises first; the ring runs from its held state
 //                    within about 1.5 ns (the model bench's tuning runs measure from 1.5 ns
 //                    after the release), so the dividers leave reset 51 ns later on full
 //                    swings, and the Gray counter and its synchroniser run 8 cycles more
 //                    before the first band's settle.
-//   TRAIN_CYCLES 6250  the specification's 40 us lock budget from reset, 40 us / 6.4 ns: a
-//                    training that has not locked by then has missed the specification, and
-//                    cal_fail says so instead of retrying for ever.
+//   TRAIN_CYCLES 6250  the specification's 40 us lock budget, 40 us / 6.4 ns, counted from the
+//                    sequencer's start (S_START, after its reset synchroniser releases or a
+//                    restart), a few cycles after reset itself (tb_seq measured cal_fail 6,254
+//                    cycles after the release): a training that has not locked by then has
+//                    missed the specification, and cal_fail says so instead of retrying for ever.
 //   LOCK_KEEP 6250   the same 40 us: a lock held as long as a whole training may take is a
 //                    trained slice; the live-locks met (a phase loop that drags the ring off,
 //                    a monitor that loses the lock again) hold it for a few counts only.
@@ -163,7 +166,7 @@ module harx_seq
   parameter int TRAIN_CYCLES      = 6250,
   parameter int LOCK_KEEP         = 6250,
   parameter int COARSE_DONE       = 1,
-  parameter int GAIN_INIT_X8      = 48,  // 6 pulses per coarse count: 640 ppm a pulse at tt
+  parameter int GAIN_INIT_X8      = 48,  // 6 pulses per coarse count: 651 ppm a pulse
   parameter int LEARN_D           = 4,
   parameter int COARSE_PULSES_MAX = 63,
   parameter int FINE_PULSES_MAX   = 15,
@@ -394,6 +397,10 @@ module harx_seq
                                  (div_quo_q == '0) ? 7'd1 : div_quo_q[6:0])
                     : (flip_q ? ((gain_q > 7'd1) ? {1'b0, gain_q[6:1]} : 7'd1) : gain_q);
   assign prod       = {7'd0, tr_ae_q} * {7'd0, gain_q};
+  // the gain a coarse count's train carries into the fine trim (a count W_FINE / W_COARSE times
+  // finer), at least one eighth of a pulse
+  logic [6:0] gain_c2f;
+  assign gain_c2f   = ((gain_q >> C2F_SHIFT) == 7'd0) ? 7'd1 : (gain_q >> C2F_SHIFT);
   assign pulses_raw = 11'((prod_q + 14'd4) >> 3);
   assign pulses_cap = (state_q == S_COARSE) ? PULSE_BITS'(COARSE_PULSES_MAX)
                                             : PULSE_BITS'(FINE_PULSES_MAX);
@@ -494,6 +501,10 @@ module harx_seq
         trim_pulses <= '0;
         trim_counts <= '0;
         losses      <= '0;
+        // a restart inside the coarse trim's last CALC must not carry its hand-on to the
+        // fine trim, nor a half pulse, into the next training's first train
+        to_fine_q   <= 1'b0;
+        pulse_half_q <= 1'b0;
       end else begin
         // ---- the step inside a state ----
         case (step_q)
@@ -526,7 +537,7 @@ module harx_seq
               state_q   <= S_FINE;
               step_q    <= STEP_SETTLE;
               timer_q   <= SETTLE_SHORT_T;
-              gain_q    <= ((gain_q >> C2F_SHIFT) == 7'd0) ? 7'd1 : (gain_q >> C2F_SHIFT);
+              gain_q    <= gain_c2f;
               tr_prev_q <= 1'b0;
             end else if (calc_i_q == CALC_TRAIN) begin
               // The train's length from the new gain.
@@ -705,7 +716,7 @@ module harx_seq
                 state_q   <= S_FINE;
                 step_q    <= STEP_SETTLE;
                 timer_q   <= SETTLE_SHORT_T;
-                gain_q    <= ((gain_q >> C2F_SHIFT) == 7'd0) ? 7'd1 : (gain_q >> C2F_SHIFT);
+                gain_q    <= gain_c2f;
                 tr_prev_q <= 1'b0;
               end else begin
                 // A train toward the target (tup when too slow, e < 0), its length from CALC.
