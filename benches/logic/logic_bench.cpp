@@ -351,7 +351,7 @@ void case_cal_fail(Bench& B, double scale) {
 void check_time_out(Bench& B, Link& L) {
   const bool failed = run_until(L, [&] { return L.outputs().cal_fail == 1; }, kBoundCycles + 200);
   const double t = (L.cal_fail_time() - L.reset_release_time());
-  B.check(failed && t >= kBudget && t <= kBudget + 16 * kRefPeriod,
+  B.check(failed && t >= kBudget && t <= kBudget + 8 * kRefPeriod,
           "cal_fail from the time-out, 40 us after the restart",
           failed ? "at " + fmt(t / kUs, 6) + " us after the reset's release" : "no cal_fail");
   B.check(L.lock_rises().empty(), "never locked");
