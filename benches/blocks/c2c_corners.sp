@@ -135,6 +135,10 @@ let c2c_delay_min_ps = vecmin(dly)*1e12
 let c2c_delay_max_ps = vecmax(dly)*1e12
 echo "c2c_stream_crossings = $&nx"
 echo "c2c_stream_ok = $&c2c_stream_ok"
+if c2c_stream_ok lt 0.5
+  echo "c2c_corners: c2c_stream_ok is 0"
+  quit 1
+end
 echo "c2c_delay_min_ps = $&c2c_delay_min_ps"
 echo "c2c_delay_max_ps = $&c2c_delay_max_ps"
 * ---- the clock converter
@@ -182,6 +186,10 @@ while j < 10
   let j = j + 1
 end
 echo "ck2_ok = $&ck2_ok"
+if ck2_ok lt 0.5
+  echo "c2c_corners: ck2_ok is 0"
+  quit 1
+end
 * ---- currents and levels
 let idc = -i(vddc)
 let h1 = -1
@@ -222,6 +230,10 @@ let c2c_balanced_out_mv = h2*1e3
 let c2c_failsafe_ok = h2 lt 0.1*v(vdd)[0]
 echo "c2c_balanced_out_mv = $&c2c_balanced_out_mv"
 echo "c2c_failsafe_ok = $&c2c_failsafe_ok"
+if c2c_failsafe_ok lt 0.5
+  echo "c2c_corners: c2c_failsafe_ok is 0"
+  quit 1
+end
 * ---- the crest run: the gates' stress over the whole run
 alterparam vsel = 1
 reset

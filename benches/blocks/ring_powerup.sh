@@ -175,6 +175,13 @@ let sioff = -1
 DECK
   for s in 1 2 3 4; do
     cat >> "$c.sp" <<DECK
+* each stage's measures start from a value no run can give, so a failed one is never the
+* previous stage's (the log check catches "failed!" too)
+let svk = -1
+let sbk = -9
+let sik = -1
+let svo = -1
+let sio = -1
 let vce_s$s = v(xring.xs$s.xh) - v(xring.xs$s.eh)
 let vcb_s$s = v(xring.xs$s.xh) - v(xring.xs$s.bh)
 let ie_s$s = v(xring.xs$s.eh)

@@ -1,11 +1,13 @@
 * harx_ring_ref bench: the reference's level, its sensitivity to each rail, its load
 * regulation and its start
 *
-* harx_bias (its own state held by .ic for the operating point, as benches/blocks/ring_loads.sp)
-* gives vbn; vbn also carries 600 unit tails under L1 pairs (the slice's load, as the bias
+* harx_bias (its operating point steered by .nodeset to its running state, and every operating
+* point checked for it: vbn above 0.5 V, or the deck fails) gives vbn; vbn also carries 600 unit tails under L1 pairs (the slice's load, as the bias
 * bench's), so vbn moves with vcc and vdd as in the slice. vref is loaded by the four fine
 * pairs' reference gates (harx_ring_stage XMB, hv 10u/0.45u, source at 0.6 V through 3.9 kohm)
-* and by a 0 V ammeter into a source-free node (the preset switch is off: nothing else).
+* and by a current source iload (0 but for the two load-regulation points; the preset switch is
+* off). The twelve band inverters that run from vref draw no DC current and are left out; their
+* switching charge is not in this deck (the lanes and the ring benches carry it).
 * Figures (operating points; every rail change is a DC step of that rail alone, every block on
 * it, harx_bias included):
 *   vref_v                  vref at the corner's rails
@@ -15,9 +17,8 @@
 *                           (a preset load: harx_cp's switch into the loop filter)
 *   ref_icc_ua              the cell's current from vcc
 *   vce_max_v               worst Vce of the cell's HBTs (npn13G2v, BVCEO 2.2 V) at vcc + 0.125 V
-*   t_start_ns              transient from zero supplies (vcc and vdd ramp together in 100 ns,
-*                           through benches/lib's package is not needed here): from the end of the
-*                           ramps to vref's last entry into its final value +- 1 %
+* (No start-up transient: the cell has no loop of its own; its start is harx_bias's,
+* benches/startup/ and benches/blocks/ring_powerup.sh.)
 .param dvcc=0 dvdd=0 iload=0
 vcc  vcc  0 {vcc+dvcc}
 vdd  vdd  0 {vdd+dvdd}
@@ -35,8 +36,8 @@ xmb1 ep vref sb1 0 sg13_hv_nmos w=10u l=0.45u m=4 as=6e-12 ad=6e-12 ps=21.2e-6 p
 xrsb sb1 0 0 rppd w=1e-6 l=15e-6 m=4
 * a load current into (iload > 0: taken from) vref
 iload vref 0 dc {iload}
-.ic v(vbn)={0.9486+0.6428*(vcc-2.5)-1.1488*(vcc-2.5)*(vcc-2.5)} v(xb.a)={0.6949+0.7392*(vcc-2.5)-1.2224*(vcc-2.5)*(vcc-2.5)} v(xb.b)={0.6945+0.7432*(vcc-2.5)-1.2416*(vcc-2.5)*(vcc-2.5)}
-.ic v(xb.pg)={0.5518+0.6176*(vcc-2.5)+0.9216*(vcc-2.5)*(vcc-2.5)} v(xb.y)={0.7652+0.9932*(vcc-2.5)-0.5280*(vcc-2.5)*(vcc-2.5)} v(xb.x)={1.7807+1.1416*(vcc-2.5)-2.1248*(vcc-2.5)*(vcc-2.5)}
+.nodeset v(vbn)={0.9486+0.6428*(vcc-2.5)-1.1488*(vcc-2.5)*(vcc-2.5)} v(xb.a)={0.6949+0.7392*(vcc-2.5)-1.2224*(vcc-2.5)*(vcc-2.5)} v(xb.b)={0.6945+0.7432*(vcc-2.5)-1.2416*(vcc-2.5)*(vcc-2.5)}
+.nodeset v(xb.pg)={0.5518+0.6176*(vcc-2.5)+0.9216*(vcc-2.5)*(vcc-2.5)} v(xb.y)={0.7652+0.9932*(vcc-2.5)-0.5280*(vcc-2.5)*(vcc-2.5)} v(xb.x)={1.7807+1.1416*(vcc-2.5)-2.1248*(vcc-2.5)*(vcc-2.5)}
 .control
 set num_threads=1
 option reltol=1e-5
@@ -46,25 +47,33 @@ let vh = 0
 let vl = 0
 let vce_max_v = 0
 op
+if v(vbn) lt 0.5
+  echo "ring_ref: harx_bias is not running at this operating point (vbn below 0.5 V)"
+  quit 1
+end
 let const.v0 = v(vref)
-let icc = -i(vmr)
-let vc1 = v(vccr) - v(xref.vb)
-let vc2 = v(xref.n2) - v(xref.er)
-let vc3 = v(xref.vb) - v(xref.vr)
-let vc4 = v(vref) - v(xref.eft)
+* vmr runs from vcc to the cell's vccr: its current is the cell's draw from vcc
+let icc = i(vmr)
 let vr0 = const.v0
 echo "vref_v = $&vr0"
 let ref_icc_ua = icc*1e6
 echo "ref_icc_ua = $&ref_icc_ua"
-print v(vbn) v(xref.vb) v(xref.vr) v(xref.n1) v(xref.n2) v(xref.pm) v(xref.om)
 alterparam dvcc = 0.125
 reset
 op
+if v(vbn) lt 0.5
+  echo "ring_ref: harx_bias is not running at this operating point (vbn below 0.5 V)"
+  quit 1
+end
 let const.vh = v(vref)
 let const.vce_max_v = max(max(v(vccr)-v(vref), v(xref.n2)-v(xref.er)), max(v(xref.vb)-v(xref.vr), v(vref)-v(xref.eft)))
 alterparam dvcc = -0.125
 reset
 op
+if v(vbn) lt 0.5
+  echo "ring_ref: harx_bias is not running at this operating point (vbn below 0.5 V)"
+  quit 1
+end
 let const.vl = v(vref)
 let dvref_dvcc_v_per_v = (const.vh - const.vl)/0.25
 echo "dvref_dvcc_v_per_v = $&dvref_dvcc_v_per_v"
@@ -74,10 +83,18 @@ alterparam dvcc = 0
 alterparam dvdd = 0.06
 reset
 op
+if v(vbn) lt 0.5
+  echo "ring_ref: harx_bias is not running at this operating point (vbn below 0.5 V)"
+  quit 1
+end
 let const.vh = v(vref)
 alterparam dvdd = -0.06
 reset
 op
+if v(vbn) lt 0.5
+  echo "ring_ref: harx_bias is not running at this operating point (vbn below 0.5 V)"
+  quit 1
+end
 let const.vl = v(vref)
 let dvref_dvdd_v_per_v = (const.vh - const.vl)/0.12
 echo "dvref_dvdd_v_per_v = $&dvref_dvdd_v_per_v"
@@ -85,11 +102,19 @@ alterparam dvdd = 0
 alterparam iload = 200e-6
 reset
 op
+if v(vbn) lt 0.5
+  echo "ring_ref: harx_bias is not running at this operating point (vbn below 0.5 V)"
+  quit 1
+end
 let rout_src_ohm = (const.v0 - v(vref))/200e-6
 echo "rout_src_ohm = $&rout_src_ohm"
 alterparam iload = -200e-6
 reset
 op
+if v(vbn) lt 0.5
+  echo "ring_ref: harx_bias is not running at this operating point (vbn below 0.5 V)"
+  quit 1
+end
 let rout_snk_ohm = (v(vref) - const.v0)/200e-6
 echo "rout_snk_ohm = $&rout_snk_ohm"
 .endc

@@ -88,9 +88,11 @@ if const.nbad lt 0.5
     echo "i_swing_top_wire2_mv = $&i_swing_top_wire2_mv"
   else
     echo "ring_top_wire: the doubled wire loads are not in place"
+    quit 1
   end
 else
   echo "ring_top_wire: a run did not oscillate or a measure failed"
+  quit 1
 end
 .endc
 .end
