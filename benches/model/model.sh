@@ -758,7 +758,8 @@ XRsn cms_n sn vss rppd w=2e-6 l=6.02e-6
 XRqp cms_p qp vss rppd w=2e-6 l=6.02e-6
 XRqn cms_n qn vss rppd w=2e-6 l=6.02e-6
 * the stage and its lane load: the next stage (primary), the stage after next (secondary),
-* the clock buffer, harx_ring's 10 fF of wire a side; the stages' reference from harx_ring_ref
+* the clock buffer (its outputs with 25 fF a side, as I and Q in the slice), harx_ring's 10 fF
+* of wire a side on the stage's outputs; the stages' reference from harx_ring_ref
 Xref vref vbn vcc vss harx_ring_ref
 Xd  pp pn sp sn o_p o_n vfine b0 b1 b2 en vbn vcc vref vss harx_ring_stage
 Xn1 o_p o_n qp qn n1_p n1_n vfine b0 b1 b2 en vbn vcc vref vss harx_ring_stage
