@@ -56,9 +56,12 @@ that corner's block runs on transistors) or **schematic** (transistors; no block
 yet). Every figure in the table is from the whole CI run of commit 73fead9 (`.ci/run` on a
 clean clone with an empty HOME, 2026-12-21, 01:37 to 02:50: `signoff run signoff/harx.toml`,
 its benches `lane`, `model`, `iq`, `word`, `startup`, `channel`, `logic`), unless the row says
-otherwise; the commits after it change this page, notes, the lane plots, a header comment of
-harx_loop_filter and signoff/pending's reason for `ci_cost`: nothing that a bench or a test
-runs. Every HBT of the cells sits at a static temperature rise (`selft=0` with `dtemp` at its mean rise in the lane's operation:
+otherwise. The commits after it changed this page, notes, the lane plots, a header comment of
+harx_loop_filter and signoff/pending's reason for `ci_cost`, and then a review's mends: the
+sequencer's restart (it now clears the coarse trim's hand-on to the fine trim), the logic
+bench's time-out check (tightened to the 8 cycles its comment gives), one CTest removed and
+four block benches outside CI; no whole CI run covers those (the model bench at tt and the
+logic bench were run on them and gave the table's figures). Every HBT of the cells sits at a static temperature rise (`selft=0` with `dtemp` at its mean rise in the lane's operation:
 docs/notes/hbt-static-rise.md; harx_ring_ref's four HBTs from its own bench's operating point).
 
 | row (figure) | limit | tt | ss | ff | source |
