@@ -159,12 +159,15 @@ includes() {
 #    The script makes its block runs and its model run here, in the lane's own run folder
 #    ($SIGNOFF_DIR/blocks, model_runs/): the bench `model` at the same corner makes its own,
 #    and neither reads the other's (benches share no results and write no cache).
-#    It runs at nice 10: in a whole signoff run the bench `model` (bound 20 minutes) and this
+#    It runs at nice 19: in a whole signoff run the bench `model` (bound 20 minutes) and this
 #    phase (the lane's bound is 100 minutes, most of it the one transient after it) make the
 #    same runs side by side, and the bench `model` takes the CPU first; nothing but the order
-#    of CPU sharing changes (docs/notes/ci-bench-schedule.md, docs/notes/ci-cost-without-store.md).
+#    of CPU sharing changes (docs/notes/ci-bench-schedule.md). At nice 19 this phase's runs
+#    wait for the model benches' almost wholly instead of time-sharing the cores with them:
+#    eight ngspice runs beside eight at nice 19 cost 8.5 % more CPU seconds each than one run
+#    alone, 18 at one priority 47 % more (docs/notes/ci-cost-ring-runs.md).
 # =============================================================================================
-nice -n 10 bash "$ROOT/benches/model/model.sh" | tee model_figures.txt
+nice -n 19 bash "$ROOT/benches/model/model.sh" | tee model_figures.txt
 BAND=$(awk '$1=="handover_band"{print $3}' model_figures.txt)
 VFINE=$(awk '$1=="handover_vctl_v"{print $3}' model_figures.txt)
 MODEL_EYE=$(awk '$1=="model_eye_width_ui"{print $3}' model_figures.txt)

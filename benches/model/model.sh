@@ -13,9 +13,10 @@
 #                 by ring_en low at the operating point and released at 20 ps; one run a band
 #                 0..7, vfine through the loop filter's R1 (its rsil) from a source stepping
 #                 through 0.7, 0.95, vdd, 1.45, 1.7 V (plateaus; 50 ps ramps); each plateau's f
-#                 from the I output's rising crossings over a 1.6 ns window (harx-meas freq:
-#                 1.5 to 3.1 ns for the first, then from 0.5 ns after each step; each half of
-#                 it holds two periods of the slowest band, 2.54 GHz at ss), swing the
+#                 from the I output's rising crossings over a window of 1.6 ns x 0.914^band
+#                 (harx-meas freq: from 1.5 ns for the first, then from 0.5 ns after each
+#                 step; each half of it holds two periods of its band's slowest point at ss,
+#                 2.54 GHz for band 0: TUNE_WIN below), swing the
 #                 single-ended peak-to-peak of ci_p there; each window checked settled (vfine's
 #                 mean within 1 mV of its level, its ripple below 20 mV, f over the window's
 #                 halves within 0.1 %); a setting whose ci_p swings less than 50 mV there (the
@@ -80,9 +81,10 @@
 # pushing runs), 1,058 s and 398 s at ss (1.6 ns and 5.5 ns, as now), against 1,445 s and
 # 560 s at tt with 2 ns and 8 ns (docs/notes/model-bench-shared-runs.md; the earlier history
 # in docs/notes/model-bench-cost.md). The 8 tuning runs take about 70 %: two thirds of a tuning
-# run is device evaluation at the 2 ps bound (docs/notes/ci-cost-without-store.md). NJOBS 3: a
-# whole CI run makes two sets a corner (the benches `model` and `lane`, the lane's at nice 10)
-# beside the iq, word and startup benches.
+# run is device evaluation at the 2 ps bound (docs/notes/ci-cost-without-store.md). Since then
+# the ring runs run under KLU and band b's tuning windows are 0.914^b of band 0's
+# (docs/notes/ci-cost-ring-runs.md). NJOBS 3: a whole CI run makes two sets a corner (the
+# benches `model` and `lane`, the lane's at nice 19) beside the iq, word and startup benches.
 # Every figure comes from runs made at this corner on these inputs. Any failed run,
 # measurement or missing figure exits non-zero. The block figures print as `name = number`.
 #
@@ -155,9 +157,17 @@ FINES="0.7 0.95 $VDD 1.45 1.7"
 awk -v v="$VDD" 'BEGIN{exit !(v > 0.95 && v < 1.45)}' || die "vdd $VDD lies outside 0.95 to 1.45 V"
 TUNE_T=3.5e-9         # the run at the pick: 3.5 ns, f and slope over 1.5 to 3.5 ns (the ring is at
 TUNE_FROM=1.5e-9      # full swing within 1.4 periods of its release at every corner, harx_ring)
-# tuning runs: one a band, vfine stepping through FINES (rising); plateau k's window is TUNE_WIN
-# long and starts TUNE_SETTLE after its step (the first at TUNE_FROM), a step's ramp TUNE_RAMP
+# tuning runs: one a band, vfine stepping through FINES (rising); plateau k's window starts
+# TUNE_SETTLE after its step (the first at TUNE_FROM), a step's ramp TUNE_RAMP. Band b's windows
+# are TUNE_WIN x TUNE_SHRINK^b long: band 0, the slowest (2.54 GHz at ss and vfine 0.7 V, the
+# slowest point of every corner), keeps 1.6 ns, so that each half of a window holds two of its
+# periods (the settled check below compares the halves); each band above it runs at least 1.094
+# times as fast as the one below at every corner (tt / ss / ff, every fine voltage, the tuning
+# tables of the CI run of commit 73fead9), so a window 0.914 times as long holds as many of its
+# periods (band 7: 0.85 ns, 4.6 periods at ss). A window too short for its band fails the bench
+# (a half with fewer than two crossings has no frequency). docs/notes/ci-cost-ring-runs.md
 TUNE_WIN=1.6e-9
+TUNE_SHRINK=0.914
 TUNE_SETTLE=0.5e-9
 TUNE_RAMP=50e-12
 PUSH_T=5.5e-9         # pushing runs: f over 1.5 to 5.5 ns, 20 cycles at 5 GHz
@@ -191,20 +201,23 @@ band_level() {  # band bit-index vdd-offset: the bit's source level
     'BEGIN{printf "%.6g", (int(b / 2^k) % 2) * (v + d)}'
 }
 
-# The tuning runs' plateaus: level k (0..4) of FINES; its window [tune_from k, tune_to k]; the
-# step to level k (k >= 1) starts where window k-1 ends and ramps for TUNE_RAMP.
+# The tuning runs' plateaus: level k (0..4) of FINES; band b's window [tune_from k b, tune_to k
+# b]; the step to level k (k >= 1) starts where window k-1 ends and ramps for TUNE_RAMP.
 tune_level() { echo "$FINES" | awk -v k="$1" '{print $(k + 1)}'; }
-tune_from() {
-  awk -v k="$1" -v f=$TUNE_FROM -v w=$TUNE_WIN -v s=$TUNE_SETTLE \
+tune_win() {  # band: its windows' length
+  awk -v b="$1" -v w=$TUNE_WIN -v r=$TUNE_SHRINK 'BEGIN{printf "%.6e", w * r ^ b}'
+}
+tune_from() {  # plateau band
+  awk -v k="$1" -v f=$TUNE_FROM -v w="$(tune_win "$2")" -v s=$TUNE_SETTLE \
     'BEGIN{printf "%.6e", k == 0 ? f : f + w + (k - 1) * (s + w) + s}'
 }
-tune_to() { awk -v a="$(tune_from "$1")" -v w=$TUNE_WIN 'BEGIN{printf "%.6e", a + w}'; }
-tune_stop() { tune_to 4; }
-tune_pwl() {  # the stepping source's PWL points
+tune_to() { awk -v a="$(tune_from "$1" "$2")" -v w="$(tune_win "$2")" 'BEGIN{printf "%.6e", a + w}'; }
+tune_stop() { tune_to 4 "$1"; }
+tune_pwl() {  # band: the stepping source's PWL points
   local k out="0 $(tune_level 0)"
   for k in 1 2 3 4; do
-    out="$out $(tune_to $((k - 1))) $(tune_level $((k - 1)))"
-    out="$out $(awk -v a="$(tune_to $((k - 1)))" -v r=$TUNE_RAMP 'BEGIN{printf "%.6e", a + r}') $(tune_level $k)"
+    out="$out $(tune_to $((k - 1)) "$1") $(tune_level $((k - 1)))"
+    out="$out $(awk -v a="$(tune_to $((k - 1)) "$1")" -v r=$TUNE_RAMP 'BEGIN{printf "%.6e", a + r}') $(tune_level $k)"
   done
   echo "$out"
 }
@@ -229,6 +242,11 @@ ring_deck() {
 * tt, ss and ff agree within 1 ppm and the runs cost 7 to 23 % less CPU; the 2 ps largest
 * step sets their accuracy (4 ps moves f by -530 to -880 ppm): docs/notes/model-bench-cost.md
 .option reltol=1e-3
+* KLU: 12 to 38 % less CPU than Sparse on these decks, every crossing within 4 fs of Sparse's
+* (0.1 ppm) at tt, ss and ff; where KLU's operating point fails (the held ring at ss, band 5:
+* gmin and source stepping both fail), run_one runs deck_sparse.sp, this deck under Sparse
+* (docs/notes/ci-cost-ring-runs.md)
+.option klu
 * supplies through the package, static: the tuning is the loop's static picture
 Vsup_cc vcc_b 0 DC {vcc + dvcc}
 Vsup_dd vdd_b 0 DC {vdd + dvdd}
@@ -269,7 +287,7 @@ Cwvc  vfine vss 20f
 Cwvr  vref vss 20f
 * vfine through the loop filter's R1 (harx_loop_filter's rsil) from a static source, or one
 * stepping through the fine voltages (plateaus, ramps of $TUNE_RAMP s)
-$(if [ "$vf" = steps ]; then echo "Vfine vfs 0 DC $(tune_level 0) PWL($(tune_pwl))"; else echo "Vfine vfs 0 DC $vf"; fi)
+$(if [ "$vf" = steps ]; then echo "Vfine vfs 0 DC $(tune_level 0) PWL($(tune_pwl "$band"))"; else echo "Vfine vfs 0 DC $vf"; fi)
 XRfine vfs vfine vss rsil w=2e-6 l=57.2e-6
 * band bits and ring_en from CMOS drivers on vdd, 1 kohm: the ring held at the operating
 * point (one solution, no .ic, no kick) and released at 20 ps with a 50 ps edge
@@ -308,6 +326,10 @@ EOF
     echo ".endc"
     echo ".end"
   } > "$d/deck.sp"
+  # the same deck under Sparse, for a KLU operating point that fails (run_one)
+  grep -vx '\.option klu' "$d/deck.sp" > "$d/deck_sparse.sp"
+  [ "$(($(wc -l < "$d/deck.sp") - $(wc -l < "$d/deck_sparse.sp")))" = 1 ] ||
+    die "ring deck $job: no Sparse copy written"
 }
 
 # harx_cp with the PD's XORs as its drivers. cp_dc: vctl held at 1.2 V through a 10 ohm rsil,
@@ -812,7 +834,25 @@ run_one() {  # folder: ngspice on deck.sp, with lane.sh's checks of its log
   ngspice -b deck.sp > deck.log 2>&1 &
   echo $! > ngspice.pid
   wait $! || rc=$?
-  # the CPU seconds of ngspice (this shell's children: user, system)
+  # a ring deck runs under KLU (ring_deck): only where KLU's operating point failed, and no
+  # time point was taken, it runs again as deck_sparse.sp (its log deck_klu.log stays, and
+  # solver.txt says so); any other failure fails the run below
+  if [ -s deck_sparse.sp ]; then
+    grep -q 'Using KLU' deck.log || { echo "model: deck.log in $d does not show KLU" >&2; return 1; }
+    if grep -q 'Transient op failed' deck.log && grep -q 'operating point could not be simulated' deck.log &&
+       ! grep -q '^No. of Data Rows : [1-9]' deck.log; then
+      mv deck.log deck_klu.log
+      rc=0
+      ngspice -b deck_sparse.sp > deck.log 2>&1 &
+      echo $! > ngspice.pid
+      wait $! || rc=$?
+      grep -q 'Using SPARSE' deck.log || { echo "model: the Sparse run in $d does not show Sparse" >&2; return 1; }
+      echo "sparse: the KLU operating point failed (deck_klu.log)" > solver.txt
+    else
+      echo "klu" > solver.txt
+    fi
+  fi
+  # the CPU seconds of ngspice (this shell's children: user, system; both runs where two ran)
   times > times.txt   # in this shell: a pipe would run `times` in a new one, with no children
   awk 'NR == 2 { n = split($0, w, " "); for (i = 1; i <= 2; i++) {
     split(w[i], p, "m"); sub("s", "", p[2]); printf "%.3f ", p[1] * 60 + p[2] } print "" }' \
@@ -888,7 +928,7 @@ tune_measure() {  # job
   band=${j#tune_b}
   [ -s "$d/ring.txt" ] || die "tuning run band $band wrote nothing (see $d/deck.log)"
   for k in 0 1 2 3 4; do
-    vf=$(tune_level $k); a=$(tune_from $k); b=$(tune_to $k)
+    vf=$(tune_level $k); a=$(tune_from $k "$band"); b=$(tune_to $k "$band")
     m=$(awk -v a="$a" -v b="$b" 'BEGIN{printf "%.6e", (a + b) / 2}')
     bm level --table "$d/ring.txt" --signal "v(vfine)" --from "$a" --to "$b" > "$d/vfine_$k.txt" ||
       die "no vfine level for band $band, plateau $k (see $d/deck.log)"
@@ -976,7 +1016,7 @@ promote() {  # jobs: those still waiting in the queue go to its front (running o
 
 # ---- the jobs, in their starting order: every band's tuning run first (the band search), then
 # the other block runs; the triggers put pushing and noise at the front once the band is picked
-for b in 0 1 2 3 4 5 6 7; do ring_deck "$(tune_job $b)" "$b" steps 0 0 "$(tune_stop)"; done
+for b in 0 1 2 3 4 5 6 7; do ring_deck "$(tune_job $b)" "$b" steps 0 0 "$(tune_stop "$b")"; done
 cp_decks
 lf_deck
 pulse_deck
@@ -1295,6 +1335,14 @@ for k in iq_error_deg duty_i duty_q; do echo "$k = $(fig "$B/iq.txt" $k)"; done
 # the cost: every run's CPU, the wall time so far
 awk '{u += $1 + $2} END {printf "block_cpu_s = %.1f\n", u}' "$RUNS"/*/cpu.txt
 echo "block_runs = $NDONE"
+# the ring runs under KLU and those whose KLU operating point failed, run under Sparse
+n_klu=0; n_sp=0
+for f in "$RUNS"/*/solver.txt; do
+  case $(cat "$f") in klu) n_klu=$((n_klu + 1)) ;; sparse:*) n_sp=$((n_sp + 1)) ;; *) die "unread $f" ;; esac
+done
+[ $((n_klu + n_sp)) -eq 13 ] || die "$((n_klu + n_sp)) ring runs name their solver, not 13"
+echo "ring_runs_klu = $n_klu"
+echo "ring_runs_sparse = $n_sp"
 echo "block_wall_s = $((SECONDS - T_START))"
 
 # =============================================================================================
