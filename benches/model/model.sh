@@ -54,7 +54,7 @@
 #   lf.txt        harx_loop_filter's admittance (ac, through 1 kohm from a 1.2 V source whose
 #                 current is read), R1 in series with C1 and C2 fitted (blockmeas lf)
 #   pulse.txt, pulse_info.txt   the lane's far-end driver (harx-meas prbs7: 800 mVppd into a
-#                 matched load, 50 ohm a side, raised-cosine edges of 25 ps 20-80 %) sending one
+#                 matched load, 50 ohm a side, linear edges of 25 ps 20-80 %) sending one
 #                 bit of +400 mV after the line has idled at -400 mV (from the operating point
 #                 for 0.5 ns; the channel's 3.4 ns delay then passes before it arrives), through
 #                 channel/harx_channel.sp, the pads (harx_rx_term, 10 fF), two harx_ctle (5 fF

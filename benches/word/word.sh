@@ -11,7 +11,7 @@
 # the simulation fails, reports an error, or any figure is missing.
 #
 # Stimulus (at the corner's vcc and vdd; every vcc source carries the corner's ripple):
-#   data   PRBS7 (seed 1), NBITS bits at 1.25 Gb/s, L1 levels (vcc, vcc - 0.3 V), raised-cosine
+#   data   PRBS7 (seed 1), NBITS bits at 1.25 Gb/s, L1 levels (vcc, vcc - 0.3 V), linear
 #          edges of 30 ps 20-80%, each side through 600 ohm (a CML stage's rppd load) into
 #          harx_cml2cmos. The bits change LAUNCH_PS after the launch edge (the fall of the
 #          1.25 GHz CML clock's i output, after which the CML 1:2 stage's outputs change: one

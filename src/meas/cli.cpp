@@ -138,7 +138,7 @@ void cmd_prbs7(const std::vector<std::string>& a, Figures& fig) {
   const auto bits = prbs7(static_cast<int>(seed), static_cast<std::size_t>(n));
   std::ostringstream c;
   c << "* harx-meas prbs7: PRBS7 (x^7 + x^6 + 1), " << n << " bits from seed " << seed
-    << ", ui " << sp.ui << " s from t0 " << sp.t0 << " s, raised-cosine edges of 20-80% time "
+    << ", ui " << sp.ui << " s from t0 " << sp.t0 << " s, linear edges of 20-80% time "
     << sp.rise << " s\n"
     << "* open-circuit voltages of a 50 ohm-a-side driver: vcm " << sp.vcm << " V +/- vod/4, vod "
     << sp.vod << " Vppd open circuit; before t0 p - n = "
@@ -371,8 +371,8 @@ harx-meas prbs7 --bits N --seed S --ui SEC --t0 SEC --rise SEC --vod VPP --vcm V
     bit 5, shifted in at bit 0 and output). Writes a SPICE include with
     `Vdrv_p drv_p 0 PWL(...)` and `Vdrv_n drv_n 0 PWL(...)`, the open-circuit voltages
     vcm +/- vod/4 of a 50 ohm-a-side driver (vod: open-circuit differential Vpp); bit k over
-    [t0 + k*ui, t0 + (k+1)*ui); raised-cosine edges (9 points) centred on the bit boundaries
-    whose 20-80% time is --rise (at most 0.417 ui). --hold: the open-circuit differential
+    [t0 + k*ui, t0 + (k+1)*ui); linear edges (2 points) centred on the bit boundaries
+    whose 20-80% time is --rise (at most 0.6 ui). --hold: the open-circuit differential
     voltage p - n before t0 (default the first bit's). --bits-out: the bits as one line of
     0/1. Prints bits, ones.
 

@@ -57,12 +57,18 @@ struct PwlSpec {
   bool has_hold = false;
   double hold = 0;  // open-circuit differential voltage p - n before t0 (V)
 };
-// Segments of one raised-cosine edge in the PWL.
-constexpr int kEdgeSegments = 8;
-// 20-80% time of the kEdgeSegments-point PWL raised cosine, as a fraction of its duration.
+// Segments of one edge in the PWL: one, a linear ramp (constant slew, as a driver's output
+// stage limited by its own slew). Every PWL corner is a breakpoint on which ngspice lands and
+// after which it cuts its step to a tenth; the lane's first cut, with a raised cosine of eight
+// segments, spent 15 to 23 % of its time points on them (docs/notes/lane-driver-edges.md).
+// The shape stays general: point i of n has the level (1 - cos(pi i/n))/2, a raised cosine
+// for n > 1 and the straight ramp for n = 1.
+constexpr int kEdgeSegments = 1;
+// 20-80% time of the kEdgeSegments-segment PWL edge, as a fraction of its duration (0.6 for
+// the ramp).
 double edge_20_80_fraction();
 // The include text: Vdrv_p and Vdrv_n, open-circuit voltages vcm +/- vod/4 of a 50 ohm-a-side
-// driver, bit k over [t0 + k*ui, t0 + (k+1)*ui), raised-cosine edges centred on the bit
+// driver, bit k over [t0 + k*ui, t0 + (k+1)*ui), edges (kEdgeSegments segments) centred on the bit
 // boundaries with a 20-80% time of spec.rise.
 std::string prbs_pwl_include(const std::vector<int>& bits, const PwlSpec& spec,
                              const std::string& comment);

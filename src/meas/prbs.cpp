@@ -24,7 +24,7 @@ std::vector<int> prbs7(int seed, std::size_t n) {
   return out;
 }
 
-// ---- the PWL raised-cosine edge --------------------------------------------------------------
+// ---- the PWL edge (a ramp; a raised cosine for more segments) --------------------------------------------------------------
 // Point i of kEdgeSegments + 1 sits at the fraction i/n of the edge's duration with the level
 // (1 - cos(pi i/n))/2. The 20% point of that polyline (80% by symmetry) fixes its 20-80% time.
 static double edge_level(int i) {

@@ -90,7 +90,10 @@ int main(int argc, char** argv) {
   CHECK(inc.find("\nVdrv_p drv_p 0 PWL(\n+ ") != std::string::npos);
   CHECK(inc.find("\nVdrv_n drv_n 0 PWL(\n+ ") != std::string::npos);
   const auto pp = pwl_points(inc, "Vdrv_p"), pn = pwl_points(inc, "Vdrv_n");
-  CHECK(pp.size() > 64 && pp.size() == pn.size());
+  // the hold point, two points an edge, the end point (equal successive bits have none between)
+  std::size_t edges = 0;
+  for (int k = 1; k < 64; ++k) edges += bits[k] != bits[k - 1] ? 1 : 0;
+  CHECK(pp.size() == 2 + 2 * edges && pp.size() == pn.size());
   for (int k = 0; k < 64; ++k) {
     const double tc = t0 + (k + 0.5) * ui;
     NEAR(pwl_at(pp, tc), vcm + (bits[k] ? 0.2 : -0.2), 1e-12);  // vcm +/- vod/4
@@ -105,11 +108,16 @@ int main(int argc, char** argv) {
     const double t50 = pwl_cross(pp, lo + 0.5 * span, tb - 0.5 * ui, tb + 0.5 * ui);
     NEAR(t80 - t20, rise, 1e-16);
     NEAR(t50, tb, 1e-16);
-    // Raised cosine: its 9 points, the middle one at the boundary.
-    int in_edge = 0;
+    // A ramp: its 2 points, 0.5 * rise / 0.6 either side of the boundary (a raised cosine's 9
+    // points, or a ramp twice as long, would fail here).
+    std::vector<double> in_edge;
     for (const auto& p : pp)
-      if (p.first >= tb - 0.5 * ui && p.first <= tb + 0.5 * ui) ++in_edge;
-    CHECK(in_edge == 9);
+      if (p.first >= tb - 0.5 * ui && p.first <= tb + 0.5 * ui) in_edge.push_back(p.first);
+    CHECK(in_edge.size() == 2);
+    if (in_edge.size() == 2) {
+      NEAR(in_edge[0], tb - 0.5 * rise / 0.6, 1e-16);
+      NEAR(in_edge[1], tb + 0.5 * rise / 0.6, 1e-16);
+    }
   }
   // --hold 0: both sources at vcm before t0, the edge to the first bit centred on t0.
   r = run({"prbs7", "--bits", "8", "--seed", "1", "--ui", "100e-12", "--t0", "200e-12", "--rise",
@@ -138,7 +146,8 @@ int main(int argc, char** argv) {
   CHECK(run(with({"--seed", "1", "--rise", "30e-12"})).code == 0);
   FAILS(with({"--seed", "0", "--rise", "30e-12"}));
   FAILS(with({"--seed", "128", "--rise", "30e-12"}));
-  FAILS(with({"--seed", "1", "--rise", "50e-12"}));
+  FAILS(with({"--seed", "1", "--rise", "61e-12"}));  // its ramp lasts 101.7 ps, over the ui
+  CHECK(run(with({"--seed", "1", "--rise", "59e-12"})).code == 0);  // 98.3 ps: fits
   FAILS(with({"--seed", "1", "--rise", "30ps"}));
   FAILS(with({"--seed", "1x", "--rise", "30e-12"}));
   FAILS(with({"--seed", "1", "--rise", "30e-12", "--color", "red"}));

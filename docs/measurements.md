@@ -63,11 +63,13 @@ Vdrv_n drv_n 0 PWL(
 the open-circuit voltages of a 50 ohm-a-side driver (the bench adds the two 50 ohm source
 resistors): `vcm + vod/4` and `vcm - vod/4` for a 1 on drv_p (drv_n the complement), so `vod`
 is the open-circuit differential peak-to-peak swing; into a matched 50 ohm termination the pads
-see half of it. Bit k occupies `[t0 + k*ui, t0 + (k+1)*ui)`. Each edge is a raised cosine of 9
-points (8 segments) centred on the bit boundary (the 50 % point is on the boundary), its
-duration `te` chosen so that the PWL's own 20-80 % time equals `--rise`: `te = rise /
-0.41746` (the polyline's 20-80 % fraction; a true raised cosine's is 0.40967). Edges may not
-overlap: `--rise` at most 0.4175 ui. Equal successive bits have no points between them. Before
+see half of it. Bit k occupies `[t0 + k*ui, t0 + (k+1)*ui)`. Each edge is a linear ramp (two PWL
+points, constant slew) centred on the bit boundary (the 50 % point is on the boundary), its
+duration `te = rise / 0.6` so that its 20-80 % time equals `--rise`. A ramp has two PWL corners
+an edge where the first cut's raised cosine of 9 points had nine: each corner is a breakpoint
+that ngspice lands on and then cuts its step after, which cost the lane 15 to 23 % of its time
+points (docs/notes/lane-driver-edges.md; the code keeps the raised cosine for more segments,
+`kEdgeSegments` in meas.hpp). Edges may not overlap: `--rise` at most 0.6 ui. Equal successive bits have no points between them. Before
 t0 the sources hold `--hold`, the open-circuit differential voltage p - n in volts (`--hold 0`:
 both at vcm, an idle line), by default the first bit's level (then no edge at t0); an edge from
 the hold level to the first bit is centred on t0, so t0 must be at least te/2. After the last bit
