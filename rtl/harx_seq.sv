@@ -67,7 +67,8 @@
 // Accuracy at the hand-over, by construction. Let x be the ring's error (ppm) and a pulse
 // move it by u (tup) or d (tdn), a half pulse by half of that (the charge goes with the pulse's
 // length: harx_cp's trim current into harx_loop_filter's C1 + C2). The corners give
-// 560 to 1,200 ppm a pulse (3.2 to 3.7 mV at a Kvco of 1.0 to 1.6 GHz/V).
+// 483 to 1,582 ppm a pulse at their hand-overs (ss: 3.11 mV at band 6's 0.78 GHz/V; ff: 4.48 /
+// 4.07 mV up / down at band 0's 1.77 GHz/V; docs/notes/logic-trim-step-range.md).
 //   e = 0 at W_FINE = 1024: |x| < 1 / 1024 = 977 ppm.
 //   A sign change after one pulse of step a (u or d): the target lies between the two
 //   readings' points, a apart. Half a pulse back (b / 2, b the other direction's step) leaves
@@ -80,15 +81,16 @@
 //   d = 1,032 ppm: at most 2u - d - d / 2 = 852 ppm (two up pulses, the side toward the earlier
 //   reading). In general the bracket's bound stays below 1,000 ppm for every step up to
 //   1,200 ppm while u / d (or d / u) stays below 1.28 (the block runs' cp.txt: 1.17 at tt,
-//   1.23 at ss, 1.10 at ff); and e = 0's 977 ppm below 1,000 whatever
-//   the step. The bound is on the ring's mean over the count (6.6 us); the supply ripple moves
+//   1.23 at ss, 1.10 at ff); and e = 0's 977 ppm below 1,000 whatever the step. At ff's own
+//   steps, u = 1,582 and d = 1,438 ppm, the two-up-pulse side's bound 2u - d - d / 2 is 1,007
+//   ppm: 7 ppm past the window in its worst alignment (open; the sweep's runs at 1,580 / 1,440
+//   end within 843 ppm, the model's ff trim error is 604 ppm). The bound is on the ring's mean over the count (6.6 us); the supply ripple moves
 //   the ring about it by the pushing times the ripple (25 mVpp at 54 MHz/V at ss: +-134 ppm).
 //   A half pulse on silicon carries its switch's charge whole (the up pulse's 0.5 mV at tt), so
 //   it moves more than half a step: the bound holds while a half pulse moves at most 1,000 ppm
 //   less the other side's half, which the 3.2 and 3.7 mV steps keep with room.
-//   tests/logic/seq/sweep.sh: 266 runs, 560 to 1,200 ppm a pulse and up / down 651 / 560 and
-//   1,200 / 1,032 ppm: hand-over error at most 898 ppm (an e = 0 end), lock at most 6,030
-//   cycles (38.6 us) after the reset's release.
+//   tests/logic/seq/sweep.sh: 380 runs, 480 to 1,600 ppm a pulse and up / down 651 / 560,
+//   1,200 / 1,032 and 1,580 / 1,440 ppm: its figures are in docs/notes/logic-trim-step-range.md.
 //
 // Constants and their reasons (defaults; clk_ref 6.4 ns):
 //   W_BAND 64        a band count resolves 1.6 % (one edge), against band steps of 7 to 13 %;

@@ -12,14 +12,16 @@
 //   lock_plus_100ppm, lock_minus_100ppm
 //                                the same at +-100 ppm of data rate; the ring then follows
 //                                the data (its frequency 5 GHz x (1 +- 1e-4))
-//   trim_step_560 .. trim_step_1200
-//                                the trim's accuracy at every pulse step the corners give (560
-//                                to 1200 ppm): the charge pump's trim steps scaled (their up /
+//   trim_step_480 .. trim_step_1600
+//                                the trim's accuracy at every pulse step the corners give (483
+//                                to 1582 ppm at their hand-overs, docs/notes/logic-trim-step-
+//                                range.md): the charge pump's trim steps scaled (their up /
 //                                down ratio kept) so that, at the band and vctl where this
-//                                corner hands over, the smaller of the up and down steps moves
-//                                the ring 560 or 800 ppm, or the larger 1000 or 1200 ppm (both
-//                                steps then inside 560 to 1200 ppm); from start bands 0 and 7:
-//                                lock within 40 us, hand-over within 1000 ppm
+//                                corner hands over from the same start band, the smaller of
+//                                the up and down steps moves the ring 480, 560 or 800 ppm, or
+//                                the larger 1000, 1200 or 1600 ppm (both steps then inside 480
+//                                to 1600 ppm); from start bands 0 and 7: lock within 40 us,
+//                                hand-over within 1000 ppm
 //   loss_of_lock                 locked for 40 us (the time-out's LOCK_KEEP), then every band's
 //                                frequency scaled so that the locked band cannot reach 5 GHz
 //                                (its slowest point 5 % fast; in band 0 its fastest 5 % slow):
@@ -239,35 +241,42 @@ void case_lock_offset(Bench& B, double ppm) {
 }
 
 // The trim's accuracy at a given pulse step: the pump's trim steps scaled, both by the same
-// factor, so that at the band and vctl where this corner's slice hands over (a free training
-// from start band 3 finds them) the smaller step moves the ring `ppm` (larger = false) or the
-// larger one does (larger = true).
+// factor, so that at the band and vctl where a free training from the same start band hands
+// over, the smaller step moves the ring `ppm` (larger = false) or the larger one does (larger =
+// true). The band search ends before the fine trim starts, so the scaled training ends in that
+// band too unless its trim runs out of range (the bench notes a training that ends elsewhere);
+// scaled at another start band's hand-over, a band whose curve is steeper there would
+// see a larger step than the case names (ss: band 6 at 0.905 V against band 5 near 1.35 V, Kvco
+// 0.78 against about 1.4 GHz/V).
 void case_trim_step(Bench& B, double ppm, bool larger) {
-  TrainResult r0;
-  {
-    Link L(B.blocks(), config(B, 7, 0, 140));
-    r0 = train(L, reg::ctrl_word(3, 0), kBoundCycles, nullptr);
-  }
-  B.check(!r0.handovers.empty(), "a free training hands over (its band and vctl set the step)");
-  if (r0.handovers.empty()) return;
-  const Link::Handover& h = r0.handovers.back();
-  Ring rg(B.blocks().tuning, Ring::Config{});
-  const double kvco = rg.kvco(h.band, h.vctl);
-  B.check(kvco > 0, "the tuning curve rises at the hand-over", "Kvco " + fmt(kvco * 1e-9) + " GHz/V");
-  if (!(kvco > 0)) return;
-  Blocks b = B.blocks();
-  const double dv = larger ? std::max(b.cp.trim_dv_up, b.cp.trim_dv_dn) : std::min(b.cp.trim_dv_up, b.cp.trim_dv_dn);
-  const double k = ppm * 1e-6 * kRingTarget / kvco / dv;
-  b.cp.trim_dv_up *= k;
-  b.cp.trim_dv_dn *= k;
-  B.note("band " + std::to_string(h.band) + ", vctl " + fmt(h.vctl) + " V, Kvco " + fmt(kvco * 1e-9) +
-         " GHz/V: trim steps " + fmt(b.cp.trim_dv_up * 1e3) + " / " + fmt(b.cp.trim_dv_dn * 1e3) + " mV up / down, " +
-         fmt(b.cp.trim_dv_up * kvco / kRingTarget * 1e6) + " / " + fmt(b.cp.trim_dv_dn * kvco / kRingTarget * 1e6) + " ppm");
   for (int sb : {0, 7}) {
+    B.note("start band " + std::to_string(sb) + ":");
+    TrainResult r0;
+    {
+      Link L(B.blocks(), config(B, 7, 0, 140 + sb));
+      r0 = train(L, reg::ctrl_word(sb, 0), kBoundCycles, nullptr);
+    }
+    B.check(!r0.handovers.empty(), "a free training hands over (its band and vctl set the step)");
+    if (r0.handovers.empty()) continue;
+    const Link::Handover& h = r0.handovers.back();
+    Ring rg(B.blocks().tuning, Ring::Config{});
+    const double kvco = rg.kvco(h.band, h.vctl);
+    B.check(kvco > 0, "the tuning curve rises at the hand-over", "Kvco " + fmt(kvco * 1e-9) + " GHz/V");
+    if (!(kvco > 0)) continue;
+    Blocks b = B.blocks();
+    const double dv = larger ? std::max(b.cp.trim_dv_up, b.cp.trim_dv_dn) : std::min(b.cp.trim_dv_up, b.cp.trim_dv_dn);
+    const double k = ppm * 1e-6 * kRingTarget / kvco / dv;
+    b.cp.trim_dv_up *= k;
+    b.cp.trim_dv_dn *= k;
+    B.note("band " + std::to_string(h.band) + ", vctl " + fmt(h.vctl) + " V, Kvco " + fmt(kvco * 1e-9) +
+           " GHz/V: trim steps " + fmt(b.cp.trim_dv_up * 1e3) + " / " + fmt(b.cp.trim_dv_dn * 1e3) + " mV up / down, " +
+           fmt(b.cp.trim_dv_up * kvco / kRingTarget * 1e6) + " / " + fmt(b.cp.trim_dv_dn * kvco / kRingTarget * 1e6) + " ppm");
     Link L(b, config(B, 7, 0, 150 + sb));
     const TrainResult r = train_traced(L, reg::ctrl_word(sb, 0));
-    B.note("start band " + std::to_string(sb) + ":");
     check_lock(B, L, r);
+    if (!r.handovers.empty() && r.handovers.back().band != h.band)
+      B.note("the scaled training handed over in band " + std::to_string(r.handovers.back().band) +
+             ", the free one in band " + std::to_string(h.band));
   }
 }
 
@@ -561,7 +570,7 @@ int run(int argc, char** argv) {
     cases.push_back({"lock_band_" + std::to_string(sb), [&B, sb] { case_lock_band(B, sb); }});
   cases.push_back({"lock_plus_100ppm", [&] { case_lock_offset(B, 100); }});
   cases.push_back({"lock_minus_100ppm", [&] { case_lock_offset(B, -100); }});
-  for (int ppm : {560, 800, 1000, 1200})
+  for (int ppm : {480, 560, 800, 1000, 1200, 1600})
     cases.push_back({"trim_step_" + std::to_string(ppm), [&B, ppm] { case_trim_step(B, ppm, ppm >= 1000); }});
   cases.push_back({"loss_of_lock", [&] { case_loss_of_lock(B); }});
   cases.push_back({"cal_fail_slow", [&] { case_cal_fail(B, 0.6); }});
