@@ -83,3 +83,28 @@ CPU s, 4.8 CPU-hours: **the aim of 3.5 CPU-hours is still missed**, and on a mac
 the run would need at least 143 minutes. What is left: the three lane transients (5,356 s), the
 nine sets (about 8,300 s), the rest (about 3,300 s: word 6 x about 200, iq 10 samples, the
 model's C++ runs 9 x about 100, builds and tests).
+
+## Third attempt: the lane's driver edges linear again
+
+The ramp edges that docs/notes/lane-runtime.md measured (17 to 18 % fewer iterations) and that
+waited for whole lane runs on the present harx_bias: harx-meas prbs7 writes each edge as a
+linear ramp again (two PWL corners, the same 25 ps 20-80 % time; commit c0dac3f), for the lane,
+the model's pulse run and the word bench alike. `signoff sim signoff/harx.toml lane word
+--corner C` in clones of c0dac3f, the three corners side by side (with the logic tables' three
+model benches beside them for their first quarter of an hour):
+
+| corner | lane time points / iterations (73fead9's CI) | transient as ngspice counts it | eye mV / UI | wander UIpp | model agreement | Vce margin V |
+|---|---|---|---|---|---|---|
+| tt | 23,794 / 101,459 (30,933 / 123,858) | 1,325 s (1,827) | 467.1 / 0.788 (466 / 0.786) | 0.167 (0.144) | 15.3 % (15.4) | 0.2091 (0.209) |
+| ss | 19,841 / 80,053 | 1,056 s (1,644) | 363.5 / 0.691 (354 / 0.687) | 0.139 (0.149) | 18.3 % (18.7) | 0.2873 (0.287) |
+| ff | 18,618 / 115,467 | 1,465 s (1,885) | 516.4 / 0.868 (518 / 0.866) | 0.169 (0.115) | 4.4 % (4.6) | 0.1644 (0.165) |
+
+0 errors in 504 bits and 0 in 60 word bits at every corner, energy 13.121 pJ/bit at tt (13.12);
+word_stage 0 errors at tt, ss and ff. The transients cost 22 to 36 % less. The clock's wander
+moved most: +0.023 UIpp at tt and +0.054 at ff, -0.010 at ss, every corner inside the 0.2 UIpp
+limit (ff's margin from 0.085 to 0.031 UIpp). The bang-bang loop takes another path from
+another step sequence (docs/notes/lane-runtime.md saw 0.007 UIpp at tt on one bias); which of
+the two paths is nearer the silicon's is not known, and a spread of this size over step
+sequences is the figure's own uncertainty at this bit count. The model's figures move through
+the pulse response only: jtol 4.33 / 2.13 / 3.11 UI at tt / ss / ff (the logic tables' runs of
+c0dac3f), every other model figure as in the second attempt.
