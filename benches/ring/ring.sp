@@ -59,6 +59,8 @@
 *   to 0.7 MHz on equal loads, not within this measure's resolution: its crossing times lie
 *   within 17 to 28 fs rms of a straight line (blockmeas.py freqfit over the window: 0.03 /
 *   0.05 / 0.06 MHz standard error at tt / ss / ff); the rest is the decks' other differences.
+*   At tt and ff the same comparison gives -7.0 / -13.2 MHz (ring_top_wire 9.1224 / 12.157 GHz
+*   the same day); the 15 fF on c135 was tried at ss only.
 .include $ROOT/circuits/top/harx_ring.sp
 * the loads' leaf cells (signoff drops a deck's copy of a cell that it supplies)
 .include $ROOT/circuits/harx_cml_latch.sp

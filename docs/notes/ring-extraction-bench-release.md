@@ -11,14 +11,18 @@ swing 177.9 mV over 2 to 5 ns against 176.0 mV over 25 to 30 ns. So the 5 ns ben
 the die's vcc and vdd, harx_bias's x and pg, harx_ring_ref's vb and stage 1's tail node each
 stayed within 0.3 mV of its mean from 2 to 30 ns: the slow part is inside the stages.
 
-**Cause (inferred from the time constant; the nodes were not saved).** At band 7 every band
-switch of every stage is off. Each switch node (d0p .. d2n of harx_ring_stage: a cap_cmim to
-the output, an off lv NMOS and a 100 kohm rhigh keeper to vss) sits at 0 V at the operating
-point; when the held outputs start to swing, their mean moves, the cap carries that step onto
-the switch node, and the node returns to 0 V through the keeper: 100 kohm x (11 to 45 fF of cap
-plus the off switch's junction), about 2 to 7 ns. Until then the off switch's junction
-capacitance, and so the stage's load, differs from its settled value. The ring on silicon does
-the same after each release; it is a start transient, not the top band's frequency.
+**Cause.** At band 7 every band switch of every stage is off. Each switch node (d0p .. d2n of
+harx_ring_stage: a cap_cmim to the output, an off lv NMOS and a 100 kohm rhigh keeper to vss)
+sits at 0 V at the operating point; when the held outputs start to swing, their mean moves
+(stage 1's o1_p from 1.977 V held to about 2.17 V), the cap carries that step onto the switch
+node, and the node returns to 0 V through the keeper, so the off switch's junction capacitance,
+and the stage's load, differ from their settled values meanwhile. Seen in a 12 ns copy of the
+held deck at ss with the nodes saved (scratch build/sw, 71 CPU s): stage 1's d0p, d2p, d2n and
+stage 3's d2p at 0.0004 V at the operating point, 0.108 / 0.143 / 0.310 / -0.135 V over 0.5
+to 1 ns, 0.015 / 0.085 / 0.179 / -0.074 V over 4 to 5 ns, -0.000 / 0.040 / 0.087 / -0.035 V over
+9 to 10 ns: about 7 ns for the largest caps (45 fF), under 2 ns for the smallest (11 fF). The
+ring on silicon does the same after each release; it is a start transient, not the top band's
+frequency.
 
 **Fix (the bench).** The ring starts free from its balanced DC point (ring_en high from the
 start, as benches/blocks/ring.sp and ring_top_wire.sp run it), with harx_bias's nodes held

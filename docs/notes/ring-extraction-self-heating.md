@@ -23,7 +23,7 @@ time each, at most two at once):
   windows, because the thermal networks (rth x cth 4.9 ns for npn13G2, 7.6 ns for npn13G2v)
   start from the operating point's temperatures and the bench's window is 2 to 5 ns. In the
   30 ns copies the bench's six follower loads on up/dn still self-heated, in both netlists;
-  the committed deck gives them harx_cp's followers' static rises (below), which moved f_top
+  the committed deck gives them harx_cp's followers' static rises (benches/ring/ring.sp), which moved f_top
   by under 0.01 MHz at tt, ss and ff in the 5 ns runs.
 
 **Figures** (f_top over the bench's window 2 to 5 ns, and settled over 25 to 30 ns; swings
@@ -65,8 +65,9 @@ once harx.toml gives the ring its layout.
 **Recommendation.** Carry the rises by an `extracted` netlist of the project's own: Magic's
 netlist (build/extracted/harx_ring.spice, every capacitance kept) with `selft=0 dtemp=X`
 added to each HBT by a small generator with its own tests, committed with it and named in
-both harx_ring.toml and harx.toml, so that the row and the lane simulate one netlist. X comes
-from the schematic line the device was drawn from, found by its terminals: the extraction
+both harx_ring.toml and harx.toml (the cell's `extracted` key), so that the row and the lane
+simulate one netlist. X comes from the schematic line the device was drawn from, found by
+its terminals: the extraction
 keeps the schematic's net names (x1/n becomes x1_n), so a device's (collector, base, emitter)
 nets name its line (xs1's XQtp is xs1_ep, vbn, xs1_etp), and the drawn copies of an m=3 line
 share them. The generator must fail when a device's terminals name no line, name two lines
