@@ -13,10 +13,9 @@
 #                 by ring_en low at the operating point and released at 20 ps; one run a band
 #                 0..7, vfine through the loop filter's R1 (its rsil) from a source stepping
 #                 through 0.7, 0.95, vdd, 1.45, 1.7 V (plateaus; 50 ps ramps); each plateau's f
-#                 from the I output's rising crossings over a window of 1.6 ns x 0.914^band
-#                 (harx-meas freq: from 1.5 ns for the first, then from 0.5 ns after each
-#                 step; each half of it holds two periods of its band's slowest point at ss,
-#                 2.54 GHz for band 0: TUNE_WIN below), swing the
+#                 from the I output's rising crossings over a 1.6 ns window (harx-meas freq:
+#                 1.5 to 3.1 ns for the first, then from 0.5 ns after each step; each half of
+#                 it holds two periods of the slowest band, 2.54 GHz at ss), swing the
 #                 single-ended peak-to-peak of ci_p there; each window checked settled (vfine's
 #                 mean within 1 mV of its level, its ripple below 20 mV, f over the window's
 #                 halves within 0.1 %); a setting whose ci_p swings less than 50 mV there (the
@@ -82,8 +81,7 @@
 # 560 s at tt with 2 ns and 8 ns (docs/notes/model-bench-shared-runs.md; the earlier history
 # in docs/notes/model-bench-cost.md). The 8 tuning runs take about 70 %: two thirds of a tuning
 # run is device evaluation at the 2 ps bound (docs/notes/ci-cost-without-store.md). Since then
-# the ring runs run under KLU and band b's tuning windows are 0.914^b of band 0's
-# (docs/notes/ci-cost-ring-runs.md). NJOBS 3: a whole CI run makes two sets a corner (the
+# the ring runs run under KLU (docs/notes/ci-cost-ring-runs.md). NJOBS 3: a whole CI run makes two sets a corner (the
 # benches `model` and `lane`, the lane's at nice 19) beside the iq, word and startup benches.
 # Every figure comes from runs made at this corner on these inputs. Any failed run,
 # measurement or missing figure exits non-zero. The block figures print as `name = number`.
@@ -157,17 +155,14 @@ FINES="0.7 0.95 $VDD 1.45 1.7"
 awk -v v="$VDD" 'BEGIN{exit !(v > 0.95 && v < 1.45)}' || die "vdd $VDD lies outside 0.95 to 1.45 V"
 TUNE_T=3.5e-9         # the run at the pick: 3.5 ns, f and slope over 1.5 to 3.5 ns (the ring is at
 TUNE_FROM=1.5e-9      # full swing within 1.4 periods of its release at every corner, harx_ring)
-# tuning runs: one a band, vfine stepping through FINES (rising); plateau k's window starts
-# TUNE_SETTLE after its step (the first at TUNE_FROM), a step's ramp TUNE_RAMP. Band b's windows
-# are TUNE_WIN x TUNE_SHRINK^b long: band 0, the slowest (2.54 GHz at ss and vfine 0.7 V, the
-# slowest point of every corner), keeps 1.6 ns, so that each half of a window holds two of its
-# periods (the settled check below compares the halves); each band above it runs at least 1.094
-# times as fast as the one below at every corner (tt / ss / ff, every fine voltage, the tuning
-# tables of the CI run of commit 73fead9), so a window 0.914 times as long holds as many of its
-# periods (band 7: 0.85 ns, 4.6 periods at ss). A window too short for its band fails the bench
-# (a half with fewer than two crossings has no frequency). docs/notes/ci-cost-ring-runs.md
+# tuning runs: one a band, vfine stepping through FINES (rising); plateau k's window is TUNE_WIN
+# long (each half of it holds two periods of the slowest band, band 0 at ss: 2.54 GHz at vfine
+# 0.7 V) and starts TUNE_SETTLE after its step (the first at TUNE_FROM), a step's ramp
+# TUNE_RAMP. The same window for every band: shorter windows for the faster bands were tried
+# (docs/notes/ci-cost-ring-runs.md) and moved the later plateaus up by as much as 251 ppm, read
+# earlier in the settling of the band-switch nodes after the ring's release (about 7 ns,
+# docs/notes/ring-extraction-bench-release.md), so they went.
 TUNE_WIN=1.6e-9
-TUNE_SHRINK=0.914
 TUNE_SETTLE=0.5e-9
 TUNE_RAMP=50e-12
 PUSH_T=5.5e-9         # pushing runs: f over 1.5 to 5.5 ns, 20 cycles at 5 GHz
@@ -204,8 +199,8 @@ band_level() {  # band bit-index vdd-offset: the bit's source level
 # The tuning runs' plateaus: level k (0..4) of FINES; band b's window [tune_from k b, tune_to k
 # b]; the step to level k (k >= 1) starts where window k-1 ends and ramps for TUNE_RAMP.
 tune_level() { echo "$FINES" | awk -v k="$1" '{print $(k + 1)}'; }
-tune_win() {  # band: its windows' length
-  awk -v b="$1" -v w=$TUNE_WIN -v r=$TUNE_SHRINK 'BEGIN{printf "%.6e", w * r ^ b}'
+tune_win() {  # band: its windows' length (the same for every band)
+  echo "$TUNE_WIN"
 }
 tune_from() {  # plateau band
   awk -v k="$1" -v f=$TUNE_FROM -v w="$(tune_win "$2")" -v s=$TUNE_SETTLE \

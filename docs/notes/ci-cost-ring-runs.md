@@ -108,3 +108,16 @@ the two paths is nearer the silicon's is not known, and a spread of this size ov
 sequences is the figure's own uncertainty at this bit count. The model's figures move through
 the pulse response only: jtol 4.33 / 2.13 / 3.11 UI at tt / ss / ff (the logic tables' runs of
 c0dac3f), every other model figure as in the second attempt.
+
+## The shorter windows withdrawn
+
+A bench of the drawn ring's (benches/ring/ring.sp) found that a ring held by ring_en and
+released reads its top band 0.14 % high at ss over 2 to 5 ns against its settled frequency:
+each off band switch's node takes the output's mean step at the release and relaxes through its
+100 kohm keeper in about 7 ns (docs/notes/ring-extraction-bench-release.md). The tuning runs
+start the same way, so their later plateaus carry part of that settling, and the shorter
+windows above read them earlier: the 0 to +251 ppm moves of section 3 are that settling, not a
+better reading (the model-bench-cost note's "thermal drift" of -400 ppm over 12 ns is likely
+the same settling; not separated). The windows are back to 1.6 ns for every band (KLU and the
+nice 19 stay): the tables' error against the settled ring is then the former one, and removing
+it (a start that leaves the switch nodes at their running level) is open.
