@@ -94,7 +94,8 @@ START, plus the output's register: 40.04 us after the reset's release in the log
 (the CTRL write follows the release by 8 cycles).
 
 **Why the gain is learned.** The pulse's effect differs by about 2 between corners and bands
-(3.2 to 3.7 mV a pulse, Kvco 1.0 to 1.6 GHz/V: 560 to 1200 ppm), and no fixed gain suits all.
+(3.1 to 4.5 mV a pulse, Kvco 0.78 to 1.77 GHz/V at the corners' hand-overs: 483 to 1,582 ppm,
+docs/notes/logic-trim-step-range.md), and no fixed gain suits all.
 With the fixed gains 4 (coarse) and 1 (fine) and e = 0 as the only way out of TRIM_FINE, the
 lock took up to 9,400 cycles (60 us) at 560 ppm a pulse and 6,461 (41 us) at 640, and the fine
 trim could dither between e = +1 and e = -1 for as long as the counts' phases allowed
@@ -106,31 +107,31 @@ pulse of step a brackets the target within a; half a pulse back (half the other 
 step b) leaves at most max(b / 2, a - b / 2). A sign change after two pulses brackets it within
 2a; one pulse back to the middle and the count there pick the side, and half a pulse leaves at
 most that side less half a step. With equal up and down steps s every bracket ends within
-s / 2: 600 ppm at the corners' largest step, 1,200 ppm. With the up step 16 % above the down
-(harx_cp at tt) and 1,200 ppm up: at most 852 ppm. The bound stays under 1,000 ppm for every
-step up to 1,200 ppm while the up and down steps differ by less than 28 %. It is on the ring's
+s / 2: 600 ppm at 1,200 ppm a pulse. With the up step 16 % above the down (harx_cp at tt) and
+1,200 ppm up: at most 852 ppm. The bound stays under 1,000 ppm for every step up to 1,200 ppm
+while the up and down steps differ by less than 28 %. At ff's own steps (1,582 up, 1,438 down)
+the two-up-pulse side's bound is 1,007 ppm, 7 ppm past the window in its worst alignment: open
+(signoff/pending, `trim_bound_ff`). It is on the ring's
 mean over the count; the 25 mVpp of supply ripple moves the ring about that mean by its
 pushing (at ss's 54 MHz/V, +-134 ppm), which no count can see. The previous rule ("one pulse
 back" on a two-pulse bracket) left up to one pulse step, 1,061 ppm at 1,200 ppm a pulse
 (docs/notes/logic-handover-one-step.md).
 
 **Time from reset.** `tests/logic/seq/sweep.sh` (Icarus, harx_seq and harx_freq_count against a
-behavioural ring: pulse steps 560, 640, 800, 1000 and 1200 ppm with equal up and down steps,
-and 651 / 560 and 1200 / 1032 ppm up / down; the tt band table times 0.94 to 1.12 in steps of
-0.01 so that the target falls anywhere between two bands; start bands 0 and 7; 266 runs, each
-judged at 1,000 ppm and 6,250 cycles): lock at most 6,030 clk_ref cycles (38.6 us) after the
-reset's release, hand-over error at most 898 ppm (an e = 0 end; the bracket ends gave at most
-806 ppm, at 1200 / 1032 ppm). A band count of 64 cycles resolves 1.6 % of the frequency,
+behavioural ring: pulse steps 480, 560, 640, 800, 1000, 1200 and 1600 ppm with equal up and
+down steps, and 651 / 560, 1200 / 1032 and 1580 / 1440 ppm up / down; the tt band table times
+0.94 to 1.12 in steps of 0.01 so that the target falls anywhere between two bands; start bands 0
+and 7; 380 runs, each judged at 1,000 ppm and 6,250 cycles): lock at most 6,030 clk_ref cycles
+(38.6 us) after the reset's release, hand-over error at most 898 ppm (an e = 0 end; 843 ppm at
+1580 / 1440, 819 at 1600, 614 at 480). A band count of 64 cycles resolves 1.6 % of the frequency,
 against band steps of 7 to 13 %; with 128 the link model at ss (start band 0, eight band counts
 to band 7) missed 40 us (docs/notes/logic-band-window-lock-time.md). The worst runs spend two or
 three fine counts (about 1,050 cycles each) on readings of +1 or -1 that the count's one-edge
 quantisation gives for a ring that is already within tolerance. The logic bench holds the
 same 40 us and 1,000 ppm on the model at tt, ss and ff (`signoff sim signoff/harx.toml logic`
-with this sequencer: 0 failures in 84 cases, 28 a corner; reset_unknowns 0). The model bench
-measures the slice's own (`signoff sim signoff/harx.toml model --corner C`, model, the block
-runs of the same tree, worst of eight start bands and both offsets): lock_time 33.46 us (start
-band 0) at tt, 28.46 us (start band 3) at ss, 30.67 us (start band 5) at ff; trim_error 516 ppm
-(start band 6), 413 ppm (start band 4), 543 ppm (start band 3).
+with this sequencer: 0 failures in 90 cases, 30 a corner, on the tables of commit 8edb2fe;
+reset_unknowns 0). The model bench measures the slice's own lock time and trim error (worst of
+eight start bands and both offsets): README.md's table gives them, from the whole CI run.
 
 ## The checker (fdiv domain, on data[63:0], data[0] the earliest bit)
 PRBS7 (x^7 + x^6 + 1, each bit b[n] = b[n-6] xor b[n-7]) or PRBS31 (x^31 + x^28 + 1, b[n] =
