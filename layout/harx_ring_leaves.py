@@ -34,7 +34,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
-    "pSD": (14, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+    "pSD": (14, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "ThickGateOx": (44, 0),
 }
 
 RAIL = 2.0          # rail width, Metal1 and Metal2
@@ -186,29 +186,28 @@ T_A_P = (Y_L - 3.6, Y_L - 2.9)                        # a_p track (Metal2)
 T_VBN = (Y_T + 0.25, Y_T + 0.95)                      # vbn track (Metal1)
 
 
-def _tail(cell, x0, nx, nres, net_label=None):
-    """A tail: npn13G2V Nx=nx at (x0, Y_T) over nres parallel rppd 1u x 7u; emitter to
-    the resistors' top heads, resistors' bottom heads to the vss rail, base to the vbn
-    track. Returns the collector pin box."""
+def _tail(cell, x0, nx, nres, y_t=Y_T, y_rt=Y_RT, t_vbn=T_VBN):
+    """A tail: npn13G2V Nx=nx at (x0, y_t) over nres parallel rppd 1u x 7u at y_rt; emitter
+    to the resistors' top heads, resistors' bottom heads to the vss rail, base down to the
+    vbn track. Returns the collector pin box."""
     layout = cell.layout()
-    place(cell, npnv(layout, nx), x0, Y_T)
+    place(cell, npnv(layout, nx), x0, y_t)
     pins = npnv_pins(nx)
     wr = rppd_w(1.0, nres)
     xr = x0 + npnv_w(nx) / 2 - wr / 2
-    place(cell, rppd(layout, 1.0, 7.0, nres), xr, Y_RT)
+    place(cell, rppd(layout, 1.0, 7.0, nres), xr, y_rt)
     # resistor bottom heads to vss
-    rect(cell, "Metal1", xr + 0.02, RAIL - 0.5, xr + wr - 0.02, Y_RT - 0.13)
-    # resistor top heads: Metal1 pad above, Via1, Metal2 up to the emitter
-    ytop = Y_RT + 7.0 + 0.13
-    e = box_at(pins["E"], x0, Y_T)
+    rect(cell, "Metal1", xr + 0.02, RAIL - 0.5, xr + wr - 0.02, y_rt - 0.13)
+    # resistor top heads: Via1 on them, Metal2 up to the emitter
+    ytop = y_rt + 7.0 + 0.13
+    e = box_at(pins["E"], x0, y_t)
     ex1, ex2 = max(e[0], xr + 0.02), min(e[2], xr + wr - 0.02)
-    rect(cell, "Metal1", xr + 0.02, ytop, xr + wr - 0.02, ytop + 0.3)
     via1(cell, ex1, ytop, ex2, ytop + 0.9)
     rect(cell, "Metal2", ex1, ytop, ex2, e[1] + 0.5)
     # base down to the vbn track
-    b = box_at(pins["B"], x0, Y_T)
-    rect(cell, "Metal1", b[0], T_VBN[0], b[2], b[3])
-    return box_at(pins["C"], x0, Y_T)
+    b = box_at(pins["B"], x0, y_t)
+    rect(cell, "Metal1", b[0], t_vbn[0], b[2], b[3])
+    return box_at(pins["C"], x0, y_t)
 
 
 def _pair(cell, with_tracks, in_names, a_track_end):
@@ -322,8 +321,167 @@ def draw_ring_dummy(layout, name="harx_ring_dummy"):
 
 
 # ---------------------------------------------------------------- the reference
+# pmosHV ng=1 w=20u: Activ from (0, 0) to (l + 0.68, 20); source and drain Metal1 strips
+# 0.16 um wide centred at x 0.15 and l + 0.53; gate poly from x 0.34 to 0.34 + l.
+P_PITCH = 3.2       # PMOS columns (a 1.3 um gap between neighbours' Metal1 stubs)
+CM_X, CM_Y = 1.0, 4.0                  # the cmim's origin (its MIM square's corner)
+CM_L = 45.0
+XD = 49.5                              # the devices' region starts here
+W_REF = XD + 53.5
+Y_T1, Y_T2 = 13.0, 25.0                # HBT rows
+Y_P = 40.1                             # PMOS Activ bottom
+H_REF = Y_P + 27.3
+T_VBN_REF = (Y_T1 + 0.25, Y_T1 + 0.95)
+
+
+def _pmos(cell, x0, l, s_bus, d_bus, g_bus, stub_y_top=Y_P + 0.3):
+    """One pmosHV 20u/l at (x0, Y_P): source and drain stubs down to their Metal2 buses
+    (Via1 there), a gate contact above the Activ and a riser to its gate bus."""
+    layout = cell.layout()
+    place(cell, pcell(layout, "pmosHV", w="20u", l="%gu" % l, ng=1), x0, Y_P)
+    for xc, bus in ((x0 + 0.15, s_bus), (x0 + l + 0.53, d_bus)):
+        rect(cell, "Metal1", xc - 0.25, bus[0], xc + 0.25, stub_y_top)
+        via1(cell, xc - 0.25, bus[0], xc + 0.25, bus[1])
+    xg = x0 + 0.34 + l / 2
+    rect(cell, "GatPoly", x0 + 0.34, Y_P + 19.9, x0 + 0.34 + l, Y_P + 20.9)
+    rect(cell, "Cont", xg - 0.08, Y_P + 20.5, xg + 0.08, Y_P + 20.66)
+    rect(cell, "Metal1", xg - 0.25, Y_P + 20.3, xg + 0.25, g_bus[1])
+    via1(cell, xg - 0.25, g_bus[0], xg + 0.25, g_bus[1])
+
+
 def draw_ring_ref(layout, name="harx_ring_ref"):
-    raise NotImplementedError
+    """harx_ring_ref (circuits/harx_ring_ref.sp): ports vref on the left (Metal2 under the
+    capacitor), vbn on the right, vcc on top, vss below.
+
+    Size 103.0 x 67.4 um. Floor plan: XCv (cmim 45u x 45u) on the left, its Metal5 bottom
+    plate strapped down to the vss rail by Metal1-to-Metal5 via stacks, its TopMetal1 top
+    plate brought out to the right onto a Metal2-to-TopMetal1 via stack on the vref wire.
+    Beside it, bottom to top: XRv (rppd 1u x 191u drawn as ten 19.1 um segments in series
+    by the PCell, 10 x 1.82 um wide) with the diode XQd, the follower's tail XQft (Nx=3 over
+    three rppd in parallel) and the reference tail XQr over XRr; the follower XQf as two
+    npn13G2V Nx=6 (m=12) with the resistor XRb beside; the ten hv PMOS (XPd x4, XPdc x4, XPo,
+    XPoc; ng=1, w=20u as the schematic's junctions) in one NWell with an ntap1 row on vcc,
+    their drains and sources on five Metal2 buses below, their gates on two above.
+    vref's capacitance: the 3 pF of XCv dominates; vbn's input capacitance (estimate): four
+    npn13G2V Nx=1 bases at their static bias plus about 25 um of Metal1 track, a few fF.
+    """
+    cell = layout.create_cell(name)
+    rails(cell, W_REF, H_REF)
+    # ---- XCv and its plates
+    place(cell, pcell(layout, "cmim", w="%gu" % CM_L, l="%gu" % CM_L), CM_X, CM_Y)
+    rect(cell, "Metal5", CM_X + 4.0, 0.3, CM_X + CM_L - 4.0, CM_Y)       # bottom plate to vss
+    for i in range(6):
+        xs = CM_X + 6.0 + i * 6.5
+        place(cell, pcell(layout, "via_stack", b_layer="Metal2", t_layer="Metal5",
+                          vn_columns=3, vn_rows=2), xs, 1.0)
+    y_vref = (Y_T2 + 3.0, Y_T2 + 5.7)                                     # vref's Metal2 wire
+    xs = CM_X + CM_L + 1.4
+    rect(cell, "TopMetal1", CM_X + CM_L - 1.0, y_vref[0] - 0.5, xs + 0.82, y_vref[1] + 0.5)
+    place(cell, pcell(layout, "via_stack", b_layer="Metal2", t_layer="TopMetal1",
+                      vn_columns=2, vn_rows=3), xs, (y_vref[0] + y_vref[1]) / 2)
+    rect(cell, "Metal2", 0, y_vref[0], XD + 4.2, y_vref[1])
+    pin(cell, "vref", 0, y_vref[0], 1.0, y_vref[1])
+
+    x = XD
+    # ---- row 1: XRv, XQd, XQft over XRft, XQr over XRr
+    xrv = x + 1.5
+    place(cell, rppd(layout, 1.0, 19.1, 10, "Serial"), xrv, Y_RT)
+    rect(cell, "Metal1", xrv + 0.02, RAIL - 0.5, xrv + 0.98, Y_RT - 0.13)          # seg 0 to vss
+    x9 = xrv + 9 * 1.82
+    via1(cell, x9 + 0.02, 2.45, x9 + 0.98, 3.15)                                    # seg 9: vr
+    rect(cell, "Metal1", x9 + 0.02, 2.45, x9 + 0.98, Y_RT - 0.13)
+    xqd = x + 20.5
+    place(cell, npnv(layout, 1), xqd, Y_T1)
+    pd = {k: box_at(v, xqd, Y_T1) for k, v in npnv_pins(1).items()}
+    xv = x + 21.05                                                                   # vb spine
+    rect(cell, "Metal2", x9 + 0.02, 2.45, xqd + 3.9, 3.15)                          # vr
+    rect(cell, "Metal2", xqd + 2.9, 2.45, xqd + 3.9, pd["E"][1] + 0.5)
+    rect(cell, "Metal1", xv, pd["C"][1], pd["C"][0] + 0.1, pd["C"][3])              # diode: C ...
+    rect(cell, "Metal1", xv, Y_T1 + 1.0, pd["B"][2], Y_T1 + 1.6)                    # ... to B
+    rect(cell, "Metal1", pd["B"][0], Y_T1 + 1.0, pd["B"][2], pd["B"][3])
+    c_ft = _tail(cell, x + 29.5, 3, 3, Y_T1, Y_RT, T_VBN_REF)
+    c_r = _tail(cell, x + 43.5, 1, 1, Y_T1, Y_RT, T_VBN_REF)
+    rect(cell, "Metal1", x + 29.5 + 3.0, T_VBN_REF[0], W_REF, T_VBN_REF[1])         # vbn
+    via1(cell, W_REF - 1.0, T_VBN_REF[0], W_REF, T_VBN_REF[1])
+    pin(cell, "vbn", W_REF - 1.0, T_VBN_REF[0], W_REF, T_VBN_REF[1])
+    # ---- row 2: XQf (two Nx=6), XRb
+    xfa, xfb = x + 1.5, x + 22.0
+    for xf in (xfa, xfb):
+        place(cell, npnv(layout, 6), xf, Y_T2)
+    pfa = {k: box_at(v, xfa, Y_T2) for k, v in npnv_pins(6).items()}
+    pfb = {k: box_at(v, xfb, Y_T2) for k, v in npnv_pins(6).items()}
+    rect(cell, "Metal2", pfa["E"][2], y_vref[0], pfb["E"][0], y_vref[1])            # vref
+    # vref: XQft's collector up to XQf's emitters
+    rect(cell, "Metal1", c_ft[2] - 0.5, c_ft[1], x + 40.2, c_ft[3])
+    rect(cell, "Metal1", x + 39.4, c_ft[1], x + 40.2, y_vref[1])
+    via1(cell, x + 39.4, y_vref[0], x + 40.2, y_vref[1])
+    rect(cell, "Metal2", pfb["E"][2], y_vref[0], x + 40.2, y_vref[1])
+    # vb: spine from XQd up to the PMOS bus, Metal2 track to XQf's bases
+    t_vb = (Y_T2 - 1.3, Y_T2 - 0.7)
+    rect(cell, "Metal2", x + 10.5, t_vb[0], x + 31.5, t_vb[1])
+    for xb, p in ((x + 10.5, pfa), (x + 31.0, pfb)):
+        rect(cell, "Metal1", xb, t_vb[0], xb + 0.5, p["B"][3])
+        via1(cell, xb, t_vb[0], xb + 0.5, t_vb[1])
+    via1(cell, xv, t_vb[0], xv + 0.5, t_vb[1])
+    # XRb: n2 below, n1 above
+    xrb, yrb = x + 44.5, Y_T2 + 0.8
+    place(cell, rppd(layout, 1.0, 6.0), xrb, yrb)
+    # ---- PMOS
+    b_vcc = (Y_P - 5.6, Y_P - 5.0)
+    b_pm = (Y_P - 4.6, Y_P - 4.0)
+    b_n1 = (Y_P - 3.6, Y_P - 3.0)
+    b_om = (Y_P - 2.6, Y_P - 2.0)
+    b_vb = (Y_P - 1.6, Y_P - 1.0)
+    g_n1 = (Y_P + 21.5, Y_P + 22.1)
+    g_n2 = (Y_P + 22.5, Y_P + 23.1)
+    xp0 = x + 2.86
+    cols = []
+    for k in range(4):
+        cols.append((1.0, b_vcc, b_pm, g_n1))     # XPd: S vcc, D pm, G n1
+        cols.append((0.5, b_pm, b_n1, g_n2))      # XPdc: S pm, D n1, G n2
+    cols.append((1.0, b_vcc, b_om, g_n1))         # XPo: S vcc, D om, G n1
+    cols.append((0.5, b_om, b_vb, g_n2))          # XPoc: S om, D vb, G n2
+    for k, (l, bs, bd, bg) in enumerate(cols):
+        _pmos(cell, xp0 + k * P_PITCH, l, bs, bd, bg)
+    xlast = xp0 + 9 * P_PITCH
+    xs_vcc = x + 34.2                                                               # vcc strap
+    rect(cell, "Metal2", xp0 - 0.1, b_vcc[0], xs_vcc + 0.6, b_vcc[1])
+    rect(cell, "Metal2", xp0 + 0.4, b_pm[0], xp0 + 7 * P_PITCH + 0.9, b_pm[1])
+    rect(cell, "Metal2", xp0 + P_PITCH + 0.5, b_n1[0], xrb + 0.98, b_n1[1])
+    rect(cell, "Metal2", xp0 + 8 * P_PITCH + 1.2, b_om[0], xlast + 0.4, b_om[1])
+    rect(cell, "Metal2", xv, b_vb[0], xlast + 1.3, b_vb[1])
+    rect(cell, "Metal2", xp0 + 0.5, g_n1[0], xrb + 0.98, g_n1[1])
+    rect(cell, "Metal2", xp0 + P_PITCH + 0.3, g_n2[0], x + 49.1, g_n2[1])
+    rect(cell, "Metal1", xv, Y_T1 + 1.0, xv + 0.5, b_vb[1])                          # vb spine
+    via1(cell, xv, b_vb[0], xv + 0.5, b_vb[1])
+    rect(cell, "Metal1", xs_vcc, b_vcc[0], xs_vcc + 0.6, H_REF - RAIL + 0.5)
+    via1(cell, xs_vcc, b_vcc[0], xs_vcc + 0.6, b_vcc[1])
+    # XQf collectors up to the vcc bus
+    for xc, p in ((x + 8.0, pfa), (x + 27.2, pfb)):
+        rect(cell, "Metal1", xc, p["C"][1], xc + 0.5, b_vcc[1])
+        via1(cell, xc, b_vcc[0], xc + 0.5, b_vcc[1])
+    # n1: XRb's top head up to the drains' bus and the gate bus
+    rect(cell, "Metal1", xrb + 0.02, yrb + 6.13, xrb + 0.98, g_n1[1])
+    via1(cell, xrb + 0.02, b_n1[0], xrb + 0.98, b_n1[1])
+    via1(cell, xrb + 0.02, g_n1[0], xrb + 0.98, g_n1[1])
+    # n2: XQr's collector, XRb's bottom head, the gate bus
+    rect(cell, "Metal1", x + 47.0, c_r[1], x + 47.6, Y_T2 - 0.4)
+    rect(cell, "Metal1", xrb + 0.02, Y_T2 - 1.0, x + 49.1, Y_T2 - 0.4)
+    rect(cell, "Metal1", xrb + 0.02, Y_T2 - 1.0, xrb + 0.98, yrb - 0.13)
+    rect(cell, "Metal1", x + 48.5, Y_T2 - 1.0, x + 49.1, g_n2[1])
+    via1(cell, x + 48.5, g_n2[0], x + 49.1, g_n2[1])
+    # NWell over every PMOS and the ntap1 row; one thick-oxide region over the PMOS
+    rect(cell, "NWell", xp0 - 2.44, Y_P - 1.2, xlast + 3.4, Y_P + 25.0)
+    # ntap1 columns at both ends (LU.a: every P+ Activ within 20 um of an NWell tie)
+    side = pcell(layout, "ntap1", w="1u", l="20u")
+    place(cell, side, xp0 - 2.2, Y_P)
+    place(cell, side, xlast + 2.08, Y_P)
+    rect(cell, "Metal1", xp0 - 1.97, Y_P + 0.5, xp0 - 1.43, H_REF - RAIL + 0.5)
+    rect(cell, "ThickGateOx", xp0 - 0.62, Y_P - 0.62, xlast + 1.18 + 0.62, Y_P + 21.2)
+    tap = pcell(layout, "ntap1", w="%gu" % (xlast + 1.0 - xp0), l="1u")
+    place(cell, tap, xp0 - 0.2, Y_P + 23.8)
+    rect(cell, "Metal1", xp0, Y_P + 24.3, xlast + 0.6, H_REF - RAIL + 0.5)
+    return cell
 
 
 def main(argv):
