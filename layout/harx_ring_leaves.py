@@ -168,76 +168,80 @@ def box_at(b, x, y):
 
 # ---------------------------------------------------------------- the buffer and the dummy
 # Rows, bottom to top (um): vss rail 0..2 with its ptap1; tail resistors (y0 3.61); tail HBTs
-# npn13G2V (y0 13.0); the pair and the followers, npn13G2 (centre 28.0); the loads rppd
-# 2u x 5.63u (y0 34.6); vcc rail.
+# npn13G2V (y0 13.0); a channel of two Metal2 tracks (in_n then out_n, in_p then out_p); one row
+# of npn13G2 (centres at 29.4): XQf2, XQ1, XQ2, XQf1 packed at 6.7 um, so that each
+# collector node reaches its follower's base beside it without crossing the other; the
+# loads rppd 2u x 5.63u (y0 35.0) over the pair; vcc rail.
 Y_RT = 3.61
 Y_T = 13.0
-Y_Q = 28.0
-Y_L = 34.6
-H_BUF = 43.8
-X_T = 2.0                        # pair tail XQt (Nx = 4)
-X_TF1, X_TF2 = 18.5, 39.0        # follower tails XQtf1, XQtf2 (Nx = 6)
-W_BUF = 60.0
-W_DUMMY = 18.8
-T_IN_P = (Y_T + NPNV_H + 1.25, Y_T + NPNV_H + 1.95)   # in_p track (upper)
-T_IN_N = (Y_T + NPNV_H + 0.25, Y_T + NPNV_H + 0.95)   # in_n track (lower)
-T_A_N = (Y_L - 2.5, Y_L - 1.8)                        # a_n track (Metal2)
-T_A_P = (Y_L - 3.6, Y_L - 2.9)                        # a_p track (Metal2)
-T_VBN = (Y_T + 0.25, Y_T + 0.95)                      # vbn track (Metal1)
+Y_Q = 29.4
+Y_L = 35.0
+H_BUF = 44.2
+X_QF2, X_Q1, X_Q2, X_QF1 = 4.4, 11.1, 17.8, 24.5       # npn13G2 centres
+X_T = (X_Q1 + X_Q2) / 2 - 7.38                           # pair tail XQt (Nx = 4), centred
+X_TF2, X_TF1 = 22.9, 43.4                                # follower tails (Nx = 6)
+W_BUF = 64.0
+W_DUMMY = 23.0
+_CH = Y_T + NPNV_H                                       # the channel's floor, 21.7
+T_OUT_N = (_CH + 0.3, _CH + 0.9)     # out_n right of x 28.3, in_n left of x 18.3
+T_OUT_P = (_CH + 3.3, _CH + 3.9)     # out_p right of x 26.3, in_p left of x 17.0
+T_IN_N = T_OUT_N                     # the inputs 2.4 um apart: little coupling between them
+T_IN_P = T_OUT_P
+T_A = (Y_L - 1.4, Y_L - 0.8)                             # a_n / a_p runs (Metal1)
+T_OUT_N_OVER = (Y_L - 3.2, Y_L - 2.6)                    # out_n over the pair (Metal2)
+T_VBN = (Y_T + 0.25, Y_T + 0.95)                         # vbn track (Metal1)
 
 
 def _tail(cell, x0, nx, nres, y_t=Y_T, y_rt=Y_RT, t_vbn=T_VBN):
     """A tail: npn13G2V Nx=nx at (x0, y_t) over nres parallel rppd 1u x 7u at y_rt; emitter
     to the resistors' top heads, resistors' bottom heads to the vss rail, base down to the
-    vbn track. Returns the collector pin box."""
+    vbn track (1.5 um Metal2 drop and a 1 um base stub, so that the emitter node and vbn
+    overlap little). Returns the collector pin box."""
     layout = cell.layout()
     place(cell, npnv(layout, nx), x0, y_t)
     pins = npnv_pins(nx)
     wr = rppd_w(1.0, nres)
-    xr = x0 + npnv_w(nx) / 2 - wr / 2
+    xc = x0 + npnv_w(nx) / 2
+    xr = xc - wr / 2
     place(cell, rppd(layout, 1.0, 7.0, nres), xr, y_rt)
     # resistor bottom heads to vss
     rect(cell, "Metal1", xr + 0.02, RAIL - 0.5, xr + wr - 0.02, y_rt - 0.13)
-    # resistor top heads: Via1 on them, Metal2 up to the emitter
+    # resistor top heads (joined by the PCell): Via1 at the middle, Metal2 up to the emitter
     ytop = y_rt + 7.0 + 0.13
     e = box_at(pins["E"], x0, y_t)
-    ex1, ex2 = max(e[0], xr + 0.02), min(e[2], xr + wr - 0.02)
-    via1(cell, ex1, ytop, ex2, ytop + 0.9)
-    rect(cell, "Metal2", ex1, ytop, ex2, e[1] + 0.5)
+    via1(cell, xc - 0.75, ytop, xc + 0.75, ytop + 0.9)
+    rect(cell, "Metal2", xc - 0.75, ytop, xc + 0.75, e[1] + 0.5)
     # base down to the vbn track
     b = box_at(pins["B"], x0, y_t)
-    rect(cell, "Metal1", b[0], t_vbn[0], b[2], b[3])
+    rect(cell, "Metal1", b[0], t_vbn[0], b[0] + 1.0, b[3])
     return box_at(pins["C"], x0, y_t)
 
 
-def _pair(cell, with_tracks, in_names, a_track_end):
-    """Loads, pair and pair tail, identical in the buffer and the dummy. Returns the x of
-    XQ1 and XQ2."""
+def _pair(cell, in_names):
+    """Loads, pair and pair tail, identical in the buffer and the dummy."""
     layout = cell.layout()
-    wt = npnv_w(4)
-    xm = X_T + wt / 2                  # the pair's axis
-    x1, x2 = xm - 3.35, xm + 3.35      # XQ1, XQ2 centres (packed at 6.7 um)
     c_t = _tail(cell, X_T, 4, 4)
-    for x in (x1, x2):
+    for x in (X_Q1, X_Q2):
         place(cell, npn(layout), x, Y_Q)
         # load above its collector: rppd 2u x 5.63u centred on the device
         place(cell, rppd(layout, 2.0, 5.63), x - 1.0, Y_L)
         c = box_at(NPN_C, x, Y_Q)
-        rect(cell, "Metal1", c[0], c[1], c[2], Y_L - 0.13)            # collector to load
+        rect(cell, "Metal1", c[0], c[1], c[2], Y_L - 0.13)                     # collector to load
         rect(cell, "Metal1", x - 0.98, Y_L + 5.63 + 0.13, x + 0.98, H_BUF - RAIL + 0.5)  # load to vcc
     # emitters joined on Metal2, down to the tail's collector on Metal1
-    e1, e2 = box_at(NPN_E, x1, Y_Q), box_at(NPN_E, x2, Y_Q)
+    xm = (X_Q1 + X_Q2) / 2
+    e1, e2 = box_at(NPN_E, X_Q1, Y_Q), box_at(NPN_E, X_Q2, Y_Q)
     rect(cell, "Metal2", e1[2], e1[1], e2[0], e1[3])
     via1(cell, xm - 0.5, e1[1], xm + 0.5, e1[3])
     rect(cell, "Metal1", xm - 0.5, c_t[1], xm + 0.5, e1[3])
     # bases down to the input tracks and left to the ports
-    for x, trk, nm in ((x1, T_IN_P, in_names[0]), (x2, T_IN_N, in_names[1])):
+    for x, trk, nm in ((X_Q1, T_IN_P, in_names[0]), (X_Q2, T_IN_N, in_names[1])):
         b = box_at(NPN_B, x, Y_Q)
-        rect(cell, "Metal1", b[0], trk[0], b[2], b[3])
+        rect(cell, "Metal1", x - 0.5, trk[0], x + 0.5, b[3])
         via1(cell, x - 0.5, trk[0], x + 0.5, trk[1])
-        rect(cell, "Metal2", 0, trk[0], x + 0.5, trk[1])
+        # in_p's track runs on to just short of XQ2's stub: both inputs carry the same wire
+        rect(cell, "Metal2", 0, trk[0], max(x + 0.5, X_Q2 - 0.8), trk[1])
         pin(cell, nm, 0, trk[0], 1.0, trk[1])
-    return x1, x2
 
 
 def _vbn(cell, width):
@@ -247,76 +251,81 @@ def _vbn(cell, width):
 
 
 def draw_cml_buf(layout, name="harx_cml_buf"):
-    """harx_cml_buf (circuits/harx_cml_buf.sp): in_p in_n on the left, out_p out_n on the
-    right, vbn on the left at the tails' bases, vcc on top, vss below.
+    """harx_cml_buf (circuits/harx_cml_buf.sp): in_p in_n and vbn on the left, out_p out_n
+    on the right, vcc on top, vss below. Size 64.0 x 44.2 um.
 
-    Size 60.0 x 43.8 um. Floor plan: the pair XQ1 XQ2 (npn13G2, packed at 6.7 um) over its
-    tail XQt (npn13G2V Nx=4 = m=4) over XRt (four rppd 1u x 7u in parallel); the loads
-    XRl1 XRl2 straight above their collectors; the followers XQf1 XQf2 beside the pair,
-    each over its tail (npn13G2V Nx=6, six rppd in parallel). a_n and a_p run to the
-    followers' bases on two Metal2 tracks side by side of the same length (a_p's ends past
-    XQf1 in an open stub as long as the extra run of a_n), so both collector nodes carry
-    the same wire; these tracks replace the schematic's estimated Cwa1/Cwa2 (3 fF).
-    Input capacitance (estimate): each input sees one npn13G2 Nx=1 base (the ring bench's
-    operating point puts it near 10 fF with the Miller part) plus its track: in_p 6 um and
-    in_n 13 um of 0.7 um Metal2 and a 5 um Metal1 stub, about 1 to 2 fF a side from the
-    kit's plate and fringe figures.
+    Floor plan: one row XQf2 XQ1 XQ2 XQf1 (npn13G2, packed at 6.7 um); the loads XRl1 XRl2
+    straight above the pair's collectors; a_n runs from XQ1 to XQf2 on its left and a_p from
+    XQ2 to XQf1 on its right on Metal1 (6.7 um each, no crossing: the same wire on both
+    collector nodes, which replaces the schematic's estimated Cwa1/Cwa2). Below: the pair's
+    tail XQt (npn13G2V Nx=4, the schematic's m=4) centred under the pair over XRt (four rppd
+    1u x 7u in parallel), the followers' tails XQtf2 XQtf1 (Nx=6 over six rppd each) to the
+    right. Between the rows a channel of four Metal2 tracks: out_n, in_n, in_p, out_p.
+    Input capacitance: one npn13G2 Nx=1 base a side (its junctions and Miller part, the
+    device's) plus the wire, from signoff extract on this cell (Magic, c only): in_p
+    about 1.6 fF, in_n about 2.3 fF to every other net (of that, about 0.7 fF between in_p
+    and in_n); see the note on the buffer's wiring for the a and out nodes.
     """
     cell = layout.create_cell(name)
     rails(cell, W_BUF, H_BUF)
     _vbn(cell, W_BUF)
-    x1, x2 = _pair(cell, True, ("in_p", "in_n"), None)
-    # followers over their tails
-    xf1 = X_TF1 + npnv_w(6) / 2
-    xf2 = X_TF2 + npnv_w(6) / 2
-    c_tf = {}
-    for xf, x0 in ((xf1, X_TF1), (xf2, X_TF2)):
+    _pair(cell, ("in_p", "in_n"))
+    yb = Y_Q + NPN_B[1]                 # the base strips' bottom
+    # followers, collectors up to vcc
+    for xf in (X_QF2, X_QF1):
         place(cell, npn(layout), xf, Y_Q)
-        c_tf[xf] = _tail(cell, x0, 6, 6)
         c = box_at(NPN_C, xf, Y_Q)
-        rect(cell, "Metal1", c[0], c[1], c[2], H_BUF - RAIL + 0.5)          # collector to vcc
-        # emitter: Metal2 stub to the right, Via1, Metal1 down to its tail's collector
-        e = box_at(NPN_E, xf, Y_Q)
-        rect(cell, "Metal2", e[2], e[1], xf + 2.8, e[3])
-        via1(cell, xf + 1.8, e[1], xf + 2.8, e[3])
-        ct = c_tf[xf]
-        rect(cell, "Metal1", xf + 1.8, ct[1], xf + 2.8, e[3])
-    # out_n: XQf2's emitter straight to the right edge
-    e = box_at(NPN_E, xf2, Y_Q)
-    rect(cell, "Metal2", xf2 + 2.8, e[1], W_BUF, e[3])
-    pin(cell, "out_n", W_BUF - 1.0, e[1], W_BUF, e[3])
-    # out_p: from XQf1's drop on the in_p track's height to the right edge
-    via1(cell, xf1 + 1.8, T_IN_P[0], xf1 + 2.8, T_IN_P[1])
-    rect(cell, "Metal2", xf1 + 1.8, T_IN_P[0], W_BUF, T_IN_P[1])
-    pin(cell, "out_p", W_BUF - 1.0, T_IN_P[0], W_BUF, T_IN_P[1])
-    # a_n: XQ1's collector -> XQf2's base; a_p: XQ2's collector -> XQf1's base.
-    # Each: Via1 on the collector-to-load wire, Metal2 track, Metal1 drop left of the
-    # follower, Metal1 under the follower's base strip.
-    run = (xf2 - 2.5) - x1
-    for xc, xf, trk, xend in ((x1, xf2, T_A_N, x1 + run + 0.5),
-                              (x2, xf1, T_A_P, x2 + run + 0.5)):
-        via1(cell, xc - 0.5, trk[0], xc + 0.5, trk[1])
-        rect(cell, "Metal2", xc - 0.5, trk[0], xend, trk[1])
-        via1(cell, xf - 3.0, trk[0], xf - 2.0, trk[1])
-        yb = Y_Q + NPN_B[1]
-        rect(cell, "Metal1", xf - 3.0, yb - 0.9, xf - 2.0, trk[1])
-        rect(cell, "Metal1", xf - 3.0, yb - 0.9, xf + NPN_B[2], yb)
+        rect(cell, "Metal1", c[0], c[1], c[2], H_BUF - RAIL + 0.5)
+    # a_n: XQ1's collector wire left to a drop between XQf2 and XQ1, under XQf2's base;
+    # a_p: the mirror image on the right
+    for xq, xf, sgn in ((X_Q1, X_QF2, -1), (X_Q2, X_QF1, +1)):
+        xd = (xq + xf) / 2                                   # the drop's centre
+        rect(cell, "Metal1", xq, T_A[0], xd - sgn * 0.5, T_A[1])
+        rect(cell, "Metal1", xd - 0.5, yb - 0.9, xd + 0.5, T_A[1])
+        rect(cell, "Metal1", xf - sgn * NPN_B[2], yb - 0.9, xd, yb)
         rect(cell, "Metal1", xf + NPN_B[0], yb - 0.9, xf + NPN_B[2], Y_Q + NPN_B[3])
+    # out_n: XQf2's emitter left, Via1, Metal1 up to a Metal2 run over the pair (clear of the
+    # input tracks), down past XQf1 to the lowest track, right to its tail and the right edge
+    e = box_at(NPN_E, X_QF2, Y_Q)
+    rect(cell, "Metal2", 1.3, e[1], e[0], e[3])
+    via1(cell, 1.3, e[1], 2.3, e[3])
+    rect(cell, "Metal1", 1.3, e[1], 2.3, T_OUT_N_OVER[1])
+    via1(cell, 1.3, T_OUT_N_OVER[0], 2.3, T_OUT_N_OVER[1])
+    rect(cell, "Metal2", 1.3, T_OUT_N_OVER[0], 29.3, T_OUT_N_OVER[1])
+    via1(cell, 28.3, T_OUT_N_OVER[0], 29.3, T_OUT_N_OVER[1])
+    rect(cell, "Metal1", 28.3, T_OUT_N[0], 29.3, T_OUT_N_OVER[1])
+    via1(cell, 28.3, T_OUT_N[0], 29.3, T_OUT_N[1])
+    rect(cell, "Metal2", 28.3, T_OUT_N[0], W_BUF, T_OUT_N[1])
+    pin(cell, "out_n", W_BUF - 1.0, T_OUT_N[0], W_BUF, T_OUT_N[1])
+    c2 = _tail(cell, X_TF2, 6, 6)
+    via1(cell, 31.0, T_OUT_N[0], 32.0, T_OUT_N[1])
+    rect(cell, "Metal1", 31.0, c2[1], 32.0, T_OUT_N[1])
+    # out_p: XQf1's emitter right, Via1, Metal1 down to the top track, right to its tail
+    # and to the right edge
+    e = box_at(NPN_E, X_QF1, Y_Q)
+    rect(cell, "Metal2", e[2], e[1], X_QF1 + 2.8, e[3])
+    via1(cell, X_QF1 + 1.8, e[1], X_QF1 + 2.8, e[3])
+    rect(cell, "Metal1", X_QF1 + 1.8, T_OUT_P[0], X_QF1 + 2.8, e[3])
+    via1(cell, X_QF1 + 1.8, T_OUT_P[0], X_QF1 + 2.8, T_OUT_P[1])
+    rect(cell, "Metal2", X_QF1 + 1.8, T_OUT_P[0], W_BUF, T_OUT_P[1])
+    pin(cell, "out_p", W_BUF - 1.0, T_OUT_P[0], W_BUF, T_OUT_P[1])
+    c1 = _tail(cell, X_TF1, 6, 6)
+    via1(cell, 50.5, T_OUT_P[0], 51.5, T_OUT_P[1])
+    rect(cell, "Metal1", 50.5, c1[1], 51.5, T_OUT_P[1])
     return cell
 
 
 def draw_ring_dummy(layout, name="harx_ring_dummy"):
     """harx_ring_dummy (harx_ring.sp's XQd1 XQd2 XQdt XRdt XRd1 XRd2): harx_cml_buf's input
-    pair, tail and loads drawn as in draw_cml_buf (the same rows, places and input tracks),
-    so that o2_p o2_n see what the buffers show o1, o3 and o4. Ports o2_p o2_n vbn on the
-    left, vcc on top, vss below. Size 18.8 x 43.8 um. Input capacitance as harx_cml_buf's
-    (about 10 fF a base plus 1 to 2 fF of track); the collector nodes da_n da_p lack the
-    buffer's two Metal2 tracks to the followers (a few fF on a node whose swing the input
-    sees only through the pair's base-collector capacitance)."""
+    pair, tail and loads drawn by the same code at the same places (the same rows, input
+    tracks and ports), so that o2_p o2_n see what the buffers show o1, o3 and o4. Ports
+    o2_p o2_n vbn on the left, vcc on top, vss below. Size 23.0 x 44.2 um. Input
+    capacitance as harx_cml_buf's (one npn13G2 Nx=1 base and about 1.6 / 2.3 fF of wire); the
+    collector nodes da_n da_p lack the buffer's 6.7 um runs to the followers."""
     cell = layout.create_cell(name)
     rails(cell, W_DUMMY, H_BUF)
     _vbn(cell, W_DUMMY)
-    _pair(cell, False, ("o2_p", "o2_n"), None)
+    _pair(cell, ("o2_p", "o2_n"))
     return cell
 
 
