@@ -4,7 +4,7 @@ BUILD := build/cmake
 BIN   := $(BUILD)/bin
 CORNER ?= tt
 
-.PHONY: help tools test lane lane-perturb logic-tables clean
+.PHONY: help tools test lane lane-perturb logic-tables layout clean
 help:
 	@echo "harx targets:"
 	@echo "  make tools            build the C++ measurement and model code ($(BIN))"
@@ -15,6 +15,8 @@ help:
 	@echo "                        --max-ngspice N\" for more lanes at once (default 3 and 6)"
 	@echo "  make logic-tables     the logic bench's model tables tests/cases/model_tt, _ss, _ff from"
 	@echo "                        the model bench's block runs (tools/logic_tables.sh; TABLE_CORNERS=tt)"
+	@echo "  make layout           draw the ring (layout/harx_ring.py): build/layout/*.gds and"
+	@echo "                        docs/plots/ring_layout.png"
 	@echo "  make clean            remove build/"
 
 tools:
@@ -48,6 +50,11 @@ lane-perturb: tools
 TABLE_CORNERS ?= tt ss ff
 logic-tables: tools
 	bash tools/logic_tables.sh $(TABLE_CORNERS)
+
+# The ring's layout: GDS under build/layout/ (never committed) and its plot docs/plots/ring_layout.png.
+PYTHON_EXE ?= python3
+layout:
+	$(PYTHON_EXE) layout/harx_ring.py
 
 clean:
 	rm -rf build
