@@ -2,10 +2,11 @@
 harx_ring_ref and the dummy load on o2 (harx_ring_dummy), drawn from the kit's KLayout PCells
 and plain shapes.
 
-Each draw_* function takes a klayout.db.Layout (dbu 0.001 um) and returns the new cell, its
-origin at its lower-left corner; units are um. Run alone (`$PYTHON_EXE
-layout/harx_ring_leaves.py [OUTDIR]`) it writes each cell to OUTDIR/CELL.gds (default
-build/layout/) for the kit's DRC deck and signoff's LVS.
+Each draw_* function takes the layout of layout/harx_ring.py (its LY: the helpers imported
+from there draw into it) and returns the new cell, its origin at its lower-left corner, a
+prBoundary over it; units are um. Run alone (`$PYTHON_EXE layout/harx_ring_leaves.py
+[CELL ...]`) it writes each cell to build/layout/CELL.gds for the kit's DRC deck and
+signoff's LVS.
 
 Conventions (the ring's layout notes): vcc along the top and vss along the bottom as Metal1
 rails overlaid by Metal2 and stitched by Via1, a ptap1 row under vss; ports as labelled Metal2
@@ -20,101 +21,48 @@ Metal1 alone, above each cell's own current (buffer 1.6 mA, reference 0.42 mA, d
 import os
 import sys
 
-_KLAYOUT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
-for _p in (os.path.join(_KLAYOUT, "python"),
-           os.path.join(_KLAYOUT, "python", "pycell4klayout-api", "source", "python")):
-    if _p not in sys.path:
-        sys.path.insert(0, _p)
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
-
-# ---------------------------------------------------------------- layers and shape helpers
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
-    "pSD": (14, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "ThickGateOx": (44, 0),
-}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+# The ring script's helpers (layer table L, rect, pcell, place, via, label, boundary,
+# write_alone), so that this file and layout/harx_ring.py draw alike.
+from harx_ring import LY, boundary, label, pcell, place, rect, via, write_alone  # noqa: E402
 
 RAIL = 2.0          # rail width, Metal1 and Metal2
 V1 = 0.19           # Via1 side
-V1_PITCH = 0.48     # Via1 side + 0.29 (V1.b1: the spacing inside arrays)
+V1_PITCH = 0.41     # the kit's via stack: 0.19 + 0.22 (V1.b)
 V1_ENC = 0.06       # Metal1 / Metal2 around a Via1 (>= the 0.05 endcap on every side)
 
 
-def lay(layout, name):
-    ln, dt = LAYERS[name]
-    return layout.layer(ln, dt)
-
-
-def rect(cell, name, x1, y1, x2, y2):
-    """A rectangle on layer `name`, corners in um in any order."""
-    layout = cell.layout()
-    cell.shapes(lay(layout, name)).insert(
-        db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
 def via1(cell, x1, y1, x2, y2):
-    """Metal1 and Metal2 over the box, filled with as many Via1 as fit."""
+    """Metal1 and Metal2 over the box, and the kit's Metal1-Metal2 via stack at its centre
+    with as many Via1 as fit; at most three rows where there are more than three columns
+    (V1.b1 asks 0.29 um between the Via1 of larger arrays)."""
     x1, x2 = min(x1, x2), max(x1, x2)
     y1, y2 = min(y1, y2), max(y1, y2)
-    rect(cell, "Metal1", x1, y1, x2, y2)
-    rect(cell, "Metal2", x1, y1, x2, y2)
-    nx = max(1, int((x2 - x1 - 2 * V1_ENC - V1) / V1_PITCH + 1e-6) + 1)
-    ny = max(1, int((y2 - y1 - 2 * V1_ENC - V1) / V1_PITCH + 1e-6) + 1)
     if x2 - x1 < V1 + 2 * V1_ENC - 1e-6 or y2 - y1 < V1 + 2 * V1_ENC - 1e-6:
         raise ValueError("via1 box too small: (%g,%g;%g,%g)" % (x1, y1, x2, y2))
-    sx = x1 + (x2 - x1 - (nx - 1) * V1_PITCH - V1) / 2
-    sy = y1 + (y2 - y1 - (ny - 1) * V1_PITCH - V1) / 2
-    for i in range(nx):
-        for j in range(ny):
-            gx = round((sx + i * V1_PITCH) / 0.005) * 0.005
-            gy = round((sy + j * V1_PITCH) / 0.005) * 0.005
-            rect(cell, "Via1", gx, gy, gx + V1, gy + V1)
-
-
-def pin(cell, name, x1, y1, x2, y2, metal="Metal2"):
-    """A port: metal, its pin shape and its label text at the centre."""
-    rect(cell, metal, x1, y1, x2, y2)
-    rect(cell, metal + ".pin", x1, y1, x2, y2)
-    layout = cell.layout()
-    t = db.DText(name, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2)))
-    t.size = 0.3
-    cell.shapes(lay(layout, metal + ".text")).insert(t)
-
-
-_PCELLS = {}
-
-
-def pcell(layout, name, **params):
-    """One PCell variant of the kit's library SG13_dev; parameters as strings in metres."""
-    key = (id(layout), name, tuple(sorted(params.items())))
-    if key not in _PCELLS:
-        cell = layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError("PCell %s %r not created" % (name, params))
-        _PCELLS[key] = cell
-    return _PCELLS[key]
-
-
-def place(cell, sub, x, y):
-    """Instance of `sub` with its own origin at (x, y) um, no rotation."""
-    cell.insert(db.DCellInstArray(sub.cell_index(), db.DTrans(db.DVector(x, y))))
+    rect(cell, "Metal1", x1, y1, x2, y2)
+    rect(cell, "Metal2", x1, y1, x2, y2)
+    nx = int((x2 - x1 - 2 * V1_ENC - V1) / V1_PITCH + 1e-6) + 1
+    ny = int((y2 - y1 - 2 * V1_ENC - V1) / V1_PITCH + 1e-6) + 1
+    if nx > 3 and ny > 3:
+        ny = 3
+    xc = round((x1 + x2) / 2 / 0.005) * 0.005
+    yc = round((y1 + y2) / 2 / 0.005) * 0.005
+    via(cell, xc, yc, "Metal1", "Metal2", cols=nx, rows=ny)
 
 
 def rails(cell, width, height, vss=True, vcc=True):
     """vss along the bottom and vcc along the top: Metal1 + Metal2 stitched by Via1,
     a ptap1 row under vss; both labelled as ports."""
-    layout = cell.layout()
     if vss:
         via1(cell, 0, 0, width, RAIL)
-        pin(cell, "vss", 0, 0, width, RAIL)
-        tap = pcell(layout, "ptap1", w="%gu" % (width - 1.0), l="0.8u")
+        label(cell, "vss", 0, 0, width, RAIL)
+        tap = pcell("ptap1", w="%gu" % (width - 1.0), l="0.8u")
         place(cell, tap, 0.5, (RAIL - 0.8) / 2)
     if vcc:
         via1(cell, 0, height - RAIL, width, height)
-        pin(cell, "vcc", 0, height - RAIL, width, height)
+        label(cell, "vcc", 0, height - RAIL, width, height)
+    boundary(cell, width, height)
 
 
 # ---------------------------------------------------------------- device geometry
@@ -147,19 +95,19 @@ def rppd_w(w, n):
     return w + (n - 1) * (w + 0.82)
 
 
-def npn(layout):
-    return pcell(layout, "npn13G2", Nx=1)
+def npn():
+    return pcell("npn13G2", Nx=1)
 
 
-def npnv(layout, nx):
-    return pcell(layout, "npn13G2V", Nx=nx, le="2.5u")
+def npnv(nx):
+    return pcell("npn13G2V", Nx=nx, le="2.5u")
 
 
-def rppd(layout, w, l, n=1, conn="Parallel"):
+def rppd(w, l, n=1, conn="Parallel"):
     p = dict(w="%gu" % w, l="%gu" % l)
     if n > 1:
         p.update(NumberOfSegments=n, SegmentConnection=conn, SegmentSpacing="%gu" % (w + 0.82))
-    return pcell(layout, "rppd", **p)
+    return pcell("rppd", **p)
 
 
 def box_at(b, x, y):
@@ -197,13 +145,12 @@ def _tail(cell, x0, nx, nres, y_t=Y_T, y_rt=Y_RT, t_vbn=T_VBN):
     to the resistors' top heads, resistors' bottom heads to the vss rail, base down to the
     vbn track (1.5 um Metal2 drop and a 1 um base stub, so that the emitter node and vbn
     overlap little). Returns the collector pin box."""
-    layout = cell.layout()
-    place(cell, npnv(layout, nx), x0, y_t)
+    place(cell, npnv(nx), x0, y_t)
     pins = npnv_pins(nx)
     wr = rppd_w(1.0, nres)
     xc = x0 + npnv_w(nx) / 2
     xr = xc - wr / 2
-    place(cell, rppd(layout, 1.0, 7.0, nres), xr, y_rt)
+    place(cell, rppd(1.0, 7.0, nres), xr, y_rt)
     # resistor bottom heads to vss
     rect(cell, "Metal1", xr + 0.02, RAIL - 0.5, xr + wr - 0.02, y_rt - 0.13)
     # resistor top heads (joined by the PCell): Via1 at the middle, Metal2 up to the emitter
@@ -219,12 +166,11 @@ def _tail(cell, x0, nx, nres, y_t=Y_T, y_rt=Y_RT, t_vbn=T_VBN):
 
 def _pair(cell, in_names):
     """Loads, pair and pair tail, identical in the buffer and the dummy."""
-    layout = cell.layout()
     c_t = _tail(cell, X_T, 4, 4)
     for x in (X_Q1, X_Q2):
-        place(cell, npn(layout), x, Y_Q)
+        place(cell, npn(), x, Y_Q)
         # load above its collector: rppd 2u x 5.63u centred on the device
-        place(cell, rppd(layout, 2.0, 5.63), x - 1.0, Y_L)
+        place(cell, rppd(2.0, 5.63), x - 1.0, Y_L)
         c = box_at(NPN_C, x, Y_Q)
         rect(cell, "Metal1", c[0], c[1], c[2], Y_L - 0.13)                     # collector to load
         rect(cell, "Metal1", x - 0.98, Y_L + 5.63 + 0.13, x + 0.98, H_BUF - RAIL + 0.5)  # load to vcc
@@ -241,13 +187,13 @@ def _pair(cell, in_names):
         via1(cell, x - 0.5, trk[0], x + 0.5, trk[1])
         # in_p's track runs on to just short of XQ2's stub: both inputs carry the same wire
         rect(cell, "Metal2", 0, trk[0], max(x + 0.5, X_Q2 - 0.8), trk[1])
-        pin(cell, nm, 0, trk[0], 1.0, trk[1])
+        label(cell, nm, 0, trk[0], 1.0, trk[1])
 
 
 def _vbn(cell, width):
     rect(cell, "Metal1", 0, T_VBN[0], width, T_VBN[1])
     via1(cell, 0, T_VBN[0], 1.0, T_VBN[1])
-    pin(cell, "vbn", 0, T_VBN[0], 1.0, T_VBN[1])
+    label(cell, "vbn", 0, T_VBN[0], 1.0, T_VBN[1])
 
 
 def draw_cml_buf(layout, name="harx_cml_buf"):
@@ -266,6 +212,8 @@ def draw_cml_buf(layout, name="harx_cml_buf"):
     about 1.6 fF, in_n about 2.3 fF to every other net (of that, about 0.7 fF between in_p
     and in_n); see the note on the buffer's wiring for the a and out nodes.
     """
+    if layout is not LY:
+        raise ValueError("draw into harx_ring.LY: the helpers draw there")
     cell = layout.create_cell(name)
     rails(cell, W_BUF, H_BUF)
     _vbn(cell, W_BUF)
@@ -273,7 +221,7 @@ def draw_cml_buf(layout, name="harx_cml_buf"):
     yb = Y_Q + NPN_B[1]                 # the base strips' bottom
     # followers, collectors up to vcc
     for xf in (X_QF2, X_QF1):
-        place(cell, npn(layout), xf, Y_Q)
+        place(cell, npn(), xf, Y_Q)
         c = box_at(NPN_C, xf, Y_Q)
         rect(cell, "Metal1", c[0], c[1], c[2], H_BUF - RAIL + 0.5)
     # a_n: XQ1's collector wire left to a drop between XQf2 and XQ1, under XQf2's base;
@@ -296,7 +244,7 @@ def draw_cml_buf(layout, name="harx_cml_buf"):
     rect(cell, "Metal1", 28.3, T_OUT_N[0], 29.3, T_OUT_N_OVER[1])
     via1(cell, 28.3, T_OUT_N[0], 29.3, T_OUT_N[1])
     rect(cell, "Metal2", 28.3, T_OUT_N[0], W_BUF, T_OUT_N[1])
-    pin(cell, "out_n", W_BUF - 1.0, T_OUT_N[0], W_BUF, T_OUT_N[1])
+    label(cell, "out_n", W_BUF - 1.0, T_OUT_N[0], W_BUF, T_OUT_N[1])
     c2 = _tail(cell, X_TF2, 6, 6)
     via1(cell, 31.0, T_OUT_N[0], 32.0, T_OUT_N[1])
     rect(cell, "Metal1", 31.0, c2[1], 32.0, T_OUT_N[1])
@@ -308,7 +256,7 @@ def draw_cml_buf(layout, name="harx_cml_buf"):
     rect(cell, "Metal1", X_QF1 + 1.8, T_OUT_P[0], X_QF1 + 2.8, e[3])
     via1(cell, X_QF1 + 1.8, T_OUT_P[0], X_QF1 + 2.8, T_OUT_P[1])
     rect(cell, "Metal2", X_QF1 + 1.8, T_OUT_P[0], W_BUF, T_OUT_P[1])
-    pin(cell, "out_p", W_BUF - 1.0, T_OUT_P[0], W_BUF, T_OUT_P[1])
+    label(cell, "out_p", W_BUF - 1.0, T_OUT_P[0], W_BUF, T_OUT_P[1])
     c1 = _tail(cell, X_TF1, 6, 6)
     via1(cell, 50.5, T_OUT_P[0], 51.5, T_OUT_P[1])
     rect(cell, "Metal1", 50.5, c1[1], 51.5, T_OUT_P[1])
@@ -322,6 +270,8 @@ def draw_ring_dummy(layout, name="harx_ring_dummy"):
     o2_p o2_n vbn on the left, vcc on top, vss below. Size 23.0 x 44.2 um. Input
     capacitance as harx_cml_buf's (one npn13G2 Nx=1 base and about 1.6 / 2.3 fF of wire); the
     collector nodes da_n da_p lack the buffer's 6.7 um runs to the followers."""
+    if layout is not LY:
+        raise ValueError("draw into harx_ring.LY: the helpers draw there")
     cell = layout.create_cell(name)
     rails(cell, W_DUMMY, H_BUF)
     _vbn(cell, W_DUMMY)
@@ -346,8 +296,7 @@ T_VBN_REF = (Y_T1 + 0.25, Y_T1 + 0.95)
 def _pmos(cell, x0, l, s_bus, d_bus, g_bus, stub_y_top=Y_P + 0.3):
     """One pmosHV 20u/l at (x0, Y_P): source and drain stubs down to their Metal2 buses
     (Via1 there), a gate contact above the Activ and a riser to its gate bus."""
-    layout = cell.layout()
-    place(cell, pcell(layout, "pmosHV", w="20u", l="%gu" % l, ng=1), x0, Y_P)
+    place(cell, pcell("pmosHV", w="20u", l="%gu" % l, ng=1), x0, Y_P)
     for xc, bus in ((x0 + 0.15, s_bus), (x0 + l + 0.53, d_bus)):
         rect(cell, "Metal1", xc - 0.25, bus[0], xc + 0.25, stub_y_top)
         via1(cell, xc - 0.25, bus[0], xc + 0.25, bus[1])
@@ -374,33 +323,35 @@ def draw_ring_ref(layout, name="harx_ring_ref"):
     vref's capacitance: the 3 pF of XCv dominates; vbn's input capacitance (estimate): four
     npn13G2V Nx=1 bases at their static bias plus about 25 um of Metal1 track, a few fF.
     """
+    if layout is not LY:
+        raise ValueError("draw into harx_ring.LY: the helpers draw there")
     cell = layout.create_cell(name)
     rails(cell, W_REF, H_REF)
     # ---- XCv and its plates
-    place(cell, pcell(layout, "cmim", w="%gu" % CM_L, l="%gu" % CM_L), CM_X, CM_Y)
+    place(cell, pcell("cmim", w="%gu" % CM_L, l="%gu" % CM_L), CM_X, CM_Y)
     rect(cell, "Metal5", CM_X + 4.0, 0.3, CM_X + CM_L - 4.0, CM_Y)       # bottom plate to vss
     for i in range(6):
         xs = CM_X + 6.0 + i * 6.5
-        place(cell, pcell(layout, "via_stack", b_layer="Metal2", t_layer="Metal5",
+        place(cell, pcell("via_stack", b_layer="Metal2", t_layer="Metal5",
                           vn_columns=3, vn_rows=2), xs, 1.0)
     y_vref = (Y_T2 + 3.0, Y_T2 + 5.7)                                     # vref's Metal2 wire
     xs = CM_X + CM_L + 1.4
     rect(cell, "TopMetal1", CM_X + CM_L - 1.0, y_vref[0] - 0.5, xs + 0.82, y_vref[1] + 0.5)
-    place(cell, pcell(layout, "via_stack", b_layer="Metal2", t_layer="TopMetal1",
+    place(cell, pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1",
                       vn_columns=2, vn_rows=3), xs, (y_vref[0] + y_vref[1]) / 2)
     rect(cell, "Metal2", 0, y_vref[0], XD + 4.2, y_vref[1])
-    pin(cell, "vref", 0, y_vref[0], 1.0, y_vref[1])
+    label(cell, "vref", 0, y_vref[0], 1.0, y_vref[1])
 
     x = XD
     # ---- row 1: XRv, XQd, XQft over XRft, XQr over XRr
     xrv = x + 1.5
-    place(cell, rppd(layout, 1.0, 19.1, 10, "Serial"), xrv, Y_RT)
+    place(cell, rppd(1.0, 19.1, 10, "Serial"), xrv, Y_RT)
     rect(cell, "Metal1", xrv + 0.02, RAIL - 0.5, xrv + 0.98, Y_RT - 0.13)          # seg 0 to vss
     x9 = xrv + 9 * 1.82
     via1(cell, x9 + 0.02, 2.45, x9 + 0.98, 3.15)                                    # seg 9: vr
     rect(cell, "Metal1", x9 + 0.02, 2.45, x9 + 0.98, Y_RT - 0.13)
     xqd = x + 20.5
-    place(cell, npnv(layout, 1), xqd, Y_T1)
+    place(cell, npnv(1), xqd, Y_T1)
     pd = {k: box_at(v, xqd, Y_T1) for k, v in npnv_pins(1).items()}
     xv = x + 21.05                                                                   # vb spine
     rect(cell, "Metal2", x9 + 0.02, 2.45, xqd + 3.9, 3.15)                          # vr
@@ -412,11 +363,11 @@ def draw_ring_ref(layout, name="harx_ring_ref"):
     c_r = _tail(cell, x + 43.5, 1, 1, Y_T1, Y_RT, T_VBN_REF)
     rect(cell, "Metal1", x + 29.5 + 3.0, T_VBN_REF[0], W_REF, T_VBN_REF[1])         # vbn
     via1(cell, W_REF - 1.0, T_VBN_REF[0], W_REF, T_VBN_REF[1])
-    pin(cell, "vbn", W_REF - 1.0, T_VBN_REF[0], W_REF, T_VBN_REF[1])
+    label(cell, "vbn", W_REF - 1.0, T_VBN_REF[0], W_REF, T_VBN_REF[1])
     # ---- row 2: XQf (two Nx=6), XRb
     xfa, xfb = x + 1.5, x + 22.0
     for xf in (xfa, xfb):
-        place(cell, npnv(layout, 6), xf, Y_T2)
+        place(cell, npnv(6), xf, Y_T2)
     pfa = {k: box_at(v, xfa, Y_T2) for k, v in npnv_pins(6).items()}
     pfb = {k: box_at(v, xfb, Y_T2) for k, v in npnv_pins(6).items()}
     rect(cell, "Metal2", pfa["E"][2], y_vref[0], pfb["E"][0], y_vref[1])            # vref
@@ -434,7 +385,7 @@ def draw_ring_ref(layout, name="harx_ring_ref"):
     via1(cell, xv, t_vb[0], xv + 0.5, t_vb[1])
     # XRb: n2 below, n1 above
     xrb, yrb = x + 44.5, Y_T2 + 0.8
-    place(cell, rppd(layout, 1.0, 6.0), xrb, yrb)
+    place(cell, rppd(1.0, 6.0), xrb, yrb)
     # ---- PMOS
     b_vcc = (Y_P - 5.6, Y_P - 5.0)
     b_pm = (Y_P - 4.6, Y_P - 4.0)
@@ -482,31 +433,26 @@ def draw_ring_ref(layout, name="harx_ring_ref"):
     # NWell over every PMOS and the ntap1 row; one thick-oxide region over the PMOS
     rect(cell, "NWell", xp0 - 2.44, Y_P - 1.2, xlast + 3.4, Y_P + 25.0)
     # ntap1 columns at both ends (LU.a: every P+ Activ within 20 um of an NWell tie)
-    side = pcell(layout, "ntap1", w="1u", l="20u")
+    side = pcell("ntap1", w="1u", l="20u")
     place(cell, side, xp0 - 2.2, Y_P)
     place(cell, side, xlast + 2.08, Y_P)
     rect(cell, "Metal1", xp0 - 1.97, Y_P + 0.5, xp0 - 1.43, H_REF - RAIL + 0.5)
     rect(cell, "ThickGateOx", xp0 - 0.62, Y_P - 0.62, xlast + 1.18 + 0.62, Y_P + 21.2)
-    tap = pcell(layout, "ntap1", w="%gu" % (xlast + 1.0 - xp0), l="1u")
+    tap = pcell("ntap1", w="%gu" % (xlast + 1.0 - xp0), l="1u")
     place(cell, tap, xp0 - 0.2, Y_P + 23.8)
     rect(cell, "Metal1", xp0, Y_P + 24.3, xlast + 0.6, H_REF - RAIL + 0.5)
     return cell
 
 
 def main(argv):
-    outdir = argv[1] if len(argv) > 1 else os.path.join("build", "layout")
-    os.makedirs(outdir, exist_ok=True)
-    only = argv[2:] or ["harx_cml_buf", "harx_ring_dummy", "harx_ring_ref"]
+    names = argv[1:] or ["harx_cml_buf", "harx_ring_dummy", "harx_ring_ref"]
     draw = {"harx_cml_buf": draw_cml_buf, "harx_ring_dummy": draw_ring_dummy,
             "harx_ring_ref": draw_ring_ref}
-    for name in only:
-        layout = db.Layout()
-        layout.dbu = 0.001
-        cell = draw[name](layout)
-        path = os.path.join(outdir, name + ".gds")
-        layout.write(path)
+    for name in names:
+        cell = draw[name](LY)
+        write_alone(cell)
         bb = cell.dbbox()
-        print("%s: %s  %.2f x %.2f um" % (name, path, bb.width(), bb.height()))
+        print("%s: build/layout/%s.gds  %.2f x %.2f um" % (name, name, bb.width(), bb.height()))
     return 0
 
 
