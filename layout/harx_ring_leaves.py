@@ -8,14 +8,14 @@ prBoundary over it; units are um. Run alone (`$PYTHON_EXE layout/harx_ring_leave
 [CELL ...]`) it writes each cell to build/layout/CELL.gds for the kit's DRC deck and
 signoff's LVS.
 
-Conventions (the ring's layout notes): vcc along the top and vss along the bottom as Metal1
-rails overlaid by Metal2 and stitched by Via1, a ptap1 row under vss; ports as labelled Metal2
-rectangles on the cell's edges; wiring inside a cell on Metal1 and Metal2.
+Conventions shared with layout/harx_ring.py: vcc along the top and vss along the bottom as
+Metal1 rails overlaid by Metal2 and stitched by Via1, a ptap1 row under vss; ports as labelled
+Metal2 rectangles on the cell's edges; wiring inside a cell on Metal1 and Metal2.
 
 Rails: 2.0 um of Metal1 under 2.0 um of Metal2. The kit's current-density table is in its
-process specification (a PDF; no reader for it on this machine), so the rails were sized against
-1 mA/um a layer, a figure below what thin metals of this class carry: 2 um carries 2 mA on
-Metal1 alone, above each cell's own current (buffer 1.6 mA, reference 0.42 mA, dummy 0.4 mA).
+process specification, a PDF that no tool on this machine reads, so the rails are sized
+against an assumed 1 mA/um of Metal1 alone (not the kit's figure): 2 mA a rail, above each
+cell's own current (buffer 1.6 mA, reference 0.42 mA, dummy 0.4 mA from vcc).
 """
 
 import os
@@ -71,7 +71,6 @@ def rails(cell, width, height, vss=True, vcc=True):
 NPN_C = (-0.925, 1.01, 0.925, 1.25)     # collector, Metal1 (top)
 NPN_B = (-0.975, -1.26, 0.975, -1.02)   # base, Metal1 (bottom)
 NPN_E = (-0.925, -0.785, 0.925, 0.77)   # emitter, Metal2 (centre)
-NPN_BOT, NPN_TOP = -3.33, 3.78
 # npn13G2V le=2.5u, Nx=n: origin lower-left; width 7.74 + 2.34 (n - 1), height 8.7.
 
 
@@ -207,10 +206,13 @@ def draw_cml_buf(layout, name="harx_cml_buf"):
     tail XQt (npn13G2V Nx=4, the schematic's m=4) centred under the pair over XRt (four rppd
     1u x 7u in parallel), the followers' tails XQtf2 XQtf1 (Nx=6 over six rppd each) to the
     right. Between the rows a channel of four Metal2 tracks: out_n, in_n, in_p, out_p.
-    Input capacitance: one npn13G2 Nx=1 base a side (its junctions and Miller part, the
-    device's) plus the wire, from signoff extract on this cell (Magic, c only): in_p
-    about 1.6 fF, in_n about 2.3 fF to every other net (of that, about 0.7 fF between in_p
-    and in_n); see the note on the buffer's wiring for the a and out nodes.
+    Input capacitance (estimate): one npn13G2 Nx=1 base a side, about 12 fF at 0.5 mA by the
+    arithmetic of harx_cml_buf's header (six latch bases and 15 fF of wire, about 90 fF),
+    less at this pair's 0.2 mA a side, plus the wire from signoff extract on this cell
+    (Magic, c only, to every other net): in_p 2.1 fF, in_n 2.5 fF (0.3 fF of it between
+    the two). Collector nodes a_n / a_p 3.0 fF each (0.03 fF between them), the figure the
+    schematic's Cwa1/Cwa2 estimate; out_p 13.1 fF, out_n 16.5 fF (out_n's run over the pair
+    to the right edge), beside the followers' 90 fF load.
     """
     if layout is not LY:
         raise ValueError("draw into harx_ring.LY: the helpers draw there")
@@ -268,8 +270,11 @@ def draw_ring_dummy(layout, name="harx_ring_dummy"):
     pair, tail and loads drawn by the same code at the same places (the same rows, input
     tracks and ports), so that o2_p o2_n see what the buffers show o1, o3 and o4. Ports
     o2_p o2_n vbn on the left, vcc on top, vss below. Size 23.0 x 44.2 um. Input
-    capacitance as harx_cml_buf's (one npn13G2 Nx=1 base and about 1.6 / 2.3 fF of wire); the
-    collector nodes da_n da_p lack the buffer's 6.7 um runs to the followers."""
+    capacitance as harx_cml_buf's: one npn13G2 Nx=1 base a side and, from signoff extract
+    on this cell, o2_p 2.1 fF and o2_n 2.5 fF of wire, equal to the buffer's in_p / in_n
+    to 0.02 fF; the collector nodes da_n da_p carry 1.1 fF each, without the buffer's
+    6.7 um runs to the followers (3.0 fF there), which the inputs see only through the
+    pair's base-collector capacitance."""
     if layout is not LY:
         raise ValueError("draw into harx_ring.LY: the helpers draw there")
     cell = layout.create_cell(name)
@@ -285,7 +290,8 @@ def draw_ring_dummy(layout, name="harx_ring_dummy"):
 P_PITCH = 3.2       # PMOS columns (a 1.3 um gap between neighbours' Metal1 stubs)
 CM_X, CM_Y = 1.0, 4.0                  # the cmim's origin (its MIM square's corner)
 CM_L = 45.0
-XD = 49.5                              # the devices' region starts here
+XRV_X = 49.5                           # XRv's column (four segments, 6.46 um wide)
+XD = XRV_X + 9.0                       # the other devices' region starts here
 W_REF = XD + 53.5
 Y_T1, Y_T2 = 13.0, 25.0                # HBT rows
 Y_P = 40.1                             # PMOS Activ bottom
@@ -311,17 +317,22 @@ def draw_ring_ref(layout, name="harx_ring_ref"):
     """harx_ring_ref (circuits/harx_ring_ref.sp): ports vref on the left (Metal2 under the
     capacitor), vbn on the right, vcc on top, vss below.
 
-    Size 103.0 x 67.4 um. Floor plan: XCv (cmim 45u x 45u) on the left, its Metal5 bottom
-    plate strapped down to the vss rail by Metal1-to-Metal5 via stacks, its TopMetal1 top
+    Size 112.0 x 67.4 um. Floor plan: XCv (cmim 45u x 45u) on the left, its Metal5 bottom
+    plate strapped down to the vss rail by Metal2-to-Metal5 via stacks, its TopMetal1 top
     plate brought out to the right onto a Metal2-to-TopMetal1 via stack on the vref wire.
-    Beside it, bottom to top: XRv (rppd 1u x 191u drawn as ten 19.1 um segments in series
-    by the PCell, 10 x 1.82 um wide) with the diode XQd, the follower's tail XQft (Nx=3 over
-    three rppd in parallel) and the reference tail XQr over XRr; the follower XQf as two
-    npn13G2V Nx=6 (m=12) with the resistor XRb beside; the ten hv PMOS (XPd x4, XPdc x4, XPo,
-    XPoc; ng=1, w=20u as the schematic's junctions) in one NWell with an ntap1 row on vcc,
-    their drains and sources on five Metal2 buses below, their gates on two above.
-    vref's capacitance: the 3 pF of XCv dominates; vbn's input capacitance (estimate): four
-    npn13G2V Nx=1 bases at their static bias plus about 25 um of Metal1 track, a few fF.
+    Then XRv's column: rppd 1u x 191u as four 47.75 um segments joined in series by the
+    PCell (6.46 x 49 um; straight it would be 192 um long). The extracted netlist carries
+    four rppd, so eight heads where the schematic's one resistor has two: 6 x 35 ohm more
+    (the kit's 35e-6 ohm m a head over w = 1 um), +0.42 % on about 49.4 kohm, about +5 mV
+    on vref at tt by that arithmetic (not simulated). Beside it, bottom to top: the diode
+    XQd, the follower's tail XQft (Nx=3 over three rppd in parallel) and the reference tail
+    XQr over XRr; the follower XQf as two npn13G2V Nx=6 (the schematic's m=12) with the
+    resistor XRb beside; the ten hv PMOS (XPd x4, XPdc x4, XPo, XPoc; ng=1 and w=20u as the
+    schematic's junctions give) in one NWell with ntap1 on three sides, their drains and
+    sources on five Metal2 buses below, their gates on two above.
+    Capacitance, from signoff extract on this cell (Magic, c only, to every other net):
+    vref 46.6 fF of wire beside XCv's 3 pF; vbn 11.4 fF of wire (and track crossings)
+    besides the four npn13G2V bases it biases.
     """
     if layout is not LY:
         raise ValueError("draw into harx_ring.LY: the helpers draw there")
@@ -343,13 +354,14 @@ def draw_ring_ref(layout, name="harx_ring_ref"):
     label(cell, "vref", 0, y_vref[0], 1.0, y_vref[1])
 
     x = XD
-    # ---- row 1: XRv, XQd, XQft over XRft, XQr over XRr
-    xrv = x + 1.5
-    place(cell, rppd(1.0, 19.1, 10, "Serial"), xrv, Y_RT)
+    # ---- XRv: four 47.75 um segments in series (the PCell's joins), both free ends below
+    xrv = XRV_X
+    place(cell, rppd(1.0, 47.75, 4, "Serial"), xrv, Y_RT)
     rect(cell, "Metal1", xrv + 0.02, RAIL - 0.5, xrv + 0.98, Y_RT - 0.13)          # seg 0 to vss
-    x9 = xrv + 9 * 1.82
-    via1(cell, x9 + 0.02, 2.45, x9 + 0.98, 3.15)                                    # seg 9: vr
+    x9 = xrv + 3 * 1.82
+    via1(cell, x9 + 0.02, 2.45, x9 + 0.98, 3.15)                                    # seg 3: vr
     rect(cell, "Metal1", x9 + 0.02, 2.45, x9 + 0.98, Y_RT - 0.13)
+    # ---- row 1: XQd, XQft over XRft, XQr over XRr
     xqd = x + 20.5
     place(cell, npnv(1), xqd, Y_T1)
     pd = {k: box_at(v, xqd, Y_T1) for k, v in npnv_pins(1).items()}
