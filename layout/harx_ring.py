@@ -142,10 +142,444 @@ def plot(cell, png, width=1200, height=900):
 
 
 # --------------------------------------------------------------------------------------------
+# Wiring helpers (plain shapes; the rules they keep are the kit deck's)
+# --------------------------------------------------------------------------------------------
+CUT = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
+BELOW = {"Via1": "Metal1", "Via2": "Metal2", "Via3": "Metal3", "Via4": "Metal4", "TopVia1": "Metal5"}
+ABOVE = {"Via1": "Metal2", "Via2": "Metal3", "Via3": "Metal4", "Via4": "Metal5", "TopVia1": "TopMetal1"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+
+def cuts(cell, vname, x, y, nx=1, ny=1, pad=True):
+    """An nx x ny array of via cuts centred on (x, y) at the deck's pitch, with the metal above
+    and below enclosing it by 0.06 um (the endcap rule on every side)."""
+    a = CUT[vname]
+    pitch = a + (0.22 if vname != "TopVia1" else 0.42)
+    w = a + (nx - 1) * pitch
+    h = a + (ny - 1) * pitch
+    for i in range(nx):
+        for j in range(ny):
+            cx = x - w / 2 + a / 2 + i * pitch
+            cy = y - h / 2 + a / 2 + j * pitch
+            rect(cell, vname, cx - a / 2, cy - a / 2, cx + a / 2, cy + a / 2)
+    if pad:
+        e = 0.06 if vname != "TopVia1" else 0.1
+        for m in (BELOW[vname], ABOVE[vname]):
+            ee = e if m != "TopMetal1" else max(e, (1.64 - w) / 2)
+            eh = e if m != "TopMetal1" else max(e, (1.64 - h) / 2)
+            # each pad at least 0.4 x 0.4 (the metals' least area)
+            px = max(w / 2 + ee, 0.2)
+            py = max(h / 2 + eh, 0.2)
+            rect(cell, m, x - px, y - py, x + px, y + py)
+
+
+def stack(cell, x, y, bot, top, nx=1, ny=1):
+    """Via cuts from metal bot up to metal top, all centred on (x, y)."""
+    i0, i1 = METALS.index(bot), METALS.index(top)
+    for v in VIAS[i0:i1]:
+        cuts(cell, v, x, y, nx, ny)
+
+
+def gate_pad(cell, x1, x2, y_edge, up=True, wpad=None):
+    """A GatPoly contact beyond the end of a vertical gate x1..x2 whose poly ends at y_edge:
+    poly carried 0.22 um further, a pad of poly with one contact and a Metal1 pad (0.36 um
+    square, above the least Metal1 area). Returns the contact's centre."""
+    s = 1 if up else -1
+    xc = (x1 + x2) / 2.0
+    pw = max(x2 - x1, 0.36)
+    y0 = y_edge
+    y1 = y_edge + s * 0.52
+    rect(cell, "GatPoly", xc - pw / 2, min(y0, y1), xc + pw / 2, max(y0, y1))
+    yc = y_edge + s * 0.33
+    rect(cell, "Cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+    m = (wpad or 0.36) / 2
+    rect(cell, "Metal1", xc - m, yc - 0.18, xc + m, yc + 0.18)
+    return xc, yc
+
+
+def rails(cell, w, h, rail, gaps=()):
+    """vss (bottom) and vcc (top) rails of height rail: Metal1 whole, Metal2 with the gaps
+    (x1, x2) left for the bottom pins, Via1 every 0.82 um in two rows where both metals are."""
+    rect(cell, "Metal1", 0, 0, w, rail)
+    rect(cell, "Metal1", 0, h - rail, w, h)
+    rect(cell, "Metal2", 0, h - rail, w, h)
+    edges = [0.0]
+    for g1, g2 in sorted(gaps):
+        edges += [g1 - 0.25, g2 + 0.25]
+    edges.append(w)
+    segs = [(edges[i], edges[i + 1]) for i in range(0, len(edges), 2)]
+    for a, b in segs:
+        if b - a > 0.5:
+            rect(cell, "Metal2", a, 0, b, rail)
+    for yc in (rail / 2.0, h - rail / 2.0):
+        x = 0.6
+        while x < w - 0.5:
+            ok = yc > rail or any(a + 0.3 < x < b - 0.3 for a, b in segs)
+            if ok:
+                cuts(cell, "Via1", x, yc, 1, 2, pad=False)
+            x += 0.82
+
+
+# --------------------------------------------------------------------------------------------
 # harx_ring_stage (circuits/harx_ring_stage.sp)
 # --------------------------------------------------------------------------------------------
+def gate_pad_h(cell, y1, y2, x_edge, right=True):
+    """gate_pad for a horizontal gate y1..y2 whose poly ends at x_edge."""
+    s = 1 if right else -1
+    yc = (y1 + y2) / 2.0
+    ph = max(y2 - y1, 0.36)
+    rect(cell, "GatPoly", x_edge, yc - ph / 2, x_edge + s * 0.52, yc + ph / 2)
+    xc = x_edge + s * 0.33
+    rect(cell, "Cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+    rect(cell, "Metal1", xc - 0.18, yc - 0.18, xc + 0.18, yc + 0.18)
+    return xc, yc
+
+
+def mos(cell, kind, w, l, x, y, ng=1, rot=0):
+    """A kit MOS PCell (nmos, pmos, nmosHV) with its origin at (x, y). Returns the strips of
+    source/drain Metal1 (left to right, or bottom to top when rotated by 90) and the gate
+    poly boxes, in the cell's coordinates."""
+    c = pcell(kind, w="%.3fu" % w, l="%.3fu" % l, ng=ng)
+    t = place(cell, c, x, y, rot=rot)
+    sd = [b for b in boxes(c, "Metal1", t)]
+    uniq = []
+    for b in sd:
+        if not any(b == u for u in uniq):
+            uniq.append(b)
+    key = (lambda b: b.bottom) if rot else (lambda b: b.left)
+    uniq.sort(key=key)
+    gates = [b for b in boxes(c, "GatPoly", t)]
+    g = []
+    for b in gates:
+        if not any(b == u for u in g):
+            g.append(b)
+    g.sort(key=key)
+    return uniq, g
+
+
+def npn(cell, x, y):
+    """npn13G2 Nx=1 centred on (x, y) (the PCell's own origin). Returns the collector and base
+    Metal1 pins and the emitter's Metal2."""
+    q = pcell("npn13G2", Nx=1)
+    place(cell, q, x, y)
+    return (pya.DBox(x - 0.925, y + 1.01, x + 0.925, y + 1.25),
+            pya.DBox(x - 0.975, y - 1.26, x + 0.975, y - 1.02),
+            pya.DBox(x - 0.925, y - 0.785, x + 0.925, y + 0.77))
+
+
+def npnv(cell, x, y, nx):
+    """npn13G2V Nx=nx, le 2.5 um (the model's), lower-left corner at (x, y). Returns the
+    collector and base Metal1 pins and the emitter's Metal2."""
+    q = pcell("npn13G2V", Nx=nx, le="2.5u")
+    place(cell, q, x, y)
+    w = 2.34 * nx
+    return (pya.DBox(x + 2.7, y + 6.6, x + 2.7 + w, y + 7.25),
+            pya.DBox(x + 3.345, y + 1.45, x + 3.345 + w - 1.29, y + 2.1),
+            pya.DBox(x + 2.7, y + 2.82, x + 2.7 + w, y + 5.88))
+
+
+def res(cell, kind, w, l, x, y, rot=0):
+    """rppd or rhigh, straight, body's lower-left corner at (x, y) (rot 90: the body runs to
+    the left of x). Returns the two heads' Metal1 (bottom or right first)."""
+    r = pcell(kind, w="%.3fu" % w, l="%.3fu" % l)
+    t = place(cell, r, x, y, rot=rot)
+    hs = boxes(r, "Metal1", t)
+    hs.sort(key=lambda b: (b.bottom, -b.left))
+    return hs
+
+
+STAGE_W, STAGE_H = 50.0, 76.0
+
+
 def draw_stage():
+    """harx_ring_stage: see the header for the placement and its reasons."""
     c = LY.create_cell("harx_ring_stage")
+    W, H, RAIL = STAGE_W, STAGE_H, 1.6
+    M1, M2 = "Metal1", "Metal2"
+
+    # ---- bottom pins (x ranges): each a Metal2 lane from the bottom edge up
+    XINV = {"g0": 45.49, "g1": 41.89, "g2": 40.09}                 # band inverters' x
+    PIN = {"vbn": (7.05, 7.65), "en": (4.75, 5.35), "vref": (34.3, 34.9), "vfine": (33.2, 33.8)}
+    for k, g in (("b0", "g0"), ("b1", "g1"), ("b2", "g2")):
+        PIN[k] = (XINV[g] - 0.42, XINV[g] + 0.18)
+    rails(c, W, H, RAIL, gaps=list(PIN.values()))
+    for name, (a, b) in PIN.items():
+        label(c, name, a, 0, b, 0.8)
+    label(c, "vss", 10.0, 0.2, 11.0, 1.4)
+    label(c, "vcc", 10.0, H - 1.4, 11.0, H - 0.2)
+    tap = pcell("ptap1", w="%.2fu" % (W - 1.0), l="0.6u")
+    place(c, tap, 0.5, 0.3)
+    rect(c, M2, 2.7, 0, 3.2, 1.6)                                  # vss lane joins the rail
+
+    # ---- the pairs: Qs1 Qp1 | Qp2 Qs2, collectors o_n o_n | o_p o_p
+    yP = 52.0
+    X = {"s1": 5.35, "p1": 12.05, "p2": 18.75, "s2": 25.45}
+    C, B, E = {}, {}, {}
+    for k, x in X.items():
+        C[k], B[k], E[k] = npn(c, x, yP)
+    # collector stubs, flush with the pins, and the straps of o_n and o_p
+    for k in X:
+        rect(c, M1, C[k].left, C[k].top - 0.05, C[k].right, 56.7)
+    rect(c, M1, C["s1"].left, 55.9, C["p1"].right, 56.7)      # o_n
+    rect(c, M1, C["p2"].left, 55.9, C["s2"].right, 56.7)      # o_p
+    # loads over the straps, their heads on vcc
+    for xo in (7.7, 21.1):
+        hb, ht = res(c, "rppd", 2.0, 6.02, xo, 57.8)[:2]
+        rect(c, M1, hb.left, 56.6, hb.right, hb.top)
+        rect(c, M1, ht.left, ht.bottom, ht.right, H - RAIL + 0.1)
+    # o_n: Metal2 at y 54.5 from Qp1's stub to the right edge; o_p: Metal2 over its strap
+    Y_ON, Y_OP = 54.5, 56.3
+    cuts(c, "Via1", X["p1"], Y_ON, 3, 1)
+    cuts(c, "Via1", X["s1"], Y_ON, 3, 1)
+    rect(c, M2, X["s1"] - 0.6, Y_ON - 0.3, W, Y_ON + 0.3)
+    for x in (X["p2"], X["s2"]):
+        cuts(c, "Via1", x, Y_OP, 3, 1)
+    rect(c, M2, X["p2"] - 0.6, Y_OP - 0.4, W, Y_OP + 0.4)
+    label(c, "o_n", W - 0.8, Y_ON - 0.3, W, Y_ON + 0.3)
+    label(c, "o_p", W - 0.8, Y_OP - 0.4, W, Y_OP + 0.4)
+
+    # bases: a Metal1 stub down from each base pin to its own level, then left to Metal2 pins
+    LEV = {"s1": 47.9, "p1": 47.15, "p2": 46.4, "s2": 45.65}
+    PORT = {"s1": "s_p", "p1": "p_p", "p2": "p_n", "s2": "s_n"}
+    for k, yl in LEV.items():
+        x = X[k]
+        rect(c, M1, x - 0.25, yl - 0.25, x + 0.25, B[k].bottom + 0.05)
+        rect(c, M1, 1.75, yl - 0.25, x + 0.25, yl + 0.25)
+        cuts(c, "Via1", 2.05, yl, 1, 1)
+        label(c, PORT[k], 0, yl - 0.25, 2.3, yl + 0.25)
+    # emitters: ep joins Qp1 and Qp2 on Metal2; es joins Qs1 and Qs2 by a Metal1 line below
+    Y_ES = 44.75
+    rect(c, M2, E["p1"].left, 51.4, E["p2"].right, 52.6)
+    for k in ("s1", "s2"):
+        x = X[k]
+        rect(c, M2, x - 0.3, Y_ES - 0.3, x + 0.3, E[k].bottom + 0.3)
+        cuts(c, "Via1", x, Y_ES, 1, 1)
+    rect(c, M1, X["s1"] - 0.45, Y_ES - 0.25, 26.25, Y_ES + 0.25)
+
+    # ---- tails: XQts (Nx=1) and XQtp (Nx=3) under the pairs, their rppd under them
+    yT = 35.0
+    Cts, Bts, Ets = npnv(c, 2.0, yT, 1)
+    Ctp, Btp, Etp = npnv(c, 9.6, yT, 3)
+    XEP = 15.4
+    rect(c, M2, XEP - 0.3, Ctp.bottom, XEP + 0.3, 51.6)           # ep down to XQtp's collector
+    cuts(c, "Via1", XEP, (Ctp.bottom + Ctp.top) / 2, 2, 1)
+    rect(c, M1, Cts.left + 0.3, Cts.top - 0.05, Cts.right - 0.3, Y_ES)  # es to XQts
+    # vbn: both bases on one Metal1 line, Metal2 lane at x 2.65 to the bottom pin
+    rect(c, M1, Bts.left, Bts.bottom, Btp.right, Bts.top)
+    rect(c, M1, 7.15, 35.6, 7.55, Bts.top)
+    cuts(c, "Via1", 7.35, 35.9)
+    rect(c, M2, 7.15, 0, 7.55, 36.1)                               # vbn lane
+    # tail resistors: three under XQtp, one under XQts, bottoms on a Metal1 vss strap
+    yR = 26.0
+    for xo in (12.6, 14.42, 16.24):
+        hb, ht = res(c, "rppd", 1.0, 7.0, xo, yR)[:2]
+        cuts(c, "Via1", xo + 0.5, (ht.bottom + ht.top) / 2, 1, 1)
+        rect(c, M1, hb.left, 24.6, hb.right, hb.top)
+    rect(c, M2, 12.3, yR + 6.9, 17.5, Etp.bottom + 0.3)
+    hb, ht = res(c, "rppd", 1.0, 7.0, 5.37, yR)[:2]
+    cuts(c, "Via1", 5.87, (ht.bottom + ht.top) / 2, 1, 1)
+    rect(c, M1, hb.left, 24.6, hb.right, hb.top)
+    rect(c, M2, 5.37, yR + 6.9, 6.37, Ets.bottom + 0.3)
+    rect(c, M1, 2.7, 24.6, 17.3, 25.3)                             # the tails' vss strap
+    rect(c, M2, 2.7, 0, 3.2, 25.3)                                 # ... down to the rail
+    cuts(c, "Via1", 2.95, 24.95, 1, 1)
+
+    # ---- fine pair, rotated (fingers along x): XMA (vfine, drain es), XMB (vref, drain ep)
+    sdA, gA = mos(c, "nmosHV", 10.0, 0.45, 33.0, 35.6, rot=90)
+    sdB, gB = mos(c, "nmosHV", 10.0, 0.45, 33.0, 38.4, rot=90)
+    sA, dA = sdA[0], sdA[-1]
+    sB, dB = sdB[0], sdB[-1]
+    # XMA's drain: Via1 at x 26, Metal2 up to the es line
+    yd = (dA.bottom + dA.top) / 2
+    cuts(c, "Via1", 26.0, yd)
+    rect(c, M2, 25.7, yd - 0.2, 26.3, Y_ES + 0.3)
+    cuts(c, "Via1", 26.0, Y_ES)
+    # XMB's drain: Via1 at x 24, Metal2 up and left to the ep drop
+    yd = (dB.bottom + dB.top) / 2
+    cuts(c, "Via1", 24.0, yd)
+    rect(c, M2, 23.7, yd - 0.2, 24.3, 43.55)
+    rect(c, M2, XEP - 0.3, 43.05, 24.3, 43.55)
+    # gates at the right ends: vfine (XMA) and vref (XMB) lanes from the bottom pins
+    xa, ya = gate_pad_h(c, gA[0].bottom, gA[0].top, gA[0].right)
+    xb, yb = gate_pad_h(c, gB[0].bottom, gB[0].top, gB[0].right)
+    cuts(c, "Via1", 33.5, ya)
+    rect(c, M2, 33.2, 0, 33.8, ya + 0.2)                           # vfine
+    rect(c, M1, xb - 0.18, yb - 0.18, 34.8, yb + 0.18)
+    cuts(c, "Via1", 34.6, yb)
+    rect(c, M2, 34.3, 0, 34.9, yb + 0.2)                           # vref
+    # degeneration: XRsa (sa, XMA's source), XRsb (sb), their other ends sf to XRsf
+    yS = 19.7
+    hA = res(c, "rppd", 1.0, 15.0, 28.6, yS)
+    hB = res(c, "rppd", 1.0, 15.0, 30.42, yS)
+    hF = res(c, "rppd", 1.0, 15.0, 31.5, 2.0)
+    rect(c, M1, 28.8, hA[1].bottom, 29.4, sA.top)                  # sa
+    cuts(c, "Via1", 31.0, (sB.bottom + sB.top) / 2)
+    rect(c, M2, 30.7, (hB[1].bottom + hB[1].top) / 2 - 0.2, 31.3, (sB.bottom + sB.top) / 2 + 0.2)
+    cuts(c, "Via1", 31.0, (hB[1].bottom + hB[1].top) / 2)          # sb
+    rect(c, M1, hA[0].left, hA[0].bottom, hB[0].right, hA[0].top)  # sf
+    rect(c, M1, 30.9, hF[1].bottom, 31.9, hB[0].top)
+    rect(c, M1, hF[1].left, hF[1].bottom, hF[1].right, hF[1].top)
+    rect(c, M1, hF[0].left, RAIL - 0.1, hF[0].right, hF[0].top)    # XRsf to vss
+
+    # ---- hold sink: XQh (Nx=8) over its eight rppd, bottom zone
+    Ch, Bh, Eh = npnv(c, 6.0, 10.0, 8)
+    for k in range(8):
+        xo = 9.0 + 1.82 * k
+        hb, ht = res(c, "rppd", 1.0, 7.0, xo, 2.0)[:2]
+        rect(c, M1, hb.left, RAIL - 0.1, hb.right, hb.top)
+        cuts(c, "Via1", xo + 0.5, (ht.bottom + ht.top) / 2)
+    rect(c, M2, 9.0, 9.0, 9.0 + 1.82 * 7 + 1.0, Eh.bottom + 0.4)   # eh
+    # ---- left column: XRg (rhigh 68 um) from vcc down to hg; lanes for vbn, the tails' vss, xh
+    hg = res(c, "rhigh", 0.5, 68.0, 0.9, 3.0)
+    rect(c, M1, hg[1].left, hg[1].bottom, hg[1].right, H - RAIL + 0.1)
+    rect(c, M1, 0.1, 2.0, hg[0].right, hg[0].top)                  # hg, to the M1 lane
+    rect(c, M1, 0.1, 2.0, 0.5, 63.0)                               # hg lane (Metal1)
+    # xh: Metal2 lane at x 3.65 from the top line down to XQh's collector
+    rect(c, M2, 3.45, 16.6, 3.85, 73.4)
+    cuts(c, "Via1", 3.65, 16.925)
+    rect(c, M1, 3.45, Ch.bottom, Ch.left + 0.5, Ch.top)
+    rect(c, M2, 3.45, 73.0, 47.25, 73.4)                           # xh, along the top
+
+    # ---- bottom left: XMg (hg to vss, gate en), XNh (bh to vss), XPh (bh to vbn, body vref)
+    sdG, gG = mos(c, "nmosHV", 2.0, 0.45, 3.6, 2.6)
+    sdN, gN = mos(c, "nmos", 2.0, 0.13, 5.4, 2.6)
+    sdP, gP = mos(c, "pmos", 1.0, 0.13, 7.2, 3.6)
+    rect(c, M1, 0.92, 2.6, sdG[0].right, 2.9)                      # hg: XMg's drain to XRg
+    rect(c, M1, sdG[-1].left, RAIL - 0.1, sdG[-1].right, sdG[-1].bottom + 0.1)  # XMg's source
+    rect(c, M1, sdN[0].left, RAIL - 0.1, sdN[0].right, sdN[0].bottom + 0.1)     # XNh's source
+    ens = []
+    for gg in (gG[0], gN[0], gP[0]):
+        ens.append(gate_pad(c, gg.left, gg.right, gg.top, up=True))
+    rect(c, M1, ens[0][0] - 0.18, 4.93, ens[2][0] + 0.18, 5.29)    # en bar
+    cuts(c, "Via1", 5.05, 5.11)
+    rect(c, M2, 4.85, 0, 5.25, 5.3)                                # en lane
+    # bh: XNh's and XPh's drains, Metal2 up to XQh's base line
+    rect(c, M1, sdN[-1].left, 3.0, sdP[-1].right, 3.3)
+    rect(c, M1, sdP[-1].left, 3.0, sdP[-1].right, sdP[-1].bottom + 0.1)
+    cuts(c, "Via1", 6.06, 3.85)
+    rect(c, M2, 5.91, 3.65, 6.21, 11.98)
+    cuts(c, "Via1", 6.06, 11.775)
+    rect(c, M1, 5.86, Bh.bottom, Bh.left + 0.3, Bh.top)
+    cuts(c, "Via1", 7.35, 4.1)                                     # XPh's source on vbn
+    # XPh's well and its tie on vref
+    ntap = pcell("ntap1", w="1u", l="1u")
+    place(c, ntap, 7.2, 5.6)
+    rect(c, "NWell", 6.89, 3.29, 8.44, 6.84)
+    rect(c, M1, 7.28, 6.3, 45.8, 6.7)                              # vref: XPh's well, inverters
+    cuts(c, "Via1", 34.6, 6.5)
+
+    # ---- band inverters (on vref) at the bottom right, their outputs g0..g2 up the keepers
+    for g, xi in XINV.items():
+        sdn, gn = mos(c, "nmos", 0.5, 0.13, xi, 2.3)
+        sdp, gp = mos(c, "pmos", 1.0, 0.13, xi, 4.6)
+        rect(c, "GatPoly", gn[0].left, gn[0].top - 0.01, gn[0].right, gp[0].bottom + 0.01)
+        rect(c, "GatPoly", xi - 0.3, 3.52, gn[0].right, 3.88)
+        rect(c, "Cont", xi - 0.2, 3.62, xi - 0.04, 3.78)
+        rect(c, M1, xi - 0.3, 3.52, xi + 0.06, 3.88)
+        cuts(c, "Via1", xi - 0.12, 3.7)
+        rect(c, M2, xi - 0.32, 0, xi + 0.08, 3.9)                  # b lane
+        rect(c, M1, sdn[0].left, RAIL - 0.1, sdn[0].right, sdn[0].bottom + 0.1)
+        rect(c, M1, sdn[-1].left, sdn[-1].top - 0.1, sdn[-1].right, sdp[-1].bottom + 0.1)
+        cuts(c, "Via1", xi + 0.66, 3.7)
+        rect(c, M1, sdp[0].left, sdp[0].top - 0.1, sdp[0].right, 6.4)
+    place(c, ntap, 43.4, 4.6)
+    rect(c, M1, 43.48, 5.5, 44.32, 6.4)
+    rect(c, "NWell", 39.7, 4.29, 46.9, 5.91)
+
+    # ---- keepers (rhigh 0.5 x 34 um) k = 0..6 under the switches; k6 is XKh on xh
+    XK = [36.0 + 1.8 * k for k in range(7)]
+    tops = []
+    for x in XK:
+        hb, ht = res(c, "rhigh", 0.5, 34.0, x, 8.5)[:2]
+        rect(c, M1, hb.left, 7.5, hb.right, hb.top)
+        tops.append(ht)
+    rect(c, M1, 35.8, 7.5, 49.5, 8.35)                             # keepers' vss bar
+    rect(c, M2, 48.9, 0, 49.5, 51.4)                               # vss lane, right edge
+    cuts(c, "Via1", 49.2, 7.9, 1, 1)
+    # ---- band switches (lv NMOS, l 0.13) over keepers 0..5: S0n S1n S2n S2p S1p S0p
+    SW = [(2.25, 1, "g0"), (4.5, 1, "g1"), (4.5, 2, "g2"), (4.5, 2, "g2"), (4.5, 1, "g1"),
+          (2.25, 1, "g0")]
+    Y_SW = 46.0
+    LEVEL = {"g0": 43.5, "g1": 44.1, "g2": 44.7}
+    LANE = {g: XINV[g] + 0.66 for g in XINV}
+    pads = {"g0": [], "g1": [], "g2": []}
+    drains = []
+    for k, (w, ng, g) in enumerate(SW):
+        xs = XK[k] - 0.41
+        sd, gs = mos(c, "nmos", w * ng, 0.13, xs, Y_SW, ng=ng)
+        d = sd[1]
+        drains.append(d)
+        # gate(s): a poly bar under the fingers, one contact, its Metal1 pad
+        x1, x2 = gs[0].left, gs[-1].right
+        rect(c, "GatPoly", x1, 45.30, x2, gs[0].bottom + 0.01)
+        xc = (x1 + x2) / 2
+        rect(c, "GatPoly", xc - 0.18, 45.30, xc + 0.18, 45.66)
+        rect(c, "Cont", xc - 0.08, 45.40, xc + 0.08, 45.56)
+        rect(c, M1, xc - 0.18, 45.30, xc + 0.18, 45.66)
+        pads[g].append(xc)
+        # keeper k's top to the drain: Via1 on both, Metal2 between
+        xd = (d.left + d.right) / 2
+        ht = tops[k]
+        cuts(c, "Via1", xd, (ht.bottom + ht.top) / 2)
+        cuts(c, "Via1", xd, Y_SW + 0.5)
+        rect(c, M2, xd - 0.2, ht.bottom, xd + 0.2, Y_SW + 0.7)
+        # sources up to the vss bar (Metal2, y 50.9 to 51.4)
+        for sb in (sd[0], sd[-1]) if ng == 2 else (sd[0],):
+            xsb = (sb.left + sb.right) / 2
+            rect(c, M1, sb.left, sb.top - 0.1, sb.right, 51.4)
+            cuts(c, "Via1", xsb, 51.15)
+    rect(c, M2, 32.8, 50.9, 49.5, 51.4)                            # switches' vss bar
+    for g, y in LEVEL.items():
+        xs_ = pads[g] + [LANE[g]]
+        rect(c, M1, min(xs_) - 0.18, y - 0.18, max(xs_) + 0.18, y + 0.18)
+        for xp in pads[g]:
+            rect(c, M1, xp - 0.15, y, xp + 0.15, 45.4)
+        cuts(c, "Via1", LANE[g], y)
+        rect(c, M2, LANE[g] - 0.15, 3.5, LANE[g] + 0.15, y + 0.2)  # g lane
+    # ---- band capacitors: o_n column on the left, o_p column on the right, rows C0, C1, C2
+    CAPS = {"C0n": (2.75, 34.8, 58.0), "C1n": (3.87, 34.8, 62.4), "C2n": (5.47, 34.8, 67.9),
+            "C0p": (2.75, 47.77 - 2.75, 58.0), "C1p": (3.87, 47.77 - 3.87, 62.4),
+            "C2p": (5.47, 47.77 - 5.47, 67.9)}
+    for name, (w, x, y) in CAPS.items():
+        place(c, pcell("cmim", w="%.2fu" % w, l="%.2fu" % w), x, y)
+    # bottom plates: each switch's drain up on Metal1 to a stack under its plate
+    PLATE = [("C0n", 57.7), ("C1n", 62.1), ("C2n", 67.6), ("C2p", 67.6), ("C1p", 62.1),
+             ("C0p", 57.7)]
+    for k, (name, yv) in enumerate(PLATE):
+        d = drains[k]
+        xd = (d.left + d.right) / 2
+        rect(c, M1, xd - 0.1, d.top - 0.1, xd + 0.1, yv + 0.2)
+        stack(c, xd, yv, "Metal1", "Metal5")
+    # top plates: TopMetal1 strips down to stacks on the o lines
+    stack(c, 35.7, Y_ON, "Metal2", "TopMetal1")
+    stack(c, 47.0, Y_OP, "Metal2", "TopMetal1")
+    rect(c, "TopMetal1", 34.915, Y_ON - 0.82, 36.7, 67.9 + 5.47 - 0.115)
+    rect(c, "TopMetal1", 45.955, Y_OP - 0.82, 47.77 - 0.115, 67.9 + 5.47 - 0.115)
+    # XKh's top to xh: Metal1 up to the xh line along the top
+    xk6 = (tops[6].left + tops[6].right) / 2
+    rect(c, M1, xk6 - 0.15, tops[6].bottom, xk6 + 0.15, 73.3)
+    cuts(c, "Via1", xk6, 73.2)
+
+    # ---- hold cascode XMh (o_n) left of XRl2, its dummy XMd (o_p) right of XRl1
+    for xo, drain_to, gate in ((3.9, "o_n", "hg"), (24.4, "o_p", "vss")):
+        sd, gs = mos(c, "nmosHV", 8.0, 0.45, xo, 58.0, ng=2)
+        d = sd[1]
+        rect(c, M1, d.left - 0.07, 56.6, d.right + 0.07, d.bottom + 0.1)
+        rect(c, "GatPoly", gs[0].left, gs[0].top - 0.01, gs[-1].right, 62.66)
+        xc = (gs[0].left + gs[-1].right) / 2
+        rect(c, "Cont", xc - 0.08, 62.40, xc + 0.08, 62.56)
+        for sb in (sd[0], sd[-1]):
+            cuts(c, "Via1", (sb.left + sb.right) / 2, 60.0)
+        rect(c, M2, sd[0].left - 0.1, 59.8, sd[-1].right + 0.1, 60.2)
+        if gate == "hg":
+            rect(c, M1, 0.1, 62.3, xc + 0.18, 62.66)               # from the hg lane
+        else:
+            rect(c, M1, xc - 0.18, 62.3, 33.1, 62.66)              # to vss, down at x 33
+            rect(c, M1, 32.8, 50.9, 33.1, 62.66)
+            cuts(c, "Via1", 32.95, 51.15)
+            xm = (sd[0].left + sd[-1].right) / 2
+            rect(c, M2, xm - 0.2, 59.8, xm + 0.2, 73.4)            # xh up to the top line
     return c
 
 
