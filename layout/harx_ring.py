@@ -319,43 +319,43 @@ def draw_stage():
     for k, x in X.items():
         C[k], B[k], E[k] = npn(c, x, yP)
     # collector stubs, flush with the pins, and the straps of o_n and o_p
-    for k in X:
-        rect(c, M1, C[k].left, C[k].top - 0.05, C[k].right, 56.7)
-    rect(c, M1, C["s1"].left, 55.9, C["p1"].right, 56.7)      # o_n
-    rect(c, M1, C["p2"].left, 55.9, C["s2"].right, 56.7)      # o_p
+    for k, x in X.items():
+        rect(c, M1, x - 0.3, C[k].top - 0.05, x + 0.3, 56.6)
+    rect(c, M1, 4.6, 56.0, X["p1"] + 0.3, 56.6)                   # o_n (and XMh's drain)
+    rect(c, M1, X["p2"] - 0.3, 56.0, X["s2"] + 0.3, 56.6)      # o_p
     # loads over the straps, their heads on vcc
     for xo in (7.7, 21.1):
         hb, ht = res(c, "rppd", 2.0, 6.02, xo, 57.8)[:2]
-        rect(c, M1, hb.left, 56.6, hb.right, hb.top)
+        rect(c, M1, hb.left, 56.5, hb.right, hb.top)
         rect(c, M1, ht.left, ht.bottom, ht.right, H - RAIL + 0.1)
     # o_n: Metal2 at y 54.5 from Qp1's stub to the right edge; o_p: Metal2 over its strap
-    Y_ON, Y_OP = 54.5, 56.3
-    cuts(c, "Via1", X["p1"], Y_ON, 3, 1)
-    cuts(c, "Via1", X["s1"], Y_ON, 3, 1)
-    rect(c, M2, X["s1"] - 0.6, Y_ON - 0.3, W, Y_ON + 0.3)
+    Y_ON, Y_OP = 54.1, 56.3
+    cuts(c, "Via1", X["p1"], Y_ON, 1, 2)
+    rect(c, M2, X["p1"] - 0.2, Y_ON - 0.2, W, Y_ON + 0.2)
     for x in (X["p2"], X["s2"]):
-        cuts(c, "Via1", x, Y_OP, 3, 1)
-    rect(c, M2, X["p2"] - 0.6, Y_OP - 0.4, W, Y_OP + 0.4)
-    label(c, "o_n", W - 0.8, Y_ON - 0.3, W, Y_ON + 0.3)
-    label(c, "o_p", W - 0.8, Y_OP - 0.4, W, Y_OP + 0.4)
+        cuts(c, "Via1", x, Y_OP, 2, 1)
+    rect(c, M2, X["p2"] - 0.2, Y_OP - 0.2, W, Y_OP + 0.2)
+    label(c, "o_n", W - 0.8, Y_ON - 0.25, W, Y_ON + 0.25)
+    label(c, "o_p", W - 0.8, Y_OP - 0.25, W, Y_OP + 0.25)
 
     # bases: a Metal1 stub down from each base pin to its own level, then left to Metal2 pins
-    LEV = {"s1": 47.9, "p1": 47.15, "p2": 46.4, "s2": 45.65}
+    LEV = {"s1": 48.0, "p1": 47.0, "p2": 46.0, "s2": 45.0}
     PORT = {"s1": "s_p", "p1": "p_p", "p2": "p_n", "s2": "s_n"}
     for k, yl in LEV.items():
         x = X[k]
-        rect(c, M1, x - 0.25, yl - 0.25, x + 0.25, B[k].bottom + 0.05)
-        rect(c, M1, 1.75, yl - 0.25, x + 0.25, yl + 0.25)
+        rect(c, M1, x - 0.15, yl - 0.15, x + 0.15, B[k].bottom + 0.05)
+        rect(c, M1, 1.75, yl - 0.15, x + 0.15, yl + 0.15)
         cuts(c, "Via1", 2.05, yl, 1, 1)
-        label(c, PORT[k], 0, yl - 0.25, 2.3, yl + 0.25)
+        rect(c, M2, 0, yl - 0.15, 2.25, yl + 0.15)
+        label(c, PORT[k], 0, yl - 0.25, 0.9, yl + 0.25)
     # emitters: ep joins Qp1 and Qp2 on Metal2; es joins Qs1 and Qs2 by a Metal1 line below
-    Y_ES = 44.75
+    Y_ES = 43.9
     rect(c, M2, E["p1"].left, 51.4, E["p2"].right, 52.6)
     for k in ("s1", "s2"):
         x = X[k]
         rect(c, M2, x - 0.3, Y_ES - 0.3, x + 0.3, E[k].bottom + 0.3)
         cuts(c, "Via1", x, Y_ES, 1, 1)
-    rect(c, M1, X["s1"] - 0.45, Y_ES - 0.25, 26.25, Y_ES + 0.25)
+    rect(c, M1, X["s1"] - 0.45, Y_ES - 0.2, 26.25, Y_ES + 0.2)
 
     # ---- tails: XQts (Nx=1) and XQtp (Nx=3) under the pairs, their rppd under them
     yT = 35.0
@@ -565,7 +565,7 @@ def draw_stage():
     for xo, drain_to, gate in ((3.9, "o_n", "hg"), (24.4, "o_p", "vss")):
         sd, gs = mos(c, "nmosHV", 8.0, 0.45, xo, 58.0, ng=2)
         d = sd[1]
-        rect(c, M1, d.left - 0.07, 56.6, d.right + 0.07, d.bottom + 0.1)
+        rect(c, M1, d.left - 0.07, 56.5, d.right + 0.07, d.bottom + 0.1)
         rect(c, "GatPoly", gs[0].left, gs[0].top - 0.01, gs[-1].right, 62.66)
         xc = (gs[0].left + gs[-1].right) / 2
         rect(c, "Cont", xc - 0.08, 62.40, xc + 0.08, 62.56)
