@@ -5,13 +5,79 @@
 # layout/harx_ring.py`, or `make layout`). It draws each leaf cell once from the kit's PCells
 # and plain shapes (one function a cell), writes every leaf cell alone to
 # build/layout/CELL.gds for its own DRC and LVS, the whole to build/layout/harx_ring.gds (never
-# committed), and a small plot of the layout to docs/plots/ring_layout.png.
+# committed), and a small plot of the layout to docs/plots/ring_layout.png (generated here).
 #
 # Conventions (shared by the layout scripts of the ring): units um, database unit 0.001 um;
 # every cell's origin at its lower-left corner; ports are Metal2 rectangles of at least
 # 0.5 x 0.5 um on the cell's boundary, labelled on Metal2's pin and text layers; vcc along the
 # top edge and vss along the bottom edge as Metal1 rails overlaid by Metal2 and stitched by
 # Via1; ptap1 along vss; signal wiring inside a cell on Metal1 and Metal2.
+#
+# harx_ring_stage (circuits/harx_ring_stage.sp), 50.0 x 76.0 um (3,800 um2).
+#   Checked alone (2026-12-21, scratch configuration build/layout/check_harx_ring_stage.toml of
+#   kind analog with the three corners of signoff/harx_ring.limits.toml): `signoff run ...
+#   --only drc,lvs`: drc no violation (the kit's deck; density and antenna not run), lvs
+#   "48 devices and 15 ports match". XS2p/XS2n are drawn as two 4.5 um fingers on one drain
+#   (the schematic: one 9 um finger); lvs merges them, and the drawn drain junction is smaller
+#   than the schematic's ad = 3.06e-12 (1.53e-12 extracted).
+#   Rails: Metal1 1.6 um under Metal2 1.6 um on each edge; the stage draws at most 1.3 mA from
+#   vcc (tails and fine pair about 0.5 mA, the hold sink 0.8 mA in stage 1's hold), 0.81 mA/um
+#   of Metal1 alone against the kit's 1 mA/um (DCCURRENTDENSITY of Metal1 in the kit's
+#   libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef; 2 mA/um for Metal2 to Metal5, 0.4 mA a Via1).
+#   In the ring the rails carry the neighbours' currents too: the top straps them.
+#   Placement, bottom to top (x from the left edge):
+#   - vss rail with a ptap1 row; the control pins (vbn 7.35, en 5.05, vfine 33.5, vref 34.6,
+#     b2 39.97, b1 41.77, b0 45.37) enter through gaps in its Metal2.
+#   - left column: XRg (rhigh 68 um, straight: the schematic's l) from vcc down to hg, an hg
+#     lane on Metal1 beside it, the Metal2 lanes of the tails' vss (x 2.95) and xh (x 3.65).
+#   - bottom left: XMg, XNh, XPh (in its own NWell with an ntap1 on vref) under XQh (npn13G2V
+#     Nx=8, the schematic's m=8) over its eight rppd; XRsf (rppd 15 um) to its right.
+#   - middle: the tails XQts (Nx=1) and XQtp (Nx=3) over their rppd, a Metal1 vss strap under
+#     them; the fine pair XMA/XMB (hv 10 um, drawn with the finger along x to keep the pair
+#     beside the tails) over XRsa/XRsb, their gates at the right end on the vfine/vref lanes.
+#   - the core: Qs1 Qp1 Qp2 Qs2 (npn13G2, packed at 6.7 um, common orientation) so that each
+#     output's two collectors are neighbours (o_n: Qs1 Qp1, o_p: Qp2 Qs2) with the loads XRl2,
+#     XRl1 straight above them; ep joins the middle emitters on Metal2, es the outer ones on a
+#     Metal1 line below; each base drops to its own Metal1 line (1 um apart) to the left-edge
+#     pins (s_p 48.0, p_p 47.0, p_n 46.0, s_n 45.0). XMh (o_n) left of XRl2 and XMd (o_p)
+#     right of XRl1, drains straight onto the output straps.
+#   - outputs: o_n on Metal2 at y 54.1, o_p at y 56.3 (0.4 um wide, 1.8 um apart) to the
+#     right-edge pins; the band caps in two columns above them at the right (o_n left, o_p
+#     right; rows C0, C1, C2), their top plates joined by TopMetal1 strips onto one stack on
+#     each output line; under them the switches (S0n S1n S2n S2p S1p S0p), each drain on
+#     Metal1 straight up to a stack under its plate; the keepers (rhigh 34 um) under the
+#     switches, tops to the drains; the band inverters on vref at the bottom right.
+#   Wire capacitance, signoff extract on the stage alone (Magic, c only, to every other net;
+#   2026-12-21): o_p 9.2 fF, o_n 10.0 fF (4.8 / 5.2 of it to vss, 1.45 between them, about
+#   0.5 to each of the three bottom plates on its side, 0.6 to xh); inputs p_p 2.3, p_n 3.3,
+#   s_p 1.4, s_n 4.2 fF; the switch nodes d0 3.8, d1 4.9, d2 6.3 fF (each side). The output
+#   lines cost about 0.09 fF an um (14 um of o_n's line removed in a trial: -1.3 fF).
+#   Against the schematic: harx_ring.sp estimates 10 fF of wire for a whole ring node (Cwo),
+#   this cell alone gives 9 to 10 fF on its outputs and 1.4 to 4.2 fF on the inputs that the
+#   node also drives; the switch nodes carry no estimate there, and their wire (3.8 to
+#   6.3 fF, beside each off switch's 2 to 9 fF) raises the top band's load by roughly 9 fF a
+#   node by the series arithmetic (C0, 11.3 fF, in series with its off switch, about 2.1 fF:
+#   1.8 fF; with the 3.8 fF of wire on the switch node: 3.9 fF).
+#   Nothing of this was simulated here.
+#
+# The ring's top (a draft, not drawn yet): the four stages in a row in common orientation,
+#   x = 0, 50, 100, 150 um, rails abutting. o_k to stage k+1's p (k = 1..3) are jogs at the
+#   shared edge on Metal4 (o_n 54.1 to p_n 46.0, o_p 56.3 to p_p 47.0). The other five links
+#   run in a channel of ten Metal3 tracks above the stages' vcc rail (shielded from it by a
+#   vss track): o1 to s3 and o2 to s4 forward over one stage (about 60 um), o3 to s1 and o4
+#   to s2 back over three (about 160 um, crossed: s_p takes o_n), the wrap o4 to p1 back over
+#   four (about 210 um, crossed); each crossing is a Metal4 jumper pair above stage 1's left
+#   edge. Buffers harx_cml_buf on o1 (I), o3 (Q), o4 (c135) and the dummy on o2 in a row
+#   above the channel, each input on its own Metal4 drop from the channel; harx_ring_ref
+#   and the control tracks (vfine, vref, b0..b2, en, vbn) along the bottom under the vss rail,
+#   away from the clock nets, with a vss track wherever they pass under the channel.
+#   What it costs: at the 0.09 fF/um measured above, o4 would carry about 33 fF and o3 about
+#   15 fF of top wire against o1's and o2's 6 fF: unequal loads (I/Q error) and far over
+#   the room that harx_ring's header leaves at the top band (20 fF a node with every estimate
+#   doubled gave 5.88 GHz at ss against 5.5). A row in common orientation cannot make the
+#   eight links equal: the stage has to become narrower (its width is the pairs' 27 um plus
+#   the bands' column), or the upper half of the ring must run mirrored, which the
+#   conventions allow only where said.
 import os
 import sys
 
@@ -583,13 +649,34 @@ def draw_stage():
     return c
 
 
+def draw_top(stage):
+    """harx_ring, a first floorplan only (the draft in the header): the four stages in a row,
+    the buffers and the dummy above the channel, the reference below; not wired, not a
+    cell to check yet."""
+    # layout/harx_ring_leaves.py draws into this module's layout: make it import this module
+    # (run as a script it is __main__) rather than a second copy
+    sys.modules.setdefault("harx_ring", sys.modules[__name__])
+    sys.path.insert(0, HERE)
+    import harx_ring_leaves as leaves
+    top = LY.create_cell("harx_ring")
+    for k in range(4):
+        place(top, stage, k * STAGE_W, 0)
+    y_row = STAGE_H + 12.0                       # above a 12 um channel of Metal3 tracks
+    buf = leaves.draw_cml_buf(LY)
+    dummy = leaves.draw_ring_dummy(LY)
+    ref = leaves.draw_ring_ref(LY)
+    for x, cell in ((0.0, buf), (66.0, dummy), (91.0, buf), (157.0, buf)):
+        place(top, cell, x, y_row)               # I (o1), dummy (o2), Q (o3), c135 (o4)
+    place(top, ref, 0.0, -12.0 - ref.dbbox().height())
+    return top
+
+
 def main():
     stage = draw_stage()
     write_alone(stage)
-    top = LY.create_cell("harx_ring")
-    place(top, stage, 0, 0)
+    top = draw_top(stage)
     write_alone(top)
-    plot(top, PLOT)
+    plot(top, PLOT, 900, 700)
 
 
 if __name__ == "__main__":
