@@ -44,20 +44,23 @@
 #   - outputs: o_n on Metal2 at y 54.1, o_p at y 56.3 (0.4 um wide, 1.8 um apart) to the
 #     right-edge pins; the band caps in two columns above them at the right (o_n left, o_p
 #     right; rows C0, C1, C2), their top plates joined by TopMetal1 strips onto one stack on
-#     each output line; under them the switches (S0n S1n S2n S2p S1p S0p), each drain on
-#     Metal1 straight up to a stack under its plate; the keepers (rhigh 34 um) under the
+#     each output line; under them the switches (S0n S1n S2n S2p S1p S0p), a stack on each
+#     drain and a Metal5 tab of its plate down to it; the keepers (rhigh 34 um) under the
 #     switches, tops to the drains; the band inverters on vref at the bottom right.
 #   Wire capacitance, signoff extract on the stage alone (Magic, c only, to every other net;
-#   2026-12-21): o_p 9.2 fF, o_n 10.0 fF (4.8 / 5.2 of it to vss, 1.45 between them, about
+#   2026-12-21): o_p 9.2 fF, o_n 10.2 fF (4.9 / 5.3 of it to vss, 1.44 between them, about
 #   0.5 to each of the three bottom plates on its side, 0.6 to xh); inputs p_p 2.3, p_n 3.3,
-#   s_p 1.4, s_n 4.2 fF; the switch nodes d0 3.8, d1 4.9, d2 6.3 fF (each side). The output
-#   lines cost about 0.09 fF an um (14 um of o_n's line removed in a trial: -1.3 fF).
+#   s_p 1.4, s_n 4.2 fF; the switch nodes 1.4 to 2.2 fF to vss (d0n 1.50, d0p 1.36, d1n
+#   1.53, d1p 1.50, d2n 2.12, d2p 2.15), d2n to d2p 1.13 fF, the rest to o and to the nodes
+#   of their own side, which move with them. The output lines cost about 0.09 fF an um
+#   (14 um of o_n's line removed in a trial: -1.3 fF); Metal1 runs in place of the Metal5
+#   tabs gave 2.2 to 3.2 fF to vss on the switch nodes.
 #   Against the schematic: harx_ring.sp estimates 10 fF of wire for a whole ring node (Cwo),
 #   this cell alone gives 9 to 10 fF on its outputs and 1.4 to 4.2 fF on the inputs that the
-#   node also drives; the switch nodes carry no estimate there, and their wire (3.8 to
-#   6.3 fF, beside each off switch's 2 to 9 fF) raises the top band's load by roughly 9 fF a
-#   node by the series arithmetic (C0, 11.3 fF, in series with its off switch, about 2.1 fF:
-#   1.8 fF; with the 3.8 fF of wire on the switch node: 3.9 fF).
+#   node also drives; the switch nodes carry no estimate there, and their wire (to vss, and
+#   twice what goes to the other side) raises the top band's load by about 5 fF a node by
+#   the series arithmetic (C0, 11.3 fF, in series with its off switch, about 2.1 fF: 1.8 fF;
+#   with 1.6 fF more on the switch node: 2.8 fF; C1 +1.1, C2 +2.9 fF).
 #   Nothing of this was simulated here.
 #
 # The ring's top (a draft, not drawn yet): the four stages in a row in common orientation,
@@ -609,16 +612,25 @@ def draw_stage():
             "C2p": (5.47, 47.77 - 5.47, 67.9)}
     for name, (w, x, y) in CAPS.items():
         place(c, pcell("cmim", w="%.2fu" % w, l="%.2fu" % w), x, y)
-    # bottom plates: each switch's drain up on Metal1 to a stack under its plate
-    PLATE = [("C0n", 57.7), ("C1n", 62.1), ("C2n", 67.6), ("C2p", 67.6), ("C1p", 62.1),
-             ("C0p", 57.7)]
-    for k, (name, yv) in enumerate(PLATE):
+    # bottom plates: a stack on each switch's drain, near its top, and a Metal5 tab of the
+    # plate down to it (Metal5 lies far above the substrate: a third of Metal1's wire
+    # capacitance to it, from the trial's extraction); tabs 0.4 um wide, clear of the other
+    # plates by 0.25 um
+    TAB = {"C0n": (None, 57.4), "C1n": (38.6, 61.8), "C2n": (None, 67.3), "C2p": (None, 67.3),
+           "C1p": (None, 61.8), "C0p": (None, 57.4)}
+    for k, name in enumerate(["C0n", "C1n", "C2n", "C2p", "C1p", "C0p"]):
         d = drains[k]
         xd = (d.left + d.right) / 2
-        rect(c, M1, xd - 0.1, d.top - 0.1, xd + 0.1, yv + 0.2)
+        yv = d.top - 0.3
         stack(c, xd, yv, "Metal1", "Metal5")
+        xj, ytop = TAB[name]
+        if xj is None:
+            rect(c, "Metal5", xd - 0.15, yv - 0.2, xd + 0.15, ytop + 0.3)
+        else:                                   # around C0n's plate: a jog to x 38.6
+            rect(c, "Metal5", xd - 0.2, yv - 0.2, xj + 0.15, yv + 0.9)
+            rect(c, "Metal5", xj - 0.15, yv + 0.6, xj + 0.15, ytop + 0.3)
     # top plates: TopMetal1 strips down to stacks on the o lines
-    stack(c, 35.7, Y_ON, "Metal2", "TopMetal1")
+    stack(c, 35.2, Y_ON, "Metal2", "TopMetal1")
     stack(c, 47.0, Y_OP, "Metal2", "TopMetal1")
     rect(c, "TopMetal1", 34.915, Y_ON - 0.82, 36.7, 67.9 + 5.47 - 0.115)
     rect(c, "TopMetal1", 45.955, Y_OP - 0.82, 47.77 - 0.115, 67.9 + 5.47 - 0.115)
