@@ -13,7 +13,7 @@
 # top edge and vss along the bottom edge as Metal1 rails overlaid by Metal2 and stitched by
 # Via1; ptap1 along vss; signal wiring inside a cell on Metal1 and Metal2.
 #
-# harx_ring_stage (circuits/harx_ring_stage.sp), 50.0 x 76.0 um (3,800 um2).
+# harx_ring_stage (circuits/harx_ring_stage.sp), 48.8 x 76.0 um (3,709 um2).
 #   Checked alone (2026-12-21, scratch configuration build/layout/check_harx_ring_stage.toml of
 #   kind analog with the three corners of signoff/harx_ring.limits.toml): `signoff run ...
 #   --only drc,lvs`: drc no violation (the kit's deck; density and antenna not run), lvs
@@ -48,13 +48,13 @@
 #     drain and a Metal5 tab of its plate down to it; the keepers (rhigh 34 um) under the
 #     switches, tops to the drains; the band inverters on vref at the bottom right.
 #   Wire capacitance, signoff extract on the stage alone (Magic, c only, to every other net;
-#   2026-12-21): o_p 9.2 fF, o_n 10.2 fF (4.9 / 5.3 of it to vss, 1.44 between them, about
+#   2026-12-21): o_p 9.1 fF, o_n 10.1 fF (4.8 / 5.2 of it to vss, 1.42 between them, about
 #   0.5 to each of the three bottom plates on its side, 0.6 to xh); inputs p_p 2.3, p_n 3.3,
 #   s_p 1.4, s_n 4.2 fF; the switch nodes 1.4 to 2.2 fF to vss (d0n 1.50, d0p 1.36, d1n
 #   1.53, d1p 1.50, d2n 2.12, d2p 2.15), d2n to d2p 1.13 fF, the rest to o and to the nodes
 #   of their own side, which move with them. The output lines cost about 0.09 fF an um
 #   (14 um of o_n's line removed in a trial: -1.3 fF); Metal1 runs in place of the Metal5
-#   tabs gave 2.2 to 3.2 fF to vss on the switch nodes.
+#   tabs gave 1.9 to 3.2 fF to vss on the switch nodes.
 #   Against the schematic: harx_ring.sp estimates 10 fF of wire for a whole ring node (Cwo),
 #   this cell alone gives 9 to 10 fF on its outputs and 1.4 to 4.2 fF on the inputs that the
 #   node also drives; the switch nodes carry no estimate there, and their wire (to vss, and
@@ -64,17 +64,17 @@
 #   Nothing of this was simulated here.
 #
 # The ring's top (a draft, not drawn yet): the four stages in a row in common orientation,
-#   x = 0, 50, 100, 150 um, rails abutting. o_k to stage k+1's p (k = 1..3) are jogs at the
+#   x = 0, 48.8, 97.6, 146.4 um, rails abutting. o_k to stage k+1's p (k = 1..3) are jogs at the
 #   shared edge on Metal4 (o_n 54.1 to p_n 46.0, o_p 56.3 to p_p 47.0). The other five links
 #   run in a channel of ten Metal3 tracks above the stages' vcc rail (shielded from it by a
 #   vss track): o1 to s3 and o2 to s4 forward over one stage (about 60 um), o3 to s1 and o4
 #   to s2 back over three (about 160 um, crossed: s_p takes o_n), the wrap o4 to p1 back over
-#   four (about 210 um, crossed); each crossing is a Metal4 jumper pair above stage 1's left
+#   four (about 205 um, crossed); each crossing is a Metal4 jumper pair above stage 1's left
 #   edge. Buffers harx_cml_buf on o1 (I), o3 (Q), o4 (c135) and the dummy on o2 in a row
 #   above the channel, each input on its own Metal4 drop from the channel; harx_ring_ref
 #   and the control tracks (vfine, vref, b0..b2, en, vbn) along the bottom under the vss rail,
 #   away from the clock nets, with a vss track wherever they pass under the channel.
-#   What it costs: at the 0.09 fF/um measured above, o4 would carry about 33 fF and o3 about
+#   What it costs: at the 0.09 fF/um measured above, o4 would carry about 32 fF and o3 about
 #   15 fF of top wire against o1's and o2's 6 fF: unequal loads (I/Q error) and far over
 #   the room that harx_ring's header leaves at the top band (20 fF a node with every estimate
 #   doubled gave 5.88 GHz at ss against 5.5). A row in common orientation cannot make the
@@ -358,7 +358,7 @@ def res(cell, kind, w, l, x, y, rot=0):
     return hs
 
 
-STAGE_W, STAGE_H = 50.0, 76.0
+STAGE_W, STAGE_H = 48.8, 76.0
 
 
 def draw_stage():
@@ -563,9 +563,9 @@ def draw_stage():
         hb, ht = res(c, "rhigh", 0.5, 34.0, x, 8.5)[:2]
         rect(c, M1, hb.left, 7.5, hb.right, hb.top)
         tops.append(ht)
-    rect(c, M1, 35.8, 7.5, 49.5, 8.35)                             # keepers' vss bar
-    rect(c, M2, 48.9, 0, 49.5, 51.4)                               # vss lane, right edge
-    cuts(c, "Via1", 49.2, 7.9, 1, 1)
+    rect(c, M1, 35.8, 7.5, 48.4, 8.35)                             # keepers' vss bar
+    rect(c, M2, 47.9, 0, 48.4, 51.4)                               # vss lane, right side
+    cuts(c, "Via1", 48.15, 7.9, 1, 1)
     # ---- band switches (lv NMOS, l 0.13) over keepers 0..5: S0n S1n S2n S2p S1p S0p
     SW = [(2.25, 1, "g0"), (4.5, 1, "g1"), (4.5, 2, "g2"), (4.5, 2, "g2"), (4.5, 1, "g1"),
           (2.25, 1, "g0")]
@@ -598,7 +598,7 @@ def draw_stage():
             xsb = (sb.left + sb.right) / 2
             rect(c, M1, sb.left, sb.top - 0.1, sb.right, 51.4)
             cuts(c, "Via1", xsb, 51.15)
-    rect(c, M2, 32.8, 50.9, 49.5, 51.4)                            # switches' vss bar
+    rect(c, M2, 32.8, 50.9, 48.4, 51.4)                            # switches' vss bar
     for g, y in LEVEL.items():
         xs_ = pads[g] + [LANE[g]]
         rect(c, M1, min(xs_) - 0.18, y - 0.18, max(xs_) + 0.18, y + 0.18)
