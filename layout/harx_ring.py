@@ -56,7 +56,10 @@
 #   1.53, d1p 1.50, d2n 2.12, d2p 2.15), d2n to d2p 1.13 fF, the rest to o and to the nodes
 #   of their own side, which move with them. The output lines cost about 0.09 fF an um
 #   (14 um of o_n's line removed in a trial: -1.3 fF); Metal1 runs in place of the Metal5
-#   tabs gave 1.9 to 3.2 fF to vss on the switch nodes.
+#   tabs gave 1.9 to 3.2 fF to vss on the switch nodes. The sides are not equal: the base
+#   lines run 5, 12, 19 and 25 um from the left edge (s_p, p_p, p_n, s_n), so a node whose
+#   links are not crossed sees 3.8 fF more input wire on its n side (p_n + s_n against
+#   p_p + s_p), and o_n's line is 6.7 um longer than o_p's (+1.0 fF).
 #   Against the schematic: harx_ring.sp estimates 10 fF of wire for a whole ring node (Cwo),
 #   this cell alone gives 9 to 10 fF on its outputs and 1.4 to 4.2 fF on the inputs that the
 #   node also drives; the switch nodes carry no estimate there, and their wire (to vss, and
