@@ -22,24 +22,24 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-# The ring script's helpers (layer table L, rect, pcell, place, via, label, boundary,
-# write_alone), so that this file and layout/harx_ring.py draw alike.
-from harx_ring import LY, boundary, label, pcell, place, rect, via, write_alone  # noqa: E402
+# The ring script's helpers, so that this file and layout/harx_ring.py draw alike.
+from harx_ring import (LY, boundary, cuts, label, npn, npnv, pcell, place, rails,  # noqa: E402
+                       rect, via, write_alone)
 
 RAIL = 2.0          # rail width, Metal1 and Metal2
 V1 = 0.19           # Via1 side
-V1_PITCH = 0.41     # the kit's via stack: 0.19 + 0.22 (V1.b)
+V1_PITCH = 0.41     # harx_ring.cuts: 0.19 + 0.22 (V1.b)
 V1_ENC = 0.06       # Metal1 / Metal2 around a Via1 (>= the 0.05 endcap on every side)
 
 
-def via1(cell, x1, y1, x2, y2):
-    """Metal1 and Metal2 over the box, and the kit's Metal1-Metal2 via stack at its centre
-    with as many Via1 as fit; at most three rows where there are more than three columns
-    (V1.b1 asks 0.29 um between the Via1 of larger arrays)."""
+def via12(cell, x1, y1, x2, y2):
+    """Metal1 and Metal2 over the box, and as many Via1 as fit at its centre; at most three
+    rows where there are more than three columns (V1.b1 asks 0.29 um between the Via1 of
+    larger arrays)."""
     x1, x2 = min(x1, x2), max(x1, x2)
     y1, y2 = min(y1, y2), max(y1, y2)
     if x2 - x1 < V1 + 2 * V1_ENC - 1e-6 or y2 - y1 < V1 + 2 * V1_ENC - 1e-6:
-        raise ValueError("via1 box too small: (%g,%g;%g,%g)" % (x1, y1, x2, y2))
+        raise ValueError("via12 box too small: (%g,%g;%g,%g)" % (x1, y1, x2, y2))
     rect(cell, "Metal1", x1, y1, x2, y2)
     rect(cell, "Metal2", x1, y1, x2, y2)
     nx = int((x2 - x1 - 2 * V1_ENC - V1) / V1_PITCH + 1e-6) + 1
@@ -48,69 +48,57 @@ def via1(cell, x1, y1, x2, y2):
         ny = 3
     xc = round((x1 + x2) / 2 / 0.005) * 0.005
     yc = round((y1 + y2) / 2 / 0.005) * 0.005
-    via(cell, xc, yc, "Metal1", "Metal2", cols=nx, rows=ny)
+    cuts(cell, "Via1", xc, yc, nx, ny, pad=False)
 
 
-def rails(cell, width, height, vss=True, vcc=True):
-    """vss along the bottom and vcc along the top: Metal1 + Metal2 stitched by Via1,
-    a ptap1 row under vss; both labelled as ports."""
-    if vss:
-        via1(cell, 0, 0, width, RAIL)
-        label(cell, "vss", 0, 0, width, RAIL)
-        tap = pcell("ptap1", w="%gu" % (width - 1.0), l="0.8u")
-        place(cell, tap, 0.5, (RAIL - 0.8) / 2)
-    if vcc:
-        via1(cell, 0, height - RAIL, width, height)
-        label(cell, "vcc", 0, height - RAIL, width, height)
+def leaf_frame(cell, width, height):
+    """harx_ring.rails (Metal1 and Metal2, Via1 between them) of RAIL um, a ptap1 row under
+    vss, both rails labelled as ports over their whole length, and the prBoundary."""
+    rails(cell, width, height, RAIL)
+    tap = pcell("ptap1", w="%gu" % (width - 1.0), l="0.8u")
+    place(cell, tap, 0.5, (RAIL - 0.8) / 2)
+    label(cell, "vss", 0, 0, width, RAIL)
+    label(cell, "vcc", 0, height - RAIL, width, height)
     boundary(cell, width, height)
 
 
 # ---------------------------------------------------------------- device geometry
-# Pin boxes of the PCells as the kit draws them (relative to the instance origin).
-# npn13G2 Nx=1: origin at the emitter's centre; footprint (-3.35,-3.33;3.35,3.78).
-NPN_C = (-0.925, 1.01, 0.925, 1.25)     # collector, Metal1 (top)
-NPN_B = (-0.975, -1.26, 0.975, -1.02)   # base, Metal1 (bottom)
-NPN_E = (-0.925, -0.785, 0.925, 0.77)   # emitter, Metal2 (centre)
-# npn13G2V le=2.5u, Nx=n: origin lower-left; width 7.74 + 2.34 (n - 1), height 8.7.
+# harx_ring.npn: npn13G2 Nx=1 centred on (x, y), footprint (-3.35,-3.33;3.35,3.78) about it;
+# harx_ring.npnv: npn13G2V le=2.5u Nx=n from its lower-left corner, 7.74 + 2.34 (n - 1) wide,
+# 8.7 high. Both give the collector (Metal1, top), base (Metal1, bottom) and emitter
+# (Metal2, centre) pins; here as dicts of (x1, y1, x2, y2).
+NPNV_H = 8.7
+# rppd, n segments side by side at pitch w + 0.82 um: body from y = 0 to l, Metal1 heads
+# at y -0.43..-0.13 and l + 0.13..l + 0.43; footprint y -0.61..l + 0.61, x -0.2..width + 0.2.
+
+
+def _pins(boxes3):
+    return {k: (b.left, b.bottom, b.right, b.top) for k, b in zip("CBE", boxes3)}
+
+
+def hbt(cell, x, y):
+    return _pins(npn(cell, x, y))
+
+
+def hbtv(cell, x, y, nx):
+    return _pins(npnv(cell, x, y, nx))
 
 
 def npnv_w(nx):
     return 7.74 + 2.34 * (nx - 1)
 
 
-def npnv_pins(nx):
-    dx = 2.34 * (nx - 1)
-    return {"C": (2.7, 6.6, 5.04 + dx, 7.25),      # Metal1 (top)
-            "B": (3.345, 1.45, 4.395 + dx, 2.1),   # Metal1 (bottom)
-            "E": (2.7, 2.82, 5.04 + dx, 5.88)}     # Metal2 (centre)
-
-
-NPNV_H = 8.7
-# rppd, n segments side by side at pitch w + 0.82 um: body from y = 0 to l, Metal1 heads
-# at y -0.43..-0.13 and l + 0.13..l + 0.43; footprint y -0.61..l + 0.61, x -0.2..width + 0.2.
-
-
 def rppd_w(w, n):
     return w + (n - 1) * (w + 0.82)
 
 
-def npn():
-    return pcell("npn13G2", Nx=1)
-
-
-def npnv(nx):
-    return pcell("npn13G2V", Nx=nx, le="2.5u")
-
-
-def rppd(w, l, n=1, conn="Parallel"):
+def rppd_cell(w, l, n=1, conn="Parallel"):
+    """The rppd PCell w x l, as n segments side by side (joined in parallel or in series by
+    the PCell) where n > 1."""
     p = dict(w="%gu" % w, l="%gu" % l)
     if n > 1:
         p.update(NumberOfSegments=n, SegmentConnection=conn, SegmentSpacing="%gu" % (w + 0.82))
     return pcell("rppd", **p)
-
-
-def box_at(b, x, y):
-    return (b[0] + x, b[1] + y, b[2] + x, b[3] + y)
 
 
 # ---------------------------------------------------------------- the buffer and the dummy
@@ -144,46 +132,46 @@ def _tail(cell, x0, nx, nres, y_t=Y_T, y_rt=Y_RT, t_vbn=T_VBN):
     to the resistors' top heads, resistors' bottom heads to the vss rail, base down to the
     vbn track (1.5 um Metal2 drop and a 1 um base stub, so that the emitter node and vbn
     overlap little). Returns the collector pin box."""
-    place(cell, npnv(nx), x0, y_t)
-    pins = npnv_pins(nx)
+    pins = hbtv(cell, x0, y_t, nx)
     wr = rppd_w(1.0, nres)
     xc = x0 + npnv_w(nx) / 2
     xr = xc - wr / 2
-    place(cell, rppd(1.0, 7.0, nres), xr, y_rt)
+    place(cell, rppd_cell(1.0, 7.0, nres), xr, y_rt)
     # resistor bottom heads to vss
     rect(cell, "Metal1", xr + 0.02, RAIL - 0.5, xr + wr - 0.02, y_rt - 0.13)
     # resistor top heads (joined by the PCell): Via1 at the middle, Metal2 up to the emitter
     ytop = y_rt + 7.0 + 0.13
-    e = box_at(pins["E"], x0, y_t)
-    via1(cell, xc - 0.75, ytop, xc + 0.75, ytop + 0.9)
+    e = pins["E"]
+    via12(cell, xc - 0.75, ytop, xc + 0.75, ytop + 0.9)
     rect(cell, "Metal2", xc - 0.75, ytop, xc + 0.75, e[1] + 0.5)
     # base down to the vbn track
-    b = box_at(pins["B"], x0, y_t)
+    b = pins["B"]
     rect(cell, "Metal1", b[0], t_vbn[0], b[0] + 1.0, b[3])
-    return box_at(pins["C"], x0, y_t)
+    return pins["C"]
 
 
 def _pair(cell, in_names):
     """Loads, pair and pair tail, identical in the buffer and the dummy."""
     c_t = _tail(cell, X_T, 4, 4)
+    q = {}
     for x in (X_Q1, X_Q2):
-        place(cell, npn(), x, Y_Q)
+        q[x] = hbt(cell, x, Y_Q)
         # load above its collector: rppd 2u x 5.63u centred on the device
-        place(cell, rppd(2.0, 5.63), x - 1.0, Y_L)
-        c = box_at(NPN_C, x, Y_Q)
+        place(cell, rppd_cell(2.0, 5.63), x - 1.0, Y_L)
+        c = q[x]["C"]
         rect(cell, "Metal1", c[0], c[1], c[2], Y_L - 0.13)                     # collector to load
         rect(cell, "Metal1", x - 0.98, Y_L + 5.63 + 0.13, x + 0.98, H_BUF - RAIL + 0.5)  # load to vcc
     # emitters joined on Metal2, down to the tail's collector on Metal1
     xm = (X_Q1 + X_Q2) / 2
-    e1, e2 = box_at(NPN_E, X_Q1, Y_Q), box_at(NPN_E, X_Q2, Y_Q)
+    e1, e2 = q[X_Q1]["E"], q[X_Q2]["E"]
     rect(cell, "Metal2", e1[2], e1[1], e2[0], e1[3])
-    via1(cell, xm - 0.5, e1[1], xm + 0.5, e1[3])
+    via12(cell, xm - 0.5, e1[1], xm + 0.5, e1[3])
     rect(cell, "Metal1", xm - 0.5, c_t[1], xm + 0.5, e1[3])
     # bases down to the input tracks and left to the ports
     for x, trk, nm in ((X_Q1, T_IN_P, in_names[0]), (X_Q2, T_IN_N, in_names[1])):
-        b = box_at(NPN_B, x, Y_Q)
+        b = q[x]["B"]
         rect(cell, "Metal1", x - 0.5, trk[0], x + 0.5, b[3])
-        via1(cell, x - 0.5, trk[0], x + 0.5, trk[1])
+        via12(cell, x - 0.5, trk[0], x + 0.5, trk[1])
         # in_p's track runs on to just short of XQ2's stub: both inputs carry the same wire
         rect(cell, "Metal2", 0, trk[0], max(x + 0.5, X_Q2 - 0.8), trk[1])
         label(cell, nm, 0, trk[0], 1.0, trk[1])
@@ -191,7 +179,7 @@ def _pair(cell, in_names):
 
 def _vbn(cell, width):
     rect(cell, "Metal1", 0, T_VBN[0], width, T_VBN[1])
-    via1(cell, 0, T_VBN[0], 1.0, T_VBN[1])
+    via12(cell, 0, T_VBN[0], 1.0, T_VBN[1])
     label(cell, "vbn", 0, T_VBN[0], 1.0, T_VBN[1])
 
 
@@ -217,50 +205,52 @@ def draw_cml_buf(layout, name="harx_cml_buf"):
     if layout is not LY:
         raise ValueError("draw into harx_ring.LY: the helpers draw there")
     cell = layout.create_cell(name)
-    rails(cell, W_BUF, H_BUF)
+    leaf_frame(cell, W_BUF, H_BUF)
     _vbn(cell, W_BUF)
     _pair(cell, ("in_p", "in_n"))
-    yb = Y_Q + NPN_B[1]                 # the base strips' bottom
     # followers, collectors up to vcc
+    f = {}
     for xf in (X_QF2, X_QF1):
-        place(cell, npn(), xf, Y_Q)
-        c = box_at(NPN_C, xf, Y_Q)
+        f[xf] = hbt(cell, xf, Y_Q)
+        c = f[xf]["C"]
         rect(cell, "Metal1", c[0], c[1], c[2], H_BUF - RAIL + 0.5)
     # a_n: XQ1's collector wire left to a drop between XQf2 and XQ1, under XQf2's base;
     # a_p: the mirror image on the right
     for xq, xf, sgn in ((X_Q1, X_QF2, -1), (X_Q2, X_QF1, +1)):
         xd = (xq + xf) / 2                                   # the drop's centre
+        b = f[xf]["B"]
+        yb = b[1]                                            # the base strip's bottom
         rect(cell, "Metal1", xq, T_A[0], xd - sgn * 0.5, T_A[1])
         rect(cell, "Metal1", xd - 0.5, yb - 0.9, xd + 0.5, T_A[1])
-        rect(cell, "Metal1", xf - sgn * NPN_B[2], yb - 0.9, xd, yb)
-        rect(cell, "Metal1", xf + NPN_B[0], yb - 0.9, xf + NPN_B[2], Y_Q + NPN_B[3])
+        rect(cell, "Metal1", b[2] if sgn < 0 else b[0], yb - 0.9, xd, yb)
+        rect(cell, "Metal1", b[0], yb - 0.9, b[2], b[3])
     # out_n: XQf2's emitter left, Via1, Metal1 up to a Metal2 run over the pair (clear of the
     # input tracks), down past XQf1 to the lowest track, right to its tail and the right edge
-    e = box_at(NPN_E, X_QF2, Y_Q)
+    e = f[X_QF2]["E"]
     rect(cell, "Metal2", 1.3, e[1], e[0], e[3])
-    via1(cell, 1.3, e[1], 2.3, e[3])
+    via12(cell, 1.3, e[1], 2.3, e[3])
     rect(cell, "Metal1", 1.3, e[1], 2.3, T_OUT_N_OVER[1])
-    via1(cell, 1.3, T_OUT_N_OVER[0], 2.3, T_OUT_N_OVER[1])
+    via12(cell, 1.3, T_OUT_N_OVER[0], 2.3, T_OUT_N_OVER[1])
     rect(cell, "Metal2", 1.3, T_OUT_N_OVER[0], 29.3, T_OUT_N_OVER[1])
-    via1(cell, 28.3, T_OUT_N_OVER[0], 29.3, T_OUT_N_OVER[1])
+    via12(cell, 28.3, T_OUT_N_OVER[0], 29.3, T_OUT_N_OVER[1])
     rect(cell, "Metal1", 28.3, T_OUT_N[0], 29.3, T_OUT_N_OVER[1])
-    via1(cell, 28.3, T_OUT_N[0], 29.3, T_OUT_N[1])
+    via12(cell, 28.3, T_OUT_N[0], 29.3, T_OUT_N[1])
     rect(cell, "Metal2", 28.3, T_OUT_N[0], W_BUF, T_OUT_N[1])
     label(cell, "out_n", W_BUF - 1.0, T_OUT_N[0], W_BUF, T_OUT_N[1])
     c2 = _tail(cell, X_TF2, 6, 6)
-    via1(cell, 31.0, T_OUT_N[0], 32.0, T_OUT_N[1])
+    via12(cell, 31.0, T_OUT_N[0], 32.0, T_OUT_N[1])
     rect(cell, "Metal1", 31.0, c2[1], 32.0, T_OUT_N[1])
     # out_p: XQf1's emitter right, Via1, Metal1 down to the top track, right to its tail
     # and to the right edge
-    e = box_at(NPN_E, X_QF1, Y_Q)
+    e = f[X_QF1]["E"]
     rect(cell, "Metal2", e[2], e[1], X_QF1 + 2.8, e[3])
-    via1(cell, X_QF1 + 1.8, e[1], X_QF1 + 2.8, e[3])
+    via12(cell, X_QF1 + 1.8, e[1], X_QF1 + 2.8, e[3])
     rect(cell, "Metal1", X_QF1 + 1.8, T_OUT_P[0], X_QF1 + 2.8, e[3])
-    via1(cell, X_QF1 + 1.8, T_OUT_P[0], X_QF1 + 2.8, T_OUT_P[1])
+    via12(cell, X_QF1 + 1.8, T_OUT_P[0], X_QF1 + 2.8, T_OUT_P[1])
     rect(cell, "Metal2", X_QF1 + 1.8, T_OUT_P[0], W_BUF, T_OUT_P[1])
     label(cell, "out_p", W_BUF - 1.0, T_OUT_P[0], W_BUF, T_OUT_P[1])
     c1 = _tail(cell, X_TF1, 6, 6)
-    via1(cell, 50.5, T_OUT_P[0], 51.5, T_OUT_P[1])
+    via12(cell, 50.5, T_OUT_P[0], 51.5, T_OUT_P[1])
     rect(cell, "Metal1", 50.5, c1[1], 51.5, T_OUT_P[1])
     return cell
 
@@ -278,7 +268,7 @@ def draw_ring_dummy(layout, name="harx_ring_dummy"):
     if layout is not LY:
         raise ValueError("draw into harx_ring.LY: the helpers draw there")
     cell = layout.create_cell(name)
-    rails(cell, W_DUMMY, H_BUF)
+    leaf_frame(cell, W_DUMMY, H_BUF)
     _vbn(cell, W_DUMMY)
     _pair(cell, ("o2_p", "o2_n"))
     return cell
@@ -305,12 +295,12 @@ def _pmos(cell, x0, l, s_bus, d_bus, g_bus, stub_y_top=Y_P + 0.3):
     place(cell, pcell("pmosHV", w="20u", l="%gu" % l, ng=1), x0, Y_P)
     for xc, bus in ((x0 + 0.15, s_bus), (x0 + l + 0.53, d_bus)):
         rect(cell, "Metal1", xc - 0.25, bus[0], xc + 0.25, stub_y_top)
-        via1(cell, xc - 0.25, bus[0], xc + 0.25, bus[1])
+        via12(cell, xc - 0.25, bus[0], xc + 0.25, bus[1])
     xg = x0 + 0.34 + l / 2
     rect(cell, "GatPoly", x0 + 0.34, Y_P + 19.9, x0 + 0.34 + l, Y_P + 20.9)
     rect(cell, "Cont", xg - 0.08, Y_P + 20.5, xg + 0.08, Y_P + 20.66)
     rect(cell, "Metal1", xg - 0.25, Y_P + 20.3, xg + 0.25, g_bus[1])
-    via1(cell, xg - 0.25, g_bus[0], xg + 0.25, g_bus[1])
+    via12(cell, xg - 0.25, g_bus[0], xg + 0.25, g_bus[1])
 
 
 def draw_ring_ref(layout, name="harx_ring_ref"):
@@ -337,7 +327,7 @@ def draw_ring_ref(layout, name="harx_ring_ref"):
     if layout is not LY:
         raise ValueError("draw into harx_ring.LY: the helpers draw there")
     cell = layout.create_cell(name)
-    rails(cell, W_REF, H_REF)
+    leaf_frame(cell, W_REF, H_REF)
     # ---- XCv and its plates
     place(cell, pcell("cmim", w="%gu" % CM_L, l="%gu" % CM_L), CM_X, CM_Y)
     rect(cell, "Metal5", CM_X + 4.0, 0.3, CM_X + CM_L - 4.0, CM_Y)       # bottom plate to vss
@@ -356,15 +346,14 @@ def draw_ring_ref(layout, name="harx_ring_ref"):
     x = XD
     # ---- XRv: four 47.75 um segments in series (the PCell's joins), both free ends below
     xrv = XRV_X
-    place(cell, rppd(1.0, 47.75, 4, "Serial"), xrv, Y_RT)
+    place(cell, rppd_cell(1.0, 47.75, 4, "Serial"), xrv, Y_RT)
     rect(cell, "Metal1", xrv + 0.02, RAIL - 0.5, xrv + 0.98, Y_RT - 0.13)          # seg 0 to vss
     x9 = xrv + 3 * 1.82
-    via1(cell, x9 + 0.02, 2.45, x9 + 0.98, 3.15)                                    # seg 3: vr
+    via12(cell, x9 + 0.02, 2.45, x9 + 0.98, 3.15)                                    # seg 3: vr
     rect(cell, "Metal1", x9 + 0.02, 2.45, x9 + 0.98, Y_RT - 0.13)
     # ---- row 1: XQd, XQft over XRft, XQr over XRr
     xqd = x + 20.5
-    place(cell, npnv(1), xqd, Y_T1)
-    pd = {k: box_at(v, xqd, Y_T1) for k, v in npnv_pins(1).items()}
+    pd = hbtv(cell, xqd, Y_T1, 1)
     xv = x + 21.05                                                                   # vb spine
     rect(cell, "Metal2", x9 + 0.02, 2.45, xqd + 3.9, 3.15)                          # vr
     rect(cell, "Metal2", xqd + 2.9, 2.45, xqd + 3.9, pd["E"][1] + 0.5)
@@ -374,30 +363,28 @@ def draw_ring_ref(layout, name="harx_ring_ref"):
     c_ft = _tail(cell, x + 29.5, 3, 3, Y_T1, Y_RT, T_VBN_REF)
     c_r = _tail(cell, x + 43.5, 1, 1, Y_T1, Y_RT, T_VBN_REF)
     rect(cell, "Metal1", x + 29.5 + 3.0, T_VBN_REF[0], W_REF, T_VBN_REF[1])         # vbn
-    via1(cell, W_REF - 1.0, T_VBN_REF[0], W_REF, T_VBN_REF[1])
+    via12(cell, W_REF - 1.0, T_VBN_REF[0], W_REF, T_VBN_REF[1])
     label(cell, "vbn", W_REF - 1.0, T_VBN_REF[0], W_REF, T_VBN_REF[1])
     # ---- row 2: XQf (two Nx=6), XRb
     xfa, xfb = x + 1.5, x + 22.0
-    for xf in (xfa, xfb):
-        place(cell, npnv(6), xf, Y_T2)
-    pfa = {k: box_at(v, xfa, Y_T2) for k, v in npnv_pins(6).items()}
-    pfb = {k: box_at(v, xfb, Y_T2) for k, v in npnv_pins(6).items()}
+    pfa = hbtv(cell, xfa, Y_T2, 6)
+    pfb = hbtv(cell, xfb, Y_T2, 6)
     rect(cell, "Metal2", pfa["E"][2], y_vref[0], pfb["E"][0], y_vref[1])            # vref
     # vref: XQft's collector up to XQf's emitters
     rect(cell, "Metal1", c_ft[2] - 0.5, c_ft[1], x + 40.2, c_ft[3])
     rect(cell, "Metal1", x + 39.4, c_ft[1], x + 40.2, y_vref[1])
-    via1(cell, x + 39.4, y_vref[0], x + 40.2, y_vref[1])
+    via12(cell, x + 39.4, y_vref[0], x + 40.2, y_vref[1])
     rect(cell, "Metal2", pfb["E"][2], y_vref[0], x + 40.2, y_vref[1])
     # vb: spine from XQd up to the PMOS bus, Metal2 track to XQf's bases
     t_vb = (Y_T2 - 1.3, Y_T2 - 0.7)
     rect(cell, "Metal2", x + 10.5, t_vb[0], x + 31.5, t_vb[1])
     for xb, p in ((x + 10.5, pfa), (x + 31.0, pfb)):
         rect(cell, "Metal1", xb, t_vb[0], xb + 0.5, p["B"][3])
-        via1(cell, xb, t_vb[0], xb + 0.5, t_vb[1])
-    via1(cell, xv, t_vb[0], xv + 0.5, t_vb[1])
+        via12(cell, xb, t_vb[0], xb + 0.5, t_vb[1])
+    via12(cell, xv, t_vb[0], xv + 0.5, t_vb[1])
     # XRb: n2 below, n1 above
     xrb, yrb = x + 44.5, Y_T2 + 0.8
-    place(cell, rppd(1.0, 6.0), xrb, yrb)
+    place(cell, rppd_cell(1.0, 6.0), xrb, yrb)
     # ---- PMOS
     b_vcc = (Y_P - 5.6, Y_P - 5.0)
     b_pm = (Y_P - 4.6, Y_P - 4.0)
@@ -425,23 +412,23 @@ def draw_ring_ref(layout, name="harx_ring_ref"):
     rect(cell, "Metal2", xp0 + 0.5, g_n1[0], xrb + 0.98, g_n1[1])
     rect(cell, "Metal2", xp0 + P_PITCH + 0.3, g_n2[0], x + 49.1, g_n2[1])
     rect(cell, "Metal1", xv, Y_T1 + 1.0, xv + 0.5, b_vb[1])                          # vb spine
-    via1(cell, xv, b_vb[0], xv + 0.5, b_vb[1])
+    via12(cell, xv, b_vb[0], xv + 0.5, b_vb[1])
     rect(cell, "Metal1", xs_vcc, b_vcc[0], xs_vcc + 0.6, H_REF - RAIL + 0.5)
-    via1(cell, xs_vcc, b_vcc[0], xs_vcc + 0.6, b_vcc[1])
+    via12(cell, xs_vcc, b_vcc[0], xs_vcc + 0.6, b_vcc[1])
     # XQf collectors up to the vcc bus
     for xc, p in ((x + 8.0, pfa), (x + 27.2, pfb)):
         rect(cell, "Metal1", xc, p["C"][1], xc + 0.5, b_vcc[1])
-        via1(cell, xc, b_vcc[0], xc + 0.5, b_vcc[1])
+        via12(cell, xc, b_vcc[0], xc + 0.5, b_vcc[1])
     # n1: XRb's top head up to the drains' bus and the gate bus
     rect(cell, "Metal1", xrb + 0.02, yrb + 6.13, xrb + 0.98, g_n1[1])
-    via1(cell, xrb + 0.02, b_n1[0], xrb + 0.98, b_n1[1])
-    via1(cell, xrb + 0.02, g_n1[0], xrb + 0.98, g_n1[1])
+    via12(cell, xrb + 0.02, b_n1[0], xrb + 0.98, b_n1[1])
+    via12(cell, xrb + 0.02, g_n1[0], xrb + 0.98, g_n1[1])
     # n2: XQr's collector, XRb's bottom head, the gate bus
     rect(cell, "Metal1", x + 47.0, c_r[1], x + 47.6, Y_T2 - 0.4)
     rect(cell, "Metal1", xrb + 0.02, Y_T2 - 1.0, x + 49.1, Y_T2 - 0.4)
     rect(cell, "Metal1", xrb + 0.02, Y_T2 - 1.0, xrb + 0.98, yrb - 0.13)
     rect(cell, "Metal1", x + 48.5, Y_T2 - 1.0, x + 49.1, g_n2[1])
-    via1(cell, x + 48.5, g_n2[0], x + 49.1, g_n2[1])
+    via12(cell, x + 48.5, g_n2[0], x + 49.1, g_n2[1])
     # NWell over every PMOS and the ntap1 row; one thick-oxide region over the PMOS
     rect(cell, "NWell", xp0 - 2.44, Y_P - 1.2, xlast + 3.4, Y_P + 25.0)
     # ntap1 columns at both ends (LU.a: every P+ Activ within 20 um of an NWell tie)
