@@ -12,10 +12,12 @@ Conventions shared with layout/harx_ring.py: vcc along the top and vss along the
 Metal1 rails overlaid by Metal2 and stitched by Via1, a ptap1 row under vss; ports as labelled
 Metal2 rectangles on the cell's edges; wiring inside a cell on Metal1 and Metal2.
 
-Rails: 2.0 um of Metal1 under 2.0 um of Metal2. The kit's current-density table is in its
-process specification, a PDF that no tool on this machine reads, so the rails are sized
-against an assumed 1 mA/um of Metal1 alone (not the kit's figure): 2 mA a rail, above each
-cell's own current (buffer 1.6 mA, reference 0.42 mA, dummy 0.4 mA from vcc).
+Rails: 2.0 um of Metal1 under 2.0 um of Metal2, against the kit's DC current densities
+(DCCURRENTDENSITY AVERAGE in libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef: Metal1 1 mA/um,
+Metal2 to Metal5 2 mA/um, 0.4 mA a Via1): 2 mA on Metal1 alone, 4 mA on Metal2, for the
+buffer's 1.6 mA, the reference's 0.42 mA and the dummy's 0.4 mA from vcc (in the ring the
+rails also carry the neighbours' currents, which the top straps). Inner wires carry at most
+0.6 mA (a follower and its tail): 1 um of Metal1 or 1.5 um of Metal2 and two Via1 or more.
 """
 
 import os
@@ -404,7 +406,7 @@ def draw_ring_ref(layout, name="harx_ring_ref"):
         _pmos(cell, xp0 + k * P_PITCH, l, bs, bd, bg)
     xlast = xp0 + 9 * P_PITCH
     xs_vcc = x + 34.2                                                               # vcc strap
-    rect(cell, "Metal2", xp0 - 0.1, b_vcc[0], xs_vcc + 0.6, b_vcc[1])
+    rect(cell, "Metal2", xp0 - 0.1, b_vcc[0], xs_vcc + 1.0, b_vcc[1])
     rect(cell, "Metal2", xp0 + 0.4, b_pm[0], xp0 + 7 * P_PITCH + 0.9, b_pm[1])
     rect(cell, "Metal2", xp0 + P_PITCH + 0.5, b_n1[0], xrb + 0.98, b_n1[1])
     rect(cell, "Metal2", xp0 + 8 * P_PITCH + 1.2, b_om[0], xlast + 0.4, b_om[1])
@@ -413,12 +415,12 @@ def draw_ring_ref(layout, name="harx_ring_ref"):
     rect(cell, "Metal2", xp0 + P_PITCH + 0.3, g_n2[0], x + 49.1, g_n2[1])
     rect(cell, "Metal1", xv, Y_T1 + 1.0, xv + 0.5, b_vb[1])                          # vb spine
     via12(cell, xv, b_vb[0], xv + 0.5, b_vb[1])
-    rect(cell, "Metal1", xs_vcc, b_vcc[0], xs_vcc + 0.6, H_REF - RAIL + 0.5)
-    via12(cell, xs_vcc, b_vcc[0], xs_vcc + 0.6, b_vcc[1])
+    rect(cell, "Metal1", xs_vcc, b_vcc[0], xs_vcc + 1.0, H_REF - RAIL + 0.5)
+    via12(cell, xs_vcc, b_vcc[0], xs_vcc + 1.0, b_vcc[1])
     # XQf collectors up to the vcc bus
-    for xc, p in ((x + 8.0, pfa), (x + 27.2, pfb)):
-        rect(cell, "Metal1", xc, p["C"][1], xc + 0.5, b_vcc[1])
-        via12(cell, xc, b_vcc[0], xc + 0.5, b_vcc[1])
+    for xc, p in ((x + 7.7, pfa), (x + 26.9, pfb)):
+        rect(cell, "Metal1", xc, p["C"][1], xc + 1.1, b_vcc[1])
+        via12(cell, xc, b_vcc[0], xc + 1.1, b_vcc[1])
     # n1: XRb's top head up to the drains' bus and the gate bus
     rect(cell, "Metal1", xrb + 0.02, yrb + 6.13, xrb + 0.98, g_n1[1])
     via12(cell, xrb + 0.02, b_n1[0], xrb + 0.98, b_n1[1])
