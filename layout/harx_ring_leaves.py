@@ -105,42 +105,45 @@ def rppd_cell(w, l, n=1, conn="Parallel"):
 
 # ---------------------------------------------------------------- the buffer and the dummy
 # Rows, bottom to top (um): vss rail 0..2 with its ptap1; tail resistors (y0 3.61); tail HBTs
-# npn13G2V (y0 13.0); a channel of two Metal2 tracks (in_n then out_n, in_p then out_p); one row
-# of npn13G2 (centres at 29.4): XQf2, XQ1, XQ2, XQf1 packed at 6.7 um, so that each
-# collector node reaches its follower's base beside it without crossing the other; the
-# loads rppd 2u x 5.63u (y0 35.0) over the pair; vcc rail.
+# npn13G2V (y0 13.0); a channel of two Metal2 tracks (in_n then out_n, in_p); one row of
+# npn13G2 (centres at 29.4): XQf2, XQ1, XQ2, XQf1 packed at 6.7 um, so that each collector
+# node reaches its follower's base beside it without crossing the other; the loads rppd
+# 2u x 5.63u (y0 35.0) over the pair, XQtf1 over its resistors to the right; vcc rail.
 Y_RT = 3.61
 Y_T = 13.0
 Y_Q = 29.4
 Y_L = 35.0
-H_BUF = 44.2
+H_BUF = 46.6
 X_QF2, X_Q1, X_Q2, X_QF1 = 4.4, 11.1, 17.8, 24.5       # npn13G2 centres
 X_T = (X_Q1 + X_Q2) / 2 - 7.38                           # pair tail XQt (Nx = 4), centred
-X_TF2, X_TF1 = 22.9, 43.4                                # follower tails (Nx = 6)
-W_BUF = 64.0
+X_TF2 = 22.9                                             # XQtf2 (Nx = 6) in the tail row
+X_TF1, Y_TF1 = 29.6, 35.3                                # XQtf1 (Nx = 6) in the upper right
+X_RTF1, Y_RTF1 = 31.0, 26.9                              # its six rppd, below it
+W_BUF = 50.0
 W_DUMMY = 23.0
 _CH = Y_T + NPNV_H                                       # the channel's floor, 21.7
 T_OUT_N = (_CH + 0.3, _CH + 0.9)     # out_n right of x 28.3, in_n left of x 18.3
-T_OUT_P = (_CH + 3.3, _CH + 3.9)     # out_p right of x 26.3, in_p left of x 17.0
 T_IN_N = T_OUT_N                     # the inputs 2.4 um apart: little coupling between them
-T_IN_P = T_OUT_P
+T_IN_P = (_CH + 3.3, _CH + 3.9)      # in_p, left of x 17.0
 T_A = (Y_L - 1.4, Y_L - 0.8)                             # a_n / a_p runs (Metal1)
 T_OUT_N_OVER = (Y_L - 3.2, Y_L - 2.6)                    # out_n over the pair (Metal2)
 T_VBN = (Y_T + 0.25, Y_T + 0.95)                         # vbn track (Metal1)
 
 
-def _tail(cell, x0, nx, nres, y_t=Y_T, y_rt=Y_RT, t_vbn=T_VBN):
-    """A tail: npn13G2V Nx=nx at (x0, y_t) over nres parallel rppd 1u x 7u at y_rt; emitter
-    to the resistors' top heads, resistors' bottom heads to the vss rail, base down to the
-    vbn track (1.5 um Metal2 drop and a 1 um base stub, so that the emitter node and vbn
-    overlap little). Returns the collector pin box."""
+def _tail(cell, x0, nx, nres, y_t=Y_T, y_rt=Y_RT, t_vbn=T_VBN, xr=None, vss_from=RAIL - 0.5):
+    """A tail: npn13G2V Nx=nx at (x0, y_t) over nres parallel rppd 1u x 7u at y_rt (centred
+    under it unless xr is given); emitter to the resistors' top heads, resistors' bottom
+    heads down to vss_from (the vss rail unless given), base down to the vbn track (1.5 um
+    Metal2 drop and a 1 um base stub, so that the emitter node and vbn overlap little).
+    Returns the collector pin box."""
     pins = hbtv(cell, x0, y_t, nx)
     wr = rppd_w(1.0, nres)
-    xc = x0 + npnv_w(nx) / 2
-    xr = xc - wr / 2
+    if xr is None:
+        xr = x0 + npnv_w(nx) / 2 - wr / 2
+    xc = xr + wr / 2
     place(cell, rppd_cell(1.0, 7.0, nres), xr, y_rt)
     # resistor bottom heads to vss
-    rect(cell, "Metal1", xr + 0.02, RAIL - 0.5, xr + wr - 0.02, y_rt - 0.13)
+    rect(cell, "Metal1", xr + 0.02, vss_from, xr + wr - 0.02, y_rt - 0.13)
     # resistor top heads (joined by the PCell): Via1 at the middle, Metal2 up to the emitter
     ytop = y_rt + 7.0 + 0.13
     e = pins["E"]
@@ -180,28 +183,30 @@ def _pair(cell, in_names):
 
 
 def _vbn(cell, width):
-    rect(cell, "Metal1", 0, T_VBN[0], width, T_VBN[1])
+    rect(cell, "Metal1", 0, T_VBN[0], min(width, 49.5), T_VBN[1])
     via12(cell, 0, T_VBN[0], 1.0, T_VBN[1])
     label(cell, "vbn", 0, T_VBN[0], 1.0, T_VBN[1])
 
 
 def draw_cml_buf(layout, name="harx_cml_buf"):
     """harx_cml_buf (circuits/harx_cml_buf.sp): in_p in_n and vbn on the left, out_p out_n
-    on the right, vcc on top, vss below. Size 64.0 x 44.2 um.
+    on the right, vcc on top, vss below. Size 50.0 x 46.6 um (the stage's 50 um pitch).
 
     Floor plan: one row XQf2 XQ1 XQ2 XQf1 (npn13G2, packed at 6.7 um); the loads XRl1 XRl2
     straight above the pair's collectors; a_n runs from XQ1 to XQf2 on its left and a_p from
     XQ2 to XQf1 on its right on Metal1 (6.7 um each, no crossing: the same wire on both
     collector nodes, which replaces the schematic's estimated Cwa1/Cwa2). Below: the pair's
     tail XQt (npn13G2V Nx=4, the schematic's m=4) centred under the pair over XRt (four rppd
-    1u x 7u in parallel), the followers' tails XQtf2 XQtf1 (Nx=6 over six rppd each) to the
-    right. Between the rows a channel of four Metal2 tracks: out_n, in_n, in_p, out_p.
+    1u x 7u in parallel) and XQtf2 (Nx=6 over six rppd) beside it; XQtf1 (Nx=6) in the upper
+    right over its six rppd, which reach the vss rail down a strap by the right edge, its
+    base on a riser from the vbn track. Between the rows a channel of two Metal2 tracks
+    (in_n then out_n, in_p); out_p leaves along XQtf1's collector at the top right.
     Input capacitance (estimate): one npn13G2 Nx=1 base a side, about 12 fF at 0.5 mA by the
     arithmetic of harx_cml_buf's header (six latch bases and 15 fF of wire, about 90 fF),
     less at this pair's 0.2 mA a side, plus the wire from signoff extract on this cell
     (Magic, c only, to every other net): in_p 2.1 fF, in_n 2.5 fF (0.3 fF of it between
     the two). Collector nodes a_n / a_p 3.0 fF each (0.03 fF between them), the figure the
-    schematic's Cwa1/Cwa2 estimate; out_p 13.1 fF, out_n 16.5 fF (out_n's run over the pair
+    schematic's Cwa1/Cwa2 estimate; out_p 11.4 fF, out_n 15.5 fF (out_n's run over the pair
     to the right edge), beside the followers' 90 fF load.
     """
     if layout is not LY:
@@ -242,18 +247,26 @@ def draw_cml_buf(layout, name="harx_cml_buf"):
     c2 = _tail(cell, X_TF2, 6, 6)
     via12(cell, 31.0, T_OUT_N[0], 32.0, T_OUT_N[1])
     rect(cell, "Metal1", 31.0, c2[1], 32.0, T_OUT_N[1])
-    # out_p: XQf1's emitter right, Via1, Metal1 down to the top track, right to its tail
-    # and to the right edge
+    # XQtf1 in the upper right over its six rppd, which reach vss down a strap at x 44..45.5
+    # (Metal1 over out_n's track, Metal2 over the vbn track); its base on a riser at the
+    # right edge from the vbn track
+    t_vbn1 = (Y_TF1 + 0.2, Y_TF1 + 0.8)
+    c1 = _tail(cell, X_TF1, 6, 6, Y_TF1, Y_RTF1, t_vbn1, xr=X_RTF1, vss_from=Y_RTF1 - 1.0)
+    rect(cell, "Metal1", X_RTF1 + 0.02, Y_RTF1 - 1.0, 45.5, Y_RTF1 - 0.13)
+    rect(cell, "Metal1", 44.0, _CH - 1.2, 45.5, Y_RTF1 - 0.13)
+    via12(cell, 44.0, _CH - 1.2, 45.5, _CH - 0.6)
+    rect(cell, "Metal2", 44.0, RAIL - 0.5, 45.5, _CH - 0.6)
+    rect(cell, "Metal1", X_TF1 + 3.345, t_vbn1[0], 49.5, t_vbn1[1])
+    rect(cell, "Metal1", 48.9, T_VBN[0], 49.5, t_vbn1[1])
+    # out_p: XQf1's emitter right, Via1, Metal1 up and over to XQtf1's collector at the top,
+    # on along it to the right edge
     e = f[X_QF1]["E"]
     rect(cell, "Metal2", e[2], e[1], X_QF1 + 2.8, e[3])
     via12(cell, X_QF1 + 1.8, e[1], X_QF1 + 2.8, e[3])
-    rect(cell, "Metal1", X_QF1 + 1.8, T_OUT_P[0], X_QF1 + 2.8, e[3])
-    via12(cell, X_QF1 + 1.8, T_OUT_P[0], X_QF1 + 2.8, T_OUT_P[1])
-    rect(cell, "Metal2", X_QF1 + 1.8, T_OUT_P[0], W_BUF, T_OUT_P[1])
-    label(cell, "out_p", W_BUF - 1.0, T_OUT_P[0], W_BUF, T_OUT_P[1])
-    c1 = _tail(cell, X_TF1, 6, 6)
-    via12(cell, 50.5, T_OUT_P[0], 51.5, T_OUT_P[1])
-    rect(cell, "Metal1", 50.5, c1[1], 51.5, T_OUT_P[1])
+    rect(cell, "Metal1", X_QF1 + 1.8, e[1], X_QF1 + 2.8, c1[3])
+    rect(cell, "Metal1", X_QF1 + 1.8, c1[1], W_BUF, c1[3])
+    via12(cell, W_BUF - 1.0, c1[1], W_BUF, c1[3])
+    label(cell, "out_p", W_BUF - 1.0, c1[1], W_BUF, c1[3])
     return cell
 
 
@@ -261,7 +274,7 @@ def draw_ring_dummy(layout, name="harx_ring_dummy"):
     """harx_ring_dummy (harx_ring.sp's XQd1 XQd2 XQdt XRdt XRd1 XRd2): harx_cml_buf's input
     pair, tail and loads drawn by the same code at the same places (the same rows, input
     tracks and ports), so that o2_p o2_n see what the buffers show o1, o3 and o4. Ports
-    o2_p o2_n vbn on the left, vcc on top, vss below. Size 23.0 x 44.2 um. Input
+    o2_p o2_n vbn on the left, vcc on top, vss below. Size 23.0 x 46.6 um. Input
     capacitance as harx_cml_buf's: one npn13G2 Nx=1 base a side and, from signoff extract
     on this cell, o2_p 2.1 fF and o2_n 2.5 fF of wire, equal to the buffer's in_p / in_n
     to 0.02 fF; the collector nodes da_n da_p carry 1.1 fF each, without the buffer's
