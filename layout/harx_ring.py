@@ -1153,6 +1153,7 @@ def tlabel(cell, name, t, x1, y1, x2, y2, lay="Metal2"):
 RH = 2 * STAGE_H                       # both rows; the top row is the bottom one mirrored
 CH = 13.4                              # the links' channel between the two columns
 TR_X0, TR_P = 1.3, 1.2                 # its ten Metal4 tracks, from its left edge
+TRACK_W = 0.4
 TRACKS = ["o4_n", "o3_n", "vss", "o4_p", "o3_p", "o1_p", "o2_p", "vss", "o1_n", "o2_n"]
 GAP = 2.0                              # stage edge to its load (the output jogs)
 LOAD_Y = STAGE_H - H_BUF            # the load's top rail on the stage's
@@ -1163,6 +1164,9 @@ PIN_Y = {"s_n": 45.0, "p_n": 46.0, "p_p": 47.0, "s_p": 48.0, "o_n": 54.1, "o_p":
 CTRL_X = {"en": 5.05, "vbn": 7.35, "vfine": 33.5, "vref": 34.6, "b2": 39.97, "b1": 41.77,
           "b0": 45.37}
 BUS = ["b0", "b1", "b2", "vref", "vfine", "vbn", "vdd", "ring_en"]   # track i at y -1.5 - i
+XJ = STAGE_W + GAP + W_BUF + 2.0       # stage frame: the joins' lanes XJ + i on both outer sides
+XO_PIN = XJ + len(BUS) + 2.5           # ... and the buffers' output pins beyond them
+OUT_NAME = {"BL": "i", "TR": "q", "TL": "c135"}
 STAGE_NETS = {   # harx_ring.sp: Xs1..Xs4's ring pins and en
     1: {"p_p": "o4_n", "p_n": "o4_p", "s_p": "o3_n", "s_n": "o3_p", "o_p": "o1_p",
         "o_n": "o1_n", "en": "ring_en"},
@@ -1210,7 +1214,7 @@ def draw_corner(top, name, k, t, lay, cells):
         if pin.startswith("o"):                       # the stage's Metal3 line reaches x 0
             trect(top, "Metal3", t, -0.55, y - 0.2, 0, y + 0.2)
         else:                                         # Metal2 pin: Via2 beside the edge
-            trect(top, "Metal2", t, -0.35, y - 0.15, 0, y + 0.15)
+            trect(top, "Metal2", t, -0.55, y - 0.25, 0, y + 0.25)   # the pin's height
             tcuts(top, "Via2", t, -0.35, y)
         if lay == "Metal5":
             tcuts(top, "Via3", t, -0.35, y)
@@ -1250,6 +1254,20 @@ def draw_corner(top, name, k, t, lay, cells):
     tcuts(top, "Via3", t, x0 + 1.1, y_vbn)
     trect(top, "Metal4", t, x0 + 0.9, yb - 0.2, x0 + 1.3, y_vbn + 0.2)
     tcuts(top, "Via3", t, x0 + 1.1, yb)
+    # ---- a buffer's outputs: Metal2 out across the control joins' lanes to the edge, under a
+    # Metal3 vss shield (the joins are Metal4), the same at I, Q and c135
+    if load.name == "harx_cml_buf":
+        xo = STAGE_W + GAP + W_BUF
+        outs = ((T_OUT_N[0], T_OUT_N[1], "_n"), (Y_TF1 + 6.6, Y_TF1 + 7.25, "_p"))
+        for ya, yb_, sfx in outs:
+            trect(top, "Metal2", t, xo - 0.5, LOAD_Y + ya, XO_PIN, LOAD_Y + yb_)
+            tlabel(top, OUT_NAME[name] + sfx, t, XO_PIN - 1.0, LOAD_Y + ya, XO_PIN,
+                   LOAD_Y + yb_)
+        trect(top, "Metal3", t, xo + 0.5, LOAD_Y + 0.2, XO_PIN - 1.7, LOAD_Y + Y_TF1 + 8.7)
+        for lay_ in ("Metal1", "Metal2"):
+            trect(top, lay_, t, xo - 0.5, LOAD_Y, xo + 2.5, LOAD_Y + RAIL)
+        tcuts(top, "Via1", t, xo + 1.5, LOAD_Y + 1.0, 2, 2)
+        tcuts(top, "Via2", t, xo + 1.5, LOAD_Y + 1.0, 2, 2)
     # ---- control pins down (up in the top row) to their tracks
     for pin, xp in CTRL_X.items():
         net = nets["en"] if pin == "en" else pin
@@ -1279,7 +1297,7 @@ def draw_top(stage):
                 cuts(top, "Via2", x, y)
                 cuts(top, "Via3", x, y)
         else:
-            rect(top, "Metal4", x - 0.2, Y_TRK_LO, x + 0.2, Y_TRK_HI)
+            rect(top, "Metal4", x - TRACK_W / 2, Y_TRK_LO, x + TRACK_W / 2, Y_TRK_HI)
     # vss across the channel (Metal2) at both outer edges; vcc (Metal1, Metal2) in the middle
     for y1, y2 in ((0, 1.6), (RH - 1.6, RH)):
         rect(top, "Metal2", XM, y1, XR, y2)
@@ -1288,22 +1306,23 @@ def draw_top(stage):
     for xx in (XM + 0.8, XM + 3.0, XR - 3.0, XR - 0.8):
         cuts(top, "Via1", xx, STAGE_H, 1, 3)
     # ---- the control buses: Metal3 tracks under the lower row and over the upper one,
-    # joined by Metal4 on the right beyond the loads
-    xj0 = XR + STAGE_W + GAP + W_BUF + 2.0
-    x_bus0 = 49.5
+    # joined by Metal4 lanes on both outer sides, beyond the loads
+    x_l = XM - XJ                      # the left lanes run leftwards from here
+    x_r = XR + XJ                      # the right lanes rightwards from here
+    x_pin = XM - XO_PIN                # the control ports at the tracks' left ends
     for i, net in enumerate(BUS):
         yb, yt = -1.5 - i, RH + 1.5 + i
         if net == "ring_en":
-            rect(top, "Metal3", x_bus0, yb - 0.2, XM - CTRL_X["en"] + 0.4, yb + 0.2)
-            label(top, net, x_bus0, yb - 0.2, x_bus0 + 1.0, yb + 0.2, "Metal3")
+            rect(top, "Metal3", x_pin, yb - 0.2, XM - CTRL_X["en"] + 0.4, yb + 0.2)
+            label(top, net, x_pin, yb - 0.2, x_pin + 1.0, yb + 0.2, "Metal3")
             continue
-        xj = xj0 + i
-        rect(top, "Metal3", x_bus0, yb - 0.2, xj + 0.2, yb + 0.2)
-        rect(top, "Metal3", x_bus0, yt - 0.2, xj + 0.2, yt + 0.2)
-        rect(top, "Metal4", xj - 0.2, yb - 0.2, xj + 0.2, yt + 0.2)
-        cuts(top, "Via3", xj, yb)
-        cuts(top, "Via3", xj, yt)
-        label(top, net, x_bus0, yb - 0.2, x_bus0 + 1.0, yb + 0.2, "Metal3")
+        rect(top, "Metal3", x_pin, yb - 0.2, x_r + i + 0.2, yb + 0.2)
+        rect(top, "Metal3", x_l - i - 0.2, yt - 0.2, x_r + i + 0.2, yt + 0.2)
+        for xj in (x_l - i, x_r + i):
+            rect(top, "Metal4", xj - 0.2, yb - 0.2, xj + 0.2, yt + 0.2)
+            cuts(top, "Via3", xj, yb)
+            cuts(top, "Via3", xj, yt)
+        label(top, net, x_pin, yb - 0.2, x_pin + 1.0, yb + 0.2, "Metal3")
     # ---- the reference under the lower bus, its vcc from the channel's middle (Metal1)
     xc = XM + CH / 2.0
     x0, y0 = xc - W_REF / 2.0, -1.5 - len(BUS) - 1.5 - H_REF
@@ -1324,15 +1343,12 @@ def draw_top(stage):
         rect(top, lay, x0 - 4.5, y0, x0 - 2.5, 1.6)
     for yy in range(int(y0) + 2, 0, 8):
         cuts(top, "Via1", x0 - 3.5, yy + 0.5, 2, 1)
-    # ---- ports: the buffers' outputs where they are, the rails
-    for name, pre in (("BL", "i"), ("TR", "q"), ("TL", "c135")):
-        k, t, lay = corner_trans()[name]
-        tl = t * pya.DCplxTrans(pya.DVector(STAGE_W + GAP, LOAD_Y))
-        tlabel(top, pre + "_n", tl, W_BUF - 1.0, T_OUT_N[0], W_BUF, T_OUT_N[1])
-        tlabel(top, pre + "_p", tl, W_BUF - 1.0, Y_TF1 + 6.6, W_BUF, Y_TF1 + 7.25)
+    # ---- ports: the rails (the buffers' outputs are labelled in draw_corner)
     label(top, "vcc", XM + 4.5, STAGE_H - 1.2, XM + 6.0, STAGE_H + 1.2)
     label(top, "vss", XM + 4.0, 0.2, XM + 6.0, 1.4)
-    rect(top, "prBoundary", 0, y0, xj0 + len(BUS), RH + 1.5 + len(BUS))
+    # the origin at the lower-left corner
+    top.transform(pya.DTrans(pya.DVector(-x_pin, -y0)))
+    boundary(top, XR + XO_PIN - x_pin, RH + 1.5 + len(BUS) - y0)
     return top
 
 
