@@ -348,13 +348,11 @@ def draw_ring_ref(layout, name="harx_ring_ref"):
     rect(cell, "Metal5", CM_X + 4.0, 0.3, CM_X + CM_L - 4.0, CM_Y)       # bottom plate to vss
     for i in range(6):
         xs = CM_X + 6.0 + i * 6.5
-        place(cell, pcell("via_stack", b_layer="Metal2", t_layer="Metal5",
-                          vn_columns=3, vn_rows=2), xs, 1.0)
+        via(cell, xs, 1.0, "Metal2", "Metal5", cols=3, rows=2)
     y_vref = (Y_T2 + 3.0, Y_T2 + 5.7)                                     # vref's Metal2 wire
     xs = CM_X + CM_L + 1.4
     rect(cell, "TopMetal1", CM_X + CM_L - 1.0, y_vref[0] - 0.5, xs + 0.82, y_vref[1] + 0.5)
-    place(cell, pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1",
-                      vn_columns=2, vn_rows=3), xs, (y_vref[0] + y_vref[1]) / 2)
+    via(cell, xs, (y_vref[0] + y_vref[1]) / 2, "Metal2", "TopMetal1", cols=2, rows=3)
     rect(cell, "Metal2", 0, y_vref[0], XD + 4.2, y_vref[1])
     label(cell, "vref", 0, y_vref[0], 1.0, y_vref[1])
 
