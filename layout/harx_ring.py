@@ -13,13 +13,15 @@
 # top edge and vss along the bottom edge as Metal1 rails overlaid by Metal2 and stitched by
 # Via1; ptap1 along vss; signal wiring inside a cell on Metal1 and Metal2.
 #
-# harx_ring_stage (circuits/harx_ring_stage.sp), 50.0 x 76.0 um (3,800 um2).
+# harx_ring_stage (circuits/harx_ring_stage.sp), 48.8 x 76.0 um (3,709 um2).
 #   Checked alone (2026-12-21, scratch configuration build/layout/check_harx_ring_stage.toml of
 #   kind analog with the three corners of signoff/harx_ring.limits.toml): `signoff run ...
 #   --only drc,lvs`: drc no violation (the kit's deck; density and antenna not run), lvs
 #   "48 devices and 15 ports match". XS2p/XS2n are drawn as two 4.5 um fingers on one drain
-#   (the schematic: one 9 um finger); lvs merges them, and the drawn drain junction is smaller
-#   than the schematic's ad = 3.06e-12 (1.53e-12 extracted).
+#   (the schematic: one 9 um finger); lvs merges them, and the drawn drain junction on d2 is
+#   smaller than the schematic's ad = 3.06e-12 (1.71e-12 extracted, shared by both fingers).
+#   XMA/XMB extract with as = ad = 3.4e-12 (the PCell's diffusion) against the schematic's 6e-12. Four stages abutted in a row at
+#   a 48.8 um pitch (a trial GDS under build/): the kit's deck found no violation.
 #   Rails: Metal1 1.6 um under Metal2 1.6 um on each edge; the stage draws at most 1.3 mA from
 #   vcc (tails and fine pair about 0.5 mA, the hold sink 0.8 mA in stage 1's hold), 0.81 mA/um
 #   of Metal1 alone against the kit's 1 mA/um (DCCURRENTDENSITY of Metal1 in the kit's
@@ -44,34 +46,40 @@
 #   - outputs: o_n on Metal2 at y 54.1, o_p at y 56.3 (0.4 um wide, 1.8 um apart) to the
 #     right-edge pins; the band caps in two columns above them at the right (o_n left, o_p
 #     right; rows C0, C1, C2), their top plates joined by TopMetal1 strips onto one stack on
-#     each output line; under them the switches (S0n S1n S2n S2p S1p S0p), each drain on
-#     Metal1 straight up to a stack under its plate; the keepers (rhigh 34 um) under the
+#     each output line; under them the switches (S0n S1n S2n S2p S1p S0p), a stack on each
+#     drain and a Metal5 tab of its plate down to it; the keepers (rhigh 34 um) under the
 #     switches, tops to the drains; the band inverters on vref at the bottom right.
 #   Wire capacitance, signoff extract on the stage alone (Magic, c only, to every other net;
-#   2026-12-21): o_p 9.2 fF, o_n 10.0 fF (4.8 / 5.2 of it to vss, 1.45 between them, about
+#   2026-12-21): o_p 9.1 fF, o_n 10.1 fF (4.8 / 5.2 of it to vss, 1.42 between them, about
 #   0.5 to each of the three bottom plates on its side, 0.6 to xh); inputs p_p 2.3, p_n 3.3,
-#   s_p 1.4, s_n 4.2 fF; the switch nodes d0 3.8, d1 4.9, d2 6.3 fF (each side). The output
-#   lines cost about 0.09 fF an um (14 um of o_n's line removed in a trial: -1.3 fF).
+#   s_p 1.4, s_n 4.2 fF; the switch nodes 1.4 to 2.2 fF to vss (d0n 1.50, d0p 1.36, d1n
+#   1.53, d1p 1.50, d2n 2.12, d2p 2.15), d2n to d2p 1.13 fF, the rest to o and to the nodes
+#   of their own side, which move with them. The output lines cost about 0.09 fF an um
+#   (14 um of o_n's line removed in a trial: -1.3 fF); Metal1 runs in place of the Metal5
+#   tabs gave 1.9 to 3.2 fF to vss on the switch nodes. The sides are not equal: the base
+#   lines run 5, 12, 19 and 25 um from the left edge (s_p, p_p, p_n, s_n), so a node whose
+#   links are not crossed sees 3.8 fF more input wire on its n side (p_n + s_n against
+#   p_p + s_p), and o_n's line is 6.7 um longer than o_p's (+1.0 fF).
 #   Against the schematic: harx_ring.sp estimates 10 fF of wire for a whole ring node (Cwo),
 #   this cell alone gives 9 to 10 fF on its outputs and 1.4 to 4.2 fF on the inputs that the
-#   node also drives; the switch nodes carry no estimate there, and their wire (3.8 to
-#   6.3 fF, beside each off switch's 2 to 9 fF) raises the top band's load by roughly 9 fF a
-#   node by the series arithmetic (C0, 11.3 fF, in series with its off switch, about 2.1 fF:
-#   1.8 fF; with the 3.8 fF of wire on the switch node: 3.9 fF).
+#   node also drives; the switch nodes carry no estimate there, and their wire (to vss, and
+#   twice what goes to the other side) raises the top band's load by about 5 fF a node by
+#   the series arithmetic (C0, 11.3 fF, in series with its off switch, about 2.1 fF: 1.8 fF;
+#   with 1.6 fF more on the switch node: 2.8 fF; C1 +1.1, C2 +2.9 fF).
 #   Nothing of this was simulated here.
 #
 # The ring's top (a draft, not drawn yet): the four stages in a row in common orientation,
-#   x = 0, 50, 100, 150 um, rails abutting. o_k to stage k+1's p (k = 1..3) are jogs at the
+#   x = 0, 48.8, 97.6, 146.4 um, rails abutting. o_k to stage k+1's p (k = 1..3) are jogs at the
 #   shared edge on Metal4 (o_n 54.1 to p_n 46.0, o_p 56.3 to p_p 47.0). The other five links
 #   run in a channel of ten Metal3 tracks above the stages' vcc rail (shielded from it by a
 #   vss track): o1 to s3 and o2 to s4 forward over one stage (about 60 um), o3 to s1 and o4
 #   to s2 back over three (about 160 um, crossed: s_p takes o_n), the wrap o4 to p1 back over
-#   four (about 210 um, crossed); each crossing is a Metal4 jumper pair above stage 1's left
+#   four (about 205 um, crossed); each crossing is a Metal4 jumper pair above stage 1's left
 #   edge. Buffers harx_cml_buf on o1 (I), o3 (Q), o4 (c135) and the dummy on o2 in a row
 #   above the channel, each input on its own Metal4 drop from the channel; harx_ring_ref
 #   and the control tracks (vfine, vref, b0..b2, en, vbn) along the bottom under the vss rail,
 #   away from the clock nets, with a vss track wherever they pass under the channel.
-#   What it costs: at the 0.09 fF/um measured above, o4 would carry about 33 fF and o3 about
+#   What it costs: at the 0.09 fF/um measured above, o4 would carry about 32 fF and o3 about
 #   15 fF of top wire against o1's and o2's 6 fF: unequal loads (I/Q error) and far over
 #   the room that harx_ring's header leaves at the top band (20 fF a node with every estimate
 #   doubled gave 5.88 GHz at ss against 5.5). A row in common orientation cannot make the
@@ -355,7 +363,7 @@ def res(cell, kind, w, l, x, y, rot=0):
     return hs
 
 
-STAGE_W, STAGE_H = 50.0, 76.0
+STAGE_W, STAGE_H = 48.8, 76.0
 
 
 def draw_stage():
@@ -560,9 +568,9 @@ def draw_stage():
         hb, ht = res(c, "rhigh", 0.5, 34.0, x, 8.5)[:2]
         rect(c, M1, hb.left, 7.5, hb.right, hb.top)
         tops.append(ht)
-    rect(c, M1, 35.8, 7.5, 49.5, 8.35)                             # keepers' vss bar
-    rect(c, M2, 48.9, 0, 49.5, 51.4)                               # vss lane, right edge
-    cuts(c, "Via1", 49.2, 7.9, 1, 1)
+    rect(c, M1, 35.8, 7.5, 48.4, 8.35)                             # keepers' vss bar
+    rect(c, M2, 47.9, 0, 48.4, 51.4)                               # vss lane, right side
+    cuts(c, "Via1", 48.15, 7.9, 1, 1)
     # ---- band switches (lv NMOS, l 0.13) over keepers 0..5: S0n S1n S2n S2p S1p S0p
     SW = [(2.25, 1, "g0"), (4.5, 1, "g1"), (4.5, 2, "g2"), (4.5, 2, "g2"), (4.5, 1, "g1"),
           (2.25, 1, "g0")]
@@ -595,7 +603,7 @@ def draw_stage():
             xsb = (sb.left + sb.right) / 2
             rect(c, M1, sb.left, sb.top - 0.1, sb.right, 51.4)
             cuts(c, "Via1", xsb, 51.15)
-    rect(c, M2, 32.8, 50.9, 49.5, 51.4)                            # switches' vss bar
+    rect(c, M2, 32.8, 50.9, 48.4, 51.4)                            # switches' vss bar
     for g, y in LEVEL.items():
         xs_ = pads[g] + [LANE[g]]
         rect(c, M1, min(xs_) - 0.18, y - 0.18, max(xs_) + 0.18, y + 0.18)
@@ -609,16 +617,25 @@ def draw_stage():
             "C2p": (5.47, 47.77 - 5.47, 67.9)}
     for name, (w, x, y) in CAPS.items():
         place(c, pcell("cmim", w="%.2fu" % w, l="%.2fu" % w), x, y)
-    # bottom plates: each switch's drain up on Metal1 to a stack under its plate
-    PLATE = [("C0n", 57.7), ("C1n", 62.1), ("C2n", 67.6), ("C2p", 67.6), ("C1p", 62.1),
-             ("C0p", 57.7)]
-    for k, (name, yv) in enumerate(PLATE):
+    # bottom plates: a stack on each switch's drain, near its top, and a Metal5 tab of the
+    # plate down to it (Metal5 lies far above the substrate: a third of Metal1's wire
+    # capacitance to it, from the trial's extraction); tabs 0.4 um wide, clear of the other
+    # plates by 0.25 um
+    TAB = {"C0n": (None, 57.4), "C1n": (38.6, 61.8), "C2n": (None, 67.3), "C2p": (None, 67.3),
+           "C1p": (None, 61.8), "C0p": (None, 57.4)}
+    for k, name in enumerate(["C0n", "C1n", "C2n", "C2p", "C1p", "C0p"]):
         d = drains[k]
         xd = (d.left + d.right) / 2
-        rect(c, M1, xd - 0.1, d.top - 0.1, xd + 0.1, yv + 0.2)
+        yv = d.top - 0.3
         stack(c, xd, yv, "Metal1", "Metal5")
+        xj, ytop = TAB[name]
+        if xj is None:
+            rect(c, "Metal5", xd - 0.15, yv - 0.2, xd + 0.15, ytop + 0.3)
+        else:                                   # around C0n's plate: a jog to x 38.6
+            rect(c, "Metal5", xd - 0.2, yv - 0.2, xj + 0.15, yv + 0.9)
+            rect(c, "Metal5", xj - 0.15, yv + 0.6, xj + 0.15, ytop + 0.3)
     # top plates: TopMetal1 strips down to stacks on the o lines
-    stack(c, 35.7, Y_ON, "Metal2", "TopMetal1")
+    stack(c, 35.2, Y_ON, "Metal2", "TopMetal1")
     stack(c, 47.0, Y_OP, "Metal2", "TopMetal1")
     rect(c, "TopMetal1", 34.915, Y_ON - 0.82, 36.7, 67.9 + 5.47 - 0.115)
     rect(c, "TopMetal1", 45.955, Y_OP - 0.82, 47.77 - 0.115, 67.9 + 5.47 - 0.115)
