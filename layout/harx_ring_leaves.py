@@ -117,10 +117,12 @@ H_BUF = 46.6
 X_QF2, X_Q1, X_Q2, X_QF1 = 4.4, 11.1, 17.8, 24.5       # npn13G2 centres
 X_T = (X_Q1 + X_Q2) / 2 - 7.38                           # pair tail XQt (Nx = 4), centred
 X_TF2 = 22.9                                             # XQtf2 (Nx = 6) in the tail row
-X_TF1, Y_TF1 = 29.6, 35.3                                # XQtf1 (Nx = 6) in the upper right
-X_RTF1, Y_RTF1 = 31.0, 26.9                              # its six rppd, below it
-W_BUF = 50.0
+X_TF1, Y_TF1 = 27.6, 35.3                                # XQtf1 (Nx = 6) in the upper right
+X_RTF1, Y_RTF1 = 30.0, 26.9                              # its six rppd, below it
+W_BUF = 48.8
 W_DUMMY = 23.0
+X_VSS1 = 42.0                                            # XQtf1's resistors' strap to vss
+X_VBN1 = 47.3                                            # XQtf1's base riser
 _CH = Y_T + NPNV_H                                       # the channel's floor, 21.7
 T_OUT_N = (_CH + 0.3, _CH + 0.9)     # out_n right of x 28.3, in_n left of x 18.3
 T_IN_N = T_OUT_N                     # the inputs 2.4 um apart: little coupling between them
@@ -183,14 +185,14 @@ def _pair(cell, in_names):
 
 
 def _vbn(cell, width):
-    rect(cell, "Metal1", 0, T_VBN[0], min(width, 49.5), T_VBN[1])
+    rect(cell, "Metal1", 0, T_VBN[0], min(width, X_VBN1 + 0.6), T_VBN[1])
     via12(cell, 0, T_VBN[0], 1.0, T_VBN[1])
     label(cell, "vbn", 0, T_VBN[0], 1.0, T_VBN[1])
 
 
 def draw_cml_buf(layout, name="harx_cml_buf"):
     """harx_cml_buf (circuits/harx_cml_buf.sp): in_p in_n and vbn on the left, out_p out_n
-    on the right, vcc on top, vss below. Size 50.0 x 46.6 um (the stage's 50 um pitch).
+    on the right, vcc on top, vss below. Size 48.8 x 46.6 um (the stage's pitch).
 
     Floor plan: one row XQf2 XQ1 XQ2 XQf1 (npn13G2, packed at 6.7 um); the loads XRl1 XRl2
     straight above the pair's collectors; a_n runs from XQ1 to XQf2 on its left and a_p from
@@ -206,7 +208,7 @@ def draw_cml_buf(layout, name="harx_cml_buf"):
     less at this pair's 0.2 mA a side, plus the wire from signoff extract on this cell
     (Magic, c only, to every other net): in_p 2.1 fF, in_n 2.5 fF (0.3 fF of it between
     the two). Collector nodes a_n / a_p 3.0 fF each (0.03 fF between them), the figure the
-    schematic's Cwa1/Cwa2 estimate; out_p 11.4 fF, out_n 15.5 fF (out_n's run over the pair
+    schematic's Cwa1/Cwa2 estimate; out_p 11.2 fF, out_n 15.5 fF (out_n's run over the pair
     to the right edge), beside the followers' 90 fF load.
     """
     if layout is not LY:
@@ -247,17 +249,17 @@ def draw_cml_buf(layout, name="harx_cml_buf"):
     c2 = _tail(cell, X_TF2, 6, 6)
     via12(cell, 31.0, T_OUT_N[0], 32.0, T_OUT_N[1])
     rect(cell, "Metal1", 31.0, c2[1], 32.0, T_OUT_N[1])
-    # XQtf1 in the upper right over its six rppd, which reach vss down a strap at x 44..45.5
+    # XQtf1 in the upper right over its six rppd, which reach vss down a strap at x 42..43.5
     # (Metal1 over out_n's track, Metal2 over the vbn track); its base on a riser at the
     # right edge from the vbn track
     t_vbn1 = (Y_TF1 + 0.2, Y_TF1 + 0.8)
     c1 = _tail(cell, X_TF1, 6, 6, Y_TF1, Y_RTF1, t_vbn1, xr=X_RTF1, vss_from=Y_RTF1 - 1.0)
-    rect(cell, "Metal1", X_RTF1 + 0.02, Y_RTF1 - 1.0, 45.5, Y_RTF1 - 0.13)
-    rect(cell, "Metal1", 44.0, _CH - 1.2, 45.5, Y_RTF1 - 0.13)
-    via12(cell, 44.0, _CH - 1.2, 45.5, _CH - 0.6)
-    rect(cell, "Metal2", 44.0, RAIL - 0.5, 45.5, _CH - 0.6)
-    rect(cell, "Metal1", X_TF1 + 3.345, t_vbn1[0], 49.5, t_vbn1[1])
-    rect(cell, "Metal1", 48.9, T_VBN[0], 49.5, t_vbn1[1])
+    rect(cell, "Metal1", X_RTF1 + 0.02, Y_RTF1 - 1.0, X_VSS1 + 1.5, Y_RTF1 - 0.13)
+    rect(cell, "Metal1", X_VSS1, _CH - 1.2, X_VSS1 + 1.5, Y_RTF1 - 0.13)
+    via12(cell, X_VSS1, _CH - 1.2, X_VSS1 + 1.5, _CH - 0.6)
+    rect(cell, "Metal2", X_VSS1, RAIL - 0.5, X_VSS1 + 1.5, _CH - 0.6)
+    rect(cell, "Metal1", X_TF1 + 3.345, t_vbn1[0], X_VBN1 + 0.6, t_vbn1[1])
+    rect(cell, "Metal1", X_VBN1, T_VBN[0], X_VBN1 + 0.6, t_vbn1[1])
     # out_p: XQf1's emitter right, Via1, Metal1 up and over to XQtf1's collector at the top,
     # on along it to the right edge
     e = f[X_QF1]["E"]
