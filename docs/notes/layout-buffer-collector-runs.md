@@ -11,7 +11,7 @@ followers' row and ran beside a_p's for about 33 um, 0.4 um apart.
 **Fix.** One row XQf2 XQ1 XQ2 XQf1 at 6.7 um: each collector node runs 6.7 um on Metal1 to the
 follower beside it, without crossing the other; out_n goes to the right edge over the pair on
 Metal2; the inputs' tracks 2.4 um apart. Extracted: a_n / a_p 3.0 fF each (0.03 fF between),
-in_p / in_n 2.1 / 2.5 fF (0.3 fF between), out_p / out_n 11.2 / 15.5 fF (after XQtf1
-moved to the upper right, which brought the cell from 64 to 48.8 um wide, the stage's pitch). The tails' emitter
-drops were narrowed to 1.5 um (emitter to vbn 7.9 fF, was 9.4; the rest is the npn13G2V's own
-emitter Metal2 over its base Metal1).
+in_p / in_n 2.1 / 2.5 fF (0.3 fF between), out_p / out_n 11.2 / 15.5 fF (after XQtf1 moved to
+the upper right, which brought the cell from 64 to 48.8 um wide, the stage's pitch). The tails'
+emitter drops were narrowed to 1.5 um (emitter to vbn 7.9 fF, was 9.4; the rest is the
+npn13G2V's own emitter Metal2 over its base Metal1).
