@@ -786,10 +786,12 @@ H_BUF = 46.6
 X_QF2, X_Q1, X_Q2, X_QF1 = 4.4, 11.1, 17.8, 24.5       # npn13G2 centres
 X_T = (X_Q1 + X_Q2) / 2 - 7.38                           # pair tail XQt (Nx = 4), centred
 X_TF2 = 22.9                                             # XQtf2 (Nx = 6) in the tail row
-X_TF1, Y_TF1 = 29.6, 35.3                                # XQtf1 (Nx = 6) in the upper right
-X_RTF1, Y_RTF1 = 31.0, 26.9                              # its six rppd, below it
-W_BUF = 50.0
+X_TF1, Y_TF1 = 27.6, 35.3                                # XQtf1 (Nx = 6) in the upper right
+X_RTF1, Y_RTF1 = 30.0, 26.9                              # its six rppd, below it
+W_BUF = 48.8
 W_DUMMY = 23.0
+X_VSS1 = 42.0                                            # XQtf1's resistors' strap to vss
+X_VBN1 = 47.3                                            # XQtf1's base riser
 _CH = Y_T + NPNV_H                                       # the channel's floor, 21.7
 T_OUT_N = (_CH + 0.3, _CH + 0.9)     # out_n right of x 28.3, in_n left of x 18.3
 T_IN_N = T_OUT_N                     # the inputs 2.4 um apart: little coupling between them
@@ -852,14 +854,14 @@ def _pair(cell, in_names):
 
 
 def _vbn(cell, width):
-    rect(cell, "Metal1", 0, T_VBN[0], min(width, 49.5), T_VBN[1])
+    rect(cell, "Metal1", 0, T_VBN[0], min(width, X_VBN1 + 0.6), T_VBN[1])
     via12(cell, 0, T_VBN[0], 1.0, T_VBN[1])
     label(cell, "vbn", 0, T_VBN[0], 1.0, T_VBN[1])
 
 
 def draw_cml_buf(layout, name="harx_cml_buf"):
     """harx_cml_buf (circuits/harx_cml_buf.sp): in_p in_n and vbn on the left, out_p out_n
-    on the right, vcc on top, vss below. Size 50.0 x 46.6 um (the stage's 50 um pitch).
+    on the right, vcc on top, vss below. Size 48.8 x 46.6 um (the stage's pitch).
 
     Floor plan: one row XQf2 XQ1 XQ2 XQf1 (npn13G2, packed at 6.7 um); the loads XRl1 XRl2
     straight above the pair's collectors; a_n runs from XQ1 to XQf2 on its left and a_p from
@@ -875,7 +877,7 @@ def draw_cml_buf(layout, name="harx_cml_buf"):
     less at this pair's 0.2 mA a side, plus the wire from signoff extract on this cell
     (Magic, c only, to every other net): in_p 2.1 fF, in_n 2.5 fF (0.3 fF of it between
     the two). Collector nodes a_n / a_p 3.0 fF each (0.03 fF between them), the figure the
-    schematic's Cwa1/Cwa2 estimate; out_p 11.4 fF, out_n 15.5 fF (out_n's run over the pair
+    schematic's Cwa1/Cwa2 estimate; out_p 11.2 fF, out_n 15.5 fF (out_n's run over the pair
     to the right edge), beside the followers' 90 fF load.
     """
     if layout is not LY:
@@ -916,17 +918,17 @@ def draw_cml_buf(layout, name="harx_cml_buf"):
     c2 = _tail(cell, X_TF2, 6, 6)
     via12(cell, 31.0, T_OUT_N[0], 32.0, T_OUT_N[1])
     rect(cell, "Metal1", 31.0, c2[1], 32.0, T_OUT_N[1])
-    # XQtf1 in the upper right over its six rppd, which reach vss down a strap at x 44..45.5
+    # XQtf1 in the upper right over its six rppd, which reach vss down a strap at x 42..43.5
     # (Metal1 over out_n's track, Metal2 over the vbn track); its base on a riser at the
     # right edge from the vbn track
     t_vbn1 = (Y_TF1 + 0.2, Y_TF1 + 0.8)
     c1 = _tail(cell, X_TF1, 6, 6, Y_TF1, Y_RTF1, t_vbn1, xr=X_RTF1, vss_from=Y_RTF1 - 1.0)
-    rect(cell, "Metal1", X_RTF1 + 0.02, Y_RTF1 - 1.0, 45.5, Y_RTF1 - 0.13)
-    rect(cell, "Metal1", 44.0, _CH - 1.2, 45.5, Y_RTF1 - 0.13)
-    via12(cell, 44.0, _CH - 1.2, 45.5, _CH - 0.6)
-    rect(cell, "Metal2", 44.0, RAIL - 0.5, 45.5, _CH - 0.6)
-    rect(cell, "Metal1", X_TF1 + 3.345, t_vbn1[0], 49.5, t_vbn1[1])
-    rect(cell, "Metal1", 48.9, T_VBN[0], 49.5, t_vbn1[1])
+    rect(cell, "Metal1", X_RTF1 + 0.02, Y_RTF1 - 1.0, X_VSS1 + 1.5, Y_RTF1 - 0.13)
+    rect(cell, "Metal1", X_VSS1, _CH - 1.2, X_VSS1 + 1.5, Y_RTF1 - 0.13)
+    via12(cell, X_VSS1, _CH - 1.2, X_VSS1 + 1.5, _CH - 0.6)
+    rect(cell, "Metal2", X_VSS1, RAIL - 0.5, X_VSS1 + 1.5, _CH - 0.6)
+    rect(cell, "Metal1", X_TF1 + 3.345, t_vbn1[0], X_VBN1 + 0.6, t_vbn1[1])
+    rect(cell, "Metal1", X_VBN1, T_VBN[0], X_VBN1 + 0.6, t_vbn1[1])
     # out_p: XQf1's emitter right, Via1, Metal1 up and over to XQtf1's collector at the top,
     # on along it to the right edge
     e = f[X_QF1]["E"]
@@ -1017,13 +1019,11 @@ def draw_ring_ref(layout, name="harx_ring_ref"):
     rect(cell, "Metal5", CM_X + 4.0, 0.3, CM_X + CM_L - 4.0, CM_Y)       # bottom plate to vss
     for i in range(6):
         xs = CM_X + 6.0 + i * 6.5
-        place(cell, pcell("via_stack", b_layer="Metal2", t_layer="Metal5",
-                          vn_columns=3, vn_rows=2), xs, 1.0)
+        via(cell, xs, 1.0, "Metal2", "Metal5", cols=3, rows=2)
     y_vref = (Y_T2 + 3.0, Y_T2 + 5.7)                                     # vref's Metal2 wire
     xs = CM_X + CM_L + 1.4
     rect(cell, "TopMetal1", CM_X + CM_L - 1.0, y_vref[0] - 0.5, xs + 0.82, y_vref[1] + 0.5)
-    place(cell, pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1",
-                      vn_columns=2, vn_rows=3), xs, (y_vref[0] + y_vref[1]) / 2)
+    via(cell, xs, (y_vref[0] + y_vref[1]) / 2, "Metal2", "TopMetal1", cols=2, rows=3)
     rect(cell, "Metal2", 0, y_vref[0], XD + 4.2, y_vref[1])
     label(cell, "vref", 0, y_vref[0], 1.0, y_vref[1])
 
@@ -1151,13 +1151,13 @@ def tlabel(cell, name, t, x1, y1, x2, y2, lay="Metal2"):
 
 
 RH = 2 * STAGE_H                       # both rows; the top row is the bottom one mirrored
-CH = 13.4                              # the links' channel between the two columns
-TR_X0, TR_P = 1.3, 1.2                 # its ten Metal4 tracks, from its left edge
-TRACK_W = 0.4
+TR_X0, TR_P = 1.3, 1.6                 # the channel's ten Metal4 tracks, from its left edge
+TRACK_W = 0.24
+CH = 2 * TR_X0 + 9 * TR_P              # the links' channel between the two columns, 17.0 um
 TRACKS = ["o4_n", "o3_n", "vss", "o4_p", "o3_p", "o1_p", "o2_p", "vss", "o1_n", "o2_n"]
 GAP = 2.0                              # stage edge to its load (the output jogs)
 LOAD_Y = STAGE_H - H_BUF            # the load's top rail on the stage's
-XM = 50.0 + GAP + STAGE_W              # the left column's mirror line = the channel's left edge
+XM = W_BUF + GAP + STAGE_W             # the left column's mirror line = the channel's left edge
 XR = XM + CH                           # the right column's stages start here
 Y_TRK_LO, Y_TRK_HI = 45.0 - 0.2, RH - 45.0 + 0.2
 PIN_Y = {"s_n": 45.0, "p_n": 46.0, "p_p": 47.0, "s_p": 48.0, "o_n": 54.1, "o_p": 56.3}
@@ -1204,8 +1204,7 @@ def draw_corner(top, name, k, t, lay, cells):
     tl = t * pya.DCplxTrans(pya.DVector(STAGE_W + GAP, LOAD_Y))
     top.insert(pya.DCellInstArray(load.cell_index(), tl))
     left = name in ("BL", "TL")
-    d_end = CH - 1.0
-    # ---- the ring pins: a stub of the same length from every pin across the channel
+    # ---- the ring pins: a stub from each pin to its net's track
     for pin, y in PIN_Y.items():
         net = nets[pin]
         xt = track_x(net) - XM
@@ -1219,7 +1218,7 @@ def draw_corner(top, name, k, t, lay, cells):
         if lay == "Metal5":
             tcuts(top, "Via3", t, -0.35, y)
             tcuts(top, "Via4", t, -0.35, y)
-        trect(top, lay, t, -d_end, y - w / 2, -0.35, y + w / 2)
+        trect(top, lay, t, -d - 0.2, y - w / 2, -0.35, y + w / 2)
         tcuts(top, "Via3" if lay == "Metal3" else "Via4", t, -d, y)
     # ---- the load on the output lines' right ends: o_n down to in_n, o_p down to in_p
     y_in_n = LOAD_Y + 22.3
@@ -1241,6 +1240,7 @@ def draw_corner(top, name, k, t, lay, cells):
     while xx < xe - 0.4:
         tcuts(top, "Via1", t, xx, 0.8, 1, 2)
         xx += 2.0
+    tlabel(top, "vss", t, xe - 1.5, 0.2, xe - 0.5, 1.4)    # the load's (and below: the ref's) own
     for xs in (x0 + GAP, xe - 2.0):
         trect(top, "Metal1", t, xs, 0, xs + 2.0, LOAD_Y + 1.0)
         trect(top, "Metal2", t, xs, 0, xs + 2.0, LOAD_Y + 1.0)
@@ -1299,8 +1299,9 @@ def draw_top(stage):
         else:
             rect(top, "Metal4", x - TRACK_W / 2, Y_TRK_LO, x + TRACK_W / 2, Y_TRK_HI)
     # vss across the channel (Metal2) at both outer edges; vcc (Metal1, Metal2) in the middle
-    for y1, y2 in ((0, 1.6), (RH - 1.6, RH)):
+    for y1, y2 in ((0, 3.0), (RH - 3.0, RH)):
         rect(top, "Metal2", XM, y1, XR, y2)
+        label(top, "vss", XM + 4.0, y1 + 0.2, XM + 6.0, y2 - 0.2)
     rect(top, "Metal1", XM, STAGE_H - 1.6, XR, STAGE_H + 1.6)
     rect(top, "Metal2", XM, STAGE_H - 1.6, XR, STAGE_H + 1.6)
     for xx in (XM + 0.8, XM + 3.0, XR - 3.0, XR - 0.8):
@@ -1345,7 +1346,6 @@ def draw_top(stage):
         cuts(top, "Via1", x0 - 3.5, yy + 0.5, 2, 1)
     # ---- ports: the rails (the buffers' outputs are labelled in draw_corner)
     label(top, "vcc", XM + 4.5, STAGE_H - 1.2, XM + 6.0, STAGE_H + 1.2)
-    label(top, "vss", XM + 4.0, 0.2, XM + 6.0, 1.4)
     # the origin at the lower-left corner
     top.transform(pya.DTrans(pya.DVector(-x_pin, -y0)))
     boundary(top, XR + XO_PIN - x_pin, RH + 1.5 + len(BUS) - y0)
