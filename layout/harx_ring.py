@@ -44,14 +44,16 @@
 #     pins (s_p 48.0, p_p 47.0, p_n 46.0, s_n 45.0). XMh (o_n) left of XRl2 and XMd (o_p)
 #     right of XRl1, drains straight onto the output straps.
 #   - outputs: o_n on Metal2 at y 54.1, o_p at y 56.3 (0.4 um wide, 1.8 um apart) to the
-#     right-edge pins; the band caps in two columns above them at the right (o_n left, o_p
+#     right edge (where the top hangs the load), and on Metal3 from each line's start (x 12.05,
+#     18.75) to the left-edge ports beside the inputs (each line 48.8 um in all); the band caps in two columns above them at the right (o_n left, o_p
 #     right; rows C0, C1, C2), their top plates joined by TopMetal1 strips onto one stack on
 #     each output line; under them the switches (S0n S1n S2n S2p S1p S0p), a stack on each
 #     drain and a Metal5 tab of its plate down to it; the keepers (rhigh 34 um) under the
 #     switches, tops to the drains; the band inverters on vref at the bottom right.
 #   Wire capacitance, signoff extract on the stage alone (Magic, c only, to every other net;
-#   2026-12-21): o_p 9.1 fF, o_n 10.1 fF (4.8 / 5.2 of it to vss, 1.42 between them, about
-#   0.5 to each of the three bottom plates on its side, 0.6 to xh); inputs p_p 2.3, p_n 3.3,
+#   2026-12-21): o_p 10.6 fF, o_n 11.3 fF with the left-edge Metal3 runs (9.1 / 10.1 before
+#   them; 5.7 of it to vss, 1.88 between them (1.42 before: o_p's run crosses o_n's strap),
+#   about 0.5 to each of the three bottom plates on its side, 0.7 to xh); inputs p_p 2.3, p_n 3.3,
 #   s_p 1.4, s_n 4.2 fF; the switch nodes 1.4 to 2.2 fF to vss (d0n 1.50, d0p 1.36, d1n
 #   1.53, d1p 1.50, d2n 2.12, d2p 2.15), d2n to d2p 1.13 fF, the rest to o and to the nodes
 #   of their own side, which move with them. The output lines cost about 0.09 fF an um
@@ -59,7 +61,8 @@
 #   tabs gave 1.9 to 3.2 fF to vss on the switch nodes. The sides are not equal: the base
 #   lines run 5, 12, 19 and 25 um from the left edge (s_p, p_p, p_n, s_n), so a node whose
 #   links are not crossed sees 3.8 fF more input wire on its n side (p_n + s_n against
-#   p_p + s_p), and o_n's line is 6.7 um longer than o_p's (+1.0 fF).
+#   p_p + s_p); o_n's Metal2 line is 6.7 um longer than o_p's and its Metal3 run 6.7 um
+#   shorter.
 #   Against the schematic: harx_ring.sp estimates 10 fF of wire for a whole ring node (Cwo),
 #   this cell alone gives 9 to 10 fF on its outputs and 1.4 to 4.2 fF on the inputs that the
 #   node also drives; the switch nodes carry no estimate there, and their wire (to vss, and
@@ -68,24 +71,79 @@
 #   with 1.6 fF more on the switch node: 2.8 fF; C1 +1.1, C2 +2.9 fF).
 #   Nothing of this was simulated here.
 #
-# The ring's top (a draft, not drawn yet): the four stages in a row in common orientation,
-#   x = 0, 48.8, 97.6, 146.4 um, rails abutting. o_k to stage k+1's p (k = 1..3) are jogs at the
-#   shared edge on Metal4 (o_n 54.1 to p_n 46.0, o_p 56.3 to p_p 47.0). The other five links
-#   run in a channel of ten Metal3 tracks above the stages' vcc rail (shielded from it by a
-#   vss track): o1 to s3 and o2 to s4 forward over one stage (about 60 um), o3 to s1 and o4
-#   to s2 back over three (about 160 um, crossed: s_p takes o_n), the wrap o4 to p1 back over
-#   four (about 205 um, crossed); each crossing is a Metal4 jumper pair above stage 1's left
-#   edge. Buffers harx_cml_buf on o1 (I), o3 (Q), o4 (c135) and the dummy on o2 in a row
-#   above the channel, each input on its own Metal4 drop from the channel; harx_ring_ref
-#   and the control tracks (vfine, vref, b0..b2, en, vbn) along the bottom under the vss rail,
-#   away from the clock nets, with a vss track wherever they pass under the channel.
-#   What it costs: at the 0.09 fF/um measured above, o4 would carry about 32 fF and o3 about
-#   15 fF of top wire against o1's and o2's 6 fF: unequal loads (I/Q error) and far over
-#   the room that harx_ring's header leaves at the top band (20 fF a node with every estimate
-#   doubled gave 5.88 GHz at ss against 5.5). A row in common orientation cannot make the
-#   eight links equal: the stage has to become narrower (its width is the pairs' 27 um plus
-#   the bands' column), or the upper half of the ring must run mirrored, which the
-#   conventions allow only where said.
+# harx_ring (circuits/top/harx_ring.sp), 241.2 x 239.9 um, drawn by draw_top (2026-12-21).
+#   Floorplan: the four stages in two rows and two columns around a vertical channel of the
+#   ring's links, every stage's ring pins on the channel's side: BL stage 1, BR stage 2, TR
+#   stage 3, TL stage 4 (around the ring). The left column is mirrored about the y axis, the
+#   upper row about the x axis (TL about both); the rows meet at their vcc rails (y 76). The
+#   devices keep their axes (no quarter turn), and a mirror image of a cell matches as a copy
+#   does. BL and TR are each other's image under a half turn, and so are BR and TL: the turn
+#   maps stage k onto stage k+2 and every link of node k onto the same link of node k+2, so
+#   the top's wiring of o1 and o3 (I and Q), and of o2 and o4, is the same by construction
+#   (draw_corner draws each corner's wiring once in the stage's own frame). Each of the four
+#   nodes meets three corners (its output, the next stage's p, the one after next's s).
+#   - The stage's outputs leave at both ends of their lines: into the channel on Metal3 (the
+#     stage's left edge, beside the inputs) and to the load at the far edge.
+#   - Channel (17.0 um): ten Metal4 tracks 0.24 um wide at 1.6 um, left to right o4_n o3_n vss
+#     o4_p o3_p | o1_p o2_p vss o1_n o2_n (the half turn maps each onto its partner; the vss
+#     shields stand where neighbours would be 135 degrees apart), each from y 44.8 to 107.2
+#     (62.4 um, the same for all). Every ring pin has a stub straight to its track: Metal3
+#     at BL and TR, Metal5 at BR and TL, so that the two stubs at one height never share a
+#     metal (on one metal, the order of o1's and o2's tracks would have to be both ways).
+#   - Loads: each stage's load hangs on its output lines' far ends, 2 um out (o_n down to
+#     in_n, o_p down to in_p on Metal2 in the gap): the buffers harx_cml_buf on stages 1 (I),
+#     3 (Q) and 4 (c135), the dummy harx_ring_dummy (the same input pair, tail, loads and
+#     input tracks) on stage 2; the four nodes' load-side wire is the same by construction.
+#   - Controls: each stage's bottom pins (top pins in the upper row) drop on Metal2 to Metal3
+#     buses under the lower row and over the upper one (b0 b1 b2 vref vfine vbn vdd, and
+#     ring_en for stage 1 only; en of stages 2 to 4 on vdd); the loads' vbn on Metal4 in the
+#     gap, clear of the output jogs. Every path from one bus to the other meets a clock net
+#     (the buffers' outputs leave on both outer sides), so the buses are joined by Metal4
+#     lanes on both outer sides and each buffer's outputs run under them on Metal2 with a
+#     Metal3 vss shield between: the same crossing on I, Q and c135. The ports of the controls
+#     are the tracks' left ends; i, q and c135 at the outer edges.
+#   - harx_ring_ref under the lower bus, centred on the channel: vcc from the rows' joint on a
+#     1 um Metal1 strap down the channel's middle; vref and vbn up to their tracks on Metal2;
+#     vss on a 2 um Metal1/Metal2 strap to the BL load's rail.
+#   Supplies (the kit's DCCURRENTDENSITY: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA a
+#   Via1; currents from harx_ring.sp's header: 7.51 / 6.72 / 8.39 mA at tt / ss / ff, 9.27 mA
+#   in hold at ff): vcc is the rows' joint, 3.2 um of Metal1 and of Metal2 (9.6 mA) along the
+#   whole width, its port in the channel (at most about 4.7 mA each way). The stage's lower
+#   rail has its Metal2 cut at the control pins, so only its 1.6 um of Metal1 (1.6 mA) runs
+#   through a stage: each stage reaches the vss ports in the channel (3.0 um of Metal2, 6 mA;
+#   a stage draws at most 1.3 mA), and each load its own vss port at its rail's outer end
+#   (1.6 um Metal1 and Metal2, 4.8 mA; a buffer 1.6 mA, with the reference 2.0 mA at BL), up
+#   two 2 um straps (6 mA each) from its rail. The ref's vcc strap: 1 mA for 0.42 mA. The
+#   level above joins the vss ports (both channel ends and the four rail ends).
+#   Checked (scratch configuration build/layout/check_harx_ring.toml: kind analog, the three
+#   corners of signoff/harx_ring.limits.toml, cells = ["harx_ring"], layout build/layout/
+#   {cell}.gds, schematic build/layout/sch/{cell}.sp: copies of harx_ring.sp without its ideal
+#   Cwo1p..Cwo4n and of harx_cml_buf.sp without Cwa1/Cwa2, with .include lines for the
+#   leaves): `signoff run build/layout/check_harx_ring.toml --only drc,lvs`: drc no violation
+#   (density and antenna not run), lvs "247 devices and 16 ports match"; the kit's deck alone
+#   (run_drc.py --no_density) found no violation in either table. The leaves alone (the same
+#   configuration, cells stage, buffer, reference): drc no violation; lvs 48 / 12 / 13
+#   devices match.
+#   Extracted wire (signoff extract, Magic, c only, every capacitor of the node summed, to
+#   vss and to every other net; fF): o1_p 25.8, o1_n 29.1, o2_p 24.4, o2_n 28.9, o3_p 28.7,
+#   o3_n 27.3, o4_p 29.1, o4_n 25.4; the buffers' outputs i, q, c135 alike: _p 13.4, _n 17.7
+#   (2 fF of it under the shielded crossing). Of a node, about 10.6 / 11.3 fF is the stage's
+#   own output line, 3.8 (p side) or 7.5 fF (n side) the stage's own input lines (6.6 / 4.7
+#   on o3, whose s input is crossed), 2.1 / 2.5 the load's input tracks; the rest, 7.6 to
+#   9.4 fF, is the top's (the channel's track and stubs, the jogs, and what they couple). The
+#   p and n sides differ by the stage's input lines (s_n 4.2 fF against s_p 1.4, p_n 3.3
+#   against p_p 2.3: every pin enters at the left edge, and the n bases stand farther in);
+#   the top's wiring adds no difference of its own beyond its stubs' lengths (the tracks sit
+#   at different distances from the corners: up to 1.6 um x 3 stubs) and couplings.
+#   Trials on the way (the same extraction): stubs drawn across the whole channel so that
+#   every node had the same stub lengths cost about 3.5 fF a node for about 0.3 fF of
+#   equality; tracks 0.4 um at 1.2 um gave 29.5 to 35.3 fF with those stubs and 26.1 to 31.8
+#   with short ones; 0.24 um at 1.2 um 25.1 to 30.6, at 1.6 um (drawn) 24.4 to 29.1, at
+#   2.0 um 24.3 to 28.7 fF (short stubs; the wider channel's stubs eat the gain).
+#   Against the budget: harx_ring.sp estimates 10 fF of wire a node (Cwo); its header's room
+#   at the top band (ss) was 5.88 GHz with 20 fF a node and the buffers' 6 fF; the drawn
+#   nodes carry 24 to 29 fF, and the switch nodes' wire adds to the top band's load (the
+#   stage's note). Not simulated here: ring_top of the extracted ring is open.
 import os
 import sys
 
@@ -683,9 +741,8 @@ def draw_stage():
 #
 # Each draw_* function takes the layout of layout/harx_ring.py (its LY: the helpers imported
 # from there draw into it) and returns the new cell, its origin at its lower-left corner, a
-# prBoundary over it; units are um. Run alone (`$PYTHON_EXE layout/harx_ring_leaves.py
-# [CELL ...]`) it writes each cell to build/layout/CELL.gds for the kit's DRC deck and
-# signoff's LVS.
+# prBoundary over it; units are um. main() writes each cell alone to build/layout/CELL.gds
+# for the kit's DRC deck and signoff's LVS.
 #
 # Conventions shared with layout/harx_ring.py: vcc along the top and vss along the bottom as
 # Metal1 rails overlaid by Metal2 and stitched by Via1, a ptap1 row under vss; ports as labelled
@@ -1279,7 +1336,8 @@ def draw_corner(top, name, k, t, lay, cells):
 def draw_top(stage):
     """harx_ring: four stages in two mirrored rows and columns around the links' channel,
     each with its load (a buffer or the dummy) on its output lines' far ends, the control
-    buses under and over the rows, joined on the right; the reference under the lower bus."""
+    buses under and over the rows, joined on both outer sides; the reference under the
+    lower bus (see the header)."""
     buf = draw_cml_buf(LY)
     dummy = draw_ring_dummy(LY)
     ref = draw_ring_ref(LY)

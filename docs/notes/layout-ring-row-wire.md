@@ -14,7 +14,8 @@ and Q) and far above the room harx_ring's header leaves at the top band (5.88 GH
 all stages facing one way two secondary links and the wrap must run back over the row, and
 the stage is wide (the four pair HBTs at 6.7 um, the fine pair, the bands' column).
 
-**Fix.** Not made. Options: a much narrower stage (the pairs two by two, the bands above
-them) so that the row is short; or the upper half of the ring mirrored about the y axis in a
-second row (a loop with every link one stage long), which the conventions allow only where
-said; either decides before the top is wired.
+**Fix.** The drawn top (layout/harx_ring.py's header) puts the stages in two rows and two
+columns around a channel, mirrored (about the y axis on the left, the x axis in the upper
+row), with the stage's outputs brought to its input edge: every link runs in the channel,
+and a half turn maps node k's wiring onto node k+2's. Extracted: 24.4 to 29.1 fF a node in all
+(the top's share 7.6 to 9.4 fF), against the row's estimated 6 to 32 fF of top wire alone.
