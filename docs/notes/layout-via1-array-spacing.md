@@ -8,6 +8,6 @@ filled with Via1 at 0.41 um pitch (0.19 um cuts, 0.22 um apart, the V1.b spacing
 than three columns, in one direction at least. The rails (2 um high) held four rows or more.
 
 **Fix.** Leaf arrays keep 0.22 um but at most three rows where there are more than three
-columns (via12 in layout/harx_ring_leaves.py, over harx_ring.cuts); the rails come from
+columns (via12 among the leaf functions of layout/harx_ring.py, over cuts); the rails come from
 harx_ring.rails (two rows). The kit deck and signoff's drc then found no violation on
 harx_cml_buf, harx_ring_dummy and harx_ring_ref.
