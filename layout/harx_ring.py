@@ -1,0 +1,1426 @@
+#!/usr/bin/env python3
+# harx_ring layout: the drawn ring on IHP SG13G2, one KLayout Python script.
+#
+# Run from the project's root: `$PYTHON_EXE layout/harx_ring.py` (or `klayout -b -r
+# layout/harx_ring.py`, or `make layout`). It draws each leaf cell once from the kit's PCells
+# and plain shapes (one function a cell), writes every leaf cell alone to
+# build/layout/CELL.gds for its own DRC and LVS, the whole to build/layout/harx_ring.gds (never
+# committed), and a small plot of the layout to docs/plots/ring_layout.png (generated here).
+#
+# Conventions (shared by the layout scripts of the ring): units um, database unit 0.001 um;
+# every cell's origin at its lower-left corner; ports are Metal2 rectangles of at least
+# 0.5 x 0.5 um on the cell's boundary, labelled on Metal2's pin and text layers; vcc along the
+# top edge and vss along the bottom edge as Metal1 rails overlaid by Metal2 and stitched by
+# Via1; ptap1 along vss; signal wiring inside a cell on Metal1 and Metal2.
+#
+# harx_ring_stage (circuits/harx_ring_stage.sp), 48.8 x 76.0 um (3,709 um2).
+#   Checked alone (2026-12-21, scratch configuration build/layout/check_harx_ring_stage.toml of
+#   kind analog with the three corners of signoff/harx_ring.limits.toml): `signoff run ...
+#   --only drc,lvs`: drc no violation (the kit's deck; density and antenna not run), lvs
+#   "48 devices and 15 ports match". XS2p/XS2n are drawn as two 4.5 um fingers on one drain
+#   (the schematic: one 9 um finger); lvs merges them, and the drawn drain junction on d2 is
+#   smaller than the schematic's ad = 3.06e-12 (1.71e-12 extracted, shared by both fingers).
+#   XMA/XMB extract with as = ad = 3.4e-12 (the PCell's diffusion) against the schematic's 6e-12. Four stages abutted in a row at
+#   a 48.8 um pitch (a trial GDS under build/): the kit's deck found no violation.
+#   Rails: Metal1 1.6 um under Metal2 1.6 um on each edge; the stage draws at most 1.3 mA from
+#   vcc (tails and fine pair about 0.5 mA, the hold sink 0.8 mA in stage 1's hold), 0.81 mA/um
+#   of Metal1 alone against the kit's 1 mA/um (DCCURRENTDENSITY of Metal1 in the kit's
+#   libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef; 2 mA/um for Metal2 to Metal5, 0.4 mA a Via1).
+#   In the ring the rails carry the neighbours' currents too: the top straps them.
+#   Placement, bottom to top (x from the left edge):
+#   - vss rail with a ptap1 row; the control pins (vbn 7.35, en 5.05, vfine 33.5, vref 34.6,
+#     b2 39.97, b1 41.77, b0 45.37) enter through gaps in its Metal2.
+#   - left column: XRg (rhigh 68 um, straight: the schematic's l) from vcc down to hg, an hg
+#     lane on Metal1 beside it, the Metal2 lanes of the tails' vss (x 2.95) and xh (x 3.65).
+#   - bottom left: XMg, XNh, XPh (in its own NWell with an ntap1 on vref) under XQh (npn13G2V
+#     Nx=8, the schematic's m=8) over its eight rppd; XRsf (rppd 15 um) to its right.
+#   - middle: the tails XQts (Nx=1) and XQtp (Nx=3) over their rppd, a Metal1 vss strap under
+#     them; the fine pair XMA/XMB (hv 10 um, drawn with the finger along x to keep the pair
+#     beside the tails) over XRsa/XRsb, their gates at the right end on the vfine/vref lanes.
+#   - the core: Qs1 Qp1 Qp2 Qs2 (npn13G2, packed at 6.7 um, common orientation) so that each
+#     output's two collectors are neighbours (o_n: Qs1 Qp1, o_p: Qp2 Qs2) with the loads XRl2,
+#     XRl1 straight above them; ep joins the middle emitters on Metal2, es the outer ones on a
+#     Metal1 line below; each base drops to its own Metal1 line (1 um apart) to the left-edge
+#     pins (s_p 48.0, p_p 47.0, p_n 46.0, s_n 45.0). XMh (o_n) left of XRl2 and XMd (o_p)
+#     right of XRl1, drains straight onto the output straps.
+#   - outputs: o_n on Metal2 at y 54.1, o_p at y 56.3 (0.4 um wide, 1.8 um apart) to the
+#     right edge (where the top hangs the load), and on Metal3 from each line's start (x 12.05,
+#     18.75) to the left-edge ports beside the inputs (each line 48.8 um in all); the band caps in two columns above them at the right (o_n left, o_p
+#     right; rows C0, C1, C2), their top plates joined by TopMetal1 strips onto one stack on
+#     each output line; under them the switches (S0n S1n S2n S2p S1p S0p), a stack on each
+#     drain and a Metal5 tab of its plate down to it; the keepers (rhigh 34 um) under the
+#     switches, tops to the drains; the band inverters on vref at the bottom right.
+#   Wire capacitance, signoff extract on the stage alone (Magic, c only, to every other net;
+#   2026-12-21): o_p 10.6 fF, o_n 11.3 fF with the left-edge Metal3 runs (9.1 / 10.1 before
+#   them; 5.7 of it to vss, 1.88 between them (1.42 before: o_p's run crosses o_n's strap),
+#   about 0.5 to each of the three bottom plates on its side, 0.7 to xh); inputs p_p 2.3, p_n 3.3,
+#   s_p 1.4, s_n 4.2 fF; the switch nodes 1.4 to 2.2 fF to vss (d0n 1.50, d0p 1.36, d1n
+#   1.53, d1p 1.50, d2n 2.12, d2p 2.15), d2n to d2p 1.13 fF, the rest to o and to the nodes
+#   of their own side, which move with them. The output lines cost about 0.09 fF an um
+#   (14 um of o_n's line removed in a trial: -1.3 fF); Metal1 runs in place of the Metal5
+#   tabs gave 1.9 to 3.2 fF to vss on the switch nodes. The sides are not equal: the base
+#   lines run 5, 12, 19 and 25 um from the left edge (s_p, p_p, p_n, s_n), so a node whose
+#   links are not crossed sees 3.8 fF more input wire on its n side (p_n + s_n against
+#   p_p + s_p); o_n's Metal2 line is 6.7 um longer than o_p's and its Metal3 run 6.7 um
+#   shorter.
+#   Against the schematic: harx_ring.sp estimates 10 fF of wire for a whole ring node (Cwo),
+#   this cell alone gives 9 to 10 fF on its outputs and 1.4 to 4.2 fF on the inputs that the
+#   node also drives; the switch nodes carry no estimate there, and their wire (to vss, and
+#   twice what goes to the other side) raises the top band's load by about 5 fF a node by
+#   the series arithmetic (C0, 11.3 fF, in series with its off switch, about 2.1 fF: 1.8 fF;
+#   with 1.6 fF more on the switch node: 2.8 fF; C1 +1.1, C2 +2.9 fF).
+#   Nothing of this was simulated here.
+#
+# harx_ring (circuits/top/harx_ring.sp), 241.2 x 239.9 um, drawn by draw_top (2026-12-21).
+#   Floorplan: the four stages in two rows and two columns around a vertical channel of the
+#   ring's links, every stage's ring pins on the channel's side: BL stage 1, BR stage 2, TR
+#   stage 3, TL stage 4 (around the ring). The left column is mirrored about the y axis, the
+#   upper row about the x axis (TL about both); the rows meet at their vcc rails (y 76). The
+#   devices keep their axes (no quarter turn), and a mirror image of a cell matches as a copy
+#   does. BL and TR are each other's image under a half turn, and so are BR and TL: the turn
+#   maps stage k onto stage k+2 and every link of node k onto the same link of node k+2, so
+#   the top's wiring of o1 and o3 (I and Q), and of o2 and o4, is the same by construction
+#   (draw_corner draws each corner's wiring once in the stage's own frame). Each of the four
+#   nodes meets three corners (its output, the next stage's p, the one after next's s).
+#   - The stage's outputs leave at both ends of their lines: into the channel on Metal3 (the
+#     stage's left edge, beside the inputs) and to the load at the far edge.
+#   - Channel (17.0 um): ten Metal4 tracks 0.24 um wide at 1.6 um, left to right o4_n o3_n vss
+#     o4_p o3_p | o1_p o2_p vss o1_n o2_n (the half turn maps each onto its partner; the vss
+#     shields stand where neighbours would be 135 degrees apart), each from y 44.8 to 107.2
+#     (62.4 um, the same for all). Every ring pin has a stub straight to its track: Metal3
+#     at BL and TR, Metal5 at BR and TL, so that the two stubs at one height never share a
+#     metal (on one metal, the order of o1's and o2's tracks would have to be both ways).
+#   - Loads: each stage's load hangs on its output lines' far ends, 2 um out (o_n down to
+#     in_n, o_p down to in_p on Metal2 in the gap): the buffers harx_cml_buf on stages 1 (I),
+#     3 (Q) and 4 (c135), the dummy harx_ring_dummy (the same input pair, tail, loads and
+#     input tracks) on stage 2; the four nodes' load-side wire is the same by construction.
+#   - Controls: each stage's bottom pins (top pins in the upper row) drop on Metal2 to Metal3
+#     buses under the lower row and over the upper one (b0 b1 b2 vref vfine vbn vdd, and
+#     ring_en for stage 1 only; en of stages 2 to 4 on vdd); the loads' vbn on Metal4 in the
+#     gap, clear of the output jogs. Every path from one bus to the other meets a clock net
+#     (the buffers' outputs leave on both outer sides), so the buses are joined by Metal4
+#     lanes on both outer sides and each buffer's outputs run under them on Metal2 with a
+#     Metal3 vss shield between: the same crossing on I, Q and c135. The ports of the controls
+#     are the tracks' left ends; i, q and c135 at the outer edges.
+#   - harx_ring_ref under the lower bus, centred on the channel: vcc from the rows' joint on a
+#     1 um Metal1 strap down the channel's middle; vref and vbn up to their tracks on Metal2;
+#     vss on a 2 um Metal1/Metal2 strap to the BL load's rail.
+#   Supplies (the kit's DCCURRENTDENSITY: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA a
+#   Via1; currents from harx_ring.sp's header: 7.51 / 6.72 / 8.39 mA at tt / ss / ff, 9.27 mA
+#   in hold at ff): vcc is the rows' joint, 3.2 um of Metal1 and of Metal2 (9.6 mA) along the
+#   whole width, its port in the channel (at most about 4.7 mA each way). The stage's lower
+#   rail has its Metal2 cut at the control pins, so only its 1.6 um of Metal1 (1.6 mA) runs
+#   through a stage: each stage reaches the vss ports in the channel (3.0 um of Metal2, 6 mA;
+#   a stage draws at most 1.3 mA), and each load its own vss port at its rail's outer end
+#   (1.6 um Metal1 and Metal2, 4.8 mA; a buffer 1.6 mA, with the reference 2.0 mA at BL), up
+#   two 2 um straps (6 mA each) from its rail. The ref's vcc strap: 1 mA for 0.42 mA. The
+#   level above joins the vss ports (both channel ends and the four rail ends).
+#   Checked (scratch configuration build/layout/check_harx_ring.toml: kind analog, the three
+#   corners of signoff/harx_ring.limits.toml, cells = ["harx_ring"], layout build/layout/
+#   {cell}.gds, schematic build/layout/sch/{cell}.sp: copies of harx_ring.sp without its ideal
+#   Cwo1p..Cwo4n and of harx_cml_buf.sp without Cwa1/Cwa2, with .include lines for the
+#   leaves): `signoff run build/layout/check_harx_ring.toml --only drc,lvs`: drc no violation
+#   (density and antenna not run), lvs "247 devices and 16 ports match"; the kit's deck alone
+#   (run_drc.py --no_density) found no violation in either table. The leaves alone (the same
+#   configuration, cells stage, buffer, reference): drc no violation; lvs 48 / 12 / 13
+#   devices match.
+#   Extracted wire (signoff extract, Magic, c only, every capacitor of the node summed, to
+#   vss and to every other net; fF): o1_p 25.8, o1_n 29.1, o2_p 24.4, o2_n 28.9, o3_p 28.7,
+#   o3_n 27.3, o4_p 29.1, o4_n 25.4; the buffers' outputs i, q, c135 alike: _p 13.4, _n 17.7
+#   (2 fF of it under the shielded crossing). Of a node, about 10.6 / 11.3 fF is the stage's
+#   own output line, 3.8 (p side) or 7.5 fF (n side) the stage's own input lines (6.6 / 4.7
+#   on o3, whose s input is crossed), 2.1 / 2.5 the load's input tracks; the rest, 7.6 to
+#   9.4 fF, is the top's (the channel's track and stubs, the jogs, and what they couple). The
+#   p and n sides differ by the stage's input lines (s_n 4.2 fF against s_p 1.4, p_n 3.3
+#   against p_p 2.3: every pin enters at the left edge, and the n bases stand farther in);
+#   the top's wiring adds no difference of its own beyond its stubs' lengths (the tracks sit
+#   at different distances from the corners: up to 1.6 um x 3 stubs) and couplings.
+#   Trials on the way (the same extraction): stubs drawn across the whole channel so that
+#   every node had the same stub lengths cost about 3.5 fF a node for about 0.3 fF of
+#   equality; tracks 0.4 um at 1.2 um gave 29.5 to 35.3 fF with those stubs and 26.1 to 31.8
+#   with short ones; 0.24 um at 1.2 um 25.1 to 30.6, at 1.6 um (drawn) 24.4 to 29.1, at
+#   2.0 um 24.3 to 28.7 fF (short stubs; the wider channel's stubs eat the gain).
+#   Against the budget: harx_ring.sp estimates 10 fF of wire a node (Cwo); its header's room
+#   at the top band (ss) was 5.88 GHz with 20 fF a node and the buffers' 6 fF; the drawn
+#   nodes carry 24 to 29 fF, and the switch nodes' wire adds to the top band's load (the
+#   stage's note). Not simulated here: ring_top of the extracted ring is open.
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+sys.path[:0] = [os.path.join(KIT, "python"),
+                os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the kit's PCell library "SG13_dev")
+
+OUT = os.path.join(ROOT, "build", "layout")
+PLOT = os.path.join(ROOT, "docs", "plots", "ring_layout.png")
+
+# Layers used here (tech/sg13g2.lyp of the kit): name -> (layer, datatype).
+L = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "nSD": (7, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0), "EXTBlock": (111, 0),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "Via2": (29, 0),
+    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+    "Via4": (66, 0), "Metal5": (67, 0), "MIM": (36, 0), "Vmim": (129, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "prBoundary": (189, 0),
+}
+
+LY = pya.Layout()
+LY.dbu = 0.001
+
+
+def li(name):
+    """The layout's index of a layer of the table."""
+    layer, datatype = L[name]
+    return LY.layer(layer, datatype)
+
+
+def rect(cell, lay, x1, y1, x2, y2):
+    """A rectangle on layer lay (um, any corner order)."""
+    cell.shapes(li(lay)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def path(cell, lay, pts, w):
+    """A Manhattan wire of width w through the points pts, square ends reaching w/2 past them."""
+    for (xa, ya), (xb, yb) in zip(pts, pts[1:]):
+        h = w / 2.0
+        rect(cell, lay, min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h)
+
+
+_PCELLS = {}
+
+
+def pcell(name, **params):
+    """One variant of a kit PCell (strings in metres where the kit wants them), made once."""
+    key = (name, tuple(sorted(params.items())))
+    if key not in _PCELLS:
+        c = LY.create_cell(name, "SG13_dev", params)
+        if c is None:
+            raise RuntimeError("the kit has no PCell %s" % name)
+        _PCELLS[key] = c
+    return _PCELLS[key]
+
+
+def place(cell, child, x, y, rot=0, mirror=False):
+    """An instance of child with its origin at (x, y), rotated by rot degrees (0, 90, 180, 270)
+    and mirrored about the x axis first if mirror. Returns the placement's transformation."""
+    t = pya.DCplxTrans(1.0, rot, mirror, pya.DVector(x, y))
+    cell.insert(pya.DCellInstArray(child.cell_index(), t))
+    return t
+
+
+def boxes(child, lay, t=None):
+    """The boxes of child on layer lay (its whole hierarchy), under the placement t, left to
+    right then bottom to top."""
+    t = t or pya.DCplxTrans()
+    out = []
+    it = child.begin_shapes_rec(li(lay))
+    while not it.at_end():
+        s = it.shape()
+        if not s.is_text():
+            out.append(s.dbbox().transformed(it.dtrans()).transformed(t))
+        it.next()
+    return sorted(out, key=lambda b: (round(b.left, 3), round(b.bottom, 3)))
+
+
+def via(cell, x, y, bot, top, cols=1, rows=1):
+    """The kit's via stack from layer bot to layer top, centred on (x, y)."""
+    v = pcell("via_stack", b_layer=bot, t_layer=top, vn_columns=cols, vn_rows=rows,
+              vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
+    place(cell, v, x, y)
+    return v
+
+
+def label(cell, name, x1, y1, x2, y2, lay="Metal2"):
+    """A port: a metal rectangle with its pin shape and its text (the name) at its centre."""
+    rect(cell, lay, x1, y1, x2, y2)
+    rect(cell, lay + ".pin", x1, y1, x2, y2)
+    cell.shapes(li(lay + ".text")).insert(
+        pya.DText(name, pya.DTrans(pya.DVector((x1 + x2) / 2.0, (y1 + y2) / 2.0))))
+
+
+def boundary(cell, w, h):
+    rect(cell, "prBoundary", 0, 0, w, h)
+
+
+def write_alone(cell):
+    """The cell and its hierarchy alone in build/layout/CELL.gds."""
+    os.makedirs(OUT, exist_ok=True)
+    opt = pya.SaveLayoutOptions()
+    opt.add_cell(cell.cell_index())
+    LY.write(os.path.join(OUT, cell.name + ".gds"), opt)
+
+
+def plot(cell, png, width=1200, height=900):
+    """A plain rendering of the main layers (KLayout's LayoutView in batch mode)."""
+    gds = os.path.join(OUT, cell.name + ".gds")
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    os.makedirs(os.path.dirname(png), exist_ok=True)
+    view.save_image(png, width, height)
+
+
+# --------------------------------------------------------------------------------------------
+# Wiring helpers (plain shapes; the rules they keep are the kit deck's)
+# --------------------------------------------------------------------------------------------
+CUT = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
+BELOW = {"Via1": "Metal1", "Via2": "Metal2", "Via3": "Metal3", "Via4": "Metal4", "TopVia1": "Metal5"}
+ABOVE = {"Via1": "Metal2", "Via2": "Metal3", "Via3": "Metal4", "Via4": "Metal5", "TopVia1": "TopMetal1"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+
+def cuts(cell, vname, x, y, nx=1, ny=1, pad=True):
+    """An nx x ny array of via cuts centred on (x, y) at the deck's pitch, with the metal above
+    and below enclosing it by 0.06 um (the endcap rule on every side)."""
+    a = CUT[vname]
+    pitch = a + (0.22 if vname != "TopVia1" else 0.42)
+    w = a + (nx - 1) * pitch
+    h = a + (ny - 1) * pitch
+    for i in range(nx):
+        for j in range(ny):
+            cx = x - w / 2 + a / 2 + i * pitch
+            cy = y - h / 2 + a / 2 + j * pitch
+            rect(cell, vname, cx - a / 2, cy - a / 2, cx + a / 2, cy + a / 2)
+    if pad:
+        e = 0.06 if vname != "TopVia1" else 0.1
+        for m in (BELOW[vname], ABOVE[vname]):
+            ee = e if m != "TopMetal1" else max(e, (1.64 - w) / 2)
+            eh = e if m != "TopMetal1" else max(e, (1.64 - h) / 2)
+            # each pad at least 0.4 x 0.4 (the metals' least area)
+            px = max(w / 2 + ee, 0.2)
+            py = max(h / 2 + eh, 0.2)
+            rect(cell, m, x - px, y - py, x + px, y + py)
+
+
+def stack(cell, x, y, bot, top, nx=1, ny=1):
+    """Via cuts from metal bot up to metal top, all centred on (x, y)."""
+    i0, i1 = METALS.index(bot), METALS.index(top)
+    for v in VIAS[i0:i1]:
+        cuts(cell, v, x, y, nx, ny)
+
+
+def gate_pad(cell, x1, x2, y_edge, up=True, wpad=None):
+    """A GatPoly contact beyond the end of a vertical gate x1..x2 whose poly ends at y_edge:
+    poly carried 0.22 um further, a pad of poly with one contact and a Metal1 pad (0.36 um
+    square, above the least Metal1 area). Returns the contact's centre."""
+    s = 1 if up else -1
+    xc = (x1 + x2) / 2.0
+    pw = max(x2 - x1, 0.36)
+    y0 = y_edge
+    y1 = y_edge + s * 0.52
+    rect(cell, "GatPoly", xc - pw / 2, min(y0, y1), xc + pw / 2, max(y0, y1))
+    yc = y_edge + s * 0.33
+    rect(cell, "Cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+    m = (wpad or 0.36) / 2
+    rect(cell, "Metal1", xc - m, yc - 0.18, xc + m, yc + 0.18)
+    return xc, yc
+
+
+def rails(cell, w, h, rail, gaps=()):
+    """vss (bottom) and vcc (top) rails of height rail: Metal1 whole, Metal2 with the gaps
+    (x1, x2) left for the bottom pins, Via1 every 0.82 um in two rows where both metals are."""
+    rect(cell, "Metal1", 0, 0, w, rail)
+    rect(cell, "Metal1", 0, h - rail, w, h)
+    rect(cell, "Metal2", 0, h - rail, w, h)
+    edges = [0.0]
+    for g1, g2 in sorted(gaps):
+        edges += [g1 - 0.25, g2 + 0.25]
+    edges.append(w)
+    segs = [(edges[i], edges[i + 1]) for i in range(0, len(edges), 2)]
+    for a, b in segs:
+        if b - a > 0.5:
+            rect(cell, "Metal2", a, 0, b, rail)
+    for yc in (rail / 2.0, h - rail / 2.0):
+        x = 0.6
+        while x < w - 0.5:
+            ok = yc > rail or any(a + 0.3 < x < b - 0.3 for a, b in segs)
+            if ok:
+                cuts(cell, "Via1", x, yc, 1, 2, pad=False)
+            x += 0.82
+
+
+# --------------------------------------------------------------------------------------------
+# harx_ring_stage (circuits/harx_ring_stage.sp)
+# --------------------------------------------------------------------------------------------
+def gate_pad_h(cell, y1, y2, x_edge, right=True):
+    """gate_pad for a horizontal gate y1..y2 whose poly ends at x_edge."""
+    s = 1 if right else -1
+    yc = (y1 + y2) / 2.0
+    ph = max(y2 - y1, 0.36)
+    rect(cell, "GatPoly", x_edge, yc - ph / 2, x_edge + s * 0.52, yc + ph / 2)
+    xc = x_edge + s * 0.33
+    rect(cell, "Cont", xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+    rect(cell, "Metal1", xc - 0.18, yc - 0.18, xc + 0.18, yc + 0.18)
+    return xc, yc
+
+
+def mos(cell, kind, w, l, x, y, ng=1, rot=0):
+    """A kit MOS PCell (nmos, pmos, nmosHV) with its origin at (x, y). Returns the strips of
+    source/drain Metal1 (left to right, or bottom to top when rotated by 90) and the gate
+    poly boxes, in the cell's coordinates."""
+    c = pcell(kind, w="%.3fu" % w, l="%.3fu" % l, ng=ng)
+    t = place(cell, c, x, y, rot=rot)
+    sd = [b for b in boxes(c, "Metal1", t)]
+    uniq = []
+    for b in sd:
+        if not any(b == u for u in uniq):
+            uniq.append(b)
+    key = (lambda b: b.bottom) if rot else (lambda b: b.left)
+    uniq.sort(key=key)
+    gates = [b for b in boxes(c, "GatPoly", t)]
+    g = []
+    for b in gates:
+        if not any(b == u for u in g):
+            g.append(b)
+    g.sort(key=key)
+    return uniq, g
+
+
+def npn(cell, x, y):
+    """npn13G2 Nx=1 centred on (x, y) (the PCell's own origin). Returns the collector and base
+    Metal1 pins and the emitter's Metal2."""
+    q = pcell("npn13G2", Nx=1)
+    place(cell, q, x, y)
+    return (pya.DBox(x - 0.925, y + 1.01, x + 0.925, y + 1.25),
+            pya.DBox(x - 0.975, y - 1.26, x + 0.975, y - 1.02),
+            pya.DBox(x - 0.925, y - 0.785, x + 0.925, y + 0.77))
+
+
+def npnv(cell, x, y, nx):
+    """npn13G2V Nx=nx, le 2.5 um (the model's), lower-left corner at (x, y). Returns the
+    collector and base Metal1 pins and the emitter's Metal2."""
+    q = pcell("npn13G2V", Nx=nx, le="2.5u")
+    place(cell, q, x, y)
+    w = 2.34 * nx
+    return (pya.DBox(x + 2.7, y + 6.6, x + 2.7 + w, y + 7.25),
+            pya.DBox(x + 3.345, y + 1.45, x + 3.345 + w - 1.29, y + 2.1),
+            pya.DBox(x + 2.7, y + 2.82, x + 2.7 + w, y + 5.88))
+
+
+def res(cell, kind, w, l, x, y, rot=0):
+    """rppd or rhigh, straight, body's lower-left corner at (x, y) (rot 90: the body runs to
+    the left of x). Returns the two heads' Metal1 (bottom or right first)."""
+    r = pcell(kind, w="%.3fu" % w, l="%.3fu" % l)
+    t = place(cell, r, x, y, rot=rot)
+    hs = boxes(r, "Metal1", t)
+    hs.sort(key=lambda b: (b.bottom, -b.left))
+    return hs
+
+
+STAGE_W, STAGE_H = 48.8, 76.0
+
+
+def draw_stage():
+    """harx_ring_stage: see the header for the placement and its reasons."""
+    c = LY.create_cell("harx_ring_stage")
+    W, H, RAIL = STAGE_W, STAGE_H, 1.6
+    M1, M2 = "Metal1", "Metal2"
+
+    # ---- bottom pins (x ranges): each a Metal2 lane from the bottom edge up
+    XINV = {"g0": 45.49, "g1": 41.89, "g2": 40.09}                 # band inverters' x
+    PIN = {"vbn": (7.05, 7.65), "en": (4.75, 5.35), "vref": (34.3, 34.9), "vfine": (33.2, 33.8)}
+    for k, g in (("b0", "g0"), ("b1", "g1"), ("b2", "g2")):
+        PIN[k] = (XINV[g] - 0.42, XINV[g] + 0.18)
+    rails(c, W, H, RAIL, gaps=list(PIN.values()))
+    for name, (a, b) in PIN.items():
+        label(c, name, a, 0, b, 0.8)
+    label(c, "vss", 10.0, 0.2, 11.0, 1.4)
+    label(c, "vcc", 10.0, H - 1.4, 11.0, H - 0.2)
+    tap = pcell("ptap1", w="%.2fu" % (W - 1.0), l="0.6u")
+    place(c, tap, 0.5, 0.3)
+    rect(c, M2, 2.7, 0, 3.2, 1.6)                                  # vss lane joins the rail
+
+    # ---- the pairs: Qs1 Qp1 | Qp2 Qs2, collectors o_n o_n | o_p o_p
+    yP = 52.0
+    X = {"s1": 5.35, "p1": 12.05, "p2": 18.75, "s2": 25.45}
+    C, B, E = {}, {}, {}
+    for k, x in X.items():
+        C[k], B[k], E[k] = npn(c, x, yP)
+    # collector stubs, flush with the pins, and the straps of o_n and o_p
+    for k, x in X.items():
+        rect(c, M1, x - 0.3, C[k].top - 0.05, x + 0.3, 56.6)
+    rect(c, M1, 4.6, 56.0, X["p1"] + 0.3, 56.6)                   # o_n (and XMh's drain)
+    rect(c, M1, X["p2"] - 0.3, 56.0, X["s2"] + 0.3, 56.6)      # o_p
+    # loads over the straps, their heads on vcc
+    for xo in (7.7, 21.1):
+        hb, ht = res(c, "rppd", 2.0, 6.02, xo, 57.8)[:2]
+        rect(c, M1, hb.left, 56.5, hb.right, hb.top)
+        rect(c, M1, ht.left, ht.bottom, ht.right, H - RAIL + 0.1)
+    # o_n: Metal2 at y 54.5 from Qp1's stub to the right edge; o_p: Metal2 over its strap
+    Y_ON, Y_OP = 54.1, 56.3
+    cuts(c, "Via1", X["p1"], Y_ON, 1, 2)
+    rect(c, M2, X["p1"] - 0.2, Y_ON - 0.2, W, Y_ON + 0.2)
+    for x in (X["p2"], X["s2"]):
+        cuts(c, "Via1", x, Y_OP, 2, 1)
+    rect(c, M2, X["p2"] - 0.2, Y_OP - 0.2, W, Y_OP + 0.2)
+    # both outputs also leave on the left edge, beside the inputs (the ring's links run in
+    # the channel there): Metal3 from each line's start (o_n from x 12.05, o_p from 18.75),
+    # so that each output line is 48.8 um long in all (Metal2 to the right edge, where the
+    # buffer hangs, plus Metal3 to the left edge); the ports are Metal2 pads at the left edge
+    for x0, yo, nm in ((X["p1"], Y_ON, "o_n"), (X["p2"], Y_OP, "o_p")):
+        cuts(c, "Via2", x0, yo)
+        rect(c, "Metal3", 0, yo - 0.2, x0 + 0.2, yo + 0.2)
+        cuts(c, "Via2", 0.6, yo)
+        label(c, nm, 0, yo - 0.25, 1.2, yo + 0.25)
+
+    # bases: a Metal1 stub down from each base pin to its own level, then left to Metal2 pins
+    LEV = {"s1": 48.0, "p1": 47.0, "p2": 46.0, "s2": 45.0}
+    PORT = {"s1": "s_p", "p1": "p_p", "p2": "p_n", "s2": "s_n"}
+    for k, yl in LEV.items():
+        x = X[k]
+        rect(c, M1, x - 0.15, yl - 0.15, x + 0.15, B[k].bottom + 0.05)
+        rect(c, M1, 1.75, yl - 0.15, x + 0.15, yl + 0.15)
+        cuts(c, "Via1", 2.05, yl, 1, 1)
+        rect(c, M2, 0, yl - 0.15, 2.25, yl + 0.15)
+        label(c, PORT[k], 0, yl - 0.25, 0.9, yl + 0.25)
+    # emitters: ep joins Qp1 and Qp2 on Metal2; es joins Qs1 and Qs2 by a Metal1 line below
+    Y_ES = 43.9
+    rect(c, M2, E["p1"].left, 51.4, E["p2"].right, 52.6)
+    for k in ("s1", "s2"):
+        x = X[k]
+        rect(c, M2, x - 0.3, Y_ES - 0.3, x + 0.3, E[k].bottom + 0.3)
+        cuts(c, "Via1", x, Y_ES, 1, 1)
+    rect(c, M1, X["s1"] - 0.45, Y_ES - 0.2, 26.25, Y_ES + 0.2)
+
+    # ---- tails: XQts (Nx=1) and XQtp (Nx=3) under the pairs, their rppd under them
+    yT = 35.0
+    Cts, Bts, Ets = npnv(c, 2.0, yT, 1)
+    Ctp, Btp, Etp = npnv(c, 9.6, yT, 3)
+    XEP = 15.4
+    rect(c, M2, XEP - 0.3, Ctp.bottom, XEP + 0.3, 51.6)           # ep down to XQtp's collector
+    cuts(c, "Via1", XEP, (Ctp.bottom + Ctp.top) / 2, 2, 1)
+    rect(c, M1, Cts.left + 0.3, Cts.top - 0.05, Cts.right - 0.3, Y_ES)  # es to XQts
+    # vbn: both bases on one Metal1 line, Metal2 lane at x 2.65 to the bottom pin
+    rect(c, M1, Bts.left, Bts.bottom, Btp.right, Bts.top)
+    rect(c, M1, 7.15, 35.6, 7.55, Bts.top)
+    cuts(c, "Via1", 7.35, 35.9)
+    rect(c, M2, 7.15, 0, 7.55, 36.1)                               # vbn lane
+    # tail resistors: three under XQtp, one under XQts, bottoms on a Metal1 vss strap
+    yR = 26.0
+    for xo in (12.6, 14.42, 16.24):
+        hb, ht = res(c, "rppd", 1.0, 7.0, xo, yR)[:2]
+        cuts(c, "Via1", xo + 0.5, (ht.bottom + ht.top) / 2, 1, 1)
+        rect(c, M1, hb.left, 24.6, hb.right, hb.top)
+    rect(c, M2, 12.3, yR + 6.9, 17.5, Etp.bottom + 0.3)
+    hb, ht = res(c, "rppd", 1.0, 7.0, 5.37, yR)[:2]
+    cuts(c, "Via1", 5.87, (ht.bottom + ht.top) / 2, 1, 1)
+    rect(c, M1, hb.left, 24.6, hb.right, hb.top)
+    rect(c, M2, 5.37, yR + 6.9, 6.37, Ets.bottom + 0.3)
+    rect(c, M1, 2.7, 24.6, 17.3, 25.3)                             # the tails' vss strap
+    rect(c, M2, 2.7, 0, 3.2, 25.3)                                 # ... down to the rail
+    cuts(c, "Via1", 2.95, 24.95, 1, 1)
+
+    # ---- fine pair, rotated (fingers along x): XMA (vfine, drain es), XMB (vref, drain ep)
+    sdA, gA = mos(c, "nmosHV", 10.0, 0.45, 33.0, 35.6, rot=90)
+    sdB, gB = mos(c, "nmosHV", 10.0, 0.45, 33.0, 38.4, rot=90)
+    sA, dA = sdA[0], sdA[-1]
+    sB, dB = sdB[0], sdB[-1]
+    # XMA's drain: Via1 at x 26, Metal2 up to the es line
+    yd = (dA.bottom + dA.top) / 2
+    cuts(c, "Via1", 26.0, yd)
+    rect(c, M2, 25.7, yd - 0.2, 26.3, Y_ES + 0.3)
+    cuts(c, "Via1", 26.0, Y_ES)
+    # XMB's drain: Via1 at x 24, Metal2 up and left to the ep drop
+    yd = (dB.bottom + dB.top) / 2
+    cuts(c, "Via1", 24.0, yd)
+    rect(c, M2, 23.7, yd - 0.2, 24.3, 43.55)
+    rect(c, M2, XEP - 0.3, 43.05, 24.3, 43.55)
+    # gates at the right ends: vfine (XMA) and vref (XMB) lanes from the bottom pins
+    xa, ya = gate_pad_h(c, gA[0].bottom, gA[0].top, gA[0].right)
+    xb, yb = gate_pad_h(c, gB[0].bottom, gB[0].top, gB[0].right)
+    cuts(c, "Via1", 33.5, ya)
+    rect(c, M2, 33.2, 0, 33.8, ya + 0.2)                           # vfine
+    rect(c, M1, xb - 0.18, yb - 0.18, 34.8, yb + 0.18)
+    cuts(c, "Via1", 34.6, yb)
+    rect(c, M2, 34.3, 0, 34.9, yb + 0.2)                           # vref
+    # degeneration: XRsa (sa, XMA's source), XRsb (sb), their other ends sf to XRsf
+    yS = 19.7
+    hA = res(c, "rppd", 1.0, 15.0, 28.6, yS)
+    hB = res(c, "rppd", 1.0, 15.0, 30.42, yS)
+    hF = res(c, "rppd", 1.0, 15.0, 31.5, 2.0)
+    rect(c, M1, 28.8, hA[1].bottom, 29.4, sA.top)                  # sa
+    cuts(c, "Via1", 31.0, (sB.bottom + sB.top) / 2)
+    rect(c, M2, 30.7, (hB[1].bottom + hB[1].top) / 2 - 0.2, 31.3, (sB.bottom + sB.top) / 2 + 0.2)
+    cuts(c, "Via1", 31.0, (hB[1].bottom + hB[1].top) / 2)          # sb
+    rect(c, M1, hA[0].left, hA[0].bottom, hB[0].right, hA[0].top)  # sf
+    rect(c, M1, 30.9, hF[1].bottom, 31.9, hB[0].top)
+    rect(c, M1, hF[1].left, hF[1].bottom, hF[1].right, hF[1].top)
+    rect(c, M1, hF[0].left, RAIL - 0.1, hF[0].right, hF[0].top)    # XRsf to vss
+
+    # ---- hold sink: XQh (Nx=8) over its eight rppd, bottom zone
+    Ch, Bh, Eh = npnv(c, 6.0, 10.0, 8)
+    for k in range(8):
+        xo = 9.0 + 1.82 * k
+        hb, ht = res(c, "rppd", 1.0, 7.0, xo, 2.0)[:2]
+        rect(c, M1, hb.left, RAIL - 0.1, hb.right, hb.top)
+        cuts(c, "Via1", xo + 0.5, (ht.bottom + ht.top) / 2)
+    rect(c, M2, 9.0, 9.0, 9.0 + 1.82 * 7 + 1.0, Eh.bottom + 0.4)   # eh
+    # ---- left column: XRg (rhigh 68 um) from vcc down to hg; lanes for vbn, the tails' vss, xh
+    hg = res(c, "rhigh", 0.5, 68.0, 0.9, 3.0)
+    rect(c, M1, hg[1].left, hg[1].bottom, hg[1].right, H - RAIL + 0.1)
+    rect(c, M1, 0.1, 2.0, hg[0].right, hg[0].top)                  # hg, to the M1 lane
+    rect(c, M1, 0.1, 2.0, 0.5, 63.0)                               # hg lane (Metal1)
+    # xh: Metal2 lane at x 3.65 from the top line down to XQh's collector
+    rect(c, M2, 3.45, 16.6, 3.85, 73.4)
+    cuts(c, "Via1", 3.65, 16.925)
+    rect(c, M1, 3.45, Ch.bottom, Ch.left + 0.5, Ch.top)
+    rect(c, M2, 3.45, 73.0, 47.25, 73.4)                           # xh, along the top
+
+    # ---- bottom left: XMg (hg to vss, gate en), XNh (bh to vss), XPh (bh to vbn, body vref)
+    sdG, gG = mos(c, "nmosHV", 2.0, 0.45, 3.6, 2.6)
+    sdN, gN = mos(c, "nmos", 2.0, 0.13, 5.4, 2.6)
+    sdP, gP = mos(c, "pmos", 1.0, 0.13, 7.2, 3.6)
+    rect(c, M1, 0.92, 2.6, sdG[0].right, 2.9)                      # hg: XMg's drain to XRg
+    rect(c, M1, sdG[-1].left, RAIL - 0.1, sdG[-1].right, sdG[-1].bottom + 0.1)  # XMg's source
+    rect(c, M1, sdN[0].left, RAIL - 0.1, sdN[0].right, sdN[0].bottom + 0.1)     # XNh's source
+    ens = []
+    for gg in (gG[0], gN[0], gP[0]):
+        ens.append(gate_pad(c, gg.left, gg.right, gg.top, up=True))
+    rect(c, M1, ens[0][0] - 0.18, 4.93, ens[2][0] + 0.18, 5.29)    # en bar
+    cuts(c, "Via1", 5.05, 5.11)
+    rect(c, M2, 4.85, 0, 5.25, 5.3)                                # en lane
+    # bh: XNh's and XPh's drains, Metal2 up to XQh's base line
+    rect(c, M1, sdN[-1].left, 3.0, sdP[-1].right, 3.3)
+    rect(c, M1, sdP[-1].left, 3.0, sdP[-1].right, sdP[-1].bottom + 0.1)
+    cuts(c, "Via1", 6.06, 3.85)
+    rect(c, M2, 5.91, 3.65, 6.21, 11.98)
+    cuts(c, "Via1", 6.06, 11.775)
+    rect(c, M1, 5.86, Bh.bottom, Bh.left + 0.3, Bh.top)
+    cuts(c, "Via1", 7.35, 4.1)                                     # XPh's source on vbn
+    # XPh's well and its tie on vref
+    ntap = pcell("ntap1", w="1u", l="1u")
+    place(c, ntap, 7.2, 5.6)
+    rect(c, "NWell", 6.89, 3.29, 8.44, 6.84)
+    rect(c, M1, 7.28, 6.3, 45.8, 6.7)                              # vref: XPh's well, inverters
+    cuts(c, "Via1", 34.6, 6.5)
+
+    # ---- band inverters (on vref) at the bottom right, their outputs g0..g2 up the keepers
+    for g, xi in XINV.items():
+        sdn, gn = mos(c, "nmos", 0.5, 0.13, xi, 2.3)
+        sdp, gp = mos(c, "pmos", 1.0, 0.13, xi, 4.6)
+        rect(c, "GatPoly", gn[0].left, gn[0].top - 0.01, gn[0].right, gp[0].bottom + 0.01)
+        rect(c, "GatPoly", xi - 0.3, 3.52, gn[0].right, 3.88)
+        rect(c, "Cont", xi - 0.2, 3.62, xi - 0.04, 3.78)
+        rect(c, M1, xi - 0.3, 3.52, xi + 0.06, 3.88)
+        cuts(c, "Via1", xi - 0.12, 3.7)
+        rect(c, M2, xi - 0.32, 0, xi + 0.08, 3.9)                  # b lane
+        rect(c, M1, sdn[0].left, RAIL - 0.1, sdn[0].right, sdn[0].bottom + 0.1)
+        rect(c, M1, sdn[-1].left, sdn[-1].top - 0.1, sdn[-1].right, sdp[-1].bottom + 0.1)
+        cuts(c, "Via1", xi + 0.66, 3.7)
+        rect(c, M1, sdp[0].left, sdp[0].top - 0.1, sdp[0].right, 6.4)
+    place(c, ntap, 43.4, 4.6)
+    rect(c, M1, 43.48, 5.5, 44.32, 6.4)
+    rect(c, "NWell", 39.7, 4.29, 46.9, 5.91)
+
+    # ---- keepers (rhigh 0.5 x 34 um) k = 0..6 under the switches; k6 is XKh on xh
+    XK = [36.0 + 1.8 * k for k in range(7)]
+    tops = []
+    for x in XK:
+        hb, ht = res(c, "rhigh", 0.5, 34.0, x, 8.5)[:2]
+        rect(c, M1, hb.left, 7.5, hb.right, hb.top)
+        tops.append(ht)
+    rect(c, M1, 35.8, 7.5, 48.4, 8.35)                             # keepers' vss bar
+    rect(c, M2, 47.9, 0, 48.4, 51.4)                               # vss lane, right side
+    cuts(c, "Via1", 48.15, 7.9, 1, 1)
+    # ---- band switches (lv NMOS, l 0.13) over keepers 0..5: S0n S1n S2n S2p S1p S0p
+    SW = [(2.25, 1, "g0"), (4.5, 1, "g1"), (4.5, 2, "g2"), (4.5, 2, "g2"), (4.5, 1, "g1"),
+          (2.25, 1, "g0")]
+    Y_SW = 46.0
+    LEVEL = {"g0": 43.5, "g1": 44.1, "g2": 44.7}
+    LANE = {g: XINV[g] + 0.66 for g in XINV}
+    pads = {"g0": [], "g1": [], "g2": []}
+    drains = []
+    for k, (w, ng, g) in enumerate(SW):
+        xs = XK[k] - 0.41
+        sd, gs = mos(c, "nmos", w * ng, 0.13, xs, Y_SW, ng=ng)
+        d = sd[1]
+        drains.append(d)
+        # gate(s): a poly bar under the fingers, one contact, its Metal1 pad
+        x1, x2 = gs[0].left, gs[-1].right
+        rect(c, "GatPoly", x1, 45.30, x2, gs[0].bottom + 0.01)
+        xc = (x1 + x2) / 2
+        rect(c, "GatPoly", xc - 0.18, 45.30, xc + 0.18, 45.66)
+        rect(c, "Cont", xc - 0.08, 45.40, xc + 0.08, 45.56)
+        rect(c, M1, xc - 0.18, 45.30, xc + 0.18, 45.66)
+        pads[g].append(xc)
+        # keeper k's top to the drain: Via1 on both, Metal2 between
+        xd = (d.left + d.right) / 2
+        ht = tops[k]
+        cuts(c, "Via1", xd, (ht.bottom + ht.top) / 2)
+        cuts(c, "Via1", xd, Y_SW + 0.5)
+        rect(c, M2, xd - 0.2, ht.bottom, xd + 0.2, Y_SW + 0.7)
+        # sources up to the vss bar (Metal2, y 50.9 to 51.4)
+        for sb in (sd[0], sd[-1]) if ng == 2 else (sd[0],):
+            xsb = (sb.left + sb.right) / 2
+            rect(c, M1, sb.left, sb.top - 0.1, sb.right, 51.4)
+            cuts(c, "Via1", xsb, 51.15)
+    rect(c, M2, 32.8, 50.9, 48.4, 51.4)                            # switches' vss bar
+    for g, y in LEVEL.items():
+        xs_ = pads[g] + [LANE[g]]
+        rect(c, M1, min(xs_) - 0.18, y - 0.18, max(xs_) + 0.18, y + 0.18)
+        for xp in pads[g]:
+            rect(c, M1, xp - 0.15, y, xp + 0.15, 45.4)
+        cuts(c, "Via1", LANE[g], y)
+        rect(c, M2, LANE[g] - 0.15, 3.5, LANE[g] + 0.15, y + 0.2)  # g lane
+    # ---- band capacitors: o_n column on the left, o_p column on the right, rows C0, C1, C2
+    CAPS = {"C0n": (2.75, 34.8, 58.0), "C1n": (3.87, 34.8, 62.4), "C2n": (5.47, 34.8, 67.9),
+            "C0p": (2.75, 47.77 - 2.75, 58.0), "C1p": (3.87, 47.77 - 3.87, 62.4),
+            "C2p": (5.47, 47.77 - 5.47, 67.9)}
+    for name, (w, x, y) in CAPS.items():
+        place(c, pcell("cmim", w="%.2fu" % w, l="%.2fu" % w), x, y)
+    # bottom plates: a stack on each switch's drain, near its top, and a Metal5 tab of the
+    # plate down to it (Metal5 lies far above the substrate: a third of Metal1's wire
+    # capacitance to it, from the trial's extraction); tabs 0.4 um wide, clear of the other
+    # plates by 0.25 um
+    TAB = {"C0n": (None, 57.4), "C1n": (38.6, 61.8), "C2n": (None, 67.3), "C2p": (None, 67.3),
+           "C1p": (None, 61.8), "C0p": (None, 57.4)}
+    for k, name in enumerate(["C0n", "C1n", "C2n", "C2p", "C1p", "C0p"]):
+        d = drains[k]
+        xd = (d.left + d.right) / 2
+        yv = d.top - 0.3
+        stack(c, xd, yv, "Metal1", "Metal5")
+        xj, ytop = TAB[name]
+        if xj is None:
+            rect(c, "Metal5", xd - 0.15, yv - 0.2, xd + 0.15, ytop + 0.3)
+        else:                                   # around C0n's plate: a jog to x 38.6
+            rect(c, "Metal5", xd - 0.2, yv - 0.2, xj + 0.15, yv + 0.9)
+            rect(c, "Metal5", xj - 0.15, yv + 0.6, xj + 0.15, ytop + 0.3)
+    # top plates: TopMetal1 strips down to stacks on the o lines
+    stack(c, 35.2, Y_ON, "Metal2", "TopMetal1")
+    stack(c, 47.0, Y_OP, "Metal2", "TopMetal1")
+    rect(c, "TopMetal1", 34.915, Y_ON - 0.82, 36.7, 67.9 + 5.47 - 0.115)
+    rect(c, "TopMetal1", 45.955, Y_OP - 0.82, 47.77 - 0.115, 67.9 + 5.47 - 0.115)
+    # XKh's top to xh: Metal1 up to the xh line along the top
+    xk6 = (tops[6].left + tops[6].right) / 2
+    rect(c, M1, xk6 - 0.15, tops[6].bottom, xk6 + 0.15, 73.3)
+    cuts(c, "Via1", xk6, 73.2)
+
+    # ---- hold cascode XMh (o_n) left of XRl2, its dummy XMd (o_p) right of XRl1
+    for xo, drain_to, gate in ((3.9, "o_n", "hg"), (24.4, "o_p", "vss")):
+        sd, gs = mos(c, "nmosHV", 8.0, 0.45, xo, 58.0, ng=2)
+        d = sd[1]
+        rect(c, M1, d.left - 0.07, 56.5, d.right + 0.07, d.bottom + 0.1)
+        rect(c, "GatPoly", gs[0].left, gs[0].top - 0.01, gs[-1].right, 62.66)
+        xc = (gs[0].left + gs[-1].right) / 2
+        rect(c, "Cont", xc - 0.08, 62.40, xc + 0.08, 62.56)
+        for sb in (sd[0], sd[-1]):
+            cuts(c, "Via1", (sb.left + sb.right) / 2, 60.0)
+        rect(c, M2, sd[0].left - 0.1, 59.8, sd[-1].right + 0.1, 60.2)
+        if gate == "hg":
+            rect(c, M1, 0.1, 62.3, xc + 0.18, 62.66)               # from the hg lane
+        else:
+            rect(c, M1, xc - 0.18, 62.3, 33.1, 62.66)              # to vss, down at x 33
+            rect(c, M1, 32.8, 50.9, 33.1, 62.66)
+            cuts(c, "Via1", 32.95, 51.15)
+            xm = (sd[0].left + sd[-1].right) / 2
+            rect(c, M2, xm - 0.2, 59.8, xm + 0.2, 73.4)            # xh up to the top line
+    return c
+
+
+# --------------------------------------------------------------------------------------------
+# The other leaf cells: harx_cml_buf, harx_ring_dummy, harx_ring_ref (drawn first in a file of
+# their own, folded in here as they were)
+# --------------------------------------------------------------------------------------------
+# harx_ring's leaf cells besides the stage: the clock buffer harx_cml_buf, the reference
+# harx_ring_ref and the dummy load on o2 (harx_ring_dummy), drawn from the kit's KLayout PCells
+# and plain shapes.
+#
+# Each draw_* function takes the layout of layout/harx_ring.py (its LY: the helpers imported
+# from there draw into it) and returns the new cell, its origin at its lower-left corner, a
+# prBoundary over it; units are um. main() writes each cell alone to build/layout/CELL.gds
+# for the kit's DRC deck and signoff's LVS.
+#
+# Conventions shared with layout/harx_ring.py: vcc along the top and vss along the bottom as
+# Metal1 rails overlaid by Metal2 and stitched by Via1, a ptap1 row under vss; ports as labelled
+# Metal2 rectangles on the cell's edges; wiring inside a cell on Metal1 and Metal2.
+#
+# Rails: 2.0 um of Metal1 under 2.0 um of Metal2, against the kit's DC current densities
+# (DCCURRENTDENSITY AVERAGE in libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef: Metal1 1 mA/um,
+# Metal2 to Metal5 2 mA/um, 0.4 mA a Via1): 2 mA on Metal1 alone, 4 mA on Metal2, for the
+# buffer's 1.6 mA, the reference's 0.42 mA and the dummy's 0.4 mA from vcc (in the ring the
+# rails also carry the neighbours' currents, which the top straps). Inner wires carry at most
+# 0.6 mA (a follower and its tail): 1 um of Metal1 or 1.5 um of Metal2 and two Via1 or more.
+RAIL = 2.0          # rail width, Metal1 and Metal2
+V1 = 0.19           # Via1 side
+V1_PITCH = 0.41     # harx_ring.cuts: 0.19 + 0.22 (V1.b)
+V1_ENC = 0.06       # Metal1 / Metal2 around a Via1 (>= the 0.05 endcap on every side)
+
+
+def via12(cell, x1, y1, x2, y2):
+    """Metal1 and Metal2 over the box, and as many Via1 as fit at its centre; at most three
+    rows where there are more than three columns (V1.b1 asks 0.29 um between the Via1 of
+    larger arrays)."""
+    x1, x2 = min(x1, x2), max(x1, x2)
+    y1, y2 = min(y1, y2), max(y1, y2)
+    if x2 - x1 < V1 + 2 * V1_ENC - 1e-6 or y2 - y1 < V1 + 2 * V1_ENC - 1e-6:
+        raise ValueError("via12 box too small: (%g,%g;%g,%g)" % (x1, y1, x2, y2))
+    rect(cell, "Metal1", x1, y1, x2, y2)
+    rect(cell, "Metal2", x1, y1, x2, y2)
+    nx = int((x2 - x1 - 2 * V1_ENC - V1) / V1_PITCH + 1e-6) + 1
+    ny = int((y2 - y1 - 2 * V1_ENC - V1) / V1_PITCH + 1e-6) + 1
+    if nx > 3 and ny > 3:
+        ny = 3
+    xc = round((x1 + x2) / 2 / 0.005) * 0.005
+    yc = round((y1 + y2) / 2 / 0.005) * 0.005
+    cuts(cell, "Via1", xc, yc, nx, ny, pad=False)
+
+
+def leaf_frame(cell, width, height):
+    """harx_ring.rails (Metal1 and Metal2, Via1 between them) of RAIL um, a ptap1 row under
+    vss, both rails labelled as ports over their whole length, and the prBoundary."""
+    rails(cell, width, height, RAIL)
+    tap = pcell("ptap1", w="%gu" % (width - 1.0), l="0.8u")
+    place(cell, tap, 0.5, (RAIL - 0.8) / 2)
+    label(cell, "vss", 0, 0, width, RAIL)
+    label(cell, "vcc", 0, height - RAIL, width, height)
+    boundary(cell, width, height)
+
+
+# ---------------------------------------------------------------- device geometry
+# harx_ring.npn: npn13G2 Nx=1 centred on (x, y), footprint (-3.35,-3.33;3.35,3.78) about it;
+# harx_ring.npnv: npn13G2V le=2.5u Nx=n from its lower-left corner, 7.74 + 2.34 (n - 1) wide,
+# 8.7 high. Both give the collector (Metal1, top), base (Metal1, bottom) and emitter
+# (Metal2, centre) pins; here as dicts of (x1, y1, x2, y2).
+NPNV_H = 8.7
+# rppd, n segments side by side at pitch w + 0.82 um: body from y = 0 to l, Metal1 heads
+# at y -0.43..-0.13 and l + 0.13..l + 0.43; footprint y -0.61..l + 0.61, x -0.2..width + 0.2.
+
+
+def _pins(boxes3):
+    return {k: (b.left, b.bottom, b.right, b.top) for k, b in zip("CBE", boxes3)}
+
+
+def hbt(cell, x, y):
+    return _pins(npn(cell, x, y))
+
+
+def hbtv(cell, x, y, nx):
+    return _pins(npnv(cell, x, y, nx))
+
+
+def npnv_w(nx):
+    return 7.74 + 2.34 * (nx - 1)
+
+
+def rppd_w(w, n):
+    return w + (n - 1) * (w + 0.82)
+
+
+def rppd_cell(w, l, n=1, conn="Parallel"):
+    """The rppd PCell w x l, as n segments side by side (joined in parallel or in series by
+    the PCell) where n > 1."""
+    p = dict(w="%gu" % w, l="%gu" % l)
+    if n > 1:
+        p.update(NumberOfSegments=n, SegmentConnection=conn, SegmentSpacing="%gu" % (w + 0.82))
+    return pcell("rppd", **p)
+
+
+# ---------------------------------------------------------------- the buffer and the dummy
+# Rows, bottom to top (um): vss rail 0..2 with its ptap1; tail resistors (y0 3.61); tail HBTs
+# npn13G2V (y0 13.0); a channel of two Metal2 tracks (in_n then out_n, in_p); one row of
+# npn13G2 (centres at 29.4): XQf2, XQ1, XQ2, XQf1 packed at 6.7 um, so that each collector
+# node reaches its follower's base beside it without crossing the other; the loads rppd
+# 2u x 5.63u (y0 35.0) over the pair, XQtf1 over its resistors to the right; vcc rail.
+Y_RT = 3.61
+Y_T = 13.0
+Y_Q = 29.4
+Y_L = 35.0
+H_BUF = 46.6
+X_QF2, X_Q1, X_Q2, X_QF1 = 4.4, 11.1, 17.8, 24.5       # npn13G2 centres
+X_T = (X_Q1 + X_Q2) / 2 - 7.38                           # pair tail XQt (Nx = 4), centred
+X_TF2 = 22.9                                             # XQtf2 (Nx = 6) in the tail row
+X_TF1, Y_TF1 = 27.6, 35.3                                # XQtf1 (Nx = 6) in the upper right
+X_RTF1, Y_RTF1 = 30.0, 26.9                              # its six rppd, below it
+W_BUF = 48.8
+W_DUMMY = 23.0
+X_VSS1 = 42.0                                            # XQtf1's resistors' strap to vss
+X_VBN1 = 47.3                                            # XQtf1's base riser
+_CH = Y_T + NPNV_H                                       # the channel's floor, 21.7
+T_OUT_N = (_CH + 0.3, _CH + 0.9)     # out_n right of x 28.3, in_n left of x 18.3
+T_IN_N = T_OUT_N                     # the inputs 2.4 um apart: little coupling between them
+T_IN_P = (_CH + 3.3, _CH + 3.9)      # in_p, left of x 17.0
+T_A = (Y_L - 1.4, Y_L - 0.8)                             # a_n / a_p runs (Metal1)
+T_OUT_N_OVER = (Y_L - 3.2, Y_L - 2.6)                    # out_n over the pair (Metal2)
+T_VBN = (Y_T + 0.25, Y_T + 0.95)                         # vbn track (Metal1)
+
+
+def _tail(cell, x0, nx, nres, y_t=Y_T, y_rt=Y_RT, t_vbn=T_VBN, xr=None, vss_from=RAIL - 0.5):
+    """A tail: npn13G2V Nx=nx at (x0, y_t) over nres parallel rppd 1u x 7u at y_rt (centred
+    under it unless xr is given); emitter to the resistors' top heads, resistors' bottom
+    heads down to vss_from (the vss rail unless given), base down to the vbn track (1.5 um
+    Metal2 drop and a 1 um base stub, so that the emitter node and vbn overlap little).
+    Returns the collector pin box."""
+    pins = hbtv(cell, x0, y_t, nx)
+    wr = rppd_w(1.0, nres)
+    if xr is None:
+        xr = x0 + npnv_w(nx) / 2 - wr / 2
+    xc = xr + wr / 2
+    place(cell, rppd_cell(1.0, 7.0, nres), xr, y_rt)
+    # resistor bottom heads to vss
+    rect(cell, "Metal1", xr + 0.02, vss_from, xr + wr - 0.02, y_rt - 0.13)
+    # resistor top heads (joined by the PCell): Via1 at the middle, Metal2 up to the emitter
+    ytop = y_rt + 7.0 + 0.13
+    e = pins["E"]
+    via12(cell, xc - 0.75, ytop, xc + 0.75, ytop + 0.9)
+    rect(cell, "Metal2", xc - 0.75, ytop, xc + 0.75, e[1] + 0.5)
+    # base down to the vbn track
+    b = pins["B"]
+    rect(cell, "Metal1", b[0], t_vbn[0], b[0] + 1.0, b[3])
+    return pins["C"]
+
+
+def _pair(cell, in_names):
+    """Loads, pair and pair tail, identical in the buffer and the dummy."""
+    c_t = _tail(cell, X_T, 4, 4)
+    q = {}
+    for x in (X_Q1, X_Q2):
+        q[x] = hbt(cell, x, Y_Q)
+        # load above its collector: rppd 2u x 5.63u centred on the device
+        place(cell, rppd_cell(2.0, 5.63), x - 1.0, Y_L)
+        c = q[x]["C"]
+        rect(cell, "Metal1", c[0], c[1], c[2], Y_L - 0.13)                     # collector to load
+        rect(cell, "Metal1", x - 0.98, Y_L + 5.63 + 0.13, x + 0.98, H_BUF - RAIL + 0.5)  # load to vcc
+    # emitters joined on Metal2, down to the tail's collector on Metal1
+    xm = (X_Q1 + X_Q2) / 2
+    e1, e2 = q[X_Q1]["E"], q[X_Q2]["E"]
+    rect(cell, "Metal2", e1[2], e1[1], e2[0], e1[3])
+    via12(cell, xm - 0.5, e1[1], xm + 0.5, e1[3])
+    rect(cell, "Metal1", xm - 0.5, c_t[1], xm + 0.5, e1[3])
+    # bases down to the input tracks and left to the ports
+    for x, trk, nm in ((X_Q1, T_IN_P, in_names[0]), (X_Q2, T_IN_N, in_names[1])):
+        b = q[x]["B"]
+        rect(cell, "Metal1", x - 0.5, trk[0], x + 0.5, b[3])
+        via12(cell, x - 0.5, trk[0], x + 0.5, trk[1])
+        # in_p's track runs on to just short of XQ2's stub: both inputs carry the same wire
+        rect(cell, "Metal2", 0, trk[0], max(x + 0.5, X_Q2 - 0.8), trk[1])
+        label(cell, nm, 0, trk[0], 1.0, trk[1])
+
+
+def _vbn(cell, width):
+    rect(cell, "Metal1", 0, T_VBN[0], min(width, X_VBN1 + 0.6), T_VBN[1])
+    via12(cell, 0, T_VBN[0], 1.0, T_VBN[1])
+    label(cell, "vbn", 0, T_VBN[0], 1.0, T_VBN[1])
+
+
+def draw_cml_buf(layout, name="harx_cml_buf"):
+    """harx_cml_buf (circuits/harx_cml_buf.sp): in_p in_n and vbn on the left, out_p out_n
+    on the right, vcc on top, vss below. Size 48.8 x 46.6 um (the stage's pitch).
+
+    Floor plan: one row XQf2 XQ1 XQ2 XQf1 (npn13G2, packed at 6.7 um); the loads XRl1 XRl2
+    straight above the pair's collectors; a_n runs from XQ1 to XQf2 on its left and a_p from
+    XQ2 to XQf1 on its right on Metal1 (6.7 um each, no crossing: the same wire on both
+    collector nodes, which replaces the schematic's estimated Cwa1/Cwa2). Below: the pair's
+    tail XQt (npn13G2V Nx=4, the schematic's m=4) centred under the pair over XRt (four rppd
+    1u x 7u in parallel) and XQtf2 (Nx=6 over six rppd) beside it; XQtf1 (Nx=6) in the upper
+    right over its six rppd, which reach the vss rail down a strap by the right edge, its
+    base on a riser from the vbn track. Between the rows a channel of two Metal2 tracks
+    (in_n then out_n, in_p); out_p leaves along XQtf1's collector at the top right.
+    Input capacitance (estimate): one npn13G2 Nx=1 base a side, about 12 fF at 0.5 mA by the
+    arithmetic of harx_cml_buf's header (six latch bases and 15 fF of wire, about 90 fF),
+    less at this pair's 0.2 mA a side, plus the wire from signoff extract on this cell
+    (Magic, c only, to every other net): in_p 2.1 fF, in_n 2.5 fF (0.3 fF of it between
+    the two). Collector nodes a_n / a_p 3.0 fF each (0.03 fF between them), the figure the
+    schematic's Cwa1/Cwa2 estimate; out_p 11.2 fF, out_n 15.5 fF (out_n's run over the pair
+    to the right edge), beside the followers' 90 fF load.
+    """
+    if layout is not LY:
+        raise ValueError("draw into harx_ring.LY: the helpers draw there")
+    cell = layout.create_cell(name)
+    leaf_frame(cell, W_BUF, H_BUF)
+    _vbn(cell, W_BUF)
+    _pair(cell, ("in_p", "in_n"))
+    # followers, collectors up to vcc
+    f = {}
+    for xf in (X_QF2, X_QF1):
+        f[xf] = hbt(cell, xf, Y_Q)
+        c = f[xf]["C"]
+        rect(cell, "Metal1", c[0], c[1], c[2], H_BUF - RAIL + 0.5)
+    # a_n: XQ1's collector wire left to a drop between XQf2 and XQ1, under XQf2's base;
+    # a_p: the mirror image on the right
+    for xq, xf, sgn in ((X_Q1, X_QF2, -1), (X_Q2, X_QF1, +1)):
+        xd = (xq + xf) / 2                                   # the drop's centre
+        b = f[xf]["B"]
+        yb = b[1]                                            # the base strip's bottom
+        rect(cell, "Metal1", xq, T_A[0], xd - sgn * 0.5, T_A[1])
+        rect(cell, "Metal1", xd - 0.5, yb - 0.9, xd + 0.5, T_A[1])
+        rect(cell, "Metal1", b[2] if sgn < 0 else b[0], yb - 0.9, xd, yb)
+        rect(cell, "Metal1", b[0], yb - 0.9, b[2], b[3])
+    # out_n: XQf2's emitter left, Via1, Metal1 up to a Metal2 run over the pair (clear of the
+    # input tracks), down past XQf1 to the lowest track, right to its tail and the right edge
+    e = f[X_QF2]["E"]
+    rect(cell, "Metal2", 1.3, e[1], e[0], e[3])
+    via12(cell, 1.3, e[1], 2.3, e[3])
+    rect(cell, "Metal1", 1.3, e[1], 2.3, T_OUT_N_OVER[1])
+    via12(cell, 1.3, T_OUT_N_OVER[0], 2.3, T_OUT_N_OVER[1])
+    rect(cell, "Metal2", 1.3, T_OUT_N_OVER[0], 29.3, T_OUT_N_OVER[1])
+    via12(cell, 28.3, T_OUT_N_OVER[0], 29.3, T_OUT_N_OVER[1])
+    rect(cell, "Metal1", 28.3, T_OUT_N[0], 29.3, T_OUT_N_OVER[1])
+    via12(cell, 28.3, T_OUT_N[0], 29.3, T_OUT_N[1])
+    rect(cell, "Metal2", 28.3, T_OUT_N[0], W_BUF, T_OUT_N[1])
+    label(cell, "out_n", W_BUF - 1.0, T_OUT_N[0], W_BUF, T_OUT_N[1])
+    c2 = _tail(cell, X_TF2, 6, 6)
+    via12(cell, 31.0, T_OUT_N[0], 32.0, T_OUT_N[1])
+    rect(cell, "Metal1", 31.0, c2[1], 32.0, T_OUT_N[1])
+    # XQtf1 in the upper right over its six rppd, which reach vss down a strap at x 42..43.5
+    # (Metal1 over out_n's track, Metal2 over the vbn track); its base on a riser at the
+    # right edge from the vbn track
+    t_vbn1 = (Y_TF1 + 0.2, Y_TF1 + 0.8)
+    c1 = _tail(cell, X_TF1, 6, 6, Y_TF1, Y_RTF1, t_vbn1, xr=X_RTF1, vss_from=Y_RTF1 - 1.0)
+    rect(cell, "Metal1", X_RTF1 + 0.02, Y_RTF1 - 1.0, X_VSS1 + 1.5, Y_RTF1 - 0.13)
+    rect(cell, "Metal1", X_VSS1, _CH - 1.2, X_VSS1 + 1.5, Y_RTF1 - 0.13)
+    via12(cell, X_VSS1, _CH - 1.2, X_VSS1 + 1.5, _CH - 0.6)
+    rect(cell, "Metal2", X_VSS1, RAIL - 0.5, X_VSS1 + 1.5, _CH - 0.6)
+    rect(cell, "Metal1", X_TF1 + 3.345, t_vbn1[0], X_VBN1 + 0.6, t_vbn1[1])
+    rect(cell, "Metal1", X_VBN1, T_VBN[0], X_VBN1 + 0.6, t_vbn1[1])
+    # out_p: XQf1's emitter right, Via1, Metal1 up and over to XQtf1's collector at the top,
+    # on along it to the right edge
+    e = f[X_QF1]["E"]
+    rect(cell, "Metal2", e[2], e[1], X_QF1 + 2.8, e[3])
+    via12(cell, X_QF1 + 1.8, e[1], X_QF1 + 2.8, e[3])
+    rect(cell, "Metal1", X_QF1 + 1.8, e[1], X_QF1 + 2.8, c1[3])
+    rect(cell, "Metal1", X_QF1 + 1.8, c1[1], W_BUF, c1[3])
+    via12(cell, W_BUF - 1.0, c1[1], W_BUF, c1[3])
+    label(cell, "out_p", W_BUF - 1.0, c1[1], W_BUF, c1[3])
+    return cell
+
+
+def draw_ring_dummy(layout, name="harx_ring_dummy"):
+    """harx_ring_dummy (harx_ring.sp's XQd1 XQd2 XQdt XRdt XRd1 XRd2): harx_cml_buf's input
+    pair, tail and loads drawn by the same code at the same places (the same rows, input
+    tracks and ports), so that o2_p o2_n see what the buffers show o1, o3 and o4. Ports
+    o2_p o2_n vbn on the left, vcc on top, vss below. Size 23.0 x 46.6 um. Input
+    capacitance as harx_cml_buf's: one npn13G2 Nx=1 base a side and, from signoff extract
+    on this cell, o2_p 2.1 fF and o2_n 2.5 fF of wire, equal to the buffer's in_p / in_n
+    to 0.02 fF; the collector nodes da_n da_p carry 1.1 fF each, without the buffer's
+    6.7 um runs to the followers (3.0 fF there), which the inputs see only through the
+    pair's base-collector capacitance."""
+    if layout is not LY:
+        raise ValueError("draw into harx_ring.LY: the helpers draw there")
+    cell = layout.create_cell(name)
+    leaf_frame(cell, W_DUMMY, H_BUF)
+    _vbn(cell, W_DUMMY)
+    _pair(cell, ("o2_p", "o2_n"))
+    return cell
+
+
+# ---------------------------------------------------------------- the reference
+# pmosHV ng=1 w=20u: Activ from (0, 0) to (l + 0.68, 20); source and drain Metal1 strips
+# 0.16 um wide centred at x 0.15 and l + 0.53; gate poly from x 0.34 to 0.34 + l.
+P_PITCH = 3.2       # PMOS columns (a 1.3 um gap between neighbours' Metal1 stubs)
+CM_X, CM_Y = 1.0, 4.0                  # the cmim's origin (its MIM square's corner)
+CM_L = 45.0
+XRV_X = 49.5                           # XRv's column (four segments, 6.46 um wide)
+XD = XRV_X + 9.0                       # the other devices' region starts here
+W_REF = XD + 53.5
+Y_T1, Y_T2 = 13.0, 25.0                # HBT rows
+Y_P = 40.1                             # PMOS Activ bottom
+H_REF = Y_P + 27.3
+T_VBN_REF = (Y_T1 + 0.25, Y_T1 + 0.95)
+
+
+def _pmos(cell, x0, l, s_bus, d_bus, g_bus, stub_y_top=Y_P + 0.3):
+    """One pmosHV 20u/l at (x0, Y_P): source and drain stubs down to their Metal2 buses
+    (Via1 there), a gate contact above the Activ and a riser to its gate bus."""
+    place(cell, pcell("pmosHV", w="20u", l="%gu" % l, ng=1), x0, Y_P)
+    for xc, bus in ((x0 + 0.15, s_bus), (x0 + l + 0.53, d_bus)):
+        rect(cell, "Metal1", xc - 0.25, bus[0], xc + 0.25, stub_y_top)
+        via12(cell, xc - 0.25, bus[0], xc + 0.25, bus[1])
+    xg = x0 + 0.34 + l / 2
+    rect(cell, "GatPoly", x0 + 0.34, Y_P + 19.9, x0 + 0.34 + l, Y_P + 20.9)
+    rect(cell, "Cont", xg - 0.08, Y_P + 20.5, xg + 0.08, Y_P + 20.66)
+    rect(cell, "Metal1", xg - 0.25, Y_P + 20.3, xg + 0.25, g_bus[1])
+    via12(cell, xg - 0.25, g_bus[0], xg + 0.25, g_bus[1])
+
+
+def draw_ring_ref(layout, name="harx_ring_ref"):
+    """harx_ring_ref (circuits/harx_ring_ref.sp): ports vref on the left (Metal2 under the
+    capacitor), vbn on the right, vcc on top, vss below.
+
+    Size 112.0 x 67.4 um. Floor plan: XCv (cmim 45u x 45u) on the left, its Metal5 bottom
+    plate strapped down to the vss rail by Metal2-to-Metal5 via stacks, its TopMetal1 top
+    plate brought out to the right onto a Metal2-to-TopMetal1 via stack on the vref wire.
+    Then XRv's column: rppd 1u x 191u as four 47.75 um segments joined in series by the
+    PCell (6.46 x 49 um; straight it would be 192 um long). The extracted netlist carries
+    four rppd, so eight heads where the schematic's one resistor has two: 6 x 35 ohm more
+    (the kit's 35e-6 ohm m a head over w = 1 um), +0.42 % on about 49.4 kohm, about +5 mV
+    on vref at tt by that arithmetic (not simulated). Beside it, bottom to top: the diode
+    XQd, the follower's tail XQft (Nx=3 over three rppd in parallel) and the reference tail
+    XQr over XRr; the follower XQf as two npn13G2V Nx=6 (the schematic's m=12) with the
+    resistor XRb beside; the ten hv PMOS (XPd x4, XPdc x4, XPo, XPoc; ng=1 and w=20u as the
+    schematic's junctions give) in one NWell with ntap1 on three sides, their drains and
+    sources on five Metal2 buses below, their gates on two above.
+    Capacitance, from signoff extract on this cell (Magic, c only, to every other net):
+    vref 46.6 fF of wire beside XCv's 3 pF; vbn 11.4 fF of wire (and track crossings)
+    besides the four npn13G2V bases it biases.
+    """
+    if layout is not LY:
+        raise ValueError("draw into harx_ring.LY: the helpers draw there")
+    cell = layout.create_cell(name)
+    leaf_frame(cell, W_REF, H_REF)
+    # ---- XCv and its plates
+    place(cell, pcell("cmim", w="%gu" % CM_L, l="%gu" % CM_L), CM_X, CM_Y)
+    rect(cell, "Metal5", CM_X + 4.0, 0.3, CM_X + CM_L - 4.0, CM_Y)       # bottom plate to vss
+    for i in range(6):
+        xs = CM_X + 6.0 + i * 6.5
+        via(cell, xs, 1.0, "Metal2", "Metal5", cols=3, rows=2)
+    y_vref = (Y_T2 + 3.0, Y_T2 + 5.7)                                     # vref's Metal2 wire
+    xs = CM_X + CM_L + 1.4
+    rect(cell, "TopMetal1", CM_X + CM_L - 1.0, y_vref[0] - 0.5, xs + 0.82, y_vref[1] + 0.5)
+    via(cell, xs, (y_vref[0] + y_vref[1]) / 2, "Metal2", "TopMetal1", cols=2, rows=3)
+    rect(cell, "Metal2", 0, y_vref[0], XD + 4.2, y_vref[1])
+    label(cell, "vref", 0, y_vref[0], 1.0, y_vref[1])
+
+    x = XD
+    # ---- XRv: four 47.75 um segments in series (the PCell's joins), both free ends below
+    xrv = XRV_X
+    place(cell, rppd_cell(1.0, 47.75, 4, "Serial"), xrv, Y_RT)
+    rect(cell, "Metal1", xrv + 0.02, RAIL - 0.5, xrv + 0.98, Y_RT - 0.13)          # seg 0 to vss
+    x9 = xrv + 3 * 1.82
+    via12(cell, x9 + 0.02, 2.45, x9 + 0.98, 3.15)                                    # seg 3: vr
+    rect(cell, "Metal1", x9 + 0.02, 2.45, x9 + 0.98, Y_RT - 0.13)
+    # ---- row 1: XQd, XQft over XRft, XQr over XRr
+    xqd = x + 20.5
+    pd = hbtv(cell, xqd, Y_T1, 1)
+    xv = x + 21.05                                                                   # vb spine
+    rect(cell, "Metal2", x9 + 0.02, 2.45, xqd + 3.9, 3.15)                          # vr
+    rect(cell, "Metal2", xqd + 2.9, 2.45, xqd + 3.9, pd["E"][1] + 0.5)
+    rect(cell, "Metal1", xv, pd["C"][1], pd["C"][0] + 0.1, pd["C"][3])              # diode: C ...
+    rect(cell, "Metal1", xv, Y_T1 + 1.0, pd["B"][2], Y_T1 + 1.6)                    # ... to B
+    rect(cell, "Metal1", pd["B"][0], Y_T1 + 1.0, pd["B"][2], pd["B"][3])
+    c_ft = _tail(cell, x + 29.5, 3, 3, Y_T1, Y_RT, T_VBN_REF)
+    c_r = _tail(cell, x + 43.5, 1, 1, Y_T1, Y_RT, T_VBN_REF)
+    rect(cell, "Metal1", x + 29.5 + 3.0, T_VBN_REF[0], W_REF, T_VBN_REF[1])         # vbn
+    via12(cell, W_REF - 1.0, T_VBN_REF[0], W_REF, T_VBN_REF[1])
+    label(cell, "vbn", W_REF - 1.0, T_VBN_REF[0], W_REF, T_VBN_REF[1])
+    # ---- row 2: XQf (two Nx=6), XRb
+    xfa, xfb = x + 1.5, x + 22.0
+    pfa = hbtv(cell, xfa, Y_T2, 6)
+    pfb = hbtv(cell, xfb, Y_T2, 6)
+    rect(cell, "Metal2", pfa["E"][2], y_vref[0], pfb["E"][0], y_vref[1])            # vref
+    # vref: XQft's collector up to XQf's emitters
+    rect(cell, "Metal1", c_ft[2] - 0.5, c_ft[1], x + 40.2, c_ft[3])
+    rect(cell, "Metal1", x + 39.4, c_ft[1], x + 40.2, y_vref[1])
+    via12(cell, x + 39.4, y_vref[0], x + 40.2, y_vref[1])
+    rect(cell, "Metal2", pfb["E"][2], y_vref[0], x + 40.2, y_vref[1])
+    # vb: spine from XQd up to the PMOS bus, Metal2 track to XQf's bases
+    t_vb = (Y_T2 - 1.3, Y_T2 - 0.7)
+    rect(cell, "Metal2", x + 10.5, t_vb[0], x + 31.5, t_vb[1])
+    for xb, p in ((x + 10.5, pfa), (x + 31.0, pfb)):
+        rect(cell, "Metal1", xb, t_vb[0], xb + 0.5, p["B"][3])
+        via12(cell, xb, t_vb[0], xb + 0.5, t_vb[1])
+    via12(cell, xv, t_vb[0], xv + 0.5, t_vb[1])
+    # XRb: n2 below, n1 above
+    xrb, yrb = x + 44.5, Y_T2 + 0.8
+    place(cell, rppd_cell(1.0, 6.0), xrb, yrb)
+    # ---- PMOS
+    b_vcc = (Y_P - 5.6, Y_P - 5.0)
+    b_pm = (Y_P - 4.6, Y_P - 4.0)
+    b_n1 = (Y_P - 3.6, Y_P - 3.0)
+    b_om = (Y_P - 2.6, Y_P - 2.0)
+    b_vb = (Y_P - 1.6, Y_P - 1.0)
+    g_n1 = (Y_P + 21.5, Y_P + 22.1)
+    g_n2 = (Y_P + 22.5, Y_P + 23.1)
+    xp0 = x + 2.86
+    cols = []
+    for k in range(4):
+        cols.append((1.0, b_vcc, b_pm, g_n1))     # XPd: S vcc, D pm, G n1
+        cols.append((0.5, b_pm, b_n1, g_n2))      # XPdc: S pm, D n1, G n2
+    cols.append((1.0, b_vcc, b_om, g_n1))         # XPo: S vcc, D om, G n1
+    cols.append((0.5, b_om, b_vb, g_n2))          # XPoc: S om, D vb, G n2
+    for k, (l, bs, bd, bg) in enumerate(cols):
+        _pmos(cell, xp0 + k * P_PITCH, l, bs, bd, bg)
+    xlast = xp0 + 9 * P_PITCH
+    xs_vcc = x + 34.2                                                               # vcc strap
+    rect(cell, "Metal2", xp0 - 0.1, b_vcc[0], xs_vcc + 1.0, b_vcc[1])
+    rect(cell, "Metal2", xp0 + 0.4, b_pm[0], xp0 + 7 * P_PITCH + 0.9, b_pm[1])
+    rect(cell, "Metal2", xp0 + P_PITCH + 0.5, b_n1[0], xrb + 0.98, b_n1[1])
+    rect(cell, "Metal2", xp0 + 8 * P_PITCH + 1.2, b_om[0], xlast + 0.4, b_om[1])
+    rect(cell, "Metal2", xv, b_vb[0], xlast + 1.3, b_vb[1])
+    rect(cell, "Metal2", xp0 + 0.5, g_n1[0], xrb + 0.98, g_n1[1])
+    rect(cell, "Metal2", xp0 + P_PITCH + 0.3, g_n2[0], x + 49.1, g_n2[1])
+    rect(cell, "Metal1", xv, Y_T1 + 1.0, xv + 0.5, b_vb[1])                          # vb spine
+    via12(cell, xv, b_vb[0], xv + 0.5, b_vb[1])
+    rect(cell, "Metal1", xs_vcc, b_vcc[0], xs_vcc + 1.0, H_REF - RAIL + 0.5)
+    via12(cell, xs_vcc, b_vcc[0], xs_vcc + 1.0, b_vcc[1])
+    # XQf collectors up to the vcc bus
+    for xc, p in ((x + 7.7, pfa), (x + 26.9, pfb)):
+        rect(cell, "Metal1", xc, p["C"][1], xc + 1.1, b_vcc[1])
+        via12(cell, xc, b_vcc[0], xc + 1.1, b_vcc[1])
+    # n1: XRb's top head up to the drains' bus and the gate bus
+    rect(cell, "Metal1", xrb + 0.02, yrb + 6.13, xrb + 0.98, g_n1[1])
+    via12(cell, xrb + 0.02, b_n1[0], xrb + 0.98, b_n1[1])
+    via12(cell, xrb + 0.02, g_n1[0], xrb + 0.98, g_n1[1])
+    # n2: XQr's collector, XRb's bottom head, the gate bus
+    rect(cell, "Metal1", x + 47.0, c_r[1], x + 47.6, Y_T2 - 0.4)
+    rect(cell, "Metal1", xrb + 0.02, Y_T2 - 1.0, x + 49.1, Y_T2 - 0.4)
+    rect(cell, "Metal1", xrb + 0.02, Y_T2 - 1.0, xrb + 0.98, yrb - 0.13)
+    rect(cell, "Metal1", x + 48.5, Y_T2 - 1.0, x + 49.1, g_n2[1])
+    via12(cell, x + 48.5, g_n2[0], x + 49.1, g_n2[1])
+    # NWell over every PMOS and the ntap1 row; one thick-oxide region over the PMOS
+    rect(cell, "NWell", xp0 - 2.44, Y_P - 1.2, xlast + 3.4, Y_P + 25.0)
+    # ntap1 columns at both ends (LU.a: every P+ Activ within 20 um of an NWell tie)
+    side = pcell("ntap1", w="1u", l="20u")
+    place(cell, side, xp0 - 2.2, Y_P)
+    place(cell, side, xlast + 2.08, Y_P)
+    rect(cell, "Metal1", xp0 - 1.97, Y_P + 0.5, xp0 - 1.43, H_REF - RAIL + 0.5)
+    rect(cell, "ThickGateOx", xp0 - 0.62, Y_P - 0.62, xlast + 1.18 + 0.62, Y_P + 21.2)
+    tap = pcell("ntap1", w="%gu" % (xlast + 1.0 - xp0), l="1u")
+    place(cell, tap, xp0 - 0.2, Y_P + 23.8)
+    rect(cell, "Metal1", xp0, Y_P + 24.3, xlast + 0.6, H_REF - RAIL + 0.5)
+    return cell
+
+
+# --------------------------------------------------------------------------------------------
+# harx_ring (circuits/top/harx_ring.sp): the floorplan and its reasons are in the header
+# --------------------------------------------------------------------------------------------
+def tbox(t, x1, y1, x2, y2):
+    return pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)).transformed(t)
+
+
+def trect(cell, lay, t, x1, y1, x2, y2):
+    """rect() in a placement's frame: the box is drawn under the transformation t."""
+    cell.shapes(li(lay)).insert(tbox(t, x1, y1, x2, y2))
+
+
+def tcuts(cell, vname, t, x, y, nx=1, ny=1):
+    """cuts() in a placement's frame (mirrors keep an nx x ny array on its centre)."""
+    p = t * pya.DPoint(x, y)
+    cuts(cell, vname, p.x, p.y, nx, ny)
+
+
+def tlabel(cell, name, t, x1, y1, x2, y2, lay="Metal2"):
+    b = tbox(t, x1, y1, x2, y2)
+    label(cell, name, b.left, b.bottom, b.right, b.top, lay)
+
+
+RH = 2 * STAGE_H                       # both rows; the top row is the bottom one mirrored
+TR_X0, TR_P = 1.3, 1.6                 # the channel's ten Metal4 tracks, from its left edge
+TRACK_W = 0.24
+CH = 2 * TR_X0 + 9 * TR_P              # the links' channel between the two columns, 17.0 um
+TRACKS = ["o4_n", "o3_n", "vss", "o4_p", "o3_p", "o1_p", "o2_p", "vss", "o1_n", "o2_n"]
+GAP = 2.0                              # stage edge to its load (the output jogs)
+LOAD_Y = STAGE_H - H_BUF            # the load's top rail on the stage's
+XM = W_BUF + GAP + STAGE_W             # the left column's mirror line = the channel's left edge
+XR = XM + CH                           # the right column's stages start here
+Y_TRK_LO, Y_TRK_HI = 45.0 - 0.2, RH - 45.0 + 0.2
+PIN_Y = {"s_n": 45.0, "p_n": 46.0, "p_p": 47.0, "s_p": 48.0, "o_n": 54.1, "o_p": 56.3}
+CTRL_X = {"en": 5.05, "vbn": 7.35, "vfine": 33.5, "vref": 34.6, "b2": 39.97, "b1": 41.77,
+          "b0": 45.37}
+BUS = ["b0", "b1", "b2", "vref", "vfine", "vbn", "vdd", "ring_en"]   # track i at y -1.5 - i
+XJ = STAGE_W + GAP + W_BUF + 2.0       # stage frame: the joins' lanes XJ + i on both outer sides
+XO_PIN = XJ + len(BUS) + 2.5           # ... and the buffers' output pins beyond them
+OUT_NAME = {"BL": "i", "TR": "q", "TL": "c135"}
+STAGE_NETS = {   # harx_ring.sp: Xs1..Xs4's ring pins and en
+    1: {"p_p": "o4_n", "p_n": "o4_p", "s_p": "o3_n", "s_n": "o3_p", "o_p": "o1_p",
+        "o_n": "o1_n", "en": "ring_en"},
+    2: {"p_p": "o1_p", "p_n": "o1_n", "s_p": "o4_n", "s_n": "o4_p", "o_p": "o2_p",
+        "o_n": "o2_n", "en": "vdd"},
+    3: {"p_p": "o2_p", "p_n": "o2_n", "s_p": "o1_p", "s_n": "o1_n", "o_p": "o3_p",
+        "o_n": "o3_n", "en": "vdd"},
+    4: {"p_p": "o3_p", "p_n": "o3_n", "s_p": "o2_p", "s_n": "o2_n", "o_p": "o4_p",
+        "o_n": "o4_n", "en": "vdd"},
+}
+
+
+def corner_trans():
+    """Stage frame to top: BL (stage 1) and TL (stage 4) mirrored about the y axis, TL and
+    TR (stage 3) about the x axis; BR (stage 2) as drawn. BL and TR are each other's image
+    under a half turn, and so are BR and TL."""
+    return {
+        "BL": (1, pya.DCplxTrans(1.0, 180, True, pya.DVector(XM, 0)), "Metal3"),
+        "BR": (2, pya.DCplxTrans(1.0, 0, False, pya.DVector(XR, 0)), "Metal5"),
+        "TR": (3, pya.DCplxTrans(1.0, 0, True, pya.DVector(XR, RH)), "Metal3"),
+        "TL": (4, pya.DCplxTrans(1.0, 180, False, pya.DVector(XM, RH)), "Metal5"),
+    }
+
+
+def track_x(net):
+    return XM + TR_X0 + TR_P * TRACKS.index(net)
+
+
+def draw_corner(top, name, k, t, lay, cells):
+    """One stage with its load, its stubs into the channel, its control drops, its rails'
+    joins: all drawn in the stage's frame under t, so the four corners are images."""
+    nets = STAGE_NETS[k]
+    stage, load, wload = cells
+    top.insert(pya.DCellInstArray(stage.cell_index(), t))
+    tl = t * pya.DCplxTrans(pya.DVector(STAGE_W + GAP, LOAD_Y))
+    top.insert(pya.DCellInstArray(load.cell_index(), tl))
+    left = name in ("BL", "TL")
+    # ---- the ring pins: a stub from each pin to its net's track
+    for pin, y in PIN_Y.items():
+        net = nets[pin]
+        xt = track_x(net) - XM
+        d = xt if left else CH - xt
+        w = 0.4 if pin.startswith("o") else 0.3
+        if pin.startswith("o"):                       # the stage's Metal3 line reaches x 0
+            trect(top, "Metal3", t, -0.55, y - 0.2, 0, y + 0.2)
+        else:                                         # Metal2 pin: Via2 beside the edge
+            trect(top, "Metal2", t, -0.55, y - 0.25, 0, y + 0.25)   # the pin's height
+            tcuts(top, "Via2", t, -0.35, y)
+        if lay == "Metal5":
+            tcuts(top, "Via3", t, -0.35, y)
+            tcuts(top, "Via4", t, -0.35, y)
+        trect(top, lay, t, -d - 0.2, y - w / 2, -0.35, y + w / 2)
+        tcuts(top, "Via3" if lay == "Metal3" else "Via4", t, -d, y)
+    # ---- the load on the output lines' right ends: o_n down to in_n, o_p down to in_p
+    y_in_n = LOAD_Y + 22.3
+    y_in_p = LOAD_Y + 25.3
+    x0 = STAGE_W
+    trect(top, "Metal2", t, x0, 53.9, x0 + 1.0, 54.3)
+    trect(top, "Metal2", t, x0 + 0.6, y_in_n - 0.3, x0 + 1.0, 54.3)
+    trect(top, "Metal2", t, x0 + 0.6, y_in_n - 0.3, x0 + GAP + 0.4, y_in_n + 0.3)
+    trect(top, "Metal2", t, x0, 56.1, x0 + 1.8, 56.5)
+    trect(top, "Metal2", t, x0 + 1.4, y_in_p - 0.3, x0 + 1.8, 56.5)
+    trect(top, "Metal2", t, x0 + 1.4, y_in_p - 0.3, x0 + GAP + 0.4, y_in_p + 0.3)
+    # ---- rails: vcc across the gap; vss rail on under the load, straps up to its rail
+    trect(top, "Metal1", t, x0, STAGE_H - 1.6, x0 + GAP + 0.5, STAGE_H)
+    trect(top, "Metal2", t, x0, STAGE_H - 1.6, x0 + GAP + 0.5, STAGE_H)
+    xe = x0 + GAP + wload
+    trect(top, "Metal1", t, x0 - 0.5, 0, xe, 1.6)
+    trect(top, "Metal2", t, x0 - 0.5, 0, xe, 1.6)
+    xx = x0 + 0.6
+    while xx < xe - 0.4:
+        tcuts(top, "Via1", t, xx, 0.8, 1, 2)
+        xx += 2.0
+    tlabel(top, "vss", t, xe - 1.5, 0.2, xe - 0.5, 1.4)    # the load's (and below: the ref's) own
+    for xs in (x0 + GAP, xe - 2.0):
+        trect(top, "Metal1", t, xs, 0, xs + 2.0, LOAD_Y + 1.0)
+        trect(top, "Metal2", t, xs, 0, xs + 2.0, LOAD_Y + 1.0)
+        for yy in (4.0, 12.0, 20.0, LOAD_Y - 1.0):
+            tcuts(top, "Via1", t, xs + 1.0, yy, 2, 1)
+    # ---- the load's vbn: from its pin into the gap, Metal4 down to the vbn track
+    y_vbn = LOAD_Y + 13.6
+    yb = -1.5 - BUS.index("vbn")
+    trect(top, "Metal2", t, x0 + 0.9, y_vbn - 0.25, x0 + GAP + 0.5, y_vbn + 0.25)
+    tcuts(top, "Via2", t, x0 + 1.1, y_vbn)
+    tcuts(top, "Via3", t, x0 + 1.1, y_vbn)
+    trect(top, "Metal4", t, x0 + 0.9, yb - 0.2, x0 + 1.3, y_vbn + 0.2)
+    tcuts(top, "Via3", t, x0 + 1.1, yb)
+    # ---- a buffer's outputs: Metal2 out across the control joins' lanes to the edge, under a
+    # Metal3 vss shield (the joins are Metal4), the same at I, Q and c135
+    if load.name == "harx_cml_buf":
+        xo = STAGE_W + GAP + W_BUF
+        outs = ((T_OUT_N[0], T_OUT_N[1], "_n"), (Y_TF1 + 6.6, Y_TF1 + 7.25, "_p"))
+        for ya, yb_, sfx in outs:
+            trect(top, "Metal2", t, xo - 0.5, LOAD_Y + ya, XO_PIN, LOAD_Y + yb_)
+            tlabel(top, OUT_NAME[name] + sfx, t, XO_PIN - 1.0, LOAD_Y + ya, XO_PIN,
+                   LOAD_Y + yb_)
+        trect(top, "Metal3", t, xo + 0.5, LOAD_Y + 0.2, XO_PIN - 1.7, LOAD_Y + Y_TF1 + 8.7)
+        for lay_ in ("Metal1", "Metal2"):
+            trect(top, lay_, t, xo - 0.5, LOAD_Y, xo + 2.5, LOAD_Y + RAIL)
+        tcuts(top, "Via1", t, xo + 1.5, LOAD_Y + 1.0, 2, 2)
+        tcuts(top, "Via2", t, xo + 1.5, LOAD_Y + 1.0, 2, 2)
+    # ---- control pins down (up in the top row) to their tracks
+    for pin, xp in CTRL_X.items():
+        net = nets["en"] if pin == "en" else pin
+        yt = -1.5 - BUS.index(net)
+        trect(top, "Metal2", t, xp - 0.2, yt - 0.2, xp + 0.2, 0.3)
+        tcuts(top, "Via2", t, xp, yt)
+
+
+def draw_top(stage):
+    """harx_ring: four stages in two mirrored rows and columns around the links' channel,
+    each with its load (a buffer or the dummy) on its output lines' far ends, the control
+    buses under and over the rows, joined on both outer sides; the reference under the
+    lower bus (see the header)."""
+    buf = draw_cml_buf(LY)
+    dummy = draw_ring_dummy(LY)
+    ref = draw_ring_ref(LY)
+    top = LY.create_cell("harx_ring")
+    loads = {"BL": (buf, W_BUF), "BR": (dummy, W_DUMMY), "TR": (buf, W_BUF),
+             "TL": (buf, W_BUF)}
+    for name, (k, t, lay) in corner_trans().items():
+        draw_corner(top, name, k, t, lay, (stage, loads[name][0], loads[name][1]))
+    # ---- the channel: eight link tracks and two vss shields on Metal4
+    for i, net in enumerate(TRACKS):
+        x = track_x(net) + 0.0 * i
+        if net == "vss":
+            rect(top, "Metal4", x - 0.2, 0.6, x + 0.2, RH - 0.6)
+            for y in (0.8, RH - 0.8):
+                cuts(top, "Via2", x, y)
+                cuts(top, "Via3", x, y)
+        else:
+            rect(top, "Metal4", x - TRACK_W / 2, Y_TRK_LO, x + TRACK_W / 2, Y_TRK_HI)
+    # vss across the channel (Metal2) at both outer edges; vcc (Metal1, Metal2) in the middle
+    for y1, y2 in ((0, 3.0), (RH - 3.0, RH)):
+        rect(top, "Metal2", XM, y1, XR, y2)
+        label(top, "vss", XM + 4.0, y1 + 0.2, XM + 6.0, y2 - 0.2)
+    rect(top, "Metal1", XM, STAGE_H - 1.6, XR, STAGE_H + 1.6)
+    rect(top, "Metal2", XM, STAGE_H - 1.6, XR, STAGE_H + 1.6)
+    for xx in (XM + 0.8, XM + 3.0, XR - 3.0, XR - 0.8):
+        cuts(top, "Via1", xx, STAGE_H, 1, 3)
+    # ---- the control buses: Metal3 tracks under the lower row and over the upper one,
+    # joined by Metal4 lanes on both outer sides, beyond the loads
+    x_l = XM - XJ                      # the left lanes run leftwards from here
+    x_r = XR + XJ                      # the right lanes rightwards from here
+    x_pin = XM - XO_PIN                # the control ports at the tracks' left ends
+    for i, net in enumerate(BUS):
+        yb, yt = -1.5 - i, RH + 1.5 + i
+        if net == "ring_en":
+            rect(top, "Metal3", x_pin, yb - 0.2, XM - CTRL_X["en"] + 0.4, yb + 0.2)
+            label(top, net, x_pin, yb - 0.2, x_pin + 1.0, yb + 0.2, "Metal3")
+            continue
+        rect(top, "Metal3", x_pin, yb - 0.2, x_r + i + 0.2, yb + 0.2)
+        rect(top, "Metal3", x_l - i - 0.2, yt - 0.2, x_r + i + 0.2, yt + 0.2)
+        for xj in (x_l - i, x_r + i):
+            rect(top, "Metal4", xj - 0.2, yb - 0.2, xj + 0.2, yt + 0.2)
+            cuts(top, "Via3", xj, yb)
+            cuts(top, "Via3", xj, yt)
+        label(top, net, x_pin, yb - 0.2, x_pin + 1.0, yb + 0.2, "Metal3")
+    # ---- the reference under the lower bus, its vcc from the channel's middle (Metal1)
+    xc = XM + CH / 2.0
+    x0, y0 = xc - W_REF / 2.0, -1.5 - len(BUS) - 1.5 - H_REF
+    place(top, ref, x0, y0)
+    rect(top, "Metal1", xc - 0.5, y0 + H_REF - 1.5, xc + 0.5, RH - 2.0)
+    # vref: its pin (left edge) to the vref track; vbn: its pin (right edge) to the vbn track
+    yv = -1.5 - BUS.index("vref")
+    rect(top, "Metal2", x0 - 1.6, y0 + 28.0, x0 + 0.5, y0 + 30.7)
+    rect(top, "Metal2", x0 - 1.6, y0 + 28.0, x0 - 1.0, yv + 0.2)
+    cuts(top, "Via2", x0 - 1.3, yv)
+    yv = -1.5 - BUS.index("vbn")
+    rect(top, "Metal2", x0 + W_REF - 0.5, y0 + 13.3, x0 + W_REF + 1.6, y0 + 13.9)
+    rect(top, "Metal2", x0 + W_REF + 1.0, y0 + 13.3, x0 + W_REF + 1.6, yv + 0.2)
+    cuts(top, "Via2", x0 + W_REF + 1.3, yv)
+    # vss: its lower rail out to the left and up to the lower row's rail
+    for lay in ("Metal1", "Metal2"):
+        rect(top, lay, x0 - 4.5, y0, x0 + 1.0, y0 + 2.0)
+        rect(top, lay, x0 - 4.5, y0, x0 - 2.5, 1.6)
+    for yy in range(int(y0) + 2, 0, 8):
+        cuts(top, "Via1", x0 - 3.5, yy + 0.5, 2, 1)
+    # ---- ports: the rails (the buffers' outputs are labelled in draw_corner)
+    label(top, "vcc", XM + 4.5, STAGE_H - 1.2, XM + 6.0, STAGE_H + 1.2)
+    # the origin at the lower-left corner
+    top.transform(pya.DTrans(pya.DVector(-x_pin, -y0)))
+    boundary(top, XR + XO_PIN - x_pin, RH + 1.5 + len(BUS) - y0)
+    return top
+
+
+def main():
+    stage = draw_stage()
+    write_alone(stage)
+    top = draw_top(stage)
+    for name in ("harx_cml_buf", "harx_ring_dummy", "harx_ring_ref"):
+        write_alone(LY.cell(name))
+    write_alone(top)
+    bb = top.dbbox()
+    print("harx_ring: build/layout/harx_ring.gds  %.2f x %.2f um" % (bb.width(), bb.height()))
+    plot(top, PLOT, 900, 700)
+
+
+if __name__ == "__main__":
+    main()
