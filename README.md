@@ -154,11 +154,17 @@ through its 1:4 stage. The ring's fine pairs, band inverters and the loop's pres
 reference (harx_ring_ref: a quarter of a unit tail current into rppd behind a follower, 1.19 /
 1.15 / 1.20 V at tt / ss / ff, 0.008 to 0.023 V/V from vcc and 0.035 to 0.074 V/V from vdd),
 and the ring's top band keeps 5.88 GHz at ss with every estimated wire load doubled. The
-sequencer trims within 1,000 ppm by construction (a half pulse after a one-pulse bracket) and
-gives up with `cal_fail` after one time-out of 40 us for the whole training (docs/logic.md).
+sequencer trims within 1,000 ppm by construction (a half pulse after a one-pulse bracket) for
+pulse steps up to 1,200 ppm; at ff's own steps (1,582 / 1,438 ppm) the bound is 1,007 ppm in its
+worst alignment (open, `trim_bound_ff`; the sweep's runs there end within 843 ppm), and it gives
+up with `cal_fail` after one time-out of 40 us for the whole training (docs/logic.md). The ring
+is drawn (layout/harx_ring.py: 241.2 x 239.9 um, DRC and LVS clean on a scratch configuration,
+not yet in CI): its first extraction runs the top band at 6.94 / 5.25 / 9.12 GHz at tt / ss /
+ff, short of `ring_top`'s 5.5 GHz at ss (docs/notes/ring-layout-first-extraction.md).
 Every bench makes the simulations whose figures it prints, in its own run folder: no result
 is shared between benches. Open (`signoff/pending` lists every row and part): the logic's flow,
-the ring's layout, the integration package, the datasheet, and CI's cost (below).
+the drawn ring's configuration and its extraction in the lane, the integration package, the
+datasheet, the trim's bound at ff, and CI's cost (below).
 
 Cost of the whole CI run of 73fead9 (this machine, 8 cores, nothing else running): **72.2
 minutes of wall and 5.47 CPU-hours** (user 19,445 s and system 232 s, /usr/bin/time over
@@ -204,7 +210,8 @@ each corner, and is run again whenever a circuit that the block runs simulate ch
 | `circuits/` | the leaf blocks, one hand-written SPICE subcircuit a file |
 | `circuits/top/` | parents: flip-flop, dividers, 1:2, phase detector, ring, CDR, slice |
 | `channel/` | the channel model (RLGC ladder with skin and dielectric branches, T line) |
-| `benches/` | the lane bench, the model bench's block runs (`model/`), the iq bench, the logic bench (`logic/`), block benches (`blocks/`), the driver's package and supplies (`lib/`), the behavioural lane (`behavioural/`, never a row), the word bench, the bias's start-up bench (`startup/`) |
+| `benches/` | the lane bench, the model bench's block runs (`model/`), the iq bench, the logic bench (`logic/`), block benches (`blocks/`), the driver's package and supplies (`lib/`), the behavioural lane (`behavioural/`, never a row), the word bench, the bias's start-up bench (`startup/`), the drawn ring's bench `ring` (`ring/`, for the coming signoff/harx_ring.toml; not in CI yet) |
+| `layout/` | `harx_ring.py`: the ring's layout, one KLayout script (`make layout`: GDS under build/layout/, never committed; `docs/plots/ring_layout.png`) |
 | `rtl/` | the logic, harx_ctrl: sequencer, frequency count, checkers, gearbox, registers (SystemVerilog) |
 | `model/` | the C++17 link model (`harx-model`) with the Verilated logic inside, and its tests |
 | `src/` | C++17 measurement code (`harx-meas`) and the channel's pulse check, with CTest tests |
