@@ -52,50 +52,51 @@ opens with its topology, currents and the reasons for its sizes.
 ## Results
 
 Every figure names its source: **model** (the C++ link model with the Verilated logic, fed by
-that corner's block runs on transistors) or **schematic** (transistors; no block is drawn
-yet). Every figure in the table is from the whole CI run of commit 73fead9 (`.ci/run` on a
-clean clone with an empty HOME, 2026-12-21, 01:37 to 02:50: `signoff run signoff/harx.toml`,
+that corner's block runs on transistors) or **schematic** (transistors; no block of the lane is
+drawn yet). Every figure in the table is from the whole CI run of commit 0d32ad8 (`.ci/run` on a
+clean clone with an empty HOME, 2026-12-21, 05:58 to 06:57: `signoff run signoff/harx.toml`,
 its benches `lane`, `model`, `iq`, `word`, `startup`, `channel`, `logic`), unless the row says
-otherwise. The commits after it changed this page, notes, the lane plots, a header comment of
-harx_loop_filter and signoff/pending's reason for `ci_cost`, and then a review's mends: the
-sequencer's restart (it now clears the coarse trim's hand-on to the fine trim), the logic
-bench's time-out check (tightened to the 8 cycles its comment gives), one CTest removed and
-four block benches outside CI; no whole CI run covers those (the model bench at tt and the
-logic bench were run on them and gave the table's figures). Every HBT of the cells sits at a static temperature rise (`selft=0` with `dtemp` at its mean rise in the lane's operation:
+otherwise; the commit after it changed only this page and docs/notes/ci-cost-ring-runs.md. Every HBT of the cells sits at a static temperature rise (`selft=0` with `dtemp` at its mean rise in the lane's operation:
 docs/notes/hbt-static-rise.md; harx_ring_ref's four HBTs from its own bench's operating point).
 
 | row (figure) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits, eight 1.25 Gb/s streams (`prbs7_tt`, `prbs7`, `prbs7_bits`) | 0 / >= 500 | 0 / 504 | 0 / 504 | 0 / 504 | schematic, lane |
 | word errors / bits at the 1:4 outputs (`word_errors`, `word_bits`) | 0 / >= 48 | 0 / 60 | 0 / 60 | 0 / 60 | schematic, lane |
-| sampler-input eye height / width, against the sent bits (`eye_height`, `eye_width`) | >= 80 mV / >= 0.45 UI | 466 mV / 0.79 UI | 354 mV / 0.69 UI | 518 mV / 0.87 UI | schematic, lane |
-| recovered I clock's wander against the sent bits' grid (`clock_wander`) | <= 0.2 UIpp | 0.144 | 0.149 | 0.115 | schematic, lane |
+| sampler-input eye height / width, against the sent bits (`eye_height`, `eye_width`) | >= 80 mV / >= 0.45 UI | 467 mV / 0.79 UI | 359 mV / 0.69 UI | 516 mV / 0.87 UI | schematic, lane |
+| recovered I clock's wander against the sent bits' grid (`clock_wander`) | <= 0.2 UIpp | 0.167 | 0.164 | 0.169 | schematic, lane |
 | energy a bit, all of vcc and vdd (`energy`, tt only) | <= 15 pJ/bit | 13.12 (termination 1.91) | (10.66) | (15.92) | schematic, lane |
-| least HBT Vce margin below BVCEO (`hbt_stress`) | >= 0 V | 0.209 V | 0.287 V | 0.165 V | schematic, lane |
-| model against lane, sampler eye width (`model_agreement`) | <= 20 % | 15.4 % (0.907 / 0.786) | 18.7 % (0.816 / 0.687) | 4.6 % (0.905 / 0.866) | model and schematic, lane |
+| least HBT Vce margin below BVCEO (`hbt_stress`) | >= 0 V | 0.209 V | 0.287 V | 0.164 V | schematic, lane |
+| model against lane, sampler eye width (`model_agreement`) | <= 20 % | 15.3 % (0.908 / 0.788) | 18.3 % (0.817 / 0.691) | 4.4 % (0.906 / 0.868) | model and schematic, lane |
 | ring coverage around 5 GHz (`ring_low` / `ring_high`) | <= 4.5 / >= 5.5 GHz | 3.31 to 9.11 | 2.54 to 6.78 | 4.35 to 12.14 | schematic block runs, model |
 | ring pushing from vcc at the locked band (`pushing`) | <= 100 MHz/V | 11.3 (band 3) | 39.5 (band 6) | 30.8 (band 0) | schematic block runs, model |
 | ring pushing from vdd at the locked band (`pushing_vdd`) | <= 100 MHz/V | 20.7 | 34.1 | 44.8 | schematic block runs, model |
 | lock from reset, worst of eight start bands and both offsets (`lock_time`) | <= 40 us | 27.5 us | 35.0 us | 33.0 us | model |
 | ring error at the hand-over, worst (`trim_error`) | <= 1000 ppm | 252 ppm | 423 ppm | 604 ppm | model |
-| jitter tolerance at 4 MHz, 1e-12 estimate (`jitter_tolerance`) | >= 0.15 UIpp | 4.23 | 2.09 | 3.13 | model |
-| the same with 50 mVpp of ripple (stretch `jitter_tolerance_ripple50`) | >= 0.15 UIpp | 4.13 | 1.97 | 2.92 | model, the same run |
+| jitter tolerance at 4 MHz, 1e-12 estimate (`jitter_tolerance`) | >= 0.15 UIpp | 4.13 | 2.12 | 3.09 | model |
+| the same with 50 mVpp of ripple (stretch `jitter_tolerance_ripple50`) | >= 0.15 UIpp | 4.06 | 2.05 | 3.11 | model, the same run |
 | CTLE boost, one stage (stretch `ctle_boost`) | 7 to 9 dB | 7.83 dB | 7.30 dB | 8.47 dB | schematic block runs, model |
 | I/Q error, worst of ten mismatch samples (`iq_error`) | <= 5 deg | 1.65 deg | - | - | schematic, bench `iq` (signoff runs the samples at tt) |
 | word stage alone, errors (`word_stage`) | 0 | 0 / 160 | 0 / 160 | 0 / 160 | schematic, bench `word` |
 | unit tail current after power-up ramps, worst of nine (`bias_startup`, -40 / 125 C) | >= 70 uA | 100.15 / 97.85 uA | 90.43 / 89.24 uA | 111.05 / 108.40 uA | schematic, bench `startup` |
 | channel loss at 5 GHz (`channel_loss`) | 14.0 to 14.5 dB | 14.25 dB | - | - | channel model, bench `channel` |
-| logic bench failures / cases, reset unknowns (`logic_bench`, `logic_cases`, `logic_reset`) | 0 / >= 4 / 0 | 0 / 84 / 0 | - | - | RTL: Verilator around the model on the tables of tt, ss and ff, Icarus |
+| logic bench failures / cases, reset unknowns (`logic_bench`, `logic_cases`, `logic_reset`) | 0 / >= 4 / 0 | 0 / 90 / 0 | - | - | RTL: Verilator around the model on the tables of tt, ss and ff, Icarus |
 | room for the extraction: top band (band 7, vfine 1.7 V) with every estimated ring wire doubled (no row; `ring_top` will judge the drawn ring) | >= 5.5 GHz | 7.80 GHz | 5.88 GHz | 10.24 GHz | schematic, block bench `ring_top_wire` (benches/blocks/ring.toml), 2026-12-21, not in CI |
+| the drawn ring's top band (band 7, vfine 1.7 V, the slice's loads; `ring_top`, the row of signoff/harx_ring.limits.toml, whose configuration is not written yet) | >= 5.5 GHz | 6.94 GHz | **5.25 GHz** | 9.12 GHz | extracted (Magic, c), bench `ring` through a scratch configuration, layout of commit 7a5d530, not in CI (schematic: 9.12 / 6.78 / 12.14) |
 
 Lane details (schematic, the CI run): the model handed over at band 3 / vctl 1.238 V (tt),
 band 6 / 0.907 V (ss), band 0 / 1.256 V (ff); each lane settled 120 bits and compared 504
 across the eight streams, with 25 mVpp of 10 MHz ripple on vcc and the slice's 300 pF of
-on-die decoupling on vdd. The lane's transient runs under KLU from a Sparse operating point
-(KLU's own operating point by gmin stepping from the start, `.option noopiter`:
-docs/notes/ci-cost-without-store.md); the lane's `lane_cpu_s_per_bit` (ngspice's "Total
-analysis time" of both runs over the bits the deck carried, which ngspice counts as elapsed
-time, not CPU) was 2.73 / 2.46 / 2.80 s a bit at tt / ss / ff in the CI run. The bit counts are the whole
+on-die decoupling on vdd. The far-end driver's edges are linear ramps of 25 ps 20-80 %
+(harx-meas prbs7; the model's pulse run and the word bench use the same source). The lane's
+transient runs under KLU from a Sparse operating point (KLU's own operating point by gmin
+stepping from the start, `.option noopiter`: docs/notes/ci-cost-without-store.md); the lane's
+`lane_cpu_s_per_bit` (ngspice's "Total analysis time" of both runs over the bits the deck
+carried, which ngspice counts as elapsed time, not CPU) was 2.06 / 1.67 / 2.13 s a bit at tt /
+ss / ff in the CI run. With the linear edges the recovered clock's wander rose from 0.144 /
+0.149 / 0.115 UIpp (the CI run of 73fead9, raised-cosine edges) to 0.167 / 0.164 / 0.169: the
+bang-bang loop takes another path from another step sequence, and that spread is the figure's
+own uncertainty at this bit count (docs/notes/ci-cost-ring-runs.md). The bit counts are the whole
 of each comparison: a transient of a few hundred bits shows that the lane works, and proves no
 error rate. The same lane bench carries perturbations of itself (`make lane-perturb`: the lane
 at tt, ss and ff on the committed tree, on harx_ctle with its former degeneration, rsil alone,
@@ -135,8 +136,9 @@ its up and down latencies, the preset's resistance and target (the ring's refere
 delay, the ring's I/Q error and duties; the sampler's offset is 0 by assumption (no mismatch in
 the block runs; the iq bench's mismatch samples are the ring's).
 
-Plots: `docs/plots/lane_eye.png` and `lane_vctl.png` (the tt lane of the CI run of 73fead9,
-`tools/plot_lane.py`, schematic); `docs/plots/training.png` (the model's training from reset at
+Plots: `docs/plots/ring_layout.png` (the drawn ring, layout/harx_ring.py, commit 7a5d530);
+`docs/plots/lane_eye.png` and `lane_vctl.png` (the tt lane of the CI run of 73fead9,
+`tools/plot_lane.py`, schematic, raised-cosine driver edges: not made again on the linear ones); `docs/plots/training.png` (the model's training from reset at
 tt, `tools/plot_training.py`) was made on the CI run of a6f4fe6, on the former ring, sequencer
 and CTLE, and not again; `docs/plots/channel_loss.png`; `docs/plots/jtol.png` (the model's jitter
 tolerance against the SJ frequency, `tools/plot_jtol.py`) was made with attempt 4's trial on the
@@ -166,23 +168,24 @@ is shared between benches. Open (`signoff/pending` lists every row and part): th
 the drawn ring's configuration and its extraction in the lane, the integration package, the
 datasheet, the trim's bound at ff, and CI's cost (below).
 
-Cost of the whole CI run of 73fead9 (this machine, 8 cores, nothing else running): **72.2
-minutes of wall and 5.47 CPU-hours** (user 19,445 s and system 232 s, /usr/bin/time over
-`.ci/run`), against 65.8 minutes and 4.96 CPU-hours for aa341ec, whose lane and model bench
-shared one set of block runs a corner. Every bench now makes the simulations whose figures it
-prints (docs/notes/model-bench-shared-runs.md says why the store went), so a CI run makes nine
-sets of block runs (the lane's and the model bench's at three corners, three more under the
-ring_band_bit fault) where it made six. The spec check took 54.5 minutes (the lanes, from their
-start to their figures, 49.3 / 52.1 / 54.5 minutes at tt / ss / ff of their 100-minute bound:
-block runs first, then KLU's operating point, now 65 / 55 / 16 s by gmin stepping from the start,
-then transients of 1,759 / 1,587 / 1,865 s as ngspice counts them), the faults 15.5 minutes.
-Benches against their bounds, from their run folders' times: the model bench 12.2 / 12.5 / 14.0
-of 20 minutes (its block runs 1,108 / 1,122 / 1,379 CPU s), the word bench 3.7 to 4.3 of 40 (its
-largest step 20 ps, docs/notes/cmos-word-bench-runtime.md), each iq sample about 1.6 of 10, each
-startup set about 1.2 of 30, the logic bench 1.3 of 10. The aims of 60 minutes and 3.5 CPU-hours,
-with every bench within half of its bound, are not met (`ci_cost` in signoff/pending): the lane
-at ff and the model bench at every corner end past half of their bounds, and the nine block-run
-sets are about 3.0 CPU-hours of the run (1,108 to 1,379 CPU s a set) (docs/notes/ci-cost-without-store.md names what is left).
+Cost of the whole CI run of 0d32ad8 (this machine, 8 cores, nothing else running): **59.0
+minutes of wall and 4.47 CPU-hours** (user 15,853 s and system 226 s, /usr/bin/time over
+`.ci/run`; 73fead9: 72.2 minutes and 5.47 CPU-hours). Since 73fead9: the ring's 13 runs of each
+set of block runs run under KLU (one deck, ss band 5, under Sparse where KLU's operating point
+failed), the lane's model phase runs at nice 19 so that the benches no longer oversubscribe the
+cores (18 ngspice processes at one priority on 8 cores cost 47 % more CPU seconds each), and the
+driver's edges are linear (docs/notes/ci-cost-ring-runs.md). The set-up (build, 81 tests) took
+2.2 minutes, the spec check 43.3 minutes, the faults 13.4 minutes. Benches against their bounds,
+from their run folders' times: the lanes 41.3 / 36.5 / 43.3 of 100 minutes at tt / ss / ff (block
+runs 805 / 791 / 956 CPU s, then transients of 1,373 / 1,106 / 1,431 s as ngspice counts them,
+23,794 / 19,846 / 18,618 time points); the model bench 9.6 / 9.8 / 11.0 of 20 minutes (block runs
+889 / 865 / 1,040 CPU s); the word bench 3.2 to 3.4 of 40; each iq sample 1.0 to 1.7 of 10; each
+startup set 0.9 to 1.4 of 30; the logic bench 1.7 of 10; the fault ring_band_bit's three model
+benches 6.0 to 7.4 minutes (block runs 761 to 888 CPU s). The nine sets of block runs took 7,809
+CPU s, the three lane transients 3,910 s, the rest about 4,360 s. Met: 60 minutes of wall. Not
+met (`ci_cost` in signoff/pending, after three recorded attempts): 3.5 CPU-hours, and the model
+bench at ff ends past half of its bound (11.0 of 20 minutes); on a machine of 2 cores this run
+would need more than 134 minutes.
 
 ## Set-up and the two commands
 

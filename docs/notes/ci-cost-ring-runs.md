@@ -121,3 +121,17 @@ better reading (the model-bench-cost note's "thermal drift" of -400 ppm over 12 
 the same settling; not separated). The windows are back to 1.6 ns for every band (KLU and the
 nice 19 stay): the tables' error against the settled ring is then the former one, and removing
 it (a start that leaves the switch nodes at their running level) is open.
+
+## The whole CI run of 0d32ad8 (all three attempts in)
+
+`.ci/run` on a clean clone, empty HOME, nothing else on the machine, 05:58 to 06:57: SIGNOFF
+OPEN (spec 25 of 30, the five flow rows; faults 3 of 3), exit 0. **59.0 minutes of wall, 16,080
+CPU s (4.47 CPU-hours)** against 72.2 minutes and 19,677 s for 73fead9. The nine sets of block
+runs 7,809 CPU s (9,719), the three lane transients 3,910 s (5,356), the rest about 4,360 s.
+Set-up 2.2 minutes, spec 43.3, faults 13.4. The lanes ended at 41.3 / 36.5 / 43.3 minutes
+(tt / ss / ff) of their 100, the model benches at 9.6 / 9.8 / 11.0 of their 20: ff's past half.
+The lanes' block runs at nice 19 began when the model benches' ended (06:11 to 06:13) and their
+transients at 06:19 to 06:20; from then on the three transients ran alone on the machine for
+about 20 minutes. So the 60 minutes are met and the 3.5 CPU-hours are not: the three transients
+(1.09 CPU-hours) and the nine sets (2.17) alone come to 3.26, before the word benches, the iq
+samples, the model's C++ runs, builds and tests.
