@@ -422,6 +422,11 @@ def res(cell, kind, w, l, x, y, rot=0):
 
 
 STAGE_W, STAGE_H = 48.8, 76.0
+# The stage's geometry that the top also uses (see the header, harx_ring_stage):
+DY = 8.0                      # the core (pairs, loads, hold cascode, ring pins) lifted by DY
+Y_ONR, Y_OPR = 53.1, 56.3     # the output lines right of the core, under the band caps
+Y_B0, B_P = DY + 45.0, 1.8    # the input lines' levels: s_n, p_n, p_p, s_p from Y_B0 up
+B_M = {"s_p": "Metal3", "p_p": "Metal3", "p_n": "Metal4", "s_n": "Metal5"}   # their metals
 
 
 def draw_stage():
@@ -445,51 +450,66 @@ def draw_stage():
     rect(c, M2, 2.7, 0, 3.2, 1.6)                                  # vss lane joins the rail
 
     # ---- the pairs: Qs1 Qp1 | Qp2 Qs2, collectors o_n o_n | o_p o_p
-    yP = 52.0
+    yP = 52.0 + DY
     X = {"s1": 5.35, "p1": 12.05, "p2": 18.75, "s2": 25.45}
     C, B, E = {}, {}, {}
     for k, x in X.items():
         C[k], B[k], E[k] = npn(c, x, yP)
     # collector stubs, flush with the pins, and the straps of o_n and o_p
     for k, x in X.items():
-        rect(c, M1, x - 0.3, C[k].top - 0.05, x + 0.3, 56.6)
-    rect(c, M1, 4.6, 56.0, X["p1"] + 0.3, 56.6)                   # o_n (and XMh's drain)
-    rect(c, M1, X["p2"] - 0.3, 56.0, X["s2"] + 0.3, 56.6)      # o_p
+        rect(c, M1, x - 0.3, C[k].top - 0.05, x + 0.3, 56.6 + DY)
+    rect(c, M1, 4.6, 56.0 + DY, X["p1"] + 0.3, 56.6 + DY)                   # o_n (and XMh's drain)
+    rect(c, M1, X["p2"] - 0.3, 56.0 + DY, X["s2"] + 0.3, 56.6 + DY)      # o_p
     # loads over the straps, their heads on vcc
     for xo in (7.7, 21.1):
-        hb, ht = res(c, "rppd", 2.0, 6.02, xo, 57.8)[:2]
-        rect(c, M1, hb.left, 56.5, hb.right, hb.top)
+        hb, ht = res(c, "rppd", 2.0, 6.02, xo, 57.8 + DY)[:2]
+        rect(c, M1, hb.left, 56.5 + DY, hb.right, hb.top)
         rect(c, M1, ht.left, ht.bottom, ht.right, H - RAIL + 0.1)
     # o_n: Metal2 at y 54.5 from Qp1's stub to the right edge; o_p: Metal2 over its strap
-    Y_ON, Y_OP = 54.1, 56.3
-    cuts(c, "Via1", X["p1"], Y_ON, 1, 2)
-    rect(c, M2, X["p1"] - 0.2, Y_ON - 0.2, W, Y_ON + 0.2)
+    # o_n and o_p leave the core at y 54.1 / 56.3 + DY, drop at x 29 / 31 (o_n first, so that
+    # the lines never cross) to y 54.1 / 56.3 under the band caps' columns, and run on to the
+    # right edge (where the top hangs the load): Metal3 (a third less capacitance to the
+    # substrate than Metal2's, from the extraction)
+    Y_ON, Y_OP = Y_ONR, Y_OPR
+    YC = {"o_n": 54.1 + DY, "o_p": 56.3 + DY}
+    OUT_M = "Metal3"
+    LEFT_M = {"o_n": "Metal3", "o_p": "Metal4"}
+    cuts(c, "Via1", X["p1"], YC["o_n"], 1, 2)
     for x in (X["p2"], X["s2"]):
-        cuts(c, "Via1", x, Y_OP, 2, 1)
-    rect(c, M2, X["p2"] - 0.2, Y_OP - 0.2, W, Y_OP + 0.2)
-    # both outputs also leave on the left edge, beside the inputs (the ring's links run in
-    # the channel there): Metal3 from each line's start (o_n from x 12.05, o_p from 18.75),
-    # so that each output line is 48.8 um long in all (Metal2 to the right edge, where the
-    # buffer hangs, plus Metal3 to the left edge); the ports are Metal2 pads at the left edge
-    for x0, yo, nm in ((X["p1"], Y_ON, "o_n"), (X["p2"], Y_OP, "o_p")):
-        cuts(c, "Via2", x0, yo)
-        rect(c, "Metal3", 0, yo - 0.2, x0 + 0.2, yo + 0.2)
-        cuts(c, "Via2", 0.6, yo)
-        label(c, nm, 0, yo - 0.25, 1.2, yo + 0.25)
+        cuts(c, "Via1", x, YC["o_p"], 2, 1)
+    for x0, nm, yo, xj in ((X["p1"], "o_n", Y_ON, 29.0), (X["p2"], "o_p", Y_OP, 31.0)):
+        yc = YC[nm]
+        stack(c, x0, yc, "Metal2", OUT_M)
+        rect(c, OUT_M, x0 - 0.2, yc - 0.2, xj + 0.2, yc + 0.2)
+        rect(c, OUT_M, xj - 0.2, yo - 0.2, xj + 0.2, yc + 0.2)
+        rect(c, OUT_M, xj - 0.2, yo - 0.2, W, yo + 0.2)
+    # both outputs also leave on the left edge, beside the inputs (the ring's links run in the
+    # channel there): o_n on Metal3 on from its line, o_p on Metal4 (clear of o_n's strap
+    # below it); the ports are Metal2 pads at the left edge, a stack on each
+    for x0, nm in ((X["p1"], "o_n"), (X["p2"], "o_p")):
+        lm, yc = LEFT_M[nm], YC[nm]
+        stack(c, x0, yc, "Metal2", lm)
+        rect(c, lm, 0.4, yc - 0.2, x0 + 0.2, yc + 0.2)
+        stack(c, 0.6, yc, "Metal2", lm)
+        label(c, nm, 0, yc - 0.25, 1.2, yc + 0.25)
 
-    # bases: a Metal1 stub down from each base pin to its own level, then left to Metal2 pins
-    LEV = {"s1": 48.0, "p1": 47.0, "p2": 46.0, "s2": 45.0}
+    # bases: a Metal1 stub down from each base pin to its own level, a stack up to Metal3 and a
+    # Metal3 line left to the Metal2 pin (the lines to the farther bases run lower, under the
+    # nearer bases' stubs); the s bases' stubs stand 0.75 um right of the device's centre,
+    # clear of the es risers on Metal2
+    LEV = {"s1": Y_B0 + 3 * B_P, "p1": Y_B0 + 2 * B_P, "p2": Y_B0 + B_P, "s2": Y_B0}
     PORT = {"s1": "s_p", "p1": "p_p", "p2": "p_n", "s2": "s_n"}
     for k, yl in LEV.items():
-        x = X[k]
-        rect(c, M1, x - 0.15, yl - 0.15, x + 0.15, B[k].bottom + 0.05)
-        rect(c, M1, 1.75, yl - 0.15, x + 0.15, yl + 0.15)
-        cuts(c, "Via1", 2.05, yl, 1, 1)
-        rect(c, M2, 0, yl - 0.15, 2.25, yl + 0.15)
+        x = X[k] + (0.75 if k.startswith("s") else 0.0)
+        rect(c, M1, x - 0.2, yl - 0.2, x + 0.2, B[k].bottom + 0.05)
+        lm = B_M[PORT[k]]
+        stack(c, x, yl, M1, lm)
+        rect(c, lm, 0.4, yl - 0.15, x, yl + 0.15)
+        stack(c, 0.6, yl, M2, lm)
         label(c, PORT[k], 0, yl - 0.25, 0.9, yl + 0.25)
     # emitters: ep joins Qp1 and Qp2 on Metal2; es joins Qs1 and Qs2 by a Metal1 line below
-    Y_ES = 43.9
-    rect(c, M2, E["p1"].left, 51.4, E["p2"].right, 52.6)
+    Y_ES = 43.9 + DY
+    rect(c, M2, E["p1"].left, 51.4 + DY, E["p2"].right, 52.6 + DY)
     for k in ("s1", "s2"):
         x = X[k]
         rect(c, M2, x - 0.3, Y_ES - 0.3, x + 0.3, E[k].bottom + 0.3)
@@ -501,7 +521,7 @@ def draw_stage():
     Cts, Bts, Ets = npnv(c, 2.0, yT, 1)
     Ctp, Btp, Etp = npnv(c, 9.6, yT, 3)
     XEP = 15.4
-    rect(c, M2, XEP - 0.3, Ctp.bottom, XEP + 0.3, 51.6)           # ep down to XQtp's collector
+    rect(c, M2, XEP - 0.3, Ctp.bottom, XEP + 0.3, 51.6 + DY)           # ep down to XQtp's collector
     cuts(c, "Via1", XEP, (Ctp.bottom + Ctp.top) / 2, 2, 1)
     rect(c, M1, Cts.left + 0.3, Cts.top - 0.05, Cts.right - 0.3, Y_ES)  # es to XQts
     # vbn: both bases on one Metal1 line, Metal2 lane at x 2.65 to the bottom pin
@@ -573,7 +593,7 @@ def draw_stage():
     hg = res(c, "rhigh", 0.5, 68.0, 0.9, 3.0)
     rect(c, M1, hg[1].left, hg[1].bottom, hg[1].right, H - RAIL + 0.1)
     rect(c, M1, 0.1, 2.0, hg[0].right, hg[0].top)                  # hg, to the M1 lane
-    rect(c, M1, 0.1, 2.0, 0.5, 63.0)                               # hg lane (Metal1)
+    rect(c, M1, 0.1, 2.0, 0.5, 63.0 + DY)                               # hg lane (Metal1)
     # xh: Metal2 lane at x 3.65 from the top line down to XQh's collector
     rect(c, M2, 3.45, 16.6, 3.85, 73.4)
     cuts(c, "Via1", 3.65, 16.925)
@@ -700,8 +720,8 @@ def draw_stage():
             rect(c, "Metal5", xd - 0.2, yv - 0.2, xj + 0.15, yv + 0.9)
             rect(c, "Metal5", xj - 0.15, yv + 0.6, xj + 0.15, ytop + 0.3)
     # top plates: TopMetal1 strips down to stacks on the o lines
-    stack(c, 35.2, Y_ON, "Metal2", "TopMetal1")
-    stack(c, 47.0, Y_OP, "Metal2", "TopMetal1")
+    stack(c, 35.2, Y_ON, OUT_M, "TopMetal1")
+    stack(c, 47.0, Y_OP, OUT_M, "TopMetal1")
     rect(c, "TopMetal1", 34.915, Y_ON - 0.82, 36.7, 67.9 + 5.47 - 0.115)
     rect(c, "TopMetal1", 45.955, Y_OP - 0.82, 47.77 - 0.115, 67.9 + 5.47 - 0.115)
     # XKh's top to xh: Metal1 up to the xh line along the top
@@ -711,23 +731,23 @@ def draw_stage():
 
     # ---- hold cascode XMh (o_n) left of XRl2, its dummy XMd (o_p) right of XRl1
     for xo, drain_to, gate in ((3.9, "o_n", "hg"), (24.4, "o_p", "vss")):
-        sd, gs = mos(c, "nmosHV", 8.0, 0.45, xo, 58.0, ng=2)
+        sd, gs = mos(c, "nmosHV", 8.0, 0.45, xo, 58.0 + DY, ng=2)
         d = sd[1]
-        rect(c, M1, d.left - 0.07, 56.5, d.right + 0.07, d.bottom + 0.1)
-        rect(c, "GatPoly", gs[0].left, gs[0].top - 0.01, gs[-1].right, 62.66)
+        rect(c, M1, d.left - 0.07, 56.5 + DY, d.right + 0.07, d.bottom + 0.1)
+        rect(c, "GatPoly", gs[0].left, gs[0].top - 0.01, gs[-1].right, 62.66 + DY)
         xc = (gs[0].left + gs[-1].right) / 2
-        rect(c, "Cont", xc - 0.08, 62.40, xc + 0.08, 62.56)
+        rect(c, "Cont", xc - 0.08, 62.40 + DY, xc + 0.08, 62.56 + DY)
         for sb in (sd[0], sd[-1]):
-            cuts(c, "Via1", (sb.left + sb.right) / 2, 60.0)
-        rect(c, M2, sd[0].left - 0.1, 59.8, sd[-1].right + 0.1, 60.2)
+            cuts(c, "Via1", (sb.left + sb.right) / 2, 60.0 + DY)
+        rect(c, M2, sd[0].left - 0.1, 59.8 + DY, sd[-1].right + 0.1, 60.2 + DY)
         if gate == "hg":
-            rect(c, M1, 0.1, 62.3, xc + 0.18, 62.66)               # from the hg lane
+            rect(c, M1, 0.1, 62.3 + DY, xc + 0.18, 62.66 + DY)               # from the hg lane
         else:
-            rect(c, M1, xc - 0.18, 62.3, 33.1, 62.66)              # to vss, down at x 33
-            rect(c, M1, 32.8, 50.9, 33.1, 62.66)
+            rect(c, M1, xc - 0.18, 62.3 + DY, 33.1, 62.66 + DY)              # to vss, down at x 33
+            rect(c, M1, 32.8, 50.9, 33.1, 62.66 + DY)
             cuts(c, "Via1", 32.95, 51.15)
             xm = (sd[0].left + sd[-1].right) / 2
-            rect(c, M2, xm - 0.2, 59.8, xm + 0.2, 73.4)            # xh up to the top line
+            rect(c, M2, xm - 0.2, 59.8 + DY, xm + 0.2, 73.4)            # xh up to the top line
     return c
 
 
@@ -904,9 +924,13 @@ def _pair(cell, in_names):
     for x, trk, nm in ((X_Q1, T_IN_P, in_names[0]), (X_Q2, T_IN_N, in_names[1])):
         b = q[x]["B"]
         rect(cell, "Metal1", x - 0.5, trk[0], x + 0.5, b[3])
-        via12(cell, x - 0.5, trk[0], x + 0.5, trk[1])
-        # in_p's track runs on to just short of XQ2's stub: both inputs carry the same wire
-        rect(cell, "Metal2", 0, trk[0], max(x + 0.5, X_Q2 - 0.8), trk[1])
+        yc = (trk[0] + trk[1]) / 2
+        stack(cell, x, yc, "Metal1", "Metal3")
+        # the track on Metal3 (0.3 um: less capacitance to the substrate than the Metal2 of the
+        # first drawing); in_p's runs on to just short of XQ2's stub: both inputs carry the
+        # same wire
+        rect(cell, "Metal3", 0.4, yc - 0.15, max(x + 0.2, X_Q2 - 0.8), yc + 0.15)
+        cuts(cell, "Via2", 0.6, yc)
         label(cell, nm, 0, trk[0], 1.0, trk[1])
 
 
@@ -1216,8 +1240,9 @@ GAP = 2.0                              # stage edge to its load (the output jogs
 LOAD_Y = STAGE_H - H_BUF            # the load's top rail on the stage's
 XM = W_BUF + GAP + STAGE_W             # the left column's mirror line = the channel's left edge
 XR = XM + CH                           # the right column's stages start here
-Y_TRK_LO, Y_TRK_HI = 45.0 - 0.2, RH - 45.0 + 0.2
-PIN_Y = {"s_n": 45.0, "p_n": 46.0, "p_p": 47.0, "s_p": 48.0, "o_n": 54.1, "o_p": 56.3}
+Y_TRK_LO, Y_TRK_HI = Y_B0 - 0.2, RH - Y_B0 + 0.2
+PIN_Y = {"s_n": Y_B0, "p_n": Y_B0 + B_P, "p_p": Y_B0 + 2 * B_P, "s_p": Y_B0 + 3 * B_P,
+         "o_n": 54.1 + DY, "o_p": 56.3 + DY}
 CTRL_X = {"en": 5.05, "vbn": 7.35, "vfine": 33.5, "vref": 34.6, "b2": 39.97, "b1": 41.77,
           "b0": 45.37}
 BUS = ["b0", "b1", "b2", "vref", "vfine", "vbn", "vdd", "ring_en"]   # track i at y -1.5 - i
@@ -1267,8 +1292,8 @@ def draw_corner(top, name, k, t, lay, cells):
         xt = track_x(net) - XM
         d = xt if left else CH - xt
         w = 0.4 if pin.startswith("o") else 0.3
-        if pin.startswith("o"):                       # the stage's Metal3 line reaches x 0
-            trect(top, "Metal3", t, -0.55, y - 0.2, 0, y + 0.2)
+        if pin.startswith("o"):                       # onto the stage's stack at x 0.6
+            trect(top, "Metal3", t, -0.55, y - 0.2, 0.8, y + 0.2)
         else:                                         # Metal2 pin: Via2 beside the edge
             trect(top, "Metal2", t, -0.55, y - 0.25, 0, y + 0.25)   # the pin's height
             tcuts(top, "Via2", t, -0.35, y)
@@ -1281,12 +1306,12 @@ def draw_corner(top, name, k, t, lay, cells):
     y_in_n = LOAD_Y + 22.3
     y_in_p = LOAD_Y + 25.3
     x0 = STAGE_W
-    trect(top, "Metal2", t, x0, 53.9, x0 + 1.0, 54.3)
-    trect(top, "Metal2", t, x0 + 0.6, y_in_n - 0.3, x0 + 1.0, 54.3)
-    trect(top, "Metal2", t, x0 + 0.6, y_in_n - 0.3, x0 + GAP + 0.4, y_in_n + 0.3)
-    trect(top, "Metal2", t, x0, 56.1, x0 + 1.8, 56.5)
-    trect(top, "Metal2", t, x0 + 1.4, y_in_p - 0.3, x0 + 1.8, 56.5)
-    trect(top, "Metal2", t, x0 + 1.4, y_in_p - 0.3, x0 + GAP + 0.4, y_in_p + 0.3)
+    trect(top, "Metal3", t, x0, Y_ONR - 0.2, x0 + 1.0, Y_ONR + 0.2)
+    trect(top, "Metal3", t, x0 + 0.6, y_in_n - 0.2, x0 + 1.0, Y_ONR + 0.2)
+    trect(top, "Metal3", t, x0 + 0.6, y_in_n - 0.2, x0 + GAP + 0.8, y_in_n + 0.2)
+    trect(top, "Metal3", t, x0, Y_OPR - 0.2, x0 + 1.8, Y_OPR + 0.2)
+    trect(top, "Metal3", t, x0 + 1.4, y_in_p - 0.2, x0 + 1.8, Y_OPR + 0.2)
+    trect(top, "Metal3", t, x0 + 1.4, y_in_p - 0.2, x0 + GAP + 0.8, y_in_p + 0.2)
     # ---- rails: vcc across the gap; vss rail on under the load, straps up to its rail
     trect(top, "Metal1", t, x0, STAGE_H - 1.6, x0 + GAP + 0.5, STAGE_H)
     trect(top, "Metal2", t, x0, STAGE_H - 1.6, x0 + GAP + 0.5, STAGE_H)
@@ -1348,7 +1373,7 @@ def draw_top(stage):
         draw_corner(top, name, k, t, lay, (stage, loads[name][0], loads[name][1]))
     # ---- the channel: eight link tracks and two vss shields on Metal4
     for i, net in enumerate(TRACKS):
-        x = track_x(net) + 0.0 * i
+        x = XM + TR_X0 + TR_P * i          # (track_x finds a link's one track; vss has two)
         if net == "vss":
             rect(top, "Metal4", x - 0.2, 0.6, x + 0.2, RH - 0.6)
             for y in (0.8, RH - 0.8):
@@ -1386,7 +1411,7 @@ def draw_top(stage):
     xc = XM + CH / 2.0
     x0, y0 = xc - W_REF / 2.0, -1.5 - len(BUS) - 1.5 - H_REF
     place(top, ref, x0, y0)
-    rect(top, "Metal1", xc - 0.5, y0 + H_REF - 1.5, xc + 0.5, RH - 2.0)
+    rect(top, "Metal1", xc - 0.5, y0 + H_REF - 1.5, xc + 0.5, STAGE_H)
     # vref: its pin (left edge) to the vref track; vbn: its pin (right edge) to the vbn track
     yv = -1.5 - BUS.index("vref")
     rect(top, "Metal2", x0 - 1.6, y0 + 28.0, x0 + 0.5, y0 + 30.7)
