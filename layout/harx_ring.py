@@ -497,7 +497,7 @@ def draw_stage():
     # Metal3 line left to the Metal2 pin (the lines to the farther bases run lower, under the
     # nearer bases' stubs); the s bases' stubs stand 0.75 um right of the device's centre,
     # clear of the es risers on Metal2
-    LEV = {"s1": Y_B0 + 3 * B_P, "p1": Y_B0 + 2 * B_P, "p2": Y_B0 + B_P, "s2": Y_B0}
+    LEV = {"s1": Y_B0, "p1": Y_B0 + B_P, "p2": Y_B0 + 2 * B_P, "s2": Y_B0 + 3 * B_P}
     PORT = {"s1": "s_p", "p1": "p_p", "p2": "p_n", "s2": "s_n"}
     for k, yl in LEV.items():
         x = X[k] + (0.75 if k.startswith("s") else 0.0)
@@ -1241,7 +1241,7 @@ LOAD_Y = STAGE_H - H_BUF            # the load's top rail on the stage's
 XM = W_BUF + GAP + STAGE_W             # the left column's mirror line = the channel's left edge
 XR = XM + CH                           # the right column's stages start here
 Y_TRK_LO, Y_TRK_HI = Y_B0 - 0.2, RH - Y_B0 + 0.2
-PIN_Y = {"s_n": Y_B0, "p_n": Y_B0 + B_P, "p_p": Y_B0 + 2 * B_P, "s_p": Y_B0 + 3 * B_P,
+PIN_Y = {"s_p": Y_B0, "p_p": Y_B0 + B_P, "p_n": Y_B0 + 2 * B_P, "s_n": Y_B0 + 3 * B_P,
          "o_n": 54.1 + DY, "o_p": 56.3 + DY}
 CTRL_X = {"en": 5.05, "vbn": 7.35, "vfine": 33.5, "vref": 34.6, "b2": 39.97, "b1": 41.77,
           "b0": 45.37}
