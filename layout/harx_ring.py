@@ -37,39 +37,44 @@
 #   - middle: the tails XQts (Nx=1) and XQtp (Nx=3) over their rppd, a Metal1 vss strap under
 #     them; the fine pair XMA/XMB (hv 10 um, drawn with the finger along x to keep the pair
 #     beside the tails) over XRsa/XRsb, their gates at the right end on the vfine/vref lanes.
-#   - the core: Qs1 Qp1 Qp2 Qs2 (npn13G2, packed at 6.7 um, common orientation) so that each
-#     output's two collectors are neighbours (o_n: Qs1 Qp1, o_p: Qp2 Qs2) with the loads XRl2,
-#     XRl1 straight above them; ep joins the middle emitters on Metal2, es the outer ones on a
-#     Metal1 line below; each base drops to its own Metal1 line (1 um apart) to the left-edge
-#     pins (s_p 48.0, p_p 47.0, p_n 46.0, s_n 45.0). XMh (o_n) left of XRl2 and XMd (o_p)
-#     right of XRl1, drains straight onto the output straps.
-#   - outputs: o_n on Metal2 at y 54.1, o_p at y 56.3 (0.4 um wide, 1.8 um apart) to the
-#     right edge (where the top hangs the load), and on Metal3 from each line's start (x 12.05,
-#     18.75) to the left-edge ports beside the inputs (each line 48.8 um in all); the band caps in two columns above them at the right (o_n left, o_p
-#     right; rows C0, C1, C2), their top plates joined by TopMetal1 strips onto one stack on
-#     each output line; under them the switches (S0n S1n S2n S2p S1p S0p), a stack on each
-#     drain and a Metal5 tab of its plate down to it; the keepers (rhigh 34 um) under the
-#     switches, tops to the drains; the band inverters on vref at the bottom right.
+#   - the core, lifted by DY = 8 um over the first drawing (so that the ring pins stand 8 um
+#     nearer the rows' joint and the channel's tracks are 16 um shorter): Qs1 Qp1 Qp2 Qs2
+#     (npn13G2 at y 60, packed at 6.7 um, common orientation) so that each output's two
+#     collectors are neighbours (o_n: Qs1 Qp1, o_p: Qp2 Qs2) with the loads XRl2, XRl1
+#     straight above them; ep joins the middle emitters on Metal2, es the outer ones on a
+#     Metal1 line below. Each base: a via stack at its pin up to its line's metal, a stub of
+#     that metal down to its level and the line left to the left-edge pin: s_p 58.4 and p_p
+#     56.6 on Metal3, p_n 54.8 on Metal4, s_n 53.0 on Metal5 (1.8 um apart; the farther a
+#     base, the lower its line, so no line crosses a stub; the s stacks 0.75 um right of the
+#     device, clear of the es risers). XMh (o_n) left of XRl2 and XMd (o_p) right of XRl1,
+#     drains straight onto the output straps.
+#   - outputs: on Metal3 from the core at y 62.1 (o_n) and 64.3 (o_p) to drops at x 29 / 31
+#     (o_n first, so the lines never cross), then at y 53.1 / 56.3 (0.4 um wide, 3.2 um
+#     apart) under the band caps to the right edge (where the top hangs the load); to the
+#     left-edge ports beside the inputs o_n on Metal3 on from its line, o_p on Metal4 (clear
+#     of o_n's strap under it). The band caps in two columns above the lines at the right
+#     (o_n left, o_p right; rows C0, C1, C2), their top plates joined by TopMetal1 strips
+#     onto one stack on each output line; under them the switches (S0n S1n S2n S2p S1p S0p),
+#     a stack on each drain and a Metal5 tab of its plate down to it; the keepers (rhigh
+#     34 um) under the switches, tops to the drains; the band inverters on vref at the bottom
+#     right.
 #   Wire capacitance, signoff extract on the stage alone (Magic, c only, to every other net;
-#   2026-12-21): o_p 10.6 fF, o_n 11.3 fF with the left-edge Metal3 runs (9.1 / 10.1 before
-#   them; 5.7 of it to vss, 1.88 between them (1.42 before: o_p's run crosses o_n's strap),
-#   about 0.5 to each of the three bottom plates on its side, 0.7 to xh); inputs p_p 2.3, p_n 3.3,
-#   s_p 1.4, s_n 4.2 fF; the switch nodes 1.4 to 2.2 fF to vss (d0n 1.50, d0p 1.36, d1n
-#   1.53, d1p 1.50, d2n 2.12, d2p 2.15), d2n to d2p 1.13 fF, the rest to o and to the nodes
-#   of their own side, which move with them. The output lines cost about 0.09 fF an um
-#   (14 um of o_n's line removed in a trial: -1.3 fF); Metal1 runs in place of the Metal5
-#   tabs gave 1.9 to 3.2 fF to vss on the switch nodes. The sides are not equal: the base
-#   lines run 5, 12, 19 and 25 um from the left edge (s_p, p_p, p_n, s_n), so a node whose
-#   links are not crossed sees 3.8 fF more input wire on its n side (p_n + s_n against
-#   p_p + s_p); o_n's Metal2 line is 6.7 um longer than o_p's and its Metal3 run 6.7 um
-#   shorter.
+#   2026-12-21, as drawn now): o_p 10.8 fF, o_n 11.4 (6.1 of each to vss, 1.47 between them,
+#   about 0.5 to each of the three bottom plates on its side, 0.65 to xh); inputs p_p 1.67,
+#   p_n 2.25, s_p 1.18, s_n 2.86 fF (the first drawing's Metal1 lines at 1 um: 2.3, 3.3, 1.4,
+#   4.2); the switch nodes 1.4 to 2.2 fF to vss (d0n 1.48, d0p 1.36, d1n 1.54, d1p 1.50, d2n
+#   2.13, d2p 2.14), d2n to d2p 1.13 fF, the rest to o and to the nodes of their own side,
+#   which move with them. Metal1 runs in place of the Metal5 tabs gave 1.9 to 3.2 fF to vss
+#   on the switch nodes. The sides are not equal: the bases stand 6.1, 12.1, 18.8 and 26.2 um
+#   from the left edge (s_p, p_p, p_n, s_n), so a node whose links are not crossed sees
+#   2.3 fF more input wire on its n side (p_n + s_n against p_p + s_p; 3.8 fF in the first
+#   drawing). Reversing the levels (s_n's line highest) brought the nodes' sides within 1.7 fF
+#   of each other but ran 0.2 % slower at ss (docs/notes/ring-top-layout-attempts.md).
 #   Against the schematic: harx_ring.sp estimates 10 fF of wire for a whole ring node (Cwo),
-#   this cell alone gives 9 to 10 fF on its outputs and 1.4 to 4.2 fF on the inputs that the
-#   node also drives; the switch nodes carry no estimate there, and their wire (to vss, and
-#   twice what goes to the other side) raises the top band's load by about 5 fF a node by
-#   the series arithmetic (C0, 11.3 fF, in series with its off switch, about 2.1 fF: 1.8 fF;
-#   with 1.6 fF more on the switch node: 2.8 fF; C1 +1.1, C2 +2.9 fF).
-#   Nothing of this was simulated here.
+#   this cell alone gives 11 fF on its outputs and 1.2 to 2.9 fF on the inputs that the node
+#   also drives; the switch nodes carry no estimate there, and their wire weighs in the top
+#   band (each band cap in series with its off switch): docs/notes/ring-top-layout-attempts.md
+#   has the ring bench on an extraction without it.
 #
 # harx_ring (circuits/top/harx_ring.sp), 241.2 x 239.9 um, drawn by draw_top (2026-12-21).
 #   Floorplan: the four stages in two rows and two columns around a vertical channel of the
@@ -86,12 +91,12 @@
 #     stage's left edge, beside the inputs) and to the load at the far edge.
 #   - Channel (17.0 um): ten Metal4 tracks 0.24 um wide at 1.6 um, left to right o4_n o3_n vss
 #     o4_p o3_p | o1_p o2_p vss o1_n o2_n (the half turn maps each onto its partner; the vss
-#     shields stand where neighbours would be 135 degrees apart), each from y 44.8 to 107.2
-#     (62.4 um, the same for all). Every ring pin has a stub straight to its track: Metal3
+#     shields stand where neighbours would be 135 degrees apart), each from y 52.8 to 99.2
+#     (46.4 um, the same for all; 62.4 um before the stage's core was lifted). Every ring pin has a stub straight to its track: Metal3
 #     at BL and TR, Metal5 at BR and TL, so that the two stubs at one height never share a
 #     metal (on one metal, the order of o1's and o2's tracks would have to be both ways).
 #   - Loads: each stage's load hangs on its output lines' far ends, 2 um out (o_n down to
-#     in_n, o_p down to in_p on Metal2 in the gap): the buffers harx_cml_buf on stages 1 (I),
+#     in_n, o_p down to in_p on Metal3 in the gap, onto the load's Metal3 input tracks): the buffers harx_cml_buf on stages 1 (I),
 #     3 (Q) and 4 (c135), the dummy harx_ring_dummy (the same input pair, tail, loads and
 #     input tracks) on stage 2; the four nodes' load-side wire is the same by construction.
 #   - Controls: each stage's bottom pins (top pins in the upper row) drop on Metal2 to Metal3
@@ -103,7 +108,7 @@
 #     Metal3 vss shield between: the same crossing on I, Q and c135. The ports of the controls
 #     are the tracks' left ends; i, q and c135 at the outer edges.
 #   - harx_ring_ref under the lower bus, centred on the channel: vcc from the rows' joint on a
-#     1 um Metal1 strap down the channel's middle; vref and vbn up to their tracks on Metal2;
+#     1 um Metal1 strap down the channel's middle (to the joint, no further); vref and vbn up to their tracks on Metal2;
 #     vss on a 2 um Metal1/Metal2 strap to the BL load's rail.
 #   Supplies (the kit's DCCURRENTDENSITY: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, 0.4 mA a
 #   Via1; currents from harx_ring.sp's header: 7.51 / 6.72 / 8.39 mA at tt / ss / ff, 9.27 mA
@@ -115,35 +120,34 @@
 #   (1.6 um Metal1 and Metal2, 4.8 mA; a buffer 1.6 mA, with the reference 2.0 mA at BL), up
 #   two 2 um straps (6 mA each) from its rail. The ref's vcc strap: 1 mA for 0.42 mA. The
 #   level above joins the vss ports (both channel ends and the four rail ends).
-#   Checked (scratch configuration build/layout/check_harx_ring.toml: kind analog, the three
-#   corners of signoff/harx_ring.limits.toml, cells = ["harx_ring"], layout build/layout/
-#   {cell}.gds, schematic build/layout/sch/{cell}.sp: copies of harx_ring.sp without its ideal
-#   Cwo1p..Cwo4n and of harx_cml_buf.sp without Cwa1/Cwa2, with .include lines for the
-#   leaves): `signoff run build/layout/check_harx_ring.toml --only drc,lvs`: drc no violation
-#   (density and antenna not run), lvs "247 devices and 16 ports match"; the kit's deck alone
-#   (run_drc.py --no_density) found no violation in either table. The leaves alone (the same
-#   configuration, cells stage, buffer, reference): drc no violation; lvs 48 / 12 / 13
-#   devices match.
+#   Checked (2026-12-21, as drawn now; scratch configuration build/layout/check_harx_ring.toml:
+#   kind analog, the three corners of signoff/harx_ring.limits.toml, cells = ["harx_ring"],
+#   layout build/layout/{cell}.gds, schematic build/ring_x/sch/{cell}.sp: copies of
+#   harx_ring.sp without its ideal Cwo1p..Cwo4n and of harx_cml_buf.sp without Cwa1/Cwa2, with
+#   .include lines for the leaves): `signoff run build/layout/check_harx_ring.toml --only
+#   drc,lvs -j 2`: drc no violation (density and antenna not run), lvs "247 devices and 16
+#   ports match". The stage and the buffer alone (the same configuration, one cell each; the
+#   stage against circuits/harx_ring_stage.sp): drc no violation; lvs 48 / 12 devices match.
 #   Extracted wire (signoff extract, Magic, c only, every capacitor of the node summed, to
-#   vss and to every other net; fF): o1_p 25.8, o1_n 29.1, o2_p 24.4, o2_n 28.9, o3_p 28.7,
-#   o3_n 27.3, o4_p 29.1, o4_n 25.4; the buffers' outputs i, q, c135 alike: _p 13.4, _n 17.7
-#   (2 fF of it under the shielded crossing). Of a node, about 10.6 / 11.3 fF is the stage's
-#   own output line, 3.8 (p side) or 7.5 fF (n side) the stage's own input lines (6.6 / 4.7
-#   on o3, whose s input is crossed), 2.1 / 2.5 the load's input tracks; the rest, 7.6 to
-#   9.4 fF, is the top's (the channel's track and stubs, the jogs, and what they couple). The
-#   p and n sides differ by the stage's input lines (s_n 4.2 fF against s_p 1.4, p_n 3.3
-#   against p_p 2.3: every pin enters at the left edge, and the n bases stand farther in);
-#   the top's wiring adds no difference of its own beyond its stubs' lengths (the tracks sit
-#   at different distances from the corners: up to 1.6 um x 3 stubs) and couplings.
-#   Trials on the way (the same extraction): stubs drawn across the whole channel so that
-#   every node had the same stub lengths cost about 3.5 fF a node for about 0.3 fF of
+#   vss and to every other net; fF): o1_p 22.7, o1_n 25.7, o2_p 22.5, o2_n 24.7, o3_p 24.4,
+#   o3_n 24.0, o4_p 24.7, o4_n 22.6 (the first drawing: 24.4 to 29.1); a node's two sides
+#   2.2 to 2.4 fF to each other (3.3 to 3.6 before); the images under the half turn (o1 and
+#   o3, o2 and o4) within 0.1 fF in all. The buffers' outputs i, q, c135 alike: _p 13.4,
+#   _n 17.7 (2 fF of it under the shielded crossing). Of a node, about 10.8 / 11.4 fF is the
+#   stage's own output line, 2.9 (p side) or 5.1 fF (n side) the next stages' input lines
+#   (mixed on o3 and o4, whose links are crossed), 1.8 / 2.2 the load's input tracks, about
+#   7 fF the top's (the channel's track and stubs, the jogs, and what they couple).
+#   Trials on the way (the first drawing's extraction): stubs drawn across the whole channel
+#   so that every node had the same stub lengths cost about 3.5 fF a node for about 0.3 fF of
 #   equality; tracks 0.4 um at 1.2 um gave 29.5 to 35.3 fF with those stubs and 26.1 to 31.8
 #   with short ones; 0.24 um at 1.2 um 25.1 to 30.6, at 1.6 um (drawn) 24.4 to 29.1, at
-#   2.0 um 24.3 to 28.7 fF (short stubs; the wider channel's stubs eat the gain).
-#   Against the budget: harx_ring.sp estimates 10 fF of wire a node (Cwo); its header's room
-#   at the top band (ss) was 5.88 GHz with 20 fF a node and the buffers' 6 fF; the drawn
-#   nodes carry 24 to 29 fF, and the switch nodes' wire adds to the top band's load (the
-#   stage's note). Not simulated here: ring_top of the extracted ring is open.
+#   2.0 um 24.3 to 28.7 fF (short stubs; the wider channel's stubs eat the gain). The second
+#   attempt's steps, each extracted and simulated: docs/notes/ring-top-layout-attempts.md.
+#   The ring bench (benches/ring/ring.sp through a scratch configuration that includes the
+#   locked limits, on this extraction; band 7, vfine 1.7 V): f_top 5.479 GHz at ss,
+#   7.286 GHz at tt, 9.629 GHz at ff (the first drawing: 5.246 / 6.943 / 9.120).
+#   ring_top (at least 5.5 GHz at ss) is still missed, by 0.4 %; the room left is in the
+#   band section (the switch nodes' wire), not in the lines.
 import os
 import sys
 
@@ -493,18 +497,19 @@ def draw_stage():
         stack(c, 0.6, yc, "Metal2", lm)
         label(c, nm, 0, yc - 0.25, 1.2, yc + 0.25)
 
-    # bases: a Metal1 stub down from each base pin to its own level, a stack up to Metal3 and a
-    # Metal3 line left to the Metal2 pin (the lines to the farther bases run lower, under the
-    # nearer bases' stubs); the s bases' stubs stand 0.75 um right of the device's centre,
-    # clear of the es risers on Metal2
-    LEV = {"s1": Y_B0, "p1": Y_B0 + B_P, "p2": Y_B0 + 2 * B_P, "s2": Y_B0 + 3 * B_P}
+    # bases: a stack from each base pin up to its line's metal, a stub of that metal down to
+    # the line's level and the line left to the Metal2 pin; the lines to the farther bases run
+    # lower, under the nearer bases' stubs (s_p highest, then p_p, p_n, s_n); the s bases'
+    # stacks stand 0.75 um right of the device's centre, clear of the es risers on Metal2
+    LEV = {"s1": Y_B0 + 3 * B_P, "p1": Y_B0 + 2 * B_P, "p2": Y_B0 + B_P, "s2": Y_B0}
     PORT = {"s1": "s_p", "p1": "p_p", "p2": "p_n", "s2": "s_n"}
     for k, yl in LEV.items():
         x = X[k] + (0.75 if k.startswith("s") else 0.0)
-        rect(c, M1, x - 0.2, yl - 0.2, x + 0.2, B[k].bottom + 0.05)
+        yb = B[k].bottom                  # the stack's pads reach 0.2 um under the pin
         lm = B_M[PORT[k]]
-        stack(c, x, yl, M1, lm)
-        rect(c, lm, 0.4, yl - 0.15, x, yl + 0.15)
+        stack(c, x, yb, M1, lm)
+        rect(c, lm, x - 0.15, yl - 0.15, x + 0.15, yb)
+        rect(c, lm, 0.4, yl - 0.15, x + 0.15, yl + 0.15)
         stack(c, 0.6, yl, M2, lm)
         label(c, PORT[k], 0, yl - 0.25, 0.9, yl + 0.25)
     # emitters: ep joins Qp1 and Qp2 on Metal2; es joins Qs1 and Qs2 by a Metal1 line below
@@ -851,7 +856,8 @@ def rppd_cell(w, l, n=1, conn="Parallel"):
 
 # ---------------------------------------------------------------- the buffer and the dummy
 # Rows, bottom to top (um): vss rail 0..2 with its ptap1; tail resistors (y0 3.61); tail HBTs
-# npn13G2V (y0 13.0); a channel of two Metal2 tracks (in_n then out_n, in_p); one row of
+# npn13G2V (y0 13.0); a channel of two tracks (in_n on Metal3 then out_n on Metal2, in_p on
+# Metal3); one row of
 # npn13G2 (centres at 29.4): XQf2, XQ1, XQ2, XQf1 packed at 6.7 um, so that each collector
 # node reaches its follower's base beside it without crossing the other; the loads rppd
 # 2u x 5.63u (y0 35.0) over the pair, XQtf1 over its resistors to the right; vcc rail.
@@ -951,13 +957,14 @@ def draw_cml_buf(layout, name="harx_cml_buf"):
     tail XQt (npn13G2V Nx=4, the schematic's m=4) centred under the pair over XRt (four rppd
     1u x 7u in parallel) and XQtf2 (Nx=6 over six rppd) beside it; XQtf1 (Nx=6) in the upper
     right over its six rppd, which reach the vss rail down a strap by the right edge, its
-    base on a riser from the vbn track. Between the rows a channel of two Metal2 tracks
-    (in_n then out_n, in_p); out_p leaves along XQtf1's collector at the top right.
+    base on a riser from the vbn track. Between the rows a channel of two tracks (in_n on
+    Metal3 then out_n on Metal2, in_p on Metal3); out_p leaves along XQtf1's collector at the top right.
     Input capacitance (estimate): one npn13G2 Nx=1 base a side, about 12 fF at 0.5 mA by the
     arithmetic of harx_cml_buf's header (six latch bases and 15 fF of wire, about 90 fF),
     less at this pair's 0.2 mA a side, plus the wire from signoff extract on this cell
-    (Magic, c only, to every other net): in_p 2.1 fF, in_n 2.5 fF (0.3 fF of it between
-    the two). Collector nodes a_n / a_p 3.0 fF each (0.03 fF between them), the figure the
+    (Magic, c only, to every other net): in_p 1.83 fF, in_n 2.24 fF (0.26 fF of it between
+    the two) on the Metal3 input tracks (2.1 / 2.5 fF on the first drawing's Metal2).
+    Collector nodes a_n / a_p 3.0 fF each (0.03 fF between them), the figure the
     schematic's Cwa1/Cwa2 estimate; out_p 11.2 fF, out_n 15.5 fF (out_n's run over the pair
     to the right edge), beside the followers' 90 fF load.
     """
@@ -1028,8 +1035,9 @@ def draw_ring_dummy(layout, name="harx_ring_dummy"):
     tracks and ports), so that o2_p o2_n see what the buffers show o1, o3 and o4. Ports
     o2_p o2_n vbn on the left, vcc on top, vss below. Size 23.0 x 46.6 um. Input
     capacitance as harx_cml_buf's: one npn13G2 Nx=1 base a side and, from signoff extract
-    on this cell, o2_p 2.1 fF and o2_n 2.5 fF of wire, equal to the buffer's in_p / in_n
-    to 0.02 fF; the collector nodes da_n da_p carry 1.1 fF each, without the buffer's
+    on this cell in the first drawing, o2_p 2.1 fF and o2_n 2.5 fF of wire, equal to the
+    buffer's in_p / in_n to 0.02 fF (the input tracks, now Metal3, are still the buffer's
+    code; this cell was not extracted alone again); the collector nodes da_n da_p carry 1.1 fF each, without the buffer's
     6.7 um runs to the followers (3.0 fF there), which the inputs see only through the
     pair's base-collector capacitance."""
     if layout is not LY:
@@ -1241,7 +1249,7 @@ LOAD_Y = STAGE_H - H_BUF            # the load's top rail on the stage's
 XM = W_BUF + GAP + STAGE_W             # the left column's mirror line = the channel's left edge
 XR = XM + CH                           # the right column's stages start here
 Y_TRK_LO, Y_TRK_HI = Y_B0 - 0.2, RH - Y_B0 + 0.2
-PIN_Y = {"s_p": Y_B0, "p_p": Y_B0 + B_P, "p_n": Y_B0 + 2 * B_P, "s_n": Y_B0 + 3 * B_P,
+PIN_Y = {"s_n": Y_B0, "p_n": Y_B0 + B_P, "p_p": Y_B0 + 2 * B_P, "s_p": Y_B0 + 3 * B_P,
          "o_n": 54.1 + DY, "o_p": 56.3 + DY}
 CTRL_X = {"en": 5.05, "vbn": 7.35, "vfine": 33.5, "vref": 34.6, "b2": 39.97, "b1": 41.77,
           "b0": 45.37}
