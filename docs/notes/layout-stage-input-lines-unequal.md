@@ -14,3 +14,10 @@ mix them (o3: 6.6 / 4.7 fF).
 the nearer bases' stubs). Equal sides need the inputs fed from the pairs' middle (x 15.4, where
 ep's Metal2 and XMB's drain run now) or lines of one length, which adds about 3.8 fF to the
 p sides; both belong to the stage's next redraw.
+
+**Second attempt (docs/notes/ring-top-layout-attempts.md).** The lines now run on Metal3 to
+Metal5, 1.8 um apart, each base's stub on its line's metal: s_p 1.18, p_p 1.67, p_n 2.25, s_n
+2.86 fF extracted alone, 2.3 fF more on the n side (3.8 before). On upper metals the order is
+free (a line crosses other stubs on other metals); with the farthest base's line highest the
+nodes' sides came within 1.7 fF, but the long s_n line then runs just under the bases, next
+to the stage's collectors, and the ring ran 0.2 % slower at ss: not kept.

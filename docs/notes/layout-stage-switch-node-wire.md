@@ -19,3 +19,8 @@ single row of the six caps over the core with each switch under its own plate an
 next to its drain would leave about the plate alone (0.4 to 0.9 fF); the keepers' length is the
 obstacle (the schematic's rhigh 0.5 x 34 um straight; a shorter keeper or a bent one, b = 1
 with l per segment, would be the schematic's choice).
+
+**Measured since.** The ring bench at ss on an extraction of the ring with the switch nodes'
+capacitors to vss removed (1.64 fF a node, a scratch netlist) ran 4.0 % faster (5.637 against
+5.421 GHz; docs/notes/ring-top-layout-attempts.md): in the top band this wire weighs about as
+much as 3 fF on every ring node, more than any wire left on the lines.
