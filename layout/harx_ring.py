@@ -20,8 +20,9 @@
 #   "48 devices and 15 ports match". XS2p/XS2n are drawn as two 4.5 um fingers on one drain
 #   (the schematic: one 9 um finger); lvs merges them, and the drawn drain junction on d2 is
 #   smaller than the schematic's ad = 3.06e-12 (1.71e-12 extracted, shared by both fingers).
-#   XMA/XMB extract with as = ad = 3.4e-12 (the PCell's diffusion) against the schematic's 6e-12. Four stages abutted in a row at
-#   a 48.8 um pitch (a trial GDS under build/): the kit's deck found no violation.
+#   XMA/XMB extract with as = ad = 3.4e-12 (the PCell's diffusion) against the schematic's
+#   6e-12. Four stages of the first drawing abutted in a row at a 48.8 um pitch (a trial GDS
+#   under build/): the kit's deck found no violation (not repeated on the lifted core).
 #   Rails: Metal1 1.6 um under Metal2 1.6 um on each edge; the stage draws at most 1.3 mA from
 #   vcc (tails and fine pair about 0.5 mA, the hold sink 0.8 mA in stage 1's hold), 0.81 mA/um
 #   of Metal1 alone against the kit's 1 mA/um (DCCURRENTDENSITY of Metal1 in the kit's
