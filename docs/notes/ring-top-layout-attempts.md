@@ -21,7 +21,8 @@ figure is from the extracted layout; none from the schematic.
 | 2f | 2d with each base's stub on its line's metal, from a stack at the pin (drawn) | 22.5 to 25.7 | 23.9 | 2.27 | **5.479** |
 
 Same extractions without the shields (empty places): 2a 5.429 GHz (mean 24.5), 2c 5.444 GHz
-(mean 23.9). At tt / ff: step 2e 7.251 / 9.578 GHz, step 2f 7.286 / 9.629 GHz (step 1:
+(mean 23.9), 2f 5.494 GHz (mean 23.4): the shields cost about 0.3 % at ss and still stand
+(135-degree neighbours on the channel, layout/harx_ring.py's header). At tt / ff: step 2e 7.251 / 9.578 GHz, step 2f 7.286 / 9.629 GHz (step 1:
 6.943 / 9.120).
 DRC (kit deck through signoff) and LVS clean at 2d, 2e and 2f (not run at 2b, 2c); 2a's GDS
 had 8 M1.b notches, LVS clean (layout-stage-base-stack-notch.md; the fix moved the wire by
