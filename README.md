@@ -56,7 +56,9 @@ that corner's block runs on transistors) or **schematic** (transistors; no block
 drawn yet). Every figure in the table is from the whole CI run of commit 0d32ad8 (`.ci/run` on a
 clean clone with an empty HOME, 2026-12-21, 05:58 to 06:57: `signoff run signoff/harx.toml`,
 its benches `lane`, `model`, `iq`, `word`, `startup`, `channel`, `logic`), unless the row says
-otherwise; the commit after it changed only this page and docs/notes/ci-cost-ring-runs.md. Every HBT of the cells sits at a static temperature rise (`selft=0` with `dtemp` at its mean rise in the lane's operation:
+otherwise; the commits after it changed this page, docs/notes/ci-cost-ring-runs.md, the
+ring's layout script and its notes, and signoff/pending's reason for `ring_layout` (none of
+them is read by CI's checks). Every HBT of the cells sits at a static temperature rise (`selft=0` with `dtemp` at its mean rise in the lane's operation:
 docs/notes/hbt-static-rise.md; harx_ring_ref's four HBTs from its own bench's operating point).
 
 | row (figure) | limit | tt | ss | ff | source |
@@ -82,7 +84,7 @@ docs/notes/hbt-static-rise.md; harx_ring_ref's four HBTs from its own bench's op
 | channel loss at 5 GHz (`channel_loss`) | 14.0 to 14.5 dB | 14.25 dB | - | - | channel model, bench `channel` |
 | logic bench failures / cases, reset unknowns (`logic_bench`, `logic_cases`, `logic_reset`) | 0 / >= 4 / 0 | 0 / 90 / 0 | - | - | RTL: Verilator around the model on the tables of tt, ss and ff, Icarus |
 | room for the extraction: top band (band 7, vfine 1.7 V) with every estimated ring wire doubled (no row; `ring_top` will judge the drawn ring) | >= 5.5 GHz | 7.80 GHz | 5.88 GHz | 10.24 GHz | schematic, block bench `ring_top_wire` (benches/blocks/ring.toml), 2026-12-21, not in CI |
-| the drawn ring's top band (band 7, vfine 1.7 V, the slice's loads; `ring_top`, the row of signoff/harx_ring.limits.toml, whose configuration is not written yet) | >= 5.5 GHz | 6.94 GHz | **5.25 GHz** | 9.12 GHz | extracted (Magic, c), bench `ring` through a scratch configuration, layout of commit 7a5d530, not in CI (schematic: 9.12 / 6.78 / 12.14) |
+| the drawn ring's top band (band 7, vfine 1.7 V, the slice's loads; `ring_top`, the row of signoff/harx_ring.limits.toml, whose configuration is not written yet) | >= 5.5 GHz | 7.29 GHz | **5.48 GHz** | 9.63 GHz | extracted (Magic, c), bench `ring` through a scratch configuration, the layout as committed after the CI run (the first drawing of commit 7a5d530: 6.94 / 5.25 / 9.12), not in CI (schematic: 9.12 / 6.78 / 12.14; docs/notes/ring-top-layout-attempts.md) |
 
 Lane details (schematic, the CI run): the model handed over at band 3 / vctl 1.238 V (tt),
 band 6 / 0.907 V (ss), band 0 / 1.256 V (ff); each lane settled 120 bits and compared 504
@@ -136,7 +138,7 @@ its up and down latencies, the preset's resistance and target (the ring's refere
 delay, the ring's I/Q error and duties; the sampler's offset is 0 by assumption (no mismatch in
 the block runs; the iq bench's mismatch samples are the ring's).
 
-Plots: `docs/plots/ring_layout.png` (the drawn ring, layout/harx_ring.py, commit 7a5d530);
+Plots: `docs/plots/ring_layout.png` (the drawn ring, layout/harx_ring.py as committed);
 `docs/plots/lane_eye.png` and `lane_vctl.png` (the tt lane of the CI run of 73fead9,
 `tools/plot_lane.py`, schematic, raised-cosine driver edges: not made again on the linear ones); `docs/plots/training.png` (the model's training from reset at
 tt, `tools/plot_training.py`) was made on the CI run of a6f4fe6, on the former ring, sequencer
@@ -161,8 +163,9 @@ pulse steps up to 1,200 ppm; at ff's own steps (1,582 / 1,438 ppm) the bound is 
 worst alignment (open, `trim_bound_ff`; the sweep's runs there end within 843 ppm), and it gives
 up with `cal_fail` after one time-out of 40 us for the whole training (docs/logic.md). The ring
 is drawn (layout/harx_ring.py: 241.2 x 239.9 um, DRC and LVS clean on a scratch configuration,
-not yet in CI): its first extraction runs the top band at 6.94 / 5.25 / 9.12 GHz at tt / ss /
-ff, short of `ring_top`'s 5.5 GHz at ss (docs/notes/ring-layout-first-extraction.md).
+not yet in CI): its extraction runs the top band at 7.29 / 5.48 / 9.63 GHz at tt / ss / ff
+after a second attempt by layout alone (the first drawing 6.94 / 5.25 / 9.12), still short of
+`ring_top`'s 5.5 GHz at ss (docs/notes/ring-top-layout-attempts.md).
 Every bench makes the simulations whose figures it prints, in its own run folder: no result
 is shared between benches. Open (`signoff/pending` lists every row and part): the logic's flow,
 the drawn ring's configuration and its extraction in the lane, the integration package, the

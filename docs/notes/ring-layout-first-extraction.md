@@ -29,7 +29,7 @@ arithmetic of layout/harx_ring.py's header), the tails' and the hold's wires.
 schematic left (20 fF a node for 5.5 GHz at ss) was sized on estimates that held no in-cell
 wire but the outputs'.
 
-**Fix: not made yet (ring_top's first recorded attempt).** Options: a stage with its pairs,
+**Fix: the second attempt, by layout alone, is docs/notes/ring-top-layout-attempts.md (5.479 GHz at ss, still short).** The first attempt's options: Options: a stage with its pairs,
 loads and bands packed tighter around the output nodes (the keepers' 34 um rhigh bent, or under
 the caps), the inputs fed from the centre (also equalises the 3.8 fF p/n difference), fewer or
 smaller band caps in the top band with a ring current raised to keep the swing, or a shorter
