@@ -84,11 +84,14 @@
 //   1.23 at ss, 1.10 at ff); and e = 0's 977 ppm below 1,000 whatever the step. At ff's own
 //   steps, u = 1,582 and d = 1,438 ppm, the two-up-pulse side's bound 2u - d - d / 2 is 1,007
 //   ppm: 7 ppm past the window in its worst alignment (open; the sweep's runs at 1,580 / 1,440
-//   end within 843 ppm, the model's ff trim error is 604 ppm). The bound is on the ring's mean over the count (6.6 us); the supply ripple moves
-//   the ring about it by the pushing times the ripple (25 mVpp at 54 MHz/V at ss: +-134 ppm).
+//   end within 843 ppm, the model's ff trim error is 604 ppm). The bound is on the ring's mean
+//   over the count (6.6 us); the supply ripple moves the ring about it by the pushing times the
+//   ripple (25 mVpp at 54 MHz/V at ss: +-134 ppm).
 //   A half pulse on silicon carries its switch's charge whole (the up pulse's 0.5 mV at tt), so
 //   it moves more than half a step: the bound holds while a half pulse moves at most 1,000 ppm
-//   less the other side's half, which the 3.2 and 3.7 mV steps keep with room.
+//   less the other side's half, which tt's 3.70 / 3.17 mV steps keep with room; at ss's and
+//   ff's steps (3.11 and 4.48 mV up) the switch's charge was not measured, so this margin is not
+//   shown there (open with ff's bound above).
 //   tests/logic/seq/sweep.sh: 380 runs, 480 to 1,600 ppm a pulse and up / down 651 / 560,
 //   1,200 / 1,032 and 1,580 / 1,440 ppm: its figures are in docs/notes/logic-trim-step-range.md.
 //

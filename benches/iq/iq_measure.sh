@@ -23,6 +23,8 @@
 # Prints `name = number` lines; any failure of harx-meas, a missing figure or a failed check
 # exits non-zero with a message on stderr.
 set -euo pipefail
+# the oscillation check shared with the other ring measurement (benches/lib/osc_check.sh)
+. "$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)/../lib/osc_check.sh"
 [ $# -eq 6 ] || { echo "iq_measure: usage: iq_measure.sh MEAS TABLE FROM TO MIN_CYCLES SWING_MIN" >&2; exit 2; }
 MEAS=$1 TABLE=$2 FROM=$3 TO=$4 MIN_CYCLES=$5 SWING_MIN=$6
 [ -x "$MEAS" ] || { echo "iq_measure: $MEAS is not an executable" >&2; exit 1; }
@@ -45,28 +47,7 @@ fig() {  # out-name figure-name: its value, or a failure
   echo "$v"
 }
 
-for sig in di dq; do
-  for half in "$FROM $MID" "$MID $TO"; do
-    read -r a b <<< "$half"
-    meas osc0 freq --table "$TABLE" --signal $sig --from "$a" --to "$b" --threshold 0
-    n0=$(fig osc0 cycles)
-    for lvl in "$SWING_MIN" "-$SWING_MIN"; do
-      if ! "$MEAS" freq --table "$TABLE" --signal $sig --from "$a" --to "$b" --threshold "$lvl" \
-           > "$TMP/oscl" 2> "$TMP/oscl.err"; then
-        echo "iq_measure: $sig never crosses $lvl V twice from $a to $b s: it swings less than" \
-          "$SWING_MIN V or stops ($(cat "$TMP/oscl.err"))" >&2
-        exit 1
-      fi
-      nl=$(fig oscl cycles)
-      d=$(( n0 - nl )); d=${d#-}
-      if [ "$d" -gt 1 ]; then
-        echo "iq_measure: $sig crosses $lvl V $nl times but 0 V $n0 times from $a to $b s:" \
-          "it swings less than $SWING_MIN V or stops" >&2
-        exit 1
-      fi
-    done
-  done
-done
+osc_check iq_measure "$MEAS" "$TABLE" "$FROM" "$TO" "$SWING_MIN" di dq
 
 meas freq freq --table "$TABLE" --signal di --from "$FROM" --to "$TO" --threshold 0
 CYC=$(fig freq cycles)

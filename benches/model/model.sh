@@ -81,8 +81,9 @@
 # 560 s at tt with 2 ns and 8 ns (docs/notes/model-bench-shared-runs.md; the earlier history
 # in docs/notes/model-bench-cost.md). The 8 tuning runs take about 70 %: two thirds of a tuning
 # run is device evaluation at the 2 ps bound (docs/notes/ci-cost-without-store.md). Since then
-# the ring runs run under KLU (docs/notes/ci-cost-ring-runs.md). NJOBS 3: a whole CI run makes two sets a corner (the
-# benches `model` and `lane`, the lane's at nice 19) beside the iq, word and startup benches.
+# the ring runs run under KLU (docs/notes/ci-cost-ring-runs.md). NJOBS 3: a whole CI run makes
+# two sets a corner (the benches `model` and `lane`, the lane's at nice 19) beside the iq, word
+# and startup benches.
 # Every figure comes from runs made at this corner on these inputs. Any failed run,
 # measurement or missing figure exits non-zero. The block figures print as `name = number`.
 #
@@ -196,23 +197,20 @@ band_level() {  # band bit-index vdd-offset: the bit's source level
     'BEGIN{printf "%.6g", (int(b / 2^k) % 2) * (v + d)}'
 }
 
-# The tuning runs' plateaus: level k (0..4) of FINES; band b's window [tune_from k b, tune_to k
-# b]; the step to level k (k >= 1) starts where window k-1 ends and ramps for TUNE_RAMP.
+# The tuning runs' plateaus: level k (0..4) of FINES; its window [tune_from k, tune_to k]; the
+# step to level k (k >= 1) starts where window k-1 ends and ramps for TUNE_RAMP.
 tune_level() { echo "$FINES" | awk -v k="$1" '{print $(k + 1)}'; }
-tune_win() {  # band: its windows' length (the same for every band)
-  echo "$TUNE_WIN"
-}
-tune_from() {  # plateau band
-  awk -v k="$1" -v f=$TUNE_FROM -v w="$(tune_win "$2")" -v s=$TUNE_SETTLE \
+tune_from() {
+  awk -v k="$1" -v f=$TUNE_FROM -v w=$TUNE_WIN -v s=$TUNE_SETTLE \
     'BEGIN{printf "%.6e", k == 0 ? f : f + w + (k - 1) * (s + w) + s}'
 }
-tune_to() { awk -v a="$(tune_from "$1" "$2")" -v w="$(tune_win "$2")" 'BEGIN{printf "%.6e", a + w}'; }
-tune_stop() { tune_to 4 "$1"; }
-tune_pwl() {  # band: the stepping source's PWL points
+tune_to() { awk -v a="$(tune_from "$1")" -v w=$TUNE_WIN 'BEGIN{printf "%.6e", a + w}'; }
+tune_stop() { tune_to 4; }
+tune_pwl() {  # the stepping source's PWL points
   local k out="0 $(tune_level 0)"
   for k in 1 2 3 4; do
-    out="$out $(tune_to $((k - 1)) "$1") $(tune_level $((k - 1)))"
-    out="$out $(awk -v a="$(tune_to $((k - 1)) "$1")" -v r=$TUNE_RAMP 'BEGIN{printf "%.6e", a + r}') $(tune_level $k)"
+    out="$out $(tune_to $((k - 1))) $(tune_level $((k - 1)))"
+    out="$out $(awk -v a="$(tune_to $((k - 1)))" -v r=$TUNE_RAMP 'BEGIN{printf "%.6e", a + r}') $(tune_level $k)"
   done
   echo "$out"
 }
@@ -282,7 +280,7 @@ Cwvc  vfine vss 20f
 Cwvr  vref vss 20f
 * vfine through the loop filter's R1 (harx_loop_filter's rsil) from a static source, or one
 * stepping through the fine voltages (plateaus, ramps of $TUNE_RAMP s)
-$(if [ "$vf" = steps ]; then echo "Vfine vfs 0 DC $(tune_level 0) PWL($(tune_pwl "$band"))"; else echo "Vfine vfs 0 DC $vf"; fi)
+$(if [ "$vf" = steps ]; then echo "Vfine vfs 0 DC $(tune_level 0) PWL($(tune_pwl))"; else echo "Vfine vfs 0 DC $vf"; fi)
 XRfine vfs vfine vss rsil w=2e-6 l=57.2e-6
 * band bits and ring_en from CMOS drivers on vdd, 1 kohm: the ring held at the operating
 * point (one solution, no .ic, no kick) and released at 20 ps with a 50 ps edge
@@ -923,7 +921,7 @@ tune_measure() {  # job
   band=${j#tune_b}
   [ -s "$d/ring.txt" ] || die "tuning run band $band wrote nothing (see $d/deck.log)"
   for k in 0 1 2 3 4; do
-    vf=$(tune_level $k); a=$(tune_from $k "$band"); b=$(tune_to $k "$band")
+    vf=$(tune_level $k); a=$(tune_from $k); b=$(tune_to $k)
     m=$(awk -v a="$a" -v b="$b" 'BEGIN{printf "%.6e", (a + b) / 2}')
     bm level --table "$d/ring.txt" --signal "v(vfine)" --from "$a" --to "$b" > "$d/vfine_$k.txt" ||
       die "no vfine level for band $band, plateau $k (see $d/deck.log)"
@@ -1011,7 +1009,7 @@ promote() {  # jobs: those still waiting in the queue go to its front (running o
 
 # ---- the jobs, in their starting order: every band's tuning run first (the band search), then
 # the other block runs; the triggers put pushing and noise at the front once the band is picked
-for b in 0 1 2 3 4 5 6 7; do ring_deck "$(tune_job $b)" "$b" steps 0 0 "$(tune_stop "$b")"; done
+for b in 0 1 2 3 4 5 6 7; do ring_deck "$(tune_job $b)" "$b" steps 0 0 "$(tune_stop)"; done
 cp_decks
 lf_deck
 pulse_deck

@@ -30,7 +30,7 @@
 *   no kick (circuits/top/harx_ring.sp), with harx_bias's nodes held for the operating point
 *   (below). Not held and released as in the lane's tuning runs: after a release the ring's
 *   frequency settles with a time constant of about 7 ns (at ss over 2 to 5 ns 6.7919 GHz,
-*   over 25 to 30 ns 6.7824; docs/notes/ring-extraction-self-heating.md), since each off band
+*   over 25 to 30 ns 6.7824; docs/notes/ring-extraction-bench-release.md), since each off band
 *   switch's node leaves its held level through its 100 kohm keeper. From its balanced DC
 *   point the ring reads 6.7820 GHz over 2 to 5 ns: the settled figure, in a 5 ns run.
 * Run: 5 ns of transient, 1 ps steps, 2 ps at most (the ring benches' settings); the figures

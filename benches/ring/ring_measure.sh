@@ -24,6 +24,8 @@
 # Any failure of a measurement program, a missing figure or a failed check exits non-zero with
 # a message on stderr.
 set -euo pipefail
+# the oscillation check shared with the other ring measurement (benches/lib/osc_check.sh)
+. "$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)/../lib/osc_check.sh"
 [ $# -eq 0 ] || [ $# -eq 1 ] || [ $# -eq 3 ] ||
   { echo "ring_measure: usage: ring_measure.sh [TABLE [FROM TO]]" >&2; exit 2; }
 TABLE=${1:-${SIGNOFF_DIR:-.}/ring.txt}
@@ -56,28 +58,7 @@ fig() {  # out-name figure-name: its value, or a failure
   echo "$v"
 }
 
-for sig in di o1d; do
-  for half in "$FROM $MID" "$MID $TO"; do
-    read -r a b <<< "$half"
-    run osc0 "$MEAS" freq --table "$TABLE" --signal $sig --from "$a" --to "$b" --threshold 0
-    n0=$(fig osc0 cycles)
-    for lvl in "$SWING_MIN" "-$SWING_MIN"; do
-      if ! "$MEAS" freq --table "$TABLE" --signal $sig --from "$a" --to "$b" --threshold "$lvl" \
-           > "$TMP/oscl" 2> "$TMP/oscl.err"; then
-        echo "ring_measure: $sig never crosses $lvl V twice from $a to $b s: it swings less" \
-          "than $SWING_MIN V or stops ($(cat "$TMP/oscl.err"))" >&2
-        exit 1
-      fi
-      nl=$(fig oscl cycles)
-      d=$(( n0 - nl )); d=${d#-}
-      if [ "$d" -gt 1 ]; then
-        echo "ring_measure: $sig crosses $lvl V $nl times but 0 V $n0 times from $a to $b s:" \
-          "it swings less than $SWING_MIN V or stops" >&2
-        exit 1
-      fi
-    done
-  done
-done
+osc_check ring_measure "$MEAS" "$TABLE" "$FROM" "$TO" "$SWING_MIN" di o1d
 
 run freq "$MEAS" freq --table "$TABLE" --signal di --from "$FROM" --to "$TO" --threshold 0
 run early "$MEAS" freq --table "$TABLE" --signal di --from "$FROM" --to "$MID" --threshold 0
