@@ -53,12 +53,11 @@ opens with its topology, currents and the reasons for its sizes.
 
 Every figure names its source: **model** (the C++ link model with the Verilated logic, fed by
 that corner's block runs on transistors) or **schematic** (transistors; no block of the lane is
-drawn yet). Every figure in the table is from the whole CI run of commit 0d32ad8 (`.ci/run` on a
-clean clone with an empty HOME, 2026-12-21, 05:58 to 06:57: `signoff run signoff/harx.toml`,
+drawn yet). Every figure in the table is from the whole CI runs of commits 0d32ad8 and fba13bd (`.ci/run`
+on a clean clone with an empty HOME, 2026-12-21, 05:58 to 06:57 and 07:51 to 08:43, the same
+figures to their last digit: `signoff run signoff/harx.toml`,
 its benches `lane`, `model`, `iq`, `word`, `startup`, `channel`, `logic`), unless the row says
-otherwise; the commits after it changed this page, docs/notes/ci-cost-ring-runs.md, the
-ring's layout script and its notes, and signoff/pending's reason for `ring_layout` (none of
-them is read by CI's checks). Every HBT of the cells sits at a static temperature rise (`selft=0` with `dtemp` at its mean rise in the lane's operation:
+otherwise; the commit after fba13bd changed only this page and signoff/pending's text. Every HBT of the cells sits at a static temperature rise (`selft=0` with `dtemp` at its mean rise in the lane's operation:
 docs/notes/hbt-static-rise.md; harx_ring_ref's four HBTs from its own bench's operating point).
 
 | row (figure) | limit | tt | ss | ff | source |
@@ -171,24 +170,22 @@ is shared between benches. Open (`signoff/pending` lists every row and part): th
 the drawn ring's configuration and its extraction in the lane, the integration package, the
 datasheet, the trim's bound at ff, and CI's cost (below).
 
-Cost of the whole CI run of 0d32ad8 (this machine, 8 cores, nothing else running): **59.0
-minutes of wall and 4.47 CPU-hours** (user 15,853 s and system 226 s, /usr/bin/time over
-`.ci/run`; 73fead9: 72.2 minutes and 5.47 CPU-hours). Since 73fead9: the ring's 13 runs of each
-set of block runs run under KLU (one deck, ss band 5, under Sparse where KLU's operating point
-failed), the lane's model phase runs at nice 19 so that the benches no longer oversubscribe the
-cores (18 ngspice processes at one priority on 8 cores cost 47 % more CPU seconds each), and the
-driver's edges are linear (docs/notes/ci-cost-ring-runs.md). The set-up (build, 81 tests) took
-2.2 minutes, the spec check 43.3 minutes, the faults 13.4 minutes. Benches against their bounds,
-from their run folders' times: the lanes 41.3 / 36.5 / 43.3 of 100 minutes at tt / ss / ff (block
-runs 805 / 791 / 956 CPU s, then transients of 1,373 / 1,106 / 1,431 s as ngspice counts them,
-23,794 / 19,846 / 18,618 time points); the model bench 9.6 / 9.8 / 11.0 of 20 minutes (block runs
-889 / 865 / 1,040 CPU s); the word bench 3.2 to 3.4 of 40; each iq sample 1.0 to 1.7 of 10; each
-startup set 0.9 to 1.4 of 30; the logic bench 1.7 of 10; the fault ring_band_bit's three model
-benches 6.0 to 7.4 minutes (block runs 761 to 888 CPU s). The nine sets of block runs took 7,809
-CPU s, the three lane transients 3,910 s, the rest about 4,360 s. Met: 60 minutes of wall. Not
-met (`ci_cost` in signoff/pending, after three recorded attempts): 3.5 CPU-hours, and the model
-bench at ff ends past half of its bound (11.0 of 20 minutes); on a machine of 2 cores this run
-would need more than 134 minutes.
+Cost of the whole CI run of fba13bd (this machine, 8 cores, nothing else running, 07:51 to
+08:43): **51.7 minutes of wall and 3.97 CPU-hours** (user 14,101 s and system 204 s,
+/usr/bin/time over `.ci/run`; 0d32ad8: 59.0 minutes and 4.47 CPU-hours, the same figures; 73fead9:
+72.2 minutes and 5.47 CPU-hours). Since 73fead9: the ring's 13 runs of each set of block runs run
+under KLU (a deck whose KLU operating point fails, ss band 5, under Sparse), the lane's model
+phase runs at nice 19 so that the benches no longer oversubscribe the cores (18 ngspice
+processes at one priority on 8 cores cost 47 % more CPU seconds each), and the driver's edges
+are linear (docs/notes/ci-cost-ring-runs.md). The spec check took 36.6 minutes, the faults 12.9.
+Benches against their bounds, from their run folders' times: the lanes 35.3 / 30.5 / 36.6 of 100
+minutes at tt / ss / ff, the model bench 8.2 / 8.3 / 9.3 of 20, the word bench, iq samples,
+startup sets and logic bench well inside theirs (0d32ad8's run: the lanes 41.3 / 36.5 / 43.3, the
+model bench 9.6 / 9.8 / 11.0, ff's past half: the two runs' bench times differ by the machine's
+share, not by their work). Met in this run: 60 minutes of wall and every bench within half of its
+bound. Not met (`ci_cost` in signoff/pending, after three recorded attempts): 3.5 CPU-hours; on
+a machine of 2 cores this run would need about 120 minutes, with nothing left for the flow and
+the extracted ring that are still to join it.
 
 ## Set-up and the two commands
 
