@@ -24,9 +24,10 @@ tools:
 	cmake --build $(BUILD) -j $$(nproc)
 
 # What CI runs: the tests, then signoff run, whole, on every configuration in signoff/, then the
-# open list. Any unlisted test failure or a SIGNOFF FAIL/ERROR fails the target.
+# open list. Any unlisted test failure or a SIGNOFF FAIL/ERROR fails the target. The ring's GDS
+# (make layout) comes first: both configurations read it (harx_ring is a drawn cell of each).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: tools
+test: tools layout
 	tests/run-tests.sh $(BUILD)
 	@status=0; for cfg in $(CONFIGS); do \
 	  echo "== signoff run $$cfg"; \

@@ -24,7 +24,11 @@
 *     latch clock pairs (npn13G2 Nx=1 bases at 0.5 mA) plus 15 fF wire a side, about 90 fF;
 *     at 5 GHz and 0.31 V the peak slope of the clock needs about 0.45 mA, and 0.6 mA keeps the
 *     falling edge (the one the tail discharges) as fast as the rising one (follower on).
-*   Cwa1/Cwa2 3 fF: estimated wire from the pair's collectors to the followers' bases.
+*   No estimated wire in this file: the buffer is drawn (harx_cml_buf in layout/harx_ring.py),
+*     and the ring's three simulate as extracted, where each collector node carries 3.0 fF of
+*     wire (signoff's extraction of harx_ring, 2026-12-21; the 3 fF estimate that stood here
+*     until then). The front's three buffers (harx_rx_front, not drawn) therefore carry no wire
+*     on these inner nodes, 3 fF a node short at 2.5 and 1.25 GHz.
 *
 * Figures (benches/blocks/ring.sp, buffer of ring stage 1 into six latch clock pairs and
 * 15 fF a side; band 3, vfine 1.2 V): out_p swing 332 / 308 / 341 mV peak to peak
@@ -68,6 +72,4 @@ XQtf1 out_p vbn ef1  vss npn13G2v Nx=1 m=6 selft=0 dtemp=0.69
 XRtf1 ef1  vss  vss  rppd w=1e-6 l=7e-6 m=6
 XQtf2 out_n vbn ef2  vss npn13G2v Nx=1 m=6 selft=0 dtemp=0.69
 XRtf2 ef2  vss  vss  rppd w=1e-6 l=7e-6 m=6
-Cwa1  a_p  vss 3f
-Cwa2  a_n  vss 3f
 .ends harx_cml_buf

@@ -220,7 +220,6 @@ cat > iq.sp <<EOF
 .include $SIGNOFF_NETLIST
 .include $ROOT/circuits/top/harx_cml_div2.sp
 .include $ROOT/circuits/top/harx_alexander_pd.sp
-.include $ROOT/circuits/top/harx_ring.sp
 .include $ROOT/benches/lib/harx_package.sp
 .option reltol=1e-4
 * supplies through the package, no ripple

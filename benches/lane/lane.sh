@@ -143,8 +143,9 @@ band_bits() {  # band -> "b0 b1 b2" in volts at vdd
 }
 
 PARENTS=(circuits/top/harx_cml_dff.sp circuits/top/harx_cml_div2.sp circuits/top/harx_demux12.sp
-         circuits/top/harx_alexander_pd.sp circuits/top/harx_ring.sp
-         circuits/top/harx_cdr.sp circuits/top/harx_rx_front.sp)
+         circuits/top/harx_alexander_pd.sp circuits/top/harx_cdr.sp circuits/top/harx_rx_front.sp)
+# harx_ring is a cell (drawn): its extraction comes in $SIGNOFF_NETLIST (its schematic under
+# --schematic).
 includes() {
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"

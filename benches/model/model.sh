@@ -13,9 +13,10 @@
 #                 by ring_en low at the operating point and released at 20 ps; one run a band
 #                 0..7, vfine through the loop filter's R1 (its rsil) from a source stepping
 #                 through 0.7, 0.95, vdd, 1.45, 1.7 V (plateaus; 50 ps ramps); each plateau's f
-#                 from the I output's rising crossings over a 1.6 ns window (harx-meas freq:
-#                 1.5 to 3.1 ns for the first, then from 0.5 ns after each step; each half of
-#                 it holds two periods of the slowest band, 2.54 GHz at ss), swing the
+#                 from the I output's rising crossings over a 1.8 ns window (harx-meas freq:
+#                 1.5 to 3.3 ns for the first, then from 0.5 ns after each step; each half of
+#                 it holds two periods of the slowest band, band 0 at ss: 2.33 GHz on the
+#                 drawn ring's extraction), swing the
 #                 single-ended peak-to-peak of ci_p there; each window checked settled (vfine's
 #                 mean within 1 mV of its level, its ripple below 20 mV, f over the window's
 #                 halves within 0.1 %); a setting whose ci_p swings less than 50 mV there (the
@@ -157,13 +158,15 @@ awk -v v="$VDD" 'BEGIN{exit !(v > 0.95 && v < 1.45)}' || die "vdd $VDD lies outs
 TUNE_T=3.5e-9         # the run at the pick: 3.5 ns, f and slope over 1.5 to 3.5 ns (the ring is at
 TUNE_FROM=1.5e-9      # full swing within 1.4 periods of its release at every corner, harx_ring)
 # tuning runs: one a band, vfine stepping through FINES (rising); plateau k's window is TUNE_WIN
-# long (each half of it holds two periods of the slowest band, band 0 at ss: 2.54 GHz at vfine
-# 0.7 V) and starts TUNE_SETTLE after its step (the first at TUNE_FROM), a step's ramp
+# long (each half of it holds two periods of the slowest band, band 0 at ss at vfine 0.7 V:
+# 2.54 GHz on the schematic with its estimated wire, 2.33 GHz extracted, which 1.6 ns no
+# longer held: 1 rising crossing in a half) and starts TUNE_SETTLE after its step (the first
+# at TUNE_FROM), a step's ramp
 # TUNE_RAMP. The same window for every band: shorter windows for the faster bands were tried
 # (docs/notes/ci-cost-ring-runs.md) and moved the later plateaus up by as much as 251 ppm, read
 # earlier in the settling of the band-switch nodes after the ring's release (about 7 ns,
 # docs/notes/ring-extraction-bench-release.md), so they went.
-TUNE_WIN=1.6e-9
+TUNE_WIN=1.8e-9
 TUNE_SETTLE=0.5e-9
 TUNE_RAMP=50e-12
 PUSH_T=5.5e-9         # pushing runs: f over 1.5 to 5.5 ns, 20 cycles at 5 GHz
@@ -178,8 +181,12 @@ CPV_LEVELS=0.8,1.0,1.2,1.4,1.6   # the charge pump's PD currents over vctl
 # =============================================================================================
 # Decks
 # =============================================================================================
+# harx_ring itself is a cell (drawn: its extraction comes in $SIGNOFF_NETLIST, or its schematic
+# under --schematic); its leaves harx_ring_stage and harx_ring_ref are no cells, and the decks
+# that use them alone include their schematics (RING_LEAVES).
 PARENTS_RING=(circuits/top/harx_cml_dff.sp circuits/top/harx_cml_div2.sp
-              circuits/top/harx_alexander_pd.sp circuits/top/harx_ring.sp)
+              circuits/top/harx_alexander_pd.sp)
+RING_LEAVES=(circuits/harx_ring_stage.sp circuits/harx_ring_ref.sp)
 includes() {  # parent files ...
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
@@ -330,7 +337,7 @@ EOF
 # 6.4 ns tup and one tdn pulse.
 cp_netlist() {  # dc|trim
   local mode=$1
-  includes
+  includes "${RING_LEAVES[@]}"
   cat <<EOF
 .option reltol=1e-4
 Vsup_cc vcc 0 DC {vcc}
@@ -752,7 +759,7 @@ noise_deck() {  # band vfine
   local band=$1 vf=$2 d; d=$(new_run noise)
   {
     echo "* harx model block run, corner $SIGNOFF_CORNER: one ring stage's noise at its crossing, band $band, vfine $vf V"
-    includes
+    includes "${RING_LEAVES[@]}"
     cat <<EOF
 .include $ROOT/benches/lib/harx_package.sp
 * .noise needs the default solver (KLU breaks it)
@@ -773,15 +780,17 @@ XRsn cms_n sn vss rppd w=2e-6 l=6.02e-6
 XRqp cms_p qp vss rppd w=2e-6 l=6.02e-6
 XRqn cms_n qn vss rppd w=2e-6 l=6.02e-6
 * the stage and its lane load: the next stage (primary), the stage after next (secondary),
-* the clock buffer (its outputs with 25 fF a side, as I and Q in the slice), harx_ring's 10 fF
-* of wire a side on the stage's outputs; the stages' reference from harx_ring_ref
+* the clock buffer (its outputs with 25 fF a side, as I and Q in the slice), 24 fF of wire a
+* side on the stage's outputs (the drawn ring's mean node wire, extracted: layout/harx_ring.py's
+* header; the stage's schematic holds none); the stages' reference from harx_ring_ref. The
+* stage and buffer here are schematics: .noise of the extracted ring at a crossing is not run
 Xref vref vbn vcc vss harx_ring_ref
 Xd  pp pn sp sn o_p o_n vfine b0 b1 b2 en vbn vcc vref vss harx_ring_stage
 Xn1 o_p o_n qp qn n1_p n1_n vfine b0 b1 b2 en vbn vcc vref vss harx_ring_stage
 Xn2 qp qn o_p o_n n2_p n2_n vfine b0 b1 b2 en vbn vcc vref vss harx_ring_stage
 Xbf o_p o_n bf_p bf_n vbn vcc vss harx_cml_buf
-Cwo_p o_p vss 10f
-Cwo_n o_n vss 10f
+Cwo_p o_p vss 24f
+Cwo_n o_n vss 24f
 Cwb_p bf_p vss 25f
 Cwb_n bf_n vss 25f
 * vfine through R1 from a static source; band and en from CMOS drivers through 1 kohm

@@ -13,7 +13,7 @@
 *   (o4 crossed). Each stage's output lags its primary input by 45 degrees; the secondary
 *   input, two stages back, leads by 45 degrees, so the secondary loop speeds the ring.
 *   Every stage output carries the same loads: the next stage's primary pair, the stage
-*   after next's secondary pair, one buffer's input and 10 fF of estimated wire. Stages 1, 3
+*   after next's secondary pair, one buffer's input and its wire. Stages 1, 3
 *   and 4 drive a harx_cml_buf (Xb1, Xb3, Xb4: i, q, c135). Stage 2's phase (45 degrees) has
 *   no user in the slice, so it has no buffer: XQd1/XQd2 with their tail XQdt and loads XRd1/
 *   XRd2 are harx_cml_buf's input pair alone (its devices, sizes and 0.4 mA; no followers),
@@ -49,11 +49,19 @@
 * Currents: 4 stages x about 0.47 mA (plus 12 uA each in the hold circuit's gate pull-up),
 *   3 buffers x 1.6 mA, stage 2's buffer pair 0.4 mA, the reference 0.42 mA; in hold stage
 *   1's sink adds about 0.8 mA.
-* Estimated wire loads Cwo*: 10 fF per output node (runs to two stages and a buffer); with the
-*   buffers' Cwa (3 fF on each collector node) these are every estimated wire load inside the
-*   ring, which benches/blocks/ring_top_wire.sp doubles (see the figures).
+* Wire: none in this netlist. The ring is drawn (layout/harx_ring.py, `make layout`), and every
+*   bench that simulates it in the slice simulates its capacitance-only extraction (signoff's
+*   pex of harx_ring; signoff/harx.toml and signoff/harx_ring.toml give it its layout). The
+*   estimated wire loads that stood here before the drawing (Cwo, 10 fF on each stage output;
+*   harx_cml_buf's Cwa, 3 fF on each collector node) left when the extraction came in: the
+*   drawn nodes carry 22.5 to 25.7 fF each (layout/harx_ring.py's header). The figures below
+*   that say "schematic" are of that netlist with the estimates (commit be59068 and before);
+*   --schematic now simulates the ring with no wire at all.
+* Self-heating: the extraction drops each HBT's selft=0 dtemp=X (docs/notes/hbt-static-rise.md),
+*   so the extracted ring simulates with the kit's self-heating on; on the ring bench that moves
+*   the top band by +0.4 / +1.0 / -1.9 MHz at tt / ss / ff (docs/notes/ring-extraction-self-heating.md).
 * Figures (benches/blocks/ring.sp: band 3, vfine 1.2 V, real loads with I and Q at 25 fF of
-*   wire a side, ring_en high, no kick; schematic, this netlist), tt / ss / ff:
+*   wire a side, ring_en high, no kick; schematic with the estimated wire), tt / ss / ff:
 *   freq 4.945 / 3.751 / 6.609 GHz (the first cut: 4.688 / 3.574 / 6.164); i swing 327 / 305 /
 *   331 mV (L2, single-ended p-p), mid 1.49 / 1.44 / 1.57 V; current of the ring, its three
 *   buffers, stage 2's buffer pair and the reference 7.51 / 6.72 / 8.39 mA (the first cut with
@@ -70,7 +78,7 @@
 *   ring's ring_top of at least 5.5 GHz (tt 9.122 / 7.797 GHz, ff 12.157 / 10.237 GHz); the first cut ran 5.93 / 5.45 / 5.04 GHz at Cwo 10 /
 *   16 / 22 fF (docs/notes/ring-top-band-room.md).
 * Enable (benches/blocks/ring_enable.sp, the same loads, ring_en from 1.2 V through 1 kohm, low
-*   for the operating point, released with a 50 ps edge; schematic, this netlist), tt / ss /
+*   for the operating point, released with a 50 ps edge; schematic with the estimated wire), tt / ss /
 *   ff: the operating point converges in gmin stepping with no .ic on the ring; held o_p - o_n
 *   of stages 1..4: 267 / 160 / 372 / 374 mV at tt, 236 / 153 / 355 / 363 at ss, 271 / 162 /
 *   380 / 381 at ff, i held at +0.30 V; worst in hold: Vbc 0.38 / 0.37 / 0.38 V, Vce npn13G2
@@ -105,6 +113,10 @@
 *   -30.5 MHz/V, from vdd -20.9 / +34.0 / -44.3 MHz/V (bands 3 / 6 / 0). With XMB and the band
 *   inverters on vdd the first cut gave 953 / 387 / 1312 MHz/V from vdd
 *   (docs/notes/ring-vdd-reference.md).
+* Leaves (for LVS and --schematic; a deck that has them already keeps its first copy)
+.include ../harx_ring_stage.sp
+.include ../harx_cml_buf.sp
+.include ../harx_ring_ref.sp
 .subckt harx_ring i_p i_n q_p q_n c135_p c135_n vfine vref b0 b1 b2 ring_en vbn vcc vdd vss
 * the reference of the fine pairs and the band inverters, and the preset's target (vref out)
 Xref vref vbn vcc vss harx_ring_ref
@@ -124,12 +136,4 @@ XQdt  dde  vbn  ddt  vss npn13G2v Nx=1 m=4 selft=0 dtemp=0.72
 XRdt  ddt  vss  vss  rppd w=1e-6 l=7e-6 m=4
 XRd1  vcc  da_n vss  rppd w=2e-6 l=5.63e-6
 XRd2  vcc  da_p vss  rppd w=2e-6 l=5.63e-6
-Cwo1p o1_p vss 10f
-Cwo1n o1_n vss 10f
-Cwo2p o2_p vss 10f
-Cwo2n o2_n vss 10f
-Cwo3p o3_p vss 10f
-Cwo3n o3_n vss 10f
-Cwo4p o4_p vss 10f
-Cwo4n o4_n vss 10f
 .ends harx_ring
