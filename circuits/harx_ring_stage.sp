@@ -162,16 +162,16 @@ XNi2 g2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17e-12 ad=0.17e-12 ps=1.68e-
 * band caps
 XC0p o_p d0p cap_cmim w=2.75e-6 l=2.75e-6
 XC0n o_n d0n cap_cmim w=2.75e-6 l=2.75e-6
-XS0p d0p g0 vss vss sg13_lv_nmos w=2.25e-06 l=0.13u as=7.65e-13 ad=7.65e-13 ps=5.18e-06 pd=5.18e-06
-XS0n d0n g0 vss vss sg13_lv_nmos w=2.25e-06 l=0.13u as=7.65e-13 ad=7.65e-13 ps=5.18e-06 pd=5.18e-06
+XS0p d0p g0 vss vss sg13_lv_nmos w=2.25e-06 l=0.13u ng=2 as=0.765e-12 ad=0.4275e-12 ps=5.86e-6 pd=3.01e-6
+XS0n d0n g0 vss vss sg13_lv_nmos w=2.25e-06 l=0.13u ng=2 as=0.765e-12 ad=0.4275e-12 ps=5.86e-6 pd=3.01e-6
 XC1p o_p d1p cap_cmim w=3.87e-6 l=3.87e-6
 XC1n o_n d1n cap_cmim w=3.87e-6 l=3.87e-6
-XS1p d1p g1 vss vss sg13_lv_nmos w=4.5e-06 l=0.13u as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06
-XS1n d1n g1 vss vss sg13_lv_nmos w=4.5e-06 l=0.13u as=1.53e-12 ad=1.53e-12 ps=9.68e-06 pd=9.68e-06
+XS1p d1p g1 vss vss sg13_lv_nmos w=4.5e-06 l=0.13u ng=2 as=1.53e-12 ad=0.855e-12 ps=10.36e-6 pd=5.26e-6
+XS1n d1n g1 vss vss sg13_lv_nmos w=4.5e-06 l=0.13u ng=2 as=1.53e-12 ad=0.855e-12 ps=10.36e-6 pd=5.26e-6
 XC2p o_p d2p cap_cmim w=5.47e-6 l=5.47e-6
 XC2n o_n d2n cap_cmim w=5.47e-6 l=5.47e-6
-XS2p d2p g2 vss vss sg13_lv_nmos w=9.0e-06 l=0.13u as=3.06e-12 ad=3.06e-12 ps=18.68e-06 pd=18.68e-06
-XS2n d2n g2 vss vss sg13_lv_nmos w=9.0e-06 l=0.13u as=3.06e-12 ad=3.06e-12 ps=18.68e-06 pd=18.68e-06
+XS2p d2p g2 vss vss sg13_lv_nmos w=9.0e-06 l=0.13u ng=2 as=3.06e-12 ad=1.71e-12 ps=19.36e-6 pd=9.76e-6
+XS2n d2n g2 vss vss sg13_lv_nmos w=9.0e-06 l=0.13u ng=2 as=3.06e-12 ad=1.71e-12 ps=19.36e-6 pd=9.76e-6
 * DC keepers: 100 kohm rhigh from each switch node to vss (an off switch alone left the node
 * without a DC path and the large decks' operating point unsolvable; 100 kohm is 10 to 30
 * times the off branch's impedance at 5 GHz)

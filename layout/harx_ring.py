@@ -427,6 +427,118 @@ def res(cell, kind, w, l, x, y, rot=0):
 
 
 STAGE_W, STAGE_H = 48.8, 76.0
+
+# The band section (harx_ring_stage's right part): see the header, harx_ring_stage.
+XMB_ = 41.285                 # the mirror line of the n and p band columns
+B_TRK = [35.3, 37.6, 39.9]    # n side tracks of S0n, S1n, S2n (device centres)
+B_ROW = {0: 56.5, 1: 61.2, 2: 65.7}      # each unit's keeper top (its body's upper end)
+B_WF = {0: 1.125, 1: 2.25, 2: 4.5}       # each switch's finger (two fingers, shared drain)
+B_YD = {0: 58.3, 1: 63.0, 2: 68.0}       # each drain's stack up to its plate
+LANE_VSS = 36.45              # n side's vss lane (Metal1) between tracks 0 and 1
+LANE_G = {"g0": 36.45, "g1": 38.75, "g2": XMB_}   # n side's gate lanes (Metal2; g2 shared)
+KEEP_L = 34.0                 # keeper rhigh 0.5 x 34 um (100 kohm, the schematic's)
+XKH_X = 33.6                  # XKh (xh's keeper) left of the band, its top on the xh line
+XKH_Y = 39.8                  # ... its body's lower end, over XMB's gate pad
+
+
+def mx(x):
+    """The p side's image of an n side abscissa."""
+    return 2 * XMB_ - x
+
+
+def band_unit(c, k, xc, side):
+    """Band unit k (0..2) at track centre xc: the switch (lv NMOS, two fingers on one drain)
+    over its keeper, whose top head meets the drain's Metal1 directly; the drain's stack up
+    to Metal5 (the plate above); the gate bar above the fingers, its contact and a Via1 to
+    Metal2; the sources up to a Metal1 vss bar over the gate contact. side = +1 on the n
+    side (the lanes lie to the right of tracks 0 and 2, left of track 1), -1 on the p side
+    (mirrored). Returns the keeper's bottom head, the gate's Via1 and the vss bar."""
+    M1, M2 = "Metal1", "Metal2"
+    yk, wf = B_ROW[k], B_WF[k]
+    hb, ht = res(c, "rhigh", 0.5, KEEP_L, xc - 0.25, yk - KEEP_L)[:2]
+    ya = yk + 1.25                            # the fingers' lower edge
+    sd, gs = mos(c, "nmos", 2 * wf, 0.13, xc - 0.66, ya, ng=2)
+    # drain (the middle strip) down onto the keeper's top head
+    rect(c, M1, xc - 0.1, ht.bottom, xc + 0.1, ya + 0.1)
+    stack(c, xc, B_YD[k], M1, "Metal5")
+    # gates: a poly bar above both fingers, one contact, a Via1 onto Metal2
+    ye = gs[0].top
+    rect(c, "GatPoly", gs[0].left, ye - 0.01, gs[-1].right, ye + 0.52)
+    yg = ye + 0.33
+    rect(c, "Cont", xc - 0.08, yg - 0.08, xc + 0.08, yg + 0.08)
+    cuts(c, "Via1", xc, yg)
+    # sources up beside the gate contact to the vss bar
+    yv1, yv2 = ye + 0.75, ye + 1.05
+    for sb in (sd[0], sd[-1]):
+        rect(c, M1, sb.left, sb.top - 0.1, sb.right, yv2)
+    rect(c, M1, sd[0].left, yv1, sd[-1].right, yv2)
+    return hb, (xc, yg), (yv1, yv2)
+
+
+def draw_band(c):
+    """The six band units, their lanes, XKh, and the gate lines from the inverters."""
+    M1, M2 = "Metal1", "Metal2"
+    # lanes: which way each unit's vss bar and gate line run (n side; p mirrored)
+    to_vss = {0: LANE_VSS, 1: LANE_VSS, 2: XMB_}
+    to_g = {0: LANE_G["g0"], 1: LANE_G["g1"], 2: LANE_G["g2"]}
+    Y_VB = 19.6                               # the vss bar under the keepers
+    tops = {}
+    for side in (1, -1):
+        X = (lambda x: x) if side == 1 else mx
+        for k, xn in enumerate(B_TRK):
+            xc = X(xn)
+            hb, (xg, yg), (yv1, yv2) = band_unit(c, k, xc, side)
+            xv = X(to_vss[k])
+            rect(c, M1, min(xc, xv) - 0.15, yv1, max(xc, xv) + 0.15, yv2)      # vss bar
+            xl = X(to_g[k])
+            rect(c, M2, min(xg, xl) - 0.15, yg - 0.15, max(xg, xl) + 0.15, yg + 0.15)
+            tops[(side, k)] = (xl, yg, xv, yv2)
+            # keeper's bottom head to the vss lane on Metal1
+            yb = (hb.bottom + hb.top) / 2
+            rect(c, M1, min(xc, xv) - 0.15, hb.bottom, max(xc, xv) + 0.15, hb.top)
+        # the vss lanes (Metal1) from the vss bar up to their highest unit
+        for xv in {X(LANE_VSS), X(XMB_)}:
+            ytop = max(t[3] for kk, t in tops.items() if kk[0] == side and abs(t[2] - xv) < 1e-6)
+            rect(c, M1, xv - 0.15, Y_VB - 0.2, xv + 0.15, ytop)
+        # the gate lanes (Metal2) from the bottom up to their unit
+        for k in (0, 1):
+            xl, yg = tops[(side, k)][:2]
+            rect(c, M2, xl - 0.15, 10.0, xl + 0.15, yg + 0.15)
+    xl, yg = tops[(1, 2)][:2]
+    rect(c, M2, xl - 0.15, 10.0, xl + 0.15, yg + 0.15)                # g2, shared lane
+    # the vss bar under the keepers, to the right vss lane (Metal2) down to the rail
+    rect(c, M1, LANE_VSS - 0.15, Y_VB - 0.2, 48.4, Y_VB + 0.2)
+    rect(c, M2, 47.9, 0, 48.4, Y_VB + 0.2)
+    cuts(c, "Via1", 48.15, Y_VB, 1, 1)
+    # gate lines from the inverters' outputs (Metal2 lanes at xi + 0.66 from y 3.5) to the
+    # lanes: g2 on Metal2 to the shared lane, g1 and g0 on Metal3 across the others
+    LANE_INV = {"g0": 46.15, "g1": 42.55, "g2": 40.75}
+    YJ = {"g2": 11.0, "g1": 12.6, "g0": 14.2}
+    for g, xi in LANE_INV.items():
+        y = YJ[g]
+        rect(c, M2, xi - 0.15, 3.5, xi + 0.15, y + 0.2)
+        if g == "g2":
+            rect(c, M2, xi - 0.15, y - 0.15, XMB_ + 0.15, y + 0.15)
+            rect(c, M2, XMB_ - 0.15, y - 0.15, XMB_ + 0.15, 10.2)
+            continue
+        xn, xp = LANE_G[g], mx(LANE_G[g])
+        rect(c, M2, min(xi, xp) - 0.15, y - 0.15, max(xi, xp) + 0.15, y + 0.15)
+        rect(c, M2, xp - 0.15, 10.0, xp + 0.15, y + 0.15)
+        cuts(c, "Via2", xi, y)
+        cuts(c, "Via2", xn, y)
+        rect(c, "Metal3", xn - 0.2, y - 0.2, xi + 0.2, y + 0.2)
+        rect(c, M2, xn - 0.15, 10.0, xn + 0.15, y + 0.2)
+    # XKh (xh's keeper) left of the band: its top on the xh line (Metal2 along the top), its
+    # bottom on Metal1 to the n side's vss lane
+    hb, ht = res(c, "rhigh", 0.5, KEEP_L, XKH_X, XKH_Y)[:2]
+    yv = (ht.bottom + ht.top) / 2             # a bare Via1 in the head (the vcc rail is near)
+    cuts(c, "Via1", XKH_X + 0.25, yv, pad=False)
+    rect(c, M2, XKH_X + 0.02, 73.0, XKH_X + 0.48, yv + 0.1)
+    rect(c, M1, XKH_X + 0.02, hb.bottom, LANE_VSS + 0.15, hb.top)
+    rect(c, M1, LANE_VSS - 0.15, hb.bottom, LANE_VSS + 0.15, Y_VB)
+    # XMd's gate (vss, the Metal1 line at x 32.8 to 33.1) to the n side's vss lane
+    rect(c, M1, 32.8, 50.9, LANE_VSS + 0.15, 51.3)
+
 # The stage's geometry that the top also uses (see the header, harx_ring_stage):
 DY = 8.0                      # the core (pairs, loads, hold cascode, ring pins) lifted by DY
 Y_ONR, Y_OPR = 53.1, 56.3     # the output lines right of the core, under the band caps
@@ -604,7 +716,7 @@ def draw_stage():
     rect(c, M2, 3.45, 16.6, 3.85, 73.4)
     cuts(c, "Via1", 3.65, 16.925)
     rect(c, M1, 3.45, Ch.bottom, Ch.left + 0.5, Ch.top)
-    rect(c, M2, 3.45, 73.0, 47.25, 73.4)                           # xh, along the top
+    rect(c, M2, 3.45, 73.0, XKH_X + 0.48, 73.4)                     # xh, along the top to XKh
 
     # ---- bottom left: XMg (hg to vss, gate en), XNh (bh to vss), XPh (bh to vbn, body vref)
     sdG, gG = mos(c, "nmosHV", 2.0, 0.45, 3.6, 2.6)
@@ -652,89 +764,22 @@ def draw_stage():
     rect(c, M1, 43.48, 5.5, 44.32, 6.4)
     rect(c, "NWell", 39.7, 4.29, 46.9, 5.91)
 
-    # ---- keepers (rhigh 0.5 x 34 um) k = 0..6 under the switches; k6 is XKh on xh
-    XK = [36.0 + 1.8 * k for k in range(7)]
-    tops = []
-    for x in XK:
-        hb, ht = res(c, "rhigh", 0.5, 34.0, x, 8.5)[:2]
-        rect(c, M1, hb.left, 7.5, hb.right, hb.top)
-        tops.append(ht)
-    rect(c, M1, 35.8, 7.5, 48.4, 8.35)                             # keepers' vss bar
-    rect(c, M2, 47.9, 0, 48.4, 51.4)                               # vss lane, right side
-    cuts(c, "Via1", 48.15, 7.9, 1, 1)
-    # ---- band switches (lv NMOS, l 0.13) over keepers 0..5: S0n S1n S2n S2p S1p S0p
-    SW = [(2.25, 1, "g0"), (4.5, 1, "g1"), (4.5, 2, "g2"), (4.5, 2, "g2"), (4.5, 1, "g1"),
-          (2.25, 1, "g0")]
-    Y_SW = 46.0
-    LEVEL = {"g0": 43.5, "g1": 44.1, "g2": 44.7}
-    LANE = {g: XINV[g] + 0.66 for g in XINV}
-    pads = {"g0": [], "g1": [], "g2": []}
-    drains = []
-    for k, (w, ng, g) in enumerate(SW):
-        xs = XK[k] - 0.41
-        sd, gs = mos(c, "nmos", w * ng, 0.13, xs, Y_SW, ng=ng)
-        d = sd[1]
-        drains.append(d)
-        # gate(s): a poly bar under the fingers, one contact, its Metal1 pad
-        x1, x2 = gs[0].left, gs[-1].right
-        rect(c, "GatPoly", x1, 45.30, x2, gs[0].bottom + 0.01)
-        xc = (x1 + x2) / 2
-        rect(c, "GatPoly", xc - 0.18, 45.30, xc + 0.18, 45.66)
-        rect(c, "Cont", xc - 0.08, 45.40, xc + 0.08, 45.56)
-        rect(c, M1, xc - 0.18, 45.30, xc + 0.18, 45.66)
-        pads[g].append(xc)
-        # keeper k's top to the drain: Via1 on both, Metal2 between
-        xd = (d.left + d.right) / 2
-        ht = tops[k]
-        cuts(c, "Via1", xd, (ht.bottom + ht.top) / 2)
-        cuts(c, "Via1", xd, Y_SW + 0.5)
-        rect(c, M2, xd - 0.2, ht.bottom, xd + 0.2, Y_SW + 0.7)
-        # sources up to the vss bar (Metal2, y 50.9 to 51.4)
-        for sb in (sd[0], sd[-1]) if ng == 2 else (sd[0],):
-            xsb = (sb.left + sb.right) / 2
-            rect(c, M1, sb.left, sb.top - 0.1, sb.right, 51.4)
-            cuts(c, "Via1", xsb, 51.15)
-    rect(c, M2, 32.8, 50.9, 48.4, 51.4)                            # switches' vss bar
-    for g, y in LEVEL.items():
-        xs_ = pads[g] + [LANE[g]]
-        rect(c, M1, min(xs_) - 0.18, y - 0.18, max(xs_) + 0.18, y + 0.18)
-        for xp in pads[g]:
-            rect(c, M1, xp - 0.15, y, xp + 0.15, 45.4)
-        cuts(c, "Via1", LANE[g], y)
-        rect(c, M2, LANE[g] - 0.15, 3.5, LANE[g] + 0.15, y + 0.2)  # g lane
+    # ---- the band units: each switch under its own plate, its keeper straight below its
+    # drain (see the header). Three tracks a side at 2.3 um, n side from the outer edge in
+    # (S0n, S1n, S2n), the p side the mirror image about x = XMB_; each unit is drawn once
+    # in band_unit and placed by its track and row.
+    draw_band(c)
     # ---- band capacitors: o_n column on the left, o_p column on the right, rows C0, C1, C2
     CAPS = {"C0n": (2.75, 34.8, 58.0), "C1n": (3.87, 34.8, 62.4), "C2n": (5.47, 34.8, 67.9),
             "C0p": (2.75, 47.77 - 2.75, 58.0), "C1p": (3.87, 47.77 - 3.87, 62.4),
             "C2p": (5.47, 47.77 - 5.47, 67.9)}
     for name, (w, x, y) in CAPS.items():
         place(c, pcell("cmim", w="%.2fu" % w, l="%.2fu" % w), x, y)
-    # bottom plates: a stack on each switch's drain, near its top, and a Metal5 tab of the
-    # plate down to it (Metal5 lies far above the substrate: a third of Metal1's wire
-    # capacitance to it, from the trial's extraction); tabs 0.4 um wide, clear of the other
-    # plates by 0.25 um
-    TAB = {"C0n": (None, 57.4), "C1n": (38.6, 61.8), "C2n": (None, 67.3), "C2p": (None, 67.3),
-           "C1p": (None, 61.8), "C0p": (None, 57.4)}
-    for k, name in enumerate(["C0n", "C1n", "C2n", "C2p", "C1p", "C0p"]):
-        d = drains[k]
-        xd = (d.left + d.right) / 2
-        yv = d.top - 0.3
-        stack(c, xd, yv, "Metal1", "Metal5")
-        xj, ytop = TAB[name]
-        if xj is None:
-            rect(c, "Metal5", xd - 0.15, yv - 0.2, xd + 0.15, ytop + 0.3)
-        else:                                   # around C0n's plate: a jog to x 38.6
-            rect(c, "Metal5", xd - 0.2, yv - 0.2, xj + 0.15, yv + 0.9)
-            rect(c, "Metal5", xj - 0.15, yv + 0.6, xj + 0.15, ytop + 0.3)
     # top plates: TopMetal1 strips down to stacks on the o lines
     stack(c, 35.2, Y_ON, OUT_M, "TopMetal1")
     stack(c, 47.0, Y_OP, OUT_M, "TopMetal1")
     rect(c, "TopMetal1", 34.915, Y_ON - 0.82, 36.7, 67.9 + 5.47 - 0.115)
     rect(c, "TopMetal1", 45.955, Y_OP - 0.82, 47.77 - 0.115, 67.9 + 5.47 - 0.115)
-    # XKh's top to xh: Metal1 up to the xh line along the top
-    xk6 = (tops[6].left + tops[6].right) / 2
-    rect(c, M1, xk6 - 0.15, tops[6].bottom, xk6 + 0.15, 73.3)
-    cuts(c, "Via1", xk6, 73.2)
-
     # ---- hold cascode XMh (o_n) left of XRl2, its dummy XMd (o_p) right of XRl1
     for xo, drain_to, gate in ((3.9, "o_n", "hg"), (24.4, "o_p", "vss")):
         sd, gs = mos(c, "nmosHV", 8.0, 0.45, xo, 58.0 + DY, ng=2)
