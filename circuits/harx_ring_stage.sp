@@ -71,9 +71,23 @@
 *     Kvco near 1 GHz/V instead of 3 GHz/V without it.
 *   band switches lv NMOS 2.25u / 4.5u / 9.0u (l 0.13u), scaled with their caps (1.15 times
 *     the first cut's 1.96u / 3.92u / 7.84u for 1.15 times the caps): Ron about 300 ohm for
-*     11.3 fF, so each switched branch keeps a Q near 10 at 5 GHz; off, each leaves about
-*     1.9 fF per 2u in series with its cap.
+*     11.3 fF, so each switched branch keeps a Q near 10 at 5 GHz; off, each leaves its
+*     drain's capacitance in series with its cap (about 1.9 fF per 2u as one finger).
+*     Each is two fingers on one drain (ng=2), as layout/harx_ring.py draws it under its own
+*     plate, and carries the drawn junction areas (the kit's PCell diffusion, 0.38 um at the
+*     shared drain, 0.34 um at each outer source; as Magic extracts them): ad 0.4275 / 0.855 /
+*     1.71e-12, pd 3.01 / 5.26 / 9.76 um on the switch node, half the single finger's
+*     0.765 / 1.53 / 3.06e-12. In the top band every drain junction is in series with its
+*     cap, so the shared drain is speed there: benches/ring/ring.sp at ss (schematic, band 7,
+*     vfine 1.7 V) 7.162 GHz against 6.782 with the single finger's areas. Off, the switch's
+*     drain also sees its keeper's model capacitance (below).
 *   keepers rhigh 0.5u x 34u (100 kohm): 10 to 30 times the off branch's impedance at 5 GHz.
+*     The value the band needs: a DC path for an off switch's node (its operating point and its
+*     return to 0 V after a step of the output's mean, through R x (cap + node), about 5 ns
+*     for C2), far above the off node's impedance at the lowest frequency a band runs with
+*     that switch off, so that an off cap stays off. Drawn straight under its switch's drain
+*     (layout/harx_ring.py); the kit's model puts half its body's capacitance at each head,
+*     about 1.66 fF on the switch node (an AC run of the model alone at 5 GHz, scratch).
 *   XQh m=8 unit cells: 1.45 to 1.7 times the stage's current at every corner (both follow
 *     vbn), so the held output's sign never depends on the inputs; the held differential is
 *     then 0.24 to 0.27 V in the ring (ring_enable). More units would pull o_n further down
@@ -95,7 +109,12 @@
 *     xh floated to vcc - Vth, leakage-defined: sink Vce 2.05 V at ff, and the operating
 *     point of the ring's tuning deck failed at 4 of 16 settings at tt
 *     (docs/notes/ring-enable-sink-cascode.md).
-* Figures (4 stages in harx_ring with their real loads; schematic, this netlist):
+* Figures (4 stages in harx_ring with their real loads; schematic). benches/ring/ring.sp
+*   (band 7, vfine 1.7 V, the slice's loads) on this netlist at ss: 7.162 GHz (6.782 with the
+*   single-finger junction areas of the band switches). The runs below are of the netlist
+*   before that change (one finger's junction areas on each band switch) and were not run
+*   again on this one (the change touches only the switch nodes; an on switch shorts its
+*   node, so the bands with more switches off should move more: not simulated):
 *   benches/blocks/ring.sp, band 3, vfine 1.2 V, en high: tt 4.945 GHz, ss 3.751 GHz, ff
 *     6.609 GHz (first cut, with the fixed cap and the smaller band caps: 4.688 / 3.574 /
 *     6.164); stage output swing 167 / 162 / 161 mV single-ended peak to peak (L1,

@@ -17,10 +17,9 @@
 #   Checked alone (2026-12-21, scratch configuration build/layout/check_harx_ring_stage.toml of
 #   kind analog with the three corners of signoff/harx_ring.limits.toml): `signoff run ...
 #   --only drc,lvs`: drc no violation (the kit's deck; density and antenna not run), lvs
-#   "48 devices and 15 ports match". XS2p/XS2n are drawn as two 4.5 um fingers on one drain
-#   (the schematic: one 9 um finger); lvs merges them, and the drawn drain junction on d2 is
-#   smaller than the schematic's ad = 3.06e-12 (1.71e-12 extracted, shared by both fingers).
-#   XMA/XMB extract with as = ad = 3.4e-12 (the PCell's diffusion) against the schematic's
+#   "48 devices and 15 ports match". Each band switch is drawn as two fingers on one drain
+#   (the schematic's ng=2, with the drawn junction areas: ad 0.4275 / 0.855 / 1.71e-12 on
+#   d0 / d1 / d2 as extracted). XMA/XMB extract with as = ad = 3.4e-12 (the PCell's diffusion) against the schematic's
 #   6e-12. Four stages of the first drawing abutted in a row at a 48.8 um pitch (a trial GDS
 #   under build/): the kit's deck found no violation (not repeated on the lifted core).
 #   Rails: Metal1 1.6 um under Metal2 1.6 um on each edge; the stage draws at most 1.3 mA from
@@ -55,19 +54,33 @@
 #     left-edge ports beside the inputs o_n on Metal3 on from its line, o_p on Metal4 (clear
 #     of o_n's strap under it). The band caps in two columns above the lines at the right
 #     (o_n left, o_p right; rows C0, C1, C2), their top plates joined by TopMetal1 strips
-#     onto one stack on each output line; under them the switches (S0n S1n S2n S2p S1p S0p),
-#     a stack on each drain and a Metal5 tab of its plate down to it; the keepers (rhigh
-#     34 um) under the switches, tops to the drains; the band inverters on vref at the bottom
-#     right.
+#     onto one stack on each output line.
+#   - band (the third attempt, draw_band): three tracks a side at 2.3 um (x 35.3 / 37.6 /
+#     39.9 for S0n / S1n / S2n, the p side the mirror image about x 41.285, the middle of the
+#     two cap columns). In each track the switch (two fingers on one drain) sits under its own
+#     plate, a via stack on its drain inside the device up to the plate's Metal5; its keeper
+#     (rhigh 0.5 x 34 um, straight, the schematic's) runs straight down from the drain, whose
+#     Metal1 strip meets the keeper's top head; so a switch node is its plate, its stack, its
+#     drain and the keeper's head. The gates join in a poly bar above the fingers, the
+#     sources rise beside its contact to a Metal1 vss bar; the vss bars and the keepers'
+#     bottoms reach Metal1 vss lanes between the tracks (x 36.45, 41.285, 46.12; joined at
+#     y 19.6 under the keepers and by the Metal2 lane at x 48.15 to the rail), the gates
+#     Metal2 lanes (g0 36.45 / 46.12, g1 38.75 / 43.82, g2 41.285 shared), fed from the band
+#     inverters on vref at the bottom right (g0 and g1 cross the others on Metal3 at y 14.2
+#     and 12.6). XKh (xh's keeper) stands at the band's left edge (x 33.6, y 39.8 to 73.8, over
+#     XMB's gate pad), its top on the xh line, its bottom on Metal1 to the vss lane.
 #   Wire capacitance, signoff extract on the stage alone (Magic, c only, to every other net;
-#   2026-12-21, as drawn now): o_p 10.8 fF, o_n 11.4 (6.1 of each to vss, 1.47 between them,
-#   about 0.5 to each of the three bottom plates on its side, 0.65 to xh); inputs p_p 1.67,
+#   2026-12-21, as drawn now): o_p 10.9 fF, o_n 11.3 (5.9 of each to vss, 1.47 between them,
+#   0.4 to 0.5 to each of the three bottom plates on its side, 0.6 to xh); inputs p_p 1.67,
 #   p_n 2.25, s_p 1.18, s_n 2.86 fF (the first drawing's Metal1 lines at 1 um: 2.3, 3.3, 1.4,
-#   4.2); the switch nodes 1.4 to 2.2 fF to vss (d0n 1.48, d0p 1.36, d1n 1.54, d1p 1.50, d2n
-#   2.13, d2p 2.14), d2n to d2p 1.13 fF, the rest to o and to the nodes of their own side,
-#   which move with them. Metal1 runs in place of the Metal5 tabs gave 1.9 to 3.2 fF to vss
-#   on the switch nodes. The sides are not equal: the bases stand 6.1, 12.1, 18.8 and 26.2 um
-#   from the left edge (s_p, p_p, p_n, s_n), so a node whose links are not crossed sees
+#   4.2); the switch nodes 0.85 to 1.96 fF to vss (d0n 0.85, d0p 0.89, d1n 1.17, d1p 1.18,
+#   d2n 1.96, d2p 1.96), 2.2 to 4.0 fF in all, d2n to d2p 0.44 fF, the rest to o and to the
+#   nodes of their own side, which move with them. The second attempt's band section (the
+#   switches in one row under the caps, Metal5 tabs of 9 to 18 um from the drains up to the
+#   plates) gave 1.4 to 2.2 fF to vss and 3.5 to 6.6 fF in all (d2n to d2p 1.13), Metal1
+#   runs in place of the tabs 1.9 to 3.2 fF to vss. The sides are not equal: the bases stand
+#   6.1, 12.1, 18.8 and 26.2 um from the left edge (s_p, p_p, p_n, s_n), so a node whose
+#   links are not crossed sees
 #   2.3 fF more input wire on its n side (p_n + s_n against p_p + s_p; 3.8 fF in the first
 #   drawing). Reversing the levels (s_n's line highest) brought the nodes' sides within 1.7 fF
 #   of each other but ran 0.2 % slower at ss (docs/notes/ring-top-layout-attempts.md).
@@ -130,9 +143,10 @@
 #   ports match". The stage and the buffer alone (the same configuration, one cell each; the
 #   stage against circuits/harx_ring_stage.sp): drc no violation; lvs 48 / 12 devices match.
 #   Extracted wire (signoff extract, Magic, c only, every capacitor of the node summed, to
-#   vss and to every other net; fF): o1_p 22.7, o1_n 25.7, o2_p 22.5, o2_n 24.7, o3_p 24.4,
-#   o3_n 24.0, o4_p 24.7, o4_n 22.6 (the first drawing: 24.4 to 29.1); a node's two sides
-#   2.2 to 2.4 fF to each other (3.3 to 3.6 before); the images under the half turn (o1 and
+#   vss and to every other net; fF): o1_p 22.8, o1_n 25.6, o2_p 22.6, o2_n 24.6, o3_p 24.5,
+#   o3_n 23.8, o4_p 24.7, o4_n 22.5 (the first drawing: 24.4 to 29.1); a node's two sides
+#   2.2 to 2.4 fF to each other (3.3 to 3.6 before); the switch nodes 0.85 to 1.82 fF to vss
+#   each (30.7 fF over the 24, 39.3 in the second attempt's step 2a), 2.2 to 4.0 in all; the images under the half turn (o1 and
 #   o3, o2 and o4) within 0.1 fF in all. The buffers' outputs i, q, c135 alike: _p 13.4,
 #   _n 17.7 (2 fF of it under the shielded crossing). Of a node, about 10.8 / 11.4 fF is the
 #   stage's own output line, 2.9 (p side) or 5.1 fF (n side) the next stages' input lines
@@ -145,10 +159,10 @@
 #   2.0 um 24.3 to 28.7 fF (short stubs; the wider channel's stubs eat the gain). The second
 #   attempt's steps, each extracted and simulated: docs/notes/ring-top-layout-attempts.md.
 #   The ring bench (benches/ring/ring.sp through a scratch configuration that includes the
-#   locked limits, on this extraction; band 7, vfine 1.7 V): f_top 5.479 GHz at ss,
-#   7.286 GHz at tt, 9.629 GHz at ff (the first drawing: 5.246 / 6.943 / 9.120).
-#   ring_top (at least 5.5 GHz at ss) is still missed, by 0.4 %; the room left is in the
-#   band section (the switch nodes' wire), not in the lines.
+#   locked limits, on this extraction; band 7, vfine 1.7 V): f_top 5.652 GHz at ss,
+#   7.511 GHz at tt, 9.925 GHz at ff (the second attempt: 5.479 / 7.286 / 9.629; the first
+#   drawing: 5.246 / 6.943 / 9.120). ring_top (at least 5.5 GHz at ss) is met by 2.8 %; the
+#   third attempt's band section did it (docs/notes/ring-top-layout-attempts.md).
 import os
 import sys
 

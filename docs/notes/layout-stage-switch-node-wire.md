@@ -24,3 +24,10 @@ with l per segment, would be the schematic's choice).
 capacitors to vss removed (1.64 fF a node, a scratch netlist) ran 4.0 % faster (5.637 against
 5.421 GHz; docs/notes/ring-top-layout-attempts.md): in the top band this wire weighs about as
 much as 3 fF on every ring node, more than any wire left on the lines.
+
+**Fixed since (the third attempt).** Each switch now sits under its own plate (two fingers on
+one drain, a stack on the drain up to the plate), its keeper straight below its drain (the
+schematic's 0.5 x 34 um, straight): the switch nodes 0.85 to 1.96 fF to vss and 2.2 to 4.0 fF
+in all (signoff extract on the stage alone), d2n to d2p 0.44 fF; the ring bench on the
+extraction 5.652 GHz at ss (docs/notes/ring-top-layout-attempts.md, attempt 3). No bent
+keeper was needed: the band's height holds the three rows' keepers in three tracks a side.
