@@ -110,8 +110,9 @@
 *     point of the ring's tuning deck failed at 4 of 16 settings at tt
 *     (docs/notes/ring-enable-sink-cascode.md).
 * Figures (4 stages in harx_ring with their real loads; schematic). benches/ring/ring.sp
-*   (band 7, vfine 1.7 V, the slice's loads) on this netlist at ss: 7.162 GHz (6.782 with the
-*   single-finger junction areas of the band switches). The runs below are of the netlist
+*   (band 7, vfine 1.7 V, the slice's loads) on this netlist, tt / ss / ff: 9.597 / 7.162 /
+*   12.767 GHz, i_swing_mv 274.2 / 268.8 / 267.1 (9.115 / 6.782 / 12.144 GHz and 282.6 /
+*   276.8 / 275.6 mV with the single-finger junction areas of the band switches). The runs below are of the netlist
 *   before that change (one finger's junction areas on each band switch) and were not run
 *   again on this one (the change touches only the switch nodes; an on switch shorts its
 *   node, so the bands with more switches off should move more: not simulated):

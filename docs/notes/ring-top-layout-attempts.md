@@ -63,7 +63,9 @@ nodes agree within 0.03 fF, and each d2 has 0.15 fF less to vss there).
 | 2f | the second attempt (above) | d0 1.36 / 1.48, d1 1.50 / 1.54, d2 2.13 / 2.14 | 3.49 to 6.63 | 22.5 to 25.7, 23.9 | 2.27 | 5.479 | 6.782 |
 | 3a | the band section redrawn (below) and the switches' junction areas in the schematic as drawn | d0 0.85 / 0.89, d1 1.17 / 1.18, d2 1.96 / 1.96 | 2.20 to 4.00 | 22.5 to 25.6, 23.9 | 2.28 | **5.652** | 7.162 |
 
-Step 3a at tt / ff on the extraction: 7.511 / 9.925 GHz (2f: 7.286 / 9.629). DRC (the kit's
+Step 3a at tt / ff on the extraction: 7.511 / 9.925 GHz (2f: 7.286 / 9.629); on the schematic
+9.597 / 12.767 GHz (2f's netlist: 9.115 / 12.144), the buffer's swing into the phase detector
+(i_swing_mv) 274.2 / 268.8 / 267.1 mV at tt / ss / ff against 282.6 / 276.8 / 275.6. DRC (the kit's
 deck through signoff: no violation) and LVS ("247 devices and 16 ports match"; the stage
 alone "48 devices and 15 ports match") clean.
 
