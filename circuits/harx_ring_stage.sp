@@ -83,9 +83,10 @@
 *     drain also sees its keeper's model capacitance (below).
 *   keepers rhigh 0.5u x 34u (100 kohm): 10 to 30 times the off branch's impedance at 5 GHz.
 *     The value the band needs: a DC path for an off switch's node (its operating point and its
-*     return to 0 V after a step of the output's mean, through R x (cap + node), about 5 ns
-*     for C2), far above the off node's impedance at the lowest frequency a band runs with
-*     that switch off, so that an off cap stays off. Drawn straight under its switch's drain
+*     return to 0 V after a step of the output's mean: R x (cap + node), about 5 ns for C2 by
+*     arithmetic, about 7 ns seen on the whole ring after a release), far above the off
+*     node's impedance at the lowest frequency a band runs with that switch off, so that an
+*     off cap stays off. Drawn straight under its switch's drain
 *     (layout/harx_ring.py); the kit's model puts half its body's capacitance at each head,
 *     about 1.66 fF on the switch node (an AC run of the model alone at 5 GHz, scratch).
 *   XQh m=8 unit cells: 1.45 to 1.7 times the stage's current at every corner (both follow
@@ -112,9 +113,9 @@
 * Figures (4 stages in harx_ring with their real loads; schematic). benches/ring/ring.sp
 *   (band 7, vfine 1.7 V, the slice's loads) on this netlist, tt / ss / ff: 9.597 / 7.162 /
 *   12.767 GHz, i_swing_mv 274.2 / 268.8 / 267.1 (9.115 / 6.782 / 12.144 GHz and 282.6 /
-*   276.8 / 275.6 mV with the single-finger junction areas of the band switches). The runs below are of the netlist
-*   before that change (one finger's junction areas on each band switch) and were not run
-*   again on this one (the change touches only the switch nodes; an on switch shorts its
+*   276.8 / 275.6 mV with the single-finger junction areas of the band switches). The runs
+*   below are of the netlist before that change (one finger's junction areas on each band
+*   switch) and were not run again on this one (the change touches only the switch nodes; an on switch shorts its
 *   node, so the bands with more switches off should move more: not simulated):
 *   benches/blocks/ring.sp, band 3, vfine 1.2 V, en high: tt 4.945 GHz, ss 3.751 GHz, ff
 *     6.609 GHz (first cut, with the fixed cap and the smaller band caps: 4.688 / 3.574 /
