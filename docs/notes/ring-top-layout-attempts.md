@@ -108,4 +108,7 @@ of the model alone at 5 GHz, a scratch deck), as much as the drawn wire of a d1 
 schematic and the extraction alike. A shorter keeper lowers it in proportion and the node's
 resistance to vss with it (17 um: about 0.86 fF and 50 kohm); that is a circuit choice (the
 keeper must stay well above the off branch's impedance at the lowest frequency a band runs
-with that switch off) and was not made here.
+with that switch off) and was not made here. A scratch copy of the schematic with the six band
+keepers at 0.5 x 17 um (XKh unchanged) ran the ring bench at 7.444 GHz at ss against 7.162,
+its I swing 261.7 against 268.8 mV: part of that is the keepers' lower resistance loading
+the outputs, not only their capacitance; no other band, bench or corner was run with it.
