@@ -7,8 +7,9 @@ run on that extraction through a scratch configuration that includes the locked 
 DRC and LVS where said below (`signoff run ... --only drc,lvs` on a scratch configuration of
 kind analog with the three corners of signoff/harx_ring.limits.toml and schematic copies
 without the ideal wire capacitors: layout/harx_ring.py's header).
-"p-n" is the capacitance between a node's own two sides (mean of the four nodes). Every
-figure is from the extracted layout; none from the schematic.
+"p-n" is the capacitance between a node's own two sides (mean of the four nodes). In the
+second attempt every figure is from the extracted layout; the third attempt's section says
+which of its figures are the schematic's.
 
 | step | what changed | wire a node (fF) | mean | p-n | f_top ss (GHz) |
 |---|---|---|---|---|---|
