@@ -114,8 +114,9 @@
 #     3 (Q) and 4 (c135), the dummy harx_ring_dummy (the same input pair, tail, loads and
 #     input tracks) on stage 2; the four nodes' load-side wire is the same by construction.
 #   - Controls: each stage's bottom pins (top pins in the upper row) drop on Metal2 to Metal3
-#     buses under the lower row and over the upper one (b0 b1 b2 vref vfine vbn vdd, and
-#     ring_en for stage 1 only; en of stages 2 to 4 on vdd); the loads' vbn on Metal4 in the
+#     buses under the lower row and over the upper one (b0 b1 b2 vref vbn vdd vfine, and
+#     ring_en for stage 1 only; en of stages 2 to 4 on vdd; vref and vfine kept apart, with
+#     the stiff vbn and vdd between); the loads' vbn on Metal4 in the
 #     gap, clear of the output jogs. Every path from one bus to the other meets a clock net
 #     (the buffers' outputs leave on both outer sides), so the buses are joined by Metal4
 #     lanes on both outer sides and each buffer's outputs run under them on Metal2 with a
@@ -1313,7 +1314,9 @@ PIN_Y = {"s_n": Y_B0, "p_n": Y_B0 + B_P, "p_p": Y_B0 + 2 * B_P, "s_p": Y_B0 + 3 
          "o_n": 54.1 + DY, "o_p": 56.3 + DY}
 CTRL_X = {"en": 5.05, "vbn": 7.35, "vfine": 33.5, "vref": 34.6, "b2": 39.97, "b1": 41.77,
           "b0": 45.37}
-BUS = ["b0", "b1", "b2", "vref", "vfine", "vbn", "vdd", "ring_en"]   # track i at y -1.5 - i
+# track i at y -1.5 - i; vref and vfine apart (vbn and vdd between): side by side they coupled
+# 72 fF (docs/notes/ring-extracted-tuning-window.md)
+BUS = ["b0", "b1", "b2", "vref", "vbn", "vdd", "vfine", "ring_en"]
 XJ = STAGE_W + GAP + W_BUF + 2.0       # stage frame: the joins' lanes XJ + i on both outer sides
 XO_PIN = XJ + len(BUS) + 2.5           # ... and the buffers' output pins beyond them
 OUT_NAME = {"BL": "i", "TR": "q", "TL": "c135"}
