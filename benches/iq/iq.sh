@@ -54,12 +54,15 @@
 # state is near 0 V).
 # The setting: 5 GHz at the corner, by a fixed rule that costs no tuning run. The band is the
 # one whose range holds 5 GHz farthest from its ends in the model bench's tuning table of the
-# ring with harx_ring_ref (its block runs at 0.7, 0.95, vdd, 1.45 and 1.7 V, lane loads;
-# circuits/top/harx_ring.sp's header: tt band 3, ss band 5, ff band 0), and vfine is that
-# table's straight line between the two points around 5.00 GHz, read there:
-#   tt  band 3  4.945 GHz at 1.2 V / 5.365 at 1.45 V    vfine 1.23 V
-#   ss  band 5  4.666 GHz at 1.14 V / 5.097 at 1.45 V   vfine 1.38 V
-#   ff  band 0  4.519 GHz at 0.95 V / 5.014 at 1.26 V   vfine 1.25 V
+# drawn ring, extracted (its block runs at 0.7, 0.95, vdd, 1.45 and 1.7 V, lane loads;
+# `signoff sim signoff/harx.toml model --corner C`, 2026-12-21, the layout with the third band
+# section: circuits/top/harx_ring.sp's header), and vfine is that table's straight line
+# between the two points around 5.00 GHz, read there:
+#   tt  band 4  4.879 GHz at 1.2 V / 5.291 at 1.45 V    vfine 1.27 V
+#   ss  band 7  4.877 GHz at 1.14 V / 5.294 at 1.45 V   vfine 1.23 V
+#   ff  band 1  4.951 GHz at 1.26 V / 5.309 at 1.45 V   vfine 1.29 V
+# (the schematic with its estimated wire took tt band 3 at 1.23 V, ss band 5 at 1.38 V, ff
+# band 0 at 1.25 V)
 # Mismatch and the lane's loads (the PD's latches and harx_cdr's wires against ring_loads.sp)
 # move the frequency a little; freq_ghz prints where each sample ran.
 #
@@ -125,9 +128,9 @@ done
 
 # ---- the setting at this corner (see the header)
 case "$SIGNOFF_CORNER" in
-  tt) BAND=3; VFINE=1.23 ;;
-  ss) BAND=5; VFINE=1.38 ;;
-  ff) BAND=0; VFINE=1.25 ;;
+  tt) BAND=4; VFINE=1.27 ;;
+  ss) BAND=7; VFINE=1.23 ;;
+  ff) BAND=1; VFINE=1.29 ;;
   *) echo "iq: no setting for corner '$SIGNOFF_CORNER' (tt, ss and ff have one)" >&2; exit 1 ;;
 esac
 

@@ -247,6 +247,11 @@ ring_deck() {
 * gmin and source stepping both fail), run_one runs deck_sparse.sp, this deck under Sparse
 * (docs/notes/ci-cost-ring-runs.md)
 .option klu
+* rshunt: 1 pS from every node to ground. On the drawn ring's extraction KLU's operating point
+* failed at tt in every ring run (singular matrix at the ring's inner nodes, then gmin and
+* source stepping), and the Sparse copies took about 5 times the CPU (610 against 115 s); with
+* it KLU's operating point is Sparse's within 2 uV (docs/notes/ring-extracted-klu-rshunt.md)
+.option rshunt=1e12
 * supplies through the package, static: the tuning is the loop's static picture
 Vsup_cc vcc_b 0 DC {vcc + dvcc}
 Vsup_dd vdd_b 0 DC {vdd + dvdd}

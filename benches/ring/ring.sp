@@ -41,8 +41,15 @@
 *   cycles           whole cycles of i in the window
 *   i_swing_mv       single-ended peak-to-peak of ci_p (L2, the buffer's output into the PD)
 *   o1_swing_mv      single-ended peak-to-peak of stage 1's output xring.o1_p (L1, unbuffered)
-* Figures (schematic: this deck on the committed netlist, `signoff sim benches/ring/ring.toml
-*   ring --corner C`, 2026-12-21), tt / ss / ff:
+* Figures, extracted (the drawn ring: `signoff sim signoff/harx_ring.toml ring --corner C`,
+*   2026-12-21, layout/harx_ring.py with its third band section and the control buses' vref
+*   and vfine apart; Magic's capacitance-only extraction, the kit's self-heating on every HBT),
+*   tt / ss / ff: f_top_ghz 7.5108 / 5.6517 / 9.9246 (f_top_drift_mhz +0.47 / -0.54 / -0.48,
+*   21 / 16 / 29 cycles); i_swing_mv 289.9 / 284.0 / 283.7; o1_swing_mv 180.7 / 181.4 / 171.0.
+*   The layout's attempts: docs/notes/ring-top-layout-attempts.md.
+* Figures before the drawing (schematic with the estimated wire, Cwo 10 fF a node and Cwa 3 fF,
+*   one-finger band switches: this deck on the netlist of commit be59068, `signoff sim
+*   benches/ring/ring.toml ring --corner C`, 2026-12-21), tt / ss / ff:
 *   f_top_ghz 9.1154 / 6.7820 / 12.1438 (f_top_drift_mhz +0.35 / -0.75 / -0.81, 26 / 19 / 36
 *   cycles); i_swing_mv 282.6 / 276.8 / 275.6; o1_swing_mv 176.2 / 176.1 / 167.3; CPU 40 / 33 /
 *   49 s a run (user + system of the whole command, on a shared machine). The window against

@@ -35,3 +35,8 @@ the caps), the inputs fed from the centre (also equalises the 3.8 fF p/n differe
 smaller band caps in the top band with a ring current raised to keep the swing, or a shorter
 channel. The lane, the model's block runs and the iq bench have not been run on the extraction;
 signoff/harx_ring.toml is not written (signoff/pending: `ring_layout`).
+
+**Since.** The third attempt (each band switch under its own plate, docs/notes/ring-top-layout-attempts.md)
+met ring_top: 7.511 / 5.652 / 9.925 GHz at tt / ss / ff on the extraction; signoff/harx_ring.toml
+now signs the drawn ring off, and signoff/harx.toml simulates its extraction in the lane, the
+model's block runs and the iq bench.
