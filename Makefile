@@ -49,7 +49,7 @@ lane-perturb: tools
 # The logic bench's tables from block runs of the committed circuits, one corner at a time
 # (tools/logic_tables.sh: the model bench at each corner, its blocks/ copied with headers).
 TABLE_CORNERS ?= tt ss ff
-logic-tables: tools
+logic-tables: tools layout
 	bash tools/logic_tables.sh $(TABLE_CORNERS)
 
 # The ring's layout: GDS under build/layout/ (never committed) and its plot docs/plots/ring_layout.png.

@@ -28,6 +28,8 @@ command -v signoff >/dev/null 2>&1 || { echo "logic_tables: signoff not found" >
 command -v sha256sum >/dev/null 2>&1 || { echo "logic_tables: sha256sum not found" >&2; exit 2; }
 [ -x "$ROOT/build/cmake/bin/harx-model" ] ||
   { echo "logic_tables: build/cmake/bin/harx-model is missing: run make tools" >&2; exit 2; }
+[ -s "$ROOT/build/layout/harx_ring.gds" ] ||
+  { echo "logic_tables: build/layout/harx_ring.gds is missing: run make layout" >&2; exit 2; }
 
 corners=("$@")
 [ ${#corners[@]} -gt 0 ] || corners=(tt ss ff)
@@ -38,14 +40,15 @@ done
 KEYS=(cp.txt lf.txt pushing.txt pulse_info.txt ctle.txt jitter.txt pd.txt iq.txt)
 TABLES=(tuning.txt pulse.txt cp_vctl.txt)
 
-# The circuit sources that the model bench's decks read, and the bench itself.
+# The circuit sources that the model bench's decks read, the ring's layout script (the bench
+# simulates the drawn ring's extraction: its GDS is drawn here first), and the bench itself.
 mapfile -t SOURCES < <(cd "$ROOT" && ls circuits/*.sp circuits/top/*.sp channel/*.sp \
-                         benches/model/model.sh benches/model/*.py 2>/dev/null | sort)
+                         layout/*.py benches/model/model.sh benches/model/*.py 2>/dev/null | sort)
 [ ${#SOURCES[@]} -gt 0 ] || { echo "logic_tables: no circuit sources found" >&2; exit 2; }
 SUMS=$(cd "$ROOT" && sha256sum "${SOURCES[@]}")
 DIGEST=$(printf '%s\n' "$SUMS" | sha256sum | cut -d' ' -f1)
 COMMIT=$(git -C "$ROOT" rev-parse HEAD)
-DIRTY=$(git -C "$ROOT" status --porcelain -- circuits channel benches/model | wc -l)
+DIRTY=$(git -C "$ROOT" status --porcelain -- circuits channel layout benches/model | wc -l)
 STATE="commit $COMMIT"
 [ "$DIRTY" -eq 0 ] || STATE="commit $COMMIT with $DIRTY uncommitted change(s) in the circuit sources"
 

@@ -225,6 +225,11 @@ cat > iq.sp <<EOF
 .include $ROOT/circuits/top/harx_alexander_pd.sp
 .include $ROOT/benches/lib/harx_package.sp
 .option reltol=1e-4
+* KLU with 1 pS from every node to ground, as the model bench's ring decks: on the drawn
+* ring's extraction Sparse took about seven times the CPU of a sample on the schematic
+* (docs/notes/ring-extracted-klu-rshunt.md)
+.option klu
+.option rshunt=1e12
 * supplies through the package, no ripple
 Vsup_cc vcc_b 0 DC {vcc}
 Vsup_dd vdd_b 0 DC {vdd}

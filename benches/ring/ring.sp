@@ -79,6 +79,10 @@
 .include $ROOT/circuits/top/harx_alexander_pd.sp
 .include $ROOT/benches/lib/harx_package.sp
 .option reltol=1e-4
+* KLU with 1 pS from every node to ground, as the model bench's ring decks: Sparse took about
+* 5 to 7 times the CPU on the extraction (docs/notes/ring-extracted-klu-rshunt.md)
+.option klu
+.option rshunt=1e12
 * ---- supplies through the board's plane and the package, static
 Vsup_cc vcc_s 0 DC {vcc}
 Rsup_cc vcc_s vcc_b 5m
