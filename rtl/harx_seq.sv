@@ -67,8 +67,9 @@
 // Accuracy at the hand-over, by construction. Let x be the ring's error (ppm) and a pulse
 // move it by u (tup) or d (tdn), a half pulse by half of that (the charge goes with the pulse's
 // length: harx_cp's trim current into harx_loop_filter's C1 + C2). The corners give
-// 483 to 1,582 ppm a pulse at their hand-overs (ss: 3.11 mV at band 6's 0.78 GHz/V; ff: 4.48 /
-// 4.07 mV up / down at band 0's 1.77 GHz/V; docs/notes/logic-trim-step-range.md).
+// 677 to 1,689 ppm a pulse at their hand-overs on the drawn ring's extraction (ss: 2.52 mV
+// down at band 7's 1.35 GHz/V; ff: 4.48 / 4.07 mV up / down at band 1's 1.88 GHz/V;
+// docs/notes/logic-trim-step-range.md).
 //   e = 0 at W_FINE = 1024: |x| < 1 / 1024 = 977 ppm.
 //   A sign change after one pulse of step a (u or d): the target lies between the two
 //   readings' points, a apart. Half a pulse back (b / 2, b the other direction's step) leaves
@@ -82,11 +83,11 @@
 //   reading). In general the bracket's bound stays below 1,000 ppm for every step up to
 //   1,200 ppm while u / d (or d / u) stays below 1.28 (the block runs' cp.txt: 1.17 at tt,
 //   1.23 at ss, 1.10 at ff); and e = 0's 977 ppm below 1,000 whatever the step. At ff's own
-//   steps, u = 1,582 and d = 1,438 ppm, the two-up-pulse side's bound 2u - d - d / 2 is 1,007
-//   ppm: 7 ppm past the window in its worst alignment (open; the sweep's runs at 1,580 / 1,440
-//   end within 843 ppm, the model's ff trim error is 604 ppm). The bound is on the ring's mean
+//   steps, u = 1,689 and d = 1,535 ppm, the two-up-pulse side's bound 2u - d - d / 2 is 1,076
+//   ppm: 76 ppm past the window in its worst alignment (open; the sweep's runs at 1,690 / 1,535
+//   end within 824 ppm, the model's ff trim error is 707 ppm). The bound is on the ring's mean
 //   over the count (6.6 us); the supply ripple moves the ring about it by the pushing times the
-//   ripple (25 mVpp at 54 MHz/V at ss: +-134 ppm).
+//   ripple (25 mVpp at 61 MHz/V at ss: +-152 ppm).
 //   A half pulse on silicon carries its switch's charge whole (the up pulse's 0.5 mV at tt), so
 //   it moves more than half a step: the bound holds while a half pulse moves at most 1,000 ppm
 //   less the other side's half, which tt's 3.70 / 3.17 mV steps keep with room; at ss's and

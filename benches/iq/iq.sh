@@ -163,6 +163,10 @@ run_ngspice() {  # deck log
   if ! ngspice -b "$deck" > "$log" 2>&1; then
     echo "iq: ngspice failed on $deck (see $W/$log)" >&2; tail -20 "$log" >&2; exit 1
   fi
+  check_log "$deck" "$log"
+}
+check_log() {  # deck log: the log of a run that exited 0
+  local deck=$1 log=$2
   if grep -qiE '^(error|fatal)|aborted|simulation interrupted|timestep too small|op failed' "$log"; then
     echo "iq: ngspice reported an error on $deck (see $W/$log)" >&2
     grep -iE '^(error|fatal)|aborted|interrupted|timestep too small|op failed' "$log" | head -10 >&2
@@ -298,7 +302,30 @@ quit
 .end
 EOF
 
-run_ngspice iq.sp iq.log
+# Under KLU first; where KLU's operating point fails (seen: ss sample 4 on the extraction, a
+# singular matrix at an inner node of the ring through gmin and source stepping) and no time
+# point was taken, the same deck runs again under Sparse (iq_sparse.sp; iq_klu.log stays).
+run_ngspice_klu_or_sparse() {  # deck log
+  local deck=$1 log=$2
+  local rc=0
+  ngspice -b "$deck" > "$log" 2>&1 || rc=$?
+  grep -q 'Using KLU' "$log" || { echo "iq: $log does not show KLU" >&2; exit 1; }
+  if grep -q 'Transient op failed' "$log" && grep -q 'operating point could not be simulated' "$log" &&
+     ! grep -q '^No. of Data Rows : [1-9]' "$log"; then
+    mv "$log" "${log%.log}_klu.log"
+    grep -vx '\.option klu' "$deck" > "${deck%.sp}_sparse.sp"
+    [ "$(($(wc -l < "$deck") - $(wc -l < "${deck%.sp}_sparse.sp")))" = 1 ] ||
+      { echo "iq: the Sparse copy of $deck differs by more than its .option klu" >&2; exit 1; }
+    run_ngspice "${deck%.sp}_sparse.sp" "$log"
+    grep -q 'Using SPARSE' "$log" || { echo "iq: the Sparse run does not show Sparse" >&2; exit 1; }
+    echo "sparse" > solver.txt
+  else
+    [ "$rc" -eq 0 ] || { echo "iq: ngspice failed on $deck (see $W/$log)" >&2; tail -20 "$log" >&2; exit 1; }
+    check_log "$deck" "$log"
+    echo "klu" > solver.txt
+  fi
+}
+run_ngspice_klu_or_sparse iq.sp iq.log
 [ -s iq_wave.txt ] || { echo "iq: the transient wrote no table (see $W/iq.log)" >&2; exit 1; }
 # the bias after its release: it must stay where its own run put it (its draws are this
 # sample's in both decks, so only vbn's load differs)

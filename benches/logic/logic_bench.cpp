@@ -13,8 +13,8 @@
 //                                the same at +-100 ppm of data rate; the ring then follows
 //                                the data (its frequency 5 GHz x (1 +- 1e-4))
 //   trim_step_480 .. trim_step_1600
-//                                the trim's accuracy at every pulse step the corners give (483
-//                                to 1582 ppm at their hand-overs, docs/notes/logic-trim-step-
+//                                the trim's accuracy at every pulse step the corners give (677
+//                                to 1689 ppm at their hand-overs, docs/notes/logic-trim-step-
 //                                range.md): the charge pump's trim steps scaled (their up /
 //                                down ratio kept) so that, at the band and vctl where this
 //                                corner hands over from the same start band, the smaller of

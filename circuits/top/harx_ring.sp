@@ -89,8 +89,27 @@
 *   at 2.5 ns, 90.05 / 90.01 / 90.09 at 4.5 ns (the first cut: 89.17 / 89.31 / 89.13 and 89.43 /
 *   89.52 / 89.34); entering the hold (ring_en falling) stopped the first cut within about 4 ns
 *   at tt (not run again).
-* Tuning (the model bench's block runs, `signoff sim signoff/harx.toml model --corner C` on this
-*   netlist, schematic: the ring with its lane loads, held and released, vfine through R1
+* Tuning, extracted (the drawn ring: the model bench's block runs, `signoff sim
+*   signoff/harx.toml model --corner C`, 2026-12-21, layout/harx_ring.py with its third band
+*   section and the buses' vref and vfine apart; the ring with its lane loads, held and
+*   released, vfine through R1 stepping 0.7 / 0.95 / vdd / 1.45 / 1.7 V; GHz; the middle column
+*   is vdd: 1.2 / 1.14 / 1.26 V):
+*   band   tt                         ss                         ff
+*   0      3.03 3.14 3.37 3.67 4.00   2.33 2.42 2.54 2.79 3.02   3.97 4.13 4.58 4.91 5.40
+*   1      3.28 3.39 3.65 3.96 4.31   2.52 2.61 2.74 3.01 3.25   4.29 4.46 4.95 5.31 5.83
+*   2      3.59 3.71 3.99 4.34 4.72   2.75 2.85 2.99 3.29 3.55   4.70 4.89 5.43 5.82 6.38
+*   3      3.93 4.06 4.37 4.74 5.14   3.00 3.11 3.27 3.58 3.86   5.13 5.34 5.92 6.34 6.94
+*   4      4.38 4.53 4.88 5.29 5.74   3.35 3.47 3.64 3.99 4.30   5.72 5.96 6.62 7.09 7.76
+*   5      4.80 4.96 5.34 5.78 6.25   3.67 3.80 3.99 4.36 4.69   6.24 6.50 7.21 7.71 8.41
+*   6      5.36 5.54 5.96 6.44 6.95   4.11 4.25 4.46 4.86 5.21   6.93 7.21 8.00 8.54 9.29
+*   7      5.85 6.05 6.49 6.99 7.51   4.51 4.66 4.88 5.29 5.65   7.49 7.79 8.62 9.17 9.92
+*   contiguous coverage (ring_low to ring_high): tt 3.03 to 7.51, ss 2.33 to 5.65, ff 3.97 to
+*   9.92 GHz; every band overlaps the next at every corner. 5 GHz (the bench's pick): tt band 4
+*   at 1.27 V, ss band 7 at 1.23 V (band 6 tops at 5.21 GHz), ff band 1 at 1.29 V. Pushing at
+*   that setting (pushing.txt, the same runs): from vcc +11.2 / +60.9 / -12.2 MHz/V, from vdd
+*   -8.0 / +27.4 / -31.9 MHz/V.
+* Tuning before the drawing (the same bench on the schematic with the estimated wire, Cwo and
+*   Cwa, and one-finger band switches; the ring with its lane loads, held and released, vfine through R1
 *   stepping 0.7 / 0.95 / vdd / 1.45 / 1.7 V; GHz; the middle column is vdd: 1.2 / 1.14 / 1.26 V):
 *   band   tt                         ss                         ff
 *   0      3.31 3.43 3.69 4.01 4.37   2.54 2.64 2.78 3.05 3.31   4.35 4.52 5.01 5.38 5.93
@@ -108,8 +127,8 @@
 *   0.95 V), 1.53 (1.14 to 1.45 V). The band steps at the top are 11 to 13 % (first cut about
 *   9 %): see docs/notes/ring-band-step-lock-time.md. The first cut's table (fixed 9.7 fF cap a
 *   node, caps 9.8 / 19.5 / 39 fF) covered tt 3.30 to 7.97, ss 2.54 to 5.93, ff 4.31 to 10.58 GHz.
-* Pushing (the same model bench, pushing.txt: at the picked band and the fine voltage of 5 GHz,
-*   vcc +-50 mV and vdd +-30 mV on every block, schematic), tt / ss / ff: from vcc -10.9 / +39.7 /
+* Pushing before the drawing (the same model bench, pushing.txt: at the picked band and the fine voltage of 5 GHz,
+*   vcc +-50 mV and vdd +-30 mV on every block, schematic with the estimated wire), tt / ss / ff: from vcc -10.9 / +39.7 /
 *   -30.5 MHz/V, from vdd -20.9 / +34.0 / -44.3 MHz/V (bands 3 / 6 / 0). With XMB and the band
 *   inverters on vdd the first cut gave 953 / 387 / 1312 MHz/V from vdd
 *   (docs/notes/ring-vdd-reference.md).

@@ -2,12 +2,13 @@
 # The sequencer's sweep (tb_sweep.sv beside this script): one calibration from reset to lock
 # for each pulse step (480, 560, 640, 800, 1000, 1200, 1600 ppm, the same up and down; 651 / 560
 # and 1200 / 1032 ppm up / down, the up step 16 % above the down as harx_cp's at tt, 3.71
-# against 3.19 mV; 1580 / 1440 ppm, ff's: 4.48 / 4.07 mV at band 0's 1.765 GHz/V), each band
-# table (the tt table times 0.94 to 1.12 in steps of 0.01, so the target falls anywhere between
-# two bands) and start bands 0 and 7 (the far ends): 380 runs. The corners' own steps at their
-# hand-overs run from 483 ppm (ss, band 6 at 0.905 V) to 1,582 / 1,438 ppm (ff, band 0 at 1.256
-# V): tests/cases/model_*/cp.txt's trim steps times the tuning tables' slope there
-# (docs/notes/logic-trim-step-range.md).
+# against 3.19 mV; 1580 / 1440 ppm, ff's on the schematic ring's tables: 4.48 / 4.07 mV at band
+# 0's 1.765 GHz/V; 1690 / 1535 ppm, ff's on the drawn ring's extraction: the same steps at band
+# 1's 1.884 GHz/V), each band table (the tt table times 0.94 to 1.12 in steps of 0.01, so the
+# target falls anywhere between two bands) and start bands 0 and 7 (the far ends): 418 runs.
+# The corners' own steps at their hand-overs on the extraction run from 677 ppm (ss down, band
+# 7 at 1.23 V) to 1,689 / 1,535 ppm (ff, band 1 at 1.29 V): tests/cases/model_*/cp.txt's trim
+# steps times the tuning tables' slope there (docs/notes/logic-trim-step-range.md).
 # Prints per pulse step the worst lock time and hand-over error, then
 #   sweep_lock_cycles_max = N     (clk_ref cycles, reset's release to lock; 6250 is 40 us)
 #   sweep_error_ppm_max = N       (the open ring's error when pd_en rose)
@@ -36,7 +37,7 @@ if ! iverilog -g2012 -Wall -Wno-timescale -s tb_sweep -o "$work/tb.vvp" "${sourc
 fi
 runs=0
 : >"$work/all.txt"
-for step in 480:480 560:560 640:640 800:800 1000:1000 1200:1200 1600:1600 651:560 1200:1032 1580:1440; do
+for step in 480:480 560:560 640:640 800:800 1000:1000 1200:1200 1600:1600 651:560 1200:1032 1580:1440 1690:1535; do
   ppm=${step%%:*}; dn=${step##*:}
   for scale in $(seq 940 10 1120); do
     for sb in 0 7; do

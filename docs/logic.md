@@ -94,7 +94,8 @@ START, plus the output's register: 40.04 us after the reset's release in the log
 (the CTRL write follows the release by 8 cycles).
 
 **Why the gain is learned.** The pulse's effect differs by about 2 between corners and bands
-(3.1 to 4.5 mV a pulse, Kvco 0.78 to 1.77 GHz/V at the corners' hand-overs: 483 to 1,582 ppm,
+(2.5 to 4.5 mV a pulse, Kvco 1.35 to 1.88 GHz/V at the corners' hand-overs on the drawn ring's
+extraction: 677 to 1,689 ppm,
 docs/notes/logic-trim-step-range.md), and no fixed gain suits all.
 With the fixed gains 4 (coarse) and 1 (fine) and e = 0 as the only way out of TRIM_FINE, the
 lock took up to 9,400 cycles (60 us) at 560 ppm a pulse and 6,461 (41 us) at 640, and the fine
@@ -109,11 +110,11 @@ step b) leaves at most max(b / 2, a - b / 2). A sign change after two pulses bra
 most that side less half a step. With equal up and down steps s every bracket ends within
 s / 2: 600 ppm at 1,200 ppm a pulse. With the up step 16 % above the down (harx_cp at tt) and
 1,200 ppm up: at most 852 ppm. The bound stays under 1,000 ppm for every step up to 1,200 ppm
-while the up and down steps differ by less than 28 %. At ff's own steps (1,582 up, 1,438 down)
-the two-up-pulse side's bound is 1,007 ppm, 7 ppm past the window in its worst alignment: open
+while the up and down steps differ by less than 28 %. At ff's own steps (1,689 up, 1,535 down)
+the two-up-pulse side's bound is 1,076 ppm, 76 ppm past the window in its worst alignment: open
 (signoff/pending, `trim_bound_ff`). It is on the ring's
 mean over the count; the 25 mVpp of supply ripple moves the ring about that mean by its
-pushing (at ss's 54 MHz/V, +-134 ppm), which no count can see. The previous rule ("one pulse
+pushing (at ss's 61 MHz/V, +-152 ppm), which no count can see. The previous rule ("one pulse
 back" on a two-pulse bracket) left up to one pulse step, 1,061 ppm at 1,200 ppm a pulse
 (docs/notes/logic-handover-one-step.md).
 

@@ -32,3 +32,13 @@ specification's window at ff (no run of the sweep or the bench met that alignmen
 trim error at ff is 604 ppm). Mends not made: a third count in that side of the bracket, or a
 trim current at ff nearer tt's (harx_cp's trim step spreads from 3.11 mV at ss to 4.48 mV at
 ff), each to be weighed against ss's lock time (36.5 us of 40 in the model).
+
+**Since (the drawn ring's extraction).** The tables made again from the block runs of commit
+2240653 (the ring as extracted: tests/cases/model_*): the hand-overs are tt band 4 at 1.27 V
+(1.648 GHz/V; 3.70 / 3.17 mV: 1,219 / 1,044 ppm), ss band 7 at 1.23 V (1.345 GHz/V; 3.11 / 2.52
+mV: 837 / 677 ppm), ff band 1 at 1.29 V (1.884 GHz/V; 4.48 / 4.07 mV: 1,689 / 1,535 ppm). The
+sweep runs 1,690 / 1,535 too (418 runs: every run locks within 6,030 cycles and hands over
+within 898 ppm; 1,690 / 1,535: 824 ppm); the logic bench on the new tables: 0 failures in 90
+cases. harx_seq's bound at ff's steps is now 2u - d - d / 2 = 1,076 ppm, 76 ppm past the window
+in its worst alignment (still open as `trim_bound_ff`; the model's ff trim error on the
+extraction is 707 ppm).
