@@ -11,7 +11,14 @@
 * The Kvco spans and bang-bang steps quoted here are those of the ring before harx_ring_ref and
 * its resizing (commit 22b301a's ring); harx_ring's header has the present tuning table and Kvco
 * (tt band 3 0.98 / 1.77 GHz/V), and these steps were not computed again from it:
-*  R1: rsil w=2u l=57.2u, 200 ohm at tt and 27 C (7.0 ohm/sq): Icp * R1 = 40 mV. rsil moves
+*  R1: rsil w=2u l=48.6u, 170 ohm at tt and 27 C (7.0 ohm/sq; 24.3 squares): Icp * R1 = 34 mV.
+*      Until the ring was drawn R1 was 57.2u, 200 ohm: on the drawn ring's extraction the lane
+*      at ss hands over in band 7 at 1.23 V, where Kvco is 1.35 GHz/V (the schematic's band 6
+*      at 0.91 V: 0.78), and with R1 at 301 ohm there dF was 71 MHz and the recovered clock
+*      wandered 0.2007 UIpp, past the specification's 0.2 (docs/notes/lane-clock-wander-extracted-ss.md):
+*      15 % less R1 takes dF at the extraction's hand-overs to about 56 / 60 / 49 MHz at tt /
+*      ss / ff (from 66 / 71 / 58), still above twice the start code's error. The figures below
+*      that name 200 ohm are of the former length. rsil moves
 *      with temperature (+0.3 %/K) and corner: the lf bench gives R1 202.8 / 301.2 / 138.9 ohm
 *      at tt / ss (125 C) / ff (-40 C). Kvco is not one figure: harx_ring's tuning table
 *      (benches/blocks/ring_sweep.sp, schematic, the GHz at vfine 0.7 / 1.2 / 1.7 V) gives,
@@ -58,7 +65,7 @@
 .subckt harx_loop_filter vctl vss
 
 * ---- proportional and integral branch: R1 in series with C1 ----------------------------------
-XR1 vctl m   vss rsil w=2e-6 l=57.2e-6
+XR1 vctl m   vss rsil w=2e-6 l=48.6e-6
 XC1 m    vss cap_cmim w=129e-6 l=129e-6
 
 * ---- ripple capacitor C2 -------------------------------------------------------------------

@@ -135,14 +135,14 @@
 #   (1.6 um Metal1 and Metal2, 4.8 mA; a buffer 1.6 mA, with the reference 2.0 mA at BL), up
 #   two 2 um straps (6 mA each) from its rail. The ref's vcc strap: 1 mA for 0.42 mA. The
 #   level above joins the vss ports (both channel ends and the four rail ends).
-#   Checked (2026-12-21, as drawn now; scratch configuration build/layout/check_harx_ring.toml:
-#   kind analog, the three corners of signoff/harx_ring.limits.toml, cells = ["harx_ring"],
-#   layout build/layout/{cell}.gds, schematic build/ring_x/sch/{cell}.sp: copies of
-#   harx_ring.sp without its ideal Cwo1p..Cwo4n and of harx_cml_buf.sp without Cwa1/Cwa2, with
-#   .include lines for the leaves): `signoff run build/layout/check_harx_ring.toml --only
-#   drc,lvs -j 2`: drc no violation (density and antenna not run), lvs "247 devices and 16
-#   ports match". The stage and the buffer alone (the same configuration, one cell each; the
-#   stage against circuits/harx_ring_stage.sp): drc no violation; lvs 48 / 12 devices match.
+#   Checked (2026-12-21, as drawn now, the control buses' vref and vfine apart): signoff/harx_ring.toml
+#   (kind analog, the locked signoff/harx_ring.limits.toml; the schematic circuits/top/harx_ring.sp,
+#   which includes its leaves and holds no estimated wire), `signoff run signoff/harx_ring.toml
+#   --only drc,lvs,pex`: drc no violation (density and antenna not run), lvs match, area
+#   57,864 um2. The stage and the buffer alone (scratch configurations of the same kind, one
+#   cell each; the stage against circuits/harx_ring_stage.sp): drc no violation; lvs 48 / 12
+#   devices match. vref to vfine: 14.5 fF extracted (72 fF with their bus tracks side by side;
+#   what is left is their lanes inside each stage, 0.5 um apart).
 #   Extracted wire (signoff extract, Magic, c only, every capacitor of the node summed, to
 #   vss and to every other net; fF): o1_p 22.8, o1_n 25.6, o2_p 22.6, o2_n 24.6, o3_p 24.5,
 #   o3_n 23.8, o4_p 24.7, o4_n 22.5 (the first drawing: 24.4 to 29.1); a node's two sides
@@ -159,8 +159,8 @@
 #   with short ones; 0.24 um at 1.2 um 25.1 to 30.6, at 1.6 um (drawn) 24.4 to 29.1, at
 #   2.0 um 24.3 to 28.7 fF (short stubs; the wider channel's stubs eat the gain). The second
 #   attempt's steps, each extracted and simulated: docs/notes/ring-top-layout-attempts.md.
-#   The ring bench (benches/ring/ring.sp through a scratch configuration that includes the
-#   locked limits, on this extraction; band 7, vfine 1.7 V): f_top 5.652 GHz at ss,
+#   The ring bench (benches/ring/ring.sp, `signoff sim signoff/harx_ring.toml ring --corner C`
+#   on this extraction; band 7, vfine 1.7 V): f_top 5.652 GHz at ss,
 #   7.511 GHz at tt, 9.925 GHz at ff (the second attempt: 5.479 / 7.286 / 9.629; the first
 #   drawing: 5.246 / 6.943 / 9.120). ring_top (at least 5.5 GHz at ss) is met by 2.8 %; the
 #   third attempt's band section did it (docs/notes/ring-top-layout-attempts.md).

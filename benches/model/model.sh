@@ -293,7 +293,7 @@ Cwvr  vref vss 20f
 * vfine through the loop filter's R1 (harx_loop_filter's rsil) from a static source, or one
 * stepping through the fine voltages (plateaus, ramps of $TUNE_RAMP s)
 $(if [ "$vf" = steps ]; then echo "Vfine vfs 0 DC $(tune_level 0) PWL($(tune_pwl))"; else echo "Vfine vfs 0 DC $vf"; fi)
-XRfine vfs vfine vss rsil w=2e-6 l=57.2e-6
+XRfine vfs vfine vss rsil w=2e-6 l=48.6e-6
 * band bits and ring_en from CMOS drivers on vdd, 1 kohm: the ring held at the operating
 * point (one solution, no .ic, no kick) and released at 20 ps with a 50 ps edge
 Vb0 b0s 0 DC $(band_level "$band" 0 "$dvdd")
@@ -800,7 +800,7 @@ Cwb_p bf_p vss 25f
 Cwb_n bf_n vss 25f
 * vfine through R1 from a static source; band and en from CMOS drivers through 1 kohm
 Vfine vfs 0 DC $vf
-XRfine vfs vfine vss rsil w=2e-6 l=57.2e-6
+XRfine vfs vfine vss rsil w=2e-6 l=48.6e-6
 Vb0 b0s 0 DC $(band_level "$band" 0 0)
 Vb1 b1s 0 DC $(band_level "$band" 1 0)
 Vb2 b2s 0 DC $(band_level "$band" 2 0)

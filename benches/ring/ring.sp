@@ -128,7 +128,7 @@ Cwvc  vfine vss 20f
 Cwvr  vref vss 20f
 * ---- controls: vfine at the fast end through the loop filter's R1; band 7; ring_en released
 Vfine vfs 0 DC 1.7
-XRfine vfs vfine vss rsil w=2e-6 l=57.2e-6
+XRfine vfs vfine vss rsil w=2e-6 l=48.6e-6
 Vb0 b0s 0 DC {vdd}
 Vb1 b1s 0 DC {vdd}
 Vb2 b2s 0 DC {vdd}
