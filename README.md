@@ -21,7 +21,7 @@ SystemVerilog logic `harx_ctrl` that trains the ring and checks the data. Everyt
                           ┌──────────── harx_alexander_pd (8 CML latches, 2 XORs) ─ d0, d1 (5 Gb/s)
                           │  I, Q 5 GHz        │ up, dn                               │
                           │                    v                                      v
-      harx_ring (4 x harx_ring_stage,     harx_cp ─ harx_loop_filter ─ vctl    harx_demux12 x2 (2.5 GHz)
+      harx_ring (drawn: 4 x harx_ring_stage, harx_cp ─ harx_loop_filter ─ vctl  harx_demux12 x2 (2.5 GHz)
       split secondary pairs, 3-bit bands) <──────────── vfine                        │ 4 x 2.5 Gb/s
       harx_ring_ref: vref from vbn on vcc ───────> fine pairs' reference,            │
         band inverters' supply, the preset's target                                  │
@@ -213,12 +213,12 @@ each corner, and is run again whenever a circuit that the block runs simulate ch
 | `circuits/` | the leaf blocks, one hand-written SPICE subcircuit a file |
 | `circuits/top/` | parents: flip-flop, dividers, 1:2, phase detector, ring, CDR, slice |
 | `channel/` | the channel model (RLGC ladder with skin and dielectric branches, T line) |
-| `benches/` | the lane bench, the model bench's block runs (`model/`), the iq bench, the logic bench (`logic/`), block benches (`blocks/`), the driver's package and supplies (`lib/`), the behavioural lane (`behavioural/`, never a row), the word bench, the bias's start-up bench (`startup/`), the drawn ring's bench `ring` (`ring/`, for the coming signoff/harx_ring.toml; not in CI yet) |
-| `layout/` | `harx_ring.py`: the ring's layout, one KLayout script (`make layout`: GDS under build/layout/, never committed; `docs/plots/ring_layout.png`) |
+| `benches/` | the lane bench, the model bench's block runs (`model/`), the iq bench, the logic bench (`logic/`), block benches (`blocks/`), the driver's package and supplies (`lib/`), the behavioural lane (`behavioural/`, never a row), the word bench, the bias's start-up bench (`startup/`), the drawn ring's bench `ring` (`ring/`, signoff/harx_ring.toml's) |
+| `layout/` | `harx_ring.py`: the ring's layout, one KLayout script (`make layout`, which `make test` runs first: GDS under build/layout/, never committed; `docs/plots/ring_layout.png`) |
 | `rtl/` | the logic, harx_ctrl: sequencer, frequency count, checkers, gearbox, registers (SystemVerilog) |
 | `model/` | the C++17 link model (`harx-model`) with the Verilated logic inside, and its tests |
 | `src/` | C++17 measurement code (`harx-meas`) and the channel's pulse check, with CTest tests |
-| `signoff/` | the configuration, the locked limits (a byte-for-byte copy) and the open list |
+| `signoff/` | the two configurations (`harx.toml`, the slice, kind models; `harx_ring.toml`, the drawn ring, kind analog), the locked limits (byte-for-byte copies) and the open list |
 | `tests/` | the test runner; the logic's Icarus tests (`logic/`); the planted faults (`faults/`, patches); `cases/` holds the project's own test inputs |
 | `tools/` | plot generators (Python, plots only); the HBTs' mean temperature rise from their thermal nodes (`hbt_thermal*.py`, `hbt_thermal_blocks.sh`, with tests); the perturbed lanes (`lane_perturb.sh`, `make lane-perturb`); the logic bench's tables from block runs (`logic_tables.sh`, `make logic-tables`) |
 | `docs/` | blocks page, measurement page, design-failure notes (`notes/`), plots |

@@ -34,7 +34,9 @@ trim current at ff nearer tt's (harx_cp's trim step spreads from 3.11 mV at ss t
 ff), each to be weighed against ss's lock time (36.5 us of 40 in the model).
 
 **Since (the drawn ring's extraction).** The tables made again from the block runs of commit
-2240653 (the ring as extracted: tests/cases/model_*): the hand-overs are tt band 4 at 1.27 V
+2240653 (the ring as extracted), then again from those of 647b173 (R1 15 % shorter:
+docs/notes/lane-clock-wander-extracted-ss.md; the steps within 0.3 % of 2240653's, the same
+hand-overs; tests/cases/model_*): the hand-overs are tt band 4 at 1.27 V
 (1.648 GHz/V; 3.70 / 3.17 mV: 1,219 / 1,044 ppm), ss band 7 at 1.23 V (1.345 GHz/V; 3.11 / 2.52
 mV: 837 / 677 ppm), ff band 1 at 1.29 V (1.884 GHz/V; 4.48 / 4.07 mV: 1,689 / 1,535 ppm). The
 sweep runs 1,690 / 1,535 too (418 runs: every run locks within 6,030 cycles and hands over
