@@ -15,3 +15,8 @@ the schematic ring's was band 6 at 0.91 V, 0.78 GHz/V; with Icp 175 uA and R1 30
 **Fix.** R1 15 % shorter: rsil 2u x 48.6u, 170 ohm at tt (Icp x R1 34 mV), dF about 56 / 60 / 49
 MHz at tt / ss / ff, still above twice the start code's frequency error (about 20 MHz at a
 transition density of one half). The tuning decks' vfine source resistor follows R1.
+
+**Result.** The lane at ss again (`signoff sim signoff/harx.toml lane --corner ss`, commit
+d044555): clock_wander 0.173 UIpp; 0 errors in 504 bits and in 60 word bits; eye 365.1 mV /
+0.693 UI; energy 10.68 pJ/bit; model agreement 17.9 %; Vce margin 0.280 V. tt and ff were not
+run by hand on it (the whole CI run has them).
