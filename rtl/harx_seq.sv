@@ -85,7 +85,7 @@
 //   1.23 at ss, 1.10 at ff); and e = 0's 977 ppm below 1,000 whatever the step. At ff's own
 //   steps, u = 1,689 and d = 1,535 ppm, the two-up-pulse side's bound 2u - d - d / 2 is 1,076
 //   ppm: 76 ppm past the window in its worst alignment (open; the sweep's runs at 1,690 / 1,535
-//   end within 824 ppm, the model's ff trim error is 707 ppm). The bound is on the ring's mean
+//   end within 824 ppm, the model's ff trim error is 675 ppm). The bound is on the ring's mean
 //   over the count (6.6 us); the supply ripple moves the ring about it by the pushing times the
 //   ripple (25 mVpp at 61 MHz/V at ss: +-152 ppm).
 //   A half pulse on silicon carries its switch's charge whole (the up pulse's 0.5 mV at tt), so

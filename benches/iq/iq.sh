@@ -302,27 +302,29 @@ quit
 .end
 EOF
 
-# Under KLU first; where KLU's operating point fails (seen: ss sample 4 on the extraction, a
-# singular matrix at an inner node of the ring through gmin and source stepping) and no time
-# point was taken, the same deck runs again under Sparse (iq_sparse.sp; iq_klu.log stays).
+# Under KLU first; where the KLU run fails or its log does not pass check_log (seen on the
+# extraction: ss sample 4, KLU's operating point failed through gmin and source stepping; tt
+# sample 9, a singular matrix that only true gmin stepping resolved, which check_log's
+# singular-matrix rule does not accept), the same deck runs again under Sparse (iq_sparse.sp,
+# which must pass every check; iq_klu.log stays) and solver.txt says which ran.
+klu_log_ok() {  # deck log rc: 0 when the KLU run exited 0 and its log passes check_log
+  [ "$3" -eq 0 ] && ( check_log "$1" "$2" ) 2> "${2%.log}_klu_check.txt"
+}
 run_ngspice_klu_or_sparse() {  # deck log
   local deck=$1 log=$2
   local rc=0
   ngspice -b "$deck" > "$log" 2>&1 || rc=$?
   grep -q 'Using KLU' "$log" || { echo "iq: $log does not show KLU" >&2; exit 1; }
-  if grep -q 'Transient op failed' "$log" && grep -q 'operating point could not be simulated' "$log" &&
-     ! grep -q '^No. of Data Rows : [1-9]' "$log"; then
+  if klu_log_ok "$deck" "$log" "$rc"; then
+    echo "klu" > solver.txt
+  else
     mv "$log" "${log%.log}_klu.log"
     grep -vx '\.option klu' "$deck" > "${deck%.sp}_sparse.sp"
     [ "$(($(wc -l < "$deck") - $(wc -l < "${deck%.sp}_sparse.sp")))" = 1 ] ||
       { echo "iq: the Sparse copy of $deck differs by more than its .option klu" >&2; exit 1; }
     run_ngspice "${deck%.sp}_sparse.sp" "$log"
     grep -q 'Using SPARSE' "$log" || { echo "iq: the Sparse run does not show Sparse" >&2; exit 1; }
-    echo "sparse" > solver.txt
-  else
-    [ "$rc" -eq 0 ] || { echo "iq: ngspice failed on $deck (see $W/$log)" >&2; tail -20 "$log" >&2; exit 1; }
-    check_log "$deck" "$log"
-    echo "klu" > solver.txt
+    echo "sparse: the KLU run failed or its log did not pass (${log%.log}_klu.log)" > solver.txt
   fi
 }
 run_ngspice_klu_or_sparse iq.sp iq.log

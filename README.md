@@ -52,52 +52,83 @@ opens with its topology, currents and the reasons for its sizes.
 ## Results
 
 Every figure names its source: **model** (the C++ link model with the Verilated logic, fed by
-that corner's block runs on transistors) or **schematic** (transistors; no block of the lane is
-drawn yet). Every figure in the table is from the whole CI runs of commits 0d32ad8 and fba13bd (`.ci/run`
-on a clean clone with an empty HOME, 2026-12-21, 05:58 to 06:57 and 07:51 to 08:43, the same
-figures to their last digit: `signoff run signoff/harx.toml`,
-its benches `lane`, `model`, `iq`, `word`, `startup`, `channel`, `logic`), unless the row says
-otherwise; the commit after fba13bd changed only this page and signoff/pending's text. Every HBT of the cells sits at a static temperature rise (`selft=0` with `dtemp` at its mean rise in the lane's operation:
-docs/notes/hbt-static-rise.md; harx_ring_ref's four HBTs from its own bench's operating point).
+that corner's block runs on transistors), **schematic** (transistors) or **extracted**: the ring
+is drawn (layout/harx_ring.py), and every bench that simulates it simulates its capacitance-only
+extraction (Magic, through signoff), with every other block on its schematic; "lane" below is
+that mix. Every figure in the table is from the whole CI run of commit @CI_COMMIT (`.ci/run` on
+a clean clone with an empty HOME, 2026-12-21, @CI_TIMES: `signoff run signoff/harx.toml`, its
+benches `lane`, `model`, `iq`, `word`, `startup`, `channel`, `logic`, and `signoff run
+signoff/harx_ring.toml`, its drc, lvs, pex and bench `ring`), unless the row says otherwise.
+Every HBT of the schematic cells sits at a static temperature rise (`selft=0` with `dtemp` at
+its mean rise in the lane's operation: docs/notes/hbt-static-rise.md; harx_ring_ref's four HBTs
+from its own bench's operating point); the extraction drops those parameters, so the drawn
+ring's HBTs run at the kit's self-heating (on its top band +0.4 / +1.0 / -1.9 MHz at tt / ss /
+ff: docs/notes/ring-extraction-self-heating.md).
 
 | row (figure) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits, eight 1.25 Gb/s streams (`prbs7_tt`, `prbs7`, `prbs7_bits`) | 0 / >= 500 | 0 / 504 | 0 / 504 | 0 / 504 | schematic, lane |
-| word errors / bits at the 1:4 outputs (`word_errors`, `word_bits`) | 0 / >= 48 | 0 / 60 | 0 / 60 | 0 / 60 | schematic, lane |
-| sampler-input eye height / width, against the sent bits (`eye_height`, `eye_width`) | >= 80 mV / >= 0.45 UI | 467 mV / 0.79 UI | 359 mV / 0.69 UI | 516 mV / 0.87 UI | schematic, lane |
-| recovered I clock's wander against the sent bits' grid (`clock_wander`) | <= 0.2 UIpp | 0.167 | 0.164 | 0.169 | schematic, lane |
-| energy a bit, all of vcc and vdd (`energy`, tt only) | <= 15 pJ/bit | 13.12 (termination 1.91) | (10.66) | (15.92) | schematic, lane |
-| least HBT Vce margin below BVCEO (`hbt_stress`) | >= 0 V | 0.209 V | 0.287 V | 0.164 V | schematic, lane |
-| model against lane, sampler eye width (`model_agreement`) | <= 20 % | 15.3 % (0.908 / 0.788) | 18.3 % (0.817 / 0.691) | 4.4 % (0.906 / 0.868) | model and schematic, lane |
-| ring coverage around 5 GHz (`ring_low` / `ring_high`) | <= 4.5 / >= 5.5 GHz | 3.31 to 9.11 | 2.54 to 6.78 | 4.35 to 12.14 | schematic block runs, model |
-| ring pushing from vcc at the locked band (`pushing`) | <= 100 MHz/V | 11.3 (band 3) | 39.5 (band 6) | 30.8 (band 0) | schematic block runs, model |
-| ring pushing from vdd at the locked band (`pushing_vdd`) | <= 100 MHz/V | 20.7 | 34.1 | 44.8 | schematic block runs, model |
-| lock from reset, worst of eight start bands and both offsets (`lock_time`) | <= 40 us | 27.5 us | 35.0 us | 33.0 us | model |
-| ring error at the hand-over, worst (`trim_error`) | <= 1000 ppm | 252 ppm | 423 ppm | 604 ppm | model |
-| jitter tolerance at 4 MHz, 1e-12 estimate (`jitter_tolerance`) | >= 0.15 UIpp | 4.13 | 2.12 | 3.09 | model |
-| the same with 50 mVpp of ripple (stretch `jitter_tolerance_ripple50`) | >= 0.15 UIpp | 4.06 | 2.05 | 3.11 | model, the same run |
+| PRBS7 errors / bits, eight 1.25 Gb/s streams (`prbs7_tt`, `prbs7`, `prbs7_bits`) | 0 / >= 500 | 0 / 504 | 0 / 504 | 0 / 504 | lane (extracted ring) |
+| word errors / bits at the 1:4 outputs (`word_errors`, `word_bits`) | 0 / >= 48 | 0 / 60 | 0 / 60 | 0 / 64 | lane (extracted ring) |
+| sampler-input eye height / width, against the sent bits (`eye_height`, `eye_width`) | >= 80 mV / >= 0.45 UI | 470 mV / 0.79 UI | 365 mV / 0.69 UI | 520 mV / 0.87 UI | lane (extracted ring) |
+| recovered I clock's wander against the sent bits' grid (`clock_wander`) | <= 0.2 UIpp | 0.140 | 0.173 | 0.126 | lane (extracted ring) |
+| energy a bit, all of vcc and vdd (`energy`, tt only) | <= 15 pJ/bit | 13.12 | (10.68) | (15.93) | lane (extracted ring) |
+| least HBT Vce margin below BVCEO (`hbt_stress`) | >= 0 V | 0.202 V | 0.280 V | 0.158 V | lane (extracted ring) |
+| model against lane, sampler eye width (`model_agreement`) | <= 20 % | 15.3 % | 17.9 % | 4.3 % | model and lane (extracted ring) |
+| ring coverage around 5 GHz (`ring_low` / `ring_high`) | <= 4.5 / >= 5.5 GHz | 3.03 to 7.51 | 2.33 to 5.65 | 3.97 to 9.92 | extracted ring's block runs, model |
+| ring pushing from vcc at the locked band (`pushing`) | <= 100 MHz/V | 11.3 (band 4) | 60.9 (band 7) | 12.3 (band 1) | extracted ring's block runs, model |
+| ring pushing from vdd at the locked band (`pushing_vdd`) | <= 100 MHz/V | 8.0 | 27.5 | 31.9 | extracted ring's block runs, model |
+| lock from reset, worst of eight start bands and both offsets (`lock_time`) | <= 40 us | 31.8 us | 22.4 us | 28.4 us | model |
+| ring error at the hand-over, worst (`trim_error`) | <= 1000 ppm | 526 ppm | 347 ppm | 675 ppm | model |
+| jitter tolerance at 4 MHz, 1e-12 estimate (`jitter_tolerance`) | >= 0.15 UIpp | 4.26 | 2.91 | 2.50 | model |
+| the same with 50 mVpp of ripple (stretch `jitter_tolerance_ripple50`) | >= 0.15 UIpp | 4.40 | 2.49 | 1.95 | model, the same run |
 | CTLE boost, one stage (stretch `ctle_boost`) | 7 to 9 dB | 7.83 dB | 7.30 dB | 8.47 dB | schematic block runs, model |
-| I/Q error, worst of ten mismatch samples (`iq_error`) | <= 5 deg | 1.65 deg | - | - | schematic, bench `iq` (signoff runs the samples at tt) |
+| I/Q error, worst of ten mismatch samples (`iq_error`) | <= 5 deg | (1.20 deg) | (1.67 deg) | (1.23 deg) | extracted ring, bench `iq` by hand (below): the CI run's iq bench stopped on tt sample 9 |
 | word stage alone, errors (`word_stage`) | 0 | 0 / 160 | 0 / 160 | 0 / 160 | schematic, bench `word` |
 | unit tail current after power-up ramps, worst of nine (`bias_startup`, -40 / 125 C) | >= 70 uA | 100.15 / 97.85 uA | 90.43 / 89.24 uA | 111.05 / 108.40 uA | schematic, bench `startup` |
 | channel loss at 5 GHz (`channel_loss`) | 14.0 to 14.5 dB | 14.25 dB | - | - | channel model, bench `channel` |
-| logic bench failures / cases, reset unknowns (`logic_bench`, `logic_cases`, `logic_reset`) | 0 / >= 4 / 0 | 0 / 90 / 0 | - | - | RTL: Verilator around the model on the tables of tt, ss and ff, Icarus |
-| room for the extraction: top band (band 7, vfine 1.7 V) with every estimated ring wire doubled (no row; `ring_top` will judge the drawn ring) | >= 5.5 GHz | 7.80 GHz | 5.88 GHz | 10.24 GHz | schematic, block bench `ring_top_wire` (benches/blocks/ring.toml), 2026-12-21, not in CI |
-| the drawn ring's top band (band 7, vfine 1.7 V, the slice's loads; `ring_top`, the row of signoff/harx_ring.limits.toml, whose configuration is not written yet) | >= 5.5 GHz | 7.29 GHz | **5.48 GHz** | 9.63 GHz | extracted (Magic, c), bench `ring` through a scratch configuration, the layout as committed after the CI run (the first drawing of commit 7a5d530: 6.94 / 5.25 / 9.12), not in CI (schematic: 9.12 / 6.78 / 12.14; docs/notes/ring-top-layout-attempts.md) |
+| logic bench failures / cases, reset unknowns (`logic_bench`, `logic_cases`, `logic_reset`) | 0 / >= 4 / 0 | 0 / 90 / 0 | - | - | RTL: Verilator around the model on the tables of tt, ss and ff (the extracted ring's block runs of 647b173), Icarus |
+| the drawn ring's top band (band 7, vfine 1.7 V, the slice's loads; `ring_top`, signoff/harx_ring.toml) | >= 5.5 GHz | @RT_TT GHz | @RT_SS GHz | @RT_FF GHz | extracted, bench `ring` |
+| the drawn ring's area and wire (`harx_ring.area_um2`, `harx_ring.wiring_fF`; no limit) | - | @AREA um2, @WIRE fF | - | - | layout, signoff/harx_ring.toml's lvs and pex |
 
-Lane details (schematic, the CI run): the model handed over at band 3 / vctl 1.238 V (tt),
-band 6 / 0.907 V (ss), band 0 / 1.256 V (ff); each lane settled 120 bits and compared 504
+The ring, schematic against extracted (tt / ss / ff). Schematic: circuits of commit be59068,
+with the estimated wire loads that the extraction replaced (Cwo 10 fF on each stage output,
+Cwa 3 fF on each buffer collector) and one-finger band switches; its figures are the whole CI
+run of fba13bd (the ring bench's by hand the same day, its header). Extracted: this table's run.
+
+| figure | schematic (estimated wire) | extracted |
+|---|---|---|
+| top band, band 7 at vfine 1.7 V (`ring_top`), GHz | 9.12 / 6.78 / 12.14 | @RT_TT / @RT_SS / @RT_FF |
+| coverage (`ring_low` to `ring_high`), GHz | 3.31-9.11 / 2.54-6.78 / 4.35-12.14 | 3.03-7.51 / 2.33-5.65 / 3.97-9.92 |
+| the model's hand-over (band, vctl), where the lane starts | 3, 1.238 V / 6, 0.907 V / 0, 1.256 V | 4, 1.278 V / 7, 1.236 V / 1, 1.290 V |
+| pushing from vcc / vdd at that band, MHz/V | 11.3 / 39.5 / 30.8; 20.7 / 34.1 / 44.8 | 11.3 / 60.9 / 12.3; 8.0 / 27.5 / 31.9 |
+| I/Q error, worst of ten samples, deg | 1.65 / not run / not run | 1.20 / 1.67 / 1.23 (by hand) |
+| wire a ring node, fF | 10 (estimate) | 22.5 to 25.6 |
+
+The I/Q error on the extraction, by hand: `signoff sim signoff/harx.toml iq --corner C --samples
+10` (tt: 1.202 deg, sample 6, with the iq bench's Sparse fallback of the commit after the CI
+run, sample 9 under Sparse; ss: 1.665 deg, sample 6; ff: 1.228 deg, sample 1; one sample at
+each of ss and ff under Sparse, where KLU's operating point failed; the circuits of commit
+d044555, those of the CI run). In the CI run the iq bench stopped on tt sample 9: KLU's
+operating point there came from true gmin stepping, which the bench's log check does not
+accept, and the fallback then covered only a failed operating point (docs/notes/iq-klu-fallback.md).
+
+Lane details (the CI run; every block schematic but the ring, extracted): the model handed
+over at band 4 / vctl 1.278 V (tt), band 7 / 1.236 V (ss), band 1 / 1.290 V (ff); each lane
+settled 120 bits and compared 504
 across the eight streams, with 25 mVpp of 10 MHz ripple on vcc and the slice's 300 pF of
 on-die decoupling on vdd. The far-end driver's edges are linear ramps of 25 ps 20-80 %
 (harx-meas prbs7; the model's pulse run and the word bench use the same source). The lane's
 transient runs under KLU from a Sparse operating point (KLU's own operating point by gmin
 stepping from the start, `.option noopiter`: docs/notes/ci-cost-without-store.md); the lane's
 `lane_cpu_s_per_bit` (ngspice's "Total analysis time" of both runs over the bits the deck
-carried, which ngspice counts as elapsed time, not CPU) was 2.06 / 1.67 / 2.13 s a bit at tt /
+carried, which ngspice counts as elapsed time, not CPU) was 2.46 / 2.00 / 2.56 s a bit at tt /
 ss / ff in the CI run. With the linear edges the recovered clock's wander rose from 0.144 /
-0.149 / 0.115 UIpp (the CI run of 73fead9, raised-cosine edges) to 0.167 / 0.164 / 0.169: the
-bang-bang loop takes another path from another step sequence, and that spread is the figure's
-own uncertainty at this bit count (docs/notes/ci-cost-ring-runs.md). The bit counts are the whole
+0.149 / 0.115 UIpp (the CI run of 73fead9, raised-cosine edges) to 0.167 / 0.164 / 0.169 (the
+schematic ring): the bang-bang loop takes another path from another step sequence, and that
+spread is the figure's own uncertainty at this bit count (docs/notes/ci-cost-ring-runs.md). On
+the extracted ring the ss hand-over moved to band 7, whose Kvco there (1.35 GHz/V) is 1.7 times
+the schematic's band 6: the wander at ss read 0.2007 UIpp with R1 at 200 ohm and 0.173 with the
+present 170 (docs/notes/lane-clock-wander-extracted-ss.md). The bit counts are the whole
 of each comparison: a transient of a few hundred bits shows that the lane works, and proves no
 error rate. The same lane bench carries perturbations of itself (`make lane-perturb`: the lane
 at tt, ss and ff on the committed tree, on harx_ctle with its former degeneration, rsil alone,
@@ -147,7 +178,8 @@ block runs of the CI run of a6f4fe6, on the former ring and CTLE, and not again.
 
 ## Status
 
-Every block of the data path is first-cut transistors, benched alone and together. The logic
+Every block of the data path is first-cut transistors, benched alone and together, and the
+ring is drawn and simulated as extracted everywhere it runs. The logic
 `harx_ctrl` runs Verilated inside the link model, whose every parameter comes from block runs on
 transistors at the same corner (the bench `model`); the model trains the ring from reset and
 hands over at a band and a loop-filter voltage, and the transistor lane (the bench `lane`)
@@ -155,37 +187,31 @@ starts from them at tt, ss and ff and carries a PRBS7 from the far-end bench dri
 the channel, the package and the pads to the eight 1.25 Gb/s streams and, for one stream, on
 through its 1:4 stage. The ring's fine pairs, band inverters and the loop's preset take a quiet
 reference (harx_ring_ref: a quarter of a unit tail current into rppd behind a follower, 1.19 /
-1.15 / 1.20 V at tt / ss / ff, 0.008 to 0.023 V/V from vcc and 0.035 to 0.074 V/V from vdd),
-and the ring's top band keeps 5.88 GHz at ss with every estimated wire load doubled. The
+1.15 / 1.20 V at tt / ss / ff, 0.008 to 0.023 V/V from vcc and 0.035 to 0.074 V/V from vdd). The
 sequencer trims within 1,000 ppm by construction (a half pulse after a one-pulse bracket) for
-pulse steps up to 1,200 ppm; at ff's own steps (1,582 / 1,438 ppm) the bound is 1,007 ppm in its
-worst alignment (open, `trim_bound_ff`; the sweep's runs there end within 843 ppm), and it gives
-up with `cal_fail` after one time-out of 40 us for the whole training (docs/logic.md). The ring
-is drawn (layout/harx_ring.py: 241.2 x 239.9 um, DRC and LVS clean on a scratch configuration,
-not yet in CI): its extraction runs the top band at 7.29 / 5.48 / 9.63 GHz at tt / ss / ff
-after a second attempt by layout alone (the first drawing 6.94 / 5.25 / 9.12), still short of
-`ring_top`'s 5.5 GHz at ss (docs/notes/ring-top-layout-attempts.md).
+pulse steps up to 1,200 ppm; at ff's own steps on the extracted ring (1,689 / 1,535 ppm) the
+bound is 1,076 ppm in its worst alignment (open, `trim_bound_ff`; the sweep's runs there end
+within 824 ppm), and it gives up with `cal_fail` after one time-out of 40 us for the whole
+training (docs/logic.md). The ring is drawn by one KLayout script (layout/harx_ring.py: 241.2 x
+239.9 um, four stages in a mirrored 2 x 2 around the links' channel) and signed off by its own
+configuration, signoff/harx_ring.toml: DRC and LVS clean, its extraction's top band @RING_TOP
+GHz at tt / ss / ff against `ring_top`'s 5.5 (the third attempt, each band switch under its own
+plate: docs/notes/ring-top-layout-attempts.md); a fault in the script (a secondary pair wired to
+the wrong stage) is caught by LVS.
 Every bench makes the simulations whose figures it prints, in its own run folder: no result
 is shared between benches. Open (`signoff/pending` lists every row and part): the logic's flow,
-the drawn ring's configuration and its extraction in the lane, the integration package, the
-datasheet, the trim's bound at ff, and CI's cost (below).
+the integration package, the datasheet, the trim's bound at ff, and CI's cost (below).
 
-Cost of the whole CI run of fba13bd (this machine, 8 cores, nothing else running, 07:51 to
-08:43): **51.7 minutes of wall and 3.97 CPU-hours** (user 14,101 s and system 204 s,
-/usr/bin/time over `.ci/run`; 0d32ad8: 59.0 minutes and 4.47 CPU-hours, the same figures; 73fead9:
-72.2 minutes and 5.47 CPU-hours). Since 73fead9: the ring's 13 runs of each set of block runs run
-under KLU (a deck whose KLU operating point fails, ss band 5, under Sparse), the lane's model
-phase runs at nice 19 so that the benches no longer oversubscribe the cores (18 ngspice
-processes at one priority on 8 cores cost 47 % more CPU seconds each), and the driver's edges
-are linear (docs/notes/ci-cost-ring-runs.md). The spec check took 36.6 minutes, the faults 12.9.
-Benches against their bounds, from their run folders' times: the lanes 35.3 / 30.5 / 36.6 of 100
-minutes at tt / ss / ff, the model bench 8.2 / 8.3 / 9.3 of 20, the word bench, iq samples,
-startup sets and logic bench well inside theirs (0d32ad8's run: the lanes 41.3 / 36.5 / 43.3, the
-model bench 9.6 / 9.8 / 11.0, ff's past half: the two runs' bench times differ by the machine's
-share, not by their work). Met in this run: 60 minutes of wall and every bench within half of its
-bound. Not met (`ci_cost` in signoff/pending, after three recorded attempts): 3.5 CPU-hours; on
-a machine of 2 cores this run would need about 120 minutes, with nothing left for the flow and
-the extracted ring that are still to join it.
+Cost of the whole CI run of @CI_COMMIT (this machine, 8 cores, nothing else running, @CI_TIMES):
+**@CI_MIN minutes of wall and @CI_CPUH CPU-hours** (user @CI_USER s and system @CI_SYS s,
+/usr/bin/time over `.ci/run`; fba13bd, before the ring's extraction joined: 51.7 minutes and
+3.97 CPU-hours). The extraction made the ring's decks larger (about 1,900 coupling capacitors):
+under Sparse they cost about five times their schematic's CPU, so the ring decks, the iq deck
+and the ring bench run under KLU with `.option rshunt=1e12` (docs/notes/ring-extracted-klu-rshunt.md),
+and the model's tuning window grew from 1.6 to 1.8 ns for the extraction's slower band 0 at ss.
+Benches against their bounds, from their run folders' times: @BENCH_TIMES. Not met
+(`ci_cost` in signoff/pending, after three recorded attempts): 3.5 CPU-hours; on a machine of 2
+cores this run would need about @CI_2CORE minutes, with the logic's flow still to join it.
 
 ## Set-up and the two commands
 
@@ -204,7 +230,8 @@ make test     # what CI runs: builds the tools, runs the tests, signoff run on e
 every target; `make lane-perturb` runs the lane at tt, ss and ff on the committed tree and two
 perturbed copies (nine lanes, about an hour of CPU each); `make logic-tables` writes the logic
 bench's tables (tests/cases/model_tt, model_ss, model_ff) from the model bench's block runs at
-each corner, and is run again whenever a circuit that the block runs simulate changes.
+each corner, and is run again whenever a circuit that the block runs simulate, or the ring's
+layout, changes.
 
 ## Tree
 

@@ -43,4 +43,4 @@ sweep runs 1,690 / 1,535 too (418 runs: every run locks within 6,030 cycles and 
 within 898 ppm; 1,690 / 1,535: 824 ppm); the logic bench on the new tables: 0 failures in 90
 cases. harx_seq's bound at ff's steps is now 2u - d - d / 2 = 1,076 ppm, 76 ppm past the window
 in its worst alignment (still open as `trim_bound_ff`; the model's ff trim error on the
-extraction is 707 ppm).
+extraction is 675 ppm, 707 with R1 at 200 ohm).

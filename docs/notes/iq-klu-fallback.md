@@ -1,0 +1,18 @@
+# The iq bench under KLU on the extracted ring: a sample whose operating point KLU reached only by true gmin stepping
+
+**Seen.** In the whole CI run of commit a778546 the iq bench stopped on tt sample 9: "ngspice
+reported a singular matrix that gmin stepping did not resolve on iq.sp". Its KLU log: a
+singular matrix at an inner node of a PD latch HBT (q.xpd.xup.xqa4 base), dynamic gmin stepping
+failed, true gmin stepping completed, and the transient ran. The bench's log check
+(benches/lib/ngspice_singular_check.awk) accepts a singular matrix only where dynamic gmin
+stepping then completes, and the Sparse fallback added the same day ran only where KLU's
+operating point failed outright (ss sample 4, ff sample 1 by hand).
+
+**Cause.** The fallback's condition was narrower than the log check: a KLU run that converged
+by a path the check refuses failed the bench instead of running again under Sparse.
+
+**Fix.** Any KLU run that exits non-zero or whose log does not pass the bench's checks runs
+again under Sparse (iq_sparse.sp; iq_klu.log and iq_klu_check.txt stay), which must pass every
+check; solver.txt says which ran. `signoff sim signoff/harx.toml iq --corner tt --samples 10`:
+10 of 10 samples, sample 9 under Sparse, worst 1.202 deg (sample 6). The whole CI run was not
+made again on it in this session.
