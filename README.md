@@ -55,10 +55,13 @@ Every figure names its source: **model** (the C++ link model with the Verilated 
 that corner's block runs on transistors), **schematic** (transistors) or **extracted**: the ring
 is drawn (layout/harx_ring.py), and every bench that simulates it simulates its capacitance-only
 extraction (Magic, through signoff), with every other block on its schematic; "lane" below is
-that mix. Every figure in the table is from the whole CI run of commit @CI_COMMIT (`.ci/run` on
-a clean clone with an empty HOME, 2026-12-21, @CI_TIMES: `signoff run signoff/harx.toml`, its
+that mix. Every figure in the table is from the whole CI run of commit a778546 (`.ci/run` on
+a clean clone with an empty HOME, 2026-12-21, 12:35 to 14:05: `signoff run signoff/harx.toml`, its
 benches `lane`, `model`, `iq`, `word`, `startup`, `channel`, `logic`, and `signoff run
 signoff/harx_ring.toml`, its drc, lvs, pex and bench `ring`), unless the row says otherwise.
+That run's verdicts: `SIGNOFF FAIL harx` (its spec check: iq_error not measured, the iq bench
+stopped on tt sample 9, mended in the commit after it and run by hand, not in a whole CI run;
+every other row met or pending, the faults 3 of 3) and `SIGNOFF PASS harx_ring`.
 Every HBT of the schematic cells sits at a static temperature rise (`selft=0` with `dtemp` at
 its mean rise in the lane's operation: docs/notes/hbt-static-rise.md; harx_ring_ref's four HBTs
 from its own bench's operating point); the extraction drops those parameters, so the drawn
@@ -87,8 +90,8 @@ ff: docs/notes/ring-extraction-self-heating.md).
 | unit tail current after power-up ramps, worst of nine (`bias_startup`, -40 / 125 C) | >= 70 uA | 100.15 / 97.85 uA | 90.43 / 89.24 uA | 111.05 / 108.40 uA | schematic, bench `startup` |
 | channel loss at 5 GHz (`channel_loss`) | 14.0 to 14.5 dB | 14.25 dB | - | - | channel model, bench `channel` |
 | logic bench failures / cases, reset unknowns (`logic_bench`, `logic_cases`, `logic_reset`) | 0 / >= 4 / 0 | 0 / 90 / 0 | - | - | RTL: Verilator around the model on the tables of tt, ss and ff (the extracted ring's block runs of 647b173), Icarus |
-| the drawn ring's top band (band 7, vfine 1.7 V, the slice's loads; `ring_top`, signoff/harx_ring.toml) | >= 5.5 GHz | @RT_TT GHz | @RT_SS GHz | @RT_FF GHz | extracted, bench `ring` |
-| the drawn ring's area and wire (`harx_ring.area_um2`, `harx_ring.wiring_fF`; no limit) | - | @AREA um2, @WIRE fF | - | - | layout, signoff/harx_ring.toml's lvs and pex |
+| the drawn ring's top band (band 7, vfine 1.7 V, the slice's loads; `ring_top`, signoff/harx_ring.toml) | >= 5.5 GHz | 7.51 GHz | 5.65 GHz | 9.92 GHz | extracted, bench `ring` |
+| the drawn ring's area and wire (`harx_ring.area_um2`, `harx_ring.wiring_fF`; no limit) | - | 57,864 um2, 2,196 fF | - | - | layout, signoff/harx_ring.toml's lvs and pex |
 
 The ring, schematic against extracted (tt / ss / ff). Schematic: circuits of commit be59068,
 with the estimated wire loads that the extraction replaced (Cwo 10 fF on each stage output,
@@ -97,7 +100,7 @@ run of fba13bd (the ring bench's by hand the same day, its header). Extracted: t
 
 | figure | schematic (estimated wire) | extracted |
 |---|---|---|
-| top band, band 7 at vfine 1.7 V (`ring_top`), GHz | 9.12 / 6.78 / 12.14 | @RT_TT / @RT_SS / @RT_FF |
+| top band, band 7 at vfine 1.7 V (`ring_top`), GHz | 9.12 / 6.78 / 12.14 | 7.51 / 5.65 / 9.92 |
 | coverage (`ring_low` to `ring_high`), GHz | 3.31-9.11 / 2.54-6.78 / 4.35-12.14 | 3.03-7.51 / 2.33-5.65 / 3.97-9.92 |
 | the model's hand-over (band, vctl), where the lane starts | 3, 1.238 V / 6, 0.907 V / 0, 1.256 V | 4, 1.278 V / 7, 1.236 V / 1, 1.290 V |
 | pushing from vcc / vdd at that band, MHz/V | 11.3 / 39.5 / 30.8; 20.7 / 34.1 / 44.8 | 11.3 / 60.9 / 12.3; 8.0 / 27.5 / 31.9 |
@@ -194,7 +197,7 @@ bound is 1,076 ppm in its worst alignment (open, `trim_bound_ff`; the sweep's ru
 within 824 ppm), and it gives up with `cal_fail` after one time-out of 40 us for the whole
 training (docs/logic.md). The ring is drawn by one KLayout script (layout/harx_ring.py: 241.2 x
 239.9 um, four stages in a mirrored 2 x 2 around the links' channel) and signed off by its own
-configuration, signoff/harx_ring.toml: DRC and LVS clean, its extraction's top band @RING_TOP
+configuration, signoff/harx_ring.toml: DRC and LVS clean, its extraction's top band 7.51 / 5.65 / 9.92
 GHz at tt / ss / ff against `ring_top`'s 5.5 (the third attempt, each band switch under its own
 plate: docs/notes/ring-top-layout-attempts.md); a fault in the script (a secondary pair wired to
 the wrong stage) is caught by LVS.
@@ -202,16 +205,16 @@ Every bench makes the simulations whose figures it prints, in its own run folder
 is shared between benches. Open (`signoff/pending` lists every row and part): the logic's flow,
 the integration package, the datasheet, the trim's bound at ff, and CI's cost (below).
 
-Cost of the whole CI run of @CI_COMMIT (this machine, 8 cores, nothing else running, @CI_TIMES):
-**@CI_MIN minutes of wall and @CI_CPUH CPU-hours** (user @CI_USER s and system @CI_SYS s,
+Cost of the whole CI run of a778546 (this machine, 8 cores, nothing else running, 12:35 to 14:05):
+**89.3 minutes of wall and 6.86 CPU-hours** (user 24,411 s and system 272 s,
 /usr/bin/time over `.ci/run`; fba13bd, before the ring's extraction joined: 51.7 minutes and
 3.97 CPU-hours). The extraction made the ring's decks larger (about 1,900 coupling capacitors):
 under Sparse they cost about five times their schematic's CPU, so the ring decks, the iq deck
 and the ring bench run under KLU with `.option rshunt=1e12` (docs/notes/ring-extracted-klu-rshunt.md),
 and the model's tuning window grew from 1.6 to 1.8 ns for the extraction's slower band 0 at ss.
-Benches against their bounds, from their run folders' times: @BENCH_TIMES. Not met
+Benches against their bounds, from their run folders' times: the lanes 58.9 / 53.2 / 61.7 of 100 minutes at tt / ss / ff, the model bench 17.0 / 16.5 / 18.7 of 20 (past half, and near its bound: a risk of time-outs on a slower or busier machine), the spec check 61.8 minutes, the faults 23.2. Not met
 (`ci_cost` in signoff/pending, after three recorded attempts): 3.5 CPU-hours; on a machine of 2
-cores this run would need about @CI_2CORE minutes, with the logic's flow still to join it.
+cores this run would need about 210 minutes, with the logic's flow still to join it.
 
 ## Set-up and the two commands
 
