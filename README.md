@@ -53,9 +53,11 @@ opens with its topology, currents and the reasons for its sizes.
 
 Every figure names its source: **model** (the C++ link model with the Verilated logic, fed by
 that corner's block runs on transistors), **schematic** (transistors) or **extracted**: the ring
-is drawn (layout/harx_ring.py), and every bench that simulates it simulates its capacitance-only
-extraction (Magic, through signoff), with every other block on its schematic; "lane" below is
-that mix. Every figure in the table is from the whole CI run of commit a778546 (`.ci/run` on
+is drawn (layout/harx_ring.py), and every bench that simulates the whole ring simulates its
+capacitance-only extraction (Magic, through signoff), with every other block on its schematic;
+"lane" below is that mix. Two of the model's block runs use ring leaves alone, on their
+schematics: the .noise of one stage (24 fF of wire a side, the drawn node's mean) and the ring's
+reference as the preset's target. Every figure in the table is from the whole CI run of commit a778546 (`.ci/run` on
 a clean clone with an empty HOME, 2026-12-21, 12:35 to 14:05: `signoff run signoff/harx.toml`, its
 benches `lane`, `model`, `iq`, `word`, `startup`, `channel`, `logic`, and `signoff run
 signoff/harx_ring.toml`, its drc, lvs, pex and bench `ring`), unless the row says otherwise.
