@@ -17,6 +17,15 @@
 //   so clk_ref copies it into its mirrors and requests again. The mirrors are refreshed about
 //   every six cycles of the slower clock; with fdiv stopped they keep their last value.
 //   For the flow: snap to the mirrors needs a max delay below one clk_ref period (6.4 ns).
+// ERRORS and BITS read as one pair. The bus has no read strobe: a read of a register begins in
+// the clk_ref cycle in which reg_addr changes to its address (reg_rdata gives that cycle's value
+// one cycle later, the value a host takes) and lasts while the address stays. The first cycle
+// of a read of ERRORS copies the bits mirror of that same cycle into bits_hold and sets
+// bits_held; the first cycle of the next read of BITS returns bits_hold and clears bits_held;
+// every other cycle of BITS returns the mirror (and every cycle of ERRORS the errors mirror).
+// The two mirrors change on the same clk_ref edge, so a host that takes each value one cycle
+// after it sets the address (the bus's timing) and reads ERRORS, then BITS, with any other reads
+// between, gets both counters of one moment, however long each address then stays.
 module harx_regs
   import harx_regs_pkg::*;
 (
@@ -167,6 +176,32 @@ module harx_regs
     end
   end
 
+  // ---- ERRORS and BITS as one pair: the BITS of the last ERRORS read's first cycle -------------
+  logic [31:0] bits_hold;
+  logic        bits_held;
+  logic        on_errors;    // reg_addr was ERRORS in the cycle before
+  logic        read_errors;
+  logic        read_bits;
+
+  assign read_errors = (reg_addr == A_ERRORS);
+  assign read_bits   = (reg_addr == A_BITS);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      bits_hold <= 32'd0;
+      bits_held <= 1'b0;
+      on_errors <= 1'b0;
+    end else begin
+      on_errors <= read_errors;
+      if (read_errors && !on_errors) begin
+        bits_hold <= bits_r;
+        bits_held <= 1'b1;
+      end else if (read_bits) begin
+        bits_held <= 1'b0;
+      end
+    end
+  end
+
   // ---- read ------------------------------------------------------------------------------------
   logic [31:0] status;
   always_comb begin
@@ -188,7 +223,7 @@ module harx_regs
       A_COUNT:  rdata_next = {last_w, last_n};
       A_TRIM:   rdata_next = {losses, trim_counts, trim_pulses};
       A_ERRORS: rdata_next = errors_r;
-      A_BITS:   rdata_next = bits_r;
+      A_BITS:   rdata_next = bits_held ? bits_hold : bits_r;
       A_ID:     rdata_next = ID_VALUE;
       default:  rdata_next = 32'd0;
     endcase
