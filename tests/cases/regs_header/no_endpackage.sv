@@ -1,0 +1,2 @@
+package open_pkg;
+  localparam int A = 1;

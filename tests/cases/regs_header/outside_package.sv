@@ -1,0 +1,2 @@
+// no package here
+localparam int LOOSE = 1;
