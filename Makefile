@@ -4,7 +4,7 @@ BUILD := build/cmake
 BIN   := $(BUILD)/bin
 CORNER ?= tt
 
-.PHONY: help tools test lane lane-perturb logic-tables layout clean
+.PHONY: help tools test lane lane-perturb logic-tables layout regs-header clean
 help:
 	@echo "harx targets:"
 	@echo "  make tools            build the C++ measurement and model code ($(BIN))"
@@ -17,6 +17,8 @@ help:
 	@echo "                        the model bench's block runs (tools/logic_tables.sh; TABLE_CORNERS=tt)"
 	@echo "  make layout           draw the ring (layout/harx_ring.py): build/layout/*.gds and"
 	@echo "                        docs/plots/ring_layout.png"
+	@echo "  make regs-header      write include/harx_regs.h (the register map's C header) from"
+	@echo "                        rtl/harx_regs_pkg.sv (tools/gen_regs_header.py)"
 	@echo "  make clean            remove build/"
 
 tools:
@@ -56,6 +58,11 @@ logic-tables: tools layout
 PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) layout/harx_ring.py
+
+# The register map's C header from the register package; CTest logic.regs_header_fresh fails
+# while the committed header differs from this target's output.
+regs-header:
+	python3 tools/gen_regs_header.py rtl/harx_regs_pkg.sv -o include/harx_regs.h
 
 clean:
 	rm -rf build

@@ -7,6 +7,8 @@
 #include <cstdint>
 #include <memory>
 
+#include "harx_regs.h"
+
 namespace harx {
 namespace model {
 
@@ -41,29 +43,58 @@ class Ctrl {
   long evals_ = 0;
 };
 
-// Register addresses and fields (docs/registers.md).
+// Register addresses and fields (docs/registers.md), from include/harx_regs.h, the header
+// generated from the RTL's own package rtl/harx_regs_pkg.sv (make regs-header): the model and
+// the logic bench read the map that the Verilated logic decodes, with no copy of their own.
 namespace reg {
-constexpr int kCtrl = 0x00, kStatus = 0x01, kCount = 0x02, kTrim = 0x03, kErrors = 0x04,
-              kBits = 0x05, kId = 0x06;
-constexpr std::uint32_t kIdValue = 0x48525801;
-enum State { RESET = 0, START = 1, BAND = 2, TRIM_COARSE = 3, TRIM_FINE = 4, HANDOVER = 5,
-             LOCKED = 6, CAL_FAIL = 7, IDLE = 8 };
-enum LoopMode { kAuto = 0, kHold = 1, kOpen = 2 };
+constexpr int kCtrl = HARX_CTRL_ADDR, kStatus = HARX_STATUS_ADDR, kCount = HARX_COUNT_ADDR,
+              kTrim = HARX_TRIM_ADDR, kErrors = HARX_ERRORS_ADDR, kBits = HARX_BITS_ADDR,
+              kId = HARX_ID_ADDR;
+// The highest address of the bus (unmapped: reads 0, ignores writes).
+constexpr int kLastAddr = (1 << HARX_REG_ADDR_WIDTH) - 1;
+constexpr std::uint32_t kIdValue = HARX_ID_VALUE;
+enum State { RESET = HARX_ST_RESET, START = HARX_ST_START, BAND = HARX_ST_BAND,
+             TRIM_COARSE = HARX_ST_TRIM_COARSE, TRIM_FINE = HARX_ST_TRIM_FINE,
+             HANDOVER = HARX_ST_HANDOVER, LOCKED = HARX_ST_LOCKED, CAL_FAIL = HARX_ST_CAL_FAIL,
+             IDLE = HARX_ST_IDLE };
+enum LoopMode { kAuto = HARX_LOOP_MODE_AUTO, kHold = HARX_LOOP_MODE_HOLD, kOpen = HARX_LOOP_MODE_OPEN };
+// A field of a register's value: (value & mask) >> lsb.
+constexpr int field(std::uint32_t v, std::uint32_t mask, unsigned lsb) {
+  return static_cast<int>((v & mask) >> lsb);
+}
+// A value placed in a field: (value << lsb) & mask.
+constexpr std::uint32_t place(int v, std::uint32_t mask, unsigned lsb) {
+  return (static_cast<std::uint32_t>(v) << lsb) & mask;
+}
 // CTRL's value: enable, start band, forced band, PRBS select (0 PRBS7, 1 PRBS31), loop mode.
 inline std::uint32_t ctrl_word(int start_band, int prbs31, int loop_mode = kAuto,
                                int enable = 1, int force = 0, int forced_band = 0,
                                int clear = 0) {
-  return static_cast<std::uint32_t>((enable & 1) | ((start_band & 7) << 1) | ((force & 1) << 4) |
-                                    ((forced_band & 7) << 5) | ((prbs31 & 1) << 8) |
-                                    ((loop_mode & 3) << 9) | ((clear & 1) << 11));
+  return place(enable, HARX_CTRL_ENABLE_MASK, HARX_CTRL_ENABLE_BIT) |
+         place(start_band, HARX_CTRL_START_BAND_MASK, HARX_CTRL_START_BAND_LSB) |
+         place(force, HARX_CTRL_FORCE_BAND_MASK, HARX_CTRL_FORCE_BAND_BIT) |
+         place(forced_band, HARX_CTRL_FORCED_BAND_MASK, HARX_CTRL_FORCED_BAND_LSB) |
+         place(prbs31, HARX_CTRL_PRBS_SEL_MASK, HARX_CTRL_PRBS_SEL_BIT) |
+         place(loop_mode, HARX_CTRL_LOOP_MODE_MASK, HARX_CTRL_LOOP_MODE_LSB) |
+         place(clear, HARX_CTRL_CLEAR_MASK, HARX_CTRL_CLEAR_BIT);
 }
-inline int status_state(std::uint32_t s) { return static_cast<int>(s & 0xf); }
-inline int status_band(std::uint32_t s) { return static_cast<int>((s >> 4) & 7); }
-inline int status_lock(std::uint32_t s) { return static_cast<int>((s >> 7) & 1); }
-inline int status_cal_fail(std::uint32_t s) { return static_cast<int>((s >> 8) & 1); }
-inline int status_sync(std::uint32_t s) { return static_cast<int>((s >> 9) & 1); }
-inline int count_n(std::uint32_t c) { return static_cast<int>(c & 0xffff); }
-inline int count_w(std::uint32_t c) { return static_cast<int>(c >> 16); }
+inline int ctrl_clear(std::uint32_t c) { return field(c, HARX_CTRL_CLEAR_MASK, HARX_CTRL_CLEAR_BIT); }
+inline int status_state(std::uint32_t s) { return field(s, HARX_STATUS_STATE_MASK, HARX_STATUS_STATE_LSB); }
+inline int status_band(std::uint32_t s) { return field(s, HARX_STATUS_BAND_MASK, HARX_STATUS_BAND_LSB); }
+inline int status_lock(std::uint32_t s) { return field(s, HARX_STATUS_LOCK_MASK, HARX_STATUS_LOCK_BIT); }
+inline int status_cal_fail(std::uint32_t s) {
+  return field(s, HARX_STATUS_CAL_FAIL_MASK, HARX_STATUS_CAL_FAIL_BIT);
+}
+inline int status_sync(std::uint32_t s) { return field(s, HARX_STATUS_CHK_SYNC_MASK, HARX_STATUS_CHK_SYNC_BIT); }
+inline int status_pd_en(std::uint32_t s) { return field(s, HARX_STATUS_PD_EN_MASK, HARX_STATUS_PD_EN_BIT); }
+inline int status_vctl_preset(std::uint32_t s) {
+  return field(s, HARX_STATUS_VCTL_PRESET_MASK, HARX_STATUS_VCTL_PRESET_BIT);
+}
+inline int count_n(std::uint32_t c) { return field(c, HARX_COUNT_N_MASK, HARX_COUNT_N_LSB); }
+inline int count_w(std::uint32_t c) { return field(c, HARX_COUNT_W_MASK, HARX_COUNT_W_LSB); }
+inline int trim_pulses(std::uint32_t t) { return field(t, HARX_TRIM_PULSES_MASK, HARX_TRIM_PULSES_LSB); }
+inline int trim_counts(std::uint32_t t) { return field(t, HARX_TRIM_COUNTS_MASK, HARX_TRIM_COUNTS_LSB); }
+inline int trim_losses(std::uint32_t t) { return field(t, HARX_TRIM_LOSSES_MASK, HARX_TRIM_LOSSES_LSB); }
 }  // namespace reg
 
 }  // namespace model

@@ -55,7 +55,8 @@
 //                                60 us
 //   idle                         CTRL.enable = 0: STATUS IDLE, the ring runs, no lock
 //   registers                    ID, an unmapped address reads 0 and ignores a write, CTRL
-//                                reads back, COUNT's window is W_LOCK once locked
+//                                reads back, COUNT's window is W_LOCK once locked, BITS read
+//                                after ERRORS is the count of that ERRORS read
 // Each check prints a line `# CORNER.CASE: WHAT: ok` or `# CORNER.CASE: WHAT: FAIL (...)`; the
 // bench closes with `failures = N` (failed checks) and `cases = N` (cases run, over all
 // corners). It exits 0 when every case ran (whatever their checks gave), 1 when it could not
@@ -171,7 +172,9 @@ TrainResult train_traced(Link& L, std::uint32_t ctrl) {
   if (!g_trace) return train(L, ctrl, kBoundCycles, nullptr);
   std::uint32_t last_st = 0xffffffffu, last_cn = 0xffffffffu;
   const TraceFn fn = [&](double t, std::uint32_t st, std::uint32_t cn, double vctl) {
-    if ((st & 0xdff) != (last_st & 0xdff) || cn != last_cn || std::getenv("HARX_TRACE_ALL"))
+    // every STATUS change but the checker's sync
+    if ((st & ~HARX_STATUS_CHK_SYNC_MASK) != (last_st & ~HARX_STATUS_CHK_SYNC_MASK) || cn != last_cn ||
+        std::getenv("HARX_TRACE_ALL"))
       std::cout << "#   trace " << fmt(t / kUs, 6) << " us: state " << reg::status_state(st) << " band "
                 << reg::status_band(st) << " N " << reg::count_n(cn) << " W " << reg::count_w(cn) << " vctl "
                 << fmt(vctl, 6) << " f " << fmt(L.ring().tuned(reg::status_band(st), vctl) * 1e-9, 7) << " GHz\n";
@@ -201,11 +204,11 @@ void check_locked_slice(Bench& B, Link& L, const TrainResult& r, double offset_p
   check_lock(B, L, r);
   if (!r.locked) return;
   const std::uint32_t st = L.read(reg::kStatus);
-  B.check(reg::status_state(st) == reg::LOCKED && reg::status_lock(st) && ((st >> 10) & 1) &&
+  B.check(reg::status_state(st) == reg::LOCKED && reg::status_lock(st) && reg::status_pd_en(st) &&
               !reg::status_cal_fail(st),
           "STATUS: LOCKED, lock, pd_en, no cal_fail", "STATUS " + hex(st));
   const std::uint32_t tr = L.read(reg::kTrim);
-  B.note(std::to_string((tr >> 16) & 0xff) + " trim counts, " + std::to_string(tr & 0xffff) + " pulses");
+  B.note(std::to_string(reg::trim_counts(tr)) + " trim counts, " + std::to_string(reg::trim_pulses(tr)) + " pulses");
   // The phase loop follows the data: the ring's mean frequency over 40 us after 2 us more,
   // from its edges (one edge in 40 us is 5 ppm; over 4 us it was 50 ppm, more than the 20 ppm
   // the check allows, so a loop that followed the data could fail on the count's phase).
@@ -316,7 +319,7 @@ void case_loss_of_lock(Bench& B) {
   B.check(back, "lock returns within 40 us",
           back ? "band " + std::to_string(L.outputs().band) + " after " + fmt((L.now() - t_drop) / kUs) + " us" : "no");
   const std::uint32_t tr = L.read(reg::kTrim);
-  B.check((tr >> 24) == 1, "TRIM counts one loss of lock", std::to_string(tr >> 24));
+  B.check(reg::trim_losses(tr) == 1, "TRIM counts one loss of lock", std::to_string(reg::trim_losses(tr)));
   B.check(L.handovers().size() >= 2 && trim_error_ppm(L.handovers().back()) < 1000,
           "the second hand-over within 1000 ppm",
           L.handovers().size() >= 2 ? fmt(trim_error_ppm(L.handovers().back())) + " ppm" : "none");
@@ -326,8 +329,8 @@ void case_loss_of_lock(Bench& B) {
 // way out (a write to CTRL).
 void check_cal_fail_held(Bench& B, Link& L) {
   std::uint32_t st = L.read(reg::kStatus);
-  B.check(reg::status_state(st) == reg::CAL_FAIL && reg::status_cal_fail(st) && !((st >> 10) & 1) &&
-              ((st >> 11) & 1),
+  B.check(reg::status_state(st) == reg::CAL_FAIL && reg::status_cal_fail(st) && !reg::status_pd_en(st) &&
+              reg::status_vctl_preset(st),
           "STATUS: CAL_FAIL, cal_fail, pd_en 0, vctl_preset 1", "STATUS " + hex(st));
   L.run_to(L.now() + 20 * kUs);
   st = L.read(reg::kStatus);
@@ -374,8 +377,8 @@ void case_timeout_trim_dead(Bench& B) {
   start_logic(L, reg::ctrl_word(3, 0));
   check_time_out(B, L);
   const std::uint32_t tr = L.read(reg::kTrim);
-  B.check(((tr >> 16) & 0xff) > 0 && (tr & 0xffff) > 0, "it trimmed until then",
-          std::to_string((tr >> 16) & 0xff) + " counts, " + std::to_string(tr & 0xffff) + " pulses");
+  B.check(reg::trim_counts(tr) > 0 && reg::trim_pulses(tr) > 0, "it trimmed until then",
+          std::to_string(reg::trim_counts(tr)) + " counts, " + std::to_string(reg::trim_pulses(tr)) + " pulses");
   check_cal_fail_held(B, L);
 }
 
@@ -436,7 +439,7 @@ void case_prbs_errors(Bench& B, int prbs) {
   B.check(e2 < 256 && e2 < e1 && b2 < 2048, "CTRL.clear zeroes ERRORS and BITS",
           std::to_string(e2) + " errors (" + std::to_string(e1) + " before), " + std::to_string(b2) +
               " bits 16 cycles on");
-  B.check((L.read(reg::kCtrl) >> 11 & 1) == 0, "CTRL.clear reads 0");
+  B.check(reg::ctrl_clear(L.read(reg::kCtrl)) == 0, "CTRL.clear reads 0");
 }
 
 void case_wrong_pattern(Bench& B) {
@@ -504,7 +507,7 @@ void case_loop_open(Bench& B) {
   B.check(L.handovers().empty() && L.lock_rises().empty(), "no hand-over and no lock in 60 us");
   B.check(L.outputs().cal_fail == 0, "no cal_fail in 60 us (the time-out stops once converged)");
   const std::uint32_t tr = L.read(reg::kTrim);
-  B.check(((tr >> 16) & 0xff) > 0, "it trims", std::to_string((tr >> 16) & 0xff) + " counts");
+  B.check(reg::trim_counts(tr) > 0, "it trims", std::to_string(reg::trim_counts(tr)) + " counts");
 }
 
 void case_idle(Bench& B) {
@@ -522,10 +525,10 @@ void case_registers(Bench& B) {
   const std::uint32_t cw = reg::ctrl_word(3, 0);
   const TrainResult r = train(L, cw, kBoundCycles, nullptr);
   B.check(L.read(reg::kId) == reg::kIdValue, "ID reads 0x48525801");
-  B.check(L.read(0x3f) == 0, "an unmapped address reads 0");
-  L.write(0x3f, 0xffffffffu);
+  B.check(L.read(reg::kLastAddr) == 0, "an unmapped address reads 0");
+  L.write(reg::kLastAddr, 0xffffffffu);
   L.run_to(L.now() + 2 * kRefPeriod);
-  B.check(L.read(0x3f) == 0 && L.read(reg::kCtrl) == cw, "a write to it changes nothing");
+  B.check(L.read(reg::kLastAddr) == 0 && L.read(reg::kCtrl) == cw, "a write to it changes nothing");
   B.check(L.lock_rises().size() == 1 && L.outputs().lock == 1, "and does not restart the sequence");
   if (r.locked) {
     L.run_to(L.now() + 4 * kUs);
@@ -533,6 +536,19 @@ void case_registers(Bench& B) {
     B.check(reg::count_w(cn) == 256 && std::abs(reg::count_n(cn) - 256) <= 2,
             "COUNT once locked: W = 256, N within 2",
             "N " + std::to_string(reg::count_n(cn)) + ", W " + std::to_string(reg::count_w(cn)));
+    // ERRORS and BITS as one pair (docs/registers.md): the first read of BITS after a read of
+    // ERRORS gives the count of that ERRORS read, 2 us earlier; the next read of BITS the
+    // running count, about 20,000 bits on (2 us at 10 Gb/s; the reads' own cycles and the
+    // mirrors' refresh add at most a few hundred).
+    const bool sync = run_until(L, [&] { return reg::status_sync(L.read(reg::kStatus)) == 1; }, 1000);
+    L.read(reg::kErrors);
+    L.run_to(L.now() + 2 * kUs);
+    const std::uint32_t b_pair = L.read(reg::kBits);
+    const std::uint32_t b_run = L.read(reg::kBits);
+    const double want = 2 * kUs / kUi;
+    B.check(sync && std::fabs(static_cast<double>(b_run - b_pair) - want) < 1000,
+            "BITS after ERRORS is the count of the ERRORS read; BITS again the running count",
+            std::to_string(b_run - b_pair) + " bits between them, against " + fmt(want, 6) + " in 2 us");
   } else {
     B.check(false, "locks");
   }

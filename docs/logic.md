@@ -39,7 +39,9 @@ table). This page gives what the logic does; the register map is docs/registers.
   counters, copied through a toggle handshake (clk_ref requests; fdiv copies both counters into a
   hold register and answers; clk_ref copies the hold, which stands still from the answer until
   the next request arrives): ERRORS and BITS are refreshed about every 6 cycles of the slower
-  clock, and keep their last value while fdiv is stopped.
+  clock, both on the same clk_ref edge, and keep their last value while fdiv is stopped. The
+  first cycle of a read of ERRORS copies the BITS mirror into a hold that the next read of BITS
+  returns, so the two reads give one moment (docs/registers.md, the pair).
 - For the flow's constraints (the flow script gives them; these are the crossings' needs): the
   Gray bits into their synchroniser and the handshake's hold into clk_ref need a max delay of one
   period of the receiving clock; the gearbox's holding registers to the fdiv flops are safe with a
@@ -196,6 +198,12 @@ order with no pair lost or repeated (besides the restart of the stream at a CTRL
   and 1200 ppm (the pump's steps scaled), loss of lock, the three search failures, the training's
   time-out (a dead trim, a runaway phase loop), the checkers, forced band, open loop, IDLE and
   the registers, every case on each corner's tables.
+- `tests/logic/regs/run.sh` (CTest `logic.regs`): Icarus, harx_regs alone with the checker's
+  counters driven by the bench (errors k, bits 64 k at the k-th fdiv edge), fdiv at 6.1 and
+  7.3 ns: ERRORS then BITS after 0 to 80 cycles of other reads or of an idle address, one-cycle
+  reads, the address left on ERRORS, BITS twice and alone (BITS = 64 x ERRORS for every pair;
+  the block before the hold failed 24 and 22 of those checks); and every register's reset
+  value through harx_ctrl's ports (tb_reset_values.sv); prints `failures = N`.
 - `tests/logic/datapath/run.sh` (CTest `logic.datapath`): Icarus, the gearbox, the checker and
   the register crossings through harx_ctrl's ports (tb_datapath.sv), at fdiv delays of 0.1 to
   3.0 ns after clk_word's rising edge (nine runs): a monitor of the crossing's timing, PRBS7 and
@@ -203,8 +211,10 @@ order with no pair lost or repeated (besides the restart of the stream at a CTRL
   prints each run's summary and `failures = N`.
 - Lint: `verilator --lint-only -Wall -f rtl/harx_ctrl.f --top-module harx_ctrl` gives no warning.
   Synthesis: `yosys -p "read_slang $(tr '\n' ' ' < rtl/harx_ctrl.f) --top harx_ctrl; synth -top
-  harx_ctrl; check -assert; stat"` (from the repository's root): no error, no latch, 924 flops
-  (173 of them on clk_word's falling edge, 1 on clk_ref's: the half pulse's cut).
+  harx_ctrl; check -assert; stat"` (from the repository's root): no error, no latch, 955 flops
+  (173 of them on clk_word's falling edge, 1 on clk_ref's: the half pulse's cut; 926 on the
+  tree before the ERRORS / BITS pair's hold, which adds 29 where yosys finds the BITS count's
+  constant low bits).
 - Timing: no figure here; the flow's rows (the kit's stock OpenROAD flow) judge it. The long
   paths were cut for it: the checker's prediction, its count and its counters take three fdiv
   cycles, a count is judged over two clk_ref cycles after it ends, and the trim's division and
