@@ -119,8 +119,8 @@ and are not cleared by a restart.
 into a hold; the first cycle of the next read of BITS returns the hold, and every other cycle
 of a BITS read returns the running count. So a host that reads ERRORS and then BITS (with any
 reads of other registers, or none, between, and however long it waits) gets both counters of
-one moment, the moment of the ERRORS read: a bit error rate from the pair is exact. The
-rules that follow from it:
+one moment, the moment of the ERRORS read: ERRORS / BITS from the pair is a rate over
+exactly the bits it counts. The rules that follow from it:
 - Read ERRORS first, then BITS. BITS read without a read of ERRORS since the last read of BITS
   is the running count.
 - The pair is the value of the ERRORS read's first cycle, which is the value a host takes one
@@ -129,13 +129,16 @@ rules that follow from it:
   to start a new pair.
 - The hold is taken once per read of ERRORS: a second read of BITS returns the running count.
 - A CTRL.clear between the two reads does not clear the hold: read ERRORS again after a clear.
+
 `tests/logic/regs/tb_regs.sv` (CTest `logic.regs`) holds it: ERRORS, then 0 to 80 cycles of
 other reads or of an idle address, then BITS, at fdiv periods of 6.1 and 7.3 ns; one-cycle
 reads; the address left on ERRORS for 30 cycles; BITS read twice and alone. The same bench on
 the register block before the hold (the commit before it) fails 24 and 22 of those checks: its
 BITS was the running count, 320 to 10,944 bits past the ERRORS read's moment. The logic bench
 (`harx-logic-bench`, case `registers`) reads ERRORS, waits 2 us and reads BITS twice: the two
-differ by the bits of those 2 us.
+differ by the bits of those 2 us (20,160 / 20,160 / 20,480 at tt / ss / ff in
+`signoff sim signoff/harx.toml logic --corner tt` on this block; 0 on the former one, tt, a
+build of the bench on it by hand).
 
 ### ID (0x06, ro, reset 0x48525801)
 

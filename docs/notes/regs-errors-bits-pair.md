@@ -22,4 +22,6 @@ ERRORS: a one-bit flag of the previous address), the value a host takes one cycl
 sets the address; the first cycle of the next read of BITS returns the hold, every other BITS
 cycle the running count, so a BITS read alone, or a second one, still gives the running count
 (tb_datapath's BITS-only reads pass unchanged). tb_regs: 0 failures at both fdiv periods; its
-rules are in docs/registers.md (ERRORS and BITS).
+rules are in docs/registers.md (ERRORS and BITS). The logic bench's registers case (ERRORS, 2 us,
+BITS twice) reads 20,160 bits between the two BITS at tt on this block and 0 on the former one
+(the bench built by hand on the former block's RTL, HARX_RTL_DIR).
