@@ -73,12 +73,12 @@ ramp even with vdd up first; on a 100 us ramp vccf follows vcc within about 5 mV
 vdd-first figures are read, the guide asks for **a vcc ramp of 100 us or slower (0 to
 100 %)**, the slowest the startup bench runs. (A vcc ramp of 1 ns is ruled out on other
 grounds: the ring's band switches' drains, thin-oxide NMOS, reach 1.34 to 1.40 V on it against
-0.81 to 0.85 V on 10 ns; ring_powerup bench, the same runs.)
+0.81 to 0.85 V on 10 ns, vcc first; ring_powerup bench, the same runs.)
 
-The bias settles within 1 % 0.65 us at most after the last supply is up (startup bench, the
-CI run of a778546: 0.44 / 0.55, 0.58 / 0.65, 0.35 / 0.48 us at tt, ss, ff, -40 / 125 C); the
-surge of the fast ramps (up to 210 uA a unit tail at ff, -40 C, vcc first, 10 ns) is over by
-then.
+The bias settles within 1 % 0.65 us at most after the last supply is up (the startup bench's
+recorded runs, its header's figures, schematic, every HBT at its static rise: 0.44 / 0.55,
+0.58 / 0.65, 0.35 / 0.48 us at tt, ss, ff, -40 / 125 C); the surge of the fast ramps (up to
+210 uA a unit tail at ff, -40 C, vcc first, 10 ns) is over by then.
 
 **Power-down** was not simulated. vcc up with vdd off is the stress state above, so the guide
 asks for the reverse order: vcc down first, then vdd.
@@ -146,7 +146,28 @@ time-out). A host time-out shorter than 40 us can give up on a slice that would 
 the sequencer's own worst case over the Icarus sweep of docs/logic.md (380 runs against a
 behavioural ring) is 38.6 us.
 
-With loop_mode open neither lock nor cal_fail comes (no hand-over by design); with CTRL.enable
+A host's loop, with the header's names (`reg_read` the host's bus access, `now_us` its timer;
+the 50 us is the 40 us budget with room; after a loss of lock, section 9, the same loop runs
+again from the lock's fall):
+
+```c
+#include "harx_regs.h"
+/* after the reset's release, or after a CTRL write that restarts */
+uint32_t t0 = now_us();
+for (;;) {
+  uint32_t s = reg_read(HARX_STATUS_ADDR);
+  if (s & HARX_STATUS_LOCK_MASK) break;                       /* trained */
+  if (s & HARX_STATUS_CAL_FAIL_MASK) {                        /* section 8 */
+    unsigned cause = (s & HARX_STATUS_CAL_CAUSE_MASK) >> HARX_STATUS_CAL_CAUSE_LSB;
+    handle_cal_fail(cause);
+    break;
+  }
+  if (now_us() - t0 > 50) { handle_no_answer(); break; }     /* neither came */
+}
+```
+
+Neither lock nor cal_fail after the budget is not a state of the sequencer: suspect clk_ref,
+rst_n or the bus. With loop_mode open neither lock nor cal_fail comes (no hand-over by design); with CTRL.enable
 0 the sequencer waits in IDLE. Lock says that the ring runs at the data's rate; that the data
 are right is the checker's: STATUS bit 9 (chk_sync) 1 on the chosen PRBS, ERRORS and BITS
 (section 10).
