@@ -41,7 +41,7 @@ void Ctrl::set_fdiv(int v) { p_->top.fdiv = v & 1; }
 void Ctrl::set_clk_word(int v) { p_->top.clk_word = v & 1; }
 void Ctrl::set_word(std::uint32_t w) { p_->top.word = w; }
 void Ctrl::set_bus(int addr, std::uint32_t wdata, int we) {
-  p_->top.reg_addr = static_cast<unsigned>(addr) & 0x3fu;
+  p_->top.reg_addr = static_cast<unsigned>(addr) & ((1u << HARX_REG_ADDR_WIDTH) - 1u);
   p_->top.reg_wdata = wdata;
   p_->top.reg_we = we & 1;
 }
