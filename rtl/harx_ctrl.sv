@@ -7,7 +7,8 @@
 // asserted asynchronously in all three at once, so every flop, and with it every output, is
 // known as soon as rst_n is low, with fdiv and clk_word stopped too; each domain leaves reset on
 // its own clock, two edges after rst_n rises. The gearbox's two domains are also reset while
-// div_rst_n is low (their own synchronisers, on rst_n and div_rst_n).
+// div_rst_n or pd_en is low (their own synchronisers, on rst_n, div_rst_n and pd_en): the
+// gearbox runs only from the hand-over on, never while the band search runs the ring fast.
 //   clk_ref  156.25 MHz reference: sequencer, frequency counter's window, registers.
 //   fdiv     ring / 32: the counter's Gray stage, the gearbox's output, the checker.
 //   clk_word ring / 16 (falling edge): the gearbox's input.
@@ -55,10 +56,17 @@ module harx_ctrl (
   // The gearbox is reset with the dividers too (div_rst_n low, a clk_ref flop): fdiv and
   // clk_word stop then and restart in the dividers' reset state, and its alignment starts anew
   // (a synchroniser would otherwise hold a flag from before the stop for two cycles).
+  // It is also held in reset until the hand-over (pd_en low): during the band search the ring
+  // visits its fastest bands (clk_word up to about 620 MHz, fdiv about 310 MHz on the drawn
+  // ring's extraction at ff), faster than the gearbox is timed for (its locked rate with
+  // margin, flow/harx_ctrl.sdc); held in reset, it cannot take a wrong value then, data and
+  // data_valid stay 0 and the checker sees no valid word. pd_en rises at HANDOVER, with the
+  // ring trimmed to within 1,000 ppm, and falls (asserting this reset at once) on the clk_ref
+  // edge that presets vctl for a new search, before the ring can move.
   logic gb_rst_n;
   logic rst_gb_word_n;
   logic rst_gb_fdiv_n;
-  assign gb_rst_n = rst_n & div_rst_n;
+  assign gb_rst_n = rst_n & div_rst_n & pd_en;
 
   harx_reset_sync #(.NEGEDGE(1'b1)) u_rst_gb_word (
     .clk       (clk_word),

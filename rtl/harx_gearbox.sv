@@ -28,7 +28,8 @@
 // A hold that skips a pair (possible only at a realignment) loses that pair; the checker's
 // sync does not depend on it. harx_ctrl resets both sides while the dividers are reset
 // (div_rst_n low): the clocks stop then, and a synchroniser would hold a flag from before the
-// stop. An Icarus run of harx_ctrl with fdiv 0.1 to 3.0 ns after clk_word's rising edge (a whole
+// stop; and until the hand-over (pd_en low): during the band search the ring runs up to twice
+// its locked rate, above the rate this block is timed for (flow/harx_ctrl.sdc). An Icarus run of harx_ctrl with fdiv 0.1 to 3.0 ns after clk_word's rising edge (a whole
 // clk_word period) read every holding register at least 3.4 ns after its write and 3.4 ns
 // before its next one (3T / 4 minus the delay, at the worst delay of 1.4 ns), with no lost or
 // repeated pair.

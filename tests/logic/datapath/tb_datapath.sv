@@ -16,6 +16,10 @@
 //             clear-only CTRL write zeroes both and does not restart the sequencer (state stays
 //             LOCKED); a CTRL write selecting PRBS31 restarts it, and a PRBS31 stream syncs with 0
 //             errors; a burst of random words drops the sync.
+//   search    while pd_en is low (before each hand-over: START, the band search, the trim) with
+//             the dividers running, the gearbox is held in reset: data and data_valid 0 at every
+//             fdiv edge, its holding registers and first word 0 at every clk_word edge (over
+//             1,000 fdiv and 2,000 clk_word edges at least); data_valid comes after the lock.
 // Prints `failures = N`; exits non-zero (through $fatal) if N > 0.
 `timescale 1ns / 1fs
 
@@ -152,6 +156,29 @@ module tb_datapath;
     end
   end
 
+  // ---- gearbox: held in reset until the hand-over ---------------------------------------------
+  // While pd_en is low (reset, START, the band search, the trim), the ring may run far from its
+  // locked rate, so the gearbox is held in reset: at every fdiv and clk_word edge with the
+  // clocks running and pd_en low, data and data_valid are 0 and the word side holds nothing.
+  int  srch_fdiv_edges = 0;      // fdiv edges checked with pd_en low and the dividers running
+  int  srch_word_edges = 0;
+  int  srch_bad = 0;
+  always @(posedge fdiv) begin
+    #0.05;
+    if (pd_en === 1'b0 && div_rst_n === 1'b1) begin
+      srch_fdiv_edges++;
+      if (data_valid !== 1'b0 || data !== 64'd0) srch_bad++;
+    end
+  end
+  always @(negedge clk_word) begin
+    #0.05;
+    if (pd_en === 1'b0 && div_rst_n === 1'b1) begin
+      srch_word_edges++;
+      if (dut.u_gearbox.hold0 !== 64'd0 || dut.u_gearbox.hold1 !== 64'd0 ||
+          dut.u_gearbox.lo !== 32'd0) srch_bad++;
+    end
+  end
+
   // ---- gearbox: timing margin of the crossing ----------------------------------------------------
   realtime t_write [2];
   realtime min_after = 1.0e9;
@@ -197,6 +224,9 @@ module tb_datapath;
       ok = (lock === 1'b1);
     end
     check(ok, "no lock on a ring at the target");
+    check(srch_fdiv_edges > 1000 && srch_word_edges > 2000,
+          $sformatf("only %0d fdiv and %0d clk_word edges before the hand-over", srch_fdiv_edges,
+                    srch_word_edges));
     gb_track = 1'b1;
     repeat (300) @(negedge clk_ref);
 
@@ -270,12 +300,16 @@ module tb_datapath;
 
     // The gearbox over the whole run (the restart reset the dividers: one break allowed there).
     check(gb_valid > 1000, $sformatf("only %0d valid words", gb_valid));
+    check(srch_bad == 0, $sformatf("%0d edges with the gearbox not in reset before a hand-over",
+                                   srch_bad));
     check(gb_breaks <= 1, $sformatf("%0d breaks in the gearbox's stream", gb_breaks));
     check(min_after >= MARGIN && min_before >= MARGIN,
           $sformatf("crossing margin: read %0.3f ns after a write, %0.3f ns before the next (want >= %0.1f)",
                     min_after, min_before, MARGIN));
     $display("fdiv delay %0.2f ns: %0d valid words, %0d breaks, margin after write %0.3f ns, before next %0.3f ns",
              `FDIV_DELAY, gb_valid, gb_breaks, min_after, min_before);
+    $display("fdiv delay %0.2f ns: before the hand-overs %0d fdiv and %0d clk_word edges, %0d with the gearbox out of reset",
+             `FDIV_DELAY, srch_fdiv_edges, srch_word_edges, srch_bad);
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1, "tb_datapath: failed");
     $finish;

@@ -33,17 +33,19 @@ table). This page gives what the logic does; the register map is docs/registers.
   per clock), so every output is known as soon as rst_n is low, with fdiv and clk_word stopped
   too. The gearbox's two domains are also held in reset while div_rst_n is low (the dividers in
   reset: its clocks stop and restart from the dividers' reset state, and its alignment starts
-  anew). The checker and the frequency counter keep rst_n alone.
+  anew), and while pd_en is low: from the reset through the band search and the trim to the
+  hand-over (below, the gearbox). The checker and the frequency counter keep rst_n alone.
 - clk_ref to fdiv: CTRL.prbs_sel (a level, harx_sync) and CTRL.clear (a toggle, harx_sync, each
   change one clear cycle). fdiv to clk_ref: the checker's sync (a level) and its two 32-bit
   counters, copied through a toggle handshake (clk_ref requests; fdiv copies both counters into a
   hold register and answers; clk_ref copies the hold, which stands still from the answer until
   the next request arrives): ERRORS and BITS are refreshed about every 6 cycles of the slower
   clock, and keep their last value while fdiv is stopped.
-- For the flow's constraints (the flow script gives them; these are the crossings' needs): the
-  Gray bits into their synchroniser and the handshake's hold into clk_ref need a max delay of one
-  period of the receiving clock; the gearbox's holding registers to the fdiv flops are safe with a
-  max delay of 3.2 ns (below); every other path between the three clocks ends in a harx_sync.
+- For the flow's constraints (flow/harx_ctrl.sdc gives them, docs/flow.md the clocks; these are
+  the crossings' needs): the Gray bits into their synchroniser and the handshake's hold into
+  clk_ref need a max delay of one period of the receiving clock; the gearbox's holding registers
+  to the fdiv flops are safe with a max delay of 3.2 ns (below); every other path between the
+  three clocks ends in a harx_sync.
 
 ## The sequencer (clk_ref)
 Frequencies are compared as counts: N fdiv edges in W clk_ref cycles, against the target count
@@ -171,6 +173,19 @@ and stays low for a repeated pair number. In an Icarus run of harx_ctrl with fdi
 least 3.4 ns after the register's write and 3.4 ns before its next one, and the words came out in
 order with no pair lost or repeated (besides the restart of the stream at a CTRL write).
 
+**The gearbox during the band search: held in reset.** While the sequencer searches the bands,
+the ring visits its fastest: clk_word reaches about 620 MHz and fdiv about 310 MHz on the drawn
+ring's extraction at ff (9.92 GHz; 760 and 380 MHz on the schematic ring at ff), twice their
+locked rates, while the gearbox is timed only at its locked rate with margin (docs/flow.md). So
+harx_ctrl holds both of its sides in reset while pd_en is low: through the reset, START, the
+band search and the trim, until the hand-over (HANDOVER sets pd_en, with the ring trimmed to
+within 1,000 ppm); data and data_valid stay 0 and the checker sees no valid word, so its
+counters and its sync stand still. pd_en falls (asserting the reset at once) on the clk_ref
+edge that presets vctl for a new search after a loss of lock, before the ring can move. The
+alignment then starts anew at each hand-over, within about ten fdiv cycles (the reset's two
+synchroniser stages, then at most 4 misses and 4 agreements). In loop_mode open (no
+hand-over by design) the gearbox stays in reset and data_valid stays 0.
+
 ## Tests
 - `tests/logic/reset/run.sh`: Icarus, harx_ctrl in reset and for 80 cycles after it, with fdiv and
   clk_word running and stopped, sampled 10 ps after both edges of clk_ref, clk_word and fdiv;
@@ -200,12 +215,17 @@ order with no pair lost or repeated (besides the restart of the stream at a CTRL
   the register crossings through harx_ctrl's ports (tb_datapath.sv), at fdiv delays of 0.1 to
   3.0 ns after clk_word's rising edge (nine runs): a monitor of the crossing's timing, PRBS7 and
   PRBS31, single-bit errors counted once each, a clear-only write, a resync after random words;
+  the gearbox held in reset before each hand-over (data and data_valid 0 at every fdiv edge,
+  its holding registers 0 at every clk_word edge while pd_en is low with the dividers running:
+  2,774 fdiv and 5,548 clk_word edges a run, none out of reset; the same test on a copy whose
+  gearbox reset leaves pd_en out finds 8,314), data_valid after the lock;
   prints each run's summary and `failures = N`.
 - Lint: `verilator --lint-only -Wall -f rtl/harx_ctrl.f --top-module harx_ctrl` gives no warning.
   Synthesis: `yosys -p "read_slang $(tr '\n' ' ' < rtl/harx_ctrl.f) --top harx_ctrl; synth -top
   harx_ctrl; check -assert; stat"` (from the repository's root): no error, no latch, 924 flops
   (173 of them on clk_word's falling edge, 1 on clk_ref's: the half pulse's cut).
-- Timing: no figure here; the flow's rows (the kit's stock OpenROAD flow) judge it. The long
+- Timing: the flow's rows (the kit's stock OpenROAD flow, bench `flow`) judge it; docs/flow.md
+  gives the clocks and the routed block's figures. The long
   paths were cut for it: the checker's prediction, its count and its counters take three fdiv
   cycles, a count is judged over two clk_ref cycles after it ends, and the trim's division and
   multiplication each have cycles of their own.
