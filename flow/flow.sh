@@ -17,8 +17,8 @@
 #      setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns,
 #      unconstrained_endpoints, cells, design_area_um2, flow_wall_s, flow_cpu_s.
 # A missing tool or report, a failed step or an unparsed line fails the script (non-zero exit).
-# Not run: ORFS's `make lvs`, which fails as installed on this machine (the platform has no LVS
-# deck configured: KLAYOUT_LVS_FILE is commented out in its config.mk).
+# Not run: ORFS's `make lvs`, which fails as installed on this machine (the tool notes, "The
+# kits"); the platform's config.mk also leaves its KLAYOUT_LVS_FILE commented out.
 set -euo pipefail
 ROOT=$(pwd)
 [ -f "$ROOT/rtl/harx_ctrl.f" ] && [ -f "$ROOT/flow/config.mk" ] \

@@ -6,7 +6,7 @@
 
 KLayout's LayoutView in batch mode (under $PYTHON_EXE, which has the klayout module), with the
 platform's layer properties ($FLOW_HOME/platforms/ihp-sg13g2/sg13g2.lyp), the whole hierarchy
-shown, 800 x 800 pixels. A missing GDS or layer file fails.
+shown, 600 x 600 pixels. A missing GDS or layer file fails.
 """
 import os
 import sys
@@ -35,7 +35,7 @@ def main(argv):
     view.max_hier()
     view.zoom_fit()
     os.makedirs(os.path.dirname(os.path.abspath(png)), exist_ok=True)
-    view.save_image(png, 800, 800)
+    view.save_image(png, 600, 600)
     if not os.path.isfile(png) or os.path.getsize(png) == 0:
         print(f"plot_layout: {png} was not written", file=sys.stderr)
         return 1

@@ -1,0 +1,90 @@
+# harx_ctrl through the stock OpenROAD flow
+
+`flow/flow.sh` (the signoff bench `flow`, `make flow`) runs the logic (rtl/, file list
+rtl/harx_ctrl.f, top harx_ctrl) through the stock ORFS flow of this machine ($FLOW_HOME) on the
+platform ihp-sg13g2 to a routed block, then times the routed block at the slow and the fast
+Liberty corner, one OpenSTA run a corner (flow/time_corner.tcl: 6_final.odb and its SPEF, that
+corner's Liberty alone, flow/harx_ctrl.sdc with the clocks propagated and its 5 % derate), runs
+the platform's KLayout DRC deck on 6_final.gds, and prints the figures that
+flow/flow_report.py reads from the router's log, the two timing reports, the flow's times and
+the DRC database. The rows flow_routed, setup_slow, hold_slow, setup_fast and hold_fast judge
+them. ORFS's `make lvs` is not run: it fails as installed on this machine (Tool notes: signoff,
+ngspice and the kits on this machine, "The kits"), and the platform's config leaves its LVS deck
+commented out.
+
+## Settings (flow/config.mk)
+| setting | value | why |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | the stock front end stops on harx_seq's package import in its module header |
+| CORNERS, SLOW_ / FAST_LIB_FILES | slow fast: sg13g2_stdcell_slow_1p08V_125C, _fast_1p32V_m40C | the stock flow repairs one corner only otherwise |
+| HOLD_SLACK_MARGIN | 0.05 ns | hold repaired with room at both corners |
+| ABC_CLOCK_PERIOD_IN_PS | 3000 | set by hand: the platform reads the SDC's first `-period` as text; 3.0 ns is clk_word's, the shortest clock on more than a handful of flops |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty's fanout limit of 8 binds the clock tree too |
+| CTS_ARGS | the stock options with `-clk_nets {clk_ref clk_word fdiv}` | two clocks on the fdiv port: TritonCTS stops with CTS-0114 unless it is given the clock nets |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | after the tree: the SDC read again with the tree built (clocks propagated), then repair_timing and legalisation |
+| MAKE_TRACKS | flow/make_tracks.tcl | the platform's tracks swap the pitches; x 0.48, y 0.42 on Metal1 to Metal5 follow the cells' grid |
+| FASTROUTE_TCL | flow/fastroute.tcl | a layer adjustment of 0.3 on Metal2 to Metal5 |
+| CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.60 | |
+| NUM_CORES | 2 | |
+| WORK_HOME | $SIGNOFF_DIR/orfs (build/flow/orfs by hand) | every product in the bench's run folder, none in $FLOW_HOME or the source tree; XDG_RUNTIME_DIR there too |
+
+## Clocks (flow/harx_ctrl.sdc)
+| clock | port | period | why |
+|---|---|---|---|
+| clk_ref | clk_ref | 6.4 ns | the 156.25 MHz reference, at its own rate whatever the ring does |
+| fdiv_srch | fdiv | 2.6 ns | the fastest fdiv the band search can give at any corner: the top band / 32, 12.14 GHz on the schematic ring at ff (2.64 ns; the drawn ring's extraction at ff 9.92 GHz, 3.22 ns). Times the Gray counter, the fdiv reset synchroniser and the Gray bits into their first stage in clk_ref: the part that works during the search |
+| fdiv | fdiv (-add) | 6.0 ns | the locked 156.25 MHz with 6.7 % margin, more than twice the 3 % at which a lock is given up. The rest of the fdiv domain: the gearbox's 64-bit side (held in reset until the hand-over), the checker (no valid word before the hand-over: its counters and sync stand still), the register block's fdiv side |
+| clk_word | clk_word | 3.0 ns | the locked 312.5 MHz with the same margin; during the search (about 620 MHz at ff extracted) every flop on it is held in reset |
+
+fdiv_srch and fdiv are physically exclusive (`set_clock_groups -physically_exclusive`); paths
+from fdiv_srch to any register but the search part's and to the outputs are false, as are paths
+from clk_ref and clk_word into fdiv_srch (none ends in the search part). Crossings are max
+delays on their data paths with `-ignore_clock_latency` and a hold false path on the same
+clocks (OpenSTA has no `-datapath_only`): fdiv_srch to clk_ref 2.6 ns (the Gray bits' skew below
+one fastest fdiv period), fdiv to clk_ref 6.4 ns, clk_ref to fdiv 6.0 ns, clk_ref to clk_word
+3.0 ns (pd_en and div_rst_n into the gearbox's reset synchronisers), clk_word to fdiv 3.0 ns
+(the gearbox's T / 2 at the locked rate with margin); rst_n (asynchronous, into the reset
+synchronisers only) has an input delay of 0, a max delay of 3.2 ns and no hold check. Every
+other port has an input or output delay with its reason in the SDC: word 0 to 1.0 ns after
+clk_word rises (read on its falling edge), the register port 0 to 2.0 ns on clk_ref, the
+clk_ref outputs 2.0 ns (tup and tdn 1.0 ns: their falling-edge flops have half a period), data
+and data_valid 2.0 ns on fdiv. The derate is `set_timing_derate -early 0.95 -late 1.05` (the
+platform has no derate file).
+
+## The gearbox during the band search
+Held in reset from the reset through the band search and the trim until the hand-over (pd_en),
+rtl/harx_ctrl.sv; docs/logic.md (the gearbox) gives the reasons, tests/logic/datapath the test.
+
+## Figures
+All from the routed block (6_final.odb with its SPEF, and 6_final.gds) of one run of the bench:
+`signoff sim signoff/harx.toml flow --corner tt` on commit 68e52de (2026-12-21, 18:39 to 19:08,
+on this machine beside other runs; run folder build/signoff/harx.sim.flow/spec/flow/tt). The rows
+judge the first five; the rest are recorded.
+
+| figure | value | row |
+|---|---|---|
+| detailed router's violations after its last pass (`route_violations`) | 0 (its eight passes: 1,989, 688, 608, 26, 4, 3, 3, 0) | flow_routed, at most 0 |
+| worst setup slack, slow Liberty (1.08 V, 125 C), 5 % derate (`setup_slack_slow_ns`) | +0.301 ns (clk_word: word into the holding register) | setup_slow, at least 0 |
+| worst hold slack, slow (`hold_slack_slow_ns`) | +0.262 ns | hold_slow, at least 0 |
+| worst setup slack, fast Liberty (1.32 V, -40 C) (`setup_slack_fast_ns`) | +0.440 ns | setup_fast, at least 0 |
+| worst hold slack, fast (`hold_slack_fast_ns`) | +0.084 ns (clk_ref: the register port into CTRL) | hold_fast, at least 0 |
+| unconstrained endpoints, both corners (`unconstrained_endpoints`) | 0 | |
+| cells (all instances but fillers and decaps) / flops | 6,462 / 926 (20,184 instances with fillers and decaps) | |
+| cell area (report_design_area) | 108,508 um2, 45 % of the core; die 529.4 x 529.4 um | |
+| the stock flow's wall / CPU (`flow_wall_s`, `flow_cpu_s`, /usr/bin/time over make) | 1,584 s / 2,775 s (detailed routing 1,175 s, 74 % of the wall) | |
+| the platform's DRC deck on 6_final.gds (`drc_violations`, `drc_non_density_violations`) | 10 / 0: one whole-die item each of M2.j/k to M5.j/k, M2Fil.h/k to M5Fil.h/k (metal density and coverage), TM1.c/d and TM2.c/d (top metal density); no fill is inserted; 117 s of wall | |
+
+A dry run of the same flow before this one (the same settings, the clk_ref outputs' budget 2.0 ns
+for tup and tdn too) took 1,207 s of wall and 2,122 CPU s on a quieter machine; tup and tdn missed
+setup there (docs/notes/flow-trim-output-budget.md). The whole bench took 28.5 minutes of wall
+here (the flow, two timing runs of about 20 s, the DRC); its `minutes = 75` is more than
+twice that.
+
+Not done: LVS (above); no metal fill, so the density rules fire;
+no timing at the typical corner (no row asks for it); the flow's own final report (worst of both
+corners on one RC set) is not used for the figures.
+
+![the routed harx_ctrl](plots/ctrl_layout.png)
+
+docs/plots/ctrl_layout.png is generated by flow/plot_layout.py (`make flow-plot`) from this run's
+6_final.gds.
