@@ -36,6 +36,10 @@ commented out.
 | fdiv | fdiv (-add) | 6.0 ns | the locked 156.25 MHz with 6.7 % margin, more than twice the 3 % at which a lock is given up. The rest of the fdiv domain: the gearbox's 64-bit side (held in reset until the hand-over), the checker (no valid word before the hand-over: its counters and sync stand still), the register block's fdiv side |
 | clk_word | clk_word | 3.0 ns | the locked 312.5 MHz with the same margin; during the search (about 620 MHz at ff extracted) every flop on it is held in reset |
 
+Not covered at the search rate: the checker's counters take a CTRL.clear (and its sync a change
+of CTRL.prbs_sel) through paths timed at fdiv alone, so a clear written while the search runs the
+ring fast is not timed; clear the counters once locked, as the logic bench does.
+
 fdiv_srch and fdiv are physically exclusive (`set_clock_groups -physically_exclusive`); paths
 from fdiv_srch to any register but the search part's and to the outputs are false, as are paths
 from clk_ref and clk_word into fdiv_srch (none ends in the search part). Crossings are max
