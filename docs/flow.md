@@ -81,7 +81,7 @@ judge the first five; the rest are recorded.
 A dry run of the same flow before this one (the same settings, the clk_ref outputs' budget 2.0 ns
 for tup and tdn too) took 1,207 s of wall and 2,122 CPU s on a quieter machine; tup and tdn missed
 setup there (docs/notes/flow-trim-output-budget.md). The whole bench took 28.5 minutes of wall
-here (the flow, two timing runs of about 20 s, the DRC); its `minutes = 75` is more than
+here (the flow, two timing runs of about 5 s each, the DRC); its `minutes = 75` is more than
 twice that.
 
 Not done: LVS (above); no metal fill, so the density rules fire;
