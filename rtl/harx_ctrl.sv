@@ -10,9 +10,12 @@
 // div_rst_n is low (their own synchronisers, on rst_n and div_rst_n).
 //   clk_ref  156.25 MHz reference: sequencer, frequency counter's window, registers.
 //   fdiv     ring / 32: the counter's Gray stage, the gearbox's output, the checker.
-//   clk_word ring / 16 (falling edge): the gearbox's input.
-// Outputs to the analog (band, pd_en, tup, tdn, ring_en, vctl_preset, div_rst_n) and lock,
-// cal_fail and reg_rdata come straight from clk_ref flops; data and data_valid from fdiv flops.
+//   clk_word ring / 16 (falling edge): the gearbox's input; (rising edge, its own reset
+//            synchroniser) the sequencer's quarter pulse and its clk_ref watchdog.
+// Outputs to the analog (band, pd_en, ring_en, vctl_preset, div_rst_n) and lock, cal_fail and
+// reg_rdata come straight from clk_ref flops; tup and tdn from clk_ref flops gated by the
+// watchdog's clk_word flop (and the quarter pulse's, when harx_seq's HALF_COUNT is 1); data and
+// data_valid from fdiv flops.
 module harx_ctrl (
   input  logic        clk_ref,
   input  logic        rst_n,
@@ -52,6 +55,15 @@ module harx_ctrl (
     .rst_n_out (rst_fdiv_n)
   );
 
+  // the sequencer's clk_word flops (the quarter pulse, the clk_ref watchdog): rising edge
+  logic rst_word_n;
+
+  harx_reset_sync u_rst_word (
+    .clk       (clk_word),
+    .rst_n_in  (rst_n),
+    .rst_n_out (rst_word_n)
+  );
+
   // The gearbox is reset with the dividers too (div_rst_n low, a clk_ref flop): fdiv and
   // clk_word stop then and restart in the dividers' reset state, and its alignment starts anew
   // (a synchroniser would otherwise hold a flag from before the stop for two cycles).
@@ -80,6 +92,7 @@ module harx_ctrl (
   logic [2:0]  forced_band;
   logic [1:0]  loop_mode;
   logic [3:0]  seq_state;
+  logic [1:0]  cal_cause;
   logic [15:0] last_n;
   logic [15:0] last_w;
   logic [15:0] trim_pulses;
@@ -108,6 +121,7 @@ module harx_ctrl (
     .band          (band),
     .lock          (lock),
     .cal_fail      (cal_fail),
+    .cal_cause     (cal_cause),
     .pd_en         (pd_en),
     .vctl_preset   (vctl_preset),
     .last_n        (last_n),
@@ -147,6 +161,8 @@ module harx_ctrl (
   harx_seq u_seq (
     .clk         (clk_ref),
     .rst_n       (rst_ref_n),
+    .clk_word    (clk_word),
+    .rst_word_n  (rst_word_n),
     .restart     (restart),
     .enable      (enable),
     .start_band  (start_band),
@@ -166,6 +182,7 @@ module harx_ctrl (
     .div_rst_n   (div_rst_n),
     .lock        (lock),
     .cal_fail    (cal_fail),
+    .cal_cause   (cal_cause),
     .state       (seq_state),
     .last_n      (last_n),
     .last_w      (last_w),

@@ -39,6 +39,7 @@ module harx_regs
   input  logic [2:0]  band,
   input  logic        lock,
   input  logic        cal_fail,
+  input  logic [1:0]  cal_cause,
   input  logic        pd_en,
   input  logic        vctl_preset,
   input  logic [15:0] last_n,
@@ -178,6 +179,7 @@ module harx_regs
     status[STATUS_CHK_SYNC_BIT]    = in_sync_r;
     status[STATUS_PD_EN_BIT]       = pd_en;
     status[STATUS_VCTL_PRESET_BIT] = vctl_preset;
+    status[STATUS_CAL_CAUSE_LSB +: STATUS_CAL_CAUSE_WIDTH] = cal_cause;
   end
 
   logic [31:0] rdata_next;

@@ -57,6 +57,15 @@ package harx_regs_pkg;
   localparam int STATUS_CHK_SYNC_BIT = 9;
   localparam int STATUS_PD_EN_BIT = 10;
   localparam int STATUS_VCTL_PRESET_BIT = 11;
+  localparam int STATUS_CAL_CAUSE_LSB = 12;
+  localparam int STATUS_CAL_CAUSE_WIDTH = 2;
+
+  // STATUS.cal_cause values: the cause of the last CAL_FAIL, kept until a lock or a reset
+  // (a restart keeps it)
+  localparam int CAL_CAUSE_NONE = 0;
+  localparam int CAL_CAUSE_BAND = 1;
+  localparam int CAL_CAUSE_TIMEOUT = 2;
+  localparam int CAL_CAUSE_NO_COUNT = 3;
 
   // ---- COUNT (0x02, ro) ------------------------------------------------------------------------
   localparam int COUNT_ADDR = 32'h02;

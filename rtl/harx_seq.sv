@@ -1,5 +1,6 @@
-// harx_seq: the start sequence, the ring's calibration and the lock monitor (clk_ref domain),
-// as docs/logic.md gives them.
+// harx_seq: the start sequence, the ring's calibration and the lock monitor (clk_ref domain,
+// with two small clk_word parts at the end: the quarter pulse and the clk_ref watchdog), as
+// docs/logic.md gives them.
 //
 // Frequencies are compared as counts: harx_freq_count gives N, the fdiv edges in W clk_ref
 // cycles, and e = N - W (the ring at 5 GHz gives fdiv = clk_ref, so N = W). N is within one
@@ -12,7 +13,9 @@
 //   E, JUDGE  e = N - W registered, then abs(e), then the count judged (two cycles),
 //   CALC    CALC_CYCLES cycles: the trim gain (a division) and the pulse train's length,
 //   PULSE   a train of trim pulses: one cycle of tup or tdn, then one cycle low, each; the
-//           half pulse that ends the fine trim is 3.2 ns (tup_p, cut_n below),
+//           half pulse that ends the fine trim is 3.2 ns (tup_p, cut_n below); with
+//           HALF_COUNT = 1 a quarter pulse (half a clk_word period, 1.6 ns) ends it instead,
+//           after a count at the half pulse's point,
 //   HALT    nothing runs (START, CAL_FAIL, IDLE).
 // States:
 //   RESET     the state in reset; START on the first cycle after it.
@@ -27,7 +30,8 @@
 //   TRIM_COARSE  vctl released. The chosen band's count gives the first train when its abs(e)
 //             is 2 or more: (abs(e) - 1) x W_COARSE / W_BAND counts, the error's lower bound
 //             (no count of its own); else a count of W_COARSE first. Then counts of W_COARSE:
-//             abs(e) <= COARSE_DONE: TRIM_FINE (the last train's gain learned first); else
+//             abs(e) <= COARSE_DONE: TRIM_FINE (the last counted train's gain learned first;
+//             the band's reading is a bound, never a count to learn from); else
 //             round(abs(e) x gain) pulses (1 to COARSE_PULSES_MAX), tup if e < 0 (too slow:
 //             vctl up, faster), tdn if e > 0.
 //   TRIM_FINE counts of W_FINE; round(abs(e) x gain) pulses (1 to FINE_PULSES_MAX); for a
@@ -35,23 +39,31 @@
 //             (at least one: both readings within two counts on one side). It ends
 //             (the accuracy argument below):
 //               e = 0: HANDOVER at once;
-//               e changed sign after a train of one pulse: half a pulse that corrects this
-//               reading (back toward the reading before), then HANDOVER;
-//               e changed sign after a train of two: one whole pulse back to the middle, a
-//               count there (mid_q): e = 0, or half a pulse that corrects it, then HANDOVER.
+//               e changed sign after a train of one pulse (a one-pulse bracket): half a pulse
+//               that corrects this reading (back toward the reading before), then HANDOVER;
+//               with HALF_COUNT = 1, a count after that half pulse (half_q): e = 0 hands
+//               over, else a quarter pulse that corrects that reading, then HANDOVER.
+//             A sign change after a longer train is no bracket: the trim goes on (the gain
+//             halves unless the train taught one), and a one-pulse bracket or e = 0 follows.
 //             loop_mode open: it stays and keeps trimming from a fresh reading.
 //   The gain (pulses per count of e, in eighths, 1/8 to 127/8) starts at GAIN_INIT_X8 / 8. It
 //             is learned from the ring itself: when a counted train of P pulses moved e by
-//             D >= LEARN_D counts (same window), gain = P / D. When e changes sign without such
-//             a measurement, the gain halves. From coarse to fine it is divided by W_FINE /
-//             W_COARSE (a count of e is that much finer).
+//             D >= LEARN_D counts (same window), gain = P / D, if that move was no shorter (in
+//             counts of W_FINE) than the one the gain in use was learned from. When e changes
+//             sign without such a measurement, the gain halves. From coarse to fine it is
+//             divided by W_FINE / W_COARSE, rounded (a count of e is that much finer).
 //   HANDOVER  pd_en 1; counts of W_LOCK back to back; abs(e) <= LOCK_IN: LOCKED; after
 //             HANDOVER_MAX counts outside it: BAND, a new search from the current band.
 //   LOCKED    pd_en 1, lock 1; counts of W_LOCK for ever; abs(e) > LOCK_OUT: a loss (counted),
-//             BAND from the current band. loop_mode hold: stays whatever the count.
+//             BAND from the current band. loop_mode hold: stays whatever the count, except a
+//             count with no fdiv edge (N = 0: the ring or the dividers dead), a loss in every
+//             mode.
 //   CAL_FAIL  cal_fail 1, vctl preset; it stays until a restart (a write to CTRL that is not
 //             clear-only) or a reset: from a failed band search at an end band, or from the
-//             training's time-out.
+//             training's time-out. cal_cause (STATUS.cal_cause) says which: CAL_CAUSE_BAND
+//             (the end band more than W_BAND / 8 off), CAL_CAUSE_NO_COUNT (the same with no
+//             fdiv edge in that count), CAL_CAUSE_TIMEOUT; it is kept across restarts and
+//             cleared by a lock or a reset, so a host that restarts sees the last failure.
 //   IDLE      as RESET but ring_en 1; until a restart.
 // The training's time-out: train_q counts every clk_ref cycle of START, BAND, TRIM_COARSE,
 // TRIM_FINE and HANDOVER since the last restart, across hand-over retries and the searches
@@ -60,53 +72,72 @@
 // trained, and a later loss of lock starts a new training with the whole budget. loop_mode
 // open stops the count once the fine trim has converged (it never hands over by design).
 // restart (a write to CTRL that is not clear-only, from harx_regs) goes to START from
-// start_band in any state and clears the statistics and the time-out. Every output to the
+// start_band in any state and clears the statistics; it clears the time-out only where no
+// training runs (LOCKED, CAL_FAIL, IDLE), so a host that rewrites CTRL more often than
+// TRAIN_CYCLES still meets CAL_FAIL TRAIN_CYCLES after its first write. Every output to the
 // analog is registered, decoded from the state one cycle before (tup and tdn: the AND of a
-// rising-edge and a falling-edge flop, below).
+// rising-edge and a falling-edge flop, below, gated by the clk_word watchdog).
 //
-// Accuracy at the hand-over, by construction. Let x be the ring's error (ppm) and a pulse
-// move it by u (tup) or d (tdn), a half pulse by half of that (the charge goes with the pulse's
-// length: harx_cp's trim current into harx_loop_filter's C1 + C2). The corners give
-// 677 to 1,689 ppm a pulse at their hand-overs on the drawn ring's extraction (ss: 2.52 mV
-// down at band 7's 1.35 GHz/V; ff: 4.48 / 4.07 mV up / down at band 1's 1.88 GHz/V;
-// docs/notes/logic-trim-step-range.md).
-//   e = 0 at W_FINE = 1024: |x| < 1 / 1024 = 977 ppm.
-//   A sign change after one pulse of step a (u or d): the target lies between the two
-//   readings' points, a apart. Half a pulse back (b / 2, b the other direction's step) leaves
-//   |x| <= max(b / 2, a - b / 2).
-//   A sign change after two pulses: the target lies within 2a. One pulse back (b) to the
-//   middle leaves it on one side, within 2a - b or b; the count there picks the side (e = 0
-//   ends as above), and half a pulse of that side's step c leaves |x| <= max(c / 2, side - c / 2).
-//   With u = d = s: every bracket ends within s / 2, at most 600 ppm at 1,200 ppm a pulse.
-//   With the up step 16 % above the down (harx_cp at tt: 3.71 against 3.19 mV), u = 1,200 and
-//   d = 1,032 ppm: at most 2u - d - d / 2 = 852 ppm (two up pulses, the side toward the earlier
-//   reading). In general the bracket's bound stays below 1,000 ppm for every step up to
-//   1,200 ppm while u / d (or d / u) stays below 1.28 (the block runs' cp.txt: 1.17 at tt,
-//   1.23 at ss, 1.10 at ff); and e = 0's 977 ppm below 1,000 whatever the step. At ff's own
-//   steps, u = 1,689 and d = 1,535 ppm, the two-up-pulse side's bound 2u - d - d / 2 is 1,076
-//   ppm: 76 ppm past the window in its worst alignment (open; the sweep's runs at 1,690 / 1,535
-//   end within 824 ppm, the model's ff trim error is 675 ppm). The bound is on the ring's mean
-//   over the count (6.6 us); the supply ripple moves the ring about it by the pushing times the
-//   ripple (25 mVpp at 61 MHz/V at ss: +-152 ppm).
-//   A half pulse on silicon carries its switch's charge whole (the up pulse's 0.5 mV at tt), so
-//   it moves more than half a step: the bound holds while a half pulse moves at most 1,000 ppm
-//   less the other side's half, which tt's 3.70 / 3.17 mV steps keep with room; at ss's and
-//   ff's steps (3.11 and 4.48 mV up) the switch's charge was not measured, so this margin is not
-//   shown there (open with ff's bound above).
-//   tests/logic/seq/sweep.sh: 380 runs, 480 to 1,600 ppm a pulse and up / down 651 / 560,
-//   1,200 / 1,032 and 1,580 / 1,440 ppm: its figures are in docs/notes/logic-trim-step-range.md.
+// Accuracy at the hand-over, by construction. Let x be the ring's error (ppm), u and d the
+// ring's move for one whole up and down pulse (6.4 ns), and q_u, q_d the part of it that the
+// pump's switch gives whatever the pulse's length (its charge): a pulse of a fraction k of a
+// cycle moves the ring k (s - q) + q, so a half pulse h = (s + q) / 2 and a quarter
+// (s + 3 q) / 4. From the corners' cp.txt and lf.txt (the block runs of 647b173: trim_dv less
+// itrim x 6.4 ns / (C1 + C2)) the switch gives +14.2 / -1.5 % of the up / down step at tt,
+// +17.0 / -1.1 % at ss, +12.5 / -1.5 % at ff (the up switch's charge, 0.52 to 0.56 mV; a
+// 3.2 ns pulse was not run on the pump itself). The corners' steps at their hand-overs on the
+// drawn ring's extraction (docs/notes/logic-trim-step-range.md): tt 1,219 / 1,044 ppm (band 4,
+// 1.648 GHz/V), ss 837 / 677 (band 7, 1.345 GHz/V), ff 1,689 / 1,535 (band 1, 1.884 GHz/V).
+//   e = 0 at W_FINE = 1024: |x| < 1 / 1024 = 977 ppm, whatever the step.
+//   A one-pulse bracket, the pulse of step a up (a = u): the target lies within the pulse, the
+//   ring at its top; the half pulse down leaves |x| <= max(h_d, u - h_d). Down (a = d):
+//   max(h_u, d - h_u). No other bracket ends the trim.
+//   tt: h_u = 696, h_d = 514 ppm: max(514, 705) and max(696, 348): 705 ppm.
+//   ss: h_u = 490, h_d = 335: max(335, 502) and max(490, 187): 502 ppm.
+//   ff: h_u = 950, h_d = 756: max(756, 933) and max(950, 585): 950 ppm, the worst: a one-pulse
+//   bracket made by a down pulse, the target just above the reading before it, and the half up
+//   pulse, its switch charge included, 50 ppm short of the window.
+//   So every hand-over at the corners' steps is within 977 ppm (e = 0) by construction. The
+//   bracket's bound stays below 1,000 ppm while u + q_u < 2,000 and u - (d + q_d) / 2 < 1,000:
+//   with +20 / -2 % of switch charge and u = d, up to 1,666 ppm a pulse.
+//   Two-pulse brackets are gone: at ff's steps their bound, 2u - d - h_d, was 1,087 ppm with
+//   the switch's charge (1,076 without). GAIN_INIT_X8 (below) keeps every unlearned reading of
+//   |e| = 1 to one pulse, and a sign change after any longer train goes on trimming.
+//   Steps up to 2,000 ppm need one more halving: a one-pulse bracket of 2,000 ppm leaves at
+//   least 1,000 ppm to a single move. HALF_COUNT = 1 gives it: a count after the half pulse
+//   (e = 0: within 977; else its sign says the side, h or a - h wide) and a quarter pulse
+//   that way: |x| <= max(r_c, w - r_c), w the side, r_c that way's quarter pulse; at 2,000 /
+//   2,000 ppm with +20 / -2 %: 800 ppm; at 2,000 / 1,626: 867 ppm (the quarter 1.6 ns within
+//   10 %: at most 907). It costs a fine count (6.6 us) at every bracket's end, and the lock
+//   time does not fit: with it the logic bench's tt.trim_step_1000 and ff.trim_step_1000 did
+//   not lock within 40 us and the sweep hit the time-out in 20 of 456 runs
+//   (docs/notes/logic-trim-further-halving.md). HALF_COUNT is 0.
+//   The bound is on the ring's mean over the count (6.6 us); the supply ripple moves the ring
+//   about it by the pushing times the ripple (25 mVpp at 61 MHz/V at ss: +-152 ppm).
+//   tests/logic/seq/sweep.sh runs the corners' steps with their own switch charges and ten
+//   other steps (480 to 1,600 ppm, u / d up to 1.16) with +20 / -2 %, 494 runs; sweep.sh 2000
+//   runs 2,000 ppm (76 runs); their figures are in docs/notes/logic-trim-further-halving.md.
 //
 // Constants and their reasons (defaults; clk_ref 6.4 ns):
 //   W_BAND 64        a band count resolves 1.6 % (one edge), against band steps of 7 to 13 %;
 //                    128 made the search from the far band (8 counts) too long at ss
 //                    (docs/notes/logic-band-window-lock-time.md).
-//   W_COARSE 256     one edge is 3,906 ppm, 3.3 to 7 pulses: a train to within a few pulses.
+//   W_COARSE 256     one edge is 3,906 ppm, 2.3 to 5.8 pulses at the corners' 677 to 1,689
+//                    ppm: a train to within a few pulses.
 //   W_FINE 1024      e = 0 means within 977 ppm, inside the specification's 1,000 ppm; the
 //                    longest window W_BITS = 11 holds.
 //   W_LOCK 256       the monitor's count: 1.64 us a judgement, 3,906 ppm an edge.
-//   SETTLE 16        102 ns after the preset engages: the preset's 400 ohm into C1 = 25 pF is
-//                    a 10 ns time constant, and 10 of them leave 5e-5 of a vctl step (23 uV of
-//                    0.5 V, below a tenth of a trim pulse's 3.2 mV); it covers SETTLE_SHORT.
+//   SETTLE 36        230 ns after the preset engages, from harx_cp's own settling at its
+//                    slowest corner: the preset's path (the switch and vref's source, 544 /
+//                    1,153 / 272 ohm at tt / ss / ff) and R1 into C1 are (R + R1) x C1 = 18.7 /
+//                    40.0 / 9.2 ns (circuits/harx_cp.sp, its bench), and its bench takes vctl
+//                    from the far end of the fine range (1.7 V) to within 5 mV of vref in 93.7 /
+//                    219.9 / 47.5 ns. 230 ns is 5.7 of ss's time constants past a 0.5 V step
+//                    (3 mV left), and 10 ns past its 5 mV from 1.7 V: 5 mV moves the ring 0.14 %
+//                    at ss's 1.35 GHz/V (0.19 % at ff's 1.88 GHz/V within its 47.5 ns), a tenth
+//                    of a band count's one-edge 1.6 %, and the preset goes on pulling through
+//                    the count (410 ns). It covers SETTLE_SHORT. (16 cycles, 102 ns, was 2.6 of
+//                    ss's time constants, from a 10 ns one that was not harx_cp's.)
 //   SETTLE_SHORT 4   after a band step or a pulse train: the count's synchroniser and
 //                    difference hold edges up to 3 cycles old, so a count started 4 cycles
 //                    on sees only the new frequency; a pulse's vctl step settles in R1 x C2
@@ -127,18 +158,24 @@
 //                    a monitor that loses the lock again) hold it for a few counts only.
 //                    (TRIM_MAX, 48 trim counts a search, is gone: its budget started again at
 //                    each search, and the time-out bounds the whole training instead.)
-//   COARSE_DONE 1    abs(e) <= 1 at W_COARSE (within 7,812 ppm, 6 to 14 pulses): the fine
+//   COARSE_DONE 1    abs(e) <= 1 at W_COARSE (within 7,812 ppm, 4.6 to 11.5 pulses): the fine
 //                    trim's first train closes it. 0 let the coarse trim dither between
 //                    e = +1 and -1 as the fine trim did (docs/notes/logic-fine-trim-dither.md).
-//   GAIN_INIT_X8 48  6 pulses per coarse count: 651 ppm a pulse, near tt's 640, between the
-//                    corners' 560 and 1,200 (a factor under 2 either way until learned).
+//   GAIN_INIT_X8 44  5.5 pulses per coarse count (710 ppm a pulse), 11 eighths per fine
+//                    count after the ratio: (abs(e) x 11 + 4) / 8 is one pulse for abs(e) = 1,
+//                    and 44 is the largest initial gain with that (48 gives 12 eighths, two
+//                    pulses): no unlearned reading of abs(e) = 1 sends two pulses. It lies
+//                    within 2.4 of the corners' 677 to 1,689 ppm until learned. 32 (977 ppm a
+//                    pulse) was tried: the logic bench's tt.trim_step_480 and tt.trim_step_560
+//                    crept one pulse a count and did not lock within 40 us.
 //   LEARN_D 4        a learned gain P / D comes from two readings, each within one edge, so D
 //                    is within 2 of the true change: D >= 4 keeps the error within a factor
 //                    of 2 either way, no worse than the initial gain's.
-//   COARSE_PULSES_MAX 63, FINE_PULSES_MAX 15  a coarse train of 63 pulses moves 3.5 to 7.6 %,
-//                    half a band step at least; a fine train of 15 moves 8,400 ppm, past any
-//                    error COARSE_DONE leaves; each cap bounds a train's time (126 and 30
-//                    cycles) when a reading saturates.
+//   COARSE_PULSES_MAX 63, FINE_PULSES_MAX 15  a coarse train of 63 pulses moves 4.3 to
+//                    10.6 % at the corners' steps, half a band step (3.5 to 6.5 %) at least; a
+//                    fine train of 15 moves 10,155 to 25,335 ppm, past any error COARSE_DONE
+//                    leaves (7,812); each cap bounds a train's time (126 and 30 cycles) when a
+//                    reading saturates.
 //   LOCK_IN 2        a ring handed over within 1,000 ppm with the data at +-100 ppm counts
 //                    within one edge of W_LOCK (0.28 edge plus the count's one); one more
 //                    edge (7,812 ppm in all) lets the phase loop settle from its hand-over step
@@ -151,6 +188,10 @@
 //                    the logic bench on the tt, ss and ff tables each of 54 locks came 1.66 to
 //                    1.69 us, one count, after its one hand-over), so 8 spares several spoiled
 //                    counts while the time-out still ends a loop that never captures.
+//   QUIET_MAX 8      the clk_ref watchdog (end of this file): 9 clk_word edges without a
+//                    change of clk_ref's toggle, against at most 5 while clk_ref runs.
+//   HALF_COUNT 0     the further halving (a count at the bracket's half point, then a quarter
+//                    pulse) is left out: its lock time does not fit the 40 us (above).
 // Sizes: counts are CNT_BITS = 16 wide (COUNT.N), windows W_BITS = 11 (up to 1024); e is one bit
 // wider and signed; the trim works on e saturated to +-127 (above any pulse limit). The gain is
 // 7 bits (eighths); the division 8 P / D takes 10 cycles of shift and subtract (CALC_CYCLES 14
@@ -165,25 +206,30 @@ module harx_seq
   parameter int W_COARSE          = 256,
   parameter int W_FINE            = 1024,
   parameter int W_LOCK            = 256,
-  parameter int SETTLE            = 16,
+  parameter int SETTLE            = 36,
   parameter int SETTLE_SHORT      = 4,
   parameter int START_CYCLES      = 16,
   parameter int DIV_RST_CYCLES    = 8,
   parameter int TRAIN_CYCLES      = 6250,
   parameter int LOCK_KEEP         = 6250,
   parameter int COARSE_DONE       = 1,
-  parameter int GAIN_INIT_X8      = 48,  // 6 pulses per coarse count: 651 ppm a pulse
+  parameter int GAIN_INIT_X8      = 44,  // 5.5 pulses per coarse count: 710 ppm a pulse
   parameter int LEARN_D           = 4,
   parameter int COARSE_PULSES_MAX = 63,
   parameter int FINE_PULSES_MAX   = 15,
   parameter int LOCK_IN           = 2,
   parameter int LOCK_OUT          = 8,
   parameter int HANDOVER_MAX      = 8,
+  parameter int QUIET_MAX         = 8,
+  parameter int HALF_COUNT        = 0,
   parameter int W_BITS            = 11,
   parameter int CNT_BITS          = 16
 ) (
   input  logic                clk,
   input  logic                rst_n,
+  // the ring's word clock (ring / 16): the quarter pulse and the clk_ref watchdog
+  input  logic                clk_word,
+  input  logic                rst_word_n,
   // from the register block (CTRL)
   input  logic                restart,
   input  logic                enable,
@@ -206,6 +252,7 @@ module harx_seq
   output logic                div_rst_n,
   output logic                lock,
   output logic                cal_fail,
+  output logic [1:0]          cal_cause,
   // status (STATUS, COUNT, TRIM)
   output logic [3:0]          state,
   output logic [15:0]         last_n,
@@ -270,11 +317,14 @@ module harx_seq
   logic signed [7:0]     tr_prev_e_q;   // that reading (saturated)
   logic [PULSE_BITS-1:0] tr_prev_p_q;   // that train's pulses (its direction: tr_prev_e_q < 0)
   logic                  tr_virt_q;     // that reading was the band's (a bound, not a count)
+  logic                  calc_virt_q;   // CALC works on the band's reading (for tr_virt_q)
   logic                  to_fine_q;     // CALC: the gain only, then TRIM_FINE
   logic signed [7:0]     tr_e_q;        // the reading being worked on in CALC
   logic [6:0]            tr_ae_q;       // its abs
   logic [13:0]           prod_q;        // abs(e) x gain (eighths)
   logic                  learn_q;       // CALC: the gain from the division
+  logic [9:0]            best_d_q;      // the learned gain's D, in counts of W_FINE (0: none)
+  logic [9:0]            d_fine;        // CALC: delta_q in counts of W_FINE
   logic signed [8:0]     delta_q;       // CALC: the last train's effect on e
   logic                  flip_q;        // CALC: e changed sign (halve, unless learned)
   logic [3:0]            calc_i_q;
@@ -283,8 +333,9 @@ module harx_seq
   logic [7:0]            div_rem_q;
   logic [DIV_BITS-1:0]   div_quo_q;
   logic                  converged_q;   // loop_mode open: the fine trim reached its tolerance
-  logic                  mid_q;         // the ring sits in the middle of a two-pulse bracket
+  logic                  half_q;        // the ring sits at a one-pulse bracket's half point
   logic                  pulse_half_q;  // the train is one half pulse
+  logic                  pulse_qtr_q;   // the train is one quarter pulse (on clk_word)
   logic                  ho_next_q;     // hand over once the pulse train ends
   logic [PULSE_BITS-1:0] pulses_left_q;
   logic                  pulse_hi_q;
@@ -296,6 +347,12 @@ module harx_seq
   logic [TRAIN_BITS-1:0] held_q;        // clk_ref cycles in LOCKED without a break
   // the counter's start
   logic                  cnt_start_q;
+  // the cause of the last CAL_FAIL (STATUS.cal_cause), kept until a lock or a reset
+  logic [1:0]            cause_q;
+  localparam logic [1:0] CAUSE_NONE     = CAL_CAUSE_NONE[1:0];
+  localparam logic [1:0] CAUSE_BAND     = CAL_CAUSE_BAND[1:0];
+  localparam logic [1:0] CAUSE_TIMEOUT  = CAL_CAUSE_TIMEOUT[1:0];
+  localparam logic [1:0] CAUSE_NO_COUNT = CAL_CAUSE_NO_COUNT[1:0];
 
   // ---- the window of the current state ---------------------------------------------------------
   logic [15:0] win_cur;
@@ -366,7 +423,6 @@ module harx_seq
   logic                 rd_coarse_done;
   logic                 bracket;             // the target lies within the last train (fine)
   logic                 fine_done;           // the fine trim ends with this reading
-  logic                 to_middle;           // a two-pulse bracket: one pulse back, then a count
   logic signed [8:0]    rd_delta;            // the last train's effect on e, in its direction
 
   assign rd_virtual     = (state_q == S_BAND);
@@ -377,17 +433,16 @@ module harx_seq
   assign rd_e           = rd_neg ? -$signed({1'b0, rd_ae}) : $signed({1'b0, rd_ae});
   assign rd_coarse_done = ({1'b0, rd_ae} <= 8'(COARSE_DONE));
   // A nonzero e has the sign of the ring's error, so a fine reading whose sign is opposite to
-  // the one before brackets the target within the train between them (the accuracy argument
-  // is at the top of this file). A train of one pulse: the ring is at one end of a one-step
-  // bracket, and half a pulse back (toward the reading before) ends the trim. A train of two:
-  // one whole pulse back puts the ring in the middle (mid_q), whose count brackets the target
-  // within one step on the side its sign gives: half a pulse that way ends the trim. Without
-  // the bracket the count's one-edge quantisation can keep the ring dithering around e = 0 for
-  // many counts (docs/notes/logic-fine-trim-dither.md).
-  assign bracket    = (state_q == S_FINE) && (rd_e != 8'sd0) && tr_prev_q &&
-                      (rd_neg != tr_prev_e_q[7]) && (tr_prev_p_q <= PULSE_BITS'(2));
-  assign fine_done  = (state_q == S_FINE) && ((rd_e == 8'sd0) || bracket || mid_q);
-  assign to_middle  = bracket && !mid_q && (tr_prev_p_q == PULSE_BITS'(2));
+  // the one before, after a train of one pulse, brackets the target within that pulse (the
+  // accuracy argument is at the top of this file). The ring is at the bracket's end: half a
+  // pulse back (toward the reading before) puts it near the middle (half_q), whose count says
+  // on which side the target lies, and a quarter pulse that way ends the trim. A sign change
+  // after a longer train is no bracket: the next train (its gain halved) goes back, and a
+  // bracket of one pulse follows. Without the bracket the count's one-edge quantisation can
+  // keep the ring dithering around e = 0 for many counts (docs/notes/logic-fine-trim-dither.md).
+  assign bracket    = (state_q == S_FINE) && (rd_e != 8'sd0) && tr_prev_q && !half_q &&
+                      (rd_neg != tr_prev_e_q[7]) && (tr_prev_p_q == PULSE_BITS'(1));
+  assign fine_done  = (state_q == S_FINE) && ((rd_e == 8'sd0) || bracket || half_q);
   // tup raises e, tdn lowers it: the train's effect measured in its own direction.
   assign rd_delta   = tr_prev_e_q[7] ? (9'(rd_e) - 9'(tr_prev_e_q)) : (9'(tr_prev_e_q) - 9'(rd_e));
 
@@ -403,10 +458,16 @@ module harx_seq
                                  (div_quo_q == '0) ? 7'd1 : div_quo_q[6:0])
                     : (flip_q ? ((gain_q > 7'd1) ? {1'b0, gain_q[6:1]} : 7'd1) : gain_q);
   assign prod       = {7'd0, tr_ae_q} * {7'd0, gain_q};
+  // a learned gain replaces the one in use only when its train moved e as far or farther (in
+  // counts of W_FINE): a longer move has the smaller relative error (D within 2 counts)
+  assign d_fine     = delta_q[8] ? 10'd0 :
+                      (state_q == S_COARSE) ? (10'(delta_q[7:0]) << C2F_SHIFT) : 10'(delta_q[7:0]);
   // the gain a coarse count's train carries into the fine trim (a count W_FINE / W_COARSE times
   // finer), at least one eighth of a pulse
   logic [6:0] gain_c2f;
-  assign gain_c2f   = ((gain_q >> C2F_SHIFT) == 7'd0) ? 7'd1 : (gain_q >> C2F_SHIFT);
+  logic [6:0] gain_c2f_r;                   // rounded: (gain + W_FINE / W_COARSE / 2) / ratio
+  assign gain_c2f_r = 7'(({1'b0, gain_q} + 8'((1 << C2F_SHIFT) >> 1)) >> C2F_SHIFT);
+  assign gain_c2f   = (gain_c2f_r == 7'd0) ? 7'd1 : gain_c2f_r;
   assign pulses_raw = 11'((prod_q + 14'd4) >> 3);
   assign pulses_cap = (state_q == S_COARSE) ? PULSE_BITS'(COARSE_PULSES_MAX)
                                             : PULSE_BITS'(FINE_PULSES_MAX);
@@ -446,10 +507,12 @@ module harx_seq
       prev_ae_q     <= '0;
       prev_neg_q    <= 1'b0;
       gain_q        <= GAIN_INIT;
+      best_d_q      <= '0;
       tr_prev_q     <= 1'b0;
       tr_prev_e_q   <= '0;
       tr_prev_p_q   <= '0;
       tr_virt_q     <= 1'b0;
+      calc_virt_q   <= 1'b0;
       to_fine_q     <= 1'b0;
       tr_e_q        <= '0;
       tr_ae_q       <= '0;
@@ -463,8 +526,10 @@ module harx_seq
       div_rem_q     <= '0;
       div_quo_q     <= '0;
       converged_q   <= 1'b0;
-      mid_q         <= 1'b0;
+      half_q        <= 1'b0;
       pulse_half_q  <= 1'b0;
+      pulse_qtr_q   <= 1'b0;
+      cause_q       <= CAUSE_NONE;
       train_q       <= '0;
       held_q        <= '0;
       ho_next_q     <= 1'b0;
@@ -500,9 +565,14 @@ module harx_seq
         ho_fails_q  <= '0;
         pulse_hi_q  <= 1'b0;
         ho_next_q   <= 1'b0;
-        mid_q       <= 1'b0;
+        half_q      <= 1'b0;
         converged_q <= 1'b0;
-        train_q     <= '0;
+        // The time-out's budget starts again only where no training runs (LOCKED, CAL_FAIL,
+        // IDLE, RESET): a restart inside a training keeps counting it, so a host that
+        // rewrites CTRL more often than TRAIN_CYCLES still meets CAL_FAIL.
+        if ((state_q == S_RESET) || (state_q == S_LOCKED) || (state_q == S_FAIL) ||
+            (state_q == S_IDLE))
+          train_q   <= '0;
         held_q      <= '0;
         trim_pulses <= '0;
         trim_counts <= '0;
@@ -511,6 +581,7 @@ module harx_seq
         // fine trim, nor a half pulse, into the next training's first train
         to_fine_q   <= 1'b0;
         pulse_half_q <= 1'b0;
+        pulse_qtr_q <= 1'b0;
       end else begin
         // ---- the step inside a state ----
         case (step_q)
@@ -518,6 +589,13 @@ module harx_seq
             if (timer_q == SETTLE_LAST) begin
               step_q      <= STEP_COUNT;
               cnt_start_q <= 1'b1;
+              if (ho_next_q) begin
+                // The quarter pulse that ends the trim has settled: hand over (the count
+                // starts in HANDOVER, of W_LOCK).
+                state_q    <= S_HANDO;
+                ho_next_q  <= 1'b0;
+                ho_fails_q <= '0;
+              end
             end else begin
               timer_q <= timer_q + 1'b1;
             end
@@ -527,13 +605,15 @@ module harx_seq
             if (calc_i_q == CALC_OPS) begin
               // 8 P / D rounded: (8 P + D / 2) / D; learn only from a train that moved e by
               // LEARN_D or more.
-              learn_q   <= learn_q && (delta_q >= LEARN_DELTA);
+              learn_q   <= learn_q && (delta_q >= LEARN_DELTA) && (d_fine >= best_d_q);
               div_num_q <= DIV_BITS'({tr_prev_p_q, 3'd0}) + DIV_BITS'(delta_q[8:1]);
               div_den_q <= (delta_q > 9'sd127) ? 7'd127 : delta_q[6:0];
               div_rem_q <= '0;
               div_quo_q <= '0;
             end else if (calc_i_q == CALC_GAIN) begin
               gain_q <= gain_new;
+              if (learn_q)     best_d_q <= d_fine;
+              else if (flip_q) best_d_q <= '0;
             end else if (calc_i_q == CALC_PROD) begin
               prod_q <= prod;
             end else if (calc_i_q == CALC_TRAIN && to_fine_q) begin
@@ -548,11 +628,12 @@ module harx_seq
             end else if (calc_i_q == CALC_TRAIN) begin
               // The train's length from the new gain.
               tr_prev_q     <= 1'b1;
-              tr_virt_q     <= (state_q == S_BAND);
+              tr_virt_q     <= calc_virt_q;
               tr_prev_e_q   <= tr_e_q;
               tr_prev_p_q   <= pulses_new;
               pulse_up_q    <= tr_e_q[7];
               pulse_half_q  <= 1'b0;
+              pulse_qtr_q   <= 1'b0;
               pulses_left_q <= pulses_new;
               pulse_hi_q    <= 1'b1;
               step_q        <= STEP_PULSE;
@@ -573,14 +654,10 @@ module harx_seq
               pulse_hi_q <= 1'b0;
               if (trim_pulses != 16'hffff) trim_pulses <= trim_pulses + 16'd1;
             end else if (pulses_left_q == PULSE_BITS'(1)) begin
+              // the train's end; after a quarter pulse the settle also covers its crossing to
+              // clk_word and the pulse itself (below), and ho_next_q hands over after it
               step_q  <= STEP_SETTLE;
               timer_q <= SETTLE_SHORT_T;
-              if (ho_next_q) begin
-                // The half pulse that ends the trim: hand over after the settle.
-                state_q    <= S_HANDO;
-                ho_next_q  <= 1'b0;
-                ho_fails_q <= '0;
-              end
             end else begin
               pulses_left_q <= pulses_left_q - 1'b1;
               pulse_hi_q    <= 1'b1;
@@ -630,21 +707,25 @@ module harx_seq
               step_q       <= STEP_SETTLE;
               timer_q      <= '0;
               gain_q       <= GAIN_INIT;
+              best_d_q     <= '0;
               tr_prev_q    <= 1'b0;
-              mid_q        <= 1'b0;
+              half_q       <= 1'b0;
             end else if (judged) begin
               if (e_zero || (have_prev_q && (e_neg != prev_neg_q)) || at_end) begin
                 // The search ends: on the sign change take the nearer of the last two bands;
                 // at an end band take it if it is within W_BAND / 8.
                 if (!e_zero && !(have_prev_q && (e_neg != prev_neg_q)) && (ae > BAND_MISS)) begin
+                  // no fdiv edge in the end band's count: the ring or the dividers are dead
                   state_q <= S_FAIL;
                   step_q  <= STEP_HALT;
+                  cause_q <= (last_n == '0) ? CAUSE_NO_COUNT : CAUSE_BAND;
                 end else begin
                   if (search_back) band_q <= prev_band_q;
                   state_q      <= S_COARSE;
                   gain_q       <= GAIN_INIT;
+              best_d_q     <= '0;
                   tr_prev_q    <= 1'b0;
-                  mid_q        <= 1'b0;
+                  half_q       <= 1'b0;
                   timer_q      <= SETTLE_SHORT_T;
                   if (ae_band <= CNT_BITS'(1)) begin
                     // The band's reading gives no train: the coarse trim starts with a count.
@@ -656,6 +737,7 @@ module harx_seq
                     delta_q   <= '0;
                     learn_q   <= 1'b0;
                     flip_q    <= 1'b0;
+                    calc_virt_q <= 1'b1;
                     calc_i_q  <= '0;
                     step_q    <= STEP_CALC;
                   end
@@ -676,7 +758,7 @@ module harx_seq
           S_COARSE, S_FINE: begin
             if (judged) begin
               if (trim_counts != 8'hff) trim_counts <= trim_counts + 8'd1;
-              mid_q <= 1'b0;
+              half_q <= 1'b0;
               if (fine_done) begin
                 // The fine trim ends here (loop_mode open: it converged, and goes on trimming
                 // from a fresh reading, never handing over).
@@ -696,18 +778,22 @@ module harx_seq
                     timer_q <= SETTLE_SHORT_T;
                   end
                 end else begin
-                  // One pulse that corrects this reading (tup when too slow): a whole one back
-                  // to the middle of a two-pulse bracket, else the half pulse that ends it.
+                  // One pulse that corrects this reading (tup when too slow): at a one-pulse
+                  // bracket's end the half pulse back to its middle, then a count; at the
+                  // middle the quarter pulse that ends the trim.
                   pulse_up_q    <= rd_neg;
                   pulses_left_q <= PULSE_BITS'(1);
                   pulse_hi_q    <= 1'b1;
                   step_q        <= STEP_PULSE;
-                  if (to_middle) begin
+                  if (half_q) begin
                     pulse_half_q <= 1'b0;
-                    mid_q        <= 1'b1;
+                    pulse_qtr_q  <= 1'b1;
+                    ho_next_q    <= (loop_mode != MODE_OPEN);
                   end else begin
                     pulse_half_q <= 1'b1;
-                    ho_next_q    <= (loop_mode != MODE_OPEN);
+                    pulse_qtr_q  <= 1'b0;
+                    half_q       <= (HALF_COUNT != 0);
+                    ho_next_q    <= (HALF_COUNT == 0) && (loop_mode != MODE_OPEN);
                   end
                 end
               end else if (state_q == S_COARSE && rd_coarse_done && tr_prev_q && !tr_virt_q) begin
@@ -731,6 +817,7 @@ module harx_seq
                 delta_q   <= rd_delta;
                 learn_q   <= tr_prev_q && !tr_virt_q;
                 flip_q    <= tr_prev_q && (rd_neg != tr_prev_e_q[7]);
+                calc_virt_q <= 1'b0;
                 calc_i_q  <= '0;
                 step_q    <= STEP_CALC;
               end
@@ -757,7 +844,9 @@ module harx_seq
 
           S_LOCKED: begin
             if (judged) begin
-              if (ae > CNT_BITS'(LOCK_OUT) && loop_mode != MODE_HOLD) begin
+              // a count with no fdiv edge is a loss in every loop_mode (the ring or the
+              // dividers are dead: the phase loop holds nothing)
+              if ((ae > CNT_BITS'(LOCK_OUT) && loop_mode != MODE_HOLD) || (last_n == '0)) begin
                 if (losses != 8'hff) losses <= losses + 8'd1;
                 state_q     <= S_BAND;
                 step_q      <= STEP_SETTLE;
@@ -779,6 +868,7 @@ module harx_seq
         // LOCK_KEEP cycles without a break clears it (a trained slice: a later loss starts a
         // new training). loop_mode open stops it once the fine trim has converged.
         if (state_q == S_LOCKED) begin
+          cause_q <= CAUSE_NONE;
           if (held_q == TRAIN_BITS'(LOCK_KEEP - 1)) train_q <= '0;
           else                                      held_q  <= held_q + 1'b1;
         end else begin
@@ -788,6 +878,7 @@ module harx_seq
           if (train_q == TRAIN_BITS'(TRAIN_CYCLES - 1)) begin
             state_q <= S_FAIL;
             step_q  <= STEP_HALT;
+            cause_q <= CAUSE_TIMEOUT;
           end else begin
             train_q <= train_q + 1'b1;
           end
@@ -800,6 +891,10 @@ module harx_seq
   logic in_trim;
   logic tup_p, tdn_p, half_p;   // the pulse's rising-edge flops
   logic cut_n;                  // falling edge: ends a half pulse half-way
+  logic qtr_req;                // toggles once a quarter pulse (to clk_word)
+  logic qtr_up;                 // its direction, held from the request to the next one
+  logic qtr_en;                 // the trims run (a quarter pulse may pass)
+  logic ref_tog;                // toggles every clk_ref cycle (the watchdog's sign of life)
   assign in_trim = (state_q == S_COARSE) || (state_q == S_FINE);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -811,9 +906,14 @@ module harx_seq
       pd_en       <= 1'b0;
       lock        <= 1'b0;
       cal_fail    <= 1'b0;
+      cal_cause   <= CAUSE_NONE;
       tup_p       <= 1'b0;
       tdn_p       <= 1'b0;
       half_p      <= 1'b0;
+      qtr_req     <= 1'b0;
+      qtr_up      <= 1'b0;
+      qtr_en      <= 1'b0;
+      ref_tog     <= 1'b0;
     end else begin
       band        <= band_q;
       ring_en     <= (state_q != S_RESET);
@@ -823,9 +923,16 @@ module harx_seq
       pd_en       <= (state_q == S_HANDO) || (state_q == S_LOCKED);
       lock        <= (state_q == S_LOCKED);
       cal_fail    <= (state_q == S_FAIL);
-      tup_p       <= in_trim && (step_q == STEP_PULSE) && pulse_hi_q && pulse_up_q;
-      tdn_p       <= in_trim && (step_q == STEP_PULSE) && pulse_hi_q && !pulse_up_q;
+      cal_cause   <= cause_q;
+      tup_p       <= in_trim && (step_q == STEP_PULSE) && pulse_hi_q && pulse_up_q && !pulse_qtr_q;
+      tdn_p       <= in_trim && (step_q == STEP_PULSE) && pulse_hi_q && !pulse_up_q && !pulse_qtr_q;
       half_p      <= in_trim && (step_q == STEP_PULSE) && pulse_hi_q && pulse_half_q;
+      if (in_trim && (step_q == STEP_PULSE) && pulse_hi_q && pulse_qtr_q) begin
+        qtr_req <= !qtr_req;
+        qtr_up  <= pulse_up_q;
+      end
+      qtr_en      <= in_trim;
+      ref_tog     <= !ref_tog;
     end
   end
 
@@ -837,8 +944,67 @@ module harx_seq
     if (!rst_n) cut_n <= 1'b0;
     else        cut_n <= half_p;
   end
-  assign tup = tup_p && !cut_n;
-  assign tdn = tdn_p && !cut_n;
+
+  // ---- clk_word: the quarter pulse and the watchdog ----------------------------------------------
+  // The quarter pulse is half a clk_word period, 8 ring periods: 1.6 ns with the ring at
+  // 5 GHz (the trim ends within a few pulses of it). qtr_req crosses in two flops (qs[1:0]);
+  // qtr_r is high for the clk_word cycle after its change is seen, qtr_f follows it on the
+  // falling edge, and qtr_r && !qtr_f is high from that rising edge to the next falling one.
+  // From the request to the pulse's end: at most 4.5 clk_word periods (16.6 ns at 272 MHz, the
+  // ring 13 % slow), inside SETTLE_SHORT's 25.6 ns, so the pulse is over before the count or
+  // the hand-over that follows it.
+  // The watchdog: ref_tog changes every clk_ref cycle; clk_word sees it through two flops.
+  // After QUIET_MAX + 1 clk_word edges without a change clk_ref has stopped, and kill holds
+  // tup and tdn low until it changes again. With clk_ref running the synchronised toggle never
+  // stays for more than 5 edges (clk_word up to 620 MHz: 6.4 ns is 4 of its periods, plus one
+  // for a metastable sample; below 156 MHz the samples alias but still change within 3 edges,
+  // the ring's slowest band at 2.33 GHz giving 146 MHz). Limit: a pulse that clk_ref leaves
+  // high ends at most QUIET_MAX + 4 clk_word periods after clk_ref's last edge (44 ns at
+  // 272 MHz, the charge of about seven pulses; tb_seq's case refloss: 36 ns at 5 GHz), and only
+  // while the ring and the dividers run: with clk_word stopped too, nothing ends it.
+  logic [2:0] qs;
+  logic       qtr_r, qtr_f, qtr;
+  logic [1:0] rs;
+  logic       rs_last;
+  logic [$clog2(QUIET_MAX + 1)-1:0] quiet;
+  logic       kill;
+
+  always_ff @(posedge clk_word or negedge rst_word_n) begin
+    if (!rst_word_n) begin
+      qs      <= '0;
+      qtr_r   <= 1'b0;
+      rs      <= '0;
+      rs_last <= 1'b0;
+      quiet   <= '0;
+      kill    <= 1'b0;
+    end else begin
+      qs      <= {qs[1:0], qtr_req};
+      qtr_r   <= qs[2] ^ qs[1];
+      rs      <= {rs[0], ref_tog};
+      rs_last <= rs[1];
+      if (rs[1] != rs_last) begin
+        quiet <= '0;
+        kill  <= 1'b0;
+      end else if (quiet == ($clog2(QUIET_MAX + 1))'(QUIET_MAX)) begin
+        kill  <= 1'b1;
+      end else begin
+        quiet <= quiet + 1'b1;
+      end
+    end
+  end
+
+  always_ff @(negedge clk_word or negedge rst_word_n) begin
+    if (!rst_word_n) qtr_f <= 1'b0;
+    else             qtr_f <= qtr_r;
+  end
+
+  // qtr_up and qtr_en change only on clk_ref edges away from the quarter pulse (the request
+  // sets qtr_up two clk_word edges before it); kill changes once each way (it cuts a pulse, and
+  // when clk_ref returns it lets the next pulse through, the one under way then possibly cut
+  // short): every term is glitch-free.
+  assign qtr = qtr_r && !qtr_f && qtr_en;
+  assign tup = ((tup_p && !cut_n) || (qtr && qtr_up)) && !kill;
+  assign tdn = ((tdn_p && !cut_n) || (qtr && !qtr_up)) && !kill;
 
   assign state = state_q;
 

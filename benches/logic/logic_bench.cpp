@@ -322,21 +322,26 @@ void case_loss_of_lock(Bench& B) {
           L.handovers().size() >= 2 ? fmt(trim_error_ppm(L.handovers().back())) + " ppm" : "none");
 }
 
-// What every CAL_FAIL case checks once cal_fail has risen: the status, that it holds, and the
-// way out (a write to CTRL).
-void check_cal_fail_held(Bench& B, Link& L) {
+// What every CAL_FAIL case checks once cal_fail has risen: the status with its cause
+// (STATUS.cal_cause, bits 13:12: 1 the band search, 2 the time-out, 3 no fdiv edge), that it
+// holds, and the way out (a write to CTRL), which keeps the cause until a lock.
+void check_cal_fail_held(Bench& B, Link& L, int cause) {
   std::uint32_t st = L.read(reg::kStatus);
   B.check(reg::status_state(st) == reg::CAL_FAIL && reg::status_cal_fail(st) && !((st >> 10) & 1) &&
               ((st >> 11) & 1),
           "STATUS: CAL_FAIL, cal_fail, pd_en 0, vctl_preset 1", "STATUS " + hex(st));
+  B.check(static_cast<int>((st >> 12) & 3) == cause, "STATUS.cal_cause " + std::to_string(cause),
+          std::to_string((st >> 12) & 3));
   L.run_to(L.now() + 20 * kUs);
   st = L.read(reg::kStatus);
   B.check(reg::status_state(st) == reg::CAL_FAIL && L.outputs().cal_fail == 1 && L.lock_rises().empty(),
           "still CAL_FAIL 20 us on, never locked");
   L.write(reg::kCtrl, reg::ctrl_word(3, 0));
   L.run_to(L.now() + 4 * kRefPeriod);
-  B.check(reg::status_state(L.read(reg::kStatus)) != reg::CAL_FAIL && L.outputs().cal_fail == 0,
-          "a write to CTRL restarts it (cal_fail 0)");
+  st = L.read(reg::kStatus);
+  B.check(reg::status_state(st) != reg::CAL_FAIL && L.outputs().cal_fail == 0 &&
+              static_cast<int>((st >> 12) & 3) == cause,
+          "a write to CTRL restarts it (cal_fail 0, cal_cause kept)", "STATUS " + hex(st));
 }
 
 // scale > 0: band 7 at the preset (vctl = vref, cp.txt's preset_v) at `scale` times 5 GHz when
@@ -352,7 +357,7 @@ void case_cal_fail(Bench& B, double scale) {
   B.check(failed, "cal_fail from the band search within 2500 cycles (16 us)",
           failed ? "at " + fmt((L.cal_fail_time() - L.reset_release_time()) / kUs) + " us" : "no");
   B.check(L.handovers().empty(), "no hand-over");
-  check_cal_fail_held(B, L);
+  check_cal_fail_held(B, L, scale == 0 ? 3 : 1);
 }
 
 // The training's time-out: cal_fail 40 us (TRAIN_CYCLES) after the restart, which follows the
@@ -376,7 +381,7 @@ void case_timeout_trim_dead(Bench& B) {
   const std::uint32_t tr = L.read(reg::kTrim);
   B.check(((tr >> 16) & 0xff) > 0 && (tr & 0xffff) > 0, "it trimmed until then",
           std::to_string((tr >> 16) & 0xff) + " counts, " + std::to_string(tr & 0xffff) + " pulses");
-  check_cal_fail_held(B, L);
+  check_cal_fail_held(B, L, 2);
 }
 
 void case_timeout_drag(Bench& B) {
@@ -398,7 +403,7 @@ void case_timeout_drag(Bench& B) {
           std::to_string(L.handovers().size()) + " hand-over(s)" +
               (L.handovers().empty() ? std::string() : ", the first at " + fmt(L.handovers().front().t / kUs) + " us") +
               ", STATUS.state " + std::to_string(last) + " when cal_fail rose");
-  check_cal_fail_held(B, L);
+  check_cal_fail_held(B, L, 2);
 }
 
 void case_prbs_errors(Bench& B, int prbs) {
@@ -427,13 +432,13 @@ void case_prbs_errors(Bench& B, int prbs) {
           std::to_string(e1 - e0) + " counted");
   B.check(std::fabs(static_cast<double>(b1 - b0) - elapsed) < 1024, "BITS grows by the bits checked",
           std::to_string(b1 - b0) + " against " + fmt(elapsed, 7) + " bits elapsed");
-  // CTRL.clear (a write to CTRL, so the sequence restarts too): read 16 cycles on, BITS holds
-  // at most those cycles' bits and ERRORS less than the 256 that drop the checker out of sync
-  // (the restart moves the band at once, so the checker may count a few words of garbage).
+  // CTRL.clear, clear-only (bits 10:0 as stored: no restart, the slice stays locked and the
+  // checker in sync, and no bit is flipped after it): read 16 cycles on, BITS holds at most
+  // those cycles' bits and ERRORS 0.
   L.write(reg::kCtrl, reg::ctrl_word(3, p31, reg::kAuto, 1, 0, 0, 1));
   L.run_to(L.now() + 16 * kRefPeriod);
   const std::uint32_t e2 = L.read(reg::kErrors), b2 = L.read(reg::kBits);
-  B.check(e2 < 256 && e2 < e1 && b2 < 2048, "CTRL.clear zeroes ERRORS and BITS",
+  B.check(e2 == 0 && b2 < 2048, "CTRL.clear zeroes ERRORS and BITS",
           std::to_string(e2) + " errors (" + std::to_string(e1) + " before), " + std::to_string(b2) +
               " bits 16 cycles on");
   B.check((L.read(reg::kCtrl) >> 11 & 1) == 0, "CTRL.clear reads 0");

@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
 # The sequencer's directed test in Icarus (tb_seq.sv beside this script: harx_seq with
 # harx_freq_count against a behavioural ring in the bench): compiles rtl/ (the file list
-# rtl/harx_ctrl.f) with the bench, runs it, and prints its case lines and its figure line
-# `failures = N`.
-# Exit 0 only if the run completed, printed exactly one figure line, N is 0 and the simulator
-# exited 0. A missing iverilog or vvp, a missing source, a compile error, a crash or a missing
+# rtl/harx_ctrl.f) with the bench twice, harx_seq with its HALF_COUNT (0) and with 1, runs
+# each, and prints their case lines and figure lines `failures = N`.
+# Exit 0 only if both runs completed, each printed exactly one figure line, each N is 0 and
+# the simulator exited 0. A missing iverilog or vvp, a missing source, a compile error, a crash or a missing
 # figure line exits non-zero. Works from any folder; builds in a temporary folder it removes.
 set -uo pipefail
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
@@ -27,33 +27,38 @@ done < "$root/rtl/harx_ctrl.f" || { echo "run.sh: rtl/harx_ctrl.f not readable" 
 work=$(mktemp -d) || { echo "run.sh: no temporary folder" >&2; exit 2; }
 trap 'rm -rf "$work"' EXIT
 
-if ! iverilog -g2012 -Wall -Wno-timescale -s tb_seq -o "$work/tb.vvp" \
-     "${sources[@]}" "$here/tb_seq.sv" >"$work/compile.log" 2>&1; then
-  cat "$work/compile.log" >&2
-  echo "run.sh: compile failed" >&2
-  exit 2
-fi
-# Icarus notes what it ignores ("sorry"): a construct it does not simulate as written is a failure.
-if grep -q -E "sorry|error" "$work/compile.log"; then
-  cat "$work/compile.log" >&2
-  echo "run.sh: Icarus does not take the sources as written" >&2
-  exit 2
-fi
+# Two builds: harx_seq as in rtl/ (HALF_COUNT 0), and with HALF_COUNT 1 (TB_HALF_COUNT).
+status=0
+for hc in 0 1; do
+  echo "tb_seq with HALF_COUNT = $hc:"
+  if ! iverilog -g2012 -Wall -Wno-timescale -DTB_HALF_COUNT=$hc -s tb_seq -o "$work/tb$hc.vvp" \
+       "${sources[@]}" "$here/tb_seq.sv" >"$work/compile$hc.log" 2>&1; then
+    cat "$work/compile$hc.log" >&2
+    echo "run.sh: compile failed" >&2
+    exit 2
+  fi
+  # Icarus notes what it ignores ("sorry"): a construct it does not simulate as written is a failure.
+  if grep -q -E "sorry|error" "$work/compile$hc.log"; then
+    cat "$work/compile$hc.log" >&2
+    echo "run.sh: Icarus does not take the sources as written" >&2
+    exit 2
+  fi
 
-vvp -n "$work/tb.vvp" >"$work/out.txt" 2>"$work/err.txt"
-rc=$?
-cat "$work/err.txt" >&2
-grep -v -E '^failures = ' "$work/out.txt"
-figures=$(grep -c -E '^failures = [0-9]+$' "$work/out.txt")
-if [ "$figures" -ne 1 ]; then
-  echo "run.sh: expected one line 'failures = N', found $figures (simulator exit $rc)" >&2
-  exit 1
-fi
-line=$(grep -E '^failures = [0-9]+$' "$work/out.txt")
-echo "$line"
-n=${line##* }
-if [ "$rc" -ne 0 ] || [ "$n" -ne 0 ]; then
-  echo "run.sh: failed (simulator exit $rc, $n failed checks)" >&2
-  exit 1
-fi
-exit 0
+  vvp -n "$work/tb$hc.vvp" >"$work/out$hc.txt" 2>"$work/err$hc.txt"
+  rc=$?
+  cat "$work/err$hc.txt" >&2
+  grep -v -E '^failures = ' "$work/out$hc.txt"
+  figures=$(grep -c -E '^failures = [0-9]+$' "$work/out$hc.txt")
+  if [ "$figures" -ne 1 ]; then
+    echo "run.sh: expected one line 'failures = N', found $figures (simulator exit $rc)" >&2
+    exit 1
+  fi
+  line=$(grep -E '^failures = [0-9]+$' "$work/out$hc.txt")
+  echo "$line"
+  n=${line##* }
+  if [ "$rc" -ne 0 ] || [ "$n" -ne 0 ]; then
+    echo "run.sh: failed with HALF_COUNT = $hc (simulator exit $rc, $n failed checks)" >&2
+    status=1
+  fi
+done
+exit $status

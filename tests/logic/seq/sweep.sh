@@ -1,15 +1,20 @@
 #!/usr/bin/env bash
 # The sequencer's sweep (tb_sweep.sv beside this script): one calibration from reset to lock
-# for each pulse step (480, 560, 640, 800, 1000, 1200, 1600 ppm, the same up and down; 651 / 560
-# and 1200 / 1032 ppm up / down, the up step 16 % above the down as harx_cp's at tt, 3.71
-# against 3.19 mV; 1580 / 1440 ppm, ff's on the schematic ring's tables: 4.48 / 4.07 mV at band
-# 0's 1.765 GHz/V; 1690 / 1535 ppm, ff's on the drawn ring's extraction: the same steps at band
-# 1's 1.884 GHz/V), each band table (the tt table times 0.94 to 1.12 in steps of 0.01, so the
-# target falls anywhere between two bands) and start bands 0 and 7 (the far ends): 418 runs.
-# The corners' own steps at their hand-overs on the extraction run from 677 ppm (ss down, band
-# 7 at 1.23 V) to 1,689 / 1,535 ppm (ff, band 1 at 1.29 V): tests/cases/model_*/cp.txt's trim
-# steps times the tuning tables' slope there (docs/notes/logic-trim-step-range.md).
+# for each pulse step, each band table (the tt table times 0.94 to 1.12 in steps of 0.01, so the
+# target falls anywhere between two bands) and start bands 0 and 7 (the far ends). Every pulse
+# carries its switch's charge whole, whatever its length (tb_sweep's +qup, +qdn), so a half
+# pulse moves more than half a step up.
+#   sweep.sh        the corners' own steps at their hand-overs on the drawn ring's extraction
+#                   with their own switch charges (tt 1219 / 1044 ppm up / down, +14.2 / -1.5 %
+#                   of a step; ss 837 / 677, +17.0 / -1.1 %; ff 1689 / 1535, +12.5 / -1.5 %:
+#                   tests/cases/model_*/cp.txt's trim steps times the tuning tables' slope
+#                   there, docs/notes/logic-trim-step-range.md), and 480, 560, 640, 800, 1000,
+#                   1200 and 1600 ppm the same up and down, 651 / 560, 1200 / 1032 and
+#                   1580 / 1440 ppm (the earlier tables' steps), each with +20 / -2 % (above
+#                   every corner's charge): 13 steps, 494 runs.
+#   sweep.sh 2000   2000 / 2000 and 2000 / 1626 ppm (u / d 1.23, ss's), +20 / -2 %: 76 runs.
 # Prints per pulse step the worst lock time and hand-over error, then
+#   sweep_runs = N
 #   sweep_lock_cycles_max = N     (clk_ref cycles, reset's release to lock; 6250 is 40 us)
 #   sweep_error_ppm_max = N       (the open ring's error when pd_en rose)
 #   failures = N                  (runs that did not lock, took more than 6250 cycles, or handed
@@ -19,7 +24,13 @@
 set -uo pipefail
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 root=$(cd "$here/../../.." && pwd)
-[ $# -eq 0 ] || { echo "sweep.sh: no options (usage: sweep.sh)" >&2; exit 2; }
+case "${1-}:$#" in
+  :0) steps="1219:1044:142:-15 837:677:170:-11 1689:1535:125:-15 480:480:200:-20 560:560:200:-20
+             640:640:200:-20 800:800:200:-20 1000:1000:200:-20 1200:1200:200:-20 1600:1600:200:-20
+             651:560:200:-20 1200:1032:200:-20 1580:1440:200:-20" ;;
+  2000:1) steps="2000:2000:200:-20 2000:1626:200:-20" ;;
+  *) echo "sweep.sh: usage: sweep.sh [2000]" >&2; exit 2 ;;
+esac
 for tool in iverilog vvp awk; do
   command -v "$tool" >/dev/null 2>&1 || { echo "sweep.sh: $tool not found" >&2; exit 2; }
 done
@@ -37,12 +48,12 @@ if ! iverilog -g2012 -Wall -Wno-timescale -s tb_sweep -o "$work/tb.vvp" "${sourc
 fi
 runs=0
 : >"$work/all.txt"
-for step in 480:480 560:560 640:640 800:800 1000:1000 1200:1200 1600:1600 651:560 1200:1032 1580:1440 1690:1535; do
-  ppm=${step%%:*}; dn=${step##*:}
+for step in $steps; do
+  IFS=: read -r ppm dn qup qdn <<<"$step"
   for scale in $(seq 940 10 1120); do
     for sb in 0 7; do
       runs=$((runs + 1))
-      if ! vvp -n "$work/tb.vvp" +ppm=$ppm +dn=$dn +scale=$scale +sb=$sb >"$work/one.txt" 2>&1; then
+      if ! vvp -n "$work/tb.vvp" +ppm=$ppm +dn=$dn +qup=$qup +qdn=$qdn +scale=$scale +sb=$sb >"$work/one.txt" 2>&1; then
         cat "$work/one.txt" >&2; echo "sweep.sh: run ppm $ppm dn $dn scale $scale sb $sb failed" >&2; exit 1
       fi
       grep -E '^sweep ppm ' "$work/one.txt" >>"$work/all.txt"
@@ -51,12 +62,12 @@ for step in 480:480 560:560 640:640 800:800 1000:1000 1200:1200 1600:1600 651:56
 done
 lines=$(wc -l <"$work/all.txt")
 [ "$lines" -eq "$runs" ] || { echo "sweep.sh: $lines result lines for $runs runs" >&2; exit 1; }
-awk '
-  # fields: sweep ppm P dn D scale S sb B lock L fail F cycles C band N error_ppm E
-  NF != 19 || $10 != "lock" || $18 != "error_ppm" { print "sweep.sh: unparsed line: " $0 > "/dev/stderr"; bad = 1; next }
+awk -v runs="$runs" '
+  # fields: sweep ppm P dn D qup A qdn B scale S sb B lock L fail F cycles C band N error_ppm E
+  NF != 23 || $14 != "lock" || $18 != "cycles" || $22 != "error_ppm" { print "sweep.sh: unparsed line: " $0 > "/dev/stderr"; bad = 1; next }
   {
-    k = $3 "/" $5; c = $15; e = ($19 < 0) ? -$19 : $19
-    if ($11 != 1 || $13 != 0 || c > 6250 || e >= 1000) { fail++; print "FAIL " $0 }
+    k = $3 "/" $5 " (" $7 "/" $9 ")"; c = $19; e = ($23 < 0) ? -$23 : $23
+    if ($15 != 1 || $17 != 0 || c > 6250 || e >= 1000) { fail++; print "FAIL " $0 }
     if (!(k in cm)) order[++nk] = k
     if (c > cm[k]) cm[k] = c
     if (e > em[k]) em[k] = e
@@ -65,7 +76,7 @@ awk '
   }
   END {
     if (bad) exit 1
-    for (i = 1; i <= nk; i++) printf "pulse %9s ppm (up/down): lock at most %d cycles, hand-over error at most %d ppm\n", order[i], cm[order[i]], em[order[i]]
-    printf "sweep_lock_cycles_max = %d\nsweep_error_ppm_max = %d\nfailures = %d\n", cmax, emax, fail + 0
+    for (i = 1; i <= nk; i++) printf "pulse %-22s ppm (up/down, switch charge per mille): lock at most %d cycles, hand-over error at most %d ppm\n", order[i], cm[order[i]], em[order[i]]
+    printf "sweep_runs = %d\nsweep_lock_cycles_max = %d\nsweep_error_ppm_max = %d\nfailures = %d\n", runs, cmax, emax, fail + 0
     exit (fail > 0)
   }' "$work/all.txt"
