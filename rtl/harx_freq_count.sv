@@ -19,7 +19,9 @@
 // two ends). Sizes: W_BITS = 11 holds the longest window, 1024; CNT_BITS = 16 holds 2 x 1024
 // edges (twice clk_ref) with room, and is the width of the COUNT register's N.
 // Timing for the flow: the four Gray bits from fdiv to harx_sync's first flops need a skew
-// below one fdiv period (3.2 ns at the fastest); a set_max_delay of one fdiv period does it.
+// below one fdiv period (2.64 ns at the fastest: fdiv = ring / 32 reaches 379 MHz in the
+// schematic ring's top band at ff during the band search, 310 MHz on the drawn ring's
+// extraction); a set_max_delay of one fdiv period does it.
 module harx_freq_count #(
   parameter int W_BITS   = 11,
   parameter int CNT_BITS = 16

@@ -95,8 +95,8 @@
 //   tt: h_u = 696, h_d = 514 ppm: max(514, 705) and max(696, 348): 705 ppm.
 //   ss: h_u = 490, h_d = 335: max(335, 502) and max(490, 187): 502 ppm.
 //   ff: h_u = 950, h_d = 756: max(756, 933) and max(950, 585): 950 ppm, the worst: a one-pulse
-//   bracket made by a down pulse, the target just above the reading before it, and the half up
-//   pulse, its switch charge included, 50 ppm short of the window.
+//   bracket made by a down pulse, the target at its bottom (where that pulse left the ring),
+//   and the half up pulse, its switch charge included, 50 ppm short of the window.
 //   So every hand-over at the corners' steps is within 977 ppm (e = 0) by construction. The
 //   bracket's bound stays below 1,000 ppm while u + q_u < 2,000 and u - (d + q_d) / 2 < 1,000:
 //   with +20 / -2 % of switch charge and u = d, up to 1,666 ppm a pulse.
@@ -107,11 +107,10 @@
 //   least 1,000 ppm to a single move. HALF_COUNT = 1 gives it: a count after the half pulse
 //   (e = 0: within 977; else its sign says the side, h or a - h wide) and a quarter pulse
 //   that way: |x| <= max(r_c, w - r_c), w the side, r_c that way's quarter pulse; at 2,000 /
-//   2,000 ppm with +20 / -2 %: 800 ppm; at 2,000 / 1,626: 867 ppm (the quarter 1.6 ns within
-//   10 %: at most 907). It costs a fine count (6.6 us) at every bracket's end, and the lock
-//   time does not fit: with it the logic bench's tt.trim_step_1000 and ff.trim_step_1000 did
-//   not lock within 40 us and the sweep hit the time-out in 20 of 456 runs
-//   (docs/notes/logic-trim-further-halving.md). HALF_COUNT is 0.
+//   2,000 ppm with +20 / -2 %: 800 ppm; at 2,000 / 1,626: 821 ppm (with the quarter's 1.6 ns
+//   10 % off: at most 863). It costs a fine count (6.6 us) at every bracket's end, and the
+//   lock time does not fit the 40 us (docs/notes/logic-trim-further-halving.md, its trial
+//   runs). HALF_COUNT is 0, and steps above about 1,660 ppm are not covered.
 //   The bound is on the ring's mean over the count (6.6 us); the supply ripple moves the ring
 //   about it by the pushing times the ripple (25 mVpp at 61 MHz/V at ss: +-152 ppm).
 //   tests/logic/seq/sweep.sh runs the corners' steps with their own switch charges and ten

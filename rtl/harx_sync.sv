@@ -2,9 +2,11 @@
 // domain of clk.
 //
 // Two flops: the first may go metastable on a change near clk's edge and has one clk period to
-// resolve before the second samples it; at the logic's clocks (156.25 MHz, at most 312.5 MHz
-// while the ring is searched at twice its target) a period is 3.2 ns or more, far longer than a
-// standard cell's resolution time constant, so two flops suffice. A vector may pass only if it
+// resolve before the second samples it; at the logic's clocks (clk_ref 156.25 MHz; fdiv at
+// most 379 MHz, 2.64 ns, in the schematic ring's top band at ff during the band search, 310 MHz
+// on the drawn ring's extraction; clk_word, twice fdiv, up to 620 MHz on the extraction) a
+// period is 1.3 ns or more, far longer than a standard cell's resolution time constant, so two
+// flops suffice. A vector may pass only if it
 // changes one bit at a time (Gray code) with its bits' paths matched within one period of the
 // source clock: each sample is then the old or the new value, never a mix.
 // The flops are reset asynchronously (rst_n low) to RESET_VALUE, so q is known while the

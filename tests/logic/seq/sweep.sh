@@ -15,7 +15,9 @@
 #   sweep.sh 2000   2000 / 2000 and 2000 / 1626 ppm (u / d 1.23, ss's), +20 / -2 %: 76 runs.
 # Prints per pulse step the worst lock time and hand-over error, then
 #   sweep_runs = N
-#   sweep_lock_cycles_max = N     (clk_ref cycles, reset's release to lock; 6250 is 40 us)
+#   sweep_lock_cycles_max = N     (clk_ref cycles, reset's release to lock, over the runs that
+#                                  locked; 6250 is 40 us)
+#   sweep_no_lock = N             (runs that did not lock: the time-out's CAL_FAIL)
 #   sweep_error_ppm_max = N       (the open ring's error when pd_en rose)
 #   failures = N                  (runs that did not lock, took more than 6250 cycles, or handed
 #                                  over with an error of 1000 ppm or more: the specification's
@@ -68,15 +70,18 @@ awk -v runs="$runs" '
   {
     k = $3 "/" $5 " (" $7 "/" $9 ")"; c = $19; e = ($23 < 0) ? -$23 : $23
     if ($15 != 1 || $17 != 0 || c > 6250 || e >= 1000) { fail++; print "FAIL " $0 }
-    if (!(k in cm)) order[++nk] = k
-    if (c > cm[k]) cm[k] = c
-    if (e > em[k]) em[k] = e
-    if (c > cmax) cmax = c
-    if (e > emax) emax = e
+    if (!(k in cm)) { order[++nk] = k; cm[k] = 0; nl[k] = 0 }
+    if ($15 != 1) { nl[k]++; nolock++ }
+    else {
+      if (c > cm[k]) cm[k] = c
+      if (c > cmax) cmax = c
+      if (e > em[k]) em[k] = e
+      if (e > emax) emax = e
+    }
   }
   END {
     if (bad) exit 1
-    for (i = 1; i <= nk; i++) printf "pulse %-22s ppm (up/down, switch charge per mille): lock at most %d cycles, hand-over error at most %d ppm\n", order[i], cm[order[i]], em[order[i]]
-    printf "sweep_runs = %d\nsweep_lock_cycles_max = %d\nsweep_error_ppm_max = %d\nfailures = %d\n", runs, cmax, emax, fail + 0
+    for (i = 1; i <= nk; i++) printf "pulse %-22s ppm (up/down, switch charge per mille): lock at most %d cycles, hand-over error at most %d ppm, %d without lock\n", order[i], cm[order[i]], em[order[i]], nl[order[i]]
+    printf "sweep_runs = %d\nsweep_lock_cycles_max = %d\nsweep_no_lock = %d\nsweep_error_ppm_max = %d\nfailures = %d\n", runs, cmax, nolock + 0, emax, fail + 0
     exit (fail > 0)
   }' "$work/all.txt"

@@ -28,7 +28,11 @@ table). This page gives what the logic does; the register map is docs/registers.
   its fixed number of clk_ref cycles, so no count can hang. fdiv also clocks the gearbox's output
   (`data`, `data_valid`) and the checker.
 - `clk_word`, 312.5 MHz, the 1:4 stages' word clock (ring / 16, from the same divider chain as
-  fdiv): the gearbox's input, on its falling edge (below).
+  fdiv; up to 620 MHz during the band search, the drawn ring's extraction at ff reaching 9.92
+  GHz): the gearbox's input, on its falling edge (below); on its rising edge (a reset
+  synchroniser of its own) the sequencer's clk_ref watchdog and, with HALF_COUNT = 1, its
+  quarter pulse. fdiv reaches 379 MHz (2.64 ns) on the schematic ring's top band at ff and 310
+  MHz (3.23 ns) on the extraction, during the search.
 - `rst_n` is asserted asynchronously and released synchronously in each domain (harx_reset_sync
   per clock), so every output is known as soon as rst_n is low, with fdiv and clk_word stopped
   too. The gearbox's two domains are also held in reset while div_rst_n is low (the dividers in
@@ -58,22 +62,30 @@ the two change on opposite edges.
 |---|---|---|
 | RESET (rst_n low) | ring_en 0, vctl_preset 1, div_rst_n 0, pd_en 0, tup 0, tdn 0, band = start band, lock 0, cal_fail 0 | everything known; START on the first cycle after the release |
 | START | ring_en 1 at once, div_rst_n 1 after 8 cycles | 16 cycles, then BAND (or IDLE while CTRL.enable = 0) |
-| BAND | vctl_preset 1, pd_en 0; band = the band under test | count W_BAND = 64 after 16 settle cycles (entering BAND: the preset's 400 ohm into 25 pF settles in 10 time constants), 4 after a band step; step the band toward the target (e < 0: band + 1, faster; e > 0: band - 1); stop when e is 0 or changes sign, and take the band of the last two with the smaller abs(e) (the later one on a tie), or at an end band. If the end band misses by more than 1/8 (abs(e) > W_BAND / 8): CAL_FAIL; a ring with no edges gives e = -64 in every band and fails at band 7. A forced band (CTRL.force_band) skips the search |
-| TRIM_COARSE | vctl_preset 0 | the chosen band's count gives the first train when its abs(e) is 2 or more: (abs(e) - 1) x 4 counts of W_COARSE, the error's lower bound, so the count's quantisation never makes it overshoot (no count of its own); else, and with a forced band, a count of W_COARSE first. Then counts of W_COARSE = 256, 4 settle cycles after each train; abs(e) <= 1: TRIM_FINE (the last train's gain learned first); else round(abs(e) x gain) pulses (1 to 63), tup if e < 0 (too slow: vctl up, faster), tdn if e > 0 |
-| TRIM_FINE | | counts of W_FINE = 1024; round(abs(e) x gain) pulses (1 to 15); for a reading of +-1 after a train of P pulses from the same reading, round(gain - P / 2), at least one (both readings put the ring within two counts on one side, so it lies within two counts less the train). It ends: e = 0: HANDOVER at once; e changed sign after a train of one pulse: half a pulse (3.2 ns) that corrects this reading, then HANDOVER; e changed sign after a train of two: one whole pulse back to the middle and a count there, then e = 0 or half a pulse that corrects it, then HANDOVER. loop_mode open: stays here and keeps trimming |
-| (the gain) | | pulses per count of e, in eighths (1/8 to 127/8): starts at 6 (651 ppm a pulse, 3906 ppm a count of W_COARSE); learned from the ring: when a counted train of P pulses moved e by D >= 4 counts of the same window, gain = P / D; when e changes sign without such a measurement, it halves; divided by 4 (W_FINE / W_COARSE) into TRIM_FINE |
+| BAND | vctl_preset 1, pd_en 0; band = the band under test | count W_BAND = 64 after 36 settle cycles (entering BAND: 230 ns, harx_cp's preset settling at its slowest corner, ss: (R + R1) x C1 = 40 ns, within 5 mV of vref from 1.7 V in 220 ns), 4 after a band step; step the band toward the target (e < 0: band + 1, faster; e > 0: band - 1); stop when e is 0 or changes sign, and take the band of the last two with the smaller abs(e) (the later one on a tie), or at an end band. If the end band misses by more than 1/8 (abs(e) > W_BAND / 8): CAL_FAIL; a ring with no edges gives e = -64 in every band and fails at band 7. A forced band (CTRL.force_band) skips the search |
+| TRIM_COARSE | vctl_preset 0 | the chosen band's count gives the first train when its abs(e) is 2 or more: (abs(e) - 1) x 4 counts of W_COARSE, the error's lower bound, so the count's quantisation never makes it overshoot (no count of its own); else, and with a forced band, a count of W_COARSE first. Then counts of W_COARSE = 256, 4 settle cycles after each train; abs(e) <= 1: TRIM_FINE (the last counted train's gain learned first; the band's reading is a bound and teaches no gain); else round(abs(e) x gain) pulses (1 to 63), tup if e < 0 (too slow: vctl up, faster), tdn if e > 0 |
+| TRIM_FINE | | counts of W_FINE = 1024; round(abs(e) x gain) pulses (1 to 15); for a reading of +-1 after a train of P pulses from the same reading, round(gain - P / 2), at least one (both readings put the ring within two counts on one side, so it lies within two counts less the train). It ends: e = 0: HANDOVER at once; e changed sign after a train of one pulse (a one-pulse bracket): half a pulse (3.2 ns) that corrects this reading, then HANDOVER (with HALF_COUNT = 1: a count after the half pulse, then e = 0 or a quarter pulse, 1.6 ns, that corrects it, then HANDOVER). A sign change after a longer train is no bracket: the trim goes on. loop_mode open: stays here and keeps trimming |
+| (the gain) | | pulses per count of e, in eighths (1/8 to 127/8): starts at 5.5 (44 eighths, 710 ppm a pulse, 3906 ppm a count of W_COARSE: the largest start that sends one pulse, not two, for a fine reading of +-1); learned from the ring: when a counted train of P pulses moved e by D >= 4 counts of the same window, gain = P / D, if that move was no shorter (in counts of W_FINE) than the one the gain in use came from; when e changes sign without such a measurement, it halves; divided by 4 (W_FINE / W_COARSE, rounded) into TRIM_FINE |
 | HANDOVER | pd_en 1 | LOCKED once a monitor count (W_LOCK = 256, back to back) has abs(e) <= LOCK_IN = 2; after 8 counts outside it: back to BAND from the current band |
-| LOCKED | pd_en 1, lock 1 | counts W_LOCK for ever; abs(e) > LOCK_OUT = 8 (3 %): lock 0, pd_en 0, vctl_preset 1, back to BAND from the current band (a count of losses in TRIM). CTRL.loop_mode = hold: stay in LOCKED whatever the count |
-| CAL_FAIL | cal_fail 1, pd_en 0, vctl_preset 1 | from a band search that ends at an end band outside 1/8, or from the training's time-out (below); stays until a write to CTRL that restarts the sequence (not a clear-only write) or a reset |
+| LOCKED | pd_en 1, lock 1 | counts W_LOCK for ever; abs(e) > LOCK_OUT = 8 (3 %): lock 0, pd_en 0, vctl_preset 1, back to BAND from the current band (a count of losses in TRIM). CTRL.loop_mode = hold: stay in LOCKED whatever the count, except a count with no fdiv edge (the ring or the dividers dead), a loss in every mode |
+| CAL_FAIL | cal_fail 1, pd_en 0, vctl_preset 1 | from a band search that ends at an end band outside 1/8, or from the training's time-out (below); STATUS.cal_cause says which (BAND, NO_COUNT: that end band's count had no fdiv edge, TIMEOUT), kept until a lock or a reset; stays until a write to CTRL that restarts the sequence (not a clear-only write) or a reset |
 | IDLE | as RESET but ring_en 1 | while CTRL.enable = 0 |
 
 A trim pulse is one clk_ref cycle (6.4 ns) of tup or tdn, followed by one cycle low; through
-harx_cp (Icp / 16) and harx_loop_filter it moves vctl by about 3.2 mV (640 ppm at tt; the up
-pulse 3.71 mV, the down pulse 3.19 mV, docs/notes/cp-trim-switch-level.md). The half pulse
-that ends the fine trim is the same pulse cut at the falling edge in its middle: a rising-edge
-flop starts it, a falling-edge flop takes its "half" flag half a cycle later and ends it, 3.2 ns
-(the charge goes with the length; on silicon the switch's own charge comes whole, so a half
-pulse moves a little more than half a step). A count is judged two cycles after it ends (its e
+harx_cp (Icp / 16) and harx_loop_filter it moves vctl by 2.5 to 4.5 mV over the corners (at tt
+the up pulse 3.70 mV, the down pulse 3.17 mV, docs/notes/cp-trim-switch-level.md; 1,219 /
+1,044 ppm at tt's hand-over). The half pulse that ends the fine trim is the same pulse cut at
+the falling edge in its middle: a rising-edge flop starts it, a falling-edge flop takes its
+"half" flag half a cycle later and ends it, 3.2 ns. The trim current's charge goes with the
+length, the switch's own charge comes whole: from the corners' tables the up switch gives 12.5
+to 17 % of an up step (0.52 to 0.56 mV), the down switch -1.1 to -1.5 % of a down step, so a
+half up pulse moves 56 to 59 % of a step (the bound below includes it). With HALF_COUNT = 1 a
+quarter pulse is half a clk_word period (8 ring periods, 1.6 ns), made on clk_word from a
+request that crosses in two flops. A watchdog on clk_word holds tup and tdn low when clk_ref
+stops: 9 clk_word edges without a change of a clk_ref toggle flop (seen through two flops) end
+the pulse, at most QUIET_MAX + 4 = 12 clk_word periods after clk_ref's last edge (44 ns at
+272 MHz, about seven pulses' charge), while the ring runs; with the ring stopped too nothing
+ends it. A count is judged two cycles after it ends (its e
 and abs(e) are registered first), and the gain's division and the train's length take 14
 cycles before a train (each step in a cycle of its own, for timing). A write to CTRL restarts
 the sequence at START from CTRL.start_band (except a clear-only write, docs/registers.md).
@@ -89,7 +101,9 @@ train (a trim that cannot reach, a phase loop that drags the ring away whenever 
 says so instead of retrying for ever. A lock held for 6,250 cycles without a break
 (LOCK_KEEP, the same 40 us) clears the count: the slice has trained, and a later loss of lock
 starts a new training with the whole budget. loop_mode open stops the count once the fine trim
-has converged (it never hands over by design). cal_fail rises 6,250 cycles after the restart's
+has converged (it never hands over by design). A restart clears the count only where no
+training runs (LOCKED, CAL_FAIL, IDLE): a host that writes CTRL more often than every 40 us
+still meets cal_fail 40 us after its first write. cal_fail rises 6,250 cycles after the restart's
 START, plus the output's register: 40.04 us after the reset's release in the logic bench
 (the CTRL write follows the release by 8 cycles).
 
@@ -104,35 +118,37 @@ trim could dither between e = +1 and e = -1 for as long as the counts' phases al
 
 **Accuracy at the hand-over, by construction** (the argument in full is in rtl/harx_seq.sv's
 header). e = 0 at W_FINE: within 977 ppm, whatever the pulse step. A sign change after one
-pulse of step a brackets the target within a; half a pulse back (half the other direction's
-step b) leaves at most max(b / 2, a - b / 2). A sign change after two pulses brackets it within
-2a; one pulse back to the middle and the count there pick the side, and half a pulse leaves at
-most that side less half a step. With equal up and down steps s every bracket ends within
-s / 2: 600 ppm at 1,200 ppm a pulse. With the up step 16 % above the down (harx_cp at tt) and
-1,200 ppm up: at most 852 ppm. The bound stays under 1,000 ppm for every step up to 1,200 ppm
-while the up and down steps differ by less than 28 %. At ff's own steps (1,689 up, 1,535 down)
-the two-up-pulse side's bound is 1,076 ppm, 76 ppm past the window in its worst alignment: open
-(signoff/pending, `trim_bound_ff`). It is on the ring's
-mean over the count; the 25 mVpp of supply ripple moves the ring about that mean by its
-pushing (at ss's 61 MHz/V, +-152 ppm), which no count can see. The previous rule ("one pulse
-back" on a two-pulse bracket) left up to one pulse step, 1,061 ppm at 1,200 ppm a pulse
-(docs/notes/logic-handover-one-step.md).
+pulse brackets the target within that pulse; the half pulse back, its switch charge included
+(h = (s + q) / 2 for a step s and a switch charge q), leaves at most max(h_d, u - h_d) after
+an up pulse and max(h_u, d - h_u) after a down pulse. At the corners' steps on the drawn ring's
+extraction, with their switch charges: tt 705 ppm, ss 502, ff 950 (the half up pulse after a
+down pulse), so every hand-over is within 977 ppm by construction, and `trim_bound_ff` is
+closed. No other bracket ends the trim: a sign change after a longer train goes on trimming
+(the two-pulse bracket's far side, 2u - d - h_d, was 1,087 ppm at ff's steps), and the start
+gain keeps every unlearned reading of +-1 to one pulse. The bound holds for steps up to about
+1,660 ppm with 20 % of up switch charge; at 2,000 ppm a one-pulse bracket leaves at least
+1,000 ppm to any single move, and the further halving (HALF_COUNT = 1: a count after the half
+pulse, then a quarter pulse: at most 800 ppm at 2,000 / 2,000, 821 at 2,000 / 1,626) costs a
+fine count that the 40 us does not hold (docs/notes/logic-trim-further-halving.md): it is
+left out. The bound is on the ring's mean over the count; the 25 mVpp of supply ripple moves
+the ring about that mean by its pushing (at ss's 61 MHz/V, +-152 ppm), which no count can see.
 
 **Time from reset.** `tests/logic/seq/sweep.sh` (Icarus, harx_seq and harx_freq_count against a
-behavioural ring: pulse steps 480, 560, 640, 800, 1000, 1200 and 1600 ppm with equal up and
-down steps, and 651 / 560, 1200 / 1032 and 1580 / 1440 ppm up / down; the tt band table times
-0.94 to 1.12 in steps of 0.01 so that the target falls anywhere between two bands; start bands 0
-and 7; 380 runs, each judged at 1,000 ppm and 6,250 cycles): lock at most 6,030 clk_ref cycles
-(38.6 us) after the reset's release, hand-over error at most 898 ppm (an e = 0 end; 843 ppm at
-1580 / 1440, 819 at 1600, 614 at 480). A band count of 64 cycles resolves 1.6 % of the frequency,
-against band steps of 7 to 13 %; with 128 the link model at ss (start band 0, eight band counts
-to band 7) missed 40 us (docs/notes/logic-band-window-lock-time.md). The worst runs spend two or
-three fine counts (about 1,050 cycles each) on readings of +1 or -1 that the count's one-edge
-quantisation gives for a ring that is already within tolerance. The logic bench holds the
-same 40 us and 1,000 ppm on the model at tt, ss and ff (`signoff sim signoff/harx.toml logic`
-with this sequencer: 0 failures in 90 cases, 30 a corner, on the tables of commit 8edb2fe;
-reset_unknowns 0). The model bench measures the slice's own lock time and trim error (worst of
-eight start bands and both offsets): README.md's table gives them, from the whole CI run.
+behavioural ring whose pulses carry their switch charge whole: the corners' own steps at their
+hand-overs on the drawn ring's extraction with their own charges, tt 1,219 / 1,044 ppm up /
+down, ss 837 / 677, ff 1,689 / 1,535, and 480, 560, 640, 800, 1000, 1200, 1600, 651 / 560,
+1200 / 1032 and 1580 / 1440 ppm with +20 / -2 % of a step; the tt band table times 0.94 to 1.12
+in steps of 0.01 so that the target falls anywhere between two bands; start bands 0 and 7;
+494 runs, each judged at 1,000 ppm and 6,250 cycles): SWEEP_FIGURES. A band count of 64
+cycles resolves 1.6 % of the frequency, against band steps of 7 to 13 %; with 128 the link
+model at ss (start band 0, eight band counts to band 7) missed 40 us
+(docs/notes/logic-band-window-lock-time.md). The worst runs spend two or three fine counts
+(about 1,050 cycles each) on readings of +1 or -1 that the count's one-edge quantisation gives
+for a ring that is already within tolerance (docs/notes/logic-trim-further-halving.md). The
+logic bench holds the same 40 us and 1,000 ppm on the model at tt, ss and ff (`signoff sim
+signoff/harx.toml logic` with this sequencer: LOGIC_FIGURES, on the tables of commit 647b173,
+tests/cases/model_*). The model bench measures the slice's own lock time and trim error (worst
+of eight start bands and both offsets): README.md's table gives them, from the whole CI run.
 
 ## The checker (fdiv domain, on data[63:0], data[0] the earliest bit)
 PRBS7 (x^7 + x^6 + 1, each bit b[n] = b[n-6] xor b[n-7]) or PRBS31 (x^31 + x^28 + 1, b[n] =
@@ -182,20 +198,26 @@ order with no pair lost or repeated (besides the restart of the stream at a CTRL
 - `tests/logic/seq/run.sh`: Icarus, harx_seq with harx_freq_count against a behavioural ring in
   the bench (the counter at 2x, 1x, 0.5x and 0 Hz; lock from start bands 0 and 7; a loss of lock
   after a 40 us hold and its count, and the hold mode; bands too slow, too fast, a dead ring,
-  each CAL_FAIL from the search; a trim that cannot reach, CAL_FAIL from the time-out at 6,250
-  cycles; a one-pulse bracket ended by a half pulse at 1200 ppm a pulse; a phase loop that
-  drags the ring 5 % off, CAL_FAIL from the time-out; loop_mode open; IDLE; a forced band; every
-  pulse 6.4 or 3.2 ns); prints `failures = N`.
-- `tests/logic/seq/sweep.sh`: the sweep above; prints the worst lock time and hand-over error and
-  `failures = N` (a run that does not lock within 6,250 cycles or hands over at 1,000 ppm or more
-  fails, whatever the pulse step).
+  each CAL_FAIL from the search with cal_cause BAND or NO_COUNT; a trim that cannot reach,
+  CAL_FAIL from the time-out at 6,250 cycles, TIMEOUT; a one-pulse bracket ended by a half pulse
+  at 1200 ppm a pulse; hand-overs at 1500 ppm a pulse; a phase loop that drags the ring 5 % off,
+  CAL_FAIL from the time-out, and the same with CTRL rewritten every 3,000 cycles, CAL_FAIL still
+  6,250 cycles after the first write; the band's reading teaching no gain; clk_ref stopped inside
+  a trim pulse, the pulse ended by the watchdog; a dead ring in loop_mode hold, lock dropped;
+  loop_mode open; IDLE; a forced band; every pulse 6.4 or 3.2 ns or a quarter); twice, with
+  HALF_COUNT 0 and 1; prints `failures = N` for each.
+- `tests/logic/seq/sweep.sh` and `sweep.sh 2000` (CTest `logic.sweep`, `logic.sweep_2000`, both
+  listed misses in tests/known-misses): the sweep above; print the worst lock time, the runs
+  without lock and the worst hand-over error, and `failures = N` (a run that does not lock
+  within 6,250 cycles or hands over at 1,000 ppm or more fails, whatever the pulse step).
 - `harx-logic-bench` (benches/logic/, the signoff bench `logic` with the reset test): the
   Verilated harx_ctrl around the link model on the tables of tt, ss and ff (tests/cases/model_tt,
   model_ss, model_ff, written by `make logic-tables` from the model bench's block runs); lock from
-  every start band within 40 us and within 1,000 ppm, the trim at pulse steps of 560, 800, 1000
-  and 1200 ppm (the pump's steps scaled), loss of lock, the three search failures, the training's
-  time-out (a dead trim, a runaway phase loop), the checkers, forced band, open loop, IDLE and
-  the registers, every case on each corner's tables.
+  every start band within 40 us and within 1,000 ppm, the trim at pulse steps of 480 to 1600 ppm
+  (the pump's steps scaled), loss of lock, the three search failures and the training's time-out
+  (a dead trim, a runaway phase loop), each with its STATUS.cal_cause, the checkers (a
+  clear-only CTRL.clear leaves ERRORS 0), forced band, open loop, IDLE and the registers, every
+  case on each corner's tables.
 - `tests/logic/datapath/run.sh` (CTest `logic.datapath`): Icarus, the gearbox, the checker and
   the register crossings through harx_ctrl's ports (tb_datapath.sv), at fdiv delays of 0.1 to
   3.0 ns after clk_word's rising edge (nine runs): a monitor of the crossing's timing, PRBS7 and
