@@ -139,14 +139,20 @@ hand-overs on the drawn ring's extraction with their own charges, tt 1,219 / 1,0
 down, ss 837 / 677, ff 1,689 / 1,535, and 480, 560, 640, 800, 1000, 1200, 1600, 651 / 560,
 1200 / 1032 and 1580 / 1440 ppm with +20 / -2 % of a step; the tt band table times 0.94 to 1.12
 in steps of 0.01 so that the target falls anywhere between two bands; start bands 0 and 7;
-494 runs, each judged at 1,000 ppm and 6,250 cycles): SWEEP_FIGURES. A band count of 64
+494 runs, each judged at 1,000 ppm and 6,250 cycles): 4 runs did not lock within 6,250 cycles (837 / 677 ppm, ss's
+steps, at tables x0.98 and x1.12; 640 ppm at x1.08 and x1.12: the time-out's CAL_FAIL, each
+after a fine trim of five counts; a listed miss, docs/notes/logic-trim-further-halving.md),
+the other 490 locked within 5,982 cycles (38.3 us) after the reset's release, and every
+hand-over was within 863 ppm (at ff's own steps; tt's 690, ss's 458). `sweep.sh 2000` (76
+runs): 1 without lock, the others within 5,990 cycles, every hand-over within 921 ppm (not by
+construction there: the bound is 1,200 ppm). A band count of 64
 cycles resolves 1.6 % of the frequency, against band steps of 7 to 13 %; with 128 the link
 model at ss (start band 0, eight band counts to band 7) missed 40 us
 (docs/notes/logic-band-window-lock-time.md). The worst runs spend two or three fine counts
 (about 1,050 cycles each) on readings of +1 or -1 that the count's one-edge quantisation gives
 for a ring that is already within tolerance (docs/notes/logic-trim-further-halving.md). The
 logic bench holds the same 40 us and 1,000 ppm on the model at tt, ss and ff (`signoff sim
-signoff/harx.toml logic` with this sequencer: LOGIC_FIGURES, on the tables of commit 647b173,
+signoff/harx.toml logic` with this sequencer: 0 failures in 90 cases, 30 a corner; reset_unknowns 0, on the tables of commit 647b173,
 tests/cases/model_*). The model bench measures the slice's own lock time and trim error (worst
 of eight start bands and both offsets): README.md's table gives them, from the whole CI run.
 

@@ -34,6 +34,9 @@ move): the logic bench 0 failures in 90 cases; sweep.sh 4 of 494 runs without lo
 677 ppm, ss's steps, at tables x0.98 and x1.12; 640 ppm at x1.08 and x1.12), each a fine trim of
 five counts (a reading of +1 or -1 at a ring already within 977 ppm, then a creep or an
 overshoot); hand-overs within 863 ppm; sweep.sh 2000: 1 of 76 without lock, within 921 ppm.
-`logic.sweep` is a listed miss. Not done: a fine trim that needs fewer counts (a bisection on
+`logic.sweep` is a listed miss. The model bench with this sequencer (`signoff sim
+signoff/harx.toml model --corner tt`, then ss, then ff: the model on each corner's own
+block runs, made in the same run): lock_time 26.9 / 36.4 / 34.3 us, trim_error 856 / 308 /
+500 ppm at tt / ss / ff (ss's worst from start band 0, 36.4 us). Not done: a fine trim that needs fewer counts (a bisection on
 the bracket a train makes, or a first fine count of W_FINE / 2), which would also make room
 for the further halving.
