@@ -109,8 +109,10 @@
 //   that way: |x| <= max(r_c, w - r_c), w the side, r_c that way's quarter pulse; at 2,000 /
 //   2,000 ppm with +20 / -2 %: 800 ppm; at 2,000 / 1,626: 821 ppm (with the quarter's 1.6 ns
 //   10 % off: at most 863). It costs a fine count (6.6 us) at every bracket's end, and the
-//   lock time does not fit the 40 us (docs/notes/logic-trim-further-halving.md, its trial
-//   runs). HALF_COUNT is 0, and steps above about 1,660 ppm are not covered.
+//   lock time does not fit the 40 us: with it the logic bench's ff.lock_band_7 and
+//   ff.trim_step_1000 did not lock within 40 us, and 24 of the sweeps' 570 runs did not lock
+//   (docs/notes/logic-trim-further-halving.md). HALF_COUNT is 0, and steps above about 1,660
+//   ppm are not covered.
 //   The bound is on the ring's mean over the count (6.6 us); the supply ripple moves the ring
 //   about it by the pushing times the ripple (25 mVpp at 61 MHz/V at ss: +-152 ppm).
 //   tests/logic/seq/sweep.sh runs the corners' steps with their own switch charges and ten

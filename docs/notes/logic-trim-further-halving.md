@@ -15,10 +15,12 @@ trimming), and GAIN_INIT_X8 = 44 is the largest start that sends one pulse for a
 **2,000 ppm.** A one-pulse bracket of 2,000 ppm leaves at least 1,000 ppm to any single move:
 one more count is needed. HALF_COUNT = 1 gives it (a count after the half pulse, then a
 quarter pulse of half a clk_word period: at most 800 ppm at 2,000 / 2,000 with +20 / -2 %),
-and its lock time does not fit: it adds a fine count (6.6 us) to every bracket's end. Trial
-runs with it (GAIN_INIT_X8 44, SETTLE 64 then): the logic bench's tt.trim_step_1000 and
-ff.trim_step_1000 did not lock within 40 us, and the sweep's quick set hit the time-out in 16
-of 456 runs. HALF_COUNT is 0: `sweep.sh 2000` stays a listed miss (tests/known-misses).
+and its lock time does not fit: it adds a fine count (6.6 us) to every bracket's end. This
+sequencer with HALF_COUNT = 1 (a copy of the tree, the logic bench built there): the logic
+bench's ff.lock_band_7 and ff.trim_step_1000 did not lock within 40 us (2 failures in 90
+cases), and the sweep's 570 runs (sweep.sh's and sweep.sh 2000's steps) left 24 without lock,
+every hand-over within 899 ppm, 2,000 ppm's too. HALF_COUNT is 0: `sweep.sh 2000` stays a
+listed miss (tests/known-misses).
 
 **Lock time, still open.** The training's worst runs end near the 40 us time-out, and which
 runs cross it shifts with any change that moves the counts' phases. On the sweep with the
