@@ -1,6 +1,6 @@
 # logic: a stopped clk_ref, a dead ring in hold, a host that rewrites CTRL, the unnamed cause
 
-**Seen** (the review before release, then tb_seq's cases refloss, holddead and rewrite, each
+**Seen** (the design review "before release", item 3, then tb_seq's cases refloss, holddead and rewrite, each
 failing or impossible on the code before the mends):
 - clk_ref stopped inside a trim pulse left tup or tdn high: they were the AND of clk_ref
   flops only, so the pump drove vctl to a rail.
