@@ -1,7 +1,8 @@
 # logic: a stopped clk_ref, a dead ring in hold, a host that rewrites CTRL, the unnamed cause
 
-**Seen** (the design review "before release", item 3, then tb_seq's cases refloss, holddead and rewrite, each
-failing or impossible on the code before the mends):
+**Seen** (the design review "before release", item 3; tb_seq's cases refloss, holddead and
+rewrite check the mends below and were not run on the code before them, whose ports lack
+cal_cause):
 - clk_ref stopped inside a trim pulse left tup or tdn high: they were the AND of clk_ref
   flops only, so the pump drove vctl to a rail.
 - With loop_mode hold, LOCKED ignored every count, so a dead ring kept `lock` at 1.
