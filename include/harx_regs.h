@@ -70,6 +70,16 @@
 #define HARX_STATUS_PD_EN_MASK 0x00000400u
 #define HARX_STATUS_VCTL_PRESET_BIT 11u
 #define HARX_STATUS_VCTL_PRESET_MASK 0x00000800u
+#define HARX_STATUS_CAL_CAUSE_LSB 12u
+#define HARX_STATUS_CAL_CAUSE_WIDTH 2u
+#define HARX_STATUS_CAL_CAUSE_MASK 0x00003000u
+
+/* STATUS.cal_cause values: the cause of the last CAL_FAIL, kept until a lock or a reset */
+/* (a restart keeps it) */
+#define HARX_CAL_CAUSE_NONE 0u
+#define HARX_CAL_CAUSE_BAND 1u
+#define HARX_CAL_CAUSE_TIMEOUT 2u
+#define HARX_CAL_CAUSE_NO_COUNT 3u
 
 /* ---- COUNT (0x02, ro) ------------------------------------------------------------------------ */
 #define HARX_COUNT_ADDR 0x02u

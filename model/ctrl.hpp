@@ -58,6 +58,8 @@ enum State { RESET = HARX_ST_RESET, START = HARX_ST_START, BAND = HARX_ST_BAND,
              HANDOVER = HARX_ST_HANDOVER, LOCKED = HARX_ST_LOCKED, CAL_FAIL = HARX_ST_CAL_FAIL,
              IDLE = HARX_ST_IDLE };
 enum LoopMode { kAuto = HARX_LOOP_MODE_AUTO, kHold = HARX_LOOP_MODE_HOLD, kOpen = HARX_LOOP_MODE_OPEN };
+enum CalCause { CAL_CAUSE_NONE = HARX_CAL_CAUSE_NONE, CAL_CAUSE_BAND = HARX_CAL_CAUSE_BAND,
+                CAL_CAUSE_TIMEOUT = HARX_CAL_CAUSE_TIMEOUT, CAL_CAUSE_NO_COUNT = HARX_CAL_CAUSE_NO_COUNT };
 // A field of a register's value: (value & mask) >> lsb.
 constexpr int field(std::uint32_t v, std::uint32_t mask, unsigned lsb) {
   return static_cast<int>((v & mask) >> lsb);
@@ -89,6 +91,9 @@ inline int status_sync(std::uint32_t s) { return field(s, HARX_STATUS_CHK_SYNC_M
 inline int status_pd_en(std::uint32_t s) { return field(s, HARX_STATUS_PD_EN_MASK, HARX_STATUS_PD_EN_BIT); }
 inline int status_vctl_preset(std::uint32_t s) {
   return field(s, HARX_STATUS_VCTL_PRESET_MASK, HARX_STATUS_VCTL_PRESET_BIT);
+}
+inline int status_cal_cause(std::uint32_t s) {
+  return field(s, HARX_STATUS_CAL_CAUSE_MASK, HARX_STATUS_CAL_CAUSE_LSB);
 }
 inline int count_n(std::uint32_t c) { return field(c, HARX_COUNT_N_MASK, HARX_COUNT_N_LSB); }
 inline int count_w(std::uint32_t c) { return field(c, HARX_COUNT_W_MASK, HARX_COUNT_W_LSB); }

@@ -143,8 +143,9 @@ only the cycles spent training (START, BAND, the trims, HANDOVER), so one of loc
 comes within 6,250 clk_ref cycles (40 us) of training time. In the logic bench cal_fail of a
 slice that cannot train rose 40.04 us after the reset's release (docs/logic.md, the training's
 time-out). A host time-out shorter than 40 us can give up on a slice that would have locked:
-the sequencer's own worst case over the Icarus sweep of docs/logic.md (380 runs against a
-behavioural ring) is 38.6 us.
+over the Icarus sweep of docs/logic.md (494 runs against a behavioural ring, the corners'
+steps with their switch charge and perturbed tables) 490 lock within 38.3 us and 4 do not
+lock within 40 us (ss's steps at perturbed tables: listed misses, docs/notes/logic-trim-band-reading-learned.md).
 
 A host's loop, with the header's names (`reg_read` the host's bus access, `now_us` its timer;
 the 50 us is the 40 us budget with room; after a loss of lock, section 9, the same loop runs
@@ -227,7 +228,9 @@ counts one loss, the second hand-over within 1,000 ppm.
 | a write to any other address | no | no |
 
 A restart drops lock, presets vctl, resets the dividers for START's first 8 cycles (the data
-stop), clears TRIM and the time-out's count, and leaves CAL_FAIL. ERRORS and BITS survive it.
+stop), clears TRIM, and leaves CAL_FAIL; it clears the time-out's count only where no training
+runs (LOCKED, CAL_FAIL, IDLE), so rewriting CTRL during a training does not extend the 40 us
+budget. STATUS.cal_cause survives it (until a lock or a reset). ERRORS and BITS survive it.
 
 **A BER measurement** on a locked lane: wait for chk_sync (STATUS bit 9); write CTRL | 0x800
 (the value read from CTRL with bit 11 set: clear-only); wait; read ERRORS, then BITS. BITS read

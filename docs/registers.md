@@ -53,8 +53,11 @@ BER measurement can start on a locked lane: write the value read from CTRL with 
 CTRL | 0x800).
 **Every other write to CTRL restarts the sequence** at START from start_band, whether or not
 its value differs from what CTRL holds (a write of CTRL's own value with clear 0 restarts): it
-drops lock, presets vctl, resets the dividers for START's first 8 cycles, clears TRIM and the
-training's time-out, and leaves CAL_FAIL. A write with clear set and a new value does both: it
+drops lock, presets vctl, resets the dividers for START's first 8 cycles, clears TRIM, and
+leaves CAL_FAIL; it clears the training's time-out only where no training runs (LOCKED,
+CAL_FAIL, IDLE): a restart inside a training (START, BAND, the trims, HANDOVER) keeps its count,
+so a host that rewrites CTRL more often than every 40 us still meets cal_fail 40 us after its
+first write. A write with clear set and a new value does both: it
 restarts and clears the counters. A write to any other address changes nothing.
 
 ### STATUS (0x01, ro)
@@ -68,7 +71,7 @@ restarts and clears the counters. A write to any other address changes nothing.
 | 9 | chk_sync | the checker in sync (fdiv domain, through a two-flop synchroniser: about 2 clk_ref cycles late) |
 | 10 | pd_en | the pd_en pin: the phase loop's pump enabled (HANDOVER, LOCKED) |
 | 11 | vctl_preset | the vctl_preset pin: vctl held at the ring's reference (every state but the trims, HANDOVER and LOCKED) |
-| 13:12 | cal_cause | why the calibration gave up, to be read while cal_fail is 1: 0 NONE (no failure), 1 BAND (the band search ended at an end band more than 1/8 off the target, abs(e) > W_BAND / 8), 2 TIMEOUT (the training's time-out of 6,250 clk_ref cycles, 40 us, ran out), 3 NO_COUNT (no fdiv edges in a count: the ring or its divider does not run) |
+| 13:12 | cal_cause | why the last calibration gave up (kept across restarts, cleared by a lock or a reset): 0 NONE (no failure), 1 BAND (the band search ended at an end band more than 1/8 off the target, abs(e) > W_BAND / 8), 2 TIMEOUT (the training's time-out of 6,250 clk_ref cycles, 40 us, ran out), 3 NO_COUNT (no fdiv edges in a count: the ring or its divider does not run) |
 | 31:14 | - | read 0 |
 
 Reset value: STATUS is the sequencer's live state, so it has no stored reset value; in the
@@ -80,8 +83,10 @@ vctl_preset are the registered outputs of the same names (one cycle after the st
 
 cal_cause's constants are `STATUS_CAL_CAUSE_LSB` = 12, `STATUS_CAL_CAUSE_WIDTH` = 2 and
 `CAL_CAUSE_NONE` = 0, `CAL_CAUSE_BAND` = 1, `CAL_CAUSE_TIMEOUT` = 2, `CAL_CAUSE_NO_COUNT` = 3 in
-harx_regs_pkg (HARX_STATUS_CAL_CAUSE_MASK and HARX_CAL_CAUSE_* in the header). A host reads
-it with cal_fail: while cal_fail is 0 it carries no failure.
+harx_regs_pkg (HARX_STATUS_CAL_CAUSE_MASK and HARX_CAL_CAUSE_* in the header). The field is kept
+across restarts and cleared by a lock or a reset, so a host that writes CTRL after a failure
+still reads its cause; while the slice trains again after such a write, cal_fail is 0 and
+cal_cause still names the last failure.
 
 ### COUNT (0x02, ro, reset 0x00000000)
 
@@ -166,7 +171,9 @@ lock budget) spent in START, BAND, the trims and HANDOVER since the last restart
 hand-over retries and the searches after a loss of lock (LOCKED pauses the count; a lock held
 40 us without a break clears it; loop_mode open stops it once the fine trim has converged). It
 stays (STATUS.state CAL_FAIL, vctl_preset 1, pd_en 0) until a write to CTRL that restarts the
-sequence (any write but a clear-only one) or a reset; either clears the time-out's count.
+sequence (any write but a clear-only one) or a reset. A reset clears the time-out's count, and
+so does a restart where no training runs (LOCKED, CAL_FAIL, IDLE); a restart inside a training
+keeps counting it.
 cal_cause says which cause it was; NO_COUNT (no fdiv edges in a count) tells a ring or a
 divider that does not run from a ring that runs outside the bands' reach.
 docs/integration.md gives what a host does then.
