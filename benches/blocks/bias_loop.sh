@@ -84,14 +84,10 @@ D=$SIGNOFF_DIR
 mkdir -p "$D"
 cd "$D"
 
-{
-  echo "set num_threads=1"
-  echo "set ng_nomodcheck"
-  echo "set norefvalue"
-  for m in psp103 psp103_nqs r3_cmc mosvar; do
-    echo "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$m.osdi"
-  done
-} > .spiceinit
+# ngspice: benches/lib/ngspice_run.sh writes the run folder's .spiceinit (one thread, the kit's
+# compiled models), runs the deck and checks its log
+source "$ROOT/benches/lib/ngspice_run.sh"
+OSDI=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
 
 # ---- the probe copies of harx_bias
 probe_copy() {  # probe_copy NAME "DEV DEV ..." FIELD OLD NEW [INTERNAL]: the devices' terminal
@@ -266,10 +262,10 @@ quit 0
 .end
 EOT
 } > bias_loop.sp
-ngspice -b bias_loop.sp > bias_loop.log 2>&1 || { echo "bias_loop: ngspice failed" >&2; tail -20 bias_loop.log >&2; exit 1; }
-if grep -qiE 'singular matrix|timestep too small|^error' bias_loop.log; then
-  echo "bias_loop: ngspice reported an error" >&2; grep -iE 'singular|timestep|^error' bias_loop.log >&2; exit 1
-fi
+# a failed run, an error in the log, any singular matrix, an analysis that did not finish or
+# no tian.txt fails the bench (no KLU in the deck)
+ngspice_run --name bias_loop --osdi "$OSDI" --any-singular --output tian.txt "$D" bias_loop.sp bias_loop.log ||
+  exit 1
 for f in vbn_v unit_ua bleed_ma bias_icc_ma bias_idd_ma copies_vbn_dev_mv vdd_dc_pct_per_v \
          vdd_ac_pct_per_v_10mhz vdd_ac_pct_per_v_156mhz vdd_ac_pct_per_v_1250mhz; do
   grep -qE "^$f = [-+0-9.eE]+$" bias_loop.log || { echo "bias_loop: figure $f is missing" >&2; exit 1; }

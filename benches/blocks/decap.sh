@@ -81,12 +81,10 @@ TO=62e-9
 TSTOP=62e-9
 TMID=42e-9         # the ripple's steepest slope in the middle of the window
 
-{
-  echo "set num_threads=1"
-  for m in psp103 psp103_nqs r3_cmc mosvar; do
-    echo "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$m.osdi'"
-  done
-} > "$D/.spiceinit"
+# ngspice: benches/lib/ngspice_run.sh writes the run folder's .spiceinit (one thread, the kit's
+# compiled models), runs the deck and checks its log
+source "$ROOT/benches/lib/ngspice_run.sh"
+OSDI=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
 
 # ---- eight PRBS7 streams at the case's bit time, open-circuit -0.15 V +/- 0.15 V, stacked on
 # the die's vcc
@@ -272,16 +270,10 @@ quit 0
 EOF
   } > "$D/$c.sp"
   cd "$D"
-  if ! ngspice -b "$c.sp" > "$c.log" 2>&1; then
-    echo "decap: case $c: ngspice failed, see $D/$c.log" >&2
-    tail -20 "$c.log" >&2
+  # a failed run, an error in the log, any singular matrix, an analysis that did not finish or
+  # no rails table fails the case (no KLU in the deck)
+  ngspice_run --name "decap: case $c" --osdi "$OSDI" --any-singular --output "${c}_rails.txt" "$D" "$c.sp" "$c.log" ||
     exit 1
-  fi
-  if grep -q -i -E "^error|error:|aborted|timestep too small|singular matrix|simulation interrupted|failed!|out of interval" "$c.log"; then
-    echo "decap: case $c: the simulation reported an error, see $D/$c.log" >&2
-    grep -i -E "^error|error:|aborted|timestep too small|singular matrix|simulation interrupted|failed!|out of interval" "$c.log" | head -5 >&2
-    exit 1
-  fi
   for f in vdd_pp_mv vcc_pp_mv vdd_hf_pp_mv vcc_hf_pp_mv idd_ma icc_ma unit_pp_pct tail_pp_mv; do
     grep -q -E "^${c}_$f = -?[0-9]" "$c.log" || { echo "decap: case $c: figure $f is missing" >&2; exit 1; }
   done

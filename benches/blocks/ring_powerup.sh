@@ -84,14 +84,10 @@ D=$SIGNOFF_DIR
 mkdir -p "$D"
 cd "$D"
 
-{
-  echo "set num_threads=1"
-  echo "set ng_nomodcheck"
-  echo "set norefvalue"
-  for m in psp103 psp103_nqs r3_cmc mosvar; do
-    echo "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$m.osdi"
-  done
-} > .spiceinit
+# ngspice: benches/lib/ngspice_run.sh writes the run folder's .spiceinit (one thread, the kit's
+# compiled models), runs the deck and checks its log
+source "$ROOT/benches/lib/ngspice_run.sh"
+OSDI=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
 
 # ---- counts (times set by count, never by run time)
 T0=10e-9          # supplies at 0 V until here
@@ -259,16 +255,9 @@ DECK
   TTO=$(awk -v t=$TSTOP 'BEGIN{printf "%.6e", t - 1e-9}')
   "$MEAS" vce-script --list "$D/${c}_hbts.txt" --from 1e-9 --to "$TTO" --out "$D/${c}_vce.inc" \
     --result "$D/${c}_hbt_vce.txt" > "$D/${c}_vce-script.log"
-  if ! ngspice -b "$c.sp" > "$c.log" 2>&1; then
-    echo "ring_powerup: case $c: ngspice failed, see $D/$c.log" >&2
-    tail -20 "$c.log" >&2
-    exit 1
-  fi
-  if grep -q -i -E "^error|error:|aborted|timestep too small|singular matrix|simulation interrupted|measure.*failed|failed!|out of interval" "$c.log"; then
-    echo "ring_powerup: case $c: the simulation reported an error, see $D/$c.log" >&2
-    grep -i -E "^error|error:|aborted|timestep too small|singular matrix|simulation interrupted|measure.*failed|failed!|out of interval" "$c.log" | head -5 >&2
-    exit 1
-  fi
+  # a failed run, an error in the log, any singular matrix or an analysis that did not finish
+  # fails the case (no KLU in the deck)
+  ngspice_run --name "ring_powerup: case $c" --osdi "$OSDI" --any-singular "$D" "$c.sp" "$c.log" || exit 1
   for f in sink_vce_max_v sink_vcb_max_v sink_ve_max_mv sink_vce_off_max_v sink_ve_off_max_mv bias_xqh_vce_max_v sw_drain_max_v \
            sw_drain_min_v sw_drain_t_us sw_vdg_max_v hold_d1_mv vbn_v; do
     grep -q -E "^${c}_$f = -?[0-9]" "$c.log" || { echo "ring_powerup: case $c: figure $f is missing" >&2; exit 1; }

@@ -146,38 +146,12 @@ W=$SIGNOFF_DIR
 mkdir -p "$W"
 cd "$W"
 
-# ---- ngspice start-up file: one thread, the kit's compiled models
-{
-  echo "set num_threads=1"
-  echo "set ng_nomodcheck"
-  echo "set numdgt=10"
-  for m in psp103 psp103_nqs r3_cmc mosvar; do
-    echo "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$m.osdi"
-  done
-} > .spiceinit
-
-# ---- ngspice runs: a failed run, an error in the log or a singular matrix that gmin stepping
-# did not resolve fails the bench (the checks of benches/lane/lane.sh)
-run_ngspice() {  # deck log
-  local deck=$1 log=$2
-  if ! ngspice -b "$deck" > "$log" 2>&1; then
-    echo "iq: ngspice failed on $deck (see $W/$log)" >&2; tail -20 "$log" >&2; exit 1
-  fi
-  check_log "$deck" "$log"
-}
-check_log() {  # deck log: the log of a run that exited 0
-  local deck=$1 log=$2
-  if grep -qiE '^(error|fatal)|aborted|simulation interrupted|timestep too small|op failed' "$log"; then
-    echo "iq: ngspice reported an error on $deck (see $W/$log)" >&2
-    grep -iE '^(error|fatal)|aborted|interrupted|timestep too small|op failed' "$log" | head -10 >&2
-    exit 1
-  fi
-  if ! awk -f "$ROOT/benches/lib/ngspice_singular_check.awk" "$log"; then
-    echo "iq: ngspice reported a singular matrix that gmin stepping did not resolve on $deck" \
-      "(see $W/$log)" >&2
-    exit 1
-  fi
-}
+# ---- ngspice runs: benches/lib/ngspice_run.sh writes the run folder's .spiceinit (one thread,
+# the kit's compiled models) and checks each log: a failed run, an error in the log, a singular
+# matrix that dynamic gmin stepping did not resolve, an analysis that did not finish or a
+# missing table fails the bench; the ring deck under KLU falls back to Sparse (below)
+source "$ROOT/benches/lib/ngspice_run.sh"
+OSDI=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
 
 read -r B0 B1 B2 <<< "$(echo "$(( BAND & 1 )) $(( (BAND >> 1) & 1 )) $(( (BAND >> 2) & 1 ))" |
   awk -v vdd="$SIGNOFF_VDD" '{printf "%g %g %g", $1*vdd, $2*vdd, $3*vdd}')"
@@ -208,7 +182,7 @@ BIAS_NODES="vbn xbias.a xbias.b xbias.pg xbias.y xbias.x"
   echo ".endc"
   echo ".end"
 } > bias.sp
-run_ngspice bias.sp bias.log
+ngspice_run --name iq --osdi "$OSDI" "$W" bias.sp bias.log || exit 1
 : > bias_ic.inc
 for n in $BIAS_NODES; do
   v=$(awk -v n="$n" '$1 == "bias_node" && $2 == n {print $3}' bias.log)
@@ -302,32 +276,13 @@ quit
 .end
 EOF
 
-# Under KLU first; where the KLU run fails or its log does not pass check_log (seen on the
+# Under KLU first; where the KLU run fails or its log does not pass the checks (seen on the
 # extraction: ss sample 4, KLU's operating point failed through gmin and source stepping; tt
-# sample 9, a singular matrix that only true gmin stepping resolved, which check_log's
-# singular-matrix rule does not accept), the same deck runs again under Sparse (iq_sparse.sp,
-# which must pass every check; iq_klu.log stays) and solver.txt says which ran.
-klu_log_ok() {  # deck log rc: 0 when the KLU run exited 0 and its log passes check_log
-  [ "$3" -eq 0 ] && ( check_log "$1" "$2" ) 2> "${2%.log}_klu_check.txt"
-}
-run_ngspice_klu_or_sparse() {  # deck log
-  local deck=$1 log=$2
-  local rc=0
-  ngspice -b "$deck" > "$log" 2>&1 || rc=$?
-  grep -q 'Using KLU' "$log" || { echo "iq: $log does not show KLU" >&2; exit 1; }
-  if klu_log_ok "$deck" "$log" "$rc"; then
-    echo "klu" > solver.txt
-  else
-    mv "$log" "${log%.log}_klu.log"
-    grep -vx '\.option klu' "$deck" > "${deck%.sp}_sparse.sp"
-    [ "$(($(wc -l < "$deck") - $(wc -l < "${deck%.sp}_sparse.sp")))" = 1 ] ||
-      { echo "iq: the Sparse copy of $deck differs by more than its .option klu" >&2; exit 1; }
-    run_ngspice "${deck%.sp}_sparse.sp" "$log"
-    grep -q 'Using SPARSE' "$log" || { echo "iq: the Sparse run does not show Sparse" >&2; exit 1; }
-    echo "sparse: the KLU run failed or its log did not pass (${log%.log}_klu.log)" > solver.txt
-  fi
-}
-run_ngspice_klu_or_sparse iq.sp iq.log
+# sample 9, a singular matrix that only true gmin stepping resolved, which the singular-matrix
+# reading does not accept), benches/lib/ngspice_run.sh runs the same deck again under Sparse
+# (iq_sparse.sp, which must pass every check; iq_klu.log and iq_klu_check.txt stay) and
+# iq_solver.txt says which ran.
+ngspice_run --name iq --osdi "$OSDI" --output iq_wave.txt "$W" iq.sp iq.log || exit 1
 [ -s iq_wave.txt ] || { echo "iq: the transient wrote no table (see $W/iq.log)" >&2; exit 1; }
 # the bias after its release: it must stay where its own run put it (its draws are this
 # sample's in both decks, so only vbn's load differs)

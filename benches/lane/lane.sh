@@ -40,9 +40,11 @@
 #      the energy a bit, the least HBT Vce margin below BVCEO, the recovered clock's wander,
 #      and the model's eye width against the lane's (eye_width_error_pct).
 # Every figure comes from simulations made in this run, at this corner. Any failed simulation
-# or measurement exits non-zero, and so do KLU's "cannot create a new element" (a held node
-# without a diagonal element: ngspice then runs no transient and still exits 0), a missing or
-# empty operating-point file, and a node that the start cannot read: no fall-back to Sparse.
+# or measurement exits non-zero, and so do a missing or empty operating-point file and a node
+# that the start cannot read. Every ngspice run goes through benches/lib/ngspice_run.sh: where
+# the lane deck's KLU run fails or its log fails a check (KLU's "cannot create a new element"
+# among them: a held node without a diagonal element, after which ngspice runs no transient
+# and still exits 0), its Sparse copy runs from the same start and must pass every check.
 #
 # Usage: lane.sh [transistors|behavioural]. signoff/harx.toml calls it with no argument: the
 # transistor cells. `behavioural` (benches/behavioural/behavioural.toml only) puts the leaf
@@ -100,41 +102,16 @@ T_END=$(awk -v a=$T_CMP1 'BEGIN{printf "%.6e", a+0.4e-9}')
 T_MID=$(awk -v a=$T_CMP0 -v b=$T_CMP1 'BEGIN{printf "%.6e", (a+b)/2}')
 NBITS=$(awk -v te=$T_END -v t0=$T0 -v ui=$UI 'BEGIN{printf "%d", (te-t0)/ui + 2}')
 
-# ---- ngspice start-up file: one thread, the kit's compiled models
-{
-  echo "set num_threads=1"
-  echo "set ng_nomodcheck"
-  for m in psp103 psp103_nqs r3_cmc mosvar; do
-    echo "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$m.osdi"
-  done
-} > .spiceinit
-
-run_ngspice() {  # deck log: fails if ngspice fails or reports an error
-  local deck=$1 log=$2
-  if ! ngspice -b "$deck" > "$log" 2>&1; then
-    echo "lane: ngspice failed on $deck (see $W/$log)" >&2; tail -20 "$log" >&2; exit 1
-  fi
-  # KLU mode cannot add an element to its matrix after setup (a held node without a diagonal
-  # element): ngspice prints this, runs no analysis and still exits 0
-  if grep -qi 'KLU mode cannot create a new element' "$log"; then
-    echo "lane: ngspice under KLU could not build its matrix on $deck (see $W/$log):" \
-      "a held node has no diagonal element; no analysis ran" >&2
-    grep -i -B1 'KLU mode cannot create' "$log" | head -6 >&2; exit 1
-  fi
-  if grep -qiE '^(error|fatal)|aborted|simulation interrupted|timestep too small|op failed' "$log"; then
-    echo "lane: ngspice reported an error on $deck (see $W/$log)" >&2
-    grep -iE '^(error|fatal)|aborted|interrupted|timestep too small|op failed' "$log" | head -10 >&2; exit 1
-  fi
-  # A singular matrix in the first Newton attempt of an operating point is an error unless
-  # ngspice's dynamic gmin stepping then completes that operating point (its next note); any
-  # other singular matrix fails the run (benches/lib/ngspice_singular_check.awk, which also
-  # says how it reads the log's stdout lines; docs/notes/lane-ff-log-check.md).
-  if ! awk -f "$ROOT/benches/lib/ngspice_singular_check.awk" "$log"; then
-    echo "lane: ngspice reported a singular matrix that gmin stepping did not resolve on $deck" \
-      "(see $W/$log)" >&2
-    grep -iE 'singular' "$log" | head -10 >&2; exit 1
-  fi
-}
+# ---- ngspice runs: benches/lib/ngspice_run.sh writes the run folder's .spiceinit (one thread,
+# the kit's compiled models), runs each deck and checks its log: a failed run, an error in the
+# log (KLU's "cannot create a new element" among them: a held node without a diagonal element,
+# after which ngspice runs no analysis and still exits 0), a singular matrix that dynamic gmin
+# stepping did not resolve (benches/lib/ngspice_singular_check.awk, which also says how it
+# reads the log's stdout lines; docs/notes/lane-ff-log-check.md), an analysis that did not
+# finish or a missing table fails the run. The lane deck under KLU falls back to its Sparse
+# copy where its KLU run fails or its log fails a check (section 3c).
+source "$ROOT/benches/lib/ngspice_run.sh"
+OSDI=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
 
 band_bits() {  # band -> "b0 b1 b2" in volts at vdd
   local b=$1
@@ -268,9 +245,9 @@ if [ "$MODELS" = transistors ]; then
     echo ".endc"
     echo ".end"
   } > lane_op.sp
-  run_ngspice lane_op.sp lane_op.log
-  grep -q 'Using SPARSE' lane_op.log ||
-    { echo "lane: lane_op.log does not show the Sparse solver" >&2; exit 1; }
+  # (no KLU in this deck: the runner requires Sparse in its log)
+  ngspice_run --name lane --osdi "$OSDI" --output lane_op.raw --output lane_op.lst "$W" lane_op.sp lane_op.log ||
+    exit 1
   for f in lane_op.raw lane_op.lst; do
     [ -s "$f" ] || { echo "lane: the operating-point run wrote no $f (or an empty one; see $W/lane_op.log)" >&2; exit 1; }
   done
@@ -440,11 +417,12 @@ if [ "$MODELS" = transistors ]; then
     >> save.inc
   sed -i "/^set wr_vecnames$/r save.inc" lane.sp
 fi
-run_ngspice lane.sp lane.log
-if [ -n "$KLU" ]; then
-  grep -q 'Using KLU' lane.log ||
-    { echo "lane: lane.log does not show the KLU solver (no fall-back to Sparse)" >&2; exit 1; }
-fi
+# Under KLU (transistors): where the KLU run fails or its log fails a check, the runner runs
+# lane_sparse.sp, this deck without `.option klu` (from the same held start), which must pass
+# every check; lane_klu.log and lane_klu_check.txt stay, lane_solver.txt says which ran, and
+# the figures below are read from the run that served (lane.log).
+ngspice_run --name lane --osdi "$OSDI" --output eye.txt --output streams.txt --output word.txt \
+  --output power.txt --output loop.txt "$W" lane.sp lane.log || exit 1
 
 # =============================================================================================
 # 4. Measurements over the compared window

@@ -143,13 +143,9 @@ OSDI=$(cd "$(dirname "$LIBDIR")/../osdi" 2>/dev/null && pwd) || die "no osdi fol
 for m in psp103 psp103_nqs r3_cmc mosvar; do
   [ -s "$OSDI/$m.osdi" ] || die "$OSDI/$m.osdi is missing"
 done
-spiceinit() {  # folder
-  {
-    echo "set num_threads=1"
-    echo "set ng_nomodcheck"
-    for m in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $OSDI/$m.osdi"; done
-  } > "$1/.spiceinit"
-}
+# ngspice: benches/lib/ngspice_run.sh writes each run folder's .spiceinit (one thread, these
+# models), runs its deck and checks its log (run_one)
+source "$ROOT/benches/lib/ngspice_run.sh"
 
 # ---- the counts (steps, cycles, windows: never seconds of CPU)
 TARGET=5e9            # the band search's aim
@@ -196,7 +192,6 @@ includes() {  # parent files ...
 new_run() {  # job: makes its folder, echoes it
   local d=$RUNS/$1
   mkdir -p "$d"
-  spiceinit "$d"
   echo "$d"
 }
 band_level() {  # band bit-index vdd-offset: the bit's source level
@@ -243,9 +238,9 @@ ring_deck() {
 * step sets their accuracy (4 ps moves f by -530 to -880 ppm): docs/notes/model-bench-cost.md
 .option reltol=1e-3
 * KLU: 12 to 38 % less CPU than Sparse on these decks, every crossing within 4 fs of Sparse's
-* (0.1 ppm) at tt, ss and ff; where KLU's operating point fails (the held ring at ss, band 5:
-* gmin and source stepping both fail), run_one runs deck_sparse.sp, this deck under Sparse
-* (docs/notes/ci-cost-ring-runs.md)
+* (0.1 ppm) at tt, ss and ff; where the KLU run fails or its log fails a check (the held ring
+* at ss, band 5: KLU's gmin and source stepping both failed), benches/lib/ngspice_run.sh runs
+* deck_sparse.sp, this deck under Sparse (docs/notes/ci-cost-ring-runs.md)
 .option klu
 * rshunt: 1 pS from every node to ground. On the drawn ring's extraction KLU's operating point
 * failed at tt in every ring run (singular matrix at the ring's inner nodes, then gmin and
@@ -331,10 +326,7 @@ EOF
     echo ".endc"
     echo ".end"
   } > "$d/deck.sp"
-  # the same deck under Sparse, for a KLU operating point that fails (run_one)
-  grep -vx '\.option klu' "$d/deck.sp" > "$d/deck_sparse.sp"
-  [ "$(($(wc -l < "$d/deck.sp") - $(wc -l < "$d/deck_sparse.sp")))" = 1 ] ||
-    die "ring deck $job: no Sparse copy written"
+  grep -qx '\.option klu' "$d/deck.sp" || die "ring deck $job: not under KLU"
 }
 
 # harx_cp with the PD's XORs as its drivers. cp_dc: vctl held at 1.2 V through a 10 ohm rsil,
@@ -835,48 +827,26 @@ EOF
 # Runs: at most NJOBS at once, each in its folder; a failed run stops new starts and fails the
 # bench once the running ones are done.
 # =============================================================================================
-run_one() {  # folder: ngspice on deck.sp, with lane.sh's checks of its log
-  local d=$1 rc=0
+run_one() {  # folder: ngspice on deck.sp through benches/lib/ngspice_run.sh
+  local d=$1 rc=0 outs=() f
   cd "$d"
-  ngspice -b deck.sp > deck.log 2>&1 &
-  echo $! > ngspice.pid
-  wait $! || rc=$?
-  # a ring deck runs under KLU (ring_deck): only where KLU's operating point failed, and no
-  # time point was taken, it runs again as deck_sparse.sp (its log deck_klu.log stays, and
-  # solver.txt says so); any other failure fails the run below
-  if [ -s deck_sparse.sp ]; then
-    grep -q 'Using KLU' deck.log || { echo "model: deck.log in $d does not show KLU" >&2; return 1; }
-    if grep -q 'Transient op failed' deck.log && grep -q 'operating point could not be simulated' deck.log &&
-       ! grep -q '^No. of Data Rows : [1-9]' deck.log; then
-      mv deck.log deck_klu.log
-      rc=0
-      ngspice -b deck_sparse.sp > deck.log 2>&1 &
-      echo $! > ngspice.pid
-      wait $! || rc=$?
-      grep -q 'Using SPARSE' deck.log || { echo "model: the Sparse run in $d does not show Sparse" >&2; return 1; }
-      echo "sparse: the KLU operating point failed (deck_klu.log)" > solver.txt
-    else
-      echo "klu" > solver.txt
-    fi
-  fi
+  # every table the deck writes must be this run's (wrdata's and print's files)
+  for f in $(awk '$1 == "wrdata" {print $2} $1 == "print" && $(NF - 1) == ">" {print $NF}' deck.sp); do
+    outs+=(--output "$f")
+  done
+  # the checks of the runner (a failed run, an error in the log, a singular matrix that dynamic
+  # gmin stepping did not resolve: benches/lib/ngspice_singular_check.awk and
+  # docs/notes/lane-ff-log-check.md; an analysis that did not finish, a missing table); a ring
+  # deck runs under KLU (ring_deck) and, where its KLU run fails or its log fails a check, again
+  # as deck_sparse.sp (deck_klu.log and deck_klu_check.txt stay; deck_solver.txt says which ran)
+  ngspice_run --name model --osdi "$OSDI" "${outs[@]}" "$d" deck.sp deck.log || rc=$?
   # the CPU seconds of ngspice (this shell's children: user, system; both runs where two ran)
   times > times.txt   # in this shell: a pipe would run `times` in a new one, with no children
   awk 'NR == 2 { n = split($0, w, " "); for (i = 1; i <= 2; i++) {
     split(w[i], p, "m"); sub("s", "", p[2]); printf "%.3f ", p[1] * 60 + p[2] } print "" }' \
     times.txt > cpu.txt
   if [ "$rc" -ne 0 ]; then
-    echo "model: ngspice failed in $d (see deck.log)" >&2; tail -20 deck.log >&2; return 1
-  fi
-  if grep -qiE '^(error|fatal)|aborted|simulation interrupted|timestep too small|op failed' deck.log; then
-    echo "model: ngspice reported an error in $d (see deck.log)" >&2
-    grep -iE '^(error|fatal)|aborted|interrupted|timestep too small|op failed' deck.log | head -10 >&2
-    return 1
-  fi
-  # a singular matrix is an error unless ngspice's dynamic gmin stepping then completes that
-  # operating point (benches/lib/ngspice_singular_check.awk; docs/notes/lane-ff-log-check.md)
-  if ! awk -f "$ROOT/benches/lib/ngspice_singular_check.awk" deck.log; then
-    echo "model: a singular matrix that gmin stepping did not resolve in $d (see deck.log)" >&2
-    return 1
+    echo "model: the run in $d failed (see deck.log)" >&2; return 1
   fi
 }
 
@@ -1342,10 +1312,11 @@ for k in iq_error_deg duty_i duty_q; do echo "$k = $(fig "$B/iq.txt" $k)"; done
 # the cost: every run's CPU, the wall time so far
 awk '{u += $1 + $2} END {printf "block_cpu_s = %.1f\n", u}' "$RUNS"/*/cpu.txt
 echo "block_runs = $NDONE"
-# the ring runs under KLU and those whose KLU operating point failed, run under Sparse
+# the ring runs (their decks under KLU) that KLU served, and those that ran again under Sparse
+# after their KLU run failed or its log failed a check (benches/lib/ngspice_run.sh's records)
 n_klu=0; n_sp=0
-for f in "$RUNS"/*/solver.txt; do
-  case $(cat "$f") in klu) n_klu=$((n_klu + 1)) ;; sparse:*) n_sp=$((n_sp + 1)) ;; *) die "unread $f" ;; esac
+for f in "$RUNS"/*/deck_solver.txt; do
+  case $(cat "$f") in klu) n_klu=$((n_klu + 1)) ;; "sparse after klu:"*) n_sp=$((n_sp + 1)) ;; sparse) ;; *) die "unread $f" ;; esac
 done
 [ $((n_klu + n_sp)) -eq 13 ] || die "$((n_klu + n_sp)) ring runs name their solver, not 13"
 echo "ring_runs_klu = $n_klu"

@@ -79,15 +79,10 @@ TMAX=10e-9        # largest time step (see the deck's .tran)
 ORDERS="vccfirst vddfirst together"
 RAMPS="10n 1u 100u"
 
-# ---- ngspice start-up file: one thread, the kit's compiled models
-{
-  echo "set num_threads=1"
-  echo "set ng_nomodcheck"
-  echo "set norefvalue"
-  for m in psp103 psp103_nqs r3_cmc mosvar; do
-    echo "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$m.osdi"
-  done
-} > .spiceinit
+# ---- ngspice: benches/lib/ngspice_run.sh writes the run folder's .spiceinit (one thread, the
+# kit's compiled models), runs each case's deck and checks its log
+source "$ROOT/benches/lib/ngspice_run.sh"
+OSDI=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
 
 secs() {  # 10n / 1u / 100u -> seconds
   awk -v r="$1" 'BEGIN { u = substr(r, length(r)); v = substr(r, 1, length(r) - 1)
@@ -216,15 +211,10 @@ quit 0
 .endc
 .end
 DECK
-    if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
-      echo "startup: ngspice failed on case $name (see $D/$name.log)" >&2
-      tail -20 "$name.log" >&2; exit 1
-    fi
-    if grep -qiE '^(error|fatal)|error:|aborted|simulation interrupted|timestep too small|singular matrix|measure.*failed|failed to|out of interval|no such vector' "$name.log"; then
-      echo "startup: case $name reported an error (see $D/$name.log)" >&2
-      grep -iE 'error|fatal|aborted|interrupted|timestep|singular|failed|interval|no such' "$name.log" | head -10 >&2
+    # a failed run (the deck's own `quit 1` on a failed measure), an error in the log, any
+    # singular matrix or an analysis that did not finish fails the case (no KLU in the deck)
+    ngspice_run --name "startup: case $name" --osdi "$OSDI" --any-singular "$D" "$name.sp" "$name.log" ||
       exit 1
-    fi
     fig() {  # the value the case's deck printed under case_<name>_$1
       local x
       x=$(awk -v k="case_${name}_$1" '$1 == k && $2 == "=" {print $3}' "$name.log")

@@ -106,13 +106,9 @@ TSTOP=148e-9
 T_RST=3e-9         # rst_n released (the driver's input edge), early in the run
 THR=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", v / 2 }')
 
-# ---- .spiceinit: the kit's OSDI models, one thread
-{
-  echo "set num_threads=1"
-  for m in psp103 psp103_nqs r3_cmc mosvar; do
-    echo "osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$m.osdi'"
-  done
-} > "$D/.spiceinit"
+# ---- ngspice: benches/lib/ngspice_run.sh writes the run folder's .spiceinit (one thread, the
+# kit's compiled models), runs the deck and checks its log
+source "$ROOT/benches/lib/ngspice_run.sh"
 
 # ---- PRBS7 source: open-circuit -0.15 V +/- 0.15 V, stacked on vcc by E sources below
 "$MEAS" prbs7 --bits "$NBITS" --seed 1 --ui "$UI" --t0 "$T0" --rise 30e-12 --vod 0.6 --vcm -0.15 \
@@ -429,17 +425,11 @@ EOF
   --result "$D/hbt_vce.txt" > "$D/vce-script.log"
 
 # ---- run
+# (benches/lib/ngspice_run.sh: a failed run, an error in the log, any singular matrix, an
+# analysis that did not finish or no word.txt fails the bench; the deck has no KLU)
 cd "$D"
-if ! ngspice -b word.sp > word.log 2>&1; then
-  echo "word.sh: ngspice failed, see $D/word.log" >&2
-  tail -20 word.log >&2
-  exit 1
-fi
-if grep -q -i -E "^error|error:|aborted|timestep too small|singular matrix|simulation interrupted|measure.*failed|failed to|out of interval" word.log; then
-  echo "word.sh: the simulation reported an error, see $D/word.log" >&2
-  grep -i -E "^error|error:|aborted|timestep too small|singular matrix|simulation interrupted|measure.*failed|failed to|out of interval" word.log | head -5 >&2
-  exit 1
-fi
+ngspice_run --name word.sh --osdi "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi" --any-singular \
+  --output word.txt "$D" word.sp word.log || exit 1
 FIGS="demux14_idd_ua demux14_power_uw c2c_icc_ua c2c_idd_ua c2c_power_uw clk_idd_ua clk_icc_ua
       c2c_delay_min_ps c2c_delay_max_ps ck_delay_ps div_delay_ps early_ps late_ps
       sample_margin_ps ck4_to_q_ps rst_q_max_mv rst_first_ps start_ok phase_expected"

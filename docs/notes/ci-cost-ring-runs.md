@@ -43,7 +43,10 @@ earlier trial (docs/notes/ci-cost-without-store.md) failed on ss push_dd_lo the 
 **Fix:** every ring deck carries `.option klu`, and model.sh writes its Sparse copy beside it;
 a run whose KLU log shows the failed operating point and no time point runs the Sparse copy
 (the KLU log stays as deck_klu.log, solver.txt names the solver); any other failure fails the
-run, as before. The bench prints ring_runs_klu and ring_runs_sparse.
+run, as before. The bench prints ring_runs_klu and ring_runs_sparse. (Since then every bench
+runs ngspice through benches/lib/ngspice_run.sh, which writes the Sparse copy itself and runs
+it on any failed KLU run or KLU log that fails a check, not only a failed operating point;
+deck_solver.txt names the solver.)
 
 ## 3. Shorter windows for the faster bands
 

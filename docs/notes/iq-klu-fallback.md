@@ -13,6 +13,14 @@ by a path the check refuses failed the bench instead of running again under Spar
 
 **Fix.** Any KLU run that exits non-zero or whose log does not pass the bench's checks runs
 again under Sparse (iq_sparse.sp; iq_klu.log and iq_klu_check.txt stay), which must pass every
-check; solver.txt says which ran. `signoff sim signoff/harx.toml iq --corner tt --samples 10`:
+check; solver.txt said which ran. `signoff sim signoff/harx.toml iq --corner tt --samples 10`:
 10 of 10 samples, sample 9 under Sparse, worst 1.202 deg (sample 6). The whole CI run was not
-made again on it in this session.
+made again on it.
+
+**Now.** The fallback and the checks live in the benches' one ngspice runner,
+benches/lib/ngspice_run.sh, which every bench that runs ngspice calls (the model bench's ring
+decks, the lane deck and this bench's ring deck are the decks under KLU): a KLU run that fails
+or whose log fails any check runs again as the deck's Sparse copy (iq_sparse.sp here), which
+must pass every check; iq_klu.log and iq_klu_check.txt stay, and iq_solver.txt says which
+solver served (`klu`, or `sparse after klu:` and the KLU run's first refused check). The
+runner's checks are the union of those the benches made before it (its header lists them).
