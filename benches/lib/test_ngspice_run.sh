@@ -16,7 +16,8 @@
 # clean KLU deck run once; a KLU run that exits non-zero, and one that exits 0 with a log that
 # fails its checks (true gmin stepping), each fall back to a Sparse copy that passes; a Sparse
 # copy that fails after the fallback fails the runner; a deck without KLU that fails is not run
-# again; a missing output fails, also where an older copy of it lay in the folder; KLU named
+# again; an aborted run (exit code 134, its log cut short) fails, and falls back under KLU; a
+# missing output fails, also where an older copy of it lay in the folder; KLU named
 # with other options on one line, a missing deck, a missing compiled model and a call without
 # --osdi/--no-osdi fail; the .spiceinit holds the one thread and the compiled models.
 # Part 3, the real ngspice on kit-free RC decks: a KLU transient passes under KLU; a .noise
@@ -163,6 +164,12 @@ export STUB_SPARSE_LOG=$CASES/unfinished.log STUB_SPARSE_RC=0
 run_case "deck without KLU, analysis not finished" fail "$SP_DECK" --osdi "$T/osdi"
 export STUB_SPARSE_LOG=$CASES/measure_failed.log STUB_SPARSE_RC=0
 run_case "deck without KLU, failed measure" fail "$SP_DECK" --osdi "$T/osdi"
+export STUB_SPARSE_LOG=$CASES/unfinished.log STUB_SPARSE_RC=134
+run_case "deck without KLU, aborted (SIGABRT, the log cut short)" fail "$SP_DECK" --osdi "$T/osdi"
+expect "stderr: exit code 134 named" grep -q 'exited with 134' "$D/stderr"
+export STUB_KLU_LOG=$CASES/unfinished.log STUB_KLU_RC=134 STUB_SPARSE_LOG=$CASES/clean_sparse.log STUB_SPARSE_RC=0
+run_case "KLU run aborted (SIGABRT): fallback" pass "$KLU_DECK" --osdi "$T/osdi"
+expect "two runs" [ "$(calls)" = 2 ]
 unset STUB_SPARSE_LOG
 export STUB_SPARSE_RC=0
 run_case "missing log (ngspice wrote nothing, exit 0)" fail "$SP_DECK" --osdi "$T/osdi"
