@@ -228,6 +228,7 @@ ngspice_run() {
       { echo "$name: the Sparse copy $sparse of $deck differs by more than its KLU line" >&2; exit 1; }
     reason=$(head -1 "${base}_klu_check.txt")
     reason=${reason#"$name: "}
+    reason=${reason%:}
     echo "$name: the KLU run of $PWD/$deck was refused ($reason); its Sparse copy $sparse runs" >&2
     if ! _ngspice_run_once "$sparse" "$log" sparse "$name" "$any" "${outputs[@]}"; then
       echo "$name: neither KLU nor Sparse passed on $PWD/$deck (KLU: ${base}_klu.log," \

@@ -85,6 +85,9 @@
 # the ring runs run under KLU (docs/notes/ci-cost-ring-runs.md). NJOBS 3: a whole CI run makes
 # two sets a corner (the benches `model` and `lane`, the lane's at nice 19) beside the iq, word
 # and startup benches.
+# Every ngspice run goes through benches/lib/ngspice_run.sh (its .spiceinit, its log checks, and
+# for the ring decks under KLU the fallback to their Sparse copies on any refused KLU run);
+# ring_runs_klu and ring_runs_sparse count the 13 ring runs by the solver that served.
 # Every figure comes from runs made at this corner on these inputs. Any failed run,
 # measurement or missing figure exits non-zero. The block figures print as `name = number`.
 #

@@ -1,0 +1,45 @@
+# The benches' one ngspice runner
+
+**Seen.** Eight benches ran ngspice and read its log each in their own way (the design review
+before release, section 7): the model bench fell back from KLU to Sparse only where KLU's
+operating point failed and no time point was taken, the iq bench on any refused KLU run
+(docs/notes/iq-klu-fallback.md), the lane not at all; word, startup and the design benches
+refused any singular matrix, the others read it by benches/lib/ngspice_singular_check.awk; each
+start-up file held its own subset of settings. The model bench's 13 extracted-ring runs a set
+could stop the way the iq bench's tt sample 9 did in the CI run of a778546.
+
+**Fix.** benches/lib/ngspice_run.sh (`ngspice_run [options] FOLDER DECK [LOG]`, sourced), which
+model.sh's run_one, lane.sh, iq.sh, word.sh, startup.sh, bias_loop.sh, ring_powerup.sh and
+decap.sh call for every ngspice run:
+- one `.spiceinit` for all: `set num_threads=1`, `ng_nomodcheck`, `norefvalue`, `numdgt=10`
+  and the kit's four compiled models (the union of the eight start-up files; every deck that
+  writes a table sets numdgt=15 itself, and `$&vec` in an echo prints six digits whatever
+  numdgt says, so no bench's printed figure changes form);
+- the union of the benches' log checks, for every bench: error, fatal, `error:`, aborted,
+  interrupted, timestep too small, op failed, a failed measure, `failed to`, out of interval,
+  no such vector, KLU's "cannot create a new element"; the singular-matrix reading of the awk
+  check, or any singular matrix refused (`--any-singular`: word, startup and the design
+  benches, as before); and two checks none had: at least one analysis ran, and every analysis
+  that started printed its "No. of Data Rows" (ngspice-45 drops a .noise under KLU with
+  "noise simulation(s) aborted" and exit code 0); the solver named in the log is the deck's;
+  each `--output` table is removed before the run and must be there after it (the model bench
+  names every wrdata and print file of its decks, the lane its five tables, the iq bench its
+  wave table, word, bias_loop and decap theirs);
+- the fallback: a deck with `.option klu` whose run fails or whose log fails any check runs
+  again as its Sparse copy (DECK_sparse.sp, that one line removed), which must pass every check;
+  DECK_klu.log and DECK_klu_check.txt stay, DECK_solver.txt says `klu`, `sparse` (no KLU in the
+  deck) or `sparse after klu: REASON`. A deck without KLU that fails is not run again. The model
+  bench counts its ring runs from these records (ring_runs_klu, ring_runs_sparse).
+
+What changed for each bench: the model bench's ring runs and the lane deck now fall back on
+any refused KLU run (the lane had no fallback: a fallback of the lane costs a whole Sparse
+transient, about 1.5 times the KLU one, and only a failure early in the KLU run leaves room
+for it within the lane's bound); every bench now refuses a log without a finished analysis
+and the error forms that only some benches read before.
+
+Tests: ctest bench.ngspice_run (benches/lib/test_ngspice_run.sh): the logs of
+tests/cases/ngspice_run/ through the checks, the runner with a stub ngspice (clean runs, the
+fallback on a failed KLU run and on a refused KLU log, a Sparse copy that fails after it, a
+failed deck without KLU not run again, missing and stale outputs, wrong calls), and the real
+ngspice on kit-free RC decks (a KLU transient against its known answer, a .noise under KLU
+that falls back and gives kT/C).
