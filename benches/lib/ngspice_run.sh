@@ -150,12 +150,13 @@ _ngspice_run_once() {
     [ ! -s "$log" ] || tail -5 "$log" | sed 's/^/  /' >&2
     bad=1
   fi
-  for f in "$@"; do
-    [ -s "$f" ] || { echo "$name: $deck wrote no $f (or an empty one; see $PWD/$log)" >&2; bad=1; }
-  done
+  # the log's reasons before the missing tables: the first reason names the solver record's cause
   local opt=(--name "$name" --solver "$solver")
   [ "$any" = 0 ] || opt+=(--any-singular)
   ngspice_log_check "${opt[@]}" "$log" || bad=1
+  for f in "$@"; do
+    [ -s "$f" ] || { echo "$name: $deck wrote no $f (or an empty one; see $PWD/$log)" >&2; bad=1; }
+  done
   return $bad
 }
 

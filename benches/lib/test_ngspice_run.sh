@@ -188,6 +188,10 @@ expect "the older copy removed" [ ! -e "$D2/out.txt" ]
 export STUB_KLU_LOG=$CASES/clean_klu.log STUB_KLU_RC=0 STUB_SPARSE_OUT=out.txt
 run_case "KLU writes no output: fallback, Sparse writes it" pass "$KLU_DECK" --osdi "$T/osdi" --output out.txt
 expect "two runs" [ "$(calls)" = 2 ]
+export STUB_KLU_LOG=$CASES/op_failed.log STUB_KLU_RC=0
+run_case "KLU op failed, no output: fallback" pass "$KLU_DECK" --osdi "$T/osdi" --output out.txt
+expect "the record's reason is the log's error, not the missing table" \
+  grep -q '^sparse after klu: ngspice reported an error' "$D/deck_solver.txt"
 unset STUB_SPARSE_OUT
 
 # wrong calls and missing inputs
