@@ -43,3 +43,27 @@ fallback on a failed KLU run and on a refused KLU log, a Sparse copy that fails 
 failed deck without KLU not run again, missing and stale outputs, wrong calls), and the real
 ngspice on kit-free RC decks (a KLU transient against its known answer, a .noise under KLU
 that falls back and gives kT/C).
+
+**Runs through the runner** (this worktree, the circuits of commit 4156c17 with the drawn
+ring's extraction, 2026-12-21, one bench at a time at tt; figures as README's table gives
+them, the same to its last digit where it gives one):
+- `signoff sim signoff/harx.toml word --corner tt`: 0 errors / 160 bits, phase_ok 1,
+  vce_margin_v 0.323; 192 s of wall.
+- `signoff sim signoff/harx.toml startup --corner tt`: bias_startup 100.15 / 97.85 uA at -40 /
+  125 C; 77 s.
+- `signoff sim signoff/harx.toml iq --corner tt --samples 10 -j 3`: worst 1.2016 deg (sample 6),
+  sample 9 under Sparse after its KLU run was refused (as with the iq bench's own fallback);
+  393 s.
+- `signoff sim signoff/harx.toml model --corner tt`: ring 3.03 to 7.51 GHz, pushing 11.3 / 8.0
+  MHz/V, ctle_boost 7.83 dB, lock 31.8 us, trim 526 ppm, jtol 4.26 / 4.40 UI; ring_runs_klu
+  12, ring_runs_sparse 1 (push_dd_hi: KLU's operating point failed through gmin and source
+  stepping, a run that the model bench's former rule also sent to Sparse); 640 s. The command
+  exits 1 on pushing_ripple, which the bench does not measure yet (signoff/pending).
+- `signoff sim signoff/harx.toml lane --corner tt`: 0 / 504, word 0 / 60, eye 470 mV / 0.788 UI,
+  wander 0.140 UIpp, 13.12 pJ/bit, hbt_stress 0.202 V, model_agreement 15.25 %, the lane deck
+  under KLU (no fallback), lane_cpu_s_per_bit 2.469; its model phase again 12 / 1 (push_dd_hi);
+  2,403 s.
+- `signoff sim benches/blocks/cp.toml bias_loop --corner tt -j 1`: phase margin 67.0 deg at
+  112 MHz (s600), vbn 0.9486 V, unit 99.84 uA, as in its header; 9 s.
+The fallback changed what ran in none of these: every run that went to Sparse would have gone
+there before. ss and ff, the faults and decap were not run through the runner.

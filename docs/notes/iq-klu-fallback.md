@@ -24,3 +24,7 @@ or whose log fails any check runs again as the deck's Sparse copy (iq_sparse.sp 
 must pass every check; iq_klu.log and iq_klu_check.txt stay, and iq_solver.txt says which
 solver served (`klu`, or `sparse after klu:` and the KLU run's first refused check). The
 runner's checks are the union of those the benches made before it (its header lists them).
+Through the runner, `signoff sim signoff/harx.toml iq --corner tt --samples 10 -j 3` (the
+circuits of commit 4156c17, 393 s of wall): 10 of 10 samples, sample 9 under Sparse again (its
+KLU log: a singular matrix that dynamic gmin stepping did not resolve), worst 1.2016 deg
+(sample 6), as before. ss and ff were not run through it.
