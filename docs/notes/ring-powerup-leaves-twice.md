@@ -12,5 +12,4 @@ the script that changed with the ngspice runner (its start-up file and its ngspi
 after this step, so the stop comes from before that change.
 
 **Fix.** Not made here: the bench needs the ring's parent without its leaves (or without the
-leaves as cells). Its header's figures are from commit aa18c57, before 09f7015; it has not run
-since then.
+leaves as cells). Its header's figures are from commit aa18c57, before 09f7015.
