@@ -65,5 +65,13 @@ them, the same to its last digit where it gives one):
   2,403 s.
 - `signoff sim benches/blocks/cp.toml bias_loop --corner tt -j 1`: phase margin 67.0 deg at
   112 MHz (s600), vbn 0.9486 V, unit 99.84 uA, as in its header; 9 s.
+- `signoff sim benches/blocks/cmos.toml decap_damped --corner tt -j 1`: mos300d vdd 8.47 mVpp,
+  vcc 25.82, vcc_hf 2.76, unit 0.884 %, tail 2.65 mV, idd 3.327 mA; 948 s. The same command on
+  the script as it was before the runner (commit 4156c17) gave every figure to the last digit
+  (865 s). Both differ from the figures in decap.sh's header (2026-12-20: 8.7, 25.5, 2.4, 0.67,
+  2.0, 3.15), which are older than the circuits run here.
+- ring_powerup stops before its first ngspice run, in harx-meas hbt-list, on a fault older than
+  the runner (docs/notes/ring-powerup-leaves-twice.md).
 The fallback changed what ran in none of these: every run that went to Sparse would have gone
-there before. ss and ff, the faults and decap were not run through the runner.
+there before. ss and ff, the faults, decap's other cases and ring_powerup's ngspice runs were
+not run through the runner.
