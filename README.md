@@ -38,7 +38,9 @@ SystemVerilog logic `harx_ctrl` that trains the ring and checks the data. Everyt
         300 pF of on-die MOS decoupling on vdd (harx_rx_front)
 ```
 
-The logic `harx_ctrl` (rtl/, clk_ref 156.25 MHz; docs/logic.md, docs/registers.md) drives
+The logic `harx_ctrl` (rtl/, clk_ref 156.25 MHz; docs/logic.md, docs/registers.md, the host's
+guide docs/integration.md, the C header include/harx_regs.h; routed by the kit's stock OpenROAD
+flow, docs/flow.md) drives
 the start controls: `ring_en` holds the ring in one static state (stage 1's hold),
 `vctl_preset` holds vctl at the ring's reference vref through harx_cp's switch, `div_rst_n` resets the CMOS dividers
 and the 1:4 stages; `b0..b2`, `pd_en`, `tup`, `tdn` set the band, close the loop and trim. It
@@ -193,19 +195,23 @@ the channel, the package and the pads to the eight 1.25 Gb/s streams and, for on
 through its 1:4 stage. The ring's fine pairs, band inverters and the loop's preset take a quiet
 reference (harx_ring_ref: a quarter of a unit tail current into rppd behind a follower, 1.19 /
 1.15 / 1.20 V at tt / ss / ff, 0.008 to 0.023 V/V from vcc and 0.035 to 0.074 V/V from vdd). The
-sequencer trims within 1,000 ppm by construction (a half pulse after a one-pulse bracket) for
-pulse steps up to 1,200 ppm; at ff's own steps on the extracted ring (1,689 / 1,535 ppm) the
-bound is 1,076 ppm in its worst alignment (open, `trim_bound_ff`; the sweep's runs there end
-within 824 ppm), and it gives up with `cal_fail` after one time-out of 40 us for the whole
-training (docs/logic.md). The ring is drawn by one KLayout script (layout/harx_ring.py: 241.2 x
+sequencer hands over within 1,000 ppm by construction at every corner's own pulse steps on the
+extracted ring: from a count reading e = 0 (977 ppm at most), or after a one-pulse bracket by a
+half pulse with its switch charge (705 / 502 / 950 ppm at tt / ss / ff's steps); this holds for
+steps up to about 1,660 ppm, and 2,000 ppm would need a further halving that does not fit the
+40 us (open, `trim_step_2000`). It gives up with `cal_fail` after one time-out of 40 us for the
+whole training, which a restart inside the training does not reset, and STATUS.cal_cause says
+which cause fired (docs/logic.md, docs/registers.md). The ring is drawn by one KLayout script (layout/harx_ring.py: 241.2 x
 239.9 um, four stages in a mirrored 2 x 2 around the links' channel) and signed off by its own
 configuration, signoff/harx_ring.toml: DRC and LVS clean, its extraction's top band 7.51 / 5.65 / 9.92
 GHz at tt / ss / ff against `ring_top`'s 5.5 (the third attempt, each band switch under its own
 plate: docs/notes/ring-top-layout-attempts.md); a fault in the script (a secondary pair wired to
 the wrong stage) is caught by LVS.
 Every bench makes the simulations whose figures it prints, in its own run folder: no result
-is shared between benches. Open (`signoff/pending` lists every row and part): the logic's flow,
-the integration package, the datasheet, the trim's bound at ff, and CI's cost (below).
+is shared between benches. Open (`signoff/pending` lists every row and part): the ring's pushing at
+the ripple's frequency (`pushing_ripple`), the datasheet, the trim's bound at 2,000 ppm steps,
+harx_bias's XQH across vcc while vdd lags (docs/integration.md requires vdd first), and CI's
+cost (below).
 
 Cost of the whole CI run of a778546 (this machine, 8 cores, nothing else running, 12:35 to 14:05):
 **89.3 minutes of wall and 6.86 CPU-hours** (user 24,411 s and system 272 s,
@@ -245,12 +251,14 @@ layout, changes.
 | `circuits/` | the leaf blocks, one hand-written SPICE subcircuit a file |
 | `circuits/top/` | parents: flip-flop, dividers, 1:2, phase detector, ring, CDR, slice |
 | `channel/` | the channel model (RLGC ladder with skin and dielectric branches, T line) |
-| `benches/` | the lane bench, the model bench's block runs (`model/`), the iq bench, the logic bench (`logic/`), block benches (`blocks/`), the driver's package and supplies (`lib/`), the behavioural lane (`behavioural/`, never a row), the word bench, the bias's start-up bench (`startup/`), the drawn ring's bench `ring` (`ring/`, signoff/harx_ring.toml's) |
+| `benches/` | the lane bench, the model bench's block runs (`model/`), the iq bench, the logic bench (`logic/`), block benches (`blocks/`), the driver's package and supplies and the one ngspice runner that every bench uses (`lib/`: ngspice_run.sh, its .spiceinit, log checks and KLU-to-Sparse fallback), the behavioural lane (`behavioural/`, never a row), the word bench, the bias's start-up bench (`startup/`), the drawn ring's bench `ring` (`ring/`, signoff/harx_ring.toml's) |
 | `layout/` | `harx_ring.py`: the ring's layout, one KLayout script (`make layout`, which `make test` runs first: GDS under build/layout/, never committed; `docs/plots/ring_layout.png`) |
 | `rtl/` | the logic, harx_ctrl: sequencer, frequency count, checkers, gearbox, registers (SystemVerilog) |
+| `flow/` | the logic through the kit's stock OpenROAD flow (`flow.sh`, the bench `flow`, `make flow`): config.mk, the SDC, one timing run a corner, the report reader with its tests (docs/flow.md) |
+| `include/` | `harx_regs.h`, the register map's C header, generated from rtl/harx_regs_pkg.sv by tools/gen_regs_header.py (`make regs-header`; CTest checks it is fresh and compiles) |
 | `model/` | the C++17 link model (`harx-model`) with the Verilated logic inside, and its tests |
 | `src/` | C++17 measurement code (`harx-meas`) and the channel's pulse check, with CTest tests |
 | `signoff/` | the two configurations (`harx.toml`, the slice, kind models; `harx_ring.toml`, the drawn ring, kind analog), the locked limits (byte-for-byte copies) and the open list |
 | `tests/` | the test runner; the logic's Icarus tests (`logic/`); the planted faults (`faults/`, patches); `cases/` holds the project's own test inputs |
-| `tools/` | plot generators (Python, plots only); the HBTs' mean temperature rise from their thermal nodes (`hbt_thermal*.py`, `hbt_thermal_blocks.sh`, with tests); the perturbed lanes (`lane_perturb.sh`, `make lane-perturb`); the logic bench's tables from block runs (`logic_tables.sh`, `make logic-tables`) |
-| `docs/` | blocks page, measurement page, design-failure notes (`notes/`), plots |
+| `tools/` | plot generators (Python, plots only); the HBTs' mean temperature rise from their thermal nodes (`hbt_thermal*.py`, `hbt_thermal_blocks.sh`, with tests); the perturbed lanes (`lane_perturb.sh`, `make lane-perturb`); the logic bench's tables from block runs (`logic_tables.sh`, `make logic-tables`); the register header's generator (`gen_regs_header.py`, with tests) |
+| `docs/` | blocks page, register map, integration guide, the flow's page, measurement page, design-failure notes (`notes/`), plots |
