@@ -27,8 +27,14 @@ set_clock_groups -physically_exclusive -group [get_clocks fdiv_srch] -group [get
 
 # clk_word (the ring / 16, the 1:4 stages' word clock; the gearbox's word side is on its
 # falling edge), 3.0 ns: the locked 312.5 MHz (3.2 ns) with the same 6.7 % margin. During the
-# search it reaches about 620 MHz (the drawn ring's extraction at ff), while every flop it clocks
-# (the gearbox's word side and its reset synchroniser) is held in reset: no search clock.
+# search it reaches about 620 MHz (the drawn ring's extraction at ff; 760 MHz on the schematic
+# ring), while the gearbox's word side and its reset synchroniser are held in reset. Not held:
+# harx_seq's clk_word watchdog (a two-flop synchroniser of clk_ref's toggle, a 4-bit quiet
+# count and kill, which ends a trim pulse that a stopped clk_ref leaves high) runs from the reset
+# on, and this clock times it at the locked rate only. During the search no pulse is sent, and
+# the count and kill restart on every change of the synchronised toggle, so a wrong state taken
+# at the search's rate is cleared within a few edges once the ring runs at its rate again; that
+# argument, not timing, covers it (signoff/pending: flow_word_watchdog).
 create_clock -name clk_word -period 3.0 [get_ports clk_word]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {

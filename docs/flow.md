@@ -34,7 +34,7 @@ commented out.
 | clk_ref | clk_ref | 6.4 ns | the 156.25 MHz reference, at its own rate whatever the ring does |
 | fdiv_srch | fdiv | 2.6 ns | the fastest fdiv the band search can give at any corner: the top band / 32, 12.14 GHz on the schematic ring at ff (2.64 ns; the drawn ring's extraction at ff 9.92 GHz, 3.22 ns). Times the Gray counter, the fdiv reset synchroniser and the Gray bits into their first stage in clk_ref: the part that works during the search |
 | fdiv | fdiv (-add) | 6.0 ns | the locked 156.25 MHz with 6.7 % margin, more than twice the 3 % at which a lock is given up. The rest of the fdiv domain: the gearbox's 64-bit side (held in reset until the hand-over), the checker (no valid word before the hand-over: its counters and sync stand still), the register block's fdiv side |
-| clk_word | clk_word | 3.0 ns | the locked 312.5 MHz with the same margin; during the search (about 620 MHz at ff extracted) every flop on it is held in reset |
+| clk_word | clk_word | 3.0 ns | the locked 312.5 MHz with the same margin; during the search (about 620 MHz at ff extracted) the gearbox's word side is held in reset, but harx_seq's clk_word watchdog (its clk_ref synchroniser, quiet count and kill) runs and is timed at this locked rate only (below) |
 
 Not covered at the search rate: the checker's counters take a CTRL.clear (and its sync a change
 of CTRL.prbs_sel) through paths timed at fdiv alone, so a clear written while the search runs the
@@ -54,6 +54,16 @@ clk_word rises (read on its falling edge), the register port 0 to 2.0 ns on clk_
 clk_ref outputs 2.0 ns (tup and tdn 1.0 ns: their falling-edge flops have half a period), data
 and data_valid 2.0 ns on fdiv. The derate is `set_timing_derate -early 0.95 -late 1.05` (the
 platform has no derate file).
+
+Not timed at the search rate: harx_seq's clk_word watchdog, which ends a trim pulse that a
+stopped clk_ref leaves high, runs from the reset on, through the search, at up to about 620 MHz
+(760 MHz on the schematic ring), and the SDC times it at clk_word's 3.0 ns. No pulse is sent
+during the search, and its quiet count and kill restart on every change of clk_ref's
+synchronised toggle, so a state it took wrongly at the search's rate is cleared within a few
+edges of the rate's return; the trims that follow the search run the ring within its chosen
+band, whose clk_word rate this clock's margin was not shown to cover. Open as
+`flow_word_watchdog` (signoff/pending): a search clock on clk_word for the watchdog, as fdiv_srch
+is for the Gray counter, or the watchdog on fdiv under fdiv_srch.
 
 ## The gearbox during the band search
 Held in reset from the reset through the band search and the trim until the hand-over (pd_en),
