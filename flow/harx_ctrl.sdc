@@ -143,6 +143,15 @@ set_output_delay -clock clk_ref -min 0.0 $harx_out_ref
 # the rest of its half period.
 set_output_delay -clock clk_ref -max 1.0 $harx_out_trim
 set_output_delay -clock clk_ref -min 0.0 $harx_out_trim
+# tup and tdn also pass two terms of clk_word flops (rtl/harx_seq.sv): kill, the clk_ref
+# watchdog's, which changes only once clk_ref has stopped for QUIET_MAX + 1 clk_word edges, or on
+# its return, so it bears no relation to a clk_ref edge; and the quarter pulse (qtr_r, qtr_f),
+# never sent while HALF_COUNT is 0, as built. Timed against clk_ref they gave -2.5 ns, a path
+# between unrelated clocks. Each is bounded instead as a crossing: a max delay from its clock
+# pin to the port, with the ports' 1.0 ns output delay inside it (2.5 - 1.0 = 1.5 ns, a
+# small part of the 44 ns that a stuck pulse may last), and no hold check.
+set_max_delay 2.5 -ignore_clock_latency -from [get_clocks clk_word] -to $harx_out_trim
+set_false_path -hold -from [get_clocks clk_word] -to $harx_out_trim
 # data and data_valid to the integration on fdiv (locked): a third of the period, at least 0.
 set_output_delay -clock fdiv -max 2.0 $harx_out_fdiv
 set_output_delay -clock fdiv -min 0.0 $harx_out_fdiv
