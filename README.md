@@ -59,13 +59,11 @@ is drawn (layout/harx_ring.py), and every bench that simulates the whole ring si
 capacitance-only extraction (Magic, through signoff), with every other block on its schematic;
 "lane" below is that mix. Two of the model's block runs use ring leaves alone, on their
 schematics: the .noise of one stage (24 fF of wire a side, the drawn node's mean) and the ring's
-reference as the preset's target. Every figure in the table is from the whole CI run of commit a778546 (`.ci/run` on
-a clean clone with an empty HOME, 2026-12-21, 12:35 to 14:05: `signoff run signoff/harx.toml`, its
-benches `lane`, `model`, `iq`, `word`, `startup`, `channel`, `logic`, and `signoff run
+reference as the preset's target. Every figure in the table is from the whole CI run of commit d7fdc51 (`.ci/run` on
+a clean clone with an empty HOME, 2026-12-21, 20:58 to 22:27: `signoff run signoff/harx.toml`, its
+benches `lane`, `model`, `iq`, `word`, `startup`, `channel`, `logic`, `flow`, and `signoff run
 signoff/harx_ring.toml`, its drc, lvs, pex and bench `ring`), unless the row says otherwise.
-That run's verdicts: `SIGNOFF FAIL harx` (its spec check: iq_error not measured, the iq bench
-stopped on tt sample 9, mended in the commit after it and run by hand, not in a whole CI run;
-every other row met or pending, the faults 3 of 3) and `SIGNOFF PASS harx_ring`.
+That run's verdicts: `SIGNOFF OPEN harx` (spec 30 of 31 items, the one open pushing_ripple, pending; faults 3 of 3) and `SIGNOFF PASS harx_ring`.
 Every HBT of the schematic cells sits at a static temperature rise (`selft=0` with `dtemp` at
 its mean rise in the lane's operation: docs/notes/hbt-static-rise.md; harx_ring_ref's four HBTs
 from its own bench's operating point); the extraction drops those parameters, so the drawn
@@ -76,23 +74,24 @@ ff: docs/notes/ring-extraction-self-heating.md).
 |---|---|---|---|---|---|
 | PRBS7 errors / bits, eight 1.25 Gb/s streams (`prbs7_tt`, `prbs7`, `prbs7_bits`) | 0 / >= 500 | 0 / 504 | 0 / 504 | 0 / 504 | lane (extracted ring) |
 | word errors / bits at the 1:4 outputs (`word_errors`, `word_bits`) | 0 / >= 48 | 0 / 60 | 0 / 60 | 0 / 64 | lane (extracted ring) |
-| sampler-input eye height / width, against the sent bits (`eye_height`, `eye_width`) | >= 80 mV / >= 0.45 UI | 470 mV / 0.79 UI | 365 mV / 0.69 UI | 520 mV / 0.87 UI | lane (extracted ring) |
-| recovered I clock's wander against the sent bits' grid (`clock_wander`) | <= 0.2 UIpp | 0.140 | 0.173 | 0.126 | lane (extracted ring) |
+| sampler-input eye height / width, against the sent bits (`eye_height`, `eye_width`) | >= 80 mV / >= 0.45 UI | 469 mV / 0.79 UI | 365 mV / 0.69 UI | 520 mV / 0.87 UI | lane (extracted ring) |
+| recovered I clock's wander against the sent bits' grid (`clock_wander`) | <= 0.2 UIpp | 0.140 | 0.189 | 0.112 | lane (extracted ring) |
 | energy a bit, all of vcc and vdd (`energy`, tt only) | <= 15 pJ/bit | 13.12 | (10.68) | (15.93) | lane (extracted ring) |
 | least HBT Vce margin below BVCEO (`hbt_stress`) | >= 0 V | 0.202 V | 0.280 V | 0.158 V | lane (extracted ring) |
-| model against lane, sampler eye width (`model_agreement`) | <= 20 % | 15.3 % | 17.9 % | 4.3 % | model and lane (extracted ring) |
+| model against lane, sampler eye width (`model_agreement`) | <= 20 % | 15.3 % | 18.0 % | 4.3 % | model and lane (extracted ring) |
 | ring coverage around 5 GHz (`ring_low` / `ring_high`) | <= 4.5 / >= 5.5 GHz | 3.03 to 7.51 | 2.33 to 5.65 | 3.97 to 9.92 | extracted ring's block runs, model |
 | ring pushing from vcc at the locked band (`pushing`) | <= 100 MHz/V | 11.3 (band 4) | 60.9 (band 7) | 12.3 (band 1) | extracted ring's block runs, model |
 | ring pushing from vdd at the locked band (`pushing_vdd`) | <= 100 MHz/V | 8.0 | 27.5 | 31.9 | extracted ring's block runs, model |
-| lock from reset, worst of eight start bands and both offsets (`lock_time`) | <= 40 us | 31.8 us | 22.4 us | 28.4 us | model |
-| ring error at the hand-over, worst (`trim_error`) | <= 1000 ppm | 526 ppm | 347 ppm | 675 ppm | model |
-| jitter tolerance at 4 MHz, 1e-12 estimate (`jitter_tolerance`) | >= 0.15 UIpp | 4.26 | 2.91 | 2.50 | model |
-| the same with 50 mVpp of ripple (stretch `jitter_tolerance_ripple50`) | >= 0.15 UIpp | 4.40 | 2.49 | 1.95 | model, the same run |
+| lock from reset, worst of eight start bands and both offsets (`lock_time`) | <= 40 us | 26.9 us | 36.4 us | 34.3 us | model |
+| ring error at the hand-over, worst (`trim_error`) | <= 1000 ppm | 856 ppm | 308 ppm | 500 ppm | model |
+| jitter tolerance at 4 MHz, 1e-12 estimate (`jitter_tolerance`) | >= 0.15 UIpp | 4.37 | 2.86 | 2.92 | model |
+| the same with 50 mVpp of ripple (stretch `jitter_tolerance_ripple50`) | >= 0.15 UIpp | 4.13 | 2.67 | 2.82 | model, the same run |
 | CTLE boost, one stage (stretch `ctle_boost`) | 7 to 9 dB | 7.83 dB | 7.30 dB | 8.47 dB | schematic block runs, model |
-| I/Q error, worst of ten mismatch samples (`iq_error`) | <= 5 deg | (1.20 deg) | (1.67 deg) | (1.23 deg) | extracted ring, bench `iq` by hand (below): the CI run's iq bench stopped on tt sample 9 |
+| I/Q error, worst of ten mismatch samples (`iq_error`) | <= 5 deg | 1.20 deg | (1.67 deg) | (1.23 deg) | extracted ring, bench `iq` (signoff runs the samples at tt; ss and ff by hand on the circuits of d044555, below) |
 | word stage alone, errors (`word_stage`) | 0 | 0 / 160 | 0 / 160 | 0 / 160 | schematic, bench `word` |
 | unit tail current after power-up ramps, worst of nine (`bias_startup`, -40 / 125 C) | >= 70 uA | 100.15 / 97.85 uA | 90.43 / 89.24 uA | 111.05 / 108.40 uA | schematic, bench `startup` |
 | channel loss at 5 GHz (`channel_loss`) | 14.0 to 14.5 dB | 14.25 dB | - | - | channel model, bench `channel` |
+| logic routed by the stock OpenROAD flow: router violations; setup / hold slack at the slow and the fast Liberty, 5 % derate (`flow_routed`, `setup_slow`, `hold_slow`, `setup_fast`, `hold_fast`) | 0; >= 0 ns | 0; slow +0.349 / +0.248 ns, fast +0.518 / +0.102 ns | - | - | routed block, bench `flow` (0 unconstrained endpoints; 6,653 cells; docs/flow.md) |
 | logic bench failures / cases, reset unknowns (`logic_bench`, `logic_cases`, `logic_reset`) | 0 / >= 4 / 0 | 0 / 90 / 0 | - | - | RTL: Verilator around the model on the tables of tt, ss and ff (the extracted ring's block runs of 647b173), Icarus |
 | the drawn ring's top band (band 7, vfine 1.7 V, the slice's loads; `ring_top`, signoff/harx_ring.toml) | >= 5.5 GHz | 7.51 GHz | 5.65 GHz | 9.92 GHz | extracted, bench `ring` |
 | the drawn ring's area and wire (`harx_ring.area_um2`, `harx_ring.wiring_fF`; no limit) | - | 57,864 um2, 2,196 fF | - | - | layout, signoff/harx_ring.toml's lvs and pex |
@@ -115,12 +114,14 @@ The I/Q error on the extraction, by hand: `signoff sim signoff/harx.toml iq --co
 10` (tt: 1.202 deg, sample 6, with the iq bench's Sparse fallback of the commit after the CI
 run, sample 9 under Sparse; ss: 1.665 deg, sample 6; ff: 1.228 deg, sample 1; one sample at
 each of ss and ff under Sparse, where KLU's operating point failed; the circuits of commit
-d044555, those of the CI run). In the CI run the iq bench stopped on tt sample 9: KLU's
+d044555, those of the CI run). In the CI run of a778546 the iq bench stopped on tt sample 9: KLU's
 operating point there came from true gmin stepping, which the bench's log check does not
-accept, and the fallback then covered only a failed operating point (docs/notes/iq-klu-fallback.md).
+accept, and the fallback then covered only a failed operating point (docs/notes/iq-klu-fallback.md);
+since then every bench runs ngspice through benches/lib/ngspice_run.sh, whose KLU-to-Sparse
+fallback takes any refused KLU run, and this table's run gave 10 of 10 at tt, worst 1.202 deg.
 
 Lane details (the CI run; every block schematic but the ring, extracted): the model handed
-over at band 4 / vctl 1.278 V (tt), band 7 / 1.236 V (ss), band 1 / 1.290 V (ff); each lane
+over at band 4 / vctl 1.275 V (tt), band 7 / 1.236 V (ss), band 1 / 1.288 V (ff); each lane
 settled 120 bits and compared 504
 across the eight streams, with 25 mVpp of 10 MHz ripple on vcc and the slice's 300 pF of
 on-die decoupling on vdd. The far-end driver's edges are linear ramps of 25 ps 20-80 %
@@ -128,7 +129,7 @@ on-die decoupling on vdd. The far-end driver's edges are linear ramps of 25 ps 2
 transient runs under KLU from a Sparse operating point (KLU's own operating point by gmin
 stepping from the start, `.option noopiter`: docs/notes/ci-cost-without-store.md); the lane's
 `lane_cpu_s_per_bit` (ngspice's "Total analysis time" of both runs over the bits the deck
-carried, which ngspice counts as elapsed time, not CPU) was 2.46 / 2.00 / 2.56 s a bit at tt /
+carried, which ngspice counts as elapsed time, not CPU) was 2.34 / 2.03 / 2.57 s a bit at tt /
 ss / ff in the CI run. With the linear edges the recovered clock's wander rose from 0.144 /
 0.149 / 0.115 UIpp (the CI run of 73fead9, raised-cosine edges) to 0.167 / 0.164 / 0.169 (the
 schematic ring): the bang-bang loop takes another path from another step sequence, and that
@@ -213,16 +214,17 @@ the ripple's frequency (`pushing_ripple`), the datasheet, the trim's bound at 2,
 harx_bias's XQH across vcc while vdd lags (docs/integration.md requires vdd first), and CI's
 cost (below).
 
-Cost of the whole CI run of a778546 (this machine, 8 cores, nothing else running, 12:35 to 14:05):
-**89.3 minutes of wall and 6.86 CPU-hours** (user 24,411 s and system 272 s,
-/usr/bin/time over `.ci/run`; fba13bd, before the ring's extraction joined: 51.7 minutes and
-3.97 CPU-hours). The extraction made the ring's decks larger (about 1,900 coupling capacitors):
-under Sparse they cost about five times their schematic's CPU, so the ring decks, the iq deck
-and the ring bench run under KLU with `.option rshunt=1e12` (docs/notes/ring-extracted-klu-rshunt.md),
-and the model's tuning window grew from 1.6 to 1.8 ns for the extraction's slower band 0 at ss.
-Benches against their bounds, from their run folders' times: the lanes 58.9 / 53.2 / 61.7 of 100 minutes at tt / ss / ff, the model bench 17.0 / 16.5 / 18.7 of 20 (past half, and near its bound: a risk of time-outs on a slower or busier machine), the spec check 61.8 minutes, the faults 23.2. Not met
-(`ci_cost` in signoff/pending, after three recorded attempts): 3.5 CPU-hours; on a machine of 2
-cores this run would need about 210 minutes, with the logic's flow still to join it.
+Cost of the whole CI run of d7fdc51 (this machine, 8 cores, nothing else running, 20:58 to
+22:27): **88.6 minutes of wall and 7.19 CPU-hours** (user 25,614 s and system 281 s,
+/usr/bin/time over `.ci/run`; a778546, before the logic's flow joined: 89.3 minutes and 6.86
+CPU-hours; the review before release measured that tree at 60.0 minutes and 4.48 CPU-hours on a
+host of this kind: the same work's CPU seconds grow on a shared host). Benches against their
+bounds, from their run folders' times: the lanes 56.4 / 52.2 / 60.4 of 100 minutes at tt / ss /
+ff, the model bench 14.0 / 13.6 / 15.5 of 20 (past half), the flow 25.4 of 75 (the stock flow
+1,409 s of wall and 2,490 CPU s inside it), the iq samples 1.5 to 4.8 minutes each (sample 9
+under Sparse), word 3.3 to 3.8, startup about 1 a run, logic 1.7; the spec check 60.5 minutes,
+the faults 23.7, harx_ring 1.7. Not met (`ci_cost` in signoff/pending, after three recorded
+attempts): 3.5 CPU-hours, and on 2 cores this run would need about 215 minutes.
 
 ## Set-up and the two commands
 
