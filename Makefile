@@ -35,15 +35,30 @@ tools:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(BUILD) -j $$(nproc)
 
-# What CI runs: the tests, then signoff run, whole, on every configuration in signoff/, then the
+# What CI runs: the tests and signoff run, whole, on every configuration in signoff/, then the
 # open list. Any unlisted test failure or a SIGNOFF FAIL/ERROR fails the target. The ring's GDS
 # (make layout) comes first: both configurations read it (harx_ring is a drawn cell of each).
+# The tests and the other configurations run beside signoff/harx.toml's run (each writes its own
+# folders: CTest's under build/cmake, signoff's under build/signoff/NAME), their output held in
+# build/ci/ and printed once harx.toml's run, whose output streams, has ended: the whole slice's
+# run takes about 90 minutes, the tests about 2 and harx_ring.toml's about 2, which would
+# otherwise come before and after it (docs/notes/ci-cost-idle-cores.md).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_CONFIG := signoff/harx.toml
 test: tools layout
-	tests/run-tests.sh $(BUILD)
-	@status=0; for cfg in $(CONFIGS); do \
-	  echo "== signoff run $$cfg"; \
-	  signoff run $$cfg || status=1; \
+	@rm -rf build/ci && mkdir -p build/ci; status=0; \
+	tests/run-tests.sh $(BUILD) > build/ci/tests.log 2>&1 & tests_pid=$$!; \
+	others=""; for cfg in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
+	  n=$$(basename $$cfg .toml); \
+	  signoff run $$cfg > build/ci/$$n.log 2>&1 & others="$$others $$!:$$cfg"; \
+	done; \
+	echo "== signoff run $(MAIN_CONFIG)"; \
+	signoff run $(MAIN_CONFIG) || status=1; \
+	echo "== tests (tests/run-tests.sh)"; \
+	wait $$tests_pid || status=1; cat build/ci/tests.log; \
+	for o in $$others; do \
+	  cfg=$${o#*:}; echo "== signoff run $$cfg"; \
+	  wait $${o%%:*} || status=1; cat build/ci/$$(basename $$cfg .toml).log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -20,6 +20,12 @@
 # Not run: ORFS's `make lvs`, which fails as installed on this machine (the tool notes, "The
 # kits"); the platform's config.mk also leaves its KLAYOUT_LVS_FILE commented out.
 set -euo pipefail
+# At nice 19, with everything it starts: in a whole signoff run the flow (bound 75 minutes; 1,305 s
+# of wall and 2,316 CPU s in the CI run of 80a83e7) starts about 20 minutes into the spec check,
+# beside the lanes' own model runs (nice 19 as well), which stand on the lanes' critical path;
+# at nice 0 it took about 1.8 of the 8 cores from them for its whole run. Nothing but the order
+# of CPU sharing changes (docs/notes/ci-cost-idle-cores.md).
+renice -n 19 -p $$ > /dev/null || { echo "flow: renice failed" >&2; exit 1; }
 ROOT=$(pwd)
 [ -f "$ROOT/rtl/harx_ctrl.f" ] && [ -f "$ROOT/flow/config.mk" ] \
   || { echo "flow: run from the repository's root" >&2; exit 1; }

@@ -306,11 +306,14 @@ JitterFigures read_jitter(const std::string& path) {
   return j;
 }
 
-Blocks read_blocks(const std::string& dir) {
+Blocks read_blocks(const std::string& dir, bool pushing) {
   const std::string d = dir.empty() || dir.back() == '/' ? dir : dir + "/";
   Blocks b;
   b.tuning = read_tuning(d + "tuning.txt");
-  b.pushing = read_pushing(d + "pushing.txt");
+  if (pushing) {
+    b.pushing = read_pushing(d + "pushing.txt");
+    b.has_pushing = true;
+  }
   b.cp = read_cp(d + "cp.txt");
   b.lf = read_lf(d + "lf.txt");
   b.pulse = read_pulse(d + "pulse.txt", d + "pulse_info.txt");

@@ -105,6 +105,7 @@ struct JitterFigures {
 
 struct Blocks {
   Tuning tuning;
+  bool has_pushing = false;  // pushing.txt was read (read_blocks' pushing)
   Pushing pushing;
   ChargePumpFigures cp;
   LoopFilterFigures lf;
@@ -145,9 +146,12 @@ JitterFigures read_jitter(const std::string& path);
 RippleFigures read_ripple(const std::string& path);
 // Every file of the folder (tuning.txt, pushing.txt, cp.txt, cp_vctl.txt, lf.txt, pulse.txt,
 // pulse_info.txt, ctle.txt, jitter.txt, pd.txt, iq.txt); cp.txt's icp_up_a and icp_dn_a must
-// agree with cp_vctl.txt at 1.2 V (kCpVctlCheckV) within 1 %.
+// agree with cp_vctl.txt at 1.2 V (kCpVctlCheckV) within 1 %. With pushing false, pushing.txt
+// is neither read nor needed (has_pushing false, pushing left at its defaults): the training and
+// the eye use none of it (the ripple term is ripple.txt's), and the lane's model phase
+// (benches/model/model.sh lane) runs no pushing runs.
 constexpr double kCpVctlCheckV = 1.2;
-Blocks read_blocks(const std::string& dir);
+Blocks read_blocks(const std::string& dir, bool pushing = true);
 
 }  // namespace model
 }  // namespace harx

@@ -57,7 +57,8 @@
 // --figures lane makes and prints only what the transistor lane starts from (benches/lane/lane.sh):
 // the training from start band 3 at +offset (the same run, salt and seed as in the whole run) with
 // handover_band and handover_vctl_v, and model_eye_width_ui and model_eye_height_mv (the same eye);
-// test model.binary.lane_figures holds them equal to the whole run's.
+// test model.binary.lane_figures holds them equal to the whole run's. It reads no pushing.txt
+// (the lane's model phase runs no pushing runs; neither the training nor the eye uses it).
 // --r1-ohm, --c1-f, --icp-a replace the loop filter's and the pump's figures (loop studies;
 // a comment line says so; --icp-a replaces cp_vctl.txt's currents at every vctl). Figures
 // print as `name = number` once all are made.
@@ -1211,12 +1212,15 @@ int run_impl(const std::vector<std::string>& args, std::ostream& out, std::ostre
   if ((o.given("r1-ohm") && s.r1 <= 0) || (o.given("c1-f") && s.c1 <= 0) ||
       (o.given("icp-a") && s.icp <= 0))
     throw UsageError("--r1-ohm, --c1-f and --icp-a must be > 0");
-  s.blocks = read_blocks(o.str("blocks"));
+  // --figures lane reads no pushing.txt: the lane's model phase runs no pushing runs, and the
+  // training and the eye use none of it (the ripple term is ripple.txt's)
+  s.blocks = read_blocks(o.str("blocks"), !lane_only);
   {
     std::string d = o.str("blocks");
     if (!d.empty() && d.back() != '/') d += '/';
     s.ripple = read_ripple(d + "ripple.txt");
-    if (s.ripple.band != s.blocks.pushing.band || std::fabs(s.ripple.vfine - s.blocks.pushing.vfine) > 1e-6)
+    if (s.blocks.has_pushing &&
+        (s.ripple.band != s.blocks.pushing.band || std::fabs(s.ripple.vfine - s.blocks.pushing.vfine) > 1e-6))
       throw BlockError(d + "ripple.txt: band " + std::to_string(s.ripple.band) + ", vfine " + fmt(s.ripple.vfine) +
                        " V: not pushing.txt's pick (band " + std::to_string(s.blocks.pushing.band) + ", vfine " +
                        fmt(s.blocks.pushing.vfine) + " V)");

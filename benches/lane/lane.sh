@@ -138,10 +138,12 @@ includes() {
 # 1. The model bench first (benches/model/model.sh lane, the script of the bench `model`): the
 #    block runs at this corner, then the link model with the Verilated logic, which trains the
 #    ring from reset and hands over at a band and a loop-filter voltage. The lane starts there.
-#    With `lane` the link model makes only what the lane reads (harx-model --figures lane: the
-#    training from start band 3 and the eye, by the same code as its whole run; the other start
-#    bands and the jitter tolerance's searches, 2 to 3 minutes at the end of this phase, are the
-#    bench `model`'s).
+#    With `lane` the script runs no pushing runs (the four of vcc and vdd +- their steps, about
+#    240 CPU s at tt: the rows pushing and pushing_vdd, which are the bench `model`'s, and which
+#    neither the training nor the eye reads) and the link model makes only what the lane reads
+#    (harx-model --figures lane: the training from start band 3 and the eye, by the same code as
+#    its whole run; the other start bands and the jitter tolerance's searches, 2 to 3 minutes at
+#    the end of this phase, are the bench `model`'s).
 #    The script makes its block runs and its model run here, in the lane's own run folder
 #    ($SIGNOFF_DIR/blocks, model_runs/): the bench `model` at the same corner makes its own,
 #    and neither reads the other's (benches share no results and write no cache).

@@ -6,7 +6,7 @@
 # $SIGNOFF_HEADER (models, temperature, vdd and the corner's parameters) and $SIGNOFF_NETLIST
 # (the leaf cells); the parents in circuits/top/ are included as the decks need them. It works
 # in $SIGNOFF_DIR: one folder a run under model_runs/ (each with its own .spiceinit, one
-# ngspice thread), at most NJOBS runs at once, and writes the block figures into
+# ngspice thread), NJOBS runs at once (up to NJOBS_MAX on idle cores), and writes the block figures into
 # $SIGNOFF_DIR/blocks/ in the forms of docs/model-inputs.md:
 #   tuning.txt    the ring with its lane loads (the PD on I and Q, the first CML divider and
 #                 its buffer, the charge pump's input followers, harx_cdr's wire loads), free
@@ -115,7 +115,8 @@
 # CPU, not the work (docs/notes/ci-cost-fault-waves.md).
 # Every ngspice run goes through benches/lib/ngspice_run.sh (its .spiceinit, its log checks, and
 # for the ring decks under KLU the fallback to their Sparse copies on any refused KLU run);
-# ring_runs_klu and ring_runs_sparse count the 15 ring runs by the solver that served.
+# ring_runs_klu and ring_runs_sparse count the 15 ring runs (11 with `lane`: no pushing runs) by
+# the solver that served.
 # Every figure comes from runs made at this corner on these inputs. Any failed run,
 # measurement or missing figure exits non-zero. The block figures print as `name = number`.
 #
@@ -137,15 +138,24 @@ MEAS=$ROOT/build/cmake/bin/harx-meas
 MODEL=$ROOT/build/cmake/bin/harx-model
 BM=$ROOT/benches/model/blockmeas.py
 NJOBS=4               # ngspice runs at once, one thread each (the header: why 4)
+NJOBS_MAX=8           # and up to this many while the machine has an idle core (idle_core below)
 die() { echo "model: $*" >&2; exit 1; }
-# one optional argument: `lane` (benches/lane/lane.sh's first phase) makes every block run as
-# without it and then only the link model's figures that the lane starts from (harx-model
-# --figures lane: the hand-over and the eye, by the same code; test model.binary.lane_figures)
+# the cores that this process may run on: nproc, without the OpenMP variables that it would obey
+# instead (signoff sets OMP_NUM_THREADS=1, and nproc then prints 1)
+NCORES=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+[[ "$NCORES" =~ ^[1-9][0-9]*$ ]] || die "nproc gave no core count ('$NCORES')"
+# one optional argument: `lane` (benches/lane/lane.sh's first phase) makes the block runs as
+# without it but the four pushing runs (vcc and vdd +- their steps: pushing.txt, the rows pushing
+# and pushing_vdd, which are this bench's; neither the training nor the eye reads them) and
+# then only the link model's figures that the lane starts from (harx-model --figures lane: the
+# hand-over and the eye, by the same code; test model.binary.lane_figures)
 [ $# -le 1 ] || { echo "model: usage: model.sh [lane]" >&2; exit 2; }
 FIGURES=all
+PUSH_RUNS=(push_cc_lo push_cc_hi push_dd_lo push_dd_hi)
 if [ $# -eq 1 ]; then
   [ "$1" = lane ] || { echo "model: usage: model.sh [lane], not '$1'" >&2; exit 2; }
   FIGURES=lane
+  PUSH_RUNS=()
 fi
 for v in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VCC SIGNOFF_VDD; do
   [ -n "${!v:-}" ] || die "$v is not set (signoff sets it)"
@@ -922,9 +932,34 @@ EOF
 }
 
 # =============================================================================================
-# Runs: at most NJOBS at once, each in its folder; a failed run stops new starts and fails the
-# bench once the running ones are done.
+# Runs: NJOBS at once, each in its folder, and more, up to NJOBS_MAX, while the machine has an
+# idle core when one would start; a failed run stops new starts and fails the bench once the
+# running ones are done. Which runs overlap moves no figure: each run is its own ngspice process
+# on its own deck, and every measurement waits for the runs that it reads.
 # =============================================================================================
+# idle_core: true while the machine has half a core or more idle: the share of idle time (idle
+# and iowait in /proc/stat's cpu line) over one second, times the cores (with seven runs on an
+# idle machine of 8 the rest, signoff and the runs' shells, left 0.9 of a core; a whole core
+# as the bar started no eighth). A count of runnable tasks at one instant was tried and started
+# no fifth run on an idle machine: right after a start the new runs' shells and their short
+# helpers are runnable too. In a whole signoff run's spec check
+# the benches fill every core (the lanes' model runs at nice 19 count as busy) and the bench
+# runs NJOBS at once, as before; where it runs alone (the last of the fault ring_band_bit's
+# model benches, after the other corners' have ended) it takes the idle cores: the eight tuning
+# runs in one wave instead of two (docs/notes/ci-cost-idle-cores.md). The second is the
+# sampling period of this one choice, no limit of any run.
+cpu_ticks() {  # total (user to steal) and idle (idle, iowait) ticks since boot
+  awk '$1 == "cpu" { t = 0; for (i = 2; i <= 9; i++) t += $i; print t, $5 + $6; exit }' /proc/stat
+}
+idle_core() {
+  local t0 i0 t1 i1
+  read -r t0 i0 <<< "$(cpu_ticks)"
+  sleep 1
+  read -r t1 i1 <<< "$(cpu_ticks)"
+  [[ "$t0$i0$t1$i1" =~ ^[0-9]+$ ]] || die "/proc/stat gave no cpu ticks"
+  awk -v t="$((t1 - t0))" -v i="$((i1 - i0))" -v n="$NCORES" 'BEGIN { exit !(t > 0 && i / t * n >= 0.5) }'
+}
+
 run_one() {  # folder: ngspice on deck.sp through benches/lib/ngspice_run.sh
   local d=$1 rc=0 outs=() f
   cd "$d"
@@ -1088,12 +1123,16 @@ triggers() {
       ring_deck rip_a "$BAND" "$VFINE" 0 0 $RIP_T "ripple:$RIP_T0A"
       ring_deck rip_b "$BAND" "$VFINE" 0 0 $RIP_T "ripple:$RIP_T0B"
       ring_deck push_0 "$BAND" "$VFINE" 0 0 $TUNE_T o1
-      ring_deck push_cc_lo "$BAND" "$VFINE" -$DVCC 0 $PUSH_T
-      ring_deck push_cc_hi "$BAND" "$VFINE" $DVCC 0 $PUSH_T
-      ring_deck push_dd_lo "$BAND" "$VFINE" 0 -$DVDD $PUSH_T
-      ring_deck push_dd_hi "$BAND" "$VFINE" 0 $DVDD $PUSH_T
+      for j in "${PUSH_RUNS[@]}"; do
+        case $j in
+          push_cc_lo) ring_deck $j "$BAND" "$VFINE" -$DVCC 0 $PUSH_T ;;
+          push_cc_hi) ring_deck $j "$BAND" "$VFINE" $DVCC 0 $PUSH_T ;;
+          push_dd_lo) ring_deck $j "$BAND" "$VFINE" 0 -$DVDD $PUSH_T ;;
+          push_dd_hi) ring_deck $j "$BAND" "$VFINE" 0 $DVDD $PUSH_T ;;
+        esac
+      done
       noise_deck "$BAND" "$VFINE"
-      QUEUE=(rip_a rip_b push_0 push_cc_lo push_cc_hi push_dd_lo push_dd_hi noise "${QUEUE[@]}")
+      QUEUE=(rip_a rip_b push_0 "${PUSH_RUNS[@]}" noise "${QUEUE[@]}")
     fi
   fi
 }
@@ -1117,10 +1156,12 @@ ctle_deck
 pd_deck
 for b in 0 1 2 3 4 5 6 7; do QUEUE+=("$(tune_job $b)"); done
 QUEUE+=(cp_dc pulse pd cp_trim ctle lf)
-NRUNS=$(( ${#QUEUE[@]} + 8 ))
+# and, once the band is picked: rip_a, rip_b, push_0, the pushing runs and noise
+NRUNS=$(( ${#QUEUE[@]} + 4 + ${#PUSH_RUNS[@]} ))
 
 while :; do
-  while [ "$RUNNING" -lt "$NJOBS" ] && [ ${#QUEUE[@]} -gt 0 ] && [ ${#FAILED[@]} -eq 0 ]; do
+  while [ ${#QUEUE[@]} -gt 0 ] && [ ${#FAILED[@]} -eq 0 ] &&
+        { [ "$RUNNING" -lt "$NJOBS" ] || { [ "$RUNNING" -lt "$NJOBS_MAX" ] && idle_core; }; }; do
     launch "${QUEUE[0]}"
     QUEUE=("${QUEUE[@]:1}")
   done
@@ -1129,7 +1170,7 @@ while :; do
 done
 [ ${#FAILED[@]} -eq 0 ] || die "block runs failed: ${FAILED[*]} (see $RUNS/<run>/deck.log)"
 [ -n "$BAND" ] && [ -n "$VFINE" ] || die "the band search did not finish"
-for j in rip_a rip_b push_0 push_cc_lo push_cc_hi push_dd_lo push_dd_hi noise cp_dc cp_trim lf pulse ctle pd; do
+for j in rip_a rip_b push_0 "${PUSH_RUNS[@]}" noise cp_dc cp_trim lf pulse ctle pd; do
   [ -n "${DONE[$j]:-}" ] || die "the run $j did not finish"
 done
 NDONE=${#DONE[@]}
@@ -1150,8 +1191,8 @@ awk -v a="$(fig "$RUNS/pick_all.txt" vfine_v)" -v b="$VFINE" 'BEGIN{d = a - b; e
   die "the whole table picks another fine voltage"
 REACHED=$(fig "$RUNS/pick_all.txt" reached)
 
-# ---- pushing.txt
-for j in push_cc_lo push_cc_hi push_dd_lo push_dd_hi; do
+# ---- pushing.txt (the whole bench; the lane's phase runs no pushing runs and writes none)
+for j in "${PUSH_RUNS[@]}"; do
   [ -s "$RUNS/$j/ring.txt" ] || die "the pushing run $j wrote nothing"
   bm freqfit --table "$RUNS/$j/ring.txt" --signal ckdiff --from $PUSH_FROM --to $PUSH_T \
     > "$RUNS/$j/freq.txt" || die "no frequency in the pushing run $j"
@@ -1161,6 +1202,7 @@ done
 F0=$("$MEAS" freq --table "$RUNS/push_0/ring.txt" --signal ckdiff --from $TUNE_FROM --to $TUNE_T \
      --threshold 0 | awk '$1 == "freq_ghz" {printf "%.9e", $3 * 1e9}')
 [ -n "$F0" ] || die "no frequency in the run at the pick"
+if [ "$FIGURES" = all ]; then
 read -r DFDVCC DFDVDD RES <<< "$(awk -v a="$(fig "$RUNS/push_cc_lo/freq.txt" freq_hz)" \
   -v b="$(fig "$RUNS/push_cc_hi/freq.txt" freq_hz)" -v c="$(fig "$RUNS/push_dd_lo/freq.txt" freq_hz)" \
   -v d="$(fig "$RUNS/push_dd_hi/freq.txt" freq_hz)" -v ra="$(fig "$RUNS/push_cc_lo/freq.txt" freq_res_hz)" \
@@ -1176,6 +1218,7 @@ read -r DFDVCC DFDVDD RES <<< "$(awk -v a="$(fig "$RUNS/push_cc_lo/freq.txt" fre
   echo "dfdvcc_hz_per_v = $DFDVCC"
   echo "dfdvdd_hz_per_v = $DFDVDD"
 } > "$B/pushing.txt"
+fi
 
 # ---- ripple.txt: the ring at the pick with the corner's ripple on vcc behind the package, two
 # runs side by side (rip_b's ripple RIP_SPAN later in its phase), each over [RIP_SETTLE, RIP_SETTLE
@@ -1384,15 +1427,15 @@ awk -v e="$(fig "$RUNS/push_0/iq.txt" iq_error_deg)" -v a="$(fig "$RUNS/push_0/i
 } > "$B/iq.txt"
 
 # ---- every file and key of docs/model-inputs.md is there
-for f in tuning.txt pushing.txt ripple.txt cp.txt cp_vctl.txt lf.txt pulse.txt pulse_info.txt ctle.txt \
-         jitter.txt pd.txt iq.txt; do
+for f in tuning.txt $([ "$FIGURES" = all ] && echo pushing.txt) ripple.txt cp.txt cp_vctl.txt lf.txt \
+         pulse.txt pulse_info.txt ctle.txt jitter.txt pd.txt iq.txt; do
   [ -s "$B/$f" ] || die "$B/$f is missing"
 done
 need() {  # file key...
   local f=$1 k; shift
   for k in "$@"; do fig "$B/$f" "$k" > /dev/null; done
 }
-need pushing.txt band vfine dfdvcc_hz_per_v dfdvdd_hz_per_v
+[ "$FIGURES" = lane ] || need pushing.txt band vfine dfdvcc_hz_per_v dfdvdd_hz_per_v
 need ripple.txt band vfine ripple_hz_per_v ripple_phase_deg die_per_source die_phase_deg
 need cp.txt icp_up_a icp_dn_a itrim_up_a itrim_dn_a trim_dv_up_v trim_dv_dn_v latency_s latency_dn_s \
   preset_ohm preset_v
@@ -1416,8 +1459,8 @@ awk 'NR > 1 {if (NR == 2 || $4 < lo) lo = $4; if (NR == 2 || $4 > hi) hi = $4}
 echo "tune_band = $BAND"
 echo "tune_vfine_v = $VFINE"
 echo "tune_band_reaches_5ghz = $REACHED"
-awk -v f="$F0" -v a="$DFDVCC" -v b="$DFDVDD" -v r="$RES" -v dc=$DVCC -v dd=$DVDD 'BEGIN {
-  printf "push_f_ghz = %.6f\n", f / 1e9
+echo "push_f_ghz = $(awk -v f="$F0" 'BEGIN{printf "%.6f", f / 1e9}')"
+[ "$FIGURES" = lane ] || awk -v a="$DFDVCC" -v b="$DFDVDD" -v r="$RES" -v dc=$DVCC -v dd=$DVDD 'BEGIN {
   printf "push_dfdvcc_mhz_per_v = %.4f\n", a / 1e6
   printf "push_dfdvdd_mhz_per_v = %.4f\n", b / 1e6
   printf "push_res_vcc_mhz_per_v = %.4f\n", r * sqrt(2) / (2 * dc) / 1e6
@@ -1466,7 +1509,8 @@ n_klu=0; n_sp=0
 for f in "$RUNS"/*/deck_solver.txt; do
   case $(cat "$f") in klu) n_klu=$((n_klu + 1)) ;; "sparse after klu:"*) n_sp=$((n_sp + 1)) ;; sparse) ;; *) die "unread $f" ;; esac
 done
-[ $((n_klu + n_sp)) -eq 15 ] || die "$((n_klu + n_sp)) ring runs name their solver, not 15"
+N_RING=$((11 + ${#PUSH_RUNS[@]}))   # 8 tuning runs, rip_a, rip_b, push_0 and the pushing runs
+[ $((n_klu + n_sp)) -eq $N_RING ] || die "$((n_klu + n_sp)) ring runs name their solver, not $N_RING"
 echo "ring_runs_klu = $n_klu"
 echo "ring_runs_sparse = $n_sp"
 echo "block_wall_s = $((SECONDS - T_START))"
