@@ -8,7 +8,7 @@ CORNER ?= tt
 help:
 	@echo "harx targets:"
 	@echo "  make tools            build the C++ measurement and model code ($(BIN))"
-	@echo "  make test             what CI runs: unit tests, then signoff run on every configuration"
+	@echo "  make test             what CI runs: the unit tests beside signoff run on every configuration"
 	@echo "  make lane             the transistor lane at the typical corner (CORNER=ss|ff for others)"
 	@echo "  make lane-perturb     the lane at tt, ss and ff on the committed tree and two perturbed"
 	@echo "                        copies (docs/notes/lane-perturb-results.md); PERTURB_ARGS=\"--jobs N"
@@ -26,7 +26,7 @@ help:
 	@echo "                        RUN=build/signoff by default, RUN_CI=1 when the run is CI's .ci/run)"
 	@echo "  make plots            make docs/plots/*.png again from a signoff run (tools/plots.sh; RUN as"
 	@echo "                        above, RUN_LABEL=\"the CI run of ...\" to name it in the plots;"
-	@echo "                        JTOL_CORNERS=\"tt\" or empty for the slow jitter-tolerance plot)"
+	@echo "                        JTOL_CORNERS: the jitter-tolerance plot's corners, tt by default, empty: not made)"
 	@echo "  make pushing-plot RUN=DIR  draw docs/plots/pushing_ripple.png from one corner's model"
 	@echo "                        bench run folder (e.g. build/signoff/harx/spec/model/tt)"
 	@echo "  make clean            remove build/"
@@ -109,10 +109,11 @@ datasheet:
 
 # Every plot of docs/plots/ that a run folder makes, from RUN (tools/plots.sh), with
 # docs/plots/provenance.tsv rewritten for them. JTOL_CORNERS: the jitter-tolerance plot's
-# corners (empty: that plot is not made again, and the script says so); PLOT_JOBS harx-model
+# corners (tt by default: at ss and ff its 1 MHz runs did not end in 12 to 14 CPU minutes; empty:
+# that plot is not made again, and the script says so); PLOT_JOBS harx-model
 # runs at once for it.
 RUN_LABEL ?=
-JTOL_CORNERS ?= tt ss ff
+JTOL_CORNERS ?= tt
 PLOT_JOBS ?= 3
 plots: tools
 	JTOL_CORNERS="$(JTOL_CORNERS)" JOBS=$(PLOT_JOBS) bash tools/plots.sh $(RUN) $(if $(RUN_LABEL),"$(RUN_LABEL)")

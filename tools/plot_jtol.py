@@ -7,10 +7,11 @@ frequency, with that corner's vdd and stimulus as the locked signoff/harx.limits
 them (offset_ppm, rj_ps, ripple_vpp, ripple_hz; seed 1, as the model bench), and reads the
 jtol_uipp that it prints: the largest sinusoidal jitter whose estimated bit error rate holds
 1e-12 (its search stops at 64 UIpp, so a point at 64 means "at least 64"; a 0, no tolerance
-at all, is drawn on a floor line at 0.01 UIpp). Draws docs/plots/jtol.png with the
-specification's point (the row jitter_tolerance's 0.15 UIpp at the corners' sj_hz) and says
-that the curve is the model's estimate. A run that fails or prints no jtol_uipp, an unknown
-corner or a missing parameter stops the plot. Python is for plots only.
+at all, is drawn on a floor line at 0.01 UIpp). Draws docs/plots/jtol.png (1 to 200 MHz:
+FREQS_HZ says why not lower) with the specification's point (the row jitter_tolerance's
+0.15 UIpp at the corners' sj_hz) and says that the curve is the model's estimate. A run that
+fails or prints no jtol_uipp, an unknown corner or a missing parameter stops the plot. Python
+is for plots only.
 
     python3 tools/plot_jtol.py --corner tt BLOCKS [--corner ss BLOCKS ...]
                                --run "WHICH RUN MADE THE BLOCK RUNS" [--out docs/plots/jtol.png]
@@ -31,7 +32,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "build", "cmake", "bin", "harx-model")
 LIMITS = os.path.join(ROOT, "signoff", "harx.limits.toml")
-FREQS_HZ = [0.4e6, 1e6, 2e6, 4e6, 10e6, 20e6, 40e6, 100e6, 200e6]
+# 1 to 200 MHz: a run at 0.4 MHz (SJ periods of 25,000 bits, the tolerance far above the
+# specification's point and the bisection climbing toward the top) had not ended after 80 CPU
+# minutes (docs/notes/jtol-plot-slow-sj-cost.md), so the scan starts at 1 MHz
+FREQS_HZ = [1e6, 2e6, 4e6, 10e6, 20e6, 40e6, 100e6, 200e6]
 SEARCH_TOP = 64.0
 FLOOR_UIPP = 0.01  # where a tolerance of 0 is drawn
 STIMULUS = ["offset_ppm", "rj_ps", "ripple_vpp", "ripple_hz", "sj_hz"]
@@ -111,8 +115,8 @@ def main():
             label="specification: %g UIpp at %g MHz" % (spec_uipp, spec_hz / 1e6))
     ax.axhline(SEARCH_TOP, color="0.7", lw=0.8, ls="--")
     ax.axhline(FLOOR_UIPP, color="0.7", lw=0.8, ls=":")
-    ax.text(0.45, FLOOR_UIPP * 1.15, "0: no tolerance", fontsize=7)
-    ax.text(0.45, SEARCH_TOP * 1.08, "top of the search (at least 64 UIpp)", fontsize=7)
+    ax.text(FREQS_HZ[0] / 1e6, FLOOR_UIPP * 1.15, "0: no tolerance", fontsize=7)
+    ax.text(FREQS_HZ[0] / 1e6, SEARCH_TOP * 1.08, "top of the search (at least 64 UIpp)", fontsize=7)
     ax.set_xlabel("sinusoidal jitter frequency (MHz)")
     ax.set_ylabel("tolerated SJ (UIpp) at an estimated 1e-12")
     ax.grid(True, which="both", color="0.9")

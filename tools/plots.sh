@@ -6,7 +6,8 @@
 #   training.png                 tools/plot_training.py on a trace of harx-model --trace on the
 #                                model bench's tt block runs RUN/harx/spec/model/tt/blocks
 #   jtol.png                     tools/plot_jtol.py on the model bench's block runs of each corner
-#                                of JTOL_CORNERS (default tt ss ff; empty: not made again, said so),
+#                                of JTOL_CORNERS (default tt: at ss and ff the 1 MHz runs did not end
+#                                in 12 to 14 CPU minutes; empty: not made again, said so),
 #                                JOBS harx-model runs at once (default 3)
 #   channel_loss.png             tools/plot_channel_loss.py: its own ngspice run of the channel
 #                                model's deck (the channel bench's run folder keeps no ac table)
@@ -34,7 +35,7 @@ MODEL=$ROOT/build/cmake/bin/harx-model
 tree=$(dirname "$(dirname "$RUN")")
 commit=$(git -C "$tree" rev-parse --short HEAD 2>/dev/null) || commit="unknown commit"
 LABEL=${2:-"the signoff run in $1 (commit $commit)"}
-JTOL_CORNERS=${JTOL_CORNERS-tt ss ff}
+JTOL_CORNERS=${JTOL_CORNERS-tt}
 JOBS=${JOBS:-3}
 OUT=$ROOT/docs/plots
 work=$(mktemp -d)
@@ -56,10 +57,10 @@ vdd=$(awk '/^\[\[corner\]\]/{c++} c==1 && $1=="vdd" {print $3; exit}' "$ROOT/sig
   --out "$W/training.png" || die "plot_training.py failed"
 made[training.png]="tools/plot_training.py	harx-model --trace on the model bench's tt block runs of $LABEL (the model)"
 
-# The jitter tolerance against frequency: one harx-model run a corner and SJ frequency (nine
-# frequencies); at 0.4 MHz a run on the tt block runs of the CI run of d7fdc51 had not ended
-# after 17 minutes of one core. JTOL_CORNERS="" keeps the committed jtol.png and its line, and
-# says so.
+# The jitter tolerance against frequency: one harx-model run a corner and SJ frequency (eight
+# frequencies, 1 to 200 MHz; a run at 0.4 MHz on the tt block runs of the CI run of 80a83e7 had
+# not ended after 80 CPU minutes, tools/plot_jtol.py). JTOL_CORNERS="" keeps the committed
+# jtol.png and its line, and says so.
 if [ -n "${JTOL_CORNERS// /}" ]; then
   args=()
   for c in $JTOL_CORNERS; do

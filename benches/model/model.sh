@@ -6,8 +6,8 @@
 # $SIGNOFF_HEADER (models, temperature, vdd and the corner's parameters) and $SIGNOFF_NETLIST
 # (the leaf cells); the parents in circuits/top/ are included as the decks need them. It works
 # in $SIGNOFF_DIR: one folder a run under model_runs/ (each with its own .spiceinit, one
-# ngspice thread), NJOBS runs at once (up to NJOBS_MAX on idle cores), and writes the block figures into
-# $SIGNOFF_DIR/blocks/ in the forms of docs/model-inputs.md:
+# ngspice thread), NJOBS runs at once (up to NJOBS_MAX on idle cores), and writes the block
+# figures into $SIGNOFF_DIR/blocks/ in the forms of docs/model-inputs.md:
 #   tuning.txt    the ring with its lane loads (the PD on I and Q, the first CML divider and
 #                 its buffer, the charge pump's input followers, harx_cdr's wire loads), free
 #                 from its balanced DC point from the start (ring_en high; every ring run of the
@@ -112,7 +112,10 @@
 # idle), the ripple runs 6.5 and the link model 2. In a whole run's spec check the cores are
 # full either way (the benches `model` and `lane`, the lane's at nice 19, make two sets a corner
 # beside the iq, word and startup benches), so a fourth slot there changes the share of the
-# CPU, not the work (docs/notes/ci-cost-fault-waves.md).
+# CPU, not the work (docs/notes/ci-cost-fault-waves.md). In the CI run of 80a83e7 (NJOBS 4) that
+# last one took 16.7 minutes, the tuning in two waves with 4 cores idle; up to NJOBS_MAX runs
+# start while cores are idle (idle_core): alone at ff the eight tuning runs then went in one
+# wave of 4.4 minutes and the ripple runs took 4.6 after the pick (docs/notes/ci-cost-idle-cores.md).
 # Every ngspice run goes through benches/lib/ngspice_run.sh (its .spiceinit, its log checks, and
 # for the ring decks under KLU the fallback to their Sparse copies on any refused KLU run);
 # ring_runs_klu and ring_runs_sparse count the 15 ring runs (11 with `lane`: no pushing runs) by
@@ -938,16 +941,16 @@ EOF
 # on its own deck, and every measurement waits for the runs that it reads.
 # =============================================================================================
 # idle_core: true while the machine has half a core or more idle: the share of idle time (idle
-# and iowait in /proc/stat's cpu line) over one second, times the cores (with seven runs on an
-# idle machine of 8 the rest, signoff and the runs' shells, left 0.9 of a core; a whole core
-# as the bar started no eighth). A count of runnable tasks at one instant was tried and started
-# no fifth run on an idle machine: right after a start the new runs' shells and their short
-# helpers are runnable too. In a whole signoff run's spec check
-# the benches fill every core (the lanes' model runs at nice 19 count as busy) and the bench
-# runs NJOBS at once, as before; where it runs alone (the last of the fault ring_band_bit's
-# model benches, after the other corners' have ended) it takes the idle cores: the eight tuning
-# runs in one wave instead of two (docs/notes/ci-cost-idle-cores.md). The second is the
-# sampling period of this one choice, no limit of any run.
+# and iowait in /proc/stat's cpu line) over one second, times the cores. With a whole idle core
+# as the bar, seven runs started on an idle machine of 8 and not the eighth (signoff and the
+# runs' shells took the rest); a count of runnable tasks at one instant (/proc/loadavg) started
+# no fifth run (right after a start the new runs' shells and their helpers are runnable too).
+# In a whole signoff run's spec check the benches fill every core (the lanes' model runs at
+# nice 19 count as busy) and the bench runs NJOBS at once, as before; where it runs alone (the
+# last of the fault ring_band_bit's model benches, after the other corners' have ended) it
+# takes the idle cores: the eight tuning runs in one wave instead of two
+# (docs/notes/ci-cost-idle-cores.md). The second is the sampling period of this one choice,
+# no limit of any run.
 cpu_ticks() {  # total (user to steal) and idle (idle, iowait) ticks since boot
   awk '$1 == "cpu" { t = 0; for (i = 2; i <= 9; i++) t += $i; print t, $5 + $6; exit }' /proc/stat
 }

@@ -66,7 +66,7 @@ is signed off (SIGNOFF OPEN means that all that failed stands in `signoff/pendin
 
 ```
 make lane     # the main job: the whole transistor lane at the typical corner (CORNER=ss or ff)
-make test     # what CI runs: builds the tools, runs the tests, signoff run on every configuration
+make test     # what CI runs: builds the tools, then the tests beside signoff run on every configuration
 ```
 
 `.ci/run` installs what is missing (Debian packages), then runs `make test`. `make help` lists

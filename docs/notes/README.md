@@ -183,3 +183,4 @@ once and that every line names a note that exists.
 - [meas: ngspice 45 control lines for the worst Vce of every HBT](meas-ngspice-control-lines.md)
 - [ngspice runner: a "No. of Data Rows" line split by stderr failed a finished run](ngspice-log-split-line.md)
 - [CI: the fault phase's model benches in three tuning waves, and the lane's model run](ci-cost-fault-waves.md)
+- [CI: idle cores in the fault phase, the flow beside the lanes' model runs, the serial ends](ci-cost-idle-cores.md)

@@ -12,6 +12,13 @@ point (4.4 UIpp at 4 MHz on these blocks), the bisection climbs toward the searc
 UIpp, and each trial must cover SJ periods of 2.5 us (25,000 bits) with the placed PRBS31
 runs at every phase bin.
 
-**Fix.** Open (`jtol_plot` in signoff/pending): a plot that bounds each frequency's search by
-count (fewer steps or placed-run phases at the slow frequencies, said on the plot), or a
-margin scan of another kind made again on the final circuits.
+**Fix.** The scan runs from 1 MHz (tools/plot_jtol.py's FREQS_HZ: 1, 2, 4, 10, 20, 40, 100
+and 200 MHz; the plot's axis and the datasheet say so). At 1 MHz the tolerance already lies at
+the search's top (64 UIpp: "at least"), so the curve below it carries no figure that 0.4 MHz
+would add. Made on the model bench's block runs of the CI run of 80a83e7 (2026-12-22 13:17,
+four harx-model runs at once at nice 19): all eight runs at tt ended within about 8 minutes;
+tt 64 / 13.4 / 4.41 / 0.777 / 0.117 / 0.131 / 0.165 / 0.177 UIpp from 1 to 200 MHz (the
+4 MHz point is the row jitter_tolerance's 4.41). The dip at 20 to 40 MHz below the 0.15 UIpp
+that the row asks at 4 MHz stands as a datasheet risk. The same scan at ss and ff (13:25, eight
+runs at once) ended every frequency from 2 MHz up, but its 1 MHz runs at ss and ff had used 14
+and 12 CPU minutes and not ended when they were stopped (13:42); the scan is made at tt.
