@@ -352,7 +352,7 @@ def build(args):
     else:
         date = datetime.datetime.fromtimestamp(max(mtimes), datetime.timezone.utc).strftime(
             "%Y-%m-%d %H:%M UTC")
-    origin = ("CI: `.ci/run` on a clean clone (`make test`: the tests, then `signoff run` on "
+    origin = ("CI: `.ci/run` on a clean clone (`make test`: the tests beside `signoff run` on "
               "every configuration)" if args.ci else
               "not CI: `signoff run` in a working tree")
     inputs_line = check_inputs(tree, commit, reps, args.commit is not None)
@@ -740,7 +740,8 @@ def ring_checks(rep):
 
 def check_inputs(tree, commit, reps, given):
     """Compares the hashes that report.json records for its inputs with the commit's files."""
-    if given and not git(tree, "cat-file", "-e", commit):
+    # (git's cat-file -e prints nothing: its success is an empty string, its failure None)
+    if given and git(tree, "cat-file", "-e", commit) is None:
         return "the run's input hashes were not compared (the commit is not in the run's tree)"
     checked, differ = 0, []
     for cfg in CONFIGS:

@@ -14,6 +14,7 @@ no source, a plot with no provenance, a missing assumption line of the model ben
 missing run folder, a garbled or inconsistent loop line of the model bench, a corner with no
 sj_hz.
 """
+import hashlib
 import os
 import shutil
 import subprocess
@@ -213,6 +214,44 @@ class Broken(unittest.TestCase):
     def test_missing_lane_figure(self):
         self.edit("run/harx/spec/lane/tt/command.log", "settle_bits = 120\n", "")
         self.fails("no settle_bits")
+
+
+class Inputs(unittest.TestCase):
+    """check_inputs: the report's input hashes against a commit's files in a git tree."""
+
+    def setUp(self):
+        self.tree = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, self.tree)
+        g = ["git", "-C", self.tree, "-c", "user.name=t", "-c", "user.email=t@t"]
+        subprocess.run(g[:3] + ["init", "-q"], check=True)
+        with open(os.path.join(self.tree, "a.txt"), "w") as f:
+            f.write("one\n")
+        subprocess.run(g + ["add", "a.txt"], check=True)
+        subprocess.run(g + ["commit", "-q", "-m", "one"], check=True)
+        self.first = subprocess.run(g[:3] + ["rev-parse", "HEAD"], capture_output=True, text=True,
+                                    check=True).stdout.strip()
+        with open(os.path.join(self.tree, "a.txt"), "w") as f:
+            f.write("two\n")
+        subprocess.run(g + ["commit", "-q", "-am", "two"], check=True)
+        self.sha = {"one": hashlib.sha256(b"one\n").hexdigest(),
+                    "two": hashlib.sha256(b"two\n").hexdigest()}
+
+    def reps(self, digest):
+        return {c: {"inputs": {"a.txt": digest, "build/x": "0" * 64}} for c in gen_datasheet.CONFIGS}
+
+    def test_a_given_commit_is_compared(self):
+        # an earlier commit, given: its files are compared (build/ is not a source)
+        line = gen_datasheet.check_inputs(self.tree, self.first, self.reps(self.sha["one"]), True)
+        self.assertIn("the 2 source inputs", line)
+        with self.assertRaises(gen_datasheet.Fail):
+            gen_datasheet.check_inputs(self.tree, self.first, self.reps(self.sha["two"]), True)
+        # the head, not given: the same check
+        line = gen_datasheet.check_inputs(self.tree, "HEAD", self.reps(self.sha["two"]), False)
+        self.assertIn("match", line)
+
+    def test_a_commit_not_in_the_tree(self):
+        line = gen_datasheet.check_inputs(self.tree, "1" * 40, self.reps(self.sha["one"]), True)
+        self.assertIn("not compared", line)
 
 
 if __name__ == "__main__":

@@ -23,7 +23,7 @@ HBT CML at 2.5 V (vcc); the slower stages are 1.2 V CMOS (vdd).
 
 ## Results
 
-Worst at each corner, from the whole CI run of 80a83e7 (2026-12-22, clean clone, empty HOME):
+Worst at each corner, from the whole CI run of d7715ee (2026-12-22, clean clone, empty HOME):
 **`SIGNOFF PASS harx`** and **`SIGNOFF PASS harx_ring`**; every row of both locked files is met
 at every corner it is judged at. The datasheet, **docs/datasheet.md** (generated from that run's
 reports by `make datasheet`), gives every row with its limit, figure, source and run, the bit
@@ -53,8 +53,9 @@ Also met in that run: the HBTs' Vce margin (0.16 V at ff the least), the bias's 
 stage alone, the channel's loss, the CTLE's boost, the jitter tolerance with 50 mVpp of ripple,
 the logic's bench and reset test, the routed logic's timing (worst slack +0.102 ns). Risks: the
 CTLE's compression (a margin of about 3 mV, from the design review, not measured), the ss
-wander's hold on the lane's start (0.232 UIpp with the ring started free, a scratch run) and the
-open list.
+wander's hold on the lane's start (0.232 UIpp with the ring started free, a scratch run), the
+model's jitter tolerance below 0.15 UIpp at 20 to 40 MHz of SJ at tt (0.117 UIpp at 20 MHz;
+the row asks 0.15 at 4 MHz, where it is 4.41; docs/plots/jtol.png) and the open list.
 
 ## Set-up and the two commands
 
@@ -129,21 +130,26 @@ Every bench makes the simulations whose figures it prints, in its own run folder
 is shared between benches. harx_bias's XQH (and three other HBTs) see all of vcc while vdd lags:
 docs/integration.md requires vdd first, and in that order XQH sees at most 1.61 V (the
 ring_powerup bench). Open (`signoff/pending` lists every row and part): the trim's bound at
-2,000 ppm steps, the clk_word watchdog timed at the locked rate only, the jitter tolerance plot made again (its 0.4 MHz run did not end), and CI's cost (below).
+2,000 ppm steps, the clk_word watchdog timed at the locked rate only, and CI's cost against
+the project's own aim (below).
 
-Cost of the whole CI run of 80a83e7 (this machine, 8 cores, 2026-12-22 06:39 to 08:29; nothing
-else ran beside it but reading and editing files): **109.9 minutes of wall and 9.63 CPU-hours**
-(user 34,319 s and system 334 s, /usr/bin/time over `.ci/run`), against 120.7 minutes and 10.22
-CPU-hours for 45779a3 and 88.6 and 7.19 for d7fdc51: past the 100 minutes that the release asks,
-within CI's 120. Benches against their bounds, from their run folders' times: the lanes 65.5 /
-63.0 / 71.7 of 100 minutes at tt / ss / ff (their model phase, at nice 19 behind the model
-benches, ends 41.2 to 44.0 minutes in; the transistor transient takes the rest), the model bench
-20.7 / 20.5 / 23.4 of 40, the flow 23.7 of 75, the word bench 4.2 to 4.9 of 40; the build and
-tests 2.9 minutes, the spec check 71.7, the faults 33.5 (ring_band_bit runs the model bench at
-every corner, two at a time: 16.6 and 16.7 minutes), harx_ring 2.0. Against 45779a3: the model
-bench's block runs four at once (the tuning in two waves) and the lanes' model phase stops at
-the hand-over and the eye (docs/notes/ci-cost-fault-waves.md). Not met (`ci_cost` in
-signoff/pending, after three recorded attempts).
+Cost of the whole CI run of d7715ee (this machine, 8 cores, 2026-12-22 13:45 to 15:21; nothing
+else ran beside it but reading and editing files): **95.9 minutes of wall and 8.90 CPU-hours**
+(user 31,750 s and system 296 s, /usr/bin/time over `.ci/run`), against 109.9 minutes and 9.63
+CPU-hours for 80a83e7 and 88.6 and 7.19 for d7fdc51: within the 100 minutes that the release
+asks and CI's 120. Benches against their bounds, from their run folders' times: the lanes 61.9 /
+59.8 / 66.8 of 100 minutes at tt / ss / ff (their model phase, at nice 19 behind the model
+benches, ends 34.8 to 38.9 minutes in; the transistor transient takes the rest), the model bench
+19.4 / 19.3 / 21.8 of 40, the flow 29.4 of 75, the word bench 3.2 to 5.1 of 40, the iq samples
+1.9 to 2.5 of 10, the start-up runs at most 1.7 of 30, the logic bench 1.6 of 10; the build 0.8
+minutes, the spec check 67.0, the faults 28.2 (ring_band_bit runs the model bench at every
+corner, two at a time: 14.7, then 14.1 minutes), with the tests (3.7 minutes) and harx_ring.toml's
+run beside the spec check. Against 80a83e7: the model bench's runs take idle cores (the last
+fault bench's tuning in one wave where the machine is free), the lanes' model phase runs no
+pushing runs, the flow runs at nice 19 beside the lanes' model runs, and the tests and the
+drawn ring's run no longer come before and after the slice's (docs/notes/ci-cost-idle-cores.md).
+The project's own aim of 60 minutes and 3.5 CPU-hours is not met (`ci_cost` in signoff/pending,
+after three recorded attempts).
 
 ## Tree
 

@@ -23,8 +23,8 @@
   open (docs/notes/lane-ss-clock-wander-reference-filter.md).
 - **The jitter tolerance dips below 0.15 UIpp above the loop's bandwidth (the model).** The
   specification's point is 0.15 UIpp at 4 MHz, where the model's estimate is 4.41 UIpp at tt.
-  A margin scan (tools/plot_jtol.py on the model bench's tt block runs of the CI run of
-  80a83e7, the same estimate, search and seeds at each SJ frequency) falls to
+  The margin scan (docs/plots/jtol.png: tools/plot_jtol.py on the model bench's tt block runs of
+  the CI run of d7715ee, the same estimate, search and seeds at each SJ frequency) falls to
   0.117 UIpp at 20 MHz and 0.131 at 40 MHz at tt before rising to 0.165 and 0.177 at 100 and
   200 MHz: sinusoidal jitter of 20 to 40 MHz, which the loop no longer tracks and the eye's
   margin alone must take, is tolerated below the figure asked at 4 MHz. No row judges it; a

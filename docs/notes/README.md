@@ -184,3 +184,4 @@ once and that every line names a note that exists.
 - [ngspice runner: a "No. of Data Rows" line split by stderr failed a finished run](ngspice-log-split-line.md)
 - [CI: the fault phase's model benches in three tuning waves, and the lane's model run](ci-cost-fault-waves.md)
 - [CI: idle cores in the fault phase, the flow beside the lanes' model runs, the serial ends](ci-cost-idle-cores.md)
+- [The datasheet generator never compared the input hashes of a commit given with --commit](datasheet-given-commit-unchecked.md)

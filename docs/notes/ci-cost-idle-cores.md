@@ -25,8 +25,9 @@ deck or figure):
   their steps: pushing.txt, the bench `model`'s rows pushing and pushing_vdd, which neither
   the training nor the eye reads: the ripple term is ripple.txt's); harx-model --figures lane
   reads no pushing.txt (test model.binary.lane_figures: the same hand-over and eye without it,
-  and the whole run fails without it). About 240 CPU s a lane at tt, in the spec check's
-  busiest stretch.
+  and the whole run fails without it). The lanes' block runs in the CI run of d7715ee: 1,995 /
+  1,867 / 2,562 CPU s at tt / ss / ff against 2,349 / 2,238 / 2,858 in that of 80a83e7, in the
+  spec check's busiest stretch.
 - flow/flow.sh renices itself to 19: beside the lanes' model runs it takes an equal share a
   thread instead of two cores first.
 - `make test` runs the tests and harx_ring.toml's signoff beside harx.toml's, their output held
@@ -44,3 +45,20 @@ deck or figure):
   the figures and comments were the same, but the run took 80.8 s of wall and 142 CPU s
   against 90 s and 90 s in one thread (the Verilated logic in two threads at once); 9 s of
   wall for 52 more CPU seconds. Not kept.
+
+**Result** (the whole CI run of d7715ee: `.ci/run` on a clean clone at a new path, empty HOME,
+nothing else running, 2026-12-22 13:45:31 to 15:21:24, exit 0): **95.9 minutes and 8.90
+CPU-hours** (user 31,750 s, system 296 s) against 109.9 and 9.63 for 80a83e7; SIGNOFF PASS harx
+(spec 31 of 31 in 4,017 s, faults 3 of 3 in 1,689 s) and SIGNOFF PASS harx_ring; every figure of
+the lanes and the model benches printed as in the run of 80a83e7 (the three lanes' figures but
+their cost and the pushing lines that the lane no longer prints, compared line by line; the ff
+model bench's every figure and block file in a bench run of 5cb5aad). The spec check started
+0.8 minutes in (2.9); the lanes' model phases ended 34.8 / 35.7 / 38.9 minutes into it at ss /
+tt / ff (39.6 / 40.0 / 42.6), the lanes 59.8 / 61.9 / 66.8 of 100 minutes (63.0 / 65.5 / 71.7);
+the model benches 19.3 / 19.4 / 21.8 of 40 (20.5 / 20.7 / 23.4); the flow, started 20 minutes
+into the spec check as before, 29.4 of 75 (23.7); the spec check 67.0 (71.7). Faults 28.2 (33.5): ring_band_bit's tt and ss model benches side by side
+13.8 and 14.7 minutes (16.6), then ff 14.1 (16.7): it started while ss's last runs were still
+going, so seven tuning runs started at once and the eighth when the first ended (6.9 minutes for
+the tuning), then 5.3 for the ripple runs and 1.9 for the link model. The tests took 3.7
+minutes beside the spec check (2.2 alone), harx_ring.toml's checks 168 s together. Still open: the
+project's aim of 60 minutes and 3.5 CPU-hours (ci_cost in signoff/pending).

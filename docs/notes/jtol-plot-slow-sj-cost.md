@@ -21,4 +21,7 @@ tt 64 / 13.4 / 4.41 / 0.777 / 0.117 / 0.131 / 0.165 / 0.177 UIpp from 1 to 200 M
 4 MHz point is the row jitter_tolerance's 4.41). The dip at 20 to 40 MHz below the 0.15 UIpp
 that the row asks at 4 MHz stands as a datasheet risk. The same scan at ss and ff (13:25, eight
 runs at once) ended every frequency from 2 MHz up, but its 1 MHz runs at ss and ff had used 14
-and 12 CPU minutes and not ended when they were stopped (13:42); the scan is made at tt.
+and 12 CPU minutes and not ended when they were stopped (13:42); the scan is made at tt
+(tools/plots.sh's default). docs/plots/jtol.png was then made by `make plots` on the CI run of
+d7715ee (whose model benches' block files equal those of 80a83e7 byte for byte): the same eight
+figures.
