@@ -144,8 +144,8 @@ benches, ends 34.8 to 38.9 minutes in; the transistor transient takes the rest),
 1.9 to 2.5 of 10, the start-up runs at most 1.7 of 30, the logic bench 1.6 of 10; the build 0.8
 minutes, the spec check 67.0, the faults 28.2 (ring_band_bit runs the model bench at every
 corner, two at a time: 14.7, then 14.1 minutes), with the tests (3.7 minutes) and harx_ring.toml's
-run beside the spec check. Against 80a83e7: the model bench's runs take idle cores (the last
-fault bench's tuning in one wave where the machine is free), the lanes' model phase runs no
+run beside the spec check. Against 80a83e7: the model bench's runs take idle cores (up to eight
+at once where the machine has them, as for the last of the fault's model benches), the lanes' model phase runs no
 pushing runs, the flow runs at nice 19 beside the lanes' model runs, and the tests and the
 drawn ring's run no longer come before and after the slice's (docs/notes/ci-cost-idle-cores.md).
 The project's own aim of 60 minutes and 3.5 CPU-hours is not met (`ci_cost` in signoff/pending,
