@@ -123,9 +123,9 @@ o3_p) and signed off by its own configuration, signoff/harx_ring.toml: DRC and L
 extraction's top band 7.48 / 5.63 / 9.88 GHz at tt / ss / ff against `ring_top`'s 5.5 (2.4 % of
 margin at ss; docs/notes/ring-top-layout-attempts.md); a fault in the script (a secondary pair
 wired to the wrong stage) is caught by LVS. The release runs on the tree of the CI run of
-80a83e7 (2026-12-22 08:31 to 10:18, one after the other): `signoff run signoff/harx.toml
---release` SIGNOFF PASS harx (spec 31 of 31 items, faults 3 of 3; 105.3 minutes beside the jitter plot's model runs at nice 19) and `signoff
-run signoff/harx_ring.toml --release` SIGNOFF PASS harx_ring (58,491 um2).
+d7715ee (2026-12-22 15:22 to 16:56, side by side, beside the plots' and the tests' runs): `signoff
+run signoff/harx.toml --release` SIGNOFF PASS harx (spec 31 of 31 items, faults 3 of 3; 93.9
+minutes) and `signoff run signoff/harx_ring.toml --release` SIGNOFF PASS harx_ring (58,491 um2).
 Every bench makes the simulations whose figures it prints, in its own run folder: no result
 is shared between benches. harx_bias's XQH (and three other HBTs) see all of vcc while vdd lags:
 docs/integration.md requires vdd first, and in that order XQH sees at most 1.61 V (the
