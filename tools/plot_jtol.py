@@ -32,9 +32,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "build", "cmake", "bin", "harx-model")
 LIMITS = os.path.join(ROOT, "signoff", "harx.limits.toml")
-# 1 to 200 MHz: a run at 0.4 MHz (SJ periods of 25,000 bits, the tolerance far above the
-# specification's point and the bisection climbing toward the top) had not ended after 80 CPU
-# minutes (docs/notes/jtol-plot-slow-sj-cost.md), so the scan starts at 1 MHz
+# 1 to 200 MHz: a run at 0.4 MHz had not ended after 80 CPU minutes (SJ periods of 25,000 bits
+# and a tolerance far above the specification's point: the likely cause, not measured run by
+# run; docs/notes/jtol-plot-slow-sj-cost.md), so the scan starts at 1 MHz, where the tolerance
+# is already at the search's top at tt
 FREQS_HZ = [1e6, 2e6, 4e6, 10e6, 20e6, 40e6, 100e6, 200e6]
 SEARCH_TOP = 64.0
 FLOOR_UIPP = 0.01  # where a tolerance of 0 is drawn

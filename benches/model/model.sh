@@ -942,15 +942,15 @@ EOF
 # =============================================================================================
 # idle_core: true while the machine has half a core or more idle: the share of idle time (idle
 # and iowait in /proc/stat's cpu line) over one second, times the cores. With a whole idle core
-# as the bar, seven runs started on an idle machine of 8 and not the eighth (signoff and the
-# runs' shells took the rest); a count of runnable tasks at one instant (/proc/loadavg) started
-# no fifth run (right after a start the new runs' shells and their helpers are runnable too).
-# In a whole signoff run's spec check the benches fill every core (the lanes' model runs at
-# nice 19 count as busy) and the bench runs NJOBS at once, as before; where it runs alone (the
-# last of the fault ring_band_bit's model benches, after the other corners' have ended) it
-# takes the idle cores: the eight tuning runs in one wave instead of two
-# (docs/notes/ci-cost-idle-cores.md). The second is the sampling period of this one choice,
-# no limit of any run.
+# as the bar, seven runs started on an idle machine of 8 and not the eighth (what took the rest
+# was not measured); a count of runnable tasks at one instant (/proc/loadavg) started no fifth
+# run (right after a start the new runs' shells and their helpers may be runnable too). In a
+# whole signoff run's spec check the benches fill every core (the lanes' model runs at nice 19
+# count as busy): in the CI run of d7715ee no model bench and no lane's model phase ran more
+# than NJOBS at once (their runs' start and end files). Where the bench runs beside fewer (the
+# fault ring_band_bit's model benches there: 6 at most at tt, and 8 at ff, the last) it takes
+# the idle cores (docs/notes/ci-cost-idle-cores.md). The second is the sampling period of this
+# one choice, no limit of any run.
 cpu_ticks() {  # total (user to steal) and idle (idle, iowait) ticks since boot
   awk '$1 == "cpu" { t = 0; for (i = 2; i <= 9; i++) t += $i; print t, $5 + $6; exit }' /proc/stat
 }

@@ -19,7 +19,10 @@ deck or figure):
   machine (the new runs' shells count as runnable right after their start); `nproc` printed 1
   under signoff, which sets OMP_NUM_THREADS=1 (nproc obeys it), until the script took the core
   count without the OpenMP variables; with a whole idle core as the bar, seven runs started and
-  not the eighth. Alone at ff (`signoff sim ... model --corner ff` in /work/main, 12:55): the
+  not the eighth (what took the rest of the core was not measured). In the CI run of d7715ee
+  (each run's ngspice.pid and cpu.txt times) no model bench and no lane's model phase in the
+  spec check ran more than 4 at once; in the faults ring_band_bit's model benches ran 6 at most
+  at tt, 4 at ss and 8 at ff. Alone at ff (`signoff sim ... model --corner ff` in /work/main, 12:55): the
   eight tuning runs in one wave, 4.4 minutes; the ripple runs 4.6 minutes after the pick.
 - The lane's model phase (model.sh `lane`) runs no pushing runs (the four of vcc and vdd +-
   their steps: pushing.txt, the bench `model`'s rows pushing and pushing_vdd, which neither
